@@ -1,0 +1,65 @@
+# Curlew-synth build
+
+SHELL := /bin/bash
+PYTHON ?= python3
+VENV := .venv
+VPY := $(VENV)/bin/python
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+CONFIG := signoff/curlew.toml
+CORNER ?= typ
+
+export PDK := ihp-sg13g2
+
+.PHONY: all netlists venv test lock ilfd-sweep pump-bench loop-vmid loop-behavioural signoff clean
+
+all: netlists
+
+# Netlist each leaf from xschem
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist when HOME has no .xschem folder.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	@echo "netlist $<"
+	@cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem $*.sch
+	@test -s $@ || { echo "no netlist for $<"; exit 1; }
+
+# Install Python packages
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VPY) -m pip install --quiet -r requirements.txt
+	touch $@
+
+# Run tests
+test: venv netlists
+	$(VPY) -m pytest -q model/tests benches/tests
+
+# Run the loop bench at one corner
+lock: venv netlists
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) loop --corner $(CORNER)
+
+signoff: venv netlists
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)
+
+clean:
+	rm -rf build
+
+# Sweep the ILFD tail current at typical
+ilfd-sweep: venv netlists
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/ilfd.toml ilfd_sweep --corner typ
+
+# Measure pump currents and PFD reset at typical
+pump-bench: venv netlists
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/pump.toml pump_iv --corner typ
+
+# Run the loop bench from a vmid preset at slow
+loop-vmid: venv netlists
+	LOOP_PRESET=vmid PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) loop --corner slow
+
+# Close the loop on a behavioural oscillator and dividers
+loop-behavioural: venv netlists
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/loop.toml loop_behavioural --corner $(CORNER)

@@ -1,0 +1,141 @@
+Design review
+=============
+
+The plan was given to reviewers who had no part in it, with the specification
+and its limits, and they worked concrete cases through it by hand and with
+short arithmetic scripts. A second reading of the plan added cases 13 to 16.
+This table keeps each finding, its fix and the test or run that covers it.
+"Now" means the run exists in this tree. "Later" means it waits for a part
+that is still on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 22 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - When
+   * - 1
+     - A count lock detector read "within one in 16", so a loop railed 0.33% slow, slipping a cycle every
+       1.2 us, showed lock, and an unlocked ILFD inside its range looked the same.
+     - high
+     - Lock needs phase_ok from lock_det, the slip monitor on the free-running counts and vctrl inside
+       vctrl_mon's window.
+     - lock_det and vctrl_mon cells and their benches; the logic bench with the VCO held 0.3%, 1%, 3% and
+       6% off, vctrl railed and the ILFD out of lock.
+     - cells now, logic later
+   * - 2
+     - "Keep the nearer of the last two codes" never kept bands 0, 4, 8 or 12 and could leave 1.7 band steps.
+     - high
+     - The search ends on the bracketing pair k and k + 1, both counted again, and the nearer count wins.
+       Both fb_half edges are counted (0.39% a count).
+     - benches/tests/test_loop.py runs the loop bench's copy of the search with targets on bands 0, 4, 8,
+       12 and 15, rising and falling banks. The logic bench repeats this on the RTL.
+     - now (bench), later (RTL)
+   * - 3
+     - After cal_fail the pump kept running and railed vctrl, and a bank 8% slow ended on band 1,
+       which was never judged.
+     - high
+     - cal_fail is judged on the kept code's own count at both ends; hold stays on and the pump off.
+     - Logic bench with the bank shifted 8% slow and 8% fast.
+     - later
+   * - 4
+     - A stopped feedback clock hung the count handshake, and standby during the search kept a trial code.
+     - high
+     - Free-running Gray counters sampled in clk_ctrl; cal_done cleared when standby or en falls during
+       the search; fb_half held in reset in standby.
+     - curlew_analog holds fb_half in reset with div16. Logic bench with fb_half stopped and standby at
+       20 points of the search.
+     - later
+   * - 5
+     - Relock from vmid with a random divider phase took 1.25 to 1.9 us.
+     - high
+     - In standby the pump is tri-stated and hold stays open so C1 keeps vctrl. The dividers and the PFD
+       are held in reset and released on retimed reference edges.
+     - The retiming flip-flops in curlew_analog; model relock over 16 divider phases and both standby
+       paths; a leakage bench of vctrl droop at 125 C.
+     - retiming now, model later
+   * - 6
+     - The bandwidth window allows only a 1.5 to 1 spread of Kvco, and the first allowance was taken at
+       the wrong vctrl.
+     - high
+     - R 10 kOhm, C1 33 pF, C2 0.5 pF and Icp x R = 2.05 V from the V/R reference; Kvco specified at the
+       lock point; distributed-bias varactor.
+     - The vco bench prints Kvco near vmid; the model's bandwidth and peaking rows.
+     - Kvco now, model later
+   * - 7
+     - An 8% ILFD range leaves 0.3% margin on the outer bands of a four-band group.
+     - high
+     - ILFD range at least 10% at every corner (12% nominal), a 75 MHz band step and map() set from the
+       ILFD bench.
+     - The ILFD tail-current sweep (make ilfd-sweep); the vcodiv bench over every band that the search
+       can keep.
+     - sweep now, vcodiv later
+   * - 8
+     - Tails from the constant-gm bias move by two over temperature; the output swing fell to 0.49 V at
+       the slow-and-cold crossing.
+     - high
+     - The VCO, ILFD, pump and output buffer tails take the V/R reference.
+     - bias_cgm with its V/R outputs; output_swing at every corner from the loop bench.
+     - now
+   * - 9
+     - The loop bench did not settle in 0.7 us from vmid presets.
+     - medium
+     - The loop bench presets vctrl for the target from a short VCO run, so only the 0.5 rad step settles.
+     - The loop bench run once at slow with LOOP_PRESET=vmid (doc/notes/loop.md) must show wander over
+       10 ps.
+     - now
+   * - 10
+     - A PFD of kit flip-flops resets in 0.45 to 0.7 ns, not 150 ps.
+     - medium
+     - Spur and static phase error budgeted at 0.5 ns.
+     - PFD bench reset width (doc/notes/pfd.md); the pump bench rows.
+     - width now, rows later
+   * - 11
+     - The pump has no headroom at vctrl 0.9 V at the slow corner.
+     - medium
+     - Pump matched over vmid plus or minus 0.25 V; the search residual keeps the lock point inside.
+     - make pump-bench (doc/notes/cp.md).
+     - now
+   * - 12
+     - One MIM device can't hold C1.
+     - low
+     - C1 built of at least six devices.
+     - xschem/loop_filter.sch.
+     - now
+   * - 13
+     - On standby exit the PFD, still in reset at the releasing reference edge, saw the divider's
+       first ripple edge first and read a 3.5 ns lead for a 0.5 ns lag.
+     - high
+     - The PFD is released by its own retimed reset on the falling reference edge after the dividers'
+       release, so its first comparison pairs the next reference edge with the next feedback edge.
+     - curlew_analog's two retiming flip-flops; the loop bench releases the dividers and the PFD this way
+       in every run. A short transistor bench of the exit itself, and the model's state through it.
+     - retiming now, exit bench later
+   * - 14
+     - The lock window (0.19 vdd either side of vmid) leaves no room for temperature drift after a search
+       residual of 0.9 band step, so lock can drop on a warm die.
+     - medium
+     - Size the window from the search residual plus the VCO's measured drift over temperature, and check
+       pump, bandwidth and divider over it.
+     - VCO drift from the vco bench over temperature; model and logic bench.
+     - later
+   * - 15
+     - The bandwidth row sampled two lock points and could miss the worst Kvco (2.7 MHz at a 245 MHz
+       reference between bands).
+     - high
+     - Report the worst bandwidth and peaking over 240 to 250 MHz references and every band the search
+       can keep, with Kvco at the resulting vctrl.
+     - The model bench.
+     - later
+   * - 16
+     - The fallback gain calibration by two counts at vmid plus and minus 0.15 V can't resolve Kvco in
+       the cold-lock time, and hold offers only vmid.
+     - medium
+     - Replace it with an icp_trim table indexed by reference frequency and kept band, filled from the VCO
+       bench at the corners.
+     - The model bench with the table.
+     - later

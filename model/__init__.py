@@ -1,0 +1,1 @@
+"""Curlew-synth model and measurements."""

@@ -1,0 +1,220 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Injection-locked divide-by-2} -40 -160 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -40 -80 0 0 {name=p0 lab=vdd}
+C {devices/iopin.sym} -40 -40 0 0 {name=p1 lab=vss}
+C {devices/ipin.sym} -40 0 0 0 {name=p2 lab=en}
+C {devices/ipin.sym} -40 40 0 0 {name=p3 lab=inj}
+C {devices/ipin.sym} -40 80 0 0 {name=p4 lab=injb}
+C {devices/opin.sym} -40 120 0 0 {name=p5 lab=outp}
+C {devices/opin.sym} -40 160 0 0 {name=p6 lab=outn}
+C {devices/iopin.sym} -40 200 0 0 {name=p7 lab=ct}
+C {devices/ipin.sym} -40 240 0 0 {name=p8 lab=div_band1}
+C {devices/ipin.sym} -40 280 0 0 {name=p9 lab=div_band0}
+C {devices/ipin.sym} -40 320 0 0 {name=p10 lab=ivr}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=M1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 30 0 0 {name=l0 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l1 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 220 -30 0 0 {name=l2 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 220 0 0 0 {name=l3 sig_type=std_logic lab=vdd}
+T {diode, 50 uA from ivr} 240 -45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 160 0 0 {name=M2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 130 0 0 {name=l4 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 180 160 0 0 {name=l5 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 220 190 0 0 {name=l6 sig_type=std_logic lab=ivr}
+C {devices/lab_pin.sym} 220 160 0 0 {name=l7 sig_type=std_logic lab=vss}
+T {enable, opens ivr} 240 115 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 30 0 0 {name=l8 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l9 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 420 -30 0 0 {name=l10 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 420 0 0 0 {name=l11 sig_type=std_logic lab=vdd}
+T {enable, parks pg at vdd} 440 -45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M4 l=0.5u w=4u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 30 0 0 {name=l12 sig_type=std_logic lab=ct}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l13 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 620 -30 0 0 {name=l14 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 0 0 0 {name=l15 sig_type=std_logic lab=vdd}
+T {tail, 16 x 50 uA into ct, long for output resistance} 640 -45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=M5 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 170 0 0 {name=l16 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 780 200 0 0 {name=l17 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 820 230 0 0 {name=l18 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 820 200 0 0 {name=l19 sig_type=std_logic lab=vss}
+T {pair, gm several times the tank loss at the slow corner} 840 155 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=M6 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1020 170 0 0 {name=l20 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 980 200 0 0 {name=l21 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 1020 230 0 0 {name=l22 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1020 200 0 0 {name=l23 sig_type=std_logic lab=vss}
+T {pair, matches M5} 1040 155 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M7 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 -30 0 0 {name=l24 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l25 sig_type=std_logic lab=ginj}
+C {devices/lab_pin.sym} 920 30 0 0 {name=l26 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 920 0 0 0 {name=l27 sig_type=std_logic lab=vss}
+T {injection, gq for 10% range at the slow corner} 940 -45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M8 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -30 0 0 {name=l28 sig_type=std_logic lab=ct}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l29 sig_type=std_logic lab=gdum}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=l30 sig_type=std_logic lab=ct}
+C {devices/lab_pin.sym} 1220 0 0 0 {name=l31 sig_type=std_logic lab=vss}
+T {dummy, same gate load on VCO outn} 1240 -45 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 -100 0 0 {name=C1 model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 -130 0 0 {name=l32 sig_type=std_logic lab=inj}
+C {devices/lab_pin.sym} 1400 -70 0 0 {name=l33 sig_type=std_logic lab=ginj}
+T {coupling, 6x the gate} 1440 -145 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 -100 0 0 {name=C2 model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 -130 0 0 {name=l34 sig_type=std_logic lab=injb}
+C {devices/lab_pin.sym} 1500 -70 0 0 {name=l35 sig_type=std_logic lab=gdum}
+T {coupling, matches C1} 1540 -145 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1400 100 0 0 {name=R1 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1400 70 0 0 {name=l36 sig_type=std_logic lab=vbi}
+C {devices/lab_pin.sym} 1400 130 0 0 {name=l37 sig_type=std_logic lab=ginj}
+T {gate bias feed, 21 kOhm} 1440 55 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1500 100 0 0 {name=R2 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1500 70 0 0 {name=l38 sig_type=std_logic lab=vbi}
+C {devices/lab_pin.sym} 1500 130 0 0 {name=l39 sig_type=std_logic lab=gdum}
+T {gate bias feed, matches R1} 1540 55 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 0 0 0 {name=M9 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 30 0 0 {name=l40 sig_type=std_logic lab=vbi}
+C {devices/lab_pin.sym} 1680 0 0 0 {name=l41 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 1720 -30 0 0 {name=l42 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1720 0 0 0 {name=l43 sig_type=std_logic lab=vdd}
+T {replica feed, 50 uA} 1740 -45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 160 0 0 {name=M10 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 130 0 0 {name=l44 sig_type=std_logic lab=vbi}
+C {devices/lab_pin.sym} 1680 160 0 0 {name=l45 sig_type=std_logic lab=vbi}
+C {devices/lab_pin.sym} 1720 190 0 0 {name=l46 sig_type=std_logic lab=vcr}
+C {devices/lab_pin.sym} 1720 160 0 0 {name=l47 sig_type=std_logic lab=vss}
+T {injection replica, near threshold at 17 uA/um} 1740 115 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 320 0 0 {name=M11 l=0.13u w=0.66u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 290 0 0 {name=l48 sig_type=std_logic lab=vcr}
+C {devices/lab_pin.sym} 1680 320 0 0 {name=l49 sig_type=std_logic lab=vcr}
+C {devices/lab_pin.sym} 1720 350 0 0 {name=l50 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1720 320 0 0 {name=l51 sig_type=std_logic lab=vss}
+T {pair replica, near the tank common mode} 1740 275 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1900 160 0 0 {name=C3 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 130 0 0 {name=l52 sig_type=std_logic lab=vbi}
+C {devices/lab_pin.sym} 1900 190 0 0 {name=l53 sig_type=std_logic lab=vss}
+T {bias decoupling} 1940 115 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 0 0 0 {name=C4 model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 -30 0 0 {name=l54 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 2100 30 0 0 {name=l55 sig_type=std_logic lab=outn}
+T {fixed tank capacitance, sets code 0 at 4.19 GHz} 2140 -45 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 -100 0 0 {name=C5 model=cap_cmim w=4.6e-6 l=4.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2300 -130 0 0 {name=l56 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 2300 -70 0 0 {name=l57 sig_type=std_logic lab=b0p}
+T {bank bit 0} 2340 -145 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 100 0 0 {name=C6 model=cap_cmim w=4.6e-6 l=4.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2300 70 0 0 {name=l58 sig_type=std_logic lab=b0n}
+C {devices/lab_pin.sym} 2300 130 0 0 {name=l59 sig_type=std_logic lab=outn}
+T {bank bit 0} 2340 55 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=M12 l=0.13u w=11u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -30 0 0 {name=l60 sig_type=std_logic lab=b0p}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=l61 sig_type=std_logic lab=div_band0}
+C {devices/lab_pin.sym} 2420 30 0 0 {name=l62 sig_type=std_logic lab=b0n}
+C {devices/lab_pin.sym} 2420 0 0 0 {name=l63 sig_type=std_logic lab=vss}
+T {bank switch, about 100 Ohm on, bank Q near 25} 2440 -45 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2600 -100 0 0 {name=R3 w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2600 -130 0 0 {name=l64 sig_type=std_logic lab=b0p}
+C {devices/lab_pin.sym} 2600 -70 0 0 {name=l65 sig_type=std_logic lab=nb0}
+T {bank bias, 42 kOhm, parks off nodes at vdd} 2640 -145 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2600 100 0 0 {name=R4 w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2600 70 0 0 {name=l66 sig_type=std_logic lab=b0n}
+C {devices/lab_pin.sym} 2600 130 0 0 {name=l67 sig_type=std_logic lab=nb0}
+T {bank bias, 42 kOhm, parks off nodes at vdd} 2640 55 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -100 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2820 -70 0 0 {name=l68 sig_type=std_logic lab=nb0}
+C {devices/lab_pin.sym} 2780 -100 0 0 {name=l69 sig_type=std_logic lab=div_band0}
+C {devices/lab_pin.sym} 2820 -130 0 0 {name=l70 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2820 -100 0 0 {name=l71 sig_type=std_logic lab=vdd}
+T {bit inverter} 2840 -145 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 100 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2820 70 0 0 {name=l72 sig_type=std_logic lab=nb0}
+C {devices/lab_pin.sym} 2780 100 0 0 {name=l73 sig_type=std_logic lab=div_band0}
+C {devices/lab_pin.sym} 2820 130 0 0 {name=l74 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2820 100 0 0 {name=l75 sig_type=std_logic lab=vss}
+T {bit inverter} 2840 55 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 3000 -100 0 0 {name=C7 model=cap_cmim w=6.6e-6 l=6.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3000 -130 0 0 {name=l76 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 3000 -70 0 0 {name=l77 sig_type=std_logic lab=b1p}
+T {bank bit 1, twice bit 0} 3040 -145 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 3000 100 0 0 {name=C8 model=cap_cmim w=6.6e-6 l=6.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3000 70 0 0 {name=l78 sig_type=std_logic lab=b1n}
+C {devices/lab_pin.sym} 3000 130 0 0 {name=l79 sig_type=std_logic lab=outn}
+T {bank bit 1, twice bit 0} 3040 55 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 0 0 0 {name=M15 l=0.13u w=22u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3120 -30 0 0 {name=l80 sig_type=std_logic lab=b1p}
+C {devices/lab_pin.sym} 3080 0 0 0 {name=l81 sig_type=std_logic lab=div_band1}
+C {devices/lab_pin.sym} 3120 30 0 0 {name=l82 sig_type=std_logic lab=b1n}
+C {devices/lab_pin.sym} 3120 0 0 0 {name=l83 sig_type=std_logic lab=vss}
+T {bank switch, twice bit 0} 3140 -45 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 3300 -100 0 0 {name=R5 w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 3300 -130 0 0 {name=l84 sig_type=std_logic lab=b1p}
+C {devices/lab_pin.sym} 3300 -70 0 0 {name=l85 sig_type=std_logic lab=nb1}
+T {bank bias, 42 kOhm, parks off nodes at vdd} 3340 -145 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 3300 100 0 0 {name=R6 w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 3300 70 0 0 {name=l86 sig_type=std_logic lab=b1n}
+C {devices/lab_pin.sym} 3300 130 0 0 {name=l87 sig_type=std_logic lab=nb1}
+T {bank bias, 42 kOhm, parks off nodes at vdd} 3340 55 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -100 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3520 -70 0 0 {name=l88 sig_type=std_logic lab=nb1}
+C {devices/lab_pin.sym} 3480 -100 0 0 {name=l89 sig_type=std_logic lab=div_band1}
+C {devices/lab_pin.sym} 3520 -130 0 0 {name=l90 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3520 -100 0 0 {name=l91 sig_type=std_logic lab=vdd}
+T {bit inverter} 3540 -145 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 100 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3520 70 0 0 {name=l92 sig_type=std_logic lab=nb1}
+C {devices/lab_pin.sym} 3480 100 0 0 {name=l93 sig_type=std_logic lab=div_band1}
+C {devices/lab_pin.sym} 3520 130 0 0 {name=l94 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3520 100 0 0 {name=l95 sig_type=std_logic lab=vss}
+T {bit inverter} 3540 55 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 800 500 0 0 {name=C9 model=cparasitic C=15f spiceprefix=X}
+C {devices/lab_pin.sym} 800 470 0 0 {name=l96 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 800 530 0 0 {name=l97 sig_type=std_logic lab=vss}
+T {tank wire, outp} 840 455 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 900 500 0 0 {name=C10 model=cparasitic C=15f spiceprefix=X}
+C {devices/lab_pin.sym} 900 470 0 0 {name=l98 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 900 530 0 0 {name=l99 sig_type=std_logic lab=vss}
+T {tank wire, outn} 940 455 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 500 0 0 {name=C11 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1000 470 0 0 {name=l100 sig_type=std_logic lab=ct}
+C {devices/lab_pin.sym} 1000 530 0 0 {name=l101 sig_type=std_logic lab=vss}
+T {centre tap wire} 1040 455 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 500 0 0 {name=C12 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1100 470 0 0 {name=l102 sig_type=std_logic lab=inj}
+C {devices/lab_pin.sym} 1100 530 0 0 {name=l103 sig_type=std_logic lab=vss}
+T {injection wire from the VCO} 1140 455 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 500 0 0 {name=C13 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1200 470 0 0 {name=l104 sig_type=std_logic lab=injb}
+C {devices/lab_pin.sym} 1200 530 0 0 {name=l105 sig_type=std_logic lab=vss}
+T {dummy wire from the VCO} 1240 455 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 500 0 0 {name=C14 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1300 470 0 0 {name=l106 sig_type=std_logic lab=ginj}
+C {devices/lab_pin.sym} 1300 530 0 0 {name=l107 sig_type=std_logic lab=vss}
+T {injection gate wire} 1340 455 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 500 0 0 {name=C15 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1400 470 0 0 {name=l108 sig_type=std_logic lab=gdum}
+C {devices/lab_pin.sym} 1400 530 0 0 {name=l109 sig_type=std_logic lab=vss}
+T {dummy gate wire} 1440 455 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1500 500 0 0 {name=C16 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 1500 470 0 0 {name=l110 sig_type=std_logic lab=b0p}
+C {devices/lab_pin.sym} 1500 530 0 0 {name=l111 sig_type=std_logic lab=vss}
+T {bank wire} 1540 455 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 500 0 0 {name=C17 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 1600 470 0 0 {name=l112 sig_type=std_logic lab=b0n}
+C {devices/lab_pin.sym} 1600 530 0 0 {name=l113 sig_type=std_logic lab=vss}
+T {bank wire} 1640 455 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1700 500 0 0 {name=C18 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 1700 470 0 0 {name=l114 sig_type=std_logic lab=b1p}
+C {devices/lab_pin.sym} 1700 530 0 0 {name=l115 sig_type=std_logic lab=vss}
+T {bank wire} 1740 455 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 500 0 0 {name=C19 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 1800 470 0 0 {name=l116 sig_type=std_logic lab=b1n}
+C {devices/lab_pin.sym} 1800 530 0 0 {name=l117 sig_type=std_logic lab=vss}
+T {bank wire} 1840 455 0 0 0.15 0.15 {}

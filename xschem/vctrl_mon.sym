@@ -1,0 +1,36 @@
+v {xschem version=3.4.6 file_version=1.2}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+G {}
+V {}
+S {}
+E {}
+L 4 -100 -20 100 -20 {}
+L 4 -100 100 100 100 {}
+L 4 -100 -20 -100 100 {}
+L 4 100 -20 100 100 {}
+T {vctrl_mon} -40 -40 0 0 0.25 0.25 {}
+T {@name} -40 105 0 0 0.2 0.2 {}
+B 5 117.5 -2.5 122.5 2.5 {name=vdd dir=inout}
+L 4 100 0 120 0 {}
+T {vdd} 95 -6 0 1 0.15 0.15 {}
+B 5 117.5 17.5 122.5 22.5 {name=vss dir=inout}
+L 4 100 20 120 20 {}
+T {vss} 95 14 0 1 0.15 0.15 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=en dir=in}
+L 4 -120 0 -100 0 {}
+T {en} -95 -6 0 0 0.15 0.15 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=nbias dir=in}
+L 4 -120 20 -100 20 {}
+T {nbias} -95 14 0 0 0.15 0.15 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=vctrl dir=in}
+L 4 -120 40 -100 40 {}
+T {vctrl} -95 34 0 0 0.15 0.15 {}
+B 5 117.5 37.5 122.5 42.5 {name=hi dir=out}
+L 4 100 40 120 40 {}
+T {hi} 95 34 0 1 0.15 0.15 {}
+B 5 117.5 57.5 122.5 62.5 {name=lo dir=out}
+L 4 100 60 120 60 {}
+T {lo} 95 54 0 1 0.15 0.15 {}

@@ -1,0 +1,69 @@
+# bias_cgm
+
+The bias has two parts. A constant-gm core (a beta multiplier) sets nbias and pbias so that an NMOS of w=2u l=1u, or a PMOS of w=4u l=1u, carries about 10 uA. Its gm follows only the resistor R1, which is what the amplifiers and comparators need. A V/R reference then forces 0.5 vdd across the rppd resistor R4, so the current I = 0.5 vdd / R4 follows the supply and the resistor alone. PMOS copies of that current feed the VCO, the pump and the output buffer, and an NMOS mirror sinks the same current from the divider. Any block that multiplies such a current by an rppd resistor of its own (the pump's Icp x R, the output swing, the VCO and ILFD amplitudes) then sees only supply and resistor matching.
+
+## Ports
+
+| Port | Direction | Meaning |
+|---|---|---|
+| vdd, vss | supply | |
+| en | in | high turns the bias on; low pulls nbias to vss, pbias and the V/R gate to vdd, and stops the divider |
+| nbias | out | constant-gm NMOS gate voltage, 10 uA in w=2u l=1u |
+| pbias | out | constant-gm PMOS gate voltage, 10 uA in w=4u l=1u |
+| ivr_vco, ivr_cp, ivr_out | out | each sources 50 uA (a PMOS drain) into a diode-connected NMOS in the receiving block |
+| ivr_div | out | sinks 50 uA (an NMOS drain) from a diode-connected PMOS in ilfd_core |
+
+## Design
+
+| Part | Devices | Sizing |
+|---|---|---|
+| Core | M3 to M6, R1 | M4 is four times M3; R1 (rppd w=1u l=39u) was lengthened until M3 carried 10 uA at typical |
+| Start-up | M9 to M12 | M9 (w=0.3u l=10u) charges the kick node with under 1 uA; M12 pulls pbias down from the zero state; M10 clears kick once nbias is up, so the start-up draws nothing in operation |
+| Enable | M1, M2, M7, M8, M13, M14, M20, M28 | inverter and clamps; M13 and M14 cut the 12 uA divider |
+| Reference | R2, R3 | rppd w=0.5u l=95u each, vref = 0.5 vdd |
+| Amplifier | M15 to M19 | NMOS pair (w=8u l=0.5u, low Vgs at vref) with a 20 uA tail from nbias and a PMOS mirror load |
+| V/R | M21, R4 | M21 w=16u l=1u; R4 rppd w=2u l=93u (about 12 kOhm), trimmed to 50.0 uA at typical |
+| Outputs | M22 to M24; M25 to M27 | copies of M21; M25 is one fifth of M21 and M27 five times M26, so the divider sink costs 10 uA of extra supply current rather than 50 |
+
+The amplifier sees the V/R resistor on its mirror (diode) side and vref on its output side, so the PMOS stage closes the loop negatively. The dominant pole is the gate node of the five PMOS copies, and no compensation capacitor was needed.
+
+## Results
+
+From benches/bias.sp on the schematic. The V/R outputs feed diode-connected devices like those of the receiving blocks, nbias and pbias feed six NMOS and two PMOS loads with their drains at mid-rail, and en rises at 20 ns through 1 kOhm with a 50 ps edge. Start-up is the last time that ivr_cp, ivr_div or the nbias load current is more than 2% away from its final value.
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| ivr_vco, ivr_cp, ivr_out (uA) | 50.0 | 42.4 | 59.0 |
+| ivr_div (uA) | 50.3 | 41.3 | 62.2 |
+| nbias load, per w=2u l=1u (uA) | 10.2 | 11.6 | 10.3 |
+| pbias load, per w=4u l=1u (uA) | 9.6 | 11.2 | 9.3 |
+| Start-up from en (ns) | 37.8 | 33.0 | 30.5 |
+| Power, delivered V/R currents included (mW) | 0.305 | 0.264 | 0.373 |
+| Supply current before en (nA) | 3.9 | 66.5 | 0.9 |
+
+The V/R current moves with the rppd corner (wcs at slow, bcs at fast) and the supply, as intended. The pump's Icp x R against the loop filter's R stays at 1.91 to 2.21 V (see the charge pump note). Settling is well inside the 100 ns of the plan, and power is under its 0.4 mW at every corner.
+
+The same bench was run once at four crossings of the specification's ranges, with the configuration kept outside the project:
+
+| Crossing | ivr_cp (uA) | ivr_div (uA) | nbias load (uA) | Start-up (ns) |
+|---|---|---|---|---|
+| ss, 1.14 V, -40 C, passives wcs | 43.4 | 41.6 | 6.5 | 43.4 |
+| ff, 1.14 V, 125 C, passives bcs | 52.2 | 53.3 | 16.4 | 25.7 |
+| ss, 1.14 V, 125 C, passives bcs | 51.7 | 49.4 | 15.0 | 31.5 |
+| ff, 1.26 V, -40 C, passives wcs | 48.4 | 52.2 | 8.1 | 33.3 |
+
+The constant-gm current spans 6.5 to 16.4 uA over these crossings. That is expected of a constant-gm bias, and it is why no swing or bandwidth depends on it.
+
+## Runs
+
+| Run | Corners | Length | Transistors | CPU a corner |
+|---|---|---|---|---|
+| bias (benches/bias.sp) | typ, slow, fast, four crossings | 400 ns, 20 ps step, 0.1 ns maximum | 34 | 3 s |
+
+## Design failures met
+
+| Failure | Cause | Fix |
+|---|---|---|
+| nbias current 21 uA in the first cut | R1 of 24 um too short; the core runs near weak inversion, where the current falls slower than 1/R squared | R1 lengthened to 39 um in two steps |
+| nbias read 15% high against its own diode | the bench's load devices had their drains at vdd, so channel-length modulation raised them | load drains moved to mid-rail |
+| ivr_div 56 to 60 uA | the one-fifth leg M25 and the sink M27 sit at larger drain voltages than M21 and M26 | M25 narrowed to 2.8 um |

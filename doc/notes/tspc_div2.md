@@ -1,0 +1,64 @@
+# tspc_div2 and div16
+
+tspc_div2 is a true single-phase clock (TSPC) flip-flop with its inverted output fed back to its input, so q toggles on every rising clk edge. Three dynamic stages make it: stage 1 (M3 to M6) passes the inverse of qb while clk is low, stage 2 (M8 to M10) precharges b while clk is low and evaluates while it is high, and stage 3 (M11 to M13) drives qb while clk is high. An output inverter (M15, M16) gives q and drives the next stage's clock. div16 (spice/div16.spice) chains four of them; its first stage takes ilfd_buf's CMOS output at 3.84 to 4.0 GHz. One more stage halves ref into clk_ctrl and one halves fb into fb_half.
+
+Reset is static. With rst high, M14 holds qb high (so q low) and M7 holds a high, which keeps b discharged whenever clk is high, so stage 3's pull-down never fights M14; M6 cuts stage 1's pull-down. Whichever level clk stops at, q stays low with no dynamic node in the path. When rst falls, a follows qb low during the next clk low phase, and the first rising clk edge after release sends q high. The first q edge therefore comes on the first clk edge that follows release by more than a stage's setup time. In the bench, release comes half a clock period before a rising edge, and q1 rises on that edge at every corner. The setup time itself was not measured.
+
+## Ports
+
+| Port | Direction | Meaning |
+|---|---|---|
+| vdd, vss | supply | |
+| clk | in | CMOS clock; q toggles on its rising edge |
+| rst | in | high holds q low |
+| q | out | clk / 2, CMOS |
+
+div16 has the same ports, in the same order (vdd vss clk rst q); its q is clk / 16.
+
+## Design
+
+| Device | Size (W/L, um) | Reason |
+|---|---|---|
+| M3, M4 | PMOS 2/0.13 | stage 1 pull-up, two in series, so twice the NMOS |
+| M5, M6 | NMOS 1/0.13 | stage 1 pull-down and its reset block |
+| M8 | PMOS 1.5/0.13 | stage 2 precharge within half a clock |
+| M9, M10 | NMOS 1.5/0.13 | stage 2 evaluate, fast enough that b falls before M12 pulls qb |
+| M11 | PMOS 2/0.13 | stage 3 pull-up |
+| M12, M13 | NMOS 1.5/0.13 | stage 3 pull-down |
+| M15, M16 | PMOS 2/0.13, NMOS 1/0.13 | output inverter, drives the next stage's clock |
+| M7, M14 | PMOS 0.5/0.13 | reset holds of a and qb, with no fight |
+| M1, M2 | PMOS 0.5/0.13, NMOS 0.36/0.13 | reset inverter |
+| C1, C2, C3 | 2 fF, 2 fF, 0.5 fF | wire estimates on clk, q and qb |
+
+Each cell has 16 transistors; div16 has 64. All four div16 stages are the same cell. The later stages run at a half, a quarter and an eighth of the clock and could be smaller, but at 0.25 mA for the whole divider the saving is small, and one cell keeps one set of figures.
+
+## Results
+
+benches/div16.sp drives div16 through 150 Ohm with 30 ps edges at 4.2 GHz and loads q with the fb_half stage, one PFD flip-flop clock and 3 fF of wire. The clock runs through reset, which is released on a falling clock edge. The deck then sweeps the clock (4.0, 4.2, 4.6, 5.0, 5.5, 6.0, 6.5, 7.0, 7.5, 8.0, 9.0, 10 GHz, edges the smaller of 30 ps and a quarter period) and stops at the first frequency where the ratio is not 16. The supply current is div16's own, averaged over two output periods at 4.0 GHz; the loads have their own supply. All figures are from the schematic.
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| ratio at 4.2 GHz | 16 | 16 | 16 |
+| highest clock passed (GHz) | 7.0 | 5.0 | 9.0 |
+| first clock that failed (GHz) | 7.5 | 5.5 | 10 |
+| q during reset, clock running (uV) | 2.5 | 2.8 | 2.4 |
+| clk edges from release to the first q1 edge | 1 | 1 | 1 |
+| stage 1 delay, clk to q1 (ps) | 79 | 101 | 63 |
+| stage 2 delay, q1 to q2 (ps) | 97 | 136 | 71 |
+| stage 3 delay, q2 to q3 (ps) | 97 | 138 | 71 |
+| stage 4 delay, q3 to q (ps) | 107 | 152 | 79 |
+| div16 clk to q, the loop's feedback delay (ps) | 381 | 526 | 284 |
+| supply current at 4.0 GHz (mA) | 0.246 | 0.228 | 0.264 |
+| clk input charge per rising edge, as capacitance (fF) | 11.4 | 11.1 | 11.8 |
+
+The first stage toggles at 5.0 GHz at the slow corner, 19% above the 4.2 GHz it must reach. Stages 2 to 4 are slower than stage 1 because each drives a whole stage's clock input, where stage 1's clock comes from a stiff source; stage 4 also drives the loads. Delays are measured at mid-rail between matching rising edges in steady state, 32 clock cycles after release. The input capacitance is the charge that the clock source delivers over one rising half period, divided by vdd: it is the load that ilfd_buf sees, the 2 fF wire estimate included.
+
+## Runs
+
+| Run | Corner | Length | Transistors | CPU time |
+|---|---|---|---|---|
+| div16, 4.2 GHz run and sweep | typ | 14.5 ns at 4.8 ps steps, then 9 sweep runs of 60 clock periods at 50 steps a period | 114 | 1 min 55 s |
+| same | slow | same, 5 sweep runs | 114 | 1 min 3 s |
+| same | fast | same, 12 sweep runs | 114 | 2 min 38 s |
+
+Run it with `signoff sim benches/dividers.toml div16 --corner CORNER`.

@@ -1,0 +1,54 @@
+# vctrl_mon
+
+The monitor is two comparators against an rppd ladder across the supply. The ladder is three resistors of the same width in the ratio 4:5:4, so its taps sit at 4/13 = 0.308 vdd (low_ref) and 9/13 = 0.692 vdd (high_ref). hi goes high when vctrl is above high_ref and lo when vctrl is below low_ref. Each comparator is a five-transistor amplifier followed by two inverters, so both outputs are CMOS.
+
+## Ports
+
+| Port | Direction | Meaning |
+|---|---|---|
+| vdd, vss | supply | |
+| en | in | high enables; low cuts the ladder and the tails and holds hi and lo low |
+| nbias | in | constant-gm NMOS bias |
+| vctrl | in | control voltage |
+| hi | out | high when vctrl > 0.69 vdd |
+| lo | out | high when vctrl < 0.31 vdd |
+
+## Design
+
+The high comparator has an NMOS pair, since its inputs sit near 0.69 vdd. The low comparator has a PMOS pair, since an NMOS pair would have no tail headroom near 0.31 vdd. Its PMOS tail bias comes from a 5 uA NMOS leg on nbias into a local PMOS diode, so only nbias is needed.
+
+| Part | Devices | Sizing |
+|---|---|---|
+| Ladder | R1, R2, R3, M3, M4, M30 | rppd w=0.5u, l = 80u, 100u, 80u (about 137 kOhm); switches at both ends, and M30 grounds the ladder when disabled |
+| High comparator | M5 to M13, M26, M27 | 7.5 uA tail (w=1.5u l=1u on nbias), NMOS pair 4u/0.5u, PMOS mirror 2u/1u |
+| Low comparator | M14 to M25, M28, M29 | 5 uA bias leg, 7.5 uA PMOS tail, PMOS pair 8u/0.5u, NMOS mirror 1u/1u |
+| Inverters | M12, M13, M24, M25 | the first inverter of each comparator is skewed to switch near the amplifier's balanced output level (about 0.6 V high side, about 0.4 V low side), so the threshold carries no systematic offset |
+
+## Results
+
+From benches/vctrl_mon.sp on the schematic: vctrl ramps from 0.1 vdd to 0.95 vdd and back at 0.1 V/us through 1 kOhm, bias_cgm supplies nbias, and each output drives 5 fF. A threshold is vctrl when the output crosses vdd/2, as a share of vdd.
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| hi sets, vctrl rising | 0.690 | 0.696 | 0.688 |
+| hi clears, vctrl falling | 0.688 | 0.694 | 0.686 |
+| lo clears, vctrl rising | 0.308 | 0.310 | 0.307 |
+| lo sets, vctrl falling | 0.305 | 0.307 | 0.305 |
+| Supply current, ladder included (uA) | 26.6 | 26.5 | 30.4 |
+| Supply current disabled (nA) | 2.5 | 34.5 | 1.2 |
+| Highest hi or lo disabled (mV) | 0.0001 | 0.0009 | 0.0001 |
+
+The comparators draw about 18 uA and the ladder about 9 uA at typical. The 2 to 4 mV between the two directions is the ramp times the comparator delay, not hysteresis. The bench was also run once at two crossings with a configuration kept outside the project. At ss, 1.14 V, -40 C with wcs passives the thresholds were 0.688 to 0.690 and 0.304 to 0.308, with 17 uA. At ff, 1.14 V, 125 C with bcs passives they were 0.698 to 0.699 and 0.308 to 0.310, with 41 uA, and the disabled monitor leaked 0.41 uA.
+
+## Runs
+
+| Run | Corners | Length | Transistors | CPU a corner |
+|---|---|---|---|---|
+| vctrl_mon (benches/vctrl_mon.sp) | typ, slow, fast, two crossings | 22.5 us, 2 ns maximum step | 92 | 17 s |
+
+## Design failures met
+
+| Failure | Cause | Fix |
+|---|---|---|
+| hi switched at 0.647 vdd in the first cut | the first inverter after the NMOS-pair stage had a strong NMOS, so it switched near 0.4 V, below the level the stage can reach when low (its tail, about 0.45 V); the stage then needed 45 mV of input to get there | inverter skewed the other way (strong PMOS), and the input pair swapped so that two inverters give the right sense |
+| 36 uA drawn while disabled, with vctrl at 1.0 V | with its tail off, the high comparator's tail node let current pass from the load mirror through both input devices into the clamp on its output, because the floating references left the second input device on | M30 grounds the ladder when disabled, which turns that input device off; disabled current is now 1 to 35 nA at the three corners |
