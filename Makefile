@@ -55,10 +55,11 @@ ilfd-sweep: venv netlists
 # Measure pump currents and PFD reset at typical
 pump-bench: venv netlists
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/pump.toml pump_iv --corner typ
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/dividers.toml pfd --corner typ
 
 # Run the loop bench from a vmid preset at slow
 loop-vmid: venv netlists
-	LOOP_PRESET=vmid PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) loop --corner slow
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/loop.toml loop_vmid --corner slow
 
 # Close the loop on a behavioural oscillator and dividers
 loop-behavioural: venv netlists

@@ -36,13 +36,12 @@ def band_count(frequency_hz, reference_hz=REFERENCE_HZ):
     return math.floor(frequency_hz / RATIO * window)
 
 
-def search_band(frequencies, reference_hz=REFERENCE_HZ):
+def search_band(frequencies, reference_hz=REFERENCE_HZ, ascending=True):
     """Binary search from the MSB, then the nearer of the bracketing pair."""
     bands = len(frequencies)
     bits = bands.bit_length() - 1
     if bands != 1 << bits or bands < 2:
         raise ValueError("band count must be a power of two")
-    ascending = frequencies[-1] > frequencies[0]
     target = WINDOW_COUNT_CYCLES * 2
 
     def slow(code):
@@ -131,6 +130,24 @@ def first_offset(reference_edges, feedback_edges, after):
     return feedback - reference
 
 
+class LazyBank:
+    """Band frequencies measured only when the search asks for them."""
+
+    def __init__(self, measure_band, count):
+        self.measure_band = measure_band
+        self.count = count
+
+    def __len__(self):
+        return self.count
+
+    def __getitem__(self, code):
+        if code < 0:
+            code += self.count
+        if not 0 <= code < self.count:
+            raise IndexError(code)
+        return self.measure_band(code)
+
+
 class Bench:
     def __init__(self):
         self.header = os.environ["SIGNOFF_HEADER"]
@@ -139,11 +156,13 @@ class Bench:
         self.corner = os.environ.get("SIGNOFF_CORNER", "typ")
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.vmid = self.vdd / 2
-        self.preset = os.environ.get("LOOP_PRESET", "target")
+        self.preset = "vmid" if "--preset=vmid" in sys.argv[1:] else "target"
         self.run_ns = float(os.environ.get("LOOP_RUN_NS", "570"))
 
     def includes(self):
-        lines = [f".include {self.header}", f".include {self.netlist}"]
+        # Take kit cells that no leaf uses from the kit's own library
+        kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+        lines = [f".include {self.header}", f".include {self.netlist}", f".include {kit}"]
         for name in ("div16", "curlew_analog"):
             lines.append(f".include {ROOT}/spice/{name}.spice")
         return "\n".join(lines)
@@ -202,6 +221,8 @@ vdd vdd 0 {self.vdd}
 {self.level_sources({"en": 1})}
 v_vctrl vctrl_drive 0 {self.vmid}
 r_vctrl vctrl_drive vctrl 100
+* Hold vctrl as the filter's C2 does; without it the operating point fails at fast
+c_vctrl vctrl 0 0.5p
 xbias vdd 0 en nbias pbias ivr_vco ivr_div ivr_cp ivr_out bias_cgm
 xvco vdd 0 en vctrl band3 band2 band1 band0 vco_p vco_n ivr_vco vco_core
 xcoil_vco vco_p vco_n vdd coil_vco
@@ -212,7 +233,7 @@ xilfd vdd 0 en vco_p vco_n ilfd_p ilfd_n ilfd_ct div_band1 div_band0 ivr_div ilf
 xcoil_ilfd ilfd_p ilfd_n ilfd_ct coil_ilfd
 xilfd_buf vdd 0 en ilfd_p ilfd_n div_clk ilfd_buf
 xdiv16 vdd 0 div_clk 0 fb div16
-.ic v(vco_p)={self.vdd + 0.1} v(vco_n)={self.vdd - 0.1}
+.ic v(vco_p)={self.vdd + 0.02} v(vco_n)={self.vdd - 0.02}
 .control
 set num_threads=1
 {chr(10).join(runs)}
@@ -254,7 +275,7 @@ xana vdd 0 en ref band3 band2 band1 band0 div_band1 div_band0 trim2 trim1 trim0
 cclkp clkp 0 150f
 cclkn clkn 0 150f
 cfb fb 0 5f
-.ic v(vctrl)={vctrl} v(xana.xfilter.zero)={vctrl} v(xana.vco_p)={self.vdd + 0.1} v(xana.vco_n)={self.vdd - 0.1}
+.ic v(vctrl)={vctrl} v(xana.xfilter.zero)={vctrl} v(xana.vco_p)={self.vdd + 0.02} v(xana.vco_n)={self.vdd - 0.02}
 .control
 set num_threads=1
 save v(xana.ref_int) v(xana.fb_int) v(clkp) v(clkn) i(vdd) v(vctrl)
@@ -280,16 +301,21 @@ wrdata {name}.txt v(xana.ref_int) v(xana.fb_int) v(clkp) v(clkn) i(vdd) v(vctrl)
         started = clock.time()
 
         # Find the band at vmid as the logic will
-        bands = list(range(16))
-        at_vmid = self.frequencies("bands", [(b, self.vmid) for b in bands])
-        band = search_band(at_vmid)
+        at_vmid = {}
+
+        def probe(code):
+            if code not in at_vmid:
+                at_vmid[code] = self.frequencies(f"band{code}", [(code, self.vmid)])[0]
+            return at_vmid[code]
+
+        band = search_band(LazyBank(probe, 16))
         print(f"loop: band {band} ({at_vmid[band] / 1e9:.4f} GHz at vmid)", file=sys.stderr)
 
         # Find vctrl for the target on that band
         if self.preset == "vmid":
             vctrl = self.vmid
         else:
-            trial = [self.vmid - 0.12, self.vmid + 0.12, self.vmid - 0.24, self.vmid + 0.24]
+            trial = [self.vmid - 0.12, self.vmid + 0.12]
             tuned = self.frequencies("tuning", [(band, v) for v in trial])
             points = [(self.vmid, at_vmid[band])] + list(zip(trial, tuned))
             vctrl = solve_vctrl(points)
@@ -299,8 +325,7 @@ wrdata {name}.txt v(xana.ref_int) v(xana.fb_int) v(clkp) v(clkn) i(vdd) v(vctrl)
         print(f"loop: preset vctrl {vctrl:.4f} V", file=sys.stderr)
 
         # Measure the natural feedback phase up to the PFD release
-        lead = self.loop_deck("phase", band, vctrl, 0.0, 20e-9)
-        self.simulate("phase", lead)
+        self.simulate("phase", self.loop_deck("phase", band, vctrl, 0.0, 20e-9))
         reference, feedback = self.edges(self.waves("phase"))
         natural = first_offset(reference, feedback, PHASE_STEP_AT + PERIOD / 2)
         wanted = PHASE_ERROR_RAD / (2 * math.pi) * PERIOD
@@ -317,6 +342,8 @@ wrdata {name}.txt v(xana.ref_int) v(xana.fb_int) v(clkp) v(clkn) i(vdd) v(vctrl)
         first = first_offset(reference, feedback, PHASE_STEP_AT + PERIOD / 2)
 
         # Judge the last 20 reference cycles
+        if len(offsets) < SETTLE_CYCLES + 1 or len(reference) < SETTLE_CYCLES + 1:
+            raise ValueError(f"only {len(offsets)} compared cycles, too few to judge")
         window_start = reference[-SETTLE_CYCLES - 1]
         window_stop = reference[-1]
         t = data["time"]
@@ -327,6 +354,7 @@ wrdata {name}.txt v(xana.ref_int) v(xana.fb_int) v(clkp) v(clkn) i(vdd) v(vctrl)
         figures = {
             "wander_ps": measure.wander(offsets, SETTLE_CYCLES) * 1e12,
             "freq_error_ppm": abs(measure.ppm_error(vco, TARGET_HZ)),
+            "freq_offset_ppm": measure.ppm_error(vco, TARGET_HZ),
             "power_mw": power * 1e3,
             "swing_vppd": swing,
             "band": band,

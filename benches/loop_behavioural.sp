@@ -39,7 +39,6 @@ set num_threads=1
 tran 1p 600n 0 10p
 meas tran vctrl_start find v(vctrl) at=20n
 meas tran vctrl_end avg v(vctrl) from=520n to=600n
-meas tran offset_ps avg v(up) from=520n to=600n
 set wr_singlescale
 set wr_vecnames
 wrdata loop_behavioural.txt v(ref) v(fb) v(vctrl)

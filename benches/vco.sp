@@ -1,15 +1,15 @@
 VCO bench: band coverage, overlap and gain
 
-* supplies, split to read each block's current
+* split the supplies to read each block's current
 vddv vdd_vco 0 {vdd}
 vddb vdd_buf 0 {vdd}
 vddi vdd_bias 0 {vdd}
 
-* stand-ins for the bias_cgm outputs ivr_vco and ivr_out
+* stand in for the bias_cgm outputs ivr_vco and ivr_out
 ivco vdd_bias ivr_vco dc 50u
 ibuf vdd_bias ivr_buf dc 50u
 
-* enable, band bits and vctrl through source resistors
+* drive enable, band bits and vctrl through source resistors
 ven en_s 0 {vdd}
 ren en_s en 1k
 vb3 b3_s 0 0
@@ -22,21 +22,31 @@ vb0 b0_s 0 0
 rb0 b0_s band0 1k
 vctl vctrl_s 0 0.3
 rctl vctrl_s vctrl 1k
-* stands in for the loop filter's C2
+* stand in for the loop filter's C2
 cctl vctrl 0 0.5p
 
-* oscillator, coil and output buffer into 150 fF a side
+* load the oscillator with the output buffer, 150 fF a side
 xvco vdd_vco 0 en vctrl band3 band2 band1 band0 outp outn ivr_vco vco_core
 xl outp outn vdd_vco coil_vco
 xbuf vdd_buf 0 en outp outn clkp clkn ivr_buf cml_buf
 cclkp clkp 0 150f
 cclkn clkn 0 150f
 
-* stand in for ilfd_core's inj and injb inputs until that cell is in the bench
-cinj outp 0 15f
-cinjb outn 0 15f
+* load the tank with the divider and its buffer, as in the loop
+vddd vdd_div 0 {vdd}
+* stand in for the bias_cgm output ivr_div
+idiv ivr_div 0 dc 50u
+vd1 d1_s 0 0
+rd1 d1_s div_band1 1k
+vd0 d0_s 0 0
+rd0 d0_s div_band0 1k
+xdiv vdd_div 0 en outp outn div_p div_n div_ct div_band1 div_band0 ivr_div ilfd_core
+xldiv div_p div_n div_ct coil_ilfd
+xdivbuf vdd_div 0 en div_p div_n div_clk ilfd_buf
+* stand in for the clock input of div16
+cdivclk div_clk 0 11f
 
-* kick the tank: 40 mV across the coil starts a current of about 8 mA
+* kick the tank: 40 mV across the coil starts about 13 mA in it
 .ic v(outp)={vdd+0.02} v(outn)={vdd-0.02}
 
 .option method=trap
@@ -86,6 +96,21 @@ while b < 16
     alter vb2 dc = $&v2
     alter vb1 dc = $&v1
     alter vb0 dc = $&v0
+    * set the divider code from the map() reset table
+    let dcode = 0
+    if b < 13
+      let dcode = 1
+    end
+    if b < 10
+      let dcode = 2
+    end
+    if b < 6
+      let dcode = 3
+    end
+    let d1 = floor(dcode/2)*vsup
+    let d0 = (dcode - 2*floor(dcode/2))*vsup
+    alter vd1 dc = $&d1
+    alter vd0 dc = $&d0
     tran 1p $&tstop 0 2p
     let vd = v(outp)-v(outn)
     let vb = v(clkp)-v(clkn)
@@ -141,6 +166,8 @@ while j < 2
   alter vb2 dc = 0
   alter vb1 dc = 0
   alter vb0 dc = 0
+  alter vd1 dc = $&vsup
+  alter vd0 dc = 0
   tran 1p $&tstop 0 2p
   let vd = v(outp)-v(outn)
   let m_t1 = -1

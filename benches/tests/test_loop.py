@@ -37,12 +37,28 @@ def test_search_keeps_the_nearest_band(wanted):
 @pytest.mark.parametrize("wanted", [0, 4, 8, 12, 15])
 def test_search_on_a_falling_bank(wanted):
     frequencies = list(reversed(bank(8.0e9 - (15 - wanted) * STEP - 10e6)))
-    assert loop.search_band(frequencies) == wanted
+    assert loop.search_band(frequencies, ascending=False) == wanted
 
 
 def test_search_takes_the_upper_band_when_nearer():
     frequencies = bank(8.0e9 - 5 * STEP - 60e6)
     assert loop.search_band(frequencies) == 6
+
+
+def test_search_probes_only_the_visited_bands():
+    frequencies = bank(8.0e9 - 9 * STEP + 10e6)
+    visited = []
+
+    class Bank:
+        def __len__(self):
+            return 16
+
+        def __getitem__(self, code):
+            visited.append(code)
+            return frequencies[code]
+
+    assert loop.search_band(Bank()) == 9
+    assert len(set(visited)) <= 5
 
 
 def test_search_rejects_a_bank_of_odd_size():

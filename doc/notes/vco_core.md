@@ -87,7 +87,7 @@ doc/vco_tuning.png draws these curves; benches/plot_vco.py made it from the run 
 
 ## Start-up
 
-The bench starts each run from `.ic v(outp)={vdd+0.02} v(outn)={vdd-0.02}`: the operating point holds 40 mV across the coil, about 8 mA flows in it, and releasing it rings the tank near its final amplitude, so 1.5 ns of start-up is enough. To check that the oscillator starts by itself rather than carrying the kick, a scratch copy of the deck ran bands 0 and 15 at the slow corner from a 2 mV kick with 8 ns of start-up: band 0 grew to 0.19 V a side. The frequencies agreed with the full run within 0.02%, except band 0 at 0.6 and 0.9 V, which read 0.17% (12 MHz) higher: band 0 has the lowest Q and its amplitude is still settling 1.5 ns after the kick. That error lowers the top of band 0, so it can only understate the overlap; f_low agreed within 0.003%. Kvco at band 8 read 300 against 307 MHz/V, a 1.4 MHz difference between the two runs. A second scratch copy with en held low printed no figures: every run reported that the band did not oscillate.
+The bench starts each run from `.ic v(outp)={vdd+0.02} v(outn)={vdd-0.02}`: the operating point holds 40 mV across the coil, about 13 mA flows in it, and releasing it rings the tank near its final amplitude, so 1.5 ns of start-up is enough. To check that the oscillator starts by itself rather than carrying the kick, a scratch copy of the deck ran bands 0 and 15 at the slow corner from a 2 mV kick with 8 ns of start-up: band 0 grew to 0.19 V a side. The frequencies agreed with the full run within 0.02%, except band 0 at 0.6 and 0.9 V, which read 0.17% (12 MHz) higher: band 0 has the lowest Q and its amplitude is still settling 1.5 ns after the kick. That error lowers the top of band 0, so it can only understate the overlap; f_low agreed within 0.003%. Kvco at band 8 read 300 against 307 MHz/V, a 1.4 MHz difference between the two runs. A second scratch copy with en held low printed no figures: every run reported that the band did not oscillate.
 
 ## Runs
 
@@ -95,8 +95,8 @@ Each transient is 7.7 ns with a 2 ps largest step (over 50 steps a cycle at 8.7 
 
 | Run | Corner | Length | CPU time |
 |---|---|---|---|
-| vco bench, signoff/curlew.toml | typ | 50 transients of 7.7 ns | 255 s |
-| vco bench, signoff/curlew.toml | slow | 50 transients of 7.7 ns | 226 s |
+| vco bench, signoff/curlew.toml | typ | 50 transients of 7.7 ns | 257 s |
+| vco bench, signoff/curlew.toml | slow | 50 transients of 7.7 ns | 250 s |
 | vco bench, signoff/curlew.toml | fast | 50 transients of 7.7 ns | 256 s |
 | start-up from a 2 mV kick, scratch copy | slow | 8 transients of 14.2 ns | 73 s |
 | en held low, scratch copy | typ | 5 transients of 7.7 ns | 19 s |
