@@ -57,9 +57,10 @@ pump-bench: venv netlists
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/pump.toml pump_iv --corner typ
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/dividers.toml pfd --corner typ
 
-# Run the loop bench from a vmid preset at slow
+# Run the loop bench from vmid presets at slow
 loop-vmid: venv netlists
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/loop.toml loop_vmid --corner slow
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/loop.toml loop_vmid_off --corner slow
 
 # Close the loop on a behavioural oscillator and dividers
 loop-behavioural: venv netlists

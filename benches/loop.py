@@ -157,6 +157,8 @@ class Bench:
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.vmid = self.vdd / 2
         self.preset = "vmid" if "--preset=vmid" in sys.argv[1:] else "target"
+        steps = [a.split("=", 1)[1] for a in sys.argv[1:] if a.startswith("--band-step=")]
+        self.band_step = int(steps[0]) if steps else 0
         self.run_ns = float(os.environ.get("LOOP_RUN_NS", "570"))
 
     def includes(self):
@@ -309,6 +311,9 @@ wrdata {name}.txt v(xana.ref_int) v(xana.fb_int) v(clkp) v(clkn) i(vdd) v(vctrl)
             return at_vmid[code]
 
         band = search_band(LazyBank(probe, 16))
+        if self.band_step:
+            band = min(max(band + self.band_step, 0), 15)
+            probe(band)
         print(f"loop: band {band} ({at_vmid[band] / 1e9:.4f} GHz at vmid)", file=sys.stderr)
 
         # Find vctrl for the target on that band

@@ -23,7 +23,25 @@ Each leaf is an xschem schematic in xschem/, with the reason for each device's s
 
 Every figure below comes from the schematic (no block is drawn yet) and names the run that made it. Rows still open are in signoff/pending, which CI prints.
 
-RESULTS_TABLE
+| Row | Limit | typ | slow | fast | Status | Run |
+|---|---|---|---|---|---|---|
+| vco_cover_low | at most 7.68 GHz | 7.127 | 6.868 | 7.398 | met | vco bench, `signoff sim signoff/curlew.toml vco`, schematic |
+| vco_cover_high | at least 8.0 GHz | 8.410 | 8.178 | 8.625 | met | vco bench, as above |
+| vco_band_overlap | at least 30 % | 76.9 | 57.2 | 91.7 | met | vco bench, as above |
+| lock_typ | at most 10 ps wander | 3.89 | | | met | loop bench, `make lock`, schematic |
+| lock | at most 10 ps wander | 3.89 | 2.31 | 5.21 | met | loop bench, `signoff sim signoff/curlew.toml loop --corner CORNER`, schematic |
+| lock_8g0 | at most 100 ppm | 50.4 | 25.4 | 71.7 | met | loop bench, as above |
+| power | at most 35 mW at typ | 11.47 | | | met | loop bench, as above |
+| output_swing | at least 0.6 V ppd | 0.721 | 0.556 | 0.833 | slow missed with the first output tail, since raised (see below) | loop bench, as above |
+| divider_margin | at least 1.5 % | | | | open: no vcodiv bench yet | |
+| ref_spur, ref_spur_mismatch | at most -40 dBc | | | | open: no spur bench yet | |
+| static_phase_error (stretch) | under 25 ps | | | | not measured | |
+| cold_lock, relock, bandwidth, peaking | 12 us, 1.5 us, 3 to 5 MHz, 1.5 dB | | | | open: no model yet | |
+| jitter, jitter_stretch | 1.5 ps, 1.2 ps | | | | open: no noise bench yet | |
+| model_agreement | at most 20 % | | | | open: no model yet | |
+| logic_bench, logic_reset, flow_* | 0 failures, 0 unknowns, slack at least 0, 0 violations | | | | open: no logic yet | |
+
+The loop rows above come from runs of 2026-12-20 with the output buffer's first 80:1 tail. At slow it gave 0.556 V ppd, so the tail was raised to 124:1; a probe of the VCO and buffer at slow with the real bias then gave 0.708 V ppd. The CI run of `signoff run` measures every loop row again with the raised tail. Other block results (ILFD locking range 20 to 24% at typ and at least 11.3% at slow, pump mismatch under 0.5%, PFD reset 0.33 to 0.64 ns, divider to 5 GHz at slow) are in doc/notes/.
 
 ## Using it
 
