@@ -85,8 +85,9 @@ that is still on signoff/pending.
      - The loop bench did not settle in 0.7 us from vmid presets.
      - medium
      - The loop bench presets vctrl for the target from a short VCO run, so only the 0.5 rad step settles.
-     - The loop bench run once at slow with LOOP_PRESET=vmid (doc/notes/loop.md) must show wander over
-       10 ps.
+     - The loop bench run once at slow from a vmid preset (make loop-vmid, doc/notes/loop.md). From the
+       kept band it did not miss (0.51 ps), since that band lies within 5 MHz of 8.0 GHz at vmid; from
+       the band below it is recorded in the same note.
      - now
    * - 10
      - A PFD of kit flip-flops resets in 0.45 to 0.7 ns, not 150 ps.
@@ -113,7 +114,9 @@ that is still on signoff/pending.
      - The PFD is released by its own retimed reset on the falling reference edge after the dividers'
        release, so its first comparison pairs the next reference edge with the next feedback edge.
      - curlew_analog's two retiming flip-flops; the loop bench releases the dividers and the PFD this way
-       in every run. A short transistor bench of the exit itself, and the model's state through it.
+       in every run, and its release run reads the first feedback edge 0.66 to 1.2 ns after the reference
+       (1.0 to 1.9 rad, a lag, as the PFD sees it). That offset is larger than the 0.5 rad in the time
+       budget, so the model's relock must start from it. A short transistor bench of the exit itself.
      - retiming now, exit bench later
    * - 14
      - The lock window (0.19 vdd either side of vmid) leaves no room for temperature drift after a search

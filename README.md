@@ -51,7 +51,7 @@ On a fresh machine two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make lock` | netlists the schematics, makes the Python environment and runs the closed-loop transistor bench at typical through `signoff sim` (about 25 minutes) |
+| `make lock` | netlists the schematics, makes the Python environment and runs the closed-loop transistor bench at typical through `signoff sim` (about 50 minutes of one core) |
 | `make test` | netlists the schematics, makes the Python environment and runs the tests |
 
 Other targets:
