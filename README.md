@@ -32,7 +32,7 @@ Every figure below comes from the schematic (no block is drawn yet) and names th
 | lock | at most 10 ps wander | 3.89 | 2.31 | 5.21 | met | loop bench, `signoff sim signoff/curlew.toml loop --corner CORNER`, schematic |
 | lock_8g0 | at most 100 ppm | 50.4 | 25.4 | 71.7 | met | loop bench, as above |
 | power | at most 35 mW at typ | 11.47 | | | met | loop bench, as above |
-| output_swing | at least 0.6 V ppd | 0.721 | 0.556 | 0.833 | slow missed with the first output tail, since raised (see below) | loop bench, as above |
+| output_swing | at least 0.6 V ppd | 0.721 | 0.556 | 0.833 | open: missed at slow | loop bench, as above |
 | divider_margin | at least 1.5 % | | | | open: no vcodiv bench yet | |
 | ref_spur, ref_spur_mismatch | at most -40 dBc | | | | open: no spur bench yet | |
 | static_phase_error (stretch) | under 25 ps | | | | not measured | |
@@ -41,7 +41,7 @@ Every figure below comes from the schematic (no block is drawn yet) and names th
 | model_agreement | at most 20 % | | | | open: no model yet | |
 | logic_bench, logic_reset, flow_* | 0 failures, 0 unknowns, slack at least 0, 0 violations | | | | open: no logic yet | |
 
-The loop rows above come from runs of 2026-12-20 with the output buffer's first 80:1 tail. At slow it gave 0.556 V ppd, so the tail was raised to 124:1; a probe of the VCO and buffer at slow with the real bias then gave 0.708 V ppd. The CI run of `signoff run` measures every loop row again with the raised tail. Other block results (ILFD locking range 20 to 24% at typ and at least 11.3% at slow, pump mismatch under 0.5%, PFD reset 0.33 to 0.64 ns, divider to 5 GHz at slow) are in doc/notes/.
+The loop rows above come from runs of 2026-12-20 (doc/notes/loop.md). The VCO rows come from a run with the output buffer's tail at 124:1, a change that was then taken back because the ILFD lost lock at slow in the loop with it (doc/notes/cml_buf.md); with the committed 80:1 tail the vco bench was run with the ILFD load at typical only (7.136 to 8.423 GHz, 77% overlap), and at slow and fast with capacitors standing in for the ILFD (6.885 to 8.210 and 7.426 to 8.665 GHz, 58% and 90%). The output swing at slow stays open. Other block results (ILFD locking range 20 to 24% at typ and at least 11.3% at slow, pump mismatch under 0.5%, PFD reset 0.33 to 0.64 ns, divider to 5 GHz at slow) are in doc/notes/.
 
 ## Using it
 

@@ -15,7 +15,7 @@ The behavioural form of the loop (benches/loop_behavioural.sp, `make loop-behavi
 
 ## Results
 
-These runs were made with `signoff sim signoff/curlew.toml loop --corner CORNER` (fast through a copy of that configuration) on the schematics, before the output buffer's tail was raised from 80:1 to 124:1 (see the cml_buf note). The rows' figures of record come from the CI run of `signoff run`, which uses the raised tail.
+These runs were made with `signoff sim signoff/curlew.toml loop --corner CORNER` (fast through a copy of that configuration) on the schematics, with the output buffer's 80:1 tail, as committed.
 
 | Figure | typ | slow | fast | Row |
 |---|---|---|---|---|
@@ -30,13 +30,13 @@ These runs were made with `signoff sim signoff/curlew.toml loop --corner CORNER`
 | static offset, fb - ref at the PFD (ps) | -88.6 | -115.6 | -64.5 | |
 | vctrl at the end (V) | 0.665 | 0.600 | 0.699 | |
 
-The loop settles in about 200 ns from the 0.5 rad error (doc/lock_transient.png, typ run above). Two things stand out. The feedback sits 90 to 115 ps ahead of the reference in lock, so the pump's down current is working against a longer up pulse every cycle, and vctrl carries about 60 mV peak to peak of reference-rate ripple at typical. A ripple of that size points at a reference spur near -35 dBc with Kvco of 300 MHz/V, so the spur and static phase error rows (pump bench, not built yet) will need the pump's dynamic mismatch found and fixed first. The frequency error is not yet zero after 550 ns because the filter zero's tail is still moving vctrl.
+The loop settles in about 200 ns from the 0.5 rad error (doc/lock_transient.png, typ run above). Two things stand out. The feedback sits 65 to 115 ps ahead of the reference in lock, so the pump's down current is working against a longer up pulse every cycle, and vctrl carries about 60 mV peak to peak of reference-rate ripple at typical. A ripple of that size points at a reference spur near -35 dBc with Kvco of 300 MHz/V, so the spur and static phase error rows (pump bench, not built yet) will need the pump's dynamic mismatch found and fixed first. The frequency error is not yet zero after 550 ns because the filter zero's tail is still moving vctrl.
 
 The first feedback edge after div16's release lands 0.66 to 1.2 ns after the reference at the PFD, which is 1.0 to 1.9 rad, not the 0.5 rad the time budget assumes for a relock. The PFD reads it as the lag it is (it is released on the falling reference edge), but the relock row of the model must start from this offset.
 
 ## The bench shown able to miss
 
-With vctrl preset at vmid instead (`make loop-vmid`, bench loop_vmid of benches/loop.toml, slow), the wander was 0.51 ps and the frequency error -1.6 ppm: the search kept band 14, which lies within 5 MHz of 8.0 GHz at vmid at the slow corner, so the vmid preset was nearly right and the bench did not miss. The same target then reached for from the band below (bench loop_vmid_off, `--band-step=-1`, vmid preset, about 80 MHz from 8.0 GHz) gave VMID_OFF.
+With vctrl preset at vmid instead (`make loop-vmid`, bench loop_vmid of benches/loop.toml, slow), the wander was 0.51 ps and the frequency error -1.6 ppm: the search kept band 14, which lies within 5 MHz of 8.0 GHz at vmid at the slow corner, so the vmid preset was nearly right and the bench did not miss. The same target then reached for from the band below (bench loop_vmid_off, `--band-step=-1`, vmid preset, about 80 MHz from 8.0 GHz) was run with the output buffer's tail raised to 124:1 and missed by far (675 ps of wander, -8754 ppm), but for another reason: the ILFD lost lock after the release (the cml_buf note), so the feedback no longer followed the VCO, which ended 0.9% slow with vctrl at 0.86 V. The vmid case with a real band residual has not been shown to miss on its own.
 
 ## Run cost
 
