@@ -30,7 +30,7 @@ The input pair and its coupling load each tank node with roughly 35 fF, which is
 
 The tail was sized in the vco bench, which feeds ivr from an ideal 50 uA source. In the loop, bias_cgm gives 42.4 uA at the slow corner (rppd at wcs and 1.14 V), so the tail falls to 3.4 mA and the loop bench at slow read 0.556 V ppd in band 14, under the 0.6 V row. The load resistors follow the rppd corner too, but the 150 fF load and the pair's incomplete switching keep the swing below I x R, so it falls with the current.
 
-Raising the tail to 124:1 gave 0.708 V ppd in a probe at slow (VCO in band 14 at 0.583 V, real bias_cgm, ILFD load, 4.5 ns), against 0.657 V with 104:1. In the whole loop at slow, though, the ILFD then lost lock after the dividers' release: the feedback came every 4.5 ns instead of 4 ns with the VCO at 8.0 GHz, in the release run of the loop bench at slow during CI and in the loop_vmid_off run. The likely cause, not yet shown by a run of its own, is that the larger tail loads the VCO tank through the pair while the VCO's swing at slow is already its smallest, so the injection falls below what the divider needs. The tail is back at 80:1 and the output_swing row stays open at slow. The fix needs the divider's margin against the real VCO swing (the vcodiv bench) and a buffer that draws more current without more input load, such as a smaller pair behind a pre-amplifier.
+Raising the tail to 124:1 gave 0.708 V ppd in a probe at slow (VCO in band 14 at 0.583 V, real bias_cgm, ILFD load, 4.5 ns), against 0.657 V with 104:1. In the whole loop at slow, though, the ILFD then lost lock after the dividers' release: the feedback came every 4.5 ns instead of 4 ns with the VCO at 8.0 GHz, in the loop bench at slow during a CI run of that version (the feedback's first edge came 2.4 ns after the release, the PFD started a cycle late, and the run ended with 17.1 ps of wander and 218 ppm, against 2.3 ps and 25 ppm with 80:1) and in the loop_vmid_off run. At typ and fast that CI run met every loop row (2.75 and 5.37 ps, 35.5 and 74.3 ppm, 0.92 and 1.06 V ppd, 13.9 mW at typ), and the swing at slow was 0.692 V ppd. The likely cause, not yet shown by a run of its own, is that the larger tail loads the VCO tank through the pair while the VCO's swing at slow is already its smallest, so the injection falls below what the divider needs. The tail is back at 80:1 and the output_swing row stays open at slow. The fix needs the divider's margin against the real VCO swing (the vcodiv bench) and a buffer that draws more current without more input load, such as a smaller pair behind a pre-amplifier.
 
 ## Results
 

@@ -50,7 +50,7 @@ The loop deck holds 544 transistors (curlew_analog: pfd 94, lock_det 90, six tsp
 | loop run, 570 ns | 2938 s |
 | whole bench | 3211 s (slow 2843 s, fast 3596 s) |
 
-That misses the 25 minutes a corner aimed at. A 5 ns profile of the loop deck split the load time as 26% for the VCO, ILFD, buffers, div16 and bias, 43% for the PFD, pump and retiming flip-flops, and 31% for lock_det, vctrl_mon and the two logic-clock dividers; the six kit flip-flops (34 transistors each) alone are 37% of the transistors. A 4 ps largest step and looser tolerances (reltol 2e-3) already took the cost from 9 to 5.8 s a nanosecond; KLU and device bypass gave nothing. The 25 minutes would need about half the transistors or the plan's two-run form, in which the settling runs on the behavioural oscillator and dividers.
+That misses the 25 minutes a corner aimed at, and it sets CI's length: a whole `.ci/run` on a clean clone took 59 minutes on 8 cores, with the three loop corners in parallel. A 5 ns profile of the loop deck split the load time as 26% for the VCO, ILFD, buffers, div16 and bias, 43% for the PFD, pump and retiming flip-flops, and 31% for lock_det, vctrl_mon and the two logic-clock dividers; the six kit flip-flops (34 transistors each) alone are 37% of the transistors. A 4 ps largest step and looser tolerances (reltol 2e-3) already took the cost from 9 to 5.8 s a nanosecond; KLU and device bypass gave nothing. The 25 minutes would need about half the transistors or the plan's two-run form, in which the settling runs on the behavioural oscillator and dividers.
 
 ## Design failures met
 
