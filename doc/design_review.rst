@@ -79,10 +79,10 @@ that is still on signoff/pending.
        the slow-and-cold crossing.
      - high
      - The VCO, ILFD, pump and output buffer tails take the V/R reference.
-     - bias_cgm with its V/R outputs; output_swing at every corner from the loop bench, which still
-       misses at slow (0.556 V ppd), because the V/R current is 15% low there and a larger buffer tail
-       cost the ILFD its lock (doc/notes/cml_buf.md).
-     - now, row open
+     - bias_cgm with its V/R outputs; output_swing at every corner from the loop bench. The first
+       80:1 buffer tail gave 0.556 V ppd at slow, where the V/R current is 15% low; 124:1 gives
+       0.692 V (doc/notes/cml_buf.md).
+     - now
    * - 9
      - The loop bench did not settle in 0.7 us from vmid presets.
      - medium

@@ -49,12 +49,12 @@ C {sg13g2_pr/rppd.sym} 520 320 0 0 {name=R4 w=10e-6 l=4.0e-6 model=rppd body=vss
 C {lab_pin.sym} 520 290 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 520 350 0 0 {name=l20 sig_type=std_logic lab=outn}
 T {load about 110 Ohm: 0.6 V ppd into 150 fF at 8 GHz} 560 360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 320 0 0 {name=M3 l=1u w=4u ng=1 m=80 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 320 0 0 {name=M3 l=1u w=4u ng=1 m=124 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 290 0 0 {name=l21 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 820 320 0 0 {name=l22 sig_type=std_logic lab=ivr}
 C {lab_pin.sym} 860 350 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 320 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {tail: x80 of the diode, 4 mA; 1 um for matching} 880 360 0 0 0.15 0.15 {}
+T {tail: x124 of the diode, 6.2 mA; keeps 0.6 V ppd at slow, where the V/R current is 15% low} 880 360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 320 0 0 {name=M4 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 290 0 0 {name=l25 sig_type=std_logic lab=ivr}
 C {lab_pin.sym} 1140 320 0 0 {name=l26 sig_type=std_logic lab=ivr}

@@ -28,11 +28,11 @@ Every figure below comes from the schematic (no block is drawn yet) and names th
 | vco_cover_low | at most 7.68 GHz | 7.127 | 6.868 | 7.398 | met | vco bench, `signoff sim signoff/curlew.toml vco`, schematic |
 | vco_cover_high | at least 8.0 GHz | 8.410 | 8.178 | 8.625 | met | vco bench, as above |
 | vco_band_overlap | at least 30 % | 76.9 | 57.2 | 91.7 | met | vco bench, as above |
-| lock_typ | at most 10 ps wander | 3.89 | | | met | loop bench, `make lock`, schematic |
-| lock | at most 10 ps wander | 3.89 | 2.31 | 5.21 | met | loop bench, `signoff sim signoff/curlew.toml loop --corner CORNER`, schematic |
-| lock_8g0 | at most 100 ppm | 50.4 | 25.4 | 71.7 | met | loop bench, as above |
-| power | at most 35 mW at typ | 11.47 | | | met | loop bench, as above |
-| output_swing | at least 0.6 V ppd | 0.721 | 0.556 | 0.833 | open: missed at slow | loop bench, as above |
+| lock_typ | at most 10 ps wander | 2.75 | | | met | loop bench in CI (`signoff run`), schematic |
+| lock | at most 10 ps wander | 2.75 | 17.1 | 5.37 | open: missed at slow | loop bench in CI, schematic |
+| lock_8g0 | at most 100 ppm | 35.5 | 218 | 74.3 | open: missed at slow | loop bench in CI, schematic |
+| power | at most 35 mW at typ | 13.86 | | | met | loop bench in CI, schematic |
+| output_swing | at least 0.6 V ppd | 0.921 | 0.692 | 1.063 | met | loop bench in CI, schematic |
 | divider_margin | at least 1.5 % | | | | open: no vcodiv bench yet | |
 | ref_spur, ref_spur_mismatch | at most -40 dBc | | | | open: no spur bench yet | |
 | static_phase_error (stretch) | under 25 ps | | | | not measured | |
@@ -41,7 +41,7 @@ Every figure below comes from the schematic (no block is drawn yet) and names th
 | model_agreement | at most 20 % | | | | open: no model yet | |
 | logic_bench, logic_reset, flow_* | 0 failures, 0 unknowns, slack at least 0, 0 violations | | | | open: no logic yet | |
 
-The loop rows above come from runs of 2026-12-20 (doc/notes/loop.md). The VCO rows come from a run with the output buffer's tail at 124:1, a change that was then taken back because the ILFD lost lock at slow in the loop with it (doc/notes/cml_buf.md); with the committed 80:1 tail the vco bench was run with the ILFD load at typical only (7.136 to 8.423 GHz, 77% overlap), and at slow and fast with capacitors standing in for the ILFD (6.885 to 8.210 and 7.426 to 8.665 GHz, 58% and 90%). The output swing at slow stays open. Other block results (ILFD locking range 20 to 24% at typ and at least 11.3% at slow, pump mismatch under 0.5%, PFD reset 0.33 to 0.64 ns, divider to 5 GHz at slow) are in doc/notes/.
+The loop rows above come from a whole `.ci/run` on a clean clone of this design (2026-12-20, 59 minutes). At slow the ILFD slipped after the dividers' release and the loop had not settled; an earlier run with a larger tank kick locked there (2.31 ps, 25 ppm), so the divider's start-up and lock margin at slow is open (doc/notes/loop.md, doc/notes/cml_buf.md). The VCO rows come from a vco bench run with the same cells. Other block results (ILFD locking range 20 to 24% at typ and at least 11.3% at slow, pump mismatch under 0.5%, PFD reset 0.33 to 0.64 ns, divider to 5 GHz at slow) are in doc/notes/.
 
 ## Using it
 

@@ -1,6 +1,6 @@
 # cml_buf
 
-The output buffer is one CML stage. Its inputs are AC-coupled inside the cell from the VCO tank, and its gates are biased at vdd through rppd resistors, which leaves the most headroom for the tail. An NMOS pair steers an 80:1 mirror of the 50 uA V/R current between two rppd loads of about 110 Ohm, so the swing follows only the supply and resistor matching. The pair is in triode at the top of each input swing; it still steers the whole tail, which is all a limiting stage needs.
+The output buffer is one CML stage. Its inputs are AC-coupled inside the cell from the VCO tank, and its gates are biased at vdd through rppd resistors, which leaves the most headroom for the tail. An NMOS pair steers a 124:1 mirror of the 50 uA V/R current between two rppd loads of about 110 Ohm, so the swing follows only the supply and resistor matching. The pair is in triode at the top of each input swing; it still steers the whole tail, which is all a limiting stage needs.
 
 ## Ports
 
@@ -20,21 +20,21 @@ The output buffer is one CML stage. Its inputs are AC-coupled inside the cell fr
 | Gate bias | R1, R2 | rppd 0.5u x 40u (21 kOhm) to vdd. A divider at 0.75 vdd left the tail node at 0.09 V and the tail in triode (2.4 mA instead of 4) |
 | Pair | M1, M2 | 32u/0.13u each (32 fingers). 20u gave 0.49 V ppd in band 0 at the slow corner, 28u 0.54 V and 36u 0.56 V, with more load on the tank; 32u is the compromise |
 | Loads | R3, R4 | rppd 10u x 4u, about 110 Ohm (260 Ohm a square over 0.4 squares, plus the heads), near the plan's 100 Ohm |
-| Tail | M3, M4 | 80 units of 4u/1u against one; 3.80, 3.99 and 4.17 mA at slow, typ and fast with 50 uA fed in |
+| Tail | M3, M4 | 124 units of 4u/1u against one, about 6.2 mA at typical (80 units in the first cut, see below) |
 | Enable | M5 to M7 | inverter and a pull-down on the mirror gate |
 | Wire loads | C3 to C6 | cap_cpara, 5 fF on each gate and 10 fF on each output |
 
 The input pair and its coupling load each tank node with roughly 35 fF, which is part of the VCO's tank capacitance and so of its band placement.
 
-## Open: swing at slow in the loop
+## Design failure: swing at slow in the loop
 
-The tail was sized in the vco bench, which feeds ivr from an ideal 50 uA source. In the loop, bias_cgm gives 42.4 uA at the slow corner (rppd at wcs and 1.14 V), so the tail falls to 3.4 mA and the loop bench at slow read 0.556 V ppd in band 14, under the 0.6 V row. The load resistors follow the rppd corner too, but the 150 fF load and the pair's incomplete switching keep the swing below I x R, so it falls with the current.
+The tail was first sized at 80:1 in the vco bench, which feeds ivr from an ideal 50 uA source. In the loop, bias_cgm gives 42.4 uA at the slow corner (rppd at wcs and 1.14 V), so the tail fell to 3.4 mA and the loop bench at slow read 0.556 V ppd in band 14, under the 0.6 V row. The 150 fF load and the pair's incomplete switching keep the swing below I x R, so it falls with the current. The tail is now 124:1. A probe at slow (VCO in band 14 at 0.583 V, real bias_cgm, ILFD load, 4.5 ns) gave 0.708 V ppd, and the CI run of the loop bench gave 0.692 V at slow, 0.92 V at typ and 1.06 V at fast, with 13.9 mW in all at typ.
 
-Raising the tail to 124:1 gave 0.708 V ppd in a probe at slow (VCO in band 14 at 0.583 V, real bias_cgm, ILFD load, 4.5 ns), against 0.657 V with 104:1. In the whole loop at slow, though, the ILFD then lost lock after the dividers' release: the feedback came every 4.5 ns instead of 4 ns with the VCO at 8.0 GHz, in the loop bench at slow during a CI run of that version (the feedback's first edge came 2.4 ns after the release, the PFD started a cycle late, and the run ended with 17.1 ps of wander and 218 ppm, against 2.3 ps and 25 ppm with 80:1) and in the loop_vmid_off run. At typ and fast that CI run met every loop row (2.75 and 5.37 ps, 35.5 and 74.3 ppm, 0.92 and 1.06 V ppd, 13.9 mW at typ), and the swing at slow was 0.692 V ppd. The likely cause, not yet shown by a run of its own, is that the larger tail loads the VCO tank through the pair while the VCO's swing at slow is already its smallest, so the injection falls below what the divider needs. The tail is back at 80:1 and the output_swing row stays open at slow. The fix needs the divider's margin against the real VCO swing (the vcodiv bench) and a buffer that draws more current without more input load, such as a smaller pair behind a pre-amplifier.
+In that CI run the loop missed at slow (17.1 ps, 218 ppm): the ILFD slipped after the dividers' release. The tail was suspected first and put back to 80:1, but a run of the whole loop at all corners with 80:1 and the same bench missed at slow the same way (19.5 ps, 180 ppm), so the tail is not the cause. The earlier run that locked at slow used a tank kick of 0.2 V instead of 40 mV, which points at the divider's start-up and lock margin at slow (listed, with the vcodiv bench).
 
-## Results
+## Results of the first cut
 
-The tables below come from the vco bench with 50 uA bench sources and capacitors standing in for the divider's inputs (`signoff sim signoff/curlew.toml vco` at each corner, schematic netlists): cml_buf driven by vco_core and its coil over bands 0 to 15 at vctrl 0.3, 0.6 and 0.9 V, into 150 fF a side. The swing is the differential peak to peak over the 40 measured cycles; the current is the average supply current with the VCO in band 8 at 0.6 V.
+The tables below come from the vco bench with the 80:1 tail, 50 uA bench sources and capacitors standing in for the divider's inputs (`signoff sim signoff/curlew.toml vco` at each corner, schematic netlists): cml_buf driven by vco_core and its coil over bands 0 to 15 at vctrl 0.3, 0.6 and 0.9 V, into 150 fF a side. The swing is the differential peak to peak over the 40 measured cycles; the current is the average supply current with the VCO in band 8 at 0.6 V.
 
 | Figure | typ | slow | fast | Target |
 |---|---|---|---|---|

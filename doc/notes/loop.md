@@ -15,7 +15,7 @@ The behavioural form of the loop (benches/loop_behavioural.sp, `make loop-behavi
 
 ## Results
 
-These runs were made with `signoff sim signoff/curlew.toml loop --corner CORNER` (fast through a copy of that configuration) on the schematics, with the output buffer's 80:1 tail, as committed.
+These runs were made with `signoff sim signoff/curlew.toml loop --corner CORNER` (fast through a copy of that configuration) on the schematics, with the output buffer's first 80:1 tail and a 0.2 V tank kick at typ and slow. The figures of record are those of the CI run in the README: with a 40 mV kick the ILFD slipped after the release at slow and the loop missed there (17.1 ps, 218 ppm), listed in signoff/pending.
 
 | Figure | typ | slow | fast | Row |
 |---|---|---|---|---|
