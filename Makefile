@@ -12,7 +12,7 @@ CORNER ?= typ
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists venv test lock ilfd-sweep pump-bench loop-vmid loop-behavioural signoff clean
+.PHONY: all netlists venv test lock ilfd-sweep pump-bench loop-vmid signoff clean
 
 all: netlists
 
@@ -61,7 +61,3 @@ pump-bench: venv netlists
 loop-vmid: venv netlists
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/loop.toml loop_vmid --corner slow
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/loop.toml loop_vmid_off --corner slow
-
-# Close the loop on a behavioural oscillator and dividers
-loop-behavioural: venv netlists
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/loop.toml loop_behavioural --corner $(CORNER)

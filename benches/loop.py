@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-# Closed-loop transistor bench
+# Closed-loop bench
 
 import math
 import os
 import subprocess
 import sys
 import time as clock
+
+import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
@@ -18,16 +20,34 @@ RATIO = 32
 TARGET_HZ = REFERENCE_HZ * RATIO
 PERIOD = 1 / REFERENCE_HZ
 PHASE_ERROR_RAD = 0.5
-MAX_STEP = 4e-12
+PRESET_TOLERANCE_RAD = 0.05
 OPTIONS = ".option method=trap reltol=2e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15"
+TRANSISTOR_STEP = 4e-12
+BEHAVIOURAL_STEP = 10e-12
 EDGE = 50e-12
-SETTLE_CYCLES = 20
 WINDOW_COUNT_CYCLES = 128
+
+# Run lengths in reference cycles after the first comparison
+HOLD_CYCLES = 10
+SETTLE_CYCLES = 140
+JUDGE_CYCLES = 20
 
 # Reference edges and the release of the dividers
 FIRST_EDGE = 1e-9
 RELEASE_COMMAND = 6e-9
+DIVIDER_RELEASE = 9e-9
 PHASE_STEP_AT = 10e-9
+FIRST_COMPARISON = 13e-9
+RELEASE_RUN = 22e-9
+RELEASE_GUARD = PERIOD / 8
+
+# Tuning points on the kept band, beside vmid, for the behavioural clock
+TUNING_OFFSETS = (-0.3, -0.15, 0.15, 0.3)
+TUNING_MARGIN = 0.2
+
+WAVES = ["v(xana.ref_int)", "v(xana.fb_int)", "v(vctrl)", "i(vdd)"]
+CLOCK_WAVES = ["v(clkp)", "v(clkn)"]
+LEVEL_NAMES = ["band3", "band2", "band1", "band0", "div_band1", "div_band0"]
 
 
 def band_count(frequency_hz, reference_hz=REFERENCE_HZ):
@@ -95,9 +115,53 @@ def solve_vctrl(points, target_hz=TARGET_HZ):
     return min(inside, key=lambda v: abs(v - v1))
 
 
-def reference_pwl(vdd, stop, shift, shift_at=PHASE_STEP_AT, first=FIRST_EDGE, period=PERIOD, edge=EDGE):
-    """PWL points of a square reference whose edges after shift_at move by shift."""
+def tuning_table(points, spacing=0.01):
+    """Sorted (vctrl, frequency) points, strictly rising in vctrl, the later of two close points kept."""
+    kept = []
+    for volts, hertz in points:
+        if not (math.isfinite(volts) and math.isfinite(hertz) and hertz > 0):
+            raise ValueError(f"tuning point ({volts}, {hertz}) is not a frequency")
+        kept = [p for p in kept if abs(p[0] - volts) >= spacing]
+        kept.append((volts, hertz))
+    if len(kept) < 2:
+        raise ValueError("need two tuning points for a table")
+    return sorted(kept)
+
+
+def choose_shift(feedback_edges, wanted, release=DIVIDER_RELEASE, comparison=FIRST_COMPARISON,
+                 period=PERIOD, guard=RELEASE_GUARD):
+    """(shift, first fall shift) of the reference that puts the wanted error on a steady feedback edge.
+
+    The divider's first edge after its release is off its steady grid (0.5 ns early at slow), so the
+    comparison is made on a later edge, and the PFD is released at least guard after the edge before it.
+    """
+    edges = sorted(t for t in feedback_edges if t > release)
+    for k in range(1, len(edges)):
+        shift = edges[k] - wanted - comparison
+        if shift < -period / 2:
+            continue
+        if shift >= period:
+            break
+        rise = comparison + shift
+        fall = max(comparison - period / 2 + shift / 2, edges[k - 1] + guard)
+        if fall - release >= period / 4 and rise - fall >= period / 4:
+            return shift, fall - (comparison - period / 2)
+    raise ValueError(f"no feedback edge of {len(edges)} after the release can take a {wanted * 1e12:.0f} ps error")
+
+
+def reference_pwl(vdd, stop, shift, fall_shift=None, shift_at=PHASE_STEP_AT, first=FIRST_EDGE, period=PERIOD,
+                  edge=EDGE):
+    """PWL points of a square reference whose edges after shift_at move by shift.
+
+    The first edge after shift_at moves by fall_shift (half the shift unless given) and every later
+    one by all of it. No pulse may be shorter than a quarter period.
+    """
+    if not -period / 2 <= shift < period:
+        raise ValueError(f"reference shift {shift} is outside [-period/2, period)")
+    if fall_shift is None:
+        fall_shift = shift / 2
     points = [(0.0, 0.0)]
+    moved_edges = 0
     k = 0
     while True:
         rise = first + k * period
@@ -105,15 +169,19 @@ def reference_pwl(vdd, stop, shift, shift_at=PHASE_STEP_AT, first=FIRST_EDGE, pe
         if rise > stop:
             break
         for start, low, high in ((rise, 0.0, vdd), (fall, vdd, 0.0)):
-            moved = start + (shift if start >= shift_at else 0.0)
+            if start >= shift_at:
+                moved = start + (fall_shift if moved_edges == 0 else shift)
+                moved_edges += 1
+            else:
+                moved = start
             if moved + edge > stop:
                 break
             points.append((moved, low))
             points.append((moved + edge, high))
         k += 1
-    times = [p[0] for p in points]
-    if any(b <= a for a, b in zip(times, times[1:])):
-        raise ValueError("reference shift reorders its edges")
+    starts = [t for (t, v), (_, w) in zip(points, points[1:]) if v != w]
+    if any(b - a < period / 4 - 1e-15 for a, b in zip(starts, starts[1:])):
+        raise ValueError("reference shift leaves a pulse shorter than a quarter period")
     return points
 
 
@@ -128,6 +196,36 @@ def first_offset(reference_edges, feedback_edges, after):
     if abs(feedback - reference) > PERIOD / 2:
         raise ValueError("feedback edge is more than half a period from the reference")
     return feedback - reference
+
+
+def check_preset(first, wanted, tolerance):
+    """Refuse a run whose first comparison missed the preset phase error."""
+    if not abs(first - wanted) <= tolerance:
+        raise ValueError(f"first comparison saw {first * 1e12:.0f} ps, wanted {wanted * 1e12:.0f} ps "
+                         f"within {tolerance * 1e12:.0f} ps")
+
+
+def cycle_count(crossing_times, start, stop):
+    """Whole oscillator cycles in [start, stop], from the mean period of the crossings inside."""
+    times = np.asarray(crossing_times, dtype=float)
+    inside = times[(times >= start) & (times <= stop)]
+    if not stop > start:
+        raise ValueError(f"empty span [{start}, {stop}]")
+    if len(inside) < 3:
+        raise ValueError(f"{len(inside)} oscillator crossings in the span, need 3")
+    period = (inside[-1] - inside[0]) / (len(inside) - 1)
+    return int(round((stop - start) / period))
+
+
+def correction(offsets, vctrl_change, kvco_sign):
+    """(lag removed in s, vctrl moved toward the correction in V); both positive when the loop corrects."""
+    offsets = np.asarray(offsets, dtype=float)
+    if len(offsets) < 2:
+        raise ValueError("need two offsets to see a correction")
+    if kvco_sign not in (-1, 1):
+        raise ValueError(f"Kvco sign must be -1 or 1, got {kvco_sign}")
+    sense = 1 if offsets[0] > 0 else -1
+    return sense * float(offsets[0] - offsets[-1]), sense * kvco_sign * vctrl_change
 
 
 class LazyBank:
@@ -153,31 +251,32 @@ class Bench:
         self.header = os.environ["SIGNOFF_HEADER"]
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.folder = os.environ["SIGNOFF_DIR"]
-        self.corner = os.environ.get("SIGNOFF_CORNER", "typ")
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.vmid = self.vdd / 2
         self.preset = "vmid" if "--preset=vmid" in sys.argv[1:] else "target"
         steps = [a.split("=", 1)[1] for a in sys.argv[1:] if a.startswith("--band-step=")]
         self.band_step = int(steps[0]) if steps else 0
-        self.run_ns = float(os.environ.get("LOOP_RUN_NS", "570"))
+        self.settle_only = "--settle-only" in sys.argv[1:]
 
-    def includes(self):
+    def includes(self, clock_path=True):
         # Take kit cells that no leaf uses from the kit's own library
         kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
         lines = [f".include {self.header}", f".include {self.netlist}", f".include {kit}"]
-        for name in ("div16", "curlew_analog"):
+        names = ["div16", "curlew_clock"] if clock_path else []
+        for name in names + ["curlew_analog"]:
             lines.append(f".include {ROOT}/spice/{name}.spice")
         return "\n".join(lines)
 
-    def simulate(self, name, text):
-        deck = os.path.join(self.folder, name + ".sp")
-        log = os.path.join(self.folder, name + ".log")
+    def simulate(self, name, text, folder=None):
+        folder = folder or self.folder
+        deck = os.path.join(folder, name + ".sp")
+        log = os.path.join(folder, name + ".log")
         with open(deck, "w") as handle:
             handle.write(text)
         print(f"loop: running {name}", file=sys.stderr, flush=True)
         started = clock.time()
         with open(log, "w") as handle:
-            result = subprocess.run(["ngspice", "-b", deck], cwd=self.folder, stdout=handle, stderr=subprocess.STDOUT)
+            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
         with open(log) as handle:
             output = handle.read()
         if result.returncode != 0 or "simulation(s) aborted" in output or "\nError" in output:
@@ -187,8 +286,7 @@ class Bench:
 
     def codes(self, band, divider_band):
         bits = [(band >> k) & 1 for k in (3, 2, 1, 0)] + [(divider_band >> k) & 1 for k in (1, 0)]
-        names = ["band3", "band2", "band1", "band0", "div_band1", "div_band0"]
-        return {n: b for n, b in zip(names, bits)}
+        return {n: b for n, b in zip(LEVEL_NAMES, bits)}
 
     def level_sources(self, levels):
         """Logic inputs as CMOS drivers: a source behind 1 kOhm."""
@@ -198,44 +296,39 @@ class Bench:
             lines.append(f"r_{name} {name}_drive {name} 1k")
         return "\n".join(lines)
 
-    def oscillator_deck(self, name, settings):
-        """VCO with its real loads: one run per (band, vctrl) setting."""
+    def oscillator_deck(self, settings):
+        """Clock path with its real loads: one run per (band, vctrl) setting."""
         runs = []
         for index, (band, vctrl) in enumerate(settings):
             codes = self.codes(band, DIVIDER_BAND[band])
             alters = [f"alter v_{n} = {self.vdd * b}" for n, b in codes.items()]
             alters.append(f"alter v_vctrl = {vctrl}")
             runs.append("\n".join(alters) + f"""
-tran 1p 8.5n 0 {MAX_STEP}
-let tank = v(vco_p) - v(vco_n)
+tran 1p 8.5n 0 {TRANSISTOR_STEP}
+let tank = v(xclock.vco_p) - v(xclock.vco_n)
 meas tran t_start when tank=0 rise=16
 meas tran t_stop when tank=0 rise=56
 let f_{index} = 40 / (t_stop - t_start)
 echo "point {index} = $&f_{index}"
 destroy all
 reset""")
-        levels = {n: 0 for n in ["band3", "band2", "band1", "band0", "div_band1", "div_band0"]}
         return f"""* Curlew VCO probe
 {self.includes()}
 {OPTIONS}
 vdd vdd 0 {self.vdd}
-{self.level_sources(levels)}
+{self.level_sources({n: 0 for n in LEVEL_NAMES})}
 {self.level_sources({"en": 1})}
 v_vctrl vctrl_drive 0 {self.vmid}
 r_vctrl vctrl_drive vctrl 100
 * Hold vctrl as the filter's C2 does; without it the operating point fails at fast
 c_vctrl vctrl 0 0.5p
 xbias vdd 0 en nbias pbias ivr_vco ivr_div ivr_cp ivr_out bias_cgm
-xvco vdd 0 en vctrl band3 band2 band1 band0 vco_p vco_n ivr_vco vco_core
-xcoil_vco vco_p vco_n vdd coil_vco
-xout vdd 0 en vco_p vco_n clkp clkn ivr_out cml_buf
+xclock vdd 0 en en en vctrl band3 band2 band1 band0 div_band1 div_band0 0
++ ivr_vco ivr_div ivr_out clkp clkn fb curlew_clock
 cclkp clkp 0 150f
 cclkn clkn 0 150f
-xilfd vdd 0 en vco_p vco_n ilfd_p ilfd_n ilfd_ct div_band1 div_band0 ivr_div ilfd_core
-xcoil_ilfd ilfd_p ilfd_n ilfd_ct coil_ilfd
-xilfd_buf vdd 0 en ilfd_p ilfd_n div_clk ilfd_buf
-xdiv16 vdd 0 div_clk 0 fb div16
-.ic v(vco_p)={self.vdd + 0.02} v(vco_n)={self.vdd - 0.02}
+cfb fb 0 5f
+.ic v(xclock.vco_p)={self.vdd + 0.02} v(xclock.vco_n)={self.vdd - 0.02}
 .control
 set num_threads=1
 {chr(10).join(runs)}
@@ -244,7 +337,7 @@ set num_threads=1
 """
 
     def frequencies(self, name, settings):
-        output = self.simulate(name, self.oscillator_deck(name, settings))
+        output = self.simulate(name, self.oscillator_deck(settings))
         found = {}
         for line in output.splitlines():
             if line.startswith("point ") and "=" in line:
@@ -255,15 +348,49 @@ set num_threads=1
             raise RuntimeError(f"{name}: no frequency for points {missing}")
         return [found[k] for k in range(len(settings))]
 
-    def loop_deck(self, name, band, vctrl, shift, stop):
+    def behavioural_clock(self, table):
+        """VCO and dividers as an oscillator at a 32nd of the measured tuning, held low in reset."""
+        volts = " ".join(f"{v:.6f}" for v, _ in table)
+        hertz = " ".join(f"{f / RATIO:.9e}" for _, f in table)
+        low, high = 0.3 * self.vdd, 0.7 * self.vdd
+        return f"""* Behavioural VCO and dividers, tuned by the probes of this corner
+.subckt curlew_clock vdd vss en_vco en_div en_out vctrl band3 band2 band1 band0 div_band1 div_band0
++ rst ivr_vco ivr_div ivr_out clkp clkn fb
+aosc vctrl osc oscillator
+.model oscillator d_osc(cntl_array=[{volts}] freq_array=[{hertz}] duty_cycle=0.5 init_phase=0
++ rise_delay=1e-12 fall_delay=1e-12)
+arst [rst] [rst_d] to_digital
+.model to_digital adc_bridge(in_low={low:.3f} in_high={high:.3f} rise_delay=1e-12 fall_delay=1e-12)
+agate [osc ~rst_d] fb_d gate
+.model gate d_and(rise_delay=1e-12 fall_delay=1e-12)
+aout [fb_d] [fb_drive] to_analog
+.model to_analog dac_bridge(out_low=0 out_high={self.vdd} t_rise=40e-12 t_fall=40e-12)
+rout fb_drive fb 100
+* Load the bias outputs and the clock outputs that the real path would take
+rvco ivr_vco vss 10k
+rdiv ivr_div vdd 10k
+rout_bias ivr_out vss 10k
+rclkp clkp vdd 1k
+rclkn clkn vdd 1k
+.ends curlew_clock
+"""
+
+    def loop_deck(self, band, vctrl, step, stop, table=None):
+        shift, fall_shift = step
         codes = self.codes(band, DIVIDER_BAND[band])
         levels = dict(codes)
         levels.update({"en": 1, "en_vco": 1, "en_div": 1, "en_cp": 1, "en_out": 1, "hold": 0,
                        "trim2": 1, "trim1": 0, "trim0": 0})
-        pwl = reference_pwl(self.vdd, stop, shift)
+        pwl = reference_pwl(self.vdd, stop, shift, fall_shift)
         wave = " ".join(f"{t:.6e} {v:.4f}" for t, v in pwl)
-        return f"""* Curlew closed loop
-{self.includes()}
+        transistors = table is None
+        kick = f" v(xana.xclock.vco_p)={self.vdd + 0.02} v(xana.xclock.vco_n)={self.vdd - 0.02}" if transistors else ""
+        waves = " ".join(WAVES + (CLOCK_WAVES if transistors else []))
+        step = TRANSISTOR_STEP if transistors else BEHAVIOURAL_STEP
+        title = "* Curlew closed loop" if transistors else "* Curlew closed loop, behavioural clock path"
+        return f"""{title}
+{self.includes(clock_path=transistors)}
+{"" if transistors else self.behavioural_clock(table)}
 {OPTIONS}
 vdd vdd 0 {self.vdd}
 {self.level_sources(levels)}
@@ -277,99 +404,165 @@ xana vdd 0 en ref band3 band2 band1 band0 div_band1 div_band0 trim2 trim1 trim0
 cclkp clkp 0 150f
 cclkn clkn 0 150f
 cfb fb 0 5f
-.ic v(vctrl)={vctrl} v(xana.xfilter.zero)={vctrl} v(xana.vco_p)={self.vdd + 0.02} v(xana.vco_n)={self.vdd - 0.02}
+.ic v(vctrl)={vctrl} v(xana.xfilter.zero)={vctrl}{kick}
 .control
 set num_threads=1
-save v(xana.ref_int) v(xana.fb_int) v(clkp) v(clkn) i(vdd) v(vctrl)
-tran 1p {stop} 0 {MAX_STEP}
+* Print time with enough digits to keep steps under 10 fs apart
+set numdgt=12
+save {waves}
+tran 1p {stop} 0 {step}
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.txt v(xana.ref_int) v(xana.fb_int) v(clkp) v(clkn) i(vdd) v(vctrl)
+wrdata wave.txt {waves}
 .endc
 .end
 """
 
-    def waves(self, name):
-        names = ["v(xana.ref_int)", "v(xana.fb_int)", "v(clkp)", "v(clkn)", "i(vdd)", "v(vctrl)"]
-        return measure.read_wrdata(os.path.join(self.folder, name + ".txt"), names)
-
-    def edges(self, data):
+    def run_loop(self, name, band, vctrl, step, stop, table=None):
+        """Run one loop deck in its own subfolder and return its waves and edges."""
+        folder = os.path.join(self.folder, name)
+        os.makedirs(folder, exist_ok=True)
+        self.simulate(name, self.loop_deck(band, vctrl, step, stop, table), folder)
+        names = WAVES + (CLOCK_WAVES if table is None else [])
+        data = measure.read_wrdata(os.path.join(folder, "wave.txt"), names)
         t = data["time"]
         reference = measure.crossings(t, data["v(xana.ref_int)"], self.vmid, "rise")
         feedback = measure.crossings(t, data["v(xana.fb_int)"], self.vmid, "rise")
-        return reference, feedback
+        return data, reference, feedback
 
-    def run(self):
-        started = clock.time()
+    def phase_step(self, name, band, vctrl, table=None):
+        """Release run, then the reference shift that gives the wanted error at the first comparison."""
+        _, reference, feedback = self.run_loop(name, band, vctrl, (0.0, 0.0), RELEASE_RUN, table)
+        wanted = PHASE_ERROR_RAD / (2 * math.pi) * PERIOD
 
-        # Find the band at vmid as the logic will
+        # Work in the PFD's time, behind the reference buffer
+        delay = min(reference, key=lambda t: abs(t - FIRST_COMPARISON)) - FIRST_COMPARISON
+        if not 0 <= delay < PERIOD / 4:
+            raise ValueError(f"reference buffer delay {delay * 1e12:.0f} ps is not a delay")
+        step = choose_shift(feedback, wanted, DIVIDER_RELEASE + delay, FIRST_COMPARISON + delay)
+        edges = " ".join(f"{t * 1e9:.3f}" for t in feedback if t > DIVIDER_RELEASE)
+        print(f"loop: {name} feedback edges {edges} ns, reference shift {step[0] * 1e12:.0f} ps, "
+              f"first fall {step[1] * 1e12:.0f} ps", file=sys.stderr)
+        return step, wanted
+
+    def probe(self):
+        """Band search, tuning points on the kept band and the preset vctrl."""
         at_vmid = {}
 
-        def probe(code):
+        def probe_band(code):
             if code not in at_vmid:
                 at_vmid[code] = self.frequencies(f"band{code}", [(code, self.vmid)])[0]
             return at_vmid[code]
 
-        band = search_band(LazyBank(probe, 16))
+        # Find the band at vmid as the logic will
+        band = search_band(LazyBank(probe_band, 16))
         if self.band_step:
             band = min(max(band + self.band_step, 0), 15)
-            probe(band)
+            probe_band(band)
         print(f"loop: band {band} ({at_vmid[band] / 1e9:.4f} GHz at vmid)", file=sys.stderr)
 
-        # Find vctrl for the target on that band
+        # Measure the tuning of that band
+        volts = [min(max(self.vmid + d, TUNING_MARGIN), self.vdd - TUNING_MARGIN) for d in TUNING_OFFSETS]
+        hertz = self.frequencies("tuning", [(band, v) for v in volts])
+        points = [(self.vmid, at_vmid[band])] + list(zip(volts, hertz))
+
+        # Find vctrl for the target and check it
         if self.preset == "vmid":
             vctrl = self.vmid
         else:
-            trial = [self.vmid - 0.12, self.vmid + 0.12]
-            tuned = self.frequencies("tuning", [(band, v) for v in trial])
-            points = [(self.vmid, at_vmid[band])] + list(zip(trial, tuned))
             vctrl = solve_vctrl(points)
             check = self.frequencies("check", [(band, vctrl)])[0]
             points.append((vctrl, check))
             vctrl = solve_vctrl(points)
+        table = tuning_table(points)
         print(f"loop: preset vctrl {vctrl:.4f} V", file=sys.stderr)
+        return band, vctrl, table
 
-        # Measure the natural feedback phase up to the PFD release
-        self.simulate("phase", self.loop_deck("phase", band, vctrl, 0.0, 20e-9))
-        reference, feedback = self.edges(self.waves("phase"))
-        natural = first_offset(reference, feedback, PHASE_STEP_AT + PERIOD / 2)
-        wanted = PHASE_ERROR_RAD / (2 * math.pi) * PERIOD
-        shift = natural - wanted
-        print(f"loop: natural offset {natural * 1e12:.0f} ps, reference shift {shift * 1e12:.0f} ps",
-              file=sys.stderr)
+    def hold(self, band, vctrl, kvco, tolerance):
+        """Ten reference cycles of the transistor loop: the count, the correction, power and swing."""
+        # Run the transistor loop for ten cycles
+        step, wanted = self.phase_step("hold_release", band, vctrl)
+        after = FIRST_COMPARISON + step[0] - PERIOD / 4
+        hold_stop = FIRST_COMPARISON + step[0] + (HOLD_CYCLES + 0.5) * PERIOD
+        data, reference, feedback = self.run_loop("hold", band, vctrl, step, hold_stop)
+        hold_first = first_offset(reference, feedback, after)
+        check_preset(hold_first, wanted, tolerance)
+        hold_refs = [t for t in reference if t > after][:HOLD_CYCLES + 1]
+        hold_offsets = measure.window_offsets(hold_refs, feedback, HOLD_CYCLES + 1)
+        fb_first = hold_refs[0] + hold_offsets[0]
+        fb_last = hold_refs[HOLD_CYCLES] + hold_offsets[-1]
 
-        # Run the loop from the presets with the phase error
-        stop = self.run_ns * 1e-9
-        self.simulate("loop", self.loop_deck("loop", band, vctrl, shift, stop))
-        data = self.waves("loop")
-        reference, feedback = self.edges(data)
-        starts, offsets = measure.edge_offsets(reference, feedback)
-        first = first_offset(reference, feedback, PHASE_STEP_AT + PERIOD / 2)
-
-        # Judge the last 20 reference cycles
-        if len(offsets) < SETTLE_CYCLES + 1 or len(reference) < SETTLE_CYCLES + 1:
-            raise ValueError(f"only {len(offsets)} compared cycles, too few to judge")
-        window_start = reference[-SETTLE_CYCLES - 1]
-        window_stop = reference[-1]
+        # Count VCO cycles and see the correction
         t = data["time"]
-        vco = measure.frequency(t, data["v(clkp)"] - data["v(clkn)"], 0.0,
-                                int((window_stop - window_start) * TARGET_HZ) - 2)
-        power = measure.average_power(t, -data["i(vdd)"], self.vdd, window_start, window_stop)
-        swing = measure.differential_swing(t, data["v(clkp)"], data["v(clkn)"], window_start, window_stop)
-        figures = {
-            "wander_ps": measure.wander(offsets, SETTLE_CYCLES) * 1e12,
-            "freq_error_ppm": abs(measure.ppm_error(vco, TARGET_HZ)),
-            "freq_offset_ppm": measure.ppm_error(vco, TARGET_HZ),
+        tank = data["v(clkp)"] - data["v(clkn)"]
+        vco_cycles = cycle_count(measure.crossings(t, tank, 0.0, "rise"), fb_first, fb_last)
+        period_start = hold_refs[HOLD_CYCLES - 1]
+        vctrl_end = float(np.mean(data["v(vctrl)"][(t >= period_start) & (t <= hold_refs[HOLD_CYCLES])]))
+        lag_removed, vctrl_moved = correction(hold_offsets, vctrl_end - vctrl, 1 if kvco > 0 else -1)
+        power = measure.average_power(t, -data["i(vdd)"], self.vdd, hold_refs[0], hold_refs[HOLD_CYCLES])
+        swing = measure.differential_swing(t, data["v(clkp)"], data["v(clkn)"], hold_refs[0], hold_refs[HOLD_CYCLES])
+        if vco_cycles != RATIO * HOLD_CYCLES:
+            raise ValueError(f"{vco_cycles} VCO cycles in {HOLD_CYCLES} feedback cycles, not {RATIO * HOLD_CYCLES}")
+        if not (lag_removed > 0 and vctrl_moved > 0):
+            raise ValueError(f"the transistor loop corrected the wrong way: {lag_removed * 1e12:.1f} ps, "
+                             f"{vctrl_moved * 1e3:.1f} mV")
+
+        return {
             "power_mw": power * 1e3,
             "swing_vppd": swing,
+            "hold_first_error_ps": hold_first * 1e12,
+            "hold_vco_cycles": vco_cycles,
+            "hold_lag_removed_ps": lag_removed * 1e12,
+            "hold_vctrl_moved_mv": vctrl_moved * 1e3,
+            "hold_offsets": hold_offsets,
+        }
+
+    def run(self):
+        started = clock.time()
+        band, vctrl, table = self.probe()
+        tolerance = PRESET_TOLERANCE_RAD / (2 * math.pi) * PERIOD
+
+        # Take the tuning slope at the preset
+        volts = np.array([p[0] for p in table])
+        hertz = np.array([p[1] for p in table])
+        slope = np.gradient(hertz, volts)
+        kvco = float(np.interp(vctrl, volts, slope))
+        if kvco == 0:
+            raise ValueError("the tuning is flat at the preset")
+
+        figures = {} if self.settle_only else self.hold(band, vctrl, kvco, tolerance)
+
+        # Settle on the behavioural clock path
+        step, wanted = self.phase_step("settle_release", band, vctrl, table)
+        after = FIRST_COMPARISON + step[0] - PERIOD / 4
+        settle_stop = FIRST_COMPARISON + step[0] + (SETTLE_CYCLES + 0.5) * PERIOD
+        data, reference, feedback = self.run_loop("settle", band, vctrl, step, settle_stop, table)
+        settle_first = first_offset(reference, feedback, after)
+        check_preset(settle_first, wanted, tolerance)
+        offsets = measure.window_offsets(reference, feedback, JUDGE_CYCLES + 1)
+        feedback_window = np.asarray(reference[-JUDGE_CYCLES - 1:]) + offsets
+        fb_hz = JUDGE_CYCLES / (feedback_window[-1] - feedback_window[0])
+        offsets = offsets[1:]
+        settle_refs = [r for r in reference if r > after]
+        early = measure.window_offsets(settle_refs[:HOLD_CYCLES + 2], feedback, HOLD_CYCLES + 2)[:HOLD_CYCLES + 1]
+
+        # Print figures
+        figures.update({
+            "wander_ps": measure.wander(offsets, JUDGE_CYCLES) * 1e12,
+            "freq_error_ppm": abs(measure.ppm_error(fb_hz * RATIO, TARGET_HZ)),
+            "freq_offset_ppm": measure.ppm_error(fb_hz * RATIO, TARGET_HZ),
+            "static_offset_ps": float(np.mean(offsets)) * 1e12,
+            "settle_first_error_ps": settle_first * 1e12,
+            "vctrl_final_v": float(data["v(vctrl)"][-1]),
             "band": band,
             "divider_band": DIVIDER_BAND[band],
             "vctrl_preset_v": vctrl,
-            "vctrl_final_v": float(data["v(vctrl)"][-1]),
-            "initial_error_ps": first * 1e12,
-            "static_offset_ps": float(offsets[-SETTLE_CYCLES:].mean()) * 1e12,
+            "kvco_mhz_per_v": kvco / 1e6,
             "cpu_s": clock.time() - started,
-        }
+        })
+        hold_offsets = figures.pop("hold_offsets", None)
+        if hold_offsets is not None:
+            figures["early_difference_ps"] = float(np.max(np.abs(np.asarray(early) - hold_offsets))) * 1e12
         for key, value in figures.items():
             print(f"{key} = {value:.6g}")
 

@@ -14,7 +14,18 @@ sys.path.insert(0, ROOT)
 
 from model import measure  # noqa: E402
 
-NAMES = ["v(xana.ref_int)", "v(xana.fb_int)", "v(clkp)", "v(clkn)", "i(vdd)", "v(vctrl)"]
+NAMES = ["v(xana.ref_int)", "v(xana.fb_int)", "v(vctrl)"]
+RUNS = [("settle", "behavioural clock path", "tab:blue", 0.6), ("hold", "transistors", "tab:red", 1.0)]
+
+
+def read_run(path, vdd):
+    """Time, vctrl and the fb - ref offsets at the PFD of one loop run."""
+    data = measure.read_wrdata(path, NAMES)
+    time = data["time"]
+    reference = measure.crossings(time, data[NAMES[0]], vdd / 2, "rise")
+    feedback = measure.crossings(time, data[NAMES[1]], vdd / 2, "rise")
+    starts, offsets = measure.edge_offsets(reference, feedback)
+    return time, data["v(vctrl)"], starts, offsets
 
 
 def main():
@@ -22,26 +33,23 @@ def main():
         print("usage: plot_loop.py RUN_FOLDER LABEL OUTPUT.png", file=sys.stderr)
         return 2
     folder, label, output = sys.argv[1:]
-
-    # Read the loop run
-    print(f"plot_loop: reading {folder}/loop.txt")
-    data = measure.read_wrdata(os.path.join(folder, "loop.txt"), NAMES)
-    time = data["time"]
     vdd = float(os.environ.get("PLOT_VDD", "1.2"))
-    reference = measure.crossings(time, data[NAMES[0]], vdd / 2, "rise")
-    feedback = measure.crossings(time, data[NAMES[1]], vdd / 2, "rise")
-    starts, offsets = measure.edge_offsets(reference, feedback)
 
-    # Draw offset and control voltage
+    # Draw offset and control voltage of both runs
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
-    top.plot(starts * 1e9, offsets * 1e12, ".-", markersize=2)
+    for name, legend, colour, width in RUNS:
+        path = os.path.join(folder, name, "wave.txt")
+        print(f"plot_loop: reading {path}")
+        time, vctrl, starts, offsets = read_run(path, vdd)
+        top.plot(starts * 1e9, offsets * 1e12, ".-", color=colour, markersize=2, linewidth=width, label=legend)
+        bottom.plot(time * 1e9, vctrl, color=colour, linewidth=0.6 * width, label=legend)
     top.set_ylabel("fb - ref at PFD (ps)")
     top.grid(True, alpha=0.3)
-    bottom.plot(time * 1e9, data["v(vctrl)"], linewidth=0.6)
+    top.legend(fontsize=7)
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("time (ns)")
     bottom.grid(True, alpha=0.3)
-    figure.suptitle(f"Transistor loop, 0.5 rad reference phase error ({label})", fontsize=9)
+    figure.suptitle(f"Loop bench, 0.5 rad reference phase error ({label})", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
     print(f"plot_loop: wrote {output}")

@@ -2,9 +2,12 @@ Design review
 =============
 
 The plan was given to reviewers who had no part in it, with the specification
-and its limits, and they worked concrete cases through it by hand and with
-short arithmetic scripts. A second reading of the plan added cases 13 to 16.
-This table keeps each finding, its fix and the test or run that covers it.
+and its limits, and they worked concrete cases through it with arithmetic and
+short scripts. A second reading of the plan added cases 13 to 16.
+Cases 17 to 30 come from the review of the first closed loop, which read its
+schematics, benches, notes and sign-off files and the waveforms of a CI run at
+each corner. This table keeps each finding, its fix and the test or run that
+covers it.
 "Now" means the run exists in this tree. "Later" means it waits for a part
 that is still on signoff/pending.
 
@@ -87,9 +90,10 @@ that is still on signoff/pending.
      - The loop bench did not settle in 0.7 us from vmid presets.
      - medium
      - The loop bench presets vctrl for the target from a short VCO run, so only the 0.5 rad step settles.
-     - The loop bench run once at slow from a vmid preset (make loop-vmid, doc/notes/loop.md). From the
-       kept band it did not miss (0.51 ps), since that band lies within 5 MHz of 8.0 GHz at vmid; from
-       the band below it is recorded in the same note.
+       Its settling run is on the behavioural clock path, so 140 reference cycles fit in the corner's time.
+     - The loop bench's settling run from a vmid preset at slow (make loop-vmid, doc/notes/loop.md): 5.3 ps
+       on the kept band, 17 MHz from 8.0 GHz at vmid, and 34.7 ps and -474 ppm from the band below, which
+       can't reach 8.0 GHz at slow.
      - now
    * - 10
      - A PFD of kit flip-flops resets in 0.45 to 0.7 ns, not 150 ps.
@@ -144,3 +148,102 @@ that is still on signoff/pending.
        bench at the corners.
      - The model bench with the table.
      - later
+   * - 17
+     - In lock the feedback sat 65 to 115 ps ahead of the reference (175 to 236 ps at slow), with
+       reference-rate spikes on vctrl. The PFD's output stages drive far more gate than they were sized
+       for, through unlike paths to the two switches on vctrl.
+     - medium
+     - Size the output stages for the pump's gates and reach both vctrl switches through matched paths.
+     - The loop bench prints static_offset_ps at every corner; the pump bench rows ref_spur,
+       ref_spur_mismatch and static_phase_error.
+     - offset printed now, fix and pump bench later
+   * - 18
+     - Charge sharing on the pump's steering nodes gives about 7 fC a cycle into vctrl.
+     - medium
+     - Small or cascoded steering nodes and a dump follower that settles within the reference period.
+     - The pump bench's net charge per cycle at equal phases.
+     - later
+   * - 19
+     - The divider's margin at slow was measured with an ideal bias and drive.
+     - high
+     - Size the ILFD's tail and injection for the bias and drive it really gets.
+     - vcodiv's divider_margin at every corner. The loop bench's transistor run counts 320 VCO cycles in
+       ten feedback cycles at every corner and fails on a divider slip.
+     - count now, vcodiv later
+   * - 20
+     - The injection bias replica is in triode, so vbi follows vdd and not the tank's common mode.
+     - medium
+     - A bias that fits the supply and follows the common mode.
+     - ILFD notes and divider_margin.
+     - later
+   * - 21
+     - Tank nodes, cml_buf gates, varactor gates and off bank switches pass 1.6 V at fast.
+     - high
+     - Bias coupled gates below vdd and cap the swing at fast.
+     - Row stress from the vcodiv bench (listed in signoff/pending).
+     - later
+   * - 22
+     - The first feedback edge after the release lands 1.0 to 1.9 rad late, and the pump starts unsettled.
+     - high
+     - Release the dividers early by their measured latency; keep the pump biased through standby.
+     - A short transistor bench of the standby exit; the model's relock row.
+     - later
+   * - 23
+     - The vco bench feeds its tails from ideal sources and loads the divider clock with 11 fF; ILFD
+       ranges were quoted at twice the VCO's smallest swing.
+     - high
+     - bias_cgm and div16 in the vco bench; ILFD figures at the VCO's own swing.
+     - The VCO rows rerun at every corner. The loop bench's probes already run the whole clock path
+       (curlew_clock) with bias_cgm.
+     - later
+   * - 24
+     - The loop bench passed with the feedback stopped over the last 15 cycles, and never checked the
+       preset phase error.
+     - high
+     - Every reference edge of a judged window needs its feedback edge, and a run whose first comparison
+       misses 0.5 rad by more than 0.05 rad (32 ps) fails.
+     - model/tests (window_offsets with a stopped feedback and a single missing edge) and
+       benches/tests (check_preset with a 1.07 ns first error); both loop runs apply them.
+     - now
+   * - 25
+     - Figures in the README and notes named no run, or came from runs outside the tree.
+     - medium
+     - Each figure names its bench, corner, command and the commit of the run.
+     - The loop figures in README.md and doc/notes/loop.md; the other notes with the corner part.
+     - loop now, rest later
+   * - 26
+     - The output swing was the mean cycle's, and the VCO rows were computed in deck control code.
+     - medium
+     - The worst cycle's swing; the VCO rows in tested Python.
+     - model/tests: one low cycle near either end of the window. The VCO rows' script is still open.
+     - swing now, VCO rows later
+   * - 27
+     - Every leaf is a grid of devices joined by labels.
+     - medium
+     - Draw each leaf with signal flow, supplies and wires, netlists equal before and after.
+     - Netlist comparison for each redrawn leaf.
+     - later
+   * - 28
+     - The output buffer's 124:1 tail buys swing with current while its output pole limits it.
+     - low
+     - Size loads and pair for bandwidth.
+     - output_swing at every corner and power.
+     - later
+   * - 29
+     - The loop bench's phase step made a 70 ps reference pulse at slow, which released the dividers and
+       the PFD early, so the first error was 1.07 ns and the run never settled.
+     - high
+     - The shift is folded within half a period and moves the first edge after 10 ns by half of it and
+       every later edge by all of it, so no reference pulse is shorter than a quarter period. The run
+       fails when its first comparison misses 0.5 rad.
+     - benches/tests: shifts of -1.9 to +1.9 ns keep every pulse at least 1 ns wide; the loop bench at
+       slow in CI.
+     - now
+   * - 30
+     - Two loop runs ended with "time not increasing": wrdata's time stamps repeated where ngspice took
+       steps under 10 fs.
+     - high
+     - The decks print 12 digits, and the reader merges equal stamps but still refuses time that runs
+       backwards.
+     - model/tests: a file with repeated stamps is read, one with a backward step fails.
+     - now

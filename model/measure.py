@@ -21,13 +21,18 @@ def _trace(time, value):
     return time, value
 
 
-def _window(time, value, start, stop):
-    """Return the samples of a trace inside [start, stop], ends interpolated."""
+def _check_window(time, start, stop):
+    """Refuse an empty window or one reaching outside the data."""
     if not start < stop:
         raise ValueError(f"empty window [{start}, {stop}]")
     if start < time[0] or stop > time[-1]:
         raise ValueError(
             f"window [{start}, {stop}] is outside the data [{time[0]}, {time[-1]}]")
+
+
+def _window(time, value, start, stop):
+    """Return the samples of a trace inside [start, stop], ends interpolated."""
+    _check_window(time, start, stop)
     inside = (time > start) & (time < stop)
     window_time = np.concatenate(([start], time[inside], [stop]))
     window_value = np.concatenate(
@@ -75,6 +80,7 @@ def read_wrdata(path, names):
 
     Returns a dict of arrays keyed "time" and by each requested name. A name
     matches its header column exactly, in any case, or as a node inside v().
+    Rows with an equal time stamp merge into the last of them.
     """
     if isinstance(names, str):
         names = [names]
@@ -107,9 +113,16 @@ def read_wrdata(path, names):
     if not np.all(np.isfinite(table)):
         row = np.flatnonzero(~np.all(np.isfinite(table), axis=1))[0]
         raise ValueError(f"{path}: non-finite value in data row {row + 1}")
-    if not np.all(np.diff(table[:, 0]) > 0):
-        row = np.flatnonzero(np.diff(table[:, 0]) <= 0)[0]
-        raise ValueError(f"{path}: time not increasing at data row {row + 2}")
+    step = np.diff(table[:, 0])
+    if np.any(step < 0):
+        row = np.flatnonzero(step < 0)[0]
+        raise ValueError(f"{path}: time runs backwards at data row {row + 2}")
+
+    # Merge equal stamps
+    # ngspice repeats a stamp on very small steps; the last row of a run is kept.
+    table = table[np.append(step > 0, True)]
+    if len(table) < 2:
+        raise ValueError(f"{path}: {len(table)} distinct time stamps, need at least 2")
 
     # Pick columns
     columns = {}
@@ -181,6 +194,29 @@ def edge_offsets(reference_edges, feedback_edges):
     return reference[matched], offset[matched]
 
 
+def window_offsets(reference_edges, feedback_edges, count):
+    """Return the offsets of the last count reference edges, feedback minus reference.
+
+    Each of those reference edges must have a feedback edge within half the
+    median reference period; a missing or stopped feedback fails rather than
+    reading as zero wander.
+    """
+    count = _count(count, "count")
+    reference = np.sort(np.asarray(reference_edges, dtype=float))
+    if len(reference) < count:
+        raise ValueError(f"{len(reference)} reference edges, need {count}")
+    times, offsets = edge_offsets(reference, feedback_edges)
+
+    # Check every edge in the window matched
+    last = reference[-count:]
+    missing = np.flatnonzero(~np.isin(last, times))
+    if len(missing):
+        raise ValueError(
+            f"{len(missing)} of the last {count} reference edges have no feedback edge, "
+            f"the first at {last[missing[0]]} s")
+    return offsets[-count:]
+
+
 def wander(offsets, count):
     """Return the peak-to-peak of the last count offsets."""
     offsets = np.asarray(offsets, dtype=float)
@@ -221,7 +257,11 @@ def average_power(time, current, vdd, start, stop):
 
 
 def differential_swing(time, positive, negative, start, stop):
-    """Return the mean over whole cycles of each cycle's max minus min of positive - negative."""
+    """Return the worst cycle's max minus min of positive - negative.
+
+    Cycles run between rising zero crossings of the difference; only whole
+    cycles inside [start, stop] count, and the smallest swing is returned.
+    """
     time, positive = _trace(time, positive)
     _, negative = _trace(time, negative)
     window_time, difference = _window(time, positive - negative, start, stop)
@@ -231,12 +271,12 @@ def differential_swing(time, positive, negative, start, stop):
     if len(rises) < 3:
         raise ValueError(f"{max(len(rises) - 1, 0)} whole cycles in the window, need 2")
 
-    # Average each cycle's max minus min
+    # Take the worst cycle's max minus min
     swings = []
     for first, last in zip(rises[:-1], rises[1:]):
         cycle = difference[(window_time >= first) & (window_time <= last)]
         swings.append(np.max(cycle) - np.min(cycle))
-    return float(np.mean(swings))
+    return float(np.min(swings))
 
 
 def band_overlap_pct(low_hz, high_hz):

@@ -11,15 +11,9 @@ xbias vdd vss en nbias pbias ivr_vco ivr_div ivr_cp ivr_out bias_cgm
 xref1 ref_b ref vdd vss sg13g2_inv_1
 xref2 ref_int ref_b vdd vss sg13g2_inv_2
 
-* VCO, coil and output buffer
-xvco vdd vss en_vco vctrl band3 band2 band1 band0 vco_p vco_n ivr_vco vco_core
-xcoil_vco vco_p vco_n vdd coil_vco
-xout vdd vss en_out vco_p vco_n clkp clkn ivr_out cml_buf
-
-* Injection-locked divide-by-2
-xilfd vdd vss en_div vco_p vco_n ilfd_p ilfd_n ilfd_ct div_band1 div_band0 ivr_div ilfd_core
-xcoil_ilfd ilfd_p ilfd_n ilfd_ct coil_ilfd
-xilfd_buf vdd vss en_div ilfd_p ilfd_n div_clk ilfd_buf
+* VCO, output buffer, ILFD and divide-by-16
+xclock vdd vss en_vco en_div en_out vctrl band3 band2 band1 band0 div_band1 div_band0
++ div_hold ivr_vco ivr_div ivr_out clkp clkn fb_int curlew_clock
 
 * Release the dividers on a reference edge
 xrst_inv div_run_b div_rst vdd vss sg13g2_inv_1
@@ -31,8 +25,7 @@ xrun_inv div_hold div_run vdd vss sg13g2_inv_1
 xpfd_run pfd_run pfd_run_n ref_b div_run div_run_b vdd vss sg13g2_dfrbp_1
 xpfd_inv pfd_hold pfd_run vdd vss sg13g2_inv_1
 
-* Divide by 16
-xdiv16 vdd vss div_clk div_hold fb_int div16
+* Buffer the feedback
 xfb fb fb_int vdd vss sg13g2_buf_1
 
 * Halve the reference and the feedback for the logic

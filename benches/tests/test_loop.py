@@ -117,3 +117,133 @@ def test_first_offset_missing():
         loop.first_offset([9e-9], [9.4e-9], 12e-9)
     with pytest.raises(ValueError):
         loop.first_offset([9e-9, 13e-9], [], 12e-9)
+
+
+def edge_times(points):
+    """Start times of each rising and falling ramp of a reference PWL."""
+    return [t for (t, v), (_, w) in zip(points, points[1:]) if v != w]
+
+
+@pytest.mark.parametrize("shift", [-1.9e-9, -1.0e-9, -0.1e-9, 0.1e-9, 1.0e-9, 1.9e-9, 2.8e-9, 3.9e-9])
+def test_reference_shift_keeps_every_pulse_wide(shift):
+    points = loop.reference_pwl(1.2, 40e-9, shift)
+    edges = edge_times(points)
+    widths = [b - a for a, b in zip(edges, edges[1:])]
+    assert min(widths) >= loop.PERIOD / 4 - 1e-15
+    assert edges[:5] == pytest.approx([1e-9, 3e-9, 5e-9, 7e-9, 9e-9])
+    assert edges[5] == pytest.approx(11e-9 + shift / 2)
+    assert edges[6] == pytest.approx(13e-9 + shift)
+    assert edges[-1] - edges[-3] == pytest.approx(loop.PERIOD)
+
+
+def test_reference_shift_out_of_range_fails():
+    with pytest.raises(ValueError):
+        loop.reference_pwl(1.2, 40e-9, 4.1e-9)
+    with pytest.raises(ValueError):
+        loop.reference_pwl(1.2, 40e-9, -2.1e-9)
+
+
+def test_reference_runt_fails():
+    # A first fall moved next to the rise before it would be a runt
+    with pytest.raises(ValueError):
+        loop.reference_pwl(1.2, 40e-9, 0.5e-9, -1.88e-9)
+
+
+def test_choose_shift_on_an_early_divider():
+    # First edge 0.78 ns after the release, before the PFD's release
+    shift, fall = loop.choose_shift([9.78e-9, 13.78e-9, 17.78e-9], 318e-12)
+    assert shift == pytest.approx(0.462e-9)
+    assert fall == pytest.approx(0.231e-9)
+
+
+def test_choose_shift_skips_a_late_first_edge():
+    # First edge off the grid and after the unshifted PFD release, as at slow
+    shift, fall = loop.choose_shift([11.59e-9, 16.09e-9, 20.07e-9], 318e-12)
+    assert shift == pytest.approx(2.772e-9)
+    assert fall == pytest.approx(1.386e-9)
+    assert 11e-9 + fall > 11.59e-9 + loop.RELEASE_GUARD
+
+
+def test_choose_shift_holds_the_release_after_the_edge_before():
+    shift, fall = loop.choose_shift([12.5e-9, 16.5e-9, 20.5e-9], 318e-12)
+    assert shift == pytest.approx(3.182e-9)
+    assert fall == pytest.approx(2.0e-9)
+
+
+def test_choose_shift_with_a_lead():
+    shift, fall = loop.choose_shift([9.9e-9, 13.9e-9, 17.9e-9], -318e-12)
+    assert shift == pytest.approx(1.218e-9)
+    assert 13e-9 + shift - 318e-12 == pytest.approx(13.9e-9)
+
+
+def test_choose_shift_without_a_second_edge_fails():
+    with pytest.raises(ValueError):
+        loop.choose_shift([10.5e-9], 318e-12)
+    with pytest.raises(ValueError):
+        loop.choose_shift([], 318e-12)
+
+
+def test_check_preset():
+    wanted = 318e-12
+    loop.check_preset(330e-12, wanted, 32e-12)
+    loop.check_preset(290e-12, wanted, 32e-12)
+    with pytest.raises(ValueError):
+        loop.check_preset(1.07e-9, wanted, 32e-12)
+    with pytest.raises(ValueError):
+        loop.check_preset(-318e-12, wanted, 32e-12)
+
+
+def sine_crossings(frequency, stop):
+    return [k / frequency for k in range(int(stop * frequency) + 1)]
+
+
+def test_cycle_count_of_a_divider():
+    crossings = sine_crossings(8e9, 60e-9)
+    assert loop.cycle_count(crossings, 13.31e-9, 53.31e-9) == 320
+    assert loop.cycle_count(sine_crossings(16e9, 60e-9), 13.31e-9, 53.31e-9) == 640
+    assert loop.cycle_count(sine_crossings(7.75e9, 60e-9), 13.31e-9, 53.31e-9) == 310
+
+
+def test_cycle_count_refuses_a_bad_span():
+    crossings = sine_crossings(8e9, 60e-9)
+    with pytest.raises(ValueError):
+        loop.cycle_count(crossings, 53e-9, 13e-9)
+    with pytest.raises(ValueError):
+        loop.cycle_count([1e-9, 2e-9], 0.5e-9, 3e-9)
+
+
+def test_correction_of_a_lag_and_a_lead():
+    # A lag that shrinks while vctrl rises on a rising tuning curve is corrected
+    removed, moved = loop.correction([318e-12, 250e-12, 200e-12], 0.1, 1)
+    assert removed == pytest.approx(118e-12)
+    assert moved == pytest.approx(0.1)
+
+    # A lead that shrinks while vctrl falls is corrected too
+    removed, moved = loop.correction([-318e-12, -200e-12], -0.05, 1)
+    assert removed == pytest.approx(118e-12)
+    assert moved == pytest.approx(0.05)
+
+
+def test_correction_of_the_wrong_sign():
+    removed, moved = loop.correction([318e-12, 400e-12], -0.1, 1)
+    assert removed < 0 and moved < 0
+    removed, moved = loop.correction([318e-12, 250e-12], 0.1, -1)
+    assert removed > 0 and moved < 0
+    with pytest.raises(ValueError):
+        loop.correction([318e-12], 0.1, 1)
+    with pytest.raises(ValueError):
+        loop.correction([318e-12, 250e-12], 0.1, 0)
+
+
+def test_tuning_table_sorts_and_keeps_the_later_close_point():
+    table = loop.tuning_table([(0.6, 7.98e9), (0.3, 7.85e9), (0.9, 8.07e9), (0.605, 8.0e9)])
+    assert table == [(0.3, 7.85e9), (0.605, 8.0e9), (0.9, 8.07e9)]
+
+
+def test_tuning_table_refuses_garbled_points():
+    with pytest.raises(ValueError):
+        loop.tuning_table([(0.3, 7.85e9), (0.6, math.nan)])
+    with pytest.raises(ValueError):
+        loop.tuning_table([(0.3, 7.85e9), (0.305, 7.86e9)])
+    with pytest.raises(ValueError):
+        loop.tuning_table([(0.3, -1.0), (0.6, 7.9e9)])

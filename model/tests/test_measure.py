@@ -18,6 +18,7 @@ from model.measure import (
     read_wrdata,
     settle_time,
     wander,
+    window_offsets,
     worst_overlap_pct,
 )
 
@@ -98,7 +99,7 @@ def test_read_missing_name_fails(tmp_path):
     (GOOD_TABLE.replace("5.00000000e-01", "nan"), "NaN"),
     (GOOD_TABLE.replace("5.00000000e-01", "-nan"), "negative NaN"),
     (GOOD_TABLE.replace("5.00000000e-01", "inf"), "infinity"),
-    (GOOD_TABLE.replace("2.00000000e-12", "1.00000000e-12"), "time repeated"),
+    (" time v(a) i(vdd)\n 0 0 0\n 0 1 1\n 0 2 2\n", "one time stamp repeated"),
     (GOOD_TABLE.replace("2.00000000e-12", "5.00000000e-13"), "time falling"),
     (GOOD_TABLE.replace(" -1.10000000e-03", ""), "short row"),
     (GOOD_TABLE.replace(" -1.10000000e-03", " -1.1e-3 7"), "long row"),
@@ -108,6 +109,38 @@ def test_read_missing_name_fails(tmp_path):
 ])
 def test_read_garbled_table_fails(tmp_path, text, reason):
     with pytest.raises(ValueError):
+        read_wrdata(write(tmp_path, text), ["v(a)"])
+
+
+REPEATED_TABLE = """ time v(a) i(vdd)
+ 0e-12 0.0 -1.0e-3
+ 1e-12 0.1 -1.1e-3
+ 1e-12 0.2 -1.2e-3
+ 1e-12 0.3 -1.3e-3
+ 2e-12 0.4 -1.4e-3
+ 3e-12 0.5 -1.5e-3
+ 3e-12 0.6 -1.6e-3
+"""
+
+
+def test_read_merges_repeated_stamps_keeping_last(tmp_path):
+    data = read_wrdata(write(tmp_path, REPEATED_TABLE), ["v(a)", "i(vdd)"])
+    assert list(data["time"]) == [0.0, 1e-12, 2e-12, 3e-12]
+    assert list(data["v(a)"]) == [0.0, 0.3, 0.4, 0.6]
+    assert list(data["i(vdd)"]) == [-1.0e-3, -1.3e-3, -1.4e-3, -1.6e-3]
+
+
+def test_read_repeated_last_stamp_keeps_last_row(tmp_path):
+    text = GOOD_TABLE.replace("2.00000000e-12", "1.00000000e-12")
+    data = read_wrdata(write(tmp_path, text), ["v(a)"])
+    assert list(data["time"]) == [0.0, 1e-12]
+    assert list(data["v(a)"]) == [0.0, 1.0]
+
+
+def test_read_backward_stamp_fails_naming_row(tmp_path):
+    # Step back at data row 5, after a repeated stamp
+    text = REPEATED_TABLE.replace(" 2e-12 0.4", " 0.5e-12 0.4")
+    with pytest.raises(ValueError, match="backwards at data row 5"):
         read_wrdata(write(tmp_path, text), ["v(a)"])
 
 
@@ -248,6 +281,62 @@ def test_edge_offsets_too_few_references_fails():
         edge_offsets([], [1e-9])
 
 
+# Offsets over a window
+
+@pytest.mark.parametrize("shift", [30e-12, -20e-12])
+def test_window_offsets_lag_positive_lead_negative(shift):
+    reference = 4e-9 * np.arange(40)
+    offsets = window_offsets(reference, reference + shift, 25)
+    assert len(offsets) == 25
+    assert offsets == pytest.approx(np.full(25, shift), abs=1e-18)
+
+
+def test_window_offsets_takes_last_edges():
+    # Decay the lag 100 ps by 0.8 per edge; return the last 5
+    reference = 4e-9 * np.arange(20)
+    lag = 100e-12 * 0.8 ** np.arange(20)
+    offsets = window_offsets(reference, reference + lag, 5)
+    assert offsets == pytest.approx(lag[-5:], abs=1e-18)
+
+
+def test_window_offsets_ignores_missing_edge_before_window():
+    reference = 4e-9 * np.arange(40)
+    feedback = np.delete(reference + 10e-12, 5)
+    offsets = window_offsets(reference, feedback, 25)
+    assert offsets == pytest.approx(np.full(25, 10e-12), abs=1e-18)
+
+
+@pytest.mark.parametrize("count", [25, 10])
+def test_window_offsets_stopped_feedback_fails(count):
+    # Stop the feedback over the last 15 of 40 cycles
+    reference = 4e-9 * np.arange(40)
+    feedback = reference[:25] + 10e-12
+    with pytest.raises(ValueError, match="no feedback edge"):
+        window_offsets(reference, feedback, count)
+
+
+def test_window_offsets_no_feedback_fails():
+    reference = 4e-9 * np.arange(40)
+    with pytest.raises(ValueError):
+        window_offsets(reference, [], 25)
+
+
+def test_window_offsets_count_beyond_edges_fails():
+    reference = 4e-9 * np.arange(40)
+    with pytest.raises(ValueError, match="need 41"):
+        window_offsets(reference, reference + 10e-12, 41)
+    with pytest.raises(ValueError):
+        window_offsets(reference, reference + 10e-12, 0)
+
+
+@pytest.mark.parametrize("missing", [15, 30, 39])
+def test_window_offsets_single_missing_edge_fails(missing):
+    reference = 4e-9 * np.arange(40)
+    feedback = np.delete(reference + 10e-12, missing)
+    with pytest.raises(ValueError, match="1 of the last 25"):
+        window_offsets(reference, feedback, 25)
+
+
 # Measure wander
 
 @pytest.mark.parametrize("offsets, expected", [
@@ -358,6 +447,45 @@ def test_differential_swing_ngspice_pair():
     data = read_wrdata(SINE_TABLE, ["v(p)", "v(n)"])
     swing = differential_swing(data["time"], data["v(p)"], data["v(n)"], 0.5e-9, 5e-9)
     assert swing == pytest.approx(1.2, rel=1e-2)
+
+
+@pytest.mark.parametrize("amplitude", [0.25, 0.5])
+def test_differential_swing_is_twice_amplitude(amplitude):
+    # Split a differential amplitude evenly between the sides
+    time, unit = sine(8e9, 12, points=64)
+    positive = 0.6 + amplitude / 2 * unit
+    negative = 0.6 - amplitude / 2 * unit
+    swing = differential_swing(time, positive, negative, 0.1e-9, 1.4e-9)
+    assert swing == pytest.approx(2 * amplitude, rel=1e-9)
+
+
+@pytest.mark.parametrize("low_cycle, expected", [
+    (1, 0.2),
+    (8, 0.2),
+    (0, 0.6),
+    (9, 0.6),
+])
+def test_differential_swing_takes_worst_cycle(low_cycle, expected):
+    # Drop one cycle of ten to 0.1 V amplitude; only cycles 1 to 8 are whole
+    hz = 1e9
+    time, unit = sine(hz, 10, points=100)
+    cycle = np.floor(time * hz + 1e-6)
+    amplitude = np.where(cycle == low_cycle, 0.1, 0.3)
+    positive = 0.6 + amplitude / 2 * unit
+    negative = 0.6 - amplitude / 2 * unit
+    swing = differential_swing(time, positive, negative, 0.5e-9, 9.5e-9)
+    assert swing == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("time, positive, negative", [
+    (np.linspace(0, 4e-9, 401), np.zeros(401), np.zeros(400)),
+    (np.linspace(0, 4e-9, 401), np.zeros(400), np.zeros(401)),
+    (np.linspace(0, 4e-9, 400), np.zeros(401), np.zeros(401)),
+    ([], [], []),
+])
+def test_differential_swing_mismatched_input_fails(time, positive, negative):
+    with pytest.raises(ValueError):
+        differential_swing(time, positive, negative, 0.5e-9, 3.5e-9)
 
 
 def test_differential_swing_too_few_cycles_fails():
