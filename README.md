@@ -41,7 +41,7 @@ Every figure below comes from the schematic (no block is drawn yet) and names th
 | model_agreement | at most 20 % | | | | open: no model yet | |
 | logic_bench, logic_reset, flow_* | 0 failures, 0 unknowns, slack at least 0, 0 violations | | | | open: no logic yet | |
 
-The loop bench takes the specification's two-run form, because a whole transistor run long enough to settle costs more than 30 minutes a corner. Ten reference cycles of the whole transistor loop, started in lock with the 0.5 rad error, count 320 VCO cycles and correct with the right sign at every corner, and give power and swing. The settling run, in which only the VCO, ILFD and dividers are behavioural (an oscillator on the VCO's tuning measured at that corner), gives wander and frequency error after 140 reference cycles (doc/notes/loop.md, doc/lock_transient.png). The loop figures come from `signoff sim signoff/curlew.toml loop --corner CORNER` (`make lock CORNER=...`) on the committed design, one corner at a time, and a whole `.ci/run` on a clean clone gave CI_RESULT. The VCO rows come from a vco bench run of the first loop with the same cells. Other block results (ILFD locking range 20 to 24% at typ and at least 11.3% at slow, pump mismatch under 0.5%, PFD reset 0.33 to 0.64 ns, divider to 5 GHz at slow) are in doc/notes/.
+The loop bench takes the specification's two-run form, because a whole transistor run long enough to settle costs more than 30 minutes a corner. Ten reference cycles of the whole transistor loop, started in lock with the 0.5 rad error, count 320 VCO cycles and correct with the right sign at every corner, and give power and swing. The settling run, in which only the VCO, ILFD and dividers are behavioural (an oscillator on the VCO's tuning measured at that corner), gives wander and frequency error after 140 reference cycles (doc/notes/loop.md, doc/lock_transient.png). Every figure in the table comes from a whole `.ci/run` on a clean clone of commit aa8bffe (2026-12-20: 8 minutes 52 seconds on 8 cores, 31.5 CPU minutes, SIGNOFF OPEN with every failure on signoff/pending). `signoff sim signoff/curlew.toml loop --corner CORNER` (`make lock CORNER=...`) gave the same loop figures one corner at a time. Other block results (ILFD locking range 20 to 24% at typ and at least 11.3% at slow, pump mismatch under 0.5%, PFD reset 0.33 to 0.64 ns, divider to 5 GHz at slow) are in doc/notes/.
 
 ## Using it
 

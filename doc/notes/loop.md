@@ -15,8 +15,8 @@ The loop bench (benches/loop.py, bench `loop` of signoff/curlew.toml) closes cur
 
 1. It finds the band as the logic will. The search probes band 8 first and keeps a bit while the count over 128 clk_ctrl cycles stays under 256, then counts the bracketing pair again and keeps the nearer. Each probe is a short run (8.5 ns, 40 cycles after 2 ns) of the whole clock path, curlew_clock, with bias_cgm for the V/R currents, cml_buf into 150 fF per side and div16 driving 5 fF. vctrl is held at vmid.
 2. It measures that band at vmid minus 0.3, minus 0.15, plus 0.15 and plus 0.3 V (kept 0.2 V inside the rails), finds vctrl for 8.0 GHz by a quadratic through the three nearest points, checks the root with one more probe and fits again. These six points are the behavioural oscillator's tuning table, and their slope at the preset is the printed Kvco.
-3. Each run is preceded by a 16 ns release run of the same deck. div_rst falls at 6 ns, div16 and fb_half start on the reference edge at 9 ns and the PFD on the falling edge after it, so its first comparison is at 13 ns. The release run reads the natural offset of the feedback at that comparison.
-4. The run proper shifts the reference edges after 10 ns so that the first comparison sees the feedback 0.5 rad (318 ps) late. The shift is folded within half a period, the first moved edge takes half of it and every later edge all of it, so no reference pulse is shorter than a quarter period. A run whose first comparison misses 0.5 rad by more than 0.05 rad (32 ps) fails.
+3. Each run is preceded by a 22 ns release run of the same deck with an unshifted reference. div_rst falls at 6 ns, div16 and fb_half start on the reference edge at 9 ns and the PFD on the first falling edge after it. The release run reads the feedback edges that follow the divider's release.
+4. The run proper shifts the reference edges after 10 ns so that its first compared rising edge comes 0.5 rad (318 ps) before a steady feedback edge. The divider's first edge after its release is off its steady grid, so the comparison is made on a later one. The first falling edge after 10 ns, which releases the PFD, moves by half the shift, or later where it must wait half a nanosecond past the feedback edge before the compared one, and every later edge moves by the whole shift (from minus half a period to one period). No reference pulse may be shorter than a quarter period. A run whose first comparison misses 0.5 rad by more than 0.05 rad (32 ps) fails.
 5. The transistor run lasts ten reference cycles after the first comparison. It counts the VCO's cycles between the first and the last matched feedback edge (320 for ten), and it must see the lag shrink and vctrl move the way that speeds the VCO up. Power and the worst cycle's swing come from the same ten cycles.
 6. The settling run lasts 140 reference cycles after the first comparison. Every one of the last 21 reference edges must have its feedback edge within half a period. Wander is the peak to peak of the last 20 offsets, and the frequency error is that of 32 times the feedback over the last 20 cycles.
 
@@ -26,14 +26,14 @@ The reference comes through 50 Ohm with 50 ps edges, the logic inputs through 1 
 
 ## Results
 
-These runs were made with `signoff sim signoff/curlew.toml loop --corner CORNER` on the schematics of the committed design, one corner at a time; CI_NOTE
+These figures come from the whole `.ci/run` on a clean clone of commit aa8bffe, on the schematics, with the three corners in parallel. `signoff sim signoff/curlew.toml loop --corner CORNER` gave the same figures one corner at a time. doc/lock_transient.png is drawn from that CI run's typ folder by benches/plot_loop.py.
 
 | Figure | typ | slow | fast | Run | Row |
 |---|---|---|---|---|---|
 | band kept, div_band | 12, 1 | 14, 0 | 9, 2 | probes | |
 | preset vctrl (V) | 0.452 | 0.614 | 0.512 | probes | |
 | Kvco at the preset (MHz/V) | 281 | 360 | 253 | probes | |
-| feedback edges after the divider's release (ns) | 9.78, 13.78 | 11.59, 16.09, 20.06 | 9.73, 13.76, 17.74 | transistor release run | |
+| feedback edges after the divider's release (ns) | 9.87, 13.90, 17.88 | 11.59, 16.09, 20.06 | 9.73, 13.76, 17.74 | transistor release run | |
 | reference shift, first fall's shift (ps) | 458, 229 | 2617, 1308 | 338, 169 | transistor release run | |
 | first error (ps, 318 wanted) | 318.3 | 323.9 | 318.4 | transistor run | |
 | VCO cycles in ten feedback cycles | 320 | 320 | 320 | transistor run | must be 320 |
@@ -53,7 +53,7 @@ At slow the divider's first edge after its release comes 2.4 ns after the releas
 
 ## The bench shown able to miss
 
-`make loop-vmid` runs the settling run alone (`--settle-only`) from vctrl at vmid instead of the preset, at slow, with benches loop_vmid and loop_vmid_off of benches/loop.toml.
+`make loop-vmid` runs the settling run alone (`--settle-only`) from vctrl at vmid instead of the preset, at slow, with benches loop_vmid and loop_vmid_off of benches/loop.toml. The runs below were made one at a time on the working tree that became commit aa8bffe, which differed from it only in names inside benches/loop.py.
 
 | Run | Band, vmid frequency | Wander (ps) | Frequency error (ppm) | vctrl at the end (V) | CPU |
 |---|---|---|---|---|---|
@@ -68,15 +68,15 @@ The transistor run holds 546 transistors (pfd 94, lock_det 90, six tspc_div2 96,
 
 | Part of a corner | typ | slow | fast |
 |---|---|---|---|
-| band search, four probes | 34 s | 28 s | 39 s |
-| tuning and check probes | 42 s | 30 s | 47 s |
-| transistor release run, 22 ns | 40 s | 32 s | 60 s |
-| transistor run, ten cycles (55 to 58 ns) | 126 s | 102 s | 128 s |
-| behavioural release run, 22 ns | 10 s | 11 s | 12 s |
-| settling run, 140 cycles (574 ns) | 338 s | 258 s | 291 s |
-| whole bench (cpu_s) | 589 s | 462 s | 576 s |
+| band search, four probes | 33 s | 28 s | 32 s |
+| tuning and check probes | 36 s | 31 s | 41 s |
+| transistor release run, 22 ns | 39 s | 33 s | 47 s |
+| transistor run, ten cycles (55 to 58 ns) | 97 s | 88 s | 107 s |
+| behavioural release run, 22 ns | 11 s | 11 s | 12 s |
+| settling run, 140 cycles (574 ns) | 257 s | 226 s | 276 s |
+| whole bench (cpu_s) | 473 s | 417 s | 516 s |
 
-These are wall times of one ngspice thread, each corner run alone on the 8-core machine. The transistor deck costs about 2.1 s a simulated nanosecond there and the settling deck about 0.5 s. A whole transistor run of 570 ns would cost some 20 minutes alone and about twice that with the other corners beside it, as the first loop's CI run (45 to 60 minutes a corner) showed, so the two-run form is what keeps a corner within 25 minutes on a loaded or slower machine.
+These are wall times of one ngspice thread in the CI run of aa8bffe, with the three loop corners and the vco bench running beside each other on the 8-core machine. The transistor deck costs about 1.6 s a simulated nanosecond there and the settling deck about 0.45 s. A whole transistor run of 570 ns would cost some 15 minutes on this machine and took 45 to 60 minutes a corner in the first loop's CI run, so the two-run form is what keeps a corner within 25 minutes on a slower or busier machine. The whole CI run took 8 minutes 52 seconds and 31.5 CPU minutes.
 
 ## Design failures met
 
