@@ -12,7 +12,7 @@ CORNER ?= typ
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists venv test lock ilfd-sweep pump-bench loop-vmid signoff clean
+.PHONY: all netlists venv test lock loop-two-run ilfd-sweep pump-bench loop-vmid signoff clean
 
 all: netlists
 
@@ -41,6 +41,10 @@ test: venv netlists
 # Run the loop bench at one corner
 lock: venv netlists
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# Run the loop bench's two-run form at one corner
+loop-two-run: venv netlists
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/loop.toml loop_two_run --corner $(CORNER)
 
 signoff: venv netlists
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)

@@ -256,7 +256,7 @@ class Bench:
         self.preset = "vmid" if "--preset=vmid" in sys.argv[1:] else "target"
         steps = [a.split("=", 1)[1] for a in sys.argv[1:] if a.startswith("--band-step=")]
         self.band_step = int(steps[0]) if steps else 0
-        self.settle_only = "--settle-only" in sys.argv[1:]
+        self.two_run = "--two-run" in sys.argv[1:]
 
     def includes(self, clock_path=True):
         # Take kit cells that no leaf uses from the kit's own library
@@ -530,28 +530,41 @@ wrdata wave.txt {waves}
         if kvco == 0:
             raise ValueError("the tuning is flat at the preset")
 
-        figures = {} if self.settle_only else self.hold(band, vctrl, kvco, tolerance)
+        # Run ten transistor cycles ahead of a behavioural settling run
+        figures = self.hold(band, vctrl, kvco, tolerance) if self.two_run else {}
 
-        # Settle on the behavioural clock path
-        step, wanted = self.phase_step("settle_release", band, vctrl, table)
+        # Settle the phase error
+        path = table if self.two_run else None
+        step, wanted = self.phase_step("settle_release", band, vctrl, path)
         after = FIRST_COMPARISON + step[0] - PERIOD / 4
         settle_stop = FIRST_COMPARISON + step[0] + (SETTLE_CYCLES + 0.5) * PERIOD
-        data, reference, feedback = self.run_loop("settle", band, vctrl, step, settle_stop, table)
+        data, reference, feedback = self.run_loop("settle", band, vctrl, step, settle_stop, path)
         settle_first = first_offset(reference, feedback, after)
         check_preset(settle_first, wanted, tolerance)
+
+        # Judge the last 20 cycles
+        window = np.asarray(reference[-JUDGE_CYCLES - 1:])
         offsets = measure.window_offsets(reference, feedback, JUDGE_CYCLES + 1)
-        feedback_window = np.asarray(reference[-JUDGE_CYCLES - 1:]) + offsets
+        feedback_window = window + offsets
         fb_hz = JUDGE_CYCLES / (feedback_window[-1] - feedback_window[0])
-        offsets = offsets[1:]
-        settle_refs = [r for r in reference if r > after]
-        early = measure.window_offsets(settle_refs[:HOLD_CYCLES + 2], feedback, HOLD_CYCLES + 2)[:HOLD_CYCLES + 1]
+
+        # Count VCO cycles and take power and swing on transistors
+        if not self.two_run:
+            t = data["time"]
+            tank = data["v(clkp)"] - data["v(clkn)"]
+            vco_cycles = cycle_count(measure.crossings(t, tank, 0.0, "rise"), feedback_window[0], feedback_window[-1])
+            if vco_cycles != RATIO * JUDGE_CYCLES:
+                raise ValueError(f"{vco_cycles} VCO cycles in {JUDGE_CYCLES} feedback cycles, not {RATIO * JUDGE_CYCLES}")
+            figures["power_mw"] = measure.average_power(t, -data["i(vdd)"], self.vdd, window[0], window[-1]) * 1e3
+            figures["swing_vppd"] = measure.differential_swing(t, data["v(clkp)"], data["v(clkn)"], window[0], window[-1])
+            figures["vco_cycles"] = vco_cycles
 
         # Print figures
         figures.update({
-            "wander_ps": measure.wander(offsets, JUDGE_CYCLES) * 1e12,
+            "wander_ps": measure.wander(offsets[1:], JUDGE_CYCLES) * 1e12,
             "freq_error_ppm": abs(measure.ppm_error(fb_hz * RATIO, TARGET_HZ)),
             "freq_offset_ppm": measure.ppm_error(fb_hz * RATIO, TARGET_HZ),
-            "static_offset_ps": float(np.mean(offsets)) * 1e12,
+            "static_offset_ps": float(np.mean(offsets[1:])) * 1e12,
             "settle_first_error_ps": settle_first * 1e12,
             "vctrl_final_v": float(data["v(vctrl)"][-1]),
             "band": band,
@@ -562,6 +575,8 @@ wrdata wave.txt {waves}
         })
         hold_offsets = figures.pop("hold_offsets", None)
         if hold_offsets is not None:
+            settle_refs = [r for r in reference if r > after]
+            early = measure.window_offsets(settle_refs[:HOLD_CYCLES + 1], feedback, HOLD_CYCLES + 1)
             figures["early_difference_ps"] = float(np.max(np.abs(np.asarray(early) - hold_offsets))) * 1e12
         for key, value in figures.items():
             print(f"{key} = {value:.6g}")

@@ -15,7 +15,14 @@ sys.path.insert(0, ROOT)
 from model import measure  # noqa: E402
 
 NAMES = ["v(xana.ref_int)", "v(xana.fb_int)", "v(vctrl)"]
-RUNS = [("settle", "behavioural clock path", "tab:blue", 0.6), ("hold", "transistors", "tab:red", 1.0)]
+RUNS = [("settle", "tab:blue", 0.6), ("hold", "tab:red", 1.0)]
+
+
+def legend(path):
+    """Name a run by its clock path: a transistor run saves the output clock."""
+    with open(path, encoding="ascii", errors="replace") as handle:
+        header = handle.readline().split()
+    return "whole transistor loop" if "v(clkp)" in header else "behavioural clock path"
 
 
 def read_run(path, vdd):
@@ -37,12 +44,17 @@ def main():
 
     # Draw offset and control voltage of both runs
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
-    for name, legend, colour, width in RUNS:
+    for name, colour, width in RUNS:
         path = os.path.join(folder, name, "wave.txt")
+        # Draw the ten-cycle transistor run only where the two-run form made one
+        if name == "hold" and not os.path.exists(path):
+            print(f"plot_loop: no {name} run in {folder}")
+            continue
         print(f"plot_loop: reading {path}")
+        label_run = legend(path)
         time, vctrl, starts, offsets = read_run(path, vdd)
-        top.plot(starts * 1e9, offsets * 1e12, ".-", color=colour, markersize=2, linewidth=width, label=legend)
-        bottom.plot(time * 1e9, vctrl, color=colour, linewidth=0.6 * width, label=legend)
+        top.plot(starts * 1e9, offsets * 1e12, ".-", color=colour, markersize=2, linewidth=width, label=label_run)
+        bottom.plot(time * 1e9, vctrl, color=colour, linewidth=0.6 * width, label=label_run)
     top.set_ylabel("fb - ref at PFD (ps)")
     top.grid(True, alpha=0.3)
     top.legend(fontsize=7)

@@ -89,11 +89,12 @@ that is still on signoff/pending.
    * - 9
      - The loop bench did not settle in 0.7 us from vmid presets.
      - medium
-     - The loop bench presets vctrl for the target from a short VCO run, so only the 0.5 rad step settles.
-       Its settling run is on the behavioural clock path, so 140 reference cycles fit in the corner's time.
-     - The loop bench's settling run from a vmid preset at slow (make loop-vmid, doc/notes/loop.md): 5.3 ps
-       on the kept band, 17 MHz from 8.0 GHz at vmid, and 34.7 ps and -474 ppm from the band below, which
-       can't reach 8.0 GHz at slow.
+     - The loop bench presets vctrl for the target from a short VCO run, so only the 0.5 rad step settles,
+       and runs 140 reference cycles of the whole transistor loop (about 20 minutes a corner here). Its
+       two-run form, with a behavioural clock path, is a make target for a slower machine.
+     - The loop bench from a vmid preset at slow (make loop-vmid, doc/notes/loop.md): 3.5 ps on the kept
+       band, 17 MHz from 8.0 GHz at vmid, and 278 ps and -3723 ppm from the band below, which can't reach
+       8.0 GHz at slow.
      - now
    * - 10
      - A PFD of kit flip-flops resets in 0.45 to 0.7 ns, not 150 ps.
@@ -167,8 +168,8 @@ that is still on signoff/pending.
      - The divider's margin at slow was measured with an ideal bias and drive.
      - high
      - Size the ILFD's tail and injection for the bias and drive it really gets.
-     - vcodiv's divider_margin at every corner. The loop bench's transistor run counts 320 VCO cycles in
-       ten feedback cycles at every corner and fails on a divider slip.
+     - vcodiv's divider_margin at every corner. The loop bench counts 640 VCO cycles in its last 20
+       feedback cycles at every corner and fails on a divider slip.
      - count now, vcodiv later
    * - 20
      - The injection bias replica is in triode, so vbi follows vdd and not the tank's common mode.
@@ -203,7 +204,7 @@ that is still on signoff/pending.
      - Every reference edge of a judged window needs its feedback edge, and a run whose first comparison
        misses 0.5 rad by more than 0.05 rad (32 ps) fails.
      - model/tests (window_offsets with a stopped feedback and a single missing edge) and
-       benches/tests (check_preset with a 1.07 ns first error); both loop runs apply them.
+       benches/tests (check_preset with a 1.07 ns first error); the loop bench applies both.
      - now
    * - 25
      - Figures in the README and notes named no run, or came from runs outside the tree.
@@ -233,11 +234,13 @@ that is still on signoff/pending.
      - The loop bench's phase step made a 70 ps reference pulse at slow, which released the dividers and
        the PFD early, so the first error was 1.07 ns and the run never settled.
      - high
-     - The shift is folded within half a period and moves the first edge after 10 ns by half of it and
-       every later edge by all of it, so no reference pulse is shorter than a quarter period. The run
-       fails when its first comparison misses 0.5 rad.
-     - benches/tests: shifts of -1.9 to +1.9 ns keep every pulse at least 1 ns wide; the loop bench at
-       slow in CI.
+     - The cause underneath was the divider's first edge after its release, which at slow is 0.5 ns off
+       its steady grid and comes after the PFD's release. The bench now compares on a steady feedback
+       edge, moves the PFD's releasing edge by half the shift or past the edge before, and refuses any
+       reference pulse shorter than a quarter period and any first comparison that misses 0.5 rad.
+     - benches/tests: shifts of -1.9 to +3.9 ns keep every pulse at least 1 ns wide, a late first edge is
+       skipped, a runt is refused; the loop bench at slow in CI. The exit itself is listed
+       (standby_exit_bench).
      - now
    * - 30
      - Two loop runs ended with "time not increasing": wrdata's time stamps repeated where ngspice took
