@@ -28,11 +28,11 @@ Every figure below comes from the schematic (no block is drawn yet) and names th
 | vco_cover_low | at most 7.68 GHz | 7.127 | 6.868 | 7.398 | met | vco bench, `signoff sim signoff/curlew.toml vco`, schematic |
 | vco_cover_high | at least 8.0 GHz | 8.410 | 8.178 | 8.625 | met | vco bench, as above |
 | vco_band_overlap | at least 30 % | 76.9 | 57.2 | 91.7 | met | vco bench, as above |
-| lock_typ | at most 10 ps wander | TYP_W | | | met | loop bench, whole transistor loop, schematic |
-| lock | at most 10 ps wander | TYP_W | SLOW_W | FAST_W | met | loop bench, as above |
-| lock_8g0 | at most 100 ppm | TYP_F | SLOW_F | FAST_F | met | loop bench, as above |
-| power | at most 35 mW at typ | TYP_P | | | met | loop bench, as above |
-| output_swing | at least 0.6 V ppd, worst cycle | TYP_S | SLOW_S | FAST_S | met | loop bench, as above |
+| lock_typ | at most 10 ps wander | 2.98 | | | met | loop bench, whole transistor loop, schematic |
+| lock | at most 10 ps wander | 2.98 | 3.13 | 5.72 | met | loop bench, as above |
+| lock_8g0 | at most 100 ppm | 35.9 | 36.0 | 72.7 | met | loop bench, as above |
+| power | at most 35 mW at typ | 13.86 | | | met | loop bench, as above |
+| output_swing | at least 0.6 V ppd, worst cycle | 0.918 | 0.691 | 1.060 | met | loop bench, as above |
 | divider_margin, stress | at least 1.5 %, at most 1.6 V | | | | open: no vcodiv bench yet | |
 | ref_spur, ref_spur_mismatch | at most -40 dBc | | | | open: no spur bench yet | |
 | static_phase_error (stretch) | under 25 ps | | | | not measured | |
@@ -41,7 +41,7 @@ Every figure below comes from the schematic (no block is drawn yet) and names th
 | model_agreement | at most 20 % | | | | open: no model yet | |
 | logic_bench, logic_reset, flow_* | 0 failures, 0 unknowns, slack at least 0, 0 violations | | | | open: no logic yet | |
 
-The loop rows come from the whole transistor loop: curlew_analog with every analog block on its schematic and the two coil models, started from the band and vctrl that short VCO runs find at that corner, settling a 0.5 rad reference phase error over 140 reference cycles (doc/notes/loop.md, doc/lock_transient.png). CI_SENTENCE The two-run form of the specification, with a behavioural clock path for the settling, is kept as `make loop-two-run` for a machine on which the whole run would pass 30 minutes a corner; its figures are in the same note. Other block results (ILFD locking range 20 to 24% at typ and at least 11.3% at slow, pump mismatch under 0.5%, PFD reset 0.33 to 0.64 ns, divider to 5 GHz at slow) are in doc/notes/.
+The loop rows come from the whole transistor loop: curlew_analog with every analog block on its schematic and the two coil models, started from the band and vctrl that short VCO runs find at that corner, settling a 0.5 rad reference phase error over 140 reference cycles (doc/notes/loop.md, doc/lock_transient.png). Every figure in the table comes from a whole `.ci/run` on a clean clone of commit ab1f7a0 (2026-12-20: 22 minutes 33 seconds on 8 cores, 70.5 CPU minutes, the slowest loop corner 22.3 minutes, SIGNOFF OPEN with every failure on signoff/pending), and `signoff sim signoff/curlew.toml loop --corner CORNER` (`make lock CORNER=...`) gives the same loop figures one corner at a time. The two-run form of the specification, with a behavioural clock path for the settling, is kept as `make loop-two-run` for a machine on which the whole run would pass 30 minutes a corner; its figures are in the same note. Other block results (ILFD locking range 20 to 24% at typ and at least 11.3% at slow, pump mismatch under 0.5%, PFD reset 0.33 to 0.64 ns, divider to 5 GHz at slow) are in doc/notes/.
 
 ## Using it
 

@@ -23,7 +23,25 @@ The reference comes through 50 Ohm with 50 ps edges, the logic inputs through 1 
 
 ## Results
 
-WHOLE_RESULTS
+These figures come from a whole `.ci/run` on a clean clone of commit ab1f7a0, on the schematics, with the three loop corners and the vco bench in parallel. `signoff sim signoff/curlew.toml loop --corner CORNER` gives the same figures one corner at a time (fast was run so here, and typ through the same code under another bench name). doc/lock_transient.png is drawn from that CI run's typ folder by benches/plot_loop.py.
+
+| Figure | typ | slow | fast | Row |
+|---|---|---|---|---|
+| band kept, div_band | 12, 1 | 14, 0 | 9, 2 | |
+| preset vctrl (V) | 0.452 | 0.614 | 0.512 | |
+| Kvco at the preset (MHz/V) | 281 | 360 | 253 | |
+| feedback edges after the divider's release (ns) | 9.87, 13.90, 17.88 | 11.59, 16.09, 20.06 | 9.73, 13.76, 17.74 | |
+| reference shift, first fall's shift (ps) | 458, 229 | 2617, 1308 | 338, 169 | |
+| first error (ps, 318 wanted) | 318.3 | 323.9 | 318.4 | |
+| VCO cycles in the last 20 feedback cycles | 640 | 640 | 640 | must be 640 |
+| wander over the last 20 cycles (ps) | 2.98 | 3.13 | 5.72 | lock_typ, lock: at most 10 |
+| frequency error over the last 20 cycles (ppm) | -35.9 | -36.0 | -72.7 | lock_8g0: at most 100 |
+| supply power (mW) | 13.86 | 10.89 | 17.56 | power: at most 35 at typ |
+| output swing, worst cycle (V ppd) | 0.918 | 0.691 | 1.060 | output_swing: at least 0.6 |
+| static offset, fb - ref at the PFD (ps) | -77.1 | -117.1 | -51.8 | |
+| vctrl at the end (V) | 0.470 | 0.626 | 0.509 | |
+
+The offset falls from 318 ps to its static value in about 200 ns and then creeps by a few picoseconds a hundred nanoseconds, the filter zero's slow tail. That tail sets both lock figures: the wander of the last 20 cycles is mostly the creep, and the frequency error is its slope. The fast corner, with the lowest Kvco, is the closest to its limits (4.3 ps and 27 ppm of margin), and the swing at slow has 0.09 V. In lock vctrl sits 18 mV (typ) and 12 mV (slow) above the preset that the probes found and 3 mV below it at fast, so each run also settles a small frequency step. The feedback sits 52 to 117 ps ahead of the reference in lock, the static offset of findings 17 and 18 (listed).
 
 At slow the divider's first edge after its release comes 2.4 ns after the releasing reference edge, and the second 4.5 ns after that; from the third on they are 3.98 ns apart. The first edge is 0.5 ns off the divider's steady grid and lands after the PFD's own release on the falling reference edge, so an unshifted PFD reads a 1.6 ns lead from it. The bench therefore compares on a steady edge and holds the PFD's release until at least half a nanosecond after the edge before it. The first loop's bench took the first edge's offset (-1.57 ns) for the natural one, shifted the reference by -1.88 ns in one step, and made the 70 ps reference pulse that released everything early (finding 29). The standby exit itself still has this fault, listed under standby_exit_bench.
 
@@ -49,7 +67,7 @@ The figures below come from a whole `.ci/run` on a clean clone of commit aa8bffe
 | static offset (ps) | -52.0 | -81.1 | -37.0 | settling run |
 | whole bench (s) | 473 | 417 | 516 | |
 
-The two runs agree within 16 to 30 ps over the first ten cycles, most of it the reference-rate ripple on vctrl. Over the long run the behavioural path is the more pessimistic: its lock figures are 1.3 to 3.3 ps and 11 to 29 ppm worse than the whole transistor loop's, because the transistor VCO in the loop needs some 18 mV more vctrl than the probes found, so its run starts a little off in frequency and settles that out with the phase, while the behavioural path starts exactly on the probes' curve and keeps only the filter zero's slow tail.
+The two runs agree within 16 to 30 ps over the first ten cycles, most of it the reference-rate ripple on vctrl. Over the long run the behavioural path is the more pessimistic: its lock figures are 1.4 to 3.5 ps and 11 to 29 ppm worse than the whole transistor loop's. The two paths differ in the tail: at typ and slow the transistor VCO in the loop needs 12 to 18 mV more vctrl than the probes found, while the behavioural path starts exactly on the probes' curve, and its 10 ps step and piecewise-linear tuning shape the creep differently. The two-run figures are therefore a conservative stand-in for the whole loop's.
 
 ## The bench shown able to miss
 
@@ -66,7 +84,15 @@ On the kept band the residual is only 17 MHz (0.21%), so the loop pulls in well 
 
 The whole run holds 546 transistors (pfd 94, lock_det 90, six tspc_div2 96, cp 57, vctrl_mon 30, bias_cgm 28, vco_core 26, ilfd_core 17, ilfd_buf 13, cml_buf 7, loop_filter 6, and 82 in the kit cells of the reference buffer, the feedback buffer and the retiming flip-flops) and about 40 rppd resistors, with the two coil models. Counts are from the netlists.
 
-COST2
+| Part of a corner | typ | slow | fast |
+|---|---|---|---|
+| band search, four probes | 36 s | 28 s | 37 s |
+| tuning and check probes | 41 s | 35 s | 45 s |
+| release run, 22 ns | 48 s | 40 s | 53 s |
+| loop run, 140 cycles (574 to 576 ns) | 1149 s | 978 s | 1202 s |
+| whole bench (cpu_s) | 1273 s (21.2 min) | 1082 s (18.0 min) | 1336 s (22.3 min) |
+
+These are wall times of one ngspice thread in the CI run of ab1f7a0, with the three loop corners and the vco bench running beside each other on the 8-core machine: about 2.0 s a simulated nanosecond. The whole CI run took 22 minutes 33 seconds and 70.5 CPU minutes. Every corner is within the 25 minutes aimed at, the fast one by 2.7 minutes. The first loop's CI machine ran the same deck about three times slower per thread (45 to 60 minutes a corner); on such a machine the loop bench must move to its two-run form (`--two-run`), whose corners took 7 to 9 minutes in the CI run of aa8bffe (the table above).
 
 ## Design failures met
 
