@@ -207,10 +207,10 @@ def check_preset(first, wanted, tolerance):
 
 def cycle_count(crossing_times, start, stop):
     """Whole oscillator cycles in [start, stop], from the mean period of the crossings inside."""
-    times = np.asarray(crossing_times, dtype=float)
-    inside = times[(times >= start) & (times <= stop)]
     if not stop > start:
         raise ValueError(f"empty span [{start}, {stop}]")
+    times = np.asarray(crossing_times, dtype=float)
+    inside = times[(times >= start) & (times <= stop)]
     if len(inside) < 3:
         raise ValueError(f"{len(inside)} oscillator crossings in the span, need 3")
     period = (inside[-1] - inside[0]) / (len(inside) - 1)
@@ -445,6 +445,31 @@ wrdata wave.txt {waves}
               f"first fall {step[1] * 1e12:.0f} ps", file=sys.stderr)
         return step, wanted
 
+    def stepped_run(self, name, band, vctrl, cycles, tolerance, table=None):
+        """Release run, then a run of cycles reference cycles from the 0.5 rad error.
+
+        Returns the waves, the reference edges from the first comparison on, and the feedback edges.
+        """
+        step, wanted = self.phase_step(name + "_release", band, vctrl, table)
+        after = FIRST_COMPARISON + step[0] - PERIOD / 4
+        stop = FIRST_COMPARISON + step[0] + (cycles + 0.5) * PERIOD
+        data, reference, feedback = self.run_loop(name, band, vctrl, step, stop, table)
+        check_preset(first_offset(reference, feedback, after), wanted, tolerance)
+        return data, [t for t in reference if t > after], feedback
+
+    def clock_figures(self, data, start, stop, feedback_first, feedback_last, cycles):
+        """Power and worst swing over [start, stop] of a transistor run, after counting its VCO cycles."""
+        t = data["time"]
+        tank = data["v(clkp)"] - data["v(clkn)"]
+        vco_cycles = cycle_count(measure.crossings(t, tank, 0.0, "rise"), feedback_first, feedback_last)
+        if vco_cycles != RATIO * cycles:
+            raise ValueError(f"{vco_cycles} VCO cycles in {cycles} feedback cycles, not {RATIO * cycles}")
+        return {
+            "power_mw": measure.average_power(t, -data["i(vdd)"], self.vdd, start, stop) * 1e3,
+            "swing_vppd": measure.differential_swing(t, data["v(clkp)"], data["v(clkn)"], start, stop),
+            "vco_cycles": vco_cycles,
+        }
+
     def probe(self):
         """Band search, tuning points on the kept band and the preset vctrl."""
         at_vmid = {}
@@ -480,42 +505,26 @@ wrdata wave.txt {waves}
 
     def hold(self, band, vctrl, kvco, tolerance):
         """Ten reference cycles of the transistor loop: the count, the correction, power and swing."""
-        # Run the transistor loop for ten cycles
-        step, wanted = self.phase_step("hold_release", band, vctrl)
-        after = FIRST_COMPARISON + step[0] - PERIOD / 4
-        hold_stop = FIRST_COMPARISON + step[0] + (HOLD_CYCLES + 0.5) * PERIOD
-        data, reference, feedback = self.run_loop("hold", band, vctrl, step, hold_stop)
-        hold_first = first_offset(reference, feedback, after)
-        check_preset(hold_first, wanted, tolerance)
-        hold_refs = [t for t in reference if t > after][:HOLD_CYCLES + 1]
-        hold_offsets = measure.window_offsets(hold_refs, feedback, HOLD_CYCLES + 1)
-        fb_first = hold_refs[0] + hold_offsets[0]
-        fb_last = hold_refs[HOLD_CYCLES] + hold_offsets[-1]
+        data, reference, feedback = self.stepped_run("hold", band, vctrl, HOLD_CYCLES, tolerance)
+        refs = reference[:HOLD_CYCLES + 1]
+        offsets = measure.window_offsets(refs, feedback, HOLD_CYCLES + 1)
 
         # Count VCO cycles and see the correction
+        figures = self.clock_figures(data, refs[0], refs[-1], refs[0] + offsets[0], refs[-1] + offsets[-1],
+                                     HOLD_CYCLES)
         t = data["time"]
-        tank = data["v(clkp)"] - data["v(clkn)"]
-        vco_cycles = cycle_count(measure.crossings(t, tank, 0.0, "rise"), fb_first, fb_last)
-        period_start = hold_refs[HOLD_CYCLES - 1]
-        vctrl_end = float(np.mean(data["v(vctrl)"][(t >= period_start) & (t <= hold_refs[HOLD_CYCLES])]))
-        lag_removed, vctrl_moved = correction(hold_offsets, vctrl_end - vctrl, 1 if kvco > 0 else -1)
-        power = measure.average_power(t, -data["i(vdd)"], self.vdd, hold_refs[0], hold_refs[HOLD_CYCLES])
-        swing = measure.differential_swing(t, data["v(clkp)"], data["v(clkn)"], hold_refs[0], hold_refs[HOLD_CYCLES])
-        if vco_cycles != RATIO * HOLD_CYCLES:
-            raise ValueError(f"{vco_cycles} VCO cycles in {HOLD_CYCLES} feedback cycles, not {RATIO * HOLD_CYCLES}")
+        vctrl_end = float(np.mean(data["v(vctrl)"][(t >= refs[-2]) & (t <= refs[-1])]))
+        lag_removed, vctrl_moved = correction(offsets, vctrl_end - vctrl, 1 if kvco > 0 else -1)
         if not (lag_removed > 0 and vctrl_moved > 0):
             raise ValueError(f"the transistor loop corrected the wrong way: {lag_removed * 1e12:.1f} ps, "
                              f"{vctrl_moved * 1e3:.1f} mV")
-
-        return {
-            "power_mw": power * 1e3,
-            "swing_vppd": swing,
-            "hold_first_error_ps": hold_first * 1e12,
-            "hold_vco_cycles": vco_cycles,
+        figures.update({
+            "hold_vco_cycles": figures.pop("vco_cycles"),
+            "hold_first_error_ps": offsets[0] * 1e12,
             "hold_lag_removed_ps": lag_removed * 1e12,
             "hold_vctrl_moved_mv": vctrl_moved * 1e3,
-            "hold_offsets": hold_offsets,
-        }
+        })
+        return figures, offsets
 
     def run(self):
         started = clock.time()
@@ -531,33 +540,21 @@ wrdata wave.txt {waves}
             raise ValueError("the tuning is flat at the preset")
 
         # Run ten transistor cycles ahead of a behavioural settling run
-        figures = self.hold(band, vctrl, kvco, tolerance) if self.two_run else {}
+        figures, hold_offsets = self.hold(band, vctrl, kvco, tolerance) if self.two_run else ({}, None)
 
         # Settle the phase error
         path = table if self.two_run else None
-        step, wanted = self.phase_step("settle_release", band, vctrl, path)
-        after = FIRST_COMPARISON + step[0] - PERIOD / 4
-        settle_stop = FIRST_COMPARISON + step[0] + (SETTLE_CYCLES + 0.5) * PERIOD
-        data, reference, feedback = self.run_loop("settle", band, vctrl, step, settle_stop, path)
-        settle_first = first_offset(reference, feedback, after)
-        check_preset(settle_first, wanted, tolerance)
+        data, reference, feedback = self.stepped_run("settle", band, vctrl, SETTLE_CYCLES, tolerance, path)
+        settle_first = first_offset(reference, feedback, reference[0] - PERIOD / 4)
 
         # Judge the last 20 cycles
         window = np.asarray(reference[-JUDGE_CYCLES - 1:])
         offsets = measure.window_offsets(reference, feedback, JUDGE_CYCLES + 1)
         feedback_window = window + offsets
         fb_hz = JUDGE_CYCLES / (feedback_window[-1] - feedback_window[0])
-
-        # Count VCO cycles and take power and swing on transistors
         if not self.two_run:
-            t = data["time"]
-            tank = data["v(clkp)"] - data["v(clkn)"]
-            vco_cycles = cycle_count(measure.crossings(t, tank, 0.0, "rise"), feedback_window[0], feedback_window[-1])
-            if vco_cycles != RATIO * JUDGE_CYCLES:
-                raise ValueError(f"{vco_cycles} VCO cycles in {JUDGE_CYCLES} feedback cycles, not {RATIO * JUDGE_CYCLES}")
-            figures["power_mw"] = measure.average_power(t, -data["i(vdd)"], self.vdd, window[0], window[-1]) * 1e3
-            figures["swing_vppd"] = measure.differential_swing(t, data["v(clkp)"], data["v(clkn)"], window[0], window[-1])
-            figures["vco_cycles"] = vco_cycles
+            figures.update(self.clock_figures(data, window[0], window[-1], feedback_window[0], feedback_window[-1],
+                                              JUDGE_CYCLES))
 
         # Print figures
         figures.update({
@@ -573,11 +570,9 @@ wrdata wave.txt {waves}
             "kvco_mhz_per_v": kvco / 1e6,
             "cpu_s": clock.time() - started,
         })
-        hold_offsets = figures.pop("hold_offsets", None)
         if hold_offsets is not None:
-            settle_refs = [r for r in reference if r > after]
-            early = measure.window_offsets(settle_refs[:HOLD_CYCLES + 1], feedback, HOLD_CYCLES + 1)
-            figures["early_difference_ps"] = float(np.max(np.abs(np.asarray(early) - hold_offsets))) * 1e12
+            early = measure.window_offsets(reference[:HOLD_CYCLES + 1], feedback, HOLD_CYCLES + 1)
+            figures["early_difference_ps"] = float(np.max(np.abs(early - hold_offsets))) * 1e12
         for key, value in figures.items():
             print(f"{key} = {value:.6g}")
 
