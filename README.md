@@ -41,7 +41,7 @@ Every figure below comes from the schematic (no block is drawn yet) and names th
 | model_agreement | at most 20 % | | | | open: no model yet | |
 | logic_bench, logic_reset, flow_* | 0 failures, 0 unknowns, slack at least 0, 0 violations | | | | open: no logic yet | |
 
-The loop rows come from the whole transistor loop: curlew_analog with every analog block on its schematic and the two coil models, started from the band and vctrl that short VCO runs find at that corner, settling a 0.5 rad reference phase error over 140 reference cycles (doc/notes/loop.md, doc/lock_transient.png). Every figure in the table comes from a whole `.ci/run` on a clean clone of commit ab1f7a0 (2026-12-20: 22 minutes 33 seconds on 8 cores, 70.5 CPU minutes, the slowest loop corner 22.3 minutes, SIGNOFF OPEN with every failure on signoff/pending), and `signoff sim signoff/curlew.toml loop --corner CORNER` (`make lock CORNER=...`) gives the same loop figures one corner at a time. The two-run form of the specification, with a behavioural clock path for the settling, is kept as `make loop-two-run` for a machine on which the whole run would pass 30 minutes a corner; its figures are in the same note. Other block results (ILFD locking range 20 to 24% at typ and at least 11.3% at slow, pump mismatch under 0.5%, PFD reset 0.33 to 0.64 ns, divider to 5 GHz at slow) are in doc/notes/.
+The loop rows come from the whole transistor loop: curlew_analog with every analog block on its schematic and the two coil models, started from the band and vctrl that short VCO runs find at that corner, settling a 0.5 rad reference phase error over 140 reference cycles (doc/notes/loop.md, doc/lock_transient.png). Every figure in the table comes from a whole `.ci/run` on a clean clone of commit ab1f7a0 (2026-12-20: 22 minutes 33 seconds on 8 cores, 70.5 CPU minutes, the slowest loop corner 22.3 minutes, SIGNOFF OPEN with every failure on signoff/pending). A second whole run on commit e3ecfe9, after the bench's code was shared between its two forms, printed the same figures in 19 minutes 16 seconds and 60.8 CPU minutes, and `signoff sim signoff/curlew.toml loop --corner CORNER` (`make lock CORNER=...`) gives the same loop figures one corner at a time. The two-run form of the specification, with a behavioural clock path for the settling, is kept as `make loop-two-run` for a machine on which the whole run would pass 30 minutes a corner; its figures are in the same note. Other block results (ILFD locking range 20 to 24% at typ and at least 11.3% at slow, pump mismatch under 0.5%, PFD reset 0.33 to 0.64 ns, divider to 5 GHz at slow) are in doc/notes/.
 
 ## Using it
 

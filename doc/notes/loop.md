@@ -92,7 +92,7 @@ The whole run holds 546 transistors (pfd 94, lock_det 90, six tspc_div2 96, cp 5
 | loop run, 140 cycles (574 to 576 ns) | 1149 s | 978 s | 1202 s |
 | whole bench (cpu_s) | 1273 s (21.2 min) | 1082 s (18.0 min) | 1336 s (22.3 min) |
 
-These are wall times of one ngspice thread in the CI run of ab1f7a0, with the three loop corners and the vco bench running beside each other on the 8-core machine: about 2.0 s a simulated nanosecond. The whole CI run took 22 minutes 33 seconds and 70.5 CPU minutes. Every corner is within the 25 minutes aimed at, the fast one by 2.7 minutes. The first loop's CI machine ran the same deck about three times slower per thread (45 to 60 minutes a corner); on such a machine the loop bench must move to its two-run form (`--two-run`), whose corners took 7 to 9 minutes in the CI run of aa8bffe (the table above).
+These are wall times of one ngspice thread in the CI run of ab1f7a0, with the three loop corners and the vco bench running beside each other on the 8-core machine: about 2.0 s a simulated nanosecond. The whole CI run took 22 minutes 33 seconds and 70.5 CPU minutes. A second whole CI run, on commit e3ecfe9, printed the same figures, with the corners at 1078, 954 and 1144 s and the whole run at 19 minutes 16 seconds and 60.8 CPU minutes. Every corner is within the 25 minutes aimed at, the fast one by 2.7 minutes. The first loop's CI machine ran the same deck about three times slower per thread (45 to 60 minutes a corner); on such a machine the loop bench must move to its two-run form (`--two-run`), whose corners took 7 to 9 minutes in the CI run of aa8bffe (the table above).
 
 ## Design failures met
 
