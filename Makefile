@@ -12,7 +12,7 @@ CORNER ?= typ
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists venv test lock loop-two-run ilfd-sweep pump-bench loop-vmid signoff clean
+.PHONY: all netlists venv test lock loop-two-run ilfd-sweep pump-bench loop-vmid crossings signoff clean
 
 all: netlists
 
@@ -65,3 +65,11 @@ pump-bench: venv netlists
 loop-vmid: venv netlists
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/loop.toml loop_vmid --corner slow
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/loop.toml loop_vmid_off --corner slow
+
+# Run the short benches at the four crossings
+CROSSINGS := slow_cold fast_hot slow_passives_fast fast_passives_slow
+crossings: venv netlists
+	@for corner in $(CROSSINGS); do for bench in bias vctrl_mon pump_iv; do \
+	  echo "crossings: $$bench at $$corner"; \
+	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/crossings.toml $$bench --corner $$corner || exit 1; \
+	done; done

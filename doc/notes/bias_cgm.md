@@ -29,7 +29,7 @@ The amplifier sees the V/R resistor on its mirror (diode) side and vref on its o
 
 ## Results
 
-From benches/bias.sp on the schematic. The V/R outputs feed diode-connected devices like those of the receiving blocks, nbias and pbias feed six NMOS and two PMOS loads with their drains at mid-rail, and en rises at 20 ns through 1 kOhm with a 50 ps edge. Start-up is the last time that ivr_cp, ivr_div or the nbias load current is more than 2% away from its final value.
+From benches/bias.sp on the schematic, `signoff sim benches/pump.toml bias --corner CORNER` on commit 3f193a8 at each corner. The V/R outputs feed diode-connected devices like those of the receiving blocks, nbias and pbias feed six NMOS and two PMOS loads with their drains at mid-rail, and en rises at 20 ns through 1 kOhm with a 50 ps edge. Start-up is the last time that ivr_cp, ivr_div or the nbias load current is more than 2% away from its final value.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
@@ -43,14 +43,14 @@ From benches/bias.sp on the schematic. The V/R outputs feed diode-connected devi
 
 The V/R current moves with the rppd corner (wcs at slow, bcs at fast) and the supply, as intended. The pump's Icp x R against the loop filter's R stays at 1.91 to 2.21 V (see the charge pump note). Settling is well inside the 100 ns of the plan, and power is under its 0.4 mW at every corner.
 
-The same bench was run once at four crossings of the specification's ranges, with the configuration kept outside the project:
+The same bench was run at the four crossings of the specification's ranges that benches/crossings.toml defines (`signoff sim benches/crossings.toml bias --corner CROSSING`, on commit 3f193a8's schematics):
 
 | Crossing | ivr_cp (uA) | ivr_div (uA) | nbias load (uA) | Start-up (ns) |
 |---|---|---|---|---|
-| ss, 1.14 V, -40 C, passives wcs | 43.4 | 41.6 | 6.5 | 43.4 |
-| ff, 1.14 V, 125 C, passives bcs | 52.2 | 53.3 | 16.4 | 25.7 |
-| ss, 1.14 V, 125 C, passives bcs | 51.7 | 49.4 | 15.0 | 31.5 |
-| ff, 1.26 V, -40 C, passives wcs | 48.4 | 52.2 | 8.1 | 33.3 |
+| slow_cold: ss, 1.14 V, -40 C, passives wcs | 43.4 | 41.6 | 6.5 | 43.4 |
+| fast_hot: ff, 1.14 V, 125 C, passives bcs | 52.2 | 53.3 | 16.4 | 25.7 |
+| slow_passives_fast: ss, 1.14 V, 125 C, passives bcs | 51.7 | 49.4 | 15.0 | 31.5 |
+| fast_passives_slow: ff, 1.26 V, -40 C, passives wcs | 48.4 | 52.2 | 8.1 | 33.3 |
 
 The constant-gm current spans 6.5 to 16.4 uA over these crossings. That is expected of a constant-gm bias, and it is why no swing or bandwidth depends on it.
 

@@ -25,7 +25,7 @@ With hold high, vctrl reaches vmid through about 10 kOhm of divider, the switch 
 
 ## Results
 
-Measured in benches/pump_iv.sp on the schematic. R is the real part of the admittance at 100 MHz, C1 + C2 the imaginary part at 10 kHz, C2 the imaginary part at 100 MHz. The hold error is the held vctrl against 0.5 vdd with 10 fF on vctrl.
+Measured in benches/pump_iv.sp on the schematic (`signoff sim benches/pump.toml pump_iv --corner CORNER` on commit 3f193a8 at each corner). R is the real part of the admittance at 100 MHz, C1 + C2 the imaginary part at 10 kHz, C2 the imaginary part at 100 MHz. The hold error is the held vctrl against 0.5 vdd with 10 fF on vctrl.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
@@ -34,7 +34,7 @@ Measured in benches/pump_iv.sp on the schematic. R is the real part of the admit
 | C2 (pF) | 0.50 | 0.55 | 0.45 |
 | Hold error (mV) | -2.6 | -2.9 | -1.3 |
 
-Supply power while held, from a separate operating-point run outside the benches: 36 uW at typical, 29 uW at slow, 45 uW at fast. With hold low the filter draws only leakage.
+The filter's supply current, its vmid divider's while held, is part of the loop bench's power figure; no bench reads it alone.
 
 ## Runs
 

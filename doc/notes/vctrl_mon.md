@@ -26,7 +26,7 @@ The high comparator has an NMOS pair, since its inputs sit near 0.69 vdd. The lo
 
 ## Results
 
-From benches/vctrl_mon.sp on the schematic: vctrl ramps from 0.1 vdd to 0.95 vdd and back at 0.1 V/us through 1 kOhm, bias_cgm supplies nbias, and each output drives 5 fF. A threshold is vctrl when the output crosses vdd/2, as a share of vdd.
+From benches/vctrl_mon.sp on the schematic, `signoff sim benches/pump.toml vctrl_mon --corner CORNER` on commit 3f193a8 at each corner: vctrl ramps from 0.1 vdd to 0.95 vdd and back at 0.1 V/us through 1 kOhm, bias_cgm supplies nbias, and each output drives 5 fF. A threshold is vctrl when the output crosses vdd/2, as a share of vdd.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
@@ -38,13 +38,22 @@ From benches/vctrl_mon.sp on the schematic: vctrl ramps from 0.1 vdd to 0.95 vdd
 | Supply current disabled (nA) | 2.5 | 34.5 | 1.2 |
 | Highest hi or lo disabled (mV) | 0.0001 | 0.0009 | 0.0001 |
 
-The comparators draw about 18 uA and the ladder about 9 uA at typical. The 2 to 4 mV between the two directions is the ramp times the comparator delay, not hysteresis. The bench was also run once at two crossings with a configuration kept outside the project. At ss, 1.14 V, -40 C with wcs passives the thresholds were 0.688 to 0.690 and 0.304 to 0.308, with 17 uA. At ff, 1.14 V, 125 C with bcs passives they were 0.698 to 0.699 and 0.308 to 0.310, with 41 uA, and the disabled monitor leaked 0.41 uA.
+The comparators draw about 18 uA and the ladder about 9 uA at typical. The 2 to 4 mV between the two directions is the ramp times the comparator delay, not hysteresis. The bench was also run at the four crossings of benches/crossings.toml (`signoff sim benches/crossings.toml vctrl_mon --corner CROSSING`, commit 3f193a8's schematics):
+
+| Crossing | hi sets, hi clears | lo clears, lo sets | Supply current (uA) | Disabled (nA) |
+|---|---|---|---|---|
+| slow_cold: ss, 1.14 V, -40 C, passives wcs | 0.690, 0.688 | 0.308, 0.304 | 17.0 | 0.4 |
+| fast_hot: ff, 1.14 V, 125 C, passives bcs | 0.699, 0.698 | 0.310, 0.308 | 40.9 | 410 |
+| slow_passives_fast: ss, 1.14 V, 125 C, passives bcs | 0.701, 0.700 | 0.310, 0.308 | 32.8 | 34.5 |
+| fast_passives_slow: ff, 1.26 V, -40 C, passives wcs | 0.687, 0.685 | 0.307, 0.304 | 25.1 | 1.2 |
+
+The thresholds stay within 0.685 to 0.701 and 0.304 to 0.310 of vdd. Hot fast devices leak 0.41 uA with the monitor disabled.
 
 ## Runs
 
 | Run | Corners | Length | Transistors | CPU a corner |
 |---|---|---|---|---|
-| vctrl_mon (benches/vctrl_mon.sp) | typ, slow, fast, two crossings | 22.5 us, 2 ns maximum step | 92 | 17 s |
+| vctrl_mon (benches/vctrl_mon.sp) | typ, slow, fast, four crossings | 22.5 us, 2 ns maximum step | 92 | 17 s |
 
 ## Design failures met
 
