@@ -12,9 +12,16 @@ import sys
 import numpy as np
 
 COIL_HENRY = 9.0e-9
-INJECT_PEAK = 0.4
-SOURCE_OHM = 100.0
 IVR_NOMINAL = 50e-6
+
+# Mirror branches of the core, in units of ivr: the diode and the injection bias feed
+FEED_SHARE = 1.125
+TAIL_RATIO = 20
+
+# The VCO's smallest swing on the bands the search keeps, each side, and its half-tank loss
+# resistance Q w L / 2 at 7.84 GHz (vcodiv bench, schematic, working tree of branch ilfd)
+VCO_PEAK = {"typ": 0.29, "slow": 0.22, "fast": 0.37}
+SOURCE_OHM = 162.5
 CURRENT_SCALES = (0.5, 0.75, 1.0, 1.5, 2.0)
 CODES = (0, 1, 2, 3)
 SWEEP_CODE = 1
@@ -25,7 +32,6 @@ SEARCH_SPAN = 0.2
 SEARCH_STEPS = 7
 TOLERANCE_PPM = 300.0
 PHASE_LIMIT = 0.03
-LOAD_FARAD = 8e-15
 
 
 # Measurement
@@ -157,7 +163,8 @@ def log(message):
 
 
 class Bench:
-    def __init__(self, folder, header, netlist, vdd):
+    def __init__(self, folder, header, netlist, vdd, peak):
+        self.peak = peak
         self.folder = folder
         self.header = header
         self.netlist = netlist
@@ -194,15 +201,26 @@ class Bench:
 
     def circuit(self, code, ivr, input_hz, amplitude):
         bit1, bit0 = (code >> 1) & 1, code & 1
+        if ivr is None:
+            bias = """* Bias from bias_cgm, its other outputs loaded as the VCO and buffers load them
+vbias vbias 0 {{vdd}}
+xbias vbias 0 en nbias pbias ivr_vco ivr_meter cvr ivr_out bias_cgm
+rvco ivr_vco 0 10k
+rout ivr_out 0 10k
+rcp cvr 0 10k
+"""
+        else:
+            bias = f"""* Ideal bias for the tail current sweep, sinks from the cell's PMOS diode
+iivr ivr_meter 0 {ivr:.6g}
+"""
         return f"""
 vdd vdd 0 {{vdd}}
 vbuf vbuf 0 {{vdd}}
 ven en 0 {{vdd}}
 vb1 band1 0 {bit1 * self.vdd}
 vb0 band0 0 {bit0 * self.vdd}
-* bias_cgm stand-in, sinks from the cell's PMOS diode
-iivr ivr 0 {ivr:.6g}
-* VCO stand-in through its tank resistance
+vmeter ivr ivr_meter 0
+{bias}* VCO stand-in with the VCO's own swing, through its tank resistance
 vsp srcp 0 sin({self.vdd} {amplitude} {input_hz:.9g} 0 0 0)
 vsn srcn 0 sin({self.vdd} {amplitude} {input_hz:.9g} 0 0 180)
 rsp srcp inj {SOURCE_OHM}
@@ -212,12 +230,14 @@ ikick outp outn pulse(0 100u 0.1n 20p 20p 0.3n 1)
 x1 vdd 0 en inj injb outp outn ct band1 band0 ivr ilfd_core
 xl outp outn ct coil_ilfd
 x2 vbuf 0 en outp outn out ilfd_buf
-* div16 first-stage clock input stand-in
-cload out 0 {LOAD_FARAD}
+* Load with div16's first stage
+xload vbuf 0 out 0 q tspc_div2
 .option method=trap
 """
 
-    def transient(self, name, code, ivr, input_hz, amplitude=INJECT_PEAK, extra=""):
+    def transient(self, name, code, ivr, input_hz, amplitude=None, extra=""):
+        if amplitude is None:
+            amplitude = self.peak
         start = RUN_NS - WINDOW_NS
         body = self.circuit(code, ivr, input_hz, amplitude) + f"""
 .control
@@ -228,6 +248,7 @@ tran {STEP_PS}p {RUN_NS}n {start}n {STEP_PS}p
 wrdata {name}.dat v(outp) v(outn) v(out) v(x1.ginj)
 meas tran idd avg i(vdd)
 meas tran ibuf avg i(vbuf)
+meas tran ivr avg i(vmeter)
 meas tran tank_avg avg v(outp)
 meas tran gate_avg avg v(x1.ginj)
 meas tran gate_pp pp v(x1.ginj)
@@ -235,6 +256,7 @@ meas tran tank_pp pp v(outp)
 {extra}
 echo "idd = $&idd"
 echo "ibuf = $&ibuf"
+echo "ivr = $&ivr"
 echo "tank_avg = $&tank_avg"
 echo "tank_pp = $&tank_pp"
 echo "gate_avg = $&gate_avg"
@@ -379,6 +401,7 @@ def main():
     parser.add_argument("--png", default="doc/ilfd_locking_range.png")
     parser.add_argument("--codes", default=",".join(str(code) for code in CODES))
     parser.add_argument("--scales", default=",".join(str(scale) for scale in CURRENT_SCALES))
+    parser.add_argument("--peak", type=float, help="drive, V peak each side (default: the VCO's at the corner)")
     args = parser.parse_args()
     if args.plot:
         plot(args.plot, args.png)
@@ -393,7 +416,13 @@ def main():
         log("run under signoff sim: %s is not set" % missing)
         return 2
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    bench = Bench(folder, header, netlist, vdd)
+    if args.peak is None and corner not in VCO_PEAK:
+        log("no VCO swing known for corner %r: give --peak" % corner)
+        return 2
+    peak = args.peak if args.peak is not None else VCO_PEAK[corner]
+    log("corner %s, drive %.3f V peak each side through %.1f Ohm" % (corner, peak, SOURCE_OHM))
+    print("drive_peak_v = %.4f" % peak)
+    bench = Bench(folder, header, netlist, vdd, peak)
     codes = [int(code) for code in args.codes.split(",") if code]
     scales = [float(scale) for scale in args.scales.split(",") if scale]
     rows = []
@@ -403,13 +432,14 @@ def main():
     nominal = None
     for code in codes:
         log("corner %s, div_band %d" % (corner, code))
-        result = bench.edges(code, IVR_NOMINAL, "c%d" % code)
+        result = bench.edges(code, None, "c%d" % code)
         ranges["c%d" % code] = result["range_pct"]
         print("f_free_ghz_c%d = %.4f" % (code, result["free_hz"] / 1e9))
         print("lock_low_ghz_c%d = %.4f" % (code, result["low_hz"] / 1e9))
         print("lock_high_ghz_c%d = %.4f" % (code, result["high_hz"] / 1e9))
         print("range_pct_c%d = %.2f" % (code, result["range_pct"]))
-        rows.append({"kind": "code", "code": code, "ivr_ua": IVR_NOMINAL * 1e6, "free_ghz": result["free_hz"] / 1e9,
+        rows.append({"kind": "code", "code": code, "ivr_ua": result["centre"]["ivr"] * 1e6,
+                     "free_ghz": result["free_hz"] / 1e9,
                      "low_ghz": result["low_hz"] / 1e9, "high_ghz": result["high_hz"] / 1e9,
                      "range_pct": result["range_pct"]})
         if code == SWEEP_CODE:
@@ -425,6 +455,8 @@ def main():
         data = nominal["data"]
         print("idd_ma = %.4f" % (-values["idd"] * 1e3))
         print("ibuf_ma = %.4f" % (-values["ibuf"] * 1e3))
+        print("ivr_ua = %.2f" % (values["ivr"] * 1e6))
+        print("tail_ma = %.4f" % ((-values["idd"] - FEED_SHARE * values["ivr"]) * 1e3))
         print("vinj_bias = %.4f" % values["gate_avg"])
         print("tank_peak_v = %.4f" % (0.5 * values["tank_pp"]))
         out_low, out_high = float(np.min(data[:, 3])), float(np.max(data[:, 3]))
@@ -439,30 +471,24 @@ def main():
         print("gq_max_ms = %.4f" % (high * 1e3))
         print("gq_min_ms = %.4f" % (low * 1e3))
         print("range_pct_predicted = %.2f" % predicted_range(omega, COIL_HENRY, high, low))
-        print("cin_inj_ff = %.3f" % (bench.input_capacitance(SWEEP_CODE, IVR_NOMINAL, 2 * output_hz) * 1e15))
+        print("cin_inj_ff = %.3f" % (bench.input_capacitance(SWEEP_CODE, None, 2 * output_hz) * 1e15))
         print("range_pct_nominal = %.2f" % nominal["range_pct"])
 
     # Sweep the tail current on one code
-    nominal_tail = None
-    if nominal is not None:
-        nominal_tail = -nominal["centre"]["idd"] - 2 * IVR_NOMINAL
     for index, scale in enumerate(scales, start=1):
         ivr = scale * IVR_NOMINAL
-        if scale == 1.0 and nominal is not None:
-            result = nominal
-        else:
-            log("corner %s, tail at %.2f of nominal" % (corner, scale))
-            try:
-                result = bench.edges(SWEEP_CODE, ivr, "i%d" % index)
-            except ValueError as failure:
-                log("tail at %.2f of nominal: %s" % (scale, failure))
-                print("range_pct_i%d = 0" % index)
-                tail = scale * nominal_tail * 1e3 if nominal_tail is not None else ""
-                rows.append({"kind": "current", "code": SWEEP_CODE, "ivr_ua": ivr * 1e6, "tail_ma": tail,
-                             "range_pct": 0.0, "note": "no oscillation, tail scaled from nominal"})
-                continue
-        # Take the tail as the supply current less the diode and replica branches
-        tail_ma = (-result["centre"]["idd"] - 2 * ivr) * 1e3
+        log("corner %s, ideal ivr of %.1f uA" % (corner, ivr * 1e6))
+        try:
+            result = bench.edges(SWEEP_CODE, ivr, "i%d" % index)
+        except ValueError as failure:
+            log("ivr of %.1f uA: %s" % (ivr * 1e6, failure))
+            print("range_pct_i%d = 0" % index)
+            rows.append({"kind": "current", "code": SWEEP_CODE, "ivr_ua": ivr * 1e6,
+                         "tail_ma": TAIL_RATIO * ivr * 1e3, "range_pct": 0.0,
+                         "note": "no oscillation, tail taken as the mirror ratio"})
+            continue
+        # Take the tail as the supply current less the diode and bias feed branches
+        tail_ma = (-result["centre"]["idd"] - FEED_SHARE * ivr) * 1e3
         print("range_pct_i%d = %.2f" % (index, result["range_pct"]))
         print("tail_ma_i%d = %.4f" % (index, tail_ma))
         rows.append({"kind": "current", "code": SWEEP_CODE, "ivr_ua": ivr * 1e6, "tail_ma": tail_ma,

@@ -16,12 +16,12 @@ C {devices/iopin.sym} -40 200 0 0 {name=p7 lab=ct}
 C {devices/ipin.sym} -40 240 0 0 {name=p8 lab=div_band1}
 C {devices/ipin.sym} -40 280 0 0 {name=p9 lab=div_band0}
 C {devices/ipin.sym} -40 320 0 0 {name=p10 lab=ivr}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=M1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=M1 l=0.5u w=4u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l0 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l1 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l2 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l3 sig_type=std_logic lab=vdd}
-T {diode, 50 uA from ivr} 240 -45 0 0 0.15 0.15 {}
+T {diode, 8 units, so the mirror runs near 0.1 V of overdrive} 240 -45 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 160 0 0 {name=M2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 130 0 0 {name=l4 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 180 160 0 0 {name=l5 sig_type=std_logic lab=en}
@@ -34,31 +34,31 @@ C {devices/lab_pin.sym} 380 0 0 0 {name=l9 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l10 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l11 sig_type=std_logic lab=vdd}
 T {enable, parks pg at vdd} 440 -45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M4 l=0.5u w=4u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M4 l=0.5u w=4u ng=1 m=160 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l12 sig_type=std_logic lab=ct}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l13 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l14 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l15 sig_type=std_logic lab=vdd}
-T {tail, 16 x 50 uA into ct, long for output resistance} 640 -45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=M5 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail, 20 x ivr into ct, clear of the start knee at 41 uA} 640 -45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=M5 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 170 0 0 {name=l16 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l17 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 820 230 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l19 sig_type=std_logic lab=vss}
-T {pair, gm several times the tank loss at the slow corner} 840 155 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=M6 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pair, wide so the tank common mode sits near 0.5 V} 840 155 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=M6 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 170 0 0 {name=l20 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 980 200 0 0 {name=l21 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1020 230 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l23 sig_type=std_logic lab=vss}
 T {pair, matches M5} 1040 155 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M7 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M7 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l24 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l25 sig_type=std_logic lab=ginj}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l26 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l27 sig_type=std_logic lab=vss}
-T {injection, gq for 10% range at the slow corner} 940 -45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M8 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {injection, gq for 12% range at the slow corner and the VCO swing} 940 -45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M8 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l28 sig_type=std_logic lab=ct}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l29 sig_type=std_logic lab=gdum}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l30 sig_type=std_logic lab=ct}
@@ -85,27 +85,21 @@ C {devices/lab_pin.sym} 1720 30 0 0 {name=l40 sig_type=std_logic lab=vbi}
 C {devices/lab_pin.sym} 1680 0 0 0 {name=l41 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 1720 -30 0 0 {name=l42 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1720 0 0 0 {name=l43 sig_type=std_logic lab=vdd}
-T {replica feed, 50 uA} 1740 -45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 160 0 0 {name=M10 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bias feed, ivr / 8, saturated down to 0.1 V} 1740 -45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 160 0 0 {name=M10 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 130 0 0 {name=l44 sig_type=std_logic lab=vbi}
 C {devices/lab_pin.sym} 1680 160 0 0 {name=l45 sig_type=std_logic lab=vbi}
-C {devices/lab_pin.sym} 1720 190 0 0 {name=l46 sig_type=std_logic lab=vcr}
+C {devices/lab_pin.sym} 1720 190 0 0 {name=l46 sig_type=std_logic lab=ct}
 C {devices/lab_pin.sym} 1720 160 0 0 {name=l47 sig_type=std_logic lab=vss}
-T {injection replica, near threshold at 17 uA/um} 1740 115 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 320 0 0 {name=M11 l=0.13u w=0.66u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1720 290 0 0 {name=l48 sig_type=std_logic lab=vcr}
-C {devices/lab_pin.sym} 1680 320 0 0 {name=l49 sig_type=std_logic lab=vcr}
-C {devices/lab_pin.sym} 1720 350 0 0 {name=l50 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1720 320 0 0 {name=l51 sig_type=std_logic lab=vss}
-T {pair replica, near the tank common mode} 1740 275 0 0 0.15 0.15 {}
+T {injection bias, one threshold above the tank common mode} 1740 115 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1900 160 0 0 {name=C3 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 130 0 0 {name=l52 sig_type=std_logic lab=vbi}
 C {devices/lab_pin.sym} 1900 190 0 0 {name=l53 sig_type=std_logic lab=vss}
 T {bias decoupling} 1940 115 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 0 0 0 {name=C4 model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 0 0 0 {name=C4 model=cap_cmim w=7.4e-6 l=7.4e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 -30 0 0 {name=l54 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 2100 30 0 0 {name=l55 sig_type=std_logic lab=outn}
-T {fixed tank capacitance, sets code 0 at 4.19 GHz} 2140 -45 0 0 0.15 0.15 {}
+T {fixed tank capacitance, sets code 0 near 4.18 GHz} 2140 -45 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2300 -100 0 0 {name=C5 model=cap_cmim w=4.6e-6 l=4.6e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2300 -130 0 0 {name=l56 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 2300 -70 0 0 {name=l57 sig_type=std_logic lab=b0p}
@@ -123,17 +117,17 @@ T {bank switch, about 100 Ohm on, bank Q near 25} 2440 -45 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 2600 -100 0 0 {name=R3 w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2600 -130 0 0 {name=l64 sig_type=std_logic lab=b0p}
 C {devices/lab_pin.sym} 2600 -70 0 0 {name=l65 sig_type=std_logic lab=nb0}
-T {bank bias, 42 kOhm, parks off nodes at vdd} 2640 -145 0 0 0.15 0.15 {}
+T {bank bias, 42 kOhm, parks off nodes at the tank common mode} 2640 -145 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 2600 100 0 0 {name=R4 w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2600 70 0 0 {name=l66 sig_type=std_logic lab=b0n}
 C {devices/lab_pin.sym} 2600 130 0 0 {name=l67 sig_type=std_logic lab=nb0}
-T {bank bias, 42 kOhm, parks off nodes at vdd} 2640 55 0 0 0.15 0.15 {}
+T {bank bias, 42 kOhm, parks off nodes at the tank common mode} 2640 55 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -100 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -70 0 0 {name=l68 sig_type=std_logic lab=nb0}
 C {devices/lab_pin.sym} 2780 -100 0 0 {name=l69 sig_type=std_logic lab=div_band0}
-C {devices/lab_pin.sym} 2820 -130 0 0 {name=l70 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2820 -130 0 0 {name=l70 sig_type=std_logic lab=ct}
 C {devices/lab_pin.sym} 2820 -100 0 0 {name=l71 sig_type=std_logic lab=vdd}
-T {bit inverter} 2840 -145 0 0 0.15 0.15 {}
+T {bit inverter, pulls up to ct} 2840 -145 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 100 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2820 70 0 0 {name=l72 sig_type=std_logic lab=nb0}
 C {devices/lab_pin.sym} 2780 100 0 0 {name=l73 sig_type=std_logic lab=div_band0}
@@ -157,17 +151,17 @@ T {bank switch, twice bit 0} 3140 -45 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 3300 -100 0 0 {name=R5 w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 3300 -130 0 0 {name=l84 sig_type=std_logic lab=b1p}
 C {devices/lab_pin.sym} 3300 -70 0 0 {name=l85 sig_type=std_logic lab=nb1}
-T {bank bias, 42 kOhm, parks off nodes at vdd} 3340 -145 0 0 0.15 0.15 {}
+T {bank bias, 42 kOhm, parks off nodes at the tank common mode} 3340 -145 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 3300 100 0 0 {name=R6 w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 3300 70 0 0 {name=l86 sig_type=std_logic lab=b1n}
 C {devices/lab_pin.sym} 3300 130 0 0 {name=l87 sig_type=std_logic lab=nb1}
-T {bank bias, 42 kOhm, parks off nodes at vdd} 3340 55 0 0 0.15 0.15 {}
+T {bank bias, 42 kOhm, parks off nodes at the tank common mode} 3340 55 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -100 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3520 -70 0 0 {name=l88 sig_type=std_logic lab=nb1}
 C {devices/lab_pin.sym} 3480 -100 0 0 {name=l89 sig_type=std_logic lab=div_band1}
-C {devices/lab_pin.sym} 3520 -130 0 0 {name=l90 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3520 -130 0 0 {name=l90 sig_type=std_logic lab=ct}
 C {devices/lab_pin.sym} 3520 -100 0 0 {name=l91 sig_type=std_logic lab=vdd}
-T {bit inverter} 3540 -145 0 0 0.15 0.15 {}
+T {bit inverter, pulls up to ct} 3540 -145 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 100 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3520 70 0 0 {name=l92 sig_type=std_logic lab=nb1}
 C {devices/lab_pin.sym} 3480 100 0 0 {name=l93 sig_type=std_logic lab=div_band1}

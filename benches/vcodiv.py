@@ -1,0 +1,492 @@
+#!/usr/bin/env python3
+# VCO-and-divider bench
+
+import math
+import os
+import sys
+import time as clock
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import ilfd_sweep  # noqa: E402
+import loop  # noqa: E402
+from model import measure, stress  # noqa: E402
+from model.bands import DIVIDER_BAND  # noqa: E402
+
+REFERENCE_LOW = 240e6
+REFERENCE_HIGH = 250e6
+REFERENCE_STEP = 50e3
+CONTROL_SPAN = 0.25
+OPTIONS = ".option method=trap reltol=2e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15"
+
+# VCO runs
+VCO_STEP = 4e-12
+RUN_STOP = 8.5e-9
+REST_STOP = 45e-9
+REST_KICK = 10e-9
+VCO_WINDOW = 3e-9
+VCO_FOLLOW_CYCLES = 0.03
+ENABLE_AT = 0.2e-9
+
+# Source-driven divider runs
+DIVIDER_STEP = 2.5e-12
+DIVIDER_STOP = 24e-9
+DIVIDER_WINDOW = 10e-9
+VCO_COIL_Q = 10.0
+VCO_COIL_HENRY = 0.66e-9
+MARGIN_TOP = 8.0
+MARGIN_FLOOR = -8.0
+FIRST_STEPS = 5
+LATER_STEPS = 4
+NO_LOCK_PCT = -100.0
+
+CELLS = ("vco_core", "cml_buf", "ilfd_core", "ilfd_buf")
+
+
+def log(message):
+    print(f"vcodiv: {message}", file=sys.stderr, flush=True)
+
+
+def search_outcomes(frequencies, reference_hz):
+    """Every band the search can keep when each count reads its floor or one more.
+
+    The count of a window depends on where the window falls in the feedback cycle, so a count can
+    read one above the floor. Each decision of the search is taken both ways where that changes it.
+    """
+    bands = len(frequencies)
+    bits = bands.bit_length() - 1
+    if bands != 1 << bits or bands < 2:
+        raise ValueError("band count must be a power of two")
+    target = loop.WINDOW_COUNT_CYCLES * 2
+
+    def counts(code):
+        low = loop.band_count(frequencies[code], reference_hz)
+        return (low, low + 1)
+
+    kept = set()
+
+    def descend(code, bit):
+        if bit < 0:
+            pair = [code, min(code + 1, bands - 1)]
+            for first in counts(pair[0]):
+                for second in counts(pair[1]):
+                    kept.add(pair[0] if abs(first - target) <= abs(second - target) else pair[1])
+            return
+        trial = code | (1 << bit)
+        for reading in set(c < target for c in counts(trial)):
+            descend(trial if reading else code, bit - 1)
+
+    descend(0, bits - 1)
+    return kept
+
+
+def kept_bands(frequencies, references):
+    """Bands the search can keep over the references, each with the references that keep it."""
+    kept = {}
+    for reference in references:
+        for band in search_outcomes(frequencies, reference):
+            kept.setdefault(band, []).append(reference)
+    return kept
+
+
+def references(low=REFERENCE_LOW, high=REFERENCE_HIGH, step=REFERENCE_STEP):
+    count = int(round((high - low) / step))
+    return [low + k * (high - low) / count for k in range(count + 1)]
+
+
+def span_margins(lock_low, lock_high, span_low, span_high):
+    """Margins in % of the frequency beyond each end of the span; negative where the span passes the edge."""
+    return ilfd_sweep.band_margins(lock_low, lock_high, span_low, span_high)
+
+
+def trial_frequency(side, span_low, span_high, margin_pct):
+    """Input frequency that lies margin_pct beyond one end of the span."""
+    if side == "low":
+        return span_low / (1 + margin_pct / 100)
+    if side == "high":
+        return span_high * (1 + margin_pct / 100)
+    raise ValueError(f"side must be low or high, got {side!r}")
+
+
+def tank_resistance(frequency_hz, q=VCO_COIL_Q, henry=VCO_COIL_HENRY):
+    """Parallel loss resistance of one half of the VCO tank, Q w L / 2."""
+    return q * 2 * math.pi * frequency_hz * henry / 2
+
+
+def side_swing(time, positive, negative, start, stop):
+    """(peak swing of the worse side, mean of both) over a window."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise ValueError(f"{np.count_nonzero(inside)} samples in the swing window")
+    peaks = [(np.max(v[inside]) - np.min(v[inside])) / 2 for v in (positive, negative)]
+    middle = float(np.mean(np.concatenate([positive[inside], negative[inside]])))
+    return float(min(peaks)), middle
+
+
+class MarginSearch:
+    """Worst margin over every (band, side), found with as few lock runs as the order allows.
+
+    The first side is bisected; each later side is tried once at the worst margin found so far
+    and bisected below it only when it fails there.
+    """
+
+    def __init__(self, is_locked, top=MARGIN_TOP, floor=MARGIN_FLOOR, first_steps=FIRST_STEPS,
+                 later_steps=LATER_STEPS):
+        self.is_locked = is_locked
+        self.top = top
+        self.floor = floor
+        self.first_steps = first_steps
+        self.later_steps = later_steps
+        self.worst = None
+        self.where = None
+        self.runs = 0
+
+    def locked(self, key, margin):
+        self.runs += 1
+        return self.is_locked(key, margin)
+
+    def bisect(self, key, inside, outside, steps):
+        for _ in range(steps):
+            middle = (inside + outside) / 2
+            if self.locked(key, middle):
+                inside = middle
+            else:
+                outside = middle
+        return inside
+
+    def add(self, key):
+        if self.worst is None:
+            if self.locked(key, 0.0):
+                found = self.top if self.locked(key, self.top) else self.bisect(key, 0.0, self.top,
+                                                                                self.first_steps)
+            else:
+                found = self.floor if not self.locked(key, self.floor) else self.bisect(key, self.floor, 0.0,
+                                                                                        self.first_steps)
+        else:
+            if self.locked(key, self.worst):
+                return
+            if self.worst > 0 and self.locked(key, 0.0):
+                found = self.bisect(key, 0.0, self.worst, self.later_steps)
+            elif self.locked(key, self.floor):
+                found = self.bisect(key, self.floor, min(self.worst, 0.0), self.later_steps)
+            else:
+                found = self.floor
+        self.worst, self.where = found, key
+
+
+class Bench(loop.Bench):
+    def __init__(self):
+        super().__init__()
+        self.corner = os.environ.get("SIGNOFF_CORNER", "")
+        self.started = clock.time()
+        self.stress = {}
+        self.deck_count = 0
+
+    def cpu(self):
+        times = os.times()
+        return times.children_user + times.children_system
+
+    def clock_includes(self):
+        return "\n".join([f".include {self.header}", f".include {self.netlist}",
+                          f".include {ROOT}/spice/div16.spice", f".include {ROOT}/spice/curlew_clock.spice"])
+
+    def devices(self, top, files):
+        subcircuits, calls = stress.read([self.netlist] + files)
+        found, more = stress.parse(top)
+        subcircuits.update(found)
+        return stress.devices(subcircuits, calls + more, CELLS if "xclock" in top else CELLS[2:])
+
+    def note_stress(self, found, waves, run):
+        for cell, (volts, device, pair, when) in stress.worst_by_cell(found, waves).items():
+            if cell not in self.stress or volts > self.stress[cell][0]:
+                self.stress[cell] = (volts, device, pair, run)
+        volts, device, pair, when = stress.worst(found, waves)
+        log(f"{run}: highest {pair} {volts:.3f} V on {device.name} at {when * 1e9:.2f} ns")
+
+    # VCO with its real loads
+
+    def clock_top(self):
+        return """xbias vdd 0 en nbias pbias ivr_vco ivr_div ivr_cp ivr_out bias_cgm
+xclock vdd 0 en_rf en_rf en_rf vctrl band3 band2 band1 band0 div_band1 div_band0 0
++ ivr_vco ivr_div ivr_out clkp clkn fb curlew_clock
+"""
+
+    def clock_deck(self, runs, saves, rest):
+        """One deck of VCO runs, each (name, band, vctrl), enabled at the start or from rest."""
+        kick = REST_KICK if rest else ENABLE_AT
+        blocks = []
+        for name, band, vctrl in runs:
+            codes = self.codes(band, DIVIDER_BAND[band])
+            alters = [f"alter v_{n} = {self.vdd * b}" for n, b in codes.items()]
+            alters.append(f"alter v_vctrl = {vctrl}")
+            blocks.append("\n".join(alters) + f"""
+tran 1p {REST_STOP if rest else RUN_STOP} 0 {VCO_STEP}
+wrdata {name}.txt {" ".join(saves)}
+destroy all
+reset""")
+        return f"""* Curlew VCO and divider
+{self.clock_includes()}
+{OPTIONS}
+vdd vdd 0 {self.vdd}
+{self.level_sources({n: 0 for n in loop.LEVEL_NAMES})}
+{self.level_sources({"en": 1})}
+* Kick both tanks once they are biased, as device noise would
+* From rest the VCO's tail mirror takes some 20 ns at slow to come up, so the kick waits for it.
+v_en_rf en_rf_drive 0 {f"pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + 50e-12} {self.vdd})" if rest else self.vdd}
+r_en_rf en_rf_drive en_rf 1k
+v_vctrl vctrl_drive 0 {self.vmid}
+r_vctrl vctrl_drive vctrl 100
+c_vctrl vctrl 0 0.5p
+i_kick_vco xclock.vco_p xclock.vco_n pulse(0 200u {kick} 20p 20p 100p 1)
+i_kick_ilfd xclock.ilfd_p xclock.ilfd_n pulse(0 50u {kick} 20p 20p 100p 1)
+{self.clock_top()}cclkp clkp 0 150f
+cclkn clkn 0 150f
+cfb fb 0 5f
+.control
+set num_threads=1
+set numdgt=12
+set wr_singlescale
+set wr_vecnames
+save {" ".join(saves)}
+{chr(10).join(blocks)}
+.endc
+.end
+"""
+
+    def clock_runs(self, name, runs, rest=False):
+        """Run VCO settings in one deck; returns each run's figures and the stress devices' verdict."""
+        top = self.clock_top()
+        found = self.devices(top, [f"{ROOT}/spice/div16.spice", f"{ROOT}/spice/curlew_clock.spice"])
+        nets = stress.nets(found)
+        probes = ["xclock.vco_p", "xclock.vco_n", "xclock.ilfd_p", "xclock.ilfd_n", "xclock.div_clk"]
+        saves = [stress.wave_names(n) for n in sorted(set(nets) | set(probes))]
+        folder = os.path.join(self.folder, name)
+        os.makedirs(folder, exist_ok=True)
+        self.simulate(name, self.clock_deck(runs, saves, rest), folder)
+        self.deck_count += 1
+        results = {}
+        for run, band, vctrl in runs:
+            data = measure.read_wrdata(os.path.join(folder, run + ".txt"), saves)
+            waves = {"time": data["time"]}
+            waves.update({n: data[f"v({n})"] for n in nets})
+            results[run] = self.clock_figures_of(run, data, band, vctrl)
+            results[run]["waves"] = (found, waves)
+        return results
+
+    def clock_figures_of(self, run, data, band, vctrl):
+        t = data["time"]
+        stop = t[-1]
+        start = stop - VCO_WINDOW
+        tank = data["v(xclock.vco_p)"] - data["v(xclock.vco_n)"]
+        rises = measure.crossings(t, tank, 0.0, "rise")
+        rises = rises[rises >= start]
+        if len(rises) < 10:
+            raise ValueError(f"{run}: {len(rises)} VCO cycles in the last {VCO_WINDOW * 1e9:.0f} ns")
+        hertz = (len(rises) - 1) / (rises[-1] - rises[0])
+        swing, middle = side_swing(t, data["v(xclock.vco_p)"], data["v(xclock.vco_n)"], start, stop)
+        inside = t >= start
+
+        # Judge the divider loosely; a 3 ns window can't resolve a slow pull-in from a slip
+        drift_ppm = VCO_FOLLOW_CYCLES / (VCO_WINDOW * hertz / 2) * 1e6
+        try:
+            verdict = ilfd_sweep.judge_lock(t[inside], data["v(xclock.div_clk)"][inside], hertz,
+                                            0.5 * self.vdd, 0.2 * self.vdd, tolerance_ppm=drift_ppm,
+                                            min_cycles=8)
+            locked = verdict["locked"]
+        except ValueError as failure:
+            log(f"{run}: divider output {failure}")
+            locked = False
+        log(f"{run}: band {band} div_band {DIVIDER_BAND[band]} vctrl {vctrl:.3f} V, {hertz / 1e9:.4f} GHz, "
+            f"swing {swing:.3f} V peak about {middle:.3f} V, divider {'follows' if locked else 'does NOT follow'}")
+        return {"hertz": hertz, "swing": swing, "middle": middle, "locked": locked, "vctrl": vctrl}
+
+    def search(self):
+        """Bands the search can keep at this corner, the bands it reads measured as it asks for them."""
+        measured = {}
+        wanted = references()
+        while True:
+            asked = set()
+
+            class Recorder:
+                def __len__(self):
+                    return 16
+
+                def __getitem__(self, code):
+                    if code not in measured:
+                        asked.add(code)
+                        return 8.0e9
+                    return measured[code]
+
+            kept = kept_bands(Recorder(), wanted)
+            if not asked:
+                return kept, measured
+            runs = [(f"probe_b{k}", k, self.vmid) for k in sorted(asked)]
+            results = self.clock_runs(f"probe{len(measured)}", runs)
+            for run, band, _ in runs:
+                measured[band] = results[run]["hertz"]
+
+    # Source-driven divider
+
+    def divider_top(self):
+        return f"""xbias vdd 0 en nbias pbias ivr_vco ivr_div ivr_cp ivr_out bias_cgm
+xilfd vdd 0 en inj injb ilfd_p ilfd_n ilfd_ct div_band1 div_band0 ivr_div ilfd_core
+xcoil ilfd_p ilfd_n ilfd_ct coil_ilfd
+xbuf vdd 0 en ilfd_p ilfd_n div_clk ilfd_buf
+xload vdd 0 div_clk 0 q tspc_div2
+"""
+
+    def divider_deck(self, band, hertz, swing, middle, saves):
+        ohms = tank_resistance(hertz)
+        bit1, bit0 = (band >> 1) & 1, band & 1
+        return f"""* Curlew divider driven as the VCO drives it
+.include {self.header}
+.include {self.netlist}
+{OPTIONS}
+vdd vdd 0 {self.vdd}
+{self.level_sources({"en": 1, "div_band1": bit1, "div_band0": bit0})}
+* Drive with the VCO's swing through its tank's loss resistance
+vsp srcp 0 sin({middle:.4f} {swing:.4f} {hertz:.9g} 0 0 0)
+vsn srcn 0 sin({middle:.4f} {swing:.4f} {hertz:.9g} 0 0 180)
+rsp srcp inj {ohms:.1f}
+rsn srcn injb {ohms:.1f}
+* Load the bias outputs that the VCO and buffers would take
+rvco ivr_vco 0 10k
+rout ivr_out 0 10k
+rcp ivr_cp 0 10k
+* Start the divider with a kick, gone long before the judged window
+ikick ilfd_p ilfd_n pulse(0 100u 0.1n 20p 20p 0.3n 1)
+{self.divider_top()}
+.control
+set num_threads=1
+set numdgt=12
+set wr_singlescale
+set wr_vecnames
+save {" ".join(saves)}
+tran 1p {DIVIDER_STOP} 0 {DIVIDER_STEP}
+wrdata wave.txt {" ".join(saves)}
+.endc
+.end
+"""
+
+    def divider_locked(self, name, divider_band, hertz, swing, middle):
+        top = self.divider_top()
+        found = self.devices(top, [])
+        nets = stress.nets(found)
+        saves = [stress.wave_names(n) for n in sorted(set(nets) | {"div_clk"})]
+        folder = os.path.join(self.folder, name)
+        os.makedirs(folder, exist_ok=True)
+        self.simulate(name, self.divider_deck(divider_band, hertz, swing, middle, saves), folder)
+        self.deck_count += 1
+        data = measure.read_wrdata(os.path.join(folder, "wave.txt"), saves)
+        waves = {"time": data["time"]}
+        waves.update({n: data[f"v({n})"] for n in nets})
+        self.note_stress(found, waves, name)
+        t = data["time"]
+        inside = t >= t[-1] - DIVIDER_WINDOW
+        try:
+            verdict = ilfd_sweep.judge_lock(t[inside], data["v(div_clk)"][inside], hertz, 0.5 * self.vdd,
+                                            0.2 * self.vdd)
+            locked = verdict["locked"]
+            detail = f"{verdict['drift_ppm']:.0f} ppm, wander {verdict['wander']:.3f} cycles"
+        except ValueError as failure:
+            locked, detail = False, str(failure)
+        log(f"{name}: {hertz / 1e9:.4f} GHz at {swing:.3f} V peak, {'locked' if locked else 'free'} ({detail})")
+        return locked
+
+    # Whole bench
+
+    def finish(self, figures):
+        figures["cpu_s"] = self.cpu()
+        figures["wall_s"] = clock.time() - self.started
+        for key, value in figures.items():
+            print(f"{key} = {value:.6g}")
+
+    def run(self):
+        kept, measured = self.search()
+        summary = ", ".join(f"{k} ({min(r) / 1e6:.2f} to {max(r) / 1e6:.2f} MHz)" for k, r in sorted(kept.items()))
+        log(f"corner {self.corner}: bands kept {summary}")
+
+        # Read each kept band's span and swing over the pump's matched range
+        spans = {}
+        for band in sorted(kept):
+            low_v, high_v = self.vmid - CONTROL_SPAN, self.vmid + CONTROL_SPAN
+            results = self.clock_runs(f"span_b{band}", [(f"low_b{band}", band, low_v),
+                                                        (f"high_b{band}", band, high_v)])
+            for run, result in results.items():
+                self.note_stress(*result.pop("waves"), run)
+            ends = sorted(results.values(), key=lambda r: r["hertz"])
+            spans[band] = ends
+            missed = [run for run, r in results.items() if not r["locked"]]
+            if missed:
+                log(f"band {band}: the divider is not locked to the VCO in {', '.join(missed)}")
+
+            # Stop early when the divider does not lock at the centre of the first band
+            if len(spans) == 1:
+                centre = (ends[0]["hertz"] + ends[1]["hertz"]) / 2
+                swing = min(e["swing"] for e in ends)
+                if missed and not self.divider_locked(f"centre_b{band}", DIVIDER_BAND[band], centre, swing,
+                                                      ends[0]["middle"]):
+                    log(f"band {band}: the divider locks neither to the VCO nor at the span centre; stopping")
+                    self.finish({"margin_pct": NO_LOCK_PCT, "first_band": band})
+                    return
+
+        # Start the band of the largest swing from rest
+        band = max(spans, key=lambda b: max(e["swing"] for e in spans[b]))
+        end = max(spans[band], key=lambda e: e["swing"])
+        result = self.clock_runs(f"rest_b{band}", [(f"rest_b{band}", band, end["vctrl"])], rest=True)
+        self.note_stress(*result[f"rest_b{band}"].pop("waves"), f"rest_b{band}")
+
+        # Find the worst margin over every kept band and side
+        def is_locked(key, margin):
+            band, side = key
+            ends = spans[band]
+            end = ends[0] if side == "low" else ends[1]
+            hertz = trial_frequency(side, ends[0]["hertz"], ends[1]["hertz"], margin)
+            name = f"lock_b{band}_{side}_{search.runs}"
+            return self.divider_locked(name, DIVIDER_BAND[band], hertz, end["swing"], end["middle"])
+
+        search = MarginSearch(is_locked)
+        order = sorted(spans, key=lambda b: -min(e["swing"] for e in spans[b]))
+        for band in order:
+            for side in ("low", "high"):
+                search.add((band, side))
+                log(f"band {band} {side}: worst so far {search.worst:.2f}% at {search.where}")
+        band, side = search.where
+        missing = set(CELLS) - set(self.stress)
+        if missing:
+            raise ValueError(f"no stress read for {', '.join(sorted(missing))}")
+        for cell, (volts, device, pair, run) in sorted(self.stress.items()):
+            log(f"stress in {cell}: {pair} {volts:.3f} V on {device.name} ({device.model}) in {run}")
+        volts, device, pair, run = max(self.stress.values(), key=lambda item: item[0])
+        figures = {
+            "margin_pct": search.worst,
+            "margin_band": band,
+            "margin_side_high": 1 if side == "high" else 0,
+            "stress_v": volts,
+            "bands_kept": len(kept),
+            "lowest_band": min(kept),
+            "highest_band": max(kept),
+            "lock_runs": search.runs,
+            "vco_follow_misses": sum(not e["locked"] for ends in spans.values() for e in ends),
+            "swing_min_v": min(e["swing"] for ends in spans.values() for e in ends),
+            "decks": self.deck_count,
+        }
+        for cell, item in sorted(self.stress.items()):
+            figures[f"stress_v_{cell}"] = item[0]
+        for band, ends in sorted(spans.items()):
+            figures[f"span_low_ghz_b{band}"] = ends[0]["hertz"] / 1e9
+            figures[f"span_high_ghz_b{band}"] = ends[1]["hertz"] / 1e9
+        self.finish(figures)
+        log(f"stress set by {device.name}, {pair}, in {run}")
+
+
+if __name__ == "__main__":
+    try:
+        Bench().run()
+    except (RuntimeError, ValueError, KeyError, OSError) as error:
+        print(f"vcodiv: {error}", file=sys.stderr)
+        sys.exit(1)
