@@ -365,7 +365,7 @@ echo "cin = $&cin"
 # Plot
 
 
-def plot(csv_path, png_path):
+def plot(csv_path, png_path, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -380,11 +380,11 @@ def plot(csv_path, png_path):
     if dead:
         axis.plot([float(row["tail_ma"]) for row in dead], [0.0] * len(dead), "x", color="tab:red",
                   markersize=8, label="no oscillation")
-    axis.axhline(12, color="tab:green", linestyle="--", linewidth=0.8, label="nominal aim, 12%")
+    axis.axhline(12, color="tab:green", linestyle="--", linewidth=0.8, label="nominal aim at typical, 12%")
     axis.axhline(10, color="tab:red", linestyle="--", linewidth=0.8, label="every corner, 10%")
     axis.set_xlabel("PMOS tail current (mA)")
     axis.set_ylabel("locking range (% of input)")
-    axis.set_title("ILFD locking range against tail current, typical corner")
+    axis.set_title("ILFD locking range against tail current, %s corner" % corner)
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()
@@ -399,12 +399,13 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--plot", metavar="CSV", help="plot a sweep's CSV and stop")
     parser.add_argument("--png", default="doc/ilfd_locking_range.png")
+    parser.add_argument("--plot-corner", default="slow", help="corner named in the plot's title")
     parser.add_argument("--codes", default=",".join(str(code) for code in CODES))
     parser.add_argument("--scales", default=",".join(str(scale) for scale in CURRENT_SCALES))
     parser.add_argument("--peak", type=float, help="drive, V peak each side (default: the VCO's at the corner)")
     args = parser.parse_args()
     if args.plot:
-        plot(args.plot, args.png)
+        plot(args.plot, args.png, args.plot_corner)
         return 0
 
     try:

@@ -39,7 +39,6 @@ DIVIDER_WINDOW = 10e-9
 VCO_COIL_Q = 10.0
 VCO_COIL_HENRY = 0.66e-9
 MARGIN_TOP = 8.0
-MARGIN_FLOOR = -8.0
 FIRST_STEPS = 5
 LATER_STEPS = 4
 NO_LOCK_PCT = -100.0
@@ -112,6 +111,16 @@ def trial_frequency(side, span_low, span_high, margin_pct):
     raise ValueError(f"side must be low or high, got {side!r}")
 
 
+def centre_margin(side, span_low, span_high):
+    """Margin of the span's centre, negative: the furthest in that a lock edge is sought."""
+    centre = (span_low + span_high) / 2
+    if side == "low":
+        return 100 * (span_low / centre - 1)
+    if side == "high":
+        return 100 * (centre / span_high - 1)
+    raise ValueError(f"side must be low or high, got {side!r}")
+
+
 def tank_resistance(frequency_hz, q=VCO_COIL_Q, henry=VCO_COIL_HENRY):
     """Parallel loss resistance of one half of the VCO tank, Q w L / 2."""
     return q * 2 * math.pi * frequency_hz * henry / 2
@@ -131,11 +140,11 @@ class MarginSearch:
     """Worst margin over every (band, side), found with as few lock runs as the order allows.
 
     The first side is bisected; each later side is tried once at the worst margin found so far
-    and bisected below it only when it fails there.
+    and bisected below it only when it fails there. A negative margin is sought no further in than
+    floor(key), the centre of the span, since beyond it the trial would meet the other lock edge.
     """
 
-    def __init__(self, is_locked, top=MARGIN_TOP, floor=MARGIN_FLOOR, first_steps=FIRST_STEPS,
-                 later_steps=LATER_STEPS):
+    def __init__(self, is_locked, floor, top=MARGIN_TOP, first_steps=FIRST_STEPS, later_steps=LATER_STEPS):
         self.is_locked = is_locked
         self.top = top
         self.floor = floor
@@ -159,22 +168,26 @@ class MarginSearch:
         return inside
 
     def add(self, key):
+        floor = self.floor(key)
+        if not floor < 0:
+            raise ValueError(f"floor {floor} of {key} is not below zero")
         if self.worst is None:
             if self.locked(key, 0.0):
                 found = self.top if self.locked(key, self.top) else self.bisect(key, 0.0, self.top,
                                                                                 self.first_steps)
             else:
-                found = self.floor if not self.locked(key, self.floor) else self.bisect(key, self.floor, 0.0,
-                                                                                        self.first_steps)
+                found = floor if not self.locked(key, floor) else self.bisect(key, floor, 0.0, self.first_steps)
         else:
-            if self.locked(key, self.worst):
+            if self.worst >= floor and self.locked(key, self.worst):
                 return
             if self.worst > 0 and self.locked(key, 0.0):
                 found = self.bisect(key, 0.0, self.worst, self.later_steps)
-            elif self.locked(key, self.floor):
-                found = self.bisect(key, self.floor, min(self.worst, 0.0), self.later_steps)
+            elif self.locked(key, floor):
+                found = self.bisect(key, floor, min(self.worst, 0.0), self.later_steps)
             else:
-                found = self.floor
+                found = floor
+            if found >= self.worst:
+                return
         self.worst, self.where = found, key
 
 
@@ -449,7 +462,11 @@ wrdata wave.txt {" ".join(saves)}
             name = f"lock_b{band}_{side}_{search.runs}"
             return self.divider_locked(name, DIVIDER_BAND[band], hertz, end["swing"], end["middle"])
 
-        search = MarginSearch(is_locked)
+        def floor(key):
+            band, side = key
+            return centre_margin(side, spans[band][0]["hertz"], spans[band][1]["hertz"])
+
+        search = MarginSearch(is_locked, floor)
         order = sorted(spans, key=lambda b: -min(e["swing"] for e in spans[b]))
         for band in order:
             for side in ("low", "high"):

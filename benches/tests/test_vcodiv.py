@@ -107,6 +107,17 @@ def test_span_margins_signs():
     assert low < 0 < high
 
 
+def test_centre_margin_of_each_side():
+    print("centre of a 7.8 to 8.0 GHz span")
+    assert vcodiv.centre_margin("low", 7.8e9, 8.0e9) == pytest.approx(100 * (7.8 / 7.9 - 1))
+    assert vcodiv.centre_margin("high", 7.8e9, 8.0e9) == pytest.approx(100 * (7.9 / 8.0 - 1))
+    for side in ("low", "high"):
+        margin = vcodiv.centre_margin(side, 7.8e9, 8.0e9)
+        assert vcodiv.trial_frequency(side, 7.8e9, 8.0e9, margin) == pytest.approx(7.9e9)
+    with pytest.raises(ValueError):
+        vcodiv.centre_margin("middle", 7.8e9, 8.0e9)
+
+
 def test_tank_resistance_known_answer():
     print("VCO half-tank resistance at 7.84 GHz")
     assert vcodiv.tank_resistance(7.84e9) == pytest.approx(10 * 2 * math.pi * 7.84e9 * 0.66e-9 / 2)
@@ -134,6 +145,9 @@ def test_side_swing_refuses_an_empty_window():
 # Margin search
 
 
+FLOOR = 0.8
+
+
 def truth(margins):
     calls = []
 
@@ -149,7 +163,7 @@ def test_margin_search_finds_the_worst_in_both_orders(order):
     print(f"worst of 3.1% and 1.2%, order {order}")
     margins = {"a": 3.1, "b": 1.2}
     is_locked, _ = truth(margins)
-    search = vcodiv.MarginSearch(is_locked)
+    search = vcodiv.MarginSearch(is_locked, lambda key: -FLOOR)
     for key in (["a", "b"] if order == 0 else ["b", "a"]):
         search.add(key)
     assert search.where == "b"
@@ -159,7 +173,7 @@ def test_margin_search_finds_the_worst_in_both_orders(order):
 def test_margin_search_skips_a_better_side_in_one_run():
     print("a better side costs one run")
     is_locked, calls = truth({"a": 1.0, "b": 4.0})
-    search = vcodiv.MarginSearch(is_locked)
+    search = vcodiv.MarginSearch(is_locked, lambda key: -FLOOR)
     search.add("a")
     before = len(calls)
     search.add("b")
@@ -167,23 +181,41 @@ def test_margin_search_skips_a_better_side_in_one_run():
     assert search.where == "a"
 
 
-def test_margin_search_reads_a_negative_margin():
-    print("span passes the lock edge by 2%")
-    is_locked, _ = truth({"a": 3.0, "b": -2.0})
-    search = vcodiv.MarginSearch(is_locked)
-    search.add("a")
-    search.add("b")
+@pytest.mark.parametrize("order", [0, 1])
+def test_margin_search_reads_a_negative_margin(order):
+    print(f"span passes the lock edge by 0.3%, order {order}")
+    is_locked, _ = truth({"a": 3.0, "b": -0.3})
+    search = vcodiv.MarginSearch(is_locked, lambda key: -FLOOR)
+    for key in (["a", "b"] if order == 0 else ["b", "a"]):
+        search.add(key)
     assert search.where == "b"
-    assert -2.0 - 1.0 <= search.worst <= -2.0
+    assert -0.3 - 0.1 <= search.worst <= -0.3
+
+
+def test_margin_search_never_passes_the_span_centre():
+    # The divider locks only between -0.5% and +1% of the low end; a trial past the centre would
+    # meet the far edge, so the floor stops it
+    print("trials stay between the span end and its centre")
+    calls = []
+
+    def is_locked(key, margin):
+        calls.append(margin)
+        return -0.5 <= margin <= 1.0 if key == "a" else margin <= 2.0
+
+    search = vcodiv.MarginSearch(is_locked, lambda key: -FLOOR)
+    search.add("b")
+    search.add("a")
+    assert min(calls) >= -FLOOR
+    assert search.where == "a" and search.worst == pytest.approx(1.0, abs=0.15)
 
 
 def test_margin_search_stops_at_its_limits():
     print("locked at the top, unlocked at the floor")
     is_locked, _ = truth({"a": 20.0})
-    search = vcodiv.MarginSearch(is_locked)
+    search = vcodiv.MarginSearch(is_locked, lambda key: -FLOOR)
     search.add("a")
     assert search.worst == vcodiv.MARGIN_TOP
     is_locked, _ = truth({"a": -20.0})
-    search = vcodiv.MarginSearch(is_locked)
+    search = vcodiv.MarginSearch(is_locked, lambda key: -FLOOR)
     search.add("a")
-    assert search.worst == vcodiv.MARGIN_FLOOR
+    assert search.worst == -FLOOR
