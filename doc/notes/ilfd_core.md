@@ -1,6 +1,6 @@
 # ILFD core and buffer
 
-ilfd_core divides the VCO by two with a direct-injection injection-locked divider. An NMOS cross-coupled pair (M5, M6) drives a 9 nH centre-tapped coil, and a PMOS current source (M4) feeds the centre tap, so the tail current rather than the supply sets the swing. The injection device M7 sits between outp and outn. Its gate is AC-coupled from the VCO's outp through a 122 fF MIM capacitor and biased near threshold by a replica. When its gate rises at twice the tank frequency it shorts the tank twice a cycle, which pulls the tank onto half the input frequency. M8, the same device with drain and source on the centre tap, loads the VCO's outn through the same coupling, so the VCO sees a balanced load. There is no varactor. A 2-bit bank of switched MIM capacitors moves the tank so that the four codes follow the VCO's bands.
+ilfd_core divides the VCO by two with a direct-injection injection-locked divider. An NMOS cross-coupled pair (M5, M6) drives a 9 nH centre-tapped coil, and a PMOS current source (M4) feeds the centre tap, so the tail current rather than the supply sets the swing. The injection device M7 (20 um) sits between outp and outn. Its gate is AC-coupled from the VCO's outp through a 122 fF MIM capacitor and biased one threshold above the tank's common mode. When its gate rises at twice the tank frequency it shorts the tank twice a cycle, which pulls the tank onto half the input frequency. M8, the same device with drain and source on the centre tap, loads the VCO's outn through the same coupling, so the VCO sees a balanced load. There is no varactor. A 2-bit bank of switched MIM capacitors moves the tank so that the four codes follow the VCO's bands.
 
 The coil is not part of the cell. Connect it as `xl outp outn ct coil_ilfd` (spice/coil_ilfd.spice), a pi model with Q = 10 at 4 GHz.
 
@@ -12,27 +12,33 @@ The coil is not part of the cell. Connect it as `xl outp outn ct coil_ilfd` (spi
 | en | in | high runs the divider; low opens ivr and parks the mirror gate at vdd |
 | inj | in | from VCO outp, AC-coupled inside to the injection gate |
 | injb | in | from VCO outn, AC-coupled inside to the dummy gate |
-| outp, outn | out | tank nodes, 3.65 to 4.2 GHz, about 0.26 V peak on each |
+| outp, outn | out | tank nodes, 3.6 to 4.2 GHz, about 0.3 to 0.36 V peak on each about 0.5 V |
 | ct | inout | coil centre tap, fed by the PMOS current source |
 | div_band1, div_band0 | in | bank code, CMOS levels |
-| ivr | in | sinks 50 uA from the PMOS diode M1 (from bias_cgm's ivr_div) |
+| ivr | in | sinks the V/R current (40.5 to 60.4 uA from bias_cgm's ivr_div) from the PMOS diode M1 |
 
 ## Bias
 
-M1 mirrors ivr into the tail M4 (x16, 0.75 mA) and the replica feed M9 (x1). The replica stacks a diode-connected copy of the injection device (M10, 3 um at 50 uA) on a diode-connected copy of the pair (M11), so its top node vbi sits one injection threshold above the tank's common mode and follows it over process and temperature. vbi feeds both gates through 21 kOhm rppd resistors. Because every current comes from ivr, the swing and therefore the locking range follow the V/R reference, not the constant-gm bias.
+M1 (8 units of 4/0.5 um) takes ivr, so the mirror runs with about 0.1 V of overdrive. M4 (160 units) gives the tail 20 times ivr, 0.83 mA at slow (40.5 uA) and 1.26 mA at fast (60.4 uA), clear of the start knee near 0.6 mA. M9 (one unit) feeds ivr/8 into M10, a 12 um diode whose source is the centre tap ct. The tap carries the tank's common mode, so vbi sits one near-threshold Vgs above the common mode and follows it over process, temperature and swing. M10's 5 to 7 uA flows on through the pair. vbi feeds both gates through 21 kOhm rppd resistors and is decoupled by C3.
 
-With en low, M2 disconnects ivr and M3 pulls the mirror gate to vdd, so the tail, the replica and the injection bias all turn off.
+The pair (24 um each) is wide so that the common mode sits near 0.5 V in oscillation. Locked at slow (1.14 V, 0.22 V of drive, div_band 1 at the centre) M9 then has 0.234 V across it against the 0.191 V at which the PSP model puts its saturation, so vbi follows the tap, not the supply. With the tank at rest the common mode is 0.1 V higher and M9 has only 0.141 V against 0.190 V at slow (0.161 against 0.160 V at typ, 0.223 against 0.143 V at fast), so it is at the edge of saturation until the divider starts; a 36 um bias diode gains only 40 mV of that. The first cut stacked a diode-connected copy of the injection device on a copy of the pair under a 50 uA feed; with the pair's 0.65 V common mode its top sat at 1.10 to 1.19 V, the feed was in triode with 37 to 73 mV across it, and vbi moved 0.75 V for each volt of supply.
+
+| Figure (DC, div_band 1, tank at rest) | typ | slow | fast |
+|---|---|---|---|
+| vbi, first cut | 1.185 V | 1.131 V | 1.223 V |
+| vbi / vdd, first cut | 0.78 | 0.86 | 0.66 |
+| vbi, this design | 1.039 V | 0.999 V | 1.037 V |
+| vdd - vbi, this design | 0.161 V | 0.141 V | 0.223 V |
+| vbi / vdd, this design | 0.15 | 0.20 | 0.13 |
+| ct / vdd, this design | 0.09 | 0.10 | 0.09 |
+
+These are DC sweeps of vdd by plus and minus 30 mV with bias_cgm, the cell and its buffer at rest, and an operating point and a 24 ns locked run for M9's figures (design runs in a scratch folder, not a bench). What remains of vbi's supply slope beyond the tap's is M9's output conductance and the edge of saturation at rest. In oscillation the common mode falls to about 0.5 V and vbi with it, to 0.906 V at slow and 0.921 V at typ.
+
+With en low, M2 disconnects ivr and M3 pulls the mirror gate to vdd, so the tail, the bias feed and the injection bias all turn off. The mirror now has 169 units on its gate, nine times the first cut's 18, so from rest the tank's common mode takes about 25 ns at slow to settle (start from rest, vcodiv bench at slow), inside the 0.1 us that the architecture's start budget gives the VCO, ILFD and dividers.
 
 ## Bank
 
-Each bit puts a MIM capacitor in series with an NMOS switch and a second MIM capacitor between outp and outn. The rppd resistors take the switch's drain and source to the inverted bit, so an off switch sits reverse-biased at vdd and an on switch has its full gate drive. A higher code adds capacitance and lowers the frequency.
-
-| div_band | Bank on | Free-running, typical | Input locking range, typical |
-|---|---|---|---|
-| 0 | none | 4.178 GHz | 7.272 to 9.269 GHz (24.2%) |
-| 1 | bit 0 (two 32 fF MIM in series) | 4.032 GHz | 7.069 to 8.884 GHz (22.7%) |
-| 2 | bit 1 (two 66 fF MIM in series) | 3.872 GHz | 6.860 to 8.481 GHz (21.1%) |
-| 3 | both | 3.755 GHz | 6.700 to 8.190 GHz (20.0%) |
+Each bit puts a MIM capacitor in series with an NMOS switch and a second MIM capacitor between outp and outn. The rppd resistors take the switch's drain and source to the inverted bit. The bit inverters (M13, M16) pull up to ct rather than to vdd, so an off switch sits at the tank's common mode, about 0.5 V, with its gate at 0 V, and an on switch has its full gate drive. Parked at vdd, an off switch's drain reached 1.61 V against its gate in a start from rest at typ (vcodiv bench, first run). A higher code adds capacitance and lowers the frequency. C4 was cut from 8.2 to 7.4 um a side to give back the capacitance of the wider pair and injection device, which leaves the four codes within 1% of where they were.
 
 ## Buffer
 
@@ -49,63 +55,71 @@ The first cut, one self-biased inverter of 1.5/3 um and two plain inverters, gav
 
 ## Results
 
-All figures come from the transistor schematics (ilfd_core and ilfd_buf, 30 transistors) with the coil model, through benches/ilfd_sweep.py. The VCO is a differential sine of 0.4 V peak on each side through 100 Ohm, and out is loaded with 8 fF as the stand-in for div16's first clock input. Lock is judged on out over the last 12 ns of a 30 ns run at 2.5 ps steps. The search brackets each edge within 20% of twice the free-running frequency and bisects it 7 times, to 0.16% of the input.
+These figures come from the transistor schematics with the coil model, through benches/ilfd_sweep.py as bench ilfd_codes of benches/ilfd.toml (`signoff sim benches/ilfd.toml ilfd_codes --corner CORNER`, working tree of branch ilfd at commit d2b0458). The core takes its bias from bias_cgm's ivr_div. The VCO is a differential sine at the VCO's smallest swing on the bands the search keeps at that corner (vcodiv bench: 0.29 V typ, 0.22 V slow, 0.37 V peak fast, each side) through 162.5 Ohm, the VCO's half-tank loss resistance, and out drives one tspc_div2 stage, div16's first. Lock is judged on out over the last 12 ns of a 30 ns run at 2.5 ps steps. The search brackets each edge within 20% of twice the free-running frequency and bisects it 7 times, to 0.16% of the input. The deck holds 73 transistors.
 
-Lock edges are input frequencies. An edge is the last point at which out is a clean half-rate clock. Beyond most edges the tank stops oscillating rather than drifting, so out stops toggling, which the search counts as out of lock.
+Lock edges are input frequencies. An edge is the last point at which out is a clean half-rate clock. Beyond most edges the tank stops oscillating cleanly and out's periods scatter, which the search counts as out of lock.
 
 | Corner | div_band | Free-running (out) | Low edge | High edge | Range |
 |---|---|---|---|---|---|
-| typ | 0 | 4.178 GHz | 7.272 GHz | 9.269 GHz | 24.2% |
-| typ | 1 | 4.032 GHz | 7.069 GHz | 8.884 GHz | 22.7% |
-| typ | 2 | 3.872 GHz | 6.860 GHz | 8.481 GHz | 21.1% |
-| typ | 3 | 3.755 GHz | 6.700 GHz | 8.190 GHz | 20.0% |
-| slow | 0 | 4.044 GHz | 7.455 GHz | 8.618 GHz | 14.5% |
-| slow | 1 | 3.897 GHz | 7.222 GHz | 8.281 GHz | 13.7% |
-| slow | 2 | 3.736 GHz | 6.959 GHz | 7.893 GHz | 12.6% |
-| slow | 3 | 3.619 GHz | 6.786 GHz | 7.601 GHz | 11.3% |
-| fast | 0 | 4.292 GHz | 7.162 GHz | 9.630 GHz | 29.4% |
-| fast | 1 | 4.151 GHz | 7.018 GHz | 9.275 GHz | 27.7% |
-| fast | 2 | 3.994 GHz | 6.851 GHz | 8.848 GHz | 25.4% |
-| fast | 3 | 3.879 GHz | 6.728 GHz | 8.546 GHz | 23.8% |
-Every code meets 10% at every corner run, and the nominal code meets 12% at typical.
+| typ | 0 | 4.139 GHz | 7.321 GHz | 9.183 GHz | 22.6% |
+| typ | 1 | 4.003 GHz | 7.118 GHz | 8.857 GHz | 21.8% |
+| typ | 2 | 3.853 GHz | 6.886 GHz | 8.488 GHz | 20.8% |
+| typ | 3 | 3.742 GHz | 6.712 GHz | 8.220 GHz | 20.2% |
+| slow | 0 | 4.030 GHz | 7.569 GHz | 8.539 GHz | 12.0% |
+| slow | 1 | 3.890 GHz | 7.329 GHz | 8.217 GHz | 11.4% |
+| slow | 2 | 3.734 GHz | 7.059 GHz | 7.865 GHz | 10.8% |
+| slow | 3 | 3.620 GHz | 6.856 GHz | 7.603 GHz | 10.3% |
+| fast | 0 | 4.237 GHz | 6.819 GHz | 9.997 GHz | 37.8% |
+| fast | 1 | 4.110 GHz | 6.653 GHz | 9.645 GHz | 36.7% |
+| fast | 2 | 3.966 GHz | 6.469 GHz | 9.258 GHz | 35.5% |
+| fast | 3 | 3.861 GHz | 6.322 GHz | 8.977 GHz | 34.7% |
+
+Every code meets the 10% that the architecture asks at every corner, at the VCO's own smallest swing, and the nominal code gives 21.8% at typical. For comparison, the first cut gave 13.7% (div_band 1) at slow with an ideal 50 uA bias and an ideal 0.4 V drive, and 9.8% with bias_cgm's 40.5 uA and a 0.31 V drive (design run, not a bench).
 
 | Figure (div_band 1, locked at the centre) | typ | slow | fast |
 |---|---|---|---|
-| Core supply current (tail, diode and replica) | 0.846 mA | 0.829 mA | 0.864 mA |
-| Buffer supply current | 0.549 mA | 0.467 mA | 0.690 mA |
-| Injection gate bias | 1.153 V | 1.103 V | 1.187 V |
-| Tank swing on each node | 0.236 V peak | 0.287 V peak | 0.164 V peak |
-| out low and high | -0.06 V, 1.28 V | -0.06 V, 1.21 V | -0.06 V, 1.34 V |
-| out rise, 20 to 80% | 27 ps | 38 ps | 18 ps |
-| Input capacitance at inj, 2 f0 | 19.3 fF | 19.2 fF | 21.1 fF |
+| Drive, each side (the VCO's smallest swing) | 0.29 V peak | 0.22 V peak | 0.37 V peak |
+| ivr from bias_cgm | 49.1 uA | 40.5 uA | 60.4 uA |
+| Core supply current (tail, diode and bias feed) | 1.069 mA | 0.876 mA | 1.328 mA |
+| Tail current | 1.014 mA | 0.830 mA | 1.260 mA |
+| Buffer supply current, with one tspc_div2 stage | 0.681 mA | 0.573 mA | 0.785 mA |
+| Injection gate bias | 0.921 V | 0.906 V | 0.913 V |
+| Injection gate swing | 0.240 V peak | 0.190 V peak | 0.291 V peak |
+| Tank swing on each node | 0.331 V peak | 0.306 V peak | 0.362 V peak |
+| out low and high | -0.06 V, 1.31 V | -0.05 V, 1.18 V | -0.07 V, 1.34 V |
+| out rise, 20 to 80% | 33 ps | 46 ps | 23 ps |
+| Input capacitance at inj, 2 f0 | 24.9 fF | 24.9 fF | 25.1 fF |
 
-The input capacitance comes from an AC run at the DC operating point (the tank at rest), so it is the small-signal load that the VCO sees through inj, coupling capacitor, gate and wire included.
+The input capacitance comes from an AC run at the DC operating point (the tank at rest), so it is the small-signal load that the VCO sees through inj, coupling capacitor, gate and wire included. The wider injection device raised it from about 19 fF to 25 fF.
 
-To keep the specification's divider_margin of 1.5% either side of a VCO band, the band must lie inside these input windows (lock edges pulled in by 1.5%):
+The VCO-and-divider bench (see its note, VCO-and-divider bench, Results) judges the margin against the VCO's span on every band the search keeps, with the map of model/bands.py unchanged. Its worst side is 3.48% at slow (the low end of band 13, div_band 0) and at least 8% at typ and fast, so the bank and the map stay where they were.
 
-| div_band | typ | slow | fast |
-|---|---|---|---|
-| 0 | 7.38 to 9.13 GHz | 7.57 to 8.49 GHz | 7.27 to 9.49 GHz |
-| 1 | 7.18 to 8.75 GHz | 7.33 to 8.16 GHz | 7.12 to 9.14 GHz |
-| 2 | 6.96 to 8.36 GHz | 7.07 to 7.78 GHz | 6.96 to 8.72 GHz |
-| 3 | 6.80 to 8.07 GHz | 6.89 to 7.49 GHz | 6.83 to 8.42 GHz |
-
-The range centres at typical are 8.27, 7.98, 7.67 and 7.45 GHz, spaced by about 3.5% across the VCO's 7.3 to 8.4 GHz. A map that takes the code whose centre is nearest the band's typical frequency gives div_band 0 above 8.12 GHz, 1 from 7.82 to 8.12 GHz, 2 from 7.56 to 7.82 GHz and 3 below. The divider moves down by about 3.5% at the slow corner. Whether a band keeps its margin there depends on how far the VCO moves with it, which the VCO-and-divider bench judges.
+In the closed loop at slow (`signoff sim signoff/curlew.toml loop --corner slow`, cells of commit af8b118 on branch ilfd, the whole transistor loop from its 40 mV tank kick and 0.5 rad phase error) the search kept band 15 with div_band 0, and over the last 20 reference cycles the wander was 4.25 ps and the frequency error 50.9 ppm (rows lock and lock_8g0: at most 10 ps and 100 ppm), with 640 VCO cycles in 20 feedback cycles, 0.683 V ppd of output swing and 11.19 mW. The run took 987 s of CPU. The loop was not rerun at typ or fast with this core.
 
 ## Runs
 
 | Run | Corner | ngspice runs | Each run | Transistors | ngspice CPU |
 |---|---|---|---|---|---|
-| ilfd_sweep, 4 codes and 5 tail currents | typ | 129 | 30 ns at 2.5 ps, about 10 s | 30, and 12 in the g_q run | 1290 s |
-| ilfd_sweep, 4 codes only (`--scales=`) | slow | 74 | same | same | 696 s |
-| ilfd_sweep, 4 codes only (`--scales=`) | fast | 74 | same | same | 758 s |
-Design runs before the final netlist (coil, first cuts of the injection device and the buffer) took about 15 CPU minutes more. The coil model was checked by an AC run of its differential impedance (Q 10.0, 9.8 nH at 4 GHz). Its first version coupled the two halves with the wrong dot sense and showed Q 1.8 and 0.5 nH, which the orientation of the second half fixed.
+| ilfd_codes, 4 codes at the VCO's swing | typ | 74 | 30 ns at 2.5 ps, about 9 s | 73, and 12 in the g_q run | 645 s |
+| ilfd_codes | slow | 74 | same | same | 637 s |
+| ilfd_codes | fast | 74 | same | same | 704 s |
+| ilfd_knee, div_band 1 and 4 ideal tail currents | slow | 92 | same | same | 610 s |
 
-Run `make ilfd-sweep` for the typical sweep (about 20 minutes) and `python3 benches/ilfd_sweep.py --plot build/signoff/ilfd.sim.ilfd_sweep/spec/ilfd_sweep/typ/ilfd_sweep.csv` for doc/ilfd_locking_range.png. The same command with `--scales=` and `--corner slow` or `fast` gives the per-code edges at the other corners.
+Design runs of this round (a scratch deck with bias_cgm, the cell, its buffer and one tspc_div2 stage at 0.31 V of drive through 160 Ohm, and DC sweeps of the bias) took about 25 CPU minutes more and are summarised in the sizing note. The coil model was checked by an AC run of its differential impedance (Q 10.0, 9.8 nH at 4 GHz). Its first version coupled the two halves with the wrong dot sense and showed Q 1.8 and 0.5 nH, which the orientation of the second half fixed.
+
+Run `signoff sim benches/ilfd.toml ilfd_codes --corner CORNER` for the four codes at a corner (about 11 minutes), `make ilfd-sweep` for the codes and the ideal-current tail sweep at typical, and `signoff sim benches/ilfd.toml ilfd_knee --corner slow` for the tail knee at slow. `python3 benches/ilfd_sweep.py --plot CSV --plot-corner slow` draws doc/ilfd_locking_range.png from a sweep's CSV.
+
+## Design failures
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The injection bias followed the supply (vbi 1.153, 1.103 and 1.187 V at typ, slow and fast, 37 to 73 mV across its feed device) | A copy of the injection device stacked on a copy of the pair sat one Vgs above a 0.65 V common mode, within 0.1 V of vdd, so the feed was in triode | The pair was widened to 24 um so the common mode sits near 0.5 V, the bias diode stands on the centre tap, and the mirror runs at 0.1 V of overdrive; the feed keeps 0.14 V at rest and 0.23 V in oscillation at slow |
+| 9.8% at slow (div_band 1) with bias_cgm's 40.5 uA and the VCO's 0.31 V, against the 13.7% quoted from an ideal bias and 0.4 V drive | The tail (0.66 mA) sat near the start knee and the injection device lost g_q with the smaller gate swing | Tail raised to 20 times ivr, injection device widened from 12 to 20 um; ranges are now quoted only at the VCO's own swing |
+| An off bank switch reached 1.61 V gate to drain at typ in a start from rest (first vcodiv run) | Off switches were parked at vdd through 42 kOhm, with the tank's swing coupled on top | The bit inverters pull up to the centre tap, so off switches sit near 0.5 V |
 
 ## Open items
 
 - The crossings (slow and cold, fast and hot at low supply, passives against transistors) have not been run.
-- The VCO-and-divider bench, which judges divider_margin with the real VCO, has not been run here.
 - The core is not drawn yet, so every figure comes from the schematic with estimated wire loads.
-- At half the nominal tail current the divider does not start at typical. Start-up margin at the nominal current has been seen at typical, slow and fast only.
+- The schematic is still drawn as devices joined by net labels, not wires.
+- At 8.5 ns into a span run at slow the divider had not finished pulling in on two of ten runs (vcodiv bench); the divider trials lock at those frequencies within 24 ns.

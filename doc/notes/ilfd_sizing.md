@@ -12,26 +12,24 @@ so that, at a given g_q, the range grows with L alone. The tank Q does not enter
 
 ## Numbers
 
-You need 12% at typical and 10% at every corner. With L = 9 nH and f0 = 4.03 GHz, ω0 L = 228 Ohm, so the relation asks for g_q,max + |g_q,min| of at least 1.05 mS at typical. The bench measures g_q itself: it drives the injection device alone with the locked tank swing on drain and source (twelve output phases over half a cycle) and the measured gate swing at twice the frequency, and projects the drain current onto the output phase.
+You need 12% at typical and 10% at every corner, at the VCO's own smallest swing. With L = 9 nH and f0 = 4.0 GHz, ω0 L = 226 Ohm, so the relation asks for g_q,max + |g_q,min| of at least 1.06 mS at typical. The bench measures g_q itself: it drives the injection device alone with the locked tank swing on drain and source (twelve output phases over half a cycle) and the measured gate swing at twice the frequency, and projects the drain current onto the output phase.
 
-| Quantity | Value (typical, div_band 1) | Source |
-|---|---|---|
-| Coil L, differential | 9.0 nH (9.8 nH seen at 4 GHz with its oxide capacitance) | coil model |
-| Coil Q | 10.0 at 4 GHz | AC run of the coil model |
-| Tank parallel resistance Q ω0 L | 2.3 kOhm | from the two rows above |
-| Free-running f0 | 4.032 GHz | sweep, free run |
-| Tank C = 1 / (ω0² L) | 0.173 pF | from f0 and L |
-| Tail current | 0.75 mA (16 x 50 uA) | sweep |
-| Tank swing, locked at the centre | 0.236 V peak on each node, 0.646 V mean | sweep |
-| Injection gate bias (replica) | 1.153 V | sweep |
-| Injection gate swing | 0.345 V peak | sweep |
-| g_q,max, g_q,min | 1.36 mS, -1.57 mS | device-alone run at that bias |
-| Predicted range, relation (2.9) | 33.4% | from the rows above |
-| Simulated range | 22.7% (7.07 to 8.88 GHz in) | edge search, transistor schematic |
+| Quantity (div_band 1, locked at the centre) | typ | slow | fast |
+|---|---|---|---|
+| Drive, each side (the VCO's smallest swing) | 0.29 V | 0.22 V | 0.37 V |
+| ivr from bias_cgm | 49.1 uA | 40.5 uA | 60.4 uA |
+| Tail current | 1.01 mA | 0.83 mA | 1.26 mA |
+| Free-running f0 | 4.003 GHz | 3.890 GHz | 4.110 GHz |
+| Tank swing, each node | 0.331 V peak | 0.306 V peak | 0.362 V peak |
+| Injection gate bias (from the centre tap) | 0.921 V | 0.906 V | 0.913 V |
+| Injection gate swing | 0.240 V peak | 0.190 V peak | 0.291 V peak |
+| g_q,max, g_q,min | 1.15 mS, -1.48 mS | 0.54 mS, -0.86 mS | 1.89 mS, -2.23 mS |
+| Predicted range, relation (2.9) | 29.7% | 15.5% | 47.9% |
+| Simulated range | 21.8% | 11.4% | 36.7% |
 
-At the slow corner the same steps give g_q,max 0.84 mS and g_q,min -1.03 mS, a prediction of 20.6% and a simulated 13.7%.
+These come from bench ilfd_codes of benches/ilfd.toml at each corner (working tree of branch ilfd at commit d2b0458, transistor schematic). The coil is 9.0 nH (9.8 nH seen at 4 GHz with its oxide capacitance) with Q 10.0 at 4 GHz, so the tank's parallel resistance Q ω0 L is about 2.3 kOhm.
 
-The simulated range is 0.68 of the prediction at typical and 0.66 at slow. The relation holds the tank swing fixed, while near each edge the swing falls, the cross-coupled pair loses its margin and the CMOS output stops toggling before the phase condition runs out. The relation is still the right guide for the direction of each change, as the steps below show.
+The simulated range is 0.73 of the prediction at typical, 0.74 at slow and 0.77 at fast. The relation holds the tank swing fixed, while near each edge the swing falls, the cross-coupled pair loses its margin and the CMOS output stops toggling before the phase condition runs out. The relation is still the right guide for the direction of each change, as the steps below show. Against the first cut (1.36 and -1.57 mS at typical, 0.84 and -1.03 mS at slow, with an ideal 0.4 V drive), g_q has fallen at slow with the gate swing, which is now the VCO's. The wider injection device and the larger tail hold the range at 21.8% at typical and 11.4% at slow, against the first cut's 22.7% and 13.7% at its ideal drive.
 
 ## Steps taken
 
@@ -42,10 +40,17 @@ The simulated range is 0.68 of the prediction at typical and 0.66 at slow. The r
 | 3 | injection 12 um | 19.0% | 11.9% | 6.4% |
 | 4 | L 9 nH, coupling 122 fF, tail 0.75 mA, bank rescaled | 34.9% | 22.9% | 13.0% |
 | 5 | wider buffer (more load on the tank), fixed capacitor trimmed | 33.4% | 22.7% | 13.7% |
+| 6 | step 5 with bias_cgm and the VCO's 0.31 V | not computed | not run | 9.8% |
+| 7 | pair 24 um, bias diode on the centre tap, mirror of 8 units, tail 20 x ivr, C4 7.4 um | not computed | not run | 12.0% (div_band 3: 10.8%) |
+| 8 | injection 16 um, off bank switches parked at the tap | not computed | not run | div_band 3: 13.3% |
+| 9 | injection 20 um | not computed | not run | div_band 3: 15.8% |
+| 10 | step 9 at the VCO's own smallest swing, 0.22 V at slow | 29.7% | 21.8% | 11.4% (div_band 3: 10.3%) |
+
+Steps 1 to 5 ran with an ideal 50 uA bias and an ideal 0.4 V drive through 100 Ohm. Steps 6 to 9 are design runs at slow of a scratch deck (bias_cgm, the cell, its buffer and one tspc_div2 stage, 0.31 V through 160 Ohm), div_band 1 unless stated. At step 7 a tail of 16 times ivr gave 11.3% on div_band 1 (12.0% at 20 times) and 24 times gave 11.5% on div_band 3 (10.8% at 20 times). The injection device's width bought far more for no current, so the tail stays at 20 times. Step 10 is bench ilfd_codes.
 
 Step 3 showed that the slow corner loses about 45% of g_q (mobility at 125 C and the device's overdrive). Raising L, which the relation rewards directly, and letting the swing fall were the cheapest ways to recover it. A narrower replica device, which raises the gate overdrive, gave only 0.4% more range, so the injection gate stays near threshold.
 
-The tail current sweep (below, and the plot in doc/ilfd_locking_range.png) shows the other limit of Chapter 2.2.4. Below about 0.6 mA the cross-coupled pair no longer covers the tank loss, which the injection device's own channel doubles, and the range collapses. At 0.4 mA the divider does not start at all. Above the nominal value the range falls slowly as the swing grows.
+The tail current sweep of the first cut (below, at typical with an ideal bias and 0.4 V drive, commit 3f193a8) shows the other limit of Chapter 2.2.4. Below about 0.6 mA the cross-coupled pair no longer covers the tank loss, which the injection device's own channel doubles, and the range collapses. At 0.4 mA the divider does not start at all. Above the nominal value the range falls slowly as the swing grows.
 
 | ivr | Tail current | Free-running | Lock edges (input) | Range |
 |---|---|---|---|---|
@@ -55,4 +60,16 @@ The tail current sweep (below, and the plot in doc/ilfd_locking_range.png) shows
 | 75 uA | 1.10 mA | 4.045 GHz | 7.180 to 8.911 GHz | 21.5% |
 | 100 uA | 1.42 mA | 4.044 GHz | 7.229 to 8.948 GHz | 21.2% |
 
-These are div_band 1 at the typical corner, from the transistor schematic. The tail current is the core's supply current less the two 50 uA-scaled branches (diode and replica). The replica follows ivr too, so the gate bias moves slightly along the sweep. The nominal 0.75 mA sits above the knee with the core at 0.85 mA of its 2 mA budget. Should the start-up margin prove short at the crossings, raise the tail ratio from 16 to 20 first.
+These are div_band 1 of the first cut at the typical corner, from the transistor schematic. At slow bias_cgm gave 40.5 uA, a tail of 0.66 mA, near the knee, which is why the tail ratio went from 16 to 20.
+
+The same sweep of this round, at slow with an ideal ivr and the VCO's smallest swing of 0.22 V (bench ilfd_knee of benches/ilfd.toml, `signoff sim benches/ilfd.toml ilfd_knee --corner slow`, working tree of branch ilfd at commit d2b0458, 92 ngspice runs, 610 s of ngspice CPU), shows no collapse down to half the current and the range still rising with the tail. doc/ilfd_locking_range.png plots it.
+
+| ivr (ideal) | Tail current | Range (div_band 1, slow) |
+|---|---|---|
+| 25 uA | 0.52 mA | 8.45% |
+| 35 uA | 0.72 mA | 10.48% |
+| 40.5 uA (bias_cgm) | 0.83 mA | 11.42% |
+| 50 uA | 1.02 mA | 12.67% |
+| 70 uA | 1.41 mA | 14.69% |
+
+The 40.5 uA row is bias_cgm's own current in the same run. A tail above 20 times ivr would buy a little more range at slow (0.7% on div_band 3 for 24 times at step 7), at 20% more core current; the core is at 1.07 mA of its 2 mA budget at typical.

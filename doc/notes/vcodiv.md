@@ -1,0 +1,75 @@
+# VCO-and-divider bench
+
+The vcodiv bench (benches/vcodiv.py, a command bench) judges the first divider against the VCO that drives it, and reads the terminal voltages of every device in the VCO, the output buffer, the ILFD and its buffer. Every RF block is its transistor schematic with its coil model, and every V/R current comes from bias_cgm. It prints these figures:
+
+| Figure | Meaning | Row |
+|---|---|---|
+| margin_pct | the divider's locking range beyond the VCO's span, on the worst side of the worst band the search can keep, in % of the frequency at that end of the span | divider_margin (at least 1.5%) |
+| stress_v | highest gate-source, gate-drain, gate-bulk or drain-source voltage of any device in vco_core, cml_buf, ilfd_core and ilfd_buf, over every run below | stress (at most 1.6 V) |
+| stress_v_CELL | the same, cell by cell | none |
+| margin_band, margin_side_high | the band and side (1 for high) that set margin_pct | none |
+| bands_kept, lowest_band, highest_band, span_low_ghz_bN, span_high_ghz_bN | the bands the search can keep and each one's span | none |
+| swing_min_v | smallest VCO swing, each side, on the kept bands | none |
+| vco_follow_misses | span runs in which ilfd_buf's output is not within 0.03 cycles of half the VCO over the last 3 ns | none |
+| lock_runs, decks, cpu_s, wall_s | cost of the run | none |
+
+The log names the device and the run that set the stress figure of each cell.
+
+## How the bench runs
+
+1. It finds every band that the search can keep for a reference from 240 to 250 MHz, in 50 kHz steps. The search is the logic's: a binary search from band 8 with vctrl held at vmid = vdd/2, each step counting both fb_half edges over 128 clk_ctrl cycles against 256, then the bracketing pair counted again and the nearer count kept (loop.band_count and the loop bench's search). A count can read one above its floor, depending on where the window falls in the feedback cycle, so every decision is taken both ways where that changes it. A band is measured only when the search asks for it. Each probe is a run of the whole clock path, curlew_clock (VCO, cml_buf into 150 fF a side, ILFD with its mapped div_band, ilfd_buf and div16 into 5 fF), with bias_cgm.
+2. On each kept band it runs the clock path at vmid minus 0.25 V and vmid plus 0.25 V. That is the range over which the pump's up and down currents match within 2% (the architecture's pump budget), so it is the range the loop can use once the pump runs. The two runs give the band's span, the VCO's smallest peak swing on each side and its common mode, and a check that the divider follows the VCO. The probes and span runs last 8.5 ns each from a kick in the tanks, and the last 3 ns are measured.
+3. It starts the band with the largest swing from rest: every RF enable rises at 0.2 ns with the bias already running, and the tanks are kicked at 10 ns, once the VCO's tail mirror has come up (some 20 ns at slow), and the run lasts 45 ns.
+4. It finds the divider's lock edges at the VCO's own drive. The VCO can't be pulled to the divider's edges without leaving the band whose drive is judged, so the divider (ilfd_core with its coil, ilfd_buf and one tspc_div2 stage as its load, with bias_cgm) is driven by a differential sine with the VCO's measured swing and common mode at that end of the span, through the half-tank loss resistance of the VCO, Q ω L / 2 (162 Ohm at 7.84 GHz for the 0.66 nH, Q = 10 coil). The measured swing is the loaded one, so the source's own drop makes the drive slightly smaller than in the loop. Each trial runs 24 ns at a 2.5 ps largest step and is judged on ilfd_buf's output over the last 10 ns: locked when it drifts less than 300 ppm from half the input and wanders less than 0.03 cycles (the ILFD sweep's judgement).
+5. The margin search bisects the first side between 0 and 8% beyond the span (or between 0 and the span's centre where the span end itself does not lock, since a trial past the centre would meet the other lock edge), five steps to 0.25%. Every later side is tried once at the worst margin found so far and bisected below it, four steps, only when it fails there. The sides are taken in order of falling swing. A margin of 8% means every side locked 8% beyond its span, the top of the search.
+6. It reads every device's terminal voltages from the waveforms of the span runs, the start from rest and every divider trial. model/stress.py maps each sg13_lv_nmos and sg13_lv_pmos instance of the four cells to its hierarchical nets from the flattened netlist (the cells' subcircuits, spice/div16.spice, spice/curlew_clock.spice and the deck's own top level), the bench saves those nets, and the worst of |Vgs|, |Vgd|, |Vgb| and |Vds| over time is taken for each device.
+
+Should the divider fail to follow the VCO in either span run of the first band, one divider trial at the span's centre decides. If that does not lock either, the bench prints margin_pct = -100 (the divider locks nowhere) and stops, so a dead divider costs under two minutes of a corner. A failed simulation, a missing waveform, a missing net, a VCO with fewer than 10 cycles in its window or a cell without stress figures stops the bench with a non-zero exit.
+
+The runs use trap integration, reltol 2e-3, abstol 1e-10, vntol 1e-5 and chgtol 1e-15, with a 4 ps largest step in the clock path (as the loop bench's probes) and 2.5 ps in the divider trials.
+
+## Results
+
+Figures from `signoff sim benches/vcodiv.toml vcodiv --corner CORNER` on the schematics, working tree of branch ilfd with the ILFD of this round (ilfd_core with the 20 um injection device and the ct-referenced bias). vco_core and cml_buf are being reworked for stress separately; their figures here are from the versions on this branch.
+
+| Figure | typ | slow | fast | Row |
+|---|---|---|---|---|
+| bands kept (references 240 to 250 MHz) | 7 to 12 | 11 to 15 | 4 to 9 | |
+| lowest span end, highest span end (GHz) | 7.561, 8.096 | 7.611, 8.127 | 7.621, 8.080 | |
+| smallest VCO swing on a kept band (V peak, each side) | 0.291 | 0.220 | 0.367 | |
+| margin_pct (%) | at least 8.0 | 3.48 (band 13, low side, div_band 0) | at least 8.0 | divider_margin: at least 1.5 |
+| stress_v (V) | 1.566 | 1.431 | 1.697 | stress: at most 1.6 |
+| set by | vco_core M1, gate-bulk | vco_core M1, gate-bulk | vco_core M1, gate-bulk | |
+| stress in vco_core (V) | 1.566 | 1.431 | 1.697 | |
+| stress in cml_buf (V) | 1.487 (M2, gate-bulk) | 1.377 (M2, gate-bulk) | 1.588 (M2, gate-bulk) | |
+| stress in ilfd_core (V) | 1.314 (M8, gate-bulk) | 1.230 (M8, gate-bulk) | 1.352 (M16, gate-source, from rest) | |
+| stress in ilfd_buf (V) | 1.314 (M13, drain-source, from rest) | 1.245 (M9, drain-source, from rest) | 1.372 (M13, drain-source) | |
+| span runs in which the divider had not yet pulled in | 0 of 12 | 2 of 10 | 0 of 12 | |
+
+A margin of at least 8% means that every side of every kept band locked 8% beyond its span, the top of the search. At slow the tightest side is the low end of band 13, the lowest band that the map sends to div_band 0. The two slow span runs flagged above (band 11 and band 14, both at vmid minus 0.25 V) show the divider's phase against half the VCO still moving by a few thousandths of a cycle a nanosecond and slowing at 8.5 ns, a pull-in rather than a miss, and the divider trials lock 3.5% beyond those span ends at the same drive.
+
+The stress row fails at fast on vco_core's cross-coupled pair: its gate sits on a tank node biased at vdd, so with 0.44 V of swing on top the gate is 1.70 V above the grounded bulk. cml_buf's input pair, whose gates are biased at vdd through the coupling network, comes within 12 mV of the bound at fast. Both cells are being reworked for stress separately. The ILFD core and its buffer stay below 1.38 V at every corner.
+
+The slow run was made on commit af8b118 and the typ and fast runs on commit d2b0458, both on branch ilfd; the schematics are the same in both, and the change between them (the floor of the negative margin search) bears on no side that these runs reached.
+
+## Cost
+
+| Corner | Clock-path runs | Divider trials | ngspice CPU | Transistors |
+|---|---|---|---|---|
+| typ | 3 probe decks (12 bands), 6 span decks, 1 from rest | 13 | 277 s | 154 and 73 |
+| slow | 3 probe decks (12 bands), 5 span decks, 1 from rest | 26 | 336 s | 154 and 73 |
+| fast | 3 probe decks (12 bands), 6 span decks, 1 from rest | 13 | 284 s | 154 and 73 |
+
+The clock-path deck holds 154 MOS devices (bias_cgm 28, vco_core 26, cml_buf 7, ilfd_core 16, ilfd_buf 13, div16 64) and costs about 0.6 s of one thread a simulated nanosecond at its 4 ps step. A divider trial holds 73 (bias_cgm, ilfd_core, ilfd_buf and one tspc_div2) and costs 6 to 9 s. A corner takes 5 to 6 CPU minutes, inside the 8 minutes that the CI budget gives this bench.
+
+## Planted fault
+
+tests/faults/unbiased_injection.patch cuts R1 from the injection gate, so M7's gate is only AC-coupled from the VCO and floats at whatever its leakage gives (0.59 V at the operating point at slow, near the tank's common mode). The divider still locks near the middle of each band through the device's overlap capacitance, so the bench does not stop early, but the range shrinks. On a copy with the patch applied and `make netlists` run, `signoff sim benches/vcodiv.toml vcodiv --corner slow` (bench code of commit d2b0458) printed margin_pct = -0.97 (band 13, low side), so divider_margin fails, for 44 divider trials and 473 s of ngspice CPU. The faulted copy was not run at typ or fast, where the intact divider has 8% or more.
+
+## Design failures
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The first probe runs, started from rest with the kick at the enable, showed a VCO swing of 2 mV at 10 ns | The kick came while the VCO's tail was still off, and the tail mirror takes some 20 ns at slow to come up, so the oscillation had to grow from round-off | The span runs start with the enables high and a kick at 0.2 ns; one start from rest per corner kicks at 10 ns and runs 45 ns |
+| Every probe and span run at slow read the divider as unlocked although the divider trials locked at the same drive | The lock judgement of the ILFD sweep (300 ppm over 10 ns) was applied to a 3 ns window, in which a divider still pulling in drifts 1000 ppm | The span runs only check that the divider follows within 0.03 cycles over 3 ns; lock edges come from the divider trials alone |
+| The faulted copy read -8%, the search's floor, though its worst span end missed the lock edge by about 0.1% | A negative margin was sought 8% in from the span's end, past the far lock edge of a narrow range, so the bisection met two edges | Negative margins are sought no further in than the span's centre |
