@@ -97,11 +97,6 @@ def references(low=REFERENCE_LOW, high=REFERENCE_HIGH, step=REFERENCE_STEP):
     return [low + k * (high - low) / count for k in range(count + 1)]
 
 
-def span_margins(lock_low, lock_high, span_low, span_high):
-    """Margins in % of the frequency beyond each end of the span; negative where the span passes the edge."""
-    return ilfd_sweep.band_margins(lock_low, lock_high, span_low, span_high)
-
-
 def trial_frequency(side, span_low, span_high, margin_pct):
     """Input frequency that lies margin_pct beyond one end of the span."""
     if side == "low":

@@ -98,15 +98,6 @@ def test_trial_frequency_on_each_side():
         vcodiv.trial_frequency("middle", 7.8e9, 7.9e9, 1.0)
 
 
-def test_span_margins_signs():
-    print("margins of a span inside and outside the range")
-    low, high = vcodiv.span_margins(7.0e9, 8.5e9, 7.7e9, 7.9e9)
-    assert low == pytest.approx(100 * 0.7 / 7.7)
-    assert high == pytest.approx(100 * 0.6 / 7.9)
-    low, high = vcodiv.span_margins(7.8e9, 8.5e9, 7.7e9, 7.9e9)
-    assert low < 0 < high
-
-
 def test_centre_margin_of_each_side():
     print("centre of a 7.8 to 8.0 GHz span")
     assert vcodiv.centre_margin("low", 7.8e9, 8.0e9) == pytest.approx(100 * (7.8 / 7.9 - 1))
