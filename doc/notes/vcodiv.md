@@ -64,7 +64,15 @@ The clock-path deck holds 154 MOS devices (bias_cgm 28, vco_core 26, cml_buf 7, 
 
 ## Planted fault
 
-tests/faults/unbiased_injection.patch cuts R1 from the injection gate, so M7's gate is only AC-coupled from the VCO and floats at whatever its leakage gives (0.59 V at the operating point at slow, near the tank's common mode). The divider still locks near the middle of each band through the device's overlap capacitance, so the bench does not stop early, but the range shrinks. On a copy with the patch applied and `make netlists` run, `signoff sim benches/vcodiv.toml vcodiv --corner slow` (bench code of commit d2b0458) printed margin_pct = -0.97 (band 13, low side), so divider_margin fails, for 44 divider trials and 473 s of ngspice CPU. The faulted copy was not run at typ or fast, where the intact divider has 8% or more.
+tests/faults/unbiased_injection.patch cuts R1 from the injection gate, so M7's gate is only AC-coupled from the VCO and floats at whatever its leakage gives (0.59 V at the operating point at slow, near the tank's common mode). The divider still locks near the middle of each band through the device's overlap capacitance, so the bench does not stop early, but the range shrinks. On copies with the patch applied and `make netlists` run, `signoff sim benches/vcodiv.toml vcodiv --corner CORNER` (bench code of commit d2b0458 at slow and fast, 2cd75c2 at typ, the same search) printed:
+
+| Corner | margin_pct, faulted | Worst side | Divider trials | ngspice CPU | divider_margin |
+|---|---|---|---|---|---|
+| typ | 0.18% | band 9, high | 33 | 444 s | fails |
+| slow | -0.97% | band 13, low | 44 | 473 s | fails |
+| fast | 2.34% | band 9, high | 23 | 404 s | passes |
+
+The row therefore fails at typ and slow. At fast the larger swing leaves the capacitive injection enough range. A faulted run costs more than a clean one because every side that misses is bisected on its own, and the slow run comes within 7 s of the bench's 8-minute budget.
 
 ## Design failures
 
