@@ -12,7 +12,7 @@ CORNER ?= typ
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists venv test lock loop-two-run ilfd-sweep pump-bench loop-vmid crossings signoff clean
+.PHONY: all netlists venv test lock loop-two-run ilfd-sweep pump-bench loop-vmid crossings vcodiv ilfd-codes signoff clean
 
 all: netlists
 
@@ -73,3 +73,11 @@ crossings: venv netlists
 	  echo "crossings: $$bench at $$corner"; \
 	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/crossings.toml $$bench --corner $$corner || exit 1; \
 	done; done
+
+# Run the VCO-and-divider bench at one corner
+vcodiv: venv netlists
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/vcodiv.toml vcodiv --corner $(CORNER)
+
+# Find the ILFD's lock edges on each code at one corner, at the VCO's swing
+ilfd-codes: venv netlists
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/ilfd.toml ilfd_codes --corner $(CORNER)
