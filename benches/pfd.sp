@@ -20,13 +20,19 @@ rrst rsts rst 1k
 
 xdut vdd vss ref fb rst up upb dn dnb pfd
 
-* Load with lock_det and the pump's switch gates (4 fF stand-in until cp is built)
+* Load with lock_det on its own supply
 vsupl vddl 0 {vdd}
 xlock vddl vss ref fb up dn phase_ok lock_det
-cup up 0 4f
-cupb upb 0 4f
-cdn dn 0 4f
-cdnb dnb 0 4f
+
+* Load with the pump on its own supply, vctrl held at vmid
+vsupp vddp 0 {vdd}
+xbias vddp vss vddp nbias pbias ivr_vco ivr_div ivr_cp ivr_out bias_cgm
+xcp vddp vss vddp up upb dn dnb vctrl ivr_cp nbias pbias vddp vss vss cp
+vmid mid 0 {vdd/2}
+rmid mid vctrl 10
+xvco ivr_vco ivr_vco vss vss sg13_lv_nmos w=8u l=1u ng=1 m=1
+xout ivr_out ivr_out vss vss sg13_lv_nmos w=8u l=1u ng=1 m=1
+xdiv ivr_div ivr_div vddp vddp sg13_lv_pmos w=16u l=1u ng=1 m=1
 
 .option method=trap
 .tran 3p 16.5n
@@ -52,8 +58,8 @@ foreach off 0 20 -20 200 -200 1000 -1000
   meas tran dn_rst max v(dn) from=0.5n to=2.9n
   let held = (up_rst lt 0.1*2*vh) * (dn_rst lt 0.1*2*vh)
   echo "held_$lab = $&held"
-  * Measure pulses of the fourth cycle
-  meas tran upw trig v(up) val=vh rise=1 td=12n targ v(up) val=vh fall=1 td=12n
+  * Measure pulses of the fourth cycle on the two vctrl switch gates, upb and dn
+  meas tran upw trig v(upb) val=vh fall=1 td=12n targ v(upb) val=vh rise=1 td=12n
   meas tran dnw trig v(dn) val=vh rise=1 td=12n targ v(dn) val=vh fall=1 td=12n
   meas tran rstw trig v(xdut.rstn) val=vh fall=1 td=12n targ v(xdut.rstn) val=vh rise=1 td=12n
   let up_ps = upw*1e12
@@ -81,6 +87,13 @@ foreach off 0 20 -20 200 -200 1000 -1000
     let skew_dn_ps = (tdnbf - tdnr)*1e12
     echo "skew_up_ps = $&skew_up_ps"
     echo "skew_dn_ps = $&skew_dn_ps"
+    * Skew between the two vctrl switch gates, turning on and turning off
+    meas tran tupbr when v(upb)=vh rise=1 td=12n
+    meas tran tdnf when v(dn)=vh fall=1 td=12n
+    let vctrl_on_skew_ps = (tdnr - tupbf)*1e12
+    let vctrl_off_skew_ps = (tdnf - tupbr)*1e12
+    echo "vctrl_on_skew_ps = $&vctrl_on_skew_ps"
+    echo "vctrl_off_skew_ps = $&vctrl_off_skew_ps"
     * Split the reset path
     meas tran tq when v(xdut.qd)=vh rise=1 td=12n
     meas tran tand when v(xdut.both)=vh rise=1 td=12n

@@ -27,7 +27,7 @@ xcp_up vdd 0 en high low low high vctrl_up cp_up nbias_up pbias_up high low low 
 xbias_dn vdd 0 high nbias_dn pbias_dn vco_dn div_dn cp_dn out_dn bias_cgm
 xcp_dn vdd 0 en low high high low vctrl_dn cp_dn nbias_dn pbias_dn high low low cp
 
-* Leave up and dn low, as the detector does in standby
+* Leave up and dn low, as the detector does in standby; en rises with the others
 vsense_idle mid idle_side 0
 rhold_idle idle_side vctrl_idle 10
 xbias_idle vdd 0 high nbias_idle pbias_idle vco_idle div_idle cp_idle out_idle bias_cgm
@@ -62,6 +62,11 @@ meas tran off_idle_a find i(vsense_idle) at=15n
 let standby_na = abs(off_idle_a) * 1e9
 echo "disabled_leak_na = $&off_na"
 echo "standby_leak_na = $&standby_na"
+
+* Read leakage enabled with both currents dumped, as in standby with the pump running
+meas tran dumped_a find i(vsense_idle) at=395n
+let dumped_na = abs(dumped_a) * 1e9
+echo "dumped_leak_na = $&dumped_na"
 echo "enabled_up_ua = $&up_ua"
 echo "enabled_dn_ua = $&dn_ua"
 

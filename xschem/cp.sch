@@ -289,86 +289,86 @@ C {lab_pin.sym} 880 2020 0 1 {name=l178 sig_type=std_logic lab=match_pfold}
 C {lab_pin.sym} 920 2050 0 0 {name=l179 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 2020 0 0 {name=l180 sig_type=std_logic lab=vss}
 T {match: PMOS pair load} 940 2060 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2020 0 0 {name=M46 l=1u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2020 0 0 {name=M46 l=1u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1990 0 0 {name=l181 sig_type=std_logic lab=buffer_ntail}
 C {lab_pin.sym} 1280 2020 0 1 {name=l182 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1320 2050 0 0 {name=l183 sig_type=std_logic lab=buffer_nswitch}
 C {lab_pin.sym} 1320 2020 0 0 {name=l184 sig_type=std_logic lab=vss}
-T {buffer: NMOS pair tail, 40 uA from nbias} 1340 2060 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 2020 0 0 {name=M47 l=0.13u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+T {buffer: NMOS pair tail, 80 uA from nbias, to return a pulse's charge within the period} 1340 2060 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 2020 0 0 {name=M47 l=0.13u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 1990 0 0 {name=l185 sig_type=std_logic lab=buffer_nswitch}
 C {lab_pin.sym} 1680 2020 0 1 {name=l186 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1720 2050 0 0 {name=l187 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1720 2020 0 0 {name=l188 sig_type=std_logic lab=vss}
 T {buffer: tail switch} 1740 2060 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2020 0 0 {name=M48 l=0.5u w=4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2020 0 0 {name=M48 l=2u w=8u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 1990 0 0 {name=l189 sig_type=std_logic lab=buffer_nfold}
 C {lab_pin.sym} 2080 2020 0 1 {name=l190 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 2120 2050 0 0 {name=l191 sig_type=std_logic lab=buffer_ntail}
 C {lab_pin.sym} 2120 2020 0 0 {name=l192 sig_type=std_logic lab=vss}
-T {buffer: NMOS pair, serves the upper input range} 2140 2060 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 2280 0 0 {name=M49 l=0.5u w=4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+T {buffer: NMOS pair, serves the upper input range; long for a low offset} 2140 2060 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 2280 0 0 {name=M49 l=2u w=8u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 2250 0 0 {name=l193 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 80 2280 0 1 {name=l194 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 120 2310 0 0 {name=l195 sig_type=std_logic lab=buffer_ntail}
 C {lab_pin.sym} 120 2280 0 0 {name=l196 sig_type=std_logic lab=vss}
 T {buffer: NMOS pair} 140 2320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 2280 0 0 {name=M50 l=1u w=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 2280 0 0 {name=M50 l=1.5u w=12u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 2250 0 0 {name=l197 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 480 2280 0 1 {name=l198 sig_type=std_logic lab=buffer_nfold}
 C {lab_pin.sym} 520 2310 0 0 {name=l199 sig_type=std_logic lab=buffer_nfold}
 C {lab_pin.sym} 520 2280 0 0 {name=l200 sig_type=std_logic lab=vdd}
-T {buffer: NMOS pair load} 540 2320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 2280 0 0 {name=M51 l=1u w=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+T {buffer: NMOS pair load, wide for a low saturation voltage at high vctrl} 540 2320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2280 0 0 {name=M51 l=1.5u w=12u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 2250 0 0 {name=l201 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 2280 0 1 {name=l202 sig_type=std_logic lab=buffer_nfold}
 C {lab_pin.sym} 920 2310 0 0 {name=l203 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 920 2280 0 0 {name=l204 sig_type=std_logic lab=vdd}
-T {buffer: NMOS pair load} 940 2320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 2280 0 0 {name=M52 l=1u w=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+T {buffer: NMOS pair load, wide for a low saturation voltage at high vctrl} 940 2320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 2280 0 0 {name=M52 l=1u w=4u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 2250 0 0 {name=l205 sig_type=std_logic lab=buffer_pswitch}
 C {lab_pin.sym} 1280 2280 0 1 {name=l206 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1320 2310 0 0 {name=l207 sig_type=std_logic lab=buffer_ptail}
 C {lab_pin.sym} 1320 2280 0 0 {name=l208 sig_type=std_logic lab=vdd}
-T {buffer: PMOS pair tail, 40 uA from pbias} 1340 2320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 2280 0 0 {name=M53 l=0.13u w=2u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+T {buffer: PMOS pair tail, 80 uA from pbias, as M46} 1340 2320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 2280 0 0 {name=M53 l=0.13u w=2u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 2250 0 0 {name=l209 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1680 2280 0 1 {name=l210 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1720 2310 0 0 {name=l211 sig_type=std_logic lab=buffer_pswitch}
 C {lab_pin.sym} 1720 2280 0 0 {name=l212 sig_type=std_logic lab=vdd}
 T {buffer: tail switch} 1740 2320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 2280 0 0 {name=M54 l=0.5u w=8u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 2280 0 0 {name=M54 l=2u w=16u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 2250 0 0 {name=l213 sig_type=std_logic lab=buffer_ptail}
 C {lab_pin.sym} 2080 2280 0 1 {name=l214 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 2120 2310 0 0 {name=l215 sig_type=std_logic lab=buffer_pfold}
 C {lab_pin.sym} 2120 2280 0 0 {name=l216 sig_type=std_logic lab=vdd}
-T {buffer: PMOS pair, serves the lower input range} 2140 2320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 2540 0 0 {name=M55 l=0.5u w=8u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+T {buffer: PMOS pair, serves the lower input range; long for a low offset} 2140 2320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 2540 0 0 {name=M55 l=2u w=16u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 2510 0 0 {name=l217 sig_type=std_logic lab=buffer_ptail}
 C {lab_pin.sym} 80 2540 0 1 {name=l218 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 120 2570 0 0 {name=l219 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 120 2540 0 0 {name=l220 sig_type=std_logic lab=vdd}
 T {buffer: PMOS pair} 140 2580 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 2540 0 0 {name=M56 l=1u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 2540 0 0 {name=M56 l=1.5u w=6u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 2510 0 0 {name=l221 sig_type=std_logic lab=buffer_pfold}
 C {lab_pin.sym} 480 2540 0 1 {name=l222 sig_type=std_logic lab=buffer_pfold}
 C {lab_pin.sym} 520 2570 0 0 {name=l223 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 2540 0 0 {name=l224 sig_type=std_logic lab=vss}
-T {buffer: PMOS pair load} 540 2580 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 2540 0 0 {name=M57 l=1u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+T {buffer: PMOS pair load, wide for a low saturation voltage at low vctrl} 540 2580 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2540 0 0 {name=M57 l=1.5u w=6u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 2510 0 0 {name=l225 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 880 2540 0 1 {name=l226 sig_type=std_logic lab=buffer_pfold}
 C {lab_pin.sym} 920 2570 0 0 {name=l227 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 2540 0 0 {name=l228 sig_type=std_logic lab=vss}
-T {buffer: PMOS pair load} 940 2580 0 0 0.15 0.15 {}
+T {buffer: PMOS pair load, wide for a low saturation voltage at low vctrl} 940 2580 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 2540 0 0 {name=C1 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 2510 0 0 {name=l229 sig_type=std_logic lab=vpup}
 C {lab_pin.sym} 1300 2570 0 0 {name=l230 sig_type=std_logic lab=replica}
 T {Miller compensation of the matching loop, about 0.5 pF} 1340 2580 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1700 2540 0 0 {name=C2 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1700 2540 0 0 {name=C2 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 2510 0 0 {name=l231 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 1700 2570 0 0 {name=l232 sig_type=std_logic lab=vss}
-T {holds the dump node through a pulse, about 2 pF} 1740 2580 0 0 0.15 0.15 {}
+T {holds the dump node through a pulse, about 1 pF; smaller so the buffer settles within the period} 1740 2580 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 2100 2540 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2100 2510 0 0 {name=l233 sig_type=std_logic lab=up}
 C {lab_pin.sym} 2100 2570 0 0 {name=l234 sig_type=std_logic lab=vss}

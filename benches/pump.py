@@ -1,0 +1,265 @@
+#!/usr/bin/env python3
+# Detector-and-pump bench
+
+import math
+import os
+import subprocess
+import sys
+import time as clock
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import loop  # noqa: E402
+from model import measure, spur  # noqa: E402
+
+REFERENCE_HZ = 250e6
+PERIOD = 1 / REFERENCE_HZ
+OPTIONS = ".option method=trap reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-16"
+STEP = 5e-12
+EDGE = 40e-12
+
+# Feedback offsets of the first deck, feedback minus reference
+OFFSETS = (-25e-12, 0.0, 25e-12)
+# A run is judged on its last cycles, once the pump's loops have settled
+CYCLES = 10
+JUDGE_CYCLES = 4
+FIRST_EDGE = 2e-9
+RELEASE = FIRST_EDGE - 1e-9
+# The offset at the detector's inputs must hold from cycle to cycle and lie near the one asked for
+OFFSET_TOLERANCE = 0.5e-12
+STIMULUS_REACH = 10e-12
+# A zero-charge run further than this from the interpolated zero is run again
+ZERO_TOLERANCE = 2e-12
+
+# Tuning points beside vmid, then beside the kept vctrl for the gain
+TUNING_OFFSETS = (-0.15, 0.15)
+GAIN_STEP = 0.04
+
+WAVES = ["i(v_charge)", "v(vctrl)", "v(xcp.dump)", "v(ref)", "v(fb)"]
+
+
+def offset_name(offset):
+    """Figure suffix of an offset: m40 for -40 ps, 0, p40."""
+    picoseconds = round(offset * 1e12)
+    if picoseconds == 0:
+        return "0"
+    return ("p" if picoseconds > 0 else "m") + str(abs(picoseconds))
+
+
+def edge_offset(reference, feedback, offset, cycles, tolerance=OFFSET_TOLERANCE, reach=STIMULUS_REACH):
+    """Feedback minus reference at the detector's inputs; refuses missing edges and a wandering or wrong offset."""
+    if len(reference) != cycles:
+        raise ValueError(f"{len(reference)} reference edges, want {cycles}")
+    if len(feedback) != cycles:
+        raise ValueError(f"{len(feedback)} feedback edges, want {cycles}")
+    offsets = np.asarray(feedback) - np.asarray(reference)
+    if not np.ptp(offsets) <= tolerance:
+        raise ValueError(f"feedback offset wanders by {np.ptp(offsets) * 1e12:.2f} ps")
+    measured = float(np.mean(offsets))
+    if not abs(measured - offset) <= reach:
+        raise ValueError(f"feedback sits {measured * 1e12:.1f} ps from the reference, {offset * 1e12:.1f} ps asked for")
+    return measured
+
+
+def judge_run(data, offset, vmid, release=RELEASE, cycles=CYCLES, judged=JUDGE_CYCLES):
+    """Net charge per cycle, ripple and dump node of one run at one offset."""
+    t = data["time"]
+    reference = measure.crossings(t, data["v(ref)"], vmid, "rise")
+    feedback = measure.crossings(t, data["v(fb)"], vmid, "rise")
+    measured = edge_offset(reference, feedback, offset, cycles)
+
+    # Count charge from a quarter period before each reference edge
+    edges = np.append(reference, reference[-1] + PERIOD)
+    charges = spur.cycle_charges(t, data["i(v_charge)"], edges, PERIOD / 4)
+    steady = charges[-judged:]
+
+    # Take the ripple over the judged cycles
+    start = edges[-judged - 1] - PERIOD / 4
+    ripple = spur.fundamental(t, data["v(vctrl)"], REFERENCE_HZ, start, judged)
+
+    # Read the dump node against vctrl in standby and before each judged edge
+    difference = data["v(xcp.dump)"] - data["v(vctrl)"]
+    standby = float(np.interp(release - 0.1e-9, t, difference))
+    ends = [float(np.interp(e - 0.1e-9, t, difference)) for e in edges[-judged:]]
+    return {
+        "offset": measured,
+        "charge": float(np.mean(steady)),
+        "spread": float(np.max(steady) - np.min(steady)),
+        "first": float(charges[0]),
+        "ripple": ripple,
+        "dump_standby": standby,
+        "dump_return": float(max(abs(e - standby) for e in ends)),
+    }
+
+
+def kvco_central(points, vctrl, step=GAIN_STEP):
+    """Tuning slope at vctrl from the two points step either side of it."""
+    below = [f for v, f in points if abs(v - (vctrl - step)) < 1e-9]
+    above = [f for v, f in points if abs(v - (vctrl + step)) < 1e-9]
+    if len(below) != 1 or len(above) != 1:
+        raise ValueError(f"no tuning points {step} V either side of {vctrl:.4f} V")
+    return (above[0] - below[0]) / (2 * step)
+
+
+class Bench(loop.Bench):
+    def simulate(self, name, text, folder=None):
+        folder = folder or self.folder
+        deck = os.path.join(folder, name + ".sp")
+        log = os.path.join(folder, name + ".log")
+        with open(deck, "w") as handle:
+            handle.write(text)
+        print(f"pump: running {name}", file=sys.stderr, flush=True)
+        started = clock.time()
+        with open(log, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        with open(log) as handle:
+            output = handle.read()
+        if result.returncode != 0 or "simulation(s) aborted" in output or "\nError" in output:
+            raise RuntimeError(f"ngspice failed on {name}, see {log}")
+        print(f"pump: {name} took {clock.time() - started:.0f} s", file=sys.stderr, flush=True)
+        return output
+
+    def tuning(self):
+        """Band the search keeps, vctrl for 8 GHz on it and the tuning slope there."""
+        at_vmid = {}
+
+        def probe_band(code):
+            if code not in at_vmid:
+                at_vmid[code] = self.frequencies(f"band{code}", [(code, self.vmid)])[0]
+            return at_vmid[code]
+
+        # Find the band at vmid as the logic will
+        band = loop.search_band(loop.LazyBank(probe_band, 16))
+        print(f"pump: band {band} ({at_vmid[band] / 1e9:.4f} GHz at vmid)", file=sys.stderr)
+
+        # Find vctrl for the target on that band
+        volts = [self.vmid + d for d in TUNING_OFFSETS]
+        points = [(self.vmid, at_vmid[band])] + list(zip(volts, self.frequencies("tuning", [(band, v) for v in volts])))
+        guess = loop.solve_vctrl(points)
+
+        # Measure the slope either side of it
+        volts = [guess - GAIN_STEP, guess + GAIN_STEP]
+        points += list(zip(volts, self.frequencies("gain", [(band, v) for v in volts])))
+        kvco = kvco_central(points, guess)
+        vctrl = loop.solve_vctrl(points)
+        print(f"pump: vctrl {vctrl:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V", file=sys.stderr)
+        return band, vctrl, kvco
+
+    def pump_deck(self, vctrl, offsets, tag):
+        """Detector, pump and filter on transistors; one run per feedback offset."""
+        stop = FIRST_EDGE + CYCLES * PERIOD
+        levels = {"en": 1, "trim2": 1, "trim1": 0, "trim0": 0, "hold": 0}
+        runs = []
+        for index, offset in enumerate(offsets):
+            runs.append(f"""alterparam offset = {offset:.6e}
+reset
+tran 1p {stop:.6e} 0 {STEP}
+wrdata {tag}_{index}.txt {" ".join(WAVES)}
+destroy all""")
+        return f"""* Curlew detector and pump
+.include {self.header}
+.include {self.netlist}
+{OPTIONS}
+.param offset=0
+vdd vdd 0 {self.vdd}
+* Reference and feedback through kit buffers, as the analog top buffers them
+v_ref ref_drive 0 pulse(0 {self.vdd} {FIRST_EDGE} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
+xref ref ref_drive vdd 0 sg13g2_buf_1
+v_fb fb_drive 0 pulse(0 {self.vdd} {{{FIRST_EDGE} + offset}} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
+xfb fb fb_drive vdd 0 sg13g2_buf_1
+* Hold the detector in reset with the pump running, then release it before the first edge
+v_rst rst_drive 0 pwl(0 {self.vdd} {RELEASE} {self.vdd} {RELEASE + EDGE} 0)
+r_rst rst_drive rst 1k
+{self.level_sources(levels)}
+xbias vdd 0 en nbias pbias ivr_vco ivr_div ivr_cp ivr_out bias_cgm
+* Load the other V/R outputs with their receiving diodes
+x_vco_load ivr_vco ivr_vco 0 0 sg13_lv_nmos w=8u l=1u ng=1 m=1
+x_out_load ivr_out ivr_out 0 0 sg13_lv_nmos w=8u l=1u ng=1 m=1
+x_div_load ivr_div ivr_div vdd vdd sg13_lv_pmos w=16u l=1u ng=1 m=1
+xpfd vdd 0 ref fb rst up upb dn dnb pfd
+xcp vdd 0 en up upb dn dnb pump ivr_cp nbias pbias trim2 trim1 trim0 cp
+* Count the pump's charge into the filter
+v_charge pump vctrl 0
+xfilter vdd 0 vctrl hold loop_filter
+.ic v(vctrl)={vctrl:.5f} v(xfilter.zero)={vctrl:.5f}
+.control
+set num_threads=1
+set numdgt=12
+set wr_singlescale
+set wr_vecnames
+save {" ".join(WAVES)}
+{chr(10).join(runs)}
+.endc
+.end
+"""
+
+    def pump_runs(self, vctrl, offsets, tag):
+        self.simulate(tag, self.pump_deck(vctrl, offsets, tag))
+        results = []
+        for index, offset in enumerate(offsets):
+            data = measure.read_wrdata(os.path.join(self.folder, f"{tag}_{index}.txt"), WAVES)
+            results.append(judge_run(data, offset, self.vmid))
+            print(f"pump: {tag} offset {results[-1]['offset'] * 1e12:+.2f} ps at the detector, net charge {results[-1]['charge'] * 1e15:+.3f} fC "
+                  f"a cycle", file=sys.stderr)
+        return results
+
+    def run(self):
+        started = clock.time()
+        band, vctrl, kvco = self.tuning()
+
+        # Run the three offsets
+        results = self.pump_runs(vctrl, list(OFFSETS), "offsets")
+        offsets = [r["offset"] for r in results]
+        charges = [r["charge"] for r in results]
+        skew = float(np.mean([r["offset"] - o for r, o in zip(results, OFFSETS)]))
+
+        # Run again at the zero of the net charge until a run sits on it
+        fit = np.polyfit(offsets, charges, 1)
+        zero = -fit[1] / fit[0]
+        for attempt in range(2):
+            result = self.pump_runs(vctrl, [zero - skew], f"zero{attempt}")[0]
+            offsets.append(result["offset"])
+            charges.append(result["charge"])
+            results.append(result)
+            found = spur.zero_offset(offsets, charges)
+            if abs(found - result["offset"]) <= ZERO_TOLERANCE:
+                break
+            zero = found
+        else:
+            raise ValueError(f"the zero-charge run sits {abs(found - result['offset']) * 1e12:.1f} ps off the zero")
+        ripple = result["ripple"]
+
+        # Print figures
+        figures = {
+            "spe_ps": abs(found) * 1e12,
+            "zero_offset_ps": found * 1e12,
+            "spur_dbc": spur.sideband_dbc(kvco, ripple, REFERENCE_HZ),
+            "ripple_mv": ripple * 1e3,
+            "kvco_mhz_per_v": kvco / 1e6,
+            "vctrl_v": vctrl,
+            "band": band,
+            "icp_ua": spur.charge_slope(offsets, charges) * 1e6,
+            "zero_run_charge_fc": result["charge"] * 1e15,
+            "charge_spread_fc": max(r["spread"] for r in results) * 1e15,
+            "release_error_fc": abs(results[1]["first"] - results[1]["charge"]) * 1e15,
+            "dump_standby_mv": results[1]["dump_standby"] * 1e3,
+            "dump_return_mv": max(r["dump_return"] for r in results) * 1e3,
+        }
+        for offset, charge in zip(OFFSETS, charges):
+            figures[f"charge_fc_{offset_name(offset)}"] = charge * 1e15
+        figures["input_skew_ps"] = skew * 1e12
+        figures["cpu_s"] = clock.time() - started
+        for key, value in figures.items():
+            print(f"{key} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        Bench().run()
+    except (RuntimeError, ValueError, KeyError, OSError) as error:
+        print(f"pump: {error}", file=sys.stderr)
+        sys.exit(1)
