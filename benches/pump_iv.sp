@@ -26,6 +26,15 @@ xcp_up vdd 0 high high low low high vctrl_up cp_up nbias_up pbias_up high low lo
 xbias_dn vdd 0 high nbias_dn pbias_dn vco_dn div_dn cp_dn out_dn bias_cgm
 xcp_dn vdd 0 high low high high low vctrl_dn cp_dn nbias_dn pbias_dn high low low cp
 
+* Leave up and dn low, both currents dumped, as in lock between pulses and in standby
+vsense_idle held idle_side 0
+rhold_idle idle_side vctrl_idle 10
+xbias_idle vdd 0 high nbias_idle pbias_idle vco_idle div_idle cp_idle out_idle bias_cgm
+xcp_idle vdd 0 high low high low high vctrl_idle cp_idle nbias_idle pbias_idle high low low cp
+xvco_idle vco_idle vco_idle 0 0 sg13_lv_nmos w=8u l=1u ng=1 m=1
+xout_idle out_idle out_idle 0 0 sg13_lv_nmos w=8u l=1u ng=1 m=1
+xdiv_idle div_idle div_idle loadsupply loadsupply sg13_lv_pmos w=16u l=1u ng=1 m=1
+
 * Load the other V/R outputs with their receiving diodes
 xvco_up vco_up vco_up 0 0 sg13_lv_nmos w=8u l=1u ng=1 m=1
 xout_up out_up out_up 0 0 sg13_lv_nmos w=8u l=1u ng=1 m=1
@@ -62,6 +71,18 @@ echo "mismatch_pct = $&worst"
 echo "icp_ua = $&icp"
 echo "icp_up_ua = $&icp_up"
 echo "icp_dn_ua = $&icp_dn"
+
+* Report the dump buffer's offset from vctrl with both currents dumped
+let dump_mv = (v(xcp_idle.dump) - v(vctrl_idle)) * 1e3
+print offset dump_mv
+let dump_low = dump_mv[0]
+let dump_mid = dump_mv[middle]
+let dump_high = dump_mv[length(offset) - 1]
+let dump_worst = vecmax(abs(dump_mv))
+echo "dump_low_mv = $&dump_low"
+echo "dump_mid_mv = $&dump_mid"
+echo "dump_high_mv = $&dump_high"
+echo "dump_offset_mv = $&dump_worst"
 
 * Compare the held vctrl with vmid
 op
