@@ -97,15 +97,12 @@ foreach off 0 20 -20 200 -200 1000 -1000
     * Split the reset path
     meas tran tq when v(xdut.qd)=vh rise=1 td=12n
     meas tran tand when v(xdut.both)=vh rise=1 td=12n
-    meas tran tdly when v(xdut.both_d)=vh rise=1 td=12n
     meas tran tnor when v(xdut.rstn)=vh fall=1 td=12n
     meas tran tclr when v(xdut.qd)=vh fall=1 td=12n
     let and_ps = (tand - tq)*1e12
-    let delay_ps = (tdly - tand)*1e12
-    let nor_ps = (tnor - tdly)*1e12
+    let nor_ps = (tnor - tand)*1e12
     let clear_ps = (tclr - tnor)*1e12
     echo "and_ps = $&and_ps"
-    echo "delay_ps = $&delay_ps"
     echo "nor_ps = $&nor_ps"
     echo "clear_ps = $&clear_ps"
     * Measure supply currents over two cycles
