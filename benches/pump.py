@@ -161,8 +161,8 @@ tran 1p {stop:.6e} 0 {STEP}
 wrdata {tag}_{index}.txt {" ".join(WAVES)}
 destroy all""")
         return f"""* Curlew detector and pump
-.include {self.header}
-.include {self.netlist}
+* Take the input buffers from the kit's library, as the loop bench does
+{self.includes(clock_path=False)}
 {OPTIONS}
 .param offset=0
 vdd vdd 0 {self.vdd}
