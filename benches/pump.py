@@ -39,7 +39,7 @@ ZERO_TOLERANCE = 2e-12
 TUNING_OFFSETS = (-0.15, 0.15)
 GAIN_STEP = 0.04
 
-WAVES = ["i(v_charge)", "v(vctrl)", "v(xcp.dump)", "v(ref)", "v(fb)"]
+WAVES = ["i(v_charge)", "v(vctrl)", "v(xcp.dump)", "v(xcp.source)", "v(xcp.sink)", "v(ref)", "v(fb)"]
 
 
 def offset_name(offset):
@@ -85,6 +85,10 @@ def judge_run(data, offset, vmid, release=RELEASE, cycles=CYCLES, judged=JUDGE_C
     difference = data["v(xcp.dump)"] - data["v(vctrl)"]
     standby = float(np.interp(release - 0.1e-9, t, difference))
     ends = [float(np.interp(e - 0.1e-9, t, difference)) for e in edges[-judged:]]
+
+    # Read how far the steering nodes move over the judged cycles
+    judged_span = (t >= start) & (t <= edges[-1] - PERIOD / 4)
+    swings = {node: float(np.ptp(data[f"v(xcp.{node})"][judged_span])) for node in ("source", "sink")}
     return {
         "offset": measured,
         "charge": float(np.mean(steady)),
@@ -93,6 +97,8 @@ def judge_run(data, offset, vmid, release=RELEASE, cycles=CYCLES, judged=JUDGE_C
         "ripple": ripple,
         "dump_standby": standby,
         "dump_return": float(max(abs(e - standby) for e in ends)),
+        "source_swing": swings["source"],
+        "sink_swing": swings["sink"],
     }
 
 
@@ -248,6 +254,8 @@ save {" ".join(WAVES)}
             "release_error_fc": abs(results[1]["first"] - results[1]["charge"]) * 1e15,
             "dump_standby_mv": results[1]["dump_standby"] * 1e3,
             "dump_return_mv": max(r["dump_return"] for r in results) * 1e3,
+            "source_swing_mv": result["source_swing"] * 1e3,
+            "sink_swing_mv": result["sink_swing"] * 1e3,
         }
         for offset, charge in zip(OFFSETS, charges):
             figures[f"charge_fc_{offset_name(offset)}"] = charge * 1e15

@@ -36,8 +36,10 @@ def run_data(offset=10e-12, up=200e-6, down=200e-6, up_width=0.5e-9, down_width=
     after = t > pump.FIRST_EDGE
     current = after * (up * (phase < up_width) - down * (phase < down_width))
     vctrl = 0.47 + ripple * np.sin(2 * math.pi * t / T + 0.4)
+    # Steering nodes dip by 30 mV (source) and 60 mV (sink) while the switches change over
+    dip = (phase < 50e-12) & after
     data = {"time": t, "v(ref)": ref, "v(fb)": fb, "i(v_charge)": current, "v(vctrl)": vctrl,
-            "v(xcp.dump)": vctrl + dump}
+            "v(xcp.dump)": vctrl + dump, "v(xcp.source)": 0.66 - 0.03 * dip, "v(xcp.sink)": 0.43 - 0.06 * dip}
     if drop:
         del data[drop]
     return data
@@ -82,6 +84,8 @@ def test_judge_run_known_charge_ripple_and_dump():
     assert result["ripple"] == pytest.approx(1e-3, rel=1e-3)
     assert result["dump_standby"] == pytest.approx(2e-3, rel=1e-6)
     assert result["dump_return"] == pytest.approx(0, abs=1e-9)
+    assert result["source_swing"] == pytest.approx(0.03, rel=1e-9)
+    assert result["sink_swing"] == pytest.approx(0.06, rel=1e-9)
 
 
 def test_judge_run_factor_of_two():
@@ -96,7 +100,7 @@ def test_judge_run_sign_of_a_longer_down_pulse():
 
 
 def test_judge_run_refuses_a_missing_waveform():
-    for name in ("v(ref)", "v(fb)", "i(v_charge)", "v(vctrl)", "v(xcp.dump)"):
+    for name in pump.WAVES:
         with pytest.raises(KeyError):
             pump.judge_run(run_data(drop=name), 10e-12, VDD / 2)
 
