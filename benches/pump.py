@@ -23,7 +23,7 @@ STEP = 5e-12
 EDGE = 40e-12
 
 # Feedback offsets of the first deck, feedback minus reference
-OFFSETS = (-25e-12, 0.0, 25e-12)
+OFFSETS = (-40e-12, 0.0, 40e-12)
 # A run is judged on its last cycles, once the pump's loops have settled
 CYCLES = 10
 JUDGE_CYCLES = 4
@@ -32,8 +32,11 @@ RELEASE = FIRST_EDGE - 1e-9
 # The offset at the detector's inputs must hold from cycle to cycle and lie near the one asked for
 OFFSET_TOLERANCE = 0.5e-12
 STIMULUS_REACH = 10e-12
-# A zero-charge run further than this from the interpolated zero is run again
+# The spur is read on a run within this of the interpolated zero; a run to bracket the zero
+# goes this far past the estimate; at most this many runs are added
 ZERO_TOLERANCE = 2e-12
+BRACKET_STEP = 2e-12
+ZERO_RUNS = 3
 
 # Tuning points beside vmid, then beside the kept vctrl for the gain
 TUNING_OFFSETS = (-0.15, 0.15)
@@ -100,6 +103,33 @@ def judge_run(data, offset, vmid, release=RELEASE, cycles=CYCLES, judged=JUDGE_C
         "source_swing": swings["source"],
         "sink_swing": swings["sink"],
     }
+
+
+def next_run(offsets, charges, tolerance=ZERO_TOLERANCE, step=BRACKET_STEP):
+    """(zero, index of the run on it) once a run sits within tolerance of the bracketed zero of the net
+    charge, else (None, the offset to run next)."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if len(offsets) != len(charges) or len(offsets) < 2:
+        raise ValueError("need at least 2 runs with a charge each")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise ValueError("offset or charge is not finite")
+
+    # Estimate past the run nearest the zero when no pair brackets it
+    if np.all(charges > 0) or np.all(charges < 0):
+        slope = spur.charge_slope(offsets, charges)
+        if not slope > 0:
+            raise ValueError("net charge does not rise with the offset")
+        nearest = int(np.argmin(np.abs(charges)))
+        estimate = offsets[nearest] - charges[nearest] / slope
+        return None, float(estimate + math.copysign(step, estimate - offsets[nearest]))
+
+    # Interpolate the zero and look for a run on it
+    zero = spur.zero_offset(offsets, charges)
+    nearest = int(np.argmin(np.abs(offsets - zero)))
+    if abs(offsets[nearest] - zero) <= tolerance:
+        return zero, nearest
+    return None, zero
 
 
 def kvco_central(points, vctrl, step=GAIN_STEP):
@@ -223,20 +253,19 @@ save {" ".join(WAVES)}
         charges = [r["charge"] for r in results]
         skew = float(np.mean([r["offset"] - o for r, o in zip(results, OFFSETS)]))
 
-        # Run again at the zero of the net charge until a run sits on it
-        fit = np.polyfit(offsets, charges, 1)
-        zero = -fit[1] / fit[0]
-        for attempt in range(2):
-            result = self.pump_runs(vctrl, [zero - skew], f"zero{attempt}")[0]
+        # Run at the zero of the net charge until a run sits on it
+        found, nearest = next_run(offsets, charges)
+        for attempt in range(ZERO_RUNS):
+            if found is not None:
+                break
+            result = self.pump_runs(vctrl, [nearest - skew], f"zero{attempt}")[0]
             offsets.append(result["offset"])
             charges.append(result["charge"])
             results.append(result)
-            found = spur.zero_offset(offsets, charges)
-            if abs(found - result["offset"]) <= ZERO_TOLERANCE:
-                break
-            zero = found
-        else:
-            raise ValueError(f"the zero-charge run sits {abs(found - result['offset']) * 1e12:.1f} ps off the zero")
+            found, nearest = next_run(offsets, charges)
+        if found is None:
+            raise ValueError(f"no run within {ZERO_TOLERANCE * 1e12:.0f} ps of the zero after {ZERO_RUNS} more runs")
+        result = results[nearest]
         ripple = result["ripple"]
 
         # Print figures

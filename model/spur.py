@@ -102,7 +102,7 @@ def zero_offset(offsets, charges):
     that bracket it.
 
     Offsets are feedback minus reference, so a later feedback lengthens the up pulse and the charge
-    must rise with the offset.
+    must rise with the offset: its fitted slope must be positive and it must cross zero once.
     """
     offsets = np.asarray(offsets, dtype=float)
     charges = np.asarray(charges, dtype=float)
@@ -116,17 +116,24 @@ def zero_offset(offsets, charges):
     offsets, charges = offsets[order], charges[order]
     if np.any(np.diff(offsets) <= 0):
         raise ValueError("two runs share one offset")
-    if np.any(np.diff(charges) <= 0):
+    if not np.polyfit(offsets, charges, 1)[0] > 0:
         raise ValueError("net charge does not rise with the offset")
 
-    # Find the bracketing pair
+    # Find the one pair that brackets the zero
+    zeros = []
     for k in range(len(offsets) - 1):
         q0, q1 = charges[k], charges[k + 1]
         if q0 == 0:
-            return float(offsets[k])
-        if q0 < 0 < q1 or q1 == 0:
-            return float(offsets[k] - q0 * (offsets[k + 1] - offsets[k]) / (q1 - q0))
-    raise ValueError(f"the net charge has no zero between offsets {offsets[0]} and {offsets[-1]}")
+            zeros.append(float(offsets[k]))
+        elif q0 < 0 < q1 or q1 < 0 < q0:
+            zeros.append(float(offsets[k] - q0 * (offsets[k + 1] - offsets[k]) / (q1 - q0)))
+    if charges[-1] == 0:
+        zeros.append(float(offsets[-1]))
+    if not zeros:
+        raise ValueError(f"the net charge has no zero between offsets {offsets[0]} and {offsets[-1]}")
+    if len(zeros) > 1:
+        raise ValueError(f"the net charge crosses zero {len(zeros)} times")
+    return zeros[0]
 
 
 def charge_slope(offsets, charges):

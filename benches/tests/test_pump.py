@@ -148,3 +148,44 @@ def test_kvco_central_falling_tuning_is_negative():
 def test_kvco_central_refuses_missing_points():
     with pytest.raises(ValueError):
         pump.kvco_central([(0.41, 8.01e9), (0.6, 8.05e9)], 0.45)
+
+
+def test_next_run_done_on_a_run_at_the_zero():
+    # 0.2 fC a ps; the zero at -1 ps is within 2 ps of the 0 ps run
+    found, index = pump.next_run([-40e-12, 0.0, 40e-12], [-7.8e-15, 0.2e-15, 8.2e-15])
+    assert found == pytest.approx(-1e-12, rel=1e-6)
+    assert index == 1
+
+
+def test_next_run_asks_for_the_zero_when_no_run_is_on_it():
+    found, offset = pump.next_run([-40e-12, 0.0, 40e-12], [-6e-15, 2e-15, 10e-15])
+    assert found is None
+    assert offset == pytest.approx(-10e-12, rel=1e-6)
+
+
+def test_next_run_goes_past_an_unbracketed_zero_on_either_side():
+    # All charges positive: the zero lies below -40 ps
+    found, offset = pump.next_run([-40e-12, 0.0, 40e-12], [0.4e-15, 8.4e-15, 16.4e-15])
+    assert found is None
+    assert offset == pytest.approx(-44e-12, rel=1e-6)
+    # All negative: the zero lies above +40 ps
+    found, offset = pump.next_run([-40e-12, 0.0, 40e-12], [-16.4e-15, -8.4e-15, -0.4e-15])
+    assert found is None
+    assert offset == pytest.approx(44e-12, rel=1e-6)
+
+
+def test_next_run_takes_the_nearest_run_after_a_bracketing_run():
+    offsets = [-40e-12, 0.0, 40e-12, -41e-12, -44e-12]
+    charges = [0.4e-15, 8.4e-15, 16.4e-15, 0.2e-15, -0.6e-15]
+    found, index = pump.next_run(offsets, charges)
+    assert found == pytest.approx(-42e-12, rel=1e-6)
+    assert index == 3
+
+
+def test_next_run_refuses_swapped_or_garbled_charges():
+    with pytest.raises(ValueError):
+        pump.next_run([-40e-12, 0.0, 40e-12], [16.4e-15, 8.4e-15, 0.4e-15])
+    with pytest.raises(ValueError):
+        pump.next_run([-40e-12, 0.0, 40e-12], [-8e-15, float("nan"), 8e-15])
+    with pytest.raises(ValueError):
+        pump.next_run([0.0], [1e-15])

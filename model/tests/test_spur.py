@@ -126,6 +126,17 @@ def test_zero_offset_refuses_a_falling_charge():
         spur.zero_offset([-40e-12, 0.0, 40e-12], [8e-15, 0.5e-15, -7e-15])
 
 
+def test_zero_offset_takes_a_small_wobble_away_from_the_zero():
+    offsets = [-40e-12, -2e-12, 0.0, 40e-12]
+    charges = [q * 1e-15 for q in (-8.0, 0.3, 0.2, 8.0)]
+    assert spur.zero_offset(offsets, charges) == pytest.approx(-40e-12 + 8.0 / 8.3 * 38e-12, rel=1e-9)
+
+
+def test_zero_offset_refuses_two_crossings():
+    with pytest.raises(ValueError):
+        spur.zero_offset([-40e-12, -2e-12, 0.0, 40e-12], [-8e-15, 0.3e-15, -0.2e-15, 8e-15])
+
+
 def test_zero_offset_refuses_garbled_and_missing_input():
     with pytest.raises(ValueError):
         spur.zero_offset([0.0], [1e-15])
