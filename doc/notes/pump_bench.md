@@ -1,0 +1,97 @@
+# Detector-and-pump bench
+
+The pump bench (benches/pump.py, bench `pump` of benches/pump.toml) runs pfd, cp, bias_cgm and loop_filter on transistors at 250 MHz, with vctrl preset where the VCO runs at 8.0 GHz, and finds the feedback offset at which the pump's net charge per cycle is zero. That offset is the static phase error; the vctrl ripple at it, with the VCO's measured gain, gives the reference spur. It prints:
+
+| Figure | Meaning | Row |
+|---|---|---|
+| spur_dbc | reference sideband, 20 log10(Kvco A1 / (2 fref)), A1 the 250 MHz component of vctrl at the zero-charge offset | ref_spur (every corner), ref_spur_mismatch (10 samples at typ): at most -40 dBc |
+| spe_ps | size of zero_offset_ps | static_phase_error (stretch): under 25 ps |
+| zero_offset_ps | feedback minus reference at the detector's inputs where the net charge is zero; negative means the feedback sits ahead, as the loop bench's static_offset_ps | none |
+| ripple_mv | A1 | none |
+| kvco_mhz_per_v, vctrl_v, band | VCO gain, vctrl for 8.0 GHz and the band the search keeps | none |
+| charge_fc_m40, charge_fc_0, charge_fc_p40 | net charge per cycle at -40, 0 and +40 ps (positive into the filter) | none |
+| icp_ua | slope of the net charge against the offset | none |
+| zero_run_charge_fc | net charge of the run nearest the zero-charge offset, on which the ripple is read | none |
+| charge_spread_fc | largest spread of the net charge over the judged cycles of any run | none |
+| release_error_fc | first cycle after the detector's release against the settled cycles, at equal phase | none |
+| dump_standby_mv, dump_return_mv | dump node against vctrl in standby, and the largest change of that 0.1 ns before a judged reference edge | none |
+| source_swing_mv, sink_swing_mv | peak-to-peak of the two steering nodes over the judged cycles of that run | none |
+| input_skew_ps | offset at the detector's inputs less the one set at the sources | none |
+| cpu_s | wall time of the whole bench | none |
+
+## How the bench runs
+
+1. It finds the band as the logic will and vctrl for 8.0 GHz on it with the loop bench's own probes (`search_band`, `solve_vctrl` and the clock-path probe of benches/loop.py): 8.5 ns runs of curlew_clock with bias_cgm, cml_buf into 150 fF a side and div16 into 5 fF. It probes vmid and vmid plus and minus 0.15 V on the kept band, then vctrl plus and minus 0.04 V about the solved vctrl; Kvco is the slope between the last two, and vctrl is solved again from all five points.
+2. One deck runs the detector, pump and filter at feedback offsets of -40, 0 and +40 ps, each run from an operating point with the detector held in reset and the pump enabled, so both currents flow into the dump node (the standby state of the Design review's finding 22). The reset is released 1 ns before the first reference edge, and each run lasts 10 reference cycles. ref and fb come from pulse sources with 40 ps edges through kit `sg13g2_buf_1` buffers. vctrl and the filter's inner node start at the vctrl of step 1, and a 0 V source between cp and the filter counts the charge.
+3. For each run it reads the offset at the detector's inputs from the buffered edges, and refuses the run if any of the ten edges is missing, if the offset moves by more than 0.5 ps from cycle to cycle, or if it lies more than 10 ps from the one asked for. The net charge of a cycle is the pump current integrated from a quarter period before one reference edge to a quarter period before the next; the last four cycles are averaged.
+4. It interpolates the zero of the net charge between the two runs that bracket it (model/spur.py `zero_offset`, which also refuses a charge that falls with the offset or crosses zero twice). Unless a run lies within 2 ps of that zero, it runs once more at the zero; where no pair brackets it, it runs 2 ps past the linear estimate instead (`next_run`). After three such runs without a run on the zero, the bench fails.
+5. The ripple is the 250 MHz Fourier component of vctrl over the last four whole cycles of the run nearest the zero, with the drift between its first and last cycle taken out (`fundamental`). The spur is the narrowband FM sideband (`sideband_dbc`).
+
+Any ngspice error, missing wave file or vector, non-finite sample, missing edge or unbracketed zero ends the bench with exit status 1. model/tests/test_spur.py and benches/tests/test_pump.py hold the known answers.
+
+The bench leaves the VCO's varactors off vctrl. At 250 MHz they add about 0.2 pF (six rfmode varactors in series with their 120 fF coupling capacitors, estimated) to the filter's 0.5 pF C2, so the ripple read here is somewhat larger than in the loop, and the spur conservative.
+
+## Results
+
+From `signoff sim benches/pump.toml pump --corner CORNER --samples 0` on the schematics, commit a8350fe:
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| band, vctrl (V) | 12, 0.452 | 14, 0.615 | 9, 0.512 |
+| Kvco (MHz/V) | 285 | 363 | 253 |
+| net charge at -40 / 0 / +40 ps (fC a cycle) | -7.49 / +0.16 / +8.02 | -5.01 / +1.08 / +7.32 | -10.02 / -0.35 / +9.62 |
+| slope of the charge, `icp_ua` (uA) | 194 | 154 | 245 |
+| zero-charge offset, `zero_offset_ps` (ps) | -0.82 | -7.04 | +1.42 |
+| static phase error, `spe_ps` (ps; under 25 aimed at) | 0.82 | 7.04 | 1.42 |
+| run the ripple is read on, its net charge (fC) | 0 ps, +0.16 | -7.0 ps, -0.02 | 0 ps, -0.35 |
+| ripple A1 (mV) | 0.80 | 1.48 | 0.55 |
+| reference spur, `spur_dbc` (dBc; at most -40) | -66.8 | -59.4 | -71.1 |
+| first cycle after release, error (fC) | 0.30 | 0.85 | 0.04 |
+| dump against vctrl in standby (mV) | +1.9 | -5.2 | +1.2 |
+| dump return before an edge, worst (mV) | 2.0 | 3.3 | 2.8 |
+| source and sink node swing on that run (mV) | 95, 90 | 74, 148 | 100, 78 |
+| spread over the judged cycles, worst run (fC) | 1.13 | 0.68 | 1.01 |
+| cpu_s (s) | 116 | 118 | 130 |
+
+The same bench run by hand at typ on the first cut's pfd and cp (commit 3f193a8), with this branch's other cells, gives +11.5 fC a cycle at equal phase, a zero-charge offset of -57.1 ps, a ripple of 3.06 mV and a spur of -55.2 dBc, with the steering nodes swinging 293 and 320 mV and the first cycle after release 3.3 fC off. The loop bench read -77 ps at typ on those cells (CI run of commit e3ecfe9) and -13.1 ps on these (below): in both the loop sits 12 to 20 ps further toward an early feedback than the pump bench, which leaves out the analog top's reference and feedback buffers and the loop's own settling.
+
+The slope of the net charge is 1 to 10% below the DC Icp (205, 171 and 248 uA in pump_iv); the bench does not separate why. The steering nodes still move by 74 to 148 mV during a change-over, while both switches of a pair conduct, at the start and again at the end of each pulse; what that leaves over a cycle is within the net charge at equal phase above. The first pulse after the release carries its settled net charge to within 0.85 fC (about 5 ps of phase), so the pump held enabled through standby is ready when the detector is released.
+
+The ten mismatch samples at typical (row ref_spur_mismatch) were run one at a time, each with the header that signoff writes for sample N: the kit's `mos_tt_mismatch`, `res_typ_mismatch`, `cap_typ_mismatch` and `hbt_typ_mismatch` sections and `.option seed=N`. The kit draws each device's threshold, mobility and size offsets with `agauss` from that seed, so every device of every deck differs from sample to sample, the VCO probes' as well as the pump's. `signoff sim` starts all ten at once, so they were run by setting its environment for benches/pump.py by hand, commit a8350fe:
+
+| Sample (seed) | zero-charge offset (ps) | spur (dBc) | ripple (mV) | Kvco (MHz/V) | vctrl (V) | band | slope (uA) | net charge at 0 ps (fC) | cpu_s |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | -27.0 | -65.4 | 0.95 | 282 | 0.437 | 12 | 196 | +5.49 | 146 |
+| 2 | -0.2 | -69.1 | 0.62 | 281 | 0.438 | 12 | 193 | -0.15 | 128 |
+| 3 | +12.3 | -66.5 | 0.82 | 291 | 0.467 | 12 | 191 | -2.57 | 142 |
+| 4 | +3.6 | -67.1 | 0.79 | 279 | 0.443 | 12 | 191 | -0.73 | 141 |
+| 5 | -1.1 | -66.3 | 0.83 | 293 | 0.466 | 12 | 194 | +0.68 | 132 |
+| 6 | -15.3 | -66.3 | 0.82 | 297 | 0.463 | 12 | 192 | +2.74 | 123 |
+| 7 | -8.9 | -64.7 | 1.00 | 291 | 0.459 | 12 | 191 | +1.56 | 138 |
+| 8 | +14.9 | -71.2 | 0.51 | 269 | 0.437 | 12 | 193 | -2.61 | 119 |
+| 9 | -12.4 | -65.4 | 0.93 | 291 | 0.451 | 12 | 196 | +2.61 | 132 |
+| 10 | -20.3 | -66.4 | 0.82 | 289 | 0.448 | 12 | 198 | +4.28 | 119 |
+
+The spur holds at -64.7 dBc or better in every sample. The zero-charge offset moves by -27.0 to +14.9 ps (mean -5.5 ps, standard deviation 13.7 ps), so mismatch, not the nominal design, sets the static phase error now: sample 1 lies beyond the 25 ps aimed at. The bench does not separate the sources; the kit flip-flops' minimum-size devices, the drivers' pre-drivers and the dump buffer's offset are the likely ones.
+
+The net charge per cycle still rings slightly over the ten cycles after the release: up to about 1.1 fC over the last four cycles at 40 ps, and about 0.2 fC at the zero-charge offset, where vctrl does not move. The zero is therefore placed to about 1 ps (0.2 fC at 0.19 fC a picosecond).
+
+## Run cost
+
+| Part | Transistors | Length | CPU at typ |
+|---|---|---|---|
+| band search, four or five probes | 155 (bias_cgm 28, vco_core 26, cml_buf 7, ilfd_core 17, ilfd_buf 13, four tspc_div2 64) and the two coil models | 8.5 ns each, 4 ps largest step | 34 s |
+| tuning and gain probes, four points in two decks | same | same | 31 s |
+| three offsets in one deck | 204 (pfd 102, cp 57, bias_cgm 28, loop_filter 6, two kit buffers 8, three bias loads 3) | 3 runs of 42 ns, 5 ps largest step, reltol 1e-4 | 51 s |
+| runs at the zero, none to three (none at typ and fast, one at slow) | 204 | 42 ns each | 16 s each (slow) |
+| whole bench | | | 116 s (typ), 118 s (slow), 130 s (fast); 119 to 146 s a mismatch sample |
+
+The CPU times are wall times of one ngspice thread on this 8-core machine with a loop bench running beside it (commit a8350fe). A run costs at most 2.4 minutes, so the 13 runs of CI (three corners and ten samples) cost about 29 CPU minutes.
+
+You run it with `signoff sim benches/pump.toml pump --corner CORNER --samples 0`. Without `--samples 0`, signoff runs the ten mismatch samples of ref_spur_mismatch at typ as well, all at once.
+
+## The loop bench on these cells
+
+`signoff sim signoff/curlew.toml loop --corner CORNER`, one corner at a time, on the schematics with the pfd and cp of commit ce06b4d (unchanged since):
+
+LOOP_TABLE
