@@ -73,7 +73,7 @@ upb and dn widths (ps), with their difference:
 | +1000 | 1445 / 433 / 1012.4 | 1630 / 615 / 1015.3 | 1321 / 315 / 1006.4 |
 | -1000 | 437 / 1430 / -992.7 | 618 / 1609 / -991.5 | 316 / 1313 / -997.4 |
 
-There is no dead zone: at 20 ps of offset both pulses are still full (0.316 ns or more), and the width difference follows the offset, with a constant part of 4 to 11 ps at zero offset. That constant is an artefact of reading widths at mid-rail: upb's slow rise and dn's slow fall cross mid-rail later than the switches' own thresholds (estimated at about 0.27 V on upb and 0.83 V on dn at typical, a threshold voltage from the steering nodes), and the two gates' edges are shaped differently. The charge the switches pass is what sets the static phase error, and the pump bench measures that directly: its zero-charge offset is -0.8 ps at typical, -7.0 ps at slow and +1.4 ps at fast (commit a8350fe; see the pump bench's note).
+There is no dead zone: at 20 ps of offset both pulses are still full (0.316 ns or more), and the width difference follows the offset, with a constant part of 4 to 11 ps at zero offset. That constant is an artefact of reading widths at mid-rail: upb's slow rise and dn's slow fall cross mid-rail later than the switches' own thresholds (estimated at about 0.27 V on upb and 0.83 V on dn at typical, a threshold voltage from the steering nodes), and the two gates' edges are shaped differently. The charge the switches pass is what sets the static phase error, and the pump bench measures that directly (in the closed loop the feedback now sits 13 to 21 ps ahead, against 52 to 117 ps before; see the pump bench's note): its zero-charge offset is -0.8 ps at typical, -7.0 ps at slow and +1.4 ps at fast (commit a8350fe; see the pump bench's note).
 
 ## Runs
 

@@ -94,4 +94,14 @@ You run it with `signoff sim benches/pump.toml pump --corner CORNER --samples 0`
 
 `signoff sim signoff/curlew.toml loop --corner CORNER`, one corner at a time, on the schematics with the pfd and cp of commit ce06b4d (unchanged since):
 
-LOOP_TABLE
+| Figure | typ | slow | fast | Before (CI run of e3ecfe9) |
+|---|---|---|---|---|
+| static offset, `static_offset_ps` (ps; within 25 aimed at) | -13.1 | -20.6 | -13.1 | -77.1 / -117.1 / -51.8 |
+| wander over the last 20 cycles (ps; at most 10) | 2.65 | 2.06 | 4.69 | 2.98 / 3.13 / 5.72 |
+| frequency error (ppm; at most 100) | 31.5 | 22.0 | 59.8 | 35.9 / 36.0 / 72.7 |
+| supply power (mW; at most 35 at typ) | 13.98 | 10.99 | 17.69 | 13.86 / 10.89 / 17.56 |
+| output swing, worst cycle (V ppd; at least 0.6) | 0.919 | 0.691 | 1.060 | 0.918 / 0.691 / 1.060 |
+| band, preset vctrl (V), vctrl at the end (V) | 12, 0.452, 0.469 | 14, 0.614, 0.626 | 9, 0.512, 0.519 | |
+| cpu_s (s) | 1312 | 1157 | 1349 | |
+
+The loop figures for the first cut are those of the loop's note. The feedback still sits 13 to 21 ps ahead of the reference, against 0.8 to 7 ps in the pump bench; the power rises by 0.1 mW, the dump buffer's extra 80 uA. An earlier typ run with the reset delay buffer still in the detector (commit 209c850) read -13.4 ps, 2.57 ps and 30.6 ppm.
