@@ -104,4 +104,4 @@ You run it with `signoff sim benches/pump.toml pump --corner CORNER --samples 0`
 | band, preset vctrl (V), vctrl at the end (V) | 12, 0.452, 0.469 | 14, 0.614, 0.626 | 9, 0.512, 0.519 | |
 | cpu_s (s) | 1312 | 1157 | 1349 | |
 
-The loop figures for the first cut are those of the loop's note. The feedback still sits 13 to 21 ps ahead of the reference, against 0.8 to 7 ps in the pump bench; the power rises by 0.1 mW, the dump buffer's extra 80 uA. An earlier typ run with the reset delay buffer still in the detector (commit 209c850) read -13.4 ps, 2.57 ps and 30.6 ppm.
+The loop figures for the first cut are those of the loop's note. The feedback still sits 13 to 21 ps ahead of the reference, against 0.8 to 7 ps in the pump bench; the power rises by about 0.1 mW. An earlier typ run with the reset delay buffer still in the detector (commit 209c850) read -13.4 ps, 2.57 ps and 30.6 ppm.
