@@ -56,10 +56,12 @@ clean:
 ilfd-sweep: venv netlists
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/ilfd.toml ilfd_sweep --corner typ
 
-# Measure pump currents and PFD reset at typical
+# Measure pump currents, PFD reset and the detector-and-pump bench at one corner
+# Without --samples 0 signoff starts all ten mismatch samples at once.
 pump-bench: venv netlists
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/pump.toml pump_iv --corner typ
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/dividers.toml pfd --corner typ
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/pump.toml pump_iv --corner $(CORNER)
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/pump.toml pfd --corner $(CORNER)
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/pump.toml pump --corner $(CORNER) --samples 0
 
 # Run the loop bench from vmid presets at slow
 loop-vmid: venv netlists

@@ -62,7 +62,7 @@ Other targets:
 | `make loop-vmid` | the loop bench from vmid presets at slow, on the kept band and on the band below |
 | `make loop-two-run` | the loop bench's two-run form at one corner (`CORNER=...`) |
 | `make ilfd-sweep` | ILFD locking range against tail current at typical, with its plot |
-| `make pump-bench` | pump up and down currents over vmid plus or minus 0.25 V at typical |
+| `make pump-bench` | pump currents, PFD reset and the detector-and-pump bench at one corner (`CORNER=...`) |
 | `make signoff` | `signoff run signoff/curlew.toml`, every row at every corner |
 
 `.ci/run` installs what it uses, builds the netlists, runs `make test`, then `signoff run` on each configuration in signoff/, and prints signoff/pending.
