@@ -130,10 +130,11 @@ def tuning_table(points, spacing=0.01):
 
 def choose_shift(feedback_edges, wanted, release=DIVIDER_RELEASE, comparison=FIRST_COMPARISON,
                  period=PERIOD, guard=RELEASE_GUARD):
-    """(shift, first fall shift) of the reference that puts the wanted error on a steady feedback edge.
+    """(shift, first fall shift) of the reference that puts the wanted error on a later feedback edge.
 
-    The divider's first edge after its release is off its steady grid (0.5 ns early at slow), so the
-    comparison is made on a later edge, and the PFD is released at least guard after the edge before it.
+    The PFD starts with the divider and compares the first feedback edge with the unshifted
+    reference, so the wanted error is set on a later edge, and the first falling edge after the
+    shift stays at least guard after the feedback edge before it.
     """
     edges = sorted(t for t in feedback_edges if t > release)
     for k in range(1, len(edges)):
@@ -147,6 +148,23 @@ def choose_shift(feedback_edges, wanted, release=DIVIDER_RELEASE, comparison=FIR
         if fall - release >= period / 4 and rise - fall >= period / 4:
             return shift, fall - (comparison - period / 2)
     raise ValueError(f"no feedback edge of {len(edges)} after the release can take a {wanted * 1e12:.0f} ps error")
+
+
+def release_shift(reference_edges, feedback_edges, wanted, release=DIVIDER_RELEASE, comparison=FIRST_COMPARISON,
+                  period=PERIOD):
+    """(shift, first fall shift) from the edges of an unshifted release run, in the PFD's time.
+
+    The PFD's reference comes through the buffer and the release-latency delay, up to half a
+    period behind the source. The divider starts on the undelayed edge, so every feedback edge
+    after the source's releasing edge counts.
+    """
+    reference = list(reference_edges)
+    if not reference:
+        raise ValueError("no reference edge in the release run")
+    delay = min(reference, key=lambda t: abs(t - comparison)) - comparison
+    if not 0 <= delay < period / 2:
+        raise ValueError(f"reference delay {delay * 1e12:.0f} ps is not a delay within half a period")
+    return choose_shift(feedback_edges, wanted, release, comparison + delay, period)
 
 
 def reference_pwl(vdd, stop, shift, fall_shift=None, shift_at=PHASE_STEP_AT, first=FIRST_EDGE, period=PERIOD,
@@ -435,11 +453,7 @@ wrdata wave.txt {waves}
         _, reference, feedback = self.run_loop(name, band, vctrl, (0.0, 0.0), RELEASE_RUN, table)
         wanted = PHASE_ERROR_RAD / (2 * math.pi) * PERIOD
 
-        # Work in the PFD's time, behind the reference buffer
-        delay = min(reference, key=lambda t: abs(t - FIRST_COMPARISON)) - FIRST_COMPARISON
-        if not 0 <= delay < PERIOD / 4:
-            raise ValueError(f"reference buffer delay {delay * 1e12:.0f} ps is not a delay")
-        step = choose_shift(feedback, wanted, DIVIDER_RELEASE + delay, FIRST_COMPARISON + delay)
+        step = release_shift(reference, feedback, wanted)
         edges = " ".join(f"{t * 1e9:.3f}" for t in feedback if t > DIVIDER_RELEASE)
         print(f"loop: {name} feedback edges {edges} ns, reference shift {step[0] * 1e12:.0f} ps, "
               f"first fall {step[1] * 1e12:.0f} ps", file=sys.stderr)

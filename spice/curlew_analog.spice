@@ -9,31 +9,48 @@ xbias vdd vss en nbias pbias ivr_vco ivr_div ivr_cp ivr_out bias_cgm
 
 * Buffer the reference
 xref1 ref_b ref vdd vss sg13g2_inv_1
-xref2 ref_int ref_b vdd vss sg13g2_inv_2
+xref2 ref_buf ref_b vdd vss sg13g2_inv_2
 
 * VCO, output buffer, ILFD and divide-by-16
 xclock vdd vss en_vco en_div en_out vctrl band3 band2 band1 band0 div_band1 div_band0
 + div_hold ivr_vco ivr_div ivr_out clkp clkn fb_int curlew_clock
 
-* Release the dividers on a reference edge
+* Release div16, fb_half and the PFD together on a reference edge
+* div_rst changes just after a clk_ctrl edge, so it meets the flop's recovery time.
 xrst_inv div_run_b div_rst vdd vss sg13g2_inv_1
-xrun div_run div_run_n ref_int vdd div_run_b vdd vss sg13g2_dfrbp_1
+xrun div_run div_run_n ref_buf vdd div_run_b vdd vss sg13g2_dfrbp_1
 xrun_inv div_hold div_run vdd vss sg13g2_inv_1
 
-* Release the PFD on the next falling reference edge
-* The PFD must not see the divider's first ripple edge ahead of a reference edge.
-xpfd_run pfd_run pfd_run_n ref_b div_run div_run_b vdd vss sg13g2_dfrbp_1
-xpfd_inv pfd_hold pfd_run vdd vss sg13g2_inv_1
+* Delay the detector's reference by the release latency
+* The divider's first edge comes one release (flop, inverter, reset inverter), a wait for
+* div_clk and four halving stages after the releasing edge. Fifteen kit buffers, which
+* scale with the corner as those gates do, delay the PFD's copy of that edge by the latency
+* plus half a div_clk period, so the first feedback edge lands on it at every corner.
+xref_dly1 ref_dly1 ref_buf vdd vss sg13g2_buf_1
+xref_dly2 ref_dly2 ref_dly1 vdd vss sg13g2_buf_1
+xref_dly3 ref_dly3 ref_dly2 vdd vss sg13g2_buf_1
+xref_dly4 ref_dly4 ref_dly3 vdd vss sg13g2_buf_1
+xref_dly5 ref_dly5 ref_dly4 vdd vss sg13g2_buf_1
+xref_dly6 ref_dly6 ref_dly5 vdd vss sg13g2_buf_1
+xref_dly7 ref_dly7 ref_dly6 vdd vss sg13g2_buf_1
+xref_dly8 ref_dly8 ref_dly7 vdd vss sg13g2_buf_1
+xref_dly9 ref_dly9 ref_dly8 vdd vss sg13g2_buf_1
+xref_dly10 ref_dly10 ref_dly9 vdd vss sg13g2_buf_1
+xref_dly11 ref_dly11 ref_dly10 vdd vss sg13g2_buf_1
+xref_dly12 ref_dly12 ref_dly11 vdd vss sg13g2_buf_1
+xref_dly13 ref_dly13 ref_dly12 vdd vss sg13g2_buf_1
+xref_dly14 ref_dly14 ref_dly13 vdd vss sg13g2_buf_1
+xref_dly15 ref_int ref_dly14 vdd vss sg13g2_buf_2
 
 * Buffer the feedback
 xfb fb fb_int vdd vss sg13g2_buf_1
 
 * Halve the reference and the feedback for the logic
-xclk_ctrl vdd vss ref_int vss clk_ctrl tspc_div2
+xclk_ctrl vdd vss ref_buf vss clk_ctrl tspc_div2
 xfb_half vdd vss fb_int div_hold fb_half tspc_div2
 
 * Detector, pump and filter
-xpfd vdd vss ref_int fb_int pfd_hold up upb dn dnb pfd
+xpfd vdd vss ref_int fb_int div_hold up upb dn dnb pfd
 xcp vdd vss en_cp up upb dn dnb vctrl ivr_cp nbias pbias trim2 trim1 trim0 cp
 xfilter vdd vss vctrl hold loop_filter
 

@@ -247,3 +247,23 @@ def test_tuning_table_refuses_garbled_points():
         loop.tuning_table([(0.3, 7.85e9), (0.305, 7.86e9)])
     with pytest.raises(ValueError):
         loop.tuning_table([(0.3, -1.0), (0.6, 7.9e9)])
+
+
+# Reference at the PFD behind the release-latency delay, 1.18 ns after the source
+DELAYED = [t * 1e-9 + 1.18e-9 for t in (1, 5, 9, 13, 17)]
+
+
+def test_release_shift_counts_a_first_edge_ahead_of_the_delayed_reference():
+    # The first feedback edge comes before the PFD's copy of the releasing edge
+    shift, fall = loop.release_shift(DELAYED, [10.05e-9, 14.05e-9, 18.05e-9], 318e-12)
+    assert shift == pytest.approx(-0.448e-9)
+    assert fall == pytest.approx(-0.224e-9)
+
+
+def test_release_shift_refuses_a_delay_beyond_half_a_period():
+    with pytest.raises(ValueError):
+        loop.release_shift([t + 1.4e-9 for t in DELAYED], [10.05e-9, 14.05e-9, 18.05e-9], 318e-12)
+    with pytest.raises(ValueError):
+        loop.release_shift([t - 1.3e-9 for t in DELAYED], [10.05e-9, 14.05e-9, 18.05e-9], 318e-12)
+    with pytest.raises(ValueError):
+        loop.release_shift([], [10.05e-9, 14.05e-9], 318e-12)

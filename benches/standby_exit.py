@@ -1,0 +1,312 @@
+#!/usr/bin/env python3
+# Standby exit bench
+
+import math
+import os
+import sys
+import time as clock
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import loop  # noqa: E402
+from model import measure  # noqa: E402
+from model.bands import DIVIDER_BAND  # noqa: E402
+
+PERIOD = loop.PERIOD
+CLOCK_PERIOD = PERIOD * 2 / loop.RATIO
+
+# Exit sequence, source times of the reference and logic pins
+FIRST_EDGE = 1e-9
+ENABLE_AT = 1.5e-9
+WAIT_CYCLES = 8
+RELEASES = 2
+OBSERVE_CYCLES = 2
+CLOCK_SHIFT = CLOCK_PERIOD / 2
+
+# Kick the tank once its tail mirror has settled at slow (about 13 ns)
+KICK_AT = 16e-9
+KICK_CURRENT = 3e-3
+KICK_WIDTH = 20e-12
+
+# Limits of the run
+RUNNING_SPAN = 6e-9
+RUNNING_TOLERANCE = 0.02
+GRID_TOLERANCE = CLOCK_PERIOD / 4
+
+WAVES = ["v(xana.ref_buf)", "v(xana.ref_int)", "v(xana.fb_int)", "v(xana.div_hold)",
+         "v(xana.xclock.div_clk)", "v(xana.xclock.xdiv16.x1.a)", "v(xana.up)", "v(xana.dn)", "v(vctrl)",
+         "v(xana.xfilter.zero)"]
+
+
+def release_times(releases=RELEASES):
+    """(div_rst fall, releasing reference edge, div_rst rise) of each release, in source time.
+
+    div_rst falls 1.5 ns ahead of the releasing edge, as it does just after a clk_ctrl edge.
+    The first release is followed for OBSERVE_CYCLES comparisons and each later one for one;
+    div_rst is high for a quarter period between releases.
+    """
+    times = []
+    edge = FIRST_EDGE + WAIT_CYCLES * PERIOD
+    for index in range(releases):
+        cycles = OBSERVE_CYCLES if index == 0 else 1
+        times.append((edge - PERIOD * 3 / 8, edge, edge + (cycles + 3 / 8) * PERIOD))
+        edge += (cycles + 1) * PERIOD
+    return times
+
+
+def reference_points(vdd, stop, shifts, first=FIRST_EDGE, period=PERIOD, edge=loop.EDGE):
+    """PWL points of a square reference; each (time, shift) moves every edge after time by shift more."""
+    points = [(0.0, 0.0)]
+    k = 0
+    while True:
+        rise = first + k * period
+        if rise > stop:
+            break
+        for start, low, high in ((rise, 0.0, vdd), (rise + period / 2, vdd, 0.0)):
+            moved = start + sum(s for at, s in shifts if start >= at)
+            if moved + edge > stop:
+                break
+            points.append((moved, low))
+            points.append((moved + edge, high))
+        k += 1
+    starts = [t for (t, v), (_, w) in zip(points, points[1:]) if v != w]
+    if any(b - a < period / 4 for a, b in zip(starts, starts[1:])):
+        raise ValueError("reference shift leaves a pulse shorter than a quarter period")
+    return points
+
+
+def first_edge(reference_edges, feedback_edges, release):
+    """(first feedback edge minus the reference edge the PFD compares it with, that reference edge).
+
+    Both are the first rising edges after the release; a late feedback is positive.
+    """
+    refs = [t for t in reference_edges if t > release]
+    fbs = [t for t in feedback_edges if t > release]
+    if not refs:
+        raise ValueError(f"no reference edge after the release at {release * 1e9:.3f} ns")
+    if not fbs:
+        raise ValueError(f"no feedback edge after the release at {release * 1e9:.3f} ns")
+    return fbs[0] - refs[0], refs[0]
+
+
+def capture_wait(clock_edges, armed, feedback, clock_period=CLOCK_PERIOD):
+    """Time from the first stage's release to the div_clk edge whose count made the first feedback edge.
+
+    armed is where the first stage's input node fell after the release; the edge taken is the
+    first div_clk edge after it. The feedback edge must follow that edge by less than four
+    div_clk periods (four halving stages), or the first edge came from another one.
+    """
+    edges = np.asarray([t for t in clock_edges if t > armed])
+    if len(edges) == 0:
+        raise ValueError("no div_clk edge after the release")
+    wait = float(edges[0] - armed)
+    if wait >= clock_period * (1 + RUNNING_TOLERANCE):
+        raise ValueError(f"div_clk waited {wait * 1e12:.0f} ps after the release, more than a period")
+    latency = feedback - edges[0]
+    if not 0 < latency < 4 * clock_period:
+        raise ValueError(f"first feedback edge {latency * 1e12:.0f} ps after the captured div_clk edge")
+    return wait, float(latency)
+
+
+def offset_bounds(offset, wait, clock_period=CLOCK_PERIOD):
+    """(earliest, latest) first-edge offset over a whole div_clk period of VCO phase."""
+    early = offset - wait
+    return early, early + clock_period
+
+
+def check_grid(feedback_edges, release, clock_period=CLOCK_PERIOD, ratio=loop.RATIO // 2):
+    """Refuse a first feedback edge that is off the divider's steady grid of ratio div_clk periods."""
+    edges = [t for t in feedback_edges if t > release][:2]
+    if len(edges) < 2:
+        raise ValueError(f"{len(edges)} feedback edges after the release, need 2")
+    gap = edges[1] - edges[0]
+    if abs(gap - ratio * clock_period) > GRID_TOLERANCE:
+        raise ValueError(f"first two feedback edges {gap * 1e9:.3f} ns apart, not {ratio} div_clk periods "
+                         f"({ratio * clock_period * 1e9:.3f} ns): the first edge is off its grid")
+
+
+def pulse_width(time, value, after, level):
+    """Width of the first pulse of value that rises after time after."""
+    rises = [t for t in measure.crossings(time, value, level, "rise") if t > after]
+    if not rises:
+        return 0.0
+    falls = [t for t in measure.crossings(time, value, level, "fall") if t > rises[0]]
+    if not falls:
+        raise ValueError(f"pulse at {rises[0] * 1e9:.3f} ns does not end")
+    return float(falls[0] - rises[0])
+
+
+def worst_case(offsets, bounds):
+    """(offset of largest size, earliest bound, latest bound) over the releases."""
+    if not offsets or len(offsets) != len(bounds):
+        raise ValueError(f"{len(offsets)} offsets and {len(bounds)} bounds")
+    return max(offsets, key=abs), min(b[0] for b in bounds), max(b[1] for b in bounds)
+
+
+def read_waves(path):
+    """The bench's waves from its wrdata file; a missing or garbled file fails."""
+    data = measure.read_wrdata(path, WAVES)
+    if data["time"][-1] <= data["time"][0]:
+        raise ValueError(f"{path}: no time span")
+    return data
+
+
+def sampled(time, value, instants):
+    """value just before each instant."""
+    return np.interp(np.asarray(instants) - 20e-12, time, value)
+
+
+def running_period(clock_edges, start, stop):
+    """Mean div_clk period over [start, stop]; fails when the clock is not running there."""
+    inside = [t for t in clock_edges if start <= t <= stop]
+    if len(inside) < 8:
+        raise ValueError(f"{len(inside)} div_clk edges in [{start * 1e9:.1f}, {stop * 1e9:.1f}] ns")
+    return (inside[-1] - inside[0]) / (len(inside) - 1)
+
+
+class StandbyExit(loop.Bench):
+    def deck(self, band, vctrl, releases, shifts, stop):
+        codes = self.codes(band, DIVIDER_BAND[band])
+        levels = dict(codes)
+        levels.update({"en": 1, "en_cp": 1, "hold": 0, "trim2": 1, "trim1": 0, "trim0": 0})
+        vdd = self.vdd
+
+        # Enable the clock path once; drop and raise div_rst for each release
+        enable = f"pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + loop.EDGE} {vdd})"
+        hold = [(0.0, vdd)]
+        for fall, _, rise in releases:
+            hold += [(fall, vdd), (fall + loop.EDGE, 0.0), (rise, 0.0), (rise + loop.EDGE, vdd)]
+        hold_pwl = " ".join(f"{t:.6e} {v:.4f}" for t, v in hold)
+        wave = " ".join(f"{t:.6e} {v:.4f}" for t, v in reference_points(vdd, stop, shifts))
+        waves = " ".join(WAVES)
+        return f"""* Curlew standby exit
+{self.includes()}
+{loop.OPTIONS}
+vdd vdd 0 {vdd}
+{self.level_sources(levels)}
+v_enable enable_drive 0 {enable}
+r_en_vco enable_drive en_vco 1k
+r_en_div enable_drive en_div 1k
+r_en_out enable_drive en_out 1k
+v_div_rst div_rst_drive 0 pwl({hold_pwl})
+r_div_rst div_rst_drive div_rst 1k
+v_ref ref_drive 0 pwl({wave})
+r_ref ref_drive ref 50
+xana vdd 0 en ref band3 band2 band1 band0 div_band1 div_band0 trim2 trim1 trim0
++ en_vco en_div en_cp en_out div_rst hold clkp clkn fb clk_ctrl fb_half phase_ok vctrl_hi vctrl_lo vctrl
++ curlew_analog
+cclkp clkp 0 150f
+cclkn clkn 0 150f
+cfb fb 0 5f
+* Kick the tank once it has gain, standing in for the noise the VCO starts from
+i_kick 0 xana.xclock.vco_p pulse(0 {KICK_CURRENT} {KICK_AT} 10p 10p {KICK_WIDTH} 1)
+.ic v(vctrl)={vctrl} v(xana.xfilter.zero)={vctrl}
+.control
+set num_threads=1
+set numdgt=12
+save {waves}
+tran 1p {stop} 0 {loop.TRANSISTOR_STEP}
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt {waves}
+.endc
+.end
+"""
+
+    def exit_run(self, band, vctrl):
+        releases = release_times()
+        shifts = [(edge - PERIOD * 3 / 8, CLOCK_SHIFT * index) for index, (_, edge, _) in enumerate(releases)]
+        stop = releases[-1][2]
+        folder = os.path.join(self.folder, "exit")
+        os.makedirs(folder, exist_ok=True)
+        self.simulate("exit", self.deck(band, vctrl, releases, shifts, stop), folder)
+        return read_waves(os.path.join(folder, "wave.txt")), releases
+
+    def run(self):
+        started = clock.time()
+        band, vctrl, _ = self.probe()
+        data, releases = self.exit_run(band, vctrl)
+        t = data["time"]
+        half = self.vdd / 2
+        edges = {name: measure.crossings(t, data[name], half, "rise") for name in WAVES[:5]}
+        holds = measure.crossings(t, data["v(xana.div_hold)"], half, "fall")
+        armed = measure.crossings(t, data["v(xana.xclock.xdiv16.x1.a)"], half, "fall")
+
+        figures = {}
+        bounds = []
+        offsets = []
+        for index, (fall, edge, rise) in enumerate(releases):
+            # Find the release and the clock running before it
+            release = min((h for h in holds if h > fall), default=None)
+            if release is None or release > edge + PERIOD / 2:
+                raise ValueError(f"release {index}: div_hold did not fall after {edge * 1e9:.3f} ns")
+            period = running_period(edges["v(xana.xclock.div_clk)"], release - RUNNING_SPAN, release)
+            if abs(period - CLOCK_PERIOD) > RUNNING_TOLERANCE * CLOCK_PERIOD:
+                raise ValueError(f"release {index}: div_clk period {period * 1e12:.1f} ps, "
+                                 f"the ILFD is not locked at the release")
+
+            # Measure the first edge against the PFD's reference edge
+            launch = max(r for r in edges["v(xana.ref_buf)"] if r < release)
+            offset, compared = first_edge(edges["v(xana.ref_int)"], edges["v(xana.fb_int)"], release)
+            fb_first = compared + offset
+            a_fall = min((a for a in armed if a > release), default=None)
+            if a_fall is None:
+                raise ValueError(f"release {index}: the first stage never left reset")
+            wait, latency = capture_wait(edges["v(xana.xclock.div_clk)"], a_fall, fb_first, period)
+            early, late = offset_bounds(offset, wait, period)
+            bounds.append((early, late))
+            offsets.append(offset)
+            check_grid(edges["v(xana.fb_int)"], release, period)
+            tag = f"release{index}"
+            figures[f"{tag}_first_edge_ps"] = offset * 1e12
+            figures[f"{tag}_wait_ps"] = wait * 1e12
+            figures[f"{tag}_up_ps"] = pulse_width(t, data["v(xana.up)"], release, half) * 1e12
+            figures[f"{tag}_dn_ps"] = pulse_width(t, data["v(xana.dn)"], release, half) * 1e12
+            if index == 0:
+                figures["release_to_armed_ps"] = (a_fall - launch) * 1e12
+                figures["divider_latency_ps"] = latency * 1e12
+                figures["latency_ps"] = (a_fall - launch + latency) * 1e12
+                figures["reference_delay_ps"] = (compared - launch) * 1e12
+                # Follow vctrl over the first comparisons
+                compares = [r for r in edges["v(xana.ref_int)"] if r >= compared][:OBSERVE_CYCLES + 1]
+                if len(compares) < OBSERVE_CYCLES + 1:
+                    raise ValueError(f"{len(compares)} reference edges after the first release, "
+                                     f"need {OBSERVE_CYCLES + 1}")
+                volts = sampled(t, data["v(vctrl)"], compares)
+                held = sampled(t, data["v(xana.xfilter.zero)"], compares)
+                figures["vctrl_move_mv"] = (volts[-1] - volts[0]) * 1e3
+                figures["c1_move_mv"] = (held[-1] - held[0]) * 1e3
+                figures["vctrl_exit_mv"] = (volts[0] - vctrl) * 1e3
+                fbs = [f for f in edges["v(xana.fb_int)"] if f > release][:2]
+                figures["first_gap_error_ps"] = (fbs[1] - fbs[0] - loop.RATIO // 2 * period) * 1e12
+            print(f"standby: release {index} at {release * 1e9:.3f} ns, first edge {offset * 1e12:.0f} ps, "
+                  f"div_clk wait {wait * 1e12:.0f} ps, over a whole period {early * 1e12:.0f} to "
+                  f"{late * 1e12:.0f} ps", file=sys.stderr, flush=True)
+
+        # Take the worst release and the worst over the VCO phase
+        worst, early, late = worst_case(offsets, bounds)
+        bound = max(abs(early), abs(late))
+        figures.update({
+            "first_edge_ps": worst * 1e12,
+            "first_edge_rad": worst / PERIOD * 2 * math.pi,
+            "first_edge_early_ps": early * 1e12,
+            "first_edge_late_ps": late * 1e12,
+            "first_edge_bound_rad": bound / PERIOD * 2 * math.pi,
+            "band": band,
+            "vctrl_preset_v": vctrl,
+            "cpu_s": clock.time() - started,
+        })
+        for key, value in figures.items():
+            print(f"{key} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        StandbyExit().run()
+    except (RuntimeError, ValueError, KeyError, OSError) as error:
+        print(f"standby: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,165 @@
+# Standby exit bench measurements
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
+
+import standby_exit as bench  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "..", "..", "tests", "cases")
+NS = 1e-9
+PS = 1e-12
+
+# Reference at the PFD, 1.18 ns behind source edges at 1, 5, 9 and 13 ns
+REFERENCE = [t * NS + 1.18 * NS for t in (1, 5, 9, 13, 17)]
+
+
+def test_first_edge_of_a_late_feedback():
+    offset, compared = bench.first_edge(REFERENCE, [14.30 * NS, 18.30 * NS], 13.4 * NS)
+    assert offset == pytest.approx(120 * PS)
+    assert compared == pytest.approx(14.18 * NS)
+
+
+def test_first_edge_of_an_early_feedback():
+    # The feedback comes before the reference edge it is compared with
+    offset, compared = bench.first_edge(REFERENCE, [14.10 * NS, 18.10 * NS], 13.4 * NS)
+    assert offset == pytest.approx(-80 * PS)
+    assert compared == pytest.approx(14.18 * NS)
+
+
+def test_first_edge_ignores_edges_before_the_release():
+    offset, _ = bench.first_edge(REFERENCE, [10.00 * NS, 14.25 * NS], 13.4 * NS)
+    assert offset == pytest.approx(70 * PS)
+
+
+def test_first_edge_missing_fails():
+    with pytest.raises(ValueError):
+        bench.first_edge(REFERENCE, [10.00 * NS], 13.4 * NS)
+    with pytest.raises(ValueError):
+        bench.first_edge(REFERENCE, [], 13.4 * NS)
+    with pytest.raises(ValueError):
+        bench.first_edge([], [14.30 * NS], 13.4 * NS)
+
+
+def clock(start, stop, period=250 * PS):
+    return list(np.arange(start, stop, period))
+
+
+def test_capture_wait_and_latency():
+    wait, latency = bench.capture_wait(clock(12 * NS, 20 * NS), 12.43 * NS, 12.845 * NS)
+    assert wait == pytest.approx(70 * PS)
+    assert latency == pytest.approx(345 * PS)
+
+
+def test_capture_wait_on_a_stopped_clock_fails():
+    with pytest.raises(ValueError):
+        bench.capture_wait([], 12.43 * NS, 12.845 * NS)
+    with pytest.raises(ValueError):
+        bench.capture_wait(clock(12 * NS, 20 * NS, 1 * NS), 12.1 * NS, 13.3 * NS)
+
+
+def test_capture_wait_refuses_a_feedback_from_another_edge():
+    # 1.2 ns after the edge is more than four halving stages
+    with pytest.raises(ValueError):
+        bench.capture_wait(clock(12 * NS, 20 * NS), 12.43 * NS, 13.70 * NS)
+    with pytest.raises(ValueError):
+        bench.capture_wait(clock(12 * NS, 20 * NS), 12.43 * NS, 12.40 * NS)
+
+
+def test_offset_bounds_over_a_clock_period():
+    early, late = bench.offset_bounds(75 * PS, 177 * PS, 250 * PS)
+    assert early == pytest.approx(-102 * PS)
+    assert late == pytest.approx(148 * PS)
+    early, late = bench.offset_bounds(-134 * PS, 8 * PS, 250 * PS)
+    assert early == pytest.approx(-142 * PS)
+    assert late == pytest.approx(108 * PS)
+
+
+def test_worst_case_in_both_orders():
+    offsets = [75 * PS, -134 * PS]
+    bounds = [(-102 * PS, 148 * PS), (-157 * PS, 93 * PS)]
+    for order in (1, -1):
+        worst, early, late = bench.worst_case(offsets[::order], bounds[::order])
+        assert worst == pytest.approx(-134 * PS)
+        assert early == pytest.approx(-157 * PS)
+        assert late == pytest.approx(148 * PS)
+
+
+def test_worst_case_refuses_missing_releases():
+    with pytest.raises(ValueError):
+        bench.worst_case([], [])
+    with pytest.raises(ValueError):
+        bench.worst_case([75 * PS], [])
+
+
+def test_grid_of_sixteen_periods():
+    bench.check_grid([13.30 * NS, 17.30 * NS, 21.30 * NS], 12 * NS, 250 * PS)
+    bench.check_grid([13.30 * NS, 17.35 * NS], 12 * NS, 250 * PS)
+
+
+def test_off_grid_first_edge_fails():
+    # Second edge 4.5 ns after the first, as at slow before the release was moved
+    with pytest.raises(ValueError):
+        bench.check_grid([11.59 * NS, 16.09 * NS, 20.06 * NS], 9 * NS, 249 * PS)
+    with pytest.raises(ValueError):
+        bench.check_grid([13.30 * NS, 17.05 * NS], 12 * NS, 250 * PS)
+    with pytest.raises(ValueError):
+        bench.check_grid([13.30 * NS], 12 * NS, 250 * PS)
+
+
+def pulse(start, stop, vdd=1.2, step=10 * PS, span=20 * NS):
+    t = np.arange(0, span, step)
+    return t, np.where((t >= start) & (t < stop), vdd, 0.0)
+
+
+def test_pulse_width():
+    t, up = pulse(13.2 * NS, 13.7 * NS)
+    assert bench.pulse_width(t, up, 13 * NS, 0.6) == pytest.approx(500 * PS, abs=2 * PS)
+    assert bench.pulse_width(t, up, 14 * NS, 0.6) == 0.0
+
+
+def test_pulse_that_never_ends_fails():
+    t, up = pulse(13.2 * NS, 30 * NS)
+    with pytest.raises(ValueError):
+        bench.pulse_width(t, up, 13 * NS, 0.6)
+
+
+def test_running_period():
+    assert bench.running_period(clock(20 * NS, 30 * NS), 23 * NS, 29 * NS) == pytest.approx(250 * PS)
+    with pytest.raises(ValueError):
+        bench.running_period(clock(28 * NS, 30 * NS), 23 * NS, 29 * NS)
+
+
+def test_reference_points_shift_later_edges():
+    points = bench.reference_points(1.2, 14 * NS, [(8 * NS, 125 * PS)])
+    rises = [t for (t, v), (_, w) in zip(points, points[1:]) if v == 0 and w == 1.2]
+    assert rises[:4] == pytest.approx([1 * NS, 5 * NS, 9.125 * NS, 13.125 * NS])
+
+
+def test_reference_runt_fails():
+    with pytest.raises(ValueError):
+        bench.reference_points(1.2, 14 * NS, [(6 * NS, -1.5 * NS)])
+
+
+def test_release_times_leave_div_rst_high_between_releases():
+    times = bench.release_times(2)
+    (fall0, edge0, rise0), (fall1, edge1, rise1) = times
+    assert fall0 < edge0 < rise0 < fall1 < edge1 < rise1
+    assert edge1 - edge0 == pytest.approx((bench.OBSERVE_CYCLES + 1) * bench.PERIOD)
+    assert (edge0 - bench.FIRST_EDGE) / bench.PERIOD == pytest.approx(bench.WAIT_CYCLES)
+
+
+def test_garbled_wave_file_fails():
+    with pytest.raises(ValueError):
+        bench.read_waves(os.path.join(CASES, "standby_garbled.txt"))
+
+
+def test_wave_file_without_a_wave_fails():
+    with pytest.raises(ValueError):
+        bench.read_waves(os.path.join(CASES, "standby_missing_wave.txt"))
+    with pytest.raises(ValueError):
+        bench.read_waves(os.path.join(CASES, "no_such_file.txt"))
