@@ -33,12 +33,13 @@ SETTLE_CYCLES = 140
 JUDGE_CYCLES = 20
 
 # Reference edges and the release of the dividers
+# ilfd_buf's output starts toggling about 10 ns after the start at slow, so release at 17 ns.
 FIRST_EDGE = 1e-9
-RELEASE_COMMAND = 6e-9
-DIVIDER_RELEASE = 9e-9
-PHASE_STEP_AT = 10e-9
-FIRST_COMPARISON = 13e-9
-RELEASE_RUN = 22e-9
+RELEASE_COMMAND = 14e-9
+DIVIDER_RELEASE = 17e-9
+PHASE_STEP_AT = 18e-9
+FIRST_COMPARISON = 21e-9
+RELEASE_RUN = 30e-9
 RELEASE_GUARD = PERIOD / 8
 
 # Tuning points on the kept band, beside vmid, for the behavioural clock

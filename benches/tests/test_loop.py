@@ -92,7 +92,7 @@ def test_solve_vctrl_garbled():
 
 
 def test_reference_edges_and_shift():
-    points = loop.reference_pwl(1.2, 30e-9, 100e-12)
+    points = loop.reference_pwl(1.2, 30e-9, 100e-12, shift_at=10e-9)
     rises = [t for (t, v), (_, w) in zip(points, points[1:]) if v == 0.0 and w == 1.2]
     assert rises[0] == pytest.approx(1e-9)
     assert rises[1] == pytest.approx(5e-9)
@@ -101,7 +101,7 @@ def test_reference_edges_and_shift():
 
 
 def test_reference_shift_backwards():
-    points = loop.reference_pwl(1.2, 30e-9, -300e-12)
+    points = loop.reference_pwl(1.2, 30e-9, -300e-12, shift_at=10e-9)
     rises = [t for (t, v), (_, w) in zip(points, points[1:]) if v == 0.0 and w == 1.2]
     assert rises[3] == pytest.approx(13e-9 - 300e-12)
 
@@ -126,7 +126,7 @@ def edge_times(points):
 
 @pytest.mark.parametrize("shift", [-1.9e-9, -1.0e-9, -0.1e-9, 0.1e-9, 1.0e-9, 1.9e-9, 2.8e-9, 3.9e-9])
 def test_reference_shift_keeps_every_pulse_wide(shift):
-    points = loop.reference_pwl(1.2, 40e-9, shift)
+    points = loop.reference_pwl(1.2, 40e-9, shift, shift_at=10e-9)
     edges = edge_times(points)
     widths = [b - a for a, b in zip(edges, edges[1:])]
     assert min(widths) >= loop.PERIOD / 4 - 1e-15
@@ -138,49 +138,49 @@ def test_reference_shift_keeps_every_pulse_wide(shift):
 
 def test_reference_shift_out_of_range_fails():
     with pytest.raises(ValueError):
-        loop.reference_pwl(1.2, 40e-9, 4.1e-9)
+        loop.reference_pwl(1.2, 40e-9, 4.1e-9, shift_at=10e-9)
     with pytest.raises(ValueError):
-        loop.reference_pwl(1.2, 40e-9, -2.1e-9)
+        loop.reference_pwl(1.2, 40e-9, -2.1e-9, shift_at=10e-9)
 
 
 def test_reference_runt_fails():
     # A first fall moved next to the rise before it would be a runt
     with pytest.raises(ValueError):
-        loop.reference_pwl(1.2, 40e-9, 0.5e-9, -1.88e-9)
+        loop.reference_pwl(1.2, 40e-9, 0.5e-9, -1.88e-9, shift_at=10e-9)
 
 
 def test_choose_shift_on_an_early_divider():
     # First edge 0.78 ns after the release, before the PFD's release
-    shift, fall = loop.choose_shift([9.78e-9, 13.78e-9, 17.78e-9], 318e-12)
+    shift, fall = loop.choose_shift([9.78e-9, 13.78e-9, 17.78e-9], 318e-12, 9e-9, 13e-9)
     assert shift == pytest.approx(0.462e-9)
     assert fall == pytest.approx(0.231e-9)
 
 
 def test_choose_shift_skips_a_late_first_edge():
     # First edge off the grid and after the unshifted PFD release, as at slow
-    shift, fall = loop.choose_shift([11.59e-9, 16.09e-9, 20.07e-9], 318e-12)
+    shift, fall = loop.choose_shift([11.59e-9, 16.09e-9, 20.07e-9], 318e-12, 9e-9, 13e-9)
     assert shift == pytest.approx(2.772e-9)
     assert fall == pytest.approx(1.386e-9)
     assert 11e-9 + fall > 11.59e-9 + loop.RELEASE_GUARD
 
 
 def test_choose_shift_holds_the_release_after_the_edge_before():
-    shift, fall = loop.choose_shift([12.5e-9, 16.5e-9, 20.5e-9], 318e-12)
+    shift, fall = loop.choose_shift([12.5e-9, 16.5e-9, 20.5e-9], 318e-12, 9e-9, 13e-9)
     assert shift == pytest.approx(3.182e-9)
     assert fall == pytest.approx(2.0e-9)
 
 
 def test_choose_shift_with_a_lead():
-    shift, fall = loop.choose_shift([9.9e-9, 13.9e-9, 17.9e-9], -318e-12)
+    shift, fall = loop.choose_shift([9.9e-9, 13.9e-9, 17.9e-9], -318e-12, 9e-9, 13e-9)
     assert shift == pytest.approx(1.218e-9)
     assert 13e-9 + shift - 318e-12 == pytest.approx(13.9e-9)
 
 
 def test_choose_shift_without_a_second_edge_fails():
     with pytest.raises(ValueError):
-        loop.choose_shift([10.5e-9], 318e-12)
+        loop.choose_shift([10.5e-9], 318e-12, 9e-9, 13e-9)
     with pytest.raises(ValueError):
-        loop.choose_shift([], 318e-12)
+        loop.choose_shift([], 318e-12, 9e-9, 13e-9)
 
 
 def test_check_preset():
@@ -255,15 +255,26 @@ DELAYED = [t * 1e-9 + 1.18e-9 for t in (1, 5, 9, 13, 17)]
 
 def test_release_shift_counts_a_first_edge_ahead_of_the_delayed_reference():
     # The first feedback edge comes before the PFD's copy of the releasing edge
-    shift, fall = loop.release_shift(DELAYED, [10.05e-9, 14.05e-9, 18.05e-9], 318e-12)
+    shift, fall = loop.release_shift(DELAYED, [10.05e-9, 14.05e-9, 18.05e-9], 318e-12, 9e-9, 13e-9)
     assert shift == pytest.approx(-0.448e-9)
     assert fall == pytest.approx(-0.224e-9)
 
 
 def test_release_shift_refuses_a_delay_beyond_half_a_period():
     with pytest.raises(ValueError):
-        loop.release_shift([t + 1.4e-9 for t in DELAYED], [10.05e-9, 14.05e-9, 18.05e-9], 318e-12)
+        loop.release_shift([t + 1.4e-9 for t in DELAYED], [10.05e-9, 14.05e-9, 18.05e-9], 318e-12, 9e-9, 13e-9)
     with pytest.raises(ValueError):
-        loop.release_shift([t - 1.3e-9 for t in DELAYED], [10.05e-9, 14.05e-9, 18.05e-9], 318e-12)
+        loop.release_shift([t - 1.3e-9 for t in DELAYED], [10.05e-9, 14.05e-9, 18.05e-9], 318e-12, 9e-9, 13e-9)
     with pytest.raises(ValueError):
-        loop.release_shift([], [10.05e-9, 14.05e-9], 318e-12)
+        loop.release_shift([], [10.05e-9, 14.05e-9], 318e-12, 9e-9, 13e-9)
+
+
+def test_release_timing_is_consistent():
+    # The dividers leave reset on the first rising edge after the command, once div_clk runs at slow
+    rises = [loop.FIRST_EDGE + k * loop.PERIOD for k in range(10)]
+    release = min(t for t in rises if t > loop.RELEASE_COMMAND)
+    assert release == pytest.approx(loop.DIVIDER_RELEASE)
+    assert loop.DIVIDER_RELEASE >= 14e-9
+    assert loop.DIVIDER_RELEASE < loop.PHASE_STEP_AT < loop.FIRST_COMPARISON
+    assert loop.FIRST_COMPARISON == pytest.approx(loop.DIVIDER_RELEASE + loop.PERIOD)
+    assert loop.RELEASE_RUN >= loop.FIRST_COMPARISON + 2 * loop.PERIOD
