@@ -3,6 +3,7 @@
 
 import math
 import os
+import resource
 import sys
 import time as clock
 
@@ -22,39 +23,46 @@ CLOCK_PERIOD = PERIOD * 2 / loop.RATIO
 # Exit sequence, source times of the reference and logic pins
 FIRST_EDGE = 1e-9
 ENABLE_AT = 1.5e-9
-WAIT_CYCLES = 8
+WAIT_CYCLES = 7
 RELEASES = 2
 OBSERVE_CYCLES = 2
 CLOCK_SHIFT = CLOCK_PERIOD / 2
 
 # Kick the tank once its tail mirror has settled at slow (about 13 ns)
-KICK_AT = 16e-9
+KICK_AT = 14e-9
 KICK_CURRENT = 3e-3
 KICK_WIDTH = 20e-12
 
+# Take 25 steps a VCO cycle, against the loop bench's 31, to keep within 3 CPU minutes
+EXIT_STEP = 5e-12
+
 # Limits of the run
-RUNNING_SPAN = 6e-9
+# A free-running ILFD sits within 1% of the locked period, so lock is judged against the VCO.
+RUNNING_SPAN = 4e-9
 RUNNING_TOLERANCE = 0.02
+LOCK_TOLERANCE = 0.002
 GRID_TOLERANCE = CLOCK_PERIOD / 4
 
 WAVES = ["v(xana.ref_buf)", "v(xana.ref_int)", "v(xana.fb_int)", "v(xana.div_hold)",
          "v(xana.xclock.div_clk)", "v(xana.xclock.xdiv16.x1.a)", "v(xana.up)", "v(xana.dn)", "v(vctrl)",
-         "v(xana.xfilter.zero)"]
+         "v(xana.xfilter.zero)", "v(clkp)", "v(clkn)", "v(xana.xclock.xdiv16.q1)"]
 
 
 def release_times(releases=RELEASES):
     """(div_rst fall, releasing reference edge, div_rst rise) of each release, in source time.
 
     div_rst falls 1.5 ns ahead of the releasing edge, as it does just after a clk_ctrl edge.
-    The first release is followed for OBSERVE_CYCLES comparisons and each later one for one;
-    div_rst is high for a quarter period between releases.
+    The first release is followed for OBSERVE_CYCLES comparisons and each later one to the end
+    of its first; div_rst is high for a quarter period between releases.
     """
     times = []
     edge = FIRST_EDGE + WAIT_CYCLES * PERIOD
     for index in range(releases):
-        cycles = OBSERVE_CYCLES if index == 0 else 1
-        times.append((edge - PERIOD * 3 / 8, edge, edge + (cycles + 3 / 8) * PERIOD))
-        edge += (cycles + 1) * PERIOD
+        if index == 0:
+            times.append((edge - PERIOD * 3 / 8, edge, edge + (OBSERVE_CYCLES + 3 / 8) * PERIOD))
+        else:
+            times.append((edge - PERIOD * 3 / 8, edge, edge + PERIOD * 3 / 4))
+        edge += (OBSERVE_CYCLES + 1) * PERIOD
     return times
 
 
@@ -93,29 +101,40 @@ def first_edge(reference_edges, feedback_edges, release):
     return fbs[0] - refs[0], refs[0]
 
 
-def capture_wait(clock_edges, armed, feedback, clock_period=CLOCK_PERIOD):
-    """Time from the first stage's release to the div_clk edge whose count made the first feedback edge.
+def capture_wait(clock_edges, armed, first_q1, feedback):
+    """(wait, latency) of the div_clk edge whose count made the first feedback edge.
 
-    armed is where the first stage's input node fell after the release; the edge taken is the
-    first div_clk edge after it. The feedback edge must follow that edge by less than four
-    div_clk periods (four halving stages), or the first edge came from another one.
+    That edge is the last div_clk edge before stage 1's first output edge. The wait runs from
+    armed, where the first stage's input node fell through mid-rail after the release, and may
+    be a little negative where an edge just ahead of that crossing was still taken. The latency
+    runs from the edge to the first feedback edge, which must lie within four div_clk periods
+    (four halving stages).
     """
-    edges = np.asarray([t for t in clock_edges if t > armed])
-    if len(edges) == 0:
-        raise ValueError("no div_clk edge after the release")
-    wait = float(edges[0] - armed)
-    if wait >= clock_period * (1 + RUNNING_TOLERANCE):
-        raise ValueError(f"div_clk waited {wait * 1e12:.0f} ps after the release, more than a period")
-    latency = feedback - edges[0]
-    if not 0 < latency < 4 * clock_period:
+    edges = [t for t in clock_edges if t < first_q1]
+    if not edges:
+        raise ValueError("no div_clk edge before the first stage's first output edge")
+    edge = edges[-1]
+    latency = feedback - edge
+    if not 0 < latency < 4 * CLOCK_PERIOD:
         raise ValueError(f"first feedback edge {latency * 1e12:.0f} ps after the captured div_clk edge")
-    return wait, float(latency)
+    if not -CLOCK_PERIOD / 2 < edge - armed < CLOCK_PERIOD * (1 + RUNNING_TOLERANCE):
+        raise ValueError(f"captured div_clk edge {(edge - armed) * 1e12:.0f} ps from the release")
+    return float(edge - armed), float(latency)
 
 
-def offset_bounds(offset, wait, clock_period=CLOCK_PERIOD):
-    """(earliest, latest) first-edge offset over a whole div_clk period of VCO phase."""
-    early = offset - wait
-    return early, early + clock_period
+def offset_bounds(offsets, waits, clock_period=CLOCK_PERIOD):
+    """(earliest, latest) first-edge offset over a whole div_clk period of VCO phase.
+
+    The first edge comes at a fixed latency after the first div_clk edge past a capture
+    threshold, which lies at or before the smallest wait seen and after the largest wait less a
+    period. Each release's offset less its wait is that corner's latency.
+    """
+    if not offsets or len(offsets) != len(waits):
+        raise ValueError(f"{len(offsets)} offsets and {len(waits)} waits")
+    lowest = max(waits) - clock_period
+    highest = min(waits)
+    bases = [o - w for o, w in zip(offsets, waits)]
+    return min(bases) + lowest, max(bases) + highest + clock_period
 
 
 def check_grid(feedback_edges, release, clock_period=CLOCK_PERIOD, ratio=loop.RATIO // 2):
@@ -140,11 +159,11 @@ def pulse_width(time, value, after, level):
     return float(falls[0] - rises[0])
 
 
-def worst_case(offsets, bounds):
-    """(offset of largest size, earliest bound, latest bound) over the releases."""
-    if not offsets or len(offsets) != len(bounds):
-        raise ValueError(f"{len(offsets)} offsets and {len(bounds)} bounds")
-    return max(offsets, key=abs), min(b[0] for b in bounds), max(b[1] for b in bounds)
+def worst_case(offsets):
+    """The offset of largest size over the releases."""
+    if not offsets:
+        raise ValueError("no release")
+    return max(offsets, key=abs)
 
 
 def read_waves(path):
@@ -166,6 +185,25 @@ def running_period(clock_edges, start, stop):
     if len(inside) < 8:
         raise ValueError(f"{len(inside)} div_clk edges in [{start * 1e9:.1f}, {stop * 1e9:.1f}] ns")
     return (inside[-1] - inside[0]) / (len(inside) - 1)
+
+
+def cpu_seconds():
+    """CPU time of this script and the simulations it ran."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def check_locked(clock_edges, vco_edges, start, stop, clock_period=CLOCK_PERIOD):
+    """div_clk's mean period over [start, stop]; fails unless it runs at half the VCO there."""
+    period = running_period(clock_edges, start, stop)
+    if abs(period - clock_period) > RUNNING_TOLERANCE * clock_period:
+        raise ValueError(f"div_clk period {period * 1e12:.1f} ps, not {clock_period * 1e12:.1f} ps")
+    vco = running_period(vco_edges, start, stop)
+    if abs(period - 2 * vco) > LOCK_TOLERANCE * period:
+        raise ValueError(f"div_clk period {period * 1e12:.2f} ps against a VCO period of {vco * 1e12:.2f} ps: "
+                         f"the ILFD is not locked")
+    return period
 
 
 class StandbyExit(loop.Bench):
@@ -209,7 +247,7 @@ i_kick 0 xana.xclock.vco_p pulse(0 {KICK_CURRENT} {KICK_AT} 10p 10p {KICK_WIDTH}
 set num_threads=1
 set numdgt=12
 save {waves}
-tran 1p {stop} 0 {loop.TRANSISTOR_STEP}
+tran 1p {stop} 0 {EXIT_STEP}
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt {waves}
@@ -235,19 +273,19 @@ wrdata wave.txt {waves}
         edges = {name: measure.crossings(t, data[name], half, "rise") for name in WAVES[:5]}
         holds = measure.crossings(t, data["v(xana.div_hold)"], half, "fall")
         armed = measure.crossings(t, data["v(xana.xclock.xdiv16.x1.a)"], half, "fall")
+        vco_edges = measure.crossings(t, data["v(clkp)"] - data["v(clkn)"], 0.0, "rise")
+        q1_edges = measure.crossings(t, data["v(xana.xclock.xdiv16.q1)"], half, "rise")
 
         figures = {}
-        bounds = []
         offsets = []
+        waits = []
+        periods = []
         for index, (fall, edge, rise) in enumerate(releases):
             # Find the release and the clock running before it
             release = min((h for h in holds if h > fall), default=None)
             if release is None or release > edge + PERIOD / 2:
                 raise ValueError(f"release {index}: div_hold did not fall after {edge * 1e9:.3f} ns")
-            period = running_period(edges["v(xana.xclock.div_clk)"], release - RUNNING_SPAN, release)
-            if abs(period - CLOCK_PERIOD) > RUNNING_TOLERANCE * CLOCK_PERIOD:
-                raise ValueError(f"release {index}: div_clk period {period * 1e12:.1f} ps, "
-                                 f"the ILFD is not locked at the release")
+            period = check_locked(edges["v(xana.xclock.div_clk)"], vco_edges, release - RUNNING_SPAN, release)
 
             # Measure the first edge against the PFD's reference edge
             launch = max(r for r in edges["v(xana.ref_buf)"] if r < release)
@@ -256,11 +294,15 @@ wrdata wave.txt {waves}
             a_fall = min((a for a in armed if a > release), default=None)
             if a_fall is None:
                 raise ValueError(f"release {index}: the first stage never left reset")
-            wait, latency = capture_wait(edges["v(xana.xclock.div_clk)"], a_fall, fb_first, period)
-            early, late = offset_bounds(offset, wait, period)
-            bounds.append((early, late))
+            first_q1 = min((q for q in q1_edges if q > release), default=None)
+            if first_q1 is None:
+                raise ValueError(f"release {index}: stage 1 never toggled")
+            wait, latency = capture_wait(edges["v(xana.xclock.div_clk)"], a_fall, first_q1, fb_first)
             offsets.append(offset)
-            check_grid(edges["v(xana.fb_int)"], release, period)
+            waits.append(wait)
+            periods.append(period)
+            if index == 0:
+                check_grid(edges["v(xana.fb_int)"], release, period)
             tag = f"release{index}"
             figures[f"{tag}_first_edge_ps"] = offset * 1e12
             figures[f"{tag}_wait_ps"] = wait * 1e12
@@ -284,11 +326,11 @@ wrdata wave.txt {waves}
                 fbs = [f for f in edges["v(xana.fb_int)"] if f > release][:2]
                 figures["first_gap_error_ps"] = (fbs[1] - fbs[0] - loop.RATIO // 2 * period) * 1e12
             print(f"standby: release {index} at {release * 1e9:.3f} ns, first edge {offset * 1e12:.0f} ps, "
-                  f"div_clk wait {wait * 1e12:.0f} ps, over a whole period {early * 1e12:.0f} to "
-                  f"{late * 1e12:.0f} ps", file=sys.stderr, flush=True)
+                  f"div_clk wait {wait * 1e12:.0f} ps", file=sys.stderr, flush=True)
 
         # Take the worst release and the worst over the VCO phase
-        worst, early, late = worst_case(offsets, bounds)
+        worst = worst_case(offsets)
+        early, late = offset_bounds(offsets, waits, max(periods))
         bound = max(abs(early), abs(late))
         figures.update({
             "first_edge_ps": worst * 1e12,
@@ -298,7 +340,8 @@ wrdata wave.txt {waves}
             "first_edge_bound_rad": bound / PERIOD * 2 * math.pi,
             "band": band,
             "vctrl_preset_v": vctrl,
-            "cpu_s": clock.time() - started,
+            "cpu_s": cpu_seconds(),
+            "wall_s": clock.time() - started,
         })
         for key, value in figures.items():
             print(f"{key} = {value:.6g}")

@@ -50,50 +50,60 @@ def clock(start, stop, period=250 * PS):
 
 
 def test_capture_wait_and_latency():
-    wait, latency = bench.capture_wait(clock(12 * NS, 20 * NS), 12.43 * NS, 12.845 * NS)
+    wait, latency = bench.capture_wait(clock(12 * NS, 20 * NS), 12.43 * NS, 12.58 * NS, 12.845 * NS)
     assert wait == pytest.approx(70 * PS)
     assert latency == pytest.approx(345 * PS)
 
 
-def test_capture_wait_on_a_stopped_clock_fails():
+def test_capture_just_ahead_of_the_release_crossing():
+    # An edge 10 ps before node a crossed mid-rail was still taken
+    wait, latency = bench.capture_wait(clock(12 * NS, 20 * NS), 12.51 * NS, 12.58 * NS, 12.845 * NS)
+    assert wait == pytest.approx(-10 * PS)
+    assert latency == pytest.approx(345 * PS)
+
+
+def test_capture_wait_without_a_clock_fails():
     with pytest.raises(ValueError):
-        bench.capture_wait([], 12.43 * NS, 12.845 * NS)
+        bench.capture_wait([], 12.43 * NS, 12.58 * NS, 12.845 * NS)
     with pytest.raises(ValueError):
-        bench.capture_wait(clock(12 * NS, 20 * NS, 1 * NS), 12.1 * NS, 13.3 * NS)
+        bench.capture_wait(clock(12 * NS, 20 * NS, 1 * NS), 12.1 * NS, 14.08 * NS, 14.3 * NS)
 
 
 def test_capture_wait_refuses_a_feedback_from_another_edge():
     # 1.2 ns after the edge is more than four halving stages
     with pytest.raises(ValueError):
-        bench.capture_wait(clock(12 * NS, 20 * NS), 12.43 * NS, 13.70 * NS)
+        bench.capture_wait(clock(12 * NS, 20 * NS), 12.43 * NS, 12.58 * NS, 13.70 * NS)
     with pytest.raises(ValueError):
-        bench.capture_wait(clock(12 * NS, 20 * NS), 12.43 * NS, 12.40 * NS)
+        bench.capture_wait(clock(12 * NS, 20 * NS), 12.43 * NS, 12.58 * NS, 12.40 * NS)
 
 
 def test_offset_bounds_over_a_clock_period():
-    early, late = bench.offset_bounds(75 * PS, 177 * PS, 250 * PS)
-    assert early == pytest.approx(-102 * PS)
-    assert late == pytest.approx(148 * PS)
-    early, late = bench.offset_bounds(-134 * PS, 8 * PS, 250 * PS)
-    assert early == pytest.approx(-142 * PS)
-    assert late == pytest.approx(108 * PS)
+    # Threshold between 177 - 250 and 64 ps; latencies -102 and -106 ps
+    for order in (1, -1):
+        early, late = bench.offset_bounds([75 * PS, -42 * PS][::order], [177 * PS, 64 * PS][::order], 250 * PS)
+        assert early == pytest.approx(-179 * PS)
+        assert late == pytest.approx(212 * PS)
+
+
+def test_offset_bounds_of_one_release_span_two_periods():
+    early, late = bench.offset_bounds([75 * PS], [177 * PS], 250 * PS)
+    assert early == pytest.approx(-175 * PS)
+    assert late == pytest.approx(325 * PS)
+
+
+def test_offset_bounds_refuse_missing_releases():
+    with pytest.raises(ValueError):
+        bench.offset_bounds([], [], 250 * PS)
+    with pytest.raises(ValueError):
+        bench.offset_bounds([75 * PS], [], 250 * PS)
 
 
 def test_worst_case_in_both_orders():
-    offsets = [75 * PS, -134 * PS]
-    bounds = [(-102 * PS, 148 * PS), (-157 * PS, 93 * PS)]
-    for order in (1, -1):
-        worst, early, late = bench.worst_case(offsets[::order], bounds[::order])
-        assert worst == pytest.approx(-134 * PS)
-        assert early == pytest.approx(-157 * PS)
-        assert late == pytest.approx(148 * PS)
-
-
-def test_worst_case_refuses_missing_releases():
+    assert bench.worst_case([75 * PS, -134 * PS]) == pytest.approx(-134 * PS)
+    assert bench.worst_case([-134 * PS, 75 * PS]) == pytest.approx(-134 * PS)
+    assert bench.worst_case([-75 * PS, 134 * PS]) == pytest.approx(134 * PS)
     with pytest.raises(ValueError):
-        bench.worst_case([], [])
-    with pytest.raises(ValueError):
-        bench.worst_case([75 * PS], [])
+        bench.worst_case([])
 
 
 def test_grid_of_sixteen_periods():
@@ -150,6 +160,8 @@ def test_release_times_leave_div_rst_high_between_releases():
     (fall0, edge0, rise0), (fall1, edge1, rise1) = times
     assert fall0 < edge0 < rise0 < fall1 < edge1 < rise1
     assert edge1 - edge0 == pytest.approx((bench.OBSERVE_CYCLES + 1) * bench.PERIOD)
+    assert rise0 - edge0 > bench.OBSERVE_CYCLES * bench.PERIOD + 1.2e-9
+    assert rise1 - edge1 > 2.5e-9
     assert (edge0 - bench.FIRST_EDGE) / bench.PERIOD == pytest.approx(bench.WAIT_CYCLES)
 
 
@@ -163,3 +175,18 @@ def test_wave_file_without_a_wave_fails():
         bench.read_waves(os.path.join(CASES, "standby_missing_wave.txt"))
     with pytest.raises(ValueError):
         bench.read_waves(os.path.join(CASES, "no_such_file.txt"))
+
+
+def test_locked_divider_clock():
+    period = bench.check_locked(clock(20 * NS, 30 * NS), clock(20 * NS, 30 * NS, 125 * PS), 25 * NS, 29 * NS)
+    assert period == pytest.approx(250 * PS)
+
+
+def test_free_running_divider_clock_fails():
+    # ILFD running at 4.03 GHz on its own while the VCO runs at 8.0 GHz
+    with pytest.raises(ValueError):
+        bench.check_locked(clock(20 * NS, 30 * NS, 248 * PS), clock(20 * NS, 30 * NS, 125 * PS), 25 * NS, 29 * NS)
+    with pytest.raises(ValueError):
+        bench.check_locked(clock(20 * NS, 30 * NS, 300 * PS), clock(20 * NS, 30 * NS, 150 * PS), 25 * NS, 29 * NS)
+    with pytest.raises(ValueError):
+        bench.check_locked(clock(20 * NS, 30 * NS), [], 25 * NS, 29 * NS)
