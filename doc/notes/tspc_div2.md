@@ -53,6 +53,20 @@ benches/div16.sp drives div16 through 150 Ohm with 30 ps edges at 4.2 GHz and lo
 
 The first stage toggles at 5.0 GHz at the slow corner, 19% above the 4.2 GHz it must reach. Stages 2 to 4 are slower than stage 1 because each drives a whole stage's clock input, where stage 1's clock comes from a stiff source; stage 4 also drives the loads. Delays are measured at mid-rail between matching rising edges in steady state, 32 clock cycles after release. The input capacitance is the charge that the clock source delivers over one rising half period, divided by vdd: it is the load that ilfd_buf sees, the 2 fF wire estimate included.
 
+## First edge after release
+
+In curlew_analog div16 leaves reset on a reference edge while div_clk runs free, so the first q1 edge comes on whichever div_clk edge first follows the release. When rst falls, M6 turns on and node a of stage 1 falls through M5 whatever clk is doing; the first rising clk edge after a has fallen then sends q1 high. The standby exit bench (benches/standby_exit.py, see the note on the standby exit) reads where a falls through mid-rail. Its releases caught div_clk edges from 3 ps to 187 ps after that crossing, and every first div16 edge it checked lay within a quarter div_clk period of the divider's grid, so no race between the reset and the first clock edges was seen.
+
+| Figure, from the standby exit bench on e6e39c0 | typ | slow | fast |
+|---|---|---|---|
+| releasing reference edge to node a of stage 1 falling (ps) | 362 | 494 | 258 |
+| captured div_clk edge to the first div16 edge (ps) | 379 | 535 | 276 |
+| first div16 interval minus 16 div_clk periods (ps) | +20 | +12 | +19 |
+
+At typ that release took a div_clk edge only 3 ps after a crossed mid-rail, and the first div16 edge came 379 ps after it; in an earlier run whose capture was 177 ps clear it came after 345 ps. A near capture resolves more slowly, as in any flip-flop, which moves the first edge later. The steady clk-to-q in the table above is 381 ps at typ.
+
+The first edge of the loop bench's release run at slow came 0.5 ns off the divider's grid. That run released div16 9 ns after everything started, and at slow ilfd_buf's output only starts toggling after about 9.5 ns, so div_clk was not yet running; it is not a fault of this cell. The loop bench now releases at 17 ns.
+
 ## Runs
 
 | Run | Corner | Length | Transistors | CPU time |
