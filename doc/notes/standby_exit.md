@@ -93,6 +93,23 @@ The first up pulse less the first dn pulse exceeds the offset by 20 to 42 ps, th
 
 Not run: a 240 MHz reference, phases other than the two, a standby shorter than the pump's settling, the VCO starting from noise alone.
 
+## Effect on the loop bench
+
+The loop bench ran once at each corner with this release path and its release at 17 ns, `signoff sim signoff/curlew.toml loop --corner CORNER`, on the schematics, commit 8950607 (its figures before the change, from the CI run of e3ecfe9, in brackets).
+
+| Figure | typ | slow | fast | Row |
+|---|---|---|---|---|
+| first edges after the release (ns) | 17.873, 21.900, 25.899 | 18.325, 22.347, 26.341 | 17.735, 21.754, 25.748 | |
+| first error (ps, 318 wanted) | 318.3 | 318.3 | 318.3 | within 32 |
+| wander (ps) | 5.49 (2.98) | 6.18 (3.13) | 7.09 (5.72) | at most 10 |
+| frequency error (ppm) | 39.3 (35.9) | 39.4 (36.0) | 74.3 (72.7) | at most 100 |
+| static offset (ps) | -95.8 (-77.1) | -142.7 (-117.1) | -64.6 (-51.8) | |
+| power (mW) | 13.91 (13.86) | 10.94 (10.89) | 17.62 (17.56) | at most 35 at typ |
+| swing (V ppd) | 0.918 (0.918) | 0.691 (0.691) | 1.060 (1.060) | at least 0.6 |
+| whole bench (s) | 1390 | 1214 | 1464 | |
+
+Every row is still met, but the wander rose by 1.4 to 3.1 ps. At fast the PFD's reference periods over the last 20 cycles alternate by plus and minus 3.9 ps, and the offsets by about 2.4 ps: clk_ctrl's halving stage, whose clock load changes with its state, now hangs on ref_buf ahead of the delay, so every other reference edge at the PFD comes late. Driving clk_ctrl from its own inverter off ref_b should remove it; that has not been tried or run.
+
 ## Run cost
 
 The exit run holds 570 transistors (the loop bench's 546, less the 36 of the PFD's old release flop and inverter, plus the 60 of the fifteen buffers) and the two coil models. Each corner runs the loop bench's probes (four band probes, four tuning points and a check, each 8.5 ns of the clock path at 4 ps) and then one exit run of 44 ns at a 5 ps largest step.
