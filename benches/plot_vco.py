@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """VCO tuning-curve plot."""
 import os
-import re
 import sys
 import time
 
@@ -10,56 +9,48 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-VCTRL = {"lo": 0.3, "mid": 0.6, "hi": 0.9}
-USAGE = """usage: python3 benches/plot_vco.py OUT.png CORNER=LOG [CORNER=LOG ...]
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import vco_post  # noqa: E402
 
-Each LOG is a vco bench run log, as `signoff sim signoff/curlew.toml vco --corner CORNER`
-leaves it in build/signoff/curlew.sim.vco/spec/vco/CORNER/run.log. The plot's footnote
-names the logs and their times, so the figure says which runs made it."""
-LINE = re.compile(r"^f_b(\d+)_(lo|mid|hi)_ghz = ([0-9.eE+-]+)\s*$")
+USAGE = """usage: python3 benches/plot_vco.py OUT.png LABEL CORNER=TABLE [CORNER=TABLE ...]
 
-
-def read_bands(path):
-    """Return {band: {point: GHz}} from a vco bench log; fail on a short or garbled log."""
-    bands = {}
-    with open(path) as log:
-        for line in log:
-            match = LINE.match(line)
-            if match:
-                band, point, value = int(match.group(1)), match.group(2), float(match.group(3))
-                bands.setdefault(band, {})[point] = value
-    if sorted(bands) != list(range(16)) or any(len(points) != 3 for points in bands.values()):
-        raise SystemExit(f"error: {path} lacks the 48 band figures (did the run oscillate?)")
-    return bands
+Each TABLE is the vco_table.txt that a vco bench run leaves in its run folder, as
+`signoff sim benches/vco.toml vco --corner CORNER` leaves it in
+build/signoff/vco.sim.vco/spec/vco/CORNER/vco_table.txt. LABEL names the commit or
+working tree that the runs came from; the footnote names it with the tables and their times."""
 
 
 def main(argv):
-    if len(argv) < 3:
+    if len(argv) < 4:
         raise SystemExit(USAGE)
-    out = argv[1]
-    runs = [arg.split("=", 1) for arg in argv[2:]]
-    figure, axes = plt.subplots(1, len(runs), figsize=(5 * len(runs), 5), sharey=True, squeeze=False)
+    out, label = argv[1], argv[2]
+    runs = [arg.split("=", 1) for arg in argv[3:]]
+    figure, axes = plt.subplots(1, len(runs), figsize=(3.2 * len(runs), 3.4), sharey=True, squeeze=False)
     for axis, (corner, path) in zip(axes[0], runs):
         print(f"reading {corner}: {path}")
-        bands = read_bands(path)
-        # draw each band
-        for band in range(16):
-            points = ["lo", "mid", "hi"]
-            axis.plot([VCTRL[p] for p in points], [bands[band][p] for p in points], marker="o", markersize=3,
-                      color=plt.cm.viridis(band / 15))
+        try:
+            rows, _ = vco_post.read_table(path)
+            low, high = vco_post.band_edges(rows)
+        except vco_post.BenchError as error:
+            raise SystemExit(f"error: {error}")
+        # draw each band between its two measured points
+        for band in range(vco_post.BANDS):
+            axis.plot([vco_post.LOW_VCTRL, vco_post.HIGH_VCTRL], [low[band], high[band]], marker="o", markersize=2,
+                      linewidth=0.8, color=plt.cm.viridis(band / 15))
         # mark the output range
-        for limit in (7.68, 8.0):
-            axis.axhline(limit, color="black", linestyle="--", linewidth=0.8)
-        axis.set_title(f"{corner}")
-        axis.set_xlabel("vctrl (V)")
+        for limit in vco_post.OUTPUT_RANGE_GHZ:
+            axis.axhline(limit, color="black", linestyle="--", linewidth=0.6)
+        axis.set_title(corner, fontsize=9)
+        axis.set_xlabel("vctrl (V)", fontsize=8)
+        axis.tick_params(labelsize=7)
         axis.grid(True, linewidth=0.3)
-    axes[0][0].set_ylabel("frequency (GHz), band 0 (dark) to 15 (light)")
+    axes[0][0].set_ylabel("GHz, band 0 (dark) to 15 (light)", fontsize=8)
     stamp = lambda path: time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime(os.path.getmtime(path)))
-    sources = "; ".join(f"{corner}: {path} ({stamp(path)})" for corner, path in runs)
-    figure.suptitle("vco_core with coil_vco and cml_buf, schematic, vco bench", fontsize=10)
-    figure.text(0.01, 0.01, f"made by benches/plot_vco.py from the vco bench run logs of {sources}", fontsize=6)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(out, dpi=120)
+    sources = "; ".join(f"{corner} {stamp(path)}" for corner, path in runs)
+    figure.suptitle("VCO bands from the vco bench (schematic, whole clock path, bias_cgm)", fontsize=8)
+    figure.text(0.01, 0.01, f"benches/plot_vco.py, {label}, runs of {sources}", fontsize=5)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(out, dpi=90)
     print(f"wrote {out}")
 
 

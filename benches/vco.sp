@@ -1,17 +1,19 @@
-VCO bench: band coverage, overlap and gain
+VCO bench: bands, gain, swing and device voltages
 
-* split the supplies to read each block's current
-vddv vdd_vco 0 {vdd}
-vddb vdd_buf 0 {vdd}
-vddi vdd_bias 0 {vdd}
+* Take the clock path as the loop has it: VCO, output buffer, ILFD, its buffer and div16
+.include $ROOT/spice/div16.spice
+.include $ROOT/spice/curlew_clock.spice
 
-* stand in for the bias_cgm outputs ivr_vco and ivr_out
-ivco vdd_bias ivr_vco dc 50u
-ibuf vdd_bias ivr_buf dc 50u
+* Feed the supply and the V/R bias
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+xbias vdd 0 en nbias pbias ivr_vco ivr_div ivr_cp ivr_out bias_cgm
 
-* drive enable, band bits and vctrl through source resistors
-ven en_s 0 {vdd}
-ren en_s en 1k
+* Enable the clock path apart from the bias, for the start-up run
+ven_clk en_clk_s 0 pwl(0 {vdd} 1u {vdd})
+ren_clk en_clk_s en_clk 1k
+
+* Drive the band bits and the divider code through 1 kOhm, as the logic does
 vb3 b3_s 0 0
 rb3 b3_s band3 1k
 vb2 b2_s 0 0
@@ -20,83 +22,79 @@ vb1 b1_s 0 0
 rb1 b1_s band1 1k
 vb0 b0_s 0 0
 rb0 b0_s band0 1k
-vctl vctrl_s 0 0.3
-rctl vctrl_s vctrl 1k
-* stand in for the loop filter's C2
-cctl vctrl 0 0.5p
-
-* load the oscillator with the output buffer, 150 fF a side
-xvco vdd_vco 0 en vctrl band3 band2 band1 band0 outp outn ivr_vco vco_core
-xl outp outn vdd_vco coil_vco
-xbuf vdd_buf 0 en outp outn clkp clkn ivr_buf cml_buf
-cclkp clkp 0 150f
-cclkn clkn 0 150f
-
-* load the tank with the divider and its buffer, as in the loop
-vddd vdd_div 0 {vdd}
-* stand in for the bias_cgm output ivr_div
-idiv ivr_div 0 dc 50u
 vd1 d1_s 0 0
 rd1 d1_s div_band1 1k
 vd0 d0_s 0 0
 rd0 d0_s div_band0 1k
-xdiv vdd_div 0 en outp outn div_p div_n div_ct div_band1 div_band0 ivr_div ilfd_core
-xldiv div_p div_n div_ct coil_ilfd
-xdivbuf vdd_div 0 en div_p div_n div_clk ilfd_buf
-* stand in for the clock input of div16
-cdivclk div_clk 0 11f
 
-* kick the tank: 40 mV across the coil starts about 13 mA in it
-.ic v(outp)={vdd+0.02} v(outn)={vdd-0.02}
+* Drive vctrl in steps; 0.5 pF stands in for the loop filter's C2
+vctl vctrl_s 0 pwl(0 0.3 1u 0.3)
+rctl vctrl_s vctrl 100
+cctl vctrl 0 0.5p
 
-.option method=trap
+* Load the outputs as the loop does: 150 fF a side, div16 driving 5 fF
+xclock vdd 0 en_clk en_clk en_clk vctrl band3 band2 band1 band0 div_band1 div_band0 0
++ ivr_vco ivr_div ivr_out clkp clkn fb curlew_clock
+cclkp clkp 0 150f
+cclkn clkn 0 150f
+cfb fb 0 5f
+
+* Ring the tank as the loop bench does: 40 mV across the coil starts about 13 mA in it
+* Preset the tail gate near its regulated value (a line through the three corners' settled values),
+* so that the first nanoseconds hold no start from full tail current; the start-up run covers the start from rest
+.ic v(xclock.vco_p)={vdd+0.02} v(xclock.vco_n)={vdd-0.02} v(xclock.xvco.tg)={1.675-0.917*vdd}
+
+* The varactor gates need source stepping for the operating point; gmin stepping only fails first
+.option klu gminsteps=0 method=trap reltol=2e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15
 .csparam vsup={vdd}
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
 
-* read the supply for this corner
-let vmid = 0.5*vsup
-
-* set the run: 1.5 ns start-up, then 40 cycles, 2 ps steps
-let tstart = 1.5n
-let tstop = 7.7n
+* Set the run: 2.5 ps steps (50 a cycle at 8 GHz), 40 cycles a point after 2.5 ns
+let step = 2.5e-12
 let cycles = 40
-let vlist = vector(3)
-let vlist[0] = 0.3
-let vlist[1] = 0.6
-let vlist[2] = 0.9
-let freq = vector(48)*0
-let side = vector(48)*0
-let bufpp = vector(48)*0
-let ok = vector(1) + 1
-let kf = vector(2)*0
-let ivco = vector(1)*0
-let ibuf = vector(1)*0
-let flo = vector(16)*0
-let fhi = vector(16)*0
-let overlap = vector(15)*0
+let settle = 2.5n
+let vmid = 0.5*vsup
+let ok = 1
+let f_prev = vector(2)
+let f_prev[0] = 6.4e9
+let f_prev[1] = 6.4e9
+let swing_best = 0
+let best_band = 15
+let best_vctrl = 0.9
+echo "# vco bench: one row a point; times in s, voltages in V, frequency in GHz" > vco_table.txt
+echo "# band point vctrl freq_ghz t_first t_last vp_max vp_min vn_max vn_min buf_min_vppd" >> vco_table.txt
 
-* sweep bands 0 to 15 at each vctrl
+* Sweep bands 0 to 15 at 0.3 and 0.9 V, and band 8 also at vmid -+ 0.1 V, each point from its operating point
 let b = 0
 while b < 16
-  let bit3 = floor(b/8)
-  let bit2 = floor(b/4) - 2*floor(b/8)
-  let bit1 = floor(b/2) - 2*floor(b/4)
-  let bit0 = b - 2*floor(b/2)
-  let j = 0
-  while j < 3
-    let k = 3*b + j
-    let vc = vlist[j]
+  let npoints = 2
+  if b = 8
+    let npoints = 4
+  end
+  let vlist = vector(4)
+  let vlist[0] = 0.3
+  let vlist[1] = 0.9
+  let vlist[2] = vmid - 0.1
+  let vlist[3] = vmid + 0.1
+  let p = 0
+  while p < npoints
+    let bit3 = floor(b/8)
+    let bit2 = floor(b/4) - 2*floor(b/8)
+    let bit1 = floor(b/2) - 2*floor(b/4)
+    let bit0 = b - 2*floor(b/2)
     let v3 = bit3*vsup
     let v2 = bit2*vsup
     let v1 = bit1*vsup
     let v0 = bit0*vsup
-    alter vctl dc = $&vc
     alter vb3 dc = $&v3
     alter vb2 dc = $&v2
     alter vb1 dc = $&v1
     alter vb0 dc = $&v0
-    * set the divider code from the map() reset table
+    * set the divider code from the logic's reset map
     let dcode = 0
     if b < 13
       let dcode = 1
@@ -111,149 +109,114 @@ while b < 16
     let d0 = (dcode - 2*floor(dcode/2))*vsup
     alter vd1 dc = $&d1
     alter vd0 dc = $&d0
-    tran 1p $&tstop 0 2p
-    let vd = v(outp)-v(outn)
-    let vb = v(clkp)-v(clkn)
-    * mark the crossings missing until measured
+    let vc = vlist[p]
+    alter @vctl[pwl] = [ 0 $&vc 1u $&vc ]
+    * run 41.5 cycles past the settling at 95% of the band below
+    let guess = f_prev[0]
+    if p = 1
+      let guess = f_prev[1]
+    end
+    let tstop = settle + (cycles + 1.5)/(0.95*guess)
+    tran $&step $&tstop 0 $&step
+    let vd = v(xclock.vco_p) - v(xclock.vco_n)
+    let vbuf = v(clkp) - v(clkn)
+    set bandname = "$&b"
+    set pointname = "$&p"
     let m_t1 = -1
     let m_t2 = -1
-    meas tran m_t1 when vd=0 rise=1 td=$&tstart
-    meas tran m_t2 when vd=0 rise=41 td=$&tstart
-    set bandname = "$&b"
+    meas tran m_t1 when vd=0 rise=1 td=$&settle
+    meas tran m_t2 when vd=0 rise=41 td=$&settle
+    let good = 0
     if m_t1 > 0
       if m_t2 > m_t1
-        meas tran m_dtop max vd from=$&m_t1 to=$&m_t2
-        meas tran m_dbottom min vd from=$&m_t1 to=$&m_t2
-        meas tran m_ptop max v(outp) from=$&m_t1 to=$&m_t2
-        meas tran m_pbottom min v(outp) from=$&m_t1 to=$&m_t2
-        meas tran m_btop max vb from=$&m_t1 to=$&m_t2
-        meas tran m_bbottom min vb from=$&m_t1 to=$&m_t2
-        let swing = m_dtop - m_dbottom
-        let freq[k] = cycles/(m_t2 - m_t1)/1e9
-        let side[k] = 0.5*(m_ptop - m_pbottom)
-        let bufpp[k] = m_btop - m_bbottom
-        * require a full-size oscillation, not a decaying kick
-        if swing < 0.3
-          let ok[0] = 0
-          echo "error: band {$bandname} did not oscillate, $&swing V peak to peak"
+        let good = 1
+      end
+    end
+    if good = 1
+      meas tran m_pmax max v(xclock.vco_p) from=$&m_t1 to=$&m_t2
+      meas tran m_pmin min v(xclock.vco_p) from=$&m_t1 to=$&m_t2
+      meas tran m_nmax max v(xclock.vco_n) from=$&m_t1 to=$&m_t2
+      meas tran m_nmin min v(xclock.vco_n) from=$&m_t1 to=$&m_t2
+      let f = cycles/(m_t2 - m_t1)/1e9
+      * take the buffer's worst cycle
+      let buf_min = 10
+      let c = 1
+      let c_start = m_t1
+      while c <= cycles
+        let c_rise = c + 1
+        meas tran c_stop when vd=0 rise=$&c_rise td=$&settle
+        meas tran c_top max vbuf from=$&c_start to=$&c_stop
+        meas tran c_bottom min vbuf from=$&c_start to=$&c_stop
+        if c_top - c_bottom < buf_min
+          let buf_min = c_top - c_bottom
         end
-        * read supply currents on the middle band at vmid
-        if k = 25
-          meas tran m_ivco avg i(vddv) from=$&m_t1 to=$&m_t2
-          meas tran m_ibuf avg i(vddb) from=$&m_t1 to=$&m_t2
-          let ivco[0] = -1000*m_ivco
-          let ibuf[0] = -1000*m_ibuf
-        end
-      else
-        let ok[0] = 0
-        echo "error: band {$bandname} did not oscillate, too few crossings"
+        let c_start = c_stop
+        let c = c + 1
+      end
+      echo "$&b $&p $&vc $&f $&m_t1 $&m_t2 $&m_pmax $&m_pmin $&m_nmax $&m_nmin $&buf_min" >> vco_table.txt
+      * keep the guess for the next band, and the point with the most swing
+      if p < 2
+        let f_prev[p] = f*1e9
+      end
+      let swing = 0.5*(m_pmax - m_pmin)
+      if swing > swing_best
+        let swing_best = swing
+        let best_band = b
+        let best_vctrl = vc
       end
     else
-      let ok[0] = 0
-      echo "error: band {$bandname} did not oscillate, no crossing"
+      let ok = 0
+      echo "error: band {$bandname} at vctrl $&vc V gave too few crossings"
     end
-    let j = j + 1
+    * keep the terminal voltages of every VCO and buffer device for the post script
+    wrdata nodes_b{$bandname}_p{$pointname}.txt v(vdd) v(vctrl) v(band3) v(band2) v(band1) v(band0) v(en_clk) v(ivr_vco) v(ivr_out) v(clkp) v(clkn) v(xclock.vco_p) v(xclock.vco_n) v(xclock.xvco.tail) v(xclock.xvco.tg) v(xclock.xvco.enb) v(xclock.xvco.pk) v(xclock.xvco.pkl) v(xclock.xvco.ref) v(xclock.xvco.cs) v(xclock.xvco.bp0) v(xclock.xvco.bn0) v(xclock.xvco.bp1) v(xclock.xvco.bn1) v(xclock.xvco.bp2) v(xclock.xvco.bn2) v(xclock.xvco.bp3) v(xclock.xvco.bn3) v(xclock.xvco.bandb0) v(xclock.xvco.bandb1) v(xclock.xvco.bandb2) v(xclock.xvco.bandb3) v(xclock.xvco.gp0) v(xclock.xvco.gn0) v(xclock.xvco.gp1) v(xclock.xvco.gn1) v(xclock.xvco.gp2) v(xclock.xvco.gn2) v(xclock.xvco.vb1) v(xclock.xvco.vb2) v(xclock.xvco.lad) v(xclock.xout.gp) v(xclock.xout.gn) v(xclock.xout.tail) v(xclock.xout.enb) v(xclock.xout.vbg) v(xclock.xout.lad)
+    destroy all
+    reset
+    let p = p + 1
   end
   let b = b + 1
 end
 
-* measure the gain on band 8 at vmid +- 0.1 V
-let j = 0
-while j < 2
-  let vc = vmid - 0.1 + 0.2*j
-  alter vctl dc = $&vc
-  alter vb3 dc = $&vsup
-  alter vb2 dc = 0
-  alter vb1 dc = 0
-  alter vb0 dc = 0
-  alter vd1 dc = $&vsup
-  alter vd0 dc = 0
-  tran 1p $&tstop 0 2p
-  let vd = v(outp)-v(outn)
-  let m_t1 = -1
-  let m_t2 = -1
-  meas tran m_t1 when vd=0 rise=1 td=$&tstart
-  meas tran m_t2 when vd=0 rise=41 td=$&tstart
-  if m_t1 > 0
-    if m_t2 > m_t1
-      meas tran m_dtop max vd from=$&m_t1 to=$&m_t2
-      meas tran m_dbottom min vd from=$&m_t1 to=$&m_t2
-      let swing = m_dtop - m_dbottom
-      if swing < 0.3
-        let ok[0] = 0
-        echo "error: band 8 did not oscillate at vmid"
-      end
-      let kf[j] = cycles/(m_t2 - m_t1)/1e9
-    else
-      let ok[0] = 0
-      echo "error: band 8 did not oscillate at vmid, too few crossings"
-    end
-  else
-    let ok[0] = 0
-    echo "error: band 8 did not oscillate at vmid, no crossing"
-  end
-  let j = j + 1
+* Start the clock path from rest at the point with the most swing
+set bandname = "$&best_band"
+echo "# start-up: band {$bandname} at vctrl $&best_vctrl V, clock path enabled at 3 ns, after the preset tail gate has discharged" >> vco_table.txt
+let b = best_band
+let v3 = floor(b/8)*vsup
+let v2 = (floor(b/4) - 2*floor(b/8))*vsup
+let v1 = (floor(b/2) - 2*floor(b/4))*vsup
+let v0 = (b - 2*floor(b/2))*vsup
+alter vb3 dc = $&v3
+alter vb2 dc = $&v2
+alter vb1 dc = $&v1
+alter vb0 dc = $&v0
+let dcode = 0
+if b < 13
+  let dcode = 1
 end
+if b < 10
+  let dcode = 2
+end
+if b < 6
+  let dcode = 3
+end
+let d1 = floor(dcode/2)*vsup
+let d0 = (dcode - 2*floor(dcode/2))*vsup
+alter vd1 dc = $&d1
+alter vd0 dc = $&d0
+alter @vctl[pwl] = [ 0 $&best_vctrl 1u $&best_vctrl ]
+alter @ven_clk[pwl] = [ 0 0 3n 0 3.05n $&vsup 1u $&vsup ]
+let t_startup = 22n
+tran $&step $&t_startup 0 $&step
+meas tran s_peak max v(xclock.vco_p)
+echo "startup $&b $&best_vctrl $&s_peak" >> vco_table.txt
+wrdata nodes_startup.txt v(vdd) v(vctrl) v(band3) v(band2) v(band1) v(band0) v(en_clk) v(ivr_vco) v(ivr_out) v(clkp) v(clkn) v(xclock.vco_p) v(xclock.vco_n) v(xclock.xvco.tail) v(xclock.xvco.tg) v(xclock.xvco.enb) v(xclock.xvco.pk) v(xclock.xvco.pkl) v(xclock.xvco.ref) v(xclock.xvco.cs) v(xclock.xvco.bp0) v(xclock.xvco.bn0) v(xclock.xvco.bp1) v(xclock.xvco.bn1) v(xclock.xvco.bp2) v(xclock.xvco.bn2) v(xclock.xvco.bp3) v(xclock.xvco.bn3) v(xclock.xvco.bandb0) v(xclock.xvco.bandb1) v(xclock.xvco.bandb2) v(xclock.xvco.bandb3) v(xclock.xvco.gp0) v(xclock.xvco.gn0) v(xclock.xvco.gp1) v(xclock.xvco.gn1) v(xclock.xvco.gp2) v(xclock.xvco.gn2) v(xclock.xvco.vb1) v(xclock.xvco.vb2) v(xclock.xvco.lad) v(xclock.xout.gp) v(xclock.xout.gn) v(xclock.xout.tail) v(xclock.xout.enb) v(xclock.xout.vbg) v(xclock.xout.lad)
 
-* collect the figures
-let b = 0
-while b < 16
-  let flo[b] = freq[3*b]
-  let fhi[b] = freq[3*b + 2]
-  let b = b + 1
-end
-let b = 0
-while b < 15
-  let step = 0.5*(flo[b + 1] - flo[b] + fhi[b + 1] - fhi[b])
-  let overlap[b] = 100*(fhi[b] - flo[b + 1])/step
-  * a band that does not step up has no overlap to claim
-  if step <= 0
-    let overlap[b] = -100
-  end
-  let b = b + 1
-end
-let f_low = vecmin(freq)
-let f_high = vecmax(freq)
-let overlap_min = vecmin(overlap)
-let kvco = 1000*(kf[1] - kf[0])/0.2
-let side_max = vecmax(side)
-let side_min = vecmin(side)
-let buf_min = vecmin(bufpp)
-let stepsum = 0
-let b = 0
-while b < 15
-  let stepsum = stepsum + 0.5*(flo[b + 1] - flo[b] + fhi[b + 1] - fhi[b])
-  let b = b + 1
-end
-let step_mean = 1000*stepsum/15
-let span_mean = 1000*mean(fhi - flo)
-
-* print the figures only when every run oscillated
+* Mark the table complete only when every point oscillated
 if ok = 1
-  let b = 0
-  while b < 16
-    set bandname = "$&b"
-    let x = freq[3*b]
-    echo "f_b{$bandname}_lo_ghz = $&x"
-    let x = freq[3*b + 1]
-    echo "f_b{$bandname}_mid_ghz = $&x"
-    let x = freq[3*b + 2]
-    echo "f_b{$bandname}_hi_ghz = $&x"
-    let b = b + 1
-  end
-  echo "f_low_ghz = $&f_low"
-  echo "f_high_ghz = $&f_high"
-  echo "overlap_min_pct = $&overlap_min"
-  echo "band_step_mean_mhz = $&step_mean"
-  echo "tuning_span_mean_mhz = $&span_mean"
-  echo "kvco_mid_mhz_per_v = $&kvco"
-  echo "swing_side_max_v = $&side_max"
-  echo "swing_side_min_v = $&side_min"
-  echo "buf_swing_min_vppd = $&buf_min"
-  echo "vco_current_ma = $&ivco"
-  echo "buf_current_ma = $&ibuf"
+  echo "# end" >> vco_table.txt
 else
-  echo "error: the oscillator failed to start, no figures printed"
+  echo "error: some points gave too few crossings; the table is incomplete"
 end
+rusage totalcputime
 .endc
 .end

@@ -23,38 +23,38 @@ C {lab_pin.sym} 520 130 0 0 {name=l4 sig_type=std_logic lab=gn}
 T {input coupling, 216 fF: about 5x the pair's gate} 560 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 840 100 0 0 {name=R1 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 70 0 0 {name=l5 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 840 130 0 0 {name=l6 sig_type=std_logic lab=vdd}
-T {gate bias from vdd, 21 kOhm: most tail headroom} 880 140 0 0 0.15 0.15 {}
+C {lab_pin.sym} 840 130 0 0 {name=l6 sig_type=std_logic lab=vbg}
+T {gate bias from vbg, 21 kOhm} 880 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1160 100 0 0 {name=R2 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1160 70 0 0 {name=l7 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 1160 130 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {gate bias from vdd, 21 kOhm: most tail headroom} 1200 140 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1160 130 0 0 {name=l8 sig_type=std_logic lab=vbg}
+T {gate bias from vbg, 21 kOhm} 1200 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1480 100 0 0 {name=M1 l=0.13u w=32u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1500 70 0 0 {name=l9 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1460 100 0 0 {name=l10 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1500 130 0 0 {name=l11 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1500 100 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {pair: switches the tail on the smallest tank swing} 1520 140 0 0 0.15 0.15 {}
+T {pair, 32u: switches the tail on the regulated tank swing at slow; 24u gave 0.04 V ppd less} 1520 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=M2 l=0.13u w=32u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 70 0 0 {name=l13 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1780 100 0 0 {name=l14 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 1820 130 0 0 {name=l15 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1820 100 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {pair: switches the tail on the smallest tank swing} 1840 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 200 320 0 0 {name=R3 w=10e-6 l=4.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {pair, 32u: switches the tail on the regulated tank swing at slow; 24u gave 0.04 V ppd less} 1840 140 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 200 320 0 0 {name=R3 w=10e-6 l=6.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 290 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 200 350 0 0 {name=l18 sig_type=std_logic lab=outp}
-T {load about 110 Ohm: 0.6 V ppd into 150 fF at 8 GHz} 240 360 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 520 320 0 0 {name=R4 w=10e-6 l=4.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {load about 180 Ohm: with some 200 fF a side the swing at 8 GHz still rises with R, and 150 Ohm gave 4% less} 240 360 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 520 320 0 0 {name=R4 w=10e-6 l=6.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 290 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 520 350 0 0 {name=l20 sig_type=std_logic lab=outn}
-T {load about 110 Ohm: 0.6 V ppd into 150 fF at 8 GHz} 560 360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 320 0 0 {name=M3 l=1u w=4u ng=1 m=124 model=sg13_lv_nmos spiceprefix=X}
+T {load about 180 Ohm: with some 200 fF a side the swing at 8 GHz still rises with R, and 150 Ohm gave 4% less} 560 360 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 320 0 0 {name=M3 l=1u w=4u ng=1 m=110 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 290 0 0 {name=l21 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 820 320 0 0 {name=l22 sig_type=std_logic lab=ivr}
 C {lab_pin.sym} 860 350 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 320 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {tail: x124 of the diode, 6.2 mA; keeps 0.6 V ppd at slow, where the V/R current is 15% low} 880 360 0 0 0.15 0.15 {}
+T {tail: x110 of the diode, 5.5 mA at typ; x90 left 0.56 V ppd at slow in the loop} 880 360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 320 0 0 {name=M4 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 290 0 0 {name=l25 sig_type=std_logic lab=ivr}
 C {lab_pin.sym} 1140 320 0 0 {name=l26 sig_type=std_logic lab=ivr}
@@ -95,3 +95,21 @@ C {sg13g2_pr/cap_cpara.sym} 1480 540 0 0 {name=C6 model=cparasitic C=10f spicepr
 C {lab_pin.sym} 1480 510 0 0 {name=l47 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1480 570 0 0 {name=l48 sig_type=std_logic lab=vss}
 T {output wiring} 1520 580 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 200 800 0 0 {name=R5 w=0.5e-6 l=12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 770 0 0 {name=l301 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 200 830 0 0 {name=l302 sig_type=std_logic lab=vbg}
+T {gate bias divider: vbg = 0.9 vdd keeps the gates under 1.4 V at fast and 0.25 V on the tail at slow} 240 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 520 800 0 0 {name=R6 w=0.5e-6 l=108e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 770 0 0 {name=l303 sig_type=std_logic lab=vbg}
+C {lab_pin.sym} 520 830 0 0 {name=l304 sig_type=std_logic lab=lad}
+T {gate bias divider, 20 uA in all} 560 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 800 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 770 0 0 {name=l305 sig_type=std_logic lab=lad}
+C {lab_pin.sym} 820 800 0 0 {name=l306 sig_type=std_logic lab=en}
+C {lab_pin.sym} 860 830 0 0 {name=l307 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 860 800 0 0 {name=l308 sig_type=std_logic lab=vss}
+T {cuts the divider when disabled} 880 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1160 800 0 0 {name=C7 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1160 770 0 0 {name=l309 sig_type=std_logic lab=vbg}
+C {lab_pin.sym} 1160 830 0 0 {name=l310 sig_type=std_logic lab=vss}
+T {holds vbg, 96 fF} 1200 840 0 0 0.15 0.15 {}

@@ -28,13 +28,13 @@ C {lab_pin.sym} 500 100 0 0 {name=l6 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 540 130 0 0 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 540 100 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {cross pair: sized to start band 0 at the slow corner} 560 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 100 0 0 {name=M3 l=1u w=4u ng=1 m=62 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 100 0 0 {name=M3 l=0.25u w=1u ng=1 m=90 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 70 0 0 {name=l9 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 820 100 0 0 {name=l10 sig_type=std_logic lab=ivr}
+C {lab_pin.sym} 820 100 0 0 {name=l10 sig_type=std_logic lab=tg}
 C {lab_pin.sym} 860 130 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 100 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {tail: x62 of the diode, 3.1 to 3.4 mA; 1 um for matching} 880 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 100 0 0 {name=M4 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail: x90 of the diode, enough to start band 0 at slow; short units keep its gate quick for the amplitude control} 880 140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 100 0 0 {name=M4 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 70 0 0 {name=l13 sig_type=std_logic lab=ivr}
 C {lab_pin.sym} 1140 100 0 0 {name=l14 sig_type=std_logic lab=ivr}
 C {lab_pin.sym} 1180 130 0 0 {name=l15 sig_type=std_logic lab=vss}
@@ -340,3 +340,68 @@ C {sg13g2_pr/cap_cpara.sym} 520 2520 0 0 {name=C51 model=cparasitic C=15f spicep
 C {lab_pin.sym} 520 2490 0 0 {name=l187 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 520 2550 0 0 {name=l188 sig_type=std_logic lab=vss}
 T {tank wiring estimate} 560 2560 0 0 0.15 0.15 {}
+T {amplitude control: holds the swing near 0.27 V a side, so that no tank node passes 1.6 V at fast} 0 2720 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 200 2800 0 0 {name=R41 w=0.5e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 2770 0 0 {name=l501 sig_type=std_logic lab=ivr}
+C {lab_pin.sym} 200 2830 0 0 {name=l502 sig_type=std_logic lab=tg}
+T {tail gate feed, 4.1 kOhm: M55 pulls tg down through it} 240 2840 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 520 2800 0 0 {name=C61 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 2770 0 0 {name=l503 sig_type=std_logic lab=ivr}
+C {lab_pin.sym} 520 2830 0 0 {name=l504 sig_type=std_logic lab=vss}
+T {soft start, 0.94 pF: the tail ramps over some ns after en} 560 2840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 2800 0 0 {name=M50 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 2770 0 0 {name=l505 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 2800 0 0 {name=l506 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 860 2830 0 0 {name=l507 sig_type=std_logic lab=pk}
+C {lab_pin.sym} 860 2800 0 0 {name=l508 sig_type=std_logic lab=vss}
+T {peak detector: pk follows the upper tank node} 880 2840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 2800 0 0 {name=M51 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 2770 0 0 {name=l509 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1140 2800 0 0 {name=l510 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1180 2830 0 0 {name=l511 sig_type=std_logic lab=pk}
+C {lab_pin.sym} 1180 2800 0 0 {name=l512 sig_type=std_logic lab=vss}
+T {peak detector} 1200 2840 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1480 2800 0 0 {name=C60 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1480 2770 0 0 {name=l513 sig_type=std_logic lab=pk}
+C {lab_pin.sym} 1480 2830 0 0 {name=l514 sig_type=std_logic lab=vss}
+T {holds the peak, 54 fF} 1520 2840 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1800 2800 0 0 {name=R40 w=0.5e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 2770 0 0 {name=l515 sig_type=std_logic lab=pk}
+C {lab_pin.sym} 1800 2830 0 0 {name=l516 sig_type=std_logic lab=pkl}
+T {set point: 3.1 kOhm times the bleed, about 0.16 V at typ} 1840 2840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 3020 0 0 {name=M53 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2990 0 0 {name=l517 sig_type=std_logic lab=pkl}
+C {lab_pin.sym} 180 3020 0 0 {name=l518 sig_type=std_logic lab=ivr}
+C {lab_pin.sym} 220 3050 0 0 {name=l519 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 3020 0 0 {name=l520 sig_type=std_logic lab=vss}
+T {bleed, one diode unit} 240 3060 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 3020 0 0 {name=M52 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 2990 0 0 {name=l521 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 500 3020 0 0 {name=l522 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 3050 0 0 {name=l523 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 540 3020 0 0 {name=l524 sig_type=std_logic lab=vss}
+T {reference: the detector at zero swing} 560 3060 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 3020 0 0 {name=M54 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 2990 0 0 {name=l525 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 820 3020 0 0 {name=l526 sig_type=std_logic lab=ivr}
+C {lab_pin.sym} 860 3050 0 0 {name=l527 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 860 3020 0 0 {name=l528 sig_type=std_logic lab=vss}
+T {bleed, one diode unit} 880 3060 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 3020 0 0 {name=M55 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 2990 0 0 {name=l529 sig_type=std_logic lab=tg}
+C {lab_pin.sym} 1140 3020 0 0 {name=l530 sig_type=std_logic lab=pkl}
+C {lab_pin.sym} 1180 3050 0 0 {name=l531 sig_type=std_logic lab=cs}
+C {lab_pin.sym} 1180 3020 0 0 {name=l532 sig_type=std_logic lab=vss}
+T {error pair: steals tail gate current above the set point} 1200 3060 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 3020 0 0 {name=M56 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1500 2990 0 0 {name=l533 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1460 3020 0 0 {name=l534 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 1500 3050 0 0 {name=l535 sig_type=std_logic lab=cs}
+C {lab_pin.sym} 1500 3020 0 0 {name=l536 sig_type=std_logic lab=vss}
+T {error pair} 1520 3060 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 3020 0 0 {name=M57 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 2990 0 0 {name=l537 sig_type=std_logic lab=cs}
+C {lab_pin.sym} 1780 3020 0 0 {name=l538 sig_type=std_logic lab=ivr}
+C {lab_pin.sym} 1820 3050 0 0 {name=l539 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 3020 0 0 {name=l540 sig_type=std_logic lab=vss}
+T {error pair tail, one diode unit} 1840 3060 0 0 0.15 0.15 {}
