@@ -253,6 +253,9 @@ def main():
         high = max(item for item in everything if item[3] in pairs)
         print(f"{name} = {high[0]:.4f}")
         print(f"# {name}: {high[1]} {high[2]} v{high[3]} = {high[0]:.4f} V in band {high[4]} at {high[5]} V")
+    for cell in CELLS:
+        high = max(item for item in everything if item[1] == cell and item[3] in ("gs", "gd", "gb", "ds"))
+        print(f"# highest pair in {cell}: {high[2]} v{high[3]} = {high[0]:.4f} V in band {high[4]} at {high[5]} V")
     if startup is None:
         raise BenchError("no start-up row in the table")
     time, nodes = read_nodes(os.path.join(folder, "nodes_startup.txt"))
