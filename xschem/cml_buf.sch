@@ -101,14 +101,8 @@ C {lab_pin.sym} 200 830 0 0 {name=l302 sig_type=std_logic lab=vbg}
 T {gate bias divider: vbg = 0.9 vdd keeps the gates under 1.4 V at fast and 0.25 V on the tail at slow} 240 840 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 520 800 0 0 {name=R6 w=0.5e-6 l=108e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 770 0 0 {name=l303 sig_type=std_logic lab=vbg}
-C {lab_pin.sym} 520 830 0 0 {name=l304 sig_type=std_logic lab=lad}
-T {gate bias divider, 20 uA in all} 560 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 800 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 770 0 0 {name=l305 sig_type=std_logic lab=lad}
-C {lab_pin.sym} 820 800 0 0 {name=l306 sig_type=std_logic lab=en}
-C {lab_pin.sym} 860 830 0 0 {name=l307 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 860 800 0 0 {name=l308 sig_type=std_logic lab=vss}
-T {cuts the divider when disabled} 880 840 0 0 0.15 0.15 {}
+C {lab_pin.sym} 520 830 0 0 {name=l304 sig_type=std_logic lab=vss}
+T {gate bias divider, 20 uA in all; on even when disabled, since a switch here left the loop's operating point unsolved at fast} 560 840 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1160 800 0 0 {name=C7 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1160 770 0 0 {name=l309 sig_type=std_logic lab=vbg}
 C {lab_pin.sym} 1160 830 0 0 {name=l310 sig_type=std_logic lab=vss}

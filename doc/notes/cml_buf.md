@@ -1,13 +1,13 @@
 # cml_buf
 
-The output buffer is one CML stage. Its inputs are AC-coupled inside the cell from the VCO tank, and its gates are biased at vdd through rppd resistors, which leaves the most headroom for the tail. An NMOS pair steers a 124:1 mirror of the 50 uA V/R current between two rppd loads of about 110 Ohm, so the swing follows only the supply and resistor matching. The pair is in triode at the top of each input swing; it still steers the whole tail, which is all a limiting stage needs.
+The output buffer is one CML stage. Its inputs are AC-coupled inside the cell from the VCO tank and biased at vbg = 0.9 vdd, from an rppd divider. An NMOS pair of 32u steers a 110:1 mirror of the 50 uA V/R current between two rppd loads of about 180 Ohm, so the swing follows only the supply and resistor matching.
 
 ## Ports
 
 | Port | Direction | Meaning |
 |---|---|---|
 | vdd, vss | supply | |
-| en | in | high runs the buffer; low pulls the mirror gate to vss |
+| en | in | high runs the buffer; low pulls the mirror gate to vss (the gate bias divider stays on) |
 | inp, inn | in | from the VCO tank nodes outp and outn, AC-coupled inside |
 | outp, outn | out | differential clock into 150 fF a side; outp follows inp |
 | ivr | inout | 50 uA V/R current, sourced into the diode M4 |
@@ -17,53 +17,60 @@ The output buffer is one CML stage. Its inputs are AC-coupled inside the cell fr
 | Part | Devices | Sizing |
 |---|---|---|
 | Input coupling | C1, C2 | MIM 12 um square (216 fF), about five times the pair's gate, so the gates see about 80% of the tank swing |
-| Gate bias | R1, R2 | rppd 0.5u x 40u (21 kOhm) to vdd. A divider at 0.75 vdd left the tail node at 0.09 V and the tail in triode (2.4 mA instead of 4) |
-| Pair | M1, M2 | 32u/0.13u each (32 fingers). 20u gave 0.49 V ppd in band 0 at the slow corner, 28u 0.54 V and 36u 0.56 V, with more load on the tank; 32u is the compromise |
-| Loads | R3, R4 | rppd 10u x 4u, about 110 Ohm (260 Ohm a square over 0.4 squares, plus the heads), near the plan's 100 Ohm |
-| Tail | M3, M4 | 124 units of 4u/1u against one, about 6.2 mA at typical (80 units in the first cut, see below) |
+| Gate bias | R1, R2, R5, R6, C7 | 21 kOhm from vbg to each gate; vbg = 0.9 vdd from a 20 uA rppd divider, held by 96 fF. At fast the gates peak at 1.34 V (read in the bench), about 0.13 V under what vdd bias would give, and the tail keeps about 0.23 V at slow (short run) |
+| Pair | M1, M2 | 32u/0.13u each (32 fingers). 48u gave 3% more swing at slow and moved the VCO down by 0.6%; 24u gave about 0.03 V ppd less |
+| Loads | R3, R4 | rppd 10u x 6.5u, about 180 Ohm |
+| Tail | M3, M4 | 110 units of 4u/1u against one, 5.5 mA at typical |
 | Enable | M5 to M7 | inverter and a pull-down on the mirror gate |
 | Wire loads | C3 to C6 | cap_cpara, 5 fF on each gate and 10 fF on each output |
 
-The input pair and its coupling load each tank node with roughly 35 fF, which is part of the VCO's tank capacitance and so of its band placement.
+## Bandwidth and current
 
-## Design failure: swing at slow in the loop
+Each output is a current step into R in parallel with about 200 fF: the 150 fF load, 10 fF of wiring and the pair's drains. At 8 GHz that capacitance is about 100 Ohm, so the swing at the clock frequency is set mostly by the current and the capacitance, and a larger R still helps while it stays below about twice 1/(wC). A smaller R raises the pole but lowers the swing for the same current. The held VCO swing (0.15 to 0.27 V a side) leaves the pair only partly switched at slow, which is where the swing is smallest. The sizing steps at the slow corner, band 14 at 0.6 V, peak to peak of clkp - clkn over 4.5 ns of a short run of the whole clock path:
 
-The tail was first sized at 80:1 in the vco bench, which feeds ivr from an ideal 50 uA source. In the loop, bias_cgm gives 42.4 uA at the slow corner (rppd at wcs and 1.14 V), so the tail fell to 3.4 mA and the loop bench at slow read 0.556 V ppd in band 14, under the 0.6 V row. The 150 fF load and the pair's incomplete switching keep the swing below I x R, so it falls with the current. The tail is now 124:1. A probe at slow (VCO in band 14 at 0.583 V, real bias_cgm, ILFD load, 4.5 ns) gave 0.708 V ppd, and the CI run of the loop bench gave 0.692 V at slow, 0.92 V at typ and 1.06 V at fast, with 13.9 mW in all at typ.
+| Tail | Loads | Pair | Swing (V ppd) |
+|---|---|---|---|
+| 90:1 | 150 Ohm | 32u | 0.591 |
+| 90:1 | 150 Ohm | 48u | 0.611 |
+| 90:1 | 180 Ohm | 32u | 0.614 |
+| 110:1 | 150 Ohm | 32u | 0.644 |
+| 100:1 | 180 Ohm | 32u | 0.640 |
+| 110:1 | 180 Ohm | 32u | 0.663 |
 
-In that CI run the loop missed at slow (17.1 ps, 218 ppm): the ILFD slipped after the dividers' release. The tail was suspected first and put back to 80:1, but a run of the whole loop at all corners with 80:1 and the same bench missed at slow the same way (19.5 ps, 180 ppm), so the tail is not the cause. The earlier run that locked at slow used a tank kick of 0.2 V instead of 40 mV, which points at the divider's start-up and lock margin at slow (listed, with the vcodiv bench).
+The 4 mA of the architecture's budget (80:1) gave 0.62 to 0.66 V ppd at typical with 130 Ohm loads, in an earlier form of the vco bench (2.2 ns of settling, no tail preset), and 90:1 with 150 Ohm loads gave 0.563 V at slow in the loop, against the 0.6 V row. 110:1 is 5.5 mA at typical, 1.5 mA over the budget and 0.7 mA under the first loop's 124:1.
 
-## Results of the first cut
+## Results
 
-The tables below come from the vco bench with the 80:1 tail, 50 uA bench sources and capacitors standing in for the divider's inputs (`signoff sim signoff/curlew.toml vco` at each corner, schematic netlists): cml_buf driven by vco_core and its coil over bands 0 to 15 at vctrl 0.3, 0.6 and 0.9 V, into 150 fF a side. The swing is the differential peak to peak over the 40 measured cycles; the current is the average supply current with the VCO in band 8 at 0.6 V.
+From the vco bench (`signoff sim benches/vco.toml vco --corner CORNER`, schematic netlists; typ and slow on the working tree at 55ff011, with M8, fast on the final one without it), with cml_buf driven by the amplitude-held VCO and loaded by 150 fF a side; each figure is the smallest peak to peak of clkp - clkn over any one VCO cycle of the 40 measured at a point. The current is 110 times bias_cgm's V/R current: about 4.5, 5.5 and 6.5 mA at slow, typ and fast.
 
 | Figure | typ | slow | fast | Target |
 |---|---|---|---|---|
-| supply current (mA) | 3.99 | 3.80 | 4.17 | 4 mA budget (now about 6.2 mA at typical) |
-| swing, smallest where the VCO is within 7.68 to 8.0 GHz (V ppd) | 0.715 (band 8) | 0.667 (band 10) | 0.722 (band 5) | at least 0.6 |
-| swing, smallest over all bands (V ppd) | 0.657 (band 0) | 0.519 (band 0) | 0.700 (band 0) | |
-| swing, largest (V ppd) | 0.765 | 0.733 | 0.757 | |
+| worst cycle, points within 7.68 to 8.0 GHz (V ppd) | 0.792 | 0.619 | 0.876 | |
+| worst cycle, all 34 points (V ppd) | 0.743 (band 0) | 0.479 (band 0) | 0.859 (band 0) | |
+| highest device voltage (V) | 1.289 | 1.241 | 1.337 | 1.6 |
 
-The swing follows the VCO's amplitude, which is lowest in band 0, where the full bank lowers the tank's Q. At the slow corner bands 0 to 3, and the lower parts of bands 4 to 6, give 0.52 to 0.60 V; those runs lie between 6.89 and 7.28 GHz, below the output range, where the loop never settles at that corner.
+The vco_core notes give the swing by band. The output_swing row itself is read in the loop bench at lock, over the last 20 reference cycles:
 
-### Swing by band (V ppd, over vctrl 0.3 to 0.9 V)
-
-| Band | typ | slow | fast |
+| Run | Band kept | Swing, worst cycle (V ppd) | Power, whole loop (mW) |
 |---|---|---|---|
-| 0 | 0.657 to 0.680 | 0.519 to 0.547 | 0.700 to 0.718 |
-| 2 | 0.670 to 0.695 | 0.538 to 0.575 | 0.708 to 0.726 |
-| 4 | 0.686 to 0.710 | 0.568 to 0.604 | 0.718 to 0.734 |
-| 6 | 0.700 to 0.723 | 0.595 to 0.629 | 0.726 to 0.741 |
-| 8 | 0.715 to 0.737 | 0.624 to 0.657 | 0.734 to 0.747 |
-| 10 | 0.728 to 0.747 | 0.649 to 0.681 | 0.740 to 0.751 |
-| 12 | 0.739 to 0.756 | 0.674 to 0.704 | 0.745 to 0.754 |
-| 14 | 0.748 to 0.763 | 0.696 to 0.724 | 0.748 to 0.756 |
-| 15 | 0.752 to 0.765 | 0.706 to 0.733 | 0.749 to 0.757 |
+| `signoff sim signoff/curlew.toml loop --corner slow`, working tree at 55ff011 | 15 | 0.626 | 9.80 |
+| `signoff sim signoff/curlew.toml loop --corner fast`, working tree at 55ff011 | LFB | LFS | LFP |
 
-## Runs
+The power row is judged at typ, where the loop was not run here. At slow the whole loop now takes 9.80 mW against 10.89 mW in the first loop's CI run (124:1 buffer, 62-unit VCO tail), and at typ the first loop took 13.86 mW of the row's 35.
 
-The buffer was simulated only inside the vco bench; the run lengths, the transistor count (7 here, 33 in the bench) and CPU times are in the vco_core notes. The sizing steps above came from short runs of bands 0, 8 and 15 at the slow corner, 20 to 70 s each.
+## Design failures
+
+| Failure | Cause | Fix |
+|---|---|---|
+| 0.556 V ppd at slow in the first loop with 80:1 | 50 uA ideal bench sources; bias_cgm gives 42 uA at slow | 124:1 (the first loop) |
+| 124:1 was 6.2 mA against the 4 mA budget (design review, finding 28) | the current covered the bias shortfall and a 7 GHz output pole | 80:1 with 130 Ohm loads first, then 110:1 with 180 Ohm |
+| 0.62 to 0.66 V ppd at typ with 80:1 and 130 Ohm, and 0.563 V at slow in the loop with 90:1 and 150 Ohm | the held VCO swing (about 0.24 V a side in band 14 at slow, against 0.31 V before) switches the pair less, and the output pole caps the swing near I/(wC) | 110:1 and 180 Ohm: 0.626 V at slow in the loop |
+| The loop bench's release run at fast found no operating point (source stepping failed) | the divider's en switch M8 added a node that only a switch held; with the new VCO the operating point, which already needs source stepping, failed at fast (with either cell from the first loop it converged) | M8 removed, R6 to vss: the release run's operating point converges at fast and slow |
+| Gates at vdd plus 0.8 of the tank swing: 1.67 V at fast in the first loop (finding 21) | gate bias from vdd | vbg = 0.9 vdd; with the held swing the gates peak at 1.34 V at fast |
 
 ## Open points
 
-- The output_swing row is read in the loop bench at lock; this bench shows it met wherever the VCO lies within the output range, at all three corners.
-- The gates reach about vdd + 0.35 V at the top of the swing; gate-source and drain-source voltages were not read from the waveforms.
+- The buffer draws 5.5 mA at typical, 1.5 mA over the architecture's 4 mA; the slow corner's loop swing keeps only 26 mV over the row. With the VCO's swing held at about 0.24 V a side, more swing at slow needs more current or more load resistance; a second, smaller stage before this one would relieve it.
+- The gate divider draws 20 uA even with en low (24 uW in standby).
+- The gates' divider and the pair were sized on short runs at slow; the typ corner was not run in the loop.
+
