@@ -41,20 +41,21 @@ The 4 mA of the architecture's budget (80:1) gave 0.62 to 0.66 V ppd at typical 
 
 ## Results
 
-From the vco bench (`signoff sim benches/vco.toml vco --corner CORNER`, schematic netlists; typ and slow on the working tree at 55ff011, with M8, fast on the final one without it), with cml_buf driven by the amplitude-held VCO and loaded by 150 fF a side; each figure is the smallest peak to peak of clkp - clkn over any one VCO cycle of the 40 measured at a point. The current is 110 times bias_cgm's V/R current: about 4.5, 5.5 and 6.5 mA at slow, typ and fast.
+From the vco bench (`signoff sim benches/vco.toml vco --corner CORNER`, working tree of branch vco at 51abf21, schematic netlists), with cml_buf driven by the amplitude-held VCO and loaded by 150 fF a side; each figure is the smallest peak to peak of clkp - clkn over any one VCO cycle of the 40 measured at a point. The current is 110 times bias_cgm's V/R current: about 4.5, 5.5 and 6.5 mA at slow, typ and fast.
 
 | Figure | typ | slow | fast | Target |
 |---|---|---|---|---|
-| worst cycle, points within 7.68 to 8.0 GHz (V ppd) | 0.792 | 0.619 | 0.876 | |
+| worst cycle, points within 7.68 to 8.0 GHz (V ppd) | 0.793 | 0.619 | 0.876 | |
 | worst cycle, all 34 points (V ppd) | 0.743 (band 0) | 0.479 (band 0) | 0.859 (band 0) | |
-| highest device voltage (V) | 1.289 | 1.241 | 1.337 | 1.6 |
+| highest device voltage (V) | 1.288 | 1.240 | 1.337 | 1.6 |
 
 The vco_core notes give the swing by band. The output_swing row itself is read in the loop bench at lock, over the last 20 reference cycles:
 
 | Run | Band kept | Swing, worst cycle (V ppd) | Power, whole loop (mW) |
 |---|---|---|---|
-| `signoff sim signoff/curlew.toml loop --corner slow`, working tree at 55ff011 | 15 | 0.626 | 9.80 |
-| `signoff sim signoff/curlew.toml loop --corner fast`, working tree at 55ff011 | LFB | LFS | LFP |
+| `signoff sim signoff/curlew.toml loop --corner slow`, working tree at 55ff011 (with M8) | 15 | 0.626 | 9.80 |
+| `signoff sim signoff/curlew.toml loop --corner fast`, working tree at 51abf21 | 9 | 0.892 | 14.93 |
+| `signoff sim signoff/curlew.toml loop --corner slow`, working tree at 51abf21 | 15 | 0.626 | 9.80 |
 
 The power row is judged at typ, where the loop was not run here. At slow the whole loop now takes 9.80 mW against 10.89 mW in the first loop's CI run (124:1 buffer, 62-unit VCO tail), and at typ the first loop took 13.86 mW of the row's 35.
 

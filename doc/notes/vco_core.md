@@ -46,20 +46,20 @@ The symbol's `rfmode` is not in the kit symbol's format, so each varactor instan
 
 ## Results
 
-From the vco bench (benches/vco.sp with its post script benches/vco_post.py) run as `signoff sim benches/vco.toml vco --corner CORNER` on the working tree of branch vco as committed in 55ff011, schematic netlists. The bench runs the whole clock path as curlew_clock has it: bias_cgm for the V/R currents, vco_core, the coil, cml_buf into 150 fF a side, ilfd_core with its coil and the logic's reset divider code for each band, ilfd_buf and div16 driving 5 fF. Typ and slow ran with the buffer's divider switch M8, which was then removed (cml_buf notes; it changes vbg by a few millivolts with en high), and fast ran again without it. Each point starts from its own operating point, rings the tank with the loop bench's 40 mV kick, presets the tail gate near its regulated value, and measures 40 cycles after 2.5 ns. Kvco is the slope between vmid - 0.1 V and vmid + 0.1 V in band 8.
+From the vco bench (benches/vco.sp with its post script benches/vco_post.py) run as `signoff sim benches/vco.toml vco --corner CORNER` on the working tree of branch vco at commit 51abf21, schematic netlists. The bench runs the whole clock path as curlew_clock has it: bias_cgm for the V/R currents, vco_core, the coil, cml_buf into 150 fF a side, ilfd_core with its coil and the logic's reset divider code for each band, ilfd_buf and div16 driving 5 fF. Earlier runs at 55ff011, with the buffer divider's switch M8 (cml_buf notes), gave the same figures within 2 mV and 0.03% of overlap. Each point starts from its own operating point, rings the tank with the loop bench's 40 mV kick, presets the tail gate near its regulated value, and measures 40 cycles after 2.5 ns. Kvco is the slope between vmid - 0.1 V and vmid + 0.1 V in band 8.
 
 | Figure | typ | slow | fast | Target |
 |---|---|---|---|---|
 | f_low_ghz (band 0 at 0.3 V) | 7.090 | 6.849 | 7.347 | at most 7.68 |
 | f_high_ghz (band 15 at 0.9 V) | 8.380 | 8.157 | 8.602 | at least 8.0 |
-| overlap_min_pct (bands 7 and 8) | 83.5 | 59.3 | 103.0 | at least 30 |
+| overlap_min_pct (bands 7 and 8) | 83.4 | 59.3 | 103.0 | at least 30 |
 | band step, mean (MHz) | 75.5 | 77.9 | 72.5 | |
 | varactor span, mean over bands (MHz) | 153 | 136 | 164 | |
 | kvco_mid_mhz_per_v | 325.0 | 306.1 | 322.8 | 250 to 370 |
 | swing a side, largest (V) | 0.256 | 0.253 | 0.265 | at most 0.45 |
 | swing a side, smallest (V) | 0.201 | 0.145 | 0.228 | |
 | cml_buf worst cycle, all points (V ppd) | 0.743 | 0.479 | 0.859 | |
-| cml_buf worst cycle, points within 7.68 to 8.0 GHz (V ppd) | 0.792 | 0.619 | 0.876 | output_swing (loop bench): at least 0.6 |
+| cml_buf worst cycle, points within 7.68 to 8.0 GHz (V ppd) | 0.793 | 0.619 | 0.876 | output_swing (loop bench): at least 0.6 |
 | highest device voltage, sweep (V) | 1.456 | 1.393 | 1.526 | 1.6 |
 | highest device voltage, start from rest (V) | 1.447 | 1.373 | 1.550 | 1.6 |
 
@@ -72,16 +72,16 @@ From the vco bench (benches/vco.sp with its post script benches/vco_post.py) run
 | 2 | 7.211 | 7.341 | 6.972 | 7.087 | 7.464 | 7.606 |
 | 3 | 7.272 | 7.406 | 7.035 | 7.153 | 7.523 | 7.668 |
 | 4 | 7.341 | 7.478 | 7.105 | 7.227 | 7.590 | 7.739 |
-| 5 | 7.405 | 7.546 | 7.171 | 7.296 | 7.652 | 7.805 |
+| 5 | 7.405 | 7.547 | 7.171 | 7.296 | 7.652 | 7.805 |
 | 6 | 7.474 | 7.620 | 7.243 | 7.371 | 7.719 | 7.875 |
-| 7 | 7.542 | 7.692 | 7.313 | 7.445 | 7.785 | 7.944 |
+| 7 | 7.543 | 7.692 | 7.313 | 7.445 | 7.785 | 7.945 |
 | 8 | 7.623 | 7.776 | 7.395 | 7.532 | 7.862 | 8.027 |
 | 9 | 7.695 | 7.853 | 7.470 | 7.610 | 7.931 | 8.100 |
 | 10 | 7.772 | 7.935 | 7.550 | 7.695 | 8.005 | 8.179 |
 | 11 | 7.849 | 8.016 | 7.630 | 7.779 | 8.078 | 8.256 |
 | 12 | 7.935 | 8.108 | 7.719 | 7.874 | 8.161 | 8.344 |
 | 13 | 8.016 | 8.194 | 7.804 | 7.963 | 8.238 | 8.426 |
-| 14 | 8.104 | 8.288 | 7.895 | 8.060 | 8.321 | 8.515 |
+| 14 | 8.104 | 8.288 | 7.895 | 8.061 | 8.321 | 8.515 |
 | 15 | 8.191 | 8.380 | 7.986 | 8.157 | 8.403 | 8.602 |
 
 doc/vco_tuning.png draws these bands; benches/plot_vco.py made it from the three runs' vco_table.txt files, whose times its footnote gives.
@@ -90,22 +90,22 @@ doc/vco_tuning.png draws these bands; benches/plot_vco.py made it from the three
 
 | Band | typ swing a side (V) | typ buffer (V ppd) | slow swing a side (V) | slow buffer (V ppd) | fast swing a side (V) | fast buffer (V ppd) |
 |---|---|---|---|---|---|---|
-| 0 | 0.201 to 0.209 | 0.743 to 0.768 | 0.145 to 0.159 | 0.479 to 0.522 | 0.228 to 0.234 | 0.858 to 0.875 |
-| 1 | 0.203 to 0.211 | 0.748 to 0.773 | 0.150 to 0.165 | 0.494 to 0.536 | 0.230 to 0.236 | 0.860 to 0.878 |
-| 2 | 0.206 to 0.213 | 0.756 to 0.780 | 0.156 to 0.171 | 0.511 to 0.549 | 0.231 to 0.238 | 0.864 to 0.880 |
-| 3 | 0.208 to 0.216 | 0.761 to 0.784 | 0.161 to 0.177 | 0.525 to 0.559 | 0.233 to 0.239 | 0.867 to 0.883 |
-| 4 | 0.211 to 0.219 | 0.769 to 0.790 | 0.168 to 0.184 | 0.541 to 0.572 | 0.235 to 0.242 | 0.871 to 0.886 |
-| 5 | 0.213 to 0.221 | 0.774 to 0.794 | 0.174 to 0.190 | 0.552 to 0.581 | 0.237 to 0.243 | 0.873 to 0.888 |
-| 6 | 0.215 to 0.225 | 0.779 to 0.798 | 0.180 to 0.196 | 0.563 to 0.591 | 0.238 to 0.245 | 0.875 to 0.890 |
-| 7 | 0.218 to 0.228 | 0.783 to 0.801 | 0.186 to 0.201 | 0.572 to 0.599 | 0.240 to 0.247 | 0.877 to 0.891 |
-| 8 | 0.221 to 0.233 | 0.789 to 0.806 | 0.194 to 0.209 | 0.584 to 0.611 | 0.243 to 0.250 | 0.881 to 0.894 |
-| 9 | 0.224 to 0.235 | 0.792 to 0.809 | 0.199 to 0.215 | 0.593 to 0.619 | 0.244 to 0.252 | 0.883 to 0.895 |
-| 10 | 0.228 to 0.239 | 0.795 to 0.810 | 0.205 to 0.221 | 0.602 to 0.627 | 0.246 to 0.254 | 0.884 to 0.897 |
-| 11 | 0.230 to 0.242 | 0.798 to 0.812 | 0.211 to 0.227 | 0.609 to 0.634 | 0.248 to 0.256 | 0.885 to 0.898 |
-| 12 | 0.234 to 0.246 | 0.801 to 0.816 | 0.218 to 0.233 | 0.619 to 0.643 | 0.250 to 0.258 | 0.888 to 0.899 |
-| 13 | 0.237 to 0.250 | 0.802 to 0.817 | 0.222 to 0.239 | 0.626 to 0.650 | 0.252 to 0.260 | 0.889 to 0.900 |
-| 14 | 0.241 to 0.252 | 0.804 to 0.819 | 0.229 to 0.246 | 0.633 to 0.657 | 0.254 to 0.263 | 0.890 to 0.902 |
-| 15 | 0.244 to 0.256 | 0.807 to 0.821 | 0.235 to 0.253 | 0.640 to 0.664 | 0.256 to 0.265 | 0.890 to 0.902 |
+| 0 | 0.201 to 0.209 | 0.743 to 0.768 | 0.145 to 0.159 | 0.478 to 0.522 | 0.228 to 0.234 | 0.859 to 0.875 |
+| 1 | 0.203 to 0.211 | 0.748 to 0.774 | 0.150 to 0.165 | 0.494 to 0.536 | 0.230 to 0.236 | 0.861 to 0.878 |
+| 2 | 0.206 to 0.213 | 0.756 to 0.780 | 0.156 to 0.171 | 0.511 to 0.549 | 0.231 to 0.238 | 0.865 to 0.881 |
+| 3 | 0.208 to 0.216 | 0.761 to 0.784 | 0.161 to 0.177 | 0.525 to 0.559 | 0.233 to 0.239 | 0.868 to 0.884 |
+| 4 | 0.211 to 0.219 | 0.769 to 0.791 | 0.168 to 0.184 | 0.541 to 0.572 | 0.235 to 0.242 | 0.872 to 0.887 |
+| 5 | 0.213 to 0.221 | 0.774 to 0.795 | 0.174 to 0.190 | 0.552 to 0.581 | 0.237 to 0.243 | 0.873 to 0.889 |
+| 6 | 0.215 to 0.225 | 0.779 to 0.799 | 0.180 to 0.196 | 0.563 to 0.591 | 0.238 to 0.245 | 0.876 to 0.891 |
+| 7 | 0.218 to 0.228 | 0.783 to 0.801 | 0.186 to 0.201 | 0.572 to 0.599 | 0.240 to 0.247 | 0.878 to 0.892 |
+| 8 | 0.221 to 0.233 | 0.789 to 0.807 | 0.194 to 0.209 | 0.584 to 0.611 | 0.243 to 0.250 | 0.882 to 0.895 |
+| 9 | 0.224 to 0.235 | 0.793 to 0.809 | 0.199 to 0.215 | 0.593 to 0.619 | 0.244 to 0.252 | 0.884 to 0.896 |
+| 10 | 0.228 to 0.239 | 0.795 to 0.810 | 0.205 to 0.221 | 0.602 to 0.627 | 0.246 to 0.254 | 0.885 to 0.898 |
+| 11 | 0.230 to 0.242 | 0.798 to 0.812 | 0.211 to 0.227 | 0.609 to 0.634 | 0.248 to 0.256 | 0.886 to 0.899 |
+| 12 | 0.234 to 0.246 | 0.801 to 0.816 | 0.218 to 0.233 | 0.619 to 0.643 | 0.250 to 0.258 | 0.889 to 0.900 |
+| 13 | 0.237 to 0.250 | 0.802 to 0.818 | 0.222 to 0.239 | 0.626 to 0.650 | 0.252 to 0.260 | 0.889 to 0.901 |
+| 14 | 0.241 to 0.252 | 0.805 to 0.820 | 0.229 to 0.246 | 0.633 to 0.657 | 0.254 to 0.263 | 0.891 to 0.902 |
+| 15 | 0.244 to 0.256 | 0.807 to 0.821 | 0.235 to 0.253 | 0.640 to 0.664 | 0.256 to 0.265 | 0.891 to 0.903 |
 
 
 Band 0 at slow, with every bank switch on and the tank's resistance at its lowest, is the one band the control does not reach: its swing (0.15 V a side) is the tail's own. The control holds every other point within 0.20 to 0.27 V a side.
@@ -126,7 +126,7 @@ The post script reads every MOS device of vco_core and cml_buf from the run's ce
 | error pair M55 M56 | 1.097 (M56 ds, band 0, 0.3 V) | 1.059 (M56 ds, band 0, 0.3 V) | 1.103 (M56 ds, band 0, 0.3 V) |
 | bank switches M10 to M13 | 1.370 (M13 gs, band 15, 0.9 V) | 1.312 (M13 gs, band 15, 0.9 V) | 1.430 (M13 gs, band 15, 0.9 V) |
 | varactors M30 to M35 | 1.402 (M31 gb, band 15, 0.9 V) | 1.349 (M31 gb, band 15, 0.9 V) | 1.449 (M31 gb, band 15, 0.9 V) |
-| buffer pair M1 M2 | 1.289 (M2 gb, band 15, 0.9 V) | 1.241 (M2 gb, band 15, 0.9 V) | 1.337 (M2 gb, band 15, 0.9 V) |
+| buffer pair M1 M2 | 1.288 (M2 gb, band 15, 0.9 V) | 1.240 (M2 gb, band 15, 0.9 V) | 1.337 (M2 gb, band 15, 0.9 V) |
 | buffer tail M3 | 0.516 (M3 gs, band 15, 0.9 V) | 0.546 (M3 gs, band 15, 0.9 V) | 0.485 (M3 gs, band 15, 0.9 V) |
 
 The tank node is the highest voltage at every corner: the detectors' and the cross pair's gates and the cross pair's drains reach vdd plus the held swing, 1.526 V at fast (band 15, 0.9 V), 74 mV under the kit's 1.6 V. The same node gives the cross pair's drain-bulk voltage. Off bank switches (gate at vss, drain and source at the band pin's vdd plus the coupled swing) reach 1.43 V, the varactor slice biased at vdd 1.45 V, and the buffer's gates, now biased at 0.9 vdd, 1.34 V.
@@ -144,23 +144,24 @@ A band whose 0.3 V frequency lies above its 0.9 V one fails rather than being re
 
 | Run | Corner | Length | Transistors | CPU |
 |---|---|---|---|---|
-| vco bench, `signoff sim benches/vco.toml vco --corner typ` | typ | 34 transients of 7.9 to 9.3 ns, one of 22 ns | 164 | 225 s |
-| same | slow | same | 164 | 237 s |
-| same | fast | same | 164 | 256 s; 274 s in the final run without M8 |
+| vco bench, `signoff sim benches/vco.toml vco --corner typ` | typ | 34 transients of 7.9 to 9.3 ns, one of 22 ns | 164 | 232 s |
+| same | slow | same | 164 | 244 s |
+| same | fast | same | 164 | 274 s |
 
-The 164 MOS devices are 34 in vco_core, 8 in cml_buf, 17 in ilfd_core, 13 in ilfd_buf, 64 in div16 and 28 in bias_cgm (as the cell netlists count them). The CPU times are those of the ngspice process, read from /proc while the machine ran some eight other simulations, so they are higher than an idle machine's: a lone 6.5 ns run of the same clock path took 0.58 s a nanosecond earlier in the day, against about 0.75 s here. They are over the bench's 3 minutes; see the open points. The final fast run (without M8) read the same figures within 1 mV and 0.01 MHz, and the buffer's gates at 1.337 V instead of 1.339 V.
+The 164 MOS devices are 34 in vco_core, 8 in cml_buf, 17 in ilfd_core, 13 in ilfd_buf, 64 in div16 and 28 in bias_cgm (as the cell netlists count them). The CPU times are those of the ngspice process, read from /proc while the machine ran some eight other simulations, so they are higher than an idle machine's: a lone 6.5 ns run of the same clock path took 0.58 s a nanosecond earlier in the day, against about 0.75 s here. They are over the bench's 3 minutes; see the open points. The runs at 55ff011 took 225, 237 and 256 s.
 
 The operating point needs source stepping (the varactor gates' nodes defeat gmin stepping), so the deck turns gmin stepping off and resets the circuit between points: started from the state the previous point left, source stepping failed at band 6 (typ) and band 10 (slow).
 
 ## Runs
 
-Besides the bench runs above, scratch copies of the clock path (short runs of one or two points, 6.5 ns, 10 to 20 s of CPU each, some 40 in all) sized the amplitude control, the tail and the buffer. The loop bench runs are in the loop's notes and in the table below.
+Besides the bench runs above, scratch copies of the clock path (short runs of one or two points, 6.5 ns, 10 to 20 s of CPU each, some 40 in all) sized the amplitude control, the tail and the buffer. The loop bench runs with these cells are in the table below; the typ corner of the loop was not run.
 
 | Run | Corner | Result | CPU |
 |---|---|---|---|
 | `signoff sim signoff/curlew.toml loop --corner slow`, working tree at 55ff011 | slow | band 15, preset 0.403 V, Kvco 302 MHz/V; wander 0.95 ps, frequency error 7.3 ppm, swing 0.626 V ppd, power 9.80 mW: lock, lock_8g0 and output_swing met | 1133 s (the main run, as the bench prints it) |
 | `signoff sim signoff/curlew.toml loop --corner fast`, working tree at 55ff011 | fast | stopped: no operating point for the release run (cml_buf notes) | |
-| `signoff sim signoff/curlew.toml loop --corner fast`, working tree as finally committed (M8 removed) | fast | LOOP_FAST | |
+| `signoff sim signoff/curlew.toml loop --corner fast`, working tree at 51abf21 | fast | band 9, preset 0.637 V, Kvco 328 MHz/V; wander 2.82 ps, frequency error 34.7 ppm, swing 0.892 V ppd, power 14.93 mW: lock, lock_8g0 and output_swing met | 1192 s (main run) |
+| `signoff sim signoff/curlew.toml loop --corner slow`, working tree at 51abf21 | slow | band 15, preset 0.403 V, Kvco 302 MHz/V; wander 0.95 ps, frequency error 7.3 ppm, swing 0.626 V ppd, power 9.80 mW: lock, lock_8g0 and output_swing met | 1063 s (main run) |
 
 ## Failures met
 
@@ -181,7 +182,7 @@ Besides the bench runs above, scratch copies of the clock path (short runs of on
 
 ## Open points
 
-- The bench costs 225 to 274 s of CPU a corner on the shared machine, against 3 minutes. The 2.5 ns settling (the control from its preset) and the 40 cycles set the length; an idle machine would bring it near 180 s. Attempts: one run a band with vctrl stepped (fails the accuracy, above), 1 ns of settling (fails at fast, above).
+- The bench costs 232 to 274 s of CPU a corner on the shared machine, against 3 minutes. The 2.5 ns settling (the control from its preset) and the 40 cycles set the length; an idle machine would bring it near 180 s. Attempts: one run a band with vctrl stepped (fails the accuracy, above), 1 ns of settling (fails at fast, above).
 - The slow start-up run ends before the swing settles (22 ns); it reads 1.37 V against the sweep's 1.39 V.
 - A tank common mode below vdd would give the most margin, but the coil's centre tap is on vdd in curlew_clock; feeding it from a regulated node is a change to that file.
 - The loop bench and any bench that reads device voltages start from an operating point with the full tail current, which overshoots at fast for about 1.5 ns (above).
