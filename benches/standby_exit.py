@@ -23,7 +23,9 @@ CLOCK_PERIOD = PERIOD * 2 / loop.RATIO
 # Exit sequence, source times of the reference and logic pins
 FIRST_EDGE = 1e-9
 ENABLE_AT = 1.5e-9
-WAIT_CYCLES = 7
+# Wait 24 cycles, the logic's 0.1 us start budget: at slow the VCO's amplitude control
+# still raises the swing 40 ns after enable.
+WAIT_CYCLES = 24
 RELEASES = 2
 OBSERVE_CYCLES = 2
 CLOCK_SHIFT = CLOCK_PERIOD / 2

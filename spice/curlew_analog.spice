@@ -46,7 +46,10 @@ xref_dly15 ref_int ref_dly14 vdd vss sg13g2_buf_2
 xfb fb fb_int vdd vss sg13g2_buf_1
 
 * Halve the reference and the feedback for the logic
-xclk_ctrl vdd vss ref_buf vss clk_ctrl tspc_div2
+* clk_ctrl's halving stage loads its clock differently in its two states, so it has its own
+* buffer: on ref_buf it made the detector's reference periods alternate by 3.9 ps at fast.
+xref_ctrl ref_ctrl ref_b vdd vss sg13g2_inv_1
+xclk_ctrl vdd vss ref_ctrl vss clk_ctrl tspc_div2
 xfb_half vdd vss fb_int div_hold fb_half tspc_div2
 
 * Detector, pump and filter
