@@ -19,8 +19,9 @@ FEED_SHARE = 1.125
 TAIL_RATIO = 20
 
 # The VCO's smallest swing on the bands the search keeps, each side, and its half-tank loss
-# resistance Q w L / 2 at 7.84 GHz (vcodiv bench, schematic, working tree of branch ilfd)
-VCO_PEAK = {"typ": 0.29, "slow": 0.22, "fast": 0.37}
+# resistance Q w L / 2 at 7.84 GHz (vcodiv bench swing_min_v, schematic, the VCO with its
+# amplitude control: signoff sim signoff/curlew.toml vcodiv at each corner)
+VCO_PEAK = {"typ": 0.240, "slow": 0.239, "fast": 0.245}
 SOURCE_OHM = 162.5
 CURRENT_SCALES = (0.5, 0.75, 1.0, 1.5, 2.0)
 CODES = (0, 1, 2, 3)

@@ -266,6 +266,9 @@ class LazyBank:
 
 
 class Bench:
+    # Name in progress lines
+    NAME = "loop"
+
     def __init__(self):
         self.header = os.environ["SIGNOFF_HEADER"]
         self.netlist = os.environ["SIGNOFF_NETLIST"]
@@ -292,7 +295,7 @@ class Bench:
         log = os.path.join(folder, name + ".log")
         with open(deck, "w") as handle:
             handle.write(text)
-        print(f"loop: running {name}", file=sys.stderr, flush=True)
+        print(f"{self.NAME}: running {name}", file=sys.stderr, flush=True)
         started = clock.time()
         with open(log, "w") as handle:
             result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
@@ -300,7 +303,7 @@ class Bench:
             output = handle.read()
         if result.returncode != 0 or "simulation(s) aborted" in output or "\nError" in output:
             raise RuntimeError(f"ngspice failed on {name}, see {log}")
-        print(f"loop: {name} took {clock.time() - started:.0f} s", file=sys.stderr, flush=True)
+        print(f"{self.NAME}: {name} took {clock.time() - started:.0f} s", file=sys.stderr, flush=True)
         return output
 
     def codes(self, band, divider_band):

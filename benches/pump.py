@@ -3,7 +3,6 @@
 
 import math
 import os
-import subprocess
 import sys
 import time as clock
 
@@ -142,22 +141,7 @@ def kvco_central(points, vctrl, step=GAIN_STEP):
 
 
 class Bench(loop.Bench):
-    def simulate(self, name, text, folder=None):
-        folder = folder or self.folder
-        deck = os.path.join(folder, name + ".sp")
-        log = os.path.join(folder, name + ".log")
-        with open(deck, "w") as handle:
-            handle.write(text)
-        print(f"pump: running {name}", file=sys.stderr, flush=True)
-        started = clock.time()
-        with open(log, "w") as handle:
-            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-        with open(log) as handle:
-            output = handle.read()
-        if result.returncode != 0 or "simulation(s) aborted" in output or "\nError" in output:
-            raise RuntimeError(f"ngspice failed on {name}, see {log}")
-        print(f"pump: {name} took {clock.time() - started:.0f} s", file=sys.stderr, flush=True)
-        return output
+    NAME = "pump"
 
     def tuning(self):
         """Band the search keeps, vctrl for 8 GHz on it and the tuning slope there."""

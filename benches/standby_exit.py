@@ -209,6 +209,8 @@ def check_locked(clock_edges, vco_edges, start, stop, clock_period=CLOCK_PERIOD)
 
 
 class StandbyExit(loop.Bench):
+    NAME = "standby"
+
     def deck(self, band, vctrl, releases, shifts, stop):
         codes = self.codes(band, DIVIDER_BAND[band])
         levels = dict(codes)

@@ -56,11 +56,12 @@ that is still on signoff/pending.
    * - 5
      - Relock from vmid with a random divider phase took 1.25 to 1.9 us.
      - high
-     - In standby the pump is tri-stated and hold stays open so C1 keeps vctrl. The dividers and the PFD
-       are held in reset and released on retimed reference edges.
-     - The retiming flip-flops in curlew_analog; model relock over 16 divider phases and both standby
-       paths; a leakage bench of vctrl droop at 125 C.
-     - retiming now, model later
+     - In standby the PFD is held in reset, so the pump's currents go to its dump node, and hold stays
+       open so C1 keeps vctrl. The dividers and the PFD are released together on a retimed reference
+       edge, with the PFD's reference delayed by the release latency (finding 22).
+     - The release flip-flop and delay in curlew_analog and the standby bench; model relock over 16
+       divider phases and both standby paths; a leakage bench of vctrl droop at 125 C.
+     - release now, model later
    * - 6
      - The bandwidth window allows only a 1.5 to 1 spread of Kvco, and the first allowance was taken at
        the wrong vctrl.
@@ -74,17 +75,16 @@ that is still on signoff/pending.
      - high
      - ILFD range at least 10% at every corner (12% nominal), a 75 MHz band step and map() set from the
        ILFD bench.
-     - The ILFD tail-current sweep (make ilfd-sweep); the vcodiv bench over every band that the search
-       can keep.
-     - sweep now, vcodiv later
+     - The ILFD sweep at the VCO's own swing (make ilfd-codes); the vcodiv bench's divider_margin over
+       every band that the search can keep.
+     - now
    * - 8
      - Tails from the constant-gm bias move by two over temperature; the output swing fell to 0.49 V at
        the slow-and-cold crossing.
      - high
      - The VCO, ILFD, pump and output buffer tails take the V/R reference.
-     - bias_cgm with its V/R outputs; output_swing at every corner from the loop bench. The first
-       80:1 buffer tail gave 0.556 V ppd at slow, where the V/R current is 15% low; 124:1 gives
-       0.692 V (doc/notes/cml_buf.md).
+     - bias_cgm with its V/R outputs; output_swing at every corner from the loop bench
+       (doc/notes/cml_buf.md).
      - now
    * - 9
      - The loop bench did not settle in 0.7 us from vmid presets.
@@ -100,8 +100,9 @@ that is still on signoff/pending.
      - A PFD of kit flip-flops resets in 0.45 to 0.7 ns, not 150 ps.
      - medium
      - Spur and static phase error budgeted at 0.5 ns.
-     - PFD bench reset width (doc/notes/pfd.md); the pump bench rows.
-     - width now, rows later
+     - PFD bench reset width (doc/notes/pfd.md); the pump bench rows ref_spur, ref_spur_mismatch and
+       static_phase_error.
+     - now
    * - 11
      - The pump has no headroom at vctrl 0.9 V at the slow corner.
      - medium
@@ -118,13 +119,12 @@ that is still on signoff/pending.
      - On standby exit the PFD, still in reset at the releasing reference edge, saw the divider's
        first ripple edge first and read a 3.5 ns lead for a 0.5 ns lag.
      - high
-     - The PFD is released by its own retimed reset on the falling reference edge after the dividers'
-       release, so its first comparison pairs the next reference edge with the next feedback edge.
-     - curlew_analog's two retiming flip-flops; the loop bench releases the dividers and the PFD this way
-       in every run, and its release run reads the first feedback edge 0.66 to 1.2 ns after the reference
-       (1.0 to 1.9 rad, a lag, as the PFD sees it). That offset is larger than the 0.5 rad in the time
-       budget, so the model's relock must start from it. A short transistor bench of the exit itself.
-     - retiming now, exit bench later
+     - The PFD is released with the dividers and sees the reference through a delay that matches the
+       release latency, so its first comparison pairs the releasing reference edge with the divider's
+       first edge (finding 22).
+     - The standby bench prints the first edge over every VCO phase at every corner; the loop bench
+       releases the same way in every run. The model's relock will start from the bench's offset.
+     - now (bench), later (model)
    * - 14
      - The lock window (0.19 vdd either side of vmid) leaves no room for temperature drift after a search
        residual of 0.9 band step, so lock can drop on a warm die.
@@ -154,49 +154,66 @@ that is still on signoff/pending.
        reference-rate spikes on vctrl. The PFD's output stages drive far more gate than they were sized
        for, through unlike paths to the two switches on vctrl.
      - medium
-     - Size the output stages for the pump's gates and reach both vctrl switches through matched paths.
-     - The loop bench prints static_offset_ps at every corner; the pump bench rows ref_spur,
-       ref_spur_mismatch and static_phase_error.
-     - offset printed now, fix and pump bench later
+     - Four driver chains in the PFD, each four inversions from the flip-flop's latch, sized for the
+       pump's switch gates and skewed so each switch pair makes before it breaks; the reset delay buffer
+       removed. The PFD bench is loaded with the real pump (doc/notes/pfd.md).
+     - The loop bench's static_offset_ps at every corner (aim within 25 ps); the pump bench's rows
+       ref_spur (every corner), ref_spur_mismatch (10 samples) and static_phase_error; the pfd bench.
+     - now
    * - 18
      - Charge sharing on the pump's steering nodes gives about 7 fC a cycle into vctrl.
      - medium
-     - Small or cascoded steering nodes and a dump follower that settles within the reference period.
-     - The pump bench's net charge per cycle at equal phases.
-     - later
+     - The dump follower is faster (80 uA tails, 1 pF hold capacitor), so each pulse's charge is
+       returned within the reference period; the steering nodes swing 74 to 148 mV a change-over
+       against 293 to 320 mV before. They are not cascoded: at slow only 0.32 V is left for the
+       source and its switch.
+     - The pump bench's net charge per cycle against the offset, its steering-node swing and the
+       dump node's return before each reference edge (doc/notes/pump_bench.md); pump_iv's dump-node
+       offset over vmid plus or minus 0.25 V (dump_buffer_offset on signoff/pending).
+     - now
    * - 19
      - The divider's margin at slow was measured with an ideal bias and drive.
      - high
-     - Size the ILFD's tail and injection for the bias and drive it really gets.
-     - vcodiv's divider_margin at every corner. The loop bench counts 640 VCO cycles in its last 20
-       feedback cycles at every corner and fails on a divider slip.
-     - count now, vcodiv later
+     - The ILFD's cross pair, tail (20 times ivr) and injection device (20 um) sized for bias_cgm's
+       current and the VCO's own swing at every corner (doc/notes/ilfd_core.md).
+     - The vcodiv bench's divider_margin at every corner, on every band the search can keep, with
+       bias_cgm and the VCO's measured swing. The loop bench at every corner from its 40 mV kick; it
+       counts 640 VCO cycles in its last 20 feedback cycles and fails on a slip.
+     - now
    * - 20
      - The injection bias replica is in triode, so vbi follows vdd and not the tank's common mode.
      - medium
-     - A bias that fits the supply and follows the common mode.
-     - ILFD notes and divider_margin.
-     - later
+     - The replica is replaced by a diode whose source is the coil's centre tap, fed at ivr/8, so
+       the injection bias follows the tank's common mode; off bank switches park at the centre tap.
+     - The ILFD notes (bias and range at every corner) and divider_margin. With the tank at rest at
+       slow the bias feed is not yet saturated (ilfd_bias_rest on signoff/pending).
+     - now, in part
    * - 21
      - Tank nodes, cml_buf gates, varactor gates and off bank switches pass 1.6 V at fast.
      - high
-     - Bias coupled gates below vdd and cap the swing at fast.
-     - Row stress from the vcodiv bench (listed in signoff/pending).
-     - later
+     - The VCO's swing is held by an amplitude control; cml_buf's gates are biased at 0.9 vdd; the
+       ILFD's off bank switches sit at the centre tap.
+     - Row stress from the vcodiv bench, which reads every device of vco_core, cml_buf, ilfd_core and
+       ilfd_buf from the waveforms (model/stress.py), and the vco bench's own reading.
+     - STRESS_WHEN
    * - 22
      - The first feedback edge after the release lands 1.0 to 1.9 rad late, and the pump starts unsettled.
      - high
-     - Release the dividers early by their measured latency; keep the pump biased through standby.
-     - A short transistor bench of the standby exit; the model's relock row.
-     - later
+     - div16, fb_half and the PFD are released together on a reference edge, and the PFD sees the
+       reference through fifteen kit buffers whose delay tracks the release latency over the corners
+       (a fixed early release can't: the latency spreads 495 ps over the corners and the free-running
+       VCO adds 250 ps). The pump stays enabled through standby with both currents dumped.
+     - The standby bench (benches/standby_exit.py) at every corner: the first edge over every VCO
+       phase within 0.5 rad (doc/notes/standby_exit.md). The model's relock row will start from it.
+     - now (bench), later (model)
    * - 23
      - The vco bench feeds its tails from ideal sources and loads the divider clock with 11 fF; ILFD
        ranges were quoted at twice the VCO's smallest swing.
      - high
-     - bias_cgm and div16 in the vco bench; ILFD figures at the VCO's own swing.
-     - The VCO rows rerun at every corner. The loop bench's probes already run the whole clock path
-       (curlew_clock) with bias_cgm.
-     - later
+     - The vco bench runs the whole clock path (bias_cgm, curlew_clock with the ILFD, ilfd_buf and
+       div16); the ILFD's ranges are quoted at the VCO's own swing.
+     - The VCO rows at every corner; the ILFD sweep's ilfd_codes bench and vcodiv.
+     - now
    * - 24
      - The loop bench passed with the feedback stopped over the last 15 cycles, and never checked the
        preset phase error.
@@ -209,38 +226,43 @@ that is still on signoff/pending.
    * - 25
      - Figures in the README and notes named no run, or came from runs outside the tree.
      - medium
-     - Each figure names its bench, corner, command and the commit of the run.
-     - The loop figures in README.md and doc/notes/loop.md; the other notes with the corner part.
-     - loop now, rest later
+     - Each figure names its bench, corner, command and the commit of the run. The crossing runs quoted
+       in the bias and monitor notes now come from benches/crossings.toml (`make crossings`); figures
+       from runs outside the tree were dropped.
+     - Reading the README and notes against the runs named in them.
+     - now
    * - 26
      - The output swing was the mean cycle's, and the VCO rows were computed in deck control code.
      - medium
-     - The worst cycle's swing; the VCO rows in tested Python.
-     - model/tests: one low cycle near either end of the window. The VCO rows' script is still open.
-     - swing now, VCO rows later
+     - The worst cycle's swing; the VCO rows computed by benches/vco_post.py, the vco bench's post
+       script.
+     - model/tests: one low cycle near either end of the window; benches/tests/test_vco_post.py:
+       known coverage and overlap, swapped columns, a falling band, a dead band, a garbled table.
+     - now
    * - 27
      - Every leaf is a grid of devices joined by labels.
      - medium
-     - Draw each leaf with signal flow, supplies and wires, netlists equal before and after.
+     - Draw each leaf with signal flow, supplies and wires, netlists equal before and after. Only the
+       PFD's driver chains are drawn so far (leaf_drawings on signoff/pending).
      - Netlist comparison for each redrawn leaf.
      - later
    * - 28
      - The output buffer's 124:1 tail buys swing with current while its output pole limits it.
      - low
-     - Size loads and pair for bandwidth.
-     - output_swing at every corner and power.
-     - later
+     - Tail 110:1 with about 180 Ohm loads, gates biased at 0.9 vdd (doc/notes/cml_buf.md). It still
+       draws 5.5 mA at typ against the 4 mA budget.
+     - output_swing at every corner in the loop bench, and power.
+     - now
    * - 29
      - The loop bench's phase step made a 70 ps reference pulse at slow, which released the dividers and
        the PFD early, so the first error was 1.07 ns and the run never settled.
      - high
-     - The cause underneath was the divider's first edge after its release, which at slow is 0.5 ns off
-       its steady grid and comes after the PFD's release. The bench now compares on a steady feedback
-       edge, moves the PFD's releasing edge by half the shift or past the edge before, and refuses any
-       reference pulse shorter than a quarter period and any first comparison that misses 0.5 rad.
-     - benches/tests: shifts of -1.9 to +3.9 ns keep every pulse at least 1 ns wide, a late first edge is
-       skipped, a runt is refused; the loop bench at slow in CI. The exit itself is listed
-       (standby_exit_bench).
+     - The cause underneath was the divider's first edge after its release at 9 ns, before ilfd_buf's
+       output had started at slow. The bench now releases at 17 ns, compares on a steady feedback edge,
+       and refuses any reference pulse shorter than a quarter period and any first comparison that
+       misses 0.5 rad.
+     - benches/tests: shifts of each sign and size keep every pulse at least 1 ns wide, a late first
+       edge is skipped, a runt is refused; the loop bench at slow in CI.
      - now
    * - 30
      - Two loop runs ended with "time not increasing": wrdata's time stamps repeated where ngspice took

@@ -4,17 +4,12 @@ import math
 
 import numpy as np
 
+from model import measure
+
 
 def _trace(time, value):
     """Return time and value as finite float arrays of one length, rising in time."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or value.ndim != 1:
-        raise ValueError("time and value must be one-dimensional")
-    if len(time) != len(value):
-        raise ValueError(f"time has {len(time)} samples, value has {len(value)}")
-    if len(time) < 2:
-        raise ValueError(f"need at least 2 samples, got {len(time)}")
+    time, value = measure._trace(time, value)
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
         raise ValueError("time or value is not finite")
     if np.any(np.diff(time) <= 0):

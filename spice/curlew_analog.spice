@@ -13,7 +13,7 @@ xref2 ref_buf ref_b vdd vss sg13g2_inv_2
 
 * VCO, output buffer, ILFD and divide-by-16
 xclock vdd vss en_vco en_div en_out vctrl band3 band2 band1 band0 div_band1 div_band0
-+ div_hold ivr_vco ivr_div ivr_out clkp clkn fb_int curlew_clock
++ div_hold ivr_vco ivr_div ivr_out clkp clkn fb_div curlew_clock
 
 * Release div16, fb_half and the PFD together on a reference edge
 * div_rst changes just after a clk_ctrl edge, so it meets the flop's recovery time.
@@ -43,14 +43,17 @@ xref_dly14 ref_dly14 ref_dly13 vdd vss sg13g2_buf_1
 xref_dly15 ref_int ref_dly14 vdd vss sg13g2_buf_2
 
 * Buffer the feedback
-xfb fb fb_int vdd vss sg13g2_buf_1
+* The detector's feedback has a buffer and loads like its reference's, so both flip-flops see
+* the same edge rate; a slower feedback edge triggers later and sets a static offset.
+xfb_pfd fb_int fb_div vdd vss sg13g2_buf_2
+xfb fb fb_div vdd vss sg13g2_buf_1
 
 * Halve the reference and the feedback for the logic
 * clk_ctrl's halving stage loads its clock differently in its two states, so it has its own
 * buffer: on ref_buf it made the detector's reference periods alternate by 3.9 ps at fast.
 xref_ctrl ref_ctrl ref_b vdd vss sg13g2_inv_1
 xclk_ctrl vdd vss ref_ctrl vss clk_ctrl tspc_div2
-xfb_half vdd vss fb_int div_hold fb_half tspc_div2
+xfb_half vdd vss fb_div div_hold fb_half tspc_div2
 
 * Detector, pump and filter
 xpfd vdd vss ref_int fb_int div_hold up upb dn dnb pfd
