@@ -53,7 +53,10 @@ xfb fb fb_div vdd vss sg13g2_buf_1
 * buffer: on ref_buf it made the detector's reference periods alternate by 3.9 ps at fast.
 xref_ctrl ref_ctrl ref_b vdd vss sg13g2_inv_1
 xclk_ctrl vdd vss ref_ctrl vss clk_ctrl tspc_div2
-xfb_half vdd vss fb_div div_hold fb_half tspc_div2
+* fb_half's stage has its own buffer too: on fb_div it made the detector's feedback periods
+* alternate by 6 ps.
+xfb_clk fb_clk fb_div vdd vss sg13g2_buf_1
+xfb_half vdd vss fb_clk div_hold fb_half tspc_div2
 
 * Detector, pump and filter
 xpfd vdd vss ref_int fb_int div_hold up upb dn dnb pfd
