@@ -4,8 +4,8 @@
 + rst ivr_vco ivr_div ivr_out clkp clkn fb
 
 * VCO, coil and output buffer
-xvco vdd vss en_vco vctrl band3 band2 band1 band0 vco_p vco_n ivr_vco vco_core
-xcoil_vco vco_p vco_n vdd coil_vco
+xvco vdd vss en_vco vctrl band3 band2 band1 band0 vco_p vco_n ivr_vco vco_ct vco_core
+xcoil_vco vco_p vco_n vco_ct coil_vco
 xout vdd vss en_out vco_p vco_n clkp clkn ivr_out cml_buf
 
 * Injection-locked divide-by-2

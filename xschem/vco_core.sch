@@ -16,6 +16,7 @@ C {ipin.sym} 840 -80 0 0 {name=p8 lab=band0}
 C {iopin.sym} 960 -80 0 0 {name=p9 lab=outp}
 C {iopin.sym} 1080 -80 0 0 {name=p10 lab=outn}
 C {iopin.sym} 1200 -80 0 0 {name=p11 lab=ivr}
+C {iopin.sym} 1320 -80 0 0 {name=p12 lab=ct}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=M1 l=0.13u w=64u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 70 0 0 {name=l1 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 180 100 0 0 {name=l2 sig_type=std_logic lab=outn}
@@ -365,10 +366,10 @@ C {sg13g2_pr/cap_cmim.sym} 1480 2800 0 0 {name=C60 model=cap_cmim w=6e-6 l=6e-6 
 C {lab_pin.sym} 1480 2770 0 0 {name=l513 sig_type=std_logic lab=pk}
 C {lab_pin.sym} 1480 2830 0 0 {name=l514 sig_type=std_logic lab=vss}
 T {holds the peak, 54 fF} 1520 2840 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1800 2800 0 0 {name=R40 w=0.5e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 2800 0 0 {name=R40 w=0.5e-6 l=4.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 2770 0 0 {name=l515 sig_type=std_logic lab=pk}
 C {lab_pin.sym} 1800 2830 0 0 {name=l516 sig_type=std_logic lab=pkl}
-T {set point: 3.1 kOhm times the bleed, about 0.16 V at typ} 1840 2840 0 0 0.15 0.15 {}
+T {set point: 2.2 kOhm times the bleed, about 0.11 V at typ; the feed's drop adds to the swing} 1840 2840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 3020 0 0 {name=M53 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 2990 0 0 {name=l517 sig_type=std_logic lab=pkl}
 C {lab_pin.sym} 180 3020 0 0 {name=l518 sig_type=std_logic lab=ivr}
@@ -380,7 +381,7 @@ C {lab_pin.sym} 540 2990 0 0 {name=l521 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 500 3020 0 0 {name=l522 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 3050 0 0 {name=l523 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 540 3020 0 0 {name=l524 sig_type=std_logic lab=vss}
-T {reference: the detector at zero swing} 560 3060 0 0 0.15 0.15 {}
+T {reference: the detector at vdd, zero swing} 560 3060 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 3020 0 0 {name=M54 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 2990 0 0 {name=l525 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 820 3020 0 0 {name=l526 sig_type=std_logic lab=ivr}
@@ -405,3 +406,12 @@ C {lab_pin.sym} 1780 3020 0 0 {name=l538 sig_type=std_logic lab=ivr}
 C {lab_pin.sym} 1820 3050 0 0 {name=l539 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 3020 0 0 {name=l540 sig_type=std_logic lab=vss}
 T {error pair tail, one diode unit} 1840 3060 0 0 0.15 0.15 {}
+T {centre-tap feed: the tank's common mode falls as the tail current rises, so a full tail cannot carry the tank past 1.6 V} 0 3240 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 200 3320 0 0 {name=R42 w=10e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 3290 0 0 {name=l541 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 200 3350 0 0 {name=l542 sig_type=std_logic lab=ct}
+T {feed, about 30 Ohm at fast: 0.16 V drop at the full 5.3 mA tail; 10 um wide for the current} 240 3360 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 520 3320 0 0 {name=C62 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 3290 0 0 {name=l543 sig_type=std_logic lab=ct}
+C {lab_pin.sym} 520 3350 0 0 {name=l544 sig_type=std_logic lab=vss}
+T {centre-tap decoupling, 0.94 pF: shunts the tail's second harmonic} 560 3360 0 0 0.15 0.15 {}

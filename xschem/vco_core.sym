@@ -46,3 +46,6 @@ T {outn} 95 54 0 1 0.15 0.15 {}
 B 5 117.5 77.5 122.5 82.5 {name=ivr dir=inout}
 L 4 100 80 120 80 {}
 T {ivr} 95 74 0 1 0.15 0.15 {}
+B 5 117.5 97.5 122.5 102.5 {name=ct dir=inout}
+L 4 100 100 120 100 {}
+T {ct} 95 94 0 1 0.15 0.15 {}

@@ -1,6 +1,6 @@
 # vco_core
 
-The VCO is an NMOS cross-coupled LC oscillator with an amplitude control. The coil stays outside the cell (`xcoil_vco vco_p vco_n vdd coil_vco` in curlew_clock, centre tap on vdd, 0.66 nH, Q = 10 at 8 GHz; its file gives the reason for its value). A 90:1 NMOS mirror of the 50 uA V/R current sets the largest tail current, and a peak detector with an error pair pulls the tail's gate down so that the swing stays near 0.20 to 0.27 V a side. A fixed MIM capacitor across the tank places the bands, a 4-bit binary bank of switched MIM capacitors steps them, and three AC-coupled MOS varactor slices with staggered gate bias tune within a band. Band code 0 has every switch on and is the lowest band; the frequency rises with the code, and with vctrl.
+The VCO is an NMOS cross-coupled LC oscillator with an amplitude control and a resistive centre-tap feed. The coil stays outside the cell (`xcoil_vco vco_p vco_n vco_ct coil_vco` in curlew_clock, 0.66 nH, Q = 10 at 8 GHz; its file gives the reason for its value); its centre tap is fed from vdd through R42 in this cell, about 30 Ohm, so the tank's common mode sits below vdd by the tail current times that resistance. A 90:1 NMOS mirror of the 50 uA V/R current sets the largest tail current, and a peak detector with an error pair pulls the tail's gate down so that the tank's peak stays within about 0.2 V above vdd. A fixed MIM capacitor across the tank places the bands, a 4-bit binary bank of switched MIM capacitors steps them, and three AC-coupled MOS varactor slices with staggered gate bias tune within a band. Band code 0 has every switch on and is the lowest band; the frequency rises with the code, and with vctrl.
 
 ## Ports
 
@@ -12,17 +12,25 @@ The VCO is an NMOS cross-coupled LC oscillator with an amplitude control. The co
 | band3, band2, band1, band0 | in | bank code, CMOS levels; a one turns that bit's capacitors off |
 | outp, outn | inout | tank nodes, to the coil ends |
 | ivr | inout | 50 uA V/R current, sourced into the diode M4 |
+| ct | inout | the coil's centre tap; fed from vdd through R42 and decoupled by C62 |
 
 ## Why the swing is held
 
-The coil's centre tap is on vdd in curlew_clock, so the tank nodes sit at vdd with the swing on top. Every device whose gate or drain is on the tank (the cross pair, the detector, the divider's injection gates) sees vdd plus the swing against its bulk at vss. The kit's model cards give the 1.2 V devices 1.6 V between any two terminals (VGS_MAX, VGD_MAX, VGB_MAX, VDS_MAX, VDB_MAX in sg13g2_moslv_parm.lib), so at fast (1.26 V) the swing must stay under 0.34 V a side, with margin for the start-up. The first cut, a plain current-limited tail, gave 0.44 to 0.47 V a side at fast with bias_cgm's 59 uA (tank at 1.71 to 1.74 V), and only 0.15 V in band 0 at slow, where the start-up margin is smallest (0.09 V and still growing after 6 ns from a smaller kick); no fixed tail current meets both, since bias_cgm's current moves by 1.44 times between slow and fast and the tank resistance by another 1.2 times. A tank common mode below vdd would need a centre-tap feed other than vdd, which is a change to curlew_clock (listed under open points).
-
+The tank nodes sit at their common mode with the swing on top. Every device whose gate or drain is on the tank (the cross pair, the detector, the divider's injection gates) sees the common mode plus the swing against its bulk at vss. The kit's model cards give the 1.2 V devices 1.6 V between any two terminals (VGS_MAX, VGD_MAX, VGB_MAX, VDS_MAX, VDB_MAX in sg13g2_moslv_parm.lib), so at fast (1.26 V), with the centre tap on vdd, the swing must stay under 0.34 V a side, with margin for the start-up. The first cut, a plain current-limited tail, gave 0.44 to 0.47 V a side at fast with bias_cgm's 59 uA (tank at 1.71 to 1.74 V), and only 0.15 V in band 0 at slow, where the start-up margin is smallest (0.09 V and still growing after 6 ns from a smaller kick); no fixed tail current meets both, since bias_cgm's current moves by 1.44 times between slow and fast and the tank resistance by another 1.2 times. 
 The control therefore sizes the tail for band 0 at slow and takes current away wherever the swing is larger:
 
-- M50 and M51, source followers with their gates on the two tank nodes, charge pk to the upper tank node less one gate-source voltage. M52, the same device with its gate on vdd (the tank's common mode), gives ref at zero swing. Both carry one diode unit of the V/R current (M53, M54).
-- R40 drops pk by 3.1 kOhm times the V/R current, about 0.16 V at typ: pkl equals ref when the tank's peak is about 0.16 V plus the detector's own offset above its common mode. Since the set point is a V/R current times an rppd resistor, it follows only the supply and the resistor matching.
+- M50 and M51, source followers with their gates on the two tank nodes, charge pk to the upper tank node less one gate-source voltage. M52, the same device with its gate on vdd, gives ref: the detector's output for a tank peak at vdd. Both carry one diode unit of the V/R current (M53, M54).
+- R40 drops pk by 2.2 kOhm times the V/R current, about 0.11 V at typ: pkl equals ref when the tank's peak is about 0.11 V plus the detector's own offset above vdd. M52's gate is on vdd, not on the tank's common mode, so the control holds the tank's peak, which is what the device limit bears on; the feed's drop (below) adds to the held swing. Since the set point is a V/R current times an rppd resistor, it follows only the supply and the resistor matching.
 - The error pair M55, M56 compares pkl with ref and steals up to one diode unit from the tail's gate through R41 (4.1 kOhm). Short tail units (1u/0.25u) keep the gate quick: the control settles in about 3 ns from the operating point.
-- C61 (0.94 pF on the diode's gate) ramps the tail over some 10 ns after en, so a start from rest grows the swing slowly enough for the control to catch it; started instead from an operating point with the full tail current, the tank passes 1.6 V at fast for about 1.5 ns and peaks at 1.73 V.
+- C61 (0.94 pF on the diode's gate) ramps the tail over some 10 ns after en, so a start from rest grows the swing slowly enough for the control to catch it.
+
+## Why the centre tap is fed through a resistor
+
+A start with the tail already at its full, unregulated current (from an operating point, as the span runs of the vcodiv bench and the loop bench start, or after any disturbance that stops the oscillation while the tail is on) grows the swing in under a nanosecond, before the control acts. With the centre tap on vdd the vcodiv bench read 1.689 V gate to bulk on M1 at fast (span run high_b9), against 1.6 V; no amplitude loop on this die is fast enough to catch a growth that quick.
+
+R42 (rppd, 10 um by 1 um: about 33 Ohm at typ, 30 Ohm at fast and 35 Ohm at slow from the kit's model card) carries the whole tail current, so the common mode falls exactly as the tail current rises: at the fast corner's full 5.3 mA it is some 0.16 V below vdd, at the held current 0.08 to 0.11 V (the tank's mid-swing in the vco bench runs below). The full-current swing, which at fast is limited by the pair's headroom rather than by the tail, does not grow to match, so the start-up peak falls with the common mode. C62 (0.94 pF) takes the tail's second-harmonic current off the feed.
+
+Since M52 still refers to vdd, the feed's drop at the held current adds to the held swing. R40 was cut from 3.1 to 2.2 kOhm to take most of that back at fast; at slow, where the V/R current and so the cut of the set point is smaller, the held swing ends slightly above the previous design's, which keeps the output buffer's figure in the output range. The tried variants are in the table of failures.
 
 ## Design
 
@@ -30,7 +38,8 @@ The control therefore sizes the tail for band 0 at slow and takes current away w
 |---|---|---|
 | Cross pair | M1, M2 | 64u/0.13u each (64 fingers). 12u and 32u would not start band 0 at the slow corner; 48u started it with 0.16 V a side, 64u gives 0.19 V |
 | Tail | M3, M4 | 90 units of 1u/0.25u against one, nominally 3.7 to 5.3 mA (slow to fast) before the control. In band 0 at slow they give about the first loop's swing (0.15 V a side from 62 units of 4u/1u), the short units losing current at the tail's low drain voltage; 70 units of 0.5u/0.13u let band 0 die at slow. 4u/1u units would put some 3.5 pF on the tail's gate, a 14 ns pole with R41 (estimate) |
-| Amplitude control | M50 to M57, R40, R41, C60 | detectors 2u/0.13u, error pair 4u/0.13u, bleeds and pair tail one diode unit; C60 54 fF holds the peak |
+| Amplitude control | M50 to M57, R40, R41, C60 | detectors 2u/0.13u, error pair 4u/0.13u, bleeds and pair tail one diode unit; C60 54 fF holds the peak; R40 rppd 0.5u x 4u (2.2 kOhm) |
+| Centre-tap feed | R42, C62 | rppd 10u x 1u from vdd to ct, about 30 Ohm at fast, 10 um wide for the 5.3 mA it carries at fast; C62 25 um square MIM, 0.94 pF from ct to vss |
 | Soft start | C61 | 25 um square MIM, 0.94 pF on ivr |
 | Enable | M5 to M7 | inverter and a pull-down on the mirror gate |
 | Fixed tank capacitance | C1 | MIM 13.26 um square across the tank, 266 fF differential (532 fF a side) |
@@ -40,101 +49,101 @@ The control therefore sizes the tail for band 0 at slow and takes current away w
 | Varactor bias | R20 to R25, R30 to R32, M40 | gates fed through 31 kOhm from vdd, 0.87 vdd and 0.68 vdd, from an rppd ladder of 30 uA cut by en |
 | Wire loads | C30 to C37, C50, C51 | cap_cpara, 15 fF on each tank node and 3 fF a unit on each bank node |
 
-The coupled gates (varactor slices, off bank switches, the buffer's inputs) carry the held swing on their bias; at fast the varactor gate biased at vdd peaks at 1.26 V plus the coupled swing, under the tank node itself, so their bias stays where the tuning curve needs it. With the swing held, the tank node is the highest voltage in the cell: the detectors' and the cross pair's gate-to-bulk and drain-to-bulk voltage.
+The coupled gates (varactor slices, off bank switches, the buffer's inputs) carry the held swing on their bias; at fast the varactor gate biased at vdd peaks at 1.26 V plus the coupled swing, under the tank node itself, so their bias stays where the tuning curve needs it. With the swing held, the highest voltage in the cell at fast is the tank's peak, on the detectors' and the cross pair's gate-to-bulk and the pair's drain-to-bulk; at typ and slow, with the tank's common mode below vdd, it is the varactor slice biased at vdd.
 
 The symbol's `rfmode` is not in the kit symbol's format, so each varactor instance carries its own `format` string with `rfmode=@rfmode`; the netlist shows `rfmode=1` on M30 to M35. With `rfmode=1` the kit's model is the NQS PSP card, whose Q is low: about 11 at 8 GHz for l=0.2u, and 5 to 7 for l=0.3u (AC runs of one device at typical), which is why the slices are short. The slices' sources and drains sit on vctrl, so a rising vctrl lowers their gate-to-channel voltage and their capacitance, and Kvco is positive as the pump expects.
 
 ## Results
 
-From the vco bench (benches/vco.sp with its post script benches/vco_post.py) run as `signoff sim benches/vco.toml vco --corner CORNER` on the working tree of branch vco at commit 51abf21, schematic netlists. The bench runs the whole clock path as curlew_clock has it: bias_cgm for the V/R currents, vco_core, the coil, cml_buf into 150 fF a side, ilfd_core with its coil and the logic's reset divider code for each band, ilfd_buf and div16 driving 5 fF. Earlier runs at 55ff011, with the buffer divider's switch M8 (cml_buf notes), gave the same figures within 2 mV and 0.03% of overlap. Each point starts from its own operating point, rings the tank with the loop bench's 40 mV kick, presets the tail gate near its regulated value, and measures 40 cycles after 2.5 ns. Kvco is the slope between vmid - 0.1 V and vmid + 0.1 V in band 8.
+From the vco bench (benches/vco.sp with its post script benches/vco_post.py) run as `signoff sim benches/vco.toml vco --corner CORNER --out build/runs/vco.CORNER.c2` on the working tree of branch stress, schematic netlists. The bench runs the whole clock path as curlew_clock has it: bias_cgm for the V/R currents, vco_core, the coil, cml_buf into 150 fF a side, ilfd_core with its coil and the logic's reset divider code for each band, ilfd_buf and div16 driving 5 fF. Each point starts from its own operating point, rings the tank with the loop bench's 40 mV kick, presets the tail gate near its regulated value, and measures 40 cycles after 2.5 ns. Kvco is the slope between vmid - 0.1 V and vmid + 0.1 V in band 8. The figure in brackets is the previous design's, with the centre tap on vdd and R40 at 3.1 kOhm (the same bench at commit 51abf21).
 
 | Figure | typ | slow | fast | Target |
 |---|---|---|---|---|
-| f_low_ghz (band 0 at 0.3 V) | 7.090 | 6.849 | 7.347 | at most 7.68 |
-| f_high_ghz (band 15 at 0.9 V) | 8.380 | 8.157 | 8.602 | at least 8.0 |
-| overlap_min_pct (bands 7 and 8) | 83.4 | 59.3 | 103.0 | at least 30 |
-| band step, mean (MHz) | 75.5 | 77.9 | 72.5 | |
-| varactor span, mean over bands (MHz) | 153 | 136 | 164 | |
-| kvco_mid_mhz_per_v | 325.0 | 306.1 | 322.8 | 250 to 370 |
-| swing a side, largest (V) | 0.256 | 0.253 | 0.265 | at most 0.45 |
-| swing a side, smallest (V) | 0.201 | 0.145 | 0.228 | |
-| cml_buf worst cycle, all points (V ppd) | 0.743 | 0.479 | 0.859 | |
-| cml_buf worst cycle, points within 7.68 to 8.0 GHz (V ppd) | 0.793 | 0.619 | 0.876 | output_swing (loop bench): at least 0.6 |
-| highest device voltage, sweep (V) | 1.456 | 1.393 | 1.526 | 1.6 |
-| highest device voltage, start from rest (V) | 1.447 | 1.373 | 1.550 | 1.6 |
+| f_low_ghz (band 0 at 0.3 V) | 7.086 (7.090) | 6.843 (6.849) | 7.344 (7.347) | at most 7.68 |
+| f_high_ghz (band 15 at 0.9 V) | 8.363 (8.380) | 8.138 (8.157) | 8.588 (8.602) | at least 8.0 |
+| overlap_min_pct (bands 7 and 8) | 77.3 (83.4) | 51.7 (59.3) | 100.8 (103.0) | at least 30 |
+| band step, mean (MHz) | 75.1 (75.5) | 77.5 (77.9) | 72.0 (72.5) | |
+| varactor span, mean over bands (MHz) | 147 (153) | 129 (136) | 160 (164) | |
+| kvco_mid_mhz_per_v | 313.6 (325.0) | 293.7 (306.1) | 320.0 (322.8) | 250 to 370 |
+| swing a side, largest (V) | 0.277 (0.256) | 0.260 (0.253) | 0.290 (0.265) | at most 0.45 |
+| swing a side, smallest (V) | 0.231 (0.201) | 0.157 (0.145) | 0.265 (0.228) | |
+| cml_buf worst cycle, all points (V ppd) | 0.758 (0.743) | 0.434 (0.479) | 0.917 (0.859) | |
+| cml_buf worst cycle, points within 7.68 to 8.0 GHz (V ppd) | 0.828 (0.793) | 0.626 (0.619) | 0.941 (0.876) | output_swing (loop bench): at least 0.6 |
+| highest device voltage, sweep (V) | 1.395 (1.456) | 1.323 (1.393) | 1.467 (1.526) | 1.6 |
+| highest device voltage, start from rest (V) | 1.455 (1.447) | 1.318 (1.373) | 1.551 (1.550) | 1.6 |
+
+The held swing is larger than before, by 0.02 to 0.03 V at typ and fast and some 0.01 V at slow, since the feed's drop at the held current adds to it; the larger swing flattens the varactors' tuning a little, which costs 4 to 7 MHz of mean span, 3 to 12 MHz/V of Kvco and some 6 points of overlap. The smallest swing at slow, band 0 at 0.3 V, rose from 0.145 to 0.157 V a side, but the buffer's worst cycle there fell from 0.479 to 0.434 V ppd: with the common mode 0.09 V lower the unregulated band 0 tank runs the pair deeper into triode, and its waveform carries less fundamental for the same peak to peak. That point lies at 6.84 GHz, outside the output range; within 7.68 to 8.0 GHz the buffer's worst cycle at slow is 0.626 V ppd (band 12 at 0.3 V), against 0.619 before.
 
 ### Band frequencies (GHz)
 
 | Band | typ 0.3 V | typ 0.9 V | slow 0.3 V | slow 0.9 V | fast 0.3 V | fast 0.9 V |
 |---|---|---|---|---|---|---|
-| 0 | 7.090 | 7.215 | 6.849 | 6.958 | 7.347 | 7.482 |
-| 1 | 7.148 | 7.276 | 6.908 | 7.020 | 7.404 | 7.542 |
-| 2 | 7.211 | 7.341 | 6.972 | 7.087 | 7.464 | 7.606 |
-| 3 | 7.272 | 7.406 | 7.035 | 7.153 | 7.523 | 7.668 |
-| 4 | 7.341 | 7.478 | 7.105 | 7.227 | 7.590 | 7.739 |
-| 5 | 7.405 | 7.547 | 7.171 | 7.296 | 7.652 | 7.805 |
-| 6 | 7.474 | 7.620 | 7.243 | 7.371 | 7.719 | 7.875 |
-| 7 | 7.543 | 7.692 | 7.313 | 7.445 | 7.785 | 7.945 |
-| 8 | 7.623 | 7.776 | 7.395 | 7.532 | 7.862 | 8.027 |
-| 9 | 7.695 | 7.853 | 7.470 | 7.610 | 7.931 | 8.100 |
-| 10 | 7.772 | 7.935 | 7.550 | 7.695 | 8.005 | 8.179 |
-| 11 | 7.849 | 8.016 | 7.630 | 7.779 | 8.078 | 8.256 |
-| 12 | 7.935 | 8.108 | 7.719 | 7.874 | 8.161 | 8.344 |
-| 13 | 8.016 | 8.194 | 7.804 | 7.963 | 8.238 | 8.426 |
-| 14 | 8.104 | 8.288 | 7.895 | 8.061 | 8.321 | 8.515 |
-| 15 | 8.191 | 8.380 | 7.986 | 8.157 | 8.403 | 8.602 |
+| 0 | 7.086 | 7.205 | 6.843 | 6.946 | 7.344 | 7.476 |
+| 1 | 7.145 | 7.267 | 6.903 | 7.009 | 7.400 | 7.535 |
+| 2 | 7.207 | 7.332 | 6.967 | 7.076 | 7.461 | 7.599 |
+| 3 | 7.268 | 7.396 | 7.029 | 7.142 | 7.520 | 7.661 |
+| 4 | 7.337 | 7.468 | 7.100 | 7.215 | 7.586 | 7.731 |
+| 5 | 7.401 | 7.536 | 7.167 | 7.284 | 7.648 | 7.796 |
+| 6 | 7.470 | 7.609 | 7.237 | 7.359 | 7.714 | 7.867 |
+| 7 | 7.538 | 7.680 | 7.308 | 7.432 | 7.780 | 7.935 |
+| 8 | 7.617 | 7.764 | 7.389 | 7.518 | 7.856 | 8.016 |
+| 9 | 7.689 | 7.840 | 7.464 | 7.596 | 7.925 | 8.089 |
+| 10 | 7.766 | 7.921 | 7.543 | 7.680 | 7.998 | 8.167 |
+| 11 | 7.842 | 8.002 | 7.622 | 7.764 | 8.071 | 8.244 |
+| 12 | 7.928 | 8.093 | 7.711 | 7.857 | 8.153 | 8.331 |
+| 13 | 8.009 | 8.179 | 7.795 | 7.946 | 8.229 | 8.413 |
+| 14 | 8.096 | 8.271 | 7.886 | 8.042 | 8.312 | 8.501 |
+| 15 | 8.182 | 8.363 | 7.977 | 8.138 | 8.393 | 8.588 |
 
-doc/vco_tuning.png draws these bands; benches/plot_vco.py made it from the three runs' vco_table.txt files, whose times its footnote gives.
+doc/vco_tuning.png draws the previous design's bands (commit 51abf21 runs) and has not been redrawn; the bands moved by under 0.25% (below).
 
 ### Swing and buffer output by band
 
 | Band | typ swing a side (V) | typ buffer (V ppd) | slow swing a side (V) | slow buffer (V ppd) | fast swing a side (V) | fast buffer (V ppd) |
 |---|---|---|---|---|---|---|
-| 0 | 0.201 to 0.209 | 0.743 to 0.768 | 0.145 to 0.159 | 0.478 to 0.522 | 0.228 to 0.234 | 0.859 to 0.875 |
-| 1 | 0.203 to 0.211 | 0.748 to 0.774 | 0.150 to 0.165 | 0.494 to 0.536 | 0.230 to 0.236 | 0.861 to 0.878 |
-| 2 | 0.206 to 0.213 | 0.756 to 0.780 | 0.156 to 0.171 | 0.511 to 0.549 | 0.231 to 0.238 | 0.865 to 0.881 |
-| 3 | 0.208 to 0.216 | 0.761 to 0.784 | 0.161 to 0.177 | 0.525 to 0.559 | 0.233 to 0.239 | 0.868 to 0.884 |
-| 4 | 0.211 to 0.219 | 0.769 to 0.791 | 0.168 to 0.184 | 0.541 to 0.572 | 0.235 to 0.242 | 0.872 to 0.887 |
-| 5 | 0.213 to 0.221 | 0.774 to 0.795 | 0.174 to 0.190 | 0.552 to 0.581 | 0.237 to 0.243 | 0.873 to 0.889 |
-| 6 | 0.215 to 0.225 | 0.779 to 0.799 | 0.180 to 0.196 | 0.563 to 0.591 | 0.238 to 0.245 | 0.876 to 0.891 |
-| 7 | 0.218 to 0.228 | 0.783 to 0.801 | 0.186 to 0.201 | 0.572 to 0.599 | 0.240 to 0.247 | 0.878 to 0.892 |
-| 8 | 0.221 to 0.233 | 0.789 to 0.807 | 0.194 to 0.209 | 0.584 to 0.611 | 0.243 to 0.250 | 0.882 to 0.895 |
-| 9 | 0.224 to 0.235 | 0.793 to 0.809 | 0.199 to 0.215 | 0.593 to 0.619 | 0.244 to 0.252 | 0.884 to 0.896 |
-| 10 | 0.228 to 0.239 | 0.795 to 0.810 | 0.205 to 0.221 | 0.602 to 0.627 | 0.246 to 0.254 | 0.885 to 0.898 |
-| 11 | 0.230 to 0.242 | 0.798 to 0.812 | 0.211 to 0.227 | 0.609 to 0.634 | 0.248 to 0.256 | 0.886 to 0.899 |
-| 12 | 0.234 to 0.246 | 0.801 to 0.816 | 0.218 to 0.233 | 0.619 to 0.643 | 0.250 to 0.258 | 0.889 to 0.900 |
-| 13 | 0.237 to 0.250 | 0.802 to 0.818 | 0.222 to 0.239 | 0.626 to 0.650 | 0.252 to 0.260 | 0.889 to 0.901 |
-| 14 | 0.241 to 0.252 | 0.805 to 0.820 | 0.229 to 0.246 | 0.633 to 0.657 | 0.254 to 0.263 | 0.891 to 0.902 |
-| 15 | 0.244 to 0.256 | 0.807 to 0.821 | 0.235 to 0.253 | 0.640 to 0.664 | 0.256 to 0.265 | 0.891 to 0.903 |
+| 0 | 0.231 to 0.239 | 0.758 to 0.788 | 0.157 to 0.170 | 0.434 to 0.479 | 0.265 to 0.270 | 0.917 to 0.944 |
+| 1 | 0.234 to 0.241 | 0.766 to 0.795 | 0.164 to 0.176 | 0.451 to 0.498 | 0.267 to 0.271 | 0.920 to 0.950 |
+| 2 | 0.236 to 0.244 | 0.774 to 0.803 | 0.168 to 0.183 | 0.469 to 0.516 | 0.268 to 0.272 | 0.932 to 0.949 |
+| 3 | 0.239 to 0.247 | 0.780 to 0.810 | 0.174 to 0.188 | 0.488 to 0.531 | 0.269 to 0.273 | 0.937 to 0.952 |
+| 4 | 0.242 to 0.250 | 0.790 to 0.823 | 0.181 to 0.195 | 0.508 to 0.549 | 0.271 to 0.275 | 0.938 to 0.957 |
+| 5 | 0.244 to 0.252 | 0.796 to 0.829 | 0.186 to 0.200 | 0.523 to 0.564 | 0.272 to 0.276 | 0.941 to 0.960 |
+| 6 | 0.247 to 0.254 | 0.807 to 0.835 | 0.191 to 0.205 | 0.539 to 0.579 | 0.273 to 0.277 | 0.941 to 0.963 |
+| 7 | 0.249 to 0.256 | 0.813 to 0.841 | 0.196 to 0.211 | 0.553 to 0.595 | 0.274 to 0.278 | 0.945 to 0.965 |
+| 8 | 0.252 to 0.260 | 0.823 to 0.851 | 0.203 to 0.217 | 0.572 to 0.611 | 0.276 to 0.280 | 0.953 to 0.969 |
+| 9 | 0.254 to 0.262 | 0.828 to 0.858 | 0.208 to 0.222 | 0.587 to 0.623 | 0.277 to 0.281 | 0.955 to 0.970 |
+| 10 | 0.256 to 0.264 | 0.833 to 0.861 | 0.213 to 0.227 | 0.600 to 0.636 | 0.278 to 0.283 | 0.956 to 0.970 |
+| 11 | 0.259 to 0.267 | 0.840 to 0.866 | 0.218 to 0.232 | 0.612 to 0.647 | 0.279 to 0.284 | 0.955 to 0.972 |
+| 12 | 0.262 to 0.270 | 0.848 to 0.873 | 0.224 to 0.239 | 0.626 to 0.663 | 0.281 to 0.285 | 0.959 to 0.973 |
+| 13 | 0.264 to 0.272 | 0.850 to 0.874 | 0.229 to 0.245 | 0.637 to 0.673 | 0.282 to 0.287 | 0.960 to 0.973 |
+| 14 | 0.266 to 0.274 | 0.855 to 0.879 | 0.234 to 0.252 | 0.650 to 0.685 | 0.283 to 0.288 | 0.961 to 0.973 |
+| 15 | 0.268 to 0.277 | 0.859 to 0.880 | 0.240 to 0.260 | 0.661 to 0.695 | 0.284 to 0.290 | 0.961 to 0.971 |
 
-
-Band 0 at slow, with every bank switch on and the tank's resistance at its lowest, is the one band the control does not reach: its swing (0.15 V a side) is the tail's own. The control holds every other point within 0.20 to 0.27 V a side.
+Band 0 at slow, with every bank switch on and the tank's resistance at its lowest, is the one band the control does not reach: its swing (0.16 V a side) is the tail's own. The control holds every other point within 0.20 to 0.29 V a side.
 
 ### Band moves
 
-The bands sit 0.36 to 1.02% (typ), 0.36 to 0.73% (slow) and 0.72 to 1.13% (fast) below the first loop's table, which came from the earlier bench with ideal 50 uA sources and 11 fF for the divider clock. To separate the bench from the design, the first loop's vco_core and cml_buf (commit 3f193a8) ran through the same bench deck from a scratch configuration that named their netlists (neither is committed; the deck copy left out the node voltages those cells lack, and the runs are the working tree of branch vco at 55ff011 otherwise). Against them the new design moves the bands by -0.57 to -0.32% at typ and -0.69 to +0.11% at fast; no band moves by 1%. At slow the moves are -0.26 to -0.10%. The same runs read the first loop's devices at 1.598 V (typ) and 1.743 V (fast, the cross pair's gate to bulk in band 15 at 0.9 V, swing 0.47 V a side), and its buffer's gates at 1.633 V at fast, the voltages of the review's finding 21.
+Against the previous design's table (commit 51abf21 runs), the bands move by -0.20 to -0.04% at typ, -0.23 to -0.06% at slow and -0.17 to -0.04% at fast: the larger held swing and the lower common mode, which raises the cross pair's junction capacitance.
+
+The previous design sat 0.36 to 1.02% (typ), 0.36 to 0.73% (slow) and 0.72 to 1.13% (fast) below the first loop's table, which came from the earlier bench with ideal 50 uA sources and 11 fF for the divider clock. Run through the same bench (a scratch configuration at 55ff011), the first loop's vco_core and cml_buf (commit 3f193a8) placed the bands within 1% of the amplitude-controlled design, and read their devices at 1.598 V (typ) and 1.743 V (fast, the cross pair's gate to bulk in band 15 at 0.9 V, swing 0.47 V a side), and the buffer's gates at 1.633 V at fast, the voltages of the review's finding 21.
 
 ## Device voltages
 
-The post script reads every MOS device of vco_core and cml_buf from the run's cell netlist, names each terminal as the waveform file names it (through curlew_clock's instances and the bench's own), and takes the largest gate-source, gate-drain, gate-bulk and drain-source voltage over each point's 40 measured cycles, and over the whole start-up run. Drain-bulk and source-bulk are read too. The highest pair by device group, over all 34 points:
+The vco bench's post script reads every MOS device of vco_core and cml_buf from the run's cell netlist, names each terminal as the waveform file names it (through curlew_clock's instances and the bench's own), and takes the largest gate-source, gate-drain, gate-bulk and drain-source voltage over each point's 40 measured cycles, and over the whole start-up run. Drain-bulk and source-bulk are read too. The vcodiv bench reads the same pairs for vco_core, cml_buf, ilfd_core and ilfd_buf over its span runs (started from an operating point, with the tail at full current), its start from rest and its divider trials; its stress_v is the row `stress`.
 
-| Group | typ | slow | fast |
+| Figure | typ | slow | fast |
 |---|---|---|---|
-| cross pair M1 M2 | 1.456 (M2 gb, band 15, 0.9 V) | 1.393 (M2 gb, band 15, 0.9 V) | 1.526 (M1 gb, band 15, 0.9 V) |
-| tail M3 | 0.658 (M3 ds, band 15, 0.9 V) | 0.640 (M3 gs, band 0, 0.3 V) | 0.747 (M3 ds, band 15, 0.9 V) |
-| detector M50 to M52 | 1.456 (M50 gb, band 15, 0.9 V) | 1.393 (M50 gb, band 15, 0.9 V) | 1.526 (M51 gb, band 15, 0.9 V) |
-| error pair M55 M56 | 1.097 (M56 ds, band 0, 0.3 V) | 1.059 (M56 ds, band 0, 0.3 V) | 1.103 (M56 ds, band 0, 0.3 V) |
-| bank switches M10 to M13 | 1.370 (M13 gs, band 15, 0.9 V) | 1.312 (M13 gs, band 15, 0.9 V) | 1.430 (M13 gs, band 15, 0.9 V) |
-| varactors M30 to M35 | 1.402 (M31 gb, band 15, 0.9 V) | 1.349 (M31 gb, band 15, 0.9 V) | 1.449 (M31 gb, band 15, 0.9 V) |
-| buffer pair M1 M2 | 1.288 (M2 gb, band 15, 0.9 V) | 1.240 (M2 gb, band 15, 0.9 V) | 1.337 (M2 gb, band 15, 0.9 V) |
-| buffer tail M3 | 0.516 (M3 gs, band 15, 0.9 V) | 0.546 (M3 gs, band 15, 0.9 V) | 0.485 (M3 gs, band 15, 0.9 V) |
+| vco bench, sweep, vco_core | 1.395 (M31 gb, band 15, 0.9 V) | 1.323 (M31 gb, band 15, 0.9 V) | 1.467 (M50 gb, band 15, 0.9 V) |
+| vco bench, sweep, cml_buf | 1.267 (M2 gb, band 15, 0.9 V) | 1.197 (M2 gb, band 15, 0.9 V) | 1.327 (M2 gb, band 15, 0.9 V) |
+| vco bench, sweep, cross pair drain to bulk | 1.389 (M1 db, band 15, 0.9 V) | 1.305 (M1 db, band 15, 0.9 V) | 1.467 (M1 db, band 15, 0.9 V) |
+| vco bench, start from rest | 1.455 (M51 gb) | 1.318 (M51 gb) | 1.551 (M50 gb) |
+| vcodiv stress_v | 1.482 (M30 gb, span run high_b12) | 1.384 (M30 gb, span run high_b15) | 1.577 (M2 gb, span run high_b9) |
+| vcodiv stress_v, previous design | not run here | 1.447 (M1 gb, span run high_b15) | 1.689 (M1 gb, span run high_b9) |
+| vcodiv margin_pct | 8 (the top of the search) | 4.61 (band 13, low side) | 8 (the top of the search) |
+| vcodiv margin_pct, previous design | not run here | 3.81 | 8 (the top of the search) |
 
-The tank node is the highest voltage at every corner: the detectors' and the cross pair's gates and the cross pair's drains reach vdd plus the held swing, 1.526 V at fast (band 15, 0.9 V), 74 mV under the kit's 1.6 V. The same node gives the cross pair's drain-bulk voltage. Off bank switches (gate at vss, drain and source at the band pin's vdd plus the coupled swing) reach 1.43 V, the varactor slice biased at vdd 1.45 V, and the buffer's gates, now biased at 0.9 vdd, 1.34 V.
+The vcodiv figures are from `signoff sim benches/vcodiv.toml vcodiv --corner CORNER --out build/runs/vcodiv.CORNER.c2` on the working tree of branch stress, schematic netlists; the previous design's are the same bench on vco_core as at commit 051c570. In the new design the other cells read at most: cml_buf 1.393, 1.287 and 1.485 V (typ, slow, fast), ilfd_core 1.329, 1.238 and 1.366 V, ilfd_buf 1.314, 1.246 and 1.372 V.
 
-The start-up run enables the clock path at 3 ns, with bias_cgm already running, at the point of the largest swing (band 15 at 0.9 V at every corner). At fast the swing grows from 9 to 11 ns, peaks at 1.550 V on the tank at 12 ns, 24 mV over its settled 1.526 V, and settles by 14 ns. At typ it peaks at 1.446 V. At slow the tail ramps more slowly and the swing is still growing when the 22 ns run ends (1.37 V), so the slow start-up is read only up to there; with the slow corner's settled 1.39 V and the fast corner's 24 mV of overshoot, it keeps some 0.18 V of margin.
-
-Started instead from an operating point with the full tail current and a 20 mV kick (a scratch run of band 15 at 0.9 V at fast, without the preset), the swing grows in under a nanosecond, before the control acts, and the tank passes 1.6 V for about 1.5 ns, peaking at 1.73 V. The loop bench starts the same way (operating point, 40 mV kick), so its first nanoseconds at fast are not a picture of the chip; a bench that reads device voltages should leave them out or start the clock path from en.
-
+At the held swing the tank node no longer sets the highest voltage at typ and slow: the varactor slice biased at vdd (M31, gate at vdd plus the coupled swing) does, at 1.40 and 1.32 V. At fast the detectors' gates and the cross pair's drains, on the tank's peak, are highest at 1.47 V, 59 mV lower than before, since the control now holds the peak itself. The worst reading at every corner is a start: from rest, the vco bench's start-up run peaks at 1.551 V at fast (the tank at 12 ns after en, as before); from an operating point with the full tail current, the vcodiv span run high_b9 peaks at 1.577 V at fast, 23 mV under the bound, where the previous design read 1.689 V. At slow the start-up run ends at 22 ns with the swing still growing (1.32 V), so the slow start-up is read only up to there; the slow sweep's 1.32 V leaves ample margin.
 
 ## The bench
 
@@ -154,7 +163,7 @@ The operating point needs source stepping (the varactor gates' nodes defeat gmin
 
 ## Runs
 
-Besides the bench runs above, scratch copies of the clock path (short runs of one or two points, 6.5 ns, 10 to 20 s of CPU each, some 40 in all) sized the amplitude control, the tail and the buffer. The loop bench runs with these cells are in the table below; the typ corner of the loop was not run.
+Besides the bench runs above, scratch copies of the clock path (short runs of one or two points, 6.5 ns, 10 to 20 s of CPU each, some 40 in all) sized the amplitude control, the tail and the buffer. The centre-tap feed and the new R40 were sized with whole bench runs only (the variants in the table of failures). The loop bench runs are in the table below; the typ corner of the loop was not run with either design.
 
 | Run | Corner | Result | CPU |
 |---|---|---|---|
@@ -162,6 +171,7 @@ Besides the bench runs above, scratch copies of the clock path (short runs of on
 | `signoff sim signoff/curlew.toml loop --corner fast`, working tree at 55ff011 | fast | stopped: no operating point for the release run (cml_buf notes) | |
 | `signoff sim signoff/curlew.toml loop --corner fast`, working tree at 51abf21 | fast | band 9, preset 0.637 V, Kvco 328 MHz/V; wander 2.82 ps, frequency error 34.7 ppm, swing 0.892 V ppd, power 14.93 mW: lock, lock_8g0 and output_swing met | 1192 s (main run) |
 | `signoff sim signoff/curlew.toml loop --corner slow`, working tree at 51abf21 | slow | band 15, preset 0.403 V, Kvco 302 MHz/V; wander 0.95 ps, frequency error 7.3 ppm, swing 0.626 V ppd, power 9.80 mW: lock, lock_8g0 and output_swing met | 1063 s (main run) |
+| `signoff sim signoff/curlew.toml loop --corner fast --out build/runs/loop.fast`, working tree of branch stress (centre-tap feed) | fast | band 9, preset 0.651 V, Kvco 326 MHz/V; wander 2.63 ps, frequency error 9.8 ppm, swing 0.968 V ppd, power 15.91 mW: lock, lock_8g0, power and output_swing met | 1318 s |
 
 ## Failures met
 
@@ -179,11 +189,23 @@ Besides the bench runs above, scratch copies of the clock path (short runs of on
 | The control's first form never let band 14 reach 0.2 V at slow | its error pair stole through the 31 kOhm soft-start resistor, a gain of 35 kOhm on 50 uA | soft start moved to a capacitor on ivr, the steal onto the tail's own gate resistor |
 | The bench read 0.385 V a side at fast | with 1 ns of settling the window held the control's settling from full tail current | tail gate preset near its regulated value and 2.5 ns of settling |
 | A 0.9 V point stepped within the run read up to 0.3% off | stepping vctrl moves the varactor gates' bias, which settles through 31 kOhm in about 5 ns | every point from its own operating point |
+| The vcodiv bench read 1.689 V gate to bulk on M1 at fast (span run high_b9), 1.667 V in low_b9 and 1.611 V from rest; the row `stress` failed at fast | the span runs start from an operating point with the tail at its full 5.3 mA; the swing grows in under a nanosecond, before the control acts, on a tank whose common mode is vdd | centre tap fed through R42 (about 30 Ohm at fast), so the full tail lowers the common mode by some 0.16 V; R40 from 3.1 to 2.2 kOhm to keep the held swing; 1.577 V (below) |
+| A detector reference on the centre tap stopped the vco bench | with M52's gate on ct, the bench's post needed v(xclock.vco_ct), which the bench does not record | M52 kept on vdd; the control holds the tank's peak, and R40 sets how much of the feed's drop comes back as swing |
+| R40 at 1.6 kOhm left the buffer at 0.602 V ppd at slow | with M52 on vdd the feed's drop adds to the held swing, and the set point fell more than the drop at slow, where the V/R current is smaller | R40 at 2.2 kOhm |
+
+The centre-tap variants, each run with the bench named (all on schematic netlists, working tree of branch stress unless said; c2 is the design of this note):
+
+| Variant | R42 | M52 gate | R40 | vcodiv fast stress_v | vco slow: smallest swing a side, buffer in range | Outcome |
+|---|---|---|---|---|---|---|
+| a | 12u x 1u, about 25 Ohm at fast | ct | 3.1 kOhm | 1.584 V (M2 gb, high_b9), run vcodiv.fast.a | 0.151 V and 0.627 V ppd read from the table; run vco.slow.a | vco bench post stopped at slow and fast, runs vco.slow.a and vco.fast.a (no waveform for ct) |
+| b | 10u x 1u | vdd | 1.6 kOhm | 1.567 V, run vcodiv.fast.b | 0.144 V, 0.602 V ppd, run vco.slow.b | slow swing and buffer below the previous design; vco fast (run vco.fast.b): sweep 1.447 V, from rest 1.536 V, Kvco 322.7 MHz/V |
+| c1 | 10u x 1u | vdd | 1.9 kOhm | not run | 0.151 V, 0.615 V ppd, run vco.slow.c1 | buffer in range below the previous design's 0.619 V ppd |
+| c2 | 10u x 1u | vdd | 2.2 kOhm | 1.577 V, run vcodiv.fast.c2 (a scratch copy of the working tree with the same netlist read the same) | 0.157 V, 0.626 V ppd, run vco.slow.c2 | kept |
 
 ## Open points
 
 - The bench costs 232 to 274 s of CPU a corner on the shared machine, against 3 minutes. The 2.5 ns settling (the control from its preset) and the 40 cycles set the length; an idle machine would bring it near 180 s. Attempts: one run a band with vctrl stepped (fails the accuracy, above), 1 ns of settling (fails at fast, above).
-- The slow start-up run ends before the swing settles (22 ns); it reads 1.37 V against the sweep's 1.39 V.
-- A tank common mode below vdd would give the most margin, but the coil's centre tap is on vdd in curlew_clock; feeding it from a regulated node is a change to that file.
-- The loop bench and any bench that reads device voltages start from an operating point with the full tail current, which overshoots at fast for about 1.5 ns (above).
-- The vcodiv bench will read the ILFD's own devices, whose injection gates also sit on the tank.
+- The slow start-up run ends before the swing settles (22 ns); it reads 1.318 V against the sweep's 1.323 V.
+- R42 carries the whole tail current, up to 5.3 mA at fast through a 10 um wide rppd; its current density and the ct wiring are to be checked against the kit's layout rules at layout.
+- The start from an operating point now peaks at 1.577 V at fast, 23 mV under the bound; a larger R42 would give more, but lowers the common mode and the unregulated band 0 swing at slow as well, and a faster loop cannot catch a growth of under a nanosecond.
+- The loop bench and the vcodiv span runs start from an operating point with the full tail current; with the centre-tap feed that start stays under 1.6 V at fast (1.577 V in vcodiv).
