@@ -172,6 +172,9 @@ Besides the bench runs above, scratch copies of the clock path (short runs of on
 | `signoff sim signoff/curlew.toml loop --corner fast`, working tree at 51abf21 | fast | band 9, preset 0.637 V, Kvco 328 MHz/V; wander 2.82 ps, frequency error 34.7 ppm, swing 0.892 V ppd, power 14.93 mW: lock, lock_8g0 and output_swing met | 1192 s (main run) |
 | `signoff sim signoff/curlew.toml loop --corner slow`, working tree at 51abf21 | slow | band 15, preset 0.403 V, Kvco 302 MHz/V; wander 0.95 ps, frequency error 7.3 ppm, swing 0.626 V ppd, power 9.80 mW: lock, lock_8g0 and output_swing met | 1063 s (main run) |
 | `signoff sim signoff/curlew.toml loop --corner fast --out build/runs/loop.fast`, working tree of branch stress (centre-tap feed) | fast | band 9, preset 0.651 V, Kvco 326 MHz/V; wander 2.63 ps, frequency error 9.8 ppm, swing 0.968 V ppd, power 15.91 mW: lock, lock_8g0, power and output_swing met | 1318 s |
+| `signoff sim signoff/curlew.toml loop --corner slow --out build/runs/loop.slow`, working tree of branch stress (centre-tap feed) | slow | band 15, preset 0.427 V, Kvco 327 MHz/V; wander 5.37 ps, frequency error 33.0 ppm, swing 0.685 V ppd, power 10.56 mW: lock, lock_8g0, power and output_swing met | 1072 s |
+
+At slow the loop's wander rose from 0.95 to 5.37 ps and its frequency error from 7.3 to 33.0 ppm against the previous design's run, within the 10 ps and 100 ppm bounds; the cause was not looked into (the held swing, the buffer's larger output and the preset moved together).
 
 ## Failures met
 
