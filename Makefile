@@ -12,7 +12,7 @@ CORNER ?= typ
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists venv test lock loop-two-run ilfd-sweep pump-bench loop-vmid crossings vcodiv ilfd-codes signoff clean
+.PHONY: all netlists venv test lock loop-two-run ilfd-sweep pump-bench loop-vmid crossings vcodiv ilfd-codes vco-plot signoff clean
 
 all: netlists
 
@@ -83,3 +83,10 @@ vcodiv: venv netlists
 # Find the ILFD's lock edges on each code at one corner, at the VCO's swing
 ilfd-codes: venv netlists
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/ilfd.toml ilfd_codes --corner $(CORNER)
+
+# Run the vco bench at every corner and draw the tuning curves
+vco-plot: venv netlists
+	@for corner in typ slow fast; do \
+	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/curlew.toml vco --corner $$corner --out build/runs/vco.$$corner || exit 1; \
+	done
+	$(VPY) benches/plot_vco.py doc/vco_tuning.png "$$(git describe --always --dirty)" $(foreach c,typ slow fast,$(c)=build/runs/vco.$(c)/spec/vco/$(c)/vco_table.txt)

@@ -191,11 +191,12 @@ that is still on signoff/pending.
    * - 21
      - Tank nodes, cml_buf gates, varactor gates and off bank switches pass 1.6 V at fast.
      - high
-     - The VCO's swing is held by an amplitude control; cml_buf's gates are biased at 0.9 vdd; the
-       ILFD's off bank switches sit at the centre tap.
+     - The VCO's swing is held by an amplitude control, and its coil's centre tap is fed through
+       about 33 Ohm, so the tank's common mode falls as the tail current rises at a start; cml_buf's
+       gates are biased at 0.9 vdd; the ILFD's off bank switches sit at the centre tap.
      - Row stress from the vcodiv bench, which reads every device of vco_core, cml_buf, ilfd_core and
        ilfd_buf from the waveforms (model/stress.py), and the vco bench's own reading.
-     - STRESS_WHEN
+     - now
    * - 22
      - The first feedback edge after the release lands 1.0 to 1.9 rad late, and the pump starts unsettled.
      - high
