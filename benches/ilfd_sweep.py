@@ -20,8 +20,8 @@ TAIL_RATIO = 20
 
 # The VCO's smallest swing on the bands the search keeps, each side, and its half-tank loss
 # resistance Q w L / 2 at 7.84 GHz (vcodiv bench swing_min_v, schematic, the VCO with its
-# amplitude control: signoff sim signoff/curlew.toml vcodiv at each corner)
-VCO_PEAK = {"typ": 0.240, "slow": 0.239, "fast": 0.245}
+# amplitude control and centre-tap feed: CI run of d678f37, vcodiv at each corner)
+VCO_PEAK = {"typ": 0.287, "slow": 0.259, "fast": 0.290}
 SOURCE_OHM = 162.5
 CURRENT_SCALES = (0.5, 0.75, 1.0, 1.5, 2.0)
 CODES = (0, 1, 2, 3)
