@@ -12,7 +12,7 @@ CORNER ?= typ
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists venv test lock loop-two-run ilfd-sweep pump-bench loop-vmid crossings vcodiv ilfd-codes vco-plot signoff clean
+.PHONY: all netlists venv test lock loop-two-run ilfd-sweep pump-bench loop-vmid crossings vcodiv ilfd-codes vco-plot standby signoff clean
 
 all: netlists
 
@@ -90,3 +90,7 @@ vco-plot: venv netlists
 	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/curlew.toml vco --corner $$corner --out build/runs/vco.$$corner || exit 1; \
 	done
 	$(VPY) benches/plot_vco.py doc/vco_tuning.png "$$(git describe --always --dirty)" $(foreach c,typ slow fast,$(c)=build/runs/vco.$(c)/spec/vco/$(c)/vco_table.txt)
+
+# Run the standby exit bench at one corner
+standby: venv netlists
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/curlew.toml standby --corner $(CORNER) --samples 0

@@ -5,43 +5,62 @@ Curlew-synth is an integer-N charge-pump PLL for IHP SG13G2 that makes the 7.68 
 ## Block diagram
 
 ```
-ref --> ref buffer --+--> retime (div_rst) --------------------> pfd --> cp --> loop_filter --+--> vctrl_mon --> vctrl_hi, vctrl_lo
-                     +--> tspc_div2 --> clk_ctrl                  ^  \                        |
-                                                                  |   lock_det --> phase_ok    v
-band[3:0] ------------------------------------------------------- | -------------------> vco_core 7.68-8.0 GHz --> cml_buf --> clkp, clkn
-                                                                  |                         | inj (AC-coupled gate)
-div_band[1:0] --------------------------------------------------- | -------------------> ilfd_core /2 --> ilfd_buf
-                                                                  |                                          |
-                                                                  +------ fb 240-250 MHz <---- div16 <-------+
-                                                                          fb --> tspc_div2 --> fb_half
+ref --> ref buffer --+--> release delay (0.6-1.2 ns) -------> pfd --> cp --> loop_filter --+--> vctrl_mon --> vctrl_hi, vctrl_lo
+                     +--> release flop (div_rst) -> div_hold  ^  \                         |
+                     +--> tspc_div2 --> clk_ctrl              |   lock_det --> phase_ok    v
+band[3:0] --------------------------------------------------- | -------------------> vco_core 7.68-8.0 GHz --> cml_buf --> clkp, clkn
+                                                              |                         | inj (AC-coupled gate)
+div_band[1:0] ----------------------------------------------- | -------------------> ilfd_core /2 --> ilfd_buf
+                                                              |                                          |
+                                                              +-- buffer <-- fb 240-250 MHz <-- div16 <--+
+                                                                  fb --> buffer --> tspc_div2 --> fb_half
 bias_cgm: constant-gm bias for amplifiers and comparators, V/R reference for the VCO, ILFD, pump and output tails
+div_hold releases div16, fb_half and the PFD together; the release delay matches the divider's latency
 ```
 
 Each leaf is an xschem schematic in xschem/, with the reason for each device's size beside it. The levels above (div16, curlew_clock, curlew_analog) and the coil pi models are SPICE in spice/. Benches are in benches/, measurement code in model/, design notes in doc/notes/.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and names the run that made it. Rows still open are in signoff/pending, which CI prints.
+Every figure below comes from the schematics (no block is drawn yet) and from one whole `.ci/run` on a clean clone of commit d678f37 (2026-12-20: 32 minutes 9 seconds on 8 cores, 129 CPU minutes, SIGNOFF OPEN with every failure on signoff/pending), through `signoff run signoff/curlew.toml`. `signoff sim signoff/curlew.toml BENCH --corner CORNER` gives one bench at one corner. Rows still open are in signoff/pending, which CI prints.
 
-| Row | Limit | typ | slow | fast | Status | Run |
+| Row | Limit | typ | slow | fast | Status | Bench |
 |---|---|---|---|---|---|---|
-| vco_cover_low | at most 7.68 GHz | 7.127 | 6.868 | 7.398 | met | vco bench, `signoff sim signoff/curlew.toml vco`, schematic |
-| vco_cover_high | at least 8.0 GHz | 8.410 | 8.178 | 8.625 | met | vco bench, as above |
-| vco_band_overlap | at least 30 % | 76.9 | 57.2 | 91.7 | met | vco bench, as above |
-| lock_typ | at most 10 ps wander | 2.98 | | | met | loop bench, whole transistor loop, schematic |
-| lock | at most 10 ps wander | 2.98 | 3.13 | 5.72 | met | loop bench, as above |
-| lock_8g0 | at most 100 ppm | 35.9 | 36.0 | 72.7 | met | loop bench, as above |
-| power | at most 35 mW at typ | 13.86 | | | met | loop bench, as above |
-| output_swing | at least 0.6 V ppd, worst cycle | 0.918 | 0.691 | 1.060 | met | loop bench, as above |
-| divider_margin, stress | at least 1.5 %, at most 1.6 V | | | | open: no vcodiv bench yet | |
-| ref_spur, ref_spur_mismatch | at most -40 dBc | | | | open: no spur bench yet | |
-| static_phase_error (stretch) | under 25 ps | | | | not measured | |
+| vco_cover_low | at most 7.68 GHz | 7.086 | 6.843 | 7.344 | met | vco (benches/vco.sp, rows by benches/vco_post.py) |
+| vco_cover_high | at least 8.0 GHz | 8.363 | 8.138 | 8.588 | met | vco |
+| vco_band_overlap | at least 30 % | 77.3 | 51.7 | 100.8 | met | vco |
+| divider_margin | at least 1.5 % | 8.0 (top of the search) | 4.61 | 8.0 (top of the search) | met | vcodiv (benches/vcodiv.py) |
+| stress | at most 1.6 V | 1.482 | 1.384 | 1.577 | met | vcodiv |
+| lock_typ | at most 10 ps wander | 0.99 | | | met | loop (benches/loop.py), whole transistor loop |
+| lock | at most 10 ps wander | 0.99 | 2.72 | 0.68 | met | loop |
+| lock_8g0 | at most 100 ppm | 13.6 | 36.6 | 8.6 | met | loop |
+| power | at most 35 mW at typ | 13.11 | | | met | loop |
+| output_swing | at least 0.6 V ppd, worst cycle | 0.878 | 0.686 | 0.968 | met | loop |
+| ref_spur | at most -40 dBc | -63.2 | -62.0 | -67.6 | met | pump (benches/pump.py) |
+| ref_spur_mismatch | at most -40 dBc, 10 samples at typ | -60.9 worst | | | met | pump |
+| static_phase_error (stretch) | under 25 ps | 3.8 | 6.3 | 0.9 | met | pump |
 | cold_lock, relock, bandwidth, peaking | 12 us, 1.5 us, 3 to 5 MHz, 1.5 dB | | | | open: no model yet | |
 | jitter, jitter_stretch | 1.5 ps, 1.2 ps | | | | open: no noise bench yet | |
 | model_agreement | at most 20 % | | | | open: no model yet | |
 | logic_bench, logic_reset, flow_* | 0 failures, 0 unknowns, slack at least 0, 0 violations | | | | open: no logic yet | |
 
-The loop rows come from the whole transistor loop: curlew_analog with every analog block on its schematic and the two coil models, started from the band and vctrl that short VCO runs find at that corner, settling a 0.5 rad reference phase error over 140 reference cycles (doc/notes/loop.md, doc/lock_transient.png). Every figure in the table comes from a whole `.ci/run` on a clean clone of commit ab1f7a0 (2026-12-20: 22 minutes 33 seconds on 8 cores, 70.5 CPU minutes, the slowest loop corner 22.3 minutes, SIGNOFF OPEN with every failure on signoff/pending). A second whole run on commit e3ecfe9, after the bench's code was shared between its two forms, printed the same figures in 19 minutes 16 seconds and 60.8 CPU minutes, and `signoff sim signoff/curlew.toml loop --corner CORNER` (`make lock CORNER=...`) gives the same loop figures one corner at a time. The two-run form of the specification, with a behavioural clock path for the settling, is kept as `make loop-two-run` for a machine on which the whole run would pass 30 minutes a corner; its figures are in the same note. Other block results (ILFD locking range 20 to 24% at typ and at least 11.3% at slow, pump mismatch under 0.5%, PFD reset 0.33 to 0.64 ns, divider to 5 GHz at slow) are in doc/notes/.
+The planted fault unbiased_injection (tests/faults/unbiased_injection.patch, the injection gate's bias feed cut) is caught by divider_margin in the same run: on the faulted copy the vcodiv bench read 0.04% (typ), -0.94% (slow) and 0.0% (fast) against at least 1.5%.
+
+Other figures of the same CI run:
+
+| Figure | typ | slow | fast | Bench |
+|---|---|---|---|---|
+| band kept by the search at 250 MHz, div_band | 12, 1 | 15, 0 | 9, 2 | loop |
+| static offset in lock, feedback minus reference at the PFD (ps) | +0.6 | +5.6 | +0.1 | loop |
+| Kvco at the lock point (MHz/V) | 358 | 327 | 326 | loop |
+| bands the search can keep for 240 to 250 MHz | 8 to 12 | 11 to 15 | 4 to 9 | vcodiv |
+| smallest VCO swing on those bands, each side (V peak) | 0.287 | 0.259 | 0.290 | vcodiv |
+| static phase error over the 10 mismatch samples (ps) | -31.5 to +10.0 | | | pump |
+| whole bench, one thread (min): loop, vcodiv, pump, vco | 19.8, 4.3, 1.9, 3.7 | 17.7, 5.9, 1.7, 3.7 | 20.1, 4.6, 1.7, 3.9 | |
+
+The loop rows come from the whole transistor loop: curlew_analog with every analog block on its schematic and the two coil models (595 transistors), started from the band and vctrl that short VCO runs find at that corner, settling a 0.5 rad reference phase error over 140 reference cycles (doc/notes/loop.md, doc/lock_transient.png). The two-run form of the specification, with a behavioural clock path for the settling, is kept as `make loop-two-run` for a machine on which the whole run would pass 30 minutes a corner.
+
+The standby exit bench (`make standby CORNER=...`, doc/notes/standby_exit.md) has no locked row, so signoff does not run it; on commit d678f37 it put the first feedback edge after a standby exit within 0.358, 0.324 and 0.494 rad of its reference edge (typ, slow, fast) over every VCO phase, against 0.5 rad. The divider alone (bench ilfd_codes of benches/ilfd.toml, doc/notes/ilfd_core.md) locks over 19.9 to 22.3% (typ), 12.4 to 14.2% (slow) and 25.8 to 28.3% (fast) of its input on its four codes, driven at the VCO's smallest swing on the kept bands (commit c93236b). Other block results (pump mismatch under 0.5% over vmid plus or minus 0.25 V, PFD reset 0.32 to 0.63 ns, the bias and monitor crossings) are in doc/notes/, each with the run that made it.
 
 ## Using it
 
@@ -61,7 +80,12 @@ Other targets:
 | `make lock CORNER=slow` | the loop bench at another corner |
 | `make loop-vmid` | the loop bench from vmid presets at slow, on the kept band and on the band below |
 | `make loop-two-run` | the loop bench's two-run form at one corner (`CORNER=...`) |
+| `make vcodiv CORNER=...` | the VCO-and-divider bench: divider margin and device stress at one corner |
+| `make standby CORNER=...` | the standby exit bench: the first feedback edge after a standby at one corner |
+| `make ilfd-codes CORNER=...` | the ILFD's lock edges on each bank code at the VCO's swing |
 | `make ilfd-sweep` | ILFD locking range against tail current at typical, with its plot |
+| `make vco-plot` | the vco bench at every corner, and doc/vco_tuning.png from it |
+| `make crossings` | the bias, monitor and pump benches at the four crossings of the specification's ranges |
 | `make pump-bench` | pump currents, PFD reset and the detector-and-pump bench at one corner (`CORNER=...`) |
 | `make signoff` | `signoff run signoff/curlew.toml`, every row at every corner |
 

@@ -25,11 +25,11 @@ The sink is built of 1.005u/1u fingers of 6.4 uA each, with M3 as eight 1u/1u fi
 
 | Code (trim2 trim1 trim0) | Fingers | Icp at typical |
 |---|---|---|
-| 000 | 16 | 103.6 uA (first cut) |
+| 000 | 16 | about 102 uA, by the finger count |
 | 100 (nominal) | 32 | 204.9 uA (pump_iv, below) |
-| 111 | 44 | 279.8 uA (first cut) |
+| 111 | 44 | about 282 uA, by the finger count |
 
-The code-000 and code-111 values come from one typical run of the pump_iv deck with the trim pins changed, made on the first cut outside the project's benches; the trim devices have not changed since.
+Only the nominal code is simulated by a bench; the other codes' currents are scaled from it by the finger count and have not been run.
 
 ## Design
 

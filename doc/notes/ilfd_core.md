@@ -55,37 +55,37 @@ The first cut, one self-biased inverter of 1.5/3 um and two plain inverters, gav
 
 ## Results
 
-These figures come from the transistor schematics with the coil model, through benches/ilfd_sweep.py as bench ilfd_codes of benches/ilfd.toml (`signoff sim benches/ilfd.toml ilfd_codes --corner CORNER` on commit 80a4076). The core takes its bias from bias_cgm's ivr_div. The VCO is a differential sine at the VCO's smallest swing on the bands the search keeps at that corner, now that the VCO holds its swing with an amplitude control (vcodiv bench swing_min_v on the same cells: 0.240 V typ, 0.239 V slow, 0.245 V peak fast, each side), through 162.5 Ohm, the VCO's half-tank loss resistance, and out drives one tspc_div2 stage, div16's first. Lock is judged on out over the last 12 ns of a 30 ns run at 2.5 ps steps. The search brackets each edge within 20% of twice the free-running frequency and bisects it 7 times, to 0.16% of the input. The deck holds 73 transistors.
+These figures come from the transistor schematics with the coil model, through benches/ilfd_sweep.py as bench ilfd_codes of benches/ilfd.toml (`signoff sim benches/ilfd.toml ilfd_codes --corner CORNER` on commit c93236b). The core takes its bias from bias_cgm's ivr_div. The VCO is a differential sine at the VCO's smallest swing on the bands the search keeps at that corner, from the vcodiv bench of the CI run of d678f37 (the VCO with its amplitude control and centre-tap feed: 0.287 V typ, 0.259 V slow, 0.290 V peak fast, each side), through 162.5 Ohm, the VCO's half-tank loss resistance, and out drives one tspc_div2 stage, div16's first. Lock is judged on out over the last 12 ns of a 30 ns run at 2.5 ps steps. The search brackets each edge within 20% of twice the free-running frequency and bisects it 7 times, to 0.16% of the input. The deck holds 73 transistors.
 
 Lock edges are input frequencies. An edge is the last point at which out is a clean half-rate clock. Beyond most edges the tank stops oscillating cleanly and out's periods scatter, which the search counts as out of lock.
 
 | Corner | div_band | Free-running (out) | Low edge | High edge | Range |
 |---|---|---|---|---|---|
-| typ | 0 | 4.139 GHz | 7.515 GHz | 9.015 GHz | 18.2% |
-| typ | 1 | 4.003 GHz | 7.293 GHz | 8.694 GHz | 17.5% |
-| typ | 2 | 3.853 GHz | 7.043 GHz | 8.343 GHz | 16.9% |
-| typ | 3 | 3.742 GHz | 6.864 GHz | 8.080 GHz | 16.3% |
-| slow | 0 | 4.030 GHz | 7.531 GHz | 8.577 GHz | 13.0% |
-| slow | 1 | 3.890 GHz | 7.281 GHz | 8.253 GHz | 12.5% |
-| slow | 2 | 3.734 GHz | 7.013 GHz | 7.900 GHz | 11.9% |
-| slow | 3 | 3.620 GHz | 6.822 GHz | 7.637 GHz | 11.3% |
-| fast | 0 | 4.237 GHz | 7.441 GHz | 9.441 GHz | 23.7% |
-| fast | 1 | 4.110 GHz | 7.256 GHz | 9.131 GHz | 22.9% |
-| fast | 2 | 3.966 GHz | 7.039 GHz | 8.775 GHz | 21.9% |
-| fast | 3 | 3.861 GHz | 6.878 GHz | 8.518 GHz | 21.3% |
+| typ | 0 | 4.139 GHz | 7.334 GHz | 9.170 GHz | 22.3% |
+| typ | 1 | 4.003 GHz | 7.131 GHz | 8.845 GHz | 21.5% |
+| typ | 2 | 3.853 GHz | 6.898 GHz | 8.476 GHz | 20.5% |
+| typ | 3 | 3.742 GHz | 6.724 GHz | 8.209 GHz | 19.9% |
+| slow | 0 | 4.030 GHz | 7.481 GHz | 8.627 GHz | 14.2% |
+| slow | 1 | 3.890 GHz | 7.232 GHz | 8.302 GHz | 13.8% |
+| slow | 2 | 3.734 GHz | 6.978 GHz | 7.935 GHz | 12.8% |
+| slow | 3 | 3.620 GHz | 6.777 GHz | 7.671 GHz | 12.4% |
+| fast | 0 | 4.237 GHz | 7.243 GHz | 9.626 GHz | 28.3% |
+| fast | 1 | 4.110 GHz | 7.064 GHz | 9.298 GHz | 27.3% |
+| fast | 2 | 3.966 GHz | 6.854 GHz | 8.936 GHz | 26.4% |
+| fast | 3 | 3.861 GHz | 6.697 GHz | 8.675 GHz | 25.8% |
 
-Every code meets the 10% that the architecture asks at every corner, at the VCO's own smallest swing, and the nominal code gives 17.5% at typical. The held VCO swing is smaller than the first VCO's at typ and fast (0.29 and 0.37 V before), so the ranges there fell from 21.8% and 36.7% (div_band 1) to 17.5% and 22.9%; at slow it is a little larger (0.22 V before), and the range rose from 11.4% to 12.5%. For comparison, the first cut gave 13.7% (div_band 1) at slow with an ideal 50 uA bias and an ideal 0.4 V drive, and 9.8% with bias_cgm's 40.5 uA and a 0.31 V drive (design run, not a bench).
+Every code meets the 10% that the architecture asks at every corner, at the VCO's own smallest swing, and the nominal code gives 21.5% at typical. Against the first VCO's swing (0.29, 0.22 and 0.37 V, commit d2b0458) the range is about the same at typ, larger at slow (13.8% against 11.4% on div_band 1) and smaller at fast (27.3% against 36.7%). For comparison, the first cut gave 13.7% (div_band 1) at slow with an ideal 50 uA bias and an ideal 0.4 V drive, and 9.8% with bias_cgm's 40.5 uA and a 0.31 V drive (design run, not a bench).
 
 | Figure (div_band 1, locked at the centre) | typ | slow | fast |
 |---|---|---|---|
-| Drive, each side (the VCO's smallest swing) | 0.240 V peak | 0.239 V peak | 0.245 V peak |
+| Drive, each side (the VCO's smallest swing) | 0.287 V peak | 0.259 V peak | 0.290 V peak |
 | ivr from bias_cgm | 49.1 uA | 40.5 uA | 60.4 uA |
-| Core supply current (tail, diode and bias feed) | 1.069 mA | 0.876 mA | 1.328 mA |
-| Tail current | 1.014 mA | 0.830 mA | 1.260 mA |
-| Buffer supply current, with one tspc_div2 stage | 0.680 mA | 0.573 mA | 0.789 mA |
-| Injection gate bias | 0.924 V | 0.905 V | 0.915 V |
-| Tank swing on each node | 0.323 V peak | 0.309 V peak | 0.339 V peak |
-| g_q largest and smallest | 0.90, -1.23 mS | 0.61, -0.93 mS | 1.15, -1.49 mS |
+| Core supply current (tail, diode and bias feed) | 1.069 mA | 0.877 mA | 1.328 mA |
+| Tail current | 1.014 mA | 0.831 mA | 1.260 mA |
+| Buffer supply current, with one tspc_div2 stage | 0.680 mA | 0.575 mA | 0.787 mA |
+| Injection gate bias | 0.921 V | 0.905 V | 0.914 V |
+| Tank swing on each node | 0.331 V peak | 0.312 V peak | 0.349 V peak |
+| g_q largest and smallest | 1.13, -1.46 mS | 0.71, -1.03 mS | 1.41, -1.76 mS |
 | out low and high | -0.06 V, 1.31 V | -0.05 V, 1.18 V | -0.07 V, 1.34 V |
 | out rise, 20 to 80% | 33 ps | 46 ps | 23 ps |
 | Input capacitance at inj, 2 f0 | 24.9 fF | 24.9 fF | 25.1 fF |
@@ -100,9 +100,9 @@ In the closed loop at slow (`signoff sim signoff/curlew.toml loop --corner slow`
 
 | Run | Corner | ngspice runs | Each run | Transistors | ngspice CPU |
 |---|---|---|---|---|---|
-| ilfd_codes, 4 codes at the VCO's swing | typ | 74 | 30 ns at 2.5 ps, about 9 s | 73, and 12 in the g_q run | 677 s |
-| ilfd_codes | slow | 74 | same | same | 670 s |
-| ilfd_codes | fast | 74 | same | same | 670 s |
+| ilfd_codes, 4 codes at the VCO's swing | typ | 74 | 30 ns at 2.5 ps, about 9 s | 73, and 12 in the g_q run | 632 s |
+| ilfd_codes | slow | 74 | same | same | 633 s |
+| ilfd_codes | fast | 74 | same | same | 632 s |
 | ilfd_knee, div_band 1 and 4 ideal tail currents | slow | 92 | same | same | 610 s |
 
 Design runs of this round (a scratch deck with bias_cgm, the cell, its buffer and one tspc_div2 stage at 0.31 V of drive through 160 Ohm, and DC sweeps of the bias) took about 25 CPU minutes more and are summarised in the sizing note. The coil model was checked by an AC run of its differential impedance (Q 10.0, 9.8 nH at 4 GHz). Its first version coupled the two halves with the wrong dot sense and showed Q 1.8 and 0.5 nH, which the orientation of the second half fixed.

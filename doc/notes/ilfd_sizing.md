@@ -16,19 +16,19 @@ You need 12% at typical and 10% at every corner, at the VCO's own smallest swing
 
 | Quantity (div_band 1, locked at the centre) | typ | slow | fast |
 |---|---|---|---|
-| Drive, each side (the VCO's smallest swing) | 0.240 V | 0.239 V | 0.245 V |
+| Drive, each side (the VCO's smallest swing) | 0.287 V | 0.259 V | 0.290 V |
 | ivr from bias_cgm | 49.1 uA | 40.5 uA | 60.4 uA |
 | Tail current | 1.01 mA | 0.83 mA | 1.26 mA |
 | Free-running f0 | 4.003 GHz | 3.890 GHz | 4.110 GHz |
-| Tank swing, each node | 0.323 V peak | 0.309 V peak | 0.339 V peak |
-| Injection gate bias (from the centre tap) | 0.924 V | 0.905 V | 0.915 V |
-| g_q,max, g_q,min | 0.90 mS, -1.23 mS | 0.61 mS, -0.93 mS | 1.15 mS, -1.49 mS |
-| Predicted range, relation (2.9) | 24.1% | 17.0% | 30.7% |
-| Simulated range | 17.5% | 12.5% | 22.9% |
+| Tank swing, each node | 0.331 V peak | 0.312 V peak | 0.349 V peak |
+| Injection gate bias (from the centre tap) | 0.921 V | 0.905 V | 0.914 V |
+| g_q,max, g_q,min | 1.13 mS, -1.46 mS | 0.71 mS, -1.03 mS | 1.41 mS, -1.76 mS |
+| Predicted range, relation (2.9) | 29.4% | 19.1% | 36.8% |
+| Simulated range | 21.5% | 13.8% | 27.3% |
 
-These come from bench ilfd_codes of benches/ilfd.toml at each corner (`signoff sim benches/ilfd.toml ilfd_codes --corner CORNER` on commit 80a4076, transistor schematic), at the swing of the VCO with its amplitude control. The coil is 9.0 nH (9.8 nH seen at 4 GHz with its oxide capacitance) with Q 10.0 at 4 GHz, so the tank's parallel resistance Q ω0 L is about 2.3 kOhm.
+These come from bench ilfd_codes of benches/ilfd.toml at each corner (`signoff sim benches/ilfd.toml ilfd_codes --corner CORNER` on commit c93236b, transistor schematic), at the swing of the VCO with its amplitude control and centre-tap feed. The coil is 9.0 nH (9.8 nH seen at 4 GHz with its oxide capacitance) with Q 10.0 at 4 GHz, so the tank's parallel resistance Q ω0 L is about 2.3 kOhm.
 
-The simulated range is 0.73 of the prediction at typical, 0.74 at slow and 0.75 at fast. The relation holds the tank swing fixed, while near each edge the swing falls, the cross-coupled pair loses its margin and the CMOS output stops toggling before the phase condition runs out. The relation is still the right guide for the direction of each change, as the steps below show. Against the first cut (1.36 and -1.57 mS at typical, 0.84 and -1.03 mS at slow, with an ideal 0.4 V drive), g_q has fallen at slow with the gate swing, which is now the VCO's. The wider injection device and the larger tail hold the range at 17.5% at typical and 12.5% at slow, against the first cut's 22.7% and 13.7% at its ideal 0.4 V drive.
+The simulated range is 0.73 of the prediction at typical, 0.72 at slow and 0.74 at fast. The relation holds the tank swing fixed, while near each edge the swing falls, the cross-coupled pair loses its margin and the CMOS output stops toggling before the phase condition runs out. The relation is still the right guide for the direction of each change, as the steps below show. Against the first cut (1.36 and -1.57 mS at typical, 0.84 and -1.03 mS at slow, with an ideal 0.4 V drive), g_q has fallen at slow with the gate swing, which is now the VCO's. The wider injection device and the larger tail hold the range at 21.5% at typical and 13.8% at slow, against the first cut's 22.7% and 13.7% at its ideal 0.4 V drive.
 
 ## Steps taken
 
@@ -45,8 +45,9 @@ The simulated range is 0.73 of the prediction at typical, 0.74 at slow and 0.75 
 | 9 | injection 20 um | not computed | not run | div_band 3: 15.8% |
 | 10 | step 9 at the first VCO's smallest swing, 0.22 V at slow (commit d2b0458) | 29.7% | 21.8% | 11.4% (div_band 3: 10.3%) |
 | 11 | step 9 at the held VCO's smallest swing, 0.239 V at slow (commit 80a4076) | 24.1% | 17.5% | 12.5% (div_band 3: 11.3%) |
+| 12 | step 9 at the swing of the VCO with its centre-tap feed, 0.259 V at slow (commit c93236b) | 29.4% | 21.5% | 13.8% (div_band 3: 12.4%) |
 
-Steps 1 to 5 ran with an ideal 50 uA bias and an ideal 0.4 V drive through 100 Ohm. Steps 6 to 9 are design runs at slow of a scratch deck (bias_cgm, the cell, its buffer and one tspc_div2 stage, 0.31 V through 160 Ohm), div_band 1 unless stated. At step 7 a tail of 16 times ivr gave 11.3% on div_band 1 (12.0% at 20 times) and 24 times gave 11.5% on div_band 3 (10.8% at 20 times). The injection device's width bought far more for no current, so the tail stays at 20 times. Steps 10 and 11 are bench ilfd_codes.
+Steps 1 to 5 ran with an ideal 50 uA bias and an ideal 0.4 V drive through 100 Ohm. Steps 6 to 9 are design runs at slow of a scratch deck (bias_cgm, the cell, its buffer and one tspc_div2 stage, 0.31 V through 160 Ohm), div_band 1 unless stated. At step 7 a tail of 16 times ivr gave 11.3% on div_band 1 (12.0% at 20 times) and 24 times gave 11.5% on div_band 3 (10.8% at 20 times). The injection device's width bought far more for no current, so the tail stays at 20 times. Steps 10 to 12 are bench ilfd_codes.
 
 Step 3 showed that the slow corner loses about 45% of g_q (mobility at 125 C and the device's overdrive). Raising L, which the relation rewards directly, and letting the swing fall were the cheapest ways to recover it. A narrower replica device, which raises the gate overdrive, gave only 0.4% more range, so the injection gate stays near threshold.
 

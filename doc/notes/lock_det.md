@@ -33,14 +33,13 @@ The cell has 90 transistors: 34 in each flip-flop, 2 in each of the eight invert
 
 ## Results
 
-benches/lock_det.sp drives ref and fb at 250 MHz through 1 kOhm each with 40 ps edges into the pfd, whose up and dn feed lock_det, with the pump stand-in of 4 fF on each PFD output and a kit flip-flop as phase_ok's load. Each offset is its own 19 ns run; phase_ok is read over the fifth cycle (14 to 19 ns), as its least value for a high and its greatest for a low. A positive offset means ref leads. All figures are from the schematic.
+benches/lock_det.sp drives ref and fb at 250 MHz through 1 kOhm each with 40 ps edges into the pfd, whose up and dn feed lock_det, with the pump stand-in of 4 fF on each PFD output and a kit flip-flop as phase_ok's load. Each offset is its own 19 ns run; phase_ok is read over the fifth cycle (14 to 19 ns), as its least value for a high and its greatest for a low. A positive offset means ref leads. All figures are from the schematic, `signoff sim benches/dividers.toml lock_det --corner CORNER` on commit fd3a8ec, with the repaired PFD; they equal the first cut's.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
 | ref to delayed ref (ns) | 1.61 | 2.06 | 1.25 |
 | RC node crossing before ref falls, `rc_margin_ns` (ns) | 0.68 | 0.35 | 0.94 |
 | threshold, from the sweep (ns) | 0.75 to 1.0 | 1.0 to 1.25 | 0.5 to 0.75 |
-| supply current at 250 MHz, zero offset, from benches/pfd.sp (uA) | 94 | 84 | 103 |
 
 phase_ok at each offset (1 stays high through the cycle, 0 stays low):
 

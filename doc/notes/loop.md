@@ -23,33 +23,33 @@ The reference comes through 50 Ohm with 50 ps edges, the logic inputs through 1 
 
 ## Results
 
-These figures come from a whole `.ci/run` on a clean clone of commit ab1f7a0, on the schematics, with the three loop corners and the vco bench in parallel. `signoff sim signoff/curlew.toml loop --corner CORNER` gives the same figures one corner at a time (fast was run so here, and typ through the same code under another bench name). doc/lock_transient.png is drawn from that CI run's typ folder by benches/plot_loop.py.
+These figures come from a whole `.ci/run` on a clean clone of commit d678f37, on the schematics, with the three loop corners beside the other benches: the repaired detector and pump, the ILFD rebiased from its centre tap, the VCO with its amplitude control and centre-tap feed, the output buffer at 110:1, the PFD's reference delayed by the release latency, and the detector's inputs, clk_ctrl and fb_half each on their own buffer. `signoff sim signoff/curlew.toml loop --corner CORNER` (`make lock CORNER=...`) gives the same figures one corner at a time.
 
 | Figure | typ | slow | fast | Row |
 |---|---|---|---|---|
-| band kept, div_band | 12, 1 | 14, 0 | 9, 2 | |
-| preset vctrl (V) | 0.452 | 0.614 | 0.512 | |
-| Kvco at the preset (MHz/V) | 281 | 360 | 253 | |
-| feedback edges after the divider's release (ns) | 9.87, 13.90, 17.88 | 11.59, 16.09, 20.06 | 9.73, 13.76, 17.74 | |
-| reference shift, first fall's shift (ps) | 458, 229 | 2617, 1308 | 338, 169 | |
-| first error (ps, 318 wanted) | 318.3 | 323.9 | 318.4 | |
+| band kept, div_band | 12, 1 | 15, 0 | 9, 2 | |
+| preset vctrl (V) | 0.586 | 0.427 | 0.651 | |
+| Kvco at the preset (MHz/V) | 358 | 327 | 326 | |
+| feedback edges after the release at 17 ns (ns) | 17.920, 21.949, 25.954 | 18.352, 22.420, 26.424 | 17.641, 21.664, 25.669 | |
+| reference shift, first fall's shift (ps) | -283, -142 | -177, -89 | -326, -163 | |
+| first error (ps, 318 wanted) | 318.3 | 318.3 | 318.3 | within 32 |
 | VCO cycles in the last 20 feedback cycles | 640 | 640 | 640 | must be 640 |
-| wander over the last 20 cycles (ps) | 2.98 | 3.13 | 5.72 | lock_typ, lock: at most 10 |
-| frequency error over the last 20 cycles (ppm) | -35.9 | -36.0 | -72.7 | lock_8g0: at most 100 |
-| supply power (mW) | 13.86 | 10.89 | 17.56 | power: at most 35 at typ |
-| output swing, worst cycle (V ppd) | 0.918 | 0.691 | 1.060 | output_swing: at least 0.6 |
-| static offset, fb - ref at the PFD (ps) | -77.1 | -117.1 | -51.8 | |
-| vctrl at the end (V) | 0.470 | 0.626 | 0.509 | |
+| wander over the last 20 cycles (ps) | 0.99 | 2.72 | 0.68 | lock_typ, lock: at most 10 |
+| frequency error over the last 20 cycles (ppm) | -13.6 | -36.6 | -8.6 | lock_8g0: at most 100 |
+| supply power (mW) | 13.11 | 10.57 | 15.92 | power: at most 35 at typ |
+| output swing, worst cycle (V ppd) | 0.878 | 0.686 | 0.968 | output_swing: at least 0.6 |
+| static offset, fb - ref at the PFD (ps) | +0.6 | +5.6 | +0.1 | aim: within 25 |
+| vctrl at the end (V) | 0.621 | 0.465 | 0.679 | |
 
-The offset falls from 318 ps to its static value in about 200 ns and then creeps by a few picoseconds a hundred nanoseconds, the filter zero's slow tail. That tail sets both lock figures: the wander of the last 20 cycles is mostly the creep, and the frequency error is its slope. The fast corner, with the lowest Kvco, is the closest to its limits (4.3 ps and 27 ppm of margin), and the swing at slow has 0.09 V. In lock vctrl sits 18 mV (typ) and 12 mV (slow) above the preset that the probes found and 3 mV below it at fast, so each run also settles a small frequency step. The feedback sits 52 to 117 ps ahead of the reference in lock, the static offset of findings 17 and 18 (listed).
+Every row holds at every corner; the tightest are the slow corner's frequency error (63 ppm of margin) and swing (0.086 V). The offset falls from 318 ps to its static value in about 200 ns and then creeps by a few picoseconds a hundred nanoseconds, the filter zero's slow tail, which sets both lock figures. In lock vctrl sits 35 to 38 mV above the preset that the probes found at every corner, so each run also settles a small frequency step.
 
-At slow the divider's first edge after its release comes 2.4 ns after the releasing reference edge, and the second 4.5 ns after that; from the third on they are 3.98 ns apart. The first edge is 0.5 ns off the divider's steady grid and lands after the PFD's own release on the falling reference edge, so an unshifted PFD reads a 1.6 ns lead from it. The bench therefore compares on a steady edge and holds the PFD's release until at least half a nanosecond after the edge before it. The first loop's bench took the first edge's offset (-1.57 ns) for the natural one, shifted the reference by -1.88 ns in one step, and made the 70 ps reference pulse that released everything early (finding 29). The standby exit itself still has this fault, listed under standby_exit_bench.
+The static offset, 52 to 117 ps before this round (findings 17 and 18), came from three causes, found one after another with this bench at typ and slow on the working tree: the detector's output stages and the pump's steering (the repaired PFD and pump brought it to -13, -21 and -13 ps, branch pump at ce06b4d), then an edge-rate difference at the detector's inputs once the reference came through the release delay's strong last buffer and the feedback straight from div16's last halving stage (-34 and -46 ps at typ and slow; a buffer on the feedback like the reference's gave -10.5 and -13.6 ps), and last a 6 ps alternation of the feedback edge from fb_half's stage, whose clock load changes with its state (its own buffer brought the wander from 8.2 and 9.1 ps back to 2.2 and 1.4 ps). The CI run adds the VCO's centre-tap feed.
 
 ## Two-run form
 
 `make loop-two-run CORNER=...` (`--two-run`, bench loop_two_run of benches/loop.toml) is the specification's form for a machine on which the whole run would take over 30 minutes a corner. Ten reference cycles of the whole transistor loop, from the same presets and the same 0.5 rad error, must count 320 VCO cycles, see the lag shrink and vctrl move the way that speeds the VCO up, and give power and swing. The settling run then closes the same curlew_analog with only the clock path behavioural: an XSPICE `d_osc` at a 32nd of the tuning points of step 2, piecewise linear between them, with an AND gate that holds its output low while div16's reset is high. It runs with a 10 ps largest step and leaves out the dividers' latency, some 0.8 ns of constant delay, which moves the loop's phase at crossover by under 2 degrees. The settling deck holds 419 transistors and costs about a quarter of the whole one.
 
-The figures below come from a whole `.ci/run` on a clean clone of commit aa8bffe, in which this form was the loop bench, on the schematics.
+The figures below come from a whole `.ci/run` on a clean clone of commit aa8bffe, in which this form was the loop bench, on the first loop's schematics, before this round's repairs; the form has not been rerun on the repaired cells.
 
 | Figure | typ | slow | fast | Run |
 |---|---|---|---|---|
@@ -71,7 +71,7 @@ The two runs agree within 16 to 30 ps over the first ten cycles, most of it the 
 
 ## The bench shown able to miss
 
-`make loop-vmid` runs the loop bench from vctrl at vmid instead of the preset, at slow, with benches loop_vmid and loop_vmid_off of benches/loop.toml. The runs below were made one at a time on the working tree of this design, whole transistor loop.
+`make loop-vmid` runs the loop bench from vctrl at vmid instead of the preset, at slow, with benches loop_vmid and loop_vmid_off of benches/loop.toml. The runs below were made one at a time with `make loop-vmid` on the first loop's cells (the cells of commit ab1f7a0, before this round's repairs), whole transistor loop; they have not been rerun on the repaired cells.
 
 | Run | Band, vmid frequency | Wander (ps) | Frequency error (ppm) | vctrl at the end (V) | CPU |
 |---|---|---|---|---|---|
@@ -82,17 +82,17 @@ On the kept band the residual is only 17 MHz (0.21%), so the loop pulls in well 
 
 ## Run cost
 
-The whole run holds 546 transistors (pfd 94, lock_det 90, six tspc_div2 96, cp 57, vctrl_mon 30, bias_cgm 28, vco_core 26, ilfd_core 17, ilfd_buf 13, cml_buf 7, loop_filter 6, and 82 in the kit cells of the reference buffer, the feedback buffer and the retiming flip-flops) and about 40 rppd resistors, with the two coil models. Counts are from the netlists.
+The whole run holds 595 transistors (curlew_analog at commit d678f37, counted from the netlists: pfd 98, lock_det 90, curlew_clock 134, six tspc_div2 96, cp 57, vctrl_mon 30, bias_cgm 28, loop_filter 6, and the kit cells of the reference and feedback buffers, the release delay and the release flip-flop) and the rppd resistors, with the two coil models.
 
 | Part of a corner | typ | slow | fast |
 |---|---|---|---|
-| band search, four probes | 36 s | 28 s | 37 s |
-| tuning and check probes | 41 s | 35 s | 45 s |
-| release run, 22 ns | 48 s | 40 s | 53 s |
-| loop run, 140 cycles (574 to 576 ns) | 1149 s | 978 s | 1202 s |
-| whole bench (cpu_s) | 1273 s (21.2 min) | 1082 s (18.0 min) | 1336 s (22.3 min) |
+| band search, four probes | 31 s | 29 s | 31 s |
+| tuning and check probes | 30 s | 30 s | 31 s |
+| release run, 30 ns | 59 s | 62 s | 64 s |
+| loop run, 140 cycles | 1070 s | 943 s | 1081 s |
+| whole bench (cpu_s) | 1190 s (19.8 min) | 1063 s (17.7 min) | 1206 s (20.1 min) |
 
-These are wall times of one ngspice thread in the CI run of ab1f7a0, with the three loop corners and the vco bench running beside each other on the 8-core machine: about 2.0 s a simulated nanosecond. The whole CI run took 22 minutes 33 seconds and 70.5 CPU minutes. A second whole CI run, on commit e3ecfe9, printed the same figures, with the corners at 1078, 954 and 1144 s and the whole run at 19 minutes 16 seconds and 60.8 CPU minutes. Every corner is within the 25 minutes aimed at, the fast one by 2.7 minutes. The first loop's CI machine ran the same deck about three times slower per thread (45 to 60 minutes a corner); on such a machine the loop bench must move to its two-run form (`--two-run`), whose corners took 7 to 9 minutes in the CI run of aa8bffe (the table above).
+These are wall times of one ngspice thread in the CI run of d678f37, with the three loop corners running beside the other benches on the 8-core machine. Every corner is within the 25 minutes aimed at. The first loop's CI machine ran the same kind of deck about three times slower per thread; on such a machine the loop bench must move to its two-run form (`--two-run`), whose corners took 7 to 9 minutes in the CI run of aa8bffe, on the first loop's cells.
 
 ## Design failures met
 
@@ -106,3 +106,5 @@ These are wall times of one ngspice thread in the CI run of ab1f7a0, with the th
 | Two loop runs at slow ended with "time not increasing" after an hour | wrdata printed time with seven digits, so steps under 10 fs printed as equal stamps | print 12 digits; the reader merges equal stamps and still refuses time that runs backwards |
 | The loop bench passed with the feedback stopped | wander was taken over whatever offsets matched | every reference edge of a judged window needs its feedback edge |
 | A whole transistor corner took 45 to 60 minutes in the first loop's CI | 546 transistors at 31 steps a VCO cycle for 570 ns, on a machine about three times slower per thread than this one | the same run takes 18 to 21 minutes here; the two-run form (about 8 minutes) stays ready as a make target for a slower machine |
+| With the release delay in place the static offset grew to -34 ps (typ) and -46 ps (slow) | the detector's reference came from a strong, lightly loaded buffer and its feedback straight from div16's last halving stage, which also clocked fb_half; the slower feedback edge triggered its flip-flop later | the feedback passes a buffer like the reference's, with the same loads |
+| The wander rose to 8.2 ps (typ) and 9.1 ps (slow), the offsets alternating by 6 ps from cycle to cycle | fb_half's halving stage loads its clock differently in its two states, and it sat on the detector's feedback; clk_ctrl's did the same to the reference | fb_half and clk_ctrl each have their own buffer |

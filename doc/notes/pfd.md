@@ -39,7 +39,7 @@ Each steering pair must make before it breaks: the switch that takes the current
 | M13/M14, M19/M20 | NMOS 1u/0.13u, PMOS 6u/0.13u | drivers of the NMOS switches (4 x 3u/0.13u, about 35 fF); fast rises for make before break |
 | C1, C2, C3 | 2 fF, 2 fF, 1 fF | wire estimates on ref, fb and RESET_B |
 
-The cell has 102 transistors: 34 in each flip-flop, 6 in the AND, 4 in the NOR and 20 of its own. The schematic's driver chains are drawn with wires; the flip-flops and the reset gates are joined to them by net labels.
+The cell has 98 transistors: 34 in each flip-flop, 6 in the AND, 4 in the NOR and 20 of its own. The schematic's driver chains are drawn with wires; the flip-flops and the reset gates are joined to them by net labels.
 
 ## Results
 

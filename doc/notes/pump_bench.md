@@ -1,6 +1,6 @@
 # Detector-and-pump bench
 
-The pump bench (benches/pump.py, bench `pump` of benches/pump.toml) runs pfd, cp, bias_cgm and loop_filter on transistors at 250 MHz, with vctrl preset where the VCO runs at 8.0 GHz, and finds the feedback offset at which the pump's net charge per cycle is zero. That offset is the static phase error; the vctrl ripple at it, with the VCO's measured gain, gives the reference spur. It prints:
+The pump bench (benches/pump.py, bench `pump` of signoff/curlew.toml and of benches/pump.toml) runs pfd, cp, bias_cgm and loop_filter on transistors at 250 MHz, with vctrl preset where the VCO runs at 8.0 GHz, and finds the feedback offset at which the pump's net charge per cycle is zero. That offset is the static phase error; the vctrl ripple at it, with the VCO's measured gain, gives the reference spur. It prints:
 
 | Figure | Meaning | Row |
 |---|---|---|

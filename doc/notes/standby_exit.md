@@ -29,10 +29,10 @@ The delay is fixed in lock, so it shifts only the phase of clkp against the refe
 |---|---|---|---|
 | standby | en_vco, en_div, en_out low; div_rst high; en_cp high; hold low (open); en high | operating point, to 1.5 ns | as long as standby lasts |
 | start | en_vco, en_div, en_out rise | 1.5 ns, just after a rising reference edge | on a clk_ctrl edge |
-| wait | VCO, ILFD and ilfd_buf start | 7 reference cycles; a 60 fC kick into the tank at 14 ns stands in for noise | at least 12 clk_ctrl cycles (96 ns), inside the 0.1 us that the relock budget gives |
-| arm | div_rst falls | 27.5 ns, 1.5 ns before the releasing edge | just after a clk_ctrl edge |
-| release | div_hold falls; div16, fb_half and the PFD leave reset | the rising reference edge at 29 ns | the next rising reference edge |
-| first comparison | the PFD compares its delayed reference edge with the first feedback edge | 0.60 to 1.19 ns after the releasing edge at ref_buf | |
+| wait | VCO, ILFD and ilfd_buf start | 24 reference cycles; a 60 fC kick into the tank at 14 ns stands in for noise | at least 12 clk_ctrl cycles (96 ns), inside the 0.1 us that the relock budget gives |
+| arm | div_rst falls | 95.5 ns, 1.5 ns before the releasing edge | just after a clk_ctrl edge |
+| release | div_hold falls; div16, fb_half and the PFD leave reset | the rising reference edge at 97 ns | the next rising reference edge |
+| first comparison | the PFD compares its delayed reference edge with the first feedback edge | 0.59 to 1.17 ns after the releasing edge at ref_buf | |
 
 The wait is set by the VCO at slow. Its tail mirror takes about 13 ns after en_vco before the tank has gain (scratch runs of the clock path at slow, outside the project's benches). Until the VCO is up, the ILFD runs by itself at about 4.03 GHz, so ilfd_buf's output toggles from the start; in the bench at slow the VCO took the ILFD at about 25 ns, 11 ns after the kick. The amplitude grows by e every 2.3 ns at slow, so from thermal noise (about 0.1 mV on the tank) the growth alone would take some 20 ns, and the start from en_vco to a locked div_clk would be about 45 ns at slow, an estimate that was not simulated; the logic's wait must be longer than the bench's. The bench refuses a release unless div_clk has run at half the VCO's frequency, within 0.2%, over the 4 ns before it.
 
@@ -42,7 +42,7 @@ No race between the reset and the first div_clk edges was seen. The first releas
 
 ## Bench
 
-benches/standby_exit.py, bench `standby` of benches/standby.toml, runs the whole curlew_analog on its transistor schematics with the two coil models, from the band and preset vctrl that benches/loop.py's probes find at that corner (it calls the loop bench's probe). The reference comes through 50 Ohm with 50 ps edges, the logic pins through 1 kOhm, clkp and clkn carry 150 fF each, and vctrl and C1 start at the preset with hold open.
+benches/standby_exit.py, bench `standby` of signoff/curlew.toml (and of benches/standby.toml), runs the whole curlew_analog on its transistor schematics with the two coil models, from the band and preset vctrl that benches/loop.py's probes find at that corner (it calls the loop bench's probe). The reference comes through 50 Ohm with 50 ps edges, the logic pins through 1 kOhm, clkp and clkn carry 150 fF each, and vctrl and C1 start at the preset with hold open.
 
 It makes two releases in one run. The first is the exit above, followed for two comparisons and checked against the divider's grid. div_rst then goes high for a quarter period, which holds div16, fb_half and the PFD again with the VCO running, the reference moves 125 ps (half a div_clk period) later, and a second release follows on the next rising edge, run to the end of its first comparison. The two releases see the VCO at phases about half a div_clk period apart.
 
@@ -66,30 +66,30 @@ The bench fails on a missing edge, a div_clk that is not running at half the VCO
 
 ## Results
 
-From `signoff sim benches/standby.toml standby --corner CORNER`, on the schematics, commit e6e39c0.
+From `signoff sim signoff/curlew.toml standby --corner CORNER --samples 0` (`make standby CORNER=...`), on the schematics, commit d678f37: the VCO with its amplitude control and centre-tap feed, the repaired detector and pump, and the detector's feedback buffer. The bench waits 24 reference cycles before the release: at slow the VCO's amplitude control still raised the swing 40 ns after enable, and with a release at 29 ns (7 cycles, the first form of the bench) the ILFD had not yet settled on half the VCO, which the bench refused.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| band, preset vctrl (V) | 12, 0.452 | 14, 0.614 | 9, 0.512 |
-| releasing edge to stage 1 out of reset (ps) | 362 | 494 | 258 |
-| captured div_clk edge to the first feedback edge (ps) | 379 | 535 | 276 |
-| latency without the wait (ps) | 741 | 1029 | 534 |
-| PFD's reference delay from the releasing edge (ps) | 837 | 1185 | 604 |
-| first release: first edge, div_clk wait (ps) | -92, 3 | -108, 47 | +117, 187 |
-| second release: first edge, div_clk wait (ps) | +42, 151 | +22, 155 | -23, 51 |
-| first edge over every VCO phase (ps) | -208 to +158 | -251 to +164 | -137 to +230 |
-| worst over the phase (rad, 0.5 wanted) | 0.326 | 0.394 | 0.362 |
-| first feedback interval minus 16 div_clk periods (ps) | +20 | +12 | +19 |
-| first up, dn pulse after the exit (ps) | 395, 467 | 563, 629 | 456, 300 |
-| vctrl at the first comparison minus the preset (mV) | -10.3 | 0.0 | +2.5 |
-| vctrl move over the first two comparisons (mV) | +3.0 | +11.1 | +57.1 |
-| C1 move over the first two comparisons (mV) | -0.12 | +0.08 | +1.29 |
+| band, preset vctrl (V) | 12, 0.586 | 15, 0.427 | 9, 0.651 |
+| releasing edge to stage 1 out of reset (ps) | 338 | 480 | 256 |
+| captured div_clk edge to the first feedback edge (ps) | 430 | 676 | 314 |
+| latency without the wait (ps) | 767 | 1156 | 570 |
+| PFD's reference delay from the releasing edge (ps) | 822 | 1165 | 595 |
+| first release: first edge, div_clk wait (ps) | +23, 78 | -58, -49 | +168, 192 |
+| second release: first edge, div_clk wait (ps) | -70, -24 | +45, 136 | +49, 89 |
+| first edge over every VCO phase (ps) | -228 to +180 | -206 to +193 | -97 to +315 |
+| worst over the phase (rad, 0.5 wanted) | 0.358 | 0.324 | 0.494 |
+| first feedback interval minus 16 div_clk periods (ps) | +23 | -46 | +17 |
+| first up, dn pulse after the exit (ps) | 395, 436 | 514, 674 | 437, 315 |
+| vctrl at the first comparison minus the preset (mV) | -1.2 | -0.7 | -1.9 |
+| vctrl move over the first two comparisons (mV) | +10.6 | -10.9 | +47.2 |
+| C1 move over the first two comparisons (mV) | +0.11 | -0.14 | +0.91 |
 
-The first feedback edge lands within 0.40 rad of its reference edge over every VCO phase at every corner, against 1.0 to 1.9 rad in the first cut. The second comparison comes up to 20 ps later than the first (the first interval's excess), which leaves it within 0.40 rad too.
+The first feedback edge lands within 0.5 rad of its reference edge over every VCO phase at every corner, against 1.0 to 1.9 rad in the first cut. The fast corner is the tight one: its late bound, 315 ps, is 3 ps inside the 318 ps of 0.5 rad. The detector's feedback buffer, added after the first form of this bench to match the reference's edge rate (it removed most of the loop's static offset), delays the feedback by a gate and moved every corner about one buffer later. A sixteenth delay buffer would move the corners back by about one buffer delay and centre them better; that has not been run.
 
-vctrl's move is mostly the ripple on C2 from the second comparison, still decaying through R when sampled; C1 moves by under 1.3 mV, some 43 fC, against the 1.8 pC the first cut sank. The bench starts from a settled standby, which stands for a standby longer than the pump's 66 to 88 ns of settling; a shorter one is not run. vctrl moves by -10 to +3 mV while the VCO starts, before the release.
+C1 moves by under 1 mV, some 30 fC, against the 1.8 pC the first cut sank. The bench starts from a settled standby, which stands for a standby longer than the pump's settling.
 
-The first up pulse less the first dn pulse exceeds the offset by 20 to 42 ps, the pulse asymmetry that also sets the static offset in lock (findings 17 and 18).
+The first runs of this bench (commit e6e39c0, the first VCO and detector, release at 29 ns) gave 0.326, 0.394 and 0.362 rad at typ, slow and fast.
 
 Not run: a 240 MHz reference, phases other than the two, a standby shorter than the pump's settling, the VCO starting from noise alone.
 
@@ -108,19 +108,19 @@ The loop bench ran once at each corner with this release path and its release at
 | swing (V ppd) | 0.918 (0.918) | 0.691 (0.691) | 1.060 (1.060) | at least 0.6 |
 | whole bench (s) | 1390 | 1214 | 1464 | |
 
-Every row is still met, but the wander rose by 1.4 to 3.1 ps. At fast the PFD's reference periods over the last 20 cycles alternate by plus and minus 3.9 ps, and the offsets by about 2.4 ps: clk_ctrl's halving stage, whose clock load changes with its state, now hangs on ref_buf ahead of the delay, so every other reference edge at the PFD comes late. Driving clk_ctrl from its own inverter off ref_b should remove it; that has not been tried or run.
+Every row was still met, but the wander rose by 1.4 to 3.1 ps. At fast the PFD's reference periods over the last 20 cycles alternated by plus and minus 3.9 ps: clk_ctrl's halving stage, whose clock load changes with its state, sat on ref_buf ahead of the delay. clk_ctrl now has its own inverter off ref_b, and fb_half's stage its own buffer off the divider's output, which had made the feedback alternate by 6 ps; the loop bench's figures with both are in the README's results table.
 
 ## Run cost
 
-The exit run holds 570 transistors (the loop bench's 546, less the 36 of the PFD's old release flop and inverter, plus the 60 of the fifteen buffers) and the two coil models. Each corner runs the loop bench's probes (four band probes, four tuning points and a check, each 8.5 ns of the clock path at 4 ps) and then one exit run of 44 ns at a 5 ps largest step.
+The exit run holds 595 transistors (curlew_analog at commit d678f37, counted from the netlists) and the two coil models. Each corner runs the loop bench's probes (four band probes, four tuning points and a check, each 8.5 ns of the clock path) and one exit run of 109 ns at a 5 ps largest step.
 
-| Corner | probes | exit run | whole bench (cpu_s) |
-|---|---|---|---|
-| typ | 68 s | 65 s | 133 s |
-| slow | 52 s | 57 s | 108 s |
-| fast | 71 s | 90 s | 161 s |
+| Corner | whole bench (cpu_s) |
+|---|---|
+| typ | 267 s |
+| slow | 212 s |
+| fast | 260 s |
 
-cpu_s is the CPU time of the script and its simulations, in the run above, with the machine at a load average near 5. Earlier forms with 4 ps steps took up to 196 s at fast with the load near 8.
+cpu_s is the CPU time of the script and its simulations in the runs of the results above, made while the CI run of d678f37 had its three loop corners running. The bench runs outside CI (see the pending list, standby_exit_row), so it does not count against CI's budget.
 
 ## Design failures met
 
@@ -133,4 +133,5 @@ cpu_s is the CPU time of the script and its simulations, in the run above, with 
 | A first bench kicked the tank at 10 ns and the VCO did not start at slow | the tail mirror had not yet settled, so the kick died away | kick at 14 ns |
 | The bench's first lock check passed a free-running ILFD | it took a div_clk period within 2% for lock, and the ILFD runs by itself within 1% | judge div_clk against half the VCO's period, within 0.2% |
 | The bench once bounded the typical first edge at -344 ps | it took the first div_clk edge after node a's mid-rail crossing as the captured one, but an edge 13 ps before it was taken | find the captured edge from stage 1's first output edge, and bound the threshold from both releases |
-| The bench exceeded 3 CPU minutes at fast under load | 4 ps steps over 54.5 ns, beside the loop bench | 5 ps steps, a 7-cycle wait with the kick at 14 ns, and the second release run only to its first comparison |
+| The bench exceeded 3 CPU minutes at fast under load | 4 ps steps over 54.5 ns, beside the loop bench | 5 ps steps and the second release run only to its first comparison |
+| At slow the bench refused the exit: the ILFD was not on half the VCO at the release | the VCO's amplitude control still raised the swing 40 ns after enable, and the release came at 29 ns | wait 24 reference cycles, the logic's 0.1 us start budget; each corner now costs 3.5 to 4.5 CPU minutes |

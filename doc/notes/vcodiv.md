@@ -30,49 +30,49 @@ The runs use trap integration, reltol 2e-3, abstol 1e-10, vntol 1e-5 and chgtol 
 
 ## Results
 
-Figures from `signoff sim benches/vcodiv.toml vcodiv --corner CORNER` on the schematics, working tree of branch ilfd with the ILFD of this round (ilfd_core with the 20 um injection device and the ct-referenced bias). vco_core and cml_buf are being reworked for stress separately; their figures here are from the versions on this branch.
+Figures from the whole `.ci/run` on a clean clone of commit d678f37 (bench vcodiv of signoff/curlew.toml), on the schematics: the ILFD of this round (20 um injection device, bias from the centre tap), the VCO with its amplitude control and centre-tap feed, and cml_buf with its gates at 0.9 vdd.
 
 | Figure | typ | slow | fast | Row |
 |---|---|---|---|---|
-| bands kept (references 240 to 250 MHz) | 7 to 12 | 11 to 15 | 4 to 9 | |
-| lowest span end, highest span end (GHz) | 7.561, 8.096 | 7.611, 8.127 | 7.621, 8.080 | |
-| smallest VCO swing on a kept band (V peak, each side) | 0.291 | 0.220 | 0.367 | |
-| margin_pct (%) | at least 8.0 | 3.48 (band 13, low side, div_band 0) | at least 8.0 | divider_margin: at least 1.5 |
-| stress_v (V) | 1.566 | 1.431 | 1.697 | stress: at most 1.6 |
-| set by | vco_core M1, gate-bulk | vco_core M1, gate-bulk | vco_core M1, gate-bulk | |
-| stress in vco_core (V) | 1.566 | 1.431 | 1.697 | |
-| stress in cml_buf (V) | 1.487 (M2, gate-bulk) | 1.377 (M2, gate-bulk) | 1.588 (M2, gate-bulk) | |
-| stress in ilfd_core (V) | 1.314 (M8, gate-bulk) | 1.230 (M8, gate-bulk) | 1.352 (M16, gate-source, from rest) | |
-| stress in ilfd_buf (V) | 1.314 (M13, drain-source, from rest) | 1.245 (M9, drain-source, from rest) | 1.372 (M13, drain-source) | |
-| span runs in which the divider had not yet pulled in | 0 of 12 | 2 of 10 | 0 of 12 | |
+| bands kept (references 240 to 250 MHz) | 8 to 12 | 11 to 15 | 4 to 9 | |
+| lowest span end, highest span end (GHz) | 7.608, 8.066 | 7.607, 8.111 | 7.578, 8.060 | |
+| smallest VCO swing on a kept band (V peak, each side) | 0.287 | 0.259 | 0.290 | |
+| margin_pct (%) | at least 8.0 | 4.61 (band 13, low side, div_band 0) | at least 8.0 | divider_margin: at least 1.5 |
+| stress_v (V) | 1.482 | 1.384 | 1.577 | stress: at most 1.6 |
+| set by | vco_core M30 (varactor), gate-bulk | vco_core M30, gate-bulk | vco_core M2 (pair), gate-bulk | |
+| stress in cml_buf (V) | 1.393 (M1, gate-bulk) | 1.287 (M1, gate-bulk) | 1.485 (M1, gate-bulk) | |
+| stress in ilfd_core (V) | 1.329 (M7, gate-bulk) | 1.238 (M8, gate-bulk) | 1.366 (M7, gate-bulk) | |
+| stress in ilfd_buf (V) | 1.314 (M13, drain-source, from rest) | 1.246 (M9, drain-source, from rest) | 1.372 (M13, drain-source) | |
+| span runs in which the divider had not yet pulled in | 0 | 0 | 0 | |
+| divider trials, whole bench (CPU s) | 11, 258 | 31, 353 | 13, 274 | |
 
-A margin of at least 8% means that every side of every kept band locked 8% beyond its span, the top of the search. At slow the tightest side is the low end of band 13, the lowest band that the map sends to div_band 0. The two slow span runs flagged above (band 11 and band 14, both at vmid minus 0.25 V) show the divider's phase against half the VCO still moving by a few thousandths of a cycle a nanosecond and slowing at 8.5 ns, a pull-in rather than a miss, and the divider trials lock 3.5% beyond those span ends at the same drive.
+A margin of at least 8% means that every side of every kept band locked 8% beyond its span, the top of the search. At slow the tightest side is the low end of band 13, the lowest band that the map sends to div_band 0.
 
-The stress row fails at fast on vco_core's cross-coupled pair: its gate sits on a tank node biased at vdd, so with 0.44 V of swing on top the gate is 1.70 V above the grounded bulk. cml_buf's input pair, whose gates are biased at vdd through the coupling network, comes within 12 mV of the bound at fast. Both cells are being reworked for stress separately. The ILFD core and its buffer stay below 1.38 V at every corner.
-
-The slow run was made on commit af8b118 and the typ and fast runs on commit d2b0458, both on branch ilfd; the schematics are the same in both, and the change between them (the floor of the negative margin search) bears on no side that these runs reached.
+Every stress figure is set in a span run (high_bN: the top of the band's span, vmid plus 0.25 V), which starts from an operating point with the tail at its full current and the tank kicked, before the amplitude control has acted; the start from rest stays lower. The fast corner has 23 mV of margin. With the first VCO, whose tank sat on vdd with no amplitude control, the row read 1.697 V at fast on the cross pair's gate to bulk, and with the amplitude control alone 1.689 V (vco_core's note, design failures).
 
 ## Cost
 
-| Corner | Clock-path runs | Divider trials | ngspice CPU | Transistors |
-|---|---|---|---|---|
-| typ | 3 probe decks (12 bands), 6 span decks, 1 from rest | 13 | 277 s | 154 and 73 |
-| slow | 3 probe decks (12 bands), 5 span decks, 1 from rest | 26 | 336 s | 154 and 73 |
-| fast | 3 probe decks (12 bands), 6 span decks, 1 from rest | 13 | 284 s | 154 and 73 |
+From the CI run of d678f37:
 
-The clock-path deck holds 154 MOS devices (bias_cgm 28, vco_core 26, cml_buf 7, ilfd_core 16, ilfd_buf 13, div16 64) and costs about 0.6 s of one thread a simulated nanosecond at its 4 ps step. A divider trial holds 73 (bias_cgm, ilfd_core, ilfd_buf and one tspc_div2) and costs 6 to 9 s. A corner takes 5 to 6 CPU minutes, inside the 8 minutes that the CI budget gives this bench.
+| Corner | ngspice decks | Divider trials | Whole bench (cpu_s) | Transistors |
+|---|---|---|---|---|
+| typ | 20 | 11 | 258 s | 162 and 73 |
+| slow | 41 | 31 | 353 s | 162 and 73 |
+| fast | 23 | 13 | 274 s | 162 and 73 |
+
+The clock-path deck holds 162 MOS devices (bias_cgm 28 and curlew_clock 134: vco_core, cml_buf, ilfd_core, ilfd_buf and div16, counted from the netlists of d678f37) and costs about 0.6 s of one thread a simulated nanosecond at its 4 ps step. A divider trial holds 73 (bias_cgm, ilfd_core, ilfd_buf and one tspc_div2) and costs 6 to 9 s. A corner takes 5 to 6 CPU minutes, inside the 8 minutes that the CI budget gives this bench.
 
 ## Planted fault
 
-tests/faults/unbiased_injection.patch cuts R1 from the injection gate, so M7's gate is only AC-coupled from the VCO and floats at whatever its leakage gives (0.59 V at the operating point at slow, near the tank's common mode). The divider still locks near the middle of each band through the device's overlap capacitance, so the bench does not stop early, but the range shrinks. On copies with the patch applied and `make netlists` run, `signoff sim benches/vcodiv.toml vcodiv --corner CORNER` (bench code of commit d2b0458 at slow and fast, 2cd75c2 at typ, the same search) printed:
+tests/faults/unbiased_injection.patch cuts R1 from the injection gate, so M7's gate is only AC-coupled from the VCO and floats at whatever its leakage gives (0.59 V at the operating point at slow, near the tank's common mode). The divider still locks near the middle of each band through the device's overlap capacitance, so the bench does not stop early, but the range shrinks. signoff's faults check applies the patch to a copy, runs `make netlists` and reruns divider_margin at every corner. In the CI run of d678f37 it read:
 
-| Corner | margin_pct, faulted | Worst side | Divider trials | ngspice CPU | divider_margin |
+| Corner | margin_pct, faulted | Worst side | Divider trials | Whole bench (cpu_s) | divider_margin |
 |---|---|---|---|---|---|
-| typ | 0.18% | band 9, high | 33 | 444 s | fails |
-| slow | -0.97% | band 13, low | 44 | 473 s | fails |
-| fast | 2.34% | band 9, high | 23 | 404 s | passes |
+| typ | 0.04% | band 9, high | 31 | 407 s | fails |
+| slow | -0.94% | band 13, low | 44 | 478 s | fails |
+| fast | 0.0% | band 9, high | 23 | 359 s | fails |
 
-The row therefore fails at typ and slow. At fast the larger swing leaves the capacitive injection enough range. A faulted run costs more than a clean one because every side that misses is bisected on its own, and the slow run comes within 7 s of the bench's 8-minute budget.
+The row fails at every corner, so the fault is caught. With the first VCO's larger swing at fast (commit d2b0458) the faulted copy still read 2.34% there and passed at that corner. A faulted run costs more than a clean one because every side that misses is bisected on its own.
 
 ## Design failures
 
