@@ -279,6 +279,7 @@ class Bench:
         steps = [a.split("=", 1)[1] for a in sys.argv[1:] if a.startswith("--band-step=")]
         self.band_step = int(steps[0]) if steps else 0
         self.two_run = "--two-run" in sys.argv[1:]
+        self.at_vmid = {}
 
     def includes(self, clock_path=True):
         # Take kit cells that no leaf uses from the kit's own library
@@ -488,26 +489,29 @@ wrdata wave.txt {waves}
             "vco_cycles": vco_cycles,
         }
 
+    def vmid_frequency(self, code):
+        """A band's frequency at vmid, probed once."""
+        if code not in self.at_vmid:
+            self.at_vmid[code] = self.frequencies(f"band{code}", [(code, self.vmid)])[0]
+        return self.at_vmid[code]
+
+    def kept_band(self):
+        """The band that the logic's search keeps at vmid."""
+        return search_band(LazyBank(self.vmid_frequency, 16))
+
     def probe(self):
         """Band search, tuning points on the kept band and the preset vctrl."""
-        at_vmid = {}
-
-        def probe_band(code):
-            if code not in at_vmid:
-                at_vmid[code] = self.frequencies(f"band{code}", [(code, self.vmid)])[0]
-            return at_vmid[code]
-
         # Find the band at vmid as the logic will
-        band = search_band(LazyBank(probe_band, 16))
+        band = self.kept_band()
         if self.band_step:
             band = min(max(band + self.band_step, 0), 15)
-            probe_band(band)
-        print(f"loop: band {band} ({at_vmid[band] / 1e9:.4f} GHz at vmid)", file=sys.stderr)
+        at_vmid = self.vmid_frequency(band)
+        print(f"loop: band {band} ({at_vmid / 1e9:.4f} GHz at vmid)", file=sys.stderr)
 
         # Measure the tuning of that band
         volts = [min(max(self.vmid + d, TUNING_MARGIN), self.vdd - TUNING_MARGIN) for d in TUNING_OFFSETS]
         hertz = self.frequencies("tuning", [(band, v) for v in volts])
-        points = [(self.vmid, at_vmid[band])] + list(zip(volts, hertz))
+        points = [(self.vmid, at_vmid)] + list(zip(volts, hertz))
 
         # Find vctrl for the target and check it
         if self.preset == "vmid":

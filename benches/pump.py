@@ -145,20 +145,13 @@ class Bench(loop.Bench):
 
     def tuning(self):
         """Band the search keeps, vctrl for 8 GHz on it and the tuning slope there."""
-        at_vmid = {}
-
-        def probe_band(code):
-            if code not in at_vmid:
-                at_vmid[code] = self.frequencies(f"band{code}", [(code, self.vmid)])[0]
-            return at_vmid[code]
-
         # Find the band at vmid as the logic will
-        band = loop.search_band(loop.LazyBank(probe_band, 16))
-        print(f"pump: band {band} ({at_vmid[band] / 1e9:.4f} GHz at vmid)", file=sys.stderr)
+        band = self.kept_band()
+        print(f"pump: band {band} ({self.at_vmid[band] / 1e9:.4f} GHz at vmid)", file=sys.stderr)
 
         # Find vctrl for the target on that band
         volts = [self.vmid + d for d in TUNING_OFFSETS]
-        points = [(self.vmid, at_vmid[band])] + list(zip(volts, self.frequencies("tuning", [(band, v) for v in volts])))
+        points = [(self.vmid, self.at_vmid[band])] + list(zip(volts, self.frequencies("tuning", [(band, v) for v in volts])))
         guess = loop.solve_vctrl(points)
 
         # Measure the slope either side of it
