@@ -35,13 +35,13 @@ These figures come from a whole `.ci/run` on a clean clone of commit d678f37, on
 | first error (ps, 318 wanted) | 318.3 | 318.3 | 318.3 | within 32 |
 | VCO cycles in the last 20 feedback cycles | 640 | 640 | 640 | must be 640 |
 | wander over the last 20 cycles (ps) | 0.99 | 2.72 | 0.68 | lock_typ, lock: at most 10 |
-| frequency error over the last 20 cycles (ppm) | -13.6 | -36.6 | -8.6 | lock_8g0: at most 100 |
+| frequency error over the last 20 cycles (ppm) | +13.6 | +36.6 | -8.6 | lock_8g0: at most 100 |
 | supply power (mW) | 13.11 | 10.57 | 15.92 | power: at most 35 at typ |
 | output swing, worst cycle (V ppd) | 0.878 | 0.686 | 0.968 | output_swing: at least 0.6 |
 | static offset, fb - ref at the PFD (ps) | +0.6 | +5.6 | +0.1 | aim: within 25 |
 | vctrl at the end (V) | 0.621 | 0.465 | 0.679 | |
 
-Every row holds at every corner; the tightest are the slow corner's frequency error (63 ppm of margin) and swing (0.086 V). The offset falls from 318 ps to its static value in about 200 ns and then creeps by a few picoseconds a hundred nanoseconds, the filter zero's slow tail, which sets both lock figures. In lock vctrl sits 35 to 38 mV above the preset that the probes found at every corner, so each run also settles a small frequency step.
+Every row holds at every corner; the tightest are the slow corner's frequency error (63 ppm of margin) and swing (0.086 V). The offset falls from 318 ps to its static value in about 200 ns and then creeps by a few picoseconds a hundred nanoseconds, the filter zero's slow tail, which sets both lock figures. In lock vctrl sits 28 to 38 mV above the preset that the probes found at every corner, so each run also settles a small frequency step.
 
 The static offset, 52 to 117 ps before this round (findings 17 and 18), came from three causes, found one after another with this bench at typ and slow on the working tree: the detector's output stages and the pump's steering (the repaired PFD and pump brought it to -13, -21 and -13 ps, branch pump at ce06b4d), then an edge-rate difference at the detector's inputs once the reference came through the release delay's strong last buffer and the feedback straight from div16's last halving stage (-34 and -46 ps at typ and slow; a buffer on the feedback like the reference's gave -10.5 and -13.6 ps), and last a 6 ps alternation of the feedback edge from fb_half's stage, whose clock load changes with its state (its own buffer brought the wander from 8.2 and 9.1 ps back to 2.2 and 1.4 ps). The CI run adds the VCO's centre-tap feed.
 
