@@ -1,0 +1,128 @@
+#!/usr/bin/env python3
+# Model and agreement benches
+
+import json
+import math
+import os
+import sys
+import time as clock
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "tb"))
+
+import fit  # noqa: E402
+import loop  # noqa: E402
+from model import pll  # noqa: E402
+
+AGREE_CYCLES = 40
+STEP_BEFORE = 5
+
+
+def log(message):
+    print(f"model: {message}", file=sys.stderr, flush=True)
+
+
+def agreement_pct(transistor, model, step_index, cycles=AGREE_CYCLES):
+    """Largest model-to-transistor vctrl difference over the cycles after the step, as a share of
+    the transistor trace's largest excursion from its value at the step."""
+    transistor = np.asarray(transistor, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if transistor.shape != model.shape:
+        raise ValueError(f"traces differ in length: {transistor.shape} and {model.shape}")
+    if not 0 <= step_index < len(transistor):
+        raise ValueError(f"step index {step_index} is outside the trace")
+    stop = step_index + cycles + 1
+    if stop > len(transistor):
+        raise ValueError(f"{len(transistor) - step_index - 1} cycles after the step, need {cycles}")
+    if not (np.all(np.isfinite(transistor[:stop])) and np.all(np.isfinite(model[:stop]))):
+        raise ValueError("a trace holds a value that is not a number")
+    before = transistor[step_index]
+    span = slice(step_index + 1, stop)
+    excursion = float(np.max(np.abs(transistor[span] - before)))
+    if excursion <= 0:
+        raise ValueError("the transistor trace did not move after the step")
+    return float(np.max(np.abs(model[span] - transistor[span]))) / excursion * 100
+
+
+def worst_of(figures, name):
+    """The largest value of a model figure; a missing or unlocked one fails."""
+    values = [f["value"] for f in figures if f.get("figure") == name]
+    if not values:
+        raise ValueError(f"the model cases gave no {name}")
+    if any(v is None or not math.isfinite(v) for v in values):
+        raise ValueError(f"a case gave no {name}: the loop did not lock there")
+    return max(values)
+
+
+def model_rows(bench, parameters, folder):
+    """Bandwidth and peaking over the references and kept bands, then cold lock and relock."""
+    import closed_loop
+
+    figures = {}
+    loop_figures = pll.worst_closed_loop(parameters)
+    figures["bw_mhz"] = loop_figures["bandwidth_low_hz"] / 1e6
+    figures["bw_high_mhz"] = loop_figures["bandwidth_high_hz"] / 1e6
+    figures["peaking_db"] = loop_figures["peaking_db"]
+
+    # Close the logic around the fitted model
+    path = os.path.join(folder, "parameters.json")
+    failed, passed, misses, found = closed_loop.run("model", path, os.path.join(folder, "cocotb"))
+    for miss in misses:
+        log(f"miss: {miss}")
+    figures["cold_lock_us"] = worst_of(found, "cold_lock_us")
+    figures["relock_us"] = worst_of(found, "relock_us")
+    figures["model_failed_checks"] = failed
+    return figures
+
+
+def agree_rows(bench, parameters, folder):
+    """The whole transistor loop and the model after the same 0.5 rad step."""
+    import step_run
+
+    runner = step_run.StepRun()
+    band, vctrl, _ = runner.probe()
+    trace = runner.run_step(band, vctrl, STEP_BEFORE, AGREE_CYCLES)
+    edges = trace["reference_s"]
+    # Feed the model the PFD's own reference edges, which carry the step
+    model = pll.Loop(parameters, band, loop.REFERENCE_HZ, trace["vctrl_v"][0], trace["c1_v"][0])
+    model_vctrl = [model.advance(edge) for edge in edges]
+    with open(os.path.join(folder, "agree_trace.csv"), "w") as handle:
+        handle.write("reference_s,transistor_v,model_v\n")
+        for edge, a, b in zip(edges, trace["vctrl_v"], model_vctrl):
+            handle.write(f"{edge:.6e},{a:.6f},{b:.6f}\n")
+    return {
+        "vctrl_error_pct": agreement_pct(trace["vctrl_v"], model_vctrl, trace["step_index"]),
+        "band": band,
+        "vctrl_preset_v": vctrl,
+    }
+
+
+def main():
+    started = clock.time()
+    agree = "--agree" in sys.argv[1:]
+    bench = loop.Bench()
+    folder = bench.folder
+
+    # Measure the blocks and fit
+    text = fit.measure(bench)
+    with open(os.path.join(folder, "parameters.json"), "w") as handle:
+        handle.write(text)
+    parameters = pll.Parameters.from_json(text)
+    log("parameters fitted")
+
+    figures = agree_rows(bench, parameters, folder) if agree else model_rows(bench, parameters, folder)
+    figures["cpu_s"] = clock.time() - started
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, KeyError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
