@@ -1,0 +1,490 @@
+"""Known answers for the loop model."""
+
+import copy
+import json
+import math
+import os
+import sys
+import time
+
+import pytest
+
+from model import pll, plan
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+CASES = os.path.join(ROOT, "tests", "cases")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import vcodiv  # noqa: E402
+
+STEP_HZ = 75e6
+PLAN = plan.plan_parameters()
+
+
+def linear_parameters(first_hz, step_hz=STEP_HZ, kvco=300e6, slopes=None, resistor=10e3, c1=33e-12, c2=0.5e-12,
+                      icp=205e-6, leakage=0.0):
+    """A 16-band bank with straight tuning through vmid, on the plan's other values."""
+    table = PLAN.to_dict()
+    bands = {}
+    for band in range(16):
+        slope = kvco if slopes is None else slopes[band]
+        centre = first_hz + band * step_hz
+        bands[str(band)] = {"vctrl_v": [0.2, 0.6, 1.0], "hz": [centre - 0.4 * slope, centre, centre + 0.4 * slope]}
+    table["vco"]["bands"] = bands
+    table["filter"] = {"resistor_ohm": resistor, "c1_f": c1, "c2_f": c2}
+    table["pump"] = {"vctrl_v": [0.3, 0.9], "up_a": [icp, icp], "down_a": [icp, icp]}
+    table["leakage"]["vctrl_a"] = leakage
+    return pll.Parameters.from_dict(table)
+
+
+def running_pins(parameters, band, **changes):
+    pins = dict(band=band, div_band=parameters.divider_map[band], icp_trim=4, en_vco=1, en_div=1, en_cp=1, en_out=1,
+                div_rst=0, hold=0)
+    pins.update(changes)
+    return pins
+
+
+# Linear loop
+
+def second_order(icp, kvco, resistor, c1, ratio=32):
+    """Closed-form -3 dB bandwidth and peaking of the type-2 loop with C2 = 0."""
+    natural = math.sqrt(icp * kvco / (ratio * c1))
+    damping = natural * resistor * c1 / 2
+    a = 2 * damping ** 2 + 1
+    bandwidth = natural * math.sqrt(a + math.sqrt(a * a + 1)) / (2 * math.pi)
+    x2 = (math.sqrt(1 + 8 * damping ** 2) - 1) / (4 * damping ** 2)
+    gain2 = (1 + 4 * damping ** 2 * x2) / ((1 - x2) ** 2 + 4 * damping ** 2 * x2)
+    return bandwidth, 10 * math.log10(gain2), damping
+
+
+@pytest.mark.parametrize("resistor", [10e3, 5.56e3])
+def test_second_order_loop_in_closed_form(resistor):
+    wanted_bandwidth, wanted_peaking, damping = second_order(205e-6, 300e6, resistor, 33e-12)
+    print(f"type-2 loop, R {resistor:.0f} Ohm, damping {damping:.3f}: closed form {wanted_bandwidth / 1e6:.4f} MHz, "
+          f"{wanted_peaking:.4f} dB")
+    parameters = linear_parameters(7.2775e9, resistor=resistor, c2=0.0)
+    figures = pll.closed_loop(parameters, 7, (7.2775e9 + 7 * STEP_HZ) / 32)
+    assert figures["kvco_hz_per_v"] == pytest.approx(300e6, rel=1e-9)
+    assert figures["icp_a"] == pytest.approx(205e-6, rel=1e-12)
+    assert figures["vctrl_v"] == pytest.approx(0.6, abs=1e-9)
+    assert figures["bandwidth_hz"] == pytest.approx(wanted_bandwidth, rel=0.01)
+    assert figures["peaking_db"] == pytest.approx(wanted_peaking, rel=0.01)
+
+
+def test_plan_loop_meets_the_budget():
+    # Closed form without C2: 3.533 MHz and 0.868 dB at damping 1.259; C2's pole near 32 MHz adds
+    # phase lag, which lifts both toward the Loop budget's 3.8 MHz and 1.0 dB.
+    reference = plan.band_centre_hz(7) / 32
+    figures = pll.closed_loop(PLAN, 7, reference)
+    print(f"plan loop at {reference / 1e6:.3f} MHz on band 7: {figures['bandwidth_hz'] / 1e6:.3f} MHz, "
+          f"{figures['peaking_db']:.3f} dB, Kvco {figures['kvco_hz_per_v'] / 1e6:.1f} MHz/V")
+    bare_bandwidth, bare_peaking, _ = second_order(205e-6, figures["kvco_hz_per_v"], 10e3, 33e-12)
+    assert figures["vctrl_v"] == pytest.approx(0.6, abs=1e-6)
+    assert figures["kvco_hz_per_v"] == pytest.approx(300e6, rel=0.01)
+    assert figures["bandwidth_hz"] == pytest.approx(3.8e6, rel=0.05)
+    assert figures["peaking_db"] == pytest.approx(1.0, abs=0.15)
+    assert bare_bandwidth < figures["bandwidth_hz"] < 1.15 * bare_bandwidth
+    assert bare_peaking < figures["peaking_db"] < bare_peaking + 0.2
+
+
+def test_bandwidth_follows_the_pump_current():
+    print("twice the pump current, wider loop")
+    single = pll.closed_loop(linear_parameters(7.2775e9), 7, (7.2775e9 + 7 * STEP_HZ) / 32)
+    double = pll.closed_loop(linear_parameters(7.2775e9, icp=410e-6), 7, (7.2775e9 + 7 * STEP_HZ) / 32)
+    assert double["bandwidth_hz"] > 1.5 * single["bandwidth_hz"]
+    assert double["peaking_db"] < single["peaking_db"]
+
+
+def test_closed_loop_refuses_an_unreachable_band():
+    print("band 0 can't reach 8 GHz; a band with one point has no lock point")
+    with pytest.raises(ValueError, match="can't reach"):
+        pll.closed_loop(PLAN, 0, 250e6)
+    table = PLAN.to_dict()
+    table["vco"]["bands"]["7"] = {"vctrl_v": [0.6], "hz": [7.8e9]}
+    with pytest.raises(ValueError, match="one tuning point"):
+        pll.closed_loop(pll.Parameters.from_dict(table), 7, 7.8e9 / 32)
+    del table["vco"]["bands"]["7"]
+    with pytest.raises(ValueError, match="no tuning points"):
+        pll.closed_loop(pll.Parameters.from_dict(table), 7, 7.8e9 / 32)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_worst_loop_finds_each_extreme(rising):
+    # Kvco 250 to 400 MHz/V across the bank, rising or falling with band, so the narrowest and most
+    # peaked loop sits on the lowest-Kvco band kept and the widest on the highest.
+    print(f"worst loop, Kvco {'rising' if rising else 'falling'} with band")
+    slopes = [250e6 + 10e6 * k for k in range(16)]
+    if not rising:
+        slopes.reverse()
+    parameters = linear_parameters(7.3e9 + 10e6, slopes=slopes)
+    worst = pll.worst_loop(parameters, [240e6, 245e6, 250e6])
+    kept = sorted({point["band"] for point in worst["points"]})
+    # 7.68, 7.84 and 8.0 GHz lie at bands 4.93, 7.07 and 9.2
+    assert kept == [5, 7, 9]
+    low_band, high_band = (kept[0], kept[-1]) if rising else (kept[-1], kept[0])
+    assert worst["bandwidth_low_at"][0] == low_band
+    assert worst["bandwidth_high_at"][0] == high_band
+    assert worst["peaking_at"][0] == low_band
+    assert worst["bandwidth_low_hz"] < worst["bandwidth_high_hz"]
+    everything = [point["bandwidth_hz"] for point in worst["points"]]
+    assert worst["bandwidth_low_hz"] == min(everything) and worst["bandwidth_high_hz"] == max(everything)
+
+
+def test_worst_loop_covers_the_reference_range():
+    print("references 240 to 250 MHz in 1 MHz steps, both ends")
+    assert pll.references() == pytest.approx([240e6 + k * 1e6 for k in range(11)])
+    worst = pll.worst_loop(PLAN)
+    print(f"plan worst: {worst['bandwidth_low_hz'] / 1e6:.3f} to {worst['bandwidth_high_hz'] / 1e6:.3f} MHz, "
+          f"peaking {worst['peaking_db']:.3f} dB")
+    assert {point["reference_hz"] for point in worst["points"]} == set(pll.references())
+    assert 3.0e6 < worst["bandwidth_low_hz"] < worst["bandwidth_high_hz"] < 5.0e6
+    assert worst["peaking_db"] < 1.3
+
+
+# Band search
+
+def count_hz(reference):
+    """VCO frequency of one count."""
+    return 32 * reference / 256
+
+
+def test_target_on_a_band_keeps_that_band():
+    print("band 9 a third of a count above 8 GHz")
+    first = 8.0e9 + 0.32 * count_hz(250e6) - 9 * STEP_HZ
+    assert pll.kept_bands(linear_parameters(first), 250e6) == [9]
+    assert vcodiv.search_outcomes([first + k * STEP_HZ for k in range(16)], 250e6) == {9}
+
+
+def test_half_a_count_above_keeps_both_neighbours():
+    # Band 9 reads 256 or 257 and band 8 254 or 255: 255 against 257 ties, and the tie keeps band 8.
+    print("band 9 half a count above 8 GHz")
+    first = 8.0e9 + 0.5 * count_hz(250e6) - 9 * STEP_HZ
+    assert pll.kept_bands(linear_parameters(first), 250e6) == [8, 9]
+
+
+def test_half_a_count_below_keeps_the_band():
+    # Band 9 reads 255 or 256, so the search ends on 8 and 9 or on 9 and 10; band 9 wins both pairs.
+    print("band 9 half a count below 8 GHz")
+    first = 8.0e9 - 0.5 * count_hz(250e6) - 9 * STEP_HZ
+    assert pll.kept_bands(linear_parameters(first), 250e6) == [9]
+
+
+def test_kept_bands_agree_with_the_vcodiv_bench():
+    print("kept bands against search_outcomes, references 240 to 250 MHz in 50 kHz steps")
+    for first in (7.3e9, 7.3e9 + 10e6, 7.2775e9):
+        parameters = linear_parameters(first)
+        frequencies = [first + k * STEP_HZ for k in range(16)]
+        for reference in vcodiv.references():
+            assert pll.kept_bands(parameters, reference) == sorted(vcodiv.search_outcomes(frequencies, reference))
+
+
+def test_plan_targets_sit_on_middle_bands():
+    print("plan bank keeps bands 5 to 10")
+    kept = set()
+    for reference in pll.references():
+        kept.update(pll.kept_bands(PLAN, reference))
+    assert kept == set(range(5, 11))
+
+
+def test_kept_bands_refuse_a_falling_bank():
+    print("bank falling with code")
+    table = linear_parameters(7.3e9).to_dict()
+    bands = table["vco"]["bands"]
+    table["vco"]["bands"] = {str(15 - int(k)): v for k, v in bands.items()}
+    with pytest.raises(ValueError, match="rising bank"):
+        pll.kept_bands(pll.Parameters.from_dict(table), 245e6)
+
+
+def test_kept_bands_refuse_a_band_without_points():
+    print("search visits band 8, which has no points")
+    table = PLAN.to_dict()
+    del table["vco"]["bands"]["8"]
+    with pytest.raises(ValueError, match="band 8"):
+        pll.kept_bands(pll.Parameters.from_dict(table), 245e6)
+
+
+# Parameters
+
+def test_parameters_round_trip():
+    print("plan parameters to JSON and back")
+    again = pll.Parameters.from_json(PLAN.to_json())
+    assert again.to_json() == PLAN.to_json()
+    assert "plan values" in plan.plan_parameters.__doc__
+
+
+@pytest.mark.parametrize("name, match", [("parameters_garbled.json", "not JSON"),
+                                         ("parameters_missing_filter.json", "missing filter")])
+def test_parameters_refuse_a_bad_file(name, match):
+    print(f"refusing {name}")
+    with open(os.path.join(CASES, name)) as handle:
+        text = handle.read()
+    with pytest.raises(ValueError, match=match):
+        pll.Parameters.from_json(text)
+
+
+def changed(path, value=None, delete=False):
+    table = copy.deepcopy(PLAN.to_dict())
+    *parents, last = path
+    node = table
+    for key in parents:
+        node = node[key]
+    if delete:
+        del node[last]
+    else:
+        node[last] = value
+    return json.dumps(table)
+
+
+@pytest.mark.parametrize("text, match", [
+    (changed(["reset_s"], delete=True), "missing reset_s"),
+    (changed(["pump", "down_a"], delete=True), "missing down_a"),
+    (changed(["filter", "c1_f"], "33p"), "not a number"),
+    (changed(["vdd_v"], True), "not a number"),
+    (changed(["lock_det", "threshold_s"], None), "not a number"),
+    (changed(["pump", "vctrl_v"], [0.3, 0.9, 0.6]), "do not rise"),
+    (changed(["vco", "bands", "7", "vctrl_v"], [0.3] * 13), "do not rise"),
+    (changed(["pump", "up_a"], [2e-4, -2e-4, 2e-4]), "negative"),
+    (changed(["pump", "up_a"], [2e-4, 2e-4]), "differ in length"),
+    (changed(["divider", "codes", "2"], delete=True), "no range"),
+    (changed(["filter", "c3_f"], 1e-12), "unknown c3_f"),
+    ("[1, 2]", "not an object"),
+    ('{"vdd_v": NaN}', "missing"),
+])
+def test_parameters_refuse_bad_values(text, match):
+    print(f"refusing: {match}")
+    with pytest.raises(ValueError, match=match):
+        pll.Parameters.from_json(text)
+
+
+def test_parameters_refuse_nan():
+    print("refusing NaN")
+    with pytest.raises(ValueError, match="not finite"):
+        pll.Parameters.from_json(changed(["vmid_v"], float("nan")))
+
+
+# Edge-by-edge loop
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_reference_step_settles(sign):
+    # A reference 0.5 rad later (sign 1) needs a slower VCO, so vctrl first falls; earlier, it rises.
+    reference = 245e6
+    period = 1 / reference
+    start = pll.closed_loop(PLAN, 8, reference)["vctrl_v"]
+    loop = pll.Loop(PLAN, 8, reference, start)
+    samples = []
+    for k in range(250):
+        if k == 10:
+            loop.shift_reference(sign * 0.5 / (2 * math.pi) * period)
+        samples.append(loop.advance(k * period))
+    errors = [error for _, error in loop.comparisons]
+    late = [k for k, error in enumerate(errors) if abs(error) > 20e-12]
+    settled_s = (late[-1] - 10 + 1) * period
+    print(f"step {sign:+d} x 0.5 rad: first error {errors[10] * 1e12:.1f} ps, vctrl moved "
+          f"{(samples[12] - start) * 1e3:.1f} mV, within 20 ps after {settled_s * 1e6:.3f} us")
+    assert errors[9] == pytest.approx(0.0, abs=1e-15)
+    assert errors[10] == pytest.approx(-sign * 0.5 / (2 * math.pi) * period, rel=1e-3)
+    assert sign * (samples[12] - start) < -0.01
+    assert sign * (samples[11] - samples[10]) < 0
+    assert 0.3e-6 < settled_s < 0.55e-6
+    assert samples[-1] == pytest.approx(start, abs=2e-3)
+
+
+def test_loop_reads_the_preset_c1():
+    print("C1 below vctrl pulls vctrl down between pulses")
+    reference = 245e6
+    start = pll.closed_loop(PLAN, 8, reference)["vctrl_v"]
+    level = pll.Loop(PLAN, 8, reference, start)
+    sagging = pll.Loop(PLAN, 8, reference, start, c1_v=start - 0.02)
+    level.advance(0.0)
+    sagging.advance(0.0)
+    assert level.advance(1 / reference) == pytest.approx(start, abs=1e-9)
+    assert sagging.advance(1 / reference) < start - 0.01
+
+
+@pytest.mark.parametrize("percent", [1.0, -1.0])
+def test_held_vco_slips(percent):
+    # 32 x 1.01 feedback edges a reference cycle: 4 gained over 400 cycles, or 4 lost.
+    reference = 245e6
+    plant = pll.Plant(PLAN, reference)
+    plant.vco_held_pct = percent
+    pins = running_pins(PLAN, 8)
+    plant.step(pins)
+    plant.step(pins)
+    first = plant.feedback_count
+    toggles = 0
+    for _ in range(400):
+        toggles += sum(1 for _, name, _ in plant.step(pins) if name == "fb_half")
+    edges = plant.feedback_count - first
+    print(f"VCO held {percent:+.0f}%: {edges} feedback edges in 400 reference cycles, vctrl {plant.vctrl:.3f} V")
+    assert toggles == edges
+    assert edges == pytest.approx(400 * (1 + percent / 100), abs=1)
+    assert (plant.vctrl < 0.35) if percent > 0 else (plant.vctrl > 0.85)
+    assert 0.0 <= plant.vctrl <= PLAN.vdd_v
+
+
+def test_free_divider_slips_at_its_own_rate():
+    # Band 5's ILFD code runs free at 7.465 GHz, 3.2% under 32 x 241 MHz.
+    reference = 241e6
+    plant = pll.Plant(PLAN, reference)
+    pins = running_pins(PLAN, 5)
+    plant.step(pins)
+    plant.divider_free = True
+    plant.step(pins)
+    first = plant.feedback_count
+    for _ in range(400):
+        plant.step(pins)
+    free = PLAN.divider_code(PLAN.divider_map[5]).free_hz
+    wanted = 400 * free / (32 * reference)
+    print(f"ILFD free at {free / 1e9:.4f} GHz: {plant.feedback_count - first} edges, {wanted:.1f} wanted")
+    assert wanted < 390
+    assert plant.feedback_count - first == pytest.approx(wanted, abs=1)
+
+
+@pytest.mark.parametrize("trim, scale", [(0, 0.5), (7, 1.375)])
+def test_pump_trim_scales_the_first_pulse(trim, scale):
+    # Half the sink is fixed and each code adds an eighth, so the first pulse's charge scales.
+    moves = {}
+    for code in (4, trim):
+        plant = pll.Plant(PLAN, 245e6)
+        plant.release_phase = 15
+        plant.step(running_pins(PLAN, 8, div_rst=1, hold=1, icp_trim=code))
+        plant.step(running_pins(PLAN, 8, hold=1, icp_trim=code))
+        plant.step(running_pins(PLAN, 8, icp_trim=code))
+        moves[code] = plant.vctrl - PLAN.vmid_v
+    print(f"icp_trim {trim}: first pulse moves vctrl {moves[trim] * 1e3:.3f} mV against {moves[4] * 1e3:.3f} mV")
+    assert moves[4] > 0
+    assert moves[trim] / moves[4] == pytest.approx(scale, rel=1e-6)
+
+
+@pytest.mark.parametrize("phase, error_s, phase_ok", [(0, -1.5e-9, 0), (15, 1.5e-9, 0), (0, -0.6e-9, 1),
+                                                       (15, 0.6e-9, 1)])
+def test_lock_detector_sees_a_lead_and_a_lag(phase, error_s, phase_ok):
+    print(f"first error {error_s * 1e9:+.1f} ns against a 1 ns threshold")
+    table = PLAN.to_dict()
+    table["release"] = {"early_s": -abs(error_s), "late_s": abs(error_s)}
+    parameters = pll.Parameters.from_dict(table)
+    plant = pll.Plant(parameters, 245e6)
+    plant.release_phase = phase
+    plant.step(running_pins(parameters, 8, div_rst=1, hold=1))
+    events = plant.step(running_pins(parameters, 8, hold=1)) + plant.step(running_pins(parameters, 8, hold=1))
+    assert plant.comparisons[0][1] == pytest.approx(error_s, abs=1e-15)
+    assert plant.phase_ok == phase_ok
+    assert (("phase_ok", 0) in [(name, value) for _, name, value in events]) == (not phase_ok)
+
+
+def test_stopped_feedback_drops_phase_ok():
+    print("feedback stopped: no fb_half and phase_ok low")
+    plant = pll.Plant(PLAN, 245e6)
+    pins = running_pins(PLAN, 8)
+    for _ in range(20):
+        plant.step(pins)
+    plant.fb_stopped = True
+    events = [event for _ in range(4) for event in plant.step(pins)]
+    assert not [event for event in events if event[1] == "fb_half"]
+    assert ("phase_ok", 0) in [(name, value) for _, name, value in events]
+    assert plant.phase_ok == 0
+
+
+@pytest.mark.parametrize("phase", [2, 13])
+def test_release_places_the_first_edge(phase):
+    reference = 245e6
+    plant = pll.Plant(PLAN, reference)
+    plant.release_phase = phase
+    held = running_pins(PLAN, 8, div_rst=1, hold=1)
+    for _ in range(5):
+        plant.step(held)
+    # An early first edge lands before the releasing edge, in the step that lowers div_rst
+    events = plant.step(running_pins(PLAN, 8, hold=1))
+    release_edge = plant.time
+    events += plant.step(running_pins(PLAN, 8, hold=1)) + plant.step(running_pins(PLAN, 8, hold=1))
+    first = min(time for time, name, _ in events if name == "fb_half")
+    wanted = PLAN.release_early_s + phase / 15 * (PLAN.release_late_s - PLAN.release_early_s)
+    print(f"release phase {phase}: first edge {(first - release_edge) * 1e12:.2f} ps after the releasing edge, "
+          f"{wanted * 1e12:.2f} ps wanted")
+    assert first - release_edge == pytest.approx(wanted, abs=1e-15)
+    assert plant.comparisons[0] == pytest.approx((release_edge, wanted), abs=1e-15)
+
+
+def test_reset_holds_fb_half_low():
+    print("div_rst high drops fb_half")
+    plant = pll.Plant(PLAN, 245e6)
+    pins = running_pins(PLAN, 8)
+    while plant.fb_half == 0:
+        plant.step(pins)
+    events = plant.step(running_pins(PLAN, 8, div_rst=1))
+    assert (plant.time - 1 / 245e6, "fb_half", 0) in events
+    assert not [event for event in plant.step(running_pins(PLAN, 8, div_rst=1)) if event[1] == "fb_half"]
+
+
+@pytest.mark.parametrize("leakage", [-1e-9, 2e-9])
+def test_standby_with_hold_open_keeps_vctrl(leakage):
+    reference = 245e6
+    parameters = linear_parameters(7.2775e9, leakage=leakage)
+    plant = pll.Plant(parameters, reference)
+    plant.vctrl = plant.c1_v = 0.52
+    standby = running_pins(parameters, 8, en_vco=0, en_div=0, en_out=0, div_rst=1)
+    cycles = 2500
+    for _ in range(cycles):
+        plant.step(standby)
+    # C1 and C2 share the charge, and R settles to I R C1 / (C1 + C2) across it
+    total = parameters.c1_f + parameters.c2_f
+    wanted = leakage * cycles / reference / total
+    across = leakage * parameters.resistor_ohm * parameters.c1_f / total
+    print(f"standby {cycles / reference * 1e6:.1f} us at {leakage * 1e9:+.0f} nA: vctrl moved "
+          f"{(plant.vctrl - 0.52) * 1e3:+.4f} mV, {(wanted + across * parameters.c1_f / total) * 1e3:+.4f} mV wanted")
+    assert plant.vctrl - 0.52 == pytest.approx(wanted + parameters.c1_f / total * across, rel=1e-6)
+    assert plant.c1_v - 0.52 == pytest.approx(wanted - parameters.c2_f / total * across, rel=1e-6)
+
+
+def test_standby_with_hold_closed_goes_to_vmid():
+    print("standby with hold closed")
+    plant = pll.Plant(linear_parameters(7.2775e9, leakage=-1e-9), 245e6)
+    plant.vctrl, plant.c1_v = 0.74, 0.73
+    standby = running_pins(PLAN, 8, en_vco=0, en_div=0, en_out=0, div_rst=1, hold=1)
+    events = plant.step(standby)
+    assert plant.vctrl == plant.c1_v == PLAN.vmid_v
+    plant.step(standby)
+    assert plant.vctrl == PLAN.vmid_v
+    assert not [event for event in events if event[1] == "fb_half"]
+
+
+def test_monitor_flags_a_forced_vctrl():
+    print("vctrl forced to 0.9 V and 0.3 V")
+    plant = pll.Plant(PLAN, 245e6)
+    pins = running_pins(PLAN, 8)
+    plant.step(pins)
+    plant.vctrl_forced = 0.9
+    events = plant.step(pins)
+    assert ("vctrl_hi", 1) in [(name, value) for _, name, value in events] and plant.vctrl_lo == 0
+    plant.vctrl_forced = 0.3
+    events = plant.step(pins)
+    assert plant.vctrl_hi == 0 and plant.vctrl_lo == 1
+
+
+def test_plant_refuses_incomplete_pins():
+    print("pins without hold")
+    pins = running_pins(PLAN, 8)
+    del pins["hold"]
+    with pytest.raises(ValueError, match="hold"):
+        pll.Plant(PLAN, 245e6).step(pins)
+
+
+def test_plant_locks_and_is_fast():
+    reference = 245e6
+    plant = pll.Plant(PLAN, reference)
+    plant.release_phase = 15
+    for _ in range(4):
+        plant.step(running_pins(PLAN, 8, div_rst=1, hold=1))
+    plant.step(running_pins(PLAN, 8, hold=1))
+    cycles = 1000
+    start = time.process_time()
+    for _ in range(cycles):
+        events = plant.step(running_pins(PLAN, 8))
+    cost = (time.process_time() - start) / cycles
+    print(f"plant: {cost * 1e6:.1f} us of Python a reference cycle, final error {plant.phase_error_s * 1e12:.3f} ps")
+    assert [name for _, name, _ in events] == ["clk_ctrl", "fb_half"]
+    assert events == sorted(events, key=lambda event: event[0])
+    assert abs(plant.phase_error_s) < 1e-12
+    assert plant.vctrl == pytest.approx(pll.closed_loop(PLAN, 8, reference)["vctrl_v"], abs=1e-4)
+    assert plant.phase_ok == 1
+    assert cost < 0.2e-3
