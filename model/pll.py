@@ -119,7 +119,7 @@ class Tuning:
         if len(secants) == 1:
             return (secants[0], secants[0])
 
-        # Weighted harmonic mean inside, zero at a turn
+        # Take the weighted harmonic mean inside, zero at a turn
         slopes = [0.0] * len(x)
         for k in range(1, len(x) - 1):
             left, right = secants[k - 1], secants[k]
@@ -616,7 +616,7 @@ class _Edges:
         span = limit - start
         pinned = self._pinned()
 
-        # Filter trajectory: vctrl(t) - v0 = (I t - C1 a (1 - exp(-t / tau))) / C
+        # Pin vctrl, or start the exact filter solution; gap is the voltage across R less its final value
         if pinned is not None:
             self.vctrl = self.c1_v = pinned
             current = 0.0
@@ -627,7 +627,7 @@ class _Edges:
             gap = (self.vctrl - self.c1_v) - current * self._resistor * self._share
         v0 = self.vctrl
 
-        # Feedback divider over the interval
+        # Count the divider's VCO cycles over the interval
         if self.divider_on and self.counting and self.first_edge_at is None and not self.fb_stopped:
             f0 = self.vco_hz(v0)
             code = self.divider
@@ -846,7 +846,7 @@ class Plant(_Edges):
         if not 0 <= pins["icp_trim"] <= 7:
             raise ValueError(f"pins: icp_trim {pins['icp_trim']} is not 0 to 7")
 
-        # Set the banks; a band or code without data fails only when used
+        # Set the banks; a band without points fails only once the VCO runs
         self.tuning = p.tuning(band) if band in p.bands else None
         self.divider = p.divider_codes.get(int(pins["div_band"]))
         if self.divider is None:
