@@ -1,0 +1,80 @@
+# Loop model
+
+model/pll.py is an edge-by-edge time-domain model of the Curlew loop in pure Python (numpy, no simulator). It steps from event to event: reference edges, feedback edges, the end of the PFD's reset pulse, the lock detector's samples and the release. Between events every current is constant, so the filter is solved exactly and the VCO's phase is integrated along the exact vctrl trajectory. It serves three users: the logic bench, which runs curlew_ctrl under cocotb against the `Plant`; the agree bench, which compares the `Loop` with the transistor loop after a 0.5 rad step; and the model bench's bandwidth and peaking rows, from `closed_loop` and `worst_loop`. One corner's loop is a `Parameters` object, written as JSON by benches/fit.py (the Curlew interfaces, section 1); model/plan.py gives the plan's values for the logic bench.
+
+## Blocks
+
+| Block | What the model does |
+|---|---|
+| pfd | tri-state: a reference edge sets up, a feedback edge sets dn; once both are set, both stay on for reset_s and then clear. An edge that arrives during the reset pulse is lost |
+| cp | up and dn currents at the present vctrl, interpolated in the fitted table (so mismatch comes from the table) and held over each interval; icp_trim scales both by (4 + code) / 8, the sink's finger count |
+| loop_filter | C1 + C2 gain charge as I t; the voltage across R relaxes to I R C1 / (C1 + C2) with tau = R C1 C2 / (C1 + C2); hold high pins vctrl and C1 to vmid at once |
+| vco_core | f = bank_scale x f_band(vctrl), the monotone cubic through the band's tuning points, end value held outside them; linear in vctrl over each interval between its values at both ends |
+| ilfd_core | follows the VCO while f lies inside [low_hz, high_hz] of its div_band, otherwise runs free at free_hz (in VCO terms), so the feedback slips |
+| div16, fb_half | a feedback edge every 32 counted VCO cycles; fb_half toggles on each, and div_rst holds both low |
+| release | div_rst low is taken on the next rising reference edge, which starts the dividers and the PFD together; the first feedback edge lands early_s + phase / 15 x (late_s - early_s) after it |
+| lock_det | each reference and feedback edge, threshold_s later, samples whether its own pulse still waits for the other edge; phase_ok is low while either sample is |
+| vctrl_mon | vctrl_hi above high_v, vctrl_lo below low_v, judged at every event |
+| standby | en_vco low stops the VCO; div_rst holds the PFD, so only the leakage moves vctrl and C1 with hold open |
+
+The linear loop at a lock point (`closed_loop`) takes vctrl where the band's curve gives 32 x reference, Kvco as the curve's slope there and Icp as the mean of up and down there, and computes the open-loop gain Icp Z(s) Kvco / (N s) with Z the full R, C1, C2 network. The -3 dB bandwidth and the peaking come from the closed loop, normalised to 1 at DC.
+
+## What it leaves out
+
+You should know what the model does not hold before you trust a figure from it.
+
+- Noise and jitter of every kind, and the reference spur (vctrl ripple is there, but no sideband figure is computed).
+- Start-up: the VCO, ILFD and dividers run at once when enabled, and the hold switch pins vctrl to vmid at once (the schematic takes about 0.7 us on C1).
+- The ILFD's pulling: it follows the VCO exactly inside its range and not at all outside it.
+- Leakage is applied whenever hold is open, in lock as in standby, at the one figure of the corner.
+- Pump currents beyond the fitted table keep their end values, then fall linearly to zero at the rail they push toward. No bench measures that fall; it only keeps vctrl inside the rails when the loop can't lock.
+- A band with one tuning point is known within 5 mV of that point only; reading it elsewhere raises ValueError, as does a band without points.
+
+## What is fitted
+
+benches/fit.py measures each block at the corner in its own small deck and writes the JSON. The model takes every number from it; no figure is fitted inside the model.
+
+| Parameter | From |
+|---|---|
+| vdd_v, ratio | the corner's supply; N = 32 |
+| vmid_v, resistor_ohm, c1_f, c2_f | the filter's impedance sweep, with the hold switch closed for vmid |
+| pump (vctrl_v, up_a, down_a) | the pump's current sweep about vmid at icp_trim = 4 |
+| reset_s | the PFD's reset run |
+| lock_det threshold_s | the smaller of the lead and lag thresholds from a bisection over the phase error |
+| monitor low_v, high_v | the monitor's sweep of vctrl |
+| vco bands | the band search's probes at vmid (one point a band), and tuning points on every band the search can keep |
+| divider codes | free-running runs and chirps into each code's range, at the smallest swing of the kept bands |
+| release early_s, late_s | two releases of curlew_analog, as in the standby bench |
+| leakage vctrl_a | the standby leakage run |
+
+## API
+
+| Name | Use |
+|---|---|
+| `Parameters.from_json(text)`, `to_json()`, `from_dict`, `to_dict` | one corner's loop; ValueError for garbled JSON, a missing or unknown key, a non-number, vctrl points that do not rise, or a negative current |
+| `Loop(parameters, band, reference_hz, vctrl_v, c1_v=None, phase_s=0.0)` | the locked loop; `advance(reference_edge_s)` returns vctrl at that edge just before the PFD acts, `shift_reference(seconds)` moves every later edge (positive is later) |
+| `Plant(parameters, reference_hz, seed=1)` | the analog side as curlew_ctrl sees it; `step(pins)` returns one reference period's events; disturbances bank_scale, vco_held_pct, vctrl_forced, divider_free, fb_stopped, release_phase; seed picks the starting release_phase |
+| `closed_loop(parameters, band, reference_hz)` | vctrl_v, kvco_hz_per_v, icp_a, bandwidth_hz, peaking_db at the lock point; ValueError when the band can't reach the target |
+| `kept_bands(parameters, reference_hz)` | every band the search can keep with a count one off either way, as benches/vcodiv.py's search_outcomes; refuses a bank that falls with code |
+| `worst_loop(parameters, reference_list=None)` | smallest and largest bandwidth and largest peaking over 240 to 250 MHz (1 MHz steps and both ends) and every band kept at each, with where each lies |
+| `plan.plan_parameters()` | the plan's values (not fitted), for the logic bench |
+
+## Plan values
+
+plan_parameters() holds the values of the Curlew architecture's Blocks and Loop budget: 16 bands 75 MHz apart with the 7.68 to 8.0 GHz targets centred between bands 7 and 8 (band 0 at 7.2775 GHz at vmid), each tuning as f_centre + A tanh((vctrl - 0.6) / 0.827 V) with A / 0.827 V = 300 MHz/V, so 2.3 band steps over 0.3 to 0.9 V and 266 MHz/V at either end, given as 13 points; 205 uA up and down; 10 kOhm, 33 pF, 0.5 pF; 0.5 ns reset; a 12% ILFD range on each div_band centred on the mean of its bands; lock_det 1 ns; monitor at 0.31 and 0.69 vdd; release within 0.4 rad at 250 MHz either way; no leakage.
+
+## Results
+
+All from the model on the plan values, `.venv/bin/python -m pytest -q -s model/tests/test_pll.py` on commit 76c6002; speeds are Python CPU time on the shared development machine.
+
+| Figure | Value | Against |
+|---|---|---|
+| bandwidth, peaking on band 7 at 243.83 MHz (lock at vmid, Kvco 299.6 MHz/V) | 3.824 MHz, 0.933 dB | 3.8 MHz, 1.0 dB in the Loop budget; 3.533 MHz, 0.868 dB in closed form without C2 |
+| worst over 240 to 250 MHz and the kept bands 5 to 10 | 3.614 MHz (band 5, 241 MHz) to 3.828 MHz (band 7, 244 MHz), peaking 0.977 dB (band 5, 241 MHz) | 3 to 5 MHz, under 1.3 dB |
+| 0.5 rad reference step, later and earlier, to within 20 ps | 0.449 us and 0.437 us | 0.3 to 0.55 us |
+| Plant, locked | 28 to 37 us a reference cycle (three runs) | well under 200 us |
+| Plant slipping (VCO held 1% off), Plant held at vmid, Loop | 36, 32 and 35 us a reference cycle (5000 cycles each, a scratch script on commit 76c6002) | |
+
+The 54 cases of model/tests/test_pll.py take under half a second. They check the type-2 loop (C2 = 0) against its closed form at damping 1.26 and 0.70 within 1%, the plan loop against the budget, the search against hand-worked tables and against benches/vcodiv.py's search over 240 to 250 MHz in 50 kHz steps, slips at plus and minus 1% and with the ILFD free, the 0.5 rad step both ways, the release at two phases, the lock detector at a lead and a lag either side of its threshold, the pump trim, standby with hold open at two leakages and with hold closed, and refusals of garbled and incomplete parameters (tests/cases/parameters_garbled.json, tests/cases/parameters_missing_filter.json).
+
+No fitted corner has been run through the model yet; those figures wait for benches/fit.py.
