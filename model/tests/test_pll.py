@@ -95,6 +95,17 @@ def test_bandwidth_follows_the_pump_current():
     assert double["peaking_db"] < single["peaking_db"]
 
 
+def test_halved_resistor_leaves_the_window():
+    # Damping halves to 0.63 at the same natural frequency: 2.38 MHz and 2.5 dB in closed form.
+    table = PLAN.to_dict()
+    table["filter"]["resistor_ohm"] /= 2
+    faulty = pll.worst_loop(pll.Parameters.from_dict(table), [240e6, 250e6])
+    print(f"halved R: {faulty['bandwidth_low_hz'] / 1e6:.3f} to {faulty['bandwidth_high_hz'] / 1e6:.3f} MHz, "
+          f"peaking {faulty['peaking_db']:.3f} dB")
+    assert faulty["bandwidth_low_hz"] < 3e6
+    assert faulty["peaking_db"] > 1.3
+
+
 def test_closed_loop_refuses_an_unreachable_band():
     print("band 0 can't reach 8 GHz; a band with one point has no lock point")
     with pytest.raises(ValueError, match="can't reach"):

@@ -75,6 +75,6 @@ All from the model on the plan values, `.venv/bin/python -m pytest -q -s model/t
 | Plant, locked | 28 to 37 us a reference cycle (three runs) | well under 200 us |
 | Plant slipping (VCO held 1% off), Plant held at vmid, Loop | 36, 32 and 35 us a reference cycle (5000 cycles each, a scratch script on commit 76c6002) | |
 
-The 54 cases of model/tests/test_pll.py take under half a second. They check the type-2 loop (C2 = 0) against its closed form at damping 1.26 and 0.70 within 1%, the plan loop against the budget, the search against hand-worked tables and against benches/vcodiv.py's search over 240 to 250 MHz in 50 kHz steps, slips at plus and minus 1% and with the ILFD free, the 0.5 rad step both ways, the release at two phases, the lock detector at a lead and a lag either side of its threshold, the pump trim, standby with hold open at two leakages and with hold closed, and refusals of garbled and incomplete parameters (tests/cases/parameters_garbled.json, tests/cases/parameters_missing_filter.json).
+The 55 cases of model/tests/test_pll.py take under half a second. They check the type-2 loop (C2 = 0) against its closed form at damping 1.26 and 0.70 within 1%, the plan loop against the budget, the halved filter resistor (2.35 to 2.39 MHz, 2.63 dB) leaving the window, the search against hand-worked tables and against benches/vcodiv.py's search over 240 to 250 MHz in 50 kHz steps, slips at plus and minus 1% and with the ILFD free, the 0.5 rad step both ways, the release at two phases, the lock detector at a lead and a lag either side of its threshold, the pump trim, standby with hold open at two leakages and with hold closed, and refusals of garbled and incomplete parameters (tests/cases/parameters_garbled.json, tests/cases/parameters_missing_filter.json).
 
 No fitted corner has been run through the model yet; those figures wait for benches/fit.py.
