@@ -12,7 +12,7 @@ CORNER ?= typ
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists venv test lock loop-two-run ilfd-sweep pump-bench loop-vmid crossings vcodiv ilfd-codes vco-plot standby signoff clean
+.PHONY: all netlists venv test lock loop-two-run ilfd-sweep pump-bench loop-vmid crossings vcodiv ilfd-codes vco-plot standby synth logic signoff clean
 
 all: netlists
 
@@ -35,8 +35,17 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # Run tests
-test: venv netlists
-	$(VPY) -m pytest -q model/tests benches/tests
+test: venv netlists synth
+	$(VPY) -m pytest -q model/tests benches/tests tb/tests
+
+# Synthesise the logic to the kit's typical cells
+synth:
+	@mkdir -p build/synth
+	yosys -q -l build/synth/synth.log -c rtl/synth.tcl
+
+# Run the logic bench by hand
+logic: venv
+	$(VPY) tb/logic.py build/runs/logic
 
 # Run the loop bench at one corner
 lock: venv netlists

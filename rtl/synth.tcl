@@ -5,6 +5,10 @@ yosys -import
 # Find the inputs
 set root [file dirname [file dirname [file normalize [info script]]]]
 set source [file join $root rtl curlew_ctrl.sv]
+set folder [file join $root build synth]
+# Tests point these elsewhere.
+if {[info exists ::env(SYNTH_SOURCE)]} { set source $::env(SYNTH_SOURCE) }
+if {[info exists ::env(SYNTH_FOLDER)]} { set folder $::env(SYNTH_FOLDER) }
 if {![info exists ::env(PDK_ROOT)]} {
     puts "synth: PDK_ROOT is not set"
     exit 1
@@ -42,7 +46,6 @@ select -assert-none t:\$*
 check -assert
 
 # Report the cells
-set folder [file join $root build synth]
 file mkdir $folder
 tee -q -o [file join $folder curlew_ctrl_stat.txt] stat -liberty $liberty
 write_verilog -noattr [file join $folder curlew_ctrl.v]

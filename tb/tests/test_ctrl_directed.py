@@ -1,0 +1,29 @@
+# Directed tests of curlew_ctrl under Icarus
+
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+TB = os.path.join(ROOT, "tb")
+sys.path.insert(0, TB)
+
+cocotb_tools = pytest.importorskip("cocotb_tools.runner")
+
+# Directed tests in tb/ctrl_directed.py
+DIRECTED_TESTS = 13
+
+
+def test_directed():
+    from cocotb_tools.runner import get_results, get_runner
+
+    build = os.path.join(ROOT, "build", "cocotb")
+    runner = get_runner("icarus")
+    runner.build(sources=[os.path.join(ROOT, "rtl", "curlew_ctrl.sv")], hdl_toplevel="curlew_ctrl",
+                 build_dir=build, always=True, timescale=("1ps", "1ps"))
+    results = runner.test(hdl_toplevel="curlew_ctrl", test_module="ctrl_directed", test_dir=build,
+                          build_dir=build)
+    tests, failed = get_results(results)
+    assert tests == DIRECTED_TESTS
+    assert failed == 0
