@@ -362,3 +362,41 @@ async def band_steps_toward_the_window(dut):
     assert level(dut.div_band) == MAP_RESET[7] and status(dut)["state"] == TRACK
     dut.vctrl_lo.value = 0
     await wait_for(dut, lambda: level(dut.lock) == 1, 100, "lock after the step")
+
+
+@cocotb.test()
+async def standby_at_twenty_points_of_the_search(dut):
+    """Standby anywhere in the search leaves no trial code: every exit searches to the nearest band."""
+    double = await begin(dut, 12.3)
+    for point in range(20):
+        dut.en.value = 0
+        await cycles(dut, 4)
+        dut.en.value = 1
+        enter = 40 + point * 40
+        await cycles(dut, enter)
+        assert status(dut)["cal_done"] == 0
+        dut.standby.value = 1
+        await cycles(dut, 30)
+        assert status(dut)["state"] == STANDBY and status(dut)["cal_done"] == 0
+        dut.standby.value = 0
+        await calibrate(dut)
+        assert status(dut)["cal_done"] == 1 and level(dut.band) == nearest_band(double)
+    dut._log.info("standby at 20 points of the search: every exit kept the nearest band")
+
+
+@cocotb.test()
+async def en_falling_in_the_search(dut):
+    """en falling in the search turns everything off; en rising starts a cold start."""
+    await begin(dut, 2.4)
+    await wait_for(dut, lambda: status(dut)["state"] == COUNT, 400, "first count")
+    await cycles(dut, 300)
+    dut.en.value = 0
+    await cycles(dut, 3)
+    assert status(dut)["state"] == IDLE and status(dut)["cal_done"] == 0
+    assert (level(dut.en_vco), level(dut.en_cp), level(dut.hold), level(dut.div_rst)) == (0, 0, 1, 1)
+    assert level(dut.band) == 8 and level(dut.div_band) == MAP_RESET[8]
+    dut.en.value = 1
+    taken = await wait_for(dut, lambda: level(dut.en_vco) == 1, 60, "en_vco")
+    assert 26 <= taken <= 30
+    await calibrate(dut)
+    assert level(dut.band) == 2

@@ -12,7 +12,7 @@ sys.path.insert(0, TB)
 cocotb_tools = pytest.importorskip("cocotb_tools.runner")
 
 # Directed tests in tb/ctrl_directed.py
-DIRECTED_TESTS = 13
+DIRECTED_TESTS = 15
 
 
 def test_directed():
