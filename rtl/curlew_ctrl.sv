@@ -101,7 +101,6 @@ module curlew_ctrl (
     return (count >= 10'(TARGET_COUNT)) ? count - 10'(TARGET_COUNT) : 10'(TARGET_COUNT) - count;
   endfunction
 
-  // ---------------------------------------------------------------------------
   // Feedback counters, fb_half domain
 
   logic [9:0] rise_binary, rise_gray, fall_binary, fall_gray;
@@ -128,7 +127,6 @@ module curlew_ctrl (
     end
   end
 
-  // ---------------------------------------------------------------------------
   // Synchronisers, clk_ctrl domain
 
   logic [4:0] async_meta, async_sync;
@@ -159,7 +157,6 @@ module curlew_ctrl (
 
   assign {vctrl_lo_s, vctrl_hi_s, phase_ok_s, standby_s, en_s} = async_sync;
 
-  // ---------------------------------------------------------------------------
   // Registers
 
   logic [2:0] icp_trim_q;
@@ -192,7 +189,6 @@ module curlew_ctrl (
     end
   end
 
-  // ---------------------------------------------------------------------------
   // Sequencer state
 
   state_t state_q, state_d;

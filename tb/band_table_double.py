@@ -25,8 +25,8 @@ class BandTableDouble:
     phase_ok, vctrl_hi and vctrl_lo are left to the tests.
     """
 
-    def __init__(self, dut, target_band=8.0, reference_hz=REFERENCE_HZ):
-        self.dut = dut
+    def __init__(self, design, target_band=8.0, reference_hz=REFERENCE_HZ):
+        self.design = design
         self.target_band = target_band
         self.reference_hz = reference_hz
         self.locked_error = 0.0
@@ -34,14 +34,14 @@ class BandTableDouble:
         self.toggles = 0
 
     def running(self):
-        dut = self.dut
-        return (not self.stopped and level(dut.en_vco) == 1 and level(dut.en_div) == 1
-                and level(dut.div_rst) == 0)
+        design = self.design
+        return (not self.stopped and level(design.en_vco) == 1 and level(design.en_div) == 1
+                and level(design.div_rst) == 0)
 
     def feedback_hz(self):
-        if level(self.dut.hold) == 0:
+        if level(self.design.hold) == 0:
             return self.reference_hz * (1.0 + self.locked_error)
-        band = level(self.dut.band)
+        band = level(self.design.band)
         return self.reference_hz * (1.0 + BAND_STEP * (band - self.target_band))
 
     def expected_count(self, band):
@@ -49,15 +49,15 @@ class BandTableDouble:
         return 256.0 * (1.0 + BAND_STEP * (band - self.target_band))
 
     async def run(self):
-        dut = self.dut
-        dut.fb_half.value = 0
+        design = self.design
+        design.fb_half.value = 0
         state = 0
         remainder = 0.0
         while True:
             # Hold fb_half low while stopped
             if not self.running():
                 state = 0
-                dut.fb_half.value = 0
+                design.fb_half.value = 0
                 remainder = 0.0
                 await Timer(1000, unit="ps")
                 continue
@@ -68,5 +68,5 @@ class BandTableDouble:
             await Timer(whole, unit="ps")
             if self.running():
                 state ^= 1
-                dut.fb_half.value = state
+                design.fb_half.value = state
                 self.toggles += 1

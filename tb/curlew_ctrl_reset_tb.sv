@@ -22,7 +22,7 @@ module curlew_ctrl_reset_tb;
   wire [2:0] icp_trim;
   wire en_vco, en_div, en_cp, en_out, div_rst, hold, lock, cal_fail;
 
-  curlew_ctrl dut (.*);
+  curlew_ctrl control (.*);
 
   // Run clk_ctrl
   always #(CLOCK_HALF) clk_ctrl = ~clk_ctrl;

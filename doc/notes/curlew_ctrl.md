@@ -1,0 +1,136 @@
+# curlew_ctrl
+
+curlew_ctrl is the PLL's control logic: synthesisable SystemVerilog (rtl/curlew_ctrl.sv) on clk_ctrl, the reference halved (8 ns at 250 MHz, 8.33 ns at 240 MHz). It starts the analog blocks, finds the VCO band by counting fb_half against clk_ctrl, hands the loop to the pump, judges lock, and runs standby. It follows the Curlew architecture, Logic and Standby, and answers findings 1 to 5 of the review of the first plan. Every output is a flip-flop on clk_ctrl with an asynchronous reset, except reg_rdata, which is a combinational read of reg_addr.
+
+## Ports
+
+| Port | Dir | Reset | Meaning |
+|---|---|---|---|
+| clk_ctrl | in | | reference / 2 |
+| rst_n | in | | asynchronous reset, low active |
+| en, standby | in | | requests, two flops each |
+| fb_half | in | | feedback / 2; both edges counted in its own domain |
+| phase_ok, vctrl_hi, vctrl_lo | in | | from lock_det and vctrl_mon, two flops each |
+| reg_addr[3:0], reg_wdata[7:0], reg_we | in | | register port, written on clk_ctrl |
+| reg_rdata[7:0] | out | | combinational read of reg_addr |
+| band[3:0] | out | 8 | VCO bank code |
+| div_band[1:0] | out | map(8) = 2 | ILFD bank code, always map(band) |
+| icp_trim[2:0] | out | 4 | pump trim, from its register |
+| en_vco, en_div, en_cp, en_out | out | 0 | analog enables |
+| div_rst | out | 1 | holds div16, fb_half and the PFD; the release flop takes it on the next rising reference edge |
+| hold | out | 1 | vctrl hold switch to vmid |
+| lock, cal_fail | out | 0 | status |
+
+## Sequence
+
+You read the state in bits 7:4 of the status register. Lengths are clk_ctrl cycles; en and standby act two cycles after they change.
+
+| State | Code | en_vco, en_div, en_out | en_cp | div_rst | hold | Length | Next |
+|---|---|---|---|---|---|---|---|
+| IDLE | 0 | 0 | 0 | 1 | 1 | while en is low | BIAS |
+| BIAS | 1 | 0 | 0 | 1 | 1 | 25 (200 ns) | START |
+| START | 2 | 1 | 0 | 0 | 1 | 13 (0.1 us) | SETTLE, band 8 |
+| SETTLE | 3 | 1 | 0 | 0 | 1 | 8 | COUNT |
+| COUNT | 4 | 1 | 0 | 0 | 1 | 128 | SETTLE with the next trial, PUMP, or CAL_FAIL |
+| CAL_FAIL | 5 | 1 | 0 | 0 | 1 | until en toggles or a restart | START |
+| PUMP | 6 | 1 | 1 | 1 | kept | 12 | TRACK: div_rst and hold fall on the same edge |
+| TRACK | 7 | 1 | 1 | 0 | 0 | while tracking | START after 1 us unlocked with vctrl inside |
+| STANDBY | 8 | 0 | kept | 1 | kept, 1 after the limit | while standby is high | WAKE, START, BIAS or CAL_FAIL |
+| WAKE | 9 | 1 | kept | 1 | kept | 13 | PUMP |
+
+en low sends every state to IDLE, clears cal_done and cal_fail and sets band 8. The registers written through the port (icp_trim, map, both limits) keep their values; only rst_n resets them.
+
+### Search
+
+Two free-running 10-bit Gray counters count fb_half's rising and falling edges in its own domain, reset only by rst_n. Each passes two flops into clk_ctrl and is turned back to binary; a window's count is the change of their sum, 256 over 128 cycles at lock. A stopped fb_half counts zero, so the search always ends.
+
+| Step | band | Decision |
+|---|---|---|
+| 1 to 4 | trial: the kept bits with the next bit set, from the MSB | count under 256 (VCO slow): keep the bit |
+| 5 | k, the code after step 4 | record its count |
+| 6 | min(k + 1, 15) | keep the count nearer 256; a tie keeps k |
+
+Each step waits 8 cycles and counts over 128: 816 cycles in all, 6.53 us at 250 MHz and 6.80 us at 240 MHz. cal_fail is set when the kept code is 15 with a count below 256 - limit, or 0 with a count above 256 + limit; hold stays on, the pump off and lock low. Otherwise cal_done is set and PUMP starts the tracking.
+
+### Lock
+
+| Condition | Effect |
+|---|---|
+| phase_ok high and vctrl inside the window for 32 cycles running, slip difference under 2 | lock rises |
+| phase_ok low in 4 of the last 8 cycles | lock falls |
+| vctrl_hi or vctrl_lo | lock falls |
+| slip difference of 2 either way | lock falls and stays low until tracking starts again |
+| lock low for 125 cycles (1 us) in TRACK, vctrl_hi | band + 1, div_band = map(band), timer restarted |
+| the same with vctrl_lo | band - 1, likewise |
+| the same with vctrl inside, or a step beyond 0 to 15 | search again from START |
+
+The slip monitor takes its baseline 8 cycles after the release, once fb_half runs and its count has passed the synchronisers; from then on it adds each 64-cycle count less 128 to the running difference. Taking the baseline at the release itself would read the divider's start as a slip of 2 to 4 counts. The running difference is cleared when tracking starts and on each band step.
+
+### Standby
+
+Standby, in any state but IDLE, drops lock, raises div_rst and turns off en_vco, en_div and en_out. en_cp and hold keep their values: after lock the PFD held in reset dumps the pump's currents and C1 keeps vctrl. Codes, the map and cal_done are kept. After the standby limit (in microseconds, counted as 125 cycles) hold rises and vctrl goes to vmid.
+
+| On exit, when | Next |
+|---|---|
+| cal_fail is set | CAL_FAIL, enables on |
+| cal_done is set | WAKE: enables on, 13 cycles, PUMP, release with hold low |
+| the bias wait was done | START: the search again |
+| otherwise | BIAS |
+
+A search always starts by clearing cal_done, so standby or en falling during a search leaves cal_done clear and the exit searches. The exit reaches the release 25 cycles (200 ns) after the enables rise: 96 ns more than the 0.1 us that the architecture's relock budget gives the start, since the pump spends 12 cycles with its currents dumped.
+
+You restart the search by writing 1 to bit 0 of the control register. The restart acts in every state but IDLE, BIAS and STANDBY: it clears cal_done and cal_fail and starts the search from START.
+
+## Registers
+
+Writes take effect on the clk_ctrl edge that sees reg_we. A map write reaches div_band on the next cycle.
+
+| Address | Name | Bits | Access | Reset |
+|---|---|---|---|---|
+| 0 | control | 0: restart, self-clearing | write | 0 |
+| 1 | status | 0: lock, 1: cal_fail, 2: cal_done, 7:4: state | read | state 0 |
+| 2 | band | 3:0: band, 5:4: div_band | read | 8, 2 |
+| 3 | icp_trim | 2:0 | read, write | 4 |
+| 4 | map, bands 0 to 3 | two bits a band, band 0 in 1:0 | read, write | 0xFF |
+| 5 | map, bands 4 to 7 | | read, write | 0xAF |
+| 6 | map, bands 8 to 11 | | read, write | 0x5A |
+| 7 | map, bands 12 to 15 | | read, write | 0x01 |
+| 8 | cal_fail limit | 7:0, counts | read, write | 2 |
+| 9 | standby limit | 7:0, microseconds | read, write | 100 |
+| 10 | last window count | 7:0 | read | 0 |
+| 11 | last window count | 1:0: bits 9:8 | read | 0 |
+| 12 to 15 | | | read 0 | |
+
+The map's reset is [3,3,3,3,3,3,2,2,2,2,1,1,1,0,0,0] for bands 0 to 15, from model/bands.py.
+
+## Checks
+
+Every figure below is from commit a0e59b9 (the RTL as at d1c0e06), run on RTL under Icarus 13 and Yosys 0.69; no analog corner bears on them, and none comes from the model or a schematic.
+
+| Check | Command | Result |
+|---|---|---|
+| reset test | `python3 tb/logic.py build/runs/logic` (the `logic` bench) | unknown_outputs = 0 over the first 64 edges after reset |
+| synthesis | `make synth`: read_slang, synth, typical Liberty (1.20 V, 25 C) | 1504 cells (265 flip-flops), 25316 um2; no latch, no unmapped cell |
+| directed tests | `make test` (tb/tests/test_ctrl_directed.py) | 15 of 15 pass, about 4 s |
+
+The reset test (tb/curlew_ctrl_reset_tb.sv) holds rst_n low for 8 edges with the inputs X or Z, releases it with the inputs driven, en high and fb_half running, steps reg_addr over all 16 registers, and counts the output bits that are X or Z at any of the 64 edges. It prints `reset_test edges=64 unknown_bits=N`; tb/logic.py refuses a run with no such line, a garbled one or fewer edges.
+
+The directed tests drive the RTL with a band table test double (tb/band_table_double.py), not the Curlew model: each band is 3% faster than the one below, the feedback sits at 32 x reference on a chosen band, and once hold opens it stands for a locked loop. The test drives phase_ok and the vctrl flags itself.
+
+| Test | Covers |
+|---|---|
+| registers_reset_and_write | reset values on the pins and the port; icp_trim and map writes |
+| search_keeps_nearest_band | targets on bands 0.3, 4.2, 7.8, 8.4, 12.0 and 14.7: the nearest band kept, div_band = map(band) |
+| search_timing_and_release | 25-cycle bias wait, 829 cycles from the enables to en_cp, 12 cycles of dumped pump, div_rst and hold falling together |
+| cal_fail_slow_end, cal_fail_fast_end | a bank too slow ends on 15, too fast on 0, with cal_fail, hold on, pump off; a restart and an en toggle clear it; band 15 0.1 step slow passes |
+| feedback_stopped_from_enable | fb_half never starts: the search ends on 15 with a count of 0 and cal_fail |
+| standby_inside_a_count | standby in the second count: cal_done clear, the exit searches |
+| standby_at_twenty_points_of_the_search | standby at 20 points of the search: every exit keeps the nearest band |
+| en_falling_in_the_search | everything off as at reset; en rising starts a cold start |
+| standby_after_lock | codes kept, hold low, en_cp high; the exit releases 25 cycles after the enables with no search, and lock returns |
+| standby_limit_closes_hold | a 2 us limit closes hold after 250 cycles; the exit opens it at the release |
+| lock_lost_by_phase_ok | 3 failing cycles in 8 keep lock, 4 drop it; the search restarts 1 us later with vctrl inside |
+| lock_lost_by_slip, slip_monitor_quiet_in_lock | a feedback 1% fast with phase_ok high drops lock (96 cycles); an exact one keeps it over 20 slip windows |
+| band_steps_toward_the_window | 1 us after vctrl_hi the band steps up, after vctrl_lo down, and lock returns |
+
+Not run yet: the bench around the Curlew model (the `logic` bench will print its failures), the flow on curlew_ctrl, and a gate-level simulation of the mapped netlist.
