@@ -105,7 +105,7 @@ The map's reset is [3,3,3,3,3,3,2,2,2,2,1,1,1,0,0,0] for bands 0 to 15, from mod
 
 ## Checks
 
-Every figure below is from commit a0e59b9 (the RTL as at d1c0e06), run on RTL under Icarus 13 and Yosys 0.69; no analog corner bears on them, and none comes from the model or a schematic.
+Every figure below is from commit aed8643, run on RTL under Icarus 13 and Yosys 0.69; no analog corner bears on them, and none comes from the model or a schematic.
 
 | Check | Command | Result |
 |---|---|---|
