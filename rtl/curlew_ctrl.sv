@@ -41,10 +41,10 @@ module curlew_ctrl (
   localparam int SLIP_START_CYCLES = 8;
   localparam int SLIP_CYCLES = 64;
 
-  // Counts
+  // Counts: two edges of fb_half a cycle
   localparam int TARGET_COUNT = 2 * WINDOW_CYCLES;
-  localparam int SLIP_COUNT = 2 * SLIP_CYCLES;
-  localparam int SLIP_LIMIT = 2;
+  localparam logic signed [11:0] SLIP_COUNT = 12'(2 * SLIP_CYCLES);
+  localparam logic signed [11:0] SLIP_LIMIT = 12'sd2;
   localparam int PHASE_FAILS = 4;
 
   // Reset values
@@ -177,10 +177,10 @@ module curlew_ctrl (
       if (reg_we) begin
         case (reg_addr)
           ADDR_ICP_TRIM: icp_trim_q <= reg_wdata[2:0];
-          4'd4: map_q[7:0] <= reg_wdata;
-          4'd5: map_q[15:8] <= reg_wdata;
-          4'd6: map_q[23:16] <= reg_wdata;
-          4'd7: map_q[31:24] <= reg_wdata;
+          ADDR_MAP: map_q[7:0] <= reg_wdata;
+          ADDR_MAP + 4'd1: map_q[15:8] <= reg_wdata;
+          ADDR_MAP + 4'd2: map_q[23:16] <= reg_wdata;
+          ADDR_MAP + 4'd3: map_q[31:24] <= reg_wdata;
           ADDR_CAL_LIMIT: cal_limit_q <= reg_wdata;
           ADDR_STANDBY_LIMIT: standby_limit_q <= reg_wdata;
           default: ;
@@ -427,9 +427,9 @@ module curlew_ctrl (
             slip_base_d = edge_sum;
             slip_timer_d = '0;
             if (!slipped_q) begin
-              slip_sum = slip_difference_q + $signed({2'b00, slip_count}) - 12'sd128;
+              slip_sum = slip_difference_q + $signed({2'b00, slip_count}) - SLIP_COUNT;
               slip_difference_d = slip_sum;
-              slipped_d = (slip_sum >= 12'sd2) || (slip_sum <= -12'sd2);
+              slipped_d = (slip_sum >= SLIP_LIMIT) || (slip_sum <= -SLIP_LIMIT);
             end
           end
 
@@ -612,10 +612,10 @@ module curlew_ctrl (
       ADDR_STATUS: reg_rdata = {state_q, 1'b0, cal_done_q, cal_fail_q, lock_q};
       ADDR_BAND: reg_rdata = {2'b00, div_band_q, band_q};
       ADDR_ICP_TRIM: reg_rdata = {5'd0, icp_trim_q};
-      4'd4: reg_rdata = map_byte0;
-      4'd5: reg_rdata = map_byte1;
-      4'd6: reg_rdata = map_byte2;
-      4'd7: reg_rdata = map_byte3;
+      ADDR_MAP: reg_rdata = map_byte0;
+      ADDR_MAP + 4'd1: reg_rdata = map_byte1;
+      ADDR_MAP + 4'd2: reg_rdata = map_byte2;
+      ADDR_MAP + 4'd3: reg_rdata = map_byte3;
       ADDR_CAL_LIMIT: reg_rdata = cal_limit_q;
       ADDR_STANDBY_LIMIT: reg_rdata = standby_limit_q;
       ADDR_COUNT_LOW: reg_rdata = count_low;

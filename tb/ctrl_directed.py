@@ -323,16 +323,23 @@ async def lock_lost_by_phase_ok(design):
 
 @cocotb.test()
 async def lock_lost_by_slip(design):
-    """A feedback 1% fast with phase_ok still high drops lock by the slip monitor."""
+    """A feedback 1% fast, then 1% slow, with phase_ok still high drops lock by the slip monitor."""
     double = await begin(design, 9.0)
-    await lock_up(design)
-    await cycles(design, 200)
-    assert level(design.lock) == 1
-    double.locked_error = 0.01
-    taken = await wait_for(design, lambda: level(design.lock) == 0, 400, "slip drop")
-    design._log.info(f"lock dropped {taken} cycles after the 1% error")
-    await cycles(design, 100)
-    assert level(design.lock) == 0
+    for error in (0.01, -0.01):
+        await lock_up(design)
+        await cycles(design, 200)
+        assert level(design.lock) == 1
+        double.locked_error = error
+        taken = await wait_for(design, lambda: level(design.lock) == 0, 400, "slip drop")
+        design._log.info(f"lock dropped {taken} cycles after a {error:+.0%} error")
+        await cycles(design, 100)
+        assert level(design.lock) == 0
+        # Search again from a fresh start
+        double.locked_error = 0.0
+        design.phase_ok.value = 0
+        design.en.value = 0
+        await cycles(design, 4)
+        design.en.value = 1
 
 
 @cocotb.test()

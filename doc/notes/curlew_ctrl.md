@@ -130,7 +130,7 @@ The directed tests drive the RTL with a band table test double (tb/band_table_do
 | standby_after_lock | codes kept, hold low, en_cp high; the exit releases 25 cycles after the enables with no search, and lock returns |
 | standby_limit_closes_hold | a 2 us limit closes hold after 250 cycles; the exit opens it at the release |
 | lock_lost_by_phase_ok | 3 failing cycles in 8 keep lock, 4 drop it; the search restarts 1 us later with vctrl inside |
-| lock_lost_by_slip, slip_monitor_quiet_in_lock | a feedback 1% fast with phase_ok high drops lock (96 cycles); an exact one keeps it over 20 slip windows |
+| lock_lost_by_slip, slip_monitor_quiet_in_lock | a feedback 1% fast, then 1% slow, with phase_ok high drops lock; an exact one keeps it over 20 slip windows |
 | band_steps_toward_the_window | 1 us after vctrl_hi the band steps up, after vctrl_lo down, and lock returns |
 
 Not run yet: the bench around the Curlew model (the `logic` bench will print its failures), the flow on curlew_ctrl, and a gate-level simulation of the mapped netlist.
