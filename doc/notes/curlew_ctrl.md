@@ -105,13 +105,14 @@ The map's reset is [3,3,3,3,3,3,2,2,2,2,1,1,1,0,0,0] for bands 0 to 15, from mod
 
 ## Checks
 
-Every figure below is from commit aed8643, run on RTL under Icarus 13 and Yosys 0.69; no analog corner bears on them, and none comes from the model or a schematic.
+Every figure below is from commit d92a302, run on RTL under Icarus 13 and Yosys 0.69; no analog corner bears on them, and none comes from the model or a schematic.
 
 | Check | Command | Result |
 |---|---|---|
 | reset test | `python3 tb/logic.py build/runs/logic` (the `logic` bench) | unknown_outputs = 0 over the first 64 edges after reset |
 | synthesis | `make synth`: read_slang, synth, typical Liberty (1.20 V, 25 C) | 1504 cells (265 flip-flops), 25316 um2; no latch, no unmapped cell |
 | directed tests | `make test` (tb/tests/test_ctrl_directed.py) | 15 of 15 pass, about 4 s |
+| logic bench in signoff | `signoff sim` on a copy of the configuration with the `logic` bench added | row logic_reset met (0); logic_bench not measured, as nothing prints failures yet |
 
 The reset test (tb/curlew_ctrl_reset_tb.sv) holds rst_n low for 8 edges with the inputs X or Z, releases it with the inputs driven, en high and fb_half running, steps reg_addr over all 16 registers, and counts the output bits that are X or Z at any of the 64 edges. It prints `reset_test edges=64 unknown_bits=N`; tb/logic.py refuses a run with no such line, a garbled one or fewer edges.
 
