@@ -3,21 +3,18 @@
 import os
 import sys
 
-import pytest
-
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 TB = os.path.join(ROOT, "tb")
 sys.path.insert(0, TB)
 
-cocotb_tools = pytest.importorskip("cocotb_tools.runner")
+# A missing cocotb fails here rather than skipping.
+from cocotb_tools.runner import get_results, get_runner  # noqa: E402
 
 # Directed tests in tb/ctrl_directed.py
 DIRECTED_TESTS = 15
 
 
 def test_directed():
-    from cocotb_tools.runner import get_results, get_runner
-
     build = os.path.join(ROOT, "build", "cocotb")
     runner = get_runner("icarus")
     runner.build(sources=[os.path.join(ROOT, "rtl", "curlew_ctrl.sv")], hdl_toplevel="curlew_ctrl",
