@@ -63,7 +63,7 @@ def model_rows(bench, parameters, folder):
     import closed_loop
 
     figures = {}
-    loop_figures = pll.worst_closed_loop(parameters)
+    loop_figures = pll.worst_loop(parameters)
     figures["bw_mhz"] = loop_figures["bandwidth_low_hz"] / 1e6
     figures["bw_high_mhz"] = loop_figures["bandwidth_high_hz"] / 1e6
     figures["peaking_db"] = loop_figures["peaking_db"]

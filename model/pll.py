@@ -500,6 +500,7 @@ class _Edges:
         self.comparisons = []
 
         # Disturbances
+        # bank_scale moves both tanks, as a shift of the MIM capacitance or the coils would.
         self.bank_scale = 1.0
         self.vco_held_pct = None
         self.vctrl_forced = None
@@ -633,8 +634,9 @@ class _Edges:
             code = self.divider
             if code is None:
                 raise ValueError("no divider code is set")
-            if self.divider_free or not code.low_hz <= f0 <= code.high_hz:
-                f0, slope = code.free_hz, 0.0
+            scale = self.bank_scale
+            if self.divider_free or not scale * code.low_hz <= f0 <= scale * code.high_hz:
+                f0, slope = scale * code.free_hz, 0.0
             elif self.vco_held_pct is not None or pinned is not None or not self.vco_on:
                 slope = 0.0
             else:

@@ -20,12 +20,12 @@ LOCK_WAIT_S = 14e-6
 SEARCH_START_S = 0.35e-6
 SEARCH_SPAN_S = 6.6e-6
 FIRST_WINDOW_MIDDLE_S = (25 + 13 + 8 + 64) * 8e-9
-STANDBY_LIMIT_REGISTER = 0xD
+STANDBY_LIMIT_REGISTER = 9
 
 
 def vmid_table(parameters, scale=1.0):
     """Each band's frequency at vmid."""
-    return [scale * pll.vco_frequency(parameters, band, parameters.vmid_v) for band in range(16)]
+    return [scale * parameters.tuning(band).frequency(parameters.vmid_v) for band in range(16)]
 
 
 async def powered(dut, reference_hz=REFERENCE_HZ, seed=1, setup=None):
@@ -114,14 +114,14 @@ for _band in (0, 4, 8, 12, 15):
 
 # Calibration that can't succeed
 
-def failing_bank(scale, name, expected_band):
+def failing_bank(scale, name, expected_band, reference_hz):
     async def case(dut):
         checks = case_checks(name)
 
         def shift(plant):
             plant.bank_scale = scale
 
-        bench, start = await powered(dut, REFERENCE_HZ, 21, shift)
+        bench, start = await powered(dut, reference_hz, 21, shift)
         await bench.run(10e-6)
         last = bench.samples[-1]
         checks.check("cal_fail", last.cal_fail == 1, f"cal_fail {last.cal_fail}")
@@ -136,8 +136,9 @@ def failing_bank(scale, name, expected_band):
     return cocotb.test()(case)
 
 
-logic_bank_slow = failing_bank(0.92, "bank_slow", 15)
-logic_bank_fast = failing_bank(1.08, "bank_fast", 0)
+# Each shift is taken at the end of the reference range that it pushes past
+logic_bank_slow = failing_bank(0.92, "bank_slow", 15, 250e6)
+logic_bank_fast = failing_bank(1.08, "bank_fast", 0, 240e6)
 
 
 # A stopped feedback clock
@@ -165,7 +166,8 @@ async def logic_fb_stopped_locked(dut):
         return
     stopped = bench.plant.time
     bench.plant.fb_stopped = True
-    await bench.run(12e-6)
+    # Allow band steps to the top, one a microsecond, and then the search
+    await bench.run(20e-6)
     dropped = judge.first_time(bench.samples, lambda s: s.lock == 0, stopped)
     checks.check("lock_drops", dropped is not None and dropped - stopped < 1.5e-6,
                  "never" if dropped is None else f"{(dropped - stopped) * 1e6:.2f} us")
@@ -271,7 +273,8 @@ logic_vctrl_railed_high = railed_case(True)
 @cocotb.test()
 async def logic_divider_out_of_lock(dut):
     checks = case_checks("divider_out_of_lock")
-    bench = await locked(dut, checks)
+    # At 245 MHz the plan's divider runs free at exactly 32 times the reference, so take 250 MHz.
+    bench = await locked(dut, checks, 250e6)
     if bench is None:
         return
     freed = bench.plant.time

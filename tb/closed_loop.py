@@ -69,7 +69,7 @@ def run(suite, parameters, folder):
     }
     print(f"logic: running the {suite} cases", file=sys.stderr, flush=True)
     runner.test(test_module=MODULE, hdl_toplevel=TOP, build_dir=build, test_dir=folder,
-                test_filter=f"^{suite}_", extra_env=environment, results_xml=results,
+                test_filter=rf"(^|\.){suite}_", extra_env=environment, seed=1, results_xml=results,
                 log_file=os.path.join(folder, f"{suite}.log"))
 
     # Count failed checks and crashed cases

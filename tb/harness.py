@@ -70,6 +70,8 @@ class Closed:
         self.dut = dut
         self.plant = plant
         self.samples = []
+        # Each case starts its plant at zero, later in simulated time than the case before
+        self.offset_ps = get_sim_time("ps") + 1000
 
     def pins(self):
         found = {}
@@ -81,7 +83,7 @@ class Closed:
         return found
 
     async def wait_until(self, time_s):
-        target = round(time_s * 1e12)
+        target = self.offset_ps + round(time_s * 1e12)
         now = get_sim_time("ps")
         if target > now:
             await Timer(target - now, unit="ps")
@@ -110,7 +112,7 @@ class Closed:
                             ("reg_wdata", 0), ("clk_ctrl", 0), ("fb_half", 0), ("phase_ok", 0),
                             ("vctrl_hi", 0), ("vctrl_lo", 0)):
             getattr(dut, name).value = value
-        await Timer(1, unit="ps")
+        await self.wait_until(0.0)
         for _ in range(RESET_PERIODS):
             await self.period()
         dut.rst_n.value = 1

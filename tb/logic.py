@@ -76,11 +76,15 @@ def run_reset_test(folder, sources=(RTL, RESET_BENCH)):
 
 
 def run_model_bench(folder):
-    """The cocotb bench around the model goes here; it will print failures = N.
+    """The cocotb cases around the model on plan values; returns the failed checks."""
+    sys.path.insert(0, os.path.join(ROOT, "tb"))
+    import closed_loop
 
-    Nothing runs yet, so nothing is printed for failures.
-    """
-    print("logic: the bench around the model is not built yet", flush=True)
+    failed, passed, misses, _ = closed_loop.run("logic", "plan", os.path.join(folder, "around_model"))
+    print(f"logic: {passed} checks passed, {failed} failed", flush=True)
+    for miss in misses:
+        print(f"logic: miss: {miss}", flush=True)
+    return failed
 
 
 def main(argv):
@@ -95,8 +99,9 @@ def main(argv):
     try:
         unknown = run_reset_test(folder)
         print(f"unknown_outputs = {unknown}", flush=True)
-        run_model_bench(folder)
-    except (BenchError, OSError) as error:
+        failures = run_model_bench(folder)
+        print(f"failures = {failures}", flush=True)
+    except (BenchError, OSError, ValueError, RuntimeError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
     return 0

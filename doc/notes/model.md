@@ -9,7 +9,7 @@ model/pll.py is an edge-by-edge time-domain model of the Curlew loop in pure Pyt
 | pfd | tri-state: a reference edge sets up, a feedback edge sets dn; once both are set, both stay on for reset_s and then clear. An edge that arrives during the reset pulse is lost |
 | cp | up and dn currents at the present vctrl, interpolated in the fitted table (so mismatch comes from the table) and held over each interval; icp_trim scales both by (4 + code) / 8, the sink's finger count |
 | loop_filter | C1 + C2 gain charge as I t; the voltage across R relaxes to I R C1 / (C1 + C2) with tau = R C1 C2 / (C1 + C2); hold high pins vctrl and C1 to vmid at once |
-| vco_core | f = bank_scale x f_band(vctrl), the monotone cubic through the band's tuning points, end value held outside them; linear in vctrl over each interval between its values at both ends |
+| vco_core | f = bank_scale x f_band(vctrl) (bank_scale moves the ILFD's range and free-running frequency too), the monotone cubic through the band's tuning points, end value held outside them; linear in vctrl over each interval between its values at both ends |
 | ilfd_core | follows the VCO while f lies inside [low_hz, high_hz] of its div_band, otherwise runs free at free_hz (in VCO terms), so the feedback slips |
 | div16, fb_half | a feedback edge every 32 counted VCO cycles; fb_half toggles on each, and div_rst holds both low |
 | release | div_rst low is taken on the next rising reference edge, which starts the dividers and the PFD together; the first feedback edge lands early_s + phase / 15 x (late_s - early_s) after it |
