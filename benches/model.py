@@ -62,20 +62,30 @@ def model_rows(bench, parameters, folder):
     """Bandwidth and peaking over the references and kept bands, then cold lock and relock."""
     import closed_loop
 
-    figures = {}
-    loop_figures = pll.worst_loop(parameters)
-    figures["bw_mhz"] = loop_figures["bandwidth_low_hz"] / 1e6
-    figures["bw_high_mhz"] = loop_figures["bandwidth_high_hz"] / 1e6
-    figures["peaking_db"] = loop_figures["peaking_db"]
+    # Print the bandwidth twice, so the row judges both the narrowest and the widest loop
+    worst = pll.worst_loop(parameters)
+    figures = [("bw_mhz", worst["bandwidth_low_hz"] / 1e6), ("bw_mhz", worst["bandwidth_high_hz"] / 1e6),
+               ("peaking_db", worst["peaking_db"])]
+    for name in ("bandwidth_low", "bandwidth_high", "peaking"):
+        band, reference = worst[name + "_at"]
+        figures += [(name + "_band", band), (name + "_reference_mhz", reference / 1e6)]
+    for point in worst["points"]:
+        log(f"band {point['band']} at {point['reference_hz'] / 1e6:.1f} MHz: vctrl {point['vctrl_v']:.3f} V, "
+            f"Kvco {point['kvco_hz_per_v'] / 1e6:.0f} MHz/V, {point['bandwidth_hz'] / 1e6:.3f} MHz, "
+            f"{point['peaking_db']:.3f} dB")
 
     # Close the logic around the fitted model
     path = os.path.join(folder, "parameters.json")
     failed, passed, misses, found = closed_loop.run("model", path, os.path.join(folder, "cocotb"))
     for miss in misses:
         log(f"miss: {miss}")
-    figures["cold_lock_us"] = worst_of(found, "cold_lock_us")
-    figures["relock_us"] = worst_of(found, "relock_us")
-    figures["model_failed_checks"] = failed
+    for reference in sorted({f["reference_mhz"] for f in found if f["figure"] == "cold_lock_us"}):
+        took = worst_of([f for f in found if f.get("reference_mhz") == reference], "cold_lock_us")
+        figures.append((f"cold_lock_{reference:.0f}_us", took))
+    for path in ("short", "long"):
+        figures.append((f"relock_{path}_us", worst_of([f for f in found if f.get("path") == path], "relock_us")))
+    figures += [("cold_lock_us", worst_of(found, "cold_lock_us")), ("relock_us", worst_of(found, "relock_us")),
+                ("model_failed_checks", failed)]
     return figures
 
 
@@ -94,11 +104,8 @@ def agree_rows(bench, parameters, folder):
         handle.write("reference_s,transistor_v,model_v\n")
         for edge, a, b in zip(edges, trace["vctrl_v"], model_vctrl):
             handle.write(f"{edge:.6e},{a:.6f},{b:.6f}\n")
-    return {
-        "vctrl_error_pct": agreement_pct(trace["vctrl_v"], model_vctrl, trace["step_index"]),
-        "band": band,
-        "vctrl_preset_v": vctrl,
-    }
+    return [("vctrl_error_pct", agreement_pct(trace["vctrl_v"], model_vctrl, trace["step_index"])),
+            ("band", band), ("vctrl_preset_v", vctrl)]
 
 
 def main():
@@ -115,8 +122,8 @@ def main():
     log("parameters fitted")
 
     figures = agree_rows(bench, parameters, folder) if agree else model_rows(bench, parameters, folder)
-    figures["cpu_s"] = clock.time() - started
-    for key, value in figures.items():
+    figures.append(("cpu_s", clock.time() - started))
+    for key, value in figures:
         print(f"{key} = {value:.6g}")
 
 

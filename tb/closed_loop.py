@@ -47,6 +47,7 @@ def run(suite, parameters, folder):
     """Build curlew_ctrl, run one suite of cases, and return (failed, passed, misses, figures)."""
     from cocotb_tools.runner import get_runner
 
+    folder = os.path.abspath(folder)
     os.makedirs(folder, exist_ok=True)
     checks = os.path.join(folder, f"{suite}_checks.txt")
     figures = os.path.join(folder, f"{suite}_figures.jsonl")
