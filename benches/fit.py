@@ -1,0 +1,907 @@
+#!/usr/bin/env python3
+# Block fit for the loop model
+
+import json
+import math
+import os
+import re
+import resource
+import sys
+import time as clock
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import loop  # noqa: E402
+import standby_exit  # noqa: E402
+import vcodiv  # noqa: E402
+from model import measure as traces  # noqa: E402
+from model.bands import DIVIDER_BAND  # noqa: E402
+
+OPTIONS = loop.OPTIONS
+REFERENCE_LOW = 240e6
+REFERENCE_HIGH = 250e6
+REFERENCE_STEP = 1e6
+TRIM = {"trim2": 1, "trim1": 0, "trim0": 0}
+
+# Pump sweep about vmid
+PUMP_SPAN = 0.35
+PUMP_STEP = 0.05
+
+# Filter impedance sweep
+FILTER_START = 1e3
+FILTER_STOP = 10e9
+FILTER_POINTS_PER_DECADE = 10
+
+# PFD reset run: the second reference edge after the reset is released
+PFD_STOP = 10.5e-9
+PFD_MEASURE_AFTER = 8.5e-9
+
+# lock_det bisection over the phase error
+# Each delayed edge samples once; the latest, at slow, comes 4.9 ns in
+LOCK_EDGE = 1e-9
+LOCK_LOW = 0.25e-9
+LOCK_HIGH = 1.85e-9
+LOCK_STEPS = 6
+LOCK_STOP = 5.3e-9
+LOCK_READ = 0.2e-9
+
+# Monitor sweep
+MONITOR_LOW = 0.1
+MONITOR_HIGH = 0.95
+MONITOR_STEP = 0.002
+
+# Divider runs: free-running, then a chirp from outside its range in toward free
+FREE_STOP = 6e-9
+FREE_WINDOW = 3e-9
+CHIRP_SPAN = 0.3
+CHIRP_STOP = 24e-9
+CHIRP_STEP = 2.5e-12
+CHIRP_FINAL = 2e-9
+# A divide-by-2 slips by half an output cycle; a phase beyond 0.2 cycle of its final lock is a slip.
+SLIP_LIMIT = 0.2
+
+# Release run: the loop bench's release, then a second half a div_clk period later
+SECOND_HOLD = 0.48
+SECOND_RELEASE = 0.73
+RELEASE_TAIL = 0.5
+
+
+def log(message):
+    print(f"fit: {message}", file=sys.stderr, flush=True)
+
+
+def cpu_seconds():
+    """CPU time of this script and the simulations it ran."""
+    return standby_exit.cpu_seconds()
+
+
+# Readings
+
+def readings(output, names):
+    """Values printed as "name = number"; a missing, repeated-garbled or non-finite one fails."""
+    found = {}
+    for line in output.splitlines():
+        match = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$", line)
+        if match:
+            found[match.group(1)] = match.group(2)
+    values = {}
+    for name in names:
+        if name not in found:
+            raise ValueError(f"no reading {name}")
+        try:
+            value = float(found[name])
+        except ValueError:
+            raise ValueError(f"reading {name} = {found[name]!r} is not a number") from None
+        if not math.isfinite(value):
+            raise ValueError(f"reading {name} = {found[name]} is not finite")
+        values[name] = value
+    return values
+
+
+def includes(bench):
+    return f".include {bench.header}\n.include {bench.netlist}"
+
+
+# Filter
+
+def filter_impedance(hertz, resistor, c1, c2):
+    """Impedance of R in series with C1, C2 across both."""
+    s = 2j * math.pi * np.asarray(hertz, dtype=float)
+    return 1 / (s * c2 + 1 / (resistor + 1 / (s * c1)))
+
+
+def fit_filter(hertz, impedance, iterations=30):
+    """(R, C1, C2) of R in series with C1, C2 across both, from complex impedances.
+
+    Starts from the low-frequency capacitance, the high-frequency capacitance and the
+    real plateau, then refines all three by Gauss-Newton on the relative error.
+    """
+    hertz = np.asarray(hertz, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    if hertz.size < 4 or hertz.size != impedance.size:
+        raise ValueError(f"{hertz.size} frequencies and {impedance.size} impedances, need 4 or more of each")
+    if not (np.all(np.isfinite(hertz)) and np.all(np.isfinite(impedance)) and np.all(impedance != 0)):
+        raise ValueError("impedance is not finite")
+    order = np.argsort(hertz)
+    hertz, impedance = hertz[order], impedance[order]
+
+    # Start from the asymptotes
+    if not (impedance[0].imag < 0 and impedance[-1].imag < 0):
+        raise ValueError("filter impedance has no capacitive ends")
+    total = -1 / (2 * math.pi * hertz[0] * impedance[0].imag)
+    c2 = -1 / (2 * math.pi * hertz[-1] * impedance[-1].imag)
+    resistor = float(np.max(impedance.real))
+    if not (resistor > 0 and total > c2 > 0):
+        raise ValueError("filter impedance has no series resistor and capacitor")
+    guess = np.log([resistor, total - c2, c2])
+
+    # Refine on the relative error, parameters in logarithms
+    def residual(logs):
+        error = (filter_impedance(hertz, *np.exp(logs)) - impedance) / np.abs(impedance)
+        return np.concatenate([error.real, error.imag])
+
+    for _ in range(iterations):
+        base = residual(guess)
+        jacobian = np.stack([(residual(guess + step) - base) / 1e-6 for step in np.eye(3) * 1e-6], axis=1)
+        change = np.linalg.lstsq(jacobian, -base, rcond=None)[0]
+        guess = guess + np.clip(change, -1, 1)
+        if np.max(np.abs(change)) < 1e-9:
+            break
+    resistor, c1, c2 = (float(v) for v in np.exp(guess))
+    worst = float(np.max(np.abs(residual(guess))))
+    if worst > 0.05:
+        raise ValueError(f"filter fit misses the impedance by {worst * 100:.1f}%")
+    return resistor, c1, c2
+
+
+def filter_deck(bench):
+    return f"""* Curlew loop filter impedance and hold voltage
+{includes(bench)}
+vdd vdd 0 {bench.vdd}
+vlow low 0 0
+vhigh high 0 {bench.vdd}
+* Probe one filter with hold open, hold another at vmid
+vprobe probe 0 dc {bench.vmid} ac 1
+vsense probe node 0
+xfilter vdd 0 node low loop_filter
+xheld vdd 0 held high loop_filter
+cheld held 0 10f
+.control
+set num_threads=1
+op
+let vmid = v(held)
+echo "vmid_v = $&vmid"
+ac dec {FILTER_POINTS_PER_DECADE} {FILTER_START} {FILTER_STOP}
+let hz = real(frequency)
+let z = 1 / i(vsense)
+let zr = real(z)
+let zi = imag(z)
+let count = length(hz)
+echo "points = $&count"
+let k = 0
+while k < count
+  let f_k = hz[k]
+  let r_k = zr[k]
+  let i_k = zi[k]
+  echo "hz_$&k = $&f_k"
+  echo "zr_$&k = $&r_k"
+  echo "zi_$&k = $&i_k"
+  let k = k + 1
+end
+.endc
+.end
+"""
+
+
+def measure_filter(bench):
+    output = bench.simulate("filter", filter_deck(bench))
+    count = int(readings(output, ["points"])["points"])
+    if count < 4:
+        raise ValueError(f"filter sweep has {count} points")
+    names = [f"{p}_{k}" for k in range(count) for p in ("hz", "zr", "zi")]
+    values = readings(output, names + ["vmid_v"])
+    hertz = [values[f"hz_{k}"] for k in range(count)]
+    impedance = [complex(values[f"zr_{k}"], values[f"zi_{k}"]) for k in range(count)]
+    resistor, c1, c2 = fit_filter(hertz, impedance)
+    return {"resistor_ohm": resistor, "c1_f": c1, "c2_f": c2}, values["vmid_v"]
+
+
+# Pump
+
+def pump_deck(bench):
+    low = bench.vmid - PUMP_SPAN
+    count = int(round(2 * PUMP_SPAN / PUMP_STEP)) + 1
+    points = "\n".join(f"""alter vsweep = {low + k * PUMP_STEP:.6f}
+op
+let up = -i(vsense_up)
+let dn = i(vsense_dn)
+let held = v(held)
+echo "vctrl_{k} = $&held"
+echo "up_{k} = $&up"
+echo "dn_{k} = $&dn"
+destroy all""" for k in range(count))
+    return f"""* Curlew pump currents against vctrl
+{includes(bench)}
+vsupply vdd 0 {bench.vdd}
+vloads loadsupply 0 {bench.vdd}
+vsweep held 0 {bench.vmid}
+vsense_up held up_side 0
+rhold_up up_side vctrl_up 10
+vsense_dn held dn_side 0
+rhold_dn dn_side vctrl_dn 10
+vhigh high_source 0 {bench.vdd}
+vlow low_source 0 0
+rhigh high_source high 100
+rlow low_source low 100
+* Hold up on at icp_trim = 4
+xbias_up vdd 0 high nbias_up pbias_up vco_up div_up cp_up out_up bias_cgm
+xcp_up vdd 0 high high low low high vctrl_up cp_up nbias_up pbias_up high low low cp
+* Hold dn on at icp_trim = 4
+xbias_dn vdd 0 high nbias_dn pbias_dn vco_dn div_dn cp_dn out_dn bias_cgm
+xcp_dn vdd 0 high low high high low vctrl_dn cp_dn nbias_dn pbias_dn high low low cp
+* Load the other V/R outputs with their receiving diodes
+xvco_up vco_up vco_up 0 0 sg13_lv_nmos w=8u l=1u ng=1 m=1
+xout_up out_up out_up 0 0 sg13_lv_nmos w=8u l=1u ng=1 m=1
+xdiv_up div_up div_up loadsupply loadsupply sg13_lv_pmos w=16u l=1u ng=1 m=1
+xvco_dn vco_dn vco_dn 0 0 sg13_lv_nmos w=8u l=1u ng=1 m=1
+xout_dn out_dn out_dn 0 0 sg13_lv_nmos w=8u l=1u ng=1 m=1
+xdiv_dn div_dn div_dn loadsupply loadsupply sg13_lv_pmos w=16u l=1u ng=1 m=1
+.control
+set num_threads=1
+{points}
+.endc
+.end
+"""
+
+
+def measure_pump(bench):
+    output = bench.simulate("pump", pump_deck(bench))
+    count = int(round(2 * PUMP_SPAN / PUMP_STEP)) + 1
+    values = readings(output, [f"{p}_{k}" for k in range(count) for p in ("vctrl", "up", "dn")])
+    pump = {"vctrl_v": [values[f"vctrl_{k}"] for k in range(count)],
+            "up_a": [values[f"up_{k}"] for k in range(count)],
+            "down_a": [values[f"dn_{k}"] for k in range(count)]}
+    for name in ("up_a", "down_a"):
+        if min(pump[name]) <= 0:
+            raise ValueError(f"pump {name} is not a current into the right node: {min(pump[name]):.3g} A")
+    return pump
+
+
+# PFD
+
+def pfd_deck(bench):
+    vdd = bench.vdd
+    return f"""* Curlew PFD reset pulse, loaded by the pump
+{includes(bench)}
+vsup vdd 0 {vdd}
+vref refs 0 pulse(0 {vdd} 1n 40p 40p 1.96n 4n)
+rref refs ref 1k
+vfb fbs 0 pulse(0 {vdd} 1n 40p 40p 1.96n 4n)
+rfb fbs fb 1k
+vrst rsts 0 pwl(0 {vdd} 3.0n {vdd} 3.05n 0)
+rrst rsts rst 1k
+xdut vdd 0 ref fb rst up upb dn dnb pfd
+* Load with lock_det and the pump on their own supplies, vctrl held at vmid
+vsupl vddl 0 {vdd}
+xlock vddl 0 ref fb up dn phase_ok lock_det
+vsupp vddp 0 {vdd}
+xbias vddp 0 vddp nbias pbias ivr_vco ivr_div ivr_cp ivr_out bias_cgm
+xcp vddp 0 vddp up upb dn dnb vctrl ivr_cp nbias pbias vddp 0 0 cp
+vmid mid 0 {bench.vmid}
+rmid mid vctrl 10
+xvco ivr_vco ivr_vco 0 0 sg13_lv_nmos w=8u l=1u ng=1 m=1
+xout ivr_out ivr_out 0 0 sg13_lv_nmos w=8u l=1u ng=1 m=1
+xdiv ivr_div ivr_div vddp vddp sg13_lv_pmos w=16u l=1u ng=1 m=1
+.option method=trap
+.control
+set num_threads=1
+tran 10p {PFD_STOP}
+let vh = {vdd / 2}
+* Take the pulses on the two vctrl switch gates, upb and dn
+meas tran upw trig v(upb) val=vh fall=1 td={PFD_MEASURE_AFTER} targ v(upb) val=vh rise=1 td={PFD_MEASURE_AFTER}
+meas tran dnw trig v(dn) val=vh rise=1 td={PFD_MEASURE_AFTER} targ v(dn) val=vh fall=1 td={PFD_MEASURE_AFTER}
+echo "up_width_s = $&upw"
+echo "dn_width_s = $&dnw"
+.endc
+.end
+"""
+
+
+def measure_pfd(bench):
+    values = readings(bench.simulate("pfd", pfd_deck(bench)), ["up_width_s", "dn_width_s"])
+    reset = (values["up_width_s"] + values["dn_width_s"]) / 2
+    if not 0 < reset < 2e-9:
+        raise ValueError(f"PFD reset pulse {reset * 1e12:.0f} ps")
+    return reset
+
+
+# lock_det
+
+def bisect_thresholds(trial, low=LOCK_LOW, high=LOCK_HIGH, steps=LOCK_STEPS):
+    """(lead, lag) phase errors where phase_ok falls, both bisected in the same runs.
+
+    trial(lead, lag) returns (ok at that lead, ok at that lag). A threshold that the bisection
+    pushes to an end of [low, high] lies outside it, and fails.
+    """
+    brackets = [[low, high], [low, high]]
+    for _ in range(steps):
+        middles = [(a + b) / 2 for a, b in brackets]
+        oks = trial(*middles)
+        for bracket, middle, ok in zip(brackets, middles, oks):
+            bracket[0 if ok else 1] = middle
+    found = []
+    for name, (inside, outside) in zip(("lead", "lag"), brackets):
+        if inside == low or outside == high:
+            raise ValueError(f"phase_ok {name} threshold is outside {low * 1e12:.0f} to {high * 1e12:.0f} ps")
+        found.append((inside + outside) / 2)
+    return tuple(found)
+
+
+def lock_deck(bench, lead, lag):
+    vdd = bench.vdd
+    copies = []
+    for name, reference, feedback in (("lead", LOCK_EDGE, LOCK_EDGE + lead), ("lag", LOCK_EDGE + lag, LOCK_EDGE)):
+        copies.append(f"""* Reference {name}s by {abs(feedback - reference) * 1e12:.1f} ps in its own copy
+vref_{name} refs_{name} 0 pwl(0 0 {reference:.6e} 0 {reference + 40e-12:.6e} {vdd})
+rref_{name} refs_{name} ref_{name} 1k
+vfb_{name} fbs_{name} 0 pwl(0 0 {feedback:.6e} 0 {feedback + 40e-12:.6e} {vdd})
+rfb_{name} fbs_{name} fb_{name} 1k
+xpfd_{name} vdd 0 ref_{name} fb_{name} rst up_{name} upb_{name} dn_{name} dnb_{name} pfd
+cup_{name} up_{name} 0 4f
+cupb_{name} upb_{name} 0 4f
+cdn_{name} dn_{name} 0 4f
+cdnb_{name} dnb_{name} 0 4f
+xlock_{name} vdd 0 ref_{name} fb_{name} up_{name} dn_{name} ok_{name} lock_det
+xsync_{name} sq_{name} sqn_{name} 0 ok_{name} vdd vdd 0 sg13g2_dfrbp_1""")
+    body = "\n".join(copies)
+    return f"""* Curlew lock_det threshold trial
+{includes(bench)}
+vsup vdd 0 {vdd}
+* Hold the PFD in reset until just before the first edge
+vrst rsts 0 pwl(0 {vdd} 0.1n {vdd} 0.15n 0)
+rrst rsts rst 1k
+{body}
+.option method=trap
+.control
+set num_threads=1
+tran 20p {LOCK_STOP}
+meas tran lead_ok min v(ok_lead) from={LOCK_STOP - LOCK_READ} to={LOCK_STOP}
+meas tran lag_ok min v(ok_lag) from={LOCK_STOP - LOCK_READ} to={LOCK_STOP}
+echo "lead_ok_v = $&lead_ok"
+echo "lag_ok_v = $&lag_ok"
+.endc
+.end
+"""
+
+
+def measure_lock_det(bench):
+    runs = []
+
+    def trial(lead, lag):
+        name = f"lock_det{len(runs)}"
+        values = readings(bench.simulate(name, lock_deck(bench, lead, lag)), ["lead_ok_v", "lag_ok_v"])
+        oks = tuple(values[k] > bench.vdd / 2 for k in ("lead_ok_v", "lag_ok_v"))
+        runs.append((lead, lag, oks))
+        log(f"{name}: lead {lead * 1e12:.0f} ps {'ok' if oks[0] else 'low'}, "
+            f"lag {lag * 1e12:.0f} ps {'ok' if oks[1] else 'low'}")
+        return oks
+
+    return bisect_thresholds(trial)
+
+
+# Monitor
+
+def monitor_deck(bench):
+    vdd = bench.vdd
+    return f"""* Curlew vctrl_mon thresholds
+{includes(bench)}
+vsupply vdd 0 {vdd}
+vloads loadsupply 0 {vdd}
+vhalf half 0 {vdd / 2}
+venable enable_source 0 {vdd}
+renable enable_source en 1k
+xbias vdd 0 en nbias pbias vco_node div_node cp_node out_node bias_cgm
+xvco vco_node vco_node 0 0 sg13_lv_nmos w=8u l=1u ng=1 m=1
+xcp cp_node cp_node 0 0 sg13_lv_nmos w=8u l=1u ng=1 m=1
+xout out_node out_node 0 0 sg13_lv_nmos w=8u l=1u ng=1 m=1
+xdiv div_node div_node loadsupply loadsupply sg13_lv_pmos w=16u l=1u ng=1 m=1
+vsweep vctrl 0 {vdd / 2}
+xmonitor vdd 0 en nbias vctrl hi lo vctrl_mon
+chi hi 0 5f
+clo lo 0 5f
+.control
+set num_threads=1
+* Sweep up for hi, down for lo, each from the other side's state
+dc vsweep {MONITOR_LOW * vdd} {MONITOR_HIGH * vdd} {MONITOR_STEP}
+meas dc high_v when v(hi)={vdd / 2} rise=1
+echo "high_v = $&high_v"
+dc vsweep {MONITOR_HIGH * vdd} {MONITOR_LOW * vdd} {-MONITOR_STEP}
+meas dc low_v when v(lo)={vdd / 2} rise=1
+echo "low_v = $&low_v"
+.endc
+.end
+"""
+
+
+def measure_monitor(bench):
+    values = readings(bench.simulate("monitor", monitor_deck(bench)), ["low_v", "high_v"])
+    if not 0 < values["low_v"] < values["high_v"] < bench.vdd:
+        raise ValueError(f"monitor thresholds {values['low_v']:.3f} and {values['high_v']:.3f} V out of order")
+    return {"low_v": values["low_v"], "high_v": values["high_v"]}
+
+
+# VCO
+
+def search_references(low=REFERENCE_LOW, high=REFERENCE_HIGH, step=REFERENCE_STEP):
+    count = int(round((high - low) / step))
+    return [low + k * step for k in range(count + 1)]
+
+
+def search_bands(bench, references):
+    """Bands kept over the references, every band a search visits probed at vmid once, a round a deck."""
+    rounds = 0
+    while True:
+        asked = set()
+
+        class Recorder:
+            def __len__(self):
+                return 16
+
+            def __getitem__(self, code):
+                if code not in bench.at_vmid:
+                    asked.add(code)
+                    return 8.0e9
+                return bench.at_vmid[code]
+
+        kept = vcodiv.kept_bands(Recorder(), references)
+        if not asked:
+            return kept
+        codes = sorted(asked)
+        hertz = bench.frequencies(f"vmid{rounds}", [(code, bench.vmid) for code in codes])
+        bench.at_vmid.update(zip(codes, hertz))
+        rounds += 1
+
+
+def tuning_deck(bench, settings):
+    """The loop bench's oscillator deck, each run also writing its tank waves."""
+    parts = bench.oscillator_deck(settings).split("destroy all")
+    if len(parts) != len(settings) + 1:
+        raise ValueError("oscillator deck does not hold one run per setting")
+    text = parts[0]
+    for index, part in enumerate(parts[1:]):
+        text += (f"set wr_singlescale\nset wr_vecnames\n"
+                 f"wrdata tuning{index}.txt v(xclock.vco_p) v(xclock.vco_n)\ndestroy all{part}")
+    return text
+
+
+def point_frequencies(output, count):
+    """The oscillator deck's "point k = hertz" lines."""
+    values = readings(output.replace("point ", "point_"), [f"point_{k}" for k in range(count)])
+    return [values[f"point_{k}"] for k in range(count)]
+
+
+def measure_tuning(bench, bands):
+    """Tuning points on each band, with the smallest tank swing and its common mode."""
+    settings = []
+    for band in bands:
+        for offset in loop.TUNING_OFFSETS:
+            volts = min(max(bench.vmid + offset, loop.TUNING_MARGIN), bench.vdd - loop.TUNING_MARGIN)
+            settings.append((band, volts))
+    output = bench.simulate("tuning", tuning_deck(bench, settings))
+    hertz = point_frequencies(output, len(settings))
+    tables = {band: [(bench.vmid, bench.at_vmid[band])] for band in bands}
+    swings = []
+    for index, ((band, volts), value) in enumerate(zip(settings, hertz)):
+        tables[band].append((volts, value))
+        data = traces.read_wrdata(os.path.join(bench.folder, f"tuning{index}.txt"),
+                                   ["v(xclock.vco_p)", "v(xclock.vco_n)"])
+        t = data["time"]
+        swings.append(vcodiv.side_swing(t, data["v(xclock.vco_p)"], data["v(xclock.vco_n)"],
+                                        t[-1] - vcodiv.VCO_WINDOW, t[-1]))
+    for band, points in tables.items():
+        points.sort()
+        volts = [p[0] for p in points]
+        values = [p[1] for p in points]
+        if any(b <= a for a, b in zip(values, values[1:])):
+            raise ValueError(f"band {band}: frequency does not rise with vctrl: {values}")
+        tables[band] = (volts, values)
+    return tables, min(swings)
+
+
+def slope_at(volts, hertz, at):
+    """Tuning slope at a control voltage from the points about it."""
+    return float(np.interp(at, volts, np.gradient(np.asarray(hertz), np.asarray(volts))))
+
+
+# Divider
+
+def lock_edge(edges, start_hz, rate, final=CHIRP_FINAL, limit=SLIP_LIMIT):
+    """(input frequency where the divider last slipped, final phase) from a chirped input.
+
+    The input's phase is start_hz t + rate t^2 / 2 cycles, so each output rising edge k has a phase
+    error of k - phase / 2 output cycles. Over the final span the divider is locked; before that,
+    the last edge whose error lies further than limit from the final one, modulo half a cycle,
+    marks the end of the last slip.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 20:
+        raise ValueError(f"{edges.size} divider output edges on the chirp")
+    phase = start_hz * edges + rate * edges * edges / 2
+    error = np.arange(edges.size) - phase / 2
+    tail = edges >= edges[-1] - final
+    if np.count_nonzero(tail) < 4:
+        raise ValueError("too few divider edges in the final span")
+    settled = np.mean(error[tail])
+    offset = (error - settled + 0.25) % 0.5 - 0.25
+    if np.max(np.abs(offset[tail])) > limit / 2:
+        raise ValueError("the divider is not locked at the end of the chirp")
+    slipped = np.flatnonzero(np.abs(offset) > limit)
+    if slipped.size == 0:
+        raise ValueError("the divider is locked from the start of the chirp; its edge lies beyond it")
+    when = edges[slipped[-1]]
+    if when >= edges[-1] - final:
+        raise ValueError("the divider slipped in the final span")
+    return float(start_hz + rate * when)
+
+
+def running_frequency(time, value, level, start):
+    """Mean frequency of rising crossings after start."""
+    edges = traces.crossings(time, value, level, "rise")
+    edges = edges[edges >= start]
+    if edges.size < 5:
+        raise ValueError(f"{edges.size} rising edges after {start * 1e9:.2f} ns")
+    return float((edges.size - 1) / (edges[-1] - edges[0]))
+
+
+def divider_deck(bench, code, swing, middle, start_hz, rate, stop):
+    ohms = vcodiv.tank_resistance(start_hz)
+    drive = (f"bsp srcp 0 v = {middle:.4f} + {swing:.4f} * sin(2 * pi * ({start_hz:.6e} * time + "
+             f"{rate / 2:.6e} * time * time))\n"
+             f"bsn srcn 0 v = {middle:.4f} - {swing:.4f} * sin(2 * pi * ({start_hz:.6e} * time + "
+             f"{rate / 2:.6e} * time * time))")
+    return f"""* Curlew divider on a chirp at the VCO's smallest swing
+{includes(bench)}
+{OPTIONS}
+vdd vdd 0 {bench.vdd}
+{bench.level_sources({"en": 1, "div_band1": (code >> 1) & 1, "div_band0": code & 1})}
+{drive}
+rsp srcp inj {ohms:.1f}
+rsn srcn injb {ohms:.1f}
+rvco ivr_vco 0 10k
+rout ivr_out 0 10k
+rcp ivr_cp 0 10k
+ikick ilfd_p ilfd_n pulse(0 100u 0.1n 20p 20p 0.3n 1)
+{vcodiv.Bench.divider_top(bench)}
+.control
+set num_threads=1
+set numdgt=12
+set wr_singlescale
+set wr_vecnames
+save v(div_clk)
+tran 1p {stop} 0 {CHIRP_STEP}
+wrdata divider.txt v(div_clk)
+.endc
+.end
+"""
+
+
+def divider_run(bench, name, code, swing, middle, start_hz, rate, stop):
+    folder = os.path.join(bench.folder, name)
+    os.makedirs(folder, exist_ok=True)
+    bench.simulate(name, divider_deck(bench, code, swing, middle, start_hz, rate, stop), folder)
+    data = traces.read_wrdata(os.path.join(folder, "divider.txt"), ["v(div_clk)"])
+    return data["time"], data["v(div_clk)"]
+
+
+def measure_divider(bench, swing, middle):
+    """Free-running frequency and both lock edges of each div_band, in input frequency."""
+    codes = {}
+    for code in range(4):
+        t, value = divider_run(bench, f"free{code}", code, 0.0, middle, 8e9, 0.0, FREE_STOP)
+        free = 2 * running_frequency(t, value, bench.vdd / 2, FREE_STOP - FREE_WINDOW)
+        edges = {}
+        for side, sign in (("low", -1), ("high", 1)):
+            start = free * (1 + sign * CHIRP_SPAN)
+            rate = (free - start) / CHIRP_STOP
+            t, value = divider_run(bench, f"chirp{code}_{side}", code, swing, middle, start, rate, CHIRP_STOP)
+            edges[side] = lock_edge(traces.crossings(t, value, bench.vdd / 2, "rise"), start, rate)
+        if not edges["low"] < free < edges["high"]:
+            raise ValueError(f"div_band {code}: free-running {free / 1e9:.4f} GHz outside its lock edges")
+        log(f"div_band {code}: locks {edges['low'] / 1e9:.4f} to {edges['high'] / 1e9:.4f} GHz, "
+            f"free {free / 1e9:.4f} GHz")
+        codes[str(code)] = {"low_hz": edges["low"], "high_hz": edges["high"], "free_hz": free}
+    return codes
+
+
+# Release
+
+def release_schedule(period=loop.PERIOD, shift=standby_exit.CLOCK_SHIFT):
+    """[(div_rst fall, releasing edge, div_rst rise)], the reference shifts, and the stop time."""
+    first = loop.DIVIDER_RELEASE
+    second = first + period + shift
+    releases = [(loop.RELEASE_COMMAND, first, first + SECOND_HOLD * period),
+                (first + SECOND_RELEASE * period, second, second + RELEASE_TAIL * period)]
+    shifts = [((SECOND_HOLD + SECOND_RELEASE) / 2 * period + first, shift)]
+    return releases, shifts, second + RELEASE_TAIL * period
+
+
+def release_deck(bench, band, vctrl, releases, shifts, stop):
+    vdd = bench.vdd
+    levels = dict(bench.codes(band, DIVIDER_BAND[band]))
+    levels.update({"en": 1, "en_vco": 1, "en_div": 1, "en_cp": 1, "en_out": 1, "hold": 0})
+    levels.update(TRIM)
+    hold = [(0.0, vdd)]
+    for fall, _, rise in releases:
+        hold += [(fall, vdd), (fall + loop.EDGE, 0.0), (rise, 0.0), (rise + loop.EDGE, vdd)]
+    hold_pwl = " ".join(f"{t:.6e} {v:.4f}" for t, v in hold)
+    wave = " ".join(f"{t:.6e} {v:.4f}" for t, v in standby_exit.reference_points(vdd, stop, shifts))
+    waves = " ".join(standby_exit.WAVES)
+    return f"""* Curlew release, two releases half a div_clk period apart
+{bench.includes()}
+{OPTIONS}
+vdd vdd 0 {vdd}
+{bench.level_sources(levels)}
+v_div_rst div_rst_drive 0 pwl({hold_pwl})
+r_div_rst div_rst_drive div_rst 1k
+v_ref ref_drive 0 pwl({wave})
+r_ref ref_drive ref 50
+xana vdd 0 en ref band3 band2 band1 band0 div_band1 div_band0 trim2 trim1 trim0
++ en_vco en_div en_cp en_out div_rst hold clkp clkn fb clk_ctrl fb_half phase_ok vctrl_hi vctrl_lo vctrl
++ curlew_analog
+cclkp clkp 0 150f
+cclkn clkn 0 150f
+cfb fb 0 5f
+.ic v(vctrl)={vctrl} v(xana.xfilter.zero)={vctrl} v(xana.xclock.vco_p)={vdd + 0.02} v(xana.xclock.vco_n)={vdd - 0.02}
+.control
+set num_threads=1
+set numdgt=12
+save {waves}
+tran 1p {stop} 0 {standby_exit.EXIT_STEP}
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt {waves}
+.endc
+.end
+"""
+
+
+def release_offsets(data, releases, vdd):
+    """(offsets, waits, div_clk periods) of each release, as the standby exit bench reads them."""
+    t = data["time"]
+    half = vdd / 2
+    edges = {name: traces.crossings(t, data[name], half, "rise") for name in standby_exit.WAVES[:5]}
+    holds = traces.crossings(t, data["v(xana.div_hold)"], half, "fall")
+    armed = traces.crossings(t, data["v(xana.xclock.xdiv16.x1.a)"], half, "fall")
+    vco_edges = traces.crossings(t, data["v(clkp)"] - data["v(clkn)"], 0.0, "rise")
+    q1_edges = traces.crossings(t, data["v(xana.xclock.xdiv16.q1)"], half, "rise")
+    offsets, waits, periods = [], [], []
+    for index, (fall, edge, _) in enumerate(releases):
+        release = min((h for h in holds if h > fall), default=None)
+        if release is None or release > edge + loop.PERIOD / 2:
+            raise ValueError(f"release {index}: div_hold did not fall after {edge * 1e9:.3f} ns")
+        period = standby_exit.check_locked(edges["v(xana.xclock.div_clk)"], vco_edges,
+                                           release - standby_exit.RUNNING_SPAN, release)
+        offset, compared = standby_exit.first_edge(edges["v(xana.ref_int)"], edges["v(xana.fb_int)"], release)
+        a_fall = min((a for a in armed if a > release), default=None)
+        first_q1 = min((q for q in q1_edges if q > release), default=None)
+        if a_fall is None or first_q1 is None:
+            raise ValueError(f"release {index}: the divider's first stage never left reset")
+        wait, _ = standby_exit.capture_wait(edges["v(xana.xclock.div_clk)"], a_fall, first_q1, compared + offset)
+        log(f"release {index} at {release * 1e9:.3f} ns: first edge {offset * 1e12:.0f} ps, "
+            f"div_clk wait {wait * 1e12:.0f} ps")
+        offsets.append(offset)
+        waits.append(wait)
+        periods.append(period)
+    return offsets, waits, periods
+
+
+def measure_release(bench, band, vctrl):
+    releases, shifts, stop = release_schedule()
+    folder = os.path.join(bench.folder, "release")
+    os.makedirs(folder, exist_ok=True)
+    bench.simulate("release", release_deck(bench, band, vctrl, releases, shifts, stop), folder)
+    data = standby_exit.read_waves(os.path.join(folder, "wave.txt"))
+    offsets, waits, periods = release_offsets(data, releases, bench.vdd)
+    early, late = standby_exit.offset_bounds(offsets, waits, max(periods))
+    return {"early_s": early, "late_s": late}
+
+
+# Leakage
+
+def leakage_deck(bench, band, vctrl):
+    levels = dict(bench.codes(band, DIVIDER_BAND[band]))
+    levels.update({"en": 1, "en_vco": 0, "en_div": 0, "en_cp": 1, "en_out": 0, "hold": 0, "div_rst": 1})
+    levels.update(TRIM)
+    return f"""* Curlew standby leakage into vctrl
+{bench.includes()}
+vdd vdd 0 {bench.vdd}
+{bench.level_sources(levels)}
+v_ref ref 0 0
+v_force vctrl 0 {vctrl}
+xana vdd 0 en ref band3 band2 band1 band0 div_band1 div_band0 trim2 trim1 trim0
++ en_vco en_div en_cp en_out div_rst hold clkp clkn fb clk_ctrl fb_half phase_ok vctrl_hi vctrl_lo vctrl
++ curlew_analog
+cclkp clkp 0 150f
+cclkn clkn 0 150f
+cfb fb 0 5f
+.control
+set num_threads=1
+op
+* The source takes whatever the circuit drives into vctrl
+let leak = i(v_force)
+echo "leakage_a = $&leak"
+.endc
+.end
+"""
+
+
+def measure_leakage(bench, band, vctrl):
+    return readings(bench.simulate("leakage", leakage_deck(bench, band, vctrl)), ["leakage_a"])["leakage_a"]
+
+
+# Parameters
+
+def parameters_json(values):
+    """The model's Parameters as JSON text, keys in the interface's order; a missing key fails."""
+    def number(value, name):
+        value = float(value)
+        if not math.isfinite(value):
+            raise ValueError(f"{name} is not finite")
+        return value
+
+    def numbers(items, name):
+        items = [number(v, name) for v in items]
+        if not items:
+            raise ValueError(f"{name} is empty")
+        return items
+
+    pump = values["pump"]
+    if not len(pump["vctrl_v"]) == len(pump["up_a"]) == len(pump["down_a"]):
+        raise ValueError("pump lists differ in length")
+    bands = {}
+    for band, table in sorted(values["vco"]["bands"].items(), key=lambda item: int(item[0])):
+        if len(table["vctrl_v"]) != len(table["hz"]):
+            raise ValueError(f"band {band} lists differ in length")
+        bands[str(int(band))] = {"vctrl_v": numbers(table["vctrl_v"], "vctrl_v"), "hz": numbers(table["hz"], "hz")}
+    codes = {}
+    for code, edges in sorted(values["divider"]["codes"].items()):
+        codes[str(int(code))] = {k: number(edges[k], k) for k in ("low_hz", "high_hz", "free_hz")}
+    mapping = [int(k) for k in values["divider"]["map"]]
+    if len(mapping) != 16:
+        raise ValueError("divider map needs 16 entries")
+    document = {
+        "source": str(values["source"]),
+        "corner": str(values["corner"]),
+        "vdd_v": number(values["vdd_v"], "vdd_v"),
+        "ratio": int(values["ratio"]),
+        "vmid_v": number(values["vmid_v"], "vmid_v"),
+        "reset_s": number(values["reset_s"], "reset_s"),
+        "pump": {k: numbers(pump[k], k) for k in ("vctrl_v", "up_a", "down_a")},
+        "filter": {k: number(values["filter"][k], k) for k in ("resistor_ohm", "c1_f", "c2_f")},
+        "vco": {"bands": bands},
+        "divider": {"map": mapping, "codes": codes},
+        "lock_det": {"threshold_s": number(values["lock_det"]["threshold_s"], "threshold_s")},
+        "monitor": {k: number(values["monitor"][k], k) for k in ("low_v", "high_v")},
+        "release": {k: number(values["release"][k], k) for k in ("early_s", "late_s")},
+        "leakage": {"vctrl_a": number(values["leakage"]["vctrl_a"], "vctrl_a")},
+    }
+    return json.dumps(document, indent=2)
+
+
+def measure(bench, figures=None):
+    """Measure every block at the bench's corner and return the Parameters JSON text.
+
+    figures, when given, collects the printed values (SI units in their names).
+    """
+    figures = {} if figures is None else figures
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+
+    # Measure the passive and small blocks
+    filter_values, vmid = measure_filter(bench)
+    pump = measure_pump(bench)
+    reset = measure_pfd(bench)
+    lead, lag = measure_lock_det(bench)
+    monitor = measure_monitor(bench)
+    log(f"filter R {filter_values['resistor_ohm']:.0f} Ohm, vmid {vmid:.4f} V, reset {reset * 1e12:.0f} ps, "
+        f"lock_det lead {lead * 1e12:.0f} ps lag {lag * 1e12:.0f} ps")
+
+    # Search the bands as the logic does, then tune every kept band
+    kept = search_bands(bench, search_references())
+    bands = sorted(kept)
+    log(f"bands probed at vmid {sorted(bench.at_vmid)}, kept {bands}")
+    tables, (swing, middle) = measure_tuning(bench, bands)
+    vco = {str(b): {"vctrl_v": [bench.vmid], "hz": [f]} for b, f in bench.at_vmid.items()}
+    for band, (volts, hertz) in tables.items():
+        vco[str(band)] = {"vctrl_v": volts, "hz": hertz}
+
+    # Find the lock point at 250 MHz as the loop bench does
+    band = bench.kept_band()
+    if band not in tables:
+        raise ValueError(f"band {band}, kept at 250 MHz, is not among the tuned bands")
+    points = list(zip(*tables[band]))
+    vctrl = loop.solve_vctrl(points)
+    log(f"band {band} at 250 MHz, preset vctrl {vctrl:.4f} V; smallest swing {swing:.3f} V about {middle:.3f} V")
+
+    # Measure the divider, the release and the standby leakage
+    codes = measure_divider(bench, swing, middle)
+    release = measure_release(bench, band, vctrl)
+    leakage = measure_leakage(bench, band, vctrl)
+
+    values = {
+        "source": f"benches/fit.py on the schematics, corner {corner}: pump, PFD, lock_det, monitor and filter "
+                  f"in their own decks, VCO points from the loop bench's probes, divider edges from chirps "
+                  f"at the smallest kept-band swing, release from two releases of curlew_analog",
+        "corner": corner,
+        "vdd_v": bench.vdd,
+        "ratio": loop.RATIO,
+        "vmid_v": vmid,
+        "reset_s": reset,
+        "pump": pump,
+        "filter": filter_values,
+        "vco": {"bands": vco},
+        "divider": {"map": DIVIDER_BAND, "codes": codes},
+        "lock_det": {"threshold_s": min(lead, lag)},
+        "monitor": monitor,
+        "release": release,
+        "leakage": {"vctrl_a": leakage},
+    }
+    text = parameters_json(values)
+
+    # Collect the printed figures
+    middle_index = int(np.argmin(np.abs(np.asarray(pump["vctrl_v"]) - vmid)))
+    figures.update({
+        "vmid_v": vmid,
+        "reset_ps": reset * 1e12,
+        "icp_up_ua": pump["up_a"][middle_index] * 1e6,
+        "icp_down_ua": pump["down_a"][middle_index] * 1e6,
+        "resistor_kohm": filter_values["resistor_ohm"] / 1e3,
+        "c1_pf": filter_values["c1_f"] * 1e12,
+        "c2_pf": filter_values["c2_f"] * 1e12,
+        "threshold_ps": min(lead, lag) * 1e12,
+        "lead_ps": lead * 1e12,
+        "lag_ps": lag * 1e12,
+        "monitor_low_v": monitor["low_v"],
+        "monitor_high_v": monitor["high_v"],
+        "bands_probed": len(bench.at_vmid),
+        "bands_kept": len(bands),
+        "band_250": band,
+        "vctrl_preset_v": vctrl,
+        "swing_min_v": swing,
+        "release_early_ps": release["early_s"] * 1e12,
+        "release_late_ps": release["late_s"] * 1e12,
+        "leakage_na": leakage * 1e9,
+    })
+    for code, edges in codes.items():
+        figures[f"divider_low_ghz_d{code}"] = edges["low_hz"] / 1e9
+        figures[f"divider_high_ghz_d{code}"] = edges["high_hz"] / 1e9
+        figures[f"divider_free_ghz_d{code}"] = edges["free_hz"] / 1e9
+    for b in bands:
+        volts, hertz = tables[b]
+        figures[f"vco_vmid_ghz_b{b}"] = bench.at_vmid[b] / 1e9
+        figures[f"kvco_mhz_per_v_b{b}"] = slope_at(volts, hertz, bench.vmid) / 1e6
+    return text
+
+
+class Fit(loop.Bench):
+    NAME = "fit"
+
+    def run(self):
+        figures = {}
+        text = measure(self, figures)
+        with open(os.path.join(self.folder, "parameters.json"), "w") as handle:
+            handle.write(text + "\n")
+        figures["cpu_s"] = cpu_seconds()
+        for key, value in figures.items():
+            print(f"{key} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        Fit().run()
+    except (RuntimeError, ValueError, KeyError, OSError, IndexError) as error:
+        print(f"fit: {error}", file=sys.stderr)
+        sys.exit(1)

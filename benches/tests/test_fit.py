@@ -1,0 +1,239 @@
+# Block fit measurements
+
+import json
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
+
+import fit  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "..", "..", "tests", "cases")
+NS = 1e-9
+PS = 1e-12
+
+
+def case(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.read()
+
+
+def synthetic_impedance(resistor, c1, c2):
+    hertz = np.logspace(3, 10, 71)
+    impedance = fit.filter_impedance(hertz, resistor, c1, c2)
+    # Round as ngspice's echo prints, to six digits
+    rounded = [complex(float(f"{z.real:.6g}"), float(f"{z.imag:.6g}")) for z in impedance]
+    return hertz, rounded
+
+
+# Filter
+
+def test_filter_fit_recovers_the_plan_values():
+    print("fitting the plan filter")
+    resistor, c1, c2 = fit.fit_filter(*synthetic_impedance(10e3, 33e-12, 0.5e-12))
+    assert resistor == pytest.approx(10e3, rel=1e-3)
+    assert c1 == pytest.approx(33e-12, rel=1e-3)
+    assert c2 == pytest.approx(0.5e-12, rel=1e-3)
+
+
+def test_filter_fit_sees_a_halved_resistor():
+    print("fitting a filter with R halved")
+    full = fit.fit_filter(*synthetic_impedance(10e3, 33e-12, 0.5e-12))
+    halved = fit.fit_filter(*synthetic_impedance(5e3, 33e-12, 0.5e-12))
+    assert halved[0] / full[0] == pytest.approx(0.5, rel=1e-3)
+    assert halved[1] == pytest.approx(full[1], rel=1e-3)
+    assert halved[2] == pytest.approx(full[2], rel=1e-3)
+
+
+def test_filter_fit_keeps_c1_and_c2_apart():
+    print("fitting a filter with unequal capacitors both ways")
+    resistor, c1, c2 = fit.fit_filter(*synthetic_impedance(20e3, 10e-12, 2e-12))
+    assert (resistor, c1, c2) == pytest.approx((20e3, 10e-12, 2e-12), rel=1e-3)
+
+
+def test_filter_fit_refuses_a_resistor_alone():
+    hertz = np.logspace(3, 10, 20)
+    with pytest.raises(ValueError):
+        fit.fit_filter(hertz, np.full(20, 1e4 + 0j))
+
+
+def test_filter_output_with_a_garbled_value_fails():
+    print("reading a garbled filter output")
+    with pytest.raises(ValueError, match="zr_1"):
+        fit.readings(case("fit_filter_garbled.txt"), ["hz_1", "zr_1", "zi_1"])
+
+
+# Frequency
+
+def test_running_frequency_of_a_sine():
+    print("reading the frequency of a 3.9 GHz sine")
+    t = np.arange(0, 6 * NS, 2.5 * PS)
+    value = 0.6 + 0.5 * np.sin(2 * math.pi * 3.9e9 * t + 0.3)
+    assert fit.running_frequency(t, value, 0.6, 2 * NS) == pytest.approx(3.9e9, rel=1e-4)
+
+
+def test_running_frequency_refuses_a_flat_trace():
+    t = np.arange(0, 6 * NS, 2.5 * PS)
+    with pytest.raises(ValueError):
+        fit.running_frequency(t, np.full(t.size, 0.2), 0.6, 2 * NS)
+
+
+def chirp_edges(start_hz, rate, low_hz, high_hz, beat_hz, stop):
+    """Output rising edges of a divider that follows half the chirp inside [low, high] only.
+
+    Outside, it runs beat_hz off half the input, the way a pulled divider beats.
+    """
+    t = np.arange(0, stop, 0.5 * PS)
+    inside = (start_hz + rate * t >= low_hz) & (start_hz + rate * t <= high_hz)
+    frequency = np.where(inside, (start_hz + rate * t) / 2, (start_hz + rate * t) / 2 + beat_hz)
+    phase = np.cumsum(frequency) * 0.5 * PS
+    steps = np.flatnonzero(np.diff(np.floor(phase)) > 0)
+    return t[steps + 1]
+
+
+@pytest.mark.parametrize("side", ["low", "high"])
+def test_lock_edge_on_a_synthetic_chirp(side):
+    print(f"finding the {side} lock edge of a synthetic divider")
+    free, low, high = 8.0e9, 7.2e9, 8.9e9
+    start = free * (0.7 if side == "low" else 1.3)
+    rate = (free - start) / (24 * NS)
+    # A 0.6 GHz beat slips half a cycle in 0.83 ns, in which the chirp moves 0.6%
+    edges = chirp_edges(start, rate, low, high, 0.6e9 if side == "low" else -0.6e9, 24 * NS)
+    found = fit.lock_edge(edges, start, rate)
+    assert found == pytest.approx(low if side == "low" else high, rel=1e-2)
+
+
+def test_lock_edge_refuses_a_divider_locked_throughout():
+    start, rate = 7.0e9, 1e9 / (24 * NS)
+    edges = chirp_edges(start, rate, 6e9, 9e9, 0.5e9, 24 * NS)
+    with pytest.raises(ValueError, match="from the start"):
+        fit.lock_edge(edges, start, rate)
+
+
+def test_lock_edge_refuses_a_divider_that_never_locks():
+    start, rate = 7.0e9, 1e9 / (24 * NS)
+    edges = chirp_edges(start, rate, 9.5e9, 9.9e9, 0.5e9, 24 * NS)
+    with pytest.raises(ValueError, match="not locked"):
+        fit.lock_edge(edges, start, rate)
+
+
+# lock_det
+
+def threshold_trial(lead_limit, lag_limit, seen):
+    def trial(lead, lag):
+        seen.append((lead, lag))
+        return lead < lead_limit, lag < lag_limit
+    return trial
+
+
+@pytest.mark.parametrize("lead_limit, lag_limit", [(0.8 * NS, 1.1 * NS), (1.1 * NS, 0.8 * NS)])
+def test_thresholds_unequal_in_both_orders(lead_limit, lag_limit):
+    print(f"bisecting lead {lead_limit / PS:.0f} ps and lag {lag_limit / PS:.0f} ps")
+    seen = []
+    lead, lag = fit.bisect_thresholds(threshold_trial(lead_limit, lag_limit, seen))
+    step = (fit.LOCK_HIGH - fit.LOCK_LOW) / 2 ** fit.LOCK_STEPS
+    assert abs(lead - lead_limit) <= step
+    assert abs(lag - lag_limit) <= step
+    assert min(lead, lag) == pytest.approx(0.8 * NS, abs=step)
+    assert len(seen) == fit.LOCK_STEPS
+
+
+def test_threshold_outside_the_range_fails():
+    with pytest.raises(ValueError, match="lag"):
+        fit.bisect_thresholds(threshold_trial(0.9 * NS, 2.5 * NS, []))
+
+
+def test_lock_det_output_missing_a_side_fails():
+    print("reading a lock_det output without its lag")
+    with pytest.raises(ValueError, match="lag_ok_v"):
+        fit.readings(case("fit_lock_det_missing.txt"), ["lead_ok_v", "lag_ok_v"])
+
+
+# Readings
+
+def test_readings_parse_printed_values():
+    values = fit.readings("noise\nreset = 4.5e-10\nicp = 2.05e-04\n", ["reset", "icp"])
+    assert values == {"reset": 4.5e-10, "icp": 2.05e-4}
+
+
+def test_pump_output_with_a_nan_fails():
+    print("reading a pump output with a nan")
+    with pytest.raises(ValueError, match="dn_1"):
+        fit.readings(case("fit_pump_garbled.txt"), ["up_1", "dn_1"])
+
+
+def test_oscillator_points_missing_one_fail():
+    with pytest.raises(ValueError, match="point_1"):
+        fit.point_frequencies("point 0 = 7.9e9\npoint 2 = 8.0e9\n", 3)
+
+
+# Release
+
+def test_release_schedule_puts_the_second_half_a_clock_later():
+    releases, shifts, stop = fit.release_schedule()
+    (fall0, edge0, rise0), (fall1, edge1, rise1) = releases
+    assert edge1 - edge0 == pytest.approx(fit.loop.PERIOD + fit.standby_exit.CLOCK_SHIFT)
+    assert fall0 < edge0 < rise0 < shifts[0][0] < fall1 < edge1 < rise1 <= stop
+    assert rise0 - edge0 > 1.2 * NS
+
+
+# Parameters
+
+def parameter_values():
+    return {
+        "source": "synthetic", "corner": "typ", "vdd_v": 1.2, "ratio": 32, "vmid_v": 0.6, "reset_s": 4.5e-10,
+        "pump": {"vctrl_v": [0.5, 0.6, 0.7], "up_a": [2e-4, 2.05e-4, 2.1e-4], "down_a": [2.1e-4, 2.05e-4, 2e-4]},
+        "filter": {"resistor_ohm": 1e4, "c1_f": 3.3e-11, "c2_f": 5e-13},
+        "vco": {"bands": {12: {"vctrl_v": [0.3, 0.6, 0.9], "hz": [7.9e9, 8e9, 8.1e9]},
+                          8: {"vctrl_v": [0.6], "hz": [7.7e9]}}},
+        "divider": {"map": [3, 3, 3, 3, 3, 3, 2, 2, 2, 2, 1, 1, 1, 0, 0, 0],
+                    "codes": {1: {"low_hz": 7.5e9, "high_hz": 8.6e9, "free_hz": 8.05e9}}},
+        "lock_det": {"threshold_s": 9e-10},
+        "monitor": {"low_v": 0.37, "high_v": 0.83},
+        "release": {"early_s": -2e-10, "late_s": 1.5e-10},
+        "leakage": {"vctrl_a": -1e-9},
+    }
+
+
+def test_json_keys_follow_the_interface():
+    print("writing parameters")
+    document = json.loads(fit.parameters_json(parameter_values()))
+    assert list(document) == ["source", "corner", "vdd_v", "ratio", "vmid_v", "reset_s", "pump", "filter", "vco",
+                              "divider", "lock_det", "monitor", "release", "leakage"]
+    assert list(document["pump"]) == ["vctrl_v", "up_a", "down_a"]
+    assert list(document["filter"]) == ["resistor_ohm", "c1_f", "c2_f"]
+    assert list(document["vco"]) == ["bands"]
+    assert document["vco"]["bands"]["12"] == {"vctrl_v": [0.3, 0.6, 0.9], "hz": [7.9e9, 8e9, 8.1e9]}
+    assert list(document["vco"]["bands"]) == ["8", "12"]
+    assert list(document["divider"]) == ["map", "codes"]
+    assert list(document["divider"]["codes"]["1"]) == ["low_hz", "high_hz", "free_hz"]
+    assert document["lock_det"] == {"threshold_s": 9e-10}
+    assert document["monitor"] == {"low_v": 0.37, "high_v": 0.83}
+    assert document["release"] == {"early_s": -2e-10, "late_s": 1.5e-10}
+    assert document["leakage"] == {"vctrl_a": -1e-9}
+    assert document["ratio"] == 32 and isinstance(document["ratio"], int)
+
+
+def test_json_missing_a_key_fails():
+    values = parameter_values()
+    del values["release"]["late_s"]
+    with pytest.raises(KeyError):
+        fit.parameters_json(values)
+
+
+def test_json_refuses_a_nan():
+    values = parameter_values()
+    values["filter"]["c2_f"] = float("nan")
+    with pytest.raises(ValueError):
+        fit.parameters_json(values)
+
+
+def test_json_refuses_uneven_pump_lists():
+    values = parameter_values()
+    values["pump"]["down_a"] = values["pump"]["down_a"][:2]
+    with pytest.raises(ValueError):
+        fit.parameters_json(values)
