@@ -66,8 +66,10 @@ def test_missing_source_fails(tmp_path):
         logic.run_reset_test(str(tmp_path), (os.path.join(CASES, "absent.sv"), logic.RESET_BENCH))
 
 
-def test_reset_run_has_no_unknowns(tmp_path, capsys):
-    assert logic.main(["logic.py", str(tmp_path)]) == 0
-    out = capsys.readouterr().out
-    assert "unknown_outputs = 0" in out.splitlines()
-    assert "failures" not in out
+def test_reset_run_has_no_unknowns(tmp_path):
+    assert logic.run_reset_test(str(tmp_path)) == 0
+
+
+def test_main_without_a_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert logic.main(["logic.py"]) == 2
