@@ -169,18 +169,20 @@ def release_shift(reference_edges, feedback_edges, wanted, release=DIVIDER_RELEA
 
 
 def reference_pwl(vdd, stop, shift, fall_shift=None, shift_at=PHASE_STEP_AT, first=FIRST_EDGE, period=PERIOD,
-                  edge=EDGE):
+                  edge=EDGE, steps=()):
     """PWL points of a square reference whose edges after shift_at move by shift.
 
     The first edge after shift_at moves by fall_shift (half the shift unless given) and every later
-    one by all of it. No pulse may be shorter than a quarter period.
+    one by all of it. Each (time, step) of steps moves the edges after its time by step more, the
+    first of them by half. No pulse may be shorter than a quarter period.
     """
-    if not -period / 2 <= shift < period:
-        raise ValueError(f"reference shift {shift} is outside [-period/2, period)")
-    if fall_shift is None:
-        fall_shift = shift / 2
+    shifts = [(shift_at, shift, shift / 2 if fall_shift is None else fall_shift)]
+    shifts += [(at, step, step / 2) for at, step in steps]
+    for _, whole, _ in shifts:
+        if not -period / 2 <= whole < period:
+            raise ValueError(f"reference shift {whole} is outside [-period/2, period)")
     points = [(0.0, 0.0)]
-    moved_edges = 0
+    moved_edges = [0] * len(shifts)
     k = 0
     while True:
         rise = first + k * period
@@ -188,11 +190,11 @@ def reference_pwl(vdd, stop, shift, fall_shift=None, shift_at=PHASE_STEP_AT, fir
         if rise > stop:
             break
         for start, low, high in ((rise, 0.0, vdd), (fall, vdd, 0.0)):
-            if start >= shift_at:
-                moved = start + (fall_shift if moved_edges == 0 else shift)
-                moved_edges += 1
-            else:
-                moved = start
+            moved = start
+            for index, (at, whole, part) in enumerate(shifts):
+                if start >= at:
+                    moved += part if moved_edges[index] == 0 else whole
+                    moved_edges[index] += 1
             if moved + edge > stop:
                 break
             points.append((moved, low))
@@ -268,6 +270,7 @@ class LazyBank:
 class Bench:
     # Name in progress lines
     NAME = "loop"
+    WAVES = WAVES
 
     def __init__(self):
         self.header = os.environ["SIGNOFF_HEADER"]
@@ -398,17 +401,21 @@ rclkn clkn vdd 1k
 .ends curlew_clock
 """
 
+    def reference(self, stop, shift, fall_shift):
+        """PWL points of the loop deck's reference."""
+        return reference_pwl(self.vdd, stop, shift, fall_shift)
+
     def loop_deck(self, band, vctrl, step, stop, table=None):
         shift, fall_shift = step
         codes = self.codes(band, DIVIDER_BAND[band])
         levels = dict(codes)
         levels.update({"en": 1, "en_vco": 1, "en_div": 1, "en_cp": 1, "en_out": 1, "hold": 0,
                        "trim2": 1, "trim1": 0, "trim0": 0})
-        pwl = reference_pwl(self.vdd, stop, shift, fall_shift)
+        pwl = self.reference(stop, shift, fall_shift)
         wave = " ".join(f"{t:.6e} {v:.4f}" for t, v in pwl)
         transistors = table is None
         kick = f" v(xana.xclock.vco_p)={self.vdd + 0.02} v(xana.xclock.vco_n)={self.vdd - 0.02}" if transistors else ""
-        waves = " ".join(WAVES + (CLOCK_WAVES if transistors else []))
+        waves = " ".join(self.WAVES + (CLOCK_WAVES if transistors else []))
         step = TRANSISTOR_STEP if transistors else BEHAVIOURAL_STEP
         title = "* Curlew closed loop" if transistors else "* Curlew closed loop, behavioural clock path"
         return f"""{title}
@@ -446,7 +453,7 @@ wrdata wave.txt {waves}
         folder = os.path.join(self.folder, name)
         os.makedirs(folder, exist_ok=True)
         self.simulate(name, self.loop_deck(band, vctrl, step, stop, table), folder)
-        names = WAVES + (CLOCK_WAVES if table is None else [])
+        names = self.WAVES + (CLOCK_WAVES if table is None else [])
         data = measure.read_wrdata(os.path.join(folder, "wave.txt"), names)
         t = data["time"]
         reference = measure.crossings(t, data["v(xana.ref_int)"], self.vmid, "rise")
