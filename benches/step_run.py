@@ -25,8 +25,12 @@ STEP_TOLERANCE = 0.02
 ZERO_TOLERANCE_RAD = 0.05
 
 # Run lengths in reference cycles, chosen for 9 CPU minutes a corner
-BEFORE_CYCLES = 5
+BEFORE_CYCLES = 2
 AFTER_CYCLES = 40
+
+# Run the release only to the second feedback edge, which the zero error is set on
+# (22.42 ns at slow in the loop bench's runs); the loop bench's 30 ns would cost 15 s more.
+RELEASE_RUN = FIRST_COMPARISON + 0.75 * PERIOD
 
 # Sample just ahead of the PFD's reference edge
 SAMPLE_LEAD = 20e-12
@@ -236,7 +240,7 @@ class StepRun(loop.Bench):
 
         # Find the shift for zero error at the first comparison
         self.steps = []
-        _, reference, feedback = self.run_loop("step_release", band, vctrl, (0.0, 0.0), loop.RELEASE_RUN)
+        _, reference, feedback = self.run_loop("step_release", band, vctrl, (0.0, 0.0), RELEASE_RUN)
         start = loop.release_shift(reference, feedback, 0.0)
         edges = " ".join(f"{t * 1e9:.3f}" for t in feedback if t > loop.DIVIDER_RELEASE)
         print(f"step: release feedback edges {edges} ns, reference shift {start[0] * 1e12:.0f} ps, "

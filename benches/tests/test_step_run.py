@@ -328,3 +328,10 @@ def test_synthetic_run_off_zero_at_the_first_comparison(tmp_path, offset):
 def test_synthetic_run_without_its_wave_file(tmp_path):
     with pytest.raises(ValueError, match="no wrdata file"):
         Synthetic(tmp_path, wave=False).run_step(12, 0.586, 5, 40)
+
+
+def test_release_run_reaches_the_second_feedback_edge():
+    # The second feedback edge after the release came at up to 22.42 ns (slow)
+    assert step_run.RELEASE_RUN >= 22.42e-9 + 1e-9
+    assert step_run.RELEASE_RUN < loop.RELEASE_RUN
+    assert step_run.BEFORE_CYCLES >= 1 and step_run.AFTER_CYCLES == 40
