@@ -12,7 +12,7 @@ CORNER ?= typ
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists venv test lock loop-two-run ilfd-sweep pump-bench loop-vmid crossings vcodiv ilfd-codes vco-plot standby signoff clean
+.PHONY: all netlists venv test lock loop-two-run ilfd-sweep pump-bench loop-vmid crossings vcodiv ilfd-codes vco-plot standby step signoff clean
 
 all: netlists
 
@@ -94,3 +94,7 @@ vco-plot: venv netlists
 # Run the standby exit bench at one corner
 standby: venv netlists
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/curlew.toml standby --corner $(CORNER) --samples 0
+
+# Run the transistor step run of the model agreement at one corner
+step: venv netlists
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/agree.toml step --corner $(CORNER) --samples 0 --out build/runs/step.$(CORNER)

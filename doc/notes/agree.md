@@ -1,0 +1,105 @@
+# Model agreement: the transistor step run
+
+The model_agreement row compares the edge-by-edge model with the whole transistor loop over the 40 reference cycles after a 0.5 rad reference phase step. Both traces are vctrl sampled at each reference edge at the PFD, and the row takes their largest difference as a share of the transistor trace's largest excursion from its value before the step, at most 20% at every corner. This note covers the transistor half: benches/step_run.py, bench `step` of benches/agree.toml.
+
+## The run
+
+`StepRun` is a loop bench (benches/loop.py) and runs the same deck: curlew_analog with every block on its schematic and the two coil models, the reference through 50 Ohm with 50 ps edges, the logic pins through 1 kOhm, 150 fF on clkp and clkn, trap integration with a 4 ps largest step. `run_step(band, vctrl, before, after)` does three things.
+
+1. A release run of 24 ns, with an unshifted reference, reads where the feedback edges fall after the dividers and the PFD leave reset on the reference edge at 17 ns. It stops after the second of them, which the PFD compares first with its delayed copy of the reference edge at 21 ns.
+2. From those edges it takes the reference shift that puts that first comparison at zero error (the loop bench's `release_shift` with no error wanted). The first falling edge after 18 ns moves by half the shift and every later edge by all of it.
+3. The run proper starts with vctrl and C1 at the preset, is released with no phase error, runs `before` reference cycles in lock, and then steps every later reference edge. It ends `after` cycles past the step.
+
+The step is +0.5 rad of reference phase: the reference advances, so every edge from the step on comes 318.3 ps earlier and `step_s` is negative. The feedback then lags by 0.5 rad, the pump sources current and vctrl rises. This sign keeps the samples clean. With a lagging feedback the pump is off just before each reference edge. With a leading one the sample at the reference edge would fall in the middle of a dn pulse. The model takes the same time shift (`shift_reference(step_s)`).
+
+The step starts three quarters of a period ahead of the rising edge that carries it. The fall between them moves by half the step, so no pulse narrows by more than 159 ps. The step comes `before` cycles after the first comparison, long after the release at 17 ns.
+
+| Time (source, typ) | Event |
+|---|---|
+| 0 | operating point with vctrl and C1 at the preset, tank kicked by 40 mV |
+| 14 ns | div_rst falls |
+| 17 ns | the reference edge releases div16, fb_half and the PFD |
+| 21 ns + shift | first compared reference edge, zero error (the PFD sees it about 0.9 ns later at typ and 1.3 ns later at slow) |
+| 21 ns + shift + (before - 0.75) periods | the step starts: the next fall moves by half of it |
+| 21 ns + shift + before periods + step | first rising edge that carries the whole step |
+| 21 ns + shift + (before + after + 0.5) periods | end of the run |
+
+## What it returns
+
+| Key | Meaning |
+|---|---|
+| reference_s | the PFD's reference edges (rising crossings of v(xana.ref_int) at vdd/2), from the first comparison on, before + after + 1 of them |
+| feedback_s | the feedback edge (v(xana.fb_int)) nearest each reference edge |
+| vctrl_v, c1_v | vctrl and the C1 node v(xana.xfilter.zero), 20 ps before each reference edge |
+| step_index | index of the first reference edge that carries the step (equal to before) |
+| step_s | the step, measured from the reference's own edges (-318.3 ps for +0.5 rad) |
+| first_error_s, delay_s | feedback minus reference at the first comparison, and the PFD's reference delay behind the source |
+
+`python3 benches/step_run.py` runs the loop bench's probe for the band and the preset vctrl, then `run_step` with before = 2 and after = 40. It writes the trace to $SIGNOFF_DIR/step_trace.csv (reference_s, vctrl_v, c1_v) and prints `first_error_ps`, `step_ps`, `step_rad`, `step_pfd_ps` (the step as the PFD sees it), `vctrl_before_v`, `vctrl_excursion_mv` with `vctrl_excursion_cycle` (the largest move of vctrl from its value at the step, counted in cycles after it), `vctrl_end_v`, `band`, `vctrl_preset_v`, `reference_delay_ps` and `cpu_s` (CPU time of the script and its simulations).
+
+## What it refuses
+
+Before the run it checks the stimulus.
+
+| Check | Refused when |
+|---|---|
+| pulse width | any reference pulse is shorter than a quarter period (loop.reference_pwl) |
+| step size | the step read from the PWL's own edges misses 0.5 rad by more than 2% |
+| step grid | a rising edge after the step is off the stepped grid |
+| shift range | a shift lies outside minus half a period to one period |
+
+After the run it checks the loop.
+
+| Check | Refused when |
+|---|---|
+| first comparison | feedback minus reference misses zero by more than 0.05 rad (31.8 ps) |
+| feedback edges | any reference edge of the trace has no feedback edge within half a period |
+| step index | the step reaches the PFD on another edge than `before` |
+| trace length | the run has fewer than before + after + 1 reference edges at the PFD |
+| wave file | it is missing, empty, garbled, lacks a vector, or its time runs backwards |
+
+benches/tests/test_step_run.py holds the known-answer tests: the two-shift reference with steps of each sign and of 0.5, 1.5 and nearly the largest size on four start shifts (no pulse under a quarter period, the step read back to 1 fs), the step index, sampling on a synthetic trace, and whole `run_step` calls on made-up waves that pass, or must fail on a missing feedback edge, a first error of 60 ps, or a missing or garbled wave file.
+
+## Results
+
+These figures come from `signoff sim benches/agree.toml step --corner CORNER --samples 0` (`make step CORNER=...`), on the schematics, at commit b9a33d7. They are transistor-loop figures; no model was run. The fast corner was not run.
+
+| Figure | typ | slow |
+|---|---|---|
+| band, preset vctrl (V) | 12, 0.5863 | 15, 0.4270 |
+| feedback edges after the release (ns) | 17.920, 21.949 | 18.352, 22.420 |
+| reference shift, first fall's shift (ps) | +35, +17 | +141, +71 |
+| PFD's reference delay behind the source (ps) | 914 | 1279 |
+| first error (ps, 0 wanted) | +0.01 | -0.00 |
+| step from the PWL, as the PFD sees it (ps) | -318.31, -318.36 | -318.31, -318.36 |
+| vctrl at the first comparison (V) | 0.5908 | 0.4354 |
+| vctrl, C1 before the step (V) | 0.5895, 0.5864 | 0.4368, 0.4272 |
+| largest vctrl excursion (mV), its cycle after the step | +129.7, 6 | +128.1, 7 |
+| vctrl move 10, 20 and 40 cycles after the step (mV) | +117.3, +70.5, +34.5 | +113.7, +71.3, +35.4 |
+| C1 move over the 40 cycles (mV) | +28.3 | +25.9 |
+| feedback lag 1, 10 and 40 cycles after the step (ps) | 332, 196, 11 | 331, 216, 28 |
+
+The lags come from the run's wave file (feedback minus reference at the PFD). The stimulus passed every check at both corners: the first comparison sits within 0.01 ps of zero and the PFD sees the step within 0.05 ps of the PWL's.
+
+The loop does not start exactly in lock. The lag grows by 5 ps over the first cycle before the step at both corners, and C1 climbs by 26 to 28 mV over the 40 cycles after it. The loop note records the same offset: in lock vctrl sits 28 to 38 mV above the preset that the probes find. So the trace's tail, about 35 mV at cycle 40, is partly that frequency offset settling, not the step alone.
+
+An earlier run at typ with before = 5 and the loop bench's 30 ns release run (commit 1f8e8ba) gave a +129.95 mV excursion at cycle 6 and took 578 CPU seconds.
+
+## Run length and CPU time
+
+Each corner runs the probe (four band probes, four tuning points and a check, 8.5 ns each), the 24 ns release run and the step run of 42.5 reference cycles after the first comparison (191 ns at typ). The budget is 9 CPU minutes a corner, the probe and release run included.
+
+| Part | typ | slow |
+|---|---|---|
+| probe: band search, tuning points and check (s) | 59 | 55 |
+| release run, 24 ns (s) | 53 | 45 |
+| step run, 191 ns (s) | 447 | 389 |
+| whole bench, cpu_s (s) | 557 (9.3 min) | 486 (8.1 min) |
+
+The part times are wall times of one ngspice thread each. cpu_s is the CPU time of the script and its simulations. The two corners ran at the same time, with other simulations on the 8-core machine. The step run took 9.4 s a reference cycle at typ, against the loop bench's 7.6 s in the CI run of d678f37. Under that load typ passed the 9-minute budget by 17 s. At that rate the 40 cycles after the step cost about 370 s and the 21 ns ahead of the first comparison about 50 s, so only `before` is left to trim, at about 9 s a cycle. The largest step stays at the loop bench's 4 ps, because the probes find the preset with that step. The trapezoidal rule's frequency warping, (2 pi f h)^2 / 12, puts a 5 ps run about 0.2% slower than a 4 ps one. That is an estimate; no 5 ps run was made.
+
+## The comparison
+
+The comparison is not part of this bench. It will start the model's `Loop` at the first comparison with the band, vctrl_v[0] and c1_v[0] of this run. It advances the model through reference_s, shifts its reference by step_s before the edge at step_index, and reads the model's vctrl at each edge. It takes the largest difference over the 41 samples from step_index on, divided by the largest move of the transistor trace from vctrl_v[step_index] over the same samples. Both traces must come from the same corner. The model's parameters come from the fit of that corner.
+
+The tail needs care. The transistor loop settles toward its own lock point, 26 to 28 mV of C1 above the preset over the 40 cycles, and about 35 mV of vctrl remains at cycle 40. A model whose tuning puts the preset exactly on 8.0 GHz would return to the preset instead. That alone could differ by about 27% of the 130 mV excursion, beyond the row's 20%. The fit's VCO points must therefore see the same frequency as the loop at the preset.
