@@ -5,7 +5,6 @@ import math
 import os
 import resource
 import sys
-import time as clock
 
 import numpy as np
 
@@ -14,7 +13,6 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import loop  # noqa: E402
-from model import measure  # noqa: E402
 
 PERIOD = loop.PERIOD
 FIRST_COMPARISON = loop.FIRST_COMPARISON
@@ -227,11 +225,19 @@ class StepRun(loop.Bench):
 
     def __init__(self):
         super().__init__()
-        self.steps = []
+        self.plan = None
+        self.made = None
 
     def reference(self, stop, shift, fall_shift):
-        """The loop deck's reference with the phase step of this run."""
-        return loop.reference_pwl(self.vdd, stop, shift, fall_shift, steps=self.steps)
+        """The loop deck's reference, with the planned step checked on its own edges."""
+        if self.plan is None:
+            return loop.reference_pwl(self.vdd, stop, shift, fall_shift)
+        wanted, before = self.plan
+        points, self.made = step_reference(self.vdd, stop, (shift, fall_shift), wanted, before)
+        check_step(self.made, wanted)
+        print(f"step: reference steps {self.made * 1e12:.1f} ps ({step_rad(self.made):+.3f} rad) on edge {before}",
+              file=sys.stderr, flush=True)
+        return points
 
     def run_step(self, band, vctrl, before=BEFORE_CYCLES, after=AFTER_CYCLES, rad=STEP_RAD):
         """The whole transistor loop started in lock, stepped by rad after before cycles, for after more."""
@@ -239,27 +245,22 @@ class StepRun(loop.Bench):
         wanted = step_seconds(rad)
 
         # Find the shift for zero error at the first comparison
-        self.steps = []
+        self.plan = None
         _, reference, feedback = self.run_loop("step_release", band, vctrl, (0.0, 0.0), RELEASE_RUN)
         start = loop.release_shift(reference, feedback, 0.0)
         edges = " ".join(f"{t * 1e9:.3f}" for t in feedback if t > loop.DIVIDER_RELEASE)
         print(f"step: release feedback edges {edges} ns, reference shift {start[0] * 1e12:.0f} ps, "
               f"first fall {start[1] * 1e12:.0f} ps", file=sys.stderr, flush=True)
 
-        # Build the stimulus and check its step
+        # Run the stepped loop; its deck checks the step first
         source_first = FIRST_COMPARISON + start[0]
         stop = source_first + (before + after + 0.5) * PERIOD
-        _, step = step_reference(self.vdd, stop, start, wanted, before)
-        check_step(step, wanted)
-        print(f"step: reference steps {step * 1e12:.1f} ps ({step_rad(step):+.3f} rad) on edge {before}",
-              file=sys.stderr, flush=True)
-
-        # Run the stepped loop
-        self.steps = [(step_at(before), wanted)]
+        self.plan = (wanted, before)
+        self.made = None
         data, reference, feedback = self.run_loop("step", band, vctrl, start, stop)
-        carrier = carrier_time(before) + start[0] + step
+        carrier = carrier_time(before) + start[0] + self.made
         result = trace(data, reference, feedback, carrier, source_first, before, after, tolerance)
-        result["step_s"] = step
+        result["step_s"] = self.made
         return result
 
     def run(self):

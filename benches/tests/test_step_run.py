@@ -215,7 +215,8 @@ class Simulated(step_run.StepRun):
         self.folder = str(folder)
         self.vdd = 1.2
         self.vmid = 0.6
-        self.steps = []
+        self.plan = None
+        self.made = None
         self.text = text
 
     def simulate(self, name, text, folder=None):
@@ -335,3 +336,28 @@ def test_release_run_reaches_the_second_feedback_edge():
     assert step_run.RELEASE_RUN >= 22.42e-9 + 1e-9
     assert step_run.RELEASE_RUN < loop.RELEASE_RUN
     assert step_run.BEFORE_CYCLES >= 1 and step_run.AFTER_CYCLES == 40
+
+
+def test_synthetic_run_with_a_retarding_step(tmp_path):
+    result = Synthetic(tmp_path).run_step(12, 0.586, 3, 10, rad=-0.5)
+    assert result["step_index"] == 3
+    assert result["step_s"] == pytest.approx(-STEP, abs=1e-15)
+    lags = np.asarray(result["feedback_s"]) - np.asarray(result["reference_s"])
+    assert lags[3:] == pytest.approx(np.full(11, STEP), abs=15e-12)
+
+
+def test_synthetic_run_refuses_a_step_off_its_size(tmp_path, monkeypatch):
+    # The deck's reference is checked before the stepped run starts
+    ran = []
+    bench = Synthetic(tmp_path)
+    simulate = bench.simulate
+    bench.simulate = lambda name, text, folder=None: ran.append(name) or simulate(name, text, folder)
+    monkeypatch.setattr(step_run, "measured_step", lambda points, carrier, **_: STEP * 1.03)
+    with pytest.raises(ValueError, match="step"):
+        bench.run_step(12, 0.586, 5, 40)
+    assert ran == ["step_release"]
+
+
+def test_synthetic_run_refuses_a_step_out_of_range(tmp_path):
+    with pytest.raises(ValueError, match="outside"):
+        Synthetic(tmp_path).run_step(12, 0.586, 5, 40, rad=4.0)
