@@ -58,11 +58,11 @@ After the run it checks the loop.
 | trace length | the run has fewer than before + after + 1 reference edges at the PFD |
 | wave file | it is missing, empty, garbled, lacks a vector, or its time runs backwards |
 
-benches/tests/test_step_run.py holds the known-answer tests: the two-shift reference with steps of each sign and of 0.5, 1.5 and nearly the largest size on four start shifts (no pulse under a quarter period, the step read back to 1 fs), the step index, sampling on a synthetic trace, and whole `run_step` calls on made-up waves that pass, or must fail on a missing feedback edge, a first error of 60 ps, or a missing or garbled wave file.
+benches/tests/test_step_run.py holds the known-answer tests: the two-shift reference with steps of each sign and of 0.5, 1.5 and nearly the largest size on four start shifts (no pulse under a quarter period, the step read back to 1 fs), the step index, sampling on a synthetic trace, and whole `run_step` calls on made-up waves. Those with an advancing and a retarding step pass. Those with a missing feedback edge, a first error of 60 ps, a step 3% off its size (refused before the stepped run starts), a step out of range, or a missing or garbled wave file must fail.
 
 ## Results
 
-These figures come from `signoff sim benches/agree.toml step --corner CORNER --samples 0` (`make step CORNER=...`), on the schematics, at commit b9a33d7. They are transistor-loop figures; no model was run. The fast corner was not run.
+These figures come from `signoff sim benches/agree.toml step --corner CORNER --samples 0` (`make step CORNER=...`), on the schematics, at commit b9a33d7. A second typ run at commit 1025022 gave the same trace. They are transistor-loop figures; no model was run. The fast corner was not run.
 
 | Figure | typ | slow |
 |---|---|---|
@@ -89,14 +89,18 @@ An earlier run at typ with before = 5 and the loop bench's 30 ns release run (co
 
 Each corner runs the probe (four band probes, four tuning points and a check, 8.5 ns each), the 24 ns release run and the step run of 42.5 reference cycles after the first comparison (191 ns at typ). The budget is 9 CPU minutes a corner, the probe and release run included.
 
-| Part | typ | slow |
-|---|---|---|
-| probe: band search, tuning points and check (s) | 59 | 55 |
-| release run, 24 ns (s) | 53 | 45 |
-| step run, 191 ns (s) | 447 | 389 |
-| whole bench, cpu_s (s) | 557 (9.3 min) | 486 (8.1 min) |
+| Part | typ, beside slow | typ, alone | slow, beside typ |
+|---|---|---|---|
+| probe: band search, tuning points and check (s) | 59 | 70 | 55 |
+| release run, 24 ns (s) | 53 | 55 | 45 |
+| step run, 191 ns at typ (s) | 447 | 465 | 389 |
+| whole bench, cpu_s (s) | 557 (9.3 min) | 586 (9.8 min) | 486 (8.1 min) |
 
-The part times are wall times of one ngspice thread each. cpu_s is the CPU time of the script and its simulations. The two corners ran at the same time, with other simulations on the 8-core machine. The step run took 9.4 s a reference cycle at typ, against the loop bench's 7.6 s in the CI run of d678f37. Under that load typ passed the 9-minute budget by 17 s. At that rate the 40 cycles after the step cost about 370 s and the 21 ns ahead of the first comparison about 50 s, so only `before` is left to trim, at about 9 s a cycle. The largest step stays at the loop bench's 4 ps, because the probes find the preset with that step. The trapezoidal rule's frequency warping, (2 pi f h)^2 / 12, puts a 5 ps run about 0.2% slower than a 4 ps one. That is an estimate; no 5 ps run was made.
+The part times are wall times of one ngspice thread each; cpu_s is the CPU time of the script and its simulations. The first typ and the slow run ran at the same time at commit b9a33d7. The second typ run ran alone at commit 1025022, with the same bench code, and wrote the same trace to the last digit. Both times the machine also carried other work.
+
+The slow corner meets the 9-minute budget and typ passes it by 17 to 46 s. The step run took 9.4 to 9.7 s a reference cycle at typ, against the loop bench's 7.6 s in the CI run of d678f37. At 8 s a cycle the typ bench would take about 490 to 500 s. At the rate measured, the 40 cycles after the step cost about 390 s and the 21 ns ahead of the first comparison about 50 s. Only `before` is left to trim, at about 10 s a cycle, and even before = 1 would not bring typ within 9 minutes at that rate. before = 2 keeps one whole cycle in lock ahead of the step.
+
+The largest step stays at the loop bench's 4 ps, because the probes find the preset with that step. The trapezoidal rule's frequency warping, (2 pi f h)^2 / 12, puts a 5 ps run about 0.2% slower than a 4 ps one. That is an estimate; no 5 ps run was made.
 
 ## The comparison
 
