@@ -173,31 +173,31 @@ def trace(data, reference_edges, feedback_edges, carrier, source_first, before, 
     """
     count = before + after + 1
     first_after = source_first - PERIOD / 4
-    refs = np.asarray([t for t in reference_edges if t > first_after], dtype=float)
-    if len(refs) < count:
-        raise ValueError(f"{len(refs)} reference edges from the first comparison on, need {count}")
-    refs = refs[:count]
-    delay = refs[0] - source_first
+    compared = np.asarray([t for t in reference_edges if t > first_after], dtype=float)
+    if len(compared) < count:
+        raise ValueError(f"{len(compared)} reference edges from the first comparison on, need {count}")
+    compared = compared[:count]
+    delay = compared[0] - source_first
     if not 0 <= delay < PERIOD / 2:
         raise ValueError(f"reference delay {delay * 1e12:.0f} ps is not a delay within half a period")
 
     # Find the step and every feedback edge
-    index = step_index(refs, carrier, delay)
+    index = step_index(compared, carrier, delay)
     if index != before:
         raise ValueError(f"the step reached the PFD on edge {index}, not {before}")
-    feedback = matched_feedback(refs, feedback_edges)
+    feedback = matched_feedback(compared, feedback_edges)
 
     # Check the first comparison
-    first = float(feedback[0] - refs[0])
+    first = float(feedback[0] - compared[0])
     loop.check_preset(first, 0.0, tolerance)
 
     # Sample just ahead of each reference edge
-    t = data["time"]
+    time = data["time"]
     return {
-        "reference_s": refs,
+        "reference_s": compared,
         "feedback_s": feedback,
-        "vctrl_v": sample_before(t, data["v(vctrl)"], refs),
-        "c1_v": sample_before(t, data["v(xana.xfilter.zero)"], refs),
+        "vctrl_v": sample_before(time, data["v(vctrl)"], compared),
+        "c1_v": sample_before(time, data["v(xana.xfilter.zero)"], compared),
         "step_index": index,
         "first_error_s": first,
         "delay_s": float(delay),
@@ -271,8 +271,8 @@ class StepRun(loop.Bench):
         # Print figures
         index = result["step_index"]
         move, cycle = excursion(result["vctrl_v"], index)
-        refs = result["reference_s"]
-        pfd_step = refs[index] - refs[index - 1] - float(np.median(np.diff(refs)))
+        compared = result["reference_s"]
+        pfd_step = compared[index] - compared[index - 1] - float(np.median(np.diff(compared)))
         figures = {
             "first_error_ps": result["first_error_s"] * 1e12,
             "first_error_rad": result["first_error_s"] / PERIOD * 2 * math.pi,
