@@ -62,26 +62,26 @@ benches/tests/test_step_run.py holds the known-answer tests: the two-shift refer
 
 ## Results
 
-These figures come from `signoff sim benches/agree.toml step --corner CORNER --samples 0` (`make step CORNER=...`), on the schematics, at commit b9a33d7. A second typ run at commit 1025022 gave the same trace. They are transistor-loop figures; no model was run. The fast corner was not run.
+These figures come from `signoff sim benches/agree.toml step --corner CORNER --samples 0` (`make step CORNER=...`), on the schematics: typ and slow at commit b9a33d7, fast at commit 832cfbc, with the same bench code. A second typ run at commit 1025022 gave the same trace. They are transistor-loop figures; no model was run.
 
-| Figure | typ | slow |
-|---|---|---|
-| band, preset vctrl (V) | 12, 0.5863 | 15, 0.4270 |
-| feedback edges after the release (ns) | 17.920, 21.949 | 18.352, 22.420 |
-| reference shift, first fall's shift (ps) | +35, +17 | +141, +71 |
-| PFD's reference delay behind the source (ps) | 914 | 1279 |
-| first error (ps, 0 wanted) | +0.01 | -0.00 |
-| step from the PWL, as the PFD sees it (ps) | -318.31, -318.36 | -318.31, -318.36 |
-| vctrl at the first comparison (V) | 0.5908 | 0.4354 |
-| vctrl, C1 before the step (V) | 0.5895, 0.5864 | 0.4368, 0.4272 |
-| largest vctrl excursion (mV), its cycle after the step | +129.7, 6 | +128.1, 7 |
-| vctrl move 10, 20 and 40 cycles after the step (mV) | +117.3, +70.5, +34.5 | +113.7, +71.3, +35.4 |
-| C1 move over the 40 cycles (mV) | +28.3 | +25.9 |
-| feedback lag 1, 10 and 40 cycles after the step (ps) | 332, 196, 11 | 331, 216, 28 |
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| band, preset vctrl (V) | 12, 0.5863 | 15, 0.4270 | 9, 0.6512 |
+| feedback edges after the release (ns) | 17.920, 21.949 | 18.352, 22.420 | 17.641, 21.664 |
+| reference shift, first fall's shift (ps) | +35, +17 | +141, +71 | -7, -4 |
+| PFD's reference delay behind the source (ps) | 914 | 1279 | 672 |
+| first error (ps, 0 wanted) | +0.01 | -0.00 | -0.00 |
+| step from the PWL, as the PFD sees it (ps) | -318.31, -318.36 | -318.31, -318.36 | -318.31, -318.35 |
+| vctrl at the first comparison (V) | 0.5908 | 0.4354 | 0.6465 |
+| vctrl, C1 before the step (V) | 0.5895, 0.5864 | 0.4368, 0.4272 | 0.6490, 0.6510 |
+| largest vctrl excursion (mV), its cycle after the step | +129.7, 6 | +128.1, 7 | +133.8, 5 |
+| vctrl move 10, 20 and 40 cycles after the step (mV) | +117.3, +70.5, +34.5 | +113.7, +71.3, +35.4 | +122.4, +67.1, +30.8 |
+| C1 move over the 40 cycles (mV) | +28.3 | +25.9 | +31.0 |
+| feedback lag 1, 10 and 40 cycles after the step (ps) | 332, 196, 11 | 331, 216, 28 | 329, 173, -4 |
 
-The lags come from the run's wave file (feedback minus reference at the PFD). The stimulus passed every check at both corners: the first comparison sits within 0.01 ps of zero and the PFD sees the step within 0.05 ps of the PWL's.
+The lags come from the run's wave file (feedback minus reference at the PFD). The stimulus passed every check at every corner: the first comparison sits within 0.01 ps of zero and the PFD sees the step within 0.05 ps of the PWL's.
 
-The loop does not start exactly in lock. The lag grows by 5 ps over the first cycle before the step at both corners, and C1 climbs by 26 to 28 mV over the 40 cycles after it. The loop note records the same offset: in lock vctrl sits 28 to 38 mV above the preset that the probes find. So the trace's tail, about 35 mV at cycle 40, is partly that frequency offset settling, not the step alone.
+The loop does not start exactly in lock. The lag grows by 5 ps over the first cycle before the step at every corner, and C1 climbs by 26 to 31 mV over the 40 cycles after it. The Closed loop note (Results) records the same offset: in lock vctrl sits 28 to 38 mV above the preset that the probes find. So the trace's tail, 31 to 35 mV at cycle 40, is partly that frequency offset settling, not the step alone.
 
 An earlier run at typ with before = 5 and the loop bench's 30 ns release run (commit 1f8e8ba) gave a +129.95 mV excursion at cycle 6 and took 578 CPU seconds.
 
@@ -89,16 +89,16 @@ An earlier run at typ with before = 5 and the loop bench's 30 ns release run (co
 
 Each corner runs the probe (four band probes, four tuning points and a check, 8.5 ns each), the 24 ns release run and the step run of 42.5 reference cycles after the first comparison (191 ns at typ). The budget is 9 CPU minutes a corner, the probe and release run included.
 
-| Part | typ, beside slow | typ, alone | slow, beside typ |
-|---|---|---|---|
-| probe: band search, tuning points and check (s) | 59 | 70 | 55 |
-| release run, 24 ns (s) | 53 | 55 | 45 |
-| step run, 191 ns at typ (s) | 447 | 465 | 389 |
-| whole bench, cpu_s (s) | 557 (9.3 min) | 586 (9.8 min) | 486 (8.1 min) |
+| Part | typ, beside slow | typ, alone | slow, beside typ | fast, alone |
+|---|---|---|---|---|
+| probe: band search, tuning points and check (s) | 59 | 70 | 55 | 69 |
+| release run, 24 ns (s) | 53 | 55 | 45 | 61 |
+| step run, 191 ns at typ (s) | 447 | 465 | 389 | 472 |
+| whole bench, cpu_s (s) | 557 (9.3 min) | 586 (9.8 min) | 486 (8.1 min) | 599 (10.0 min) |
 
-The part times are wall times of one ngspice thread each; cpu_s is the CPU time of the script and its simulations. The first typ and the slow run ran at the same time at commit b9a33d7. The second typ run ran alone at commit 1025022, with the same bench code, and wrote the same trace to the last digit. Both times the machine also carried other work.
+The part times are wall times of one ngspice thread each; cpu_s is the CPU time of the script and its simulations. The first typ and the slow run ran at the same time at commit b9a33d7. The second typ run ran alone at commit 1025022, with the same bench code, and wrote the same trace to the last digit; the fast run ran alone at commit 832cfbc. The machine also carried other work each time.
 
-The slow corner meets the 9-minute budget and typ passes it by 17 to 46 s. The step run took 9.4 to 9.7 s a reference cycle at typ, against the loop bench's 7.6 s in the CI run of d678f37. At 8 s a cycle the typ bench would take about 490 to 500 s. At the rate measured, the 40 cycles after the step cost about 390 s and the 21 ns ahead of the first comparison about 50 s. Only `before` is left to trim, at about 10 s a cycle, and even before = 1 would not bring typ within 9 minutes at that rate. before = 2 keeps one whole cycle in lock ahead of the step.
+The slow corner meets the 9-minute budget; typ passes it by 17 to 46 s and fast by 59 s. The step run took 9.4 to 9.9 s a reference cycle at typ and fast, against the loop bench's 7.6 s in the CI run of d678f37. At 8 s a cycle the typ bench would take about 490 to 500 s. At the rate measured, the 40 cycles after the step cost about 390 s and the 21 ns ahead of the first comparison about 50 s. Only `before` is left to trim, at about 10 s a cycle, and even before = 1 would not bring typ within 9 minutes at that rate. before = 2 keeps one whole cycle in lock ahead of the step.
 
 The largest step stays at the loop bench's 4 ps, because the probes find the preset with that step. The trapezoidal rule's frequency warping, (2 pi f h)^2 / 12, puts a 5 ps run about 0.2% slower than a 4 ps one. That is an estimate; no 5 ps run was made.
 
@@ -106,4 +106,4 @@ The largest step stays at the loop bench's 4 ps, because the probes find the pre
 
 The comparison is not part of this bench. It will start the model's `Loop` at the first comparison with the band, vctrl_v[0] and c1_v[0] of this run. It advances the model through reference_s, shifts its reference by step_s before the edge at step_index, and reads the model's vctrl at each edge. It takes the largest difference over the 41 samples from step_index on, divided by the largest move of the transistor trace from vctrl_v[step_index] over the same samples. Both traces must come from the same corner. The model's parameters come from the fit of that corner.
 
-The tail needs care. The transistor loop settles toward its own lock point, 26 to 28 mV of C1 above the preset over the 40 cycles, and about 35 mV of vctrl remains at cycle 40. A model whose tuning puts the preset exactly on 8.0 GHz would return to the preset instead. That alone could differ by about 27% of the 130 mV excursion, beyond the row's 20%. The fit's VCO points must therefore see the same frequency as the loop at the preset.
+The tail needs care. The transistor loop settles toward its own lock point, 26 to 28 mV of C1 above the preset over the 40 cycles, and about 35 mV of vctrl remains at cycle 40. A model whose tuning puts the preset exactly on 8.0 GHz would return to the preset instead. That alone could differ by 23 to 28% of the 128 to 134 mV excursion, beyond the row's 20%. The fit's VCO points must therefore see the same frequency as the loop at the preset.
