@@ -5,7 +5,6 @@ import json
 import math
 import os
 import sys
-import time as clock
 
 import numpy as np
 
@@ -75,7 +74,7 @@ def model_rows(bench, parameters, folder):
             f"{point['peaking_db']:.3f} dB")
 
     # Close the logic around the fitted model
-    path = os.path.join(folder, "parameters.json")
+    path = os.path.abspath(os.path.join(folder, "parameters.json"))
     failed, passed, misses, found = closed_loop.run("model", path, os.path.join(folder, "cocotb"))
     for miss in misses:
         log(f"miss: {miss}")
@@ -89,40 +88,49 @@ def model_rows(bench, parameters, folder):
     return figures
 
 
-def agree_rows(bench, parameters, folder):
+def agree_rows(runner, parameters, fitted, folder):
     """The whole transistor loop and the model after the same 0.5 rad step."""
-    import step_run
-
-    runner = step_run.StepRun()
-    band, vctrl, _ = runner.probe()
+    band = int(fitted["band_250"])
+    vctrl = fitted["vctrl_preset_v"]
     trace = runner.run_step(band, vctrl, STEP_BEFORE, AGREE_CYCLES)
-    edges = trace["reference_s"]
+
     # Feed the model the PFD's own reference edges, which carry the step
-    model = pll.Loop(parameters, band, loop.REFERENCE_HZ, trace["vctrl_v"][0], trace["c1_v"][0])
+    edges = trace["reference_s"]
+    first_error = trace["feedback_s"][0] - edges[0]
+    model = pll.Loop(parameters, band, loop.REFERENCE_HZ, trace["vctrl_v"][0], trace["c1_v"][0], first_error)
     model_vctrl = [model.advance(edge) for edge in edges]
     with open(os.path.join(folder, "agree_trace.csv"), "w") as handle:
         handle.write("reference_s,transistor_v,model_v\n")
         for edge, a, b in zip(edges, trace["vctrl_v"], model_vctrl):
             handle.write(f"{edge:.6e},{a:.6f},{b:.6f}\n")
-    return [("vctrl_error_pct", agreement_pct(trace["vctrl_v"], model_vctrl, trace["step_index"])),
+    index = trace["step_index"]
+    transistor_move = float(np.max(np.abs(np.asarray(trace["vctrl_v"][index + 1:]) - trace["vctrl_v"][index])))
+    return [("vctrl_error_pct", agreement_pct(trace["vctrl_v"], model_vctrl, index)),
+            ("transistor_excursion_mv", transistor_move * 1e3),
+            ("first_error_ps", first_error * 1e12),
+            ("step_ps", trace["step_s"] * 1e12),
             ("band", band), ("vctrl_preset_v", vctrl)]
 
 
 def main():
-    started = clock.time()
     agree = "--agree" in sys.argv[1:]
-    bench = loop.Bench()
+    if agree:
+        import step_run
+        bench = step_run.StepRun()
+    else:
+        bench = loop.Bench()
     folder = bench.folder
 
     # Measure the blocks and fit
-    text = fit.measure(bench)
+    fitted = {}
+    text = fit.measure(bench, fitted, scope="loop" if agree else "plant")
     with open(os.path.join(folder, "parameters.json"), "w") as handle:
         handle.write(text)
     parameters = pll.Parameters.from_json(text)
-    log("parameters fitted")
+    log(f"parameters fitted: {', '.join(f'{k} {v:.4g}' for k, v in fitted.items())}")
 
-    figures = agree_rows(bench, parameters, folder) if agree else model_rows(bench, parameters, folder)
-    figures.append(("cpu_s", clock.time() - started))
+    figures = agree_rows(bench, parameters, fitted, folder) if agree else model_rows(bench, parameters, folder)
+    figures.append(("cpu_s", fit.cpu_seconds()))
     for key, value in figures:
         print(f"{key} = {value:.6g}")
 
