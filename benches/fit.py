@@ -64,6 +64,28 @@ CHIRP_FINAL = 2e-9
 # A divide-by-2 slips by half an output cycle; a phase beyond 0.2 cycle of its final lock is a slip.
 SLIP_LIMIT = 0.2
 
+# Settled tuning: one run a kept band
+# The varactor gates are AC-coupled to the tank and biased through about 30 kOhm, so after the
+# start the frequency creeps down for some 20 ns as that bias relaxes (a time constant near 5 ns,
+# 0.16% from the loop bench's probe window to settled at typ). The start is waited out.
+SETTLE_START = 25e-9
+SETTLE_WINDOW = 2.5e-9
+# After a step a faster part dies first; windows from 2.5 ns on follow one exponential
+SETTLE_GAP = 2.5e-9
+SETTLE_OFFSETS = (-0.25, 0.25)
+# Two windows closing the start may differ by this much; more means it has not settled
+SETTLE_DRIFT = 5e-5
+# Run on past each point's last window so that the edges around its end are the point's
+SETTLE_TAIL = 0.3e-9
+# Successive differences of a settling exponential shrink; a ratio beyond this is refused
+SETTLE_RATIO = 0.9
+# Differences this small (relative) are taken as settled whatever their ratio
+SETTLE_FLOOR = 2e-6
+
+# Sections that the loop scope leaves out
+OPTIONAL_SECTIONS = {"lock_det": ("threshold_s",), "monitor": ("low_v", "high_v"), "release": ("early_s", "late_s")}
+SCOPES = ("plant", "loop")
+
 # Release run: the loop bench's release, then a second half a div_clk period later
 SECOND_HOLD = 0.48
 SECOND_RELEASE = 0.73
@@ -466,48 +488,154 @@ def search_bands(bench, references):
         rounds += 1
 
 
-def tuning_deck(bench, settings):
-    """The loop bench's oscillator deck, each run also writing its tank waves."""
-    parts = bench.oscillator_deck(settings).split("destroy all")
-    if len(parts) != len(settings) + 1:
-        raise ValueError("oscillator deck does not hold one run per setting")
-    text = parts[0]
-    for index, part in enumerate(parts[1:]):
-        text += (f"set wr_singlescale\nset wr_vecnames\n"
-                 f"wrdata tuning{index}.txt v(xclock.vco_p) v(xclock.vco_n)\ndestroy all{part}")
-    return text
+def settled_value(first, second, third, floor=SETTLE_FLOOR, limit=SETTLE_RATIO):
+    """Final value of three equal windows of a settling exponential, by Aitken's extrapolation.
+
+    The means of equal successive windows of a + b r^t form a geometric series, so the
+    extrapolation is exact for one exponential. A ratio of successive differences outside
+    0 to limit is not one settling exponential, and fails.
+    """
+    values = [float(v) for v in (first, second, third)]
+    if not all(math.isfinite(v) for v in values):
+        raise ValueError(f"settling windows {values} are not finite")
+    early, late = values[1] - values[0], values[2] - values[1]
+    scale = max(abs(v) for v in values)
+    if max(abs(early), abs(late)) <= floor * scale:
+        return values[2]
+    ratio = late / early if early else math.inf
+    if not 0 < ratio < limit:
+        raise ValueError(f"windows {values[0]:.6g}, {values[1]:.6g}, {values[2]:.6g} are not settling "
+                         f"(difference ratio {ratio:.3g})")
+    return values[2] + late * ratio / (1 - ratio)
 
 
-def point_frequencies(output, count):
-    """The oscillator deck's "point k = hertz" lines."""
-    values = readings(output.replace("point ", "point_"), [f"point_{k}" for k in range(count)])
-    return [values[f"point_{k}"] for k in range(count)]
+def settle_schedule(vmid, offsets=SETTLE_OFFSETS, start=SETTLE_START, window=SETTLE_WINDOW, gap=SETTLE_GAP):
+    """(vctrl steps [(time, volts)], windows {point: [(start, stop)]}, stop) of one band's run.
+
+    vmid is read in the last window before the first step, with the window before it as the
+    check that the start has settled; each later point in three windows after its step.
+    """
+    steps = [(0.0, vmid)]
+    windows = {0: [(start - 2 * window, start - window), (start - window, start)]}
+    time = start
+    for index, offset in enumerate(offsets, 1):
+        steps.append((time, vmid + offset))
+        first = time + gap
+        windows[index] = [(first + k * window, first + (k + 1) * window) for k in range(3)]
+        time = first + 3 * window + SETTLE_TAIL
+    return steps, windows, time
+
+
+def window_frequencies(edges, windows):
+    """Mean frequency over each (start, stop) window, from the phase that the rising edges give.
+
+    The phase is interpolated between every other edge, which cancels the ILFD's pull that
+    alternates from one VCO cycle to the next, and makes equal windows exactly equal.
+    """
+    pairs = np.asarray(edges, dtype=float)[::2]
+    values = []
+    for start, stop in windows:
+        if pairs.size < 2 or not pairs[0] <= start < stop <= pairs[-1]:
+            raise ValueError(f"no oscillator edges around {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+        phase = []
+        for time in (start, stop):
+            k = min(int(np.searchsorted(pairs, time, side="right")) - 1, pairs.size - 2)
+            phase.append(2 * (k + (time - pairs[k]) / (pairs[k + 1] - pairs[k])))
+        if phase[1] - phase[0] < 4:
+            raise ValueError(f"{phase[1] - phase[0]:.1f} oscillator cycles in {start * 1e9:.2f} to "
+                             f"{stop * 1e9:.2f} ns")
+        values.append(float((phase[1] - phase[0]) / (stop - start)))
+    return values
+
+
+def settled_points(edges, vmid, offsets=SETTLE_OFFSETS, drift=SETTLE_DRIFT):
+    """[(vctrl, hertz)] of one band's run: vmid after the start, each step by extrapolation."""
+    _, windows, _ = settle_schedule(vmid, offsets)
+    earlier, later = window_frequencies(edges, windows[0])
+    if abs(later - earlier) > drift * later:
+        raise ValueError(f"the start has not settled: {earlier / 1e9:.5f} then {later / 1e9:.5f} GHz at vmid")
+    points = [(vmid, later)]
+    for index, offset in enumerate(offsets, 1):
+        points.append((vmid + offset, settled_value(*window_frequencies(edges, windows[index]))))
+    return points
+
+
+def settled_deck(bench, band, steps, stop, step=loop.TRANSISTOR_STEP):
+    """The loop bench's oscillator deck for one band, vctrl stepped, tank waves written."""
+    codes = bench.codes(band, DIVIDER_BAND[band])
+    points = []
+    for time, volts in steps:
+        if points:
+            points.append((time, points[-1][1]))
+        points.append((time + loop.EDGE if time else 0.0, volts))
+    wave = " ".join(f"{t:.6e} {v:.5f}" for t, v in points)
+    return f"""* Curlew VCO tuning, settled
+{bench.includes()}
+{OPTIONS}
+vdd vdd 0 {bench.vdd}
+{bench.level_sources(codes)}
+{bench.level_sources({"en": 1})}
+v_vctrl vctrl_drive 0 pwl({wave})
+r_vctrl vctrl_drive vctrl 100
+* Hold vctrl as the filter's C2 does; without it the operating point fails at fast
+c_vctrl vctrl 0 0.5p
+xbias vdd 0 en nbias pbias ivr_vco ivr_div ivr_cp ivr_out bias_cgm
+* Hold div16 in reset: it then switches nothing, which saves a fifth of the run and moves the
+* VCO by under 2 ppm (8.5 ns runs at typ, band 12); its clock input still loads ilfd_buf
+xclock vdd 0 en en en vctrl band3 band2 band1 band0 div_band1 div_band0 vdd
++ ivr_vco ivr_div ivr_out clkp clkn fb curlew_clock
+cclkp clkp 0 150f
+cclkn clkn 0 150f
+cfb fb 0 5f
+.ic v(xclock.vco_p)={bench.vdd + 0.02} v(xclock.vco_n)={bench.vdd - 0.02}
+.control
+set num_threads=1
+set numdgt=12
+save v(xclock.vco_p) v(xclock.vco_n)
+tran 1p {stop} 0 {step}
+set wr_singlescale
+set wr_vecnames
+wrdata tank.txt v(xclock.vco_p) v(xclock.vco_n)
+.endc
+.end
+"""
+
+
+def tank_run(bench, name, band, steps, stop, step=loop.TRANSISTOR_STEP):
+    """(time, positive, negative, rising edges of the tank) of one settled run."""
+    folder = os.path.join(bench.folder, name)
+    os.makedirs(folder, exist_ok=True)
+    bench.simulate(name, settled_deck(bench, band, steps, stop, step), folder)
+    data = traces.read_wrdata(os.path.join(folder, "tank.txt"), ["v(xclock.vco_p)", "v(xclock.vco_n)"])
+    t, positive, negative = data["time"], data["v(xclock.vco_p)"], data["v(xclock.vco_n)"]
+    return t, positive, negative, traces.crossings(t, positive - negative, 0.0, "rise")
+
 
 
 def measure_tuning(bench, bands):
-    """Tuning points on each band, with the smallest tank swing and its common mode."""
-    settings = []
-    for band in bands:
-        for offset in loop.TUNING_OFFSETS:
-            volts = min(max(bench.vmid + offset, loop.TUNING_MARGIN), bench.vdd - loop.TUNING_MARGIN)
-            settings.append((band, volts))
-    output = bench.simulate("tuning", tuning_deck(bench, settings))
-    hertz = point_frequencies(output, len(settings))
-    tables = {band: [(bench.vmid, bench.at_vmid[band])] for band in bands}
+    """Settled tuning points on each band, with the smallest tank swing and its common mode.
+
+    Each band runs once: vmid after the start has settled, then every other point read by
+    extrapolation from three windows after its step. The table holds these points only; the
+    band search's short vmid probe is not among them.
+    """
+    steps, windows, stop = settle_schedule(bench.vmid)
+    tables = {}
     swings = []
-    for index, ((band, volts), value) in enumerate(zip(settings, hertz)):
-        tables[band].append((volts, value))
-        data = traces.read_wrdata(os.path.join(bench.folder, f"tuning{index}.txt"),
-                                   ["v(xclock.vco_p)", "v(xclock.vco_n)"])
-        t = data["time"]
-        swings.append(vcodiv.side_swing(t, data["v(xclock.vco_p)"], data["v(xclock.vco_n)"],
-                                        t[-1] - vcodiv.VCO_WINDOW, t[-1]))
-    for band, points in tables.items():
+    for band in bands:
+        t, positive, negative, edges = tank_run(bench, f"tuning{band}", band, steps, stop)
+        points = settled_points(edges, bench.vmid)
+
+        # Take the swing in each point's last window
+        for index in windows:
+            start, end = windows[index][-1]
+            swings.append(vcodiv.side_swing(t, positive, negative, start, end))
         points.sort()
         volts = [p[0] for p in points]
         values = [p[1] for p in points]
         if any(b <= a for a, b in zip(values, values[1:])):
             raise ValueError(f"band {band}: frequency does not rise with vctrl: {values}")
+        log(f"band {band} settled: " + ", ".join(f"{f / 1e9:.5f} GHz at {v:.3f} V" for v, f in points))
         tables[band] = (volts, values)
     return tables, min(swings)
 
@@ -597,10 +725,10 @@ def divider_run(bench, name, code, swing, middle, start_hz, rate, stop):
     return data["time"], data["v(div_clk)"]
 
 
-def measure_divider(bench, swing, middle):
-    """Free-running frequency and both lock edges of each div_band, in input frequency."""
+def measure_divider(bench, swing, middle, needed):
+    """Free-running frequency and both lock edges of each needed div_band, in input frequency."""
     codes = {}
-    for code in range(4):
+    for code in needed:
         t, value = divider_run(bench, f"free{code}", code, 0.0, middle, 8e9, 0.0, FREE_STOP)
         free = 2 * running_frequency(t, value, bench.vdd / 2, FREE_STOP - FREE_WINDOW)
         edges = {}
@@ -784,19 +912,27 @@ def parameters_json(values):
         "filter": {k: number(values["filter"][k], k) for k in ("resistor_ohm", "c1_f", "c2_f")},
         "vco": {"bands": bands},
         "divider": {"map": mapping, "codes": codes},
-        "lock_det": {"threshold_s": number(values["lock_det"]["threshold_s"], "threshold_s")},
-        "monitor": {k: number(values["monitor"][k], k) for k in ("low_v", "high_v")},
-        "release": {k: number(values["release"][k], k) for k in ("early_s", "late_s")},
-        "leakage": {"vctrl_a": number(values["leakage"]["vctrl_a"], "vctrl_a")},
     }
+
+    # Write the sections that the loop scope leaves out only when measured
+    for section, keys in OPTIONAL_SECTIONS.items():
+        if section in values:
+            document[section] = {k: number(values[section][k], k) for k in keys}
+    document["leakage"] = {"vctrl_a": number(values["leakage"]["vctrl_a"], "vctrl_a")}
     return json.dumps(document, indent=2)
 
 
-def measure(bench, figures=None):
-    """Measure every block at the bench's corner and return the Parameters JSON text.
+def measure(bench, figures=None, scope="plant"):
+    """Measure the blocks at the bench's corner and return the Parameters JSON text.
 
+    scope "plant" measures everything that Plant needs for the logic bench; "loop" measures only
+    what Loop needs (filter, vmid, pump, PFD reset, the settled tuning of the band kept at 250 MHz,
+    its divider code and the leakage) and leaves out lock_det, monitor and release.
     figures, when given, collects the printed values (SI units in their names).
     """
+    if scope not in SCOPES:
+        raise ValueError(f"scope {scope!r} is not one of {', '.join(SCOPES)}")
+    plant = scope == "plant"
     figures = {} if figures is None else figures
     corner = os.environ.get("SIGNOFF_CORNER", "")
 
@@ -804,37 +940,45 @@ def measure(bench, figures=None):
     filter_values, vmid = measure_filter(bench)
     pump = measure_pump(bench)
     reset = measure_pfd(bench)
-    lead, lag = measure_lock_det(bench)
-    monitor = measure_monitor(bench)
-    log(f"filter R {filter_values['resistor_ohm']:.0f} Ohm, vmid {vmid:.4f} V, reset {reset * 1e12:.0f} ps, "
-        f"lock_det lead {lead * 1e12:.0f} ps lag {lag * 1e12:.0f} ps")
+    log(f"filter R {filter_values['resistor_ohm']:.0f} Ohm, vmid {vmid:.4f} V, reset {reset * 1e12:.0f} ps")
+    if plant:
+        lead, lag = measure_lock_det(bench)
+        monitor = measure_monitor(bench)
+        log(f"lock_det lead {lead * 1e12:.0f} ps lag {lag * 1e12:.0f} ps")
 
     # Search the bands as the logic does, then tune every kept band
-    kept = search_bands(bench, search_references())
-    bands = sorted(kept)
-    log(f"bands probed at vmid {sorted(bench.at_vmid)}, kept {bands}")
+    if plant:
+        bands = sorted(search_bands(bench, search_references()))
+    band = bench.kept_band()
+    if not plant:
+        bands = [band]
+    log(f"bands probed at vmid {sorted(bench.at_vmid)}, tuned {bands}")
     tables, (swing, middle) = measure_tuning(bench, bands)
-    vco = {str(b): {"vctrl_v": [bench.vmid], "hz": [f]} for b, f in bench.at_vmid.items()}
-    for band, (volts, hertz) in tables.items():
-        vco[str(band)] = {"vctrl_v": volts, "hz": hertz}
+    vco = {str(b): {"vctrl_v": [bench.vmid], "hz": [f]} for b, f in bench.at_vmid.items()} if plant else {}
+    for tuned, (volts, hertz) in tables.items():
+        vco[str(tuned)] = {"vctrl_v": volts, "hz": hertz}
 
     # Find the lock point at 250 MHz as the loop bench does
-    band = bench.kept_band()
     if band not in tables:
         raise ValueError(f"band {band}, kept at 250 MHz, is not among the tuned bands")
-    points = list(zip(*tables[band]))
-    vctrl = loop.solve_vctrl(points)
+    vctrl = loop.solve_vctrl(list(zip(*tables[band])))
     log(f"band {band} at 250 MHz, preset vctrl {vctrl:.4f} V; smallest swing {swing:.3f} V about {middle:.3f} V")
 
-    # Measure the divider, the release and the standby leakage
-    codes = measure_divider(bench, swing, middle)
-    release = measure_release(bench, band, vctrl)
+    # Measure the divider codes of the bands with points, the release and the standby leakage
+    needed = sorted({DIVIDER_BAND[int(b)] for b in vco})
+    codes = measure_divider(bench, swing, middle, needed)
+    if plant:
+        release = measure_release(bench, band, vctrl)
     leakage = measure_leakage(bench, band, vctrl)
 
     values = {
-        "source": f"benches/fit.py on the schematics, corner {corner}: pump, PFD, lock_det, monitor and filter "
-                  f"in their own decks, VCO points from the loop bench's probes, divider edges from chirps "
-                  f"at the smallest kept-band swing, release from two releases of curlew_analog",
+        "source": f"benches/fit.py, scope {scope}, on the schematics, corner {corner}: pump, PFD"
+                  f"{', lock_det, monitor' if plant else ''} and filter in their own decks; VCO tables of "
+                  f"the tuned bands {bands} hold only settled points, one run a band (vmid after the start "
+                  f"has settled, vmid +- {SETTLE_OFFSETS[0]} V by Aitken's extrapolation after each step)"
+                  f"{'; other bands the band search visits hold its short vmid probe alone' if plant else ''}; "
+                  f"divider codes {needed} from chirps at the smallest tuned swing"
+                  f"{'; release from two releases of curlew_analog' if plant else ''}",
         "corner": corner,
         "vdd_v": bench.vdd,
         "ratio": loop.RATIO,
@@ -844,11 +988,10 @@ def measure(bench, figures=None):
         "filter": filter_values,
         "vco": {"bands": vco},
         "divider": {"map": DIVIDER_BAND, "codes": codes},
-        "lock_det": {"threshold_s": min(lead, lag)},
-        "monitor": monitor,
-        "release": release,
         "leakage": {"vctrl_a": leakage},
     }
+    if plant:
+        values.update({"lock_det": {"threshold_s": min(lead, lag)}, "monitor": monitor, "release": release})
     text = parameters_json(values)
 
     # Collect the printed figures
@@ -861,27 +1004,33 @@ def measure(bench, figures=None):
         "resistor_kohm": filter_values["resistor_ohm"] / 1e3,
         "c1_pf": filter_values["c1_f"] * 1e12,
         "c2_pf": filter_values["c2_f"] * 1e12,
-        "threshold_ps": min(lead, lag) * 1e12,
-        "lead_ps": lead * 1e12,
-        "lag_ps": lag * 1e12,
-        "monitor_low_v": monitor["low_v"],
-        "monitor_high_v": monitor["high_v"],
+    })
+    if plant:
+        figures.update({
+            "threshold_ps": min(lead, lag) * 1e12,
+            "lead_ps": lead * 1e12,
+            "lag_ps": lag * 1e12,
+            "monitor_low_v": monitor["low_v"],
+            "monitor_high_v": monitor["high_v"],
+        })
+    figures.update({
         "bands_probed": len(bench.at_vmid),
         "bands_kept": len(bands),
         "band_250": band,
         "vctrl_preset_v": vctrl,
         "swing_min_v": swing,
-        "release_early_ps": release["early_s"] * 1e12,
-        "release_late_ps": release["late_s"] * 1e12,
-        "leakage_na": leakage * 1e9,
     })
+    if plant:
+        figures.update({"release_early_ps": release["early_s"] * 1e12, "release_late_ps": release["late_s"] * 1e12})
+    figures["leakage_na"] = leakage * 1e9
     for code, edges in codes.items():
         figures[f"divider_low_ghz_d{code}"] = edges["low_hz"] / 1e9
         figures[f"divider_high_ghz_d{code}"] = edges["high_hz"] / 1e9
         figures[f"divider_free_ghz_d{code}"] = edges["free_hz"] / 1e9
     for b in bands:
         volts, hertz = tables[b]
-        figures[f"vco_vmid_ghz_b{b}"] = bench.at_vmid[b] / 1e9
+        figures[f"vco_vmid_ghz_b{b}"] = float(np.interp(bench.vmid, volts, hertz)) / 1e9
+        figures[f"probe_vmid_ghz_b{b}"] = bench.at_vmid[b] / 1e9
         figures[f"kvco_mhz_per_v_b{b}"] = slope_at(volts, hertz, bench.vmid) / 1e6
     return text
 
@@ -889,9 +1038,18 @@ def measure(bench, figures=None):
 class Fit(loop.Bench):
     NAME = "fit"
 
+    def oscillator_deck(self, settings):
+        """The loop bench's probe deck with div16 held in reset, as the settled tuning runs hold it."""
+        deck = super().oscillator_deck(settings)
+        running = "div_band1 div_band0 0\n+ ivr_vco"
+        if deck.count(running) != 1:
+            raise ValueError("the probe deck's clock path has no reset pin to hold")
+        return deck.replace(running, "div_band1 div_band0 vdd\n+ ivr_vco")
+
     def run(self):
+        scopes = [a.split("=", 1)[1] for a in sys.argv[1:] if a.startswith("--scope=")]
         figures = {}
-        text = measure(self, figures)
+        text = measure(self, figures, scopes[0] if scopes else "plant")
         with open(os.path.join(self.folder, "parameters.json"), "w") as handle:
             handle.write(text + "\n")
         figures["cpu_s"] = cpu_seconds()

@@ -27,6 +27,13 @@ PULSE_STEP_S = 0.25e-9
 # Release phases, 0 (early) to 15 (late)
 RELEASE_STEPS = 15
 
+# Sections the locked loop does without, and the fields that hold them
+OPTIONAL_SECTIONS = {
+    "lock_det": ("lock_threshold_s",),
+    "monitor": ("monitor_low_v", "monitor_high_v"),
+    "release": ("release_early_s", "release_late_s"),
+}
+
 PIN_NAMES = ("band", "div_band", "icp_trim", "en_vco", "en_div", "en_cp", "en_out", "div_rst", "hold")
 
 
@@ -62,14 +69,14 @@ def _take(table, key, where):
     return table[key]
 
 
-def _keys(table, keys, where):
-    """Refuse an object that lacks one of keys or holds another."""
+def _keys(table, keys, where, optional=()):
+    """Refuse an object that lacks one of keys or holds another; optional keys may be absent."""
     if not isinstance(table, dict):
         raise ValueError(f"{where}: {table!r} is not an object")
     missing = [k for k in keys if k not in table]
     if missing:
         raise ValueError(f"{where}: missing {', '.join(missing)}")
-    extra = sorted(set(table) - set(keys))
+    extra = sorted(set(table) - set(keys) - set(optional))
     if extra:
         raise ValueError(f"{where}: unknown {', '.join(extra)}")
 
@@ -220,7 +227,11 @@ class DividerCode:
 
 @dataclass
 class Parameters:
-    """One corner's loop, as the fit writes it (SI units)."""
+    """One corner's loop, as the fit writes it (SI units).
+
+    lock_det, monitor and release may be absent (None): the locked loop needs none of them, and
+    the fit's loop scope leaves them out. Plant refuses parameters without them.
+    """
     source: str
     corner: str
     vdd_v: float
@@ -236,12 +247,12 @@ class Parameters:
     bands: dict
     divider_map: tuple
     divider_codes: dict
-    lock_threshold_s: float
-    monitor_low_v: float
-    monitor_high_v: float
-    release_early_s: float
-    release_late_s: float
     leakage_a: float
+    lock_threshold_s: float = None
+    monitor_low_v: float = None
+    monitor_high_v: float = None
+    release_early_s: float = None
+    release_late_s: float = None
 
     def __post_init__(self):
         self._check()
@@ -250,9 +261,17 @@ class Parameters:
     def _check(self):
         if not isinstance(self.source, str) or not isinstance(self.corner, str):
             raise ValueError("source and corner must be text")
-        for name in ("vdd_v", "vmid_v", "reset_s", "resistor_ohm", "c1_f", "c2_f", "lock_threshold_s",
-                     "monitor_low_v", "monitor_high_v", "release_early_s", "release_late_s", "leakage_a"):
+        for name in ("vdd_v", "vmid_v", "reset_s", "resistor_ohm", "c1_f", "c2_f", "leakage_a"):
             setattr(self, name, _number(getattr(self, name), name))
+
+        # Check each optional section whole or absent
+        for section, names in OPTIONAL_SECTIONS.items():
+            absent = [name for name in names if getattr(self, name) is None]
+            if absent and len(absent) < len(names):
+                raise ValueError(f"{section}: {', '.join(absent)} absent, the rest given")
+            if not absent:
+                for name in names:
+                    setattr(self, name, _number(getattr(self, name), name))
         ratio = _number(self.ratio, "ratio")
         if ratio != int(ratio) or ratio < 1:
             raise ValueError(f"ratio: {self.ratio!r} is not a whole division ratio")
@@ -263,11 +282,11 @@ class Parameters:
             raise ValueError(f"reset_s {self.reset_s} is negative")
         if self.resistor_ohm <= 0 or self.c1_f <= 0 or self.c2_f < 0:
             raise ValueError("filter: R and C1 must be positive and C2 not negative")
-        if self.lock_threshold_s <= 0:
+        if self.lock_threshold_s is not None and self.lock_threshold_s <= 0:
             raise ValueError("lock_det threshold_s must be positive")
-        if not self.monitor_low_v < self.monitor_high_v:
+        if self.monitor_low_v is not None and not self.monitor_low_v < self.monitor_high_v:
             raise ValueError("monitor: low_v must lie below high_v")
-        if self.release_early_s > self.release_late_s:
+        if self.release_early_s is not None and self.release_early_s > self.release_late_s:
             raise ValueError("release: early_s lies after late_s")
 
         # Check the pump table
@@ -302,9 +321,6 @@ class Parameters:
                 raise ValueError(f"divider.codes.{key}: need 0 < low_hz < high_hz and free_hz > 0")
             codes[number] = DividerCode(low, high, free)
         self.divider_codes = codes
-        missing = sorted(set(self.divider_map) - set(codes))
-        if missing:
-            raise ValueError(f"divider.codes: map uses codes {missing} that have no range")
 
         # Check the VCO bands
         if not isinstance(self.bands, dict) or not self.bands:
@@ -326,6 +342,15 @@ class Parameters:
                 raise ValueError(f"vco.bands.{key}: a frequency is not positive")
             checked[number] = {"vctrl_v": volts, "hz": hertz}
         self.bands = checked
+
+        # Check that every band with points has its divider code's range
+        missing = sorted({self.divider_map[b] for b in checked} - set(codes))
+        if missing:
+            raise ValueError(f"divider.codes: bands with tuning points use codes {missing} that have no range")
+
+    def missing_sections(self):
+        """Optional sections that are absent, by their JSON names."""
+        return [section for section, names in OPTIONAL_SECTIONS.items() if getattr(self, names[0]) is None]
 
     # Read the tables
 
@@ -369,7 +394,7 @@ class Parameters:
     # JSON
 
     def to_dict(self):
-        return {
+        table = {
             "source": self.source,
             "corner": self.corner,
             "vdd_v": self.vdd_v,
@@ -389,6 +414,9 @@ class Parameters:
             "release": {"early_s": self.release_early_s, "late_s": self.release_late_s},
             "leakage": {"vctrl_a": self.leakage_a},
         }
+        for section in self.missing_sections():
+            del table[section]
+        return table
 
     def to_json(self):
         return json.dumps(self.to_dict(), indent=2)
@@ -396,7 +424,7 @@ class Parameters:
     @classmethod
     def from_dict(cls, table):
         _keys(table, ("source", "corner", "vdd_v", "ratio", "vmid_v", "reset_s", "pump", "filter", "vco",
-                      "divider", "lock_det", "monitor", "release", "leakage"), "parameters")
+                      "divider", "leakage"), "parameters", optional=tuple(OPTIONAL_SECTIONS))
         pump = table["pump"]
         _keys(pump, ("vctrl_v", "up_a", "down_a"), "pump")
         loop_filter = table["filter"]
@@ -404,10 +432,15 @@ class Parameters:
         _keys(table["vco"], ("bands",), "vco")
         divider = table["divider"]
         _keys(divider, ("map", "codes"), "divider")
-        _keys(table["lock_det"], ("threshold_s",), "lock_det")
-        _keys(table["monitor"], ("low_v", "high_v"), "monitor")
-        _keys(table["release"], ("early_s", "late_s"), "release")
         _keys(table["leakage"], ("vctrl_a",), "leakage")
+        sections = {}
+        for section, keys in (("lock_det", ("threshold_s",)), ("monitor", ("low_v", "high_v")),
+                              ("release", ("early_s", "late_s"))):
+            if section in table:
+                _keys(table[section], keys, section)
+                sections[section] = {k: _number(table[section][k], f"{section}.{k}") for k in keys}
+            else:
+                sections[section] = dict.fromkeys(keys)
         return cls(
             source=table["source"],
             corner=table["corner"],
@@ -424,12 +457,12 @@ class Parameters:
             bands=_take(table["vco"], "bands", "vco"),
             divider_map=divider["map"],
             divider_codes=divider["codes"],
-            lock_threshold_s=table["lock_det"]["threshold_s"],
-            monitor_low_v=table["monitor"]["low_v"],
-            monitor_high_v=table["monitor"]["high_v"],
-            release_early_s=table["release"]["early_s"],
-            release_late_s=table["release"]["late_s"],
             leakage_a=table["leakage"]["vctrl_a"],
+            lock_threshold_s=sections["lock_det"]["threshold_s"],
+            monitor_low_v=sections["monitor"]["low_v"],
+            monitor_high_v=sections["monitor"]["high_v"],
+            release_early_s=sections["release"]["early_s"],
+            release_late_s=sections["release"]["late_s"],
         )
 
     @classmethod
@@ -748,6 +781,9 @@ class Plant(_Edges):
     """
 
     def __init__(self, parameters, reference_hz, seed=1):
+        missing = parameters.missing_sections()
+        if missing:
+            raise ValueError(f"Plant needs lock_det, monitor and release; the parameters lack {', '.join(missing)}")
         super().__init__(parameters, reference_hz)
         self.release_phase = int(np.random.default_rng(seed).integers(RELEASE_STEPS + 1))
         self.cycle = 0

@@ -11,6 +11,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 
 import fit  # noqa: E402
+from model import pll  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "..", "..", "tests", "cases")
 NS = 1e-9
@@ -166,9 +167,107 @@ def test_pump_output_with_a_nan_fails():
         fit.readings(case("fit_pump_garbled.txt"), ["up_1", "dn_1"])
 
 
-def test_oscillator_points_missing_one_fail():
-    with pytest.raises(ValueError, match="point_1"):
-        fit.point_frequencies("point 0 = 7.9e9\npoint 2 = 8.0e9\n", 3)
+
+
+# Settled tuning
+
+def synthetic_edges(segments, stop, alternate=0.0, step=0.1 * PS):
+    """Rising edges of an oscillator whose frequency settles exponentially in each segment.
+
+    segments are (start, final Hz, time constant); each starts from the frequency the last one
+    reached, the first from its final plus 12 MHz. alternate lengthens every other cycle by that
+    fraction and shortens the rest, as the ILFD's pull does.
+    """
+    t = np.arange(0.0, stop, step)
+    frequency = np.empty_like(t)
+    now = segments[0][1] + 12e6
+    for index, (start, final, tau) in enumerate(segments):
+        end = segments[index + 1][0] if index + 1 < len(segments) else stop
+        inside = (t >= start) & (t < end)
+        frequency[inside] = final + (now - final) * np.exp(-(t[inside] - start) / tau)
+        now = final + (now - final) * math.exp(-(end - start) / tau)
+    phase = np.cumsum(frequency) * step
+    crossings = np.flatnonzero(np.diff(np.floor(phase)) > 0)
+    fraction = (np.floor(phase[crossings + 1]) - phase[crossings]) / (phase[crossings + 1] - phase[crossings])
+    edges = t[crossings] + fraction * step
+    edges[1::2] += alternate / 8e9
+    return edges
+
+
+def run_segments(vmid, finals, taus, start_tau=5 * NS):
+    steps, _, stop = fit.settle_schedule(vmid)
+    segments = [(0.0, finals[0], start_tau)] + [(time, final, tau) for (time, _), final, tau
+                                                 in zip(steps[1:], finals[1:], taus)]
+    return segments, stop
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settled_value_of_an_exponential(sign):
+    print(f"extrapolating a {'rising' if sign > 0 else 'falling'} exponential")
+    windows = [8.0e9 - sign * 5e6 * 0.62 ** k for k in range(3)]
+    assert fit.settled_value(*windows) == pytest.approx(8.0e9, rel=1e-12)
+    assert abs(windows[2] - 8.0e9) > 1e6
+
+
+@pytest.mark.parametrize("windows, match", [
+    ([8.00e9, 8.01e9, 8.02e9], "not settling"),
+    ([8.00e9, 8.01e9, 8.005e9], "not settling"),
+    ([8.00e9, 8.01e9, 8.025e9], "not settling"),
+    ([8.00e9, float("nan"), 8.02e9], "not finite"),
+])
+def test_settled_value_refuses_what_does_not_settle(windows, match):
+    print(f"refusing windows {windows}")
+    with pytest.raises(ValueError, match=match):
+        fit.settled_value(*windows)
+
+
+def test_settled_value_takes_flat_windows_as_settled():
+    assert fit.settled_value(8e9, 8e9 + 1e3, 8e9 + 1.5e3) == 8e9 + 1.5e3
+
+
+def test_window_frequencies_cancel_an_alternating_pull():
+    print("reading windows of an oscillator whose cycles alternate by 1%")
+    edges = synthetic_edges([(0.0, 8e9, 1e-6)], 10 * NS, alternate=0.01)
+    edges = edges[edges > 1 * NS]
+    values = fit.window_frequencies(edges, [(2 * NS, 4.5 * NS), (4.5 * NS, 7 * NS)])
+    assert values == pytest.approx([8e9 + 12e6 * math.exp(-3.25e-3)] * 2, rel=2e-5)
+
+
+@pytest.mark.parametrize("finals", [(7.9925e9, 7.9181e9, 8.0697e9), (7.9925e9, 8.0697e9, 7.9181e9)])
+def test_settled_points_of_a_synthetic_run(finals):
+    # The steps settle as the schematic's do at typ, down with 8 ns, up with 5 ns
+    print(f"reading a synthetic run stepping to {finals[1] / 1e9:.4f} then {finals[2] / 1e9:.4f} GHz")
+    taus = [8 * NS if b < a else 5 * NS for a, b in zip(finals, finals[1:])]
+    segments, stop = run_segments(0.6, finals, taus)
+    points = fit.settled_points(synthetic_edges(segments, stop, alternate=0.002), 0.6)
+    assert [v for v, _ in points] == pytest.approx([0.6, 0.35, 0.85])
+    # vmid keeps what is left of the start, under 0.01%; the steps are extrapolated
+    assert points[0][1] == pytest.approx(finals[0], rel=1e-4)
+    assert points[1][1] == pytest.approx(finals[1], rel=2e-5)
+    assert points[2][1] == pytest.approx(finals[2], rel=2e-5)
+
+
+def test_settled_points_refuse_a_slow_start():
+    print("refusing a start that settles with 15 ns")
+    segments, stop = run_segments(0.6, (7.9925e9, 7.9181e9, 8.0697e9), (8 * NS, 5 * NS), start_tau=15 * NS)
+    with pytest.raises(ValueError, match="has not settled"):
+        fit.settled_points(synthetic_edges(segments, stop), 0.6)
+
+
+def test_settled_points_refuse_a_step_that_does_not_settle():
+    print("refusing a step that settles with 60 ns")
+    segments, stop = run_segments(0.6, (7.9925e9, 7.9181e9, 8.0697e9), (60 * NS, 5 * NS))
+    with pytest.raises(ValueError, match="not settling"):
+        fit.settled_points(synthetic_edges(segments, stop), 0.6)
+
+
+def test_settle_schedule_steps_and_windows():
+    steps, windows, stop = fit.settle_schedule(0.6)
+    assert [time for time, _ in steps] == pytest.approx([0.0, fit.SETTLE_START, fit.SETTLE_START + 10.3 * NS])
+    assert [volts for _, volts in steps] == pytest.approx([0.6, 0.35, 0.85])
+    assert windows[0][-1][1] == pytest.approx(fit.SETTLE_START)
+    assert windows[1][0][0] == pytest.approx(fit.SETTLE_START + fit.SETTLE_GAP)
+    assert windows[2][-1][1] == pytest.approx(stop - fit.SETTLE_TAIL)
 
 
 # Release
@@ -191,7 +290,8 @@ def parameter_values():
         "vco": {"bands": {12: {"vctrl_v": [0.3, 0.6, 0.9], "hz": [7.9e9, 8e9, 8.1e9]},
                           8: {"vctrl_v": [0.6], "hz": [7.7e9]}}},
         "divider": {"map": [3, 3, 3, 3, 3, 3, 2, 2, 2, 2, 1, 1, 1, 0, 0, 0],
-                    "codes": {1: {"low_hz": 7.5e9, "high_hz": 8.6e9, "free_hz": 8.05e9}}},
+                    "codes": {1: {"low_hz": 7.5e9, "high_hz": 8.6e9, "free_hz": 8.05e9},
+                              2: {"low_hz": 7.2e9, "high_hz": 8.3e9, "free_hz": 7.75e9}}},
         "lock_det": {"threshold_s": 9e-10},
         "monitor": {"low_v": 0.37, "high_v": 0.83},
         "release": {"early_s": -2e-10, "late_s": 1.5e-10},
@@ -211,11 +311,36 @@ def test_json_keys_follow_the_interface():
     assert list(document["vco"]["bands"]) == ["8", "12"]
     assert list(document["divider"]) == ["map", "codes"]
     assert list(document["divider"]["codes"]["1"]) == ["low_hz", "high_hz", "free_hz"]
+    assert list(document["divider"]["codes"]) == ["1", "2"]
     assert document["lock_det"] == {"threshold_s": 9e-10}
     assert document["monitor"] == {"low_v": 0.37, "high_v": 0.83}
     assert document["release"] == {"early_s": -2e-10, "late_s": 1.5e-10}
     assert document["leakage"] == {"vctrl_a": -1e-9}
     assert document["ratio"] == 32 and isinstance(document["ratio"], int)
+
+
+def test_loop_scope_json_leaves_out_the_plant_sections():
+    print("writing loop-scope parameters and reading them into the model")
+    values = parameter_values()
+    for section in ("lock_det", "monitor", "release"):
+        del values[section]
+    del values["vco"]["bands"][8]
+    del values["divider"]["codes"][2]
+    text = fit.parameters_json(values)
+    document = json.loads(text)
+    assert list(document) == ["source", "corner", "vdd_v", "ratio", "vmid_v", "reset_s", "pump", "filter", "vco",
+                              "divider", "leakage"]
+    parameters = pll.Parameters.from_json(text)
+    assert parameters.missing_sections() == ["lock_det", "monitor", "release"]
+    assert pll.closed_loop(parameters, 12, 250e6)["vctrl_v"] == pytest.approx(0.6)
+    with pytest.raises(ValueError, match="lack lock_det, monitor, release"):
+        pll.Plant(parameters, 250e6)
+
+
+def test_plant_scope_json_reads_into_the_plant():
+    parameters = pll.Parameters.from_json(fit.parameters_json(parameter_values()))
+    assert parameters.missing_sections() == []
+    pll.Plant(parameters, 250e6)
 
 
 def test_json_missing_a_key_fails():

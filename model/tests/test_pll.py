@@ -267,6 +267,71 @@ def test_parameters_refuse_bad_values(text, match):
         pll.Parameters.from_json(text)
 
 
+# Loop scope: the sections that only Plant needs left out
+
+def loop_scope_table(band=8):
+    """The plan's values with one tuned band, its divider code, and no lock_det, monitor or release."""
+    table = copy.deepcopy(PLAN.to_dict())
+    for section in ("lock_det", "monitor", "release"):
+        del table[section]
+    table["vco"]["bands"] = {str(band): table["vco"]["bands"][str(band)]}
+    code = str(table["divider"]["map"][band])
+    table["divider"]["codes"] = {code: table["divider"]["codes"][code]}
+    return table
+
+
+def test_loop_scope_parameters_read_and_run_the_loop():
+    print("reading parameters without lock_det, monitor and release")
+    parameters = pll.Parameters.from_dict(loop_scope_table())
+    assert parameters.missing_sections() == ["lock_det", "monitor", "release"]
+    assert parameters.lock_threshold_s is None and parameters.monitor_low_v is None
+    assert parameters.release_early_s is None and parameters.release_late_s is None
+    assert set(parameters.divider_codes) == {parameters.divider_map[8]}
+    document = json.loads(parameters.to_json())
+    assert not {"lock_det", "monitor", "release"} & set(document)
+    assert pll.Parameters.from_json(parameters.to_json()).to_dict() == document
+
+    # Run the locked loop and the linear loop on the tuned band
+    reference = 245e6
+    full = pll.closed_loop(PLAN, 8, reference)
+    assert pll.closed_loop(parameters, 8, reference) == full
+    loop = pll.Loop(parameters, 8, reference, full["vctrl_v"])
+    samples = [loop.advance(k / reference) for k in range(20)]
+    assert samples[-1] == pytest.approx(full["vctrl_v"], abs=1e-3)
+
+
+def test_plant_refuses_parameters_without_its_sections():
+    print("refusing a Plant without lock_det, monitor and release")
+    with pytest.raises(ValueError, match="lack lock_det, monitor, release"):
+        pll.Plant(pll.Parameters.from_dict(loop_scope_table()), 245e6)
+    table = PLAN.to_dict()
+    del table["monitor"]
+    with pytest.raises(ValueError, match="lack monitor$"):
+        pll.Plant(pll.Parameters.from_dict(table), 245e6)
+
+
+@pytest.mark.parametrize("change, match", [
+    (lambda table: table["divider"]["codes"].clear(), r"bands with tuning points use codes \[2\]"),
+    (lambda table: table.update(monitor={"low_v": 0.8, "high_v": 0.4}), "low_v must lie below"),
+    (lambda table: table.update(release={"early_s": 1e-10}), "missing late_s"),
+    (lambda table: table.update(lock_det={"threshold_s": "1n"}), "not a number"),
+    (lambda table: table.update(lock_det={"threshold_s": -1e-9}), "positive"),
+])
+def test_loop_scope_parameters_keep_their_checks(change, match):
+    print(f"refusing loop-scope parameters: {match}")
+    table = loop_scope_table()
+    change(table)
+    with pytest.raises(ValueError, match=match):
+        pll.Parameters.from_dict(table)
+
+
+def test_parameters_refuse_half_a_section():
+    print("refusing a monitor with one threshold")
+    fields = {k: v for k, v in vars(PLAN).items() if not k.startswith("_")}
+    with pytest.raises(ValueError, match="monitor_high_v absent"):
+        pll.Parameters(**dict(fields, monitor_high_v=None))
+
+
 def test_parameters_refuse_nan():
     print("refusing NaN")
     with pytest.raises(ValueError, match="not finite"):
