@@ -57,8 +57,9 @@ MONITOR_STEP = 0.002
 # Divider runs: free-running, then a chirp from outside its range in toward free
 FREE_STOP = 6e-9
 FREE_WINDOW = 3e-9
-CHIRP_SPAN = 0.3
-CHIRP_STOP = 24e-9
+# The widest capture range at typ reaches 16% below free-running; the rate sets the edge's error
+CHIRP_SPAN = 0.25
+CHIRP_STOP = 20e-9
 CHIRP_STEP = 2.5e-12
 CHIRP_FINAL = 2e-9
 # A divide-by-2 slips by half an output cycle; a phase beyond 0.2 cycle of its final lock is a slip.
@@ -66,15 +67,17 @@ SLIP_LIMIT = 0.2
 
 # Settled tuning: one run a kept band
 # The varactor gates are AC-coupled to the tank and biased through about 30 kOhm, so after the
-# start the frequency creeps down for some 20 ns as that bias relaxes (a time constant near 5 ns,
-# 0.16% from the loop bench's probe window to settled at typ). The start is waited out.
-SETTLE_START = 25e-9
+# start the frequency creeps down as that bias relaxes: 0.16% from the loop bench's probe window
+# to settled at typ, with a time constant near 5 ns at typ and fast and 8 ns at slow. By 22.5 ns
+# under 0.02% is left at slow and under 0.005% at typ and fast (band 12, 90 ns runs).
+SETTLE_START = 22.5e-9
 SETTLE_WINDOW = 2.5e-9
 # After a step a faster part dies first; windows from 2.5 ns on follow one exponential
 SETTLE_GAP = 2.5e-9
 SETTLE_OFFSETS = (-0.25, 0.25)
-# Two windows closing the start may differ by this much; more means it has not settled
-SETTLE_DRIFT = 5e-5
+# Two windows closing the start may differ by this much, which leaves under 0.02% to come for a
+# ratio of successive differences up to two thirds; more means the start has not settled
+SETTLE_DRIFT = 1e-4
 # Run on past each point's last window so that the edges around its end are the point's
 SETTLE_TAIL = 0.3e-9
 # Successive differences of a settling exponential shrink; a ratio beyond this is refused

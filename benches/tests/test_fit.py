@@ -171,16 +171,16 @@ def test_pump_output_with_a_nan_fails():
 
 # Settled tuning
 
-def synthetic_edges(segments, stop, alternate=0.0, step=0.1 * PS):
+def synthetic_edges(segments, stop, alternate=0.0, start_offset=12e6, step=0.1 * PS):
     """Rising edges of an oscillator whose frequency settles exponentially in each segment.
 
     segments are (start, final Hz, time constant); each starts from the frequency the last one
-    reached, the first from its final plus 12 MHz. alternate lengthens every other cycle by that
+    reached, the first from its final plus start_offset. alternate lengthens every other cycle by that
     fraction and shortens the rest, as the ILFD's pull does.
     """
     t = np.arange(0.0, stop, step)
     frequency = np.empty_like(t)
-    now = segments[0][1] + 12e6
+    now = segments[0][1] + start_offset
     for index, (start, final, tau) in enumerate(segments):
         end = segments[index + 1][0] if index + 1 < len(segments) else stop
         inside = (t >= start) & (t < end)
@@ -247,11 +247,17 @@ def test_settled_points_of_a_synthetic_run(finals):
     assert points[2][1] == pytest.approx(finals[2], rel=2e-5)
 
 
-def test_settled_points_refuse_a_slow_start():
-    print("refusing a start that settles with 15 ns")
-    segments, stop = run_segments(0.6, (7.9925e9, 7.9181e9, 8.0697e9), (8 * NS, 5 * NS), start_tau=15 * NS)
-    with pytest.raises(ValueError, match="has not settled"):
-        fit.settled_points(synthetic_edges(segments, stop), 0.6)
+@pytest.mark.parametrize("offset, tau, settled", [(12e6, 5 * NS, True), (40e6, 15 * NS, False),
+                                                  (-40e6, 15 * NS, False)])
+def test_settled_points_judge_the_start(offset, tau, settled):
+    print(f"judging a start {offset / 1e6:+.0f} MHz off that settles with {tau / NS:.0f} ns")
+    segments, stop = run_segments(0.6, (7.9925e9, 7.9181e9, 8.0697e9), (8 * NS, 5 * NS), start_tau=tau)
+    edges = synthetic_edges(segments, stop, start_offset=offset)
+    if settled:
+        assert fit.settled_points(edges, 0.6)[0][1] == pytest.approx(7.9925e9, rel=1e-4)
+    else:
+        with pytest.raises(ValueError, match="has not settled"):
+            fit.settled_points(edges, 0.6)
 
 
 def test_settled_points_refuse_a_step_that_does_not_settle():
