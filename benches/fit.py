@@ -68,20 +68,21 @@ SLIP_LIMIT = 0.2
 # Settled tuning: one run a kept band
 # The varactor gates are AC-coupled to the tank and biased through about 30 kOhm, so after the
 # start the frequency creeps down as that bias relaxes: 0.16% from the loop bench's probe window
-# to settled at typ, with a time constant near 5 ns at typ and fast and 8 ns at slow. By 22.5 ns
-# under 0.02% is left at slow and under 0.005% at typ and fast (band 12, 90 ns runs).
-SETTLE_START = 22.5e-9
+# to settled at typ, with a time constant near 5 ns at typ and fast and 8 ns at slow, where
+# waiting it out to 0.01% would take 35 ns. So the run waits 7.5 ns, until the swing has built
+# up and one exponential is left, and extrapolates vmid from five windows after that.
+SETTLE_START = 20e-9
+START_WINDOWS = 5
 SETTLE_WINDOW = 2.5e-9
 # After a step a faster part dies first; windows from 2.5 ns on follow one exponential
 SETTLE_GAP = 2.5e-9
 SETTLE_OFFSETS = (-0.25, 0.25)
-# Two windows closing the start may differ by this much, which leaves under 0.02% to come for a
-# ratio of successive differences up to two thirds; more means the start has not settled
-SETTLE_DRIFT = 1e-4
 # Run on past each point's last window so that the edges around its end are the point's
 SETTLE_TAIL = 0.3e-9
 # Successive differences of a settling exponential shrink; a ratio beyond this is refused
 SETTLE_RATIO = 0.9
+# A fitted exponential may miss the windows by this fraction of their largest difference
+MISFIT = 0.2
 # Differences this small (relative) are taken as settled whatever their ratio
 SETTLE_FLOOR = 2e-6
 
@@ -491,36 +492,67 @@ def search_bands(bench, references):
         rounds += 1
 
 
-def settled_value(first, second, third, floor=SETTLE_FLOOR, limit=SETTLE_RATIO):
-    """Final value of three equal windows of a settling exponential, by Aitken's extrapolation.
+def settled_value(*windows, floor=SETTLE_FLOOR, limit=SETTLE_RATIO):
+    """Final value of equal successive windows of a settling exponential.
 
-    The means of equal successive windows of a + b r^t form a geometric series, so the
-    extrapolation is exact for one exponential. A ratio of successive differences outside
-    0 to limit is not one settling exponential, and fails.
+    The means of equal successive windows of a + b r^t form a geometric series a + c q^k. Three
+    windows give a by Aitken's extrapolation, exact for one exponential; more are fitted by least
+    squares over q. A ratio q outside 0 to limit is not one settling exponential, and fails.
     """
-    values = [float(v) for v in (first, second, third)]
-    if not all(math.isfinite(v) for v in values):
-        raise ValueError(f"settling windows {values} are not finite")
-    early, late = values[1] - values[0], values[2] - values[1]
-    scale = max(abs(v) for v in values)
-    if max(abs(early), abs(late)) <= floor * scale:
-        return values[2]
-    ratio = late / early if early else math.inf
+    values = np.array([float(v) for v in windows])
+    if values.size < 3:
+        raise ValueError(f"{values.size} settling windows, need 3")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"settling windows {list(values)} are not finite")
+    shown = ", ".join(f"{v:.6g}" for v in values)
+    steps = np.diff(values)
+    if np.max(np.abs(steps)) <= floor * np.max(np.abs(values)):
+        return float(values[-1])
+
+    # Take Aitken's extrapolation of three windows
+    if values.size == 3:
+        ratio = steps[1] / steps[0] if steps[0] else math.inf
+        if not 0 < ratio < limit:
+            raise ValueError(f"windows {shown} are not settling (difference ratio {ratio:.3g})")
+        return float(values[2] + steps[1] * ratio / (1 - ratio))
+
+    # Fit a + c q^k over a grid of q, then refine by golden section
+    k = np.arange(values.size)
+
+    def misfit(q):
+        basis = np.stack([np.ones(values.size), q ** k], axis=1)
+        coefficients = np.linalg.lstsq(basis, values - values[-1], rcond=None)[0]
+        return float(np.sum((basis @ coefficients - values + values[-1]) ** 2)), coefficients[0] + values[-1]
+
+    grid = np.linspace(0.01, 0.99, 99)
+    best = int(np.argmin([misfit(q)[0] for q in grid]))
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]
+    golden = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        a, b = high - golden * (high - low), low + golden * (high - low)
+        if misfit(a)[0] < misfit(b)[0]:
+            high = b
+        else:
+            low = a
+    ratio = (low + high) / 2
+    error, final = misfit(ratio)
     if not 0 < ratio < limit:
-        raise ValueError(f"windows {values[0]:.6g}, {values[1]:.6g}, {values[2]:.6g} are not settling "
-                         f"(difference ratio {ratio:.3g})")
-    return values[2] + late * ratio / (1 - ratio)
+        raise ValueError(f"windows {shown} are not settling (fitted ratio {ratio:.3g})")
+    if math.sqrt(error / values.size) > MISFIT * np.max(np.abs(steps)):
+        raise ValueError(f"windows {shown} are not settling (no exponential fits them)")
+    return float(final)
 
 
 def settle_schedule(vmid, offsets=SETTLE_OFFSETS, start=SETTLE_START, window=SETTLE_WINDOW, gap=SETTLE_GAP):
     """(vctrl steps [(time, volts)], windows {point: [(start, stop)]}, stop) of one band's run.
 
-    vmid is read in the last window before the first step, with the window before it as the
-    check that the start has settled; each later point in three windows after its step.
+    vmid is read in five windows closing the wait, each later point in three windows after its
+    step; each point's last window ends SETTLE_TAIL before the next step.
     """
     steps = [(0.0, vmid)]
-    windows = {0: [(start - 2 * window, start - window), (start - window, start)]}
-    time = start
+    windows = {0: [(start - (START_WINDOWS - k) * window, start - (START_WINDOWS - k - 1) * window)
+                   for k in range(START_WINDOWS)]}
+    time = start + SETTLE_TAIL
     for index, offset in enumerate(offsets, 1):
         steps.append((time, vmid + offset))
         first = time + gap
@@ -551,15 +583,15 @@ def window_frequencies(edges, windows):
     return values
 
 
-def settled_points(edges, vmid, offsets=SETTLE_OFFSETS, drift=SETTLE_DRIFT):
-    """[(vctrl, hertz)] of one band's run: vmid after the start, each step by extrapolation."""
+def settled_points(edges, vmid, offsets=SETTLE_OFFSETS):
+    """[(vctrl, hertz)] of one band's run, each point extrapolated from its windows."""
     _, windows, _ = settle_schedule(vmid, offsets)
-    earlier, later = window_frequencies(edges, windows[0])
-    if abs(later - earlier) > drift * later:
-        raise ValueError(f"the start has not settled: {earlier / 1e9:.5f} then {later / 1e9:.5f} GHz at vmid")
-    points = [(vmid, later)]
-    for index, offset in enumerate(offsets, 1):
-        points.append((vmid + offset, settled_value(*window_frequencies(edges, windows[index]))))
+    points = []
+    for index, offset in enumerate((0.0,) + tuple(offsets)):
+        try:
+            points.append((vmid + offset, settled_value(*window_frequencies(edges, windows[index]))))
+        except ValueError as error:
+            raise ValueError(f"at vmid {offset:+.2f} V: {error}") from None
     return points
 
 

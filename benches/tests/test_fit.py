@@ -221,6 +221,29 @@ def test_settled_value_refuses_what_does_not_settle(windows, match):
         fit.settled_value(*windows)
 
 
+@pytest.mark.parametrize("sign, ratio", [(1, 0.62), (-1, 0.74)])
+def test_settled_value_fits_five_windows(sign, ratio):
+    print(f"fitting five windows of a {'rising' if sign > 0 else 'falling'} exponential, ratio {ratio}")
+    windows = [7.77e9 - sign * 3e6 * ratio ** k for k in range(5)]
+    assert fit.settled_value(*windows) == pytest.approx(7.77e9, rel=1e-9)
+    # Take the fit through 2 kHz of noise on each window, within 5 ppm
+    noisy = [w + n for w, n in zip(windows, (2e3, -2e3, 1e3, -2e3, 2e3))]
+    assert fit.settled_value(*noisy) == pytest.approx(7.77e9, rel=5e-6)
+
+
+@pytest.mark.parametrize("windows", [[8.00e9 + k * 1e6 for k in range(5)], [8.00e9, 8.01e9, 8.0e9, 8.01e9, 8.0e9],
+                                     [8.00e9 + 1e6 * 1.2 ** k for k in range(5)]])
+def test_settled_value_refuses_five_windows_that_do_not_settle(windows):
+    print("refusing five windows that do not settle")
+    with pytest.raises(ValueError, match="not settling"):
+        fit.settled_value(*windows)
+
+
+def test_settled_value_needs_three_windows():
+    with pytest.raises(ValueError, match="need 3"):
+        fit.settled_value(8e9, 8.01e9)
+
+
 def test_settled_value_takes_flat_windows_as_settled():
     assert fit.settled_value(8e9, 8e9 + 1e3, 8e9 + 1.5e3) == 8e9 + 1.5e3
 
@@ -241,22 +264,21 @@ def test_settled_points_of_a_synthetic_run(finals):
     segments, stop = run_segments(0.6, finals, taus)
     points = fit.settled_points(synthetic_edges(segments, stop, alternate=0.002), 0.6)
     assert [v for v, _ in points] == pytest.approx([0.6, 0.35, 0.85])
-    # vmid keeps what is left of the start, under 0.01%; the steps are extrapolated
-    assert points[0][1] == pytest.approx(finals[0], rel=1e-4)
+    assert points[0][1] == pytest.approx(finals[0], rel=2e-5)
     assert points[1][1] == pytest.approx(finals[1], rel=2e-5)
     assert points[2][1] == pytest.approx(finals[2], rel=2e-5)
 
 
-@pytest.mark.parametrize("offset, tau, settled", [(12e6, 5 * NS, True), (40e6, 15 * NS, False),
-                                                  (-40e6, 15 * NS, False)])
+@pytest.mark.parametrize("offset, tau, settled", [(12e6, 5 * NS, True), (-40e6, 8 * NS, True),
+                                                  (40e6, 60 * NS, False), (-40e6, 60 * NS, False)])
 def test_settled_points_judge_the_start(offset, tau, settled):
     print(f"judging a start {offset / 1e6:+.0f} MHz off that settles with {tau / NS:.0f} ns")
     segments, stop = run_segments(0.6, (7.9925e9, 7.9181e9, 8.0697e9), (8 * NS, 5 * NS), start_tau=tau)
     edges = synthetic_edges(segments, stop, start_offset=offset)
     if settled:
-        assert fit.settled_points(edges, 0.6)[0][1] == pytest.approx(7.9925e9, rel=1e-4)
+        assert fit.settled_points(edges, 0.6)[0][1] == pytest.approx(7.9925e9, rel=2e-5)
     else:
-        with pytest.raises(ValueError, match="has not settled"):
+        with pytest.raises(ValueError, match="at vmid \\+0.00 V: windows .* are not settling"):
             fit.settled_points(edges, 0.6)
 
 
@@ -269,10 +291,12 @@ def test_settled_points_refuse_a_step_that_does_not_settle():
 
 def test_settle_schedule_steps_and_windows():
     steps, windows, stop = fit.settle_schedule(0.6)
-    assert [time for time, _ in steps] == pytest.approx([0.0, fit.SETTLE_START, fit.SETTLE_START + 10.3 * NS])
+    assert [time for time, _ in steps] == pytest.approx([0.0, fit.SETTLE_START + 0.3 * NS,
+                                                         fit.SETTLE_START + 10.6 * NS])
     assert [volts for _, volts in steps] == pytest.approx([0.6, 0.35, 0.85])
+    assert len(windows[0]) == 5 and windows[0][0][0] == pytest.approx(fit.SETTLE_START - 12.5 * NS)
     assert windows[0][-1][1] == pytest.approx(fit.SETTLE_START)
-    assert windows[1][0][0] == pytest.approx(fit.SETTLE_START + fit.SETTLE_GAP)
+    assert windows[1][0][0] == pytest.approx(steps[1][0] + fit.SETTLE_GAP)
     assert windows[2][-1][1] == pytest.approx(stop - fit.SETTLE_TAIL)
 
 
