@@ -57,9 +57,8 @@ MONITOR_STEP = 0.002
 # Divider runs: free-running, then a chirp from outside its range in toward free
 FREE_STOP = 6e-9
 FREE_WINDOW = 3e-9
-# The widest capture range at typ reaches 16% below free-running; the rate sets the edge's error
-CHIRP_SPAN = 0.25
-CHIRP_STOP = 20e-9
+CHIRP_SPAN = 0.3
+CHIRP_STOP = 24e-9
 CHIRP_STEP = 2.5e-12
 CHIRP_FINAL = 2e-9
 # A divide-by-2 slips by half an output cycle; a phase beyond 0.2 cycle of its final lock is a slip.
