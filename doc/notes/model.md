@@ -2,6 +2,8 @@
 
 model/pll.py is an edge-by-edge time-domain model of the Curlew loop in pure Python (numpy, no simulator). It steps from event to event: reference edges, feedback edges, the end of the PFD's reset pulse, the lock detector's samples and the release. Between events every current is constant, so the filter is solved exactly and the VCO's phase is integrated along the exact vctrl trajectory. It serves three users: the logic bench, which runs curlew_ctrl under cocotb against the `Plant`; the agree bench, which compares the `Loop` with the transistor loop after a 0.5 rad step; and the model bench's bandwidth and peaking rows, from `closed_loop` and `worst_loop`. One corner's loop is a `Parameters` object, written as JSON by benches/fit.py (the Curlew interfaces, section 1); model/plan.py gives the plan's values for the logic bench.
 
+The sections lock_det, monitor and release serve only the `Plant`. They may be absent from the JSON (None in Python), as the fit's loop scope writes them for the agree bench; `Loop` and `closed_loop` run without them, and `Plant` refuses such parameters with a ValueError that names the missing sections. A section that is present is checked as before, and half a section is refused. divider.codes need only cover the codes that the map gives to bands with tuning points.
+
 ## Blocks
 
 | Block | What the model does |
@@ -42,8 +44,8 @@ benches/fit.py measures each block at the corner in its own small deck and write
 | reset_s | the PFD's reset run |
 | lock_det threshold_s | the smaller of the lead and lag thresholds from a bisection over the phase error |
 | monitor low_v, high_v | the monitor's sweep of vctrl |
-| vco bands | the band search's probes at vmid (one point a band), and tuning points on every band the search can keep |
-| divider codes | free-running runs and chirps into each code's range, at the smallest swing of the kept bands |
+| vco bands | on every band the search can keep, a settled run: vmid after the start has settled and vmid - 0.25 and + 0.25 V by extrapolation after each step (these points only); on every other band the search visits, its short probe at vmid alone |
+| divider codes | free-running runs and chirps into the range of each code that a band with points uses, at the smallest swing of the tuned bands |
 | release early_s, late_s | two releases of curlew_analog, as in the standby bench |
 | leakage vctrl_a | the standby leakage run |
 
@@ -51,9 +53,10 @@ benches/fit.py measures each block at the corner in its own small deck and write
 
 | Name | Use |
 |---|---|
-| `Parameters.from_json(text)`, `to_json()`, `from_dict`, `to_dict` | one corner's loop; ValueError for garbled JSON, a missing or unknown key, a non-number, vctrl points that do not rise, or a negative current |
+| `Parameters.from_json(text)`, `to_json()`, `from_dict`, `to_dict` | one corner's loop; ValueError for garbled JSON, a missing or unknown key, a non-number, vctrl points that do not rise, a negative current, or a band with points whose divider code has no range; lock_det, monitor and release may be absent |
+| `parameters.missing_sections()` | the absent optional sections, by their JSON names |
 | `Loop(parameters, band, reference_hz, vctrl_v, c1_v=None, phase_s=0.0)` | the locked loop; `advance(reference_edge_s)` returns vctrl at that edge just before the PFD acts, `shift_reference(seconds)` moves every later edge (positive is later) |
-| `Plant(parameters, reference_hz, seed=1)` | the analog side as curlew_ctrl sees it; `step(pins)` returns one reference period's events; disturbances bank_scale, vco_held_pct, vctrl_forced, divider_free, fb_stopped, release_phase; seed picks the starting release_phase |
+| `Plant(parameters, reference_hz, seed=1)` | the analog side as curlew_ctrl sees it; ValueError when lock_det, monitor or release is absent; `step(pins)` returns one reference period's events; disturbances bank_scale, vco_held_pct, vctrl_forced, divider_free, fb_stopped, release_phase; seed picks the starting release_phase |
 | `closed_loop(parameters, band, reference_hz)` | vctrl_v, kvco_hz_per_v, icp_a, bandwidth_hz, peaking_db at the lock point; ValueError when the band can't reach the target |
 | `kept_bands(parameters, reference_hz)` | every band the search can keep with a count one off either way, as benches/vcodiv.py's search_outcomes; refuses a bank that falls with code |
 | `worst_loop(parameters, reference_list=None)` | smallest and largest bandwidth and largest peaking over 240 to 250 MHz (1 MHz steps and both ends) and every band kept at each, with where each lies |
@@ -75,6 +78,6 @@ All from the model on the plan values, `.venv/bin/python -m pytest -q -s model/t
 | Plant, locked | 28 to 37 us a reference cycle (three runs) | well under 200 us |
 | Plant slipping (VCO held 1% off), Plant held at vmid, Loop | 36, 32 and 35 us a reference cycle (5000 cycles each, a scratch script on commit 76c6002) | |
 
-The 55 cases of model/tests/test_pll.py take under half a second. They check the type-2 loop (C2 = 0) against its closed form at damping 1.26 and 0.70 within 1%, the plan loop against the budget, the halved filter resistor (2.35 to 2.39 MHz, 2.63 dB) leaving the window, the search against hand-worked tables and against benches/vcodiv.py's search over 240 to 250 MHz in 50 kHz steps, slips at plus and minus 1% and with the ILFD free, the 0.5 rad step both ways, the release at two phases, the lock detector at a lead and a lag either side of its threshold, the pump trim, standby with hold open at two leakages and with hold closed, and refusals of garbled and incomplete parameters (tests/cases/parameters_garbled.json, tests/cases/parameters_missing_filter.json).
+The 63 cases of model/tests/test_pll.py take under a second. They check the type-2 loop (C2 = 0) against its closed form at damping 1.26 and 0.70 within 1%, the plan loop against the budget, the halved filter resistor (2.35 to 2.39 MHz, 2.63 dB) leaving the window, the search against hand-worked tables and against benches/vcodiv.py's search over 240 to 250 MHz in 50 kHz steps, slips at plus and minus 1% and with the ILFD free, the 0.5 rad step both ways, the release at two phases, the lock detector at a lead and a lag either side of its threshold, the pump trim, standby with hold open at two leakages and with hold closed, refusals of garbled and incomplete parameters (tests/cases/parameters_garbled.json, tests/cases/parameters_missing_filter.json), and parameters without lock_det, monitor and release: they read, round-trip, run the Loop and the linear loop as the full set does, keep every check of the sections present, and the Plant refuses them.
 
 No fitted corner has been run through the model yet; those figures wait for benches/fit.py.
