@@ -1008,8 +1008,10 @@ def measure(bench, figures=None, scope="plant"):
     values = {
         "source": f"benches/fit.py, scope {scope}, on the schematics, corner {corner}: pump, PFD"
                   f"{', lock_det, monitor' if plant else ''} and filter in their own decks; VCO tables of "
-                  f"the tuned bands {bands} hold only settled points, one run a band (vmid after the start "
-                  f"has settled, vmid +- {SETTLE_OFFSETS[0]} V by Aitken's extrapolation after each step)"
+                  f"the tuned bands {bands} hold only settled points, one run a band (vmid extrapolated from "
+                  f"five windows after the start's swing has built up, then "
+                  f"{', '.join(f'vmid {o:+.2f} V' for o in SETTLE_OFFSETS)} each extrapolated from three "
+                  f"windows after its step)"
                   f"{'; other bands the band search visits hold its short vmid probe alone' if plant else ''}; "
                   f"divider codes {needed} from chirps at the smallest tuned swing"
                   f"{'; release from two releases of curlew_analog' if plant else ''}",
