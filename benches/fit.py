@@ -68,10 +68,10 @@ SLIP_LIMIT = 0.2
 # The varactor gates are AC-coupled to the tank and biased through about 30 kOhm, so after the
 # start the frequency creeps down as that bias relaxes: 0.16% from the loop bench's probe window
 # to settled at typ, with a time constant near 5 ns at typ and fast and 8 ns at slow, where
-# waiting it out to 0.01% would take 35 ns. So the run waits 7.5 ns, until the swing has built
-# up and one exponential is left, and extrapolates vmid from five windows after that.
-SETTLE_START = 20e-9
-START_WINDOWS = 5
+# waiting it out to 0.01% would take 35 ns. So the run waits 5 ns, until the swing has built
+# up and one exponential is left, and extrapolates vmid from the four windows after that.
+SETTLE_START = 15e-9
+START_WINDOWS = 4
 SETTLE_WINDOW = 2.5e-9
 # After a step a faster part dies first; windows from 2.5 ns on follow one exponential
 SETTLE_GAP = 2.5e-9
@@ -545,7 +545,7 @@ def settled_value(*windows, floor=SETTLE_FLOOR, limit=SETTLE_RATIO):
 def settle_schedule(vmid, offsets=SETTLE_OFFSETS, start=SETTLE_START, window=SETTLE_WINDOW, gap=SETTLE_GAP):
     """(vctrl steps [(time, volts)], windows {point: [(start, stop)]}, stop) of one band's run.
 
-    vmid is read in five windows closing the wait, each later point in three windows after its
+    vmid is read in four windows closing the wait, each later point in three windows after its
     step; each point's last window ends SETTLE_TAIL before the next step.
     """
     steps = [(0.0, vmid)]
@@ -1009,7 +1009,7 @@ def measure(bench, figures=None, scope="plant"):
         "source": f"benches/fit.py, scope {scope}, on the schematics, corner {corner}: pump, PFD"
                   f"{', lock_det, monitor' if plant else ''} and filter in their own decks; VCO tables of "
                   f"the tuned bands {bands} hold only settled points, one run a band (vmid extrapolated from "
-                  f"five windows after the start's swing has built up, then "
+                  f"four windows after the start's swing has built up, then "
                   f"{', '.join(f'vmid {o:+.2f} V' for o in SETTLE_OFFSETS)} each extrapolated from three "
                   f"windows after its step)"
                   f"{'; other bands the band search visits hold its short vmid probe alone' if plant else ''}; "

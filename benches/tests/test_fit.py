@@ -294,7 +294,7 @@ def test_settle_schedule_steps_and_windows():
     assert [time for time, _ in steps] == pytest.approx([0.0, fit.SETTLE_START + 0.3 * NS,
                                                          fit.SETTLE_START + 10.6 * NS])
     assert [volts for _, volts in steps] == pytest.approx([0.6, 0.35, 0.85])
-    assert len(windows[0]) == 5 and windows[0][0][0] == pytest.approx(fit.SETTLE_START - 12.5 * NS)
+    assert len(windows[0]) == 4 and windows[0][0][0] == pytest.approx(5 * NS)
     assert windows[0][-1][1] == pytest.approx(fit.SETTLE_START)
     assert windows[1][0][0] == pytest.approx(steps[1][0] + fit.SETTLE_GAP)
     assert windows[2][-1][1] == pytest.approx(stop - fit.SETTLE_TAIL)
