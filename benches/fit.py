@@ -19,6 +19,7 @@ import loop  # noqa: E402
 import standby_exit  # noqa: E402
 import vcodiv  # noqa: E402
 from model import measure as traces  # noqa: E402
+from model import pll  # noqa: E402
 from model.bands import DIVIDER_BAND  # noqa: E402
 
 OPTIONS = loop.OPTIONS
@@ -66,10 +67,10 @@ SLIP_LIMIT = 0.2
 
 # Settled tuning: one run a kept band
 # The varactor gates are AC-coupled to the tank and biased through about 30 kOhm, so after the
-# start the frequency creeps down as that bias relaxes: 0.16% from the loop bench's probe window
+# start the frequency creeps down as that bias relaxes: 0.15% from the loop bench's probe window
 # to settled at typ, with a time constant near 5 ns at typ and fast and 8 ns at slow, where
-# waiting it out to 0.01% would take 35 ns. So the run waits 5 ns, until the swing has built
-# up and one exponential is left, and extrapolates vmid from the four windows after that.
+# waiting it out to 0.01% would take 27 ns or more. So the run waits 5 ns, until the swing has
+# built up and one exponential is left, and extrapolates vmid from the four windows after that.
 SETTLE_START = 15e-9
 START_WINDOWS = 4
 SETTLE_WINDOW = 2.5e-9
@@ -466,9 +467,13 @@ def search_references(low=REFERENCE_LOW, high=REFERENCE_HIGH, step=REFERENCE_STE
     return [low + k * step for k in range(count + 1)]
 
 
-def search_bands(bench, references):
-    """Bands kept over the references, every band a search visits probed at vmid once, a round a deck."""
-    rounds = 0
+def search_bands(bench, references, settled=None):
+    """Bands kept over the references, every band a search visits probed at vmid once, a round a deck.
+
+    settled, when given, holds the frequency at vmid of the bands already tuned, which the search
+    reads in place of their probes.
+    """
+    settled = settled or {}
     while True:
         asked = set()
 
@@ -477,6 +482,8 @@ def search_bands(bench, references):
                 return 16
 
             def __getitem__(self, code):
+                if code in settled:
+                    return settled[code]
                 if code not in bench.at_vmid:
                     asked.add(code)
                     return 8.0e9
@@ -486,9 +493,31 @@ def search_bands(bench, references):
         if not asked:
             return kept
         codes = sorted(asked)
+        rounds = getattr(bench, "probe_rounds", 0)
+        bench.probe_rounds = rounds + 1
         hertz = bench.frequencies(f"vmid{rounds}", [(code, bench.vmid) for code in codes])
         bench.at_vmid.update(zip(codes, hertz))
-        rounds += 1
+
+
+def search_and_tune(bench, references, vmid):
+    """(kept bands, tuned tables, smallest swing) once the search on the tuned bands' settled points
+    keeps no band that is not tuned.
+
+    The search first runs on the short probes, which read high; on the settled points it may
+    visit or keep other bands, so it runs again until it settles. It reads each tuned band as the
+    model does, through its tuning curve at the measured vmid.
+    """
+    tables, swings = {}, []
+    while True:
+        settled = {b: pll.Tuning(v, h, b).frequency(vmid) for b, (v, h) in tables.items()}
+        kept = search_bands(bench, references, settled)
+        new = sorted(set(kept) - set(tables))
+        if not new:
+            return sorted(kept), tables, min(swings)
+        log(f"bands {new} kept, tuning them")
+        found, swing = measure_tuning(bench, new)
+        tables.update(found)
+        swings.append(swing)
 
 
 def settled_value(*windows, floor=SETTLE_FLOOR, limit=SETTLE_RATIO):
@@ -982,12 +1011,13 @@ def measure(bench, figures=None, scope="plant"):
 
     # Search the bands as the logic does, then tune every kept band
     if plant:
-        bands = sorted(search_bands(bench, search_references()))
+        kept, tables, (swing, middle) = search_and_tune(bench, search_references(), vmid)
     band = bench.kept_band()
     if not plant:
-        bands = [band]
-    log(f"bands probed at vmid {sorted(bench.at_vmid)}, tuned {bands}")
-    tables, (swing, middle) = measure_tuning(bench, bands)
+        tables, (swing, middle) = measure_tuning(bench, [band])
+        kept = [band]
+    bands = sorted(tables)
+    log(f"bands probed at vmid {sorted(bench.at_vmid)}, kept {kept}, tuned {bands}")
     vco = {str(b): {"vctrl_v": [bench.vmid], "hz": [f]} for b, f in bench.at_vmid.items()} if plant else {}
     for tuned, (volts, hertz) in tables.items():
         vco[str(tuned)] = {"vctrl_v": volts, "hz": hertz}
@@ -1051,7 +1081,8 @@ def measure(bench, figures=None, scope="plant"):
         })
     figures.update({
         "bands_probed": len(bench.at_vmid),
-        "bands_kept": len(bands),
+        "bands_kept": len(kept),
+        "bands_tuned": len(bands),
         "band_250": band,
         "vctrl_preset_v": vctrl,
         "swing_min_v": swing,

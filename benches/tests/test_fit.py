@@ -392,3 +392,48 @@ def test_json_refuses_uneven_pump_lists():
     values["pump"]["down_a"] = values["pump"]["down_a"][:2]
     with pytest.raises(ValueError):
         fit.parameters_json(values)
+
+
+# Search on settled points
+
+class FakeBench:
+    """Probes that read 0.15% above the settled bank, as the loop bench's probe does at typ."""
+
+    vmid = 0.6
+
+    def __init__(self, settled):
+        self.settled = settled
+        self.at_vmid = {}
+        self.probed = []
+
+    def frequencies(self, name, settings):
+        self.probed.append(name)
+        return [self.settled(band) * 1.0015 for band, _ in settings]
+
+
+def test_search_runs_again_on_the_settled_points(monkeypatch):
+    print("searching on short probes, then again on settled points")
+
+    # Put band 12 30 MHz slower than at typ, so that band 13 is kept only on settled points
+    def settled(band):
+        return 7.96264e9 + (band - 12) * 77e6
+
+    tuned = []
+
+    def tune(bench, bands):
+        tuned.append(list(bands))
+        tables = {b: ([0.35, 0.6, 0.85], [settled(b) - 19e6, settled(b), settled(b) + 19e6]) for b in bands}
+        return tables, (0.26 - 0.001 * len(tuned), 1.1)
+
+    monkeypatch.setattr(fit, "measure_tuning", tune)
+    bench = FakeBench(settled)
+    references = fit.search_references()
+    kept, tables, swing = fit.search_and_tune(bench, references, 0.6)
+
+    # Take the probes' kept bands first, then what the settled points add
+    probes = fit.vcodiv.kept_bands([settled(b) * 1.0015 for b in range(16)], references)
+    final = fit.vcodiv.kept_bands([settled(b) for b in range(16)], references)
+    assert tuned[0] == sorted(probes)
+    assert kept == sorted(final) and set(final) - set(probes) == {13}
+    assert tuned[1] == [13] and sorted(tables) == kept and len(tuned) == 2
+    assert swing == (0.258, 1.1)
