@@ -1,28 +1,72 @@
 # Block fit
 
-The edge-by-edge loop model takes its physics from one JSON object of parameters a corner, in the form of the model's `Parameters`. benches/fit.py measures every block at the corner that signoff sets, each in its own small deck through $SIGNOFF_HEADER and $SIGNOFF_NETLIST and always on the transistor schematics, fits the parameters and writes them to `parameters.json` in $SIGNOFF_DIR. `measure(bench)` returns the same JSON text to any bench built on the loop bench's `Bench`, so the model and agree benches can call it. Run it alone as bench `fit` of benches/model.toml:
+The edge-by-edge loop model takes its physics from one JSON object of parameters a corner, in the form of the model's `Parameters`. benches/fit.py measures the blocks at the corner that signoff sets, each in its own small deck through $SIGNOFF_HEADER and $SIGNOFF_NETLIST and always on the transistor schematics, fits the parameters and writes them to `parameters.json` in $SIGNOFF_DIR. `measure(bench, figures=None, scope="plant")` returns the same JSON text to any bench built on the loop bench's `Bench`, so the model and agree benches can call it. Run it as bench `fit` (scope plant) or `fit_loop` (scope loop) of benches/model.toml:
 
 `signoff sim benches/model.toml fit --corner typ --samples 0 --out build/runs/fit_typ`
 
-The bench fails (exit 1) on a failed simulation, a missing or garbled printed reading, a filter fit that misses the impedance by more than 5%, a threshold outside its search range, a divider that is locked at the start of its chirp or not locked at its end, a tuning curve that does not rise, or any failure of the standby exit bench's release checks.
+`signoff sim benches/model.toml fit_loop --corner typ --samples 0 --out build/runs/fit_loop_typ`
+
+The bench fails (exit 1) on a failed simulation, a missing or garbled printed reading, a filter fit that misses the impedance by more than 5%, a threshold outside its search range, a divider that is locked at the start of its chirp or not locked at its end, a tuning point whose windows do not form one settling exponential, a tuning curve that does not rise, or any failure of the standby exit bench's release checks.
+
+## Scopes
+
+| Scope | Measures | Leaves out | For |
+|---|---|---|---|
+| plant | everything below | nothing | the logic bench's `Plant` and the model bench |
+| loop | filter and vmid, pump, PFD reset, the band that the loop bench's search keeps at 250 MHz (its own vmid probes, four or five), that band's settled tuning, its divider code, leakage | lock_det, monitor, release, the other bands and codes | the agree bench's `Loop`, within 120 CPU seconds |
+
+The loop scope's JSON has no lock_det, monitor or release section; the model reads it, runs `Loop` and `closed_loop` on it, and its `Plant` refuses it. In both scopes divider.codes covers only the codes that the map gives to bands with tuning points.
 
 ## Measurements
 
 | Block | Deck | What it reads | Parameter |
 |---|---|---|---|
 | loop_filter | AC sweep, 1 kHz to 10 GHz, 10 points a decade, hold open; operating point of a second filter with hold closed | R, C1 and C2 by a Gauss-Newton fit of R + C1 in series with C2 across, on the relative error; the held node's voltage | filter, vmid_v |
-| cp | operating points at icp_trim = 4 with up (or dn) held on, vctrl through 10 Ohm from vmid - 0.35 to vmid + 0.35 V in 50 mV steps, as benches/pump_iv.sp | current into vctrl with up on, out of it with dn on | pump |
-| pfd | 10.5 ns transient at 250 MHz with no offset, loaded by lock_det and the pump, as benches/pfd.sp; the second edge pair after the reset is released | mean width of the upb and dn pulses | reset_s |
+| cp | operating points at icp_trim = 4 with up (or dn) held on, vctrl through 10 Ohm from vmid - 0.35 to vmid + 0.35 V in 50 mV steps | current into vctrl with up on, out of it with dn on | pump |
+| pfd | 10.5 ns transient at 250 MHz with no offset, loaded by lock_det and the pump; the second edge pair after the reset is released | mean width of the upb and dn pulses | reset_s |
 | lock_det | six trials of 5.3 ns, one edge pair each, a lead copy and a lag copy of pfd and lock_det in each, bisected together over 0.25 to 1.85 ns | phase error where phase_ok falls, to 25 ps; the smaller of lead and lag | lock_det |
 | vctrl_mon | DC sweeps of vctrl up (hi) and down (lo) | vctrl where hi rises and where lo rises | monitor |
-| VCO | the loop bench's vmid probes of curlew_clock for every band that the logic's search visits at 240 to 250 MHz in 1 MHz steps with one-count errors (vcodiv's search_outcomes), a round of the search a deck; then the loop bench's probes at vmid - 0.3, - 0.15, + 0.15 and + 0.3 V on every band that can be kept | frequency over 40 cycles; tank swing and common mode over the last 3 ns | vco |
-| ilfd_core | each div_band driven as the VCO drives it (vcodiv's source and tank resistance) at the smallest swing and its common mode over all tuning runs: a 6 ns free-running run, then two 24 ns chirps from 30% outside the free-running frequency in to it | free-running frequency; the input frequency at the end of the last slip, from each output edge's phase against the chirp's | divider |
-| release | 23.1 ns of curlew_analog on the band that the loop bench's search keeps at 250 MHz, vctrl preset for 8 GHz, started with the loop bench's tank kick; releases on the reference edges at 17 ns and, after div_rst is high for a quarter period and the reference has moved 125 ps (half a div_clk period), at 21.125 ns | first feedback edge minus the PFD's reference edge and the div_clk wait of each release, bounded over the VCO phase by the standby exit bench's offset_bounds | release |
-| leakage | operating point of curlew_analog in standby (div_rst high, en_cp high, hold low, en_vco, en_div and en_out low), vctrl forced to the preset | current the source takes from vctrl | leakage |
+| VCO search | the loop bench's vmid probe of curlew_clock (40 cycles from the 16th rise of an 8.5 ns start) for every band that the logic's search visits at 240 to 250 MHz in 1 MHz steps with one-count errors, a round of the search a deck | frequency over 40 cycles | vco, one point a band |
+| VCO tuning | one 35.9 ns run of curlew_clock for every band the search can keep, described below | vmid, vmid - 0.25 V and vmid + 0.25 V, settled; the tank swing and common mode in each point's last window | vco, three points a kept band |
+| ilfd_core | each div_band that a band with points uses, driven as the VCO drives it at the smallest tuned swing and its common mode: a 6 ns free-running run, then two 24 ns chirps from 30% outside the free-running frequency in to it | free-running frequency; the input frequency at the end of the last slip | divider |
+| release | 23.1 ns of curlew_analog on the band kept at 250 MHz, vctrl preset for 8 GHz from its settled points; releases at 17 ns and, half a div_clk period later, at 21.125 ns | first feedback edge minus the PFD's reference edge and the div_clk wait of each release, bounded over the VCO phase by the standby exit bench's offset_bounds | release |
+| leakage | operating point of curlew_analog in standby, vctrl forced to the preset | current the source takes from vctrl | leakage |
 
-The divider's edges are capture edges: the chirp moves 30% of the free-running frequency in 24 ns, and a divider near its edge slips slowly, so the last slip comes up to about one slip's time before the true edge. The synthetic chirp in the tests puts that error within 1%. They are not the vcodiv bench's fixed-frequency edges, which cost a 24 ns run a trial; the two have not yet been compared. All four codes are measured, none scaled.
+In the probes and the tuning runs div16 is held in reset. It then switches nothing, which saves a fifth to a third of each run; over 25 ns of band 12 at typ the frequency moved by under 2 ppm.
 
-The VCO table of a kept band holds its vmid probe and its four tuning points; a band that the search only visits holds its vmid probe alone. A cycle-by-cycle read of a slow vctrl ramp was not taken: the varactor gates are AC-coupled to the tank and biased through about 30 kOhm against some 0.12 pF, a 4 ns lag, so a ramp fast enough to save time would read vctrl tens of millivolts late.
+## Settled tuning
+
+The loop bench's probe reads a VCO that has not settled. The varactor gates are AC-coupled to the tank and biased through about 30 kOhm, so after the start, and after every vctrl step, the frequency creeps as that bias relaxes. You see it in 90 ns scratch runs of band 12 (start at vmid, step to vmid + 0.25 V at 30 ns and to vmid - 0.25 V at 60 ns, 2.5 ns windows, on commit 129fd10 and its working tree):
+
+| Corner | Ratio of successive window differences after the start (time constant) | Left in the 20 to 22.5 ns window, against the fitted exponential |
+|---|---|---|
+| typ | 0.63 (5.4 ns) | 59 ppm |
+| slow | 0.72 (7.6 ns) | 179 ppm |
+| fast | 0.61 (5.1 ns) | 36 ppm |
+
+Waiting the start out to 0.01% would take 27 ns at slow on band 12, and longer on band 11, whose window differences at 20 ns were still 100 to 136 ppm. So each kept band runs once, like this:
+
+| Time (ns) | vctrl | Read |
+|---|---|---|
+| 0 | vmid, tank kicked by 40 mV | |
+| 5 to 15 | vmid | four 2.5 ns windows, fitted with one exponential: vmid |
+| 15.3 | vmid - 0.25 V | three 2.5 ns windows from 2.5 ns after the step, by Aitken's extrapolation |
+| 25.6 | vmid + 0.25 V | the same |
+| 35.9 | | end |
+
+The first 5 ns hold the swing's build-up, which is not one exponential; from 5 ns on the ratio stays within 0.6 to 0.76 at every corner. After a step a faster part dies in the first 2 ns: windows from 1.5 ns after a 0.5 V step read up to 400 ppm off, from 2.5 ns on within 60 ppm of the window 27 ns after it at every corner. Windows of 2 ns scattered by up to 300 ppm, so the windows stay 2.5 ns. Each window's frequency comes from the phase between every other rising tank edge, which cancels the ILFD's pull that alternates from one VCO cycle to the next, and each point's last window ends 0.3 ns before the next step. A point is refused when its ratio lies outside 0 to 0.9, or when the fitted exponential misses its windows by more than a fifth of their largest difference.
+
+A kept band's table holds these three points only; the search's short probe is not among them, and the parameters' source text says so. A band that the search only visits keeps its short probe alone. The search first decides on the short probes, which read about 0.15% high; on the settled points the model's search may visit or keep other bands (at typ it asked for band 14, which had no point). So after tuning, the search runs again with each tuned band read as the model reads it, through its tuning curve at the measured vmid, probes any new band it visits and tunes any new band it keeps, until it keeps no untuned band. A band tuned once stays tuned, so the band kept at 250 MHz on the short probes, which the release and the loop bench use, is always among them.
+
+Against long single-point runs of band 12 at typ (60 ns at one vctrl, div16 held in reset, scratch runs on commit 129fd10), from `signoff sim benches/model.toml fit --corner typ` on commit 425d16f:
+
+| vctrl (V) | Settled point (GHz) | Long run, lowest window (GHz) | Long run, 55 to 57.5 ns (GHz) | Difference from the long run's range | Short probe (GHz) |
+|---|---|---|---|---|---|
+| 0.35 | 7.91814 | 7.91803 | 7.91811 | +4 ppm | |
+| 0.6 | 7.99264 | 7.99258 | 7.99273 | within | 8.00495 |
+| 0.85 | 8.06916 | 8.06920 | 8.06984 | -5 ppm | |
+
+All three agree within 0.02%. The long runs show a second, slower part that the start leaves: after their lowest window (15 to 32 ns) they rise again, by 10 ppm at vmid - 0.25 V, 19 ppm at vmid and 79 ppm at vmid + 0.25 V by 57.5 ns, and have not stopped. A point that the schedule reads earlier or later moves with it: the same band read with the first step at 20.3 ns in place of 15.3 ns (commit 1ad23f4) gave 8.06975 GHz at vmid + 0.25 V, 73 ppm higher. The tests put the reading of a synthetic run (a start 12 MHz off settling with 5 ns, a step down with 8 ns and up with 5 ns, cycles alternating by 0.2%) within 20 ppm of each point.
 
 ## Printed figures
 
@@ -30,44 +74,49 @@ The VCO table of a kept band holds its vmid probe and its four tuning points; a 
 |---|---|
 | vmid_v, reset_ps, icp_up_ua, icp_down_ua | hold voltage, PFD reset pulse, pump currents at the sweep point nearest vmid |
 | resistor_kohm, c1_pf, c2_pf | the filter fit |
-| threshold_ps, lead_ps, lag_ps | lock_det: the smaller threshold, and each side |
-| monitor_low_v, monitor_high_v | vctrl where lo and hi change |
-| bands_probed, bands_kept, band_250, vctrl_preset_v, swing_min_v | the search's cost and result, the release band and its preset, the divider's drive |
-| vco_vmid_ghz_bN, kvco_mhz_per_v_bN | each kept band at vmid and its slope there |
-| divider_low_ghz_dN, divider_high_ghz_dN, divider_free_ghz_dN | each div_band's lock edges and free-running frequency, in VCO frequency |
-| release_early_ps, release_late_ps | the release bounds |
+| threshold_ps, lead_ps, lag_ps | lock_det: the smaller threshold, and each side (plant scope) |
+| monitor_low_v, monitor_high_v | vctrl where lo and hi change (plant scope) |
+| bands_probed, bands_kept, bands_tuned, band_250, vctrl_preset_v, swing_min_v | the probes' count, the bands kept on the final search and those tuned on any, the release band and its preset, the divider's drive |
+| vco_vmid_ghz_bN, probe_vmid_ghz_bN, kvco_mhz_per_v_bN | each tuned band's settled vmid, its short probe, and its slope at vmid (the secant over vmid +- 0.25 V) |
+| divider_low_ghz_dN, divider_high_ghz_dN, divider_free_ghz_dN | each measured div_band's lock edges and free-running frequency, in VCO frequency |
+| release_early_ps, release_late_ps | the release bounds (plant scope) |
 | leakage_na | net current into vctrl in standby; negative droops |
 | cpu_s | CPU time of the script and its simulations |
 
 ## Results
 
-From `signoff sim benches/model.toml fit --corner typ --samples 0 --out build/runs/fit_typ`, on the schematics, commit 0ca565c. The slow and fast corners have not been run yet.
+From `signoff sim benches/model.toml fit --corner CORNER --samples 0 --out build/runs/fit_CORNER` and `signoff sim benches/model.toml fit_loop --corner typ --samples 0 --out build/runs/fit_loop_typ`, on the schematics, commit bfe58e1, against the short-probe run at typ on commit 0ca565c. All figures come from the schematics.
 
-| Parameter | typ |
-|---|---|
-| vmid (V) | 0.5974 |
-| PFD reset (ps) | 445.9 |
-| pump up, down at vmid (uA) | 205.03, 204.82 |
-| R (kOhm), C1 (pF), C2 (pF) | 9.995, 33.03, 0.5025 |
-| lock_det lead, lag (ps) | 887.5, 862.5 (threshold 862.5) |
-| monitor lo, hi (V) | 0.3670, 0.8270 |
-| bands probed at vmid, kept | 12 (0 to 2, 4 to 12), 5 (8 to 12) |
-| band at 250 MHz, preset vctrl (V) | 12, 0.5852 |
-| Kvco at vmid, bands 8 to 12 (MHz/V) | 296.5, 304.5, 313.3, 322.1, 331.8 |
-| smallest swing on the kept bands (V peak a side) | 0.258 |
-| div_band 0: low, high, free (GHz) | 7.448, 9.276, 8.279 |
-| div_band 1 | 6.767, 8.848, 8.005 |
-| div_band 2 | 6.715, 8.412, 7.708 |
-| div_band 3 | 6.289, 8.332, 7.484 |
-| release: first edges (ps), div_clk waits (ps) | +17 and +149, 71 and 170 |
-| release bounds over the VCO phase (ps) | -134.9 to +300.9 |
-| standby leakage into vctrl (nA) | +0.286 (vctrl rises) |
-| cpu_s | 373 |
+| Parameter | typ, short probes (0ca565c) | typ | slow | fast | typ, loop scope |
+|---|---|---|---|---|---|
+| vmid (V) | 0.5974 | 0.5974 | SLOW_vmid | 0.6287 | 0.5974 |
+| PFD reset (ps) | 445.9 | 445.9 | SLOW_reset | 323.8 | 445.9 |
+| pump up, down at vmid (uA) | 205.03, 204.82 | 205.03, 204.82 | SLOW_pump | 248.01, 247.58 | 205.03, 204.82 |
+| R (kOhm), C1 (pF), C2 (pF) | 9.995, 33.03, 0.5025 | 9.995, 33.03, 0.5025 | SLOW_filter | 8.918, 29.72, 0.4537 | 9.995, 33.03, 0.5025 |
+| lock_det lead, lag (ps) | 887.5, 862.5 | 887.5, 862.5 | SLOW_lock | 712.5, 712.5 | not measured |
+| monitor lo, hi (V) | 0.3670, 0.8270 | 0.3670, 0.8270 | SLOW_monitor | 0.3860, 0.8650 | not measured |
+| bands probed at vmid | 12 | 14 (0 to 2, 4 to 14) | SLOW_probed | 11 (0 to 2, 4 to 10, 12) | 4 (8, 10 to 12) |
+| bands kept, tuned | 8 to 12 | 8 to 12 | SLOW_kept | 4 to 9 | 12 |
+| band at 250 MHz, preset vctrl (V) | 12, 0.5852 | 12, 0.6243 | SLOW_band | 9, 0.6825 | 12, 0.6243 |
+| that band at vmid: settled, short probe (GHz) | 8.00493 (probe) | 7.99264, 8.00495 | SLOW_vco | 7.98436, 7.99316 | 7.99264, 8.00495 |
+| Kvco of the kept bands at vmid (MHz/V) | 296.5 to 331.8 (short probes, secant over +-0.15 V) | 269.6, 276.8, 285.0, 293.1, 302.1 (settled, secant over +-0.25 V) | SLOW_kvco | 256.1, 262.2, 269.8, 276.1, 285.3, 291.2 | 302.1 |
+| smallest tuned swing (V peak a side) | 0.258 | 0.256 | SLOW_swing | 0.272 | 0.264 |
+| div_band 0: low, high, free (GHz) | 7.448, 9.276, 8.279 | 6.962, 9.298, 8.279 | SLOW_d0 | not needed | not needed |
+| div_band 1 | 6.767, 8.848, 8.005 | 7.141, 8.871, 8.005 | SLOW_d1 | 6.733, 9.278, 8.219 | 6.956, 8.757, 8.005 |
+| div_band 2 | 6.715, 8.412, 7.708 | 6.555, 8.434, 7.708 | SLOW_d2 | 6.501, 8.904, 7.935 | not needed |
+| div_band 3 | 6.289, 8.332, 7.484 | 6.553, 8.355, 7.484 | SLOW_d3 | 6.733, 8.855, 7.721 | not needed |
+| release bounds over the VCO phase (ps) | -134.9 to +300.9 | -136.7 to +237.6 | SLOW_release | -157.1 to +214.8 | not measured |
+| standby leakage into vctrl (nA) | +0.286 | +0.204 | SLOW_leak | +0.470 | +0.204 |
+| cpu_s | 373 | 328 | SLOW_cpu | 333 | 69 |
 
-The run took 373 CPU seconds against the 270 that a corner may have. The parts, from the deck times in its log: vmid probes 81 s (12 bands in three decks), tuning points 136 s (20 runs), divider 64 s, release 65 s, lock_det 15 s, the rest 12 s. Twenty of the 32 VCO runs are tuning points; three points a band in place of four, or shorter probes checked against the loop bench's, would bring it within budget.
+Kvco is lower than the short probes' figure mostly because it is now the secant over 0.5 V of an S-shaped curve rather than over 0.3 V; the settled points themselves lie 0.11 to 0.16% below the probes at vmid. The preset vctrl at typ rose by 39 mV with the settled band 12, and the late release bound fell by 63 ps with it.
 
-The release bounds, -135 to +301 ps, are close to the standby exit bench's -228 to +180 ps at typ (commit d678f37) in width but later by about 100 ps. That bench starts the VCO from rest and waits 24 cycles; this one starts from the loop bench's kicked operating point and releases at 17 ns. The two have not been reconciled.
+The plant scope is over its 300 CPU seconds at typ and fast. The parts at typ, from the deck times in its log: vmid probes 67 s (14 bands in four decks, the fourth from the search on settled points), tuning 99 s (5 runs), divider 66 s (four codes, since the settled search visits bands 13 and 14), release 66 s, lock_det 17 s, the rest 11 s. Against the short-probe run, div16 in reset took a third off each probe and tuning costs 20 s a band in place of 27 s, but the second search round and div_band 0 added 26 s. The probes stay the loop bench's own, since the fit's band at 250 MHz must be the loop bench's. What is left to trim: an earlier first release where ilfd_buf has started (it starts 10 ns after the start at slow), or a narrower lock_det range; neither was tried.
+
+The divider's low capture edges move from run to run by more than their table suggests: div_band 1's low edge read 6.899, 7.141 and 6.956 GHz in three typ runs whose smallest swings were 0.2562, 0.2561 and 0.2638 V, and a 25% chirp at the same rate in place of the 30% one moved div_band 3's by 6% (commit 1ad23f4). The last slip before capture comes at a point that the chirp's phase history decides. The high edges and the free-running frequencies stayed within 2%. These edges have not been compared with the vcodiv bench's fixed-frequency ones.
+
+The release bounds, -137 to +238 ps at typ, lie within 91 ps of the standby exit bench's -228 to +180 ps at typ (commit d678f37) at both ends. That bench starts the VCO from rest and waits 24 cycles; this one starts from the loop bench's kicked operating point and releases at 17 ns. The two have not been reconciled.
 
 ## Tests
 
-benches/tests/test_fit.py holds known-answer tests: the filter fit on synthetic impedances rounded to six digits (the plan values, R halved, unequal capacitors), the frequency of a synthetic sine, lock edges on synthetic chirps on both sides, the lock_det bisection with lead and lag unequal in both orders, the JSON writer against the keys of the model's Parameters, and garbled or missing readings from tests/cases/fit_*.txt, which must fail.
+benches/tests/test_fit.py holds known-answer tests: the filter fit on synthetic impedances rounded to six digits (the plan values, R halved, unequal capacitors), the frequency of a synthetic sine, lock edges on synthetic chirps on both sides, the lock_det bisection with lead and lag unequal in both orders, Aitken's extrapolation of rising and falling exponentials, the fitted exponential over five windows with and without noise, windows that ramp, swing or grow (refused), the window frequency under an alternating pull, synthetic runs stepping down then up and up then down, starts that settle (kept) and that don't (refused, named at vmid), a step that settles with 60 ns (refused), the schedule, the search run again on settled points until it keeps no untuned band (a bank 30 MHz slower than typ, where band 13 is kept only on settled points), the JSON writer against the keys of the model's Parameters in both scopes (the loop scope's JSON reads into Parameters, runs the linear loop and is refused by Plant), and garbled or missing readings from tests/cases/fit_*.txt, which must fail.
