@@ -58,7 +58,7 @@ The first 5 ns hold the swing's build-up, which is not one exponential; from 5 n
 
 A kept band's table holds these three points only; the search's short probe is not among them, and the parameters' source text says so. A band that the search only visits keeps its short probe alone. The search first decides on the short probes, which read about 0.15% high; on the settled points the model's search may visit or keep other bands (at typ it asked for band 14, which had no point). So after tuning, the search runs again with each tuned band read as the model reads it, through its tuning curve at the measured vmid, probes any new band it visits and tunes any new band it keeps, until it keeps no untuned band. A band tuned once stays tuned, so the band kept at 250 MHz on the short probes, which the release and the loop bench use, is always among them.
 
-Against long single-point runs of band 12 at typ (60 ns at one vctrl, div16 held in reset, scratch runs on commit 129fd10), from `signoff sim benches/model.toml fit --corner typ` on commit 425d16f:
+Against long single-point runs of band 12 at typ (60 ns at one vctrl, div16 held in reset, scratch runs on commit 129fd10), from `signoff sim benches/model.toml fit --corner typ` on commit bfe58e1:
 
 | vctrl (V) | Settled point (GHz) | Long run, lowest window (GHz) | Long run, 55 to 57.5 ns (GHz) | Difference from the long run's range | Short probe (GHz) |
 |---|---|---|---|---|---|
@@ -89,29 +89,29 @@ From `signoff sim benches/model.toml fit --corner CORNER --samples 0 --out build
 
 | Parameter | typ, short probes (0ca565c) | typ | slow | fast | typ, loop scope |
 |---|---|---|---|---|---|
-| vmid (V) | 0.5974 | 0.5974 | SLOW_vmid | 0.6287 | 0.5974 |
-| PFD reset (ps) | 445.9 | 445.9 | SLOW_reset | 323.8 | 445.9 |
-| pump up, down at vmid (uA) | 205.03, 204.82 | 205.03, 204.82 | SLOW_pump | 248.01, 247.58 | 205.03, 204.82 |
-| R (kOhm), C1 (pF), C2 (pF) | 9.995, 33.03, 0.5025 | 9.995, 33.03, 0.5025 | SLOW_filter | 8.918, 29.72, 0.4537 | 9.995, 33.03, 0.5025 |
-| lock_det lead, lag (ps) | 887.5, 862.5 | 887.5, 862.5 | SLOW_lock | 712.5, 712.5 | not measured |
-| monitor lo, hi (V) | 0.3670, 0.8270 | 0.3670, 0.8270 | SLOW_monitor | 0.3860, 0.8650 | not measured |
-| bands probed at vmid | 12 | 14 (0 to 2, 4 to 14) | SLOW_probed | 11 (0 to 2, 4 to 10, 12) | 4 (8, 10 to 12) |
-| bands kept, tuned | 8 to 12 | 8 to 12 | SLOW_kept | 4 to 9 | 12 |
-| band at 250 MHz, preset vctrl (V) | 12, 0.5852 | 12, 0.6243 | SLOW_band | 9, 0.6825 | 12, 0.6243 |
-| that band at vmid: settled, short probe (GHz) | 8.00493 (probe) | 7.99264, 8.00495 | SLOW_vco | 7.98436, 7.99316 | 7.99264, 8.00495 |
-| Kvco of the kept bands at vmid (MHz/V) | 296.5 to 331.8 (short probes, secant over +-0.15 V) | 269.6, 276.8, 285.0, 293.1, 302.1 (settled, secant over +-0.25 V) | SLOW_kvco | 256.1, 262.2, 269.8, 276.1, 285.3, 291.2 | 302.1 |
-| smallest tuned swing (V peak a side) | 0.258 | 0.256 | SLOW_swing | 0.272 | 0.264 |
-| div_band 0: low, high, free (GHz) | 7.448, 9.276, 8.279 | 6.962, 9.298, 8.279 | SLOW_d0 | not needed | not needed |
-| div_band 1 | 6.767, 8.848, 8.005 | 7.141, 8.871, 8.005 | SLOW_d1 | 6.733, 9.278, 8.219 | 6.956, 8.757, 8.005 |
-| div_band 2 | 6.715, 8.412, 7.708 | 6.555, 8.434, 7.708 | SLOW_d2 | 6.501, 8.904, 7.935 | not needed |
-| div_band 3 | 6.289, 8.332, 7.484 | 6.553, 8.355, 7.484 | SLOW_d3 | 6.733, 8.855, 7.721 | not needed |
-| release bounds over the VCO phase (ps) | -134.9 to +300.9 | -136.7 to +237.6 | SLOW_release | -157.1 to +214.8 | not measured |
-| standby leakage into vctrl (nA) | +0.286 | +0.204 | SLOW_leak | +0.470 | +0.204 |
-| cpu_s | 373 | 328 | SLOW_cpu | 333 | 69 |
+| vmid (V) | 0.5974 | 0.5974 | 0.5671 | 0.6287 | 0.5974 |
+| PFD reset (ps) | 445.9 | 445.9 | 630.4 | 323.8 | 445.9 |
+| pump up, down at vmid (uA) | 205.03, 204.82 | 205.03, 204.82 | 170.64, 170.50 | 248.01, 247.58 | 205.03, 204.82 |
+| R (kOhm), C1 (pF), C2 (pF) | 9.995, 33.03, 0.5025 | 9.995, 33.03, 0.5025 | 11.22, 36.33, 0.5515 | 8.918, 29.72, 0.4537 | 9.995, 33.03, 0.5025 |
+| lock_det lead, lag (ps) | 887.5, 862.5 | 887.5, 862.5 | 1037.5, 1037.5 | 712.5, 712.5 | not measured |
+| monitor lo, hi (V) | 0.3670, 0.8270 | 0.3670, 0.8270 | 0.3520, 0.7925 | 0.3860, 0.8650 | not measured |
+| bands probed at vmid | 12 | 14 (0 to 2, 4 to 14) | 12 (0 to 2, 4, 8 to 15) | 11 (0 to 2, 4 to 10, 12) | 4 (8, 10 to 12) |
+| bands kept, tuned | 8 to 12 | 8 to 12 | 11 to 15 | 4 to 9 | 12 |
+| band at 250 MHz, preset vctrl (V) | 12, 0.5852 | 12, 0.6243 | 15, 0.4517 | 9, 0.6825 | 12, 0.6243 |
+| that band at vmid: settled, short probe (GHz) | 8.00493 (probe) | 7.99264, 8.00495 | 8.03734, 8.05188 | 7.98436, 7.99316 | 7.99264, 8.00495 |
+| Kvco of the kept bands at vmid (MHz/V) | 296.5 to 331.8 (short probes, secant over +-0.15 V) | 269.6, 276.8, 285.0, 293.1, 302.1 (settled, secant over +-0.25 V) | 272.9, 283.2, 291.6, 300.1, 309.6 | 256.1, 262.2, 269.8, 276.1, 285.3, 291.2 | 302.1 |
+| smallest tuned swing (V peak a side) | 0.258 | 0.256 | 0.221 | 0.272 | 0.264 |
+| div_band 0: low, high, free (GHz) | 7.448, 9.276, 8.279 | 6.962, 9.298, 8.279 | 6.638, 8.770, 8.071 | not needed | not needed |
+| div_band 1 | 6.767, 8.848, 8.005 | 7.141, 8.871, 8.005 | 6.940, 8.467, 7.780 | 6.733, 9.278, 8.219 | 6.956, 8.757, 8.005 |
+| div_band 2 | 6.715, 8.412, 7.708 | 6.555, 8.434, 7.708 | 5.809, 8.041, 7.474 | 6.501, 8.904, 7.935 | not needed |
+| div_band 3 | 6.289, 8.332, 7.484 | 6.553, 8.355, 7.484 | 6.256, 7.843, 7.245 | 6.733, 8.855, 7.721 | not needed |
+| release bounds over the VCO phase (ps) | -134.9 to +300.9 | -136.7 to +237.6 | -156.4 to +282.3 | -157.1 to +214.8 | not measured |
+| standby leakage into vctrl (nA) | +0.286 | +0.204 | +2.103 | +0.470 | +0.204 |
+| cpu_s | 373 | 328 | 306 | 333 | 69 |
 
-Kvco is lower than the short probes' figure mostly because it is now the secant over 0.5 V of an S-shaped curve rather than over 0.3 V; the settled points themselves lie 0.11 to 0.16% below the probes at vmid. The preset vctrl at typ rose by 39 mV with the settled band 12, and the late release bound fell by 63 ps with it.
+Kvco is lower than the short probes' figure mostly because it is now the secant over 0.5 V of an S-shaped curve rather than over 0.3 V; the settled points themselves lie 0.11 to 0.18% below the probes at vmid. The preset vctrl at typ rose by 39 mV with the settled band 12, and the late release bound fell by 63 ps with it.
 
-The plant scope is over its 300 CPU seconds at typ and fast. The parts at typ, from the deck times in its log: vmid probes 67 s (14 bands in four decks, the fourth from the search on settled points), tuning 99 s (5 runs), divider 66 s (four codes, since the settled search visits bands 13 and 14), release 66 s, lock_det 17 s, the rest 11 s. Against the short-probe run, div16 in reset took a third off each probe and tuning costs 20 s a band in place of 27 s, but the second search round and div_band 0 added 26 s. The probes stay the loop bench's own, since the fit's band at 250 MHz must be the loop bench's. What is left to trim: an earlier first release where ilfd_buf has started (it starts 10 ns after the start at slow), or a narrower lock_det range; neither was tried.
+The plant scope is over its 300 CPU seconds at every corner, by 6 to 33 s. The parts at typ, from the deck times in its log: vmid probes 67 s (14 bands in four decks, the last from the search on settled points), tuning 99 s (5 runs), divider 66 s (four codes, since the settled search visits bands 13 and 14), release 66 s, lock_det 17 s, the rest 11 s. Against the short-probe run, div16 in reset took a third off each probe and tuning costs 20 s a band in place of 27 s, but the second search round and div_band 0 added 26 s. The probes stay the loop bench's own, since the fit's band at 250 MHz must be the loop bench's. What is left to trim: an earlier first release where ilfd_buf has started (it starts 10 ns after the start at slow), or a narrower lock_det range; neither was tried.
 
 The divider's low capture edges move from run to run by more than their table suggests: div_band 1's low edge read 6.899, 7.141 and 6.956 GHz in three typ runs whose smallest swings were 0.2562, 0.2561 and 0.2638 V, and a 25% chirp at the same rate in place of the 30% one moved div_band 3's by 6% (commit 1ad23f4). The last slip before capture comes at a point that the chirp's phase history decides. The high edges and the free-running frequencies stayed within 2%. These edges have not been compared with the vcodiv bench's fixed-frequency ones.
 

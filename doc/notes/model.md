@@ -80,4 +80,4 @@ All from the model on the plan values, `.venv/bin/python -m pytest -q -s model/t
 
 The 63 cases of model/tests/test_pll.py take under a second. They check the type-2 loop (C2 = 0) against its closed form at damping 1.26 and 0.70 within 1%, the plan loop against the budget, the halved filter resistor (2.35 to 2.39 MHz, 2.63 dB) leaving the window, the search against hand-worked tables and against benches/vcodiv.py's search over 240 to 250 MHz in 50 kHz steps, slips at plus and minus 1% and with the ILFD free, the 0.5 rad step both ways, the release at two phases, the lock detector at a lead and a lag either side of its threshold, the pump trim, standby with hold open at two leakages and with hold closed, refusals of garbled and incomplete parameters (tests/cases/parameters_garbled.json, tests/cases/parameters_missing_filter.json), and parameters without lock_det, monitor and release: they read, round-trip, run the Loop and the linear loop as the full set does, keep every check of the sections present, and the Plant refuses them.
 
-The fitted parameters of benches/fit.py (commit bfe58e1) were read into `worst_loop` once, by a scratch call on each parameters.json: 3.40 to 3.87 MHz with 1.03 dB of peaking at typ, and 3.36 to 4.61 MHz with 1.25 dB at fast. The model bench has not run them yet.
+The fitted parameters of benches/fit.py (commit bfe58e1) were read into `worst_loop` once, by a scratch call on each parameters.json: 3.40 to 3.87 MHz with 1.03 dB of peaking at typ, 3.14 to 3.75 MHz with 0.92 dB at slow, and 3.36 to 4.61 MHz with 1.25 dB at fast. The model bench has not run them yet.
