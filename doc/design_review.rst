@@ -27,49 +27,56 @@ that is still on signoff/pending.
      - high
      - Lock needs phase_ok from lock_det, the slip monitor on the free-running counts and vctrl inside
        vctrl_mon's window.
-     - lock_det and vctrl_mon cells and their benches; the logic bench with the VCO held 0.3%, 1%, 3% and
-       6% off, vctrl railed and the ILFD out of lock.
-     - cells now, logic later
+     - lock_det and vctrl_mon cells and their benches; the logic bench (tb/logic.py, doc/notes/logic_bench.md)
+       closes curlew_ctrl around the model with the VCO held 0.3%, 1%, 3% and 6% off, vctrl railed low and
+       high and the ILFD out of lock.
+     - now
    * - 2
      - "Keep the nearer of the last two codes" never kept bands 0, 4, 8 or 12 and could leave 1.7 band steps.
      - high
      - The search ends on the bracketing pair k and k + 1, both counted again, and the nearer count wins.
        Both fb_half edges are counted (0.39% a count).
      - benches/tests/test_loop.py runs the loop bench's copy of the search with targets on bands 0, 4, 8,
-       12 and 15, rising and falling banks. The logic bench repeats this on the RTL.
-     - now (bench), later (RTL)
+       12 and 15, rising and falling banks. The logic bench repeats this on the RTL, half a count either
+       side too, at 240, 245 and 250 MHz, and the model bench's search keeps every band the model's
+       kept_bands allows.
+     - now
    * - 3
      - After cal_fail the pump kept running and railed vctrl, and a bank 8% slow ended on band 1,
        which was never judged.
      - high
      - cal_fail is judged on the kept code's own count at both ends; hold stays on and the pump off.
-     - Logic bench with the bank shifted 8% slow and 8% fast.
-     - later
+     - Logic bench with both tanks shifted 8% slow (at 250 MHz) and 8% fast (at 240 MHz).
+     - now
    * - 4
      - A stopped feedback clock hung the count handshake, and standby during the search kept a trial code.
      - high
      - Free-running Gray counters sampled in clk_ctrl; cal_done cleared when standby or en falls during
        the search; fb_half held in reset in standby.
-     - curlew_analog holds fb_half in reset with div16. Logic bench with fb_half stopped and standby at
-       20 points of the search.
-     - later
+     - curlew_analog holds fb_half in reset with div16. Logic bench with fb_half stopped from enable and
+       once locked, standby at 20 points of the search and inside a count window; the Icarus reset test
+       counts outputs left unknown.
+     - now
    * - 5
      - Relock from vmid with a random divider phase took 1.25 to 1.9 us.
      - high
      - In standby the PFD is held in reset, so the pump's currents go to its dump node, and hold stays
        open so C1 keeps vctrl. The dividers and the PFD are released together on a retimed reference
        edge, with the PFD's reference delayed by the release latency (finding 22).
-     - The release flip-flop and delay in curlew_analog and the standby bench; model relock over 16
-       divider phases and both standby paths; a leakage bench of vctrl droop at 125 C.
-     - release now, model later
+     - The release flip-flop and delay in curlew_analog and the standby bench; the model bench's relock
+       over 16 release phases and both standby paths (99 us on C1 with the fitted leakage, and past a
+       1 us standby limit from vmid), from the first-edge bounds that its own release run measures at
+       that corner (doc/notes/model_bench.md).
+     - now
    * - 6
      - The bandwidth window allows only a 1.5 to 1 spread of Kvco, and the first allowance was taken at
        the wrong vctrl.
      - high
      - R 10 kOhm, C1 33 pF, C2 0.5 pF and Icp x R = 2.05 V from the V/R reference; Kvco specified at the
        lock point; distributed-bias varactor.
-     - The vco bench prints Kvco near vmid; the model's bandwidth and peaking rows.
-     - Kvco now, model later
+     - The vco bench prints Kvco near vmid; the model bench's bandwidth and peaking rows, from each kept
+       band's settled tuning; the planted fault filter_resistor (R halved) fails the bandwidth row.
+     - now
    * - 7
      - An 8% ILFD range leaves 0.3% margin on the outer bands of a four-band group.
      - high
@@ -123,8 +130,9 @@ that is still on signoff/pending.
        release latency, so its first comparison pairs the releasing reference edge with the divider's
        first edge (finding 22).
      - The standby bench prints the first edge over every VCO phase at every corner; the loop bench
-       releases the same way in every run. The model's relock will start from the bench's offset.
-     - now (bench), later (model)
+       releases the same way in every run. The model bench's relock starts from the first-edge bounds
+       that its own release run of curlew_analog measures at the corner.
+     - now
    * - 14
      - The lock window (0.19 vdd either side of vmid) leaves no room for temperature drift after a search
        residual of 0.9 band step, so lock can drop on a warm die.
@@ -139,8 +147,10 @@ that is still on signoff/pending.
      - high
      - Report the worst bandwidth and peaking over 240 to 250 MHz references and every band the search
        can keep, with Kvco at the resulting vctrl.
-     - The model bench.
-     - later
+     - The model bench (benches/model_bench.py) prints the narrowest and the widest bandwidth and the
+       largest peaking over references of 240 to 250 MHz in 1 MHz steps and every band that the search
+       can keep there with a count one off, each at the Kvco of the settled tuning at its lock point.
+     - now
    * - 16
      - The fallback gain calibration by two counts at vmid plus and minus 0.15 V can't resolve Kvco in
        the cold-lock time, and hold offers only vmid.
@@ -205,8 +215,10 @@ that is still on signoff/pending.
        (a fixed early release can't: the latency spreads 495 ps over the corners and the free-running
        VCO adds 250 ps). The pump stays enabled through standby with both currents dumped.
      - The standby bench (benches/standby_exit.py) at every corner: the first edge over every VCO
-       phase within 0.5 rad (doc/notes/standby_exit.md). The model's relock row will start from it.
-     - now (bench), later (model)
+       phase within 0.5 rad (doc/notes/standby_exit.md). The model bench's relock starts from the bounds
+       of its own release run, which starts the VCO kicked as the loop bench does and reads about 100 ps
+       later than the standby bench at typ (doc/notes/fit.md); the two starts are not yet reconciled.
+     - now
    * - 23
      - The vco bench feeds its tails from ideal sources and loads the divider clock with 11 fF; ILFD
        ranges were quoted at twice the VCO's smallest swing.
