@@ -508,9 +508,10 @@ module curlew_ctrl (
 
         WAKE: begin
           // Dump the pump's currents before the release
+          // A pump that ran through standby has settled already, so PUMP then lasts one cycle.
           if (timer_q == 8'(START_CYCLES - 1)) begin
             state_d = PUMP;
-            timer_d = '0;
+            timer_d = en_cp_q ? 8'(PUMP_CYCLES - 1) : '0;
             en_cp_d = 1'b1;
             div_rst_d = 1'b1;
           end

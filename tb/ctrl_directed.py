@@ -271,7 +271,7 @@ async def standby_after_lock(design):
         assert level(design.hold) == 0 and level(design.en_cp) == 1
         await cycles(design)
     design._log.info(f"released {released} cycles after the enables")
-    assert released == 25
+    assert released == 14
     assert SETTLE not in seen and COUNT not in seen
     assert level(design.hold) == 0
     assert (level(design.band), level(design.div_band), level(design.icp_trim)) == codes

@@ -33,7 +33,7 @@ You read the state in bits 7:4 of the status register. Lengths are clk_ctrl cycl
 | SETTLE | 3 | 1 | 0 | 0 | 1 | 8 | COUNT |
 | COUNT | 4 | 1 | 0 | 0 | 1 | 128 | SETTLE with the next trial, PUMP, or CAL_FAIL |
 | CAL_FAIL | 5 | 1 | 0 | 0 | 1 | until en toggles or a restart | START |
-| PUMP | 6 | 1 | 1 | 1 | kept | 12 | TRACK: div_rst and hold fall on the same edge |
+| PUMP | 6 | 1 | 1 | 1 | kept | 12, or 1 after a standby with the pump on | TRACK: div_rst and hold fall on the same edge |
 | TRACK | 7 | 1 | 1 | 0 | 0 | while tracking | START after 1 us unlocked with vctrl inside |
 | STANDBY | 8 | 0 | kept | 1 | kept, 1 after the limit | while standby is high | WAKE, START, BIAS or CAL_FAIL |
 | WAKE | 9 | 1 | kept | 1 | kept | 13 | PUMP |
@@ -77,7 +77,7 @@ Standby, in any state but IDLE, drops lock, raises div_rst and turns off en_vco,
 | the bias wait was done | START: the search again |
 | otherwise | BIAS |
 
-A search always starts by clearing cal_done, so standby or en falling during a search leaves cal_done clear and the exit searches. The exit reaches the release 25 cycles (200 ns) after the enables rise: 96 ns more than the 0.1 us that the architecture's relock budget gives the start, since the pump spends 12 cycles with its currents dumped.
+A search always starts by clearing cal_done, so standby or en falling during a search leaves cal_done clear and the exit searches. The exit reaches the release 14 cycles (112 ns) after the enables rise. A pump that stayed on through standby has settled with its currents dumped, so PUMP then lasts one cycle; after a standby taken during the search the exit searches and the pump waits its 12 cycles as usual.
 
 You restart the search by writing 1 to bit 0 of the control register. The restart acts in every state but IDLE, BIAS and STANDBY: it clears cal_done and cal_fail and starts the search from START.
 
@@ -128,7 +128,7 @@ The directed tests drive the RTL with a band table test double (tb/band_table_do
 | standby_inside_a_count | standby in the second count: cal_done clear, the exit searches |
 | standby_at_twenty_points_of_the_search | standby at 20 points of the search: every exit keeps the nearest band |
 | en_falling_in_the_search | everything off as at reset; en rising starts a cold start |
-| standby_after_lock | codes kept, hold low, en_cp high; the exit releases 25 cycles after the enables with no search, and lock returns |
+| standby_after_lock | codes kept, hold low, en_cp high; the exit releases 14 cycles after the enables with no search, and lock returns |
 | standby_limit_closes_hold | a 2 us limit closes hold after 250 cycles; the exit opens it at the release |
 | lock_lost_by_phase_ok | 3 failing cycles in 8 keep lock, 4 drop it; the search restarts 1 us later with vctrl inside |
 | lock_lost_by_slip, slip_monitor_quiet_in_lock | a feedback 1% fast, then 1% slow, with phase_ok high drops lock; an exact one keeps it over 20 slip windows |
