@@ -118,7 +118,7 @@ def main():
         import step_run
         bench = step_run.StepRun()
     else:
-        bench = loop.Bench()
+        bench = fit.Fit()
     folder = bench.folder
 
     # Measure the blocks and fit
