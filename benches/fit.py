@@ -87,6 +87,16 @@ MISFIT = 0.2
 SETTLE_FLOOR = 2e-6
 
 # Sections that the loop scope leaves out
+# Varactor branch: AC run of the clock path at the lock point, fitted up to 300 MHz
+BRANCH_START = 1e5
+BRANCH_STOP = 1e10
+BRANCH_POINTS_PER_DECADE = 20
+BRANCH_FIT_STOP = 3e8
+BRANCH_MISFIT = 0.03
+GATES = ("gp0", "gp1", "gp2", "gn0", "gn1", "gn2")
+# The running VCO and the AC run may differ by this share before the running one is taken
+BRANCH_AGREEMENT = 0.2
+
 OPTIONAL_SECTIONS = {"lock_det": ("threshold_s",), "monitor": ("low_v", "high_v"), "release": ("early_s", "late_s")}
 SCOPES = ("plant", "loop")
 
@@ -499,7 +509,7 @@ def search_bands(bench, references, settled=None):
         bench.at_vmid.update(zip(codes, hertz))
 
 
-def search_and_tune(bench, references, vmid):
+def search_and_tune(bench, references, vmid, running=None):
     """(kept bands, tuned tables, smallest swing) once the search on the tuned bands' settled points
     keeps no band that is not tuned.
 
@@ -515,7 +525,7 @@ def search_and_tune(bench, references, vmid):
         if not new:
             return sorted(kept), tables, min(swings)
         log(f"bands {new} kept, tuning them")
-        found, swing = measure_tuning(bench, new)
+        found, swing = measure_tuning(bench, new, running)
         tables.update(found)
         swings.append(swing)
 
@@ -675,12 +685,13 @@ def tank_run(bench, name, band, steps, stop, step=loop.TRANSISTOR_STEP):
 
 
 
-def measure_tuning(bench, bands):
+def measure_tuning(bench, bands, running=None):
     """Settled tuning points on each band, with the smallest tank swing and its common mode.
 
     Each band runs once: vmid after the start has settled, then every other point read by
     extrapolation from three windows after its step. The table holds these points only; the
-    band search's short vmid probe is not among them.
+    band search's short vmid probe is not among them. running, when given, collects each band's
+    steps' time constants and instant fractions (running_branch) for the varactor branch.
     """
     steps, windows, stop = settle_schedule(bench.vmid)
     tables = {}
@@ -688,6 +699,10 @@ def measure_tuning(bench, bands):
     for band in bands:
         t, positive, negative, edges = tank_run(bench, f"tuning{band}", band, steps, stop)
         points = settled_points(edges, bench.vmid)
+        if running is not None:
+            for index in range(1, len(points)):
+                running.setdefault(band, []).append(running_branch(points[index - 1][1], window_frequencies(edges, windows[index]),
+                                              points[index][1]))
 
         # Take the swing in each point's last window
         for index in windows:
@@ -930,6 +945,188 @@ echo "leakage_a = $&leak"
 """
 
 
+def branch_admittance(hertz, cv, cm, rb):
+    """Admittance of Cv in series with Cm across Rb."""
+    s = 2j * np.pi * np.asarray(hertz, dtype=float)
+    return 1 / (1 / (s * cv) + 1 / (s * cm + 1 / rb))
+
+
+def fit_branch(hertz, admittance, stop=BRANCH_FIT_STOP, limit=BRANCH_MISFIT):
+    """Cv, Cm and Rb of the lumped varactor branch from the admittance at vctrl.
+
+    Y / s = Clow - D s tau / (1 + s tau), with Clow = Cv, D = Cv^2 / (Cv + Cm) and
+    tau = Rb (Cv + Cm): linear in Clow and D for each tau, which a golden section finds.
+    A fit that misses the admittance by more than 3% (rms, relative) fails.
+    """
+    hertz = np.asarray(hertz, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if hertz.shape != admittance.shape or hertz.size < 8:
+        raise ValueError(f"branch admittance: {hertz.size} points, need 8 with as many readings")
+    if not (np.all(np.isfinite(hertz)) and np.all(np.isfinite(admittance))):
+        raise ValueError("branch admittance holds a value that is not a number")
+    keep = hertz <= stop
+    if np.count_nonzero(keep) < 8:
+        raise ValueError(f"branch admittance: fewer than 8 points up to {stop / 1e6:.0f} MHz")
+    hertz, admittance = hertz[keep], admittance[keep]
+    s = 2j * np.pi * hertz
+    ratio = admittance / s
+    weights = 1 / np.abs(ratio)
+
+    def solve(tau):
+        basis = np.stack([np.ones_like(s), -s * tau / (1 + s * tau)], axis=1) * weights[:, None]
+        stacked = np.concatenate([basis.real, basis.imag])
+        target = np.concatenate([(ratio * weights).real, (ratio * weights).imag])
+        coefficients, *_ = np.linalg.lstsq(stacked, target, rcond=None)
+        return float(np.sum((stacked @ coefficients - target) ** 2)), coefficients
+
+    # Find tau by golden section on its logarithm over 1/(2 pi) of the swept span
+    low, high = math.log(1 / (2 * np.pi * hertz[-1])), math.log(1 / (2 * np.pi * hertz[0]))
+    grid = np.linspace(low, high, 60)
+    best = int(np.argmin([solve(math.exp(x))[0] for x in grid]))
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]
+    golden = (math.sqrt(5) - 1) / 2
+    for _ in range(80):
+        a, b = high - golden * (high - low), low + golden * (high - low)
+        if solve(math.exp(a))[0] < solve(math.exp(b))[0]:
+            high = b
+        else:
+            low = a
+    tau = math.exp(0.5 * (low + high))
+    error, (c_low, drop) = solve(tau)
+    if not 0 < drop < c_low:
+        raise ValueError(f"branch admittance: low-frequency {c_low * 1e15:.1f} fF and drop {drop * 1e15:.1f} fF "
+                         "do not form a series branch")
+    misfit = math.sqrt(error / (2 * hertz.size))
+    if misfit > limit:
+        raise ValueError(f"branch fit misses the admittance by {misfit:.1%}")
+    cv = c_low
+    cm = cv * cv / drop - cv
+    return {"cv_f": cv, "cm_f": cm, "rb_ohm": tau / (cv + cm)}
+
+
+def branch_deck(bench, band, vctrl):
+    """AC run of the clock path at vctrl: current into vctrl and the varactor gates' transfer."""
+    codes = bench.codes(band, DIVIDER_BAND[band])
+    gates = " ".join(f"v(xclock.xvco.{g})" for g in GATES)
+    return f"""* Curlew varactor branch at vctrl
+{bench.includes()}
+{OPTIONS}
+vdd vdd 0 {bench.vdd}
+{bench.level_sources(codes)}
+{bench.level_sources({"en": 1})}
+v_vctrl vctrl 0 dc {vctrl:.5f} ac 1
+xbias vdd 0 en nbias pbias ivr_vco ivr_div ivr_cp ivr_out bias_cgm
+xclock vdd 0 en en en vctrl band3 band2 band1 band0 div_band1 div_band0 vdd
++ ivr_vco ivr_div ivr_out clkp clkn fb curlew_clock
+cclkp clkp 0 150f
+cclkn clkn 0 150f
+cfb fb 0 5f
+.control
+set num_threads=1
+set numdgt=12
+ac dec {BRANCH_POINTS_PER_DECADE} {BRANCH_START} {BRANCH_STOP}
+set wr_singlescale
+set wr_vecnames
+wrdata branch.txt i(v_vctrl) {gates}
+.endc
+.end
+"""
+
+
+def read_ac_table(path, count):
+    """Frequency and count complex columns of an AC wrdata table; a garbled table fails."""
+    if not os.path.isfile(path):
+        raise ValueError(f"no AC table at {path}")
+    with open(path) as handle:
+        lines = [line for line in handle if line.strip()]
+    if len(lines) < 3:
+        raise ValueError(f"{path}: {len(lines) - 1} data rows")
+    header = lines[0].split()
+    if header[0].lower() != "frequency" or len(header) != 1 + 2 * count:
+        raise ValueError(f"{path}: header {header[:3]}... is not frequency and {count} complex columns")
+    try:
+        table = np.array([[float(x) for x in line.split()] for line in lines[1:]])
+    except ValueError:
+        raise ValueError(f"{path}: a row is not numbers") from None
+    if table.ndim != 2 or table.shape[1] != 1 + 2 * count or not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: rows are not {1 + 2 * count} finite numbers")
+    return table[:, 0], [table[:, 1 + 2 * k] + 1j * table[:, 2 + 2 * k] for k in range(count)]
+
+
+def window_mean(fraction, tau, start, width):
+    """Mean of 1 - fraction e^(-t / tau) over [start, start + width]: the step response's window."""
+    return 1 - fraction * tau / width * (math.exp(-start / tau) - math.exp(-(start + width) / tau))
+
+
+def running_branch(before, windows, final, gap=SETTLE_GAP, width=SETTLE_WINDOW):
+    """Time constant and instant fraction of a settled tuning step, from its three windows.
+
+    The ratio q of successive window differences gives tau = -width / ln q; the first window's
+    share of the whole move then gives the share that lags, 1 - Cm / (Cv + Cm).
+    """
+    values = [float(v) for v in windows]
+    if len(values) != 3 or not all(math.isfinite(v) for v in values + [before, final]):
+        raise ValueError(f"running step: windows {values} are not three numbers")
+    move = final - before
+    steps = np.diff(values)
+    if move == 0 or steps[0] == 0:
+        raise ValueError("running step: the frequency did not move")
+    ratio = steps[1] / steps[0]
+    if not 0 < ratio < SETTLE_RATIO:
+        raise ValueError(f"running step: windows {values} are not settling (ratio {ratio:.3g})")
+    tau = -width / math.log(ratio)
+    share = (values[0] - before) / move
+    lagging = (1 - share) * width / (tau * (math.exp(-gap / tau) - math.exp(-(gap + width) / tau)))
+    if not 0 < lagging < 1:
+        raise ValueError(f"running step: the first window holds {share:.3f} of the move, no lagging share fits")
+    return tau, 1 - lagging
+
+
+def measure_branch(bench, band, vctrl, running):
+    """The lumped varactor branch from an AC run at vctrl, checked against the running steps.
+
+    running is a list of (tau, instant fraction) from the settled tuning run's steps. Where the
+    AC run's time constant or instant fraction differs from their mean by more than 20%, the
+    running VCO's values set Cm and Rb (Cv stays the AC run's): the AC run sees the operating
+    point at rest, without the tank's swing on the varactor gates.
+    """
+    folder = os.path.join(bench.folder, "branch")
+    os.makedirs(folder, exist_ok=True)
+    bench.simulate("branch", branch_deck(bench, band, vctrl), folder)
+    hertz, columns = read_ac_table(os.path.join(folder, "branch.txt"), 1 + len(GATES))
+
+    # Take the current into vctrl as the admittance; the source's current flows out of vctrl
+    branch = fit_branch(hertz, -columns[0])
+    cv, cm, rb = branch["cv_f"], branch["cm_f"], branch["rb_ohm"]
+    tau = rb * (cv + cm)
+    fraction = cm / (cv + cm)
+
+    # Check the gates' mean transfer at the fit's top against the branch's
+    top = int(np.argmin(np.abs(hertz - BRANCH_FIT_STOP)))
+    gates = float(np.mean([abs(c[top]) for c in columns[1:]]))
+    s = 2j * np.pi * hertz[top]
+    predicted = abs(s * rb * cv / (1 + s * tau))
+    log(f"varactor branch (AC at {vctrl:.4f} V): Cv {cv * 1e15:.1f} fF, Cm {cm * 1e15:.1f} fF, Rb {rb / 1e3:.3f} kOhm, "
+        f"tau {tau * 1e9:.2f} ns, instant fraction {fraction:.3f}; gates' mean transfer at "
+        f"{hertz[top] / 1e6:.0f} MHz {gates:.3f} against the branch's {predicted:.3f}")
+    figures = {"branch_ac_tau_ns": tau * 1e9, "branch_ac_fraction": fraction, "branch_gate_transfer": gates,
+               "branch_fit_gate_transfer": predicted}
+    if not running:
+        raise ValueError("no running tuning step to check the varactor branch against")
+    run_tau = float(np.mean([r[0] for r in running]))
+    run_fraction = float(np.mean([r[1] for r in running]))
+    log("running steps: " + ", ".join(f"tau {t * 1e9:.2f} ns, instant fraction {f:.3f}" for t, f in running))
+    figures.update({"branch_running_tau_ns": run_tau * 1e9, "branch_running_fraction": run_fraction})
+    if abs(run_tau - tau) > BRANCH_AGREEMENT * run_tau or abs(run_fraction - fraction) > BRANCH_AGREEMENT * run_fraction:
+        cm = cv * run_fraction / (1 - run_fraction)
+        rb = run_tau / (cv + cm)
+        log(f"the AC run and the running VCO disagree; Cm {cm * 1e15:.1f} fF and Rb {rb / 1e3:.3f} kOhm from the running VCO")
+        figures["branch_from_running"] = 1
+    else:
+        figures["branch_from_running"] = 0
+    return {"cv_f": cv, "cm_f": cm, "rb_ohm": rb}, figures
+
+
 def measure_leakage(bench, band, vctrl):
     return readings(bench.simulate("leakage", leakage_deck(bench, band, vctrl)), ["leakage_a"])["leakage_a"]
 
@@ -982,6 +1179,7 @@ def parameters_json(values):
         if section in values:
             document[section] = {k: number(values[section][k], k) for k in keys}
     document["leakage"] = {"vctrl_a": number(values["leakage"]["vctrl_a"], "vctrl_a")}
+    document["varactor"] = {k: number(values["varactor"][k], k) for k in ("cv_f", "cm_f", "rb_ohm")}
     return json.dumps(document, indent=2)
 
 
@@ -1010,11 +1208,12 @@ def measure(bench, figures=None, scope="plant"):
         log(f"lock_det lead {lead * 1e12:.0f} ps lag {lag * 1e12:.0f} ps")
 
     # Search the bands as the logic does, then tune every kept band
+    running = {}
     if plant:
-        kept, tables, (swing, middle) = search_and_tune(bench, search_references(), vmid)
+        kept, tables, (swing, middle) = search_and_tune(bench, search_references(), vmid, running)
     band = bench.kept_band()
     if not plant:
-        tables, (swing, middle) = measure_tuning(bench, [band])
+        tables, (swing, middle) = measure_tuning(bench, [band], running)
         kept = [band]
     bands = sorted(tables)
     log(f"bands probed at vmid {sorted(bench.at_vmid)}, kept {kept}, tuned {bands}")
@@ -1035,6 +1234,9 @@ def measure(bench, figures=None, scope="plant"):
         release = measure_release(bench, band, vctrl)
     leakage = measure_leakage(bench, band, vctrl)
 
+    # Measure the varactor branch at the lock point, checked on that band's tuning steps
+    varactor, branch_figures = measure_branch(bench, band, vctrl, running.get(band, []))
+
     values = {
         "source": f"benches/fit.py, scope {scope}, on the schematics, corner {corner}: pump, PFD"
                   f"{', lock_det, monitor' if plant else ''} and filter in their own decks; VCO tables of "
@@ -1044,7 +1246,8 @@ def measure(bench, figures=None, scope="plant"):
                   f"windows after its step)"
                   f"{'; other bands the band search visits hold its short vmid probe alone' if plant else ''}; "
                   f"divider codes {needed} from chirps at the smallest tuned swing"
-                  f"{'; release from two releases of curlew_analog' if plant else ''}",
+                  f"{'; release from two releases of curlew_analog' if plant else ''}; varactor branch from an "
+                  f"AC run of the clock path at the lock point, checked on the tuning run's steps",
         "corner": corner,
         "vdd_v": bench.vdd,
         "ratio": loop.RATIO,
@@ -1055,6 +1258,7 @@ def measure(bench, figures=None, scope="plant"):
         "vco": {"bands": vco},
         "divider": {"map": DIVIDER_BAND, "codes": codes},
         "leakage": {"vctrl_a": leakage},
+        "varactor": varactor,
     }
     if plant:
         values.update({"lock_det": {"threshold_s": min(lead, lag)}, "monitor": monitor, "release": release})
@@ -1090,6 +1294,9 @@ def measure(bench, figures=None, scope="plant"):
     if plant:
         figures.update({"release_early_ps": release["early_s"] * 1e12, "release_late_ps": release["late_s"] * 1e12})
     figures["leakage_na"] = leakage * 1e9
+    figures.update({"varactor_cv_ff": varactor["cv_f"] * 1e15, "varactor_cm_ff": varactor["cm_f"] * 1e15,
+                    "varactor_rb_kohm": varactor["rb_ohm"] / 1e3})
+    figures.update(branch_figures)
     for code, edges in codes.items():
         figures[f"divider_low_ghz_d{code}"] = edges["low_hz"] / 1e9
         figures[f"divider_high_ghz_d{code}"] = edges["high_hz"] / 1e9

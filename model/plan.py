@@ -22,6 +22,18 @@ TUNING_LOW_V = 0.3
 TUNING_HIGH_V = 0.9
 TUNING_POINTS = 13
 
+# Varactor branch, an estimate from the vco_core design: six slices (three a side) in parallel.
+# Cv takes half the slices' oxide capacitance (22.4 um2 at about 15 fF/um2), as at mid tuning.
+SLICES = 6
+SLICE_AREA_UM2 = 2 * (24 + 18 + 14) * 0.2
+OXIDE_F_PER_UM2 = 15e-15
+CHANNEL_SHARE = 0.5
+COUPLING_F = 123e-15
+BIAS_OHM = 31e3
+CV_F = CHANNEL_SHARE * OXIDE_F_PER_UM2 * SLICE_AREA_UM2
+CM_F = SLICES * COUPLING_F
+RB_OHM = BIAS_OHM / SLICES
+
 # Pump, filter, PFD
 PUMP_A = 205e-6
 PUMP_VCTRL_V = (0.3, 0.6, 0.9)
@@ -88,7 +100,9 @@ def plan_parameters():
 
     These are plan values, not fitted ones: no corner and no simulation bears on them. They serve
     the logic bench. The pump has no mismatch, the release bounds are 0.4 rad either side at
-    250 MHz, and there is no leakage.
+    250 MHz, and there is no leakage. The varactor branch is an estimate from the vco_core design
+    (Cv at half the slices' oxide capacitance, Cm the six coupling MIMs, Rb the six bias
+    resistors in parallel), not a measurement.
     """
     release_s = RELEASE_RAD / (2 * math.pi * RELEASE_REFERENCE_HZ)
     bands = {}
@@ -96,7 +110,8 @@ def plan_parameters():
         volts, hertz = tuning_points(band)
         bands[str(band)] = {"vctrl_v": volts, "hz": hertz}
     return Parameters.from_dict({
-        "source": "plan values of the Curlew architecture (Blocks, Loop budget), not fitted",
+        "source": "plan values of the Curlew architecture (Blocks, Loop budget) and an estimate of the varactor branch "
+                  "from the vco_core design, not fitted",
         "corner": "plan",
         "vdd_v": VDD_V,
         "ratio": RATIO,
@@ -110,4 +125,5 @@ def plan_parameters():
         "monitor": {"low_v": MONITOR_LOW_V, "high_v": MONITOR_HIGH_V},
         "release": {"early_s": -release_s, "late_s": release_s},
         "leakage": {"vctrl_a": 0.0},
+        "varactor": {"cv_f": CV_F, "cm_f": CM_F, "rb_ohm": RB_OHM},
     })

@@ -230,7 +230,8 @@ class Parameters:
     """One corner's loop, as the fit writes it (SI units).
 
     lock_det, monitor and release may be absent (None): the locked loop needs none of them, and
-    the fit's loop scope leaves them out. Plant refuses parameters without them.
+    the fit's loop scope leaves them out. Plant refuses parameters without them. The varactor
+    section is required; cv_f = 0 leaves the branch out, so the VCO follows vctrl itself.
     """
     source: str
     corner: str
@@ -248,6 +249,9 @@ class Parameters:
     divider_map: tuple
     divider_codes: dict
     leakage_a: float
+    cv_f: float
+    cm_f: float
+    rb_ohm: float
     lock_threshold_s: float = None
     monitor_low_v: float = None
     monitor_high_v: float = None
@@ -261,7 +265,8 @@ class Parameters:
     def _check(self):
         if not isinstance(self.source, str) or not isinstance(self.corner, str):
             raise ValueError("source and corner must be text")
-        for name in ("vdd_v", "vmid_v", "reset_s", "resistor_ohm", "c1_f", "c2_f", "leakage_a"):
+        for name in ("vdd_v", "vmid_v", "reset_s", "resistor_ohm", "c1_f", "c2_f", "leakage_a", "cv_f", "cm_f",
+                     "rb_ohm"):
             setattr(self, name, _number(getattr(self, name), name))
 
         # Check each optional section whole or absent
@@ -282,6 +287,12 @@ class Parameters:
             raise ValueError(f"reset_s {self.reset_s} is negative")
         if self.resistor_ohm <= 0 or self.c1_f <= 0 or self.c2_f < 0:
             raise ValueError("filter: R and C1 must be positive and C2 not negative")
+        if self.cv_f < 0:
+            raise ValueError("varactor: cv_f is negative")
+        if self.cv_f > 0 and (self.cm_f <= 0 or self.rb_ohm <= 0):
+            raise ValueError("varactor: with cv_f above zero, cm_f and rb_ohm must be positive")
+        if self.cm_f < 0 or self.rb_ohm < 0:
+            raise ValueError("varactor: cm_f and rb_ohm must not be negative")
         if self.lock_threshold_s is not None and self.lock_threshold_s <= 0:
             raise ValueError("lock_det threshold_s must be positive")
         if self.monitor_low_v is not None and not self.monitor_low_v < self.monitor_high_v:
@@ -413,6 +424,7 @@ class Parameters:
             "monitor": {"low_v": self.monitor_low_v, "high_v": self.monitor_high_v},
             "release": {"early_s": self.release_early_s, "late_s": self.release_late_s},
             "leakage": {"vctrl_a": self.leakage_a},
+            "varactor": {"cv_f": self.cv_f, "cm_f": self.cm_f, "rb_ohm": self.rb_ohm},
         }
         for section in self.missing_sections():
             del table[section]
@@ -424,7 +436,7 @@ class Parameters:
     @classmethod
     def from_dict(cls, table):
         _keys(table, ("source", "corner", "vdd_v", "ratio", "vmid_v", "reset_s", "pump", "filter", "vco",
-                      "divider", "leakage"), "parameters", optional=tuple(OPTIONAL_SECTIONS))
+                      "divider", "leakage", "varactor"), "parameters", optional=tuple(OPTIONAL_SECTIONS))
         pump = table["pump"]
         _keys(pump, ("vctrl_v", "up_a", "down_a"), "pump")
         loop_filter = table["filter"]
@@ -433,6 +445,8 @@ class Parameters:
         divider = table["divider"]
         _keys(divider, ("map", "codes"), "divider")
         _keys(table["leakage"], ("vctrl_a",), "leakage")
+        varactor = table["varactor"]
+        _keys(varactor, ("cv_f", "cm_f", "rb_ohm"), "varactor")
         sections = {}
         for section, keys in (("lock_det", ("threshold_s",)), ("monitor", ("low_v", "high_v")),
                               ("release", ("early_s", "late_s"))):
@@ -458,6 +472,9 @@ class Parameters:
             divider_map=divider["map"],
             divider_codes=divider["codes"],
             leakage_a=table["leakage"]["vctrl_a"],
+            cv_f=varactor["cv_f"],
+            cm_f=varactor["cm_f"],
+            rb_ohm=varactor["rb_ohm"],
             lock_threshold_s=sections["lock_det"]["threshold_s"],
             monitor_low_v=sections["monitor"]["low_v"],
             monitor_high_v=sections["monitor"]["high_v"],
@@ -475,6 +492,82 @@ class Parameters:
         return cls.from_dict(table)
 
 
+# Varactor branch
+
+def _phi1(y):
+    """expm1(y) / y, 1 at y = 0."""
+    if abs(y) < 1e-5:
+        return 1.0 + y / 2 + y * y / 6
+    return math.expm1(y) / y
+
+
+def _phi2(y):
+    """(expm1(y) - y) / y^2, 1/2 at y = 0."""
+    if abs(y) < 1e-3:
+        return 0.5 + y / 6 + y * y / 24 + y * y * y / 120
+    return (math.expm1(y) - y) / (y * y)
+
+
+class VaractorModes:
+    """The filter and the varactor branch as three modes, for an exact solution between events.
+
+    The states are vctrl, the C1 node and the gate node's move from rest x. With a constant
+    pump current I, M dX/dt = K X + b I, where
+      (C2 + Cv) v' - Cv x' = I - (v - c1) / R,  C1 c1' = (v - c1) / R,  (Cv + Cm) x' - Cv v' = -x / Rb.
+    One mode has a zero rate (the charge the pump adds); the other two decay.
+    """
+
+    def __init__(self, resistor, c1, c2, cv, cm, rb):
+        mass = np.array([[c2 + cv, 0.0, -cv], [0.0, c1, 0.0], [-cv, 0.0, cv + cm]])
+        conductance = np.array([[-1 / resistor, 1 / resistor, 0.0], [1 / resistor, -1 / resistor, 0.0],
+                                [0.0, 0.0, -1 / rb]])
+        system = np.linalg.solve(mass, conductance)
+        drive = np.linalg.solve(mass, np.array([1.0, 0.0, 0.0]))
+        rates, vectors = np.linalg.eig(system)
+        if np.max(np.abs(np.imag(rates))) > 1e-9 * np.max(np.abs(rates)) or np.max(np.real(rates)) > 1e-6 * np.max(np.abs(rates)):
+            raise ValueError(f"varactor branch: rates {rates} are not real and decaying")
+        vectors = np.real(vectors)
+        inverse = np.linalg.inv(vectors)
+        self.rates = [float(r) for r in np.real(rates)]
+        self.vectors = vectors.tolist()
+        self.inverse = inverse.tolist()
+        self.drive = [float(v) for v in inverse @ drive]
+
+        # Read the tuning voltage u = v - x from the modes
+        self.tuning = [self.vectors[0][k] - self.vectors[2][k] for k in range(3)]
+
+    def start(self, vctrl, c1, gate):
+        """Modal amplitudes of a state."""
+        return [row[0] * vctrl + row[1] * c1 + row[2] * gate for row in self.inverse]
+
+    def move(self, current, modes, t):
+        """u(t) - u(0)."""
+        total = 0.0
+        for k in range(3):
+            rate = self.rates[k]
+            total += self.tuning[k] * (modes[k] * rate + self.drive[k] * current) * t * _phi1(rate * t)
+        return total
+
+    def area(self, current, modes, t):
+        """Integral of u - u(0) over [0, t]."""
+        total = 0.0
+        for k in range(3):
+            rate = self.rates[k]
+            total += self.tuning[k] * (modes[k] * rate + self.drive[k] * current) * t * t * _phi2(rate * t)
+        return total
+
+    def settle(self, current, modes, t):
+        """vctrl, the C1 node and the gate's move at t."""
+        ends = [modes[k] + (modes[k] * self.rates[k] + self.drive[k] * current) * t * _phi1(self.rates[k] * t)
+                for k in range(3)]
+        return tuple(sum(row[k] * ends[k] for k in range(3)) for row in self.vectors)
+
+
+def varactor_modes(parameters):
+    p = parameters
+    return VaractorModes(p.resistor_ohm, p.c1_f, p.c2_f, p.cv_f, p.cm_f, p.rb_ohm)
+
+
 # Edge-by-edge loop
 
 class _Edges:
@@ -485,6 +578,10 @@ class _Edges:
     across R, d = vctrl - vc1, relaxes to I R C1 / (C1 + C2) with tau = R C1 C2 / (C1 + C2).
     The VCO's frequency is taken linear in vctrl over each interval, through the tuning curve at
     both ends, and its phase is integrated along the exact vctrl trajectory.
+
+    With the varactor branch (cv_f above zero) vctrl also drives Cv into the gate node g, which
+    Cm holds to ground and Rb to its bias. The three node voltages then follow a linear system
+    solved exactly by its modes, and the VCO follows u = vctrl - (v_g - rest) instead of vctrl.
     """
 
     def __init__(self, parameters, reference_hz):
@@ -503,11 +600,15 @@ class _Edges:
         self._share = p.c1_f / self._total
         self._tau = p.resistor_ohm * p.c1_f * p.c2_f / self._total
         self._resistor = p.resistor_ohm
+        self._branch = p.cv_f > 0.0
+        if self._branch:
+            self._modes = varactor_modes(p)
 
         # Analog state
         self.time = 0.0
         self.vctrl = p.vmid_v
         self.c1_v = p.vmid_v
+        self.gate_v = 0.0
         self.tuning = None
         self.divider = None
         self.vco_on = True
@@ -653,13 +754,16 @@ class _Edges:
         # Pin vctrl, or start the exact filter solution; gap is the voltage across R less its final value
         if pinned is not None:
             self.vctrl = self.c1_v = pinned
+            self.gate_v = 0.0
             current = 0.0
-            gap = 0.0
+            gap = [0.0, 0.0, 0.0] if self._branch else 0.0
+        elif self._branch:
+            gap = self._modes.start(self.vctrl, self.c1_v, self.gate_v)
         else:
             if self._tau == 0.0:
                 self.vctrl = self.c1_v + current * self._resistor
             gap = (self.vctrl - self.c1_v) - current * self._resistor * self._share
-        v0 = self.vctrl
+        v0 = self.vctrl - self.gate_v
 
         # Count the divider's VCO cycles over the interval
         if self.divider_on and self.counting and self.first_edge_at is None and not self.fb_stopped:
@@ -695,13 +799,17 @@ class _Edges:
         return False
 
     def _move(self, current, gap, t):
-        """vctrl at t less vctrl at the interval's start."""
+        """Tuning voltage at t less its value at the interval's start."""
+        if self._branch:
+            return self._modes.move(current, gap, t)
         if self._tau == 0.0:
             return current * t / self._total
         return (current * t + self._c1 * gap * math.expm1(-t / self._tau)) / self._total
 
     def _area(self, current, gap, t):
-        """Integral of the vctrl move over [0, t]."""
+        """Integral of the tuning voltage's move over [0, t]."""
+        if self._branch:
+            return self._modes.area(current, gap, t)
         if self._tau == 0.0:
             return current * t * t / (2 * self._total)
         x = t / self._tau
@@ -723,6 +831,10 @@ class _Edges:
         """Move vctrl and C1 along the exact solution by t."""
         if pinned is not None:
             self.vctrl = self.c1_v = pinned
+            self.gate_v = 0.0
+            return
+        if self._branch:
+            self.vctrl, self.c1_v, self.gate_v = self._modes.settle(current, gap, t)
             return
         charge = self._c1 * self.c1_v + (self._total - self._c1) * self.vctrl + current * t
         across = current * self._resistor * self._share
@@ -910,6 +1022,7 @@ class Plant(_Edges):
         pinned = self._pinned()
         if pinned is not None:
             self.vctrl = self.c1_v = pinned
+            self.gate_v = 0.0
         self._monitor(self.time)
 
     def step(self, pins):
@@ -935,17 +1048,33 @@ class Plant(_Edges):
 
 # Linear loop
 
-def loop_gain(frequency_hz, icp_a, kvco_hz_per_v, resistor_ohm, c1_f, c2_f, ratio):
-    """Open-loop gain Icp Z(s) Kvco / (N s) at frequency_hz (array)."""
+def varactor_admittance(s, cv_f, cm_f, rb_ohm):
+    """Admittance of the varactor branch at vctrl: Cv in series with Cm across Rb."""
+    if cv_f == 0:
+        return 0 * s
+    return 1 / (1 / (s * cv_f) + 1 / (s * cm_f + 1 / rb_ohm))
+
+
+def varactor_transfer(s, cv_f, cm_f, rb_ohm):
+    """Tuning voltage u over vctrl: (1 + s Rb Cm) / (1 + s Rb (Cv + Cm))."""
+    return (1 + s * rb_ohm * cm_f) / (1 + s * rb_ohm * (cv_f + cm_f))
+
+
+def loop_gain(frequency_hz, icp_a, kvco_hz_per_v, resistor_ohm, c1_f, c2_f, ratio, cv_f=0.0, cm_f=0.0, rb_ohm=0.0):
+    """Open-loop gain Icp Z(s) H(s) Kvco / (N s) at frequency_hz (array).
+
+    Z holds the varactor branch's admittance at vctrl and H is the VCO's transfer through it;
+    cv_f = 0 leaves both out.
+    """
     s = 2j * np.pi * np.asarray(frequency_hz, dtype=float)
-    impedance = 1 / (s * c2_f + 1 / (resistor_ohm + 1 / (s * c1_f)))
-    return icp_a * impedance * kvco_hz_per_v / (ratio * s)
+    admittance = s * c2_f + 1 / (resistor_ohm + 1 / (s * c1_f)) + varactor_admittance(s, cv_f, cm_f, rb_ohm)
+    return icp_a * varactor_transfer(s, cv_f, cm_f, rb_ohm) * kvco_hz_per_v / (admittance * ratio * s)
 
 
-def response(icp_a, kvco_hz_per_v, resistor_ohm, c1_f, c2_f, ratio):
+def response(icp_a, kvco_hz_per_v, resistor_ohm, c1_f, c2_f, ratio, cv_f=0.0, cm_f=0.0, rb_ohm=0.0):
     """-3 dB bandwidth and peaking (dB) of the closed loop, 1 at DC."""
     def magnitude(f):
-        gain = loop_gain(f, icp_a, kvco_hz_per_v, resistor_ohm, c1_f, c2_f, ratio)
+        gain = loop_gain(f, icp_a, kvco_hz_per_v, resistor_ohm, c1_f, c2_f, ratio, cv_f, cm_f, rb_ohm)
         return np.abs(gain / (1 + gain))
 
     grid = np.logspace(2, 11, 3601)
@@ -989,7 +1118,7 @@ def closed_loop(parameters, band, reference_hz):
         raise ValueError(f"band {band}: Kvco {kvco:.3g} Hz/V at {vctrl:.3f} V is not positive")
     up, down = p.pump_currents(vctrl)
     icp = 0.5 * (up + down)
-    bandwidth, peaking = response(icp, kvco, p.resistor_ohm, p.c1_f, p.c2_f, p.ratio)
+    bandwidth, peaking = response(icp, kvco, p.resistor_ohm, p.c1_f, p.c2_f, p.ratio, p.cv_f, p.cm_f, p.rb_ohm)
     return {"vctrl_v": vctrl, "kvco_hz_per_v": kvco, "icp_a": icp, "bandwidth_hz": bandwidth,
             "peaking_db": peaking}
 

@@ -22,8 +22,8 @@ PLAN = plan.plan_parameters()
 
 
 def linear_parameters(first_hz, step_hz=STEP_HZ, kvco=300e6, slopes=None, resistor=10e3, c1=33e-12, c2=0.5e-12,
-                      icp=205e-6, leakage=0.0):
-    """A 16-band bank with straight tuning through vmid, on the plan's other values."""
+                      icp=205e-6, leakage=0.0, varactor=(0.0, 0.0, 0.0)):
+    """A 16-band bank with straight tuning through vmid, on the plan's other values; no varactor branch unless given."""
     table = PLAN.to_dict()
     bands = {}
     for band in range(16):
@@ -34,6 +34,7 @@ def linear_parameters(first_hz, step_hz=STEP_HZ, kvco=300e6, slopes=None, resist
     table["filter"] = {"resistor_ohm": resistor, "c1_f": c1, "c2_f": c2}
     table["pump"] = {"vctrl_v": [0.3, 0.9], "up_a": [icp, icp], "down_a": [icp, icp]}
     table["leakage"]["vctrl_a"] = leakage
+    table["varactor"] = dict(zip(("cv_f", "cm_f", "rb_ohm"), varactor))
     return pll.Parameters.from_dict(table)
 
 
@@ -374,7 +375,7 @@ def test_loop_reads_the_preset_c1():
     level.advance(0.0)
     sagging.advance(0.0)
     assert level.advance(1 / reference) == pytest.approx(start, abs=1e-9)
-    assert sagging.advance(1 / reference) < start - 0.01
+    assert sagging.advance(1 / reference) < start - 0.009
 
 
 @pytest.mark.parametrize("percent", [1.0, -1.0])
