@@ -93,6 +93,7 @@ BRANCH_STOP = 1e10
 BRANCH_POINTS_PER_DECADE = 20
 BRANCH_FIT_STOP = 3e8
 BRANCH_MISFIT = 0.03
+BRANCH_DROP = 0.01
 GATES = ("gp0", "gp1", "gp2", "gn0", "gn1", "gn2")
 # The running VCO and the AC run may differ by this share before the running one is taken
 BRANCH_AGREEMENT = 0.2
@@ -993,9 +994,11 @@ def fit_branch(hertz, admittance, stop=BRANCH_FIT_STOP, limit=BRANCH_MISFIT):
             low = a
     tau = math.exp(0.5 * (low + high))
     error, (c_low, drop) = solve(tau)
-    if not 0 < drop < c_low:
-        raise ValueError(f"branch admittance: low-frequency {c_low * 1e15:.1f} fF and drop {drop * 1e15:.1f} fF "
-                         "do not form a series branch")
+    # Refuse a drop too small to place, or a corner outside the sweep
+    corner = 1 / (2 * math.pi * tau)
+    if not BRANCH_DROP * c_low < drop < c_low or not hertz[0] < corner < hertz[-1]:
+        raise ValueError(f"branch admittance: low-frequency {c_low * 1e15:.1f} fF, drop {drop * 1e15:.1f} fF and "
+                         f"corner {corner / 1e6:.3g} MHz do not form a series branch")
     misfit = math.sqrt(error / (2 * hertz.size))
     if misfit > limit:
         raise ValueError(f"branch fit misses the admittance by {misfit:.1%}")

@@ -326,6 +326,7 @@ def parameter_values():
         "monitor": {"low_v": 0.37, "high_v": 0.83},
         "release": {"early_s": -2e-10, "late_s": 1.5e-10},
         "leakage": {"vctrl_a": -1e-9},
+        "varactor": {"cv_f": 2.8e-13, "cm_f": 9.9e-13, "rb_ohm": 4.8e3},
     }
 
 
@@ -333,7 +334,7 @@ def test_json_keys_follow_the_interface():
     print("writing parameters")
     document = json.loads(fit.parameters_json(parameter_values()))
     assert list(document) == ["source", "corner", "vdd_v", "ratio", "vmid_v", "reset_s", "pump", "filter", "vco",
-                              "divider", "lock_det", "monitor", "release", "leakage"]
+                              "divider", "lock_det", "monitor", "release", "leakage", "varactor"]
     assert list(document["pump"]) == ["vctrl_v", "up_a", "down_a"]
     assert list(document["filter"]) == ["resistor_ohm", "c1_f", "c2_f"]
     assert list(document["vco"]) == ["bands"]
@@ -346,6 +347,7 @@ def test_json_keys_follow_the_interface():
     assert document["monitor"] == {"low_v": 0.37, "high_v": 0.83}
     assert document["release"] == {"early_s": -2e-10, "late_s": 1.5e-10}
     assert document["leakage"] == {"vctrl_a": -1e-9}
+    assert document["varactor"] == {"cv_f": 2.8e-13, "cm_f": 9.9e-13, "rb_ohm": 4.8e3}
     assert document["ratio"] == 32 and isinstance(document["ratio"], int)
 
 
@@ -359,7 +361,7 @@ def test_loop_scope_json_leaves_out_the_plant_sections():
     text = fit.parameters_json(values)
     document = json.loads(text)
     assert list(document) == ["source", "corner", "vdd_v", "ratio", "vmid_v", "reset_s", "pump", "filter", "vco",
-                              "divider", "leakage"]
+                              "divider", "leakage", "varactor"]
     parameters = pll.Parameters.from_json(text)
     assert parameters.missing_sections() == ["lock_det", "monitor", "release"]
     assert pll.closed_loop(parameters, 12, 250e6)["vctrl_v"] == pytest.approx(0.6)
@@ -376,6 +378,13 @@ def test_plant_scope_json_reads_into_the_plant():
 def test_json_missing_a_key_fails():
     values = parameter_values()
     del values["release"]["late_s"]
+    with pytest.raises(KeyError):
+        fit.parameters_json(values)
+
+
+def test_json_missing_the_varactor_fails():
+    values = parameter_values()
+    del values["varactor"]
     with pytest.raises(KeyError):
         fit.parameters_json(values)
 
@@ -420,7 +429,7 @@ def test_search_runs_again_on_the_settled_points(monkeypatch):
 
     tuned = []
 
-    def tune(bench, bands):
+    def tune(bench, bands, running=None):
         tuned.append(list(bands))
         tables = {b: ([0.35, 0.6, 0.85], [settled(b) - 19e6, settled(b), settled(b) + 19e6]) for b in bands}
         return tables, (0.26 - 0.001 * len(tuned), 1.1)
@@ -437,3 +446,84 @@ def test_search_runs_again_on_the_settled_points(monkeypatch):
     assert kept == sorted(final) and set(final) - set(probes) == {13}
     assert tuned[1] == [13] and sorted(tables) == kept and len(tuned) == 2
     assert swing == (0.258, 1.1)
+
+
+# Varactor branch
+
+BRANCH = {"cv_f": 2.8e-13, "cm_f": 9.9e-13, "rb_ohm": 4.8e3}
+
+
+def branch_sweep(cv, cm, rb, digits=6):
+    hertz = np.logspace(5, 10, 101)
+    admittance = fit.branch_admittance(hertz, cv, cm, rb)
+    rounded = np.array([float(f"{v.real:.{digits}g}") + 1j * float(f"{v.imag:.{digits}g}") for v in admittance])
+    return hertz, rounded
+
+
+@pytest.mark.parametrize("cv, cm, rb", [(2.8e-13, 9.9e-13, 4.8e3), (9.9e-13, 2.8e-13, 4.8e3), (2.8e-13, 9.9e-13, 9.6e3)])
+def test_branch_fit_recovers_a_synthetic_admittance(cv, cm, rb):
+    print(f"branch fit: Cv {cv * 1e15:.0f} fF, Cm {cm * 1e15:.0f} fF, Rb {rb:.0f} Ohm")
+    hertz, admittance = branch_sweep(cv, cm, rb)
+    found = fit.fit_branch(hertz, admittance)
+    assert found["cv_f"] == pytest.approx(cv, rel=1e-3)
+    assert found["cm_f"] == pytest.approx(cm, rel=1e-3)
+    assert found["rb_ohm"] == pytest.approx(rb, rel=1e-3)
+
+
+def test_branch_fit_refuses_a_lone_capacitor():
+    hertz = np.logspace(5, 10, 101)
+    with pytest.raises(ValueError, match="series branch|misses"):
+        fit.fit_branch(hertz, 2j * np.pi * hertz * 3e-13)
+
+
+def test_branch_fit_refuses_a_resistor():
+    hertz = np.logspace(5, 10, 101)
+    with pytest.raises(ValueError):
+        fit.fit_branch(hertz, np.full(hertz.size, 1e-4 + 0j))
+
+
+def test_branch_fit_refuses_a_nan():
+    hertz, admittance = branch_sweep(*BRANCH.values())
+    admittance[10] = complex("nan")
+    with pytest.raises(ValueError, match="not a number"):
+        fit.fit_branch(hertz, admittance)
+
+
+def test_ac_table_reads_the_complex_columns(tmp_path):
+    path = tmp_path / "branch.txt"
+    path.write_text(" frequency i(v) i(v) v(g) v(g)\n 1e5 -1e-9 -2e-7 1e-5 1e-3\n 1e6 -2e-9 -2e-6 2e-5 2e-3\n")
+    hertz, (current, gate) = fit.read_ac_table(str(path), 2)
+    assert list(hertz) == [1e5, 1e6]
+    assert current[1] == -2e-9 - 2e-6j
+    assert gate[0] == 1e-5 + 1e-3j
+
+
+@pytest.mark.parametrize("name, match", [("branch_garbled.txt", "not numbers"), ("branch_missing_column.txt", "header")])
+def test_ac_table_refuses_a_garbled_reading(name, match):
+    with pytest.raises(ValueError, match=match):
+        fit.read_ac_table(os.path.join(CASES, name), 7)
+
+
+def test_ac_table_refuses_a_missing_file(tmp_path):
+    with pytest.raises(ValueError, match="no AC table"):
+        fit.read_ac_table(str(tmp_path / "branch.txt"), 7)
+
+
+@pytest.mark.parametrize("tau, fraction, before, final", [(5e-9, 0.78, 7.99e9, 7.92e9), (7.5e-9, 0.85, 7.92e9, 8.07e9)])
+def test_running_step_gives_its_time_constant_and_fraction(tau, fraction, before, final):
+    print(f"running step: tau {tau * 1e9:.1f} ns, instant fraction {fraction}, {before / 1e9} to {final / 1e9} GHz")
+    gap, width = fit.SETTLE_GAP, fit.SETTLE_WINDOW
+    windows = [before + (final - before) * fit.window_mean(1 - fraction, tau, gap + k * width, width) for k in range(3)]
+    found_tau, found_fraction = fit.running_branch(before, windows, final)
+    assert found_tau == pytest.approx(tau, rel=1e-9)
+    assert found_fraction == pytest.approx(fraction, rel=1e-9)
+
+
+def test_running_step_refuses_a_step_that_does_not_settle():
+    with pytest.raises(ValueError, match="not settling"):
+        fit.running_branch(7.99e9, [7.93e9, 7.92e9, 7.90e9], 7.89e9)
+
+
+def test_running_step_refuses_a_frequency_that_did_not_move():
+    with pytest.raises(ValueError, match="did not move"):
+        fit.running_branch(7.99e9, [7.99e9, 7.99e9, 7.99e9], 7.99e9)

@@ -259,6 +259,11 @@ def changed(path, value=None, delete=False):
     (changed(["pump", "up_a"], [2e-4, 2e-4]), "differ in length"),
     (changed(["divider", "codes", "2"], delete=True), "no range"),
     (changed(["filter", "c3_f"], 1e-12), "unknown c3_f"),
+    (changed(["varactor"], delete=True), "missing varactor"),
+    (changed(["varactor", "rb_ohm"], delete=True), "missing rb_ohm"),
+    (changed(["varactor", "cm_f"], 0.0), "must be positive"),
+    (changed(["varactor", "cv_f"], -1e-13), "cv_f is negative"),
+    (changed(["varactor", "rb_ohm"], "5k"), "not a number"),
     ("[1, 2]", "not an object"),
     ('{"vdd_v": NaN}', "missing"),
 ])
@@ -565,3 +570,117 @@ def test_plant_locks_and_is_fast():
     assert plant.vctrl == pytest.approx(pll.closed_loop(PLAN, 8, reference)["vctrl_v"], abs=1e-4)
     assert plant.phase_ok == 1
     assert cost < 0.2e-3
+
+
+# Varactor branch
+
+CV, CM, RB = 2.8e-13, 9.9e-13, 4.8e3
+
+
+def two_node(current, resistor, c1, c2, t):
+    """vctrl move of R + C1 with C2 across, from rest, under a constant current (the model's closed form)."""
+    total = c1 + c2
+    tau = resistor * c1 * c2 / total
+    return current * t / total + current * resistor * (c1 / total) ** 2 * (1 - math.exp(-t / tau))
+
+
+@pytest.mark.parametrize("rb, added", [(1e15, CV * CM / (CV + CM)), (1e-3, CV)])
+def test_branch_reduces_to_a_capacitor_at_its_extremes(rb, added):
+    print(f"Rb {rb:g} Ohm: the branch adds {added * 1e15:.1f} fF to C2")
+    modes = pll.VaractorModes(10e3, 33e-12, 0.5e-12, CV, CM, rb)
+    start = modes.start(0.6, 0.6, 0.0)
+    for t in (1e-9, 4e-9, 20e-9):
+        vctrl, c1, gate = modes.settle(205e-6, start, t)
+        assert vctrl - 0.6 == pytest.approx(two_node(205e-6, 10e3, 33e-12, 0.5e-12 + added, t), rel=1e-6)
+        share = CM / (CV + CM) if rb > 1 else 1.0
+        assert (vctrl - gate - 0.6) == pytest.approx(share * (vctrl - 0.6), rel=1e-6)
+        assert modes.move(205e-6, start, t) == pytest.approx(vctrl - gate - 0.6, rel=1e-9)
+
+
+def test_vctrl_step_moves_the_frequency_by_the_coupling_share():
+    print("a fast charge step on a large C2: u jumps by Cm / (Cv + Cm) and settles with Rb (Cv + Cm)")
+    c2 = 1e-9
+    modes = pll.VaractorModes(1e12, 33e-12, c2, CV, CM, RB)
+    pulse = 1e-12
+    start = modes.start(0.6, 0.6, 0.0)
+    vctrl, c1, gate = modes.settle(0.1 / pulse * c2, start, pulse)
+    step = vctrl - 0.6
+    share = CM / (CV + CM)
+    assert (vctrl - gate - 0.6) / step == pytest.approx(share, rel=2e-3)
+    tau = RB * (CV + CM)
+    after = modes.start(vctrl, c1, gate)
+    for t in (tau, 3 * tau):
+        v, _, g = modes.settle(0.0, after, t)
+        assert (v - g - 0.6) / step == pytest.approx(1 - (1 - share) * math.exp(-t / tau), rel=2e-3)
+    assert pll.varactor_transfer(2j * math.pi * 1e15, CV, CM, RB) == pytest.approx(share, rel=1e-6)
+    assert pll.varactor_transfer(2j * math.pi * 1.0, CV, CM, RB) == pytest.approx(1.0, rel=1e-6)
+
+
+def test_closed_loop_with_the_branch_by_hand():
+    print("open-loop gain at 3 MHz and the -3 dB bandwidth, by hand")
+    parameters = linear_parameters(7.2775e9, varactor=(CV, CM, RB))
+    reference = (7.2775e9 + 7 * STEP_HZ) / 32
+
+    # Work the gain at 3 MHz from admittances
+    w = 2 * math.pi * 3e6
+    series = 1 / (10e3 + 1 / (1j * w * 33e-12))
+    gate = 1j * w * CM + 1 / RB
+    branch = (1j * w * CV) * gate / (1j * w * CV + gate)
+    impedance = 1 / (1j * w * 0.5e-12 + series + branch)
+    transfer = gate / (1j * w * CV + gate)
+    wanted = 205e-6 * impedance * transfer * 300e6 / (32 * 1j * w)
+    got = pll.loop_gain(3e6, 205e-6, 300e6, 10e3, 33e-12, 0.5e-12, 32, CV, CM, RB)
+    assert got == pytest.approx(wanted, rel=1e-9)
+
+    # Bisect the -3 dB point of the hand gain above its peak
+    def closed(f):
+        w = 2 * math.pi * f
+        gate = 1j * w * CM + 1 / RB
+        impedance = 1 / (1j * w * 0.5e-12 + 1 / (10e3 + 1 / (1j * w * 33e-12)) + (1j * w * CV) * gate / (1j * w * CV + gate))
+        gain = 205e-6 * impedance * gate / (1j * w * CV + gate) * 300e6 / (32 * 1j * w)
+        return abs(gain / (1 + gain))
+    low, high = 3e6, 10e6
+    assert closed(low) > 1 / math.sqrt(2) > closed(high)
+    for _ in range(80):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if closed(middle) > 1 / math.sqrt(2) else (low, middle)
+    figures = pll.closed_loop(parameters, 7, reference)
+    plain = pll.closed_loop(linear_parameters(7.2775e9), 7, reference)
+    print(f"with the branch {figures['bandwidth_hz'] / 1e6:.4f} MHz, {figures['peaking_db']:.3f} dB; "
+          f"without {plain['bandwidth_hz'] / 1e6:.4f} MHz, {plain['peaking_db']:.3f} dB")
+    assert figures["bandwidth_hz"] == pytest.approx(low, rel=1e-6)
+    assert figures["bandwidth_hz"] != pytest.approx(plain["bandwidth_hz"], rel=1e-3)
+
+
+def test_loop_with_a_tiny_branch_follows_the_loop_without():
+    print("a branch of 1 aF leaves the step response as it was")
+    tiny = linear_parameters(7.2775e9, varactor=(1e-18, 1e-15, 1e3))
+    plain = linear_parameters(7.2775e9)
+    reference = (7.2775e9 + 7 * STEP_HZ) / 32
+    traces = []
+    for parameters in (tiny, plain):
+        loop = pll.Loop(parameters, 7, reference, 0.6)
+        trace = []
+        for k in range(60):
+            if k == 5:
+                loop.shift_reference(-0.5 / (2 * math.pi * reference))
+            trace.append(loop.advance(k / reference))
+        traces.append(trace)
+    assert max(abs(a - b) for a, b in zip(*traces)) < 1e-5
+    assert max(traces[1]) - 0.6 > 0.05
+
+
+def test_loop_with_the_branch_rises_less_on_the_first_edge():
+    print("after a 0.5 rad step the branch's load and lag lower the first edge's rise")
+    reference = (7.2775e9 + 7 * STEP_HZ) / 32
+    rises = []
+    for varactor in ((CV, CM, RB), (0.0, 0.0, 0.0)):
+        loop = pll.Loop(linear_parameters(7.2775e9, varactor=varactor), 7, reference, 0.6)
+        trace = []
+        for k in range(8):
+            if k == 5:
+                loop.shift_reference(-0.5 / (2 * math.pi * reference))
+            trace.append(loop.advance(k / reference))
+        rises.append(trace[6] - trace[5])
+    print(f"first-edge rise {rises[0] * 1e3:.1f} mV with the branch, {rises[1] * 1e3:.1f} mV without")
+    assert 0.5 * rises[1] < rises[0] < 0.95 * rises[1]
