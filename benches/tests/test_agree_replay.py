@@ -1,0 +1,74 @@
+"""Known answers for the agreement replay."""
+
+import math
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+CASES = os.path.join(ROOT, "tests", "cases")
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import agree_replay  # noqa: E402
+from model import plan, pll  # noqa: E402
+
+REFERENCE = 250e6
+
+
+def own_trace(parameters, band, vctrl, cycles=46, step_index=5):
+    """Reference edges with a 0.5 rad step, and the model's own vctrl over them."""
+    shift = -0.5 / (2 * math.pi * REFERENCE)
+    edges = [k / REFERENCE + (shift if k >= step_index else 0.0) for k in range(cycles)]
+    loop = pll.Loop(parameters, band, REFERENCE, vctrl, vctrl, 0.0)
+    return edges, [loop.advance(edge) for edge in edges]
+
+
+def test_replay_of_the_model_on_its_own_trace_agrees_exactly():
+    print("the model against its own trace: 0%")
+    parameters = plan.plan_parameters()
+    edges, trace = own_trace(parameters, 8, 0.6)
+    again, percent = agree_replay.replay(parameters, 8, edges, trace, 0.6, 0.0, 5)
+    assert percent == pytest.approx(0.0, abs=1e-9)
+    assert max(trace) - 0.6 > 0.03
+
+
+def test_replay_sees_a_trace_shifted_by_a_tenth_of_its_excursion():
+    print("a transistor trace 10% of its excursion above the model's reads 10%")
+    parameters = plan.plan_parameters()
+    edges, trace = own_trace(parameters, 8, 0.6)
+    excursion = max(abs(v - trace[5]) for v in trace[6:])
+    shifted = trace[:6] + [v + 0.1 * excursion / 1.1 for v in trace[6:]]
+    _, percent = agree_replay.replay(parameters, 8, edges, shifted, 0.6, 0.0, 5)
+    moved = max(abs(v - shifted[5]) for v in shifted[6:])
+    assert percent == pytest.approx(100 * 0.1 * excursion / 1.1 / moved, rel=1e-6)
+
+
+def test_read_trace_reads_the_agree_bench_csv(tmp_path):
+    path = tmp_path / "trace.csv"
+    path.write_text("reference_s,transistor_v,model_v\n4e-09,0.61,0.62\n8e-09,0.63,0.64\n")
+    edges, transistor = agree_replay.read_trace(str(path))
+    assert list(edges) == [4e-09, 8e-09]
+    assert list(transistor) == [0.61, 0.63]
+
+
+@pytest.mark.parametrize("name, match", [("agree_trace_garbled.csv", "not numbers"),
+                                         ("agree_trace_missing_column.csv", "header")])
+def test_read_trace_refuses_a_bad_file(name, match):
+    with pytest.raises(ValueError, match=match):
+        agree_replay.read_trace(os.path.join(CASES, name))
+
+
+def test_read_trace_refuses_falling_edges(tmp_path):
+    path = tmp_path / "trace.csv"
+    path.write_text("reference_s,transistor_v,model_v\n8e-09,0.61,0.62\n4e-09,0.63,0.64\n")
+    with pytest.raises(ValueError, match="do not rise"):
+        agree_replay.read_trace(str(path))
+
+
+def test_replay_refuses_a_short_trace():
+    parameters = plan.plan_parameters()
+    edges, trace = own_trace(parameters, 8, 0.6, cycles=20)
+    with pytest.raises(ValueError, match="need 40"):
+        agree_replay.replay(parameters, 8, edges, trace, 0.6, 0.0, 5)

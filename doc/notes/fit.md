@@ -13,7 +13,7 @@ The bench fails (exit 1) on a failed simulation, a missing or garbled printed re
 | Scope | Measures | Leaves out | For |
 |---|---|---|---|
 | plant | everything below | nothing | the logic bench's `Plant` and the model bench |
-| loop | filter and vmid, pump, PFD reset, the band that the loop bench's search keeps at 250 MHz (its own vmid probes, four or five), that band's settled tuning, its divider code, leakage | lock_det, monitor, release, the other bands and codes | the agree bench's `Loop`, within 120 CPU seconds |
+| loop | filter and vmid, pump, PFD reset, the band that the loop bench's search keeps at 250 MHz (its own vmid probes, four or five), that band's settled tuning, its divider code, leakage, the varactor branch | lock_det, monitor, release, the other bands and codes | the agree bench's `Loop`, within 120 CPU seconds |
 
 The loop scope's JSON has no lock_det, monitor or release section; the model reads it, runs `Loop` and `closed_loop` on it, and its `Plant` refuses it. In both scopes divider.codes covers only the codes that the map gives to bands with tuning points.
 
@@ -31,6 +31,7 @@ The loop scope's JSON has no lock_det, monitor or release section; the model rea
 | ilfd_core | each div_band that a band with points uses, driven as the VCO drives it at the smallest tuned swing and its common mode: a 6 ns free-running run, then two 24 ns chirps from 30% outside the free-running frequency in to it | free-running frequency; the input frequency at the end of the last slip | divider |
 | release | 23.1 ns of curlew_analog on the band kept at 250 MHz, vctrl preset for 8 GHz from its settled points; releases at 17 ns and, half a div_clk period later, at 21.125 ns | first feedback edge minus the PFD's reference edge and the div_clk wait of each release, bounded over the VCO phase by the standby exit bench's offset_bounds | release |
 | leakage | operating point of curlew_analog in standby, vctrl forced to the preset | current the source takes from vctrl | leakage |
+| varactor branch | AC run of curlew_clock on the band kept at 250 MHz, vctrl driven at its preset, 100 kHz to 10 GHz, 20 points a decade; checked on that band's settled tuning steps | the admittance at vctrl up to 300 MHz, fitted as Cv in series with Cm across Rb; the six gates' transfer | varactor |
 
 In the probes and the tuning runs div16 is held in reset. It then switches nothing, which saves a fifth to a third of each run; over 25 ns of band 12 at typ the frequency moved by under 2 ppm.
 
@@ -68,6 +69,12 @@ Against long single-point runs of band 12 at typ (60 ns at one vctrl, div16 held
 
 All three agree within 0.02%. The long runs show a second, slower part that the start leaves: after their lowest window (15 to 32 ns) they rise again, by 10 ppm at vmid - 0.25 V, 19 ppm at vmid and 79 ppm at vmid + 0.25 V by 57.5 ns, and have not stopped. A point that the schedule reads earlier or later moves with it: the same band read with the first step at 20.3 ns in place of 15.3 ns (commit 1ad23f4) gave 8.06975 GHz at vmid + 0.25 V, 73 ppm higher. The tests put the reading of a synthetic run (a start 12 MHz off settling with 5 ns, a step down with 8 ns and up with 5 ns, cycles alternating by 0.2%) within 20 ppm of each point.
 
+## Varactor branch
+
+The AC run sees the clock path's operating point at rest. You read the admittance at vctrl as Y / s = Clow - D s tau / (1 + s tau): Clow is Cv, the drop D is Cv^2 / (Cv + Cm) and tau is Rb (Cv + Cm). For each tau the fit is linear in Clow and D; a golden section on log tau finds the best, on the relative error up to 300 MHz (above that the tank shows). The fit fails when it misses by more than 3%, when the drop is under 1% of Clow or above it, or when the corner lies outside the sweep. As a check the fit logs the six gates' mean transfer at 316 MHz against the branch's sRbCv / (1 + s tau).
+
+The running VCO is checked on the settled tuning run's two steps, which the fit already makes. The ratio q of the three window differences gives tau = -2.5 ns / ln q, and the first window's share of the whole move, against the mean of 1 - (1 - f) e^(-t / tau) over 2.5 to 5 ns after the step, gives the instant fraction f. Where the AC run's tau or Cm / (Cv + Cm) differs from the steps' mean by more than 20%, the steps' values set Cm and Rb (Cv stays the AC run's), since the running VCO carries the tank's swing on the varactor gates; branch_from_running then reads 1.
+
 ## Printed figures
 
 | Figure | Meaning |
@@ -81,6 +88,11 @@ All three agree within 0.02%. The long runs show a second, slower part that the 
 | divider_low_ghz_dN, divider_high_ghz_dN, divider_free_ghz_dN | each measured div_band's lock edges and free-running frequency, in VCO frequency |
 | release_early_ps, release_late_ps | the release bounds (plant scope) |
 | leakage_na | net current into vctrl in standby; negative droops |
+| varactor_cv_ff, varactor_cm_ff, varactor_rb_kohm | the branch written to the parameters |
+| branch_ac_tau_ns, branch_ac_fraction | the AC fit's Rb (Cv + Cm) and Cm / (Cv + Cm) |
+| branch_gate_transfer, branch_fit_gate_transfer | the six gates' mean transfer at 316 MHz, and the fitted branch's |
+| branch_running_tau_ns, branch_running_fraction | the tuning steps' mean time constant and instant fraction |
+| branch_from_running | 1 when the running VCO's values set Cm and Rb |
 | cpu_s | CPU time of the script and its simulations |
 
 ## Results
@@ -117,6 +129,19 @@ The divider's low capture edges move from run to run by more than their table su
 
 The release bounds, -137 to +238 ps at typ, lie within 91 ps of the standby exit bench's -228 to +180 ps at typ (commit d678f37) at both ends. That bench starts the VCO from rest and waits 24 cycles; this one starts from the loop bench's kicked operating point and releases at 17 ns. The two have not been reconciled.
 
+The varactor branch at typ, loop scope, from `signoff sim benches/model.toml fit_loop --corner typ --samples 0 --out build/runs/fit_loop_typ` on the schematics, commit 163455b (the branch deck took under a second; the whole run 52.5 CPU seconds):
+
+| Reading | AC run at 0.6243 V | Running steps (vmid to -0.25 V, then to +0.25 V) |
+|---|---|---|
+| Cv (fF) | 279.2 | |
+| Cm (fF) | 987.5 | |
+| Rb (kOhm) | 4.789 | |
+| tau (ns) | 6.07 | 7.75, 4.67 (mean 6.21) |
+| instant fraction Cm / (Cv + Cm) | 0.780 | 0.849, 0.791 (mean 0.820) |
+| gates' mean transfer at 316 MHz | 0.217 against the branch's 0.220 | |
+
+The two agree within 20%, so the AC run's values stand. The design's parts are 6 x 123 fF = 738 fF of MIM and six 31 kOhm resistors (5.17 kOhm in parallel); the lumped Cm comes out larger because the slices are biased differently, so each gate's transfer differs (0.35, 0.19 and 0.12 a side at 300 MHz), and one lumped branch fits their sum. The down step reads slower than the up step, as the varactors' capacitance is larger at low vctrl.
+
 ## Tests
 
-benches/tests/test_fit.py holds known-answer tests: the filter fit on synthetic impedances rounded to six digits (the plan values, R halved, unequal capacitors), the frequency of a synthetic sine, lock edges on synthetic chirps on both sides, the lock_det bisection with lead and lag unequal in both orders, Aitken's extrapolation of rising and falling exponentials, the fitted exponential over five windows with and without noise, windows that ramp, swing or grow (refused), the window frequency under an alternating pull, synthetic runs stepping down then up and up then down, starts that settle (kept) and that don't (refused, named at vmid), a step that settles with 60 ns (refused), the schedule, the search run again on settled points until it keeps no untuned band (a bank 30 MHz slower than typ, where band 13 is kept only on settled points), the JSON writer against the keys of the model's Parameters in both scopes (the loop scope's JSON reads into Parameters, runs the linear loop and is refused by Plant), and garbled or missing readings from tests/cases/fit_*.txt, which must fail.
+benches/tests/test_fit.py holds known-answer tests: the filter fit on synthetic impedances rounded to six digits (the plan values, R halved, unequal capacitors), the frequency of a synthetic sine, lock edges on synthetic chirps on both sides, the lock_det bisection with lead and lag unequal in both orders, Aitken's extrapolation of rising and falling exponentials, the fitted exponential over five windows with and without noise, windows that ramp, swing or grow (refused), the window frequency under an alternating pull, synthetic runs stepping down then up and up then down, starts that settle (kept) and that don't (refused, named at vmid), a step that settles with 60 ns (refused), the schedule, the search run again on settled points until it keeps no untuned band (a bank 30 MHz slower than typ, where band 13 is kept only on settled points), the JSON writer against the keys of the model's Parameters in both scopes (the loop scope's JSON reads into Parameters, runs the linear loop and is refused by Plant), and garbled or missing readings from tests/cases/fit_*.txt, which must fail. For the varactor branch: the fit on synthetic admittances rounded to six digits (Cv below and above Cm, and Rb doubled) within 0.1%, a lone capacitor and a resistor refused, a NaN refused, the AC table read and refused when garbled or short of columns (tests/cases/branch_garbled.txt, tests/cases/branch_missing_column.txt) or missing, synthetic running steps down and up giving their time constant and fraction exactly, and steps that do not settle or do not move refused.

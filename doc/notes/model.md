@@ -10,8 +10,8 @@ The sections lock_det, monitor and release serve only the `Plant`. They may be a
 |---|---|
 | pfd | tri-state: a reference edge sets up, a feedback edge sets dn; once both are set, both stay on for reset_s and then clear. An edge that arrives during the reset pulse is lost |
 | cp | up and dn currents at the present vctrl, interpolated in the fitted table (so mismatch comes from the table) and held over each interval; icp_trim scales both by (4 + code) / 8, the sink's finger count |
-| loop_filter | C1 + C2 gain charge as I t; the voltage across R relaxes to I R C1 / (C1 + C2) with tau = R C1 C2 / (C1 + C2); hold high pins vctrl and C1 to vmid at once |
-| vco_core | f = bank_scale x f_band(vctrl) (bank_scale moves the ILFD's range and free-running frequency too), the monotone cubic through the band's tuning points, end value held outside them; linear in vctrl over each interval between its values at both ends |
+| loop_filter | R and C1 in series with C2 across, and the varactor branch beside them; solved exactly between events (below); hold high pins vctrl and C1 to vmid, and the gate node to rest, at once |
+| vco_core | f = bank_scale x f_band(u) (bank_scale moves the ILFD's range and free-running frequency too), the monotone cubic through the band's tuning points, end value held outside them; linear in u over each interval between its values at both ends. u is vctrl less the varactor gates' move from rest |
 | ilfd_core | follows the VCO while f lies inside [low_hz, high_hz] of its div_band, otherwise runs free at free_hz (in VCO terms), so the feedback slips |
 | div16, fb_half | a feedback edge every 32 counted VCO cycles; fb_half toggles on each, and div_rst holds both low |
 | release | div_rst low is taken on the next rising reference edge, which starts the dividers and the PFD together; the first feedback edge lands early_s + phase / 15 x (late_s - early_s) after it |
@@ -19,7 +19,19 @@ The sections lock_det, monitor and release serve only the `Plant`. They may be a
 | vctrl_mon | vctrl_hi above high_v, vctrl_lo below low_v, judged at every event |
 | standby | en_vco low stops the VCO; div_rst holds the PFD, so only the leakage moves vctrl and C1 with hold open |
 
-The linear loop at a lock point (`closed_loop`) takes vctrl where the band's curve gives 32 x reference, Kvco as the curve's slope there and Icp as the mean of up and down there, and computes the open-loop gain Icp Z(s) Kvco / (N s) with Z the full R, C1, C2 network. The -3 dB bandwidth and the peaking come from the closed loop, normalised to 1 at DC.
+## Varactor branch
+
+The varactor slices' sources and drains sit on vctrl, and each slice's gate is coupled to the tank by a MIM and biased through 31 kOhm. The model lumps the six slices into one branch: vctrl -- Cv -- node g, and g -- Cm to ground and Rb to its bias (the tank's common mode is ground at loop frequencies). The VCO follows the gate-to-channel voltage, so the band's tuning curve is read at u = vctrl - (v_g - its resting value). A vctrl step moves u at once by Cm / (Cv + Cm) of its final move, and the rest follows with Rb (Cv + Cm), about 6 ns at typ.
+
+| Element | Meaning | JSON |
+|---|---|---|
+| Cv | the slices' gate-to-channel capacitance | varactor.cv_f |
+| Cm | the coupling MIMs, gate to tank | varactor.cm_f |
+| Rb | the gate bias resistors | varactor.rb_ohm |
+
+Between events the pump current is constant, so the three node voltages (vctrl, the C1 node and g) follow a linear system, which `VaractorModes` solves exactly by its three modes: one with zero rate (the charge the pump adds) and two that decay. The VCO's phase is integrated along the exact u trajectory. cv_f = 0 leaves the branch out and the model runs the two-node filter as before. Loop starts with the gate node at rest.
+
+The linear loop at a lock point (`closed_loop`) takes vctrl where the band's curve gives 32 x reference, Kvco as the curve's slope there and Icp as the mean of up and down there, and computes the open-loop gain Icp Z(s) H(s) Kvco / (N s), with Z the full R, C1, C2 network and the branch's admittance sCv (1 + s Rb Cm) / (1 + s Rb (Cv + Cm)) in parallel, and H(s) = (1 + s Rb Cm) / (1 + s Rb (Cv + Cm)) the VCO's transfer through the branch. The -3 dB bandwidth and the peaking come from the closed loop, normalised to 1 at DC.
 
 ## What it leaves out
 
@@ -40,6 +52,7 @@ benches/fit.py measures each block at the corner in its own small deck and write
 |---|---|
 | vdd_v, ratio | the corner's supply; N = 32 |
 | vmid_v, resistor_ohm, c1_f, c2_f | the filter's impedance sweep, with the hold switch closed for vmid |
+| varactor (cv_f, cm_f, rb_ohm) | an AC run of the clock path at the lock point, checked against the settled tuning run's steps |
 | pump (vctrl_v, up_a, down_a) | the pump's current sweep about vmid at icp_trim = 4 |
 | reset_s | the PFD's reset run |
 | lock_det threshold_s | the smaller of the lead and lag thresholds from a bisection over the phase error |
@@ -53,18 +66,20 @@ benches/fit.py measures each block at the corner in its own small deck and write
 
 | Name | Use |
 |---|---|
-| `Parameters.from_json(text)`, `to_json()`, `from_dict`, `to_dict` | one corner's loop; ValueError for garbled JSON, a missing or unknown key, a non-number, vctrl points that do not rise, a negative current, or a band with points whose divider code has no range; lock_det, monitor and release may be absent |
+| `Parameters.from_json(text)`, `to_json()`, `from_dict`, `to_dict` | one corner's loop; ValueError for garbled JSON, a missing or unknown key (the varactor section is required), a non-number, vctrl points that do not rise, a negative current or capacitance, a branch with Cv but no Cm or Rb, or a band with points whose divider code has no range; lock_det, monitor and release may be absent |
+| `VaractorModes(resistor, c1, c2, cv, cm, rb)` | the filter and branch as modes: `start(vctrl, c1, gate)`, `settle(current, modes, t)`, `move` and `area` of u |
+| `loop_gain(..., cv_f, cm_f, rb_ohm)`, `varactor_admittance`, `varactor_transfer` | the linear loop's parts |
 | `parameters.missing_sections()` | the absent optional sections, by their JSON names |
 | `Loop(parameters, band, reference_hz, vctrl_v, c1_v=None, phase_s=0.0)` | the locked loop; `advance(reference_edge_s)` returns vctrl at that edge just before the PFD acts, `shift_reference(seconds)` moves every later edge (positive is later) |
 | `Plant(parameters, reference_hz, seed=1)` | the analog side as curlew_ctrl sees it; ValueError when lock_det, monitor or release is absent; `step(pins)` returns one reference period's events; disturbances bank_scale, vco_held_pct, vctrl_forced, divider_free, fb_stopped, release_phase; seed picks the starting release_phase |
 | `closed_loop(parameters, band, reference_hz)` | vctrl_v, kvco_hz_per_v, icp_a, bandwidth_hz, peaking_db at the lock point; ValueError when the band can't reach the target |
 | `kept_bands(parameters, reference_hz)` | every band the search can keep with a count one off either way, as benches/vcodiv.py's search_outcomes; refuses a bank that falls with code |
 | `worst_loop(parameters, reference_list=None)` | smallest and largest bandwidth and largest peaking over 240 to 250 MHz (1 MHz steps and both ends) and every band kept at each, with where each lies |
-| `plan.plan_parameters()` | the plan's values (not fitted), for the logic bench |
+| `plan.plan_parameters()` | the plan's values (not fitted) and an estimate of the varactor branch, for the logic bench |
 
 ## Plan values
 
-plan_parameters() holds the values of the Curlew architecture's Blocks and Loop budget: 16 bands 75 MHz apart with the 7.68 to 8.0 GHz targets centred between bands 7 and 8 (band 0 at 7.2775 GHz at vmid), each tuning as f_centre + A tanh((vctrl - 0.6) / 0.827 V) with A / 0.827 V = 300 MHz/V, so 2.3 band steps over 0.3 to 0.9 V and 266 MHz/V at either end, given as 13 points; 205 uA up and down; 10 kOhm, 33 pF, 0.5 pF; 0.5 ns reset; a 12% ILFD range on each div_band centred on the mean of its bands; lock_det 1 ns; monitor at 0.31 and 0.69 vdd; release within 0.4 rad at 250 MHz either way; no leakage.
+plan_parameters() holds the values of the Curlew architecture's Blocks and Loop budget: 16 bands 75 MHz apart with the 7.68 to 8.0 GHz targets centred between bands 7 and 8 (band 0 at 7.2775 GHz at vmid), each tuning as f_centre + A tanh((vctrl - 0.6) / 0.827 V) with A / 0.827 V = 300 MHz/V, so 2.3 band steps over 0.3 to 0.9 V and 266 MHz/V at either end, given as 13 points; 205 uA up and down; 10 kOhm, 33 pF, 0.5 pF; 0.5 ns reset; a 12% ILFD range on each div_band centred on the mean of its bands; lock_det 1 ns; monitor at 0.31 and 0.69 vdd; release within 0.4 rad at 250 MHz either way; no leakage. The varactor branch is an estimate from the vco_core design, not a plan value: Cv 168 fF (half the six slices' oxide capacitance, 22.4 um2 at about 15 fF/um2), Cm 738 fF (six 123 fF MIMs) and Rb 5.17 kOhm (six 31 kOhm resistors in parallel).
 
 ## Results
 
