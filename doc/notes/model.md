@@ -95,4 +95,35 @@ All from the model on the plan values, `.venv/bin/python -m pytest -q -s model/t
 
 The 63 cases of model/tests/test_pll.py take under a second. They check the type-2 loop (C2 = 0) against its closed form at damping 1.26 and 0.70 within 1%, the plan loop against the budget, the halved filter resistor (2.35 to 2.39 MHz, 2.63 dB) leaving the window, the search against hand-worked tables and against benches/vcodiv.py's search over 240 to 250 MHz in 50 kHz steps, slips at plus and minus 1% and with the ILFD free, the 0.5 rad step both ways, the release at two phases, the lock detector at a lead and a lag either side of its threshold, the pump trim, standby with hold open at two leakages and with hold closed, refusals of garbled and incomplete parameters (tests/cases/parameters_garbled.json, tests/cases/parameters_missing_filter.json), and parameters without lock_det, monitor and release: they read, round-trip, run the Loop and the linear loop as the full set does, keep every check of the sections present, and the Plant refuses them.
 
+### With the varactor branch
+
+The figures above come from the model without the branch. The branch adds the varactors' load at vctrl and the VCO's lag behind it; on the plan's values with the design's estimate of the branch (a scratch call on commit 163455b) band 7 at 243.83 MHz gives 3.986 MHz and 0.968 dB, and the worst over 240 to 250 MHz is 3.757 MHz (band 5, 241 MHz) to 3.991 MHz (band 8, 246 MHz) with 1.012 dB (band 5, 241 MHz). The 74 cases of model/tests/test_pll.py now also check the branch: with Rb of 1e15 Ohm it acts as Cv and Cm in series added to C2, with Rb of 1 mOhm as Cv added to C2; a fast step of vctrl moves u at once by Cm / (Cv + Cm) and the rest follows with Rb (Cv + Cm); the open-loop gain at 3 MHz and the -3 dB bandwidth match a hand calculation; a 1 aF branch leaves the step response within 10 uV; and the branch lowers the first edge's rise after a step.
+
+At typ, with the branch that the fit measures (Cv 279.2 fF, Cm 987.5 fF, Rb 4.789 kOhm; the Curlew block fit, Varactor branch):
+
+| Figure | Without the branch | With the branch | Run |
+|---|---|---|---|
+| bandwidth over 240 to 250 MHz and bands 8 to 12 | 3.400 (band 9, 241 MHz) to 3.869 MHz (band 12, 250 MHz) | 3.597 (band 9, 241 MHz) to 4.127 MHz (band 12, 250 MHz) | `signoff sim signoff/curlew.toml model --corner typ --samples 0 --out build/runs/model_typ` on commit 33f078c, schematics; the figure without the branch is `worst_loop` on that run's parameters with the branch removed |
+| peaking | 1.027 dB (band 9, 241 MHz) | 1.086 dB (band 9, 241 MHz) | the same |
+| model agreement after a 0.5 rad step | 26.2% | 15.5% | benches/agree_replay.py below |
+
+The agreement figure comes from the model alone: benches/agree_replay.py runs `Loop` over the reference edges of the agree bench's transistor trace at typ (`signoff sim signoff/curlew.toml agree --corner typ --samples 0`, schematics, commit f8a5624 with the bench's integration; band 12, step on edge 5, C1 at 0.62434 V read from that run's waves, first error -0.0077 ps) and computes the agree bench's figure, with the parameters of `signoff sim benches/model.toml fit_loop --corner typ --samples 0 --out build/runs/fit_loop2_typ` on commit 96f4721. The transistor loop was not run again. Without the branch the replay gives the bench's own 26.2%, so it starts the model as the bench does.
+
+On the first edge after the step the transistor's vctrl rose 31 mV; the model rises 61 mV without the branch and 51 mV with it. The transistor then peaks at 0.741 V on edge 10, the model at 0.720 V on edge 9 without and 0.728 V on edge 10 with the branch. The other simplifications, each tried alone on top of the fitted branch by scratch calls of the replay on commit 33f078c:
+
+| Change | Agreement (%) | First-edge rise (mV) | Peak |
+|---|---|---|---|
+| none (the fitted branch) | 15.5 | 51 | 0.728 V on edge 10 |
+| the plan's estimate of the branch in place of the fit | 18.5 | 55 | 0.726 V on edge 10 |
+| C2 + 100 fF | 12.8 | 48 | 0.730 V on edge 10 |
+| C2 + 200 fF | 12.0 | 45 | 0.731 V on edge 11 |
+| C2 + 500 fF | 14.4 | 38 | 0.732 V on edge 12 |
+| pump currents x 0.9 | 19.4 | 46 | 0.719 V on edge 10 |
+| pump currents x 1.1 | 20.3 | 57 | 0.737 V on edge 10 |
+| PFD reset 200 ps or 600 ps in place of 446 ps | 15.4, 15.5 | 51 | 0.728 V on edge 10 |
+| Rb x 2 | 16.1 | 52 | 0.728 V on edge 10 |
+| Cv x 1.5 | 12.2 | 48 | 0.728 V on edge 11 |
+
+More capacitance at vctrl helps up to about 200 fF: the filter's C2 comes from loop_filter alone, while vctrl also carries the pump's output, vctrl_mon's inputs and the varactors' junctions, which no deck measures yet. The pump's charge per pulse and the reset pulse do not explain the difference. No change brings the first edge's rise down to the transistor's 31 mV without moving the peak earlier than edge 10, so part of the difference remains unexplained.
+
 The fitted parameters of benches/fit.py (commit bfe58e1) were read into `worst_loop` once, by a scratch call on each parameters.json: 3.40 to 3.87 MHz with 1.03 dB of peaking at typ, 3.14 to 3.75 MHz with 0.92 dB at slow, and 3.36 to 4.61 MHz with 1.25 dB at fast. The model bench has not run them yet.
