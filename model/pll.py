@@ -524,7 +524,8 @@ class VaractorModes:
         system = np.linalg.solve(mass, conductance)
         drive = np.linalg.solve(mass, np.array([1.0, 0.0, 0.0]))
         rates, vectors = np.linalg.eig(system)
-        if np.max(np.abs(np.imag(rates))) > 1e-9 * np.max(np.abs(rates)) or np.max(np.real(rates)) > 1e-6 * np.max(np.abs(rates)):
+        scale = np.max(np.abs(rates))
+        if np.max(np.abs(np.imag(rates))) > 1e-9 * scale or np.max(np.real(rates)) > 1e-6 * scale:
             raise ValueError(f"varactor branch: rates {rates} are not real and decaying")
         vectors = np.real(vectors)
         inverse = np.linalg.inv(vectors)
