@@ -129,7 +129,7 @@ The divider's low capture edges move from run to run by more than their table su
 
 The release bounds, -137 to +238 ps at typ, lie within 91 ps of the standby exit bench's -228 to +180 ps at typ (commit d678f37) at both ends. That bench starts the VCO from rest and waits 24 cycles; this one starts from the loop bench's kicked operating point and releases at 17 ns. The two have not been reconciled.
 
-The varactor branch at typ, loop scope, from `signoff sim benches/model.toml fit_loop --corner typ --samples 0 --out build/runs/fit_loop_typ` on the schematics, commit 163455b (the branch deck took under a second; the whole run 52.5 CPU seconds), and again as build/runs/fit_loop2_typ on commit 96f4721 with the same values (65.9 CPU seconds). The plant scope's run inside the model bench (`signoff sim signoff/curlew.toml model --corner typ --samples 0 --out build/runs/model_typ`, commit 33f078c) read the same branch from band 12:
+The varactor branch at typ, loop scope, from `signoff sim benches/model.toml fit_loop --corner typ --samples 0 --out build/runs/fit_loop_typ` on the schematics, commit 163455b (the branch deck took under a second; the whole run 52.5 CPU seconds), and again as build/runs/fit_loop2_typ on commit 96f4721 with the same values (65.9 CPU seconds). The plant scope's run inside the model bench (`signoff sim signoff/curlew.toml model --corner typ --samples 0 --out build/runs/model2_typ`, commit 33f078c) read the same branch from band 12:
 
 | Reading | AC run at 0.6243 V | Running steps (vmid to -0.25 V, then to +0.25 V) |
 |---|---|---|

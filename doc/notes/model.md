@@ -103,8 +103,9 @@ At typ, with the branch that the fit measures (Cv 279.2 fF, Cm 987.5 fF, Rb 4.78
 
 | Figure | Without the branch | With the branch | Run |
 |---|---|---|---|
-| bandwidth over 240 to 250 MHz and bands 8 to 12 | 3.400 (band 9, 241 MHz) to 3.869 MHz (band 12, 250 MHz) | 3.597 (band 9, 241 MHz) to 4.127 MHz (band 12, 250 MHz) | `signoff sim signoff/curlew.toml model --corner typ --samples 0 --out build/runs/model_typ` on commit 33f078c, schematics; the figure without the branch is `worst_loop` on that run's parameters with the branch removed |
+| bandwidth over 240 to 250 MHz and bands 8 to 12 | 3.400 (band 9, 241 MHz) to 3.869 MHz (band 12, 250 MHz) | 3.597 (band 9, 241 MHz) to 4.127 MHz (band 12, 250 MHz) | `signoff sim signoff/curlew.toml model --corner typ --samples 0 --out build/runs/model2_typ` on commit 33f078c, schematics, 351 CPU seconds; the figure without the branch is `worst_loop` on that run's parameters with the branch removed |
 | peaking | 1.027 dB (band 9, 241 MHz) | 1.086 dB (band 9, 241 MHz) | the same |
+| cold lock, relock (worst), failed checks | 7.51 us, 0.72 us, 0 (the same command before the branch was added) | 7.51 us, 0.72 us, 0 | the same |
 | model agreement after a 0.5 rad step | 26.2% | 15.5% | benches/agree_replay.py below |
 
 The agreement figure comes from the model alone: benches/agree_replay.py runs `Loop` over the reference edges of the agree bench's transistor trace at typ (`signoff sim signoff/curlew.toml agree --corner typ --samples 0`, schematics, commit f8a5624 with the bench's integration; band 12, step on edge 5, C1 at 0.62434 V read from that run's waves, first error -0.0077 ps) and computes the agree bench's figure, with the parameters of `signoff sim benches/model.toml fit_loop --corner typ --samples 0 --out build/runs/fit_loop2_typ` on commit 96f4721. The transistor loop was not run again. Without the branch the replay gives the bench's own 26.2%, so it starts the model as the bench does.
