@@ -12,7 +12,7 @@ CORNER ?= typ
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists venv test lock loop-two-run ilfd-sweep pump-bench loop-vmid crossings vcodiv ilfd-codes vco-plot standby step synth logic signoff clean
+.PHONY: all netlists venv test lock loop-two-run ilfd-sweep pump-bench loop-vmid crossings vcodiv ilfd-codes vco-plot standby step synth logic model agree fit signoff clean
 
 all: netlists
 
@@ -45,7 +45,7 @@ synth:
 
 # Run the logic bench by hand
 logic: venv
-	$(VPY) tb/logic.py build/runs/logic
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VPY) tb/logic.py build/runs/logic
 
 # Run the loop bench at one corner
 lock: venv netlists
@@ -107,3 +107,15 @@ standby: venv netlists
 # Run the transistor step run of the model agreement at one corner
 step: venv netlists
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/agree.toml step --corner $(CORNER) --samples 0 --out build/runs/step.$(CORNER)
+
+# Run the model bench at one corner: fit, worst loop, cold lock and relock
+model: venv netlists
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/runs/model.$(CORNER)
+
+# Run the agreement bench at one corner: the transistor step against the model
+agree: venv netlists
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) agree --corner $(CORNER) --samples 0 --out build/runs/agree.$(CORNER)
+
+# Run the block fit alone at one corner
+fit: venv netlists
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/model.toml fit --corner $(CORNER) --samples 0 --out build/runs/fit.$(CORNER)
