@@ -18,7 +18,7 @@ bias_cgm: constant-gm bias for amplifiers and comparators, V/R reference for the
 div_hold releases div16, fb_half and the PFD together; the release delay matches the divider's latency
 ```
 
-Each leaf is an xschem schematic in xschem/, with the reason for each device's size beside it. The levels above (div16, curlew_clock, curlew_analog) and the coil pi models are SPICE in spice/. Benches are in benches/, measurement code in model/, design notes in doc/notes/.
+Each leaf is an xschem schematic in xschem/, with the reason for each device's size beside it. The levels above (div16, curlew_clock, curlew_analog) and the coil pi models are SPICE in spice/. The control logic curlew_ctrl is synthesisable SystemVerilog in rtl/ (doc/notes/curlew_ctrl.md: ports, sequence, registers), with its benches in tb/. The edge-by-edge loop model is model/pll.py (doc/notes/model.md), fitted at each corner by benches/fit.py (doc/notes/fit.md). Benches are in benches/, measurement code in model/, design notes in doc/notes/.
 
 ## Results
 
@@ -64,14 +64,14 @@ The standby exit bench (`make standby CORNER=...`, doc/notes/standby_exit.md) ha
 
 ## Using it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk`), ngspice 45, xschem and the sign-off command `signoff`, which is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on signoff/pending.
+You need the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk`), ngspice 45, xschem, Icarus Verilog, Yosys (with its built-in `read_slang`) and the sign-off command `signoff`, which is the project's sign-off; cocotb comes into the Python environment from requirements.txt. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on signoff/pending.
 
 On a fresh machine two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
 | `make lock` | netlists the schematics, makes the Python environment and runs the loop bench at typical through `signoff sim` (about 20 minutes of one core) |
-| `make test` | netlists the schematics, makes the Python environment and runs the tests |
+| `make test` | netlists the schematics, makes the Python environment, synthesises curlew_ctrl to the kit's cells and runs the tests |
 
 Other targets:
 
@@ -87,6 +87,12 @@ Other targets:
 | `make vco-plot` | the vco bench at every corner, and doc/vco_tuning.png from it |
 | `make crossings` | the bias, monitor and pump benches at the four crossings of the specification's ranges |
 | `make pump-bench` | pump currents, PFD reset and the detector-and-pump bench at one corner (`CORNER=...`) |
+| `make model CORNER=...` | the model bench at one corner: block fit, worst bandwidth and peaking, cold lock and relock of the logic around the fitted model (about 6 minutes of one core) |
+| `make agree CORNER=...` | the agreement bench at one corner: the whole transistor loop through a 0.5 rad reference step against the model (about 8 minutes) |
+| `make fit CORNER=...` | the block fit alone, writing the model's parameters.json |
+| `make step CORNER=...` | the transistor step run of the agreement bench alone (doc/notes/agree.md) |
+| `make logic` | the logic bench by hand: the Icarus reset test and the cases around the model on plan values (doc/notes/logic_bench.md) |
+| `make synth` | synthesises curlew_ctrl to the kit's typical cells with Yosys and prints the cell count |
 | `make signoff` | `signoff run signoff/curlew.toml`, every row at every corner |
 
 `.ci/run` installs what it uses, builds the netlists, runs `make test`, then `signoff run` on each configuration in signoff/, and prints signoff/pending.
