@@ -1,6 +1,6 @@
 # Loop model
 
-model/pll.py is an edge-by-edge time-domain model of the Curlew loop in pure Python (numpy, no simulator). It steps from event to event: reference edges, feedback edges, the end of the PFD's reset pulse, the lock detector's samples and the release. Between events every current is constant, so the filter is solved exactly and the VCO's phase is integrated along the exact vctrl trajectory. It serves three users: the logic bench, which runs curlew_ctrl under cocotb against the `Plant`; the agree bench, which compares the `Loop` with the transistor loop after a 0.5 rad step; and the model bench's bandwidth and peaking rows, from `closed_loop` and `worst_loop`. One corner's loop is a `Parameters` object, written as JSON by benches/fit.py (the Curlew interfaces, section 1); model/plan.py gives the plan's values for the logic bench.
+model/pll.py is an edge-by-edge time-domain model of the Curlew loop in pure Python (numpy, no simulator). It steps from event to event: reference edges, feedback edges, the end of the PFD's reset pulse, the lock detector's samples and the release. Between events every current is constant, so the filter is solved exactly and the VCO's phase is integrated along the exact vctrl trajectory. It serves three users: the logic bench, which runs curlew_ctrl under cocotb against the `Plant`; the agree bench, which compares the `Loop` with the transistor loop after a 0.5 rad step; and the model bench's bandwidth and peaking rows, from `closed_loop` and `worst_loop`. One corner's loop is a `Parameters` object, written as JSON by benches/fit.py; model/plan.py gives the plan's values for the logic bench.
 
 The sections lock_det, monitor and release serve only the `Plant`. They may be absent from the JSON (None in Python), as the fit's loop scope writes them for the agree bench; `Loop` and `closed_loop` run without them, and `Plant` refuses such parameters with a ValueError that names the missing sections. A section that is present is checked as before, and half a section is refused. divider.codes need only cover the codes that the map gives to bands with tuning points.
 
