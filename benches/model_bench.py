@@ -18,7 +18,7 @@ import loop  # noqa: E402
 from model import pll  # noqa: E402
 
 AGREE_CYCLES = 40
-STEP_BEFORE = 10
+STEP_BEFORE = 5
 
 
 def log(message):
