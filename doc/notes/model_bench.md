@@ -39,4 +39,4 @@ Attempt 2 stands, since 3 was no better and cost about 100 CPU seconds more a co
 | Kvco times 1.1 | 16.6 | 25.7 | 22.5 |
 | every band 0.09% slower | 30.7 | 19.6 | 27.6 |
 
-No single change that a measurement supports brings slow under 20%. The slow corner's VCO keeps drifting for some 50 ns after its start (doc/notes/fit.md), which the step run can't wait out within its budget; the row stays on signoff/pending with these attempts.
+No single change that a measurement supports brings slow under 20%. The slow corner's VCO is still drifting 20 ns after its start (doc/notes/fit.md), and the cause of the difference has not been found; the row stays on signoff/pending with these attempts.
