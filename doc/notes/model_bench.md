@@ -40,3 +40,38 @@ Attempt 2 stands, since 3 was no better and cost about 100 CPU seconds more a co
 | every band 0.09% slower | 30.7 | 19.6 | 27.6 |
 
 No single change that a measurement supports brings slow under 20%. The slow corner's VCO is still drifting 20 ns after its start (doc/notes/fit.md), and the cause of the difference has not been found; the row stays on signoff/pending with these attempts.
+
+## Fitted values at each corner
+
+From the model bench's own fit in the CI run of commit 749b1a8 (parameters.json in each corner's run folder), on the schematics. Each value sits beside the measurement it came from (doc/notes/fit.md describes each deck).
+
+| Value | typ | slow | fast | Measurement |
+|---|---|---|---|---|
+| vmid (V) | 0.5974 | 0.5671 | 0.6287 | loop_filter's hold divider, operating point |
+| R (kOhm), C1 (pF), C2 (pF) | 9.995, 33.03, 0.503 | 11.22, 36.33, 0.552 | 8.918, 29.72, 0.454 | loop_filter's impedance at vctrl, AC, fitted |
+| Cv (fF), Cm (fF), Rb (kOhm) | 279, 987, 4.79 | 329, 1172, 5.02 | 296, 843, 4.60 | the clock path's admittance at vctrl at the lock point, AC, fitted (the varactor branch) |
+| pump up, down at vmid (uA) | 205.0, 204.8 | 170.6, 170.5 | 248.0, 247.6 | the pump's currents against vctrl at icp_trim = 4, DC sweep |
+| PFD reset (ps) | 446 | 630 | 324 | the PFD loaded by the pump, transient |
+| lock_det threshold (ps) | 863 | 1038 | 713 | bisection of the phase error at which phase_ok falls, lead and lag |
+| monitor low, high (V) | 0.367, 0.827 | 0.352, 0.793 | 0.386, 0.865 | vctrl_mon's sweep of vctrl |
+| tuned bands; their secant Kvco over vmid +- 0.25 V (MHz/V) | 8 to 12; 270 to 302 | 11 to 15; 273 to 310 | 4 to 9; 256 to 291 | one settled run a band, vctrl stepped, each point extrapolated |
+| release bounds (ps) | -137 to +238 | -156 to +282 | -157 to +215 | two releases of curlew_analog, VCO kicked at the start |
+| leakage into vctrl in standby (nA) | +0.20 | +2.10 | +0.47 | operating point of curlew_analog in the standby state |
+
+## Results
+
+From the CI run of commit 749b1a8 (`signoff run signoff/curlew.toml` on a clean clone), on the schematics; the model's figures come from the model fitted at each corner.
+
+| Figure | typ | slow | fast | Row |
+|---|---|---|---|---|
+| cold lock, worst of 240, 245, 250 MHz (us) | 7.51 | 8.05 | 7.87 | cold_lock, at most 12 |
+| relock, worst of 16 phases, both paths, 240 and 250 MHz (us) | 0.63 | 1.30 | 0.77 | relock, at most 1.5 |
+| relock, short path; long path (us) | 0.54; 0.63 | 0.91; 1.30 | 0.55; 0.77 | |
+| bandwidth, narrowest to widest (MHz) | 3.60 to 4.13 | 3.36 to 4.05 | 3.53 to 4.96 | bandwidth, 3 to 5 |
+| band and reference of the narrowest; of the widest | 9 at 241; 12 at 250 | 11 at 241; 15 at 250 | 8 at 246; 8 at 249 | |
+| peaking, largest (dB) | 1.09 | 0.98 | 1.32 | peaking, at most 1.5 |
+| agreement with the transistor loop (%) | 15.5 | 28.6 | 18.1 | model_agreement, at most 20 (missed at slow) |
+| largest transistor vctrl excursion after the step (mV) | 113.8 | 125.5 | 123.1 | |
+| CPU of the model bench; of the agreement bench (s) | 399; 554 | 369; 506 | 395; 550 | |
+
+The widest bandwidth at fast lies within 1% of the 5 MHz edge, on band 8 at 249 MHz, where the search's one-count error leaves vctrl far from vmid; the Curlew architecture's fallback for that, an icp_trim table by reference and kept band, is gain_table on signoff/pending.
