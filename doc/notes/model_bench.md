@@ -74,4 +74,4 @@ From the CI run of commit 749b1a8 (`signoff run signoff/curlew.toml` on a clean 
 | largest transistor vctrl excursion after the step (mV) | 113.8 | 125.5 | 123.1 | |
 | CPU of the model bench; of the agreement bench (s) | 399; 554 | 369; 506 | 395; 550 | |
 
-The widest bandwidth at fast lies within 1% of the 5 MHz edge, on band 8 at 249 MHz, where the search's one-count error leaves vctrl far from vmid; the Curlew architecture's fallback for that, an icp_trim table by reference and kept band, is gain_table on signoff/pending.
+The widest bandwidth at fast lies within 1% of the 5 MHz edge, on band 8 at 249 MHz, where the search's residual leaves vctrl at 0.805 V, 0.18 V above vmid, and Kvco at 330 MHz/V; the Curlew architecture's fallback for that, an icp_trim table by reference and kept band, is gain_table on signoff/pending.
