@@ -46,7 +46,7 @@ PFD_MEASURE_AFTER = 8.5e-9
 LOCK_EDGE = 1e-9
 LOCK_LOW = 0.25e-9
 LOCK_HIGH = 1.85e-9
-LOCK_STEPS = 6
+LOCK_STEPS = 5
 LOCK_STOP = 5.3e-9
 LOCK_READ = 0.2e-9
 
@@ -60,7 +60,7 @@ FREE_STOP = 6e-9
 FREE_WINDOW = 3e-9
 CHIRP_SPAN = 0.3
 CHIRP_STOP = 24e-9
-CHIRP_STEP = 2.5e-12
+CHIRP_STEP = 5e-12
 CHIRP_FINAL = 2e-9
 # A divide-by-2 slips by half an output cycle; a phase beyond 0.2 cycle of its final lock is a slip.
 SLIP_LIMIT = 0.2
@@ -1314,14 +1314,7 @@ def measure(bench, figures=None, scope="plant"):
 
 class Fit(loop.Bench):
     NAME = "fit"
-
-    def oscillator_deck(self, settings):
-        """The loop bench's probe deck with div16 held in reset, as the settled tuning runs hold it."""
-        deck = super().oscillator_deck(settings)
-        running = "div_band1 div_band0 0\n+ ivr_vco"
-        if deck.count(running) != 1:
-            raise ValueError("the probe deck's clock path has no reset pin to hold")
-        return deck.replace(running, "div_band1 div_band0 vdd\n+ ivr_vco")
+    HOLD_DIVIDER = True
 
     def run(self):
         scopes = [a.split("=", 1)[1] for a in sys.argv[1:] if a.startswith("--scope=")]

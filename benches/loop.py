@@ -270,6 +270,8 @@ class LazyBank:
 class Bench:
     # Name in progress lines
     NAME = "loop"
+    # Hold div16 in reset in the VCO probes, which costs a third less and leaves the tank's loads
+    HOLD_DIVIDER = False
     WAVES = WAVES
 
     def __init__(self):
@@ -349,7 +351,7 @@ r_vctrl vctrl_drive vctrl 100
 * Hold vctrl as the filter's C2 does; without it the operating point fails at fast
 c_vctrl vctrl 0 0.5p
 xbias vdd 0 en nbias pbias ivr_vco ivr_div ivr_cp ivr_out bias_cgm
-xclock vdd 0 en en en vctrl band3 band2 band1 band0 div_band1 div_band0 0
+xclock vdd 0 en en en vctrl band3 band2 band1 band0 div_band1 div_band0 {"vdd" if self.HOLD_DIVIDER else "0"}
 + ivr_vco ivr_div ivr_out clkp clkn fb curlew_clock
 cclkp clkp 0 150f
 cclkn clkn 0 150f

@@ -142,6 +142,7 @@ def kvco_central(points, vctrl, step=GAIN_STEP):
 
 class Bench(loop.Bench):
     NAME = "pump"
+    HOLD_DIVIDER = True
 
     def tuning(self):
         """Band the search keeps, vctrl for 8 GHz on it and the tuning slope there."""

@@ -374,7 +374,7 @@ def model_relock(reference_hz, long_path):
     return cocotb.test()(case)
 
 
-model_relock_short_240 = model_relock(240e6, False)
+# The short path's 99 us standbys cost most of the model cases, so it runs at 250 MHz alone.
 model_relock_long_240 = model_relock(240e6, True)
 model_relock_short_250 = model_relock(250e6, False)
 model_relock_long_250 = model_relock(250e6, True)

@@ -39,10 +39,15 @@ Every figure below comes from the schematics (no block is drawn yet) and from on
 | ref_spur | at most -40 dBc | -63.2 | -62.0 | -67.6 | met | pump (benches/pump.py) |
 | ref_spur_mismatch | at most -40 dBc, 10 samples at typ | -60.9 worst | | | met | pump |
 | static_phase_error (stretch) | under 25 ps | 3.8 | 6.3 | 0.9 | met | pump |
-| cold_lock, relock, bandwidth, peaking | 12 us, 1.5 us, 3 to 5 MHz, 1.5 dB | | | | open: no model yet | |
+| cold_lock | at most 12 us | 7.51 | 8.05 | 7.87 | met | model (benches/model_bench.py): the logic around the loop model fitted at that corner |
+| relock | at most 1.5 us | 0.63 | 1.30 | 0.77 | met | model |
+| bandwidth | 3 to 5 MHz, narrowest and widest | 3.60 to 4.13 | 3.36 to 4.05 | 3.53 to 4.96 | met | model |
+| peaking | at most 1.5 dB | 1.09 | 0.98 | 1.32 | met | model |
+| model_agreement | at most 20 % | 15.5 | 28.6 | 18.1 | missed at slow, on signoff/pending with three attempts | agree (benches/model_bench.py --agree): whole transistor loop against the model |
+| logic_bench | no failed check | 0 of 163 | | | met | logic (tb/logic.py): curlew_ctrl in Icarus around the model on plan values |
+| logic_reset | no unknown output | 0 | | | met | logic |
 | jitter, jitter_stretch | 1.5 ps, 1.2 ps | | | | open: no noise bench yet | |
-| model_agreement | at most 20 % | | | | open: no model yet | |
-| logic_bench, logic_reset, flow_* | 0 failures, 0 unknowns, slack at least 0, 0 violations | | | | open: no logic yet | |
+| flow_setup, flow_hold, flow_routed | slack at least 0, 0 violations | | | | open: the kit's flow has not run on curlew_ctrl | |
 
 The planted fault unbiased_injection (tests/faults/unbiased_injection.patch, the injection gate's bias feed cut) is caught by divider_margin in the same run: on the faulted copy the vcodiv bench read 0.04% (typ), -0.94% (slow) and 0.0% (fast) against at least 1.5%.
 
