@@ -24,11 +24,11 @@ The loop scope's JSON has no lock_det, monitor or release section; the model rea
 | loop_filter | AC sweep, 1 kHz to 10 GHz, 10 points a decade, hold open; operating point of a second filter with hold closed | R, C1 and C2 by a Gauss-Newton fit of R + C1 in series with C2 across, on the relative error; the held node's voltage | filter, vmid_v |
 | cp | operating points at icp_trim = 4 with up (or dn) held on, vctrl through 10 Ohm from vmid - 0.35 to vmid + 0.35 V in 50 mV steps | current into vctrl with up on, out of it with dn on | pump |
 | pfd | 10.5 ns transient at 250 MHz with no offset, loaded by lock_det and the pump; the second edge pair after the reset is released | mean width of the upb and dn pulses | reset_s |
-| lock_det | six trials of 5.3 ns, one edge pair each, a lead copy and a lag copy of pfd and lock_det in each, bisected together over 0.25 to 1.85 ns | phase error where phase_ok falls, to 25 ps; the smaller of lead and lag | lock_det |
+| lock_det | five trials of 5.3 ns, one edge pair each, a lead copy and a lag copy of pfd and lock_det in each, bisected together over 0.25 to 1.85 ns | phase error where phase_ok falls, to 50 ps; the smaller of lead and lag | lock_det |
 | vctrl_mon | DC sweeps of vctrl up (hi) and down (lo) | vctrl where hi rises and where lo rises | monitor |
 | VCO search | the loop bench's vmid probe of curlew_clock (40 cycles from the 16th rise of an 8.5 ns start) for every band that the logic's search visits at 240 to 250 MHz in 1 MHz steps with one-count errors, a round of the search a deck | frequency over 40 cycles | vco, one point a band |
 | VCO tuning | one 35.9 ns run of curlew_clock for every band the search can keep, described below | vmid, vmid - 0.25 V and vmid + 0.25 V, settled; the tank swing and common mode in each point's last window | vco, three points a kept band |
-| ilfd_core | each div_band that a band with points uses, driven as the VCO drives it at the smallest tuned swing and its common mode: a 6 ns free-running run, then two 24 ns chirps from 30% outside the free-running frequency in to it | free-running frequency; the input frequency at the end of the last slip | divider |
+| ilfd_core | each div_band that a band with points uses, driven as the VCO drives it at the smallest tuned swing and its common mode: a 6 ns free-running run, then two 24 ns chirps from 30% outside the free-running frequency in to it, at a 5 ps largest step (2.5 ps before commit 089d2d0, to save CPU time) | free-running frequency; the input frequency at the end of the last slip | divider |
 | release | 23.1 ns of curlew_analog on the band kept at 250 MHz, vctrl preset for 8 GHz from its settled points; releases at 17 ns and, half a div_clk period later, at 21.125 ns | first feedback edge minus the PFD's reference edge and the div_clk wait of each release, bounded over the VCO phase by the standby exit bench's offset_bounds | release |
 | leakage | operating point of curlew_analog in standby, vctrl forced to the preset | current the source takes from vctrl | leakage |
 | varactor branch | AC run of curlew_clock on the band kept at 250 MHz, vctrl driven at its preset, 100 kHz to 10 GHz, 20 points a decade; checked on that band's settled tuning steps | the admittance at vctrl up to 300 MHz, fitted as Cv in series with Cm across Rb; the six gates' transfer | varactor |
