@@ -22,7 +22,7 @@ Each leaf is an xschem schematic in xschem/, with the reason for each device's s
 
 ## Results
 
-Every figure below comes from the schematics (no block is drawn yet) and from one whole `.ci/run` on a clean clone of commit d678f37 (2026-12-20: 32 minutes 9 seconds on 8 cores, 129 CPU minutes, SIGNOFF OPEN with every failure on signoff/pending), through `signoff run signoff/curlew.toml`. `signoff sim signoff/curlew.toml BENCH --corner CORNER` gives one bench at one corner. Rows still open are in signoff/pending, which CI prints.
+Every figure below comes from the schematics (no block is drawn yet) and from one whole `.ci/run` on a clean clone of commit 34f6342 (2026-12-21: 42 minutes 25 seconds on 8 cores, 209.6 CPU minutes, which is over the 200-minute budget as ci_budget on signoff/pending says, SIGNOFF OPEN with every failure on signoff/pending), through `signoff run signoff/curlew.toml`. The model's rows come from the loop model fitted in the same bench at that corner (doc/notes/model_bench.md). `signoff sim signoff/curlew.toml BENCH --corner CORNER` gives one bench at one corner. Rows still open are in signoff/pending, which CI prints.
 
 | Row | Limit | typ | slow | fast | Status | Bench |
 |---|---|---|---|---|---|---|
@@ -49,7 +49,13 @@ Every figure below comes from the schematics (no block is drawn yet) and from on
 | jitter, jitter_stretch | 1.5 ps, 1.2 ps | | | | open: no noise bench yet | |
 | flow_setup, flow_hold, flow_routed | slack at least 0, 0 violations | | | | open: the kit's flow has not run on curlew_ctrl | |
 
-The planted fault unbiased_injection (tests/faults/unbiased_injection.patch, the injection gate's bias feed cut) is caught by divider_margin in the same run: on the faulted copy the vcodiv bench read 0.04% (typ), -0.94% (slow) and 0.0% (fast) against at least 1.5%.
+The planted faults are caught in the same run:
+
+| Fault | Patch (applied to a copy) | Caught by | Faulted figure (typ, slow, fast) |
+|---|---|---|---|
+| unbiased_injection | tests/faults/unbiased_injection.patch: the injection gate's bias feed cut | divider_margin | 0.04, -0.94, 0.0 % |
+| filter_resistor | tests/faults/filter_resistor.patch: the loop filter's R halved | bandwidth (and peaking) | narrowest to widest 2.24 to 2.47, 2.00 to 2.29, 2.34 to 2.98 MHz; peaking 2.90, 2.65, 3.42 dB |
+| search_direction | tests/faults/search_direction.patch: the band search steps the wrong way | logic_bench | 95 failed checks (no corner) |
 
 Other figures of the same CI run:
 
@@ -57,13 +63,14 @@ Other figures of the same CI run:
 |---|---|---|---|---|
 | band kept by the search at 250 MHz, div_band | 12, 1 | 15, 0 | 9, 2 | loop |
 | static offset in lock, feedback minus reference at the PFD (ps) | +0.6 | +5.6 | +0.1 | loop |
-| Kvco at the lock point (MHz/V) | 358 | 327 | 326 | loop |
+| Kvco at the lock point (MHz/V), from the loop bench's short probes | 358 | 327 | 326 | loop |
+| band kept at 250 MHz by the model bench's fit, and its settled Kvco over vmid +- 0.25 V (MHz/V) | 12, 302 | 15, 310 | 9, 291 | model |
 | bands the search can keep for 240 to 250 MHz | 8 to 12 | 11 to 15 | 4 to 9 | vcodiv |
 | smallest VCO swing on those bands, each side (V peak) | 0.287 | 0.259 | 0.290 | vcodiv |
 | static phase error over the 10 mismatch samples (ps) | -31.5 to +10.0 | | | pump |
-| whole bench, one thread (min): loop, vcodiv, pump, vco | 19.8, 4.3, 1.9, 3.7 | 17.7, 5.9, 1.7, 3.7 | 20.1, 4.6, 1.7, 3.9 | |
+| whole bench, one thread, with the other benches running (min): loop, vcodiv, pump, model, agree | 23.9, 4.7, 1.8, 6.1, 10.2 | 22.0, 6.6, 1.6, 5.5, 9.4 | 24.2, 5.0, 1.7, 6.3, 9.6 | |
 
-The loop rows come from the whole transistor loop: curlew_analog with every analog block on its schematic and the two coil models (595 transistors), started from the band and vctrl that short VCO runs find at that corner, settling a 0.5 rad reference phase error over 140 reference cycles (doc/notes/loop.md, doc/lock_transient.png). The two-run form of the specification, with a behavioural clock path for the settling, is kept as `make loop-two-run` for a machine on which the whole run would pass 30 minutes a corner.
+The loop bench's VCO probes start the tank with a small kick and read 40 cycles within 8.5 ns, before the VCO has settled: they read the frequency 0.11 to 0.18% high and Kvco about 10% low (doc/notes/fit.md). The loop bench uses them only to find its band and preset; the model bench reads each kept band settled. The loop rows come from the whole transistor loop: curlew_analog with every analog block on its schematic and the two coil models (595 transistors), started from the band and vctrl that short VCO runs find at that corner, settling a 0.5 rad reference phase error over 140 reference cycles (doc/notes/loop.md, doc/lock_transient.png). The two-run form of the specification, with a behavioural clock path for the settling, is kept as `make loop-two-run` for a machine on which the whole run would pass 30 minutes a corner.
 
 The standby exit bench (`make standby CORNER=...`, doc/notes/standby_exit.md) has no locked row, so signoff does not run it; on commit d678f37 it put the first feedback edge after a standby exit within 0.358, 0.324 and 0.494 rad of its reference edge (typ, slow, fast) over every VCO phase, against 0.5 rad. The divider alone (bench ilfd_codes of benches/ilfd.toml, doc/notes/ilfd_core.md) locks over 19.9 to 22.3% (typ), 12.4 to 14.2% (slow) and 25.8 to 28.3% (fast) of its input on its four codes, driven at the VCO's smallest swing on the kept bands (commit c93236b). Other block results (pump mismatch under 0.5% over vmid plus or minus 0.25 V, PFD reset 0.32 to 0.63 ns, the bias and monitor crossings) are in doc/notes/, each with the run that made it.
 

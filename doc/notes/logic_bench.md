@@ -36,3 +36,5 @@ tests/faults/search_direction.patch makes each binary step keep its bit when the
 | Run | unknown_outputs | failed checks | passed | CPU |
 |---|---|---|---|---|
 | `python3 tb/logic.py build/runs/logic1`, working tree of commit 46be75f | 0 | 0 | 163 | 27 s |
+| bench `logic` in the CI runs of commits 749b1a8 and 34f6342 | 0 | 0 | 163 | |
+| fault search_direction in the same CI runs | 0 | 95 | | |

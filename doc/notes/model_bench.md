@@ -60,18 +60,18 @@ From the model bench's own fit in the CI run of commit 749b1a8 (parameters.json 
 
 ## Results
 
-From the CI run of commit 749b1a8 (`signoff run signoff/curlew.toml` on a clean clone), on the schematics; the model's figures come from the model fitted at each corner.
+From the CI run of commit 34f6342 (`signoff run signoff/curlew.toml` on a clean clone), on the schematics; the model's figures come from the model fitted at each corner. The CI run of commit 749b1a8, with the short standby path at 240 MHz too, the pump probes running div16, lock_det bisected in six steps and the divider chirped at 2.5 ps, gave the same figures except the short path's (0.54, 0.91 and 0.55 us).
 
 | Figure | typ | slow | fast | Row |
 |---|---|---|---|---|
 | cold lock, worst of 240, 245, 250 MHz (us) | 7.51 | 8.05 | 7.87 | cold_lock, at most 12 |
-| relock, worst of 16 phases, both paths, 240 and 250 MHz (us) | 0.63 | 1.30 | 0.77 | relock, at most 1.5 |
-| relock, short path; long path (us) | 0.54; 0.63 | 0.91; 1.30 | 0.55; 0.77 | |
+| relock, worst of 16 phases over both paths (us) | 0.63 | 1.30 | 0.77 | relock, at most 1.5 |
+| relock, short path at 250 MHz; long path at 240 and 250 MHz (us) | 0.49; 0.63 | 0.91; 1.30 | 0.44; 0.77 | |
 | bandwidth, narrowest to widest (MHz) | 3.60 to 4.13 | 3.36 to 4.05 | 3.53 to 4.96 | bandwidth, 3 to 5 |
 | band and reference of the narrowest; of the widest | 9 at 241; 12 at 250 | 11 at 241; 15 at 250 | 8 at 246; 8 at 249 | |
 | peaking, largest (dB) | 1.09 | 0.98 | 1.32 | peaking, at most 1.5 |
 | agreement with the transistor loop (%) | 15.5 | 28.6 | 18.1 | model_agreement, at most 20 (missed at slow) |
 | largest transistor vctrl excursion after the step (mV) | 113.8 | 125.5 | 123.1 | |
-| CPU of the model bench; of the agreement bench (s) | 399; 554 | 369; 506 | 395; 550 | |
+| CPU of the model bench; of the agreement bench, in CI with the other benches running (s) | 368; 612 | 330; 565 | 378; 574 | |
 
 The widest bandwidth at fast lies within 1% of the 5 MHz edge, on band 8 at 249 MHz, where the search's residual leaves vctrl at 0.805 V, 0.18 V above vmid, and Kvco at 330 MHz/V; the Curlew architecture's fallback for that, an icp_trim table by reference and kept band, is gain_table on signoff/pending.
