@@ -653,14 +653,9 @@ v_vctrl vctrl_drive 0 pwl({wave})
 r_vctrl vctrl_drive vctrl 100
 * Hold vctrl as the filter's C2 does; without it the operating point fails at fast
 c_vctrl vctrl 0 0.5p
-xbias vdd 0 en nbias pbias ivr_vco ivr_div ivr_cp ivr_out bias_cgm
 * Hold div16 in reset: it then switches nothing, which saves a fifth of the run and moves the
 * VCO by under 2 ppm (8.5 ns runs at typ, band 12); its clock input still loads ilfd_buf
-xclock vdd 0 en en en vctrl band3 band2 band1 band0 div_band1 div_band0 vdd
-+ ivr_vco ivr_div ivr_out clkp clkn fb curlew_clock
-cclkp clkp 0 150f
-cclkn clkn 0 150f
-cfb fb 0 5f
+{loop.clock_top("vdd")}
 .ic v(xclock.vco_p)={bench.vdd + 0.02} v(xclock.vco_n)={bench.vdd - 0.02}
 .control
 set num_threads=1
@@ -856,12 +851,7 @@ v_div_rst div_rst_drive 0 pwl({hold_pwl})
 r_div_rst div_rst_drive div_rst 1k
 v_ref ref_drive 0 pwl({wave})
 r_ref ref_drive ref 50
-xana vdd 0 en ref band3 band2 band1 band0 div_band1 div_band0 trim2 trim1 trim0
-+ en_vco en_div en_cp en_out div_rst hold clkp clkn fb clk_ctrl fb_half phase_ok vctrl_hi vctrl_lo vctrl
-+ curlew_analog
-cclkp clkp 0 150f
-cclkn clkn 0 150f
-cfb fb 0 5f
+{loop.ANALOG_TOP}
 .ic v(vctrl)={vctrl} v(xana.xfilter.zero)={vctrl} v(xana.xclock.vco_p)={vdd + 0.02} v(xana.xclock.vco_n)={vdd - 0.02}
 .control
 set num_threads=1
@@ -929,12 +919,7 @@ vdd vdd 0 {bench.vdd}
 {bench.level_sources(levels)}
 v_ref ref 0 0
 v_force vctrl 0 {vctrl}
-xana vdd 0 en ref band3 band2 band1 band0 div_band1 div_band0 trim2 trim1 trim0
-+ en_vco en_div en_cp en_out div_rst hold clkp clkn fb clk_ctrl fb_half phase_ok vctrl_hi vctrl_lo vctrl
-+ curlew_analog
-cclkp clkp 0 150f
-cclkn clkn 0 150f
-cfb fb 0 5f
+{loop.ANALOG_TOP}
 .control
 set num_threads=1
 op
@@ -1018,12 +1003,7 @@ vdd vdd 0 {bench.vdd}
 {bench.level_sources(codes)}
 {bench.level_sources({"en": 1})}
 v_vctrl vctrl 0 dc {vctrl:.5f} ac 1
-xbias vdd 0 en nbias pbias ivr_vco ivr_div ivr_cp ivr_out bias_cgm
-xclock vdd 0 en en en vctrl band3 band2 band1 band0 div_band1 div_band0 vdd
-+ ivr_vco ivr_div ivr_out clkp clkn fb curlew_clock
-cclkp clkp 0 150f
-cclkn clkn 0 150f
-cfb fb 0 5f
+{loop.clock_top("vdd")}
 .control
 set num_threads=1
 set numdgt=12

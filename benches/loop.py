@@ -51,6 +51,26 @@ CLOCK_WAVES = ["v(clkp)", "v(clkn)"]
 LEVEL_NAMES = ["band3", "band2", "band1", "band0", "div_band1", "div_band0"]
 
 
+# Load the outputs as the loop does: 150 fF a side, div16 driving 5 fF
+OUTPUT_LOADS = """cclkp clkp 0 150f
+cclkn clkn 0 150f
+cfb fb 0 5f"""
+
+# Whole analog top with its loads
+ANALOG_TOP = """xana vdd 0 en ref band3 band2 band1 band0 div_band1 div_band0 trim2 trim1 trim0
++ en_vco en_div en_cp en_out div_rst hold clkp clkn fb clk_ctrl fb_half phase_ok vctrl_hi vctrl_lo vctrl
++ curlew_analog
+""" + OUTPUT_LOADS
+
+
+def clock_top(divider_reset):
+    """Bias and the clock path with their loads; divider_reset is the net on div16's reset."""
+    return f"""xbias vdd 0 en nbias pbias ivr_vco ivr_div ivr_cp ivr_out bias_cgm
+xclock vdd 0 en en en vctrl band3 band2 band1 band0 div_band1 div_band0 {divider_reset}
++ ivr_vco ivr_div ivr_out clkp clkn fb curlew_clock
+{OUTPUT_LOADS}"""
+
+
 def band_count(frequency_hz, reference_hz=REFERENCE_HZ):
     """fb_half edges counted over 128 clk_ctrl cycles, both edges."""
     window = WINDOW_COUNT_CYCLES * 2 / reference_hz
@@ -350,12 +370,7 @@ v_vctrl vctrl_drive 0 {self.vmid}
 r_vctrl vctrl_drive vctrl 100
 * Hold vctrl as the filter's C2 does; without it the operating point fails at fast
 c_vctrl vctrl 0 0.5p
-xbias vdd 0 en nbias pbias ivr_vco ivr_div ivr_cp ivr_out bias_cgm
-xclock vdd 0 en en en vctrl band3 band2 band1 band0 div_band1 div_band0 {"vdd" if self.HOLD_DIVIDER else "0"}
-+ ivr_vco ivr_div ivr_out clkp clkn fb curlew_clock
-cclkp clkp 0 150f
-cclkn clkn 0 150f
-cfb fb 0 5f
+{clock_top("vdd" if self.HOLD_DIVIDER else "0")}
 .ic v(xclock.vco_p)={self.vdd + 0.02} v(xclock.vco_n)={self.vdd - 0.02}
 .control
 set num_threads=1
@@ -430,12 +445,7 @@ v_div_rst div_rst_drive 0 pwl(0 {self.vdd} {RELEASE_COMMAND} {self.vdd} {RELEASE
 r_div_rst div_rst_drive div_rst 1k
 v_ref ref_drive 0 pwl({wave})
 r_ref ref_drive ref 50
-xana vdd 0 en ref band3 band2 band1 band0 div_band1 div_band0 trim2 trim1 trim0
-+ en_vco en_div en_cp en_out div_rst hold clkp clkn fb clk_ctrl fb_half phase_ok vctrl_hi vctrl_lo vctrl
-+ curlew_analog
-cclkp clkp 0 150f
-cclkn clkn 0 150f
-cfb fb 0 5f
+{ANALOG_TOP}
 .ic v(vctrl)={vctrl} v(xana.xfilter.zero)={vctrl}{kick}
 .control
 set num_threads=1

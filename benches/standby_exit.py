@@ -238,12 +238,7 @@ v_div_rst div_rst_drive 0 pwl({hold_pwl})
 r_div_rst div_rst_drive div_rst 1k
 v_ref ref_drive 0 pwl({wave})
 r_ref ref_drive ref 50
-xana vdd 0 en ref band3 band2 band1 band0 div_band1 div_band0 trim2 trim1 trim0
-+ en_vco en_div en_cp en_out div_rst hold clkp clkn fb clk_ctrl fb_half phase_ok vctrl_hi vctrl_lo vctrl
-+ curlew_analog
-cclkp clkp 0 150f
-cclkn clkn 0 150f
-cfb fb 0 5f
+{loop.ANALOG_TOP}
 * Kick the tank once it has gain, standing in for the noise the VCO starts from
 i_kick 0 xana.xclock.vco_p pulse(0 {KICK_CURRENT} {KICK_AT} 10p 10p {KICK_WIDTH} 1)
 .ic v(vctrl)={vctrl} v(xana.xfilter.zero)={vctrl}
