@@ -75,3 +75,12 @@ From the CI run of commit 34f6342 (`signoff run signoff/curlew.toml` on a clean 
 | CPU of the model bench; of the agreement bench, in CI with the other benches running (s) | 368; 612 | 330; 565 | 378; 574 | |
 
 The widest bandwidth at fast lies within 1% of the 5 MHz edge, on band 8 at 249 MHz, where the search's residual leaves vctrl at 0.805 V, 0.18 V above vmid, and Kvco at 330 MHz/V; the Curlew architecture's fallback for that, an icp_trim table by reference and kept band, is gain_table on signoff/pending.
+
+## Failures met
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The model bench sat over 7 minutes in one VCO probe at fast, then failed (band 0 at vmid) | it probed through the loop bench's deck, with div16 running; that operating point defeated gmin and source stepping, and ngspice fell back to a slow transient operating point | the model bench probes with div16 held in reset, as the fit does (commit a45f0a5) |
+| The agreement row read 26.2% at typ | the model left out the varactors' gate network, which loads vctrl and makes the VCO follow vctrl with a 6 to 8 ns lag | the varactor branch, fitted at each corner (attempt 2 above) |
+| The script named benches/model.py could not import the model | with benches/ first on the path, `from model import pll` found the script itself | the script is benches/model_bench.py |
+| Every logic case after the first passed in no simulated time | each case's Plant starts at zero, but the simulator's clock runs on from the case before | the harness offsets each case's Plant by the simulated time at its start |
