@@ -13,6 +13,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from model import measure  # noqa: E402
+from model import bands  # noqa: E402
 from model.bands import DIVIDER_BAND  # noqa: E402
 
 REFERENCE_HZ = 250e6
@@ -25,7 +26,7 @@ OPTIONS = ".option method=trap reltol=2e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15"
 TRANSISTOR_STEP = 4e-12
 BEHAVIOURAL_STEP = 10e-12
 EDGE = 50e-12
-WINDOW_COUNT_CYCLES = 128
+WINDOW_COUNT_CYCLES = bands.WINDOW_COUNT_CYCLES
 
 # Run lengths in reference cycles after the first comparison
 HOLD_CYCLES = 10
@@ -72,33 +73,11 @@ xclock vdd 0 en en en vctrl band3 band2 band1 band0 div_band1 div_band0 {divider
 
 
 def band_count(frequency_hz, reference_hz=REFERENCE_HZ):
-    """fb_half edges counted over 128 clk_ctrl cycles, both edges."""
-    window = WINDOW_COUNT_CYCLES * 2 / reference_hz
-    return math.floor(frequency_hz / RATIO * window)
+    return bands.band_count(frequency_hz, reference_hz, RATIO)
 
 
 def search_band(frequencies, reference_hz=REFERENCE_HZ, ascending=True):
-    """Binary search from the MSB, then the nearer of the bracketing pair."""
-    bands = len(frequencies)
-    bits = bands.bit_length() - 1
-    if bands != 1 << bits or bands < 2:
-        raise ValueError("band count must be a power of two")
-    target = WINDOW_COUNT_CYCLES * 2
-
-    def slow(code):
-        return band_count(frequencies[code], reference_hz) < target
-
-    # Keep a bit while the VCO stays slow (fast for a falling bank)
-    code = 0
-    for bit in reversed(range(bits)):
-        trial = code | (1 << bit)
-        if slow(trial) == ascending:
-            code = trial
-
-    # Count the bracketing pair again
-    pair = [code, min(code + 1, bands - 1)]
-    errors = [abs(band_count(frequencies[k], reference_hz) - target) for k in pair]
-    return pair[0] if errors[0] <= errors[1] else pair[1]
+    return bands.search_band(frequencies, reference_hz, ascending, RATIO)
 
 
 def solve_vctrl(points, target_hz=TARGET_HZ):

@@ -15,7 +15,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import ilfd_sweep  # noqa: E402
 import loop  # noqa: E402
 from model import measure, stress  # noqa: E402
-from model.bands import DIVIDER_BAND  # noqa: E402
+from model.bands import DIVIDER_BAND, kept_bands, search_outcomes  # noqa: E402, F401
 
 REFERENCE_LOW = 240e6
 REFERENCE_HIGH = 250e6
@@ -48,48 +48,6 @@ CELLS = ("vco_core", "cml_buf", "ilfd_core", "ilfd_buf")
 
 def log(message):
     print(f"vcodiv: {message}", file=sys.stderr, flush=True)
-
-
-def search_outcomes(frequencies, reference_hz):
-    """Every band the search can keep when each count reads its floor or one more.
-
-    The count of a window depends on where the window falls in the feedback cycle, so a count can
-    read one above the floor. Each decision of the search is taken both ways where that changes it.
-    """
-    bands = len(frequencies)
-    bits = bands.bit_length() - 1
-    if bands != 1 << bits or bands < 2:
-        raise ValueError("band count must be a power of two")
-    target = loop.WINDOW_COUNT_CYCLES * 2
-
-    def counts(code):
-        low = loop.band_count(frequencies[code], reference_hz)
-        return (low, low + 1)
-
-    kept = set()
-
-    def descend(code, bit):
-        if bit < 0:
-            pair = [code, min(code + 1, bands - 1)]
-            for first in counts(pair[0]):
-                for second in counts(pair[1]):
-                    kept.add(pair[0] if abs(first - target) <= abs(second - target) else pair[1])
-            return
-        trial = code | (1 << bit)
-        for reading in set(c < target for c in counts(trial)):
-            descend(trial if reading else code, bit - 1)
-
-    descend(0, bits - 1)
-    return kept
-
-
-def kept_bands(frequencies, references):
-    """Bands the search can keep over the references, each with the references that keep it."""
-    kept = {}
-    for reference in references:
-        for band in search_outcomes(frequencies, reference):
-            kept.setdefault(band, []).append(reference)
-    return kept
 
 
 def references(low=REFERENCE_LOW, high=REFERENCE_HIGH, step=REFERENCE_STEP):

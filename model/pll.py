@@ -7,8 +7,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from model import bands
+
 # Band search, as the logic counts
-WINDOW_COUNT_CYCLES = 128
+WINDOW_COUNT_CYCLES = bands.WINDOW_COUNT_CYCLES
 
 # References for the worst case
 REFERENCE_LOW_HZ = 240e6
@@ -1128,8 +1130,23 @@ def closed_loop(parameters, band, reference_hz):
 
 def band_count(frequency_hz, reference_hz, ratio=32):
     """fb_half edges counted over 128 clk_ctrl cycles, both edges."""
-    window = WINDOW_COUNT_CYCLES * 2 / reference_hz
-    return math.floor(frequency_hz / ratio * window)
+    return bands.band_count(frequency_hz, reference_hz, ratio)
+
+
+class VmidBank:
+    """Each band's frequency at vmid, read from its tuning only when the search asks for it."""
+
+    def __init__(self, parameters):
+        self.parameters = parameters
+        self.seen = {}
+
+    def __len__(self):
+        return len(self.parameters.divider_map)
+
+    def __getitem__(self, code):
+        if code not in self.seen:
+            self.seen[code] = self.parameters.tuning(code).frequency(self.parameters.vmid_v)
+        return self.seen[code]
 
 
 def kept_bands(parameters, reference_hz):
@@ -1138,34 +1155,11 @@ def kept_bands(parameters, reference_hz):
     The search counts at vmid with hold on. It reads only the bands it visits, and a band it
     visits without points raises ValueError; so does a bank whose visited bands fall with code.
     """
-    p = parameters
-    bands = len(p.divider_map)
-    bits = bands.bit_length() - 1
-    target = WINDOW_COUNT_CYCLES * 2
-    seen = {}
-
-    def counts(code):
-        if code not in seen:
-            seen[code] = p.tuning(code).frequency(p.vmid_v)
-        low = band_count(seen[code], reference_hz, p.ratio)
-        return (low, low + 1)
-
-    kept = set()
-
-    def descend(code, bit):
-        if bit < 0:
-            pair = [code, min(code + 1, bands - 1)]
-            for first in counts(pair[0]):
-                for second in counts(pair[1]):
-                    kept.add(pair[0] if abs(first - target) <= abs(second - target) else pair[1])
-            return
-        trial = code | (1 << bit)
-        for reading in set(c < target for c in counts(trial)):
-            descend(trial if reading else code, bit - 1)
-
-    descend(0, bits - 1)
+    bank = VmidBank(parameters)
+    kept = bands.search_outcomes(bank, reference_hz, parameters.ratio)
 
     # Refuse a bank that falls with code
+    seen = bank.seen
     order = sorted(seen)
     for a, b in zip(order, order[1:]):
         if seen[b] <= seen[a]:
