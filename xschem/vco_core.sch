@@ -406,11 +406,11 @@ C {lab_pin.sym} 1780 3020 0 0 {name=l538 sig_type=std_logic lab=ivr}
 C {lab_pin.sym} 1820 3050 0 0 {name=l539 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 3020 0 0 {name=l540 sig_type=std_logic lab=vss}
 T {error pair tail, one diode unit} 1840 3060 0 0 0.15 0.15 {}
-T {centre-tap feed: the tank's common mode falls as the tail current rises, so a full tail cannot carry the tank past 1.6 V} 0 3240 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 200 3320 0 0 {name=R42 w=10e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {centre-tap feed: the tank's common mode falls as the tail current rises, so a full tail cannot carry the tank or the varactor gates past 1.6 V} 0 3240 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 200 3320 0 0 {name=R42 w=10e-6 l=1.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 3290 0 0 {name=l541 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 200 3350 0 0 {name=l542 sig_type=std_logic lab=ct}
-T {feed, about 30 Ohm at fast: 0.16 V drop at the full 5.3 mA tail; 10 um wide for the current} 240 3360 0 0 0.15 0.15 {}
+T {feed, 10u x 1.3u, about 39 Ohm at fast: 0.21 V drop at the full 5.3 mA tail caps a full-tail start under 1.6 V on every band; 10 um wide for the current} 240 3360 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 520 3320 0 0 {name=C62 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 520 3290 0 0 {name=l543 sig_type=std_logic lab=ct}
 C {lab_pin.sym} 520 3350 0 0 {name=l544 sig_type=std_logic lab=vss}
