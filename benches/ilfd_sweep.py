@@ -18,11 +18,9 @@ IVR_NOMINAL = 50e-6
 FEED_SHARE = 1.125
 TAIL_RATIO = 20
 
-# The VCO's smallest swing on the bands the search keeps, each side, and its half-tank loss
-# resistance Q w L / 2 at 7.84 GHz (vcodiv bench swing_min_v, schematic, the VCO with its
-# amplitude control and centre-tap feed: CI run of d678f37, vcodiv at each corner)
-VCO_PEAK = {"typ": 0.287, "slow": 0.259, "fast": 0.290}
-SOURCE_OHM = 162.5
+# The VCO's coil, for its half-tank loss resistance (spice/coil_vco.spice)
+VCO_COIL_Q = 10.0
+VCO_COIL_HENRY = 0.66e-9
 CURRENT_SCALES = (0.5, 0.75, 1.0, 1.5, 2.0)
 CODES = (0, 1, 2, 3)
 SWEEP_CODE = 1
@@ -113,6 +111,13 @@ def search_edge(is_locked, inside_hz, outside_hz, steps):
     return inside_hz, outside_hz
 
 
+def tank_resistance(frequency_hz, q=VCO_COIL_Q, henry=VCO_COIL_HENRY):
+    """Parallel loss resistance of one half of the VCO tank, Q w L / 2."""
+    if not (frequency_hz > 0 and math.isfinite(frequency_hz)):
+        raise ValueError(f"no tank resistance at {frequency_hz!r} Hz")
+    return q * 2 * math.pi * frequency_hz * henry / 2
+
+
 def locking_range(low_hz, high_hz):
     """Locking range in percent of its centre input frequency."""
     if not (low_hz > 0 and high_hz > low_hz):
@@ -164,8 +169,9 @@ def log(message):
 
 
 class Bench:
-    def __init__(self, folder, header, netlist, vdd, peak):
+    def __init__(self, folder, header, netlist, vdd, peak, middle):
         self.peak = peak
+        self.middle = middle
         self.folder = folder
         self.header = header
         self.netlist = netlist
@@ -222,10 +228,10 @@ vb1 band1 0 {bit1 * self.vdd}
 vb0 band0 0 {bit0 * self.vdd}
 vmeter ivr ivr_meter 0
 {bias}* VCO stand-in with the VCO's own swing, through its tank resistance
-vsp srcp 0 sin({self.vdd} {amplitude} {input_hz:.9g} 0 0 0)
-vsn srcn 0 sin({self.vdd} {amplitude} {input_hz:.9g} 0 0 180)
-rsp srcp inj {SOURCE_OHM}
-rsn srcn injb {SOURCE_OHM}
+vsp srcp 0 sin({self.middle:.4f} {amplitude} {input_hz:.9g} 0 0 0)
+vsn srcn 0 sin({self.middle:.4f} {amplitude} {input_hz:.9g} 0 0 180)
+rsp srcp inj {tank_resistance(input_hz):.1f}
+rsn srcn injb {tank_resistance(input_hz):.1f}
 * start-up kick, gone long before the judged stretch
 ikick outp outn pulse(0 100u 0.1n 20p 20p 0.3n 1)
 x1 vdd 0 en inj injb outp outn ct band1 band0 ivr ilfd_core
@@ -393,6 +399,27 @@ def plot(csv_path, png_path, corner):
     log("wrote " + png_path)
 
 
+# Drive
+
+
+def vco_drive():
+    """(swing, middle) of the VCO's smallest settled swing over the bands the search keeps.
+
+    The VCO-and-divider bench's own search and settled span runs measure it in this run's folder.
+    """
+    import vcodiv
+    bench = vcodiv.Bench()
+    kept, _ = bench.search()
+    spans = {band: bench.span(band)[0] for band in sorted(kept)}
+    band, end = vcodiv.smallest_drive(spans)
+    log("VCO's smallest settled swing: band %d at vctrl %.3f V, %.4f GHz, %.3f V peak about %.3f V"
+        % (band, end["vctrl"], end["hertz"] / 1e9, end["swing"], end["middle"]))
+    print("drive_band = %d" % band)
+    print("drive_vco_ghz = %.4f" % (end["hertz"] / 1e9))
+    print("vco_cpu_s = %.0f" % bench.cpu())
+    return end["swing"], end["middle"]
+
+
 # Main
 
 
@@ -403,7 +430,8 @@ def main():
     parser.add_argument("--plot-corner", default="slow", help="corner named in the plot's title")
     parser.add_argument("--codes", default=",".join(str(code) for code in CODES))
     parser.add_argument("--scales", default=",".join(str(scale) for scale in CURRENT_SCALES))
-    parser.add_argument("--peak", type=float, help="drive, V peak each side (default: the VCO's at the corner)")
+    parser.add_argument("--peak", type=float, help="drive, V peak each side (default: the VCO's, measured)")
+    parser.add_argument("--middle", type=float, help="drive's common mode, V, with --peak")
     args = parser.parse_args()
     if args.plot:
         plot(args.plot, args.png, args.plot_corner)
@@ -418,13 +446,18 @@ def main():
         log("run under signoff sim: %s is not set" % missing)
         return 2
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    if args.peak is None and corner not in VCO_PEAK:
-        log("no VCO swing known for corner %r: give --peak" % corner)
+    if (args.peak is None) != (args.middle is None):
+        log("give --peak and --middle together, or neither")
         return 2
-    peak = args.peak if args.peak is not None else VCO_PEAK[corner]
-    log("corner %s, drive %.3f V peak each side through %.1f Ohm" % (corner, peak, SOURCE_OHM))
+    if args.peak is None:
+        peak, middle = vco_drive()
+    else:
+        peak, middle = args.peak, args.middle
+    log("corner %s, drive %.3f V peak each side about %.3f V, through Q w L / 2 of the VCO's coil"
+        % (corner, peak, middle))
     print("drive_peak_v = %.4f" % peak)
-    bench = Bench(folder, header, netlist, vdd, peak)
+    print("drive_middle_v = %.4f" % middle)
+    bench = Bench(folder, header, netlist, vdd, peak, middle)
     codes = [int(code) for code in args.codes.split(",") if code]
     scales = [float(scale) for scale in args.scales.split(",") if scale]
     rows = []

@@ -15,6 +15,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import ilfd_sweep  # noqa: E402
 import loop  # noqa: E402
 from model import measure, stress  # noqa: E402
+from ilfd_sweep import VCO_COIL_HENRY, VCO_COIL_Q, tank_resistance  # noqa: E402, F401
 from model.bands import DIVIDER_BAND, kept_bands, search_outcomes  # noqa: E402, F401
 
 REFERENCE_LOW = 240e6
@@ -25,19 +26,31 @@ OPTIONS = ".option method=trap reltol=2e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15"
 
 # VCO runs
 VCO_STEP = 4e-12
-RUN_STOP = 8.5e-9
+START_STOP = 5e-9
 REST_STOP = 45e-9
 REST_KICK = 10e-9
 VCO_WINDOW = 3e-9
 VCO_FOLLOW_CYCLES = 0.03
 ENABLE_AT = 0.2e-9
+BANDS = 16
+
+# Settled runs
+# Preset the tail gate near its regulated value, as the vco bench does (a line through the
+# three corners' settled values); the settle check, not the preset, vouches for the swing.
+TAIL_GATE_PRESET = (1.675, -0.917)
+SETTLE_TOLERANCE = 0.005
+SETTLE_WINDOW = 2e-9
+SETTLED_STOP = 10e-9
+START_KICK = 1e-3
+START_LONG_STOP = 12e-9
+START_TAIL = 1e-9
+START_RISE = 1e-3
+SETTLED_KICK = 1e-3
 
 # Source-driven divider runs
 DIVIDER_STEP = 2.5e-12
 DIVIDER_STOP = 24e-9
 DIVIDER_WINDOW = 10e-9
-VCO_COIL_Q = 10.0
-VCO_COIL_HENRY = 0.66e-9
 MARGIN_TOP = 8.0
 FIRST_STEPS = 5
 LATER_STEPS = 4
@@ -74,19 +87,76 @@ def centre_margin(side, span_low, span_high):
     raise ValueError(f"side must be low or high, got {side!r}")
 
 
-def tank_resistance(frequency_hz, q=VCO_COIL_Q, henry=VCO_COIL_HENRY):
-    """Parallel loss resistance of one half of the VCO tank, Q w L / 2."""
-    return q * 2 * math.pi * frequency_hz * henry / 2
-
-
 def side_swing(time, positive, negative, start, stop):
     """(peak swing of the worse side, mean of both) over a window."""
+    time = np.asarray(time, dtype=float)
+    positive = np.asarray(positive, dtype=float)
+    negative = np.asarray(negative, dtype=float)
+    if time.ndim != 1 or positive.shape != time.shape or negative.shape != time.shape:
+        raise ValueError("the tank waves and time differ in length")
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 10:
         raise ValueError(f"{np.count_nonzero(inside)} samples in the swing window")
+    if not (np.all(np.isfinite(positive[inside])) and np.all(np.isfinite(negative[inside]))):
+        raise ValueError("a tank wave holds a non-finite sample")
     peaks = [(np.max(v[inside]) - np.min(v[inside])) / 2 for v in (positive, negative)]
     middle = float(np.mean(np.concatenate([positive[inside], negative[inside]])))
     return float(min(peaks)), middle
+
+
+def settled_swing(time, positive, negative, window=SETTLE_WINDOW, tolerance=SETTLE_TOLERANCE):
+    """(swing, middle, change) over the last window, refused unless the window before it agrees.
+
+    The amplitude control settles over some nanoseconds; a swing still moving by more than
+    tolerance between the last two windows is not the drive the VCO keeps.
+    """
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or len(time) < 2:
+        raise ValueError("the tank waves need two time points or more")
+    stop = float(time[-1])
+    if stop - 2 * window < time[0]:
+        raise ValueError(f"the run ends at {stop * 1e9:.2f} ns, too short for two {window * 1e9:.1f} ns windows")
+    swing, middle = side_swing(time, positive, negative, stop - window, stop)
+    before, _ = side_swing(time, positive, negative, stop - 2 * window, stop - window)
+    change = swing - before
+    if abs(change) > tolerance:
+        raise ValueError(f"the swing moved {change * 1e3:+.1f} mV between the last two windows "
+                         f"({before:.3f} to {swing:.3f} V): not settled")
+    return swing, middle, change
+
+
+def smallest_drive(spans):
+    """(band, end) of the smallest settled swing over the kept bands' span ends."""
+    if not spans:
+        raise ValueError("no kept band to take the drive from")
+    ends = []
+    for band, pair in sorted(spans.items()):
+        if len(pair) != 2:
+            raise ValueError(f"band {band} has {len(pair)} span ends, not 2")
+        for end in pair:
+            swing = end.get("swing")
+            if not (isinstance(swing, float) and math.isfinite(swing) and swing > 0):
+                raise ValueError(f"band {band} has no settled swing: {swing!r}")
+            ends.append((swing, band, end))
+    swing, band, end = min(ends, key=lambda item: item[0])
+    return band, end
+
+
+def still_rising(time, positive, negative, tail=START_TAIL, rise=START_RISE):
+    """True when either tank node reaches its highest in the last tail of the run, by more than rise."""
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or len(time) < 2:
+        raise ValueError("the tank waves need two time points or more")
+    late = time > time[-1] - tail
+    if not late.any() or late.all():
+        raise ValueError(f"the run of {time[-1] * 1e9:.2f} ns has no {tail * 1e9:.1f} ns tail to judge")
+    for wave in (positive, negative):
+        wave = np.asarray(wave, dtype=float)
+        if wave.shape != time.shape or not np.all(np.isfinite(wave)):
+            raise ValueError("a tank wave is not one finite sample a time point")
+        if wave[late].max() > wave[~late].max() + rise:
+            return True
+    return False
 
 
 class MarginSearch:
@@ -181,19 +251,29 @@ xclock vdd 0 en_rf en_rf en_rf vctrl band3 band2 band1 band0 div_band1 div_band0
 + ivr_vco ivr_div ivr_out clkp clkn fb curlew_clock
 """
 
-    def clock_deck(self, runs, saves, rest):
-        """One deck of VCO runs, each (name, band, vctrl), enabled at the start or from rest."""
-        kick = REST_KICK if rest else ENABLE_AT
+    def clock_deck(self, runs, saves, mode):
+        """One deck of VCO runs, each (name, band, vctrl): settled, from a full tail or from rest."""
+        if mode not in ("settled", "start", "start_long", "rest"):
+            raise ValueError(f"no VCO run of kind {mode!r}")
+        kick = REST_KICK if mode == "rest" else ENABLE_AT
+        stop = {"settled": SETTLED_STOP, "start": START_STOP, "start_long": START_LONG_STOP, "rest": REST_STOP}[mode]
+        kick_amps = SETTLED_KICK if mode == "settled" else START_KICK
         blocks = []
         for name, band, vctrl in runs:
             codes = self.codes(band, DIVIDER_BAND[band])
             alters = [f"alter v_{n} = {self.vdd * b}" for n, b in codes.items()]
             alters.append(f"alter v_vctrl = {vctrl}")
             blocks.append("\n".join(alters) + f"""
-tran 1p {REST_STOP if rest else RUN_STOP} 0 {VCO_STEP}
+tran 1p {stop} 0 {VCO_STEP}
 wrdata {name}.txt {" ".join(saves)}
 destroy all
 reset""")
+        preset = ""
+        if mode == "settled":
+            offset, slope = TAIL_GATE_PRESET
+            preset = f"""* Preset the tail gate near its regulated value
+.ic v(xclock.xvco.tg)={offset + slope * self.vdd:.4f}
+"""
         return f"""* Curlew VCO and divider
 {self.clock_includes()}
 {OPTIONS}
@@ -202,14 +282,14 @@ vdd vdd 0 {self.vdd}
 {self.level_sources({"en": 1})}
 * Kick both tanks once they are biased, as device noise would
 * From rest the VCO's tail mirror takes some 20 ns at slow to come up, so the kick waits for it.
-v_en_rf en_rf_drive 0 {f"pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + 50e-12} {self.vdd})" if rest else self.vdd}
+v_en_rf en_rf_drive 0 {f"pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + 50e-12} {self.vdd})" if mode == "rest" else self.vdd}
 r_en_rf en_rf_drive en_rf 1k
 v_vctrl vctrl_drive 0 {self.vmid}
 r_vctrl vctrl_drive vctrl 100
 c_vctrl vctrl 0 0.5p
-i_kick_vco xclock.vco_p xclock.vco_n pulse(0 200u {kick} 20p 20p 100p 1)
+i_kick_vco xclock.vco_p xclock.vco_n pulse(0 {kick_amps:.4g} {kick} 20p 20p 100p 1)
 i_kick_ilfd xclock.ilfd_p xclock.ilfd_n pulse(0 50u {kick} 20p 20p 100p 1)
-{self.clock_top()}cclkp clkp 0 150f
+{preset}{self.clock_top()}cclkp clkp 0 150f
 cclkn clkn 0 150f
 cfb fb 0 5f
 .control
@@ -223,7 +303,7 @@ save {" ".join(saves)}
 .end
 """
 
-    def clock_runs(self, name, runs, rest=False):
+    def clock_runs(self, name, runs, mode="settled"):
         """Run VCO settings in one deck; returns each run's figures and the stress devices' verdict."""
         top = self.clock_top()
         found = self.devices(top, [f"{ROOT}/spice/div16.spice", f"{ROOT}/spice/curlew_clock.spice"])
@@ -232,18 +312,18 @@ save {" ".join(saves)}
         saves = [stress.wave_names(n) for n in sorted(set(nets) | set(probes))]
         folder = os.path.join(self.folder, name)
         os.makedirs(folder, exist_ok=True)
-        self.simulate(name, self.clock_deck(runs, saves, rest), folder)
+        self.simulate(name, self.clock_deck(runs, saves, mode), folder)
         self.deck_count += 1
         results = {}
         for run, band, vctrl in runs:
             data = measure.read_wrdata(os.path.join(folder, run + ".txt"), saves)
             waves = {"time": data["time"]}
-            waves.update({n: data[f"v({n})"] for n in nets})
-            results[run] = self.clock_figures_of(run, data, band, vctrl)
+            waves.update({n: data[f"v({n})"] for n in sorted(set(nets) | set(probes))})
+            results[run] = self.clock_figures_of(run, data, band, vctrl, mode == "settled")
             results[run]["waves"] = (found, waves)
         return results
 
-    def clock_figures_of(self, run, data, band, vctrl):
+    def clock_figures_of(self, run, data, band, vctrl, settled):
         t = data["time"]
         stop = t[-1]
         start = stop - VCO_WINDOW
@@ -253,7 +333,14 @@ save {" ".join(saves)}
         if len(rises) < 10:
             raise ValueError(f"{run}: {len(rises)} VCO cycles in the last {VCO_WINDOW * 1e9:.0f} ns")
         hertz = (len(rises) - 1) / (rises[-1] - rises[0])
-        swing, middle = side_swing(t, data["v(xclock.vco_p)"], data["v(xclock.vco_n)"], start, stop)
+        if settled:
+            try:
+                swing, middle, change = settled_swing(t, data["v(xclock.vco_p)"], data["v(xclock.vco_n)"])
+            except ValueError as failure:
+                raise ValueError(f"{run}: {failure}") from failure
+        else:
+            swing, middle = side_swing(t, data["v(xclock.vco_p)"], data["v(xclock.vco_n)"], start, stop)
+            change = float("nan")
         inside = t >= start
 
         # Judge the divider loosely; a 3 ns window can't resolve a slow pull-in from a slip
@@ -266,8 +353,10 @@ save {" ".join(saves)}
         except ValueError as failure:
             log(f"{run}: divider output {failure}")
             locked = False
+        settling = f", {change * 1e3:+.1f} mV over the window before" if settled else ""
         log(f"{run}: band {band} div_band {DIVIDER_BAND[band]} vctrl {vctrl:.3f} V, {hertz / 1e9:.4f} GHz, "
-            f"swing {swing:.3f} V peak about {middle:.3f} V, divider {'follows' if locked else 'does NOT follow'}")
+            f"swing {swing:.3f} V peak about {middle:.3f} V{settling}, "
+            f"divider {'follows' if locked else 'does NOT follow'}")
         return {"hertz": hertz, "swing": swing, "middle": middle, "locked": locked, "vctrl": vctrl}
 
     def search(self):
@@ -371,24 +460,66 @@ wrdata wave.txt {" ".join(saves)}
         for key, value in figures.items():
             print(f"{key} = {value:.6g}")
 
+    def lap(self, part):
+        """Note the CPU spent since the last lap under a part's name."""
+        now = self.cpu()
+        self.parts[part] = self.parts.get(part, 0.0) + now - self.last_lap
+        self.last_lap = now
+        log(f"{part}: {self.parts[part]:.0f} s of CPU so far")
+
+    def start_stress(self):
+        """Every band from a full-tail start at vmid plus the control span: {band: reading}.
+
+        A band whose tank is still rising at the end of the short run is run again for longer.
+        """
+        vctrl = self.vmid + CONTROL_SPAN
+        readings = {}
+        pending = list(range(BANDS))
+        for stop, name in ((START_STOP, "start"), (START_LONG_STOP, "start_long")):
+            if not pending:
+                break
+            runs = [(f"{name}_b{band}", band, vctrl) for band in pending]
+            results = self.clock_runs(name, runs, mode="start" if stop == START_STOP else "start_long")
+            pending = []
+            for run, band, _ in runs:
+                found, waves = results[run].pop("waves")
+                if still_rising(waves["time"], waves["xclock.vco_p"], waves["xclock.vco_n"]):
+                    log(f"{run}: the tank is still rising at {waves['time'][-1] * 1e9:.1f} ns")
+                    pending.append(band)
+                    continue
+                readings[band] = stress.worst(found, waves)
+                self.note_stress(found, waves, run)
+        if pending:
+            raise ValueError(f"the tank of band {', '.join(str(b) for b in pending)} still rises "
+                             f"{START_LONG_STOP * 1e9:.0f} ns after a full-tail start")
+        return readings
+
+    def span(self, band):
+        """(ends, missed): the band's settled runs at vmid minus and plus the control span, by frequency."""
+        low_v, high_v = self.vmid - CONTROL_SPAN, self.vmid + CONTROL_SPAN
+        results = self.clock_runs(f"span_b{band}", [(f"low_b{band}", band, low_v),
+                                                    (f"high_b{band}", band, high_v)])
+        for run, result in results.items():
+            self.note_stress(*result.pop("waves"), run)
+        ends = sorted(results.values(), key=lambda r: r["hertz"])
+        missed = [run for run, r in results.items() if not r["locked"]]
+        if missed:
+            log(f"band {band}: the divider is not locked to the VCO in {', '.join(missed)}")
+        return ends, missed
+
     def run(self):
+        self.parts = {}
+        self.last_lap = self.cpu()
         kept, measured = self.search()
         summary = ", ".join(f"{k} ({min(r) / 1e6:.2f} to {max(r) / 1e6:.2f} MHz)" for k, r in sorted(kept.items()))
         log(f"corner {self.corner}: bands kept {summary}")
+        self.lap("search")
 
-        # Read each kept band's span and swing over the pump's matched range
+        # Read each kept band's span and settled swing over the pump's matched range
         spans = {}
         for band in sorted(kept):
-            low_v, high_v = self.vmid - CONTROL_SPAN, self.vmid + CONTROL_SPAN
-            results = self.clock_runs(f"span_b{band}", [(f"low_b{band}", band, low_v),
-                                                        (f"high_b{band}", band, high_v)])
-            for run, result in results.items():
-                self.note_stress(*result.pop("waves"), run)
-            ends = sorted(results.values(), key=lambda r: r["hertz"])
+            ends, missed = self.span(band)
             spans[band] = ends
-            missed = [run for run, r in results.items() if not r["locked"]]
-            if missed:
-                log(f"band {band}: the divider is not locked to the VCO in {', '.join(missed)}")
 
             # Stop early when the divider does not lock at the centre of the first band
             if len(spans) == 1:
@@ -397,16 +528,25 @@ wrdata wave.txt {" ".join(saves)}
                 if missed and not self.divider_locked(f"centre_b{band}", DIVIDER_BAND[band], centre, swing,
                                                       ends[0]["middle"]):
                     log(f"band {band}: the divider locks neither to the VCO nor at the span centre; stopping")
+                    self.lap("spans")
                     self.finish({"margin_pct": NO_LOCK_PCT, "first_band": band})
                     return
+        self.lap("spans")
+
+        # Start every band from a full tail, as the search, a calibration failure or a band step may
+        starts = self.start_stress()
+        start_band, (start_volts, start_device, start_pair, _) = stress.worst_over_bands(starts, range(BANDS))
+        log(f"full-tail starts: highest {start_pair} {start_volts:.3f} V on {start_device.name} in band {start_band}")
+        self.lap("starts")
 
         # Start the band of the largest swing from rest
         band = max(spans, key=lambda b: max(e["swing"] for e in spans[b]))
         end = max(spans[band], key=lambda e: e["swing"])
-        result = self.clock_runs(f"rest_b{band}", [(f"rest_b{band}", band, end["vctrl"])], rest=True)
+        result = self.clock_runs(f"rest_b{band}", [(f"rest_b{band}", band, end["vctrl"])], mode="rest")
         self.note_stress(*result[f"rest_b{band}"].pop("waves"), f"rest_b{band}")
+        self.lap("rest")
 
-        # Find the worst margin over every kept band and side
+        # Find the worst margin over every kept band and side, each side driven at its settled swing
         def is_locked(key, margin):
             band, side = key
             ends = spans[band]
@@ -425,6 +565,7 @@ wrdata wave.txt {" ".join(saves)}
             for side in ("low", "high"):
                 search.add((band, side))
                 log(f"band {band} {side}: worst so far {search.worst:.2f}% at {search.where}")
+        self.lap("divider")
         band, side = search.where
         missing = set(CELLS) - set(self.stress)
         if missing:
@@ -437,6 +578,8 @@ wrdata wave.txt {" ".join(saves)}
             "margin_band": band,
             "margin_side_high": 1 if side == "high" else 0,
             "stress_v": volts,
+            "stress_start_v": start_volts,
+            "stress_start_band": start_band,
             "bands_kept": len(kept),
             "lowest_band": min(kept),
             "highest_band": max(kept),
@@ -447,9 +590,15 @@ wrdata wave.txt {" ".join(saves)}
         }
         for cell, item in sorted(self.stress.items()):
             figures[f"stress_v_{cell}"] = item[0]
+        for band, reading in sorted(starts.items()):
+            figures[f"stress_start_v_b{band}"] = reading[0]
         for band, ends in sorted(spans.items()):
             figures[f"span_low_ghz_b{band}"] = ends[0]["hertz"] / 1e9
             figures[f"span_high_ghz_b{band}"] = ends[1]["hertz"] / 1e9
+            figures[f"swing_low_v_b{band}"] = ends[0]["swing"]
+            figures[f"swing_high_v_b{band}"] = ends[1]["swing"]
+        for part, seconds in self.parts.items():
+            figures[f"cpu_{part}_s"] = seconds
         self.finish(figures)
         log(f"stress set by {device.name}, {pair}, in {run}")
 

@@ -174,3 +174,25 @@ def wave_names(net):
     if not re.fullmatch(r"[a-z0-9_.#\[\]]+", net):
         raise ValueError(f"net name {net!r} can't be saved")
     return f"v({net})"
+
+
+def worst_over_bands(readings, bands):
+    """(band, reading) of the highest reading, each reading (volts, ...) keyed by its band.
+
+    Every band in bands must have a reading, and no other band may have one.
+    """
+    wanted = set(bands)
+    if not wanted:
+        raise ValueError("no bands to judge")
+    missing = sorted(wanted - set(readings))
+    if missing:
+        raise ValueError(f"no stress reading for band {', '.join(str(b) for b in missing)}")
+    extra = sorted(set(readings) - wanted)
+    if extra:
+        raise ValueError(f"stress reading for band {', '.join(str(b) for b in extra)}, which was not run")
+    for band, reading in readings.items():
+        volts = reading[0]
+        if not (isinstance(volts, (int, float)) and np.isfinite(volts) and volts >= 0):
+            raise ValueError(f"stress reading of band {band} is not a voltage: {volts!r}")
+    band = max(sorted(readings), key=lambda b: readings[b][0])
+    return band, readings[band]

@@ -217,3 +217,26 @@ def test_predicted_range_known_answer():
     omega = 2 * math.pi * 4e9
     assert sweep.predicted_range(omega, 6.34e-9, 0.77e-3, -0.77e-3) == pytest.approx(12.27, abs=0.01)
     assert sweep.predicted_range(omega, 6.34e-9, 0.77e-3, -0.37e-3) == pytest.approx(9.08, abs=0.01)
+
+
+# Drive
+
+
+def test_tank_resistance_known_answer():
+    print("VCO half-tank resistance at 7.84 and 8.0 GHz")
+    assert sweep.tank_resistance(7.84e9) == pytest.approx(10 * 2 * math.pi * 7.84e9 * 0.66e-9 / 2)
+    assert sweep.tank_resistance(7.84e9) == pytest.approx(162.5, abs=0.5)
+    assert sweep.tank_resistance(8.0e9) > sweep.tank_resistance(7.84e9)
+
+
+@pytest.mark.parametrize("hertz", [0.0, -8e9, float("nan")])
+def test_tank_resistance_refuses_a_garbled_frequency(hertz):
+    print(f"tank resistance at {hertz} Hz")
+    with pytest.raises(ValueError):
+        sweep.tank_resistance(hertz)
+
+
+def test_no_typed_in_swing():
+    print("the sweep carries no swing of its own")
+    assert not hasattr(sweep, "VCO_PEAK")
+    assert not hasattr(sweep, "SOURCE_OHM")

@@ -210,3 +210,253 @@ def test_margin_search_stops_at_its_limits():
     search = vcodiv.MarginSearch(is_locked, lambda key: -FLOOR)
     search.add("a")
     assert search.worst == -FLOOR
+
+
+# Settled swing
+
+
+def tank(amplitude, middle=1.1, stop=8.5e-9, hertz=8e9):
+    """Both tank nodes, amplitude a function of time; 400 samples a nanosecond."""
+    time = np.linspace(0, stop, int(stop * 400e9) + 1)
+    peak = amplitude(time)
+    wave = np.sin(2 * math.pi * hertz * time)
+    return time, middle + peak * wave, middle - peak * wave
+
+
+def test_settled_swing_known_answer():
+    print("steady 0.256 V a side about 1.10 V")
+    time, positive, negative = tank(lambda t: np.full_like(t, 0.256))
+    swing, middle, change = vcodiv.settled_swing(time, positive, negative)
+    assert swing == pytest.approx(0.256, abs=1e-3)
+    assert middle == pytest.approx(1.1, abs=2e-3)
+    assert abs(change) < 1e-3
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_settled_swing_takes_the_smaller_side_in_both_orders(order):
+    print(f"sides of 0.30 and 0.22 V, order {order}")
+    time = np.linspace(0, 8.5e-9, 3401)
+    wave = np.sin(2 * math.pi * 8e9 * time)
+    sides = [1.1 + 0.30 * wave, 1.1 - 0.22 * wave]
+    if order:
+        sides.reverse()
+    swing, _, _ = vcodiv.settled_swing(time, *sides)
+    assert swing == pytest.approx(0.22, abs=1e-3)
+
+
+@pytest.mark.parametrize("start, end", [(0.290, 0.256), (0.200, 0.256)])
+def test_settled_swing_refuses_a_swing_still_moving(start, end):
+    # The finding's case: 0.29 V after a full-tail start, 0.256 V once the control has settled
+    print(f"swing moving from {start} to {end} V over the run")
+    time, positive, negative = tank(lambda t: start + (end - start) * t / 8.5e-9)
+    with pytest.raises(ValueError, match="not settled"):
+        vcodiv.settled_swing(time, positive, negative)
+
+
+def test_settled_swing_tolerance_edge():
+    # Windows of 2 ns: 2 mV a nanosecond moves them 4 mV apart, settled; 3 mV a nanosecond, 6 mV: not
+    print("slow drifts either side of the 5 mV tolerance")
+    assert vcodiv.SETTLE_WINDOW == pytest.approx(2e-9) and vcodiv.SETTLE_TOLERANCE == pytest.approx(5e-3)
+    time, positive, negative = tank(lambda t: 0.25 + 2e6 * t, stop=10e-9)
+    swing, _, change = vcodiv.settled_swing(time, positive, negative)
+    assert change == pytest.approx(4e-3, abs=0.3e-3)
+    assert swing == pytest.approx(0.25 + 2e6 * 10e-9, abs=1e-3)
+    time, positive, negative = tank(lambda t: 0.25 - 3e6 * t, stop=10e-9)
+    with pytest.raises(ValueError, match="not settled"):
+        vcodiv.settled_swing(time, positive, negative)
+
+
+def test_settled_swing_refuses_a_garbled_wave():
+    print("a NaN in the last window, a short side, a run too short")
+    time, positive, negative = tank(lambda t: np.full_like(t, 0.25))
+    broken = positive.copy()
+    broken[-5] = float("nan")
+    with pytest.raises(ValueError, match="non-finite"):
+        vcodiv.settled_swing(time, broken, negative)
+    with pytest.raises(ValueError, match="length"):
+        vcodiv.settled_swing(time, positive[:-3], negative)
+    time, positive, negative = tank(lambda t: np.full_like(t, 0.25), stop=3.5e-9)
+    with pytest.raises(ValueError, match="too short"):
+        vcodiv.settled_swing(time, positive, negative)
+
+
+# Decks of VCO runs
+
+
+@pytest.fixture
+def bench(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = tmp_path / name.lower()
+        path.write_text("* empty\n")
+        monkeypatch.setenv(name, str(path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.26")
+    monkeypatch.setenv("SIGNOFF_CORNER", "fast")
+    return vcodiv.Bench()
+
+
+def test_settled_deck_presets_the_tail_gate(bench):
+    print("settled deck at 1.26 V")
+    deck = bench.clock_deck([("run_b15", 15, 0.88)], ["v(xclock.vco_p)"], "settled")
+    offset, slope = vcodiv.TAIL_GATE_PRESET
+    assert f".ic v(xclock.xvco.tg)={offset + slope * 1.26:.4f}" in deck
+    assert f"tran 1p {vcodiv.SETTLED_STOP} 0" in deck
+    assert "alter v_vctrl = 0.88" in deck
+
+
+def test_start_deck_keeps_the_full_tail(bench):
+    print("full-tail start deck")
+    deck = bench.clock_deck([("start_b15", 15, 0.88)], ["v(xclock.vco_p)"], "start")
+    assert ".ic" not in deck
+    assert f"tran 1p {vcodiv.START_STOP} 0" in deck
+    assert f"v_en_rf en_rf_drive 0 {bench.vdd}" in deck
+
+
+def test_deck_refuses_an_unknown_kind(bench):
+    print("deck of kind warm")
+    with pytest.raises(ValueError):
+        bench.clock_deck([("run_b1", 1, 0.6)], ["v(xclock.vco_p)"], "warm")
+
+
+def fake_starts(bench, peaks, drop=None, rising=(), rising_long=()):
+    """Replace the clock path by waves whose gate peaks at peaks[band]; rising bands' tanks still grow."""
+    device = vcodiv.stress.Device("xclock.xvco.xm2", "sg13_lv_nmos", "vco_core",
+                                  {"d": "n", "g": "p", "s": "t", "b": "0"})
+    calls = []
+
+    def clock_runs(name, runs, mode="settled"):
+        calls.append((name, mode, [band for _, band, _ in runs]))
+        stop = vcodiv.START_STOP if mode == "start" else vcodiv.START_LONG_STOP
+        time = np.linspace(0, stop, 101)
+        results = {}
+        for run, band, vctrl in runs:
+            assert vctrl == pytest.approx(bench.vmid + vcodiv.CONTROL_SPAN)
+            grows = band in (rising if mode == "start" else rising_long)
+            envelope = time / stop if grows else np.minimum(time / (0.3 * stop), 1.0)
+            waves = {"time": time, "n": np.full_like(time, 0.5), "t": np.full_like(time, 0.3),
+                     "p": np.full_like(time, 1.0),
+                     "xclock.vco_p": 1.1 + 0.3 * envelope, "xclock.vco_n": 1.1 + 0.3 * envelope}
+            waves["p"][40] = peaks[band]
+            if band == drop:
+                del waves["p"]
+            results[run] = {"hertz": 8e9, "waves": ([device], waves)}
+        return results
+
+    bench.clock_runs = clock_runs
+    return calls
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_start_stress_reads_every_band(bench, order):
+    print(f"sixteen full-tail starts, band 12 highest, order {order}")
+    peaks = {band: 1.50 + 0.005 * (band if order == 0 else 15 - band) for band in range(16)}
+    peaks[12] = 1.599
+    calls = fake_starts(bench, peaks)
+    starts = bench.start_stress()
+    assert sorted(starts) == list(range(16))
+    assert calls == [("start", "start", list(range(16)))]
+    band, reading = vcodiv.stress.worst_over_bands(starts, range(16))
+    assert band == 12 and reading[0] == pytest.approx(1.599) and reading[2] == "gb"
+    assert starts[0][0] == pytest.approx(peaks[0])
+
+
+def test_start_stress_runs_a_rising_band_longer(bench):
+    print("band 0 still rises after the short run, settles in the long one")
+    peaks = {band: 1.5 for band in range(16)}
+    peaks[0] = 1.55
+    calls = fake_starts(bench, peaks, rising=(0,))
+    starts = bench.start_stress()
+    assert calls == [("start", "start", list(range(16))), ("start_long", "start_long", [0])]
+    assert starts[0][0] == pytest.approx(1.55)
+
+
+def test_start_stress_fails_on_a_band_that_never_stops_rising(bench):
+    print("band 0 still rises after the long run")
+    fake_starts(bench, {band: 1.5 for band in range(16)}, rising=(0,), rising_long=(0,))
+    with pytest.raises(ValueError, match="band 0 still rises"):
+        bench.start_stress()
+
+
+def test_start_stress_fails_on_a_missing_wave(bench):
+    print("band 7's gate wave is missing")
+    fake_starts(bench, {band: 1.5 for band in range(16)}, drop=7)
+    with pytest.raises(ValueError, match="no waveform"):
+        bench.start_stress()
+
+
+# Whether a start has reached its peak
+
+
+def start_tank(envelope, stop=5e-9):
+    time = np.linspace(0, stop, 2001)
+    wave = np.sin(2 * math.pi * 8e9 * time)
+    peak = envelope(time)
+    return time, 1.1 + peak * wave, 1.1 - peak * wave
+
+
+def test_still_rising_known_answers():
+    print("growing, overshooting and flat starts")
+    time, positive, negative = start_tank(lambda t: 0.5 * t / 5e-9)
+    assert vcodiv.still_rising(time, positive, negative)
+    time, positive, negative = start_tank(lambda t: 0.49 * np.exp(-((t - 1.8e-9) / 1e-9) ** 2) + 0.25)
+    assert not vcodiv.still_rising(time, positive, negative)
+    time, positive, negative = start_tank(lambda t: np.minimum(t / 2e-9, 1.0) * 0.3)
+    assert not vcodiv.still_rising(time, positive, negative)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_still_rising_reads_either_node(order):
+    print(f"only one node still rises, order {order}")
+    time, flat, _ = start_tank(lambda t: np.full_like(t, 0.3))
+    rising = 1.1 + 0.3 * t_ramp(time)
+    sides = (flat, rising) if order == 0 else (rising, flat)
+    assert vcodiv.still_rising(time, *sides)
+
+
+def t_ramp(time):
+    return time / time[-1]
+
+
+def test_still_rising_refuses_a_garbled_wave():
+    print("a NaN, a short side, a run shorter than its tail")
+    time, positive, negative = start_tank(lambda t: np.full_like(t, 0.3))
+    broken = positive.copy()
+    broken[10] = float("nan")
+    with pytest.raises(ValueError):
+        vcodiv.still_rising(time, broken, negative)
+    with pytest.raises(ValueError):
+        vcodiv.still_rising(time, positive[:-1], negative)
+    with pytest.raises(ValueError):
+        vcodiv.still_rising(time[:5] * 1e-3, positive[:5], negative[:5])
+
+
+# Drive for the ILFD sweep
+
+
+def end(swing, hertz=7.9e9, middle=1.1):
+    return {"swing": swing, "hertz": hertz, "middle": middle, "vctrl": 0.35}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_smallest_drive_in_both_orders(order):
+    print(f"bands 11 and 13, the smallest swing 0.221 V on band 13's low end, order {order}")
+    spans = {11: [end(0.240), end(0.251)], 13: [end(0.221), end(0.262)]}
+    if order:
+        spans = dict(reversed(list(spans.items())))
+        spans[13].reverse()
+    band, found = vcodiv.smallest_drive(spans)
+    assert band == 13 and found["swing"] == pytest.approx(0.221)
+
+
+def test_smallest_drive_fails_on_a_missing_end_or_swing():
+    print("a band with one end, a band without a swing, no bands")
+    with pytest.raises(ValueError, match="span ends"):
+        vcodiv.smallest_drive({11: [end(0.24)]})
+    broken = end(0.24)
+    del broken["swing"]
+    with pytest.raises(ValueError, match="settled swing"):
+        vcodiv.smallest_drive({11: [end(0.24), broken]})
+    with pytest.raises(ValueError, match="settled swing"):
+        vcodiv.smallest_drive({11: [end(0.24), end(float("nan"))]})
+    with pytest.raises(ValueError):
+        vcodiv.smallest_drive({})

@@ -174,3 +174,53 @@ def test_worst_by_cell_keeps_each_cell(order):
     assert set(result) == {"pair", "other"}
     assert result["pair"][0] == pytest.approx(1.3) and result["pair"][1].name.startswith("xw.")
     assert result["other"][0] == pytest.approx(1.2) and result["other"][1].name.startswith("xo.")
+
+
+# Worst over the bands that a start can run
+
+
+def readings(values):
+    return {band: (volts, f"device_{band}", "gb", 1e-9) for band, volts in values.items()}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_over_bands_in_both_orders(order):
+    print(f"band 12 at 1.59 V against band 15 at 1.57 V, order {order}")
+    values = {band: 1.40 + 0.01 * band for band in range(16)}
+    values[12], values[15] = 1.59, 1.57
+    items = list(values.items())
+    if order:
+        items.reverse()
+    band, reading = stress.worst_over_bands(readings(dict(items)), range(16))
+    assert band == 12
+    assert reading[0] == pytest.approx(1.59)
+    assert reading[1] == "device_12"
+
+
+def test_worst_over_bands_fails_on_a_missing_band():
+    print("band 9 has no reading")
+    values = {band: 1.5 for band in range(16) if band != 9}
+    with pytest.raises(ValueError, match="band 9"):
+        stress.worst_over_bands(readings(values), range(16))
+
+
+def test_worst_over_bands_fails_on_a_band_not_run():
+    print("band 16 has a reading but was not run")
+    values = {band: 1.5 for band in range(17)}
+    with pytest.raises(ValueError, match="band 16"):
+        stress.worst_over_bands(readings(values), range(16))
+
+
+@pytest.mark.parametrize("volts", [float("nan"), float("inf"), -0.1, "1.5"])
+def test_worst_over_bands_fails_on_a_garbled_reading(volts):
+    print(f"band 3 reads {volts!r}")
+    values = {band: 1.5 for band in range(16)}
+    values[3] = volts
+    with pytest.raises(ValueError, match="band 3"):
+        stress.worst_over_bands(readings(values), range(16))
+
+
+def test_worst_over_bands_fails_with_no_bands():
+    print("no bands asked for")
+    with pytest.raises(ValueError):
+        stress.worst_over_bands({}, [])
