@@ -38,6 +38,9 @@ BANDS = 16
 # Preset the tail gate near its regulated value, as the vco bench does (a line through the
 # three corners' settled values); the settle check, not the preset, vouches for the swing.
 TAIL_GATE_PRESET = (1.675, -0.917)
+PRESET_NETS = ("xclock.xvco.tg", "xclock.xvco.pk", "ivr_vco")
+PRESET_WINDOW = 1e-9
+PROBE_STOP = 6.5e-9
 SETTLE_TOLERANCE = 0.005
 SETTLE_WINDOW = 2e-9
 SETTLED_STOP = 10e-9
@@ -45,7 +48,8 @@ START_KICK = 1e-3
 START_LONG_STOP = 12e-9
 START_TAIL = 1e-9
 START_RISE = 1e-3
-SETTLED_KICK = 1e-3
+# Ring the tank as the vco bench does: 40 mV across the coil starts about 13 mA in it
+TANK_RING = 0.04
 
 # Source-driven divider runs
 DIVIDER_STEP = 2.5e-12
@@ -142,6 +146,23 @@ def smallest_drive(spans):
     return band, end
 
 
+def control_state(waves, nets=PRESET_NETS, window=PRESET_WINDOW):
+    """{net: mean over the last window} of the amplitude control's nodes."""
+    time = np.asarray(waves["time"], dtype=float)
+    late = time >= time[-1] - window
+    if np.count_nonzero(late) < 10:
+        raise ValueError(f"{np.count_nonzero(late)} samples in the last {window * 1e9:.1f} ns")
+    state = {}
+    for net in nets:
+        if net not in waves:
+            raise ValueError(f"no waveform for net {net}")
+        value = np.asarray(waves[net], dtype=float)
+        if value.shape != time.shape or not np.all(np.isfinite(value[late])):
+            raise ValueError(f"waveform of net {net} is not one finite sample a time point")
+        state[net] = float(np.mean(value[late]))
+    return state
+
+
 def still_rising(time, positive, negative, tail=START_TAIL, rise=START_RISE):
     """True when either tank node reaches its highest in the last tail of the run, by more than rise."""
     time = np.asarray(time, dtype=float)
@@ -221,6 +242,7 @@ class Bench(loop.Bench):
         self.started = clock.time()
         self.stress = {}
         self.deck_count = 0
+        self.presets = {}
 
     def cpu(self):
         times = os.times()
@@ -251,13 +273,21 @@ xclock vdd 0 en_rf en_rf en_rf vctrl band3 band2 band1 band0 div_band1 div_band0
 + ivr_vco ivr_div ivr_out clkp clkn fb curlew_clock
 """
 
-    def clock_deck(self, runs, saves, mode):
-        """One deck of VCO runs, each (name, band, vctrl): settled, from a full tail or from rest."""
-        if mode not in ("settled", "start", "start_long", "rest"):
+    def clock_deck(self, runs, saves, mode, preset=None):
+        """One deck of VCO runs, each (name, band, vctrl): a probe, settled, from a full tail or from rest.
+
+        A probe presets the tail gate by the vco bench's line; a settled run presets the control's
+        nodes to preset, the state a probe of the same band ended in.
+        """
+        stops = {"probe": PROBE_STOP, "settled": SETTLED_STOP, "start": START_STOP,
+                 "start_long": START_LONG_STOP, "rest": REST_STOP}
+        if mode not in stops:
             raise ValueError(f"no VCO run of kind {mode!r}")
+        if (mode == "settled") != (preset is not None):
+            raise ValueError("a settled run, and only a settled run, takes a preset state")
         kick = REST_KICK if mode == "rest" else ENABLE_AT
-        stop = {"settled": SETTLED_STOP, "start": START_STOP, "start_long": START_LONG_STOP, "rest": REST_STOP}[mode]
-        kick_amps = SETTLED_KICK if mode == "settled" else START_KICK
+        stop = stops[mode]
+        kick_amps = 0.0 if mode in ("probe", "settled") else START_KICK
         blocks = []
         for name, band, vctrl in runs:
             codes = self.codes(band, DIVIDER_BAND[band])
@@ -268,11 +298,20 @@ tran 1p {stop} 0 {VCO_STEP}
 wrdata {name}.txt {" ".join(saves)}
 destroy all
 reset""")
-        preset = ""
-        if mode == "settled":
+        initial = ""
+        ring = f"v(xclock.vco_p)={self.vdd + TANK_RING / 2:.4f} v(xclock.vco_n)={self.vdd - TANK_RING / 2:.4f}"
+        if mode == "probe":
             offset, slope = TAIL_GATE_PRESET
-            preset = f"""* Preset the tail gate near its regulated value
-.ic v(xclock.xvco.tg)={offset + slope * self.vdd:.4f}
+            initial = f"""* Ring the tank near its held swing and preset the tail gate near its regulated value
+.ic {ring} v(xclock.xvco.tg)={offset + slope * self.vdd:.4f}
+"""
+        elif mode == "settled":
+            missing = [n for n in PRESET_NETS if n not in preset]
+            if missing:
+                raise ValueError(f"the preset state has no {', '.join(missing)}")
+            values = " ".join(f"v({n})={preset[n]:.4f}" for n in PRESET_NETS)
+            initial = f"""* Ring the tank near its held swing and preset the control where the band's probe left it
+.ic {ring} {values}
 """
         return f"""* Curlew VCO and divider
 {self.clock_includes()}
@@ -289,7 +328,7 @@ r_vctrl vctrl_drive vctrl 100
 c_vctrl vctrl 0 0.5p
 i_kick_vco xclock.vco_p xclock.vco_n pulse(0 {kick_amps:.4g} {kick} 20p 20p 100p 1)
 i_kick_ilfd xclock.ilfd_p xclock.ilfd_n pulse(0 50u {kick} 20p 20p 100p 1)
-{preset}{self.clock_top()}cclkp clkp 0 150f
+{initial}{self.clock_top()}cclkp clkp 0 150f
 cclkn clkn 0 150f
 cfb fb 0 5f
 .control
@@ -303,16 +342,17 @@ save {" ".join(saves)}
 .end
 """
 
-    def clock_runs(self, name, runs, mode="settled"):
+    def clock_runs(self, name, runs, mode="settled", preset=None):
         """Run VCO settings in one deck; returns each run's figures and the stress devices' verdict."""
         top = self.clock_top()
         found = self.devices(top, [f"{ROOT}/spice/div16.spice", f"{ROOT}/spice/curlew_clock.spice"])
         nets = stress.nets(found)
         probes = ["xclock.vco_p", "xclock.vco_n", "xclock.ilfd_p", "xclock.ilfd_n", "xclock.div_clk"]
+        probes += [n for n in PRESET_NETS if n not in probes]
         saves = [stress.wave_names(n) for n in sorted(set(nets) | set(probes))]
         folder = os.path.join(self.folder, name)
         os.makedirs(folder, exist_ok=True)
-        self.simulate(name, self.clock_deck(runs, saves, mode), folder)
+        self.simulate(name, self.clock_deck(runs, saves, mode, preset), folder)
         self.deck_count += 1
         results = {}
         for run, band, vctrl in runs:
@@ -380,9 +420,11 @@ save {" ".join(saves)}
             if not asked:
                 return kept, measured
             runs = [(f"probe_b{k}", k, self.vmid) for k in sorted(asked)]
-            results = self.clock_runs(f"probe{len(measured)}", runs)
+            results = self.clock_runs(f"probe{len(measured)}", runs, mode="probe")
             for run, band, _ in runs:
                 measured[band] = results[run]["hertz"]
+                _, waves = results[run]["waves"]
+                self.presets[band] = control_state(waves)
 
     # Source-driven divider
 
@@ -497,8 +539,10 @@ wrdata wave.txt {" ".join(saves)}
     def span(self, band):
         """(ends, missed): the band's settled runs at vmid minus and plus the control span, by frequency."""
         low_v, high_v = self.vmid - CONTROL_SPAN, self.vmid + CONTROL_SPAN
+        if band not in self.presets:
+            raise ValueError(f"band {band} has no probe to take its preset from")
         results = self.clock_runs(f"span_b{band}", [(f"low_b{band}", band, low_v),
-                                                    (f"high_b{band}", band, high_v)])
+                                                    (f"high_b{band}", band, high_v)], preset=self.presets[band])
         for run, result in results.items():
             self.note_stress(*result.pop("waves"), run)
         ends = sorted(results.values(), key=lambda r: r["hertz"])

@@ -295,19 +295,69 @@ def bench(tmp_path, monkeypatch):
     return vcodiv.Bench()
 
 
-def test_settled_deck_presets_the_tail_gate(bench):
-    print("settled deck at 1.26 V")
-    deck = bench.clock_deck([("run_b15", 15, 0.88)], ["v(xclock.vco_p)"], "settled")
+PRESET = {"xclock.xvco.tg": 0.6489, "xclock.xvco.pk": 0.7012, "ivr_vco": 0.6620}
+
+
+def test_probe_deck_presets_the_tail_gate(bench):
+    print("probe deck at 1.26 V")
+    deck = bench.clock_deck([("probe_b8", 8, 0.63)], ["v(xclock.vco_p)"], "probe")
     offset, slope = vcodiv.TAIL_GATE_PRESET
-    assert f".ic v(xclock.xvco.tg)={offset + slope * 1.26:.4f}" in deck
+    assert (f".ic v(xclock.vco_p)=1.2800 v(xclock.vco_n)=1.2400 v(xclock.xvco.tg)={offset + slope * 1.26:.4f}"
+            in deck)
+    assert "i_kick_vco xclock.vco_p xclock.vco_n pulse(0 0 " in deck
+    assert f"tran 1p {vcodiv.PROBE_STOP} 0" in deck
+    assert "alter v_vctrl = 0.63" in deck
+
+
+def test_settled_deck_takes_the_probe_state(bench):
+    print("settled deck preset to a probe's last nanosecond")
+    deck = bench.clock_deck([("run_b15", 15, 0.88)], ["v(xclock.vco_p)"], "settled", PRESET)
+    assert (".ic v(xclock.vco_p)=1.2800 v(xclock.vco_n)=1.2400 v(xclock.xvco.tg)=0.6489 v(xclock.xvco.pk)=0.7012 "
+            "v(ivr_vco)=0.6620") in deck
     assert f"tran 1p {vcodiv.SETTLED_STOP} 0" in deck
     assert "alter v_vctrl = 0.88" in deck
+
+
+def test_settled_deck_refuses_a_missing_preset(bench):
+    print("settled deck without a preset, with one net short, and a start with one")
+    with pytest.raises(ValueError):
+        bench.clock_deck([("run_b15", 15, 0.88)], ["v(xclock.vco_p)"], "settled")
+    short = dict(PRESET)
+    del short["ivr_vco"]
+    with pytest.raises(ValueError, match="ivr_vco"):
+        bench.clock_deck([("run_b15", 15, 0.88)], ["v(xclock.vco_p)"], "settled", short)
+    with pytest.raises(ValueError):
+        bench.clock_deck([("start_b15", 15, 0.88)], ["v(xclock.vco_p)"], "start", PRESET)
+
+
+def test_control_state_known_answer():
+    print("mean over the last nanosecond of a settling gate")
+    time = np.linspace(0, 6.5e-9, 651)
+    waves = {"time": time, "xclock.xvco.tg": 0.649 + 0.02 * np.exp(-time / 1e-9),
+             "xclock.xvco.pk": np.full_like(time, 0.70), "ivr_vco": np.where(time > 5.5e-9, 0.662, 0.60)}
+    state = vcodiv.control_state(waves)
+    assert state["xclock.xvco.tg"] == pytest.approx(0.649 + 0.02 * np.exp(-6.0), abs=2e-4)
+    assert state["xclock.xvco.pk"] == pytest.approx(0.70)
+    assert state["ivr_vco"] == pytest.approx(0.662, abs=1e-3)
+
+
+def test_control_state_refuses_a_missing_or_garbled_net():
+    print("no pk wave, a NaN in the gate's last nanosecond")
+    time = np.linspace(0, 6.5e-9, 651)
+    waves = {"time": time, "xclock.xvco.tg": np.full_like(time, 0.65), "ivr_vco": np.full_like(time, 0.66)}
+    with pytest.raises(ValueError, match="xclock.xvco.pk"):
+        vcodiv.control_state(waves)
+    waves["xclock.xvco.pk"] = np.full_like(time, 0.70)
+    waves["xclock.xvco.tg"][-3] = float("nan")
+    with pytest.raises(ValueError, match="xclock.xvco.tg"):
+        vcodiv.control_state(waves)
 
 
 def test_start_deck_keeps_the_full_tail(bench):
     print("full-tail start deck")
     deck = bench.clock_deck([("start_b15", 15, 0.88)], ["v(xclock.vco_p)"], "start")
     assert ".ic" not in deck
+    assert f"i_kick_vco xclock.vco_p xclock.vco_n pulse(0 {vcodiv.START_KICK:.4g} " in deck
     assert f"tran 1p {vcodiv.START_STOP} 0" in deck
     assert f"v_en_rf en_rf_drive 0 {bench.vdd}" in deck
 

@@ -1,6 +1,6 @@
 # vco_core
 
-The VCO is an NMOS cross-coupled LC oscillator with an amplitude control and a resistive centre-tap feed. The coil stays outside the cell (`xcoil_vco vco_p vco_n vco_ct coil_vco` in curlew_clock, 0.66 nH, Q = 10 at 8 GHz; its file gives the reason for its value); its centre tap is fed from vdd through R42 in this cell, about 30 Ohm, so the tank's common mode sits below vdd by the tail current times that resistance. A 90:1 NMOS mirror of the 50 uA V/R current sets the largest tail current, and a peak detector with an error pair pulls the tail's gate down so that the tank's peak stays within about 0.2 V above vdd. A fixed MIM capacitor across the tank places the bands, a 4-bit binary bank of switched MIM capacitors steps them, and three AC-coupled MOS varactor slices with staggered gate bias tune within a band. Band code 0 has every switch on and is the lowest band; the frequency rises with the code, and with vctrl.
+The VCO is an NMOS cross-coupled LC oscillator with an amplitude control and a resistive centre-tap feed. The coil stays outside the cell (`xcoil_vco vco_p vco_n vco_ct coil_vco` in curlew_clock, 0.66 nH, Q = 10 at 8 GHz; its file gives the reason for its value); its centre tap is fed from vdd through R42 in this cell, about 39 Ohm at fast, so the tank's common mode sits below vdd by the tail current times that resistance. A 90:1 NMOS mirror of the 50 uA V/R current sets the largest tail current, and a peak detector with an error pair pulls the tail's gate down so that the tank's peak stays within about 0.2 V above vdd. A fixed MIM capacitor across the tank places the bands, a 4-bit binary bank of switched MIM capacitors steps them, and three AC-coupled MOS varactor slices with staggered gate bias tune within a band. Band code 0 has every switch on and is the lowest band; the frequency rises with the code, and with vctrl.
 
 ## Ports
 
@@ -28,9 +28,11 @@ The control therefore sizes the tail for band 0 at slow and takes current away w
 
 A start with the tail already at its full, unregulated current (from an operating point, as the span runs of the vcodiv bench and the loop bench start, or after any disturbance that stops the oscillation while the tail is on) grows the swing in under a nanosecond, before the control acts. With the centre tap on vdd the vcodiv bench read 1.689 V gate to bulk on M1 at fast (span run high_b9), against 1.6 V; no amplitude loop on this die is fast enough to catch a growth that quick.
 
-R42 (rppd, 10 um by 1 um: about 33 Ohm at typ, 30 Ohm at fast and 35 Ohm at slow from the kit's model card) carries the whole tail current, so the common mode falls exactly as the tail current rises: at the fast corner's full 5.3 mA it is some 0.16 V below vdd, at the held current 0.08 to 0.11 V (the tank's mid-swing in the vco bench runs below). The full-current swing, which at fast is limited by the pair's headroom rather than by the tail, does not grow to match, so the start-up peak falls with the common mode. C62 (0.94 pF) takes the tail's second-harmonic current off the feed.
+R42 (rppd, 10 um by 1.3 um: about 43 Ohm at typ, 39 Ohm at fast and 45 Ohm at slow, scaled from the 10 by 1 um resistor's 33, 30 and 35 Ohm in the kit's model card) carries the whole tail current, so the common mode falls exactly as the tail current rises: at the fast corner's full 5.3 mA it is some 0.2 V below vdd, at the held current about 0.1 to 0.14 V (the tank's mid-swing in the vcodiv bench's settled runs). The full-current swing, which at fast is limited by the pair's headroom rather than by the tail, does not grow to match, so the start-up peak falls with the common mode. C62 (0.94 pF) takes the tail's second-harmonic current off the feed.
 
 Since M52 still refers to vdd, the feed's drop at the held current adds to the held swing. R40 was cut from 3.1 to 2.2 kOhm to take most of that back at fast; at slow, where the V/R current and so the cut of the set point is smaller, the held swing ends slightly above the previous design's, which keeps the output buffer's figure in the output range. The tried variants are in the table of failures.
+
+The row `stress` reads every band that the search, a calibration failure or a band step can run, from a full-tail start, and the search runs bands it never keeps. With R42 at 10u x 1u the vcodiv bench's full-tail start at vmid plus 0.25 V peaked at 1.622 V on band 15 at fast (the cross pair's gate to bulk, 1.85 ns after the kick, scratch run of the bench's start), the review's finding 33. R42 is now 10u x 1.3u: the full tail drops some 50 mV more across it, and the same start peaks at 1.594 V. The longer feed gains little more, since the swing at the full tail then grows and the varactor slice biased at vdd sets the figure (M30, gate to bulk): 1.594 V at 1.4u and 1.595 V at 1.5u. A faster control cuts the peak further but lowers the held swing, which the divider's margin and the output swing need; the attempts are in the table of failures.
 
 ## Design
 
@@ -39,7 +41,7 @@ Since M52 still refers to vdd, the feed's drop at the held current adds to the h
 | Cross pair | M1, M2 | 64u/0.13u each (64 fingers). 12u and 32u would not start band 0 at the slow corner; 48u started it with 0.16 V a side, 64u gives 0.19 V |
 | Tail | M3, M4 | 90 units of 1u/0.25u against one, nominally 3.7 to 5.3 mA (slow to fast) before the control. In band 0 at slow they give about the first loop's swing (0.15 V a side from 62 units of 4u/1u), the short units losing current at the tail's low drain voltage; 70 units of 0.5u/0.13u let band 0 die at slow. 4u/1u units would put some 3.5 pF on the tail's gate, a 14 ns pole with R41 (estimate) |
 | Amplitude control | M50 to M57, R40, R41, C60 | detectors 2u/0.13u, error pair 4u/0.13u, bleeds and pair tail one diode unit; C60 54 fF holds the peak; R40 rppd 0.5u x 4u (2.2 kOhm) |
-| Centre-tap feed | R42, C62 | rppd 10u x 1u from vdd to ct, about 30 Ohm at fast, 10 um wide for the 5.3 mA it carries at fast; C62 25 um square MIM, 0.94 pF from ct to vss |
+| Centre-tap feed | R42, C62 | rppd 10u x 1.3u from vdd to ct, about 39 Ohm at fast, 10 um wide for the 5.3 mA it carries at fast; 1.3 um long so that a full-tail start stays under 1.6 V on every band at fast; C62 25 um square MIM, 0.94 pF from ct to vss |
 | Soft start | C61 | 25 um square MIM, 0.94 pF on ivr |
 | Enable | M5 to M7 | inverter and a pull-down on the mirror gate |
 | Fixed tank capacitance | C1 | MIM 13.26 um square across the tank, 266 fF differential (532 fF a side) |
@@ -73,6 +75,25 @@ From the vco bench (benches/vco.sp with its post script benches/vco_post.py) run
 | highest device voltage, start from rest (V) | 1.455 (1.447) | 1.318 (1.373) | 1.551 (1.550) | 1.6 |
 
 The held swing is larger than before, by 0.02 to 0.03 V at typ and fast and some 0.01 V at slow, since the feed's drop at the held current adds to it; the larger swing flattens the varactors' tuning a little, which costs 4 to 7 MHz of mean span, 3 to 12 MHz/V of Kvco and some 6 points of overlap. The smallest swing at slow, band 0 at 0.3 V, rose from 0.145 to 0.157 V a side, but the buffer's worst cycle there fell from 0.479 to 0.434 V ppd: with the common mode 0.09 V lower the unregulated band 0 tank runs the pair deeper into triode, and its waveform carries less fundamental for the same peak to peak. That point lies at 6.84 GHz, outside the output range; within 7.68 to 8.0 GHz the buffer's worst cycle at slow is 0.626 V ppd (band 12 at 0.3 V), against 0.619 before.
+
+### With the longer feed
+
+R42 went from 10u x 1u to 10u x 1.3u after the tables of this section were made; they are the 10u x 1u design's. The vco bench on the longer feed (`signoff sim signoff/curlew.toml vco --corner CORNER --samples 0 --out build/runs/vco.CORNER.clamp`, commit fd23404, schematic netlists) read:
+
+| Figure | typ | slow | fast | Target |
+|---|---|---|---|---|
+| f_low_ghz (band 0 at 0.3 V) | 7.090 (7.086) | 6.846 (6.843) | not run | at most 7.68 |
+| f_high_ghz (band 15 at 0.9 V) | 8.364 (8.363) | 8.139 (8.138) | not run | at least 8.0 |
+| overlap_min_pct (bands 7 and 8) | 75.1 (77.3) | 49.5 (51.7) | not run | at least 30 |
+| kvco_mid_mhz_per_v | 308.9 (313.6) | 289.3 (293.7) | not run | 250 to 370 |
+| varactor span, mean over bands (MHz) | 144 (147) | 127 (129) | not run | |
+| swing a side, largest and smallest (V) | 0.294, 0.244 (0.277, 0.231) | 0.266, 0.160 (0.260, 0.157) | not run | |
+| cml_buf worst cycle, points within 7.68 to 8.0 GHz (V ppd) | 0.842 (0.828) | 0.621 (0.626) | not run | output_swing (loop bench): at least 0.6 |
+| highest device voltage, sweep (V) | 1.403 (1.395) | 1.326 (1.323) | not run | 1.6 |
+| highest device voltage, start from rest (V) | 1.449 (1.455) | 1.317 (1.318) | not run | 1.6 |
+| ngspice CPU | 913 s | about 900 s | | |
+
+The figure in brackets is the 10u x 1u design's, from the table above. Every band moved up, by 0.015 to 0.062% at typ and 0.007 to 0.051% at slow: the held swing grows with the feed's drop, since M52 refers to vdd. The tuning rows hold at both corners; the fast corner of the vco bench was not run on the longer feed. The two runs ran side by side on this machine (179 s for the agreement bench's 24 ns release run at typ).
 
 ### Band frequencies (GHz)
 

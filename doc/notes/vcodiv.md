@@ -1,32 +1,39 @@
 # VCO-and-divider bench
 
-The vcodiv bench (benches/vcodiv.py, a command bench) judges the first divider against the VCO that drives it, and reads the terminal voltages of every device in the VCO, the output buffer, the ILFD and its buffer. Every RF block is its transistor schematic with its coil model, and every V/R current comes from bias_cgm. It prints these figures:
+The vcodiv bench (benches/vcodiv.py, a command bench) judges the first divider against the VCO that drives it, at the swing the VCO keeps once its amplitude control has settled, and reads the terminal voltages of every device in the VCO, the output buffer, the ILFD and its buffer, on every band from a start with the tail at its full current. Every RF block is its transistor schematic with its coil model, and every V/R current comes from bias_cgm. It prints these figures:
 
 | Figure | Meaning | Row |
 |---|---|---|
-| margin_pct | the divider's locking range beyond the VCO's span, on the worst side of the worst band the search can keep, in % of the frequency at that end of the span | divider_margin (at least 1.5%) |
+| margin_pct | the divider's locking range beyond the VCO's span, on the worst side of the worst band the search can keep, in % of the frequency at that end of the span, the divider driven at that end's settled swing | divider_margin (at least 1.5%) |
 | stress_v | highest gate-source, gate-drain, gate-bulk or drain-source voltage of any device in vco_core, cml_buf, ilfd_core and ilfd_buf, over every run below | stress (at most 1.6 V) |
-| stress_v_CELL | the same, cell by cell | none |
+| stress_start_v, stress_start_band | the same over the 16 full-tail starts alone, and the band that sets it | none |
+| stress_start_v_bN | the full-tail start of band N | none |
+| stress_v_CELL | the same as stress_v, cell by cell | none |
 | margin_band, margin_side_high | the band and side (1 for high) that set margin_pct | none |
 | bands_kept, lowest_band, highest_band, span_low_ghz_bN, span_high_ghz_bN | the bands the search can keep and each one's span | none |
-| swing_min_v | smallest VCO swing, each side, on the kept bands | none |
+| swing_low_v_bN, swing_high_v_bN, swing_min_v | settled VCO swing, the smaller side, at each end of each kept band's span, and the smallest of them | none |
 | vco_follow_misses | span runs in which ilfd_buf's output is not within 0.03 cycles of half the VCO over the last 3 ns | none |
 | lock_runs, decks, cpu_s, wall_s | cost of the run | none |
+| cpu_search_s, cpu_spans_s, cpu_starts_s, cpu_rest_s, cpu_divider_s | CPU of each part of the run | none |
 
-The log names the device and the run that set the stress figure of each cell.
+The log names the device and the run that set the stress figure of each cell, and of each band's start.
 
 ## How the bench runs
 
-1. It finds every band that the search can keep for a reference from 240 to 250 MHz, in 50 kHz steps. The search is the logic's: a binary search from band 8 with vctrl held at vmid = vdd/2, each step counting both fb_half edges over 128 clk_ctrl cycles against 256, then the bracketing pair counted again and the nearer count kept (loop.band_count and the loop bench's search). A count can read one above its floor, depending on where the window falls in the feedback cycle, so every decision is taken both ways where that changes it. A band is measured only when the search asks for it. Each probe is a run of the whole clock path, curlew_clock (VCO, cml_buf into 150 fF a side, ILFD with its mapped div_band, ilfd_buf and div16 into 5 fF), with bias_cgm.
-2. On each kept band it runs the clock path at vmid minus 0.25 V and vmid plus 0.25 V. That is the range over which the pump's up and down currents match within 2% (the architecture's pump budget), so it is the range the loop can use once the pump runs. The two runs give the band's span, the VCO's smallest peak swing on each side and its common mode, and a check that the divider follows the VCO. The probes and span runs last 8.5 ns each from a kick in the tanks, and the last 3 ns are measured.
-3. It starts the band with the largest swing from rest: every RF enable rises at 0.2 ns with the bias already running, and the tanks are kicked at 10 ns, once the VCO's tail mirror has come up (some 20 ns at slow), and the run lasts 45 ns.
-4. It finds the divider's lock edges at the VCO's own drive. The VCO can't be pulled to the divider's edges without leaving the band whose drive is judged, so the divider (ilfd_core with its coil, ilfd_buf and one tspc_div2 stage as its load, with bias_cgm) is driven by a differential sine with the VCO's measured swing and common mode at that end of the span, through the half-tank loss resistance of the VCO, Q ω L / 2 (162 Ohm at 7.84 GHz for the 0.66 nH, Q = 10 coil). The measured swing is the loaded one, so the source's own drop makes the drive slightly smaller than in the loop. Each trial runs 24 ns at a 2.5 ps largest step and is judged on ilfd_buf's output over the last 10 ns: locked when it drifts less than 300 ppm from half the input and wanders less than 0.03 cycles (the ILFD sweep's judgement).
-5. The margin search bisects the first side between 0 and 8% beyond the span (or between 0 and the span's centre where the span end itself does not lock, since a trial past the centre would meet the other lock edge), five steps to 0.25%. Every later side is tried once at the worst margin found so far and bisected below it, four steps, only when it fails there. The sides are taken in order of falling swing. A margin of 8% means every side locked 8% beyond its span, the top of the search.
-6. It reads every device's terminal voltages from the waveforms of the span runs, the start from rest and every divider trial. model/stress.py maps each sg13_lv_nmos and sg13_lv_pmos instance of the four cells to its hierarchical nets from the flattened netlist (the cells' subcircuits, spice/div16.spice, spice/curlew_clock.spice and the deck's own top level), the bench saves those nets, and the worst of |Vgs|, |Vgd|, |Vgb| and |Vds| over time is taken for each device.
+1. It finds every band that the search can keep for a reference from 240 to 250 MHz, in 50 kHz steps, with the search of model/bands.py (search_outcomes, kept_bands): a binary search from band 8 with vctrl held at vmid = vdd/2, each count read at its floor and one above where that changes a decision. A band is measured only when the search asks for it. Each probe is a settled run (step 2) of the whole clock path, curlew_clock (VCO, cml_buf into 150 fF a side, ILFD with its mapped div_band, ilfd_buf and div16 into 5 fF), with bias_cgm.
+2. A settled run starts from an operating point with the VCO's tail gate preset near its regulated value (the vco bench's line through the three corners' settled values), rings the tank with a 1 mA, 100 ps kick at 0.2 ns and lasts 10 ns at a 4 ps largest step. The frequency is read over the last 3 ns. The swing, the smaller of the two sides' peaks, is read over the last 2 ns and must agree with the 2 ns before within 5 mV, or the bench stops: at slow a smaller kick left the swing still falling by 3 to 4 mV a nanosecond at 8.5 ns, the review's unsettled drive.
+3. On each kept band it runs a settled run at vmid minus 0.25 V and vmid plus 0.25 V. That is the range over which the pump's up and down currents match within 2% (the architecture's pump budget), so it is the range the loop can use once the pump runs. The two runs give the band's span, the VCO's settled swing and common mode at each end, and a check that the divider follows the VCO.
+4. It starts all 16 bands at vmid plus 0.25 V from an operating point with the tail at its full current, as the search, a calibration failure or a band step may run any band, and reads every device's terminal voltages. Each start lasts 5 ns after the same kick; a band whose tank still reaches its highest in the last nanosecond is run again for 12 ns, and one still rising then stops the bench.
+5. It starts the kept band of the largest settled swing from rest: every RF enable rises at 0.2 ns with the bias already running, the tanks are kicked at 10 ns, once the VCO's tail mirror has come up (some 20 ns at slow), and the run lasts 45 ns.
+6. It finds the divider's lock edges at the VCO's settled drive. The VCO can't be pulled to the divider's edges without leaving the band whose drive is judged, so the divider (ilfd_core with its coil, ilfd_buf and one tspc_div2 stage as its load, with bias_cgm) is driven by a differential sine with the settled swing and common mode at that end of the span, through the half-tank loss resistance of the VCO, Q ω L / 2 (162 Ohm at 7.84 GHz for the 0.66 nH, Q = 10 coil). Each trial runs 24 ns at a 2.5 ps largest step and is judged on ilfd_buf's output over the last 10 ns: locked when it drifts less than 300 ppm from half the input and wanders less than 0.03 cycles (the ILFD sweep's judgement).
+7. The margin search bisects the first side between 0 and 8% beyond the span (or between 0 and the span's centre where the span end itself does not lock, since a trial past the centre would meet the other lock edge), five steps to 0.25%. Every later side is tried once at the worst margin found so far and bisected below it, four steps, only when it fails there. The sides are taken in order of falling swing. A margin of 8% means every side locked 8% beyond its span, the top of the search.
+8. It reads every device's terminal voltages from the waveforms of the span runs, the full-tail starts, the start from rest and every divider trial. model/stress.py maps each sg13_lv_nmos and sg13_lv_pmos instance of the four cells to its hierarchical nets from the flattened netlist (the cells' subcircuits, spice/div16.spice, spice/curlew_clock.spice and the deck's own top level), the bench saves those nets, and the worst of |Vgs|, |Vgd|, |Vgb| and |Vds| over time is taken for each device; the worst over the 16 starts must hold a reading for every band and no other.
 
-Should the divider fail to follow the VCO in either span run of the first band, one divider trial at the span's centre decides. If that does not lock either, the bench prints margin_pct = -100 (the divider locks nowhere) and stops, so a dead divider costs under two minutes of a corner. A failed simulation, a missing waveform, a missing net, a VCO with fewer than 10 cycles in its window or a cell without stress figures stops the bench with a non-zero exit.
+Should the divider fail to follow the VCO in either span run of the first band, one divider trial at the span's centre decides. If that does not lock either, the bench prints margin_pct = -100 (the divider locks nowhere) and stops before the 16 starts, so a dead divider costs only the search, one band's spans and one trial. A failed simulation, a missing waveform, a missing net, a VCO with fewer than 10 cycles in its window, a swing that has not settled, a start still rising at 12 ns, a band without a stress reading or a cell without stress figures stops the bench with a non-zero exit.
 
 The runs use trap integration, reltol 2e-3, abstol 1e-10, vntol 1e-5 and chgtol 1e-15, with a 4 ps largest step in the clock path (as the loop bench's probes) and 2.5 ps in the divider trials.
+
+benches/ilfd_sweep.py, which finds the ILFD's whole locking range code by code, takes its drive from the same settled runs: it runs this bench's search and span runs in its own run folder and drives the divider at the smallest settled swing and its common mode over the kept bands, through the VCO's half-tank resistance at each trial's frequency.
 
 ## Results
 
