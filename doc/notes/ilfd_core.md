@@ -55,7 +55,9 @@ The first cut, one self-biased inverter of 1.5/3 um and two plain inverters, gav
 
 ## Results
 
-These figures come from the transistor schematics with the coil model, through benches/ilfd_sweep.py as bench ilfd_codes of benches/ilfd.toml (`signoff sim benches/ilfd.toml ilfd_codes --corner CORNER` on commit c93236b). The core takes its bias from bias_cgm's ivr_div. The VCO is a differential sine at the VCO's smallest swing on the bands the search keeps at that corner, from the vcodiv bench of the CI run of d678f37 (the VCO with its amplitude control and centre-tap feed: 0.287 V typ, 0.259 V slow, 0.290 V peak fast, each side), through 162.5 Ohm, the VCO's half-tank loss resistance, and out drives one tspc_div2 stage, div16's first. Lock is judged on out over the last 12 ns of a 30 ns run at 2.5 ps steps. The search brackets each edge within 20% of twice the free-running frequency and bisects it 7 times, to 0.16% of the input. The deck holds 73 transistors.
+The bench drives the divider at the VCO's smallest settled swing on the bands the search keeps at that corner, with its common mode, which it measures in the same run: benches/ilfd_sweep.py runs the VCO-and-divider bench's search and its settled span runs (see that bench's note) before the divider runs, and drives through the VCO's half-tank loss resistance Q ω L / 2 at each trial's frequency (162.5 Ohm at 7.84 GHz). The sweep carries no swing of its own; `--peak` and `--middle` together set one by hand for a design run.
+
+The table of edges below comes from the transistor schematics with the coil model, through benches/ilfd_sweep.py as bench ilfd_codes of benches/ilfd.toml (`signoff sim benches/ilfd.toml ilfd_codes --corner CORNER` on commit c93236b), when the sweep still took a typed-in drive: the VCO's swing 5.5 to 8.5 ns after a full-tail start, before its amplitude control settled (0.287 V typ, 0.259 V slow, 0.290 V peak fast, each side, about vdd), through 162.5 Ohm. The core takes its bias from bias_cgm's ivr_div, and out drives one tspc_div2 stage, div16's first. Lock is judged on out over the last 12 ns of a 30 ns run at 2.5 ps steps. The search brackets each edge within 20% of twice the free-running frequency and bisects it 7 times, to 0.16% of the input. The deck holds 73 transistors.
 
 Lock edges are input frequencies. An edge is the last point at which out is a clean half-rate clock. Beyond most edges the tank stops oscillating cleanly and out's periods scatter, which the search counts as out of lock.
 

@@ -216,6 +216,7 @@ At slow the loop's wander rose from 0.95 to 5.37 ps and its frequency error from
 | The vcodiv bench read 1.689 V gate to bulk on M1 at fast (span run high_b9), 1.667 V in low_b9 and 1.611 V from rest; the row `stress` failed at fast | the span runs start from an operating point with the tail at its full 5.3 mA; the swing grows in under a nanosecond, before the control acts, on a tank whose common mode is vdd | centre tap fed through R42 (about 30 Ohm at fast), so the full tail lowers the common mode by some 0.16 V; R40 from 3.1 to 2.2 kOhm to keep the held swing; 1.577 V (below) |
 | A detector reference on the centre tap stopped the vco bench | with M52's gate on ct, the bench's post needed v(xclock.vco_ct), which the bench does not record | M52 kept on vdd; the control holds the tank's peak, and R40 sets how much of the feed's drop comes back as swing |
 | R40 at 1.6 kOhm left the buffer at 0.602 V ppd at slow | with M52 on vdd the feed's drop adds to the held swing, and the set point fell more than the drop at slow, where the V/R current is smaller | R40 at 2.2 kOhm |
+| A full-tail start at vmid plus 0.25 V peaked at 1.622 V on band 15 and 1.600 V on band 12 at fast (the review's finding 33); the search and the band steps run those bands though the search never keeps them | the feed's 30 Ohm lowered the common mode by only 0.16 V at the full 5.3 mA tail, and the row had been read on kept bands only | R42 from 10u x 1u to 10u x 1.3u (commit fd23404); the vcodiv bench now starts all 16 bands; the attempts are below |
 
 The centre-tap variants, each run with the bench named (all on schematic netlists, working tree of branch stress unless said; c2 is the design of this note):
 
@@ -226,10 +227,24 @@ The centre-tap variants, each run with the bench named (all on schematic netlist
 | c1 | 10u x 1u | vdd | 1.9 kOhm | not run | 0.151 V, 0.615 V ppd, run vco.slow.c1 | buffer in range below the previous design's 0.619 V ppd |
 | c2 | 10u x 1u | vdd | 2.2 kOhm | 1.577 V, run vcodiv.fast.c2 (a scratch copy of the working tree with the same netlist read the same) | 0.157 V, 0.626 V ppd, run vco.slow.c2 | kept |
 
+The full-tail start on band 15 at fast, vmid plus 0.25 V, against the feed and the control (scratch runs of the vcodiv bench's start, 5 to 8.5 ns, one run each, schematic netlists, working tree of branch divider before fd23404):
+
+| Attempt | Peak (V), device | Swing at 5.5 to 8.5 ns, band 15 at fast (V a side) | Outcome |
+|---|---|---|---|
+| R42 10u x 1u (the design before) | 1.622, M2 gb | not read (5 ns run); 0.284 to 0.290 held in the vco bench | fails the row |
+| R42 10u x 1.3u | 1.594, M2 gb (the varactor M30 1.593) | not read (5 ns run) | kept |
+| R42 10u x 1.4u | 1.594, M30 gb | not read | the varactor now sets the peak |
+| R42 10u x 1.5u | 1.595, M30 gb | not read | no gain |
+| R42 1.4u, error-pair tail M57 3 units, R41 halved to 2 kOhm | 1.579, M30 gb | 0.233 | held swing cut by a fifth: the divider's drive and the buffer's output at slow would fall |
+| R42 1.4u, M57 2 units | 1.585, M30 gb | 0.245 | the same, less |
+| R42 1.4u, M57 3 units | 1.579, M30 gb | 0.190 | the same, more |
+
+A faster control does cut the peak, since the error pair's tail, not R41, limits how fast the tail's gate falls; but the held swing falls with it at every corner, and the slow corner's output swing (0.621 V ppd against 0.6 within 7.68 to 8.0 GHz) and divider drive have no room for that. A clamp that acts only above the held swing (a second error pair on a lower tap of R40) was not tried.
+
 ## Open points
 
 - The bench costs 232 to 274 s of CPU a corner on the shared machine, against 3 minutes. The 2.5 ns settling (the control from its preset) and the 40 cycles set the length; an idle machine would bring it near 180 s. Attempts: one run a band with vctrl stepped (fails the accuracy, above), 1 ns of settling (fails at fast, above).
 - The slow start-up run ends before the swing settles (22 ns); it reads 1.318 V against the sweep's 1.323 V.
 - R42 carries the whole tail current, up to 5.3 mA at fast through a 10 um wide rppd; its current density and the ct wiring are to be checked against the kit's layout rules at layout.
-- The start from an operating point now peaks at 1.577 V at fast, 23 mV under the bound; a larger R42 would give more, but lowers the common mode and the unregulated band 0 swing at slow as well, and a faster loop cannot catch a growth of under a nanosecond.
-- The loop bench and the vcodiv span runs start from an operating point with the full tail current; with the centre-tap feed that start stays under 1.6 V at fast (1.577 V in vcodiv).
+- A full-tail start peaks at 1.594 V on band 15 at fast (scratch run), 6 mV under the bound; the vcodiv bench's figure at every corner is in its note. A longer feed gains nothing more, since the varactor slice biased at vdd then sets the peak.
+- The loop bench starts from an operating point with the full tail current, as the vcodiv bench's starts do.

@@ -37,37 +37,49 @@ benches/ilfd_sweep.py, which finds the ILFD's whole locking range code by code, 
 
 ## Results
 
-Figures from the whole `.ci/run` on a clean clone of commit d678f37 (bench vcodiv of signoff/curlew.toml), on the schematics: the ILFD of this round (20 um injection device, bias from the centre tap), the VCO with its amplitude control and centre-tap feed, and cml_buf with its gates at 0.9 vdd.
+Figures from `signoff sim signoff/curlew.toml vcodiv --corner CORNER --samples 0 --out build/runs/vcodiv.CORNER.b` on commit 5452054 (the bench's code as committed after it; later commits change only its time limit and the notes), on the schematics: the VCO with its amplitude control and its centre tap fed through R42 of 10u x 1.3u (commit fd23404), the ILFD of the last round, and cml_buf with its gates at 0.9 vdd. Each run ran with one other simulation beside it on this machine.
 
 | Figure | typ | slow | fast | Row |
 |---|---|---|---|---|
-| bands kept (references 240 to 250 MHz) | 8 to 12 | 11 to 15 | 4 to 9 | |
-| lowest span end, highest span end (GHz) | 7.608, 8.066 | 7.607, 8.111 | 7.578, 8.060 | |
-| smallest VCO swing on a kept band (V peak, each side) | 0.287 | 0.259 | 0.290 | |
-| margin_pct (%) | at least 8.0 | 4.61 (band 13, low side, div_band 0) | at least 8.0 | divider_margin: at least 1.5 |
-| stress_v (V) | 1.482 | 1.384 | 1.577 | stress: at most 1.6 |
-| set by | vco_core M30 (varactor), gate-bulk | vco_core M30, gate-bulk | vco_core M2 (pair), gate-bulk | |
-| stress in cml_buf (V) | 1.393 (M1, gate-bulk) | 1.287 (M1, gate-bulk) | 1.485 (M1, gate-bulk) | |
-| stress in ilfd_core (V) | 1.329 (M7, gate-bulk) | 1.238 (M8, gate-bulk) | 1.366 (M7, gate-bulk) | |
-| stress in ilfd_buf (V) | 1.314 (M13, drain-source, from rest) | 1.246 (M9, drain-source, from rest) | 1.372 (M13, drain-source) | |
-| span runs in which the divider had not yet pulled in | 0 | 0 | 0 | |
-| divider trials, whole bench (CPU s) | 11, 258 | 31, 353 | 13, 274 | |
+| bands kept (references 240 to 250 MHz) | 8 to 12 | 11 to 15 | @@F_BANDS | |
+| lowest span end, highest span end (GHz) | 7.617, 8.072 | 7.614, 8.115 | @@F_SPAN | |
+| settled VCO swing on the kept bands, smallest and largest (V peak, the smaller side) | 0.275 (band 8, low end), 0.290 | 0.230 (band 11, low end), 0.265 | @@F_SWING | |
+| margin_pct (%) | at least 8.0 | 3.52 (band 13, low side, div_band 0) | @@F_MARGIN | divider_margin: at least 1.5 |
+| stress_v (V) | 1.502 | 1.385 | @@F_STRESS | stress: at most 1.6 |
+| set by | vco_core M30 (varactor), gate-bulk, full-tail start of band 15 | the same | @@F_SETBY | |
+| full-tail starts, band 0 to band 15 (V) | 1.424 rising to 1.502 | 1.293 rising to 1.385 | @@F_STARTS | |
+| stress in cml_buf (V) | 1.417 (M1, gate-bulk, start of band 15) | 1.289 (M1, gate-bulk, start of band 15) | @@F_CML | |
+| stress in ilfd_core (V) | 1.355 (M7, gate-bulk, start of band 15) | 1.243 (M7, gate-bulk, start of band 15) | @@F_ILFD | |
+| stress in ilfd_buf (V) | 1.313 (M13, drain-source, from rest) | 1.246 (M9, drain-source, from rest) | @@F_BUF | |
+| span runs in which the divider had not yet pulled in | 0 | 0 | @@F_MISS | |
+| divider trials | 11 | 26 | @@F_TRIALS | |
 
-A margin of at least 8% means that every side of every kept band locked 8% beyond its span, the top of the search. At slow the tightest side is the low end of band 13, the lowest band that the map sends to div_band 0.
+A margin of at least 8% means that every side of every kept band locked 8% beyond its span, the top of the search. At slow the tightest side is the low end of band 13, the lowest band that the map sends to div_band 0, as before: 3.52% at a drive of 0.241 V, against 4.61% at the unsettled 0.259 V and the review's estimate of about 3.4% at 0.221 V with the shorter feed. The settled swing at slow is 0.230 V, not the review's 0.221 V, since the longer feed's drop at the held current adds to the held swing. The margin stays above 3%, so the divider's range was not widened.
 
-Every stress figure is set in a span run (high_bN: the top of the band's span, vmid plus 0.25 V), which starts from an operating point with the tail at its full current and the tank kicked, before the amplitude control has acted; the start from rest stays lower. The fast corner has 23 mV of margin. With the first VCO, whose tank sat on vdd with no amplitude control, the row read 1.697 V at fast on the cross pair's gate to bulk, and with the amplitude control alone 1.689 V (vco_core's note, design failures).
+Every full-tail start rises with the band, so the highest band sets the row at every corner, and at every corner the varactor slice biased at vdd (M30, gate to bulk: vdd plus the swing coupled through C40) sets it. The settled runs read lower, and the start from rest lower still. In the start from rest the divider did not follow the VCO over the last 3 ns at typ or slow (rest_b12, rest_b15), though every span run and every divider trial at those frequencies locks; that run is read for stress only, and the cause was not looked into.
+
+At slow the full-tail starts of bands 0 to 8 were still rising at 5 ns and were run again for 12 ns; at typ and fast every start had peaked by 5 ns.
+
+How settled the drive is: the swing must agree within 5 mV between the last two 2 ns windows, and the runs read changes of +0.2 to +1.5 mV. At slow the control has a slow mode. On band 14 at vmid minus 0.25 V a 10 ns run started by a small kick fell to 0.257 V and one started at the ring rose to 0.247 V (scratch runs of the bench's span), so the settled swing there lies between the two, and the bench's figure may sit some 5 mV under the final value; by the review's figures (1.26% of low edge for 38 mV) that is under 0.2% of margin.
 
 ## Cost
 
-From the CI run of d678f37:
+On this machine (179 s for the agreement bench's 24 ns release run of the whole loop at typ, about 3.4 times the reference machine's 53 s), from the runs above, CPU of the bench and its ngspice runs:
 
-| Corner | ngspice decks | Divider trials | Whole bench (cpu_s) | Transistors |
-|---|---|---|---|---|
-| typ | 20 | 11 | 258 s | 162 and 73 |
-| slow | 41 | 31 | 353 s | 162 and 73 |
-| fast | 23 | 13 | 274 s | 162 and 73 |
+| Part | typ | slow | fast |
+|---|---|---|---|
+| search (probes of 6.5 ns) | 294 s | 276 s | @@F_C1 |
+| span runs (settled runs of 10 ns, two a kept band) | 347 s | 315 s | @@F_C2 |
+| full-tail starts (16 of 5 ns, and 12 ns where still rising) | 375 s | 621 s (9 bands run again) | @@F_C3 |
+| start from rest (45 ns) | 96 s | 84 s | @@F_C4 |
+| divider trials (24 ns each) | 267 s (11) | 566 s (26) | @@F_C5 |
+| whole bench (cpu_s) | 1379 s | 1864 s | @@F_C6 |
+| on the reference machine (divided by 3.4) | 6.8 min | 9.1 min | @@F_C7 |
+| ngspice decks | 21 | 38 | @@F_DECKS |
 
-The clock-path deck holds 162 MOS devices (bias_cgm 28 and curlew_clock 134: vco_core, cml_buf, ilfd_core, ilfd_buf and div16, counted from the netlists of d678f37) and costs about 0.6 s of one thread a simulated nanosecond at its 4 ps step. A divider trial holds 73 (bias_cgm, ilfd_core, ilfd_buf and one tspc_div2) and costs 6 to 9 s. A corner takes 5 to 6 CPU minutes, inside the 8 minutes that the CI budget gives this bench.
+The budget is 7 reference-machine minutes a corner. Typ and fast fit; slow does not, by 2.1 minutes, mostly the nine starts that had to run again and the 26 divider trials. A kick of 4 mA instead of 1 mA brings band 0's start at slow to its plateau by 4.5 ns (1.293 V, the same peak as the 12 ns rerun) and leaves band 15 at fast at 1.594 V (scratch runs), which would spare most of the reruns, but its plateau still creeps by more than the 1 mV the bench allows; it was not taken into the bench. The bench's time limit (`minutes` of the vcodiv entry) is three times the slow corner's reference-machine time.
+
+The clock-path deck holds 162 MOS devices (bias_cgm 28 and curlew_clock 134) and costs about 3.3 s of one thread a simulated nanosecond here at its 4 ps step, with one other simulation beside it. A divider trial holds 73 and costs 18 to 27 s here.
 
 ## Planted fault
 
@@ -81,6 +93,8 @@ tests/faults/unbiased_injection.patch cuts R1 from the injection gate, so M7's g
 
 The row fails at every corner, so the fault is caught. With the first VCO's larger swing at fast (commit d2b0458) the faulted copy still read 2.34% there and passed at that corner. A faulted run costs more than a clean one because every side that misses is bisected on its own.
 
+The fault has not been run on the settled drive. The drive it meets now is smaller than in the run above at typ and slow (0.275 against 0.287 V, 0.230 against 0.259 V) and larger at fast (@@F_SWMIN against 0.290 V), so at fast its margin may rise from 0.0%; whether it stays under 1.5% there is open. A faulted divider that locks nowhere still stops the bench after the first band's span runs and one trial, before the 16 starts.
+
 ## Design failures
 
 | Failure | Cause | Fix |
@@ -88,3 +102,7 @@ The row fails at every corner, so the fault is caught. With the first VCO's larg
 | The first probe runs, started from rest with the kick at the enable, showed a VCO swing of 2 mV at 10 ns | The kick came while the VCO's tail was still off, and the tail mirror takes some 20 ns at slow to come up, so the oscillation had to grow from round-off | The span runs start with the enables high and a kick at 0.2 ns; one start from rest per corner kicks at 10 ns and runs 45 ns |
 | Every probe and span run at slow read the divider as unlocked although the divider trials locked at the same drive | The lock judgement of the ILFD sweep (300 ppm over 10 ns) was applied to a 3 ns window, in which a divider still pulling in drifts 1000 ppm | The span runs only check that the divider follows within 0.03 cycles over 3 ns; lock edges come from the divider trials alone |
 | The faulted copy read -8%, the search's floor, though its worst span end missed the lock edge by about 0.1% | A negative margin was sought 8% in from the span's end, past the far lock edge of a narrow range, so the bisection met two edges | Negative margins are sought no further in than the span's centre |
+| The divider's margin was judged at the VCO's swing 5.5 to 8.5 ns after a full-tail start, 0.259 V at slow against about 0.22 V settled (the review's finding 32) | the span runs started with the tail at its full current and the amplitude control had not settled by their window | settled runs: the tank rung and the control preset, a settle check on the swing, and the divider driven at each end's settled swing |
+| With the tail gate preset by the vco bench's line and a 1 mA kick, the settle check stopped the bench at slow (band 14, -5.2 mV between windows at 10 ns) | the tank grew from the small kick while the control let the tail gate rise, then overshot and fell on the control's slow mode | the settled runs ring the tank at 40 mV across the coil, as the vco bench does, and preset the tail gate, the peak detector and ivr where the band's probe ended |
+| Stress was read only on the bands the search keeps: 1.622 V on band 15 at fast from a full-tail start (the review's finding 33) | the search and the band steps run bands it never keeps | 16 full-tail starts a corner; R42 lengthened (vco_core's note) |
+| Full-tail starts of bands 0 to 8 at slow were still rising at 5 ns | at slow the unregulated low bands grow slowly from the kick | a band still rising at the end is run again for 12 ns, and one still rising then stops the bench |
