@@ -78,6 +78,20 @@ Lock edges are input frequencies. An edge is the last point at which out is a cl
 
 Every code meets the 10% that the architecture asks at every corner, at the VCO's own smallest swing, and the nominal code gives 21.5% at typical. Against the first VCO's swing (0.29, 0.22 and 0.37 V, commit d2b0458) the range is about the same at typ, larger at slow (13.8% against 11.4% on div_band 1) and smaller at fast (27.3% against 36.7%). For comparison, the first cut gave 13.7% (div_band 1) at slow with an ideal 50 uA bias and an ideal 0.4 V drive, and 9.8% with bias_cgm's 40.5 uA and a 0.31 V drive (design run, not a bench).
 
+### At the settled drive
+
+The VCO-and-divider bench now reads the VCO's swing once its amplitude control has settled, with the centre tap fed through R42 of 10u x 1.3u (vco_core's note). The smallest settled swing on the bands the search keeps is 0.275 V at typ (band 8, vmid minus 0.25 V), 0.230 V at slow (band 11) and 0.295 V at fast (band 4) at fast, each side, about 1.069, 1.011 and 1.128 V (vcodiv runs of commit 5452054, that bench's note). At slow the two codes the search uses there (div_band 1 for bands 11 and 12, div_band 0 for bands 13 to 15) were rerun at 0.230 V about 1.011 V: a design run of the sweep with the drive set by hand, `python3 benches/ilfd_sweep.py --scales= --codes=0,1 --peak=0.230 --middle=1.011` as a command bench in a scratch configuration (`signoff sim CONFIG ilfd_codes --corner slow`, cells of commit 8de3f58, schematic), 38 ngspice runs, 1083 s of ngspice CPU here (179 s for the agreement bench's 24 ns release run at typ).
+
+| Corner | div_band | Drive | Free-running (out) | Low edge | High edge | Range |
+|---|---|---|---|---|---|---|
+| slow | 0 | 0.230 V about 1.011 V | 4.030 GHz | 7.544 GHz | 8.552 GHz | 12.5% |
+| slow | 1 | 0.230 V about 1.011 V | 3.890 GHz | 7.305 GHz | 8.229 GHz | 11.9% |
+| slow | 0 | 0.259 V about vdd (table above) | 4.030 GHz | 7.481 GHz | 8.627 GHz | 14.2% |
+| slow | 1 | 0.259 V about vdd (table above) | 3.890 GHz | 7.232 GHz | 8.302 GHz | 13.8% |
+
+At the settled drive both codes still meet the architecture's 10% at slow, with 1.9 to 2.5 points less than at the unsettled drive; the low edge of div_band 0 rises from 7.481 to 7.544 GHz (0.84%). On div_band 1, locked at the centre, the tank swings 0.308 V peak, g_q is 0.58 and -0.90 mS and relation (2.9) predicts 16.3%, 0.73 of which is the simulated 11.9%, the same ratio as before. div_band 2 and 3 at slow, and every code at typ and fast, were not rerun at the settled drive: the bench now spends some 10 minutes here on the VCO's search and span runs before some 37 minutes of divider runs a corner, more than this round's simulation time allowed. At typ the settled drive (0.275 V) is 4% under the 0.287 V of the table, and at fast it is +2% against the table's 0.290 V.
+
+
 | Figure (div_band 1, locked at the centre) | typ | slow | fast |
 |---|---|---|---|
 | Drive, each side (the VCO's smallest swing) | 0.287 V peak | 0.259 V peak | 0.290 V peak |
@@ -106,10 +120,11 @@ In the closed loop at slow (`signoff sim signoff/curlew.toml loop --corner slow`
 | ilfd_codes | slow | 74 | same | same | 633 s |
 | ilfd_codes | fast | 74 | same | same | 632 s |
 | ilfd_knee, div_band 1 and 4 ideal tail currents | slow | 92 | same | same | 610 s |
+| design run of the sweep, div_band 0 and 1 at the settled drive (0.230 V), cells of 8de3f58 | slow | 38 | same, about 28 s here | same | 1083 s here |
 
 Design runs of this round (a scratch deck with bias_cgm, the cell, its buffer and one tspc_div2 stage at 0.31 V of drive through 160 Ohm, and DC sweeps of the bias) took about 25 CPU minutes more and are summarised in the sizing note. The coil model was checked by an AC run of its differential impedance (Q 10.0, 9.8 nH at 4 GHz). Its first version coupled the two halves with the wrong dot sense and showed Q 1.8 and 0.5 nH, which the orientation of the second half fixed.
 
-Run `signoff sim benches/ilfd.toml ilfd_codes --corner CORNER` for the four codes at a corner (about 11 minutes), `make ilfd-sweep` for the codes and the ideal-current tail sweep at typical, and `signoff sim benches/ilfd.toml ilfd_knee --corner slow` for the tail knee at slow. `python3 benches/ilfd_sweep.py --plot CSV --plot-corner slow` draws doc/ilfd_locking_range.png from a sweep's CSV.
+Run `signoff sim benches/ilfd.toml ilfd_codes --corner CORNER` for the four codes at a corner (about 11 minutes on the reference machine for the divider runs, and some 3 more for the VCO's search and span runs that now give the drive; its limit of 41 minutes is three times that estimate, not a measured time), `make ilfd-sweep` for the codes and the ideal-current tail sweep at typical, and `signoff sim benches/ilfd.toml ilfd_knee --corner slow` for the tail knee at slow. `python3 benches/ilfd_sweep.py --plot CSV --plot-corner slow` draws doc/ilfd_locking_range.png from a sweep's CSV.
 
 ## Design failures
 
@@ -121,7 +136,8 @@ Run `signoff sim benches/ilfd.toml ilfd_codes --corner CORNER` for the four code
 
 ## Open items
 
+- At the settled drive only div_band 0 and 1 at slow have been rerun (a design run with the drive set by hand); bench ilfd_codes, which now measures the drive itself, has not been run at any corner on this code.
 - The crossings (slow and cold, fast and hot at low supply, passives against transistors) have not been run.
 - The core is not drawn yet, so every figure comes from the schematic with estimated wire loads.
 - The schematic is still drawn as devices joined by net labels, not wires.
-- At 8.5 ns into a span run at slow the divider had not finished pulling in on two of ten runs (vcodiv bench); the divider trials lock at those frequencies within 24 ns.
+- At 8.5 ns into a span run at slow the divider had not finished pulling in on two of ten runs (vcodiv bench, unsettled runs); in the settled runs of commit 5452054 it followed in every span run at typ and slow. In the vcodiv bench's 45 ns start from rest it did not follow the VCO over the last 3 ns at typ or slow; the cause was not looked into.

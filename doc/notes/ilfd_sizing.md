@@ -46,8 +46,9 @@ The simulated range is 0.73 of the prediction at typical, 0.72 at slow and 0.74 
 | 10 | step 9 at the first VCO's smallest swing, 0.22 V at slow (commit d2b0458) | 29.7% | 21.8% | 11.4% (div_band 3: 10.3%) |
 | 11 | step 9 at the held VCO's smallest swing, 0.239 V at slow (commit 80a4076) | 24.1% | 17.5% | 12.5% (div_band 3: 11.3%) |
 | 12 | step 9 at the swing of the VCO with its centre-tap feed, 0.259 V at slow (commit c93236b) | 29.4% | 21.5% | 13.8% (div_band 3: 12.4%) |
+| 13 | step 9 at the VCO's settled swing, 0.230 V at slow, with the longer centre-tap feed (cells of 8de3f58) | not run | not run | 11.9%, predicted 16.3% (div_band 0: 12.5%; div_band 2 and 3 not run) |
 
-Steps 1 to 5 ran with an ideal 50 uA bias and an ideal 0.4 V drive through 100 Ohm. Steps 6 to 9 are design runs at slow of a scratch deck (bias_cgm, the cell, its buffer and one tspc_div2 stage, 0.31 V through 160 Ohm), div_band 1 unless stated. At step 7 a tail of 16 times ivr gave 11.3% on div_band 1 (12.0% at 20 times) and 24 times gave 11.5% on div_band 3 (10.8% at 20 times). The injection device's width bought far more for no current, so the tail stays at 20 times. Steps 10 to 12 are bench ilfd_codes.
+Steps 1 to 5 ran with an ideal 50 uA bias and an ideal 0.4 V drive through 100 Ohm. Steps 6 to 9 are design runs at slow of a scratch deck (bias_cgm, the cell, its buffer and one tspc_div2 stage, 0.31 V through 160 Ohm), div_band 1 unless stated. At step 7 a tail of 16 times ivr gave 11.3% on div_band 1 (12.0% at 20 times) and 24 times gave 11.5% on div_band 3 (10.8% at 20 times). The injection device's width bought far more for no current, so the tail stays at 20 times. Steps 10 to 12 are bench ilfd_codes; step 13 is a design run of the same sweep at slow with the drive set by hand to the VCO-and-divider bench's settled swing (ILFD core and buffer note, At the settled drive).
 
 Step 3 showed that the slow corner loses about 45% of g_q (mobility at 125 C and the device's overdrive). Raising L, which the relation rewards directly, and letting the swing fall were the cheapest ways to recover it. A narrower replica device, which raises the gate overdrive, gave only 0.4% more range, so the injection gate stays near threshold.
 

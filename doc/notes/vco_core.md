@@ -28,7 +28,7 @@ The control therefore sizes the tail for band 0 at slow and takes current away w
 
 A start with the tail already at its full, unregulated current (from an operating point, as the span runs of the vcodiv bench and the loop bench start, or after any disturbance that stops the oscillation while the tail is on) grows the swing in under a nanosecond, before the control acts. With the centre tap on vdd the vcodiv bench read 1.689 V gate to bulk on M1 at fast (span run high_b9), against 1.6 V; no amplitude loop on this die is fast enough to catch a growth that quick.
 
-R42 (rppd, 10 um by 1.3 um: about 43 Ohm at typ, 39 Ohm at fast and 45 Ohm at slow, scaled from the 10 by 1 um resistor's 33, 30 and 35 Ohm in the kit's model card) carries the whole tail current, so the common mode falls exactly as the tail current rises: at the fast corner's full 5.3 mA it is some 0.2 V below vdd, at the held current about 0.1 to 0.14 V (the tank's mid-swing in the vcodiv bench's settled runs). The full-current swing, which at fast is limited by the pair's headroom rather than by the tail, does not grow to match, so the start-up peak falls with the common mode. C62 (0.94 pF) takes the tail's second-harmonic current off the feed.
+R42 (rppd, 10 um by 1.3 um: about 43 Ohm at typ, 39 Ohm at fast and 45 Ohm at slow, scaled from the 10 by 1 um resistor's 33, 30 and 35 Ohm in the kit's model card) carries the whole tail current, so the common mode falls exactly as the tail current rises: at the fast corner's full 5.3 mA it is some 0.2 V below vdd, at the held current about 0.12 to 0.13 V at typ and slow (the tank's mid-swing in the vcodiv bench's settled runs of commit 5452054). The full-current swing, which at fast is limited by the pair's headroom rather than by the tail, does not grow to match, so the start-up peak falls with the common mode. C62 (0.94 pF) takes the tail's second-harmonic current off the feed.
 
 Since M52 still refers to vdd, the feed's drop at the held current adds to the held swing. R40 was cut from 3.1 to 2.2 kOhm to take most of that back at fast; at slow, where the V/R current and so the cut of the set point is smaller, the held swing ends slightly above the previous design's, which keeps the output buffer's figure in the output range. The tried variants are in the table of failures.
 
@@ -246,5 +246,5 @@ A faster control does cut the peak, since the error pair's tail, not R41, limits
 - The bench costs 232 to 274 s of CPU a corner on the shared machine, against 3 minutes. The 2.5 ns settling (the control from its preset) and the 40 cycles set the length; an idle machine would bring it near 180 s. Attempts: one run a band with vctrl stepped (fails the accuracy, above), 1 ns of settling (fails at fast, above).
 - The slow start-up run ends before the swing settles (22 ns); it reads 1.318 V against the sweep's 1.323 V.
 - R42 carries the whole tail current, up to 5.3 mA at fast through a 10 um wide rppd; its current density and the ct wiring are to be checked against the kit's layout rules at layout.
-- A full-tail start peaks at 1.594 V on band 15 at fast (scratch run), 6 mV under the bound; the vcodiv bench's figure at every corner is in its note. A longer feed gains nothing more, since the varactor slice biased at vdd then sets the peak.
+- A full-tail start peaks at 1.594 V on band 15 at fast (vcodiv bench at fast, commit 5452054: stress_v 1.594, set by M30 gate to bulk), 6 mV under the bound; the figures at every corner are in that bench's note. A longer feed gains nothing more, since the varactor slice biased at vdd then sets the peak.
 - The loop bench starts from an operating point with the full tail current, as the vcodiv bench's starts do.

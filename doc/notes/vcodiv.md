@@ -41,22 +41,22 @@ Figures from `signoff sim signoff/curlew.toml vcodiv --corner CORNER --samples 0
 
 | Figure | typ | slow | fast | Row |
 |---|---|---|---|---|
-| bands kept (references 240 to 250 MHz) | 8 to 12 | 11 to 15 | @@F_BANDS | |
-| lowest span end, highest span end (GHz) | 7.617, 8.072 | 7.614, 8.115 | @@F_SPAN | |
-| settled VCO swing on the kept bands, smallest and largest (V peak, the smaller side) | 0.275 (band 8, low end), 0.290 | 0.230 (band 11, low end), 0.265 | @@F_SWING | |
-| margin_pct (%) | at least 8.0 | 3.52 (band 13, low side, div_band 0) | @@F_MARGIN | divider_margin: at least 1.5 |
-| stress_v (V) | 1.502 | 1.385 | @@F_STRESS | stress: at most 1.6 |
-| set by | vco_core M30 (varactor), gate-bulk, full-tail start of band 15 | the same | @@F_SETBY | |
-| full-tail starts, band 0 to band 15 (V) | 1.424 rising to 1.502 | 1.293 rising to 1.385 | @@F_STARTS | |
-| stress in cml_buf (V) | 1.417 (M1, gate-bulk, start of band 15) | 1.289 (M1, gate-bulk, start of band 15) | @@F_CML | |
-| stress in ilfd_core (V) | 1.355 (M7, gate-bulk, start of band 15) | 1.243 (M7, gate-bulk, start of band 15) | @@F_ILFD | |
-| stress in ilfd_buf (V) | 1.313 (M13, drain-source, from rest) | 1.246 (M9, drain-source, from rest) | @@F_BUF | |
-| span runs in which the divider had not yet pulled in | 0 | 0 | @@F_MISS | |
-| divider trials | 11 | 26 | @@F_TRIALS | |
+| bands kept (references 240 to 250 MHz) | 8 to 12 | 11 to 15 | 4 to 9 | |
+| lowest span end, highest span end (GHz) | 7.617, 8.072 | 7.614, 8.115 | 7.588, 8.067 | |
+| settled VCO swing on the kept bands, smallest and largest (V peak, the smaller side) | 0.275 (band 8, low end), 0.290 | 0.230 (band 11, low end), 0.265 | 0.295 (band 4, low end), 0.302 | |
+| margin_pct (%) | at least 8.0 | 3.52 (band 13, low side, div_band 0) | at least 8.0 | divider_margin: at least 1.5 |
+| stress_v (V) | 1.502 | 1.385 | 1.594 | stress: at most 1.6 |
+| set by | vco_core M30 (varactor), gate-bulk, full-tail start of band 15 | the same | vco_core M30, gate-bulk, start of band 15 | |
+| full-tail starts, band 0 to band 15 (V) | 1.424 rising to 1.502 | 1.293 rising to 1.385 | 1.529 rising to 1.594 | |
+| stress in cml_buf (V) | 1.417 (M1, gate-bulk, start of band 15) | 1.289 (M1, gate-bulk, start of band 15) | 1.526 (M1, gate-bulk, start of band 15) | |
+| stress in ilfd_core (V) | 1.355 (M7, gate-bulk, start of band 15) | 1.243 (M7, gate-bulk, start of band 15) | 1.406 (M8, gate-bulk, start of band 15) | |
+| stress in ilfd_buf (V) | 1.313 (M13, drain-source, from rest) | 1.246 (M9, drain-source, from rest) | 1.372 (M13, drain-source, divider trial lock_b9_high_3) | |
+| span runs in which the divider had not yet pulled in | 0 | 0 | 0 | |
+| divider trials | 11 | 26 | 13 | |
 
 A margin of at least 8% means that every side of every kept band locked 8% beyond its span, the top of the search. At slow the tightest side is the low end of band 13, the lowest band that the map sends to div_band 0, as before: 3.52% at a drive of 0.241 V, against 4.61% at the unsettled 0.259 V and the review's estimate of about 3.4% at 0.221 V with the shorter feed. The settled swing at slow is 0.230 V, not the review's 0.221 V, since the longer feed's drop at the held current adds to the held swing. The margin stays above 3%, so the divider's range was not widened.
 
-Every full-tail start rises with the band, so the highest band sets the row at every corner, and at every corner the varactor slice biased at vdd (M30, gate to bulk: vdd plus the swing coupled through C40) sets it. The settled runs read lower, and the start from rest lower still. In the start from rest the divider did not follow the VCO over the last 3 ns at typ or slow (rest_b12, rest_b15), though every span run and every divider trial at those frequencies locks; that run is read for stress only, and the cause was not looked into.
+At fast the row holds by 6 mV: band 15, which the search runs but never keeps there, peaks at 1.594 V and band 12 at 1.580 V, against 1.622 and 1.600 V with the shorter feed (review's finding 33). Every full-tail start rises with the band, so the highest band sets the row at every corner, and at every corner the varactor slice biased at vdd (M30, gate to bulk: vdd plus the swing coupled through C40) sets it. The settled runs read lower, and the start from rest lower still. In the start from rest the divider did not follow the VCO over the last 3 ns at typ or slow (rest_b12, rest_b15), though every span run and every divider trial at those frequencies locks; that run is read for stress only, and the cause was not looked into.
 
 At slow the full-tail starts of bands 0 to 8 were still rising at 5 ns and were run again for 12 ns; at typ and fast every start had peaked by 5 ns.
 
@@ -68,14 +68,14 @@ On this machine (179 s for the agreement bench's 24 ns release run of the whole 
 
 | Part | typ | slow | fast |
 |---|---|---|---|
-| search (probes of 6.5 ns) | 294 s | 276 s | @@F_C1 |
-| span runs (settled runs of 10 ns, two a kept band) | 347 s | 315 s | @@F_C2 |
-| full-tail starts (16 of 5 ns, and 12 ns where still rising) | 375 s | 621 s (9 bands run again) | @@F_C3 |
-| start from rest (45 ns) | 96 s | 84 s | @@F_C4 |
-| divider trials (24 ns each) | 267 s (11) | 566 s (26) | @@F_C5 |
-| whole bench (cpu_s) | 1379 s | 1864 s | @@F_C6 |
-| on the reference machine (divided by 3.4) | 6.8 min | 9.1 min | @@F_C7 |
-| ngspice decks | 21 | 38 | @@F_DECKS |
+| search (probes of 6.5 ns) | 294 s | 276 s | 276 s |
+| span runs (settled runs of 10 ns, two a kept band) | 347 s | 315 s | 308 s |
+| full-tail starts (16 of 5 ns, and 12 ns where still rising) | 375 s | 621 s (9 bands run again) | 302 s |
+| start from rest (45 ns) | 96 s | 84 s | 86 s |
+| divider trials (24 ns each) | 267 s (11) | 566 s (26) | 322 s (13) |
+| whole bench (cpu_s) | 1379 s | 1864 s | 1293 s |
+| on the reference machine (divided by 3.4) | 6.8 min | 9.1 min | 6.3 min |
+| ngspice decks | 21 | 38 | 24 |
 
 The budget is 7 reference-machine minutes a corner. Typ and fast fit; slow does not, by 2.1 minutes, mostly the nine starts that had to run again and the 26 divider trials. A kick of 4 mA instead of 1 mA brings band 0's start at slow to its plateau by 4.5 ns (1.293 V, the same peak as the 12 ns rerun) and leaves band 15 at fast at 1.594 V (scratch runs), which would spare most of the reruns, but its plateau still creeps by more than the 1 mV the bench allows; it was not taken into the bench. The bench's time limit (`minutes` of the vcodiv entry) is three times the slow corner's reference-machine time.
 
@@ -93,7 +93,7 @@ tests/faults/unbiased_injection.patch cuts R1 from the injection gate, so M7's g
 
 The row fails at every corner, so the fault is caught. With the first VCO's larger swing at fast (commit d2b0458) the faulted copy still read 2.34% there and passed at that corner. A faulted run costs more than a clean one because every side that misses is bisected on its own.
 
-The fault has not been run on the settled drive. The drive it meets now is smaller than in the run above at typ and slow (0.275 against 0.287 V, 0.230 against 0.259 V) and larger at fast (@@F_SWMIN against 0.290 V), so at fast its margin may rise from 0.0%; whether it stays under 1.5% there is open. A faulted divider that locks nowhere still stops the bench after the first band's span runs and one trial, before the 16 starts.
+The fault has not been run on the settled drive. The drive it meets now is smaller than in the run above at typ and slow (0.275 against 0.287 V, 0.230 against 0.259 V) and larger at fast (0.295 against 0.290 V), so at fast its margin may rise from 0.0%; whether it stays under 1.5% there is open. A faulted divider that locks nowhere still stops the bench after the first band's span runs and one trial, before the 16 starts.
 
 ## Design failures
 
