@@ -12,7 +12,7 @@ CORNER ?= typ
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists venv test lock loop-two-run ilfd-sweep pump-bench loop-vmid crossings vcodiv ilfd-codes vco-plot standby step synth logic model agree fit signoff clean
+.PHONY: all netlists venv test lock loop-two-run ilfd-sweep pump-bench loop-vmid crossings vcodiv ilfd-codes vco-plot standby standby-op step synth logic model agree fit signoff clean
 
 all: netlists
 
@@ -103,6 +103,10 @@ vco-plot: venv netlists
 # Run the standby exit bench at one corner
 standby: venv netlists
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/curlew.toml standby --corner $(CORNER) --samples 0
+
+# Run the standby operating point at one corner, the crossings included
+standby-op: venv netlists
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/standby_op.toml standby_op --corner $(CORNER) --samples 0 --out build/runs/standby_op.$(CORNER)
 
 # Run the transistor step run of the model agreement at one corner
 step: venv netlists

@@ -45,6 +45,22 @@ RUNNING_TOLERANCE = 0.02
 LOCK_TOLERANCE = 0.002
 GRID_TOLERANCE = CLOCK_PERIOD / 4
 
+# Standby operating point
+# A node that moves by more than UNDEFINED_MOVE when every node gets SHUNT_OHMS to ground is
+# held by leakage alone: 1 GOhm draws 1 nA at 1 V, against the microamps of a driven node.
+SHUNT_OHMS = 1e9
+UNDEFINED_MOVE = 0.05
+# Take direct iteration and dynamic gmin stepping; leave out source stepping and the
+# transient operating point, which hid the failure at the slow-and-cold crossing.
+OP_STEPS = "optran 1 1 0 0 1n 0"
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                         "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+# Take every divider code and each VCO band bit both ways
+OP_BANDS = (15, 10, 6, 0)
+STANDBY_LEVELS = {"en": 1, "en_vco": 0, "en_div": 0, "en_out": 0, "en_cp": 1, "hold": 0, "div_rst": 1,
+                  "trim2": 1, "trim1": 0, "trim0": 0}
+
 WAVES = ["v(xana.ref_buf)", "v(xana.ref_int)", "v(xana.fb_int)", "v(xana.div_hold)",
          "v(xana.xclock.div_clk)", "v(xana.xclock.xdiv16.x1.a)", "v(xana.up)", "v(xana.dn)", "v(vctrl)",
          "v(xana.xfilter.zero)", "v(clkp)", "v(clkn)", "v(xana.xclock.xdiv16.q1)"]
@@ -208,6 +224,115 @@ def check_locked(clock_edges, vco_edges, start, stop, clock_period=CLOCK_PERIOD)
     return period
 
 
+def read_operating_point(text):
+    """Node voltages printed by `print all` after an op; fails when there are none or a value is garbled."""
+    nodes = {}
+    for line in text.splitlines():
+        parts = line.split()
+        if len(parts) != 3 or parts[1] != "=" or not parts[0][0].isalpha():
+            continue
+        name = parts[0].lower()
+        # Skip branch currents and the inner nodes of the kit's device models
+        if "#" in name or name.startswith(("n.", "l.")) or name.rsplit(".", 1)[-1].isdigit():
+            continue
+        try:
+            nodes[name] = float(parts[2])
+        except ValueError:
+            raise ValueError(f"garbled operating point line: {line.strip()}")
+        if not math.isfinite(nodes[name]):
+            raise ValueError(f"operating point of {name} is {parts[2]}")
+    if not nodes:
+        raise ValueError("no node voltages in the operating point")
+    return nodes
+
+
+def solver_path(log):
+    """How ngspice found the operating point: 'direct' or 'gmin'; fails on any other path."""
+    if "could not be simulated" in log or "Transient op" in log or "source stepping" in log:
+        raise ValueError("the operating point did not converge by direct iteration or gmin stepping")
+    if "gmin stepping completed" in log:
+        return "gmin"
+    if "gmin stepping" in log:
+        raise ValueError("gmin stepping did not complete")
+    return "direct"
+
+
+def branch_current(log, source):
+    """Current of a voltage source from `print all`; positive into its plus node from the circuit."""
+    for line in log.splitlines():
+        parts = line.split()
+        if len(parts) == 3 and parts[:2] == [f"{source}#branch", "="]:
+            value = float(parts[2])
+            if not math.isfinite(value):
+                raise ValueError(f"current of {source} is {parts[2]}")
+            return value
+    raise ValueError(f"no current of {source} in the operating point")
+
+
+def subcircuits(texts):
+    """{name: (ports, elements)} of every .subckt in texts; an element is (name, nodes, model)."""
+    found = {}
+    for text in texts:
+        lines = []
+        for raw in text.splitlines():
+            line = raw.split(";")[0].strip().lower()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            elif line and not line.startswith("*"):
+                lines.append(line)
+        current = None
+        for line in lines:
+            words = line.split()
+            if words[0] == ".subckt":
+                current = words[1]
+                found[current] = ([w for w in words[2:] if "=" not in w], [])
+            elif words[0] == ".ends":
+                current = None
+            elif current and words[0][0] in "xrcml":
+                plain = [w for w in words[1:] if "=" not in w]
+                if len(plain) < 2:
+                    raise ValueError(f"{current}: element without nodes: {line}")
+                found[current][1].append((words[0], plain[:-1], plain[-1]))
+    return found
+
+
+def stack_nets(ports, elements):
+    """Inner nets that join the channels of exactly two transistors and nothing else.
+
+    Such a net sits between two devices in series: no gate reads it, and it floats
+    whenever both are off, as inside every resting flip-flop.
+    """
+    uses = {}
+    for name, nodes, model in elements:
+        for position, node in enumerate(nodes):
+            channel = model in MOS_MODELS and position in (0, 2)
+            uses.setdefault(node, []).append(channel)
+    return {net for net, kinds in uses.items()
+            if net not in ports and len(kinds) == 2 and all(kinds)}
+
+
+def exempt_nodes(circuits, top, path):
+    """Full names of the stack nets below instance path of subcircuit top."""
+    if top not in circuits:
+        raise ValueError(f"no subcircuit {top}")
+    ports, elements = circuits[top]
+    names = {f"{path}.{net}" for net in stack_nets(ports, elements)}
+    for name, nodes, model in elements:
+        if name.startswith("x") and model in circuits:
+            names |= exempt_nodes(circuits, model, f"{path}.{name}")
+    return names
+
+
+def undefined_nodes(plain, shunted, exempt=(), limit=UNDEFINED_MOVE):
+    """(node, plain, shunted) of every node that the shunts move by more than limit, worst first."""
+    missing = sorted(set(plain) ^ set(shunted))
+    if missing:
+        raise ValueError(f"nodes in one operating point only: {', '.join(missing[:5])}")
+    moved = [(name, plain[name], shunted[name]) for name in plain
+             if name not in exempt and abs(plain[name] - shunted[name]) > limit]
+    return sorted(moved, key=lambda item: -abs(item[1] - item[2]))
+
+
 class StandbyExit(loop.Bench):
     NAME = "standby"
 
@@ -346,9 +471,78 @@ wrdata wave.txt {waves}
             print(f"{key} = {value:.6g}")
 
 
+class StandbyOperatingPoint(loop.Bench):
+    NAME = "standby_op"
+
+    def deck(self, band, shunt):
+        # Hold vctrl at vmid: in standby C1 keeps it, which no DC solution can know
+        levels = dict(self.codes(band, DIVIDER_BAND[band]))
+        levels.update(STANDBY_LEVELS)
+        option = f".option rshunt={shunt:g}" if shunt else ""
+        return f"""* Curlew standby operating point
+{self.includes()}
+{loop.OPTIONS}
+{option}
+vdd vdd 0 {self.vdd}
+{self.level_sources(levels)}
+v_ref ref_drive 0 0
+r_ref ref_drive ref 50
+v_vctrl vctrl 0 {self.vmid}
+{loop.ANALOG_TOP}
+.control
+set num_threads=1
+{OP_STEPS}
+op
+print all
+.endc
+.end
+"""
+
+    def exempt(self):
+        """Stack nets of curlew_analog, from the leaf netlists, the kit's cells and the SPICE levels."""
+        texts = []
+        for name in (self.netlist, KIT_CELLS, *(os.path.join(ROOT, "spice", f + ".spice")
+                                               for f in ("curlew_analog", "curlew_clock", "div16"))):
+            with open(name) as handle:
+                texts.append(handle.read())
+        return exempt_nodes(subcircuits(texts), "curlew_analog", "xana")
+
+    def run(self):
+        started = clock.time()
+        exempt = self.exempt()
+        figures = {"direct": 1, "undefined_nodes": 0, "worst_move_mv": 0.0, "supply_ua": 0.0,
+                   "vctrl_leakage_na": 0.0, "vco_tail_gate_mv": 0.0}
+        for band in OP_BANDS:
+            # Solve the standby state plain and with a shunt on every node
+            plain_log = self.simulate(f"op_b{band}", self.deck(band, None))
+            shunted_log = self.simulate(f"op_shunt_b{band}", self.deck(band, SHUNT_OHMS))
+            path = solver_path(plain_log)
+            solver_path(shunted_log)
+            plain = read_operating_point(plain_log)
+            moved = undefined_nodes(plain, read_operating_point(shunted_log), exempt)
+            for name, level, other in moved:
+                print(f"standby_op: band {band}: {name} at {level:.4f} V moves to {other:.4f} V "
+                      f"with {SHUNT_OHMS:g} Ohm shunts", file=sys.stderr, flush=True)
+            supply = branch_current(plain_log, "vdd")
+            leakage = branch_current(plain_log, "v_vctrl")
+            print(f"standby_op: band {band}: {path}, {len(moved)} undefined nodes, supply {-supply * 1e6:.1f} uA, "
+                  f"into vctrl {leakage * 1e9:.3f} nA", file=sys.stderr, flush=True)
+
+            # Keep the worst over the bands
+            figures["direct"] = min(figures["direct"], 1 if path == "direct" else 0)
+            figures["undefined_nodes"] = max(figures["undefined_nodes"], len(moved))
+            figures["worst_move_mv"] = max([figures["worst_move_mv"]] + [abs(a - b) * 1e3 for _, a, b in moved])
+            figures["supply_ua"] = max(figures["supply_ua"], -supply * 1e6)
+            figures["vctrl_leakage_na"] = max(figures["vctrl_leakage_na"], leakage * 1e9, key=abs)
+            figures["vco_tail_gate_mv"] = max(figures["vco_tail_gate_mv"], plain["xana.xclock.xvco.tg"] * 1e3)
+        figures.update({"bands": len(OP_BANDS), "nodes": len(plain), "exempt_nodes": len(exempt & set(plain)),
+                        "cpu_s": cpu_seconds(), "wall_s": clock.time() - started})
+        for key, value in figures.items():
+            print(f"{key} = {value:.6g}")
+
 if __name__ == "__main__":
     try:
-        StandbyExit().run()
+        (StandbyOperatingPoint if "--op" in sys.argv[1:] else StandbyExit)().run()
     except (RuntimeError, ValueError, KeyError, OSError) as error:
         print(f"standby: {error}", file=sys.stderr)
         sys.exit(1)

@@ -125,3 +125,21 @@ C {sg13g2_pr/cap_cpara.sym} 2100 0 0 0 {name=C6 model=cparasitic C=4f spiceprefi
 C {devices/lab_pin.sym} 2100 -30 0 0 {name=l68 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 2100 30 0 0 {name=l69 sig_type=std_logic lab=vss}
 T {output wire} 2140 -45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 0 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2320 30 0 0 {name=l200 sig_type=std_logic lab=sp}
+C {devices/lab_pin.sym} 2280 0 0 0 {name=l201 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 2320 -30 0 0 {name=l202 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2320 0 0 0 {name=l203 sig_type=std_logic lab=vdd}
+T {standby: parks sp at vdd, so div_clk rests low; with the foot off it floated} 2340 -45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 0 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2520 30 0 0 {name=l204 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 2480 0 0 0 {name=l205 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 2520 -30 0 0 {name=l206 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2520 0 0 0 {name=l207 sig_type=std_logic lab=vdd}
+T {standby: parks sn at vdd, matches M14} 2540 -45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 0 0 0 {name=M16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2720 30 0 0 {name=l208 sig_type=std_logic lab=foot}
+C {devices/lab_pin.sym} 2680 0 0 0 {name=l209 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 2720 -30 0 0 {name=l210 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2720 0 0 0 {name=l211 sig_type=std_logic lab=vdd}
+T {standby: parks the foot at vdd} 2740 -45 0 0 0.15 0.15 {}

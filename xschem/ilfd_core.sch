@@ -212,3 +212,39 @@ C {sg13g2_pr/cap_cpara.sym} 1800 500 0 0 {name=C19 model=cparasitic C=3f spicepr
 C {devices/lab_pin.sym} 1800 470 0 0 {name=l116 sig_type=std_logic lab=b1n}
 C {devices/lab_pin.sym} 1800 530 0 0 {name=l117 sig_type=std_logic lab=vss}
 T {bank wire} 1840 455 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 0 0 0 {name=M18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3820 30 0 0 {name=l200 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 3780 0 0 0 {name=l201 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 3820 -30 0 0 {name=l202 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3820 0 0 0 {name=l203 sig_type=std_logic lab=vdd}
+T {standby inverter, minimum size} 3840 -45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 160 0 0 {name=M19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3820 130 0 0 {name=l204 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 3780 160 0 0 {name=l205 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 3820 190 0 0 {name=l206 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3820 160 0 0 {name=l207 sig_type=std_logic lab=vss}
+T {standby inverter, minimum size} 3840 115 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 0 0 0 {name=M20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4020 -30 0 0 {name=l208 sig_type=std_logic lab=ct}
+C {devices/lab_pin.sym} 3980 0 0 0 {name=l209 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 4020 30 0 0 {name=l210 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4020 0 0 0 {name=l211 sig_type=std_logic lab=vss}
+T {standby: parks ct and the tank at vss; off M4 and the pair left them floating} 4040 -45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 160 0 0 {name=M21 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4020 130 0 0 {name=l212 sig_type=std_logic lab=vbi}
+C {devices/lab_pin.sym} 3980 160 0 0 {name=l213 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 4020 190 0 0 {name=l214 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4020 160 0 0 {name=l215 sig_type=std_logic lab=vss}
+T {standby: parks vbi and the injection gates at vss; the diode M10 left them floating} 4040 115 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 0 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4220 -30 0 0 {name=l216 sig_type=std_logic lab=nb0}
+C {devices/lab_pin.sym} 4180 0 0 0 {name=l217 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 4220 30 0 0 {name=l218 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4220 0 0 0 {name=l219 sig_type=std_logic lab=vss}
+T {standby: parks nb0 at vss; with its bit low and ct at vss the PMOS M13 left it floating} 4240 -45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 160 0 0 {name=M23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4220 130 0 0 {name=l220 sig_type=std_logic lab=nb1}
+C {devices/lab_pin.sym} 4180 160 0 0 {name=l221 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 4220 190 0 0 {name=l222 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4220 160 0 0 {name=l223 sig_type=std_logic lab=vss}
+T {standby: parks nb1 at vss, as M22 does nb0} 4240 115 0 0 0.15 0.15 {}

@@ -89,7 +89,7 @@ C {lab_pin.sym} 1700 750 0 0 {name=l44 sig_type=std_logic lab=bottom}
 T {divider lower half, vmid = 0.5 vdd} 1740 760 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 720 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 690 0 0 {name=l45 sig_type=std_logic lab=bottom}
-C {lab_pin.sym} 2080 720 0 1 {name=l46 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 2080 720 0 1 {name=l46 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 750 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 720 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {divider on only while held} 2140 760 0 0 0.15 0.15 {}
+T {always on: parks the divider at vss while hold is open, where it floated; M5 alone switches it} 2140 760 0 0 0.15 0.15 {}

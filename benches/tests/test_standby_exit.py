@@ -190,3 +190,85 @@ def test_free_running_divider_clock_fails():
         bench.check_locked(clock(20 * NS, 30 * NS, 300 * PS), clock(20 * NS, 30 * NS, 150 * PS), 25 * NS, 29 * NS)
     with pytest.raises(ValueError):
         bench.check_locked(clock(20 * NS, 30 * NS), [], 25 * NS, 29 * NS)
+
+
+# Standby operating point
+
+def read_case(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.read()
+
+
+def test_operating_point_reads_nodes_only():
+    nodes = bench.read_operating_point(read_case("standby_op.log"))
+    assert nodes == {"band0": pytest.approx(1.3546659898e-06), "vctrl": pytest.approx(0.6),
+                     "xana.xclock.xvco.tail": pytest.approx(0.73091502259)}
+
+
+def test_garbled_or_empty_operating_point_fails():
+    with pytest.raises(ValueError):
+        bench.read_operating_point(read_case("standby_op_garbled.log"))
+    with pytest.raises(ValueError):
+        bench.read_operating_point("Note: nothing printed\n")
+    with pytest.raises(ValueError):
+        bench.read_operating_point("vctrl = nan\n")
+
+
+def test_solver_path():
+    assert bench.solver_path("Note: No compatibility mode selected!\nvctrl = 0.6\n") == "direct"
+    assert bench.solver_path(read_case("standby_op.log")) == "gmin"
+
+
+def test_solver_path_refuses_other_routes():
+    for log in ("Error: The operating point could not be simulated successfully.",
+                "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed",
+                "Note: Starting source stepping\nNote: Source stepping completed",
+                "Note: Transient op started"):
+        with pytest.raises(ValueError):
+            bench.solver_path(log)
+
+
+def test_stack_nets_of_a_nand():
+    circuits = bench.subcircuits([read_case("standby_stack.spice")])
+    ports, elements = circuits["nand_pair"]
+    assert ports == ["y", "a", "b", "vdd", "vss"]
+    # mid joins two channels; gated feeds a gate; tail also has a resistor
+    assert bench.stack_nets(ports, elements) == {"mid"}
+
+
+def test_exempt_nodes_follow_the_hierarchy():
+    circuits = bench.subcircuits([read_case("standby_stack.spice")])
+    assert bench.exempt_nodes(circuits, "top", "xana") == {"xana.x1.mid", "xana.x2.mid"}
+    with pytest.raises(ValueError):
+        bench.exempt_nodes(circuits, "nokit_cell", "xana")
+
+
+def test_element_without_nodes_fails():
+    with pytest.raises(ValueError):
+        bench.subcircuits([".subckt bad a b\nXM1 sg13_lv_nmos\n.ends bad\n"])
+
+
+def test_undefined_nodes_worst_first_in_both_orders():
+    plain = {"a": 0.90, "b": 0.30, "c": 1.20, "d": 0.50}
+    shunted = {"a": 0.74, "b": 0.20, "c": 1.19, "d": 0.45}
+    moved = bench.undefined_nodes(plain, shunted, limit=0.05)
+    assert [name for name, _, _ in moved] == ["a", "b"]
+    moved = bench.undefined_nodes(shunted, plain, limit=0.05)
+    assert [name for name, _, _ in moved] == ["a", "b"]
+    assert bench.undefined_nodes(plain, shunted, exempt={"a"}, limit=0.05)[0][0] == "b"
+    # A move of twice the limit is caught; half of it is not
+    assert bench.undefined_nodes({"e": 0.0}, {"e": 0.1}, limit=0.05)
+    assert not bench.undefined_nodes({"e": 0.0}, {"e": 0.025}, limit=0.05)
+
+
+def test_undefined_nodes_refuse_unequal_sets():
+    with pytest.raises(ValueError):
+        bench.undefined_nodes({"a": 0.9}, {"b": 0.9})
+
+
+def test_branch_current():
+    assert bench.branch_current(read_case("standby_op.log"), "vdd") == pytest.approx(-8.2286e-04)
+    with pytest.raises(ValueError):
+        bench.branch_current(read_case("standby_op.log"), "v_vctrl")
+    with pytest.raises(ValueError):
+        bench.branch_current("vdd#branch = nan\n", "vdd")
