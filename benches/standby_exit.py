@@ -56,6 +56,9 @@ OP_STEPS = "optran 1 1 0 0 1n 0"
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                          "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+# clk_ctrl's TSPC stage keeps its state on a dynamic node, which the reference refreshes
+# every 4 ns through standby; a DC solution holds the reference still, so these may move.
+DYNAMIC_NODES = ("clk_ctrl", "xana.xclk_ctrl.")
 # Take every divider code and each VCO band bit both ways
 OP_BANDS = (15, 10, 6, 0)
 STANDBY_LEVELS = {"en": 1, "en_vco": 0, "en_div": 0, "en_out": 0, "en_cp": 1, "hold": 0, "div_rst": 1,
@@ -255,6 +258,13 @@ def solver_path(log):
     if "gmin stepping" in log:
         raise ValueError("gmin stepping did not complete")
     return "direct"
+
+
+def split_dynamic(moved, dynamic=DYNAMIC_NODES):
+    """(undefined, dynamic) parts of the moved nodes; a dynamic node is named or lies below a named prefix."""
+    def is_dynamic(name):
+        return any(name == d or (d.endswith(".") and name.startswith(d)) for d in dynamic)
+    return [m for m in moved if not is_dynamic(m[0])], [m for m in moved if is_dynamic(m[0])]
 
 
 def branch_current(log, source):
@@ -510,7 +520,7 @@ print all
     def run(self):
         started = clock.time()
         exempt = self.exempt()
-        figures = {"direct": 1, "undefined_nodes": 0, "worst_move_mv": 0.0, "supply_ua": 0.0,
+        figures = {"direct": 1, "undefined_nodes": 0, "dynamic_nodes_moved": 0, "worst_move_mv": 0.0, "supply_ua": 0.0,
                    "vctrl_leakage_na": 0.0, "vco_tail_gate_mv": 0.0}
         for band in OP_BANDS:
             # Solve the standby state plain and with a shunt on every node
@@ -519,18 +529,20 @@ print all
             path = solver_path(plain_log)
             solver_path(shunted_log)
             plain = read_operating_point(plain_log)
-            moved = undefined_nodes(plain, read_operating_point(shunted_log), exempt)
+            moved, dynamic = split_dynamic(undefined_nodes(plain, read_operating_point(shunted_log), exempt))
             for name, level, other in moved:
                 print(f"standby_op: band {band}: {name} at {level:.4f} V moves to {other:.4f} V "
                       f"with {SHUNT_OHMS:g} Ohm shunts", file=sys.stderr, flush=True)
             supply = branch_current(plain_log, "vdd")
             leakage = branch_current(plain_log, "v_vctrl")
-            print(f"standby_op: band {band}: {path}, {len(moved)} undefined nodes, supply {-supply * 1e6:.1f} uA, "
+            print(f"standby_op: band {band}: {path}, {len(moved)} undefined nodes, {len(dynamic)} dynamic nodes "
+                  f"moved ({', '.join(name for name, _, _ in dynamic) or 'none'}), supply {-supply * 1e6:.1f} uA, "
                   f"into vctrl {leakage * 1e9:.3f} nA", file=sys.stderr, flush=True)
 
             # Keep the worst over the bands
             figures["direct"] = min(figures["direct"], 1 if path == "direct" else 0)
             figures["undefined_nodes"] = max(figures["undefined_nodes"], len(moved))
+            figures["dynamic_nodes_moved"] = max(figures["dynamic_nodes_moved"], len(dynamic))
             figures["worst_move_mv"] = max([figures["worst_move_mv"]] + [abs(a - b) * 1e3 for _, a, b in moved])
             figures["supply_ua"] = max(figures["supply_ua"], -supply * 1e6)
             figures["vctrl_leakage_na"] = max(figures["vctrl_leakage_na"], leakage * 1e9, key=abs)
@@ -539,6 +551,7 @@ print all
                         "cpu_s": cpu_seconds(), "wall_s": clock.time() - started})
         for key, value in figures.items():
             print(f"{key} = {value:.6g}")
+
 
 if __name__ == "__main__":
     try:

@@ -51,10 +51,10 @@ xfb fb fb_div vdd vss sg13g2_buf_1
 * Halve the reference and the feedback for the logic
 * clk_ctrl's halving stage loads its clock differently in its two states, so it has its own
 * buffer: on ref_buf it made the detector's reference periods alternate by 3.9 ps at fast.
-* It is a static kit flip-flop: a TSPC stage, never reset, leaves a node floating whenever
-* the reference stands still, and the standby operating point had no single solution.
+* Its TSPC stage is never reset, so it keeps its state on a dynamic node that the running
+* reference refreshes through standby; only a stopped reference leaves that node floating.
 xref_ctrl ref_ctrl ref_b vdd vss sg13g2_inv_1
-xclk_ctrl clk_ctrl clk_ctrl_n ref_ctrl clk_ctrl_n vdd vdd vss sg13g2_dfrbp_1
+xclk_ctrl vdd vss ref_ctrl vss clk_ctrl tspc_div2
 * fb_half's stage has its own buffer too: on fb_div it made the detector's feedback periods
 * alternate by 6 ps.
 xfb_clk fb_clk fb_div vdd vss sg13g2_buf_1

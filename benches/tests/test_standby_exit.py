@@ -272,3 +272,12 @@ def test_branch_current():
         bench.branch_current(read_case("standby_op.log"), "v_vctrl")
     with pytest.raises(ValueError):
         bench.branch_current("vdd#branch = nan\n", "vdd")
+
+
+def test_split_dynamic_nodes():
+    moved = [("xana.xclk_ctrl.qb", 0.89, 0.03), ("xana.xclock.xvco.tg", 0.31, 0.28), ("clk_ctrl", 0.0, 1.2),
+             ("clk_ctrl_b", 0.0, 1.2)]
+    undefined, dynamic = bench.split_dynamic(moved)
+    assert [m[0] for m in undefined] == ["xana.xclock.xvco.tg", "clk_ctrl_b"]
+    assert [m[0] for m in dynamic] == ["xana.xclk_ctrl.qb", "clk_ctrl"]
+    assert bench.split_dynamic([]) == ([], [])
