@@ -23,11 +23,9 @@ xrun_inv div_hold div_run vdd vss sg13g2_inv_1
 
 * Delay the detector's reference by the release latency
 * The divider's first edge comes one release (flop, inverter, reset inverter), a wait for
-* div_clk and four halving stages after the releasing edge. Sixteen kit buffers, which
+* div_clk and four halving stages after the releasing edge. Fifteen kit buffers, which
 * scale with the corner as those gates do, delay the PFD's copy of that edge by the latency
 * plus half a div_clk period, so the first feedback edge lands on it at every corner.
-* The sixteenth centres the range: with fifteen the fast corner's late bound sat 3 ps inside
-* 0.5 rad, after the detector's feedback buffer moved every corner a gate later.
 xref_dly1 ref_dly1 ref_buf vdd vss sg13g2_buf_1
 xref_dly2 ref_dly2 ref_dly1 vdd vss sg13g2_buf_1
 xref_dly3 ref_dly3 ref_dly2 vdd vss sg13g2_buf_1
@@ -42,8 +40,7 @@ xref_dly11 ref_dly11 ref_dly10 vdd vss sg13g2_buf_1
 xref_dly12 ref_dly12 ref_dly11 vdd vss sg13g2_buf_1
 xref_dly13 ref_dly13 ref_dly12 vdd vss sg13g2_buf_1
 xref_dly14 ref_dly14 ref_dly13 vdd vss sg13g2_buf_1
-xref_dly15 ref_dly15 ref_dly14 vdd vss sg13g2_buf_1
-xref_dly16 ref_int ref_dly15 vdd vss sg13g2_buf_2
+xref_dly15 ref_int ref_dly14 vdd vss sg13g2_buf_2
 
 * Buffer the feedback
 * The detector's feedback has a buffer and loads like its reference's, so both flip-flops see
