@@ -1,6 +1,6 @@
 # Standby exit
 
-On a standby exit the VCO and ILFD start while div16, fb_half and the PFD are held, and one reference edge then releases all three together. The PFD sees its reference through fifteen kit buffers whose delay matches the latency from that releasing edge to the divider's first output edge, plus half a div_clk period. The first feedback edge therefore lands on the PFD's copy of the edge that released it, within 0.40 rad (251 ps) over every VCO phase at every corner. The pump stays enabled through standby with both currents steered to its dump node, since the PFD held in reset keeps up and dn low, so it has settled when the PFD starts.
+On a standby exit the VCO and ILFD start while div16, fb_half and the PFD are held, and one reference edge then releases all three together. The PFD sees its reference through fifteen kit buffers whose delay matches the latency from that releasing edge to the divider's first output edge, plus half a div_clk period. The first feedback edge therefore lands near the PFD's copy of the edge that released it. Over every VCO phase it is 0.0002 rad outside 0.5 rad at fast (0.5002 rad, a late bound of 318.5 ps against 318.3 ps) and about 0.37 and 0.42 rad at typ and slow (estimated from runs with sixteen buffers; Results), so the row standby_exit is not met at fast. In standby every node of curlew_analog but six in the VCO's amplitude control and clk_ctrl's dynamic state has one level, set by a device that the block's enable switches (Standby state, below). The pump stays enabled through standby with both currents steered to its dump node, since the PFD held in reset keeps up and dn low, so it has settled when the PFD starts.
 
 ## Release path
 
@@ -19,9 +19,67 @@ The logic changes div_rst just after a clk_ctrl edge, which follows a rising ref
 
 The divider's first edge follows the releasing edge by a chain of gate delays: the flop, an inverter, the reset inverter inside each tspc_div2, then a wait for the next div_clk edge and four halving stages. The bench measured that chain (latency below, without the wait) at 534 ps (fast) to 1029 ps (slow). The wait for div_clk adds anywhere from 0 to 250 ps, because the VCO runs free during the exit. A release made early by a fixed time, or a preset state of div16 that removes whole div_clk periods, leaves the 495 ps spread of the latency plus the 250 ps of the wait, 745 ps in all, which can't fit the 636 ps window of plus or minus 0.5 rad. A delay that moves with the corner as the latency does is needed, and it has to sit on the reference side, since any gate added to the release only makes the latency longer. The kit buffers scale as the release gates and the TSPC stages do: the buffers' delay is 1.42 times typical at slow and 0.72 at fast, the latency 1.39 and 0.72.
 
-Fifteen buffers centre the range over the corners; sixteen put every corner a buffer's delay early (runs of a first form of this bench on the working tree before d2d30a7).
+Neither fifteen nor sixteen buffers keep every corner inside 0.5 rad. At d678f37 the fast corner's late bound sat 3 ps inside 0.5 rad, so a sixteenth buffer was tried (commit 4162cef): it moved typ to -287 to +126 ps (0.451 rad) but slow to -340 to +93 ps (0.535 rad), past the limit. The divider's latency at slow had fallen by 77 ps since d678f37 (1079 against 1156 ps; the captured div_clk edge to the first feedback edge 607 against 676 ps) while typ's stayed at 768 ps, so slow now sits earlier than the d678f37 table shows and has no room for a sixteenth buffer. With fifteen, fast's late bound came to 318.5 ps (commit 1fddb4c), 0.2 ps past 0.5 rad. A delay between the two, about half a buffer (some 20 ps at fast, 27 at typ and 38 at slow), would leave about 298 ps at fast, 260 ps at typ and 302 ps at slow by the same shifts; it has not been built or run. The fall was not traced; the changes between the two are the standby devices of this note and the separate buffers of clk_ctrl's and fb_half's stages. Earlier still, before the detector's feedback buffer, sixteen put every corner a buffer's delay early (runs of a first form of this bench on the working tree before d2d30a7).
 
 The delay is fixed in lock, so it shifts only the phase of clkp against the reference pin. The buffers add their own jitter and supply sensitivity to the reference path; neither has been simulated yet, and the noise bench must include them.
+
+## Standby state
+
+In standby en_vco, en_div and en_out are low and div_rst is high; en, en_cp and the bias stay on and hold stays open, so C1 keeps vctrl. Each block parks the nodes that its enable leaves without a driver:
+
+| Block | Nodes | Standby level | Held by |
+|---|---|---|---|
+| ilfd_core | enb | vdd | M18, M19, a minimum inverter on en |
+| ilfd_core | ct, and outp and outn through the coil | vss | M20, NMOS 1u/0.13u on enb; M4 and the pair are off |
+| ilfd_core | vbi, and ginj and gdum through their resistors | vss | M21, NMOS 0.5u/0.13u on enb |
+| ilfd_core | nb0, nb1 and the bank switches' ends | vss | M22, M23, NMOS 0.5u/0.13u on enb; a low bit's PMOS to ct no longer conducts with ct at vss |
+| ilfd_buf | sp, sn, and gp, gn through their resistors, foot | vdd | M14 to M16, PMOS 0.5u/0.13u on en; div_clk rests low |
+| loop_filter | top, vmid, bottom | vss | M6 always on; M5 alone switches the vmid divider |
+| div16, fb_half, PFD, release flop | all | reset | div_hold high |
+| clk_ctrl's stage | a, qb | its state | dynamic: the reference runs through standby and refreshes it every 4 ns |
+| vco_core | tail, pk, pkl, ref, cs, tg | set by leakage | not defined, see below |
+
+Each added device is off while its block runs and adds under 1 fF to its node. The ILFD's and buffer's devices sit on nodes that switch at 4 GHz (sp, sn) or carry the tank's centre tap (ct), so they moved the divider's latency by a little; the standby bench's figures below include them.
+
+### Operating point bench
+
+`python3 benches/standby_exit.py --op`, bench `standby_op` of benches/standby_op.toml (`make standby-op CORNER=...`), solves the standby state of curlew_analog on its transistor schematics with the reference held low through 50 Ohm, the logic pins through 1 kOhm and vctrl held at vmid by a source, which stands for the charge on C1. It runs bands 15, 10, 6 and 0, so every divider code and every VCO band bit both ways, at typ, slow and fast and at both crossings of benches/crossings.toml (slow_cold: ss, 1.14 V, -40 C, passives wcs; fast_hot: ff, 1.14 V, 125 C, passives bcs).
+
+ngspice may take direct iteration and dynamic gmin stepping; source stepping and the transient operating point are switched off, and a solution that needs them fails the bench. Each band is then solved again with 1 GOhm from every node to ground. A node that moves by more than 50 mV is held by leakage alone and counts as undefined; a driven node moves by microvolts. Nets that join the channels of exactly two transistors and nothing else, such as the middle of a stack inside every resting flip-flop, are read from the netlists and left out, since no gate reads them. clk_ctrl's dynamic nodes are counted apart.
+
+| Figure | Meaning |
+|---|---|
+| direct | 1 when every band converged by direct iteration, 0 when one took gmin stepping |
+| undefined_nodes, worst_move_mv | the most undefined nodes over the bands, and the largest move among them |
+| dynamic_nodes_moved | clk_ctrl's dynamic nodes that the shunts moved |
+| supply_ua | standby supply current, largest over the bands |
+| vctrl_leakage_na | current that the circuit drives into vctrl at vmid, largest in size; negative droops |
+| vco_tail_gate_mv | the VCO's tail gate tg in standby |
+| exempt_nodes, nodes | stack nets left out, and all nodes |
+
+From `signoff sim benches/standby_op.toml standby_op --corner CORNER --samples 0 --out build/runs/standby_op_final.CORNER` on the schematics, commit 1fddb4c, and from a first form of the bench, on band 12 alone, on the working tree of 358d262 where the table says so (cpu_s here):
+
+| Corner | Converged by | Undefined nodes (worst move) | clk_ctrl dynamic nodes moved | Standby supply (uA) | Into vctrl at vmid (nA) | VCO tail gate tg (mV) | cpu_s |
+|---|---|---|---|---|---|---|---|
+| typ (1fddb4c) | dynamic gmin stepping | 2 (52 mV) | 3 | 823 | +0.219 | 310 | 60 |
+| slow_cold (1fddb4c) | failed on band 6: dynamic and true gmin stepping failed; bands 15 and 10 took dynamic gmin stepping | 6 (176 mV), the VCO's, on bands 15 and 10 | 3 | 579 | +0.040 | 228 | not printed |
+| slow_cold (358d262, clk_ctrl a kit flip-flop) | dynamic gmin stepping, all four bands | 6 (176 mV), the VCO's | none | 577 | +0.040 | 228 | 77 |
+| fast_hot (358d262, clk_ctrl a kit flip-flop) | dynamic gmin stepping, all four bands | 0 | none | 1576 | -6.013 | 317 | 53 |
+| fast_hot (1fddb4c) | dynamic gmin stepping | 0 (0 mV) | 1 | 1576 | -6.013 | 317 | 45 |
+| slow (358d262, band 12 alone) | dynamic gmin stepping | 0 | not counted | 717 | +1.291 | 263 | 13 |
+| fast (358d262 without M22 and M23, band 12 alone) | dynamic gmin stepping | 3 (70 mV): the VCO's pk, pkl, ref | not counted | 1152 | +0.736 | 361 | 13 |
+
+Before these changes (commit b79959d), the fit's own leakage deck, the standby operating point with vctrl forced, failed at slow_cold on band 15 with vctrl at 0.45 V: dynamic gmin stepping and source stepping both failed (the transient operating point was not tried, as it costs 5 minutes here). With the changes the same deck converged by dynamic gmin stepping, 0.098 nA into vctrl (scratch runs of `fit.leakage_deck` through `signoff sim` at slow_cold). A first form of the operating point bench, on band 12 alone, found on b79959d 28 undefined nodes at slow_cold and 16 at typ: the ILFD's tank at 0.165 V and its injection bias at 0.248 V, the buffer's first stage at 1.005 V with its foot at 0.838 V, the filter's vmid divider at 0.828 V, clk_ctrl's dynamic nodes and the VCO's six.
+
+Holding vmid at vss changes the leakage into vctrl: at fast_hot it drove +6.77 nA into vctrl with the divider floating and -6.01 nA with it held (first form of the bench, band 12), so the droop changes sign at about the same size. At the other corners the leakage stays under 1.3 nA (table).
+
+With clk_ctrl's TSPC stage, which the specification names, the standby operating point at slow_cold still fails on band 6 (div_band 2): its dynamic node is the one node left without a driver there. With clk_ctrl a kit flip-flop (358d262) every band converged at both crossings. Which of the two the design keeps is open; a keeper on that one stage would also do.
+
+Direct iteration from the zero start fails at every corner, typ included, before this change and after it, so every corner takes dynamic gmin stepping. In scratch runs at typ on the working tree of 358d262, node sets on the logic (flip-flops, dividers, PFD, lock_det), on the bias, pump, filter and monitor, and on the ILFD buffer together let direct iteration converge; with any one of those three groups left out it did not, so no single block holds it back. Source stepping and the transient operating point are needed nowhere.
+
+### The VCO's amplitude control in standby
+
+vco_core is not changed here. In standby its comparator's tail M57 is off with ivr near vss, but the follower M56 still feeds cs from ref, and M55, whose gate pkl sits near vdd, passes that current into tg and on through R41 to ivr. tg therefore sits at 228 mV (slow_cold) to 361 mV (fast) rather than at vss, which holds the tail mirror M3 (90 units) in weak inversion, and pk, pkl, ref, cs and the tail node are held by leakage alone: at slow_cold the shunts move them by 72 to 176 mV. The tail gate wants a switch to vss on enb, and the peak detector and reference followers a load that the enable parks.
 
 ## Exit sequence
 
@@ -66,6 +124,30 @@ The bench fails on a missing edge, a div_clk that is not running at half the VCO
 
 ## Results
 
+From `signoff sim benches/standby.toml standby --corner CORNER --samples 0 --out build/runs/standby.CORNER` on the schematics with the standby devices above: typ and slow on commit 4162cef with sixteen delay buffers, fast on commit 1fddb4c with fifteen (out folder build/runs/standby15.fast). benches/standby.toml runs the same bench as signoff/curlew.toml, with patience 3 for this machine; the bench's old 10-minute limit alone stopped the first typ run.
+
+| Figure | typ, 16 buffers (4162cef) | slow, 16 buffers (4162cef) | fast, 15 buffers (1fddb4c) |
+|---|---|---|---|
+| band, preset vctrl (V) | 12, 0.586 | 15, 0.427 | 9, 0.651 |
+| releasing edge to stage 1 out of reset (ps) | 339 | 471 | 258 |
+| captured div_clk edge to the first feedback edge (ps) | 429 | 607 | 314 |
+| latency without the wait (ps) | 768 | 1079 | 572 |
+| PFD's reference delay from the releasing edge (ps) | 876 | 1241 | 595 |
+| first release: first edge, div_clk wait (ps) | -36, 72 | -89, 73 | +170, 193 |
+| second release: first edge, div_clk wait (ps) | -124, -25 | -158, -12 | +52, 91 |
+| first edge over every VCO phase (ps) | -287 to +126 | -340 to +93 | -97 to +318 |
+| worst over the phase (rad, at most 0.5) | 0.451 | 0.535 | 0.500 |
+| first feedback interval minus 16 div_clk periods (ps) | +24 | +21 | +16 |
+| first up, dn pulse after the exit (ps) | 365, 469 | 513, 703 | 439, 315 |
+| vctrl at the first comparison minus the preset (mV) | -1.0 | -1.7 | -2.0 |
+| vctrl move over the first two comparisons (mV) | -2.2 | -9.4 | +47.9 |
+| C1 move over the first two comparisons (mV) | -0.09 | -0.16 | +0.92 |
+| whole bench here, cpu_s (reference machine, s) | 1149 (338) | 928 (273) | 1005 (296) |
+
+With fifteen buffers, the final code, fast runs from -97 to +318.5 ps, 0.5002 rad: 0.2 ps past the limit, so the row is not met there. typ and slow were not run on it: with one buffer's delay less than their sixteen-buffer runs (54 and 76 ps, the rise of the reference delay over d678f37) they come to about -233 to +180 ps (0.37 rad) at typ and -264 to +169 ps (0.42 rad) at slow. Those two are estimates, not runs.
+
+### At d678f37
+
 From `signoff sim signoff/curlew.toml standby --corner CORNER --samples 0` (`make standby CORNER=...`), on the schematics, commit d678f37: the VCO with its amplitude control and centre-tap feed, the repaired detector and pump, and the detector's feedback buffer. The bench waits 24 reference cycles before the release: at slow the VCO's amplitude control still raised the swing 40 ns after enable, and with a release at 29 ns (7 cycles, the first form of the bench) the ILFD had not yet settled on half the VCO, which the bench refused.
 
 | Figure | typ | slow | fast |
@@ -85,7 +167,7 @@ From `signoff sim signoff/curlew.toml standby --corner CORNER --samples 0` (`mak
 | vctrl move over the first two comparisons (mV) | +10.6 | -10.9 | +47.2 |
 | C1 move over the first two comparisons (mV) | +0.11 | -0.14 | +0.91 |
 
-The first feedback edge lands within 0.5 rad of its reference edge over every VCO phase at every corner, against 1.0 to 1.9 rad in the first cut. The fast corner is the tight one: its late bound, 315 ps, is 3 ps inside the 318 ps of 0.5 rad. The detector's feedback buffer, added after the first form of this bench to match the reference's edge rate (it removed most of the loop's static offset), delays the feedback by a gate and moved every corner about one buffer later. A sixteenth delay buffer would move the corners back by about one buffer delay and centre them better; that has not been run.
+The first feedback edge lands within 0.5 rad of its reference edge over every VCO phase at every corner, against 1.0 to 1.9 rad in the first cut. The fast corner is the tight one: its late bound, 315 ps, is 3 ps inside the 318 ps of 0.5 rad. The detector's feedback buffer, added after the first form of this bench to match the reference's edge rate (it removed most of the loop's static offset), delays the feedback by a gate and moved every corner about one buffer later. A sixteenth delay buffer, tried since, put slow past the limit (above).
 
 C1 moves by under 1 mV, some 30 fC, against the 1.8 pC the first cut sank. The bench starts from a settled standby, which stands for a standby longer than the pump's settling.
 
@@ -94,6 +176,10 @@ The first runs of this bench (commit e6e39c0, the first VCO and detector, releas
 Not run: a 240 MHz reference, phases other than the two, a standby shorter than the pump's settling, the VCO starting from noise alone.
 
 ## Effect on the loop bench
+
+The delay chain is fifteen buffers again at 1fddb4c, so the whole loop's static phase (clkp's edges against the reference pin) and the loop bench's release timing are where they were. The sixteenth buffer of 4162cef delayed ref_int by one buffer more, 54 ps at typ and 76 ps at slow (reference delay 876 and 1241 ps against 822 and 1165 ps at d678f37); in lock the detector lines fb_int up with ref_int, so it would have moved the loop's static phase that much later, and the loop bench, whose release run reads the reference delay and sets its 0.5 rad step from it (release_shift in benches/loop.py), would have kept its 318 ps first error with its first comparison one buffer later. The offset between the detector's own two inputs does not depend on the chain. The standby devices of 358d262 add no delay to the reference or feedback path. The loop bench was not run on these commits.
+
+The runs below are from commit 8950607.
 
 The loop bench ran once at each corner with this release path and its release at 17 ns, `signoff sim signoff/curlew.toml loop --corner CORNER`, on the schematics, commit 8950607 (its figures before the change, from the CI run of e3ecfe9, in brackets).
 
@@ -112,7 +198,21 @@ Every row was still met, but the wander rose by 1.4 to 3.1 ps. At fast the PFD's
 
 ## Run cost
 
-The exit run holds 595 transistors (curlew_analog at commit d678f37, counted from the netlists) and the two coil models. Each corner runs the loop bench's probes (four band probes, four tuning points and a check, each 8.5 ns of the clock path) and one exit run of 109 ns at a 5 ps largest step.
+The exit run holds 604 transistors (curlew_analog at commit 1fddb4c: nine standby devices in the ILFD and its buffer more than at d678f37) and the two coil models. Each corner runs the loop bench's probes (four band probes, four tuning points and a check, each 8.5 ns of the clock path) and one exit run of 109 ns at a 5 ps largest step.
+
+This machine is 3.4 times slower a thread than the reference machine: the agreement bench's 24 ns release run of the whole loop at typ took 179 s here against 53 s there. The reference column divides by 3.4.
+
+| Run | cpu_s here | reference machine (s) | exit run here (s) |
+|---|---|---|---|
+| typ, 4162cef | 1149 | 338 | 848 |
+| slow, 4162cef | 928 | 273 | 728 |
+| fast, 1fddb4c | 1005 | 296 | 759 |
+
+The budget is 4 CPU minutes a corner on the reference machine (240 s). The bench is over it at every corner, by up to 98 s; its exit run alone takes about 250 s there at typ. Its limit, minutes = 17, is three times its worst time there, rounded up. The probes could take the loop bench's vmid preset, which skips the tuning points and the check (about 50 s there at typ), and the exit could start its VCO sooner; neither was tried.
+
+The standby operating point bench takes 13 to 19 s of CPU a band here, two solutions a band, so 53 to 77 s a corner for its four bands (16 to 23 s on the reference machine); its limit is 2 minutes.
+
+### At d678f37
 
 | Corner | whole bench (cpu_s) |
 |---|---|
@@ -120,7 +220,7 @@ The exit run holds 595 transistors (curlew_analog at commit d678f37, counted fro
 | slow | 212 s |
 | fast | 260 s |
 
-cpu_s is the CPU time of the script and its simulations in the runs of the results above, made while the CI run of d678f37 had its three loop corners running. The bench runs outside CI (see the pending list, standby_exit_row), so it does not count against CI's budget.
+cpu_s is the CPU time of the script and its simulations in the runs of the results above, made while the CI run of d678f37 had its three loop corners running.
 
 ## Design failures met
 
@@ -135,3 +235,7 @@ cpu_s is the CPU time of the script and its simulations in the runs of the resul
 | The bench once bounded the typical first edge at -344 ps | it took the first div_clk edge after node a's mid-rail crossing as the captured one, but an edge 13 ps before it was taken | find the captured edge from stage 1's first output edge, and bound the threshold from both releases |
 | The bench exceeded 3 CPU minutes at fast under load | 4 ps steps over 54.5 ns, beside the loop bench | 5 ps steps and the second release run only to its first comparison |
 | At slow the bench refused the exit: the ILFD was not on half the VCO at the release | the VCO's amplitude control still raised the swing 40 ns after enable, and the release came at 29 ns | wait 24 reference cycles, the logic's 0.1 us start budget; each corner now costs 3.5 to 4.5 CPU minutes |
+| The standby operating point did not converge at the slow-and-cold crossing, so the model bench could not run there (finding 36) | the ILFD's tank, injection bias and bank nodes, its buffer's first stage and the filter's vmid divider had no driver in standby and sat where femtoamps of leakage put them | park each at a rail with a switch on its block's enable (Standby state) |
+| A first fix made clk_ctrl a kit flip-flop, and every band converged at both crossings | a TSPC stage never reset leaves a node floating when the reference stands still | the TSPC stage that the specification names is kept (930ed51); with it band 6 fails at slow_cold, which is open |
+| A sixteenth delay buffer, to move the fast corner's late bound (3 ps inside 0.5 rad) in, put slow's early bound at -340 ps, 0.535 rad (4162cef) | the divider's latency at slow had fallen by 77 ps since the fifteen were chosen, typ's had not | fifteen buffers kept (1fddb4c), which leave fast at 0.5002 rad: open, a half-buffer step is wanted |
+| The standby bench gave no value at typ | its 10-minute limit, with no patience, on a machine 3.4 times slower a thread | minutes set to 14, three times its time on the reference machine; runs here take patience 3 |
