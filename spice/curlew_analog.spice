@@ -51,6 +51,8 @@ xfb fb fb_div vdd vss sg13g2_buf_1
 * Halve the reference and the feedback for the logic
 * clk_ctrl's halving stage loads its clock differently in its two states, so it has its own
 * buffer: on ref_buf it made the detector's reference periods alternate by 3.9 ps at fast.
+* Its TSPC stage is never reset, so it keeps its state on a dynamic node that the running
+* reference refreshes through standby; only a stopped reference leaves that node floating.
 xref_ctrl ref_ctrl ref_b vdd vss sg13g2_inv_1
 xclk_ctrl vdd vss ref_ctrl vss clk_ctrl tspc_div2
 * fb_half's stage has its own buffer too: on fb_div it made the detector's feedback periods
