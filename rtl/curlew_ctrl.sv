@@ -210,6 +210,7 @@ module curlew_ctrl (
   logic [9:0] slip_base_q, slip_base_d;
   logic signed [11:0] slip_difference_q, slip_difference_d;
   logic slipped_q, slipped_d;
+  logic edge_q, edge_d;
 
   // Outputs
   logic [3:0] band_q, band_d;
@@ -250,6 +251,7 @@ module curlew_ctrl (
     slip_base_d = slip_base_q;
     slip_difference_d = slip_difference_q;
     slipped_d = slipped_q;
+    edge_d = edge_q;
     band_d = band_q;
     en_vco_d = en_vco_q;
     en_div_d = en_div_q;
@@ -434,13 +436,16 @@ module curlew_ctrl (
           end
 
           // Judge phase and window
+          // A locked loop near a window edge keeps its lock and band, and flags the edge.
           history_d = history_shift;
           phase_failing = count_zeros(history_d) >= 4'(PHASE_FAILS);
           good_d = !good_now ? 6'd0 : (good_q == 6'(LOCK_CYCLES)) ? good_q : good_q + 6'd1;
-          if (lock_q)
-            lock_d = !(phase_failing || vctrl_hi_s || vctrl_lo_s || slipped_d);
-          else
+          if (lock_q) begin
+            lock_d = !(phase_failing || slipped_d);
+            if (vctrl_hi_s || vctrl_lo_s) edge_d = 1'b1;
+          end else begin
             lock_d = good_d == 6'(LOCK_CYCLES) && !slipped_d;
+          end
 
           // Step a band or search again after 1 us unlocked
           if (lock_q) begin
@@ -455,8 +460,10 @@ module curlew_ctrl (
             slipped_d = 1'b0;
             if (vctrl_hi_s && band_q != 4'd15) begin
               band_d = band_q + 4'd1;
+              edge_d = 1'b0;
             end else if (vctrl_lo_s && !vctrl_hi_s && band_q != 4'd0) begin
               band_d = band_q - 4'd1;
+              edge_d = 1'b0;
             end else begin
               state_d = START;
               cal_done_d = 1'b0;
@@ -484,7 +491,7 @@ module curlew_ctrl (
               en_div_d = 1'b1;
               en_out_d = 1'b1;
               div_rst_d = 1'b0;
-            end else if (cal_done_q) begin
+            end else if (cal_done_q && !edge_q) begin
               // Start the VCO and dividers, then track
               state_d = WAKE;
               en_vco_d = 1'b1;
@@ -524,6 +531,9 @@ module curlew_ctrl (
       endcase
     end
 
+    // Clear the edge flag with a new search
+    if (!en_s || state_d == START) edge_d = 1'b0;
+
     // Follow the band with the map
     div_band_d = map_q[{band_d, 1'b0} +: 2];
   end
@@ -548,6 +558,7 @@ module curlew_ctrl (
       slip_base_q <= '0;
       slip_difference_q <= '0;
       slipped_q <= 1'b0;
+      edge_q <= 1'b0;
       band_q <= BAND_RESET;
       div_band_q <= MAP_RESET[{BAND_RESET, 1'b0} +: 2];
       en_vco_q <= 1'b0;
@@ -576,6 +587,7 @@ module curlew_ctrl (
       slip_base_q <= slip_base_d;
       slip_difference_q <= slip_difference_d;
       slipped_q <= slipped_d;
+      edge_q <= edge_d;
       band_q <= band_d;
       div_band_q <= div_band_d;
       en_vco_q <= en_vco_d;
@@ -610,7 +622,7 @@ module curlew_ctrl (
   // Read the register port
   always_comb begin
     case (reg_addr)
-      ADDR_STATUS: reg_rdata = {state_q, 1'b0, cal_done_q, cal_fail_q, lock_q};
+      ADDR_STATUS: reg_rdata = {state_q, edge_q, cal_done_q, cal_fail_q, lock_q};
       ADDR_BAND: reg_rdata = {2'b00, div_band_q, band_q};
       ADDR_ICP_TRIM: reg_rdata = {5'd0, icp_trim_q};
       ADDR_MAP: reg_rdata = map_byte0;

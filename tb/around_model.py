@@ -333,6 +333,112 @@ async def logic_standby_long(dut):
                  "never" if took is None else f"{took * 1e6:.3f} us")
 
 
+# Temperature drift after lock
+
+STATUS_REGISTER = 1
+EDGE_BIT = 3
+DRIFT_SPAN_S = 200e-6
+DRIFT_STEPS = 200
+# Worst band drift over 50 C at the lock points, from the drift bench (doc/notes/lock_window.md)
+DRIFT_PCT = 0.08
+# References whose plan lock points lie near the window's edges: 0.705 V on band 8, 0.453 V on band 10
+HIGH_LOCK_HZ = 247.125e6
+LOW_LOCK_HZ = 249.5e6
+# The plan's lock points stay 0.12 V inside the thresholds, so these moves stand for a lock point
+# at the transistor search's residual drifting over the whole range: past the threshold, then past the pump.
+EDGE_PCT = 0.5
+UNFIT_PCT = 0.8
+
+
+async def drift(bench, percent, span_s=DRIFT_SPAN_S, steps=DRIFT_STEPS):
+    """Move the band's frequency by percent, in equal steps over span_s."""
+    start = bench.plant.bank_scale
+    for k in range(1, steps + 1):
+        bench.plant.bank_scale = start * (1 + percent / 100 * k / steps)
+        await bench.run(span_s / steps)
+
+
+def crossed(bench, start):
+    """True when vctrl passed a monitor threshold after start."""
+    p = bench.plant.parameters
+    return any(s.vctrl > p.monitor_high_v or s.vctrl < p.monitor_low_v for s in bench.since(start))
+
+
+async def edge_flag(bench):
+    return (await bench.read(STATUS_REGISTER) >> EDGE_BIT) & 1
+
+
+def drift_case(name, reference_hz, percent, seed):
+    """Drift the band after lock over 200 us: lock stays high, the band stays, bit 3 flags a threshold passed."""
+    async def case(dut):
+        checks = case_checks(name)
+        bench = await locked(dut, checks, reference_hz, seed)
+        if bench is None:
+            return
+        await bench.run(1e-6)
+        start = bench.plant.time
+        band = bench.samples[-1].band
+        lock_v = bench.plant.vctrl
+        await drift(bench, percent)
+        after = bench.since(start)
+        checks.check("lock_stays_high", all(s.lock == 1 for s in after),
+                     f"band {band}, vctrl {lock_v:.3f} to {bench.plant.vctrl:.3f} V over {DRIFT_SPAN_S * 1e6:.0f} us")
+        checks.check("band_kept", all(s.band == band for s in after), f"band {band}")
+        edge, past = await edge_flag(bench), crossed(bench, start)
+        checks.check("edge_flag", edge == int(past), f"status bit 3 = {edge}, vctrl past a threshold: {past}")
+        if abs(percent) >= EDGE_PCT:
+            checks.check("reaches_the_edge", past, f"vctrl {bench.plant.vctrl:.3f} V")
+    case.__name__ = f"logic_{name}"
+    case.__qualname__ = case.__name__
+    return cocotb.test()(case)
+
+
+# A band slows as the die warms, so vctrl rises; it speeds up as the die cools
+logic_drift_after_lock_high = drift_case("drift_after_lock_high", HIGH_LOCK_HZ, -DRIFT_PCT, 61)
+logic_drift_after_lock_low = drift_case("drift_after_lock_low", LOW_LOCK_HZ, DRIFT_PCT, 62)
+logic_drift_to_the_edge = drift_case("drift_to_the_edge", HIGH_LOCK_HZ, -EDGE_PCT, 63)
+
+
+def exit_unfit_case(name, seed, flagged):
+    """A standby exit whose band no longer fits: flagged at the edge before standby, or moved in it."""
+    async def case(dut):
+        checks = case_checks(name)
+        bench = await locked(dut, checks, HIGH_LOCK_HZ, seed)
+        if bench is None:
+            return
+        await bench.run(1e-6)
+        if flagged:
+            await drift(bench, -EDGE_PCT, 20e-6, 20)
+            edge = await edge_flag(bench)
+            checks.check("edge_flag_before_standby", edge == 1, f"status bit 3 = {edge}")
+        dut.standby.value = 1
+        await bench.run(1e-6)
+        # Move the band by the rest of the range while the die is in standby
+        bench.plant.bank_scale *= 1 - (UNFIT_PCT - (EDGE_PCT if flagged else 0)) / 100
+        await bench.run(1e-6)
+        dut.standby.value = 0
+        exit_time = bench.plant.time
+        await bench.run(LOCK_WAIT_S)
+        took, ok, text = lock_summary(bench, exit_time, COLD_LIMIT_S)
+        checks.check("locks_after_exit", ok, text)
+        if flagged:
+            searched = judge.first_time(bench.samples, lambda s: s.hold == 1 and s.en_vco == 1, exit_time + 50e-9)
+            checks.check("exit_searches", searched is not None, "hold high with the VCO on after the exit")
+        table = vmid_table(bench.plant.parameters, bench.plant.bank_scale)
+        allowed = judge.allowed_bands(table, RATIO * HIGH_LOCK_HZ)
+        last = bench.samples[-1]
+        inside = took is not None and not crossed(bench, exit_time + took)
+        checks.check("fitting_band", last.band in allowed and inside,
+                     f"band {last.band}, nearest or next {sorted(allowed)}, vctrl {last.vctrl:.3f} V")
+    case.__name__ = f"logic_{name}"
+    case.__qualname__ = case.__name__
+    return cocotb.test()(case)
+
+
+logic_exit_after_edge = exit_unfit_case("exit_after_edge", 64, True)
+logic_exit_moved_in_standby = exit_unfit_case("exit_moved_in_standby", 65, False)
+
+
 # Model rows: cold lock and relock
 
 def model_cold(reference_hz):

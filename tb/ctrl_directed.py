@@ -35,7 +35,7 @@ async def cycles(design, count=1):
 def status(design):
     value = level(design.reg_rdata)
     return {"lock": value & 1, "cal_fail": (value >> 1) & 1, "cal_done": (value >> 2) & 1,
-            "state": value >> 4}
+            "edge": (value >> 3) & 1, "state": value >> 4}
 
 
 async def read(design, address):
@@ -359,7 +359,8 @@ async def band_steps_toward_the_window(design):
     await lock_up(design)
     assert level(design.band) == 7
     design.vctrl_hi.value = 1
-    await wait_for(design, lambda: level(design.lock) == 0, 4, "drop on vctrl_hi")
+    design.phase_ok.value = 0
+    await wait_for(design, lambda: level(design.lock) == 0, 8, "drop on phase_ok")
     taken = await wait_for(design, lambda: level(design.band) == 8, 200, "band step up")
     assert 120 <= taken <= 130
     assert level(design.div_band) == MAP_RESET[8] and status(design)["state"] == TRACK
@@ -368,7 +369,97 @@ async def band_steps_toward_the_window(design):
     await wait_for(design, lambda: level(design.band) == 7, 200, "band step down")
     assert level(design.div_band) == MAP_RESET[7] and status(design)["state"] == TRACK
     design.vctrl_lo.value = 0
+    design.phase_ok.value = 1
     await wait_for(design, lambda: level(design.lock) == 1, 100, "lock after the step")
+
+
+@cocotb.test()
+async def locked_loop_keeps_its_band_at_the_edge(design):
+    """A locked loop past either threshold keeps lock and band for 3 us and flags status bit 3."""
+    await begin(design, 10.0)
+    await lock_up(design)
+    band = level(design.band)
+    assert status(design)["edge"] == 0
+    for flag in (design.vctrl_hi, design.vctrl_lo):
+        flag.value = 1
+        await cycles(design, 4)
+        assert status(design)["edge"] == 1
+        for _ in range(3 * 125):
+            await cycles(design)
+            assert level(design.lock) == 1 and level(design.band) == band
+            assert status(design)["state"] == TRACK
+        flag.value = 0
+        await cycles(design, 4)
+        # The flag stays set until the band is searched again
+        assert status(design)["edge"] == 1 and level(design.lock) == 1
+    design._log.info("lock and band kept at both edges, status bit 3 set")
+
+
+@cocotb.test()
+async def lock_waits_inside_the_window(design):
+    """Lock does not rise with vctrl past a threshold, and the edge flag stays clear while unlocked."""
+    await begin(design, 5.0)
+    await calibrate(design)
+    design.vctrl_lo.value = 1
+    design.phase_ok.value = 1
+    for _ in range(60):
+        await cycles(design)
+        assert level(design.lock) == 0 and status(design)["edge"] == 0
+    design.vctrl_lo.value = 0
+    await wait_for(design, lambda: level(design.lock) == 1, 60, "lock inside the window")
+
+
+@cocotb.test()
+async def standby_exit_searches_after_an_edge(design):
+    """A standby exit with status bit 3 set searches again and keeps the nearest band; without it, no search."""
+    double = await begin(design, 11.2)
+    await lock_up(design)
+    design.vctrl_hi.value = 1
+    await cycles(design, 4)
+    assert status(design)["edge"] == 1 and level(design.lock) == 1
+
+    # Warm the die in standby: the band's target moves up a band
+    design.standby.value = 1
+    await cycles(design, 50)
+    assert status(design)["edge"] == 1 and status(design)["cal_done"] == 1
+    double.target_band = 12.2
+    design.vctrl_hi.value = 0
+    design.phase_ok.value = 0
+    design.standby.value = 0
+    await wait_for(design, lambda: status(design)["state"] == START, 4, "search on exit")
+    assert status(design)["edge"] == 0 and level(design.hold) == 1 and level(design.en_vco) == 1
+    await wait_for(design, lambda: status(design)["cal_done"] == 0, 20, "cal_done cleared")
+    taken = await wait_for(design, lambda: status(design)["cal_done"] == 1, SEARCH_LIMIT, "end of the search")
+    design._log.info(f"the exit's search took {taken} cycles")
+    assert level(design.band) == nearest_band(double) == 12
+    design.phase_ok.value = 1
+    await wait_for(design, lambda: level(design.lock) == 1, 60, "lock after the search")
+
+    # A second standby with the flag clear wakes without a search
+    design.standby.value = 1
+    await cycles(design, 50)
+    design.standby.value = 0
+    for _ in range(60):
+        assert status(design)["state"] not in (START, SETTLE, COUNT)
+        await cycles(design)
+    assert level(design.band) == 12
+
+
+@cocotb.test()
+async def edge_flag_cleared_by_a_band_step(design):
+    """Lock lost at the edge steps the band after 1 us and clears status bit 3."""
+    await begin(design, 4.0)
+    await lock_up(design)
+    design.vctrl_lo.value = 1
+    await cycles(design, 4)
+    assert status(design)["edge"] == 1
+    design.phase_ok.value = 0
+    await wait_for(design, lambda: level(design.band) == 3, 200, "band step down")
+    assert status(design)["edge"] == 0
+    design.vctrl_lo.value = 0
+    design.phase_ok.value = 1
+    await wait_for(design, lambda: level(design.lock) == 1, 100, "lock after the step")
+    assert status(design)["edge"] == 0
 
 
 @cocotb.test()

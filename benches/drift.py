@@ -1,0 +1,334 @@
+#!/usr/bin/env python3
+# Lock window drift bench
+
+import math
+import os
+import re
+import resource
+import sys
+import time as clock
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import loop  # noqa: E402
+from model import bands  # noqa: E402
+from model.bands import DIVIDER_BAND  # noqa: E402
+
+RATIO = loop.RATIO
+
+# References of the specification, every 0.25 MHz
+REFERENCE_LOW_HZ = 240e6
+REFERENCE_HIGH_HZ = 250e6
+REFERENCE_STEP_HZ = 0.25e6
+
+# Temperatures: the corner's and 50 C away, inside the specification's range
+TEMPERATURE_STEP_C = 50.0
+TEMPERATURE_LOW_C = -40.0
+TEMPERATURE_HIGH_C = 125.0
+SPAN_AIM_C = TEMPERATURE_HIGH_C - TEMPERATURE_LOW_C
+
+# The pump is matched over vmid plus or minus 0.25 V
+PUMP_RANGE_V = 0.25
+
+# First guess of the slope, to place the lock point before it is measured
+GUESS_SLOPE_HZ_PER_V = 300e6
+GUESS_LEAST_V = 0.03
+# Probe again at the lock point when the secant puts it further than this from the guess
+REFINE_V = 0.015
+
+# Short probe: 12 cycles to start, 24 counted
+# The amplitude control is still settling over the count, which moves every temperature alike.
+POINT_LINE = re.compile(r"^point (\d+) = (\S+)\s*$")
+START_RISE = 12
+COUNTED_CYCLES = 24
+PROBE_STOP = 5.6e-9
+
+
+def references(low=REFERENCE_LOW_HZ, high=REFERENCE_HIGH_HZ, step=REFERENCE_STEP_HZ):
+    count = int(round((high - low) / step))
+    return [low + k * step for k in range(count + 1)]
+
+
+def parse_points(text, count, name="probe"):
+    """Frequencies from the probe's "point K = F" lines; refuses a missing, repeated or garbled point."""
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith("point "):
+            continue
+        match = POINT_LINE.match(line)
+        if not match:
+            raise RuntimeError(f"{name}: garbled line {line!r}")
+        try:
+            key, value = int(match.group(1)), float(match.group(2))
+        except ValueError:
+            raise RuntimeError(f"{name}: garbled line {line!r}") from None
+        if key in found:
+            raise RuntimeError(f"{name}: point {key} printed twice")
+        found[key] = value
+    missing = [k for k in range(count) if k not in found or not (math.isfinite(found[k]) and found[k] > 0)]
+    if missing:
+        raise RuntimeError(f"{name}: no frequency for points {missing}")
+    if len(found) != count:
+        raise RuntimeError(f"{name}: {len(found)} points printed, {count} asked for")
+    return [found[k] for k in range(count)]
+
+
+def other_temperatures(corner_c, step=TEMPERATURE_STEP_C, low=TEMPERATURE_LOW_C, high=TEMPERATURE_HIGH_C):
+    """The corner's temperature 50 C hotter and colder, where inside the range; hotter first."""
+    if not low <= corner_c <= high:
+        raise ValueError(f"corner temperature {corner_c} C is outside {low} to {high} C")
+    return [t for t in (corner_c + step, corner_c - step) if low <= t <= high]
+
+
+def kept_references(frequencies, reference_list):
+    """{band: references that keep it}, each count read at its floor or one more."""
+    return bands.kept_bands(frequencies, reference_list, RATIO)
+
+
+def secant_vctrl(points, target_hz):
+    """vctrl for the target from the two (vctrl, frequency) points that bracket it, else the nearest two."""
+    points = sorted(points)
+    if len(points) < 2:
+        raise ValueError("need two tuning points")
+    for volts, hertz in points:
+        if not (math.isfinite(volts) and math.isfinite(hertz) and hertz > 0):
+            raise ValueError(f"tuning point ({volts}, {hertz}) is not a frequency")
+    pairs = list(zip(points, points[1:]))
+    inside = [p for p in pairs if min(p[0][1], p[1][1]) <= target_hz <= max(p[0][1], p[1][1])]
+    (v0, f0), (v1, f1) = inside[0] if inside else min(
+        pairs, key=lambda p: min(abs(p[0][1] - target_hz), abs(p[1][1] - target_hz)))
+    if f1 == f0:
+        raise ValueError("the tuning is flat between two points")
+    return v0 + (target_hz - f0) * (v1 - v0) / (f1 - f0)
+
+
+def local_slope(points, vctrl):
+    """Slope of the tuning at vctrl: the secant of the two points nearest it, one either side where there are."""
+    points = sorted(points)
+    if len(points) < 2:
+        raise ValueError("need two tuning points")
+    below = [p for p in points if p[0] <= vctrl]
+    above = [p for p in points if p[0] > vctrl]
+    if below and above:
+        (v0, f0), (v1, f1) = below[-1], above[0]
+    else:
+        (v0, f0), (v1, f1) = sorted(sorted(points, key=lambda p: abs(p[0] - vctrl))[:2])
+    if v1 == v0:
+        raise ValueError("two tuning points at one vctrl")
+    slope = (f1 - f0) / (v1 - v0)
+    if not slope > 0:
+        raise ValueError(f"tuning slope {slope / 1e6:.1f} MHz/V is not positive")
+    return slope
+
+
+def held_vctrl(vctrl, corner_hz, drifted_hz, slope):
+    """vctrl that brings the drifted band back to the lock point's frequency."""
+    if not slope > 0:
+        raise ValueError("slope must be positive")
+    return vctrl + (corner_hz - drifted_hz) / slope
+
+
+def span(lock_v, held_v, step_c, vmid, pump_range=PUMP_RANGE_V, aim=SPAN_AIM_C):
+    """Temperature change that takes the lock point to an edge of the pump's matched range, linear in the drift.
+
+    Capped at the whole range; zero when the lock point already lies outside.
+    """
+    if step_c == 0:
+        raise ValueError("the temperature step is zero")
+    move = held_v - lock_v
+    if move > 0:
+        room = vmid + pump_range - lock_v
+    else:
+        room = lock_v - (vmid - pump_range)
+    if room <= 0:
+        return 0.0
+    if move == 0:
+        return aim
+    return min(aim, room / abs(move) * abs(step_c))
+
+
+def worst(results, vmid, pump_range=PUMP_RANGE_V, aim=SPAN_AIM_C):
+    """Figures from the measured points: the worst drift, held vctrl and span over bands and directions.
+
+    results holds dicts with band, reference_hz, lock_v, corner_hz, drifted_hz, slope, step_c.
+    """
+    if not results:
+        raise ValueError("no drift point measured")
+    spans = {"hot": [], "cold": []}
+    rows = []
+    for r in results:
+        for key in ("band", "reference_hz", "lock_v", "corner_hz", "drifted_hz", "slope", "step_c"):
+            if key not in r:
+                raise ValueError(f"drift point lacks {key}")
+            if key != "band" and not math.isfinite(r[key]):
+                raise ValueError(f"drift point's {key} is not finite")
+        held = held_vctrl(r["lock_v"], r["corner_hz"], r["drifted_hz"], r["slope"])
+        degrees = span(r["lock_v"], held, r["step_c"], vmid, pump_range, aim)
+        spans["hot" if r["step_c"] > 0 else "cold"].append(degrees)
+        rows.append(dict(r, held_v=held, span_c=degrees))
+    figures = {
+        "drift_pct": max(abs(100 * (r["drifted_hz"] - r["corner_hz"]) / r["corner_hz"]) for r in rows),
+        "drift_mv": max(abs(r["held_v"] - r["lock_v"]) for r in rows) * 1e3,
+        "lock_low_mv": (min(r["lock_v"] for r in rows) - vmid) * 1e3,
+        "lock_high_mv": (max(r["lock_v"] for r in rows) - vmid) * 1e3,
+        "held_low_mv": (min(r["held_v"] for r in rows) - vmid) * 1e3,
+        "held_high_mv": (max(r["held_v"] for r in rows) - vmid) * 1e3,
+        "span_c": min(r["span_c"] for r in rows),
+    }
+
+    # Keep the sign of the largest change each way, the positive on a tie
+    for direction, hot in (("hot", True), ("cold", False)):
+        chosen = [r for r in rows if (r["step_c"] > 0) == hot]
+        if chosen:
+            change = max((r["drifted_hz"] - r["corner_hz"] for r in chosen), key=lambda x: (abs(x), x))
+            move = max((r["held_v"] - r["lock_v"] for r in chosen), key=lambda x: (abs(x), x))
+            figures[f"drift_{direction}_mhz"] = change / 1e6
+            figures[f"drift_{direction}_mv"] = move * 1e3
+    for direction, values in spans.items():
+        if values:
+            figures[f"span_{direction}_c"] = min(values)
+    return figures, rows
+
+
+class Bench(loop.Bench):
+    NAME = "drift"
+    HOLD_DIVIDER = True
+
+    def __init__(self):
+        super().__init__()
+        self.temperature = float(os.environ["SIGNOFF_TEMP"])
+        self.measured = {}
+
+    def probe_deck(self, settings):
+        """Clock path with its real loads: one run per (band, vctrl, temperature)."""
+        runs = []
+        for index, (band, vctrl, temperature) in enumerate(settings):
+            codes = self.codes(band, DIVIDER_BAND[band])
+            alters = [f"option temp={temperature:g}"]
+            alters += [f"alter v_{n} = {self.vdd * b}" for n, b in codes.items()]
+            alters.append(f"alter v_vctrl = {vctrl:.6f}")
+            runs.append("\n".join(alters) + f"""
+tran 1p {PROBE_STOP} 0 {loop.TRANSISTOR_STEP}
+let tank = v(xclock.vco_p) - v(xclock.vco_n)
+meas tran t_start when tank=0 rise={START_RISE}
+meas tran t_stop when tank=0 rise={START_RISE + COUNTED_CYCLES}
+let f_{index} = {COUNTED_CYCLES} / (t_stop - t_start)
+echo "point {index} = $&f_{index}"
+destroy all
+reset""")
+        return f"""* Curlew VCO drift probe
+{self.includes()}
+{loop.OPTIONS}
+vdd vdd 0 {self.vdd}
+{self.level_sources({n: 0 for n in loop.LEVEL_NAMES})}
+{self.level_sources({"en": 1})}
+v_vctrl vctrl_drive 0 {self.vmid}
+r_vctrl vctrl_drive vctrl 100
+* Hold vctrl as the filter's C2 does; without it the operating point fails at fast
+c_vctrl vctrl 0 0.5p
+{loop.clock_top("vdd")}
+.ic v(xclock.vco_p)={self.vdd + 0.02} v(xclock.vco_n)={self.vdd - 0.02}
+.control
+set num_threads=1
+{chr(10).join(runs)}
+.endc
+.end
+"""
+
+    def measure(self, name, settings):
+        """Frequencies of (band, vctrl, temperature) settings, each probed once."""
+        wanted = list(dict.fromkeys(s for s in settings if s not in self.measured))
+        if wanted:
+            found = parse_points(self.simulate(name, self.probe_deck(wanted)), len(wanted), name)
+            for setting, hertz in zip(wanted, found):
+                self.measured[setting] = hertz
+                print(f"drift: band {setting[0]} at {setting[1]:.4f} V, {setting[2]:g} C: "
+                      f"{hertz / 1e9:.5f} GHz", file=sys.stderr, flush=True)
+        return [self.measured[s] for s in settings]
+
+    def vmid_frequency(self, code):
+        return self.measure(f"band{code}", [(code, round(self.vmid, 6), self.temperature)])[0]
+
+    def guess(self, band, reference_hz):
+        """vctrl near the reference's lock point on a band, from its frequency at vmid."""
+        target = RATIO * reference_hz
+        offset = (target - self.vmid_frequency(band)) / GUESS_SLOPE_HZ_PER_V
+        # Keep the guess far enough from vmid for a secant
+        offset = math.copysign(max(abs(offset), GUESS_LEAST_V), offset)
+        return round(self.vmid + offset, 4)
+
+    def run(self):
+        started = clock.time()
+        hotter_colder = other_temperatures(self.temperature)
+        print(f"drift: {self.temperature:g} C against {', '.join(f'{t:g}' for t in hotter_colder)} C",
+              file=sys.stderr, flush=True)
+
+        # Find the bands that the search can keep
+        kept = kept_references(loop.LazyBank(self.vmid_frequency, 16), references())
+        print("drift: kept bands " + ", ".join(
+            f"{b} ({min(r) / 1e6:.2f} to {max(r) / 1e6:.2f} MHz)" for b, r in sorted(kept.items())),
+            file=sys.stderr, flush=True)
+
+        # Guess the lowest and highest lock point of each band
+        points = []
+        for band, refs in sorted(kept.items()):
+            for reference_hz in sorted({min(refs), max(refs)}):
+                points.append((band, reference_hz, self.guess(band, reference_hz)))
+
+        # Probe every guess at the corner's temperature, and again at the lock point where the guess was far
+        corner = self.measure("lock_points", [(b, v, self.temperature) for b, _, v in points])
+        tunings = []
+        for (band, reference_hz, guess), hertz in zip(points, corner):
+            tunings.append([(self.vmid, self.vmid_frequency(band)), (guess, hertz)])
+        again = []
+        for index, (band, reference_hz, guess) in enumerate(points):
+            lock_v = round(secant_vctrl(tunings[index], RATIO * reference_hz), 4)
+            if abs(lock_v - guess) > REFINE_V:
+                again.append((index, lock_v))
+        refined = self.measure("refined_points", [(points[i][0], v, self.temperature) for i, v in again])
+        probes = [guess for _, _, guess in points]
+        for (index, lock_v), hertz in zip(again, refined):
+            tunings[index].append((lock_v, hertz))
+            probes[index] = lock_v
+
+        # Probe the same points at each other temperature
+        drifted = self.measure("drift_points", [(points[i][0], v, t) for i, v in enumerate(probes)
+                                                for t in hotter_colder])
+
+        # Carry each drift at its probe to the lock point
+        results = []
+        for index, (band, reference_hz, _) in enumerate(points):
+            lock_v = secant_vctrl(tunings[index], RATIO * reference_hz)
+            slope = local_slope(tunings[index], lock_v)
+            at_probe = self.measured[(band, probes[index], self.temperature)]
+            for k, temperature in enumerate(hotter_colder):
+                change = drifted[index * len(hotter_colder) + k] - at_probe
+                results.append({"band": band, "reference_hz": reference_hz, "lock_v": lock_v,
+                                "corner_hz": RATIO * reference_hz, "drifted_hz": RATIO * reference_hz + change,
+                                "slope": slope, "step_c": temperature - self.temperature})
+
+        # Print the worst
+        figures, rows = worst(results, self.vmid)
+        for r in rows:
+            print(f"drift: band {r['band']} at {r['reference_hz'] / 1e6:.2f} MHz, lock {r['lock_v']:.4f} V, "
+                  f"{r['step_c']:+g} C: {(r['drifted_hz'] - r['corner_hz']) / 1e6:+.2f} MHz, "
+                  f"held at {r['held_v']:.4f} V, span {r['span_c']:.0f} C", file=sys.stderr, flush=True)
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        figures.update({
+            "kept_bands": len(kept),
+            "probes": len(self.measured),
+            "cpu_s": usage.ru_utime + usage.ru_stime,
+            "wall_s": clock.time() - started,
+        })
+        for key, value in figures.items():
+            print(f"{key} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        Bench().run()
+    except (RuntimeError, ValueError, KeyError, OSError) as error:
+        print(f"drift: {error}", file=sys.stderr)
+        sys.exit(1)
