@@ -32,15 +32,25 @@ SPAN_AIM_C = TEMPERATURE_HIGH_C - TEMPERATURE_LOW_C
 # The pump is matched over vmid plus or minus 0.25 V
 PUMP_RANGE_V = 0.25
 
-# First guess of the slope, to place the lock point before it is measured
-GUESS_SLOPE_HZ_PER_V = 300e6
+# Sweep of the monitor, as shares of vdd, and its step
+WINDOW_SWEEP = (0.2, 0.8)
+WINDOW_STEP_V = 0.0005
+
+# First guess of the slope, to place the lock point before it is measured; the tuning flattens above vmid
+GUESS_SLOPE_ABOVE_HZ_PER_V = 260e6
+GUESS_SLOPE_BELOW_HZ_PER_V = 320e6
 GUESS_LEAST_V = 0.03
 # Probe again at the lock point when the secant puts it further than this from the guess
 REFINE_V = 0.015
 
+# Probe first the lock points this near an edge, then those that twice the largest move over the range could reach
+FIRST_ROOM_V = 0.1
+UNPROBED_MARGIN = 2.0
+
 # Short probe: 12 cycles to start, 24 counted
 # The amplitude control is still settling over the count, which moves every temperature alike.
 POINT_LINE = re.compile(r"^point (\d+) = (\S+)\s*$")
+WINDOW_LINE = re.compile(r"^window = (\S+) (\S+)\s*$")
 START_RISE = 12
 COUNTED_CYCLES = 24
 PROBE_STOP = 5.6e-9
@@ -73,6 +83,23 @@ def parse_points(text, count, name="probe"):
     if len(found) != count:
         raise RuntimeError(f"{name}: {len(found)} points printed, {count} asked for")
     return [found[k] for k in range(count)]
+
+
+def parse_window(text, vdd):
+    """(low, high) thresholds from the monitor sweep's "window = L H" line; refuses a missing or garbled one."""
+    found = [line for line in text.splitlines() if line.startswith("window")]
+    if len(found) != 1:
+        raise RuntimeError(f"the monitor sweep printed {len(found)} window lines")
+    match = WINDOW_LINE.match(found[0])
+    if not match:
+        raise RuntimeError(f"garbled window line {found[0]!r}")
+    try:
+        low, high = float(match.group(1)), float(match.group(2))
+    except ValueError:
+        raise RuntimeError(f"garbled window line {found[0]!r}") from None
+    if not 0 < low < vdd / 2 < high < vdd:
+        raise RuntimeError(f"window {low} to {high} V does not straddle vmid inside the supply")
+    return low, high
 
 
 def other_temperatures(corner_c, step=TEMPERATURE_STEP_C, low=TEMPERATURE_LOW_C, high=TEMPERATURE_HIGH_C):
@@ -192,6 +219,27 @@ def worst(results, vmid, pump_range=PUMP_RANGE_V, aim=SPAN_AIM_C):
     return figures, rows
 
 
+def room(lock_v, vmid, pump_range=PUMP_RANGE_V):
+    """Distance from a lock point to the nearer edge of the pump's matched range."""
+    return pump_range - abs(lock_v - vmid)
+
+
+def first_batch(rooms, limit=FIRST_ROOM_V):
+    """Points within limit of an edge, or the nearest one when none is."""
+    if not rooms:
+        raise ValueError("no lock point")
+    chosen = [k for k, r in enumerate(rooms) if r < limit]
+    return chosen or [min(range(len(rooms)), key=lambda k: rooms[k])]
+
+
+def second_batch(rooms, first, rate, aim=SPAN_AIM_C, margin=UNPROBED_MARGIN):
+    """Points not yet probed that margin times the largest move over the whole range could bring to an edge."""
+    if not (math.isfinite(rate) and rate >= 0):
+        raise ValueError(f"drift rate {rate} is not a rate")
+    reach = margin * rate * aim
+    return [k for k, r in enumerate(rooms) if k not in first and r < reach]
+
+
 class Bench(loop.Bench):
     NAME = "drift"
     HOLD_DIVIDER = True
@@ -254,16 +302,64 @@ set num_threads=1
     def guess(self, band, reference_hz):
         """vctrl near the reference's lock point on a band, from its frequency at vmid."""
         target = RATIO * reference_hz
-        offset = (target - self.vmid_frequency(band)) / GUESS_SLOPE_HZ_PER_V
+        change = target - self.vmid_frequency(band)
+        offset = change / (GUESS_SLOPE_ABOVE_HZ_PER_V if change > 0 else GUESS_SLOPE_BELOW_HZ_PER_V)
         # Keep the guess far enough from vmid for a secant
         offset = math.copysign(max(abs(offset), GUESS_LEAST_V), offset)
         return round(self.vmid + offset, 4)
+
+    def window(self):
+        """vctrl_mon's thresholds at the corner, from a DC sweep of vctrl."""
+        deck = f"""* Curlew monitor thresholds
+{self.includes(clock_path=False)}
+vdd vdd 0 {self.vdd}
+{self.level_sources({"en": 1})}
+xbias vdd 0 en nbias pbias vco_node div_node cp_node out_node bias_cgm
+* Load the bias outputs as the monitor bench does
+xvco vco_node vco_node 0 0 sg13_lv_nmos w=8u l=1u ng=1 m=1
+xcp cp_node cp_node 0 0 sg13_lv_nmos w=8u l=1u ng=1 m=1
+xout out_node out_node 0 0 sg13_lv_nmos w=8u l=1u ng=1 m=1
+xdiv div_node div_node vdd vdd sg13_lv_pmos w=16u l=1u ng=1 m=1
+v_vctrl vctrl_drive 0 {self.vmid}
+r_vctrl vctrl_drive vctrl 1k
+xmonitor vdd 0 en nbias vctrl hi lo vctrl_mon
+chi hi 0 5f
+clo lo 0 5f
+.control
+set num_threads=1
+dc v_vctrl {WINDOW_SWEEP[0] * self.vdd:.4f} {WINDOW_SWEEP[1] * self.vdd:.4f} {WINDOW_STEP_V}
+meas dc high_v when v(hi)={self.vdd / 2} rise=1
+meas dc low_v when v(lo)={self.vdd / 2} fall=1
+echo "window = $&low_v $&high_v"
+.endc
+.end
+"""
+        return parse_window(self.simulate("window", deck), self.vdd)
+
+    def drift_results(self, name, indices, points, probes, tunings, locks, targets, hotter_colder):
+        """Probe the chosen points at each other temperature and carry each drift to its lock point."""
+        drifted = self.measure(name, [(points[i][0], probes[i], t) for i in indices for t in hotter_colder])
+        results = []
+        for n, index in enumerate(indices):
+            band, reference_hz, _ = points[index]
+            slope = local_slope(tunings[index], locks[index])
+            at_probe = self.measured[(band, probes[index], self.temperature)]
+            for k, temperature in enumerate(hotter_colder):
+                change = drifted[n * len(hotter_colder) + k] - at_probe
+                results.append({"band": band, "reference_hz": reference_hz, "lock_v": locks[index],
+                                "corner_hz": targets[index], "drifted_hz": targets[index] + change,
+                                "slope": slope, "step_c": temperature - self.temperature})
+        return results
 
     def run(self):
         started = clock.time()
         hotter_colder = other_temperatures(self.temperature)
         print(f"drift: {self.temperature:g} C against {', '.join(f'{t:g}' for t in hotter_colder)} C",
               file=sys.stderr, flush=True)
+
+        # Measure the window
+        low_v, high_v = self.window()
+        print(f"drift: window {low_v:.4f} to {high_v:.4f} V", file=sys.stderr, flush=True)
 
         # Find the bands that the search can keep
         kept = kept_references(loop.LazyBank(self.vmid_frequency, 16), references())
@@ -277,37 +373,55 @@ set num_threads=1
             for reference_hz in sorted({min(refs), max(refs)}):
                 points.append((band, reference_hz, self.guess(band, reference_hz)))
 
-        # Probe every guess at the corner's temperature, and again at the lock point where the guess was far
+        # Probe every guess at the corner's temperature
         corner = self.measure("lock_points", [(b, v, self.temperature) for b, _, v in points])
         tunings = []
         for (band, reference_hz, guess), hertz in zip(points, corner):
             tunings.append([(self.vmid, self.vmid_frequency(band)), (guess, hertz)])
+
+        # Probe again at the lock point where the guess was far, or at the window's edge where it lies beyond
         again = []
         for index, (band, reference_hz, guess) in enumerate(points):
-            lock_v = round(secant_vctrl(tunings[index], RATIO * reference_hz), 4)
-            if abs(lock_v - guess) > REFINE_V:
-                again.append((index, lock_v))
-        refined = self.measure("refined_points", [(points[i][0], v, self.temperature) for i, v in again])
+            lock_v = secant_vctrl(tunings[index], RATIO * reference_hz)
+            held = min(max(lock_v, low_v), high_v)
+            if held != lock_v:
+                again.append((index, round(held, 4)))
+            elif abs(lock_v - guess) > REFINE_V:
+                again.append((index, round(lock_v, 4)))
+        refined = self.measure("lock_points_again", [(points[i][0], v, self.temperature) for i, v in again])
         probes = [guess for _, _, guess in points]
-        for (index, lock_v), hertz in zip(again, refined):
-            tunings[index].append((lock_v, hertz))
-            probes[index] = lock_v
+        for (index, volts), hertz in zip(again, refined):
+            tunings[index].append((volts, hertz))
+            probes[index] = volts
 
-        # Probe the same points at each other temperature
-        drifted = self.measure("drift_points", [(points[i][0], v, t) for i, v in enumerate(probes)
-                                                for t in hotter_colder])
-
-        # Carry each drift at its probe to the lock point
-        results = []
+        # Take the lock point, or the window's edge where the logic steps the band instead
+        locks, targets, searched = [], [], []
         for index, (band, reference_hz, _) in enumerate(points):
             lock_v = secant_vctrl(tunings[index], RATIO * reference_hz)
-            slope = local_slope(tunings[index], lock_v)
-            at_probe = self.measured[(band, probes[index], self.temperature)]
-            for k, temperature in enumerate(hotter_colder):
-                change = drifted[index * len(hotter_colder) + k] - at_probe
-                results.append({"band": band, "reference_hz": reference_hz, "lock_v": lock_v,
-                                "corner_hz": RATIO * reference_hz, "drifted_hz": RATIO * reference_hz + change,
-                                "slope": slope, "step_c": temperature - self.temperature})
+            searched.append(lock_v)
+            if low_v <= lock_v <= high_v:
+                locks.append(lock_v)
+                targets.append(RATIO * reference_hz)
+            else:
+                locks.append(probes[index])
+                targets.append(self.measured[(band, probes[index], self.temperature)])
+                print(f"drift: band {band} at {reference_hz / 1e6:.2f} MHz locks at {lock_v:.4f} V, beyond the "
+                      f"window; taken at its edge, {probes[index]:.4f} V", file=sys.stderr, flush=True)
+
+        # Probe the points nearest an edge at each other temperature
+        rooms = [room(v, self.vmid) for v in locks]
+        first = first_batch(rooms)
+        results = self.drift_results("drift_points", first, points, probes, tunings, locks, targets, hotter_colder)
+
+        # Probe the others that the largest move seen could still bring to an edge
+        rate = max(abs(r["held_v"] - r["lock_v"]) / abs(r["step_c"]) for r in worst(results, self.vmid)[1])
+        second = second_batch(rooms, first, rate)
+        results += self.drift_results("more_drift_points", second, points, probes, tunings, locks, targets,
+                                      hotter_colder)
+        for index in sorted(set(range(len(points))) - set(first) - set(second)):
+            print(f"drift: band {points[index][0]} at {points[index][1] / 1e6:.2f} MHz not probed: "
+                  f"{rooms[index] * 1e3:.0f} mV from an edge against {rate * SPAN_AIM_C * 1e3:.0f} mV "
+                  f"over the range", file=sys.stderr, flush=True)
 
         # Print the worst
         figures, rows = worst(results, self.vmid)
@@ -317,6 +431,13 @@ set num_threads=1
                   f"held at {r['held_v']:.4f} V, span {r['span_c']:.0f} C", file=sys.stderr, flush=True)
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         figures.update({
+            "window_low_mv": (low_v - self.vmid) * 1e3,
+            "window_high_mv": (high_v - self.vmid) * 1e3,
+            "search_low_mv": (min(searched) - self.vmid) * 1e3,
+            "search_high_mv": (max(searched) - self.vmid) * 1e3,
+            "lock_low_mv": (min(locks) - self.vmid) * 1e3,
+            "lock_high_mv": (max(locks) - self.vmid) * 1e3,
+            "unprobed_points": len(points) - len(first) - len(second),
             "kept_bands": len(kept),
             "probes": len(self.measured),
             "cpu_s": usage.ru_utime + usage.ru_stime,

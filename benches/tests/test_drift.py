@@ -176,3 +176,52 @@ def test_missing_field_fails():
 def test_garbled_field_fails():
     with pytest.raises(ValueError):
         drift.worst([row(math.nan, -6.0, 50)], VMID)
+
+
+# Choice of points
+
+def test_room_to_the_nearer_edge():
+    assert drift.room(0.8, VMID) == pytest.approx(0.05)
+    assert drift.room(0.45, VMID) == pytest.approx(0.1)
+    assert drift.room(0.9, VMID) == pytest.approx(-0.05)
+
+
+def test_first_batch_takes_the_points_near_an_edge():
+    assert drift.first_batch([0.2, 0.05, 0.12, 0.08]) == [1, 3]
+
+
+def test_first_batch_takes_the_nearest_when_none_is_near():
+    assert drift.first_batch([0.2, 0.15, 0.18]) == [1]
+    assert drift.first_batch([0.15, 0.2, 0.18]) == [0]
+
+
+def test_second_batch_within_twice_the_reach():
+    # 18 mV per 50 C over 165 C reaches 59.4 mV; twice that is 118.8 mV
+    rate = 0.018 / 50
+    assert drift.second_batch([0.05, 0.11, 0.125, 0.2], [0], rate) == [1]
+
+
+def test_second_batch_refuses_a_bad_rate():
+    with pytest.raises(ValueError):
+        drift.second_batch([0.1], [], math.nan)
+
+
+# Monitor window
+
+def test_window_read():
+    assert drift.parse_window("window = 0.3696 0.8280\n", 1.2) == (0.3696, 0.828)
+
+
+def test_window_missing_fails():
+    with pytest.raises(RuntimeError, match="0 window lines"):
+        drift.parse_window("Error: measure high_v failed\n", 1.2)
+
+
+def test_window_garbled_fails():
+    with pytest.raises(RuntimeError, match="garbled"):
+        drift.parse_window("window = 0.3696 V 0.8280\n", 1.2)
+
+
+def test_window_swapped_fails():
+    with pytest.raises(RuntimeError, match="straddle"):
+        drift.parse_window("window = 0.8280 0.3696\n", 1.2)

@@ -58,11 +58,13 @@ Each step waits 8 cycles and counts over 128: 816 cycles in all, 6.53 us at 250 
 |---|---|
 | phase_ok high and vctrl inside the window for 32 cycles running, slip difference under 2 | lock rises |
 | phase_ok low in 4 of the last 8 cycles | lock falls |
-| vctrl_hi or vctrl_lo | lock falls |
+| vctrl_hi or vctrl_lo while lock is high | lock and band kept; status bit 3 (edge) set |
 | slip difference of 2 either way | lock falls and stays low until tracking starts again |
 | lock low for 125 cycles (1 us) in TRACK, vctrl_hi | band + 1, div_band = map(band), timer restarted |
 | the same with vctrl_lo | band - 1, likewise |
 | the same with vctrl inside, or a step beyond 0 to 15 | search again from START |
+
+A locked loop never changes band on its own. Once lock is high, vctrl_hi or vctrl_lo only sets status bit 3: the die has warmed or cooled since the search, and vctrl has reached a window edge while the phase still holds. Lock then falls only by phase_ok or the slip monitor, and only then, after 1 us unlocked, does the band step. Bit 3 stays set until the band changes: a band step, a search (START), or en falling clears it. The window and its sizing are in the lock window note.
 
 The slip monitor takes its baseline 8 cycles after the release, once fb_half runs and its count has passed the synchronisers; from then on it adds each 64-cycle count less 128 to the running difference. Taking the baseline at the release itself would read the divider's start as a slip of 2 to 4 counts. The running difference is cleared when tracking starts and on each band step.
 
@@ -73,11 +75,11 @@ Standby, in any state but IDLE, drops lock, raises div_rst and turns off en_vco,
 | On exit, when | Next |
 |---|---|
 | cal_fail is set | CAL_FAIL, enables on |
-| cal_done is set | WAKE: enables on, 13 cycles, PUMP, release with hold low |
-| the bias wait was done | START: the search again |
+| cal_done is set and status bit 3 clear | WAKE: enables on, 13 cycles, PUMP, release with hold low |
+| the bias wait was done (cal_done clear, or bit 3 set) | START: the search again |
 | otherwise | BIAS |
 
-A search always starts by clearing cal_done, so standby or en falling during a search leaves cal_done clear and the exit searches. The exit reaches the release 14 cycles (112 ns) after the enables rise. A pump that stayed on through standby has settled with its currents dumped, so PUMP then lasts one cycle; after a standby taken during the search the exit searches and the pump waits its 12 cycles as usual.
+An exit with bit 3 set searches again, since its band had reached a window edge before standby and the die may have moved further while it slept. An exit whose band stopped fitting during standby, with bit 3 clear, wakes on the kept band; lock can't rise with vctrl outside the window, so 1 us later the band steps toward it (logic bench cases exit_after_edge and exit_moved_in_standby). A search always starts by clearing cal_done, so standby or en falling during a search leaves cal_done clear and the exit searches. The exit reaches the release 14 cycles (112 ns) after the enables rise. A pump that stayed on through standby has settled with its currents dumped, so PUMP then lasts one cycle; after a standby taken during the search the exit searches and the pump waits its 12 cycles as usual.
 
 You restart the search by writing 1 to bit 0 of the control register. The restart acts in every state but IDLE, BIAS and STANDBY: it clears cal_done and cal_fail and starts the search from START.
 
@@ -88,7 +90,7 @@ Writes take effect on the clk_ctrl edge that sees reg_we. A map write reaches di
 | Address | Name | Bits | Access | Reset |
 |---|---|---|---|---|
 | 0 | control | 0: restart, self-clearing | write | 0 |
-| 1 | status | 0: lock, 1: cal_fail, 2: cal_done, 7:4: state | read | state 0 |
+| 1 | status | 0: lock, 1: cal_fail, 2: cal_done, 3: edge, 7:4: state | read | state 0 |
 | 2 | band | 3:0: band, 5:4: div_band | read | 8, 2 |
 | 3 | icp_trim | 2:0 | read, write | 4 |
 | 4 | map, bands 0 to 3 | two bits a band, band 0 in 1:0 | read, write | 0xFF |
@@ -132,6 +134,10 @@ The directed tests drive the RTL with a band table test double (tb/band_table_do
 | standby_limit_closes_hold | a 2 us limit closes hold after 250 cycles; the exit opens it at the release |
 | lock_lost_by_phase_ok | 3 failing cycles in 8 keep lock, 4 drop it; the search restarts 1 us later with vctrl inside |
 | lock_lost_by_slip, slip_monitor_quiet_in_lock | a feedback 1% fast, then 1% slow, with phase_ok high drops lock; an exact one keeps it over 20 slip windows |
-| band_steps_toward_the_window | 1 us after vctrl_hi the band steps up, after vctrl_lo down, and lock returns |
+| band_steps_toward_the_window | lock lost by phase_ok with vctrl_hi: 1 us later the band steps up, with vctrl_lo down, and lock returns |
+| locked_loop_keeps_its_band_at_the_edge | vctrl_hi, then vctrl_lo, each for 3 us with phase_ok high: lock and band kept, bit 3 set and kept after the flag clears |
+| lock_waits_inside_the_window | after a search with vctrl_lo high lock stays low and bit 3 clear; lock rises once vctrl is inside |
+| standby_exit_searches_after_an_edge | bit 3 set before standby: the exit searches, clears bit 3 and keeps the nearest band of the moved table; a second standby with bit 3 clear wakes without a search |
+| edge_flag_cleared_by_a_band_step | lock lost at the low edge: the band steps down and bit 3 clears |
 
 Not run yet: the bench around the Curlew model (the `logic` bench will print its failures), the flow on curlew_ctrl, and a gate-level simulation of the mapped netlist.
