@@ -46,14 +46,19 @@ REFINE_V = 0.015
 # Probe first the lock points this near an edge, then those that twice the largest move over the range could reach
 FIRST_ROOM_V = 0.1
 UNPROBED_MARGIN = 2.0
+# Leave out at first the guesses this far from an edge; a guess may lie this far off its lock point
+SKIP_ROOM_V = 0.12
+GUESS_ERROR_V = 0.03
 
-# Short probe: 12 cycles to start, 24 counted
-# The amplitude control is still settling over the count, which moves every temperature alike.
 POINT_LINE = re.compile(r"^point (\d+) = (\S+)\s*$")
 WINDOW_LINE = re.compile(r"^window = (\S+) (\S+)\s*$")
+
+# Short probe: 12 cycles to start, 20 counted
+# The amplitude control still settles over the count, and its settling moves with temperature:
+# a count from cycle 10 read the drift 8% larger than one from cycle 12.
 START_RISE = 12
-COUNTED_CYCLES = 24
-PROBE_STOP = 5.6e-9
+COUNTED_CYCLES = 20
+PROBE_STOP = 5.0e-9
 
 
 def references(low=REFERENCE_LOW_HZ, high=REFERENCE_HIGH_HZ, step=REFERENCE_STEP_HZ):
@@ -336,6 +341,20 @@ echo "window = $&low_v $&high_v"
 """
         return parse_window(self.simulate("window", deck), self.vdd)
 
+    def place(self, index, points, tunings, probes, low_v, high_v, locks, targets, searched):
+        """A point's lock vctrl and frequency, or its probe at the window's edge where it locks beyond."""
+        band, reference_hz, _ = points[index]
+        lock_v = secant_vctrl(tunings[index], RATIO * reference_hz)
+        searched[index] = lock_v
+        if low_v <= lock_v <= high_v:
+            locks[index] = lock_v
+            targets[index] = RATIO * reference_hz
+        else:
+            locks[index] = probes[index]
+            targets[index] = self.measured[(band, probes[index], self.temperature)]
+            print(f"drift: band {band} at {reference_hz / 1e6:.2f} MHz locks at {lock_v:.4f} V, beyond the "
+                  f"window; taken at {probes[index]:.4f} V", file=sys.stderr, flush=True)
+
     def drift_results(self, name, indices, points, probes, tunings, locks, targets, hotter_colder):
         """Probe the chosen points at each other temperature and carry each drift to its lock point."""
         drifted = self.measure(name, [(points[i][0], probes[i], t) for i in indices for t in hotter_colder])
@@ -373,15 +392,18 @@ echo "window = $&low_v $&high_v"
             for reference_hz in sorted({min(refs), max(refs)}):
                 points.append((band, reference_hz, self.guess(band, reference_hz)))
 
-        # Probe every guess at the corner's temperature
-        corner = self.measure("lock_points", [(b, v, self.temperature) for b, _, v in points])
-        tunings = []
-        for (band, reference_hz, guess), hertz in zip(points, corner):
-            tunings.append([(self.vmid, self.vmid_frequency(band)), (guess, hertz)])
+        # Probe at the corner's temperature the guesses near an edge
+        near = [i for i, (_, _, guess) in enumerate(points) if room(guess, self.vmid) < SKIP_ROOM_V]
+        if not near:
+            near = [min(range(len(points)), key=lambda i: room(points[i][2], self.vmid))]
+        self.measure("lock_points", [(points[i][0], points[i][2], self.temperature) for i in near])
+        tunings = {i: [(self.vmid, self.vmid_frequency(points[i][0])),
+                       (points[i][2], self.measured[(points[i][0], points[i][2], self.temperature)])] for i in near}
 
         # Probe again at the lock point where the guess was far, or at the window's edge where it lies beyond
         again = []
-        for index, (band, reference_hz, guess) in enumerate(points):
+        for index in near:
+            band, reference_hz, guess = points[index]
             lock_v = secant_vctrl(tunings[index], RATIO * reference_hz)
             held = min(max(lock_v, low_v), high_v)
             if held != lock_v:
@@ -389,38 +411,39 @@ echo "window = $&low_v $&high_v"
             elif abs(lock_v - guess) > REFINE_V:
                 again.append((index, round(lock_v, 4)))
         refined = self.measure("lock_points_again", [(points[i][0], v, self.temperature) for i, v in again])
-        probes = [guess for _, _, guess in points]
+        probes = {i: points[i][2] for i in range(len(points))}
         for (index, volts), hertz in zip(again, refined):
             tunings[index].append((volts, hertz))
             probes[index] = volts
 
         # Take the lock point, or the window's edge where the logic steps the band instead
-        locks, targets, searched = [], [], []
-        for index, (band, reference_hz, _) in enumerate(points):
-            lock_v = secant_vctrl(tunings[index], RATIO * reference_hz)
-            searched.append(lock_v)
-            if low_v <= lock_v <= high_v:
-                locks.append(lock_v)
-                targets.append(RATIO * reference_hz)
-            else:
-                locks.append(probes[index])
-                targets.append(self.measured[(band, probes[index], self.temperature)])
-                print(f"drift: band {band} at {reference_hz / 1e6:.2f} MHz locks at {lock_v:.4f} V, beyond the "
-                      f"window; taken at its edge, {probes[index]:.4f} V", file=sys.stderr, flush=True)
+        locks, targets, searched = {}, {}, {}
+        for index in near:
+            self.place(index, points, tunings, probes, low_v, high_v, locks, targets, searched)
 
         # Probe the points nearest an edge at each other temperature
-        rooms = [room(v, self.vmid) for v in locks]
-        first = first_batch(rooms)
+        rooms = {i: room(v, self.vmid) for i, v in locks.items()}
+        first = [near[k] for k in first_batch([rooms[i] for i in near])]
         results = self.drift_results("drift_points", first, points, probes, tunings, locks, targets, hotter_colder)
 
-        # Probe the others that the largest move seen could still bring to an edge
+        # Probe the others that the largest move seen could still bring to an edge, guesses allowing for their error
         rate = max(abs(r["held_v"] - r["lock_v"]) / abs(r["step_c"]) for r in worst(results, self.vmid)[1])
-        second = second_batch(rooms, first, rate)
+        guessed = {i: room(points[i][2], self.vmid) - GUESS_ERROR_V for i in range(len(points)) if i not in near}
+        reach_rooms = [rooms.get(i, guessed.get(i)) for i in range(len(points))]
+        second = second_batch(reach_rooms, first, rate)
+        fresh = [i for i in second if i not in near]
+        self.measure("more_points", [(points[i][0], points[i][2], t) for i in fresh
+                                     for t in [self.temperature] + hotter_colder])
+        for index in fresh:
+            tunings[index] = [(self.vmid, self.vmid_frequency(points[index][0])),
+                              (points[index][2], self.measured[(points[index][0], points[index][2], self.temperature)])]
+            self.place(index, points, tunings, probes, low_v, high_v, locks, targets, searched)
         results += self.drift_results("more_drift_points", second, points, probes, tunings, locks, targets,
                                       hotter_colder)
-        for index in sorted(set(range(len(points))) - set(first) - set(second)):
+        unprobed = sorted(set(range(len(points))) - set(first) - set(second))
+        for index in unprobed:
             print(f"drift: band {points[index][0]} at {points[index][1] / 1e6:.2f} MHz not probed: "
-                  f"{rooms[index] * 1e3:.0f} mV from an edge against {rate * SPAN_AIM_C * 1e3:.0f} mV "
+                  f"{reach_rooms[index] * 1e3:.0f} mV from an edge against {rate * SPAN_AIM_C * 1e3:.0f} mV "
                   f"over the range", file=sys.stderr, flush=True)
 
         # Print the worst
@@ -433,11 +456,11 @@ echo "window = $&low_v $&high_v"
         figures.update({
             "window_low_mv": (low_v - self.vmid) * 1e3,
             "window_high_mv": (high_v - self.vmid) * 1e3,
-            "search_low_mv": (min(searched) - self.vmid) * 1e3,
-            "search_high_mv": (max(searched) - self.vmid) * 1e3,
-            "lock_low_mv": (min(locks) - self.vmid) * 1e3,
-            "lock_high_mv": (max(locks) - self.vmid) * 1e3,
-            "unprobed_points": len(points) - len(first) - len(second),
+            "search_low_mv": (min(searched.values()) - self.vmid) * 1e3,
+            "search_high_mv": (max(searched.values()) - self.vmid) * 1e3,
+            "lock_low_mv": (min(locks.values()) - self.vmid) * 1e3,
+            "lock_high_mv": (max(locks.values()) - self.vmid) * 1e3,
+            "unprobed_points": len(unprobed),
             "kept_bands": len(kept),
             "probes": len(self.measured),
             "cpu_s": usage.ru_utime + usage.ru_stime,

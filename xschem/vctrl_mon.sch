@@ -33,15 +33,15 @@ T {ladder switch} 940 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1300 200 0 0 {name=R1 w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 170 0 0 {name=l13 sig_type=std_logic lab=top}
 C {lab_pin.sym} 1300 230 0 0 {name=l14 sig_type=std_logic lab=high_ref}
-T {4 of 13 ladder units, high_ref = 0.692 vdd} 1340 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1700 200 0 0 {name=R2 w=0.5e-6 l=100e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {80 of 260 um, high_ref = 0.692 vdd: 22 mV under the pump's range at 1.26 V} 1340 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1700 200 0 0 {name=R2 w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 170 0 0 {name=l15 sig_type=std_logic lab=high_ref}
 C {lab_pin.sym} 1700 230 0 0 {name=l16 sig_type=std_logic lab=low_ref}
-T {5 of 13 ladder units} 1740 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2100 200 0 0 {name=R3 w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {96 of 260 um} 1740 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2100 200 0 0 {name=R3 w=0.5e-6 l=84e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 170 0 0 {name=l17 sig_type=std_logic lab=low_ref}
 C {lab_pin.sym} 2100 230 0 0 {name=l18 sig_type=std_logic lab=bottom}
-T {4 of 13 ladder units, low_ref = 0.308 vdd} 2140 240 0 0 0.15 0.15 {}
+T {84 of 260 um, low_ref = 0.323 vdd: room for the cold drift at 1.14 V} 2140 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 460 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 430 0 0 {name=l19 sig_type=std_logic lab=bottom}
 C {lab_pin.sym} 80 460 0 1 {name=l20 sig_type=std_logic lab=en}
