@@ -41,11 +41,11 @@ GUESS_SLOPE_ABOVE_HZ_PER_V = 260e6
 GUESS_SLOPE_BELOW_HZ_PER_V = 320e6
 GUESS_LEAST_V = 0.03
 # Probe again at the lock point when the secant puts it further than this from the guess
-REFINE_V = 0.015
+REFINE_V = 0.03
 
-# Probe first the lock points this near an edge, then those that twice the largest move over the range could reach
+# Probe first the lock points this near an edge, then those that 1.5 times the largest move over the range could reach
 FIRST_ROOM_V = 0.1
-UNPROBED_MARGIN = 2.0
+UNPROBED_MARGIN = 1.5
 # Leave out at first the guesses this far from an edge; a guess may lie this far off its lock point
 SKIP_ROOM_V = 0.12
 GUESS_ERROR_V = 0.03

@@ -195,10 +195,11 @@ def test_first_batch_takes_the_nearest_when_none_is_near():
     assert drift.first_batch([0.15, 0.2, 0.18]) == [0]
 
 
-def test_second_batch_within_twice_the_reach():
-    # 18 mV per 50 C over 165 C reaches 59.4 mV; twice that is 118.8 mV
+def test_second_batch_within_the_margin():
+    # 18 mV per 50 C over 165 C reaches 59.4 mV; 1.5 times that is 89.1 mV
     rate = 0.018 / 50
-    assert drift.second_batch([0.05, 0.11, 0.125, 0.2], [0], rate) == [1]
+    assert drift.second_batch([0.05, 0.085, 0.095, 0.2], [0], rate) == [1]
+    assert drift.second_batch([0.05, 0.085, 0.095, 0.2], [0], rate, margin=2) == [1, 2]
 
 
 def test_second_batch_refuses_a_bad_rate():
