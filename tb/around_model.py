@@ -340,7 +340,7 @@ EDGE_BIT = 3
 DRIFT_SPAN_S = 200e-6
 DRIFT_STEPS = 200
 # Worst band drift over 50 C at the lock points, from the drift bench (doc/notes/lock_window.md)
-DRIFT_PCT = 0.08
+DRIFT_PCT = 0.19
 # References whose plan lock points lie near the window's edges: 0.705 V on band 8, 0.453 V on band 10
 HIGH_LOCK_HZ = 247.125e6
 LOW_LOCK_HZ = 249.5e6

@@ -1,6 +1,6 @@
 # vctrl_mon
 
-The monitor is two comparators against an rppd ladder across the supply. The ladder is three resistors of the same width in the ratio 4:5:4, so its taps sit at 4/13 = 0.308 vdd (low_ref) and 9/13 = 0.692 vdd (high_ref). hi goes high when vctrl is above high_ref and lo when vctrl is below low_ref. Each comparator is a five-transistor amplifier followed by two inverters, so both outputs are CMOS.
+The monitor is two comparators against an rppd ladder across the supply. The ladder is three resistors of the same width, 80, 96 and 84 um long from the top, so its taps sit at 180/260 = 0.692 vdd (high_ref) and 84/260 = 0.323 vdd (low_ref). hi goes high when vctrl is above high_ref and lo when vctrl is below low_ref. The two thresholds are the lock window's edges; the lock window note gives their sizing against the pump's matched range and the VCO's drift over temperature. Each comparator is a five-transistor amplifier followed by two inverters, so both outputs are CMOS.
 
 ## Ports
 
@@ -11,7 +11,7 @@ The monitor is two comparators against an rppd ladder across the supply. The lad
 | nbias | in | constant-gm NMOS bias |
 | vctrl | in | control voltage |
 | hi | out | high when vctrl > 0.69 vdd |
-| lo | out | high when vctrl < 0.31 vdd |
+| lo | out | high when vctrl < 0.32 vdd |
 
 ## Design
 
@@ -19,14 +19,28 @@ The high comparator has an NMOS pair, since its inputs sit near 0.69 vdd. The lo
 
 | Part | Devices | Sizing |
 |---|---|---|
-| Ladder | R1, R2, R3, M3, M4, M30 | rppd w=0.5u, l = 80u, 100u, 80u (about 137 kOhm); switches at both ends, and M30 grounds the ladder when disabled |
+| Ladder | R1, R2, R3, M3, M4, M30 | rppd w=0.5u, l = 80u, 96u, 84u (about 137 kOhm); high_ref 14 mV under the pump's range at 1.26 V; low_ref leaves 49 mV of room at 1.14 V for the band's drift as the die cools (lock window note); switches at both ends, and M30 grounds the ladder when disabled |
 | High comparator | M5 to M13, M26, M27 | 7.5 uA tail (w=1.5u l=1u on nbias), NMOS pair 4u/0.5u, PMOS mirror 2u/1u |
 | Low comparator | M14 to M25, M28, M29 | 5 uA bias leg, 7.5 uA PMOS tail, PMOS pair 8u/0.5u, NMOS mirror 1u/1u |
 | Inverters | M12, M13, M24, M25 | the first inverter of each comparator is skewed to switch near the amplifier's balanced output level (about 0.6 V high side, about 0.4 V low side), so the threshold carries no systematic offset |
 
 ## Results
 
-From benches/vctrl_mon.sp on the schematic, `signoff sim benches/pump.toml vctrl_mon --corner CORNER` on commit 3f193a8 at each corner: vctrl ramps from 0.1 vdd to 0.95 vdd and back at 0.1 V/us through 1 kOhm, bias_cgm supplies nbias, and each output drives 5 fF. A threshold is vctrl when the output crosses vdd/2, as a share of vdd.
+With the ladder of 80, 96 and 84 um, from benches/vctrl_mon.sp on the schematic, `signoff sim benches/pump.toml vctrl_mon --corner CORNER --samples 0` on commit b882a9b at each corner (the same ramp as below):
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| hi sets, vctrl rising | 0.690 | 0.696 | 0.688 |
+| hi clears, vctrl falling | 0.688 | 0.694 | 0.686 |
+| lo clears, vctrl rising | 0.323 | 0.325 | 0.322 |
+| lo sets, vctrl falling | 0.320 | 0.322 | 0.320 |
+| Supply current, ladder included (uA) | 26.6 | 26.4 | 30.4 |
+| Supply current disabled (nA) | 2.5 | 34.5 | 1.2 |
+| Highest hi or lo disabled (mV) | 0.0001 | 0.0009 | 0.0001 |
+
+CROSSINGS_NEW
+
+The first ladder, 80, 100 and 80 um with its taps at 4/13 = 0.308 vdd and 9/13 = 0.692 vdd, gave the figures below. From benches/vctrl_mon.sp on the schematic, `signoff sim benches/pump.toml vctrl_mon --corner CORNER` on commit 3f193a8 at each corner: vctrl ramps from 0.1 vdd to 0.95 vdd and back at 0.1 V/us through 1 kOhm, bias_cgm supplies nbias, and each output drives 5 fF. A threshold is vctrl when the output crosses vdd/2, as a share of vdd.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
@@ -54,6 +68,7 @@ The thresholds stay within 0.685 to 0.701 and 0.304 to 0.310 of vdd. Hot fast de
 | Run | Corners | Length | Transistors | CPU a corner |
 |---|---|---|---|---|
 | vctrl_mon (benches/vctrl_mon.sp) | typ, slow, fast, four crossings | 22.5 us, 2 ns maximum step | 92 | 17 s |
+| vctrl_mon, second ladder, commit b882a9b | typ, slow, fast, four crossings | the same | 92 | 27 to 28 s of user time for the whole signoff run here, with 179 s for the agreement bench's 24 ns release run at typ |
 
 ## Design failures met
 
