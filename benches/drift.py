@@ -452,14 +452,17 @@ echo "window = $&low_v $&high_v"
             print(f"drift: band {r['band']} at {r['reference_hz'] / 1e6:.2f} MHz, lock {r['lock_v']:.4f} V, "
                   f"{r['step_c']:+g} C: {(r['drifted_hz'] - r['corner_hz']) / 1e6:+.2f} MHz, "
                   f"held at {r['held_v']:.4f} V, span {r['span_c']:.0f} C", file=sys.stderr, flush=True)
+        # Take the guess for a point never probed
+        every_search = [searched.get(i, points[i][2]) for i in range(len(points))]
+        every_lock = [locks.get(i, min(max(points[i][2], low_v), high_v)) for i in range(len(points))]
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         figures.update({
             "window_low_mv": (low_v - self.vmid) * 1e3,
             "window_high_mv": (high_v - self.vmid) * 1e3,
-            "search_low_mv": (min(searched.values()) - self.vmid) * 1e3,
-            "search_high_mv": (max(searched.values()) - self.vmid) * 1e3,
-            "lock_low_mv": (min(locks.values()) - self.vmid) * 1e3,
-            "lock_high_mv": (max(locks.values()) - self.vmid) * 1e3,
+            "search_low_mv": (min(every_search) - self.vmid) * 1e3,
+            "search_high_mv": (max(every_search) - self.vmid) * 1e3,
+            "lock_low_mv": (min(every_lock) - self.vmid) * 1e3,
+            "lock_high_mv": (max(every_lock) - self.vmid) * 1e3,
             "unprobed_points": len(unprobed),
             "kept_bands": len(kept),
             "probes": len(self.measured),

@@ -24,8 +24,12 @@ tb/around_model.py holds the cases; each writes PASS or FAIL lines, and tb/close
 | vctrl_railed_low, vctrl_railed_high | vctrl forced to 0 V or vdd once locked | lock falls within 0.5 us; one band step toward the window within 2.5 us |
 | divider_out_of_lock | the ILFD runs free once locked, at 250 MHz | lock falls within 3 us and stays low |
 | standby_short, standby_long | 5 us of standby; 4 us with the standby limit written to 2 us | band kept; relock within 1.5 us; hold closes in the long one |
+| drift_after_lock_high, drift_after_lock_low | the band 0.19% slower (247.125 MHz, lock at 0.702 V) or faster (249.5 MHz, lock at 0.453 V) over 200 us after lock: the largest drift over 50 C that the drift bench measured | lock high and band kept throughout; status bit 3 set exactly when vctrl passed a threshold |
+| drift_to_the_edge | 0.5% slower over 200 us, vctrl past the high threshold | the same, and vctrl reaches the threshold |
+| exit_after_edge | 0.5% slower over 20 us (bit 3 set), then 0.3% more in a 2 us standby | the exit searches; lock within 12 us of the exit on the nearest or next band of the moved table, vctrl inside the window |
+| exit_moved_in_standby | 0.8% slower in a 2 us standby, bit 3 clear | lock within 12 us of the exit on a fitting band |
 
-At 245 MHz the plan's divider code 2 runs free at exactly 32 times the reference, so the divider case runs at 250 MHz, where its free-running feedback is 2% off. The bank shifts move both tanks, as a shift of the MIM capacitance or the coils would, and each is taken at the end of the reference range that it pushes past: at 245 MHz the plan's bank 8% fast can still reach the target from band 0.
+At 245 MHz the plan's divider code 2 runs free at exactly 32 times the reference, so the divider case runs at 250 MHz, where its free-running feedback is 2% off. The drift cases move the Plant's bank scale from the bench side in 200 equal steps, which moves the band and the ILFD's ranges together. The plan's lock points lie within 0.45 to 0.70 V, 0.12 V inside its thresholds, so the measured drift alone never reaches a threshold there; drift_to_the_edge and the exit cases take larger moves to reach it (the lock window note). The bank shifts move both tanks, as a shift of the MIM capacitance or the coils would, and each is taken at the end of the reference range that it pushes past: at 245 MHz the plan's bank 8% fast can still reach the target from band 0.
 
 ## Planted fault
 
@@ -37,4 +41,5 @@ tests/faults/search_direction.patch makes each binary step keep its bit when the
 |---|---|---|---|---|
 | `python3 tb/logic.py build/runs/logic1`, working tree of commit 46be75f | 0 | 0 | 163 | 27 s |
 | bench `logic` in the CI runs of commits 749b1a8 and 34f6342 | 0 | 0 | 163 | |
+| `signoff sim signoff/curlew.toml logic`, working tree of commit 2582c34 with the plant drifted by 0.19% (committed as 3b606a0) | 0 | 0 | 184 | 236 s of user time here for the whole signoff run, where the agreement bench's 24 ns release run at typ took 179 s; 69 s on the reference machine |
 | fault search_direction in the same CI runs | 0 | 95 | | |
