@@ -116,6 +116,14 @@ Every figure below is from commit d92a302, run on RTL under Icarus 13 and Yosys 
 | directed tests | `make test` (tb/tests/test_ctrl_directed.py) | 15 of 15 pass, about 4 s |
 | logic bench in signoff | `signoff sim` on a copy of the configuration with the `logic` bench added | row logic_reset met (0); logic_bench not measured, as nothing prints failures yet |
 
+With the lock window (status bit 3), run here on commit 932e0df's RTL:
+
+| Check | Command | Result |
+|---|---|---|
+| synthesis | `make synth` | 1525 cells (266 flip-flops), 25563 um2; no latch, no unmapped cell |
+| directed tests | `make test` | 19 of 19 pass |
+| logic bench in signoff | `signoff sim signoff/curlew.toml logic`, working tree of 2582c34 | unknown_outputs 0; 0 failed checks of 184, drift cases included (lock window note) |
+
 The reset test (tb/curlew_ctrl_reset_tb.sv) holds rst_n low for 8 edges with the inputs X or Z, releases it with the inputs driven, en high and fb_half running, steps reg_addr over all 16 registers, and counts the output bits that are X or Z at any of the 64 edges. It prints `reset_test edges=64 unknown_bits=N`; tb/logic.py refuses a run with no such line, a garbled one or fewer edges.
 
 The directed tests drive the RTL with a band table test double (tb/band_table_double.py), not the Curlew model: each band is 3% faster than the one below, the feedback sits at 32 x reference on a chosen band, and once hold opens it stands for a locked loop. The test drives phase_ok and the vctrl flags itself.

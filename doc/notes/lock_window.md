@@ -11,15 +11,17 @@ The thresholds are shares of vdd, from an rppd ladder; the pump's range is a fix
 | Threshold | Before | Now | Reason |
 |---|---|---|---|
 | high_ref | 0.692 vdd | 0.692 vdd | at fast it already sits 14 mV under the pump's edge; above vmid the search's lock points reach past any high threshold that leaves the typical drift room (below) |
-| low_ref | 0.308 vdd | 0.323 vdd | at slow the band speeds up by 13 to 15 MHz as the die cools 50 C, moving vctrl down by up to 43 mV: 0.308 vdd left 31 mV of room there, 0.323 vdd leaves 49 mV, and still holds the lowest lock point of the search (vmid - 0.17 V at slow) by 34 mV |
+| low_ref | 0.308 vdd | 0.323 vdd | at slow the band speeds up by 13 to 15 MHz as the die cools 50 C, moving vctrl down by up to 44 mV: 0.308 vdd left 31 mV of room there, 0.323 vdd leaves 49 mV, and still holds the lowest lock point of the search (vmid - 0.17 V at slow) by 30 mV |
 
 The window that the drift bench measures with a DC sweep of vctrl_mon, as millivolts from vmid:
 
 | Corner | Low edge | High edge | Pump's range |
 |---|---|---|---|
-| typ (1.20 V, 25 C) | WTL | WTH | -250 to +250 |
-| slow (1.14 V, 125 C) | WSL | WSH | -250 to +250 |
-| fast (1.26 V, -40 C) | WFL | WFH | -250 to +250 |
+| typ (1.20 V, 25 C) | -213.8 | +226.8 | -250 to +250 |
+| slow (1.14 V, 125 C) | -201.4 | +222.1 | -250 to +250 |
+| fast (1.26 V, -40 C) | -225.4 | +235.4 | -250 to +250 |
+
+The monitor bench's ramp reads the same thresholds within 2 mV, and at the four crossings the window stays within vmid - 228 mV and vmid + 236 mV (vctrl_mon note).
 
 ## Drift bench
 
@@ -51,7 +53,38 @@ The bench refuses a probe with no frequency, a garbled or repeated one, a window
 
 ## Results
 
-RESULTS
+From the drift bench on the schematics, `signoff sim signoff/curlew.toml drift --corner CORNER --samples 0` on commit 932e0df (run with the configuration's patience at 3, as the bench's 6 minutes are reference-machine minutes). Millivolts are from vmid; a drift is over 50 C.
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| temperatures (C) | 25 against 75 and -25 | 125 against 75 | -40 against 10 |
+| kept bands | 8 to 12 | 11 to 15 | 4 to 9 |
+| search_low_mv, search_high_mv | -151.1, +261.6 | -171.3, +298.5 | -125.7 (a guess), +220.7 |
+| lock_low_mv, lock_high_mv (in the window) | -151.1, +226.8 | -171.3, +222.1 | -125.7 (a guess), +220.7 |
+| drift_hot_mhz, drift_hot_mv | -4.84, +20.4 | | +3.29, -12.2 |
+| drift_cold_mhz, drift_cold_mv | -2.57, +16.9 | +14.77, -79.0 | |
+| drift_pct | 0.061 | 0.192 | 0.043 |
+| held_low_mv, held_high_mv | -153.9, +247.2 | -209.2, +154.3 | +168.8, +208.5 (probed points only) |
+| span_hot_c | 56.7 | | 165 |
+| span_cold_c | 68.7 | 102.8 | |
+| span_c (row lock_temperature_span, at least 50) | 56.7 | 102.8 | 165 |
+| probes, unprobed_points | 29, 5 | 28, 0 | 21, 7 |
+| cpu_s here | 297 | 303 | 283 |
+
+At fast seven lock points lie over 94 mV from an edge against a largest move of 40 mV over the range, so they were not probed; the low extremes there are the guess from vmid, and held_low_mv covers only the probed points, which all lie above vmid.
+
+Where the span comes from at each corner:
+
+| Corner | Limiting point | Lock | 50 C later | Span |
+|---|---|---|---|---|
+| typ | band 8 at 242.25 MHz, warming | at the window's edge, +226.8 mV (the search leaves it at +261.6 mV; the logic steps that band) | -2.30 MHz at 113 MHz/V: +247.2 mV | 56.7 C |
+| typ | the same point, cooling | +226.8 mV | -1.90 MHz: +243.7 mV | 68.7 C |
+| slow | band 12 at 241.5 MHz, cooling | 0.4014 V, -168.6 mV | +13.07 MHz: -208.2 mV | 102.8 C |
+| fast | band 4 at 241 MHz, warming | 0.8507 V, +220.7 mV | +3.29 MHz: +208.5 mV, away from the edge | 165 C |
+
+The drift is not one-signed, so a span past 50 C is a linear extrapolation. Near the top of a band at typ both 75 C and -25 C slow the band by about 2 MHz, so vctrl climbs whichever way the die moves; at the lowest lock point warming slows it by 4.8 MHz and cooling speeds it up by 0.9 MHz. At slow, cooling from 125 C speeds every band up, by 8 MHz near the top and 13 to 15 MHz lower down. At fast, warming from -40 C speeds the bands up by 2 to 3 MHz. The figure for the band extremes in the tool notes (Design facts: under 0.05% from -40 to 125 C at typ) is of the varactor's saturated ends; at the lock points the bench measured up to 0.19% over 50 C.
+
+A locked loop calibrated at 25 C therefore holds its band, with vctrl inside the pump's matched range, from -40 C (68.7 C of room) to about 82 C on the worst lock point, one calibrated at 125 C down to about 22 C, and one calibrated at -40 C over the whole range. The aim, the whole -40 to 125 C from calibration at any temperature, is met at fast only. Past the pump's range the loop still keeps lock and band (bit 3 is set from the window's edge on) until the pump's mismatch or the varactor's end costs it the phase.
 
 ## Logic bench cases
 
@@ -65,11 +98,14 @@ The logic bench runs on the plan's values, whose search (exact floor counts) lea
 | exit_after_edge | 247.125 MHz | 0.5% slower over 20 us, standby 2 us, a further 0.3% in standby | bit 3 set before standby; the exit searches; lock within 12 us of the exit on the nearest or next band of the moved table, vctrl inside the window |
 | exit_moved_in_standby | 247.125 MHz | 0.8% slower in a 2 us standby, bit 3 clear | lock within 12 us of the exit on a fitting band (the exit wakes, lock can't rise, and the band steps after 1 us) |
 
-LOGIC
+From `signoff sim signoff/curlew.toml logic` on the working tree of commit 2582c34 with the plant drift at 0.19% (committed as 3b606a0): 184 checks passed, 0 failed, unknown_outputs 0. In drift_after_lock_high vctrl moved from 0.702 to 0.754 V and in drift_after_lock_low from 0.453 to 0.401 V, lock high and the band kept over the 200 us; drift_to_the_edge took vctrl to 0.841 V with lock and band kept and bit 3 set; exit_after_edge locked 7.45 us after the exit, on band 9, searching; exit_moved_in_standby locked 2.38 us after the exit, on band 9, by a band step.
 
 ## Findings
 
-FINDINGS
+| Finding | Where | Figure | What would fix it |
+|---|---|---|---|
+| The search can keep a band whose lock point lies past the window, and at typ and slow past the pump's range | the search's decision on counts of one in 256 (about 31 MHz at the VCO, 0.4 of a band step), each read at its floor or one more, with the tuning flattening above vmid | typ: band 8 at 242.25 MHz locks at +261.6 mV; slow: band 11 at 242.25 MHz at +298.5 mV (drift bench) | the logic leaves such a lock point: lock can't rise outside the window, so 1 us later the band steps, which adds about 1 us and a relock to the cold lock. The model bench's search reads exact floor counts and never meets this, so its cold_lock does not include the step. A final decision that weights each count's distance by the slope on its side of vmid, in curlew_ctrl's search and model/bands.py together, would keep these lock points inside |
+| The plan's monitor thresholds | model/plan.py | 0.31 and 0.69 vdd against the schematic's 0.323 and 0.692 | MONITOR_LOW_V at 0.323 vdd; the logic bench runs on the plan's values |
 
 ## Design failures met
 
@@ -77,9 +113,17 @@ FINDINGS
 |---|---|---|
 | A locked loop would jump a band as the die warmed | lock fell on vctrl_hi or vctrl_lo, and 1 us later the band stepped | a locked loop keeps lock and band at a threshold, and flags it in status bit 3 |
 | The drift bench's first form cost 556 s of CPU at typ here (164 s on the reference machine) | every kept band's both lock points probed at each temperature, each lock point probed twice | points far from an edge left out by a stated rule, a second probe only beyond 30 mV, 20 counted cycles |
-| The first count of 24 cycles from the 12th, shortened to 20 from the 10th, read the drift 8% larger | the amplitude control still settles over the count, and its settling moves with temperature | count from the 12th cycle |
-| Lock points at typ and slow lay beyond the monitor's high threshold and, at slow, beyond the pump's range | the search's count ambiguity (below) | taken at the window's edge, where the logic leaves them; the search itself is a finding |
+| A count of 20 cycles from the 10th read the drift 8% larger than one of 24 from the 12th (band 8 at vmid and band 9 at 0.818 V, typ, 25 against 75 C, a scratch run of the probe) | the amplitude control still settles over the count, and its settling moves with temperature | the count starts at the 12th cycle; 20 cycles are counted |
+| Lock points at typ and slow lay beyond the monitor's high threshold and beyond the pump's range | the search's count ambiguity (Findings) | taken at the window's edge, where the logic leaves them; the search itself is a finding |
 
 ## Runs
 
-RUNS
+CPU time is ngspice's, summed over the bench's runs, on this machine, where the agreement bench's 24 ns release run of the whole loop at typ took 179 s (53 s on the reference machine, 3.4 times faster a thread). The same probes cost up to 27% more CPU in a run on a busier machine (commit 2582c34 below). The bench's `minutes` is 6: three times its worst reference-machine time, 111 s, rounded up.
+
+| Run | Corners | Probes | CPU here | Reference machine |
+|---|---|---|---|---|
+| drift, commit 932e0df | typ, slow, fast | 29, 28, 21 | 297, 303, 283 s | 87, 89, 83 s |
+| drift, commit 2582c34 (the same probes) | typ, slow, fast | 29, 28, 21 | 378, 340, 261 s | 111, 100, 77 s |
+| drift, first form (commit 8c646a7, 24 counted cycles, every point at every temperature) | typ | 42 | 556 s | 164 s |
+| vctrl_mon, commit b882a9b | typ, slow, fast, four crossings | | 27 to 28 s a corner (whole signoff run) | about 8 s |
+| logic, working tree of 2582c34 | | | 236 s (whole signoff run) | 69 s |

@@ -38,7 +38,16 @@ With the ladder of 80, 96 and 84 um, from benches/vctrl_mon.sp on the schematic,
 | Supply current disabled (nA) | 2.5 | 34.5 | 1.2 |
 | Highest hi or lo disabled (mV) | 0.0001 | 0.0009 | 0.0001 |
 
-CROSSINGS_NEW
+At the four crossings of benches/crossings.toml, the same commit's schematics:
+
+| Crossing | hi sets, hi clears | lo clears, lo sets | Supply current (uA) | Disabled (nA) |
+|---|---|---|---|---|
+| slow_cold: ss, 1.14 V, -40 C, passives wcs | 0.690, 0.688 | 0.323, 0.319 | 17.0 | 0.4 |
+| fast_hot: ff, 1.14 V, 125 C, passives bcs | 0.699, 0.698 | 0.325, 0.323 | 40.8 | 410 |
+| slow_passives_fast: ss, 1.14 V, 125 C, passives bcs | 0.701, 0.700 | 0.326, 0.323 | 32.7 | 34.5 |
+| fast_passives_slow: ff, 1.26 V, -40 C, passives wcs | 0.687, 0.685 | 0.322, 0.319 | 25.0 | 1.2 |
+
+Against the pump's matched range of vmid plus or minus 0.25 V, the highest hi threshold is vmid + 236 mV (fast_passives_slow, 1.26 V) and the lowest lo threshold vmid - 228 mV (the same crossing); at 1.14 V the window runs from vmid - 206 mV to vmid + 229 mV.
 
 The first ladder, 80, 100 and 80 um with its taps at 4/13 = 0.308 vdd and 9/13 = 0.692 vdd, gave the figures below. From benches/vctrl_mon.sp on the schematic, `signoff sim benches/pump.toml vctrl_mon --corner CORNER` on commit 3f193a8 at each corner: vctrl ramps from 0.1 vdd to 0.95 vdd and back at 0.1 V/us through 1 kOhm, bias_cgm supplies nbias, and each output drives 5 fF. A threshold is vctrl when the output crosses vdd/2, as a share of vdd.
 
@@ -75,4 +84,5 @@ The thresholds stay within 0.685 to 0.701 and 0.304 to 0.310 of vdd. Hot fast de
 | Failure | Cause | Fix |
 |---|---|---|
 | hi switched at 0.647 vdd in the first cut | the first inverter after the NMOS-pair stage had a strong NMOS, so it switched near 0.4 V, below the level the stage can reach when low (its tail, about 0.45 V); the stage then needed 45 mV of input to get there | inverter skewed the other way (strong PMOS), and the input pair swapped so that two inverters give the right sense |
+| The low threshold left 31 mV of room to the pump's range at 1.14 V, where the band's drift as the die cools 50 C moves vctrl down by up to 40 mV (drift bench at slow) | the 4:5:4 ladder put low_ref at 0.308 vdd, symmetric with high_ref | ladder of 80, 96 and 84 um: low_ref at 0.323 vdd, 49 mV of room at 1.14 V |
 | 36 uA drawn while disabled, with vctrl at 1.0 V | with its tail off, the high comparator's tail node let current pass from the load mirror through both input devices into the clamp on its output, because the floating references left the second input device on | M30 grounds the ladder when disabled, which turns that input device off; disabled current is now 1 to 35 nA at the three corners |
