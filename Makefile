@@ -12,7 +12,7 @@ CORNER ?= typ
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists venv test lock loop-two-run ilfd-sweep pump-bench loop-vmid crossings vcodiv ilfd-codes vco-plot standby step synth logic model agree fit signoff clean
+.PHONY: all netlists venv test lock loop-two-run ilfd-sweep pump-bench loop-vmid crossings vcodiv ilfd-codes vco-plot standby synth logic model fit signoff clean
 
 all: netlists
 
@@ -47,13 +47,13 @@ synth:
 logic: venv
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VPY) tb/logic.py build/runs/logic
 
-# Run the loop bench at one corner
+# Run the whole transistor loop at one corner
 lock: venv netlists
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) loop --corner $(CORNER)
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/loop.toml loop_whole --corner $(CORNER) --samples 0 --out build/runs/lock.$(CORNER)
 
-# Run the loop bench's two-run form at one corner
+# Run the loop bench, the two-run form, at one corner
 loop-two-run: venv netlists
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/loop.toml loop_two_run --corner $(CORNER)
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) loop --corner $(CORNER) --samples 0 --out build/runs/loop.$(CORNER)
 
 signoff: venv netlists
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)
@@ -104,17 +104,9 @@ vco-plot: venv netlists
 standby: venv netlists
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/curlew.toml standby --corner $(CORNER) --samples 0
 
-# Run the transistor step run of the model agreement at one corner
-step: venv netlists
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/agree.toml step --corner $(CORNER) --samples 0 --out build/runs/step.$(CORNER)
-
 # Run the model bench at one corner: fit, worst loop, cold lock and relock
 model: venv netlists
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/runs/model.$(CORNER)
-
-# Run the agreement bench at one corner: the transistor step against the model
-agree: venv netlists
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) agree --corner $(CORNER) --samples 0 --out build/runs/agree.$(CORNER)
 
 # Run the block fit alone at one corner
 fit: venv netlists

@@ -4,8 +4,8 @@
 """Run the model over a recorded transistor step trace, without the transistor loop.
 
 Usage: agree_replay.py TRACE PARAMETERS --band B --c1 V --first-error-ps T --step-index K
-TRACE is the agree bench's agree_trace.csv (reference_s, transistor_v, model_v); PARAMETERS is
-a parameters.json. The model starts as the agree bench starts it: at the trace's first vctrl,
+TRACE is the loop bench's agree_trace.csv (reference_s, transistor_v, model_v); PARAMETERS is
+a parameters.json. The model starts as the loop bench starts it: at the trace's first vctrl,
 with C1 at the given voltage and the first feedback edge the given time after the first
 reference edge.
 """
@@ -21,10 +21,32 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from model import pll  # noqa: E402
-from model_bench import agreement_pct  # noqa: E402
 
 REFERENCE_HZ = 250e6
 COLUMNS = ("reference_s", "transistor_v", "model_v")
+AGREE_CYCLES = 40
+
+
+def agreement_pct(transistor, model, step_index, cycles=AGREE_CYCLES):
+    """Largest model-to-transistor vctrl difference over the cycles after the step, as a share of
+    the transistor trace's largest excursion from its value at the step."""
+    transistor = np.asarray(transistor, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if transistor.shape != model.shape:
+        raise ValueError(f"traces differ in length: {transistor.shape} and {model.shape}")
+    if not 0 <= step_index < len(transistor):
+        raise ValueError(f"step index {step_index} is outside the trace")
+    stop = step_index + cycles + 1
+    if stop > len(transistor):
+        raise ValueError(f"{len(transistor) - step_index - 1} cycles after the step, need {cycles}")
+    if not (np.all(np.isfinite(transistor[:stop])) and np.all(np.isfinite(model[:stop]))):
+        raise ValueError("a trace holds a value that is not a number")
+    before = transistor[step_index]
+    span = slice(step_index + 1, stop)
+    excursion = float(np.max(np.abs(transistor[span] - before)))
+    if excursion <= 0:
+        raise ValueError("the transistor trace did not move after the step")
+    return float(np.max(np.abs(model[span] - transistor[span]))) / excursion * 100
 
 
 def log(message):
@@ -54,6 +76,14 @@ def read_trace(path):
     if np.any(np.diff(table[:, 0]) <= 0):
         raise ValueError(f"{path}: reference edges do not rise")
     return table[:, 0], table[:, 1]
+
+
+def write_trace(path, edges, transistor, model):
+    """Write reference edges with the transistor's and the model's vctrl, as read_trace reads them."""
+    with open(path, "w") as handle:
+        handle.write(",".join(COLUMNS) + "\n")
+        for edge, a, b in zip(edges, transistor, model):
+            handle.write(f"{edge:.6e},{a:.6f},{b:.6f}\n")
 
 
 def replay(parameters, band, edges, transistor, c1_v, first_error_s, step_index, reference_hz=REFERENCE_HZ):
@@ -86,10 +116,7 @@ def main(argv=None):
     trace, percent = replay(parameters, arguments.band, edges, transistor, arguments.c1,
                             arguments.first_error_ps * 1e-12, arguments.step_index)
     if arguments.out:
-        with open(arguments.out, "w") as handle:
-            handle.write(",".join(COLUMNS) + "\n")
-            for edge, a, b in zip(edges, transistor, trace):
-                handle.write(f"{edge:.6e},{a:.6f},{b:.6f}\n")
+        write_trace(arguments.out, edges, transistor, trace)
     worst = int(np.argmax(np.abs(np.asarray(trace) - transistor)[arguments.step_index + 1:])) + arguments.step_index + 1
     log(f"largest difference on edge {worst}: transistor {transistor[worst]:.4f} V, model {trace[worst]:.4f} V")
     print(f"vctrl_error_pct = {percent:.6g}")

@@ -29,7 +29,6 @@ EDGE = 50e-12
 WINDOW_COUNT_CYCLES = bands.WINDOW_COUNT_CYCLES
 
 # Run lengths in reference cycles after the first comparison
-HOLD_CYCLES = 10
 SETTLE_CYCLES = 140
 JUDGE_CYCLES = 20
 
@@ -43,9 +42,12 @@ FIRST_COMPARISON = 21e-9
 RELEASE_RUN = 30e-9
 RELEASE_GUARD = PERIOD / 8
 
-# Tuning points on the kept band, beside vmid, for the behavioural clock
+# Tuning points on the kept band, beside vmid, for the preset
 TUNING_OFFSETS = (-0.3, -0.15, 0.15, 0.3)
 TUNING_MARGIN = 0.2
+
+# Behavioural oscillator's table: the fitted tuning curve every 5 mV
+TABLE_SPACING = 5e-3
 
 WAVES = ["v(xana.ref_int)", "v(xana.fb_int)", "v(vctrl)", "i(vdd)"]
 CLOCK_WAVES = ["v(clkp)", "v(clkn)"]
@@ -126,6 +128,14 @@ def tuning_table(points, spacing=0.01):
     if len(kept) < 2:
         raise ValueError("need two tuning points for a table")
     return sorted(kept)
+
+
+def curve_table(frequency, low, high, spacing=TABLE_SPACING):
+    """(vctrl, frequency) points of a tuning curve from low to high, at most spacing apart."""
+    if not (math.isfinite(low) and math.isfinite(high) and high > low):
+        raise ValueError(f"tuning span [{low}, {high}] is empty")
+    count = int(math.ceil((high - low) / spacing)) + 1
+    return tuning_table([(v, frequency(v)) for v in np.linspace(low, high, count)], spacing / 2)
 
 
 def choose_shift(feedback_edges, wanted, release=DIVIDER_RELEASE, comparison=FIRST_COMPARISON,
@@ -237,6 +247,14 @@ def cycle_count(crossing_times, start, stop):
     return int(round((stop - start) / period))
 
 
+def vco_count(crossing_times, first, last, cycles, ratio=RATIO):
+    """VCO cycles between the first and last feedback edge; fails unless ratio a feedback cycle."""
+    counted = cycle_count(crossing_times, first, last)
+    if counted != ratio * cycles:
+        raise ValueError(f"{counted} VCO cycles in {cycles} feedback cycles, not {ratio * cycles}")
+    return counted
+
+
 def correction(offsets, vctrl_change, kvco_sign):
     """(lag removed in s, vctrl moved toward the correction in V); both positive when the loop corrects."""
     offsets = np.asarray(offsets, dtype=float)
@@ -282,7 +300,6 @@ class Bench:
         self.preset = "vmid" if "--preset=vmid" in sys.argv[1:] else "target"
         steps = [a.split("=", 1)[1] for a in sys.argv[1:] if a.startswith("--band-step=")]
         self.band_step = int(steps[0]) if steps else 0
-        self.two_run = "--two-run" in sys.argv[1:]
         self.at_vmid = {}
 
     def includes(self, clock_path=True):
@@ -370,15 +387,30 @@ set num_threads=1
             raise RuntimeError(f"{name}: no frequency for points {missing}")
         return [found[k] for k in range(len(settings))]
 
-    def behavioural_clock(self, table):
-        """VCO and dividers as an oscillator at a 32nd of the measured tuning, held low in reset."""
+    def behavioural_clock(self, table, branch=None):
+        """VCO and dividers as an oscillator at a 32nd of the given tuning, held low in reset.
+
+        branch, when given, is the fitted varactor branch (Cv, Cm, Rb): vctrl drives Cv into the
+        gate node, which Cm holds to ground and Rb to its rest, and the oscillator follows
+        vctrl less the gate's move, as the model's VCO does.
+        """
         volts = " ".join(f"{v:.6f}" for v, _ in table)
         hertz = " ".join(f"{f / RATIO:.9e}" for _, f in table)
         low, high = 0.3 * self.vdd, 0.7 * self.vdd
-        return f"""* Behavioural VCO and dividers, tuned by the probes of this corner
+        if branch is None:
+            control, load = "vctrl", ""
+        else:
+            cv, cm, rb = branch
+            control = "%vd(vctrl gate)"
+            load = f"""* Load vctrl with the fitted varactor branch
+cvar vctrl gate {cv:.6e}
+cgate gate vss {cm:.6e}
+rgate gate vss {rb:.6e}
+"""
+        return f"""* Behavioural VCO and dividers, tuned by the fit of this corner
 .subckt curlew_clock vdd vss en_vco en_div en_out vctrl band3 band2 band1 band0 div_band1 div_band0
 + rst ivr_vco ivr_div ivr_out clkp clkn fb
-aosc vctrl osc oscillator
+{load}aosc {control} osc oscillator
 .model oscillator d_osc(cntl_array=[{volts}] freq_array=[{hertz}] duty_cycle=0.5 init_phase=0
 + rise_delay=1e-12 fall_delay=1e-12)
 arst [rst] [rst_d] to_digital
@@ -401,7 +433,8 @@ rclkn clkn vdd 1k
         """PWL points of the loop deck's reference."""
         return reference_pwl(self.vdd, stop, shift, fall_shift)
 
-    def loop_deck(self, band, vctrl, step, stop, table=None):
+    def loop_deck(self, band, vctrl, step, stop, path=None):
+        """Deck of the loop; path, when given, is the behavioural clock path's (table, branch)."""
         shift, fall_shift = step
         codes = self.codes(band, DIVIDER_BAND[band])
         levels = dict(codes)
@@ -409,14 +442,14 @@ rclkn clkn vdd 1k
                        "trim2": 1, "trim1": 0, "trim0": 0})
         pwl = self.reference(stop, shift, fall_shift)
         wave = " ".join(f"{t:.6e} {v:.4f}" for t, v in pwl)
-        transistors = table is None
+        transistors = path is None
         kick = f" v(xana.xclock.vco_p)={self.vdd + 0.02} v(xana.xclock.vco_n)={self.vdd - 0.02}" if transistors else ""
         waves = " ".join(self.WAVES + (CLOCK_WAVES if transistors else []))
         step = TRANSISTOR_STEP if transistors else BEHAVIOURAL_STEP
         title = "* Curlew closed loop" if transistors else "* Curlew closed loop, behavioural clock path"
         return f"""{title}
 {self.includes(clock_path=transistors)}
-{"" if transistors else self.behavioural_clock(table)}
+{"" if transistors else self.behavioural_clock(*path)}
 {OPTIONS}
 vdd vdd 0 {self.vdd}
 {self.level_sources(levels)}
@@ -439,21 +472,21 @@ wrdata wave.txt {waves}
 .end
 """
 
-    def run_loop(self, name, band, vctrl, step, stop, table=None):
+    def run_loop(self, name, band, vctrl, step, stop, path=None):
         """Run one loop deck in its own subfolder and return its waves and edges."""
         folder = os.path.join(self.folder, name)
         os.makedirs(folder, exist_ok=True)
-        self.simulate(name, self.loop_deck(band, vctrl, step, stop, table), folder)
-        names = self.WAVES + (CLOCK_WAVES if table is None else [])
+        self.simulate(name, self.loop_deck(band, vctrl, step, stop, path), folder)
+        names = self.WAVES + (CLOCK_WAVES if path is None else [])
         data = measure.read_wrdata(os.path.join(folder, "wave.txt"), names)
         t = data["time"]
         reference = measure.crossings(t, data["v(xana.ref_int)"], self.vmid, "rise")
         feedback = measure.crossings(t, data["v(xana.fb_int)"], self.vmid, "rise")
         return data, reference, feedback
 
-    def phase_step(self, name, band, vctrl, table=None):
+    def phase_step(self, name, band, vctrl, path=None):
         """Release run, then the reference shift that gives the wanted error at the first comparison."""
-        _, reference, feedback = self.run_loop(name, band, vctrl, (0.0, 0.0), RELEASE_RUN, table)
+        _, reference, feedback = self.run_loop(name, band, vctrl, (0.0, 0.0), RELEASE_RUN, path)
         wanted = PHASE_ERROR_RAD / (2 * math.pi) * PERIOD
 
         step = release_shift(reference, feedback, wanted)
@@ -462,25 +495,47 @@ wrdata wave.txt {waves}
               f"first fall {step[1] * 1e12:.0f} ps", file=sys.stderr)
         return step, wanted
 
-    def stepped_run(self, name, band, vctrl, cycles, tolerance, table=None):
+    def stepped_run(self, name, band, vctrl, cycles, tolerance, path=None):
         """Release run, then a run of cycles reference cycles from the 0.5 rad error.
 
         Returns the waves, the reference edges from the first comparison on, and the feedback edges.
         """
-        step, wanted = self.phase_step(name + "_release", band, vctrl, table)
+        step, wanted = self.phase_step(name + "_release", band, vctrl, path)
         after = FIRST_COMPARISON + step[0] - PERIOD / 4
         stop = FIRST_COMPARISON + step[0] + (cycles + 0.5) * PERIOD
-        data, reference, feedback = self.run_loop(name, band, vctrl, step, stop, table)
+        data, reference, feedback = self.run_loop(name, band, vctrl, step, stop, path)
         check_preset(first_offset(reference, feedback, after), wanted, tolerance)
         return data, [t for t in reference if t > after], feedback
+
+    def settle(self, band, vctrl, path=None):
+        """The loop from the presets and the 0.5 rad error, judged over its last 20 cycles.
+
+        Returns the waves, the judged window's reference and feedback edges, and the lock figures.
+        """
+        tolerance = PRESET_TOLERANCE_RAD / (2 * math.pi) * PERIOD
+        data, reference, feedback = self.stepped_run("settle", band, vctrl, SETTLE_CYCLES, tolerance, path)
+        settle_first = first_offset(reference, feedback, reference[0] - PERIOD / 4)
+
+        # Judge the last 20 cycles
+        window = np.asarray(reference[-JUDGE_CYCLES - 1:])
+        offsets = measure.window_offsets(reference, feedback, JUDGE_CYCLES + 1)
+        feedback_window = window + offsets
+        fb_hz = JUDGE_CYCLES / (feedback_window[-1] - feedback_window[0])
+        figures = {
+            "wander_ps": measure.wander(offsets[1:], JUDGE_CYCLES) * 1e12,
+            "freq_error_ppm": abs(measure.ppm_error(fb_hz * RATIO, TARGET_HZ)),
+            "freq_offset_ppm": measure.ppm_error(fb_hz * RATIO, TARGET_HZ),
+            "static_offset_ps": float(np.mean(offsets[1:])) * 1e12,
+            "settle_first_error_ps": settle_first * 1e12,
+            "vctrl_final_v": float(data["v(vctrl)"][-1]),
+        }
+        return data, window, feedback_window, figures
 
     def clock_figures(self, data, start, stop, feedback_first, feedback_last, cycles):
         """Power and worst swing over [start, stop] of a transistor run, after counting its VCO cycles."""
         t = data["time"]
         tank = data["v(clkp)"] - data["v(clkn)"]
-        vco_cycles = cycle_count(measure.crossings(t, tank, 0.0, "rise"), feedback_first, feedback_last)
-        if vco_cycles != RATIO * cycles:
-            raise ValueError(f"{vco_cycles} VCO cycles in {cycles} feedback cycles, not {RATIO * cycles}")
+        vco_cycles = vco_count(measure.crossings(t, tank, 0.0, "rise"), feedback_first, feedback_last, cycles)
         return {
             "power_mw": measure.average_power(t, -data["i(vdd)"], self.vdd, start, stop) * 1e3,
             "swing_vppd": measure.differential_swing(t, data["v(clkp)"], data["v(clkn)"], start, stop),
@@ -523,83 +578,44 @@ wrdata wave.txt {waves}
         print(f"loop: preset vctrl {vctrl:.4f} V", file=sys.stderr)
         return band, vctrl, table
 
-    def hold(self, band, vctrl, kvco, tolerance):
-        """Ten reference cycles of the transistor loop: the count, the correction, power and swing."""
-        data, reference, feedback = self.stepped_run("hold", band, vctrl, HOLD_CYCLES, tolerance)
-        refs = reference[:HOLD_CYCLES + 1]
-        offsets = measure.window_offsets(refs, feedback, HOLD_CYCLES + 1)
-
-        # Count VCO cycles and see the correction
-        figures = self.clock_figures(data, refs[0], refs[-1], refs[0] + offsets[0], refs[-1] + offsets[-1],
-                                     HOLD_CYCLES)
-        t = data["time"]
-        vctrl_end = float(np.mean(data["v(vctrl)"][(t >= refs[-2]) & (t <= refs[-1])]))
-        lag_removed, vctrl_moved = correction(offsets, vctrl_end - vctrl, 1 if kvco > 0 else -1)
-        if not (lag_removed > 0 and vctrl_moved > 0):
-            raise ValueError(f"the transistor loop corrected the wrong way: {lag_removed * 1e12:.1f} ps, "
-                             f"{vctrl_moved * 1e3:.1f} mV")
-        figures.update({
-            "hold_vco_cycles": figures.pop("vco_cycles"),
-            "hold_first_error_ps": offsets[0] * 1e12,
-            "hold_lag_removed_ps": lag_removed * 1e12,
-            "hold_vctrl_moved_mv": vctrl_moved * 1e3,
-        })
-        return figures, offsets
-
     def run(self):
         started = clock.time()
         band, vctrl, table = self.probe()
-        tolerance = PRESET_TOLERANCE_RAD / (2 * math.pi) * PERIOD
 
         # Take the tuning slope at the preset
         volts = np.array([p[0] for p in table])
         hertz = np.array([p[1] for p in table])
-        slope = np.gradient(hertz, volts)
-        kvco = float(np.interp(vctrl, volts, slope))
-        if kvco == 0:
-            raise ValueError("the tuning is flat at the preset")
+        kvco = float(np.interp(vctrl, volts, np.gradient(hertz, volts)))
 
-        # Run ten transistor cycles ahead of a behavioural settling run
-        figures, hold_offsets = self.hold(band, vctrl, kvco, tolerance) if self.two_run else ({}, None)
-
-        # Settle the phase error
-        path = table if self.two_run else None
-        data, reference, feedback = self.stepped_run("settle", band, vctrl, SETTLE_CYCLES, tolerance, path)
-        settle_first = first_offset(reference, feedback, reference[0] - PERIOD / 4)
-
-        # Judge the last 20 cycles
-        window = np.asarray(reference[-JUDGE_CYCLES - 1:])
-        offsets = measure.window_offsets(reference, feedback, JUDGE_CYCLES + 1)
-        feedback_window = window + offsets
-        fb_hz = JUDGE_CYCLES / (feedback_window[-1] - feedback_window[0])
-        if not self.two_run:
-            figures.update(self.clock_figures(data, window[0], window[-1], feedback_window[0], feedback_window[-1],
-                                              JUDGE_CYCLES))
+        # Settle the phase error on the whole transistor loop
+        data, window, feedback_window, figures = self.settle(band, vctrl)
+        figures.update(self.clock_figures(data, window[0], window[-1], feedback_window[0], feedback_window[-1],
+                                          JUDGE_CYCLES))
 
         # Print figures
         figures.update({
-            "wander_ps": measure.wander(offsets[1:], JUDGE_CYCLES) * 1e12,
-            "freq_error_ppm": abs(measure.ppm_error(fb_hz * RATIO, TARGET_HZ)),
-            "freq_offset_ppm": measure.ppm_error(fb_hz * RATIO, TARGET_HZ),
-            "static_offset_ps": float(np.mean(offsets[1:])) * 1e12,
-            "settle_first_error_ps": settle_first * 1e12,
-            "vctrl_final_v": float(data["v(vctrl)"][-1]),
             "band": band,
             "divider_band": DIVIDER_BAND[band],
             "vctrl_preset_v": vctrl,
             "kvco_mhz_per_v": kvco / 1e6,
             "cpu_s": clock.time() - started,
         })
-        if hold_offsets is not None:
-            early = measure.window_offsets(reference[:HOLD_CYCLES + 1], feedback, HOLD_CYCLES + 1)
-            figures["early_difference_ps"] = float(np.max(np.abs(early - hold_offsets))) * 1e12
         for key, value in figures.items():
             print(f"{key} = {value:.6g}")
 
 
+def main():
+    # The two-run form's bench is built on the step run, which is built on this bench
+    if "--two-run" in sys.argv[1:]:
+        import step_run
+        step_run.TwoRun().run()
+    else:
+        Bench().run()
+
+
 if __name__ == "__main__":
     try:
-        Bench().run()
+        main()
     except (RuntimeError, ValueError, KeyError, OSError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

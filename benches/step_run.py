@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Transistor step run
+# Transistor step run and the loop's two-run form
 
 import math
 import os
@@ -12,7 +12,12 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
+import agree_replay  # noqa: E402
+import fit  # noqa: E402
 import loop  # noqa: E402
+from model import measure  # noqa: E402
+from model import pll  # noqa: E402
+from model.bands import DIVIDER_BAND  # noqa: E402
 
 PERIOD = loop.PERIOD
 FIRST_COMPARISON = loop.FIRST_COMPARISON
@@ -22,9 +27,14 @@ STEP_RAD = 0.5
 STEP_TOLERANCE = 0.02
 ZERO_TOLERANCE_RAD = 0.05
 
-# Run lengths in reference cycles, chosen for 9 CPU minutes a corner
-BEFORE_CYCLES = 2
+# Run lengths in reference cycles: five in lock ahead of the step read the model closer than two
+BEFORE_CYCLES = 5
 AFTER_CYCLES = 40
+
+# Cycles after the step over which the correction is judged
+CORRECTION_CYCLES = 10
+# The lag on the stepped edge must carry at least this share of the step
+STEP_LAG_SHARE = 0.5
 
 # Run the release only to the second feedback edge, which the zero error is set on
 # (22.42 ns at slow in the loop bench's runs); the loop bench's 30 ns would cost 15 s more.
@@ -34,6 +44,7 @@ RELEASE_RUN = FIRST_COMPARISON + 0.75 * PERIOD
 SAMPLE_LEAD = 20e-12
 
 TRACE = "step_trace.csv"
+AGREE_TRACE = "agree_trace.csv"
 WAVES = loop.WAVES + ["v(xana.xfilter.zero)"]
 
 
@@ -204,6 +215,96 @@ def trace(data, reference_edges, feedback_edges, carrier, source_first, before, 
     }
 
 
+def step_correction(reference, feedback, vctrl, index, step, kvco_sign, cycles=CORRECTION_CYCLES):
+    """(lag on the stepped edge, lag removed, vctrl moved toward the correction) over cycles after it.
+
+    A step of the reference by step seconds (negative: an advance) makes the feedback lag by -step
+    on the stepped edge. Fails unless that lag carries at least half the step with its sign, and
+    the loop then removes lag and moves vctrl the way that speeds the VCO up.
+    """
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    vctrl = np.asarray(vctrl, dtype=float)
+    if not (len(reference) == len(feedback) == len(vctrl)):
+        raise ValueError(f"edges and samples differ in length: {len(reference)}, {len(feedback)}, {len(vctrl)}")
+    if not 0 <= index < len(reference) - cycles:
+        raise ValueError(f"step index {index} leaves fewer than {cycles} cycles after it in {len(reference)}")
+    if step == 0 or not math.isfinite(step):
+        raise ValueError(f"step {step} is not a step")
+    lag = feedback[index:index + cycles + 1] - reference[index:index + cycles + 1]
+    if not lag[0] * -step >= STEP_LAG_SHARE * step * step:
+        raise ValueError(f"the stepped edge shows a {lag[0] * 1e12:.1f} ps lag for a {step * 1e12:.1f} ps step")
+    removed, moved = loop.correction(lag, vctrl[index + cycles] - vctrl[index], kvco_sign)
+    if not (removed > 0 and moved > 0):
+        raise ValueError(f"the transistor loop corrected the wrong way: {removed * 1e12:.1f} ps of lag removed, "
+                         f"vctrl {moved * 1e3:.1f} mV toward the correction")
+    return float(lag[0]), removed, moved
+
+
+def behavioural_path(parameters, band):
+    """(table, varactor branch) of the behavioural clock path from the fitted parameters."""
+    tuning = parameters.tuning(band)
+    table = loop.curve_table(tuning.frequency, tuning.vctrl_v[0], tuning.vctrl_v[-1])
+    branch = (parameters.cv_f, parameters.cm_f, parameters.rb_ohm) if parameters.cv_f > 0 else None
+    return table, branch
+
+
+def step_figures(result, parameters, band, kvco, vdd, judged=loop.JUDGE_CYCLES):
+    """Count, correction, power, swing and the model comparison of a transistor step run.
+
+    Fails unless the VCO ran 32 cycles a reference cycle from the first feedback edge to the last,
+    and the loop corrected the step the right way.
+    """
+    data = result["waves"]
+    reference = np.asarray(result["reference_s"], dtype=float)
+    feedback = np.asarray(result["feedback_s"], dtype=float)
+    vctrl = np.asarray(result["vctrl_v"], dtype=float)
+    index = result["step_index"]
+    if len(reference) < judged + 1:
+        raise ValueError(f"{len(reference)} reference edges, need {judged + 1}")
+
+    # Count VCO cycles over the whole trace
+    t = data["time"]
+    tank = data["v(clkp)"] - data["v(clkn)"]
+    cycles = len(reference) - 1
+    counted = loop.vco_count(measure.crossings(t, tank, 0.0, "rise"), feedback[0], feedback[-1], cycles)
+
+    # Check the correction's sign
+    if kvco == 0 or not math.isfinite(kvco):
+        raise ValueError(f"Kvco {kvco} has no sign")
+    lag, removed, moved = step_correction(reference, feedback, vctrl, index, result["step_s"], 1 if kvco > 0 else -1)
+
+    # Take power and the worst swing over the last cycles
+    start, stop = reference[-judged - 1], reference[-1]
+    power = measure.average_power(t, -data["i(vdd)"], vdd, start, stop)
+    swing = measure.differential_swing(t, data["v(clkp)"], data["v(clkn)"], start, stop)
+
+    # Compare with the model fitted at this corner
+    first_error = float(feedback[0] - reference[0])
+    model_v, percent = agree_replay.replay(parameters, band, reference, vctrl, float(result["c1_v"][0]),
+                                           first_error, index)
+    move, cycle = excursion(vctrl, index)
+    return {
+        "power_mw": power * 1e3,
+        "swing_vppd": swing,
+        "vctrl_error_pct": percent,
+        "model_v": model_v,
+        "step_vco_cycles": counted,
+        "step_cycles_counted": cycles,
+        "step_first_error_ps": first_error * 1e12,
+        "step_ps": result["step_s"] * 1e12,
+        "step_rad": step_rad(result["step_s"]),
+        "step_lag_ps": lag * 1e12,
+        "step_lag_removed_ps": removed * 1e12,
+        "step_vctrl_moved_mv": moved * 1e3,
+        "step_vctrl_before_v": float(vctrl[index]),
+        "step_excursion_mv": move * 1e3,
+        "step_excursion_cycle": cycle,
+        "step_vctrl_end_v": float(vctrl[-1]),
+        "reference_delay_ps": result["delay_s"] * 1e12,
+    }
+
+
 def write_trace(path, result):
     """Write reference edge time, vctrl and C1 as CSV."""
     with open(path, "w") as handle:
@@ -261,42 +362,73 @@ class StepRun(loop.Bench):
         carrier = carrier_time(before) + start[0] + self.made
         result = trace(data, reference, feedback, carrier, source_first, before, after, tolerance)
         result["step_s"] = self.made
+        result["waves"] = data
         return result
 
+
+
+class TwoRun(StepRun):
+    """The loop bench's two-run form: the fit, the behavioural settling run and the transistor step run."""
+
+    NAME = "loop"
+    # Probe with div16 held in reset, as the fit does
+    HOLD_DIVIDER = True
+
     def run(self):
-        band, vctrl, _ = self.probe()
+        # Fit the model at this corner
+        fitted = {}
+        text = fit.measure(self, fitted, scope="loop")
+        with open(os.path.join(self.folder, "parameters.json"), "w") as handle:
+            handle.write(text + "\n")
+        parameters = pll.Parameters.from_json(text)
+        band = int(fitted["band_250"])
+        vctrl = float(fitted["vctrl_preset_v"])
+        tuning = parameters.tuning(band)
+        kvco = tuning.slope(vctrl)
+        fit_cpu = cpu_seconds()
+        print(f"loop: fit took {fit_cpu:.0f} CPU s; band {band}, preset {vctrl:.4f} V, "
+              f"Kvco {kvco / 1e6:.0f} MHz/V", file=sys.stderr, flush=True)
+
+        # Settle on the behavioural clock path, tuned by the fit
+        path = behavioural_path(parameters, band)
+        _, _, _, settled = self.settle(band, vctrl, path)
+        settle_cpu = cpu_seconds() - fit_cpu
+
+        # Step the whole transistor loop started in lock
         result = self.run_step(band, vctrl)
+        figures = step_figures(result, parameters, band, kvco, self.vdd)
         write_trace(os.path.join(self.folder, TRACE), result)
+        agree_replay.write_trace(os.path.join(self.folder, AGREE_TRACE), result["reference_s"],
+                                 result["vctrl_v"], figures.pop("model_v"))
+        total = cpu_seconds()
 
-        # Print figures
-        index = result["step_index"]
-        move, cycle = excursion(result["vctrl_v"], index)
-        compared = result["reference_s"]
-        pfd_step = compared[index] - compared[index - 1] - float(np.median(np.diff(compared)))
-        figures = {
-            "first_error_ps": result["first_error_s"] * 1e12,
-            "first_error_rad": result["first_error_s"] / PERIOD * 2 * math.pi,
-            "step_ps": result["step_s"] * 1e12,
-            "step_rad": step_rad(result["step_s"]),
-            "step_pfd_ps": pfd_step * 1e12,
-            "step_index": index,
-            "vctrl_before_v": float(result["vctrl_v"][index]),
-            "c1_before_v": float(result["c1_v"][index]),
-            "vctrl_excursion_mv": move * 1e3,
-            "vctrl_excursion_cycle": cycle,
-            "vctrl_end_v": float(result["vctrl_v"][-1]),
-            "band": band,
-            "vctrl_preset_v": vctrl,
-            "reference_delay_ps": result["delay_s"] * 1e12,
-            "cpu_s": cpu_seconds(),
+        # Print figures, each named by its run
+        printed = {
+            "wander_ps": settled["wander_ps"],
+            "freq_error_ppm": settled["freq_error_ppm"],
+            "power_mw": figures.pop("power_mw"),
+            "swing_vppd": figures.pop("swing_vppd"),
+            "vctrl_error_pct": figures.pop("vctrl_error_pct"),
+            "settle_freq_offset_ppm": settled["freq_offset_ppm"],
+            "settle_static_offset_ps": settled["static_offset_ps"],
+            "settle_first_error_ps": settled["settle_first_error_ps"],
+            "settle_vctrl_final_v": settled["vctrl_final_v"],
+            "settle_cycles": loop.SETTLE_CYCLES,
+            "settle_step_ps": loop.BEHAVIOURAL_STEP * 1e12,
+            "settle_table_points": len(path[0]),
         }
-        for key, value in figures.items():
+        printed.update(figures)
+        printed.update({
+            "step_before_cycles": BEFORE_CYCLES,
+            "step_after_cycles": AFTER_CYCLES,
+            "band": band,
+            "divider_band": DIVIDER_BAND[band],
+            "vctrl_preset_v": vctrl,
+            "kvco_mhz_per_v": kvco / 1e6,
+            "fit_cpu_s": fit_cpu,
+            "settle_cpu_s": settle_cpu,
+            "step_cpu_s": total - fit_cpu - settle_cpu,
+            "cpu_s": total,
+        })
+        for key, value in printed.items():
             print(f"{key} = {value:.6g}")
-
-
-if __name__ == "__main__":
-    try:
-        StepRun().run()
-    except (RuntimeError, ValueError, KeyError, OSError) as error:
-        print(f"step: {error}", file=sys.stderr)
-        sys.exit(1)

@@ -72,3 +72,32 @@ def test_replay_refuses_a_short_trace():
     edges, trace = own_trace(parameters, 8, 0.6, cycles=20)
     with pytest.raises(ValueError, match="need 40"):
         agree_replay.replay(parameters, 8, edges, trace, 0.6, 0.0, 5)
+
+
+def test_agreement_takes_the_largest_difference_over_the_excursion():
+    print("a 100 mV excursion and differences of 12 and 7 mV read 12%, in either order")
+    transistor = [0.60] * 3 + [0.70] + [0.65] * 40
+    model = list(transistor)
+    model[5], model[20] = transistor[5] + 0.012, transistor[20] - 0.007
+    assert agree_replay.agreement_pct(transistor, model, 2) == pytest.approx(12.0)
+    model[5], model[20] = transistor[5] + 0.007, transistor[20] - 0.012
+    assert agree_replay.agreement_pct(transistor, model, 2) == pytest.approx(12.0)
+
+
+@pytest.mark.parametrize("transistor, model, match", [
+    ([0.6] + [0.7] * 40, [0.6] + [0.7] * 39, "length"),
+    ([0.6] + [0.7] * 39, [0.6] + [0.7] * 39, "need 40"),
+    ([0.6] + [0.7] * 39 + [math.nan], [0.6] + [0.7] * 40, "not a number"),
+    ([0.6] * 41, [0.6] * 41, "did not move"),
+])
+def test_agreement_refuses_short_garbled_or_flat_traces(transistor, model, match):
+    with pytest.raises(ValueError, match=match):
+        agree_replay.agreement_pct(transistor, model, 0)
+
+
+def test_write_trace_reads_back(tmp_path):
+    path = tmp_path / "agree_trace.csv"
+    agree_replay.write_trace(path, [21e-9, 25e-9, 29e-9], [0.6, 0.65, 0.62], [0.6, 0.66, 0.61])
+    edges, transistor = agree_replay.read_trace(str(path))
+    assert list(edges) == pytest.approx([21e-9, 25e-9, 29e-9])
+    assert list(transistor) == pytest.approx([0.6, 0.65, 0.62])

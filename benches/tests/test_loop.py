@@ -278,3 +278,62 @@ def test_release_timing_is_consistent():
     assert loop.DIVIDER_RELEASE < loop.PHASE_STEP_AT < loop.FIRST_COMPARISON
     assert loop.FIRST_COMPARISON == pytest.approx(loop.DIVIDER_RELEASE + loop.PERIOD)
     assert loop.RELEASE_RUN >= loop.FIRST_COMPARISON + 2 * loop.PERIOD
+
+
+def test_vco_count_takes_32_a_feedback_cycle():
+    print("45 feedback cycles of an 8 GHz VCO count 1440")
+    crossings = sine_crossings(8e9, 200e-9)
+    assert loop.vco_count(crossings, 21.3e-9, 21.3e-9 + 45 * loop.PERIOD, 45) == 1440
+
+
+@pytest.mark.parametrize("frequency", [4e9, 16e9, 7.75e9])
+def test_vco_count_refuses_a_wrong_count(frequency):
+    print(f"a VCO at {frequency / 1e9:.2f} GHz against an 8 GHz count is refused")
+    with pytest.raises(ValueError, match="VCO cycles"):
+        loop.vco_count(sine_crossings(frequency, 200e-9), 21.3e-9, 21.3e-9 + 45 * loop.PERIOD, 45)
+
+
+def test_vco_count_refuses_a_missing_wave():
+    with pytest.raises(ValueError):
+        loop.vco_count([], 21.3e-9, 201.3e-9, 45)
+
+
+def test_curve_table_samples_the_curve():
+    print("a quadratic curve sampled every 5 mV from 0.35 to 0.85 V")
+    table = loop.curve_table(lambda v: 7.9e9 + 3e8 * v + 1e8 * v * v, 0.35, 0.85)
+    assert len(table) == 101
+    assert table[0] == (pytest.approx(0.35), pytest.approx(7.9e9 + 3e8 * 0.35 + 1e8 * 0.35 ** 2))
+    assert table[-1][0] == pytest.approx(0.85)
+    steps = [b[0] - a[0] for a, b in zip(table, table[1:])]
+    assert max(steps) == pytest.approx(0.005) and min(steps) == pytest.approx(0.005)
+
+
+def test_curve_table_refuses_an_empty_span_or_a_bad_curve():
+    with pytest.raises(ValueError, match="empty"):
+        loop.curve_table(lambda v: 8e9, 0.6, 0.6)
+    with pytest.raises(ValueError, match="empty"):
+        loop.curve_table(lambda v: 8e9, 0.7, 0.6)
+    with pytest.raises(ValueError, match="not a frequency"):
+        loop.curve_table(lambda v: math.nan, 0.35, 0.85)
+
+
+def behavioural(branch):
+    bench = object.__new__(loop.Bench)
+    bench.vdd = 1.2
+    return bench.behavioural_clock([(0.35, 7.9e9), (0.6, 8.0e9), (0.85, 8.1e9)], branch)
+
+
+def test_behavioural_clock_follows_vctrl_less_the_gate_with_a_branch():
+    text = behavioural((60e-15, 40e-15, 30e3))
+    assert "aosc %vd(vctrl gate) osc oscillator" in text
+    assert "cvar vctrl gate 6.000000e-14" in text
+    assert "cgate gate vss 4.000000e-14" in text
+    assert "rgate gate vss 3.000000e+04" in text
+    # A 32nd of each tuning point
+    assert "freq_array=[2.468750000e+08 2.500000000e+08 2.531250000e+08]" in text
+
+
+def test_behavioural_clock_follows_vctrl_without_a_branch():
+    text = behavioural(None)
+    assert "aosc vctrl osc oscillator" in text
+    assert "gate vss" not in text.replace("d_and", "")

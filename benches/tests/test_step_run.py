@@ -361,3 +361,131 @@ def test_synthetic_run_refuses_a_step_off_its_size(tmp_path, monkeypatch):
 def test_synthetic_run_refuses_a_step_out_of_range(tmp_path):
     with pytest.raises(ValueError, match="outside"):
         Synthetic(tmp_path).run_step(12, 0.586, 5, 40, rad=4.0)
+
+
+# Two-run form: the correction, the count and the comparison
+
+LAGS = np.array([332, 310, 290, 270, 250, 235, 220, 210, 200, 198, 196]) * 1e-12
+
+
+def corrected(lags=LAGS, rise=0.117, before=2):
+    """Reference and feedback edges with the given lags from the step on, vctrl rising by rise."""
+    reference = 21e-9 + np.arange(before + len(lags)) * PERIOD
+    lag = np.concatenate([np.zeros(before), lags])
+    vctrl = 0.59 + np.concatenate([np.zeros(before), np.linspace(0, rise, len(lags))])
+    return reference, reference + lag, vctrl
+
+
+def test_step_correction_of_a_lag():
+    print("a 332 ps lag falls to 196 ps and vctrl rises 117 mV")
+    reference, feedback, vctrl = corrected()
+    lag, removed, moved = step_run.step_correction(reference, feedback, vctrl, 2, STEP, 1)
+    assert lag == pytest.approx(332e-12)
+    assert removed == pytest.approx(136e-12)
+    assert moved == pytest.approx(0.117)
+
+
+def test_step_correction_with_a_falling_tuning():
+    reference, feedback, vctrl = corrected(rise=-0.117)
+    _, _, moved = step_run.step_correction(reference, feedback, vctrl, 2, STEP, -1)
+    assert moved == pytest.approx(0.117)
+
+
+@pytest.mark.parametrize("lags, rise, sign, match", [
+    (LAGS, -0.117, 1, "wrong way"),
+    (LAGS, 0.117, -1, "wrong way"),
+    (LAGS[::-1] + 140e-12, 0.117, 1, "wrong way"),
+    (-LAGS, 0.117, 1, "lag"),
+    (LAGS * 0.4, 0.117, 1, "lag"),
+])
+def test_step_correction_of_the_wrong_sign_fails(lags, rise, sign, match):
+    print(f"refused: lag {lags[0] * 1e12:.0f} to {lags[-1] * 1e12:.0f} ps, vctrl {rise * 1e3:+.0f} mV, Kvco sign {sign}")
+    reference, feedback, vctrl = corrected(lags, rise)
+    with pytest.raises(ValueError, match=match):
+        step_run.step_correction(reference, feedback, vctrl, 2, STEP, sign)
+
+
+def test_step_correction_refuses_short_or_garbled_input():
+    reference, feedback, vctrl = corrected()
+    with pytest.raises(ValueError, match="fewer"):
+        step_run.step_correction(reference, feedback, vctrl, 5, STEP, 1)
+    with pytest.raises(ValueError, match="length"):
+        step_run.step_correction(reference, feedback[:-1], vctrl, 2, STEP, 1)
+    with pytest.raises(ValueError, match="not a step"):
+        step_run.step_correction(reference, feedback, vctrl, 2, 0.0, 1)
+    garbled = vctrl.copy()
+    garbled[-1] = math.nan
+    with pytest.raises(ValueError):
+        step_run.step_correction(reference, feedback, garbled, 2, STEP, 1)
+
+
+def stepped_result(ratio=32, lags=LAGS, rise=0.117, before=2, after=40, current=10e-3):
+    """A made-up step run: reference edges, lagging feedback, vctrl rising by rise over the run after the
+    step, and a VCO ratio cycles a feedback cycle."""
+    count = before + after + 1
+    tail = np.concatenate([lags, np.full(count - before - len(lags), lags[-1])])
+    reference, feedback, vctrl = corrected(tail, rise, before)
+    time = np.arange(0, reference[-1] + PERIOD, 4e-12)
+    # Run the VCO ratio cycles a feedback cycle, in step with the feedback edges
+    edges = np.concatenate([[feedback[0] - 10 * PERIOD], feedback, [feedback[-1] + 10 * PERIOD]])
+    cycles = np.concatenate([[-10.0], np.arange(len(feedback)), [len(feedback) + 9.0]])
+    phase = 2 * np.pi * ratio * np.interp(time, edges, cycles)
+    swing = 0.4 + 0.1 * (time > reference[-8])
+    waves = {"time": time, "v(clkp)": 0.9 + swing / 2 * np.sin(phase), "v(clkn)": 0.9 - swing / 2 * np.sin(phase),
+             "i(vdd)": np.full_like(time, -current)}
+    return {"waves": waves, "reference_s": reference, "feedback_s": feedback, "vctrl_v": vctrl,
+            "c1_v": vctrl, "step_index": before, "step_s": STEP, "delay_s": 0.9e-9}
+
+
+def test_step_figures_of_a_made_up_run():
+    print("42 cycles at 32 VCO cycles each, 10 mA from 1.2 V, 0.4 then 0.5 V swing")
+    parameters = step_run.pll.Parameters.from_json(json_of_plan())
+    figures = step_run.step_figures(stepped_result(), parameters, 8, 3e8, 1.2)
+    assert figures["step_vco_cycles"] == 32 * 42
+    assert figures["power_mw"] == pytest.approx(12.0)
+    assert figures["swing_vppd"] == pytest.approx(0.8, abs=2e-3)
+    assert figures["step_lag_ps"] == pytest.approx(332)
+    assert figures["step_vctrl_moved_mv"] == pytest.approx(117 * 10 / 40)
+    assert figures["step_lag_removed_ps"] == pytest.approx(136)
+    assert figures["vctrl_error_pct"] > 0
+    assert len(figures["model_v"]) == 43
+
+
+@pytest.mark.parametrize("ratio", [16, 31, 64])
+def test_step_figures_refuse_a_wrong_count(ratio):
+    print(f"a VCO at {ratio} times the reference is refused")
+    parameters = step_run.pll.Parameters.from_json(json_of_plan())
+    with pytest.raises(ValueError, match="VCO cycles"):
+        step_run.step_figures(stepped_result(ratio), parameters, 8, 3e8, 1.2)
+
+
+def test_step_figures_refuse_a_wrong_correction():
+    parameters = step_run.pll.Parameters.from_json(json_of_plan())
+    with pytest.raises(ValueError, match="wrong way"):
+        step_run.step_figures(stepped_result(rise=-0.117), parameters, 8, 3e8, 1.2)
+    with pytest.raises(ValueError, match="no sign"):
+        step_run.step_figures(stepped_result(), parameters, 8, 0.0, 1.2)
+
+
+def test_step_figures_refuse_a_missing_wave():
+    parameters = step_run.pll.Parameters.from_json(json_of_plan())
+    result = stepped_result()
+    del result["waves"]["v(clkn)"]
+    with pytest.raises(KeyError):
+        step_run.step_figures(result, parameters, 8, 3e8, 1.2)
+
+
+def json_of_plan():
+    from model import plan
+    return plan.plan_parameters().to_json()
+
+
+def test_behavioural_path_from_the_plan():
+    parameters = step_run.pll.Parameters.from_json(json_of_plan())
+    table, branch = step_run.behavioural_path(parameters, 8)
+    tuning = parameters.tuning(8)
+    assert table[0][0] == pytest.approx(tuning.vctrl_v[0])
+    assert table[-1][0] == pytest.approx(tuning.vctrl_v[-1])
+    middle = len(table) // 2
+    assert table[middle][1] == pytest.approx(tuning.frequency(table[middle][0]))
+    assert branch == (parameters.cv_f, parameters.cm_f, parameters.rb_ohm) or parameters.cv_f == 0
