@@ -76,7 +76,14 @@ START_WINDOWS = 4
 SETTLE_WINDOW = 2.5e-9
 # After a step a faster part dies first; windows from 2.5 ns on follow one exponential
 SETTLE_GAP = 2.5e-9
-SETTLE_OFFSETS = (-0.25, 0.25)
+# Read vmid, its two ends, then down from the top in 62.5 mV steps: nine points 62.5 mV apart.
+# The first two steps are full ones, read in three windows, that the varactor branch is checked on.
+SETTLE_OFFSETS = (-0.25, 0.25, 0.1875, 0.125, 0.0625, -0.0625, -0.125, -0.1875)
+FULL_STEPS = 2
+# Read each fine step in two windows after a shorter gap, extrapolated with the ratio of the
+# band's first full step, which also steps down; its fast part is an eighth of a full step's.
+FINE_GAP = 1.5e-9
+FINE_WINDOWS = 2
 # Run on past each point's last window so that the edges around its end are the point's
 SETTLE_TAIL = 0.3e-9
 # Successive differences of a settling exponential shrink; a ratio beyond this is refused
@@ -582,11 +589,22 @@ def settled_value(*windows, floor=SETTLE_FLOOR, limit=SETTLE_RATIO):
     return float(final)
 
 
+def fine_value(first, second, ratio, floor=SETTLE_FLOOR):
+    """Final value of a fine step from its two windows and the ratio of a full step's windows."""
+    values = [float(first), float(second), float(ratio)]
+    if not all(math.isfinite(v) for v in values):
+        raise ValueError(f"fine step windows {values[:2]} or ratio {values[2]} are not finite")
+    if not 0 <= ratio < SETTLE_RATIO:
+        raise ValueError(f"fine step: ratio {ratio:.3g} is not a settling one")
+    return second + (second - first) * ratio / (1 - ratio)
+
+
 def settle_schedule(vmid, offsets=SETTLE_OFFSETS, start=SETTLE_START, window=SETTLE_WINDOW, gap=SETTLE_GAP):
     """(vctrl steps [(time, volts)], windows {point: [(start, stop)]}, stop) of one band's run.
 
-    vmid is read in four windows closing the wait, each later point in three windows after its
-    step; each point's last window ends SETTLE_TAIL before the next step.
+    vmid is read in four windows closing the wait, each full step's point in three windows after
+    its step and each fine step's in two after a shorter gap; each point's last window ends
+    SETTLE_TAIL before the next step.
     """
     steps = [(0.0, vmid)]
     windows = {0: [(start - (START_WINDOWS - k) * window, start - (START_WINDOWS - k - 1) * window)
@@ -594,9 +612,11 @@ def settle_schedule(vmid, offsets=SETTLE_OFFSETS, start=SETTLE_START, window=SET
     time = start + SETTLE_TAIL
     for index, offset in enumerate(offsets, 1):
         steps.append((time, vmid + offset))
-        first = time + gap
-        windows[index] = [(first + k * window, first + (k + 1) * window) for k in range(3)]
-        time = first + 3 * window + SETTLE_TAIL
+        full = index <= FULL_STEPS
+        first = time + (gap if full else FINE_GAP)
+        count = 3 if full else FINE_WINDOWS
+        windows[index] = [(first + k * window, first + (k + 1) * window) for k in range(count)]
+        time = first + count * window + SETTLE_TAIL
     return steps, windows, time
 
 
@@ -626,11 +646,22 @@ def settled_points(edges, vmid, offsets=SETTLE_OFFSETS):
     """[(vctrl, hertz)] of one band's run, each point extrapolated from its windows."""
     _, windows, _ = settle_schedule(vmid, offsets)
     points = []
+    ratio = None
     for index, offset in enumerate((0.0,) + tuple(offsets)):
         try:
-            points.append((vmid + offset, settled_value(*window_frequencies(edges, windows[index]))))
+            values = window_frequencies(edges, windows[index])
+            if index <= FULL_STEPS:
+                points.append((vmid + offset, settled_value(*values)))
+            else:
+                points.append((vmid + offset, fine_value(*values, ratio)))
         except ValueError as error:
-            raise ValueError(f"at vmid {offset:+.2f} V: {error}") from None
+            raise ValueError(f"at vmid {offset:+.4f} V: {error}") from None
+
+        # Take the first full step's ratio for the fine steps; a settled one gives zero
+        if index == 1:
+            differences = np.diff(values)
+            flat = np.max(np.abs(differences)) <= SETTLE_FLOOR * np.max(np.abs(values))
+            ratio = 0.0 if flat else float(differences[1] / differences[0])
     return points
 
 
@@ -686,8 +717,8 @@ def measure_tuning(bench, bands, running=None):
 
     Each band runs once: vmid after the start has settled, then every other point read by
     extrapolation from three windows after its step. The table holds these points only; the
-    band search's short vmid probe is not among them. running, when given, collects each band's
-    steps' time constants and instant fractions (running_branch) for the varactor branch.
+    band search's short vmid probe is not among them. running, when given, collects the time
+    constants and instant fractions of each band's first two steps (running_branch) for the varactor branch.
     """
     steps, windows, stop = settle_schedule(bench.vmid)
     tables = {}
@@ -696,7 +727,7 @@ def measure_tuning(bench, bands, running=None):
         t, positive, negative, edges = tank_run(bench, f"tuning{band}", band, steps, stop)
         points = settled_points(edges, bench.vmid)
         if running is not None:
-            for index in range(1, len(points)):
+            for index in range(1, FULL_STEPS + 1):
                 running.setdefault(band, []).append(running_branch(points[index - 1][1], window_frequencies(edges, windows[index]),
                                               points[index][1]))
 
@@ -1225,8 +1256,8 @@ def measure(bench, figures=None, scope="plant"):
                   f"{', lock_det, monitor' if plant else ''} and filter in their own decks; VCO tables of "
                   f"the tuned bands {bands} hold only settled points, one run a band (vmid extrapolated from "
                   f"four windows after the start's swing has built up, then "
-                  f"{', '.join(f'vmid {o:+.2f} V' for o in SETTLE_OFFSETS)} each extrapolated from three "
-                  f"windows after its step)"
+                  f"{', '.join(f'vmid {o:+.4f} V' for o in SETTLE_OFFSETS)} in that order, each extrapolated "
+                  f"from three windows after its step)"
                   f"{'; other bands the band search visits hold its short vmid probe alone' if plant else ''}; "
                   f"divider codes {needed} from chirps at the smallest tuned swing"
                   f"{'; release from two releases of curlew_analog' if plant else ''}; varactor branch from an "

@@ -3,6 +3,7 @@
 import json
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -256,48 +257,126 @@ def test_window_frequencies_cancel_an_alternating_pull():
     assert values == pytest.approx([8e9 + 12e6 * math.exp(-3.25e-3)] * 2, rel=2e-5)
 
 
-@pytest.mark.parametrize("finals", [(7.9925e9, 7.9181e9, 8.0697e9), (7.9925e9, 8.0697e9, 7.9181e9)])
-def test_settled_points_of_a_synthetic_run(finals):
-    # The steps settle as the schematic's do at typ, down with 8 ns, up with 5 ns
-    print(f"reading a synthetic run stepping to {finals[1] / 1e9:.4f} then {finals[2] / 1e9:.4f} GHz")
-    taus = [8 * NS if b < a else 5 * NS for a, b in zip(finals, finals[1:])]
-    segments, stop = run_segments(0.6, finals, taus)
+def s_curve(vctrl):
+    """A tuning curve with the varactor slices' bend: 285 MHz/V below vmid, 361 above."""
+    offset = vctrl - 0.6
+    return 7.9925e9 + 323e6 * offset + 152e6 * offset * abs(offset)
+
+
+def schedule_finals(vmid=0.6, curve=s_curve):
+    """Settled frequency of each point of the schedule, in its order."""
+    return [curve(vmid)] + [curve(vmid + offset) for offset in fit.SETTLE_OFFSETS]
+
+
+def step_taus(finals):
+    # Settle down with 8 ns and up with 5 ns, as the schematic does at typ
+    return [8 * NS if b < a else 5 * NS for a, b in zip(finals, finals[1:])]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settled_points_of_a_synthetic_run(sign):
+    print(f"reading a synthetic nine-point run, curve {'rising' if sign > 0 else 'mirrored'}")
+    curve = s_curve if sign > 0 else (lambda v: 2 * s_curve(0.6) - s_curve(1.2 - v))
+    finals = schedule_finals(curve=curve)
+    segments, stop = run_segments(0.6, finals, step_taus(finals))
     points = fit.settled_points(synthetic_edges(segments, stop, alternate=0.002), 0.6)
-    assert [v for v, _ in points] == pytest.approx([0.6, 0.35, 0.85])
-    assert points[0][1] == pytest.approx(finals[0], rel=2e-5)
-    assert points[1][1] == pytest.approx(finals[1], rel=2e-5)
-    assert points[2][1] == pytest.approx(finals[2], rel=2e-5)
+    assert [v for v, _ in points] == pytest.approx([0.6] + [0.6 + o for o in fit.SETTLE_OFFSETS])
+    for (volts, value), final in zip(points, finals):
+        assert value == pytest.approx(final, rel=2e-5), f"point at {volts:.4f} V"
+
+
+def test_nine_points_give_the_local_slope():
+    # Three points 0.25 V apart miss the bend at vmid - 0.15 V; nine 62.5 mV apart follow it
+    print("reading the tuning and its slope between the points of a bent curve")
+    finals = schedule_finals()
+    segments, stop = run_segments(0.6, finals, step_taus(finals))
+    points = sorted(fit.settled_points(synthetic_edges(segments, stop, alternate=0.002), 0.6))
+    volts, hertz = [p[0] for p in points], [p[1] for p in points]
+    assert len(volts) == 9 and max(np.diff(volts)) == pytest.approx(0.0625)
+    tuning = fit.pll.Tuning(volts, hertz, 12)
+    three = fit.pll.Tuning([0.35, 0.6, 0.85], [s_curve(0.35), s_curve(0.6), s_curve(0.85)], 12)
+    for at in (0.45, 0.63, 0.78):
+        exact = 323e6 + 2 * 152e6 * abs(at - 0.6)
+        assert tuning.frequency(at) == pytest.approx(s_curve(at), rel=1e-5)
+        assert tuning.slope(at) == pytest.approx(exact, rel=0.02)
+    assert abs(three.frequency(0.45) - s_curve(0.45)) > 5 * abs(tuning.frequency(0.45) - s_curve(0.45))
 
 
 @pytest.mark.parametrize("offset, tau, settled", [(12e6, 5 * NS, True), (-40e6, 8 * NS, True),
                                                   (40e6, 60 * NS, False), (-40e6, 60 * NS, False)])
 def test_settled_points_judge_the_start(offset, tau, settled):
     print(f"judging a start {offset / 1e6:+.0f} MHz off that settles with {tau / NS:.0f} ns")
-    segments, stop = run_segments(0.6, (7.9925e9, 7.9181e9, 8.0697e9), (8 * NS, 5 * NS), start_tau=tau)
+    finals = schedule_finals()
+    segments, stop = run_segments(0.6, finals, step_taus(finals), start_tau=tau)
     edges = synthetic_edges(segments, stop, start_offset=offset)
     if settled:
         assert fit.settled_points(edges, 0.6)[0][1] == pytest.approx(7.9925e9, rel=2e-5)
     else:
-        with pytest.raises(ValueError, match="at vmid \\+0.00 V: windows .* are not settling"):
+        with pytest.raises(ValueError, match="at vmid \\+0.0000 V: windows .* are not settling"):
             fit.settled_points(edges, 0.6)
 
 
-def test_settled_points_refuse_a_step_that_does_not_settle():
-    print("refusing a step that settles with 60 ns")
-    segments, stop = run_segments(0.6, (7.9925e9, 7.9181e9, 8.0697e9), (60 * NS, 5 * NS))
-    with pytest.raises(ValueError, match="not settling"):
+@pytest.mark.parametrize("late", [1, 2])
+def test_settled_points_refuse_a_full_step_that_does_not_settle(late):
+    print(f"refusing full step {late} when it settles with 60 ns")
+    finals = schedule_finals()
+    taus = step_taus(finals)
+    taus[late - 1] = 60 * NS
+    segments, stop = run_segments(0.6, finals, taus)
+    with pytest.raises(ValueError, match=re.escape(f"at vmid {fit.SETTLE_OFFSETS[late - 1]:+.4f} V: ") + ".*not settling"):
         fit.settled_points(synthetic_edges(segments, stop), 0.6)
+
+
+@pytest.mark.parametrize("tau", [7.5 * NS, 8.5 * NS])
+def test_fine_steps_that_settle_unlike_the_full_step(tau):
+    # The first full step settles with 8 ns; fine steps 0.5 ns faster or slower read within 0.03%.
+    # Here the whole move lags, so the error is five times the schematic's, whose VCO moves four
+    # fifths of each step at once.
+    print(f"reading fine steps that settle with {tau / NS:.0f} ns against the full step's 8 ns")
+    finals = schedule_finals()
+    taus = step_taus(finals)[:fit.FULL_STEPS] + [tau] * (len(finals) - 1 - fit.FULL_STEPS)
+    segments, stop = run_segments(0.6, finals, taus)
+    points = fit.settled_points(synthetic_edges(segments, stop, alternate=0.002), 0.6)
+    for (volts, value), final in zip(points, finals):
+        assert value == pytest.approx(final, rel=3e-4), f"point at {volts:.4f} V"
+    assert max(abs(v - f) / f for (_, v), f in zip(points, finals)) > 5e-5
+
+
+def test_fine_value_known_answers():
+    print("extrapolating two windows with a known ratio")
+    ratio = 0.6
+    first, second = 8.0e9 - 4e6, 8.0e9 - 4e6 * ratio
+    assert fit.fine_value(first, second, ratio) == pytest.approx(8.0e9, rel=1e-12)
+    assert fit.fine_value(second, first, ratio) == pytest.approx(8.0e9 - 4e6 - 1.6e6 * 1.5, rel=1e-12)
+    assert fit.fine_value(first, second, 0.0) == second
+
+
+@pytest.mark.parametrize("first, second, ratio, match", [
+    (8e9, 8.001e9, 0.95, "not a settling one"),
+    (8e9, 8.001e9, -0.1, "not a settling one"),
+    (8e9, float("nan"), 0.6, "not finite"),
+    (8e9, 8.001e9, float("nan"), "not finite"),
+])
+def test_fine_value_refusals(first, second, ratio, match):
+    print(f"refusing a fine step: {first}, {second}, ratio {ratio}")
+    with pytest.raises(ValueError, match=match):
+        fit.fine_value(first, second, ratio)
 
 
 def test_settle_schedule_steps_and_windows():
     steps, windows, stop = fit.settle_schedule(0.6)
-    assert [time for time, _ in steps] == pytest.approx([0.0, fit.SETTLE_START + 0.3 * NS,
-                                                         fit.SETTLE_START + 10.6 * NS])
-    assert [volts for _, volts in steps] == pytest.approx([0.6, 0.35, 0.85])
+    full = [fit.SETTLE_START + (0.3 + 10.3 * k) * NS for k in range(3)]
+    assert [time for time, _ in steps] == pytest.approx([0.0] + full + [full[-1] + 6.8 * NS * k for k in range(1, 6)])
+    assert [volts for _, volts in steps] == pytest.approx([0.6, 0.35, 0.85, 0.7875, 0.725, 0.6625, 0.5375,
+                                                           0.475, 0.4125])
+    assert stop == pytest.approx(76.7 * NS)
     assert len(windows[0]) == 4 and windows[0][0][0] == pytest.approx(5 * NS)
     assert windows[0][-1][1] == pytest.approx(fit.SETTLE_START)
     assert windows[1][0][0] == pytest.approx(steps[1][0] + fit.SETTLE_GAP)
-    assert windows[2][-1][1] == pytest.approx(stop - fit.SETTLE_TAIL)
+    assert [len(windows[k]) for k in range(1, 9)] == [3, 3, 2, 2, 2, 2, 2, 2]
+    assert windows[3][0][0] == pytest.approx(steps[3][0] + fit.FINE_GAP)
+    assert windows[8][-1][1] == pytest.approx(stop - fit.SETTLE_TAIL)
+    assert sorted(set(round(abs(b - a), 4) for (_, a), (_, b) in zip(steps[3:], steps[4:]))) == [0.0625, 0.125]
 
 
 # Release
