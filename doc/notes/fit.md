@@ -27,7 +27,7 @@ The loop scope's JSON has no lock_det, monitor or release section; the model rea
 | lock_det | five trials of 5.3 ns, one edge pair each, a lead copy and a lag copy of pfd and lock_det in each, bisected together over 0.25 to 1.85 ns | phase error where phase_ok falls, to 50 ps; the smaller of lead and lag | lock_det |
 | vctrl_mon | DC sweeps of vctrl up (hi) and down (lo) | vctrl where hi rises and where lo rises | monitor |
 | VCO search | the loop bench's vmid probe of curlew_clock (40 cycles from the 16th rise of an 8.5 ns start) for every band that the logic's search visits at 240 to 250 MHz in 1 MHz steps with one-count errors, a round of the search a deck | frequency over 40 cycles | vco, one point a band |
-| VCO tuning | one 35.9 ns run of curlew_clock for every band the search can keep, described below | vmid, vmid - 0.25 V and vmid + 0.25 V, settled; the tank swing and common mode in each point's last window | vco, three points a kept band |
+| VCO tuning | one 97.7 ns run of curlew_clock for every band the search can keep, described below | nine points 62.5 mV apart over vmid plus or minus 0.25 V, settled; the tank swing and common mode in each point's last window | vco, nine points a kept band |
 | ilfd_core | each div_band that a band with points uses, driven as the VCO drives it at the smallest tuned swing and its common mode: a 6 ns free-running run, then two 24 ns chirps from 30% outside the free-running frequency in to it, at a 5 ps largest step (2.5 ps before commit 089d2d0, to save CPU time) | free-running frequency; the input frequency at the end of the last slip | divider |
 | release | 23.1 ns of curlew_analog on the band kept at 250 MHz, vctrl preset for 8 GHz from its settled points; releases at 17 ns and, half a div_clk period later, at 21.125 ns | first feedback edge minus the PFD's reference edge and the div_clk wait of each release, bounded over the VCO phase by the standby exit bench's offset_bounds | release |
 | leakage | operating point of curlew_analog in standby, vctrl forced to the preset | current the source takes from vctrl | leakage |
@@ -53,11 +53,30 @@ Waiting the start out to 0.01% would take 27 ns at slow on band 12, and longer o
 | 5 to 15 | vmid | four 2.5 ns windows, fitted with one exponential: vmid |
 | 15.3 | vmid - 0.25 V | three 2.5 ns windows from 2.5 ns after the step, by Aitken's extrapolation |
 | 25.6 | vmid + 0.25 V | the same |
-| 35.9 | | end |
+| 35.9, 42.7, 49.5 | vmid + 0.1875, + 0.125, + 0.0625 V | two 2.5 ns windows from 1.5 ns after the step, extrapolated with the ratio of the first full step's windows |
+| 56.3, 63.1, 69.9 | vmid - 0.0625, - 0.125, - 0.1875 V | the same |
+| 76.7 | | end |
+
+The first 35.9 ns are the three-point run that the fit used before, so those points and the varactor branch's check on the two full steps are unchanged. The six fine steps fill in the curve, so the model's Kvco at a lock point comes from the points either side of it, 62.5 mV apart, and not from a cubic through three points 0.25 V apart that misses the varactor slices' bend (finding 31 of the review of the logic, the model and the corners). Each fine step is an eighth of a full one, so its fast part is too, and 1.5 ns of gap does. Every fine step goes down, as the first full step does, so two windows and that step's ratio q give the point as w2 + (w2 - w1) q / (1 - q). Three windows a fine step would cost 15 ns more a band. The hazard is a fine step that settles unlike the full one: in the tests a synthetic run whose whole move lags reads within 0.03% when the fine steps settle 0.5 ns faster or slower than the full step, and the schematic's VCO moves four fifths of each step at once, so its error is about a fifth of that.
+
+### Tuning check
+
+benches/tuning_check.py (bench `tuning_check` of benches/model.toml) tunes one band as the fit does, then holds it at one vctrl for 40 ns, kicked at the start as in the tuning run, and reads 2.5 ns windows from 5 ns on. It prints the model's tuning at that vctrl, the fit's extrapolation from the first four windows, the lowest and the last window, and the model's error against the last window. From `signoff sim benches/model.toml tuning_check --corner slow --samples 0 --out build/runs/check2_slow` on the schematics, with benches/fit.py as in commit c626496:
+
+| Band 15 at slow, vctrl 0.45 V | GHz |
+|---|---|
+| the model's tuning (nine points, monotone cubic) | 7.99403 |
+| the three-point cubic before (finding 31) | 8.0004 |
+| held run, last window (35 to 37.5 ns) | 7.99418 |
+| held run, lowest window | 7.99418 |
+| held run, extrapolated from 5 to 15 ns | 7.99370 |
+| finding 31's settled clock path | 7.99425 |
+
+The model's tuning lies 18 ppm (0.0018%) below the held run's last window and 27 ppm below finding 31's figure, within the 0.02% asked. The held run still fell by 7 ppm between its last two windows. The start's four windows extrapolate 60 ppm low here, since the creep after the start slows down and is not one exponential; that is the vmid point's error in the tuning run too. The run took 197 CPU seconds of this machine (149 s of it the tuning run, 76.7 ns at slow).
 
 The first 5 ns hold the swing's build-up, which is not one exponential; from 5 ns on the ratio stays within 0.6 to 0.76 at every corner. After a step a faster part dies in the first 2 ns: windows from 1.5 ns after a 0.5 V step read up to 400 ppm off, from 2.5 ns on within 60 ppm of the window 27 ns after it at every corner. Windows of 2 ns scattered by up to 300 ppm, so the windows stay 2.5 ns. Each window's frequency comes from the phase between every other rising tank edge, which cancels the ILFD's pull that alternates from one VCO cycle to the next, and each point's last window ends 0.3 ns before the next step. A point is refused when its ratio lies outside 0 to 0.9, or when the fitted exponential misses its windows by more than a fifth of their largest difference.
 
-A kept band's table holds these three points only; the search's short probe is not among them, and the parameters' source text says so. A band that the search only visits keeps its short probe alone. The search first decides on the short probes, which read about 0.15% high; on the settled points the model's search may visit or keep other bands (at typ it asked for band 14, which had no point). So after tuning, the search runs again with each tuned band read as the model reads it, through its tuning curve at the measured vmid, probes any new band it visits and tunes any new band it keeps, until it keeps no untuned band. A band tuned once stays tuned, so the band kept at 250 MHz on the short probes, which the release and the loop bench use, is always among them.
+A kept band's table holds these nine points only; the search's short probe is not among them, and the parameters' source text says so. A band that the search only visits keeps its short probe alone. The search first decides on the short probes, which read about 0.15% high; on the settled points the model's search may visit or keep other bands (at typ it asked for band 14, which had no point). So after tuning, the search runs again with each tuned band read as the model reads it, through its tuning curve at the measured vmid, probes any new band it visits and tunes any new band it keeps, until it keeps no untuned band. A band tuned once stays tuned, so the band kept at 250 MHz on the short probes, which the release and the loop bench use, is always among them.
 
 Against long single-point runs of band 12 at typ (60 ns at one vctrl, div16 held in reset, scratch runs on commit 129fd10), from `signoff sim benches/model.toml fit --corner typ` on commit bfe58e1:
 
@@ -84,7 +103,7 @@ The running VCO is checked on the settled tuning run's two steps, which the fit 
 | threshold_ps, lead_ps, lag_ps | lock_det: the smaller threshold, and each side (plant scope) |
 | monitor_low_v, monitor_high_v | vctrl where lo and hi change (plant scope) |
 | bands_probed, bands_kept, bands_tuned, band_250, vctrl_preset_v, swing_min_v | the probes' count, the bands kept on the final search and those tuned on any, the release band and its preset, the divider's drive |
-| vco_vmid_ghz_bN, probe_vmid_ghz_bN, kvco_mhz_per_v_bN | each tuned band's settled vmid, its short probe, and its slope at vmid (the secant over vmid +- 0.25 V) |
+| vco_vmid_ghz_bN, probe_vmid_ghz_bN, kvco_mhz_per_v_bN | each tuned band's settled vmid, its short probe, and its slope at vmid (the secant over vmid +- 62.5 mV) |
 | divider_low_ghz_dN, divider_high_ghz_dN, divider_free_ghz_dN | each measured div_band's lock edges and free-running frequency, in VCO frequency |
 | release_early_ps, release_late_ps | the release bounds (plant scope) |
 | leakage_na | net current into vctrl in standby; negative droops |
