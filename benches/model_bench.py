@@ -15,6 +15,7 @@ sys.path.insert(0, os.path.join(ROOT, "tb"))
 
 import fit  # noqa: E402
 import loop  # noqa: E402
+from model import gain_table  # noqa: E402
 from model import pll  # noqa: E402
 
 AGREE_CYCLES = 40
@@ -61,17 +62,22 @@ def model_rows(bench, parameters, folder):
     """Bandwidth and peaking over the references and kept bands, then cold lock and relock."""
     import closed_loop
 
+    # Take icp_trim from the logic's gain table at reset, the user's reference range written
+    table = gain_table.rtl_table()
+    log(f"gain table of the logic: {table}")
+
     # Print the bandwidth twice, so the row judges both the narrowest and the widest loop
-    worst = pll.worst_loop(parameters)
+    worst = pll.worst_loop(parameters, table=table)
     figures = [("bw_mhz", worst["bandwidth_low_hz"] / 1e6), ("bw_mhz", worst["bandwidth_high_hz"] / 1e6),
                ("peaking_db", worst["peaking_db"])]
     for name in ("bandwidth_low", "bandwidth_high", "peaking"):
         band, reference = worst[name + "_at"]
-        figures += [(name + "_band", band), (name + "_reference_mhz", reference / 1e6)]
+        figures += [(name + "_band", band), (name + "_reference_mhz", reference / 1e6),
+                    (name + "_trim", table.trim(band, pll.reference_range(reference)))]
     for point in worst["points"]:
         log(f"band {point['band']} at {point['reference_hz'] / 1e6:.1f} MHz: vctrl {point['vctrl_v']:.3f} V, "
-            f"Kvco {point['kvco_hz_per_v'] / 1e6:.0f} MHz/V, {point['bandwidth_hz'] / 1e6:.3f} MHz, "
-            f"{point['peaking_db']:.3f} dB")
+            f"Kvco {point['kvco_hz_per_v'] / 1e6:.0f} MHz/V, icp_trim {point['trim']}, "
+            f"{point['bandwidth_hz'] / 1e6:.3f} MHz, {point['peaking_db']:.3f} dB")
 
     # Close the logic around the fitted model
     path = os.path.abspath(os.path.join(folder, "parameters.json"))

@@ -1005,8 +1005,8 @@ class Plant(_Edges):
         if self.divider is None:
             raise ValueError(f"divider code {pins['div_band']} has no locking range")
 
-        # Scale the pump by its finger count: half fixed, an eighth a code
-        self.trim_scale = (TABLE_TRIM + int(pins["icp_trim"])) / (2 * TABLE_TRIM)
+        # Scale the pump by its finger count
+        self.trim_scale = trim_scale(int(pins["icp_trim"]))
         self.vco_on = bool(pins["en_vco"])
         if self.vco_on and self.tuning is None and self.vco_held_pct is None:
             raise ValueError(f"band {band} has no tuning points")
@@ -1111,8 +1111,15 @@ def response(icp_a, kvco_hz_per_v, resistor_ohm, c1_f, c2_f, ratio, cv_f=0.0, cm
     return math.sqrt(low * high), 20 * math.log10(peak)
 
 
-def closed_loop(parameters, band, reference_hz):
-    """The linear loop at the lock point on band for reference_hz."""
+def trim_scale(trim):
+    """Pump current at icp_trim over the fitted table's: half fixed, an eighth a code."""
+    if isinstance(trim, bool) or not isinstance(trim, (int, np.integer)) or not 0 <= trim <= 7:
+        raise ValueError(f"icp_trim {trim!r} is not 0 to 7")
+    return (TABLE_TRIM + int(trim)) / (2 * TABLE_TRIM)
+
+
+def closed_loop(parameters, band, reference_hz, trim=TABLE_TRIM):
+    """The linear loop at the lock point on band for reference_hz, the pump at icp_trim."""
     p = parameters
     tuning = p.tuning(band)
     vctrl = tuning.solve(p.ratio * reference_hz, p.vmid_v)
@@ -1120,10 +1127,67 @@ def closed_loop(parameters, band, reference_hz):
     if kvco <= 0:
         raise ValueError(f"band {band}: Kvco {kvco:.3g} Hz/V at {vctrl:.3f} V is not positive")
     up, down = p.pump_currents(vctrl)
-    icp = 0.5 * (up + down)
+    icp = 0.5 * (up + down) * trim_scale(trim)
     bandwidth, peaking = response(icp, kvco, p.resistor_ohm, p.c1_f, p.c2_f, p.ratio, p.cv_f, p.cm_f, p.rb_ohm)
     return {"vctrl_v": vctrl, "kvco_hz_per_v": kvco, "icp_a": icp, "bandwidth_hz": bandwidth,
-            "peaking_db": peaking}
+            "peaking_db": peaking, "trim": trim}
+
+
+# Loop-gain table
+
+# Reference ranges that the user writes: 240 to 242.5, 242.5 to 245, 245 to 247.5, 247.5 to 250 MHz
+RANGE_LOW_HZ = 240e6
+RANGE_WIDTH_HZ = 2.5e6
+RANGES = 4
+
+
+def reference_range(reference_hz):
+    """The range that a reference lies in, its lower edge included; 250 MHz is in the top range."""
+    if not REFERENCE_LOW_HZ <= reference_hz <= REFERENCE_HIGH_HZ:
+        raise ValueError(f"reference {reference_hz / 1e6:.3f} MHz is outside 240 to 250 MHz")
+    return min(RANGES - 1, int((reference_hz - RANGE_LOW_HZ) // RANGE_WIDTH_HZ))
+
+
+@dataclass(frozen=True)
+class GainTable:
+    """icp_trim by reference range and kept band, as the logic's registers 12 to 14 hold it.
+
+    Bands below split take low[range], the others high[range]; each entry is a code of 0 to 3
+    and icp_trim = 3 + base + code.
+    """
+    split: int
+    base: int
+    low: tuple
+    high: tuple
+
+    def __post_init__(self):
+        if not 0 <= self.split <= 15 or self.base not in (0, 1):
+            raise ValueError(f"gain table: split {self.split} or base {self.base} out of range")
+        for entries in (self.low, self.high):
+            if len(entries) != RANGES or any(not 0 <= int(e) <= 3 for e in entries):
+                raise ValueError(f"gain table: entries {entries} are not four codes of 0 to 3")
+
+    def trim(self, band, range_code):
+        if not 0 <= band <= 15 or not 0 <= range_code < RANGES:
+            raise ValueError(f"gain table: band {band} or range {range_code} out of range")
+        entries = self.low if band < self.split else self.high
+        return 3 + self.base + int(entries[range_code])
+
+    def registers(self, range_code=0):
+        """(register 12, 13, 14) with the table on and the given reference range."""
+        pack = [sum(int(e) << (2 * k) for k, e in enumerate(entries)) for entries in (self.low, self.high)]
+        return (range_code | (self.base << 3) | (self.split << 4), pack[0], pack[1])
+
+    @classmethod
+    def from_registers(cls, control, low, high):
+        """The table in registers 12 to 14; a table switched off (bit 2) is refused."""
+        for value in (control, low, high):
+            if not 0 <= value <= 255:
+                raise ValueError(f"gain table: register value {value} is not a byte")
+        if control & 4:
+            raise ValueError("gain table: register 12 has the table off")
+        return cls(control >> 4, (control >> 3) & 1, tuple((low >> (2 * k)) & 3 for k in range(RANGES)),
+                   tuple((high >> (2 * k)) & 3 for k in range(RANGES)))
 
 
 # Band search
@@ -1174,12 +1238,17 @@ def references(low=REFERENCE_LOW_HZ, high=REFERENCE_HIGH_HZ, step=REFERENCE_STEP
     return [low + k * (high - low) / count for k in range(count + 1)]
 
 
-def worst_loop(parameters, reference_list=None):
-    """Smallest and largest bandwidth and largest peaking over references and kept bands."""
+def worst_loop(parameters, reference_list=None, table=None):
+    """Smallest and largest bandwidth and largest peaking over references and kept bands.
+
+    With a gain table the pump runs at the trim that the table gives for each reference's range
+    and kept band; without one at the fitted table's trim.
+    """
     points = []
     for reference in references() if reference_list is None else reference_list:
         for band in kept_bands(parameters, reference):
-            figures = closed_loop(parameters, band, reference)
+            trim = TABLE_TRIM if table is None else table.trim(band, reference_range(reference))
+            figures = closed_loop(parameters, band, reference, trim)
             points.append(dict(figures, band=band, reference_hz=reference))
     if not points:
         raise ValueError("no band is kept at any reference")

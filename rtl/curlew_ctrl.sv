@@ -54,6 +54,10 @@ module curlew_ctrl (
   localparam logic [7:0] STANDBY_LIMIT_RESET = 8'd100;
   // Band 15 in the top two bits: 0,0,0,1,1,1,2,2,2,2,3,3,3,3,3,3 from band 15 down.
   localparam logic [31:0] MAP_RESET = 32'h015AAFFF;
+  // Loop-gain table, from model/gain_table.json (model/gain_table.py over the fit at every corner)
+  localparam logic [7:0] GAIN_RESET = 8'h00;
+  localparam logic [7:0] GAIN_LOW_RESET = 8'h55;
+  localparam logic [7:0] GAIN_HIGH_RESET = 8'h55;
 
   // Register addresses
   localparam logic [3:0] ADDR_CONTROL = 4'd0;
@@ -65,6 +69,9 @@ module curlew_ctrl (
   localparam logic [3:0] ADDR_STANDBY_LIMIT = 4'd9;
   localparam logic [3:0] ADDR_COUNT_LOW = 4'd10;
   localparam logic [3:0] ADDR_COUNT_HIGH = 4'd11;
+  localparam logic [3:0] ADDR_GAIN = 4'd12;
+  localparam logic [3:0] ADDR_GAIN_LOW = 4'd13;
+  localparam logic [3:0] ADDR_GAIN_HIGH = 4'd14;
 
   // States, as read in the status register
   typedef enum logic [3:0] {
@@ -162,6 +169,7 @@ module curlew_ctrl (
   logic [2:0] icp_trim_q;
   logic [31:0] map_q;
   logic [7:0] cal_limit_q, standby_limit_q;
+  logic [7:0] gain_q, gain_low_q, gain_high_q;
   logic restart_q;
 
   // Write the register port
@@ -171,6 +179,9 @@ module curlew_ctrl (
       map_q <= MAP_RESET;
       cal_limit_q <= CAL_LIMIT_RESET;
       standby_limit_q <= STANDBY_LIMIT_RESET;
+      gain_q <= GAIN_RESET;
+      gain_low_q <= GAIN_LOW_RESET;
+      gain_high_q <= GAIN_HIGH_RESET;
       restart_q <= 1'b0;
     end else begin
       restart_q <= reg_we && reg_addr == ADDR_CONTROL && reg_wdata[0];
@@ -183,6 +194,9 @@ module curlew_ctrl (
           ADDR_MAP + 4'd3: map_q[31:24] <= reg_wdata;
           ADDR_CAL_LIMIT: cal_limit_q <= reg_wdata;
           ADDR_STANDBY_LIMIT: standby_limit_q <= reg_wdata;
+          ADDR_GAIN: gain_q <= reg_wdata;
+          ADDR_GAIN_LOW: gain_low_q <= reg_wdata;
+          ADDR_GAIN_HIGH: gain_high_q <= reg_wdata;
           default: ;
         endcase
       end
@@ -589,10 +603,25 @@ module curlew_ctrl (
     end
   end
 
+  // Loop-gain table
+
+  logic [2:0] trim_q;
+  logic [7:0] gain_entries;
+  logic [1:0] gain_code;
+
+  // Look up the trim by reference range and band
+  // icp_trim = 3 + base + entry; register 12 bit 2 hands the pump to register 3 instead.
+  assign gain_entries = (band_q < gain_q[7:4]) ? gain_low_q : gain_high_q;
+  assign gain_code = gain_entries[{gain_q[1:0], 1'b0} +: 2];
+  always_ff @(posedge clk_ctrl or negedge rst_n) begin
+    if (!rst_n) trim_q <= 3'd4;
+    else trim_q <= gain_q[2] ? icp_trim_q : 3'd3 + {2'd0, gain_q[3]} + {1'b0, gain_code};
+  end
+
   // Drive the outputs
   assign band = band_q;
   assign div_band = div_band_q;
-  assign icp_trim = icp_trim_q;
+  assign icp_trim = trim_q;
   assign en_vco = en_vco_q;
   assign en_div = en_div_q;
   assign en_cp = en_cp_q;
@@ -621,6 +650,9 @@ module curlew_ctrl (
       ADDR_STANDBY_LIMIT: reg_rdata = standby_limit_q;
       ADDR_COUNT_LOW: reg_rdata = count_low;
       ADDR_COUNT_HIGH: reg_rdata = count_high;
+      ADDR_GAIN: reg_rdata = gain_q;
+      ADDR_GAIN_LOW: reg_rdata = gain_low_q;
+      ADDR_GAIN_HIGH: reg_rdata = gain_high_q;
       default: reg_rdata = 8'd0;
     endcase
   end

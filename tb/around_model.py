@@ -10,6 +10,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import harness  # noqa: E402
 import judge  # noqa: E402
 from harness import pll  # noqa: E402
+from model import gain_table  # noqa: E402
 
 REFERENCE_HZ = 245e6
 RATIO = 32
@@ -21,6 +22,7 @@ SEARCH_START_S = 0.35e-6
 SEARCH_SPAN_S = 6.6e-6
 FIRST_WINDOW_MIDDLE_S = (25 + 13 + 8 + 64) * 8e-9
 STANDBY_LIMIT_REGISTER = 9
+GAIN_REGISTER = 12
 
 
 def vmid_table(parameters, scale=1.0):
@@ -35,6 +37,10 @@ async def powered(dut, reference_hz=REFERENCE_HZ, seed=1, setup=None):
         setup(plant)
     bench = harness.Closed(dut, plant)
     await bench.start()
+
+    # Write the reference range, as the user does
+    control = await bench.read(GAIN_REGISTER)
+    await bench.write(GAIN_REGISTER, (control & ~3) | pll.reference_range(reference_hz))
     dut.en.value = 1
     return bench, plant.time
 
@@ -343,6 +349,12 @@ def model_cold(reference_hz):
         took, ok, text = lock_summary(bench, start, COLD_LIMIT_S)
         checks.check("locks", took is not None, text)
         harness.figure("cold_lock_us", took * 1e6 if took is not None else None, reference_mhz=reference_hz / 1e6)
+
+        # Check the pump's trim against the logic's table at reset
+        band = bench.samples[-1].band
+        expected = gain_table.rtl_table().trim(band, pll.reference_range(reference_hz))
+        trim = int(dut.icp_trim.value)
+        checks.check("icp_trim_from_table", trim == expected, f"band {band}: icp_trim {trim}, table {expected}")
     case.__name__ = f"model_cold_{reference_hz / 1e6:.0f}"
     case.__qualname__ = case.__name__
     return cocotb.test()(case)
