@@ -8,6 +8,10 @@ TRACE is the loop bench's agree_trace.csv (reference_s, transistor_v, model_v); 
 a parameters.json. The model starts as the loop bench starts it: at the trace's first vctrl,
 with C1 at the given voltage and the first feedback edge the given time after the first
 reference edge.
+
+Usage: agree_replay.py settle PARAMETERS --band B --vctrl V
+runs the model as the loop's settling runs run: from vctrl and C1 at V with a 0.5 rad lag, for
+140 reference cycles, and prints the lock figures over the last 20.
 """
 
 import argparse
@@ -25,6 +29,9 @@ from model import pll  # noqa: E402
 REFERENCE_HZ = 250e6
 COLUMNS = ("reference_s", "transistor_v", "model_v")
 AGREE_CYCLES = 40
+SETTLE_CYCLES = 140
+JUDGE_CYCLES = 20
+SETTLE_ERROR_RAD = 0.5
 
 
 def agreement_pct(transistor, model, step_index, cycles=AGREE_CYCLES):
@@ -93,7 +100,48 @@ def replay(parameters, band, edges, transistor, c1_v, first_error_s, step_index,
     return trace, agreement_pct(transistor, trace, step_index)
 
 
+def settle(parameters, band, vctrl, cycles=SETTLE_CYCLES, judged=JUDGE_CYCLES, rad=SETTLE_ERROR_RAD,
+           reference_hz=REFERENCE_HZ):
+    """(wander s, frequency error ppm, mean offset s) of the model over the last judged of cycles
+    reference cycles, from vctrl and C1 at vctrl with the feedback lagging by rad."""
+    period = 1 / reference_hz
+    model = pll.Loop(parameters, band, reference_hz, vctrl, vctrl, rad / (2 * np.pi) * period)
+    for k in range(cycles + 1):
+        model.advance(k * period)
+    return lock_figures([error for _, error in model.comparisons], period, judged)
+
+
+def lock_figures(errors, period, judged=JUDGE_CYCLES):
+    """(wander s, frequency error ppm, mean offset s) over the last judged cycles of the
+    feedback-minus-reference errors of successive reference edges, as the loop bench judges them."""
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) < judged + 1 or not np.all(np.isfinite(errors)):
+        raise ValueError(f"{len(errors)} compared edges or a value that is not a number, need {judged + 1}")
+    last = errors[-judged - 1:]
+    span = judged * period + last[-1] - last[0]
+    return float(np.ptp(last[1:])), float((judged * period / span - 1) * 1e6), float(np.mean(last[1:]))
+
+
+def settle_main(argv):
+    parser = argparse.ArgumentParser(description="settle the model from a preset with a 0.5 rad lag")
+    parser.add_argument("parameters")
+    parser.add_argument("--band", type=int, required=True)
+    parser.add_argument("--vctrl", type=float, required=True)
+    arguments = parser.parse_args(argv)
+    with open(arguments.parameters) as handle:
+        parameters = pll.Parameters.from_json(handle.read())
+    log(f"band {arguments.band} from {arguments.vctrl:.4f} V, {SETTLE_CYCLES} cycles")
+    wander, ppm, offset = settle(parameters, arguments.band, arguments.vctrl)
+    print(f"wander_ps = {wander * 1e12:.6g}")
+    print(f"freq_offset_ppm = {ppm:.6g}")
+    print(f"static_offset_ps = {offset * 1e12:.6g}")
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["settle"]:
+        settle_main(argv[1:])
+        return
     parser = argparse.ArgumentParser(description="replay the model over a transistor step trace")
     parser.add_argument("trace")
     parser.add_argument("parameters")

@@ -101,3 +101,34 @@ def test_write_trace_reads_back(tmp_path):
     edges, transistor = agree_replay.read_trace(str(path))
     assert list(edges) == pytest.approx([21e-9, 25e-9, 29e-9])
     assert list(transistor) == pytest.approx([0.6, 0.65, 0.62])
+
+
+def test_lock_figures_of_a_drifting_feedback():
+    print("a feedback falling behind by 1 ps a cycle runs 250 ppm slow, 19 ps of wander")
+    period = 1 / REFERENCE
+    errors = [5e-12] * 10 + [k * 1e-12 for k in range(21)]
+    wander, ppm, offset = agree_replay.lock_figures(errors, period)
+    assert wander == pytest.approx(19e-12)
+    assert ppm == pytest.approx((20 * period / (20 * period + 20e-12) - 1) * 1e6)
+    assert ppm == pytest.approx(-250, rel=1e-3)
+    assert offset == pytest.approx(10.5e-12)
+    # Leading by more each cycle runs fast
+    _, ppm, _ = agree_replay.lock_figures([-e for e in errors], period)
+    assert ppm == pytest.approx(250, rel=1e-3)
+
+
+def test_lock_figures_refuse_short_or_garbled_errors():
+    with pytest.raises(ValueError):
+        agree_replay.lock_figures([0.0] * 20, 4e-9)
+    with pytest.raises(ValueError):
+        agree_replay.lock_figures([0.0] * 20 + [math.nan], 4e-9)
+
+
+def test_model_settles_from_its_lock_point_without_error():
+    print("the plan's model from its own lock point with no phase error holds lock")
+    parameters = plan.plan_parameters()
+    vctrl = parameters.tuning(8).vctrl_v[len(parameters.tuning(8).vctrl_v) // 2]
+    wander, ppm, offset = agree_replay.settle(parameters, 8, vctrl, rad=0.0)
+    assert math.isfinite(wander) and math.isfinite(ppm)
+    lagged, _, _ = agree_replay.settle(parameters, 8, vctrl)
+    assert lagged > 0
