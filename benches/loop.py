@@ -24,8 +24,8 @@ PHASE_ERROR_RAD = 0.5
 PRESET_TOLERANCE_RAD = 0.05
 OPTIONS = ".option method=trap reltol=2e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15"
 TRANSISTOR_STEP = 4e-12
-# The behavioural path is quiet between edges; at a 10 ps largest step its settling run cost
-# 1608 s at typ, about as much as the transistor step run
+# The transistor blocks' edges, not this limit, set most of the behavioural run's steps
+# (11.9 ps on average at slow); at 10 ps its settling run took 68,000 steps at typ, at 40 ps 49,000 at slow
 BEHAVIOURAL_STEP = 40e-12
 EDGE = 50e-12
 WINDOW_COUNT_CYCLES = bands.WINDOW_COUNT_CYCLES

@@ -1,6 +1,6 @@
 # Model agreement: the transistor step run
 
-The model_agreement row compares the edge-by-edge model with the whole transistor loop over the 40 reference cycles after a 0.5 rad reference phase step. Both traces are vctrl sampled at each reference edge at the PFD, and the row takes their largest difference as a share of the transistor trace's largest excursion from its value before the step, at most 20% at every corner. This note covers the transistor half: benches/step_run.py, bench `step` of benches/agree.toml.
+The model_agreement row compares the edge-by-edge model with the whole transistor loop over the 40 reference cycles after a 0.5 rad reference phase step. Both traces are vctrl sampled at each reference edge at the PFD, and the row takes their largest difference as a share of the transistor trace's largest excursion from its value before the step, at most 20% at every corner. The loop bench's two-run form (bench `loop` of signoff/curlew.toml, doc/notes/loop.md) runs both halves in one script run at each corner: the fit of the model, the transistor step run (benches/step_run.py, `run_step`) and the comparison (benches/agree_replay.py). This note covers the step run and the comparison.
 
 ## The run
 
@@ -35,7 +35,7 @@ The step starts three quarters of a period ahead of the rising edge that carries
 | step_s | the step, measured from the reference's own edges (-318.3 ps for +0.5 rad) |
 | first_error_s, delay_s | feedback minus reference at the first comparison, and the PFD's reference delay behind the source |
 
-`python3 benches/step_run.py` runs the loop bench's probe for the band and the preset vctrl, then `run_step` with before = 2 and after = 40. It writes the trace to $SIGNOFF_DIR/step_trace.csv (reference_s, vctrl_v, c1_v) and prints `first_error_ps`, `step_ps`, `step_rad`, `step_pfd_ps` (the step as the PFD sees it), `vctrl_before_v`, `vctrl_excursion_mv` with `vctrl_excursion_cycle` (the largest move of vctrl from its value at the step, counted in cycles after it), `vctrl_end_v`, `band`, `vctrl_preset_v`, `reference_delay_ps` and `cpu_s` (CPU time of the script and its simulations).
+The loop bench calls `run_step` with before = 5 and after = 40, on the band that the fit keeps at 250 MHz and the preset vctrl that its settled tuning gives for 8.0 GHz. `step_figures` then reads the run: the VCO cycles from the first to the last feedback edge of the trace (32 a reference cycle, or the bench fails), the correction (the lag on the stepped edge must carry at least half the step with its sign, and over the next 10 cycles the lag must shrink and vctrl move the way that speeds the VCO up, or the bench fails), power and the worst cycle's swing over the last 20 cycles, and the comparison below. It writes step_trace.csv (reference_s, vctrl_v, c1_v) and agree_trace.csv (reference_s, transistor_v, model_v) to the run folder. The loop note lists the printed figures.
 
 ## What it refuses
 
@@ -58,11 +58,11 @@ After the run it checks the loop.
 | trace length | the run has fewer than before + after + 1 reference edges at the PFD |
 | wave file | it is missing, empty, garbled, lacks a vector, or its time runs backwards |
 
-benches/tests/test_step_run.py holds the known-answer tests: the two-shift reference with steps of each sign and of 0.5, 1.5 and nearly the largest size on four start shifts (no pulse under a quarter period, the step read back to 1 fs), the step index, sampling on a synthetic trace, and whole `run_step` calls on made-up waves. Those with an advancing and a retarding step pass. Those with a missing feedback edge, a first error of 60 ps, a step 3% off its size (refused before the stepped run starts), a step out of range, or a missing or garbled wave file must fail.
+benches/tests/test_step_run.py holds the known-answer tests: the two-shift reference with steps of each sign and of 0.5, 1.5 and nearly the largest size on four start shifts (no pulse under a quarter period, the step read back to 1 fs), the step index, sampling on a synthetic trace, and whole `run_step` calls on made-up waves. Those with an advancing and a retarding step pass. Those with a missing feedback edge, a first error of 60 ps, a step 3% off its size (refused before the stepped run starts), a step out of range, or a missing or garbled wave file must fail. For the loop bench's reading of the run: the correction of a 332 ps lag falling to 196 ps with vctrl 117 mV up (and down with a falling tuning) passes, and a vctrl move of the wrong sign for either sign of Kvco, a lag that grows, a stepped edge that leads or lags by only 40% of the step, a short, unequal or NaN trace must fail; `step_figures` on a made-up run of 42 cycles reads 1344 VCO cycles, 12.0 mW from 10 mA at 1.2 V and the later 0.5 V swing, and a VCO at 16, 31 or 64 times the reference, a correction of the wrong sign, a Kvco of zero or a missing clock wave must fail. benches/tests/test_agree_replay.py checks the comparison: the model against its own trace reads 0%, a trace off by a tenth of its excursion reads 10%, differences of 12 and 7 mV on a 100 mV excursion read 12% in either order, and unequal lengths, fewer than 40 cycles after the step, a NaN or a flat transistor trace must fail.
 
-## Results
+## Results of the step run alone
 
-These figures come from `signoff sim benches/agree.toml step --corner CORNER --samples 0` (`make step CORNER=...`), on the schematics: typ and slow at commit b9a33d7, fast at commit 832cfbc, with the same bench code. A second typ run at commit 1025022 gave the same trace. They are transistor-loop figures; no model was run.
+These figures come from the step run's own bench before it joined the loop bench (`signoff sim benches/agree.toml step --corner CORNER --samples 0`, before = 2), on the schematics: typ and slow at commit b9a33d7, fast at commit 832cfbc, with the same bench code. A second typ run at commit 1025022 gave the same trace. They are transistor-loop figures; no model was run.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
@@ -85,7 +85,7 @@ The loop does not start exactly in lock. The lag grows by 5 ps over the first cy
 
 An earlier run at typ with before = 5 and the loop bench's 30 ns release run (commit 1f8e8ba) gave a +129.95 mV excursion at cycle 6 and took 578 CPU seconds.
 
-## Run length and CPU time
+## Run length and CPU time of the step run alone
 
 Each corner runs the probe (four band probes, four tuning points and a check, 8.5 ns each), the 24 ns release run and the step run of 42.5 reference cycles after the first comparison (191 ns at typ). The budget is 9 CPU minutes a corner, the probe and release run included.
 
@@ -104,6 +104,10 @@ The largest step stays at the loop bench's 4 ps, because the probes find the pre
 
 ## The comparison
 
-The comparison is not part of this bench. It will start the model's `Loop` at the first comparison with the band, vctrl_v[0] and c1_v[0] of this run. It advances the model through reference_s, shifts its reference by step_s before the edge at step_index, and reads the model's vctrl at each edge. It takes the largest difference over the 41 samples from step_index on, divided by the largest move of the transistor trace from vctrl_v[step_index] over the same samples. Both traces must come from the same corner. The model's parameters come from the fit of that corner.
+benches/agree_replay.py (`replay`, `agreement_pct`) starts the model's `Loop` on the first compared edge with the run's band, vctrl_v[0], c1_v[0] and first feedback offset, and feeds it the PFD's own reference edges, which carry the step; it reads the model's vctrl just before each edge. The figure is the largest difference over the 40 samples after step_index, divided by the largest move of the transistor trace from vctrl_v[step_index] over the same samples. The model's parameters come from the fit in the same script at the same corner, so the preset sits on the fit's settled tuning, where the transistor loop locks. `python3 benches/agree_replay.py agree_trace.csv parameters.json --band B --c1 V --first-error-ps T --step-index 5` replays a recorded trace without the transistor loop.
 
-The tail needs care. The transistor loop settles toward its own lock point, 26 to 28 mV of C1 above the preset over the 40 cycles, and about 35 mV of vctrl remains at cycle 40. A model whose tuning puts the preset exactly on 8.0 GHz would return to the preset instead. That alone could differ by 23 to 28% of the 128 to 134 mV excursion, beyond the row's 20%. The fit's VCO points must therefore see the same frequency as the loop at the preset.
+## Attempts at the row
+
+Attempts 1 to 3 are in the model bench's note (Attempts at the agreement row): 15.5, 28.6 and 18.1% at typ, slow and fast with the varactor branch (attempt 2). The later ones run in the loop bench, `signoff sim signoff/curlew.toml loop --corner CORNER --samples 0 --out build/runs/loop.CORNER`, on the schematics.
+
+ATTEMPTS

@@ -1,17 +1,122 @@
 # Closed loop
 
-The loop bench (benches/loop.py, bench `loop` of signoff/curlew.toml) closes curlew_analog, every analog block on its transistor schematic with the two coil models, from preset codes and a preset control voltage with a 0.5 rad reference phase error, and runs it for 140 reference cycles. It prints these figures:
+curlew_analog closes the loop: every analog block on its transistor schematic with the two coil models. Two benches run it from preset codes and a preset control voltage.
 
-| Figure | Meaning | Row |
+| Bench | Command | What it runs | Rows |
+|---|---|---|---|
+| loop of signoff/curlew.toml, the two-run form | `make loop-two-run CORNER=...` (`benches/loop.py --two-run`) | the model's fit, a settling run with a behavioural clock path, one transistor run through a 0.5 rad step | lock_typ, lock, lock_8g0, power, output_swing, model_agreement |
+| loop_whole of benches/loop.toml, the whole transistor loop | `make lock CORNER=...` (`benches/loop.py`) | 140 reference cycles of the whole transistor loop after a 0.5 rad error | none: the README's main job, recorded here at every corner |
+
+The specification allows the two-run form where the whole transistor loop would take over 30 minutes a corner. It takes 18 to 22 minutes on the machine of the CI run of 34f6342 and about 70 minutes on a machine 3.4 times slower a thread, so CI runs the two-run form and the whole loop is run by hand.
+
+## Two-run form
+
+One script run at one corner does three things, in this order.
+
+1. The fit (benches/fit.py, `measure(bench, fitted, scope="loop")`, doc/notes/fit.md): filter, pump, PFD reset, the band that the logic's search keeps at 250 MHz, that band's settled tuning, its divider code, leakage and the varactor branch. It writes parameters.json and gives the band and the preset vctrl for 8.0 GHz on the settled points.
+2. The settling run: curlew_analog with its clock path behavioural, from the presets with a 0.5 rad reference phase error, for 140 reference cycles after the first comparison, judged over the last 20 as the whole loop is.
+3. The step run (benches/step_run.py, `run_step`, doc/notes/agree.md): the whole transistor loop started in lock, five cycles in lock, a +0.5 rad reference step, 40 cycles after it.
+
+### The behavioural clock path
+
+The settling deck replaces curlew_clock (VCO, ILFD, buffers and div16) and nothing else. An XSPICE `d_osc` runs at a 32nd of the fitted tuning curve of the kept band (the model's monotone cubic through the fit's settled points, tabled every 5 mV), so it starts on the same curve as the model and not on the short probes, which read 0.11 to 0.18% high and Kvco about 10% low. vctrl drives the fitted varactor branch (Cv into a gate node that Cm holds to ground and Rb to its rest), and the oscillator follows vctrl less the gate's move, as the model's VCO does. An AND gate holds the output low while div16's reset is high. The XSPICE gates and bridges have 1 ps delays in place of their 1 ns defaults; the one adc_bridge reads div16's reset, which is still after the release. The path leaves out the dividers' latency, some 0.8 ns of constant delay, which moves the loop's phase at crossover by under 2 degrees. The run steps at 40 ps at most (the transistor loop at 4 ps).
+
+### Figures
+
+| Figure | Run | Meaning | Row |
+|---|---|---|---|
+| wander_ps | settling | peak to peak of the fb - ref offset at the PFD over the last 20 reference cycles | lock_typ, lock (at most 10 ps) |
+| freq_error_ppm | settling | 32 times the feedback frequency over the last 20 cycles, against 8.0 GHz | lock_8g0 (at most 100 ppm) |
+| power_mw | step | supply power over the last 20 of the 40 cycles after the step | power (at most 35 mW at typ) |
+| swing_vppd | step | worst VCO cycle's clkp - clkn peak to peak over the same 20 cycles, into 150 fF a side | output_swing (at least 0.6 V ppd) |
+| vctrl_error_pct | step and model | the model against the transistor run on vctrl over the 40 cycles after the step (doc/notes/agree.md) | model_agreement (at most 20%) |
+| settle_freq_offset_ppm, settle_static_offset_ps, settle_first_error_ps, settle_vctrl_final_v | settling | signed frequency error, mean offset over the last 20 cycles, first error (318 ps wanted), vctrl at the end | none |
+| settle_cycles, settle_step_ps, settle_table_points | settling | the run's length, largest step and the oscillator's table size | none |
+| step_vco_cycles, step_cycles_counted | step | VCO cycles from the first to the last feedback edge of the trace, and the feedback cycles they span; the bench fails unless 32 a cycle | none |
+| step_lag_ps, step_lag_removed_ps, step_vctrl_moved_mv | step | feedback lag on the stepped edge, and over the 10 cycles after it the lag removed and vctrl's move the way that speeds the VCO up; the bench fails unless the lag carries at least half the step with its sign and both others are positive | none |
+| step_first_error_ps, step_ps, step_rad, step_vctrl_before_v, step_excursion_mv, step_excursion_cycle, step_vctrl_end_v, reference_delay_ps | step | the run's stimulus and trace | none |
+| step_before_cycles, step_after_cycles, band, divider_band, vctrl_preset_v, kvco_mhz_per_v | both | the settings: cycles around the step, the fit's band and preset, and the fitted Kvco at the preset | none |
+| fit_cpu_s, settle_cpu_s, step_cpu_s, cpu_s | | CPU time of each part and of the whole bench, the script and its simulations | none |
+
+The bench exits non-zero, and gives no figure, on a wrong count, a correction of the wrong sign, a stimulus that misses its 0.5 rad error or step, a missing feedback edge, a failed simulation, or a missing or garbled wave file. The step run writes step_trace.csv (reference edge, vctrl, C1) and agree_trace.csv (reference edge, transistor and model vctrl, which benches/agree_replay.py reads) to the run folder.
+
+### Results
+
+No corner has a whole run of this bench yet. Runs of `signoff sim signoff/curlew.toml loop --corner CORNER --samples 0 --out build/runs/loop.CORNER` at slow and fast on commit 80386ce (the nine-point tuning merged) ran side by side on this machine and both passed the bench's 36-minute limit of that commit, which counts the script's CPU time: slow during its step run, fast during its settling run, so neither printed a figure. The 10 ps run at typ (commit 7573c34, three tuning points a band) was stopped after its settling run. The figures below come from the parts that finished: the fit's log, and the settling runs' wave files read as the bench reads them (build/scratch/judge.py, not in the repository, with loop.py's own functions). All are on the schematics; the settling figures come from the behavioural clock path.
+
+| Figure | typ | slow | fast | Run |
+|---|---|---|---|---|
+| commit, tuning points a band, settling run's largest step | 7573c34, 3, 10 ps | 80386ce, 9, 40 ps | 80386ce, 9, 40 ps | |
+| band kept, div_band | 12, 1 | 15, 0 | 9, 2 | fit |
+| preset vctrl (V), Kvco there (MHz/V) | 0.6243, 303 | 0.4680, 335 | 0.6797, 325 | fit |
+| first error (ps, 318 wanted) | 318.2 | 318.0 | | settling |
+| wander over the last 20 cycles (ps) | 4.88 | 3.30 | not finished | settling; lock_typ, lock: at most 10 |
+| frequency error over the last 20 cycles (ppm) | -59.6 | -40.3 | not finished | settling; lock_8g0: at most 100 |
+| static offset (ps) | -17.6 | -20.8 | | settling |
+| vctrl at the end (V) | 0.6236 | 0.4677 | | settling |
+| wander, frequency error after 100 cycles (ps, ppm) | 7.21, -95.1 | 4.72, -63.2 | | settling, read at cycle 100 |
+| step run: count, correction, power, swing, vctrl_error_pct | not run | STEP_SLOW | not run | step |
+
+Both settling runs meet lock and lock_8g0, with 5 to 7 ps and 40 to 60 ppm of margin. After 100 cycles the typ run would be at 95 ppm, so the 140 cycles can't be trimmed.
+
+### Settling run against the whole loop
+
+The two runs start from different presets. The whole loop starts from the vctrl that its short VCO probes give for 8.0 GHz, and those probes read the VCO 0.11 to 0.18% high, so it starts 29 to 41 mV below its lock point, with the VCO slow. The two-run form starts from the fit's settled tuning, at the lock point. The lock figures after 140 cycles depend on that start more than on the clock path. A 0.5 rad lag alone drives the phase through zero to an overshoot of -35 to -45 ps at typ and slow, which the filter's zero (R C1 = 10 kOhm times 33 pF, 330 ns) takes back slowly, so 140 cycles leave 3 to 5 ps of wander and 40 to 60 ppm. Started slow as well, the loop's frequency step pulls the other way and the phase falls to its static value without overshoot: that is the whole loop's 0.7 to 2.7 ps.
+
+The model shows this at every corner. `python3 benches/agree_replay.py settle PARAMETERS --band B --vctrl V` runs `pll.Loop` from vctrl and C1 at V with a 0.5 rad lag for 140 cycles and judges the last 20 as the bench does; PARAMETERS is the parameters.json that the fit wrote in the run named. These are model figures, from the schematics' fit.
+
+| Run | typ | slow | fast |
+|---|---|---|---|
+| whole transistor loop, CI run of 34f6342, from the probes' preset (0.586, 0.427, 0.651 V): wander, frequency error, static offset | 0.99 ps, +13.6 ppm, +0.6 ps | 2.72 ps, +36.6 ppm, +5.6 ps | 0.68 ps, -8.6 ppm, +0.1 ps |
+| model from the same presets | 0.89 ps, +11.8 ppm, +2.7 ps | 2.95 ps, +39.1 ppm, +12.5 ps | 0.47 ps, -6.2 ppm, -1.7 ps |
+| model from the fit's preset (0.6243, 0.4680, 0.6797 V) | 3.84 ps, -51.0 ppm, -14.0 ps | 2.86 ps, -37.8 ppm, -14.2 ps | 3.03 ps, -40.3 ppm, -8.8 ps |
+| behavioural settling run, 10 ps largest step, from the fit's preset | 4.88 ps, -59.6 ppm, -17.6 ps | | |
+| behavioural settling run, 40 ps largest step, from the fit's preset (the bench) | not run | 3.30 ps, -40.3 ppm, -20.8 ps | not finished |
+| the first two-run form, CI run of aa8bffe, first loop's cells, the probes' table and preset | 6.32 ps, -64.9 ppm, -52.0 ps | 6.63 ps, -58.3 ppm, -81.1 ps | 7.16 ps, -83.6 ppm, -37.0 ps |
+
+The model from the whole loop's presets lands within 0.25 ps and 2.5 ppm of the whole loop at every corner, so the model's loop dynamics carry the whole loop's settling, and the two-run form's larger figures come from its start at the lock point. The typ model rows use the fit of the 10 ps run (commit 7573c34, three tuning points a band); the slow and fast rows the fits of the bench runs below (nine points). The 10 ps run is the bench at commit 7573c34 at typ, stopped after its settling run; its figures come from its wave file, read as the bench reads it.
+
+What was looked at in the clock path:
+
+| Suspect | What was found | Change |
 |---|---|---|
-| wander_ps | peak to peak of the fb - ref offset at the PFD over the last 20 reference cycles | lock_typ, lock (at most 10 ps) |
-| freq_error_ppm | 32 times the feedback frequency over the last 20 cycles, against 8.0 GHz | lock_8g0 (at most 100 ppm) |
-| power_mw | supply power over the last 20 cycles | power (at most 35 mW at typ) |
-| swing_vppd | worst VCO cycle's clkp - clkn peak to peak over the last 20 cycles, into 150 fF a side | output_swing (at least 0.6 V ppd) |
-| vco_cycles | VCO cycles between the first and last feedback edge of the window; the bench fails unless 640 | none |
-| static_offset_ps, settle_first_error_ps, vctrl_final_v, band, vctrl_preset_v, kvco_mhz_per_v, cpu_s | the run's settings and state | none |
+| the oscillator's tuning | the first form's table came from the short probes, 0.11 to 0.18% high, piecewise linear through five points | the fit's settled tuning, the model's curve tabled every 5 mV, so the behavioural VCO and the model share one curve and the preset sits on it |
+| the varactor branch | the first form drove the oscillator from vctrl alone; the fitted branch (Cv 279 fF into Cm 988 fF and Rb 4.8 kOhm at typ) loads vctrl as much as C2 (503 fF) does, and the VCO follows vctrl less the gate's move | the branch in the deck, as in the model |
+| the bridges | XSPICE gates and bridges default to 1 ns delays; all are set to 1 ps. The one adc_bridge reads div16's reset, which is still after the release, so its jitter of up to a step touches no edge | none needed |
+| the time step | the PFD and pump are transistors in both runs and set their own steps at each edge; between edges the path is quiet | 40 ps in place of 10 ps: see the rows above |
 
-## How the bench runs
+With both the tuning and the branch from the fit, the behavioural run follows the model from the same preset within 1.0 ps and 9 ppm at typ and 0.5 ps and 3 ppm at slow. The rows lock_typ, lock and lock_8g0 therefore judge the harder start, and the whole loop's figures stay the better ones, by 3.9 ps and 46 ppm at typ and 0.6 ps and 4 ppm at slow. The whole loop was not rerun on this commit.
+
+
+### Run cost
+
+These are times of one thread on this machine, which ran the agreement run's 24 ns release run of the whole loop at typ in 179 s (53 s on the machine of the CI run of 34f6342, 3.4 times faster a thread). Here the slow corner's 24 ns step release run took 143 s. The machine carried the other parts' benches throughout (load 8 to 9 on 8 cores).
+
+| Part | typ (7573c34) | slow (80386ce) | fast (80386ce) |
+|---|---|---|---|
+| fit, loop scope (CPU) | 183 s (tuning run 54 s, three points) | 268 s (tuning run 146 s, nine points) | 325 s (tuning run 165 s) |
+| settling release run, 30 ns | 58 s | 73 s | 117 s |
+| settling run, 140 cycles (583 ns) | 1608 s, 68,142 steps at 10 ps at most | 1610 s, 49,033 steps at 40 ps at most (11.9 ps on average) | over 2400 s, not finished |
+| step release run, 24 ns | | 143 s | |
+| step run, 45.5 cycles (203 ns) | | STEP_SLOW_TIME | |
+| whole bench | | about 3700 s, from the parts | over 4500 s |
+
+The bench is over its budget of 12 CPU minutes a corner on the fast machine (about 41 here): about 3700 s here at slow is about 18 minutes there. The settling run costs as much as the step run. Its steps are set by the transistor blocks' edges, not by its largest step: at 10 ps, 29,000 of its 68,000 steps were at the limit, and at 40 ps almost none were, the mean rose only from 8.6 to 11.9 ps, and each step costs about 24 to 33 ms here, as a step of the whole loop does. The reference and feedback buffers, the fifteen-buffer release delay, the PFD, lock_det and the pump switch on every reference edge, about half of each period. The bench's `minutes` is set to three times its estimated time on the fast machine, 56.
+
+## Whole transistor loop
+
+The whole-loop bench (bench `loop_whole` of benches/loop.toml, `make lock CORNER=...`) finds its own band and preset with short VCO probes, closes curlew_analog with every block on its schematic from them with a 0.5 rad reference phase error, and runs it for 140 reference cycles. It prints these figures:
+
+| Figure | Meaning |
+|---|---|
+| wander_ps | peak to peak of the fb - ref offset at the PFD over the last 20 reference cycles |
+| freq_error_ppm | 32 times the feedback frequency over the last 20 cycles, against 8.0 GHz |
+| power_mw | supply power over the last 20 cycles |
+| swing_vppd | worst VCO cycle's clkp - clkn peak to peak over the last 20 cycles, into 150 fF a side |
+| vco_cycles | VCO cycles between the first and last feedback edge of the window; the bench fails unless 640 |
+| static_offset_ps, settle_first_error_ps, vctrl_final_v, band, vctrl_preset_v, kvco_mhz_per_v, cpu_s | the run's settings and state |
+
+### How the bench runs
 
 1. It finds the band as the logic will. The search probes band 8 first and keeps a bit while the count over 128 clk_ctrl cycles stays under 256, then counts the bracketing pair again and keeps the nearer. Each probe is a short run (8.5 ns, 40 cycles after 2 ns) of the whole clock path, curlew_clock, with bias_cgm for the V/R currents, cml_buf into 150 fF per side and div16 driving 5 fF. vctrl is held at vmid.
 2. It measures that band at vmid minus 0.3, minus 0.15, plus 0.15 and plus 0.3 V (kept 0.2 V inside the rails), finds vctrl for 8.0 GHz by a quadratic through the three nearest points, checks the root with one more probe and fits again. The slope of these points at the preset is the printed Kvco.
@@ -21,9 +126,9 @@ The loop bench (benches/loop.py, bench `loop` of signoff/curlew.toml) closes cur
 
 The reference comes through 50 Ohm with 50 ps edges, the logic inputs through 1 kOhm, and clkp and clkn are loaded with 150 fF each. The runs use trap integration with a 4 ps largest step (31 steps a VCO cycle), reltol 2e-3, abstol 1e-10, vntol 1e-5 and chgtol 1e-15. The probes use the same settings, so the small frequency shift that the step causes is the same in the probes and in the loop. The decks print time with 12 digits, and the reader merges equal stamps, so steps under 10 fs can't stop a run.
 
-## Results
+### Results
 
-These figures come from a whole `.ci/run` on a clean clone of commit d678f37, on the schematics, with the three loop corners beside the other benches: the repaired detector and pump, the ILFD rebiased from its centre tap, the VCO with its amplitude control and centre-tap feed, the output buffer at 110:1, the PFD's reference delayed by the release latency, and the detector's inputs, clk_ctrl and fb_half each on their own buffer. `signoff sim signoff/curlew.toml loop --corner CORNER` (`make lock CORNER=...`) gives the same figures one corner at a time.
+These figures come from a whole `.ci/run` on a clean clone of commit d678f37, on the schematics, with the three loop corners beside the other benches: the repaired detector and pump, the ILFD rebiased from its centre tap, the VCO with its amplitude control and centre-tap feed, the output buffer at 110:1, the PFD's reference delayed by the release latency, and the detector's inputs, clk_ctrl and fb_half each on their own buffer. The bench was then the `loop` bench of signoff/curlew.toml; `signoff sim benches/loop.toml loop_whole --corner CORNER` (`make lock CORNER=...`) now runs the same script one corner at a time.
 
 | Figure | typ | slow | fast | Row |
 |---|---|---|---|---|
@@ -45,9 +150,34 @@ Every row holds at every corner; the tightest are the slow corner's frequency er
 
 The static offset, 52 to 117 ps before this round (findings 17 and 18), came from three causes, found one after another with this bench at typ and slow on the working tree: the detector's output stages and the pump's steering (the repaired PFD and pump brought it to -13, -21 and -13 ps, branch pump at ce06b4d), then an edge-rate difference at the detector's inputs once the reference came through the release delay's strong last buffer and the feedback straight from div16's last halving stage (-34 and -46 ps at typ and slow; a buffer on the feedback like the reference's gave -10.5 and -13.6 ps), and last a 6 ps alternation of the feedback edge from fb_half's stage, whose clock load changes with its state (its own buffer brought the wander from 8.2 and 9.1 ps back to 2.2 and 1.4 ps). The CI run adds the VCO's centre-tap feed.
 
-## Two-run form
+### The bench shown able to miss
 
-`make loop-two-run CORNER=...` (`--two-run`, bench loop_two_run of benches/loop.toml) is the specification's form for a machine on which the whole run would take over 30 minutes a corner. Ten reference cycles of the whole transistor loop, from the same presets and the same 0.5 rad error, must count 320 VCO cycles, see the lag shrink and vctrl move the way that speeds the VCO up, and give power and swing. The settling run then closes the same curlew_analog with only the clock path behavioural: an XSPICE `d_osc` at a 32nd of the tuning points of step 2, piecewise linear between them, with an AND gate that holds its output low while div16's reset is high. It runs with a 10 ps largest step and leaves out the dividers' latency, some 0.8 ns of constant delay, which moves the loop's phase at crossover by under 2 degrees. The settling deck holds 419 transistors and costs about a quarter of the whole one.
+`make loop-vmid` runs the loop bench from vctrl at vmid instead of the preset, at slow, with benches loop_vmid and loop_vmid_off of benches/loop.toml. The runs below were made one at a time with `make loop-vmid` on the first loop's cells (the cells of commit ab1f7a0, before this round's repairs), whole transistor loop; they have not been rerun on the repaired cells.
+
+| Run | Band, vmid frequency | Wander (ps) | Frequency error (ppm) | vctrl at the end (V) | CPU |
+|---|---|---|---|---|---|
+| loop_vmid, kept band | 14, 7.983 GHz | 3.46 | +45.6 | 0.630 | 867 s |
+| loop_vmid_off, band below | 13, 7.889 GHz | 278 | -3723 | 1.057 | 882 s |
+
+On the kept band the residual is only 17 MHz (0.21%), so the loop pulls in well within the run and the vmid preset does not miss. From the band below, 111 MHz (1.4%) slow at vmid, the bench misses by far: band 13 reaches only 7.965 GHz at 0.87 V at slow, vctrl runs up to 1.06 V against the 1.14 V supply, the feedback slips cycles against the reference and the run ends 3723 ppm slow. The dividers still count 640 VCO cycles in 20 feedback cycles there, so the miss is the loop's and not the divider's. So the bench can miss, and a search that kept the wrong band would be caught, but a vmid preset with a residual inside the varactor's reach settles here. The two-run form, from the same presets, gave 5.3 ps and +36 ppm on the kept band and 34.7 ps and -474 ppm on the band below.
+
+### Run cost
+
+The whole run holds 595 transistors (curlew_analog at commit d678f37, counted from the netlists: pfd 98, lock_det 90, curlew_clock 134, six tspc_div2 96, cp 57, vctrl_mon 30, bias_cgm 28, loop_filter 6, and the kit cells of the reference and feedback buffers, the release delay and the release flip-flop) and the rppd resistors, with the two coil models.
+
+| Part of a corner | typ | slow | fast |
+|---|---|---|---|
+| band search, four probes | 31 s | 29 s | 31 s |
+| tuning and check probes | 30 s | 30 s | 31 s |
+| release run, 30 ns | 59 s | 62 s | 64 s |
+| loop run, 140 cycles | 1070 s | 943 s | 1081 s |
+| whole bench (cpu_s) | 1190 s (19.8 min) | 1063 s (17.7 min) | 1206 s (20.1 min) |
+
+These are wall times of one ngspice thread in the CI run of d678f37, with the three loop corners running beside the other benches on the 8-core machine. Every corner is within the 25 minutes aimed at. The first loop's CI machine ran the same kind of deck about three times slower per thread, as does the machine of the two-run form's results above (179 s for the agreement run's 24 ns release run at typ, against 53 s on the machine of d678f37).
+
+## The first two-run form
+
+The first two-run form, at commit aa8bffe, ran ten reference cycles of the whole transistor loop, from the same presets and the same 0.5 rad error, which had to count 320 VCO cycles, see the lag shrink and vctrl move the way that speeds the VCO up, and give power and swing. Its settling run closed the same curlew_analog with only the clock path behavioural: an XSPICE `d_osc` at a 32nd of the short probes' tuning points, piecewise linear between them, with an AND gate that holds its output low while div16's reset is high. with no varactor branch and a 10 ps largest step. The form of today replaces it.
 
 The figures below come from a whole `.ci/run` on a clean clone of commit aa8bffe, in which this form was the loop bench, on the first loop's schematics, before this round's repairs; the form has not been rerun on the repaired cells.
 
@@ -69,31 +199,6 @@ The figures below come from a whole `.ci/run` on a clean clone of commit aa8bffe
 
 The two runs agree within 16 to 30 ps over the first ten cycles, most of it the reference-rate ripple on vctrl. Over the long run the behavioural path is the more pessimistic: its lock figures are 1.4 to 3.5 ps and 11 to 29 ppm worse than the whole transistor loop's. The two paths differ in the tail: at typ and slow the transistor VCO in the loop needs 12 to 18 mV more vctrl than the probes found, while the behavioural path starts exactly on the probes' curve, and its 10 ps step and piecewise-linear tuning shape the creep differently. The two-run figures are therefore a conservative stand-in for the whole loop's.
 
-## The bench shown able to miss
-
-`make loop-vmid` runs the loop bench from vctrl at vmid instead of the preset, at slow, with benches loop_vmid and loop_vmid_off of benches/loop.toml. The runs below were made one at a time with `make loop-vmid` on the first loop's cells (the cells of commit ab1f7a0, before this round's repairs), whole transistor loop; they have not been rerun on the repaired cells.
-
-| Run | Band, vmid frequency | Wander (ps) | Frequency error (ppm) | vctrl at the end (V) | CPU |
-|---|---|---|---|---|---|
-| loop_vmid, kept band | 14, 7.983 GHz | 3.46 | +45.6 | 0.630 | 867 s |
-| loop_vmid_off, band below | 13, 7.889 GHz | 278 | -3723 | 1.057 | 882 s |
-
-On the kept band the residual is only 17 MHz (0.21%), so the loop pulls in well within the run and the vmid preset does not miss. From the band below, 111 MHz (1.4%) slow at vmid, the bench misses by far: band 13 reaches only 7.965 GHz at 0.87 V at slow, vctrl runs up to 1.06 V against the 1.14 V supply, the feedback slips cycles against the reference and the run ends 3723 ppm slow. The dividers still count 640 VCO cycles in 20 feedback cycles there, so the miss is the loop's and not the divider's. So the bench can miss, and a search that kept the wrong band would be caught, but a vmid preset with a residual inside the varactor's reach settles here. The two-run form, from the same presets, gave 5.3 ps and +36 ppm on the kept band and 34.7 ps and -474 ppm on the band below.
-
-## Run cost
-
-The whole run holds 595 transistors (curlew_analog at commit d678f37, counted from the netlists: pfd 98, lock_det 90, curlew_clock 134, six tspc_div2 96, cp 57, vctrl_mon 30, bias_cgm 28, loop_filter 6, and the kit cells of the reference and feedback buffers, the release delay and the release flip-flop) and the rppd resistors, with the two coil models.
-
-| Part of a corner | typ | slow | fast |
-|---|---|---|---|
-| band search, four probes | 31 s | 29 s | 31 s |
-| tuning and check probes | 30 s | 30 s | 31 s |
-| release run, 30 ns | 59 s | 62 s | 64 s |
-| loop run, 140 cycles | 1070 s | 943 s | 1081 s |
-| whole bench (cpu_s) | 1190 s (19.8 min) | 1063 s (17.7 min) | 1206 s (20.1 min) |
-
-These are wall times of one ngspice thread in the CI run of d678f37, with the three loop corners running beside the other benches on the 8-core machine. Every corner is within the 25 minutes aimed at. The first loop's CI machine ran the same kind of deck about three times slower per thread; on such a machine the loop bench must move to its two-run form (`--two-run`), whose corners took 7 to 9 minutes in the CI run of aa8bffe, on the first loop's cells.
-
 ## Design failures met
 
 | Failure | Cause | Fix |
@@ -108,3 +213,5 @@ These are wall times of one ngspice thread in the CI run of d678f37, with the th
 | A whole transistor corner took 45 to 60 minutes in the first loop's CI | 546 transistors at 31 steps a VCO cycle for 570 ns, on a machine about three times slower per thread than this one | the same run takes 18 to 21 minutes here; the two-run form (about 8 minutes) stays ready as a make target for a slower machine |
 | With the release delay in place the static offset grew to -34 ps (typ) and -46 ps (slow) | the detector's reference came from a strong, lightly loaded buffer and its feedback straight from div16's last halving stage, which also clocked fb_half; the slower feedback edge triggered its flip-flop later | the feedback passes a buffer like the reference's, with the same loads |
 | The wander rose to 8.2 ps (typ) and 9.1 ps (slow), the offsets alternating by 6 ps from cycle to cycle | fb_half's halving stage loads its clock differently in its two states, and it sat on the detector's feedback; clk_ctrl's did the same to the reference | fb_half and clk_ctrl each have their own buffer |
+| The two-run bench gave no figure at slow or fast on the slower machine (commit 80386ce) | its CPU time passed the bench's 36 minutes: the fit of nine tuning points, a settling run of 1610 s or more and the step run come to about 3700 s at slow | `minutes` set to 56 from the parts' times; the bench's cost stays over its 12-minute budget (Run cost above) |
+| The first two-run form's lock figures were 2 to 6 ps and 20 to 70 ppm worse than the whole loop's | it started on the short probes' table at the probes' preset and left out the varactor branch; the main cause, found with the model, is the start: the whole loop starts 29 to 41 mV below its lock point, and that frequency step cancels the phase step's overshoot | the fit's settled tuning and the varactor branch in the behavioural path; the start is kept at the lock point, the harder case |
