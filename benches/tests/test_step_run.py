@@ -489,3 +489,39 @@ def test_behavioural_path_from_the_plan():
     middle = len(table) // 2
     assert table[middle][1] == pytest.approx(tuning.frequency(table[middle][0]))
     assert branch == (parameters.cv_f, parameters.cm_f, parameters.rb_ohm) or parameters.cv_f == 0
+
+
+def test_two_run_prints_each_figure_from_its_run(tmp_path, monkeypatch, capsys):
+    print("the two-run bench on a made-up fit, settling run and step run")
+    text = json_of_plan()
+    bench = step_run.TwoRun.__new__(step_run.TwoRun)
+    Simulated.__init__(bench, tmp_path, None)
+    monkeypatch.setattr(step_run.fit, "measure", lambda b, fitted, scope: fitted.update(
+        {"band_250": 8, "vctrl_preset_v": 0.6}) or text)
+    settled = {"wander_ps": 3.3, "freq_error_ppm": 40.3, "freq_offset_ppm": -40.3, "static_offset_ps": -20.8,
+               "settle_first_error_ps": 318.0, "vctrl_final_v": 0.468}
+    monkeypatch.setattr(bench, "settle", lambda band, vctrl, path: (None, None, None, settled))
+    monkeypatch.setattr(bench, "run_step", lambda band, vctrl: stepped_result())
+    bench.run()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["wander_ps"]) == pytest.approx(3.3)
+    assert float(printed["freq_error_ppm"]) == pytest.approx(40.3)
+    assert float(printed["power_mw"]) == pytest.approx(12.0)
+    assert float(printed["swing_vppd"]) == pytest.approx(0.8, abs=2e-3)
+    assert float(printed["step_vco_cycles"]) == 32 * 42
+    assert float(printed["settle_static_offset_ps"]) == pytest.approx(-20.8)
+    assert float(printed["band"]) == 8 and float(printed["vctrl_preset_v"]) == pytest.approx(0.6)
+    for name in ("vctrl_error_pct", "fit_cpu_s", "settle_cpu_s", "step_cpu_s", "cpu_s", "settle_step_ps"):
+        assert name in printed
+    assert (tmp_path / "agree_trace.csv").exists() and (tmp_path / "parameters.json").exists()
+
+
+def test_two_run_fails_on_a_wrong_correction(tmp_path, monkeypatch):
+    bench = step_run.TwoRun.__new__(step_run.TwoRun)
+    Simulated.__init__(bench, tmp_path, None)
+    monkeypatch.setattr(step_run.fit, "measure", lambda b, fitted, scope: fitted.update(
+        {"band_250": 8, "vctrl_preset_v": 0.6}) or json_of_plan())
+    monkeypatch.setattr(bench, "settle", lambda band, vctrl, path: (None, None, None, {}))
+    monkeypatch.setattr(bench, "run_step", lambda band, vctrl: stepped_result(rise=-0.117))
+    with pytest.raises(ValueError, match="wrong way"):
+        bench.run()

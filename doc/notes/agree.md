@@ -108,6 +108,10 @@ benches/agree_replay.py (`replay`, `agreement_pct`) starts the model's `Loop` on
 
 ## Attempts at the row
 
-Attempts 1 to 3 are in the model bench's note (Attempts at the agreement row): 15.5, 28.6 and 18.1% at typ, slow and fast with the varactor branch (attempt 2). The later ones run in the loop bench, `signoff sim signoff/curlew.toml loop --corner CORNER --samples 0 --out build/runs/loop.CORNER`, on the schematics.
+Attempts 1 to 3 are in the model bench's note (Attempts at the agreement row): 15.5, 28.6 and 18.1% at typ, slow and fast with the varactor branch (attempt 2). The later ones run the loop bench's code on the schematics.
 
-ATTEMPTS
+| Attempt | Change | typ | slow | fast | Run |
+|---|---|---|---|---|---|
+| 4 | each kept band tuned at nine settled points 62.5 mV apart, the preset and the model's curve from them; the comparison inside the loop bench | not run | ATTEMPT4_SLOW | not run | ATTEMPT4_RUN |
+
+ATTEMPT4_NOTE

@@ -42,7 +42,7 @@ The bench exits non-zero, and gives no figure, on a wrong count, a correction of
 
 ### Results
 
-No corner has a whole run of this bench yet. Runs of `signoff sim signoff/curlew.toml loop --corner CORNER --samples 0 --out build/runs/loop.CORNER` at slow and fast on commit 80386ce (the nine-point tuning merged) ran side by side on this machine and both passed the bench's 36-minute limit of that commit, which counts the script's CPU time: slow during its step run, fast during its settling run, so neither printed a figure. The 10 ps run at typ (commit 7573c34, three tuning points a band) was stopped after its settling run. The figures below come from the parts that finished: the fit's log, and the settling runs' wave files read as the bench reads them (build/scratch/judge.py, not in the repository, with loop.py's own functions). All are on the schematics; the settling figures come from the behavioural clock path.
+No corner has a whole run of this bench yet. Runs of `signoff sim signoff/curlew.toml loop --corner CORNER --samples 0 --out build/runs/loop.CORNER` at slow and fast on commit 80386ce (the nine-point tuning merged) ran side by side on this machine and both passed the bench's 36-minute limit of that commit, which counts the script's CPU time: slow during its step run, fast during its settling run, so neither printed a figure. The 10 ps run at typ (commit 7573c34, three tuning points a band) was stopped after its settling run. The figures below come from the parts that finished: the fit's log, and the settling runs' wave files, read with the bench's own functions (model/measure.py's window_offsets, wander and ppm_error) by a scratch script. All are on the schematics; the settling figures come from the behavioural clock path.
 
 | Figure | typ | slow | fast | Run |
 |---|---|---|---|---|
@@ -214,4 +214,4 @@ The two runs agree within 16 to 30 ps over the first ten cycles, most of it the 
 | With the release delay in place the static offset grew to -34 ps (typ) and -46 ps (slow) | the detector's reference came from a strong, lightly loaded buffer and its feedback straight from div16's last halving stage, which also clocked fb_half; the slower feedback edge triggered its flip-flop later | the feedback passes a buffer like the reference's, with the same loads |
 | The wander rose to 8.2 ps (typ) and 9.1 ps (slow), the offsets alternating by 6 ps from cycle to cycle | fb_half's halving stage loads its clock differently in its two states, and it sat on the detector's feedback; clk_ctrl's did the same to the reference | fb_half and clk_ctrl each have their own buffer |
 | The two-run bench gave no figure at slow or fast on the slower machine (commit 80386ce) | its CPU time passed the bench's 36 minutes: the fit of nine tuning points, a settling run of 1610 s or more and the step run come to about 3700 s at slow | `minutes` set to 56 from the parts' times; the bench's cost stays over its 12-minute budget (Run cost above) |
-| The first two-run form's lock figures were 2 to 6 ps and 20 to 70 ppm worse than the whole loop's | it started on the short probes' table at the probes' preset and left out the varactor branch; the main cause, found with the model, is the start: the whole loop starts 29 to 41 mV below its lock point, and that frequency step cancels the phase step's overshoot | the fit's settled tuning and the varactor branch in the behavioural path; the start is kept at the lock point, the harder case |
+| The first two-run form's lock figures were 3.9 to 6.5 ps and 22 to 75 ppm worse than the whole loop's | it started on the short probes' table at the probes' preset and left out the varactor branch; the main cause, found with the model, is the start: the whole loop starts 29 to 41 mV below its lock point, and that frequency step cancels the phase step's overshoot | the fit's settled tuning and the varactor branch in the behavioural path; the start is kept at the lock point, the harder case |
