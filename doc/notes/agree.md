@@ -112,6 +112,6 @@ Attempts 1 to 3 are in the model bench's note (Attempts at the agreement row): 1
 
 | Attempt | Change | typ | slow | fast | Run |
 |---|---|---|---|---|---|
-| 4 | each kept band tuned at nine settled points 62.5 mV apart, the preset and the model's curve from them; the comparison inside the loop bench | not run | ATTEMPT4_SLOW | not run | ATTEMPT4_RUN |
+| 4 | each kept band tuned at nine settled points 62.5 mV apart, the preset and the model's curve from them; the comparison inside the loop bench | not run | 23.75 | not run | the fit of `signoff sim signoff/curlew.toml loop --corner slow --samples 0 --out build/runs/loop.slow` at commit 80386ce (band 15, preset 0.4680 V), then its step run by a scratch driver calling TwoRun.run_step and step_figures at commit d847ee2, after the bench passed its time limit |
 
-ATTEMPT4_NOTE
+At slow the nine points took the figure from 28.6 to 23.75%, still over 20%. The transistor run gave a 119.2 mV excursion at cycle 6, a 309 ps lag on the stepped edge, 1440 VCO cycles in 45 reference cycles, 10.57 mW and 0.686 V ppd; vctrl stood at 0.4721 V before the step and 0.4681 V at cycle 40, within 0.2 mV of the fit's preset, so the preset now sits at the transistor loop's lock point, which finding 31 asked for. What is left is in the loop's dynamics over the first 20 cycles: the model's vctrl is 16 mV above the transistor's on the first cycle after the step and 28 mV below it at the peak (cycle 6, the worst), and the two meet from cycle 30 on; agree_trace.csv in build/scratch/step_slow holds both traces for a replay. typ and fast were not run on this commit.

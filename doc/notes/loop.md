@@ -55,9 +55,9 @@ No corner has a whole run of this bench yet. Runs of `signoff sim signoff/curlew
 | static offset (ps) | -17.6 | -20.8 | | settling |
 | vctrl at the end (V) | 0.6236 | 0.4677 | | settling |
 | wander, frequency error after 100 cycles (ps, ppm) | 7.21, -95.1 | 4.72, -63.2 | | settling, read at cycle 100 |
-| step run: count, correction, power, swing, vctrl_error_pct | not run | STEP_SLOW | not run | step |
+| step run: count, correction, power, swing, vctrl_error_pct | not run | 1440 VCO cycles in 45 (right); lag 309 ps on the stepped edge, 163 ps of it removed and vctrl up 94 mV over 10 cycles (right sign); 10.57 mW; 0.686 V ppd; 23.75% | not run | step (slow: a scratch driver calling TwoRun.run_step and step_figures on the run's parameters.json and preset 0.4680 V, commit d847ee2) |
 
-Both settling runs meet lock and lock_8g0, with 5 to 7 ps and 40 to 60 ppm of margin. After 100 cycles the typ run would be at 95 ppm, so the 140 cycles can't be trimmed.
+Both settling runs meet lock and lock_8g0, and the slow step run meets output_swing by 0.086 V; model_agreement misses at slow (23.75% against 20), with 5 to 7 ps and 40 to 60 ppm of margin. After 100 cycles the typ run would be at 95 ppm, so the 140 cycles can't be trimmed.
 
 ### Settling run against the whole loop
 
@@ -98,10 +98,10 @@ These are times of one thread on this machine, which ran the agreement run's 24 
 | settling release run, 30 ns | 58 s | 73 s | 117 s |
 | settling run, 140 cycles (583 ns) | 1608 s, 68,142 steps at 10 ps at most | 1610 s, 49,033 steps at 40 ps at most (11.9 ps on average) | over 2400 s, not finished |
 | step release run, 24 ns | | 143 s | |
-| step run, 45.5 cycles (203 ns) | | STEP_SLOW_TIME | |
-| whole bench | | about 3700 s, from the parts | over 4500 s |
+| step run, 45.5 cycles (203 ns) | | 1230 s (release and run 1400 CPU s) | |
+| whole bench | | about 3350 s, from the parts | over 4300 s, from the parts |
 
-The bench is over its budget of 12 CPU minutes a corner on the fast machine (about 41 here): about 3700 s here at slow is about 18 minutes there. The settling run costs as much as the step run. Its steps are set by the transistor blocks' edges, not by its largest step: at 10 ps, 29,000 of its 68,000 steps were at the limit, and at 40 ps almost none were, the mean rose only from 8.6 to 11.9 ps, and each step costs about 24 to 33 ms here, as a step of the whole loop does. The reference and feedback buffers, the fifteen-buffer release delay, the PFD, lock_det and the pump switch on every reference edge, about half of each period. The bench's `minutes` is set to three times its estimated time on the fast machine, 56.
+The bench is over its budget of 12 CPU minutes a corner on the fast machine (about 41 here): about 3350 s here at slow is about 16.4 minutes there, and fast, whose settling run passed 2400 s unfinished, over 21. The settling run costs as much as the step run. Its steps are set by the transistor blocks' edges, not by its largest step: at 10 ps, 29,000 of its 68,000 steps were at the limit, and at 40 ps almost none were, the mean rose only from 8.6 to 11.9 ps, and each step costs about 24 to 33 ms here, as a step of the whole loop does. The reference and feedback buffers, the fifteen-buffer release delay, the PFD, lock_det and the pump switch on every reference edge, about half of each period. The bench's `minutes` is set to three times fast's estimated time on the fast machine, 66.
 
 ## Whole transistor loop
 
@@ -213,5 +213,5 @@ The two runs agree within 16 to 30 ps over the first ten cycles, most of it the 
 | A whole transistor corner took 45 to 60 minutes in the first loop's CI | 546 transistors at 31 steps a VCO cycle for 570 ns, on a machine about three times slower per thread than this one | the same run takes 18 to 21 minutes here; the two-run form (about 8 minutes) stays ready as a make target for a slower machine |
 | With the release delay in place the static offset grew to -34 ps (typ) and -46 ps (slow) | the detector's reference came from a strong, lightly loaded buffer and its feedback straight from div16's last halving stage, which also clocked fb_half; the slower feedback edge triggered its flip-flop later | the feedback passes a buffer like the reference's, with the same loads |
 | The wander rose to 8.2 ps (typ) and 9.1 ps (slow), the offsets alternating by 6 ps from cycle to cycle | fb_half's halving stage loads its clock differently in its two states, and it sat on the detector's feedback; clk_ctrl's did the same to the reference | fb_half and clk_ctrl each have their own buffer |
-| The two-run bench gave no figure at slow or fast on the slower machine (commit 80386ce) | its CPU time passed the bench's 36 minutes: the fit of nine tuning points, a settling run of 1610 s or more and the step run come to about 3700 s at slow | `minutes` set to 56 from the parts' times; the bench's cost stays over its 12-minute budget (Run cost above) |
+| The two-run bench gave no figure at slow or fast on the slower machine (commit 80386ce) | its CPU time passed the bench's 36 minutes: the fit of nine tuning points, a settling run of 1610 s or more and the step run come to about 3350 s at slow | `minutes` set to 66 from the parts' times; the bench's cost stays over its 12-minute budget (Run cost above) |
 | The first two-run form's lock figures were 3.9 to 6.5 ps and 22 to 75 ppm worse than the whole loop's | it started on the short probes' table at the probes' preset and left out the varactor branch; the main cause, found with the model, is the start: the whole loop starts 29 to 41 mV below its lock point, and that frequency step cancels the phase step's overshoot | the fit's settled tuning and the varactor branch in the behavioural path; the start is kept at the lock point, the harder case |
