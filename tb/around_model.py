@@ -38,9 +38,11 @@ async def powered(dut, reference_hz=REFERENCE_HZ, seed=1, setup=None):
     bench = harness.Closed(dut, plant)
     await bench.start()
 
-    # Write the reference range, as the user does
+    # Write the reference range, as the user does; the search cases' references outside 240 to
+    # 250 MHz take the nearest range
+    nearest = min(max(reference_hz, pll.REFERENCE_LOW_HZ), pll.REFERENCE_HIGH_HZ)
     control = await bench.read(GAIN_REGISTER)
-    await bench.write(GAIN_REGISTER, (control & ~3) | pll.reference_range(reference_hz))
+    await bench.write(GAIN_REGISTER, (control & ~3) | pll.reference_range(nearest))
     dut.en.value = 1
     return bench, plant.time
 

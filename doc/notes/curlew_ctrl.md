@@ -15,7 +15,7 @@ curlew_ctrl is the PLL's control logic: synthesisable SystemVerilog (rtl/curlew_
 | reg_rdata[7:0] | out | | combinational read of reg_addr |
 | band[3:0] | out | 8 | VCO bank code |
 | div_band[1:0] | out | map(8) = 2 | ILFD bank code, always map(band) |
-| icp_trim[2:0] | out | 4 | pump trim, from its register |
+| icp_trim[2:0] | out | 4 | pump trim, from the gain table (registers 12 to 14), or from register 3 with the table off |
 | en_vco, en_div, en_cp, en_out | out | 0 | analog enables |
 | div_rst | out | 1 | holds div16, fb_half and the PFD; the release flop takes it on the next rising reference edge |
 | hold | out | 1 | vctrl hold switch to vmid |
@@ -99,7 +99,14 @@ Writes take effect on the clk_ctrl edge that sees reg_we. A map write reaches di
 | 9 | standby limit | 7:0, microseconds | read, write | 100 |
 | 10 | last window count | 7:0 | read | 0 |
 | 11 | last window count | 1:0: bits 9:8 | read | 0 |
-| 12 to 15 | | | read 0 | |
+| 12 | gain control | 1:0: reference range (0: 240 to 242.5, 1: 242.5 to 245, 2: 245 to 247.5, 3: 247.5 to 250 MHz), 2: table off, 3: base, 7:4: band split | read, write | GAIN_RESET |
+| 13 | gain table, bands below the split | two bits a range, range 0 in 1:0 | read, write | GAIN_LOW_RESET |
+| 14 | gain table, bands at or above the split | the same | read, write | GAIN_HIGH_RESET |
+| 15 | | | read 0 | |
+
+### Gain table
+
+The pump's trim follows the loop's gain: icp_trim = 3 + base + entry, where the entry comes from register 13 for a band below the split and from register 14 otherwise, at the reference range in register 12. You write the range that your reference lies in (its lower edge included; 250 MHz is in range 3); the rest of registers 12 to 14 keep their reset values, which model/gain_table.json records with the runs that chose them (model/gain_table.py). icp_trim is a flop that follows band one cycle later, so a band step in tracking takes the trim of its new band. Setting bit 2 of register 12 hands icp_trim to register 3, as before the table.
 
 The map's reset is [3,3,3,3,3,3,2,2,2,2,1,1,1,0,0,0] for bands 0 to 15, from model/bands.py.
 
