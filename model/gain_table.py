@@ -17,30 +17,21 @@ BANDWIDTH_HIGH_HZ = 5e6
 PEAKING_DB = 1.5
 TABLE = os.path.join(ROOT, "model", "gain_table.json")
 RTL = os.path.join(ROOT, "rtl", "curlew_ctrl.sv")
-RESET_NAMES = ("GAIN_RESET", "GAIN_LOW_RESET", "GAIN_HIGH_RESET")
 
 
 def log(message):
     print(f"gain_table: {message}", file=sys.stderr, flush=True)
 
 
-def rtl_registers(path=RTL):
-    """Reset values of registers 12 to 14 from the logic's source; a missing or garbled one fails."""
+def rtl_table(path=RTL):
+    """The gain table that the logic holds; a missing or garbled definition fails."""
     import re
     with open(path) as handle:
         text = handle.read()
-    values = []
-    for name in RESET_NAMES:
-        found = re.findall(rf"localparam logic \[7:0\] {name} = 8'h([0-9A-Fa-f]{{2}});", text)
-        if len(found) != 1:
-            raise ValueError(f"{os.path.basename(path)}: {len(found)} readable definitions of {name}")
-        values.append(int(found[0], 16))
-    return tuple(values)
-
-
-def rtl_table(path=RTL):
-    """The gain table that the logic holds at reset."""
-    return pll.GainTable.from_registers(*rtl_registers(path))
+    found = re.findall(r"localparam logic \[191:0\] GAIN_TABLE = 192'h([0-9A-Fa-f_]+);", text)
+    if len(found) != 1:
+        raise ValueError(f"{os.path.basename(path)}: {len(found)} readable definitions of GAIN_TABLE")
+    return pll.GainTable.from_hex(found[0].replace("_", ""))
 
 
 def margin(bandwidth_hz, peaking_db):
@@ -64,33 +55,34 @@ def corner_points(name, parameters):
 
 
 def choose(points):
-    """The table whose worst margin over every point is largest.
+    """(table, worst margin): each (range, band) takes the trim whose worst margin is largest.
 
-    For each split and base the entries are independent: each takes the code whose worst
-    margin over its own points is largest, the lower code on a tie. Ties between tables keep
-    the first found, lowest split and base first.
+    A cell's points are those of every corner that keeps that band at a reference in that
+    range; a tie takes the trim nearer 4, then the lower. A cell with no points takes the trim
+    of the nearest band with points in its range (the lower band on a tie), or 4 when the
+    range has none.
     """
     if not points:
         raise ValueError("no points to choose a table from")
-    best = None
-    for split in range(16):
-        for base in (0, 1):
-            entries = {}
-            for side in ("low", "high"):
-                codes = []
-                for range_code in range(pll.RANGES):
-                    cell = [p for p in points if (p["band"] < split) == (side == "low") and p["range"] == range_code]
-                    if not cell:
-                        codes.append(0 if base else 1)
-                        continue
-                    scores = [min(margin(*p["figures"][3 + base + code]) for p in cell) for code in range(4)]
-                    codes.append(max(range(4), key=lambda code: (scores[code], -code)))
-                entries[side] = tuple(codes)
-            table = pll.GainTable(split, base, entries["low"], entries["high"])
-            worst = min(margin(*p["figures"][table.trim(p["band"], p["range"])]) for p in points)
-            if best is None or worst > best[0] + 1e-12:
-                best = (worst, table)
-    return best[1], best[0]
+    trims = [None] * (pll.RANGES * 16)
+    for range_code in range(pll.RANGES):
+        for band in range(16):
+            cell = [p for p in points if p["band"] == band and p["range"] == range_code]
+            if cell:
+                scores = {t: min(margin(*p["figures"][t]) for p in cell) for t in range(8)}
+                trims[16 * range_code + band] = max(range(8), key=lambda t: (scores[t], -abs(t - 4), -t))
+
+    # Fill the empty cells from the nearest band with points
+    filled = list(trims)
+    for range_code in range(pll.RANGES):
+        known = [b for b in range(16) if trims[16 * range_code + b] is not None]
+        for band in range(16):
+            if filled[16 * range_code + band] is None:
+                nearest = min(known, key=lambda b: (abs(b - band), b)) if known else None
+                filled[16 * range_code + band] = 4 if nearest is None else trims[16 * range_code + nearest]
+    table = pll.GainTable(tuple(filled))
+    worst = min(margin(*p["figures"][table.trim(p["band"], p["range"])]) for p in points)
+    return table, worst
 
 
 def summary(points, table):
@@ -132,8 +124,9 @@ def main(arguments):
         log(f"reading {name} from {path}")
         points += corner_points(name, parameters)
     table, worst = choose(points)
-    control, low, high = table.registers()
-    log(f"split {table.split}, base {table.base}, low {table.low}, high {table.high}: worst margin {worst:.3f}")
+    for range_code in range(pll.RANGES):
+        log(f"range {range_code}: trims {[table.trim(b, range_code) for b in range(16)]} for bands 0 to 15")
+    log(f"worst margin {worst:.3f}; GAIN_TABLE = 192'h{table.hex()}")
     corners = summary(points, table)
     for name, entry in corners.items():
         log(f"{name}: {entry['bandwidth_low_mhz']:.3f} ({entry['bandwidth_low_at']}) to "
@@ -142,8 +135,8 @@ def main(arguments):
     record = {
         "generator": "model/gain_table.py",
         "runs": {name: os.path.relpath(path, ROOT) for name, _, path in runs},
-        "split": table.split, "base": table.base, "low": list(table.low), "high": list(table.high),
-        "registers": {"12": control, "13": low, "14": high},
+        "trims": {str(r): [table.trim(b, r) for b in range(16)] for r in range(pll.RANGES)},
+        "gain_table_hex": table.hex(),
         "worst_margin": worst,
         "corners": corners,
     }

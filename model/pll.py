@@ -1150,44 +1150,33 @@ def reference_range(reference_hz):
 
 @dataclass(frozen=True)
 class GainTable:
-    """icp_trim by reference range and kept band, as the logic's registers 12 to 14 hold it.
+    """icp_trim by reference range and kept band, as the logic's table holds it.
 
-    Bands below split take low[range], the others high[range]; each entry is a code of 0 to 3
-    and icp_trim = 3 + base + code.
+    trims holds 64 codes, range by range: the trim of band b in range r is trims[16 r + b].
+    The logic holds it as one 192-bit constant, entry k in bits 3 k + 2 to 3 k.
     """
-    split: int
-    base: int
-    low: tuple
-    high: tuple
+    trims: tuple
 
     def __post_init__(self):
-        if not 0 <= self.split <= 15 or self.base not in (0, 1):
-            raise ValueError(f"gain table: split {self.split} or base {self.base} out of range")
-        for entries in (self.low, self.high):
-            if len(entries) != RANGES or any(not 0 <= int(e) <= 3 for e in entries):
-                raise ValueError(f"gain table: entries {entries} are not four codes of 0 to 3")
+        if len(self.trims) != RANGES * 16 or any(isinstance(t, bool) or not isinstance(t, (int, np.integer))
+                                                or not 0 <= t <= 7 for t in self.trims):
+            raise ValueError(f"gain table: {len(self.trims)} entries, need 64 codes of 0 to 7")
 
     def trim(self, band, range_code):
         if not 0 <= band <= 15 or not 0 <= range_code < RANGES:
             raise ValueError(f"gain table: band {band} or range {range_code} out of range")
-        entries = self.low if band < self.split else self.high
-        return 3 + self.base + int(entries[range_code])
+        return int(self.trims[16 * range_code + band])
 
-    def registers(self, range_code=0):
-        """(register 12, 13, 14) with the table on and the given reference range."""
-        pack = [sum(int(e) << (2 * k) for k, e in enumerate(entries)) for entries in (self.low, self.high)]
-        return (range_code | (self.base << 3) | (self.split << 4), pack[0], pack[1])
+    def hex(self):
+        """The table as the logic's 192-bit constant, 48 hex digits."""
+        return f"{sum(int(t) << (3 * k) for k, t in enumerate(self.trims)):048X}"
 
     @classmethod
-    def from_registers(cls, control, low, high):
-        """The table in registers 12 to 14; a table switched off (bit 2) is refused."""
-        for value in (control, low, high):
-            if not 0 <= value <= 255:
-                raise ValueError(f"gain table: register value {value} is not a byte")
-        if control & 4:
-            raise ValueError("gain table: register 12 has the table off")
-        return cls(control >> 4, (control >> 3) & 1, tuple((low >> (2 * k)) & 3 for k in range(RANGES)),
-                   tuple((high >> (2 * k)) & 3 for k in range(RANGES)))
+    def from_hex(cls, text):
+        if len(text) != 48 or any(c not in "0123456789abcdefABCDEF" for c in text):
+            raise ValueError(f"gain table: {text!r} is not 48 hex digits")
+        value = int(text, 16)
+        return cls(tuple((value >> (3 * k)) & 7 for k in range(RANGES * 16)))
 
 
 # Band search

@@ -54,10 +54,9 @@ module curlew_ctrl (
   localparam logic [7:0] STANDBY_LIMIT_RESET = 8'd100;
   // Band 15 in the top two bits: 0,0,0,1,1,1,2,2,2,2,3,3,3,3,3,3 from band 15 down.
   localparam logic [31:0] MAP_RESET = 32'h015AAFFF;
-  // Loop-gain table, from model/gain_table.json (model/gain_table.py over the fit at every corner)
-  localparam logic [7:0] GAIN_RESET = 8'h00;
-  localparam logic [7:0] GAIN_LOW_RESET = 8'h55;
-  localparam logic [7:0] GAIN_HIGH_RESET = 8'h55;
+  // Loop-gain table: icp_trim of band b in reference range r in bits 3 (16 r + b) + 2 to 3 (16 r + b),
+  // from model/gain_table.json (model/gain_table.py over the fit at every corner)
+  localparam logic [191:0] GAIN_TABLE = 192'h6DB9236DB6DB91B7B66DB6DB924936CDB6DB924926DA36DB;
 
   // Register addresses
   localparam logic [3:0] ADDR_CONTROL = 4'd0;
@@ -70,8 +69,6 @@ module curlew_ctrl (
   localparam logic [3:0] ADDR_COUNT_LOW = 4'd10;
   localparam logic [3:0] ADDR_COUNT_HIGH = 4'd11;
   localparam logic [3:0] ADDR_GAIN = 4'd12;
-  localparam logic [3:0] ADDR_GAIN_LOW = 4'd13;
-  localparam logic [3:0] ADDR_GAIN_HIGH = 4'd14;
 
   // States, as read in the status register
   typedef enum logic [3:0] {
@@ -169,7 +166,7 @@ module curlew_ctrl (
   logic [2:0] icp_trim_q;
   logic [31:0] map_q;
   logic [7:0] cal_limit_q, standby_limit_q;
-  logic [7:0] gain_q, gain_low_q, gain_high_q;
+  logic [2:0] gain_q;
   logic restart_q;
 
   // Write the register port
@@ -179,9 +176,7 @@ module curlew_ctrl (
       map_q <= MAP_RESET;
       cal_limit_q <= CAL_LIMIT_RESET;
       standby_limit_q <= STANDBY_LIMIT_RESET;
-      gain_q <= GAIN_RESET;
-      gain_low_q <= GAIN_LOW_RESET;
-      gain_high_q <= GAIN_HIGH_RESET;
+      gain_q <= '0;
       restart_q <= 1'b0;
     end else begin
       restart_q <= reg_we && reg_addr == ADDR_CONTROL && reg_wdata[0];
@@ -194,9 +189,7 @@ module curlew_ctrl (
           ADDR_MAP + 4'd3: map_q[31:24] <= reg_wdata;
           ADDR_CAL_LIMIT: cal_limit_q <= reg_wdata;
           ADDR_STANDBY_LIMIT: standby_limit_q <= reg_wdata;
-          ADDR_GAIN: gain_q <= reg_wdata;
-          ADDR_GAIN_LOW: gain_low_q <= reg_wdata;
-          ADDR_GAIN_HIGH: gain_high_q <= reg_wdata;
+          ADDR_GAIN: gain_q <= reg_wdata[2:0];
           default: ;
         endcase
       end
@@ -606,16 +599,14 @@ module curlew_ctrl (
   // Loop-gain table
 
   logic [2:0] trim_q;
-  logic [7:0] gain_entries;
-  logic [1:0] gain_code;
+  logic [5:0] gain_index;
 
   // Look up the trim by reference range and band
-  // icp_trim = 3 + base + entry; register 12 bit 2 hands the pump to register 3 instead.
-  assign gain_entries = (band_q < gain_q[7:4]) ? gain_low_q : gain_high_q;
-  assign gain_code = gain_entries[{gain_q[1:0], 1'b0} +: 2];
+  // Register 12 bit 2 hands the pump to register 3 instead.
+  assign gain_index = {gain_q[1:0], band_q};
   always_ff @(posedge clk_ctrl or negedge rst_n) begin
     if (!rst_n) trim_q <= 3'd4;
-    else trim_q <= gain_q[2] ? icp_trim_q : 3'd3 + {2'd0, gain_q[3]} + {1'b0, gain_code};
+    else trim_q <= gain_q[2] ? icp_trim_q : GAIN_TABLE[9'(gain_index) * 9'd3 +: 3];
   end
 
   // Drive the outputs
@@ -650,9 +641,7 @@ module curlew_ctrl (
       ADDR_STANDBY_LIMIT: reg_rdata = standby_limit_q;
       ADDR_COUNT_LOW: reg_rdata = count_low;
       ADDR_COUNT_HIGH: reg_rdata = count_high;
-      ADDR_GAIN: reg_rdata = gain_q;
-      ADDR_GAIN_LOW: reg_rdata = gain_low_q;
-      ADDR_GAIN_HIGH: reg_rdata = gain_high_q;
+      ADDR_GAIN: reg_rdata = {5'd0, gain_q};
       default: reg_rdata = 8'd0;
     endcase
   end

@@ -20,8 +20,6 @@ STANDBY_LIMIT = 9
 COUNT_LOW = 10
 COUNT_HIGH = 11
 GAIN = 12
-GAIN_LOW = 13
-GAIN_HIGH = 14
 GAIN_OFF = 4
 
 # States in the status register
@@ -29,17 +27,10 @@ IDLE, BIAS, START, SETTLE, COUNT, CAL_FAIL, PUMP, TRACK, STANDBY, WAKE = range(1
 
 MAP_RESET = [3, 3, 3, 3, 3, 3, 2, 2, 2, 2, 1, 1, 1, 0, 0, 0]
 
-# Gain table reset values, as model/gain_table.json records them
+# Gain table, as model/gain_table.json records it: trims by reference range, bands 0 to 15
 with open(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model", "gain_table.json")) as _handle:
-    _REGISTERS = json.load(_handle)["registers"]
-TABLE_RESET = tuple(_REGISTERS[k] for k in ("12", "13", "14"))
-
-
-def table_trim(registers, band, range_code):
-    """icp_trim that registers 12 to 14 give a band in a reference range."""
-    control, low, high = registers
-    entries = low if band < control >> 4 else high
-    return 3 + ((control >> 3) & 1) + ((entries >> (2 * range_code)) & 3)
+    _TRIMS = json.load(_handle)["trims"]
+TABLE = [_TRIMS[str(r)] for r in range(4)]
 
 
 # A search is about 860 cycles; allow some spare
@@ -146,7 +137,7 @@ async def registers_reset_and_write(design):
     assert table == MAP_RESET
     assert await read(design, BAND) == 8 | (MAP_RESET[8] << 4)
     assert (level(design.band), level(design.div_band)) == (8, 2)
-    assert level(design.icp_trim) == table_trim(TABLE_RESET, 8, 0)
+    assert level(design.icp_trim) == TABLE[0][8]
     assert (level(design.hold), level(design.div_rst), level(design.en_cp), level(design.en_vco)) == (1, 1, 0, 0)
 
     # Write icp_trim with the gain table off, and band 8's map entry
@@ -432,38 +423,38 @@ async def en_falling_in_the_search(design):
     assert level(design.band) == 2
 
 
-@cocotb.test()
-async def gain_table_by_range_and_band(design):
-    """The gain table's reset values, and icp_trim by reference range and band on each side of the split."""
-    await begin(design, 8.0)
-    assert tuple([await read(design, GAIN), await read(design, GAIN_LOW), await read(design, GAIN_HIGH)]) == TABLE_RESET
-    await lock_up(design)
-    assert level(design.band) == 8
-    assert level(design.icp_trim) == table_trim(TABLE_RESET, 8, TABLE_RESET[0] & 3)
+def gain_table_case(target):
+    async def case(design):
+        """icp_trim from the gain table by the reference range written and the band kept."""
+        await begin(design, target)
+        assert await read(design, GAIN) == 0
+        await lock_up(design)
+        band = level(design.band)
+        assert band == round(target)
+        assert level(design.icp_trim) == TABLE[0][band]
 
-    # Write unequal entries each side, both bases, split above and at band 8
-    low, high = 0b11100100, 0b00011011
-    for split in (9, 8):
-        for base in (0, 1):
-            for range_code in range(4):
-                control = range_code | (base << 3) | (split << 4)
-                await write(design, GAIN, control)
-                await write(design, GAIN_LOW, low)
-                await write(design, GAIN_HIGH, high)
-                await cycles(design, 2)
-                expected = table_trim((control, low, high), 8, range_code)
-                design._log.info(f"split {split}, base {base}, range {range_code}: icp_trim {expected}")
-                assert level(design.icp_trim) == expected
-                assert await read(design, GAIN) == control
-    assert {table_trim((r | (9 << 4), low, high), 8, r) for r in range(4)} == {3, 4, 5, 6}
-    assert [table_trim((r | (8 << 4) | 8, low, high), 8, r) for r in range(4)] == [7, 6, 5, 4]
+        # Write each range, as the user does
+        for range_code in (3, 1, 2, 0):
+            await write(design, GAIN, range_code)
+            await cycles(design, 2)
+            design._log.info(f"band {band}, range {range_code}: icp_trim {TABLE[range_code][band]}")
+            assert level(design.icp_trim) == TABLE[range_code][band]
+            assert await read(design, GAIN) == range_code
+            assert level(design.lock) == 1
 
-    # Hand the pump to register 3, and back
-    await write(design, ICP_TRIM, 2)
-    await write(design, GAIN, GAIN_OFF | (9 << 4))
-    await cycles(design, 2)
-    assert level(design.icp_trim) == 2
-    assert level(design.lock) == 1
-    await write(design, GAIN, 9 << 4)
-    await cycles(design, 2)
-    assert level(design.icp_trim) == 3
+        # Hand the pump to register 3, and back
+        manual = 2 if TABLE[2][band] != 2 else 1
+        await write(design, ICP_TRIM, manual)
+        await write(design, GAIN, GAIN_OFF | 2)
+        await cycles(design, 2)
+        assert level(design.icp_trim) == manual
+        await write(design, GAIN, 2)
+        await cycles(design, 2)
+        assert level(design.icp_trim) == TABLE[2][band]
+    case.__name__ = f"gain_table_band{round(target)}"
+    case.__qualname__ = case.__name__
+    return cocotb.test()(case)
+
+
+gain_table_band8 = gain_table_case(8.0)
+gain_table_band11 = gain_table_case(11.1)

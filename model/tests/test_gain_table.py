@@ -57,39 +57,48 @@ def test_closed_loop_scales_the_pump_with_the_trim():
 
 # Table
 
-TABLE = pll.GainTable(9, 1, (0, 1, 2, 3), (3, 2, 1, 0))
+TRIMS = tuple((3 * r + b) % 8 for r in range(4) for b in range(16))
+TABLE = pll.GainTable(TRIMS)
 
 
-@pytest.mark.parametrize("band, range_code, trim", [(8, 0, 4), (8, 3, 7), (9, 0, 7), (9, 3, 4), (0, 1, 5), (15, 1, 6)])
+@pytest.mark.parametrize("band, range_code, trim", [(0, 0, 0), (7, 0, 7), (8, 0, 0), (0, 1, 3), (15, 3, 0),
+                                                    (5, 2, 3)])
 def test_table_trim(band, range_code, trim):
     assert TABLE.trim(band, range_code) == trim
 
 
-def test_table_registers_round_trip():
-    control, low, high = TABLE.registers(2)
-    assert (control, low, high) == (2 | 8 | 9 << 4, 0b11100100, 0b00011011)
-    assert pll.GainTable.from_registers(control, low, high) == TABLE
+def test_table_hex_round_trip():
+    text = TABLE.hex()
+    assert len(text) == 48
+    assert int(text, 16) & 7 == TABLE.trim(0, 0) and (int(text, 16) >> 3) & 7 == TABLE.trim(1, 0)
+    assert (int(text, 16) >> (3 * 63)) & 7 == TABLE.trim(15, 3)
+    assert pll.GainTable.from_hex(text) == TABLE
+    assert pll.GainTable((4,) * 64).hex() == "924" * 16
 
 
-@pytest.mark.parametrize("registers, match", [((4, 0, 0), "table off"), ((256, 0, 0), "not a byte"),
-                                              ((0, -1, 0), "not a byte")])
-def test_table_from_registers_refuses(registers, match):
-    with pytest.raises(ValueError, match=match):
-        pll.GainTable.from_registers(*registers)
+@pytest.mark.parametrize("text", ["924" * 15, "924" * 15 + "92G", "924" * 16 + "4"])
+def test_table_from_hex_refuses(text):
+    with pytest.raises(ValueError, match="48 hex digits"):
+        pll.GainTable.from_hex(text)
 
 
-@pytest.mark.parametrize("arguments", [(16, 0, (0,) * 4, (0,) * 4), (0, 2, (0,) * 4, (0,) * 4),
-                                       (0, 0, (0, 0, 0), (0,) * 4), (0, 0, (0,) * 4, (0, 0, 0, 4))])
-def test_table_refuses_bad_entries(arguments):
+@pytest.mark.parametrize("trims", [(4,) * 63, (4,) * 63 + (8,), (4,) * 63 + (-1,), (4,) * 63 + (4.0,)])
+def test_table_refuses_bad_entries(trims):
     with pytest.raises(ValueError, match="gain table"):
-        pll.GainTable(*arguments)
+        pll.GainTable(trims)
+
+
+@pytest.mark.parametrize("band, range_code", [(16, 0), (-1, 0), (0, 4)])
+def test_table_trim_refuses(band, range_code):
+    with pytest.raises(ValueError, match="out of range"):
+        TABLE.trim(band, range_code)
 
 
 def test_worst_loop_takes_the_table_trim():
     print("running the worst loop with a table that raises the pump on range 3 only")
     parameters = linear_parameters(7.2775e9)
     plain = pll.worst_loop(parameters, [240e6, 249e6])
-    table = pll.GainTable(0, 0, (1,) * 4, (1, 1, 1, 3))
+    table = pll.GainTable((4,) * 48 + (6,) * 16)
     raised = pll.worst_loop(parameters, [240e6, 249e6], table)
     for a, b in zip(plain["points"], raised["points"]):
         if b["reference_hz"] == 249e6:
@@ -131,26 +140,23 @@ HIGH_GAIN = by_trim([4.0, 4.6, 5.2, 5.8, 6.4])
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_choice_serves_a_slow_and_a_fast_corner(order):
-    # One corner needs trim 6 on range 0, the other trim 3 on range 3; both orders
+def test_choice_serves_a_low_and_a_high_gain_corner(order):
+    # One corner needs trim 6 on band 8 in range 0, the other trim 3 on band 9 in range 0; both orders
     print(f"choosing from two corners, given in {'one' if order > 0 else 'the other'} order")
-    points = [point("low_gain", 8, 0, LOW_GAIN), point("high_gain", 8, 3, HIGH_GAIN)][::order]
+    points = [point("low_gain", 8, 0, LOW_GAIN), point("high_gain", 9, 0, HIGH_GAIN)][::order]
     table, worst = gain_table.choose(points)
-    assert (table.trim(8, 0), table.trim(8, 3)) == (6, 3)
+    assert (table.trim(8, 0), table.trim(9, 0)) == (6, 3)
     assert worst == pytest.approx(0.2)
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_choice_splits_the_bands(order):
-    # Band 6 needs trim 7 and band 12 trim 4 on the same range: the first split that serves is 7
-    print(f"choosing a split between two bands on one range, order {order}")
-    low = by_trim([2.5, 2.8, 3.2, 3.4, 4.0])
-    high = by_trim([3.5, 4.0, 4.6, 5.2, 5.8])
-    points = [point("a", 6, 1, low), point("b", 12, 1, high)][::order]
-    table, worst = gain_table.choose(points)
-    assert (table.split, table.base) == (7, 1)
-    assert (table.trim(6, 1), table.trim(12, 1)) == (7, 4)
-    assert worst == pytest.approx(0.2)
+def test_choice_fills_empty_cells_from_the_nearest_band(order):
+    print(f"filling empty cells, order {order}")
+    points = [point("low_gain", 6, 1, LOW_GAIN), point("high_gain", 10, 1, HIGH_GAIN)][::order]
+    table, _ = gain_table.choose(points)
+    # Band 8 lies as near band 6 as band 10 and takes the lower
+    assert [table.trim(b, 1) for b in range(16)] == [6] * 9 + [3] * 7
+    assert [table.trim(b, r) for r in (0, 2, 3) for b in range(16)] == [4] * 48
 
 
 def test_choice_takes_the_worse_point_of_a_cell():
@@ -160,6 +166,12 @@ def test_choice_takes_the_worse_point_of_a_cell():
     # Trim 6 leaves 0.22 to the first and 0.1 to the second; trim 5 leaves 0.133 and 0.18
     assert table.trim(8, 2) == 5
     assert worst == pytest.approx(3.4 / 3 - 1)
+
+
+def test_choice_breaks_a_tie_toward_trim_4():
+    flat = {t: (4.0, 0.5) for t in range(8)}
+    table, _ = gain_table.choose([point("a", 3, 3, flat)])
+    assert table.trim(3, 3) == 4
 
 
 def test_choice_reports_a_miss():
@@ -178,7 +190,7 @@ def test_corner_points_and_summary():
     parameters = linear_parameters(7.2775e9)
     points = gain_table.corner_points("typ", parameters)
     assert {p["range"] for p in points} == {0, 1, 2, 3}
-    flat = pll.GainTable(0, 0, (1,) * 4, (1,) * 4)
+    flat = pll.GainTable((4,) * 64)
     summary = gain_table.summary(points, flat)["typ"]
     worst = pll.worst_loop(parameters)
     assert summary["bandwidth_low_mhz"] == pytest.approx(worst["bandwidth_low_hz"] / 1e6)
@@ -194,23 +206,22 @@ def test_read_runs_refuses(arguments, match):
         gain_table.read_runs(arguments)
 
 
-# The logic's reset values
+# The logic's table
 
-def test_rtl_registers_match_the_committed_table():
+def test_rtl_table_matches_the_committed_table():
     with open(gain_table.TABLE) as handle:
         record = json.load(handle)
-    assert gain_table.rtl_registers() == tuple(record["registers"][k] for k in ("12", "13", "14"))
     table = gain_table.rtl_table()
-    assert (table.split, table.base, list(table.low), list(table.high)) == (record["split"], record["base"],
-                                                                            record["low"], record["high"])
+    assert table.hex() == record["gain_table_hex"]
+    assert [[table.trim(b, r) for b in range(16)] for r in range(4)] == [record["trims"][str(r)] for r in range(4)]
 
 
 @pytest.mark.parametrize("case", ["rtl_gain_missing.sv", "rtl_gain_garbled.sv"])
-def test_rtl_registers_refuse(case):
-    with pytest.raises(ValueError, match="GAIN_LOW_RESET"):
-        gain_table.rtl_registers(os.path.join(CASES, case))
+def test_rtl_table_refuses(case):
+    with pytest.raises(ValueError, match="GAIN_TABLE"):
+        gain_table.rtl_table(os.path.join(CASES, case))
 
 
-def test_rtl_registers_refuse_a_missing_file():
+def test_rtl_table_refuses_a_missing_file():
     with pytest.raises(OSError):
-        gain_table.rtl_registers(os.path.join(CASES, "no_such_source.sv"))
+        gain_table.rtl_table(os.path.join(CASES, "no_such_source.sv"))

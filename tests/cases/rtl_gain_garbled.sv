@@ -1,4 +1,2 @@
-// Gain table reset values with one garbled, for the generator's tests
-  localparam logic [7:0] GAIN_RESET = 8'h00;
-  localparam logic [7:0] GAIN_LOW_RESET = 8'hZ5;
-  localparam logic [7:0] GAIN_HIGH_RESET = 8'h55;
+// The logic's gain table garbled, for the generator's tests
+  localparam logic [191:0] GAIN_TABLE = 192'h92492492492492492492492492Z924924924924924924924;

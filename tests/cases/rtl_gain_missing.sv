@@ -1,3 +1,2 @@
-// Gain table reset values with one missing, for the generator's tests
-  localparam logic [7:0] GAIN_RESET = 8'h00;
-  localparam logic [7:0] GAIN_HIGH_RESET = 8'h55;
+// The logic's gain table left out, for the generator's tests
+  localparam logic [3:0] ADDR_GAIN = 4'd12;
