@@ -15,7 +15,7 @@ curlew_ctrl is the PLL's control logic: synthesisable SystemVerilog (rtl/curlew_
 | reg_rdata[7:0] | out | | combinational read of reg_addr |
 | band[3:0] | out | 8 | VCO bank code |
 | div_band[1:0] | out | map(8) = 2 | ILFD bank code, always map(band) |
-| icp_trim[2:0] | out | 4 | pump trim, from the gain table (registers 12 to 14), or from register 3 with the table off |
+| icp_trim[2:0] | out | 4 | pump trim, from the gain table by the range in register 12 and the band, or from register 3 with the table off |
 | en_vco, en_div, en_cp, en_out | out | 0 | analog enables |
 | div_rst | out | 1 | holds div16, fb_half and the PFD; the release flop takes it on the next rising reference edge |
 | hold | out | 1 | vctrl hold switch to vmid |
@@ -99,16 +99,13 @@ Writes take effect on the clk_ctrl edge that sees reg_we. A map write reaches di
 | 9 | standby limit | 7:0, microseconds | read, write | 100 |
 | 10 | last window count | 7:0 | read | 0 |
 | 11 | last window count | 1:0: bits 9:8 | read | 0 |
-| 12 | gain control | 1:0: reference range (0: 240 to 242.5, 1: 242.5 to 245, 2: 245 to 247.5, 3: 247.5 to 250 MHz), 2: table off, 3: base, 7:4: band split | read, write | GAIN_RESET |
-| 13 | gain table, bands below the split | two bits a range, range 0 in 1:0 | read, write | GAIN_LOW_RESET |
-| 14 | gain table, bands at or above the split | the same | read, write | GAIN_HIGH_RESET |
+| 12 | gain | 1:0: reference range (0: 240 to 242.5, 1: 242.5 to 245, 2: 245 to 247.5, 3: 247.5 to 250 MHz), 2: table off | read, write | 0 |
+| 13, 14 | | | read 0 | |
 | 15 | | | read 0 | |
 
 ### Gain table
 
-The pump's trim follows the loop's gain: icp_trim = 3 + base + entry, where the entry comes from register 13 for a band below the split and from register 14 otherwise, at the reference range in register 12. You write the range that your reference lies in (its lower edge included; 250 MHz is in range 3); the rest of registers 12 to 14 keep their reset values, which model/gain_table.json records with the runs that chose them (model/gain_table.py). icp_trim is a flop that follows band one cycle later, so a band step in tracking takes the trim of its new band. Setting bit 2 of register 12 hands icp_trim to register 3, as before the table.
-
-The map's reset is [3,3,3,3,3,3,2,2,2,2,1,1,1,0,0,0] for bands 0 to 15, from model/bands.py.
+The pump's trim follows the loop's gain: icp_trim comes from GAIN_TABLE, a constant of 64 three-bit trims by reference range and band (entry 16 r + b), at the range in register 12 and the band held. You write the range that your reference lies in (its lower edge included; 250 MHz is in range 3). model/gain_table.py chose the table from the fits at every corner and crossing, and model/gain_table.json records it with the runs it read. icp_trim is a flop that follows band one cycle later, so a band step in tracking takes the trim of its new band. Setting bit 2 of register 12 hands icp_trim to register 3, as before the table.
 
 ## Checks
 
@@ -127,7 +124,7 @@ The directed tests drive the RTL with a band table test double (tb/band_table_do
 
 | Test | Covers |
 |---|---|
-| registers_reset_and_write | reset values on the pins and the port; icp_trim and map writes |
+| registers_reset_and_write | reset values on the pins and the port; icp_trim (with the gain table off) and map writes |
 | search_keeps_nearest_band | targets on bands 0.3, 4.2, 7.8, 8.4, 12.0 and 14.7: the nearest band kept, div_band = map(band) |
 | search_timing_and_release | 25-cycle bias wait, 829 cycles from the enables to en_cp, 12 cycles of dumped pump, div_rst and hold falling together |
 | cal_fail_slow_end, cal_fail_fast_end | a bank too slow ends on 15, too fast on 0, with cal_fail, hold on, pump off; a restart and an en toggle clear it; band 15 0.1 step slow passes |
@@ -140,5 +137,6 @@ The directed tests drive the RTL with a band table test double (tb/band_table_do
 | lock_lost_by_phase_ok | 3 failing cycles in 8 keep lock, 4 drop it; the search restarts 1 us later with vctrl inside |
 | lock_lost_by_slip, slip_monitor_quiet_in_lock | a feedback 1% fast, then 1% slow, with phase_ok high drops lock; an exact one keeps it over 20 slip windows |
 | band_steps_toward_the_window | 1 us after vctrl_hi the band steps up, after vctrl_lo down, and lock returns |
+| gain_table_band8, gain_table_band11 | register 12 reads 0 at reset; on the kept band icp_trim is the table's entry for each range written, in the order 3, 1, 2, 0, with lock held; bit 2 hands it to register 3 and back |
 
 Not run yet: the bench around the Curlew model (the `logic` bench will print its failures), the flow on curlew_ctrl, and a gate-level simulation of the mapped netlist.

@@ -75,20 +75,20 @@ benches/fit.py measures each block at the corner in its own small deck and write
 | `closed_loop(parameters, band, reference_hz, trim=4)` | vctrl_v, kvco_hz_per_v, icp_a, bandwidth_hz, peaking_db and trim at the lock point, the pump scaled to icp_trim; ValueError when the band can't reach the target |
 | `trim_scale(trim)` | the pump at icp_trim over the fitted table's, (4 + trim) / 8; ValueError outside 0 to 7 |
 | `reference_range(reference_hz)` | the range of register 12 that a reference lies in |
-| `GainTable(split, base, low, high)` | the logic's gain table: `trim(band, range)`, `registers(range)`, `GainTable.from_registers(r12, r13, r14)` |
+| `GainTable(trims)` | the logic's gain table, 64 trims range by range: `trim(band, range)`, `hex()`, `GainTable.from_hex(text)` |
 | `kept_bands(parameters, reference_hz)` | every band the search can keep with a count one off either way, as benches/vcodiv.py's search_outcomes; refuses a bank that falls with code |
 | `worst_loop(parameters, reference_list=None, table=None)` | smallest and largest bandwidth and largest peaking over 240 to 250 MHz (1 MHz steps and both ends) and every band kept at each, with where each lies; with a table, each point's pump runs at the table's trim for its range and band |
 | `plan.plan_parameters()` | the plan's values (not fitted) and an estimate of the varactor branch, for the logic bench |
 
 ## Gain table
 
-The loop's gain, Icp times Kvco, moves with the lock point on the varactor's S-shaped curve, with the cube of the frequency, and with the corner, and at the crossings of the specification's ranges it leaves the window (the Curlew architecture, Loop budget). The logic holds a table by reference range and kept band (doc/notes/curlew_ctrl.md, Gain table), and the model takes icp_trim from it as the chip does: the model bench reads the logic's reset values out of rtl/curlew_ctrl.sv (`gain_table.rtl_table()`) for the bandwidth and peaking, and the cold-lock cases write the reference range into register 12 as a user would, run the logic, and check that the icp_trim it drives at lock is the table's.
+The loop's gain, Icp times Kvco, moves with the lock point on the varactor's S-shaped curve, with the cube of the frequency, and with the corner, and at the crossings of the specification's ranges it leaves the window (the Curlew architecture, Loop budget). The logic holds a table by reference range and kept band (doc/notes/curlew_ctrl.md, Gain table), and the model takes icp_trim from it as the chip does: the model bench reads the logic's GAIN_TABLE out of rtl/curlew_ctrl.sv (`gain_table.rtl_table()`) for the bandwidth and peaking, and the cold-lock cases write the reference range into register 12 as a user would, run the logic, and check that the icp_trim it drives at lock is the table's.
 
 model/gain_table.py chooses the table from the fitted parameters of every corner at once, since a chip does not know its corner:
 
 `.venv/bin/python model/gain_table.py typ=PATH slow=PATH ... --write`
 
-For each corner, reference of 240 to 250 MHz in 1 MHz steps and band that the search can keep, it runs the linear loop at each trim. A point's margin is its smallest share left to a limit: bandwidth over 3 MHz less 1, 1 less bandwidth over 5 MHz, 1 less peaking over 1.5 dB. For each split and base every entry is then independent and takes the code whose worst margin over its own points is largest; the table kept is the one whose worst margin over every point is largest. It writes model/gain_table.json with the runs that it read, and the logic's reset values are copied from it by hand; a test checks that the two agree.
+For each corner, reference of 240 to 250 MHz in 1 MHz steps and band that the search can keep, it runs the linear loop at each trim. A point's margin is its smallest share left to a limit: bandwidth over 3 MHz less 1, 1 less bandwidth over 5 MHz, 1 less peaking over 1.5 dB. Each (range, band) cell takes the trim whose worst margin over the points of every corner in that cell is largest, the trim nearer 4 on a tie; a cell with no point takes the trim of the nearest band with points in its range. It writes model/gain_table.json with the runs that it read and the 192-bit constant, which is copied into rtl/curlew_ctrl.sv by hand; a test checks that the two agree.
 
 The pump's trim codes other than 4 are scaled by the finger count, (4 + code) / 8, as doc/notes/cp.md gives them; no bench has run them.
 
