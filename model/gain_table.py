@@ -44,7 +44,8 @@ def corner_points(name, parameters):
     """Every (reference, kept band) of a corner with its bandwidth and peaking at each trim."""
     points = []
     for reference in pll.references():
-        for band in pll.kept_bands(parameters, reference):
+        for kept in pll.kept_bands(parameters, reference):
+            band = pll.tracked_band(parameters, kept, reference)
             figures = {trim: pll.closed_loop(parameters, band, reference, trim) for trim in range(8)}
             points.append({"corner": name, "reference_hz": reference, "band": band,
                            "range": pll.reference_range(reference),

@@ -1227,18 +1227,49 @@ def references(low=REFERENCE_LOW_HZ, high=REFERENCE_HIGH_HZ, step=REFERENCE_STEP
     return [low + k * (high - low) / count for k in range(count + 1)]
 
 
+def tracked_band(parameters, band, reference_hz):
+    """The band the logic tracks on after keeping band: while the lock point lies beyond the
+    monitor's window, or beyond the band's points, it steps one band toward the window.
+
+    Parameters without the monitor keep the band.
+    """
+    p = parameters
+    if p.monitor_low_v is None or p.monitor_high_v is None:
+        return band
+    target = p.ratio * reference_hz
+    for _ in range(len(p.divider_map)):
+        tuning = p.tuning(band)
+        if target > max(tuning.hz):
+            high = True
+        elif target < min(tuning.hz):
+            high = False
+        else:
+            vctrl = tuning.solve(target, p.vmid_v)
+            if p.monitor_low_v < vctrl < p.monitor_high_v:
+                return band
+            high = vctrl >= p.monitor_high_v
+        step = band + (1 if high else -1)
+        if step not in p.bands:
+            raise ValueError(f"band {band} can't lock {target / 1e9:.4f} GHz inside the monitor's window and "
+                             f"band {step} has no tuning")
+        band = step
+    raise ValueError(f"no band locks {target / 1e9:.4f} GHz inside the monitor's window")
+
+
 def worst_loop(parameters, reference_list=None, table=None):
     """Smallest and largest bandwidth and largest peaking over references and kept bands.
 
-    With a gain table the pump runs at the trim that the table gives for each reference's range
-    and kept band; without one at the fitted table's trim.
+    Each kept band is followed to the band the logic tracks on (tracked_band). With a gain table
+    the pump runs at the trim that the table gives for each reference's range and that band;
+    without one at the fitted table's trim.
     """
     points = []
     for reference in references() if reference_list is None else reference_list:
-        for band in kept_bands(parameters, reference):
+        for kept in kept_bands(parameters, reference):
+            band = tracked_band(parameters, kept, reference)
             trim = TABLE_TRIM if table is None else table.trim(band, reference_range(reference))
             figures = closed_loop(parameters, band, reference, trim)
-            points.append(dict(figures, band=band, reference_hz=reference))
+            points.append(dict(figures, band=band, kept_band=kept, reference_hz=reference))
     if not points:
         raise ValueError("no band is kept at any reference")
     narrow = min(points, key=lambda point: point["bandwidth_hz"])

@@ -225,3 +225,40 @@ def test_rtl_table_refuses(case):
 def test_rtl_table_refuses_a_missing_file():
     with pytest.raises(OSError):
         gain_table.rtl_table(os.path.join(CASES, "no_such_source.sv"))
+
+
+# The band the logic tracks on
+
+@pytest.mark.parametrize("offset_v, expected", [(0.0, 7), (0.2, 7), (0.24, 8), (-0.24, 6), (-0.2, 7)])
+def test_tracked_band_steps_toward_the_monitor_window(offset_v, expected):
+    # Bands 75 MHz apart at 300 MHz/V: the monitor's window is 0.372 to 0.828 V about vmid 0.6 V
+    print(f"band 7 locked {offset_v:+.2f} V from vmid")
+    parameters = linear_parameters(7.2775e9)
+    reference = (7.2775e9 + 7 * 75e6 + offset_v * 300e6) / 32
+    assert pll.tracked_band(parameters, 7, reference) == expected
+    figures = pll.worst_loop(parameters, [reference])
+    assert all(p["band"] == pll.tracked_band(parameters, p["kept_band"], reference) for p in figures["points"])
+
+
+def test_tracked_band_steps_past_a_band_that_cannot_reach():
+    parameters = linear_parameters(7.2775e9)
+    reference = (7.2775e9 + 7 * 75e6 + 0.45 * 300e6) / 32
+    # Band 7's points end 0.4 V above vmid; band 8 then locks 0.2 V above it
+    assert pll.tracked_band(parameters, 7, reference) == 8
+
+
+def test_tracked_band_keeps_the_band_without_a_monitor():
+    table = linear_parameters(7.2775e9).to_dict()
+    del table["monitor"], table["lock_det"], table["release"]
+    parameters = pll.Parameters.from_dict(table)
+    reference = (7.2775e9 + 7 * 75e6 + 0.24 * 300e6) / 32
+    assert pll.tracked_band(parameters, 7, reference) == 7
+
+
+def test_tracked_band_refuses_a_step_off_the_tuned_bands():
+    table = linear_parameters(7.2775e9).to_dict()
+    del table["vco"]["bands"]["8"]
+    parameters = pll.Parameters.from_dict(table)
+    reference = (7.2775e9 + 7 * 75e6 + 0.24 * 300e6) / 32
+    with pytest.raises(ValueError, match="band 8 has no tuning"):
+        pll.tracked_band(parameters, 7, reference)

@@ -7,8 +7,8 @@ benches/model_bench.py is one script behind two benches of signoff/curlew.toml. 
 | Step | What runs | Figures |
 |---|---|---|
 | fit | the blocks in their own decks (doc/notes/fit.md) | parameters.json in the run folder |
-| worst loop | `pll.worst_loop`: references of 240 to 250 MHz in 1 MHz steps, every band the search can keep at each with a count one off, the linear loop at the lock point on the settled tuning | `bw_mhz` twice (the narrowest and the widest, so the row judges both), `peaking_db`, and the band and reference of each |
-| cold lock | curlew_ctrl under cocotb around the fitted Plant (tb/around_model.py, model cases), from en at 240, 245 and 250 MHz | `cold_lock_us`, the worst, and one figure per reference |
+| worst loop | `pll.worst_loop`: references of 240 to 250 MHz in 1 MHz steps, every band the search can keep at each with a count one off, the linear loop at the lock point on the settled tuning, Kvco the nine-point curve's local slope, the pump at the icp_trim that the logic's gain table gives for the reference's range and the band | `bw_mhz` twice (the narrowest and the widest, so the row judges both), `peaking_db`, and the band, reference and trim of each |
+| cold lock | curlew_ctrl under cocotb around the fitted Plant (tb/around_model.py, model cases), the reference range written into register 12 before en, from en at 240, 245 and 250 MHz; the Plant's pump follows the logic's icp_trim, and a check compares it at lock with the table | `cold_lock_us`, the worst, and one figure per reference |
 | relock | once locked, 16 standbys in a row, each with the next release phase: short (99 us, under the 100 us standby limit, so C1 keeps vctrl with the fitted leakage; at 250 MHz, since these standbys cost most of the cases' time) and long (the limit written to 1 us, 2 us of standby, so hold takes vctrl to vmid; at 240 and 250 MHz) | `relock_us`, the worst, and `relock_short_us`, `relock_long_us` |
 
 Lock time, as the Curlew architecture (Logic) defines it, ends when lock is high and the reference-referred phase error stays within 20 ps from then on; cold lock counts from en, relock from standby falling. The release phases spread the first feedback edge evenly over the bounds that the fit's own release run measures (its release run starts the VCO kicked, as the loop bench does; see release_start on signoff/pending).
