@@ -28,7 +28,7 @@ def rtl_table(path=RTL):
     import re
     with open(path) as handle:
         text = handle.read()
-    found = re.findall(r"localparam logic \[191:0\] GAIN_TABLE = 192'h([0-9A-Fa-f_]+);", text)
+    found = re.findall(r"localparam logic \[383:0\] GAIN_TABLE = 384'h([0-9A-Fa-f_]+);", text)
     if len(found) != 1:
         raise ValueError(f"{os.path.basename(path)}: {len(found)} readable definitions of GAIN_TABLE")
     return pll.GainTable.from_hex(found[0].replace("_", ""))
@@ -127,14 +127,16 @@ def main(arguments):
     table, worst = choose(points)
     for range_code in range(pll.RANGES):
         log(f"range {range_code}: trims {[table.trim(b, range_code) for b in range(16)]} for bands 0 to 15")
-    log(f"worst margin {worst:.3f}; GAIN_TABLE = 192'h{table.hex()}")
+    log(f"worst margin {worst:.3f}; GAIN_TABLE = 384'h{table.hex()}")
     corners = summary(points, table)
     for name, entry in corners.items():
         log(f"{name}: {entry['bandwidth_low_mhz']:.3f} ({entry['bandwidth_low_at']}) to "
             f"{entry['bandwidth_high_mhz']:.3f} MHz ({entry['bandwidth_high_at']}), "
             f"{entry['peaking_db']:.3f} dB ({entry['peaking_at']})")
+    notes = [a.split("=", 1)[1] for a in arguments if a.startswith("--note=")]
     record = {
-        "generator": "model/gain_table.py",
+        "generator": "model/gain_table.py, " + " ".join(a for a in arguments if not a.startswith("--note=")),
+        "note": " ".join(notes),
         "runs": {name: os.path.relpath(path, ROOT) for name, _, path in runs},
         "trims": {str(r): [table.trim(b, r) for b in range(16)] for r in range(pll.RANGES)},
         "gain_table_hex": table.hex(),

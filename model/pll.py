@@ -1135,10 +1135,10 @@ def closed_loop(parameters, band, reference_hz, trim=TABLE_TRIM):
 
 # Loop-gain table
 
-# Reference ranges that the user writes: 240 to 242.5, 242.5 to 245, 245 to 247.5, 247.5 to 250 MHz
+# Reference ranges that the user writes: eight of 1.25 MHz from 240 MHz
 RANGE_LOW_HZ = 240e6
-RANGE_WIDTH_HZ = 2.5e6
-RANGES = 4
+RANGE_WIDTH_HZ = 1.25e6
+RANGES = 8
 
 
 def reference_range(reference_hz):
@@ -1152,15 +1152,15 @@ def reference_range(reference_hz):
 class GainTable:
     """icp_trim by reference range and kept band, as the logic's table holds it.
 
-    trims holds 64 codes, range by range: the trim of band b in range r is trims[16 r + b].
-    The logic holds it as one 192-bit constant, entry k in bits 3 k + 2 to 3 k.
+    trims holds 128 codes, range by range: the trim of band b in range r is trims[16 r + b].
+    The logic holds it as one 384-bit constant, entry k in bits 3 k + 2 to 3 k.
     """
     trims: tuple
 
     def __post_init__(self):
         if len(self.trims) != RANGES * 16 or any(isinstance(t, bool) or not isinstance(t, (int, np.integer))
                                                 or not 0 <= t <= 7 for t in self.trims):
-            raise ValueError(f"gain table: {len(self.trims)} entries, need 64 codes of 0 to 7")
+            raise ValueError(f"gain table: {len(self.trims)} entries, need {RANGES * 16} codes of 0 to 7")
 
     def trim(self, band, range_code):
         if not 0 <= band <= 15 or not 0 <= range_code < RANGES:
@@ -1168,13 +1168,13 @@ class GainTable:
         return int(self.trims[16 * range_code + band])
 
     def hex(self):
-        """The table as the logic's 192-bit constant, 48 hex digits."""
-        return f"{sum(int(t) << (3 * k) for k, t in enumerate(self.trims)):048X}"
+        """The table as the logic's 384-bit constant, 96 hex digits."""
+        return f"{sum(int(t) << (3 * k) for k, t in enumerate(self.trims)):096X}"
 
     @classmethod
     def from_hex(cls, text):
-        if len(text) != 48 or any(c not in "0123456789abcdefABCDEF" for c in text):
-            raise ValueError(f"gain table: {text!r} is not 48 hex digits")
+        if len(text) != 96 or any(c not in "0123456789abcdefABCDEF" for c in text):
+            raise ValueError(f"gain table: {text!r} is not 96 hex digits")
         value = int(text, 16)
         return cls(tuple((value >> (3 * k)) & 7 for k in range(RANGES * 16)))
 

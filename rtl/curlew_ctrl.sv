@@ -56,7 +56,7 @@ module curlew_ctrl (
   localparam logic [31:0] MAP_RESET = 32'h015AAFFF;
   // Loop-gain table: icp_trim of band b in reference range r in bits 3 (16 r + b) + 2 to 3 (16 r + b),
   // from model/gain_table.json (model/gain_table.py over the fit at every corner)
-  localparam logic [191:0] GAIN_TABLE = 192'h6DB9236DB6DB91B7B66DB6DB924936CDB6DB924926DA36DB;
+  localparam logic [383:0] GAIN_TABLE = 384'h7246DA4924924926DB6DB6DB9248DB6DB6DB6DB7B66DB6DB92492DADB6DB6DB6E49249246DB6EDB5B6DBB6D925B6B6DB;
 
   // Register addresses
   localparam logic [3:0] ADDR_CONTROL = 4'd0;
@@ -166,7 +166,7 @@ module curlew_ctrl (
   logic [2:0] icp_trim_q;
   logic [31:0] map_q;
   logic [7:0] cal_limit_q, standby_limit_q;
-  logic [2:0] gain_q;
+  logic [3:0] gain_q;
   logic restart_q;
 
   // Write the register port
@@ -189,7 +189,7 @@ module curlew_ctrl (
           ADDR_MAP + 4'd3: map_q[31:24] <= reg_wdata;
           ADDR_CAL_LIMIT: cal_limit_q <= reg_wdata;
           ADDR_STANDBY_LIMIT: standby_limit_q <= reg_wdata;
-          ADDR_GAIN: gain_q <= reg_wdata[2:0];
+          ADDR_GAIN: gain_q <= reg_wdata[3:0];
           default: ;
         endcase
       end
@@ -599,14 +599,14 @@ module curlew_ctrl (
   // Loop-gain table
 
   logic [2:0] trim_q;
-  logic [5:0] gain_index;
+  logic [6:0] gain_index;
 
   // Look up the trim by reference range and band
-  // Register 12 bit 2 hands the pump to register 3 instead.
-  assign gain_index = {gain_q[1:0], band_q};
+  // Register 12 bit 3 hands the pump to register 3 instead.
+  assign gain_index = {gain_q[2:0], band_q};
   always_ff @(posedge clk_ctrl or negedge rst_n) begin
     if (!rst_n) trim_q <= 3'd4;
-    else trim_q <= gain_q[2] ? icp_trim_q : GAIN_TABLE[9'(gain_index) * 9'd3 +: 3];
+    else trim_q <= gain_q[3] ? icp_trim_q : GAIN_TABLE[9'(gain_index) * 9'd3 +: 3];
   end
 
   // Drive the outputs
@@ -641,7 +641,7 @@ module curlew_ctrl (
       ADDR_STANDBY_LIMIT: reg_rdata = standby_limit_q;
       ADDR_COUNT_LOW: reg_rdata = count_low;
       ADDR_COUNT_HIGH: reg_rdata = count_high;
-      ADDR_GAIN: reg_rdata = {5'd0, gain_q};
+      ADDR_GAIN: reg_rdata = {4'd0, gain_q};
       default: reg_rdata = 8'd0;
     endcase
   end

@@ -42,7 +42,7 @@ async def powered(dut, reference_hz=REFERENCE_HZ, seed=1, setup=None):
     # 250 MHz take the nearest range
     nearest = min(max(reference_hz, pll.REFERENCE_LOW_HZ), pll.REFERENCE_HIGH_HZ)
     control = await bench.read(GAIN_REGISTER)
-    await bench.write(GAIN_REGISTER, (control & ~3) | pll.reference_range(nearest))
+    await bench.write(GAIN_REGISTER, (control & ~7) | pll.reference_range(nearest))
     dut.en.value = 1
     return bench, plant.time
 

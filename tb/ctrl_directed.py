@@ -20,7 +20,7 @@ STANDBY_LIMIT = 9
 COUNT_LOW = 10
 COUNT_HIGH = 11
 GAIN = 12
-GAIN_OFF = 4
+GAIN_OFF = 8
 
 # States in the status register
 IDLE, BIAS, START, SETTLE, COUNT, CAL_FAIL, PUMP, TRACK, STANDBY, WAKE = range(10)
@@ -30,7 +30,7 @@ MAP_RESET = [3, 3, 3, 3, 3, 3, 2, 2, 2, 2, 1, 1, 1, 0, 0, 0]
 # Gain table, as model/gain_table.json records it: trims by reference range, bands 0 to 15
 with open(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model", "gain_table.json")) as _handle:
     _TRIMS = json.load(_handle)["trims"]
-TABLE = [_TRIMS[str(r)] for r in range(4)]
+TABLE = [_TRIMS[str(r)] for r in range(8)]
 
 
 # A search is about 860 cycles; allow some spare
@@ -434,7 +434,7 @@ def gain_table_case(target):
         assert level(design.icp_trim) == TABLE[0][band]
 
         # Write each range, as the user does
-        for range_code in (3, 1, 2, 0):
+        for range_code in (7, 1, 4, 2, 6, 0):
             await write(design, GAIN, range_code)
             await cycles(design, 2)
             design._log.info(f"band {band}, range {range_code}: icp_trim {TABLE[range_code][band]}")
@@ -443,14 +443,14 @@ def gain_table_case(target):
             assert level(design.lock) == 1
 
         # Hand the pump to register 3, and back
-        manual = 2 if TABLE[2][band] != 2 else 1
+        manual = 2 if TABLE[5][band] != 2 else 1
         await write(design, ICP_TRIM, manual)
-        await write(design, GAIN, GAIN_OFF | 2)
+        await write(design, GAIN, GAIN_OFF | 5)
         await cycles(design, 2)
         assert level(design.icp_trim) == manual
-        await write(design, GAIN, 2)
+        await write(design, GAIN, 5)
         await cycles(design, 2)
-        assert level(design.icp_trim) == TABLE[2][band]
+        assert level(design.icp_trim) == TABLE[5][band]
     case.__name__ = f"gain_table_band{round(target)}"
     case.__qualname__ = case.__name__
     return cocotb.test()(case)

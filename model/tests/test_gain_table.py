@@ -26,8 +26,8 @@ def test_trim_scale_refuses(trim):
         pll.trim_scale(trim)
 
 
-@pytest.mark.parametrize("reference, code", [(240e6, 0), (242.4e6, 0), (242.5e6, 1), (245e6, 2), (247.4e6, 2),
-                                             (247.5e6, 3), (250e6, 3)])
+@pytest.mark.parametrize("reference, code", [(240e6, 0), (241.2e6, 0), (241.25e6, 1), (245e6, 4), (247.4e6, 5),
+                                             (247.5e6, 6), (248.75e6, 7), (250e6, 7)])
 def test_reference_range(reference, code):
     assert pll.reference_range(reference) == code
 
@@ -57,38 +57,38 @@ def test_closed_loop_scales_the_pump_with_the_trim():
 
 # Table
 
-TRIMS = tuple((3 * r + b) % 8 for r in range(4) for b in range(16))
+TRIMS = tuple((3 * r + b) % 8 for r in range(8) for b in range(16))
 TABLE = pll.GainTable(TRIMS)
 
 
 @pytest.mark.parametrize("band, range_code, trim", [(0, 0, 0), (7, 0, 7), (8, 0, 0), (0, 1, 3), (15, 3, 0),
-                                                    (5, 2, 3)])
+                                                    (5, 2, 3), (15, 7, 4), (0, 7, 5)])
 def test_table_trim(band, range_code, trim):
     assert TABLE.trim(band, range_code) == trim
 
 
 def test_table_hex_round_trip():
     text = TABLE.hex()
-    assert len(text) == 48
+    assert len(text) == 96
     assert int(text, 16) & 7 == TABLE.trim(0, 0) and (int(text, 16) >> 3) & 7 == TABLE.trim(1, 0)
-    assert (int(text, 16) >> (3 * 63)) & 7 == TABLE.trim(15, 3)
+    assert (int(text, 16) >> (3 * 127)) & 7 == TABLE.trim(15, 7)
     assert pll.GainTable.from_hex(text) == TABLE
-    assert pll.GainTable((4,) * 64).hex() == "924" * 16
+    assert pll.GainTable((4,) * 128).hex() == "924" * 32
 
 
-@pytest.mark.parametrize("text", ["924" * 15, "924" * 15 + "92G", "924" * 16 + "4"])
+@pytest.mark.parametrize("text", ["924" * 31, "924" * 31 + "92G", "924" * 32 + "4"])
 def test_table_from_hex_refuses(text):
-    with pytest.raises(ValueError, match="48 hex digits"):
+    with pytest.raises(ValueError, match="96 hex digits"):
         pll.GainTable.from_hex(text)
 
 
-@pytest.mark.parametrize("trims", [(4,) * 63, (4,) * 63 + (8,), (4,) * 63 + (-1,), (4,) * 63 + (4.0,)])
+@pytest.mark.parametrize("trims", [(4,) * 127, (4,) * 127 + (8,), (4,) * 127 + (-1,), (4,) * 127 + (4.0,)])
 def test_table_refuses_bad_entries(trims):
     with pytest.raises(ValueError, match="gain table"):
         pll.GainTable(trims)
 
 
-@pytest.mark.parametrize("band, range_code", [(16, 0), (-1, 0), (0, 4)])
+@pytest.mark.parametrize("band, range_code", [(16, 0), (-1, 0), (0, 8)])
 def test_table_trim_refuses(band, range_code):
     with pytest.raises(ValueError, match="out of range"):
         TABLE.trim(band, range_code)
@@ -98,7 +98,7 @@ def test_worst_loop_takes_the_table_trim():
     print("running the worst loop with a table that raises the pump on range 3 only")
     parameters = linear_parameters(7.2775e9)
     plain = pll.worst_loop(parameters, [240e6, 249e6])
-    table = pll.GainTable((4,) * 48 + (6,) * 16)
+    table = pll.GainTable((4,) * 112 + (6,) * 16)
     raised = pll.worst_loop(parameters, [240e6, 249e6], table)
     for a, b in zip(plain["points"], raised["points"]):
         if b["reference_hz"] == 249e6:
@@ -112,7 +112,7 @@ def test_worst_loop_takes_the_table_trim():
 
 def point(corner, band, range_code, by_trim):
     """A point whose bandwidth (MHz) and peaking at each trim are given."""
-    return {"corner": corner, "band": band, "range": range_code, "reference_hz": 240e6 + 2.5e6 * range_code,
+    return {"corner": corner, "band": band, "range": range_code, "reference_hz": 240e6 + 1.25e6 * range_code,
             "figures": {t: (by_trim[t][0] * 1e6, by_trim[t][1]) for t in range(8)}}
 
 
@@ -156,7 +156,7 @@ def test_choice_fills_empty_cells_from_the_nearest_band(order):
     table, _ = gain_table.choose(points)
     # Band 8 lies as near band 6 as band 10 and takes the lower
     assert [table.trim(b, 1) for b in range(16)] == [6] * 9 + [3] * 7
-    assert [table.trim(b, r) for r in (0, 2, 3) for b in range(16)] == [4] * 48
+    assert [table.trim(b, r) for r in (0, 2, 3, 4, 5, 6, 7) for b in range(16)] == [4] * 112
 
 
 def test_choice_takes_the_worse_point_of_a_cell():
@@ -189,8 +189,8 @@ def test_corner_points_and_summary():
     print("surveying a straight bank and summarising it with a flat table")
     parameters = linear_parameters(7.2775e9)
     points = gain_table.corner_points("typ", parameters)
-    assert {p["range"] for p in points} == {0, 1, 2, 3}
-    flat = pll.GainTable((4,) * 64)
+    assert {p["range"] for p in points} == set(range(8))
+    flat = pll.GainTable((4,) * 128)
     summary = gain_table.summary(points, flat)["typ"]
     worst = pll.worst_loop(parameters)
     assert summary["bandwidth_low_mhz"] == pytest.approx(worst["bandwidth_low_hz"] / 1e6)
@@ -213,7 +213,7 @@ def test_rtl_table_matches_the_committed_table():
         record = json.load(handle)
     table = gain_table.rtl_table()
     assert table.hex() == record["gain_table_hex"]
-    assert [[table.trim(b, r) for b in range(16)] for r in range(4)] == [record["trims"][str(r)] for r in range(4)]
+    assert [[table.trim(b, r) for b in range(16)] for r in range(8)] == [record["trims"][str(r)] for r in range(8)]
 
 
 @pytest.mark.parametrize("case", ["rtl_gain_missing.sv", "rtl_gain_garbled.sv"])

@@ -77,7 +77,8 @@ benches/fit.py measures each block at the corner in its own small deck and write
 | `reference_range(reference_hz)` | the range of register 12 that a reference lies in |
 | `GainTable(trims)` | the logic's gain table, 64 trims range by range: `trim(band, range)`, `hex()`, `GainTable.from_hex(text)` |
 | `kept_bands(parameters, reference_hz)` | every band the search can keep with a count one off either way, as benches/vcodiv.py's search_outcomes; refuses a bank that falls with code |
-| `worst_loop(parameters, reference_list=None, table=None)` | smallest and largest bandwidth and largest peaking over 240 to 250 MHz (1 MHz steps and both ends) and every band kept at each, with where each lies; with a table, each point's pump runs at the table's trim for its range and band |
+| `tracked_band(parameters, band, reference_hz)` | the band the logic tracks on after keeping band: while the lock point lies beyond the monitor's window or the band's points, one step toward the window, as the logic steps after 1 us with vctrl_hi or vctrl_lo; parameters without the monitor keep the band |
+| `worst_loop(parameters, reference_list=None, table=None)` | smallest and largest bandwidth and largest peaking over 240 to 250 MHz (1 MHz steps and both ends) and every band kept at each, followed to the band tracked, with where each lies; with a table, each point's pump runs at the table's trim for its range and band |
 | `plan.plan_parameters()` | the plan's values (not fitted) and an estimate of the varactor branch, for the logic bench |
 
 ## Gain table
