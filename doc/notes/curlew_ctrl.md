@@ -99,13 +99,13 @@ Writes take effect on the clk_ctrl edge that sees reg_we. A map write reaches di
 | 9 | standby limit | 7:0, microseconds | read, write | 100 |
 | 10 | last window count | 7:0 | read | 0 |
 | 11 | last window count | 1:0: bits 9:8 | read | 0 |
-| 12 | gain | 1:0: reference range (0: 240 to 242.5, 1: 242.5 to 245, 2: 245 to 247.5, 3: 247.5 to 250 MHz), 2: table off | read, write | 0 |
+| 12 | gain | 2:0: reference range k, 240 + 1.25 k to 241.25 + 1.25 k MHz; 3: table off | read, write | 0 |
 | 13, 14 | | | read 0 | |
 | 15 | | | read 0 | |
 
 ### Gain table
 
-The pump's trim follows the loop's gain: icp_trim comes from GAIN_TABLE, a constant of 64 three-bit trims by reference range and band (entry 16 r + b), at the range in register 12 and the band held. You write the range that your reference lies in (its lower edge included; 250 MHz is in range 3). model/gain_table.py chose the table from the fits at every corner and crossing, and model/gain_table.json records it with the runs it read. icp_trim is a flop that follows band one cycle later, so a band step in tracking takes the trim of its new band. Setting bit 2 of register 12 hands icp_trim to register 3, as before the table.
+The pump's trim follows the loop's gain: icp_trim comes from GAIN_TABLE, a constant of 128 three-bit trims by reference range and band (entry 16 r + b), at the range in register 12 and the band held. You write the range that your reference lies in (its lower edge included; 250 MHz is in range 7). model/gain_table.py chose the table from the fits at every corner and crossing, and model/gain_table.json records it with the runs it read. icp_trim is a flop that follows band one cycle later, so a band step in tracking takes the trim of its new band. Setting bit 3 of register 12 hands icp_trim to register 3, as before the table.
 
 ## Checks
 
@@ -137,6 +137,6 @@ The directed tests drive the RTL with a band table test double (tb/band_table_do
 | lock_lost_by_phase_ok | 3 failing cycles in 8 keep lock, 4 drop it; the search restarts 1 us later with vctrl inside |
 | lock_lost_by_slip, slip_monitor_quiet_in_lock | a feedback 1% fast, then 1% slow, with phase_ok high drops lock; an exact one keeps it over 20 slip windows |
 | band_steps_toward_the_window | 1 us after vctrl_hi the band steps up, after vctrl_lo down, and lock returns |
-| gain_table_band8, gain_table_band11 | register 12 reads 0 at reset; on the kept band icp_trim is the table's entry for each range written, in the order 3, 1, 2, 0, with lock held; bit 2 hands it to register 3 and back |
+| gain_table_band8, gain_table_band11 | register 12 reads 0 at reset; on the kept band icp_trim is the table's entry for each range written, in the order 7, 1, 4, 2, 6, 0, with lock held; bit 3 hands it to register 3 and back |
 
 Not run yet: the bench around the Curlew model (the `logic` bench will print its failures), the flow on curlew_ctrl, and a gate-level simulation of the mapped netlist.

@@ -161,6 +161,23 @@ The varactor branch at typ, loop scope, from `signoff sim benches/model.toml fit
 
 The two agree within 20%, so the AC run's values stand. The design's parts are 6 x 123 fF = 738 fF of MIM and six 31 kOhm resistors (5.17 kOhm in parallel); the lumped Cm comes out larger because the slices are biased differently, so each gate's transfer differs (0.35, 0.19 and 0.12 a side at 300 MHz), and one lumped branch fits their sum. The down step reads slower than the up step, as the varactors' capacitance is larger at low vctrl.
 
+### Nine-point tuning
+
+From `signoff sim` of the model bench (`build/scratch` copies of signoff/curlew.toml and signoff/cross.toml with `patience = 3`, the model bench alone) on the schematics, benches/fit.py as in commit c626496 (slow, fast_hot) and 79db05e with the standby definitions merged (fast, slow_cold). Kvco is the secant over vmid plus or minus 62.5 mV.
+
+| Corner | Bands kept | Kvco at vmid (MHz/V) | Band at 250 MHz, preset vctrl (V) | Run, CPU of the bench (s) |
+|---|---|---|---|---|
+| slow | 11 to 15 | 332, 346, 356, 365, 376 | 15, 0.468 | build/runs/model1.slow, 1486 |
+| fast_hot | 4 to 9 | 272, 280, 286, 295, 301, 308 | 9, 0.628 | build/runs/model1.fast_hot, 1618 |
+| fast | 4 to 9 | from its log; the bench stopped at the leakage deck | | build/runs/model1.fast |
+| slow_cold | 11 to 14, band 10 tuned too | from its log; the bench stopped at the release run | | build/runs/model1.slow_cold |
+
+The local slope at vmid lies 15 to 22% above the old secant over 0.5 V at slow (273 to 310 MHz/V), and its top, 376 MHz/V on band 15, passes the Loop budget's 370. The preset at slow rose from 0.4517 to 0.468 V, the 20 mV that finding 31 put between the three-point model's lock point and the transistor's.
+
+The curve's shape follows temperature: at fast_hot the steep part lies above vmid (band 4: 145 MHz/V over the lowest step, rising to 303 MHz/V 0.16 V above vmid), at slow_cold below it (band 12: 302 MHz/V over the lowest step, 360 MHz/V just below vmid, then 344, 308, 247, 176 and 94 MHz/V up to vmid + 0.25 V). At slow_cold a lock point 0.2 V above vmid, where the search can leave band 11 at 242 MHz, sees about 110 MHz/V.
+
+CPU on this machine (179 s for the agreement bench's 24 ns release run at typ), from the deck times of the fast_hot run: vmid probes 194 s, tuning 915 s (six bands, 134 to 170 s each for 76.7 ns), divider 117 s, release 200 s, lock_det 45 s, pump and PFD 24 s, the rest 12 s; the model cases 110 s. The tuning was 35.9 ns a band before, about 71 s here, so the six fine steps add about 490 s a corner here (145 s on the reference machine). The bench took 1486 s at slow and 1618 s at fast_hot, 437 and 476 s on the reference machine against the 420 s (7 minutes) allowed: it is over by up to 13%. Cheaper fine steps (2 ns windows, a 1 ns gap) or an earlier first release were not tried. The loop scope, which tunes one band, was not run on this code; by the same deck times it grows by about 80 s here (24 s on the reference machine) from its 69 s.
+
 ## Tests
 
 benches/tests/test_fit.py holds known-answer tests: the filter fit on synthetic impedances rounded to six digits (the plan values, R halved, unequal capacitors), the frequency of a synthetic sine, lock edges on synthetic chirps on both sides, the lock_det bisection with lead and lag unequal in both orders, Aitken's extrapolation of rising and falling exponentials, the fitted exponential over five windows with and without noise, windows that ramp, swing or grow (refused), the window frequency under an alternating pull, synthetic runs stepping down then up and up then down, starts that settle (kept) and that don't (refused, named at vmid), a step that settles with 60 ns (refused), the schedule, the search run again on settled points until it keeps no untuned band (a bank 30 MHz slower than typ, where band 13 is kept only on settled points), the JSON writer against the keys of the model's Parameters in both scopes (the loop scope's JSON reads into Parameters, runs the linear loop and is refused by Plant), and garbled or missing readings from tests/cases/fit_*.txt, which must fail. For the varactor branch: the fit on synthetic admittances rounded to six digits (Cv below and above Cm, and Rb doubled) within 0.1%, a lone capacitor and a resistor refused, a NaN refused, the AC table read and refused when garbled or short of columns (tests/cases/branch_garbled.txt, tests/cases/branch_missing_column.txt) or missing, synthetic running steps down and up giving their time constant and fraction exactly, and steps that do not settle or do not move refused.

@@ -74,8 +74,8 @@ benches/fit.py measures each block at the corner in its own small deck and write
 | `Plant(parameters, reference_hz, seed=1)` | the analog side as curlew_ctrl sees it; ValueError when lock_det, monitor or release is absent; `step(pins)` returns one reference period's events; disturbances bank_scale, vco_held_pct, vctrl_forced, divider_free, fb_stopped, release_phase; seed picks the starting release_phase |
 | `closed_loop(parameters, band, reference_hz, trim=4)` | vctrl_v, kvco_hz_per_v, icp_a, bandwidth_hz, peaking_db and trim at the lock point, the pump scaled to icp_trim; ValueError when the band can't reach the target |
 | `trim_scale(trim)` | the pump at icp_trim over the fitted table's, (4 + trim) / 8; ValueError outside 0 to 7 |
-| `reference_range(reference_hz)` | the range of register 12 that a reference lies in |
-| `GainTable(trims)` | the logic's gain table, 64 trims range by range: `trim(band, range)`, `hex()`, `GainTable.from_hex(text)` |
+| `reference_range(reference_hz)` | the range of register 12 that a reference lies in, eight of 1.25 MHz from 240 MHz |
+| `GainTable(trims)` | the logic's gain table, 128 trims range by range: `trim(band, range)`, `hex()`, `GainTable.from_hex(text)` |
 | `kept_bands(parameters, reference_hz)` | every band the search can keep with a count one off either way, as benches/vcodiv.py's search_outcomes; refuses a bank that falls with code |
 | `tracked_band(parameters, band, reference_hz)` | the band the logic tracks on after keeping band: while the lock point lies beyond the monitor's window or the band's points, one step toward the window, as the logic steps after 1 us with vctrl_hi or vctrl_lo; parameters without the monitor keep the band |
 | `worst_loop(parameters, reference_list=None, table=None)` | smallest and largest bandwidth and largest peaking over 240 to 250 MHz (1 MHz steps and both ends) and every band kept at each, followed to the band tracked, with where each lies; with a table, each point's pump runs at the table's trim for its range and band |

@@ -76,6 +76,25 @@ From the CI run of commit 34f6342 (`signoff run signoff/curlew.toml` on a clean 
 
 The widest bandwidth at fast lies within 1% of the 5 MHz edge, on band 8 at 249 MHz, where the search's residual leaves vctrl at 0.805 V, 0.18 V above vmid, and Kvco at 330 MHz/V; the Curlew architecture's fallback for that, an icp_trim table by reference and kept band, is gain_table on signoff/pending.
 
+## Results with the gain table
+
+Each corner's blocks were fitted once by the model bench with the nine-point tuning (doc/notes/fit.md, Nine-point tuning), on the schematics; the bench then ran its model rows with icp_trim at 4. The rows with the gain table of commit f5c4caf come from the same script's model part (`model_bench.model_rows`) rerun by a scratch call on each run's parameters.json with the code of that commit: the worst loop and the cocotb cases with the logic's table, the range written as a user would. The fit's code was the same in both; only the trim differs. No bench ran the table end to end at a crossing.
+
+| Figure | slow | fast_hot | fast (proxy) | typ | slow_cold |
+|---|---|---|---|---|---|
+| bandwidth at icp_trim 4, narrowest to widest (MHz) | 3.26 to 4.87 | 2.74 (band 8, 246 MHz) to 4.62 | 3.44 to 5.34 (band 8, 249 MHz) | see below | not measured |
+| peaking at icp_trim 4 (dB) | 1.00 | 1.58 (band 8, 246 MHz) | 1.35 | | |
+| bandwidth with the table (MHz) | 3.58 (band 14, 248 MHz, trim 2) to 4.60 (band 14, 249 MHz, trim 4) | 3.32 (band 9, 249 MHz, trim 3) to 4.37 (band 5, 241 MHz, trim 5) | 3.76 (band 7, 245 MHz, trim 3) to 4.58 (band 5, 241 MHz, trim 5) | | |
+| peaking with the table (dB) | 0.94 (band 14, 248 MHz) | 1.36 (band 9, 249 MHz) | 1.26 (band 7, 245 MHz) | | |
+| cold lock, worst of 240, 245, 250 MHz, with the table (us) | 7.94 | 7.88 | not judged | | |
+| relock, worst of both paths, with the table (us) | 1.23 | 0.78 | not judged | | |
+| failed model checks, with the table | 0 | 0 | | | |
+| fit run | build/runs/model1.slow, commit c626496 | build/runs/model1.fast_hot, commit c626496 | build/runs/model1.fast, commit 79db05e (stopped at the leakage deck) | build/runs/model1.typ | build/runs/model1.slow_cold, commit 79db05e (stopped at the release run) |
+
+At fast the bench stopped before writing its parameters, so the fast column is a proxy: the tuned bands, vmid and filter R from that run's log, with C1, C2, the pump, the varactor branch and the monitor from the fast column above (CI run of 749b1a8). Its bandwidth and peaking serve the table's choice; its cold lock and relock are not judged, since its lock_det and release come from slow. Without the table the widest bandwidth at fast passes 5 MHz with the nine-point Kvco, as finding 31 feared.
+
+At slow_cold no row is measured. From a proxy (slow's parameters with slow_cold's tuned bands, vmid and filter R from its log) the search can keep band 11 at 242 MHz with its lock point 0.2 V above vmid, where Kvco is about 111 MHz/V: 1.52 MHz and 1.87 dB at icp_trim 4 and 2.00 MHz and 1.49 dB at icp_trim 7. No trim serves that point; the table was chosen without slow_cold. Band 12, which the search can also keep there, locks 0.13 V below vmid at 340 MHz/V.
+
 ## Failures met
 
 | Failure | Cause | Fix |
@@ -84,3 +103,7 @@ The widest bandwidth at fast lies within 1% of the 5 MHz edge, on band 8 at 249 
 | The agreement row read 26.2% at typ | the model left out the varactors' gate network, which loads vctrl and makes the VCO follow vctrl with a 6 to 8 ns lag | the varactor branch, fitted at each corner (attempt 2 above) |
 | The script named benches/model.py could not import the model | with benches/ first on the path, `from model import pll` found the script itself | the script is benches/model_bench.py |
 | Every logic case after the first passed in no simulated time | each case's Plant starts at zero, but the simulator's clock runs on from the case before | the harness offsets each case's Plant by the simulated time at its start |
+| At the fast-and-hot crossing the narrowest bandwidth read 2.74 MHz and the peaking 1.58 dB (band 8 at 246 MHz), and with the nine-point tuning the widest at fast read 5.34 MHz (band 8 at 249 MHz) | Kvco at the lock point runs from 207 to 389 MHz/V over the corners and crossings: the varactor's S-shaped curve moves with temperature (its steep part lies above vmid when hot and below it when cold), and the search leaves the lock point up to 0.2 V from vmid | the gain table by reference range and band (doc/notes/model.md, Gain table); a table of four 2.5 MHz ranges left no trim that served fast and fast_hot on band 8 between 245 and 247.5 MHz, so the ranges are 1.25 MHz |
+| The logic cases failed on references outside 240 to 250 MHz once they wrote the reference range | the search cases aim at bands 0 to 15, whose references lie outside the specification's range | those cases write the nearest range |
+| At slow_cold the bench stopped in the release run: ngspice's operating point of the running curlew_analog failed (gmin and source stepping, then "timestep too small" at the first point) | not found; the standby operating point converges there since the nodes of curlew_analog were defined in standby | none yet: the rows at slow_cold are not measured |
+| At fast the bench stopped in the standby leakage deck after the merge of the standby definitions: gmin and source stepping failed and the transient operating point did not converge | not found; the same deck converged at fast before the merge and at typ after it (8 CPU seconds) | none yet: the rows at fast are not measured |
