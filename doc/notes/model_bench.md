@@ -95,6 +95,8 @@ At fast the bench stopped before writing its parameters, so the fast column is a
 
 At slow_cold no row is measured. From a proxy (slow's parameters with slow_cold's tuned bands, vmid and filter R from its log) the search can keep band 11 at 242 MHz with its lock point 0.2 V above vmid, where Kvco is about 111 MHz/V: 1.52 MHz and 1.87 dB at icp_trim 4 and 2.00 MHz and 1.49 dB at icp_trim 7. No trim serves that point; the table was chosen without slow_cold. Band 12, which the search can also keep there, locks 0.13 V below vmid at 340 MHz/V.
 
+The bench took 1486 CPU seconds at slow and 1618 at fast_hot on this machine (the agreement bench's 24 ns release run at typ took 179 s here, 53 s on the reference machine): 437 and 476 s on the reference machine, over the 420 s allowed a corner (doc/notes/fit.md gives the parts). Its `minutes` in signoff/curlew.toml and signoff/cross.toml is 24, three times 476 s. The scratch reruns of the model part took about 3 minutes of one thread each.
+
 ## Failures met
 
 | Failure | Cause | Fix |
