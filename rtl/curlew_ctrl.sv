@@ -56,7 +56,7 @@ module curlew_ctrl (
   localparam logic [31:0] MAP_RESET = 32'h015AAFFF;
   // Loop-gain table: icp_trim of band b in reference range r in bits 3 (16 r + b) + 2 to 3 (16 r + b),
   // from model/gain_table.json (model/gain_table.py over the fit at every corner)
-  localparam logic [383:0] GAIN_TABLE = 384'h7246DA4924924926DB6DB6DB9248DB6DB6DB6DB7B66DB6DB92492DADB6DB6DB6E49249246DB6EDB5B6DBB6D925B6B6DB;
+  localparam logic [383:0] GAIN_TABLE = 384'h71B6DA4924924AD49B6DB6DB92249B6DB6DB6DC8F66DB6DB9246F5ADB6DB6DB6DB9249246DB6DBB5B6DBB6D92376B6DB;
 
   // Register addresses
   localparam logic [3:0] ADDR_CONTROL = 4'd0;

@@ -78,18 +78,20 @@ The widest bandwidth at fast lies within 1% of the 5 MHz edge, on band 8 at 249 
 
 ## Results with the gain table
 
-Each corner's blocks were fitted once by the model bench with the nine-point tuning (doc/notes/fit.md, Nine-point tuning), on the schematics; the bench then ran its model rows with icp_trim at 4. The rows with the gain table of commit f5c4caf come from the same script's model part (`model_bench.model_rows`) rerun by a scratch call on each run's parameters.json with the code of that commit: the worst loop and the cocotb cases with the logic's table, the range written as a user would. The fit's code was the same in both; only the trim differs. No bench ran the table end to end at a crossing.
+Each corner's blocks were fitted once by the model bench with the nine-point tuning (doc/notes/fit.md, Nine-point tuning), on the schematics; the bench then ran its model rows with icp_trim at 4. The rows with the gain table (chosen from typ, slow, fast and fast_hot, the final commit of this work) come from the same script's model part (`model_bench.model_rows`) rerun by a scratch call on each run's parameters.json with the code of that commit: the worst loop and the cocotb cases with the logic's table, the range written as a user would. The fit's code was the same in both; only the trim differs. No bench ran the table end to end at a crossing.
 
 | Figure | slow | fast_hot | fast (proxy) | typ | slow_cold |
 |---|---|---|---|---|---|
-| bandwidth at icp_trim 4, narrowest to widest (MHz) | 3.26 to 4.87 | 2.74 (band 8, 246 MHz) to 4.62 | 3.44 to 5.34 (band 8, 249 MHz) | see below | not measured |
+| bandwidth at icp_trim 4, narrowest to widest (MHz) | 3.26 to 4.87 | 2.74 (band 8, 246 MHz) to 4.62 | 3.44 to 5.34 (band 8, 249 MHz) | not run at trim 4 | not measured |
 | peaking at icp_trim 4 (dB) | 1.00 | 1.58 (band 8, 246 MHz) | 1.35 | | |
-| bandwidth with the table (MHz) | 3.58 (band 14, 248 MHz, trim 2) to 4.60 (band 14, 249 MHz, trim 4) | 3.32 (band 9, 249 MHz, trim 3) to 4.37 (band 5, 241 MHz, trim 5) | 3.76 (band 7, 245 MHz, trim 3) to 4.58 (band 5, 241 MHz, trim 5) | | |
-| peaking with the table (dB) | 0.94 (band 14, 248 MHz) | 1.36 (band 9, 249 MHz) | 1.26 (band 7, 245 MHz) | | |
+| bandwidth with the table (MHz) | 3.58 (band 14, 248 MHz, trim 2) to 4.60 (band 14, 249 MHz, trim 4) | 3.32 (band 9, 249 MHz, trim 3) to 4.37 (band 5, 241 MHz, trim 5) | 3.76 (band 7, 245 MHz, trim 3) to 4.58 (band 5, 241 MHz, trim 5) | 3.56 (band 11, 247 MHz, trim 2) to 4.35 (band 12, 250 MHz, trim 3) | |
+| peaking with the table (dB) | 0.94 (band 14, 248 MHz) | 1.36 (band 9, 249 MHz) | 1.26 (band 7, 245 MHz) | 1.10 (band 11, 247 MHz) | |
 | cold lock, worst of 240, 245, 250 MHz, with the table (us) | 7.94 | 7.88 | not judged | | |
 | relock, worst of both paths, with the table (us) | 1.23 | 0.78 | not judged | | |
 | failed model checks, with the table | 0 | 0 | | | |
-| fit run | build/runs/model1.slow, commit c626496 | build/runs/model1.fast_hot, commit c626496 | build/runs/model1.fast, commit 79db05e (stopped at the leakage deck) | build/runs/model1.typ | build/runs/model1.slow_cold, commit 79db05e (stopped at the release run) |
+| fit run | build/runs/model1.slow, commit c626496 | build/runs/model1.fast_hot, commit c626496 | build/runs/model1.fast, commit 79db05e (stopped at the leakage deck) | build/runs/model1.typ, commit f5c4caf (fit complete; its model part stopped on the older table's definition) | build/runs/model1.slow_cold, commit 79db05e (stopped at the release run) |
+
+A table chosen without typ (commit f5c4caf, from slow, fast and fast_hot) gave 2.68 to 5.97 MHz at typ, since typ's bands fell in cells filled from other corners' bands; typ's fit was then added to the choice. A corner between those fitted may meet the same, so the table needs fits at more points of the range (the crossings with passives against transistors, and slow_cold) before it is trusted.
 
 At fast the bench stopped before writing its parameters, so the fast column is a proxy: the tuned bands, vmid and filter R from that run's log, with C1, C2, the pump, the varactor branch and the monitor from the fast column above (CI run of 749b1a8). Its bandwidth and peaking serve the table's choice; its cold lock and relock are not judged, since its lock_det and release come from slow. Without the table the widest bandwidth at fast passes 5 MHz with the nine-point Kvco, as finding 31 feared.
 
