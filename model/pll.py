@@ -1135,10 +1135,10 @@ def closed_loop(parameters, band, reference_hz, trim=TABLE_TRIM):
 
 # Loop-gain table
 
-# Reference ranges that the user writes: 240 to 242.5, 242.5 to 245, 245 to 247.5, 247.5 to 250 MHz
+# Reference ranges that the user writes: eight of 1.25 MHz from 240 MHz
 RANGE_LOW_HZ = 240e6
-RANGE_WIDTH_HZ = 2.5e6
-RANGES = 4
+RANGE_WIDTH_HZ = 1.25e6
+RANGES = 8
 
 
 def reference_range(reference_hz):
@@ -1150,44 +1150,33 @@ def reference_range(reference_hz):
 
 @dataclass(frozen=True)
 class GainTable:
-    """icp_trim by reference range and kept band, as the logic's registers 12 to 14 hold it.
+    """icp_trim by reference range and kept band, as the logic's table holds it.
 
-    Bands below split take low[range], the others high[range]; each entry is a code of 0 to 3
-    and icp_trim = 3 + base + code.
+    trims holds 128 codes, range by range: the trim of band b in range r is trims[16 r + b].
+    The logic holds it as one 384-bit constant, entry k in bits 3 k + 2 to 3 k.
     """
-    split: int
-    base: int
-    low: tuple
-    high: tuple
+    trims: tuple
 
     def __post_init__(self):
-        if not 0 <= self.split <= 15 or self.base not in (0, 1):
-            raise ValueError(f"gain table: split {self.split} or base {self.base} out of range")
-        for entries in (self.low, self.high):
-            if len(entries) != RANGES or any(not 0 <= int(e) <= 3 for e in entries):
-                raise ValueError(f"gain table: entries {entries} are not four codes of 0 to 3")
+        if len(self.trims) != RANGES * 16 or any(isinstance(t, bool) or not isinstance(t, (int, np.integer))
+                                                or not 0 <= t <= 7 for t in self.trims):
+            raise ValueError(f"gain table: {len(self.trims)} entries, need {RANGES * 16} codes of 0 to 7")
 
     def trim(self, band, range_code):
         if not 0 <= band <= 15 or not 0 <= range_code < RANGES:
             raise ValueError(f"gain table: band {band} or range {range_code} out of range")
-        entries = self.low if band < self.split else self.high
-        return 3 + self.base + int(entries[range_code])
+        return int(self.trims[16 * range_code + band])
 
-    def registers(self, range_code=0):
-        """(register 12, 13, 14) with the table on and the given reference range."""
-        pack = [sum(int(e) << (2 * k) for k, e in enumerate(entries)) for entries in (self.low, self.high)]
-        return (range_code | (self.base << 3) | (self.split << 4), pack[0], pack[1])
+    def hex(self):
+        """The table as the logic's 384-bit constant, 96 hex digits."""
+        return f"{sum(int(t) << (3 * k) for k, t in enumerate(self.trims)):096X}"
 
     @classmethod
-    def from_registers(cls, control, low, high):
-        """The table in registers 12 to 14; a table switched off (bit 2) is refused."""
-        for value in (control, low, high):
-            if not 0 <= value <= 255:
-                raise ValueError(f"gain table: register value {value} is not a byte")
-        if control & 4:
-            raise ValueError("gain table: register 12 has the table off")
-        return cls(control >> 4, (control >> 3) & 1, tuple((low >> (2 * k)) & 3 for k in range(RANGES)),
-                   tuple((high >> (2 * k)) & 3 for k in range(RANGES)))
+    def from_hex(cls, text):
+        if len(text) != 96 or any(c not in "0123456789abcdefABCDEF" for c in text):
+            raise ValueError(f"gain table: {text!r} is not 96 hex digits")
+        value = int(text, 16)
+        return cls(tuple((value >> (3 * k)) & 7 for k in range(RANGES * 16)))
 
 
 # Band search
@@ -1238,18 +1227,49 @@ def references(low=REFERENCE_LOW_HZ, high=REFERENCE_HIGH_HZ, step=REFERENCE_STEP
     return [low + k * (high - low) / count for k in range(count + 1)]
 
 
+def tracked_band(parameters, band, reference_hz):
+    """The band the logic tracks on after keeping band: while the lock point lies beyond the
+    monitor's window, or beyond the band's points, it steps one band toward the window.
+
+    Parameters without the monitor keep the band.
+    """
+    p = parameters
+    if p.monitor_low_v is None or p.monitor_high_v is None:
+        return band
+    target = p.ratio * reference_hz
+    for _ in range(len(p.divider_map)):
+        tuning = p.tuning(band)
+        if target > max(tuning.hz):
+            high = True
+        elif target < min(tuning.hz):
+            high = False
+        else:
+            vctrl = tuning.solve(target, p.vmid_v)
+            if p.monitor_low_v < vctrl < p.monitor_high_v:
+                return band
+            high = vctrl >= p.monitor_high_v
+        step = band + (1 if high else -1)
+        if step not in p.bands:
+            raise ValueError(f"band {band} can't lock {target / 1e9:.4f} GHz inside the monitor's window and "
+                             f"band {step} has no tuning")
+        band = step
+    raise ValueError(f"no band locks {target / 1e9:.4f} GHz inside the monitor's window")
+
+
 def worst_loop(parameters, reference_list=None, table=None):
     """Smallest and largest bandwidth and largest peaking over references and kept bands.
 
-    With a gain table the pump runs at the trim that the table gives for each reference's range
-    and kept band; without one at the fitted table's trim.
+    Each kept band is followed to the band the logic tracks on (tracked_band). With a gain table
+    the pump runs at the trim that the table gives for each reference's range and that band;
+    without one at the fitted table's trim.
     """
     points = []
     for reference in references() if reference_list is None else reference_list:
-        for band in kept_bands(parameters, reference):
+        for kept in kept_bands(parameters, reference):
+            band = tracked_band(parameters, kept, reference)
             trim = TABLE_TRIM if table is None else table.trim(band, reference_range(reference))
             figures = closed_loop(parameters, band, reference, trim)
-            points.append(dict(figures, band=band, reference_hz=reference))
+            points.append(dict(figures, band=band, kept_band=kept, reference_hz=reference))
     if not points:
         raise ValueError("no band is kept at any reference")
     narrow = min(points, key=lambda point: point["bandwidth_hz"])
