@@ -862,6 +862,12 @@ def release_schedule(period=loop.PERIOD, shift=standby_exit.CLOCK_SHIFT):
     return releases, shifts, second + RELEASE_TAIL * period
 
 
+# Solve standby and release operating points by direct iteration and gmin stepping alone: at fast
+# and at the slow-and-cold crossing the default fallback to source stepping and a transient
+# operating point failed with the timestep too small.
+OP_STEPS = "optran 0 1 0 0 1n 0"
+
+
 def release_deck(bench, band, vctrl, releases, shifts, stop):
     vdd = bench.vdd
     levels = dict(bench.codes(band, DIVIDER_BAND[band]))
@@ -888,6 +894,7 @@ r_ref ref_drive ref 50
 set num_threads=1
 set numdgt=12
 save {waves}
+{OP_STEPS}
 tran 1p {stop} 0 {standby_exit.EXIT_STEP}
 set wr_singlescale
 set wr_vecnames
@@ -953,6 +960,7 @@ v_force vctrl 0 {vctrl}
 {loop.ANALOG_TOP}
 .control
 set num_threads=1
+{OP_STEPS}
 op
 * The source takes whatever the circuit drives into vctrl
 let leak = i(v_force)
