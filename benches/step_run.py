@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
 # Transistor step run and the loop's two-run form
 
+import copy
 import math
 import os
 import resource
 import sys
+import time as clock
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -313,6 +316,13 @@ def write_trace(path, result):
             handle.write(",".join(f"{value:.12e}" for value in row) + "\n")
 
 
+def timed(action, *arguments):
+    """The action's result and its wall time."""
+    started = clock.time()
+    result = action(*arguments)
+    return result, clock.time() - started
+
+
 def cpu_seconds():
     """CPU time of this script and the simulations it ran."""
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -389,13 +399,19 @@ class TwoRun(StepRun):
         print(f"loop: fit took {fit_cpu:.0f} CPU s; band {band}, preset {vctrl:.4f} V, "
               f"Kvco {kvco / 1e6:.0f} MHz/V", file=sys.stderr, flush=True)
 
-        # Settle on the behavioural clock path, tuned by the fit
+        # Run the settling run beside the step run, one ngspice thread each
+        # The settling run works on a copy of the bench, so the step run's planned reference
+        # can't reach the settling decks that are written while it runs.
         path = behavioural_path(parameters, band)
-        _, _, _, settled = self.settle(band, vctrl, path)
-        settle_cpu = cpu_seconds() - fit_cpu
+        settler = copy.copy(self)
+        settler.plan = None
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            settling = pool.submit(timed, settler.settle, band, vctrl, path)
+            stepping = pool.submit(timed, self.run_step, band, vctrl)
+            (_, _, _, settled), settle_wall = settling.result()
+            result, step_wall = stepping.result()
 
-        # Step the whole transistor loop started in lock
-        result = self.run_step(band, vctrl)
+        # Compare the step run with the model
         figures = step_figures(result, parameters, band, kvco, self.vdd)
         write_trace(os.path.join(self.folder, TRACE), result)
         agree_replay.write_trace(os.path.join(self.folder, AGREE_TRACE), result["reference_s"],
@@ -426,8 +442,9 @@ class TwoRun(StepRun):
             "vctrl_preset_v": vctrl,
             "kvco_mhz_per_v": kvco / 1e6,
             "fit_cpu_s": fit_cpu,
-            "settle_cpu_s": settle_cpu,
-            "step_cpu_s": total - fit_cpu - settle_cpu,
+            "runs_cpu_s": total - fit_cpu,
+            "settle_wall_s": settle_wall,
+            "step_wall_s": step_wall,
             "cpu_s": total,
         })
         for key, value in printed.items():

@@ -511,7 +511,7 @@ def test_two_run_prints_each_figure_from_its_run(tmp_path, monkeypatch, capsys):
     assert float(printed["step_vco_cycles"]) == 32 * 42
     assert float(printed["settle_static_offset_ps"]) == pytest.approx(-20.8)
     assert float(printed["band"]) == 8 and float(printed["vctrl_preset_v"]) == pytest.approx(0.6)
-    for name in ("vctrl_error_pct", "fit_cpu_s", "settle_cpu_s", "step_cpu_s", "cpu_s", "settle_step_ps"):
+    for name in ("vctrl_error_pct", "fit_cpu_s", "runs_cpu_s", "settle_wall_s", "step_wall_s", "cpu_s", "settle_step_ps"):
         assert name in printed
     assert (tmp_path / "agree_trace.csv").exists() and (tmp_path / "parameters.json").exists()
 
