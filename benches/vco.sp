@@ -33,7 +33,9 @@ rctl vctrl_s vctrl 100
 cctl vctrl 0 0.5p
 
 * Load the outputs as the loop does: 150 fF a side, div16 driving 5 fF
-xclock vdd 0 en_clk en_clk en_clk vctrl band3 band2 band1 band0 div_band1 div_band0 0
+* Hold div16 in reset, as the fit's and the pump's probes do: its stages still load ilfd_buf,
+* and each run costs about a third less
+xclock vdd 0 en_clk en_clk en_clk vctrl band3 band2 band1 band0 div_band1 div_band0 vdd
 + ivr_vco ivr_div ivr_out clkp clkn fb curlew_clock
 cclkp clkp 0 150f
 cclkn clkn 0 150f

@@ -1,13 +1,15 @@
 Design review
 =============
 
-The plan was given to reviewers who had no part in it, with the specification
-and its limits, and they worked concrete cases through it with arithmetic and
-short scripts. A second reading of the plan added cases 13 to 16.
-Cases 17 to 30 come from the review of the first closed loop, which read its
-schematics, benches, notes and sign-off files and the waveforms of a CI run at
-each corner. This table keeps each finding, its fix and the test or run that
-covers it.
+This table keeps each finding of the design reviews, its fix and the test or run that covers it.
+Cases 1 to 16 come from readings of the plan against the specification and its limits, which
+worked concrete cases through it with arithmetic and short scripts and simulated no circuit.
+Cases 17 to 30 come from the review of the first closed loop, which read its schematics, benches,
+notes and sign-off files and the waveforms of a CI run at each corner. Cases 31 to 36 come from the
+review of the logic, the model and the corners, which ran the model bench at two crossings of the
+specification's ranges, read the VCO and ILFD schematics, the SPICE levels, the logic, the model, its
+fit and their benches, made short transistor runs of the clock path and the divider at slow and fast,
+and ran a whole CI on a clean clone.
 "Now" means the run exists in this tree. "Later" means it waits for a part
 that is still on signoff/pending.
 
