@@ -139,10 +139,14 @@ that is still on signoff/pending.
      - The lock window (0.19 vdd either side of vmid) leaves no room for temperature drift after a search
        residual of 0.9 band step, so lock can drop on a warm die.
      - medium
-     - Size the window from the search residual plus the VCO's measured drift over temperature, and check
-       pump, bandwidth and divider over it.
-     - VCO drift from the vco bench over temperature; model and logic bench.
-     - later
+     - A locked loop keeps its band when vctrl reaches a window edge and flags it in status bit 3; the band
+       is searched again only after lock is lost or at the next standby exit. vctrl_mon's low threshold
+       moved to 0.323 vdd to leave the cold drift room at slow. The whole -40 to 125 C from calibration at
+       any temperature is held only at fast (lock_window on signoff/pending).
+     - The drift bench (benches/drift.py) at every corner and its row lock_temperature_span (at least
+       50 C either way); the logic bench's drift and standby-exit cases; directed tests of status bit 3
+       (doc/notes/lock_window.md).
+     - now
    * - 15
      - The bandwidth row sampled two lock points and could miss the worst Kvco (2.7 MHz at a 245 MHz
        reference between bands).
@@ -157,10 +161,12 @@ that is still on signoff/pending.
      - The fallback gain calibration by two counts at vmid plus and minus 0.15 V can't resolve Kvco in
        the cold-lock time, and hold offers only vmid.
      - medium
-     - Replace it with an icp_trim table indexed by reference frequency and kept band, filled from the VCO
-       bench at the corners.
-     - The model bench with the table.
-     - later
+     - icp_trim comes from a fixed table by reference range (register 12, written by the user) and kept
+       band, chosen by model/gain_table.py from the fits at typ, slow, fast and the fast-and-hot crossing
+       (finding 36).
+     - The model bench with the table at every corner and at the crossings (signoff/cross.toml); directed
+       tests of the table in the logic.
+     - now
    * - 17
      - In lock the feedback sat 65 to 115 ps ahead of the reference (175 to 236 ps at slow), with
        reference-rate spikes on vctrl. The PFD's output stages drive far more gate than they were sized
@@ -286,4 +292,63 @@ that is still on signoff/pending.
      - The decks print 12 digits, and the reader merges equal stamps but still refuses time that runs
        backwards.
      - model/tests: a file with repeated stamps is read, one with a backward step fails.
+     - now
+   * - 31
+     - The model's tuning curve joined three points 0.25 V apart, so at slow on band 15 it read 0.077% fast
+       at 0.45 V, put the lock point about 20 mV low and gave Kvco 10 to 15% off.
+     - high
+     - Each band is tuned at nine points 62.5 mV apart over vmid plus or minus 0.25 V in one settled run,
+       and Kvco is the local slope (doc/notes/fit.md). The model's tuning on band 15 at slow at 0.45 V lies
+       18 ppm from the transistors'. The agreement at slow improved from 28.6 to 23.75% and still misses.
+     - The tuning_check bench (benches/model.toml) against 0.02%; model_agreement and bandwidth at every
+       corner.
+     - now
+   * - 32
+     - vcodiv measured the divider's lock edges at the VCO's swing before its amplitude control had
+       settled, 0.259 against 0.221 V at slow.
+     - medium
+     - vcodiv presets each kept band's amplitude control where its probe left it, rings the tank and reads
+       the settled swing in the same run; the ILFD sweep measures its drive from the VCO and types none in.
+       divider_margin at slow is 3.52% at the settled 0.230 V, above the 3% that would call for a wider
+       range.
+     - divider_margin at every corner (doc/notes/vcodiv.md).
+     - now
+   * - 33
+     - Stress was read only on the bands that the search can keep; from a full-tail start at fast band 15
+       peaked at 1.62 V.
+     - medium
+     - vcodiv reads stress on all 16 bands from a full-tail start at vmid plus 0.25 V. The VCO's centre-tap
+       feed resistor is longer (10u x 1.3u of rppd), which caps the start swing: band 15 at fast peaks at
+       1.594 V, the varactor's gate to bulk.
+     - Row stress over all 16 bands at every corner.
+     - now
+   * - 34
+     - The standby exit had no row, so CI would not see a change push the first feedback edge out.
+     - medium
+     - The standby bench runs in signoff/curlew.toml for the locked row standby_exit. Fifteen delay buffers
+       put fast at 0.5002 rad and sixteen put slow at 0.535 rad, so the row is on signoff/pending until a
+       finer step of delay is built. Every ILFD and filter node now sits at a rail in standby.
+     - Row standby_exit at every corner; the standby operating-point bench (benches/standby_op.toml).
+     - now
+   * - 35
+     - CI failed on a machine three times slower a thread and was over its CPU budget on a fast one; each
+       loop corner ran twice, in the loop and the agreement benches.
+     - high
+     - The loop bench takes the two-run form: the fit, the settling run on a behavioural clock path tuned
+       by the fit, and one transistor run started in lock through a 0.5 rad step, the last two side by
+       side; the agreement bench is gone, and the whole loop is `make lock`. Each bench's minutes are three
+       times its time on the fast machine, with patience for a slower one. The CPU budget is still missed
+       (ci_budget on signoff/pending).
+     - A whole CI on a clean clone with each bench's CPU time and the machine's speed in the notes.
+     - now
+   * - 36
+     - At the fast-and-hot crossing at 1.14 V the loop read 2.81 MHz and 1.54 dB, and at the slow-and-cold
+       crossing the standby operating point of curlew_analog did not converge.
+     - high
+     - The gain table of case 16 keeps the bandwidth at 3.32 to 4.37 MHz and peaking at 1.36 dB at the
+       fast-and-hot crossing. The ILFD, its buffer and the filter's vmid divider now sit at rails in
+       standby, and the fit solves its standby and release points by gmin stepping. At the slow-and-cold
+       crossing the search can keep a lock point where the cold varactor is flat, which no trim serves
+       (signoff/pending).
+     - Rows bandwidth_cross, peaking_cross, cold_lock_cross and relock_cross in signoff/cross.toml.
      - now

@@ -13,7 +13,7 @@ The bench fails (exit 1) on a failed simulation, a missing or garbled printed re
 | Scope | Measures | Leaves out | For |
 |---|---|---|---|
 | plant | everything below | nothing | the logic bench's `Plant` and the model bench |
-| loop | filter and vmid, pump, PFD reset, the band that the loop bench's search keeps at 250 MHz (its own vmid probes, four or five), that band's settled tuning, its divider code, leakage, the varactor branch | lock_det, monitor, release, the other bands and codes | the agree bench's `Loop`, within 120 CPU seconds |
+| loop | filter and vmid, pump, PFD reset, the band that the loop bench's search keeps at 250 MHz (its own vmid probes, four or five), that band's settled tuning, its divider code, leakage, the varactor branch | lock_det, monitor, release, the other bands and codes | the loop bench's `Loop`; 183 to 325 CPU seconds on the slow machine with nine tuning points (doc/notes/loop.md) |
 
 The loop scope's JSON has no lock_det, monitor or release section; the model reads it, runs `Loop` and `closed_loop` on it, and its `Plant` refuses it. In both scopes divider.codes covers only the codes that the map gives to bands with tuning points.
 

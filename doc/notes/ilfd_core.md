@@ -53,6 +53,10 @@ ilfd_buf turns the tank swing into CMOS edges for the first TSPC stage of div16.
 
 The first cut, one self-biased inverter of 1.5/3 um and two plain inverters, gave full swing at typical but only 0.36 to 1.02 V at the slow corner, where the first stage's gain at 4.2 GHz fell to 1.1. The bench judges lock on this output, so the slow corner failed to start at div_band 0. The first stage was widened to 4/8 um and a third plain stage was added. A buffer-only run at the slow corner with 0.2 V peak on each input at 4.2 GHz then gave -0.04 to 1.17 V at out for 0.43 mA.
 
+## Standby
+
+With en low every node of the core and of ilfd_buf sits at a rail, so the standby state of curlew_analog has one operating point (finding 36 of the design review). A minimum-size inverter (M18, M19) makes the core's own enable complement. M20 parks ct, and with it the tank, at vss, where the off tail M4 and the cross pair left them floating. M21 parks vbi and the injection gates at vss, which the diode M10 left floating. M22 and M23 park the bank nodes nb0 and nb1 at vss. In ilfd_buf, M14 and M15 park sp and sn at vdd, so div_clk rests low, and M16 parks the foot at vdd. Each is off while en is high and adds only its junction to the node it guards. The standby operating-point bench (`make standby-op CORNER=...`, benches/standby_op.toml) shows which nodes are still held by leakage alone (doc/notes/standby_exit.md).
+
 ## Results
 
 The bench drives the divider at the VCO's smallest settled swing on the bands the search keeps at that corner, with its common mode, which it measures in the same run: benches/ilfd_sweep.py runs the VCO-and-divider bench's search and its settled span runs (see that bench's note) before the divider runs, and drives through the VCO's half-tank loss resistance Q ω L / 2 at each trial's frequency (162.5 Ohm at 7.84 GHz). The sweep carries no swing of its own; `--peak` and `--middle` together set one by hand for a design run.

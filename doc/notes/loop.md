@@ -17,6 +17,8 @@ One script run at one corner does three things, in this order.
 2. The settling run: curlew_analog with its clock path behavioural, from the presets with a 0.5 rad reference phase error, for 140 reference cycles after the first comparison, judged over the last 20 as the whole loop is.
 3. The step run (benches/step_run.py, `run_step`, doc/notes/agree.md): the whole transistor loop started in lock, five cycles in lock, a +0.5 rad reference step, 40 cycles after it.
 
+The settling run and the step run share nothing but the fit, so they run side by side, one ngspice thread each (from commit cf20b6c); the settling run works on a copy of the bench, so the step run's planned reference can't reach its decks. The bench's time is then the fit plus the longer of the two runs, and its CPU time is split only into the fit and the two runs together.
+
 ### The behavioural clock path
 
 The settling deck replaces curlew_clock (VCO, ILFD, buffers and div16) and nothing else. An XSPICE `d_osc` runs at a 32nd of the fitted tuning curve of the kept band (the model's monotone cubic through the fit's settled points, tabled every 5 mV), so it starts on the same curve as the model and not on the short probes, which read 0.11 to 0.18% high and Kvco about 10% low. vctrl drives the fitted varactor branch (Cv into a gate node that Cm holds to ground and Rb to its rest), and the oscillator follows vctrl less the gate's move, as the model's VCO does. An AND gate holds the output low while div16's reset is high. The XSPICE gates and bridges have 1 ps delays in place of their 1 ns defaults; the one adc_bridge reads div16's reset, which is still after the release. The path leaves out the dividers' latency, some 0.8 ns of constant delay, which moves the loop's phase at crossover by under 2 degrees. The run steps at 40 ps at most (the transistor loop at 4 ps).
@@ -36,7 +38,7 @@ The settling deck replaces curlew_clock (VCO, ILFD, buffers and div16) and nothi
 | step_lag_ps, step_lag_removed_ps, step_vctrl_moved_mv | step | feedback lag on the stepped edge, and over the 10 cycles after it the lag removed and vctrl's move the way that speeds the VCO up; the bench fails unless the lag carries at least half the step with its sign and both others are positive | none |
 | step_first_error_ps, step_ps, step_rad, step_vctrl_before_v, step_excursion_mv, step_excursion_cycle, step_vctrl_end_v, reference_delay_ps | step | the run's stimulus and trace | none |
 | step_before_cycles, step_after_cycles, band, divider_band, vctrl_preset_v, kvco_mhz_per_v | both | the settings: cycles around the step, the fit's band and preset, and the fitted Kvco at the preset | none |
-| fit_cpu_s, settle_cpu_s, step_cpu_s, cpu_s | | CPU time of each part and of the whole bench, the script and its simulations | none |
+| fit_cpu_s, runs_cpu_s, settle_wall_s, step_wall_s, cpu_s | | CPU time of the fit, of the two runs together and of the whole bench (the script and its simulations), and the wall time of each run | none |
 
 The bench exits non-zero, and gives no figure, on a wrong count, a correction of the wrong sign, a stimulus that misses its 0.5 rad error or step, a missing feedback edge, a failed simulation, or a missing or garbled wave file. The step run writes step_trace.csv (reference edge, vctrl, C1) and agree_trace.csv (reference edge, transistor and model vctrl, which benches/agree_replay.py reads) to the run folder.
 

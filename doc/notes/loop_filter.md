@@ -1,6 +1,6 @@
 # loop_filter
 
-The filter is the usual second-order network from vctrl to vss: R1, a 10 kOhm rppd resistor, in series with C1 = 33 pF, and C2 = 0.5 pF in parallel with both. C1 is eight cap_cmim devices of 52.4 um by 52.4 um (2746 um2 each), since one device may not exceed 5625 um2. A hold switch, an NMOS and a PMOS in parallel, ties vctrl to vmid = 0.5 vdd when hold is high. vmid comes from an rppd divider that is switched on only while hold is high, so it costs nothing in operation and leaves vmid floating in standby, where the hold switch is open.
+The filter is the usual second-order network from vctrl to vss: R1, a 10 kOhm rppd resistor, in series with C1 = 33 pF, and C2 = 0.5 pF in parallel with both. C1 is eight cap_cmim devices of 52.4 um by 52.4 um (2746 um2 each), since one device may not exceed 5625 um2. A hold switch, an NMOS and a PMOS in parallel, ties vctrl to vmid = 0.5 vdd when hold is high. vmid comes from an rppd divider whose top is switched on only while hold is high, so it costs nothing in operation. Its bottom switch M6 is always on, so with hold open the divider sits at vss instead of floating, and the standby state has one operating point.
 
 ## Ports
 
@@ -8,7 +8,7 @@ The filter is the usual second-order network from vctrl to vss: R1, a 10 kOhm rp
 |---|---|---|
 | vdd, vss | supply | |
 | vctrl | inout | control voltage, from the pump to the VCO |
-| hold | in | high closes the hold switch and turns the vmid divider on |
+| hold | in | high closes the hold switch and turns the vmid divider's top on |
 
 ## Design
 
@@ -19,7 +19,7 @@ The filter is the usual second-order network from vctrl to vss: R1, a 10 kOhm rp
 | C9 | cap_cmim 18u x 18u | C2 = 0.5 pF |
 | M3, M4 | NMOS 2u/0.13u, PMOS 4u/0.13u | hold switch |
 | R2, R3 | rppd w=1u l=75u each | vmid divider, about 20 kOhm a side, 30 uA while held |
-| M5, M6 | PMOS 4u/0.13u, NMOS 2u/0.13u | divider switches |
+| M5, M6 | PMOS 4u/0.13u, NMOS 2u/0.13u | divider switch (M5) and the always-on bottom device (M6), which parks the divider at vss while hold is open |
 
 With hold high, vctrl reaches vmid through about 10 kOhm of divider, the switch and R1, a time constant of about 0.7 us on C1. The band search holds for 6.8 us, so vctrl settles well before hold opens.
 

@@ -15,7 +15,9 @@ Lock time, as the Curlew architecture (Logic) defines it, ends when lock is high
 
 The planted fault filter_resistor (tests/faults/filter_resistor.patch: R1 of loop_filter given m=2) halves the fitted resistor and fails the bandwidth row. On a copy with the patch the bench gave 2.21 to 2.43 MHz and 2.79 dB at typ (`signoff sim signoff/curlew.toml model --corner typ --samples 0` on a copy of commit faa9187, before the varactor branch was added to the model).
 
-## Agreement bench
+## Agreement
+
+The agreement now runs inside the loop bench's two-run form (doc/notes/loop.md), where the step run and the model fitted in the same script give `loop.vctrl_error_pct`. The former agreement bench (`model_bench.py --agree`) ran the same comparison on its own and has been removed; attempts 1 to 3 below were made with it, attempt 4 with the loop bench.
 
 The transistor half is benches/step_run.py (doc/notes/agree.md): started in lock on the band the fit keeps at 250 MHz, at the vctrl that the settled tuning gives for 8.0 GHz, two cycles in lock, then every reference edge 318 ps earlier, 40 cycles after. The model's `Loop` starts at the transistor's vctrl and C1 on the first compared edge, with the same first feedback offset, and is fed the PFD's own reference edges, which carry the step. `vctrl_error_pct` is the largest difference of the two traces over the 40 edges after the step, as a share of the transistor trace's largest excursion from its value on the step's edge. The run folder keeps both traces in agree_trace.csv.
 
@@ -28,6 +30,7 @@ Each run is `signoff sim signoff/curlew.toml agree --corner CORNER --samples 0` 
 | 1 | the model as first built: R, C1 and C2 of loop_filter alone at vctrl, the VCO on vctrl itself | 26.2 | | | faa9187 |
 | 2 | the varactor branch (Cv, Cm, Rb, fitted from an AC run of curlew_clock at the lock point): the VCO follows its gate-to-channel voltage | 15.5 | 28.6 | 18.1 | 613dbaf |
 | 3 | as 2, with ten cycles in lock before the step instead of five, so the VCO's start drift has passed | 17.1 | 29.8 | 18.2 | 613dbaf with STEP_BEFORE = 10 |
+| 4 | each band tuned at nine points 62.5 mV apart with Kvco from the local slope, in the loop bench's two-run form, five cycles before the step | | 23.75 | | 80386ce, slow's step run driven by hand on the fit of its run (doc/notes/loop.md) |
 
 Attempt 2 stands, since 3 was no better and cost about 100 CPU seconds more a corner. On the first edge after the step the model's vctrl still rises about 20 mV more than the transistor's at typ and slow, and at slow the transistor's vctrl then peaks 37 mV above the model's and settles some 15 mV above it. Replays of the recorded traces through the model (benches/agree_replay.py and scratch variants of the fitted parameters) gave these figures (typ, slow, fast):
 
