@@ -33,7 +33,10 @@ PUMP_SPAN = 0.35
 PUMP_STEP = 0.05
 
 # Filter impedance sweep
-FILTER_START = 1e3
+# Start at 10 kHz, the foot of the jitter band: with hold open the hold switch leaks from vctrl to the
+# parked vmid divider, about 100 MOhm at the fast-and-hot crossing, which bent the 1 kHz points by
+# 5.4% off a pure R-C1-C2 network. The fit measures that leakage in its own deck.
+FILTER_START = 10e3
 FILTER_STOP = 10e9
 FILTER_POINTS_PER_DECADE = 10
 
