@@ -62,6 +62,8 @@ MONITOR_STEP = 0.002
 FREE_STOP = 6e-9
 FREE_WINDOW = 3e-9
 CHIRP_SPAN = 0.3
+# A chirp that the divider follows from its start is run again from this far out
+WIDE_CHIRP_SPAN = 0.5
 CHIRP_STOP = 24e-9
 CHIRP_STEP = 5e-12
 CHIRP_FINAL = 2e-9
@@ -755,6 +757,10 @@ def slope_at(volts, hertz, at):
 
 # Divider
 
+class LockedFromStart(ValueError):
+    """The divider followed the chirp from its start, so its edge lies beyond the chirp."""
+
+
 def lock_edge(edges, start_hz, rate, final=CHIRP_FINAL, limit=SLIP_LIMIT):
     """(input frequency where the divider last slipped, final phase) from a chirped input.
 
@@ -777,7 +783,7 @@ def lock_edge(edges, start_hz, rate, final=CHIRP_FINAL, limit=SLIP_LIMIT):
         raise ValueError("the divider is not locked at the end of the chirp")
     slipped = np.flatnonzero(np.abs(offset) > limit)
     if slipped.size == 0:
-        raise ValueError("the divider is locked from the start of the chirp; its edge lies beyond it")
+        raise LockedFromStart("the divider is locked from the start of the chirp; its edge lies beyond it")
     when = edges[slipped[-1]]
     if when >= edges[-1] - final:
         raise ValueError("the divider slipped in the final span")
@@ -833,6 +839,20 @@ def divider_run(bench, name, code, swing, middle, start_hz, rate, stop):
     return data["time"], data["v(div_clk)"]
 
 
+def chirp_edge(bench, code, side, sign, swing, middle, free):
+    """Lock edge on one side, from a chirp that starts further out where the first is followed throughout."""
+    for span, tag in ((CHIRP_SPAN, ""), (WIDE_CHIRP_SPAN, "_wide")):
+        start = free * (1 + sign * span)
+        rate = (free - start) / CHIRP_STOP
+        t, value = divider_run(bench, f"chirp{code}_{side}{tag}", code, swing, middle, start, rate, CHIRP_STOP)
+        try:
+            return lock_edge(traces.crossings(t, value, bench.vdd / 2, "rise"), start, rate)
+        except LockedFromStart:
+            if span == WIDE_CHIRP_SPAN:
+                raise
+            log(f"div_band {code}: followed the {side} chirp from its start; chirping from {WIDE_CHIRP_SPAN:.0%} out")
+
+
 def measure_divider(bench, swing, middle, needed):
     """Free-running frequency and both lock edges of each needed div_band, in input frequency."""
     codes = {}
@@ -841,10 +861,7 @@ def measure_divider(bench, swing, middle, needed):
         free = 2 * running_frequency(t, value, bench.vdd / 2, FREE_STOP - FREE_WINDOW)
         edges = {}
         for side, sign in (("low", -1), ("high", 1)):
-            start = free * (1 + sign * CHIRP_SPAN)
-            rate = (free - start) / CHIRP_STOP
-            t, value = divider_run(bench, f"chirp{code}_{side}", code, swing, middle, start, rate, CHIRP_STOP)
-            edges[side] = lock_edge(traces.crossings(t, value, bench.vdd / 2, "rise"), start, rate)
+            edges[side] = chirp_edge(bench, code, side, sign, swing, middle, free)
         if not edges["low"] < free < edges["high"]:
             raise ValueError(f"div_band {code}: free-running {free / 1e9:.4f} GHz outside its lock edges")
         log(f"div_band {code}: locks {edges['low'] / 1e9:.4f} to {edges['high'] / 1e9:.4f} GHz, "

@@ -5,6 +5,7 @@ import math
 import os
 import re
 import sys
+import types
 
 import numpy as np
 import pytest
@@ -114,6 +115,33 @@ def test_lock_edge_refuses_a_divider_locked_throughout():
     edges = chirp_edges(start, rate, 6e9, 9e9, 0.5e9, 24 * NS)
     with pytest.raises(ValueError, match="from the start"):
         fit.lock_edge(edges, start, rate)
+
+
+def test_chirp_edge_chirps_again_from_further_out(monkeypatch):
+    print("a divider followed from the first chirp's start is chirped again from 50% out")
+    free, low, high = 8.0e9, 5.0e9, 8.9e9
+    runs = []
+
+    def run(bench, name, code, swing, middle, start, rate, stop):
+        runs.append((name, start))
+        edges = chirp_edges(start, rate, low, high, 0.6e9, stop)
+        return edges, None
+
+    monkeypatch.setattr(fit, "divider_run", run)
+    monkeypatch.setattr(fit.traces, "crossings", lambda t, value, level, edge: t)
+    found = fit.chirp_edge(types.SimpleNamespace(vdd=1.2), 1, "low", -1, 0.2, 1.0, free)
+    assert [name for name, _ in runs] == ["chirp1_low", "chirp1_low_wide"]
+    assert runs[1][1] == pytest.approx(4.0e9)
+    # The wider chirp sweeps faster, so the last slip lags its edge further
+    assert found == pytest.approx(low, rel=2e-2)
+
+
+def test_chirp_edge_refuses_a_divider_followed_from_both_starts(monkeypatch):
+    monkeypatch.setattr(fit, "divider_run", lambda bench, name, code, swing, middle, start, rate, stop:
+                        (chirp_edges(start, rate, 1e9, 9e9, 0.6e9, stop), None))
+    monkeypatch.setattr(fit.traces, "crossings", lambda t, value, level, edge: t)
+    with pytest.raises(fit.LockedFromStart):
+        fit.chirp_edge(types.SimpleNamespace(vdd=1.2), 1, "low", -1, 0.2, 1.0, 8.0e9)
 
 
 def test_lock_edge_refuses_a_divider_that_never_locks():
