@@ -44,7 +44,28 @@ The bench exits non-zero, and gives no figure, on a wrong count, a correction of
 
 ### Results
 
-No corner has a whole run of this bench yet. Runs of `signoff sim signoff/curlew.toml loop --corner CORNER --samples 0 --out build/runs/loop.CORNER` at slow and fast on commit 80386ce (the nine-point tuning merged) ran side by side on this machine and both passed the bench's 36-minute limit of that commit, which counts the script's CPU time: slow during its step run, fast during its settling run, so neither printed a figure. The 10 ps run at typ (commit 7573c34, three tuning points a band) was stopped after its settling run. The figures below come from the parts that finished: the fit's log, and the settling runs' wave files, read with the bench's own functions (model/measure.py's window_offsets, wander and ppm_error) by a scratch script. All are on the schematics; the settling figures come from the behavioural clock path.
+The loop bench ran whole at every corner in a `.ci/run` on a clean clone of commit 9abc739, on the schematics, with the settling run and the step run side by side. This machine ran the agreement bench's 24 ns release run at typ in 179 s (53 s on the machine where the whole loop took 18 to 22 minutes a corner), and the runs shared its eight cores with the rest of CI and with the three whole-loop runs below.
+
+| Figure | typ | slow | fast | Run |
+|---|---|---|---|---|
+| band kept, preset vctrl (V), Kvco there (MHz/V) | 12, 0.6167, 364 | 15, 0.4634, 332 | 9, 0.6769, 330 | fit |
+| wander over the last 20 cycles (ps) | 3.55 | 3.60 | 3.51 | settling; lock_typ, lock: at most 10 |
+| frequency error over the last 20 cycles (ppm) | 40.8 | 37.3 | 43.7 | settling; lock_8g0: at most 100 |
+| static offset (ps) | -14.6 | -21.0 | -7.3 | settling |
+| VCO cycles in 45 reference cycles | 1440 | 1440 | 1440 | step; must be 32 a cycle |
+| lag removed and vctrl's move over the 10 cycles after the step | 170 ps, +95.6 mV | 161 ps, +94.5 mV | 180 ps, +102.0 mV | step; right sign |
+| power (mW) | 13.35 | 10.73 | 16.19 | step; power: at most 35 at typ |
+| output swing, worst cycle (V ppd) | 0.919 | 0.717 | 1.012 | step; output_swing: at least 0.6 |
+| vctrl_error_pct (%) | 21.3 | 23.8 | 21.5 | step and model; model_agreement: at most 20, missed |
+| fit CPU, both runs' CPU (s) | 254, 3228 | 236, 2879 | 310, 2983 | |
+| settling and step runs' wall time (s) | 2666, 2690 | 2396, 2472 | 2170, 2112 | |
+| whole bench, cpu_s (s) | 3482 | 3114 | 3293 | |
+
+Every lock row holds with 6.4 ps and 56 ppm of margin or more. The agreement misses at every corner, by 1.3 to 3.8 points (signoff/pending). The bench costs 52 to 58 CPU minutes a corner here, about 16 on the faster machine against the 12 budgeted; the two runs side by side bring its wall time to the fit plus the longer run, 40 to 49 minutes here under CI's load.
+
+### Earlier partial runs
+
+No corner had a whole run of this bench before that CI run. Runs of `signoff sim signoff/curlew.toml loop --corner CORNER --samples 0 --out build/runs/loop.CORNER` at slow and fast on commit 80386ce (the nine-point tuning merged) ran side by side on this machine and both passed the bench's 36-minute limit of that commit, which counts the script's CPU time: slow during its step run, fast during its settling run, so neither printed a figure. The 10 ps run at typ (commit 7573c34, three tuning points a band) was stopped after its settling run. The figures below come from the parts that finished: the fit's log, and the settling runs' wave files, read with the bench's own functions (model/measure.py's window_offsets, wander and ppm_error) by a scratch script. All are on the schematics; the settling figures come from the behavioural clock path.
 
 | Figure | typ | slow | fast | Run |
 |---|---|---|---|---|
@@ -129,6 +150,26 @@ The whole-loop bench (bench `loop_whole` of benches/loop.toml, `make lock CORNER
 The reference comes through 50 Ohm with 50 ps edges, the logic inputs through 1 kOhm, and clkp and clkn are loaded with 150 fF each. The runs use trap integration with a 4 ps largest step (31 steps a VCO cycle), reltol 2e-3, abstol 1e-10, vntol 1e-5 and chgtol 1e-15. The probes use the same settings, so the small frequency shift that the step causes is the same in the probes and in the loop. The decks print time with 12 digits, and the reader merges equal stamps, so steps under 10 fs can't stop a run.
 
 ### Results
+
+`make lock CORNER=...` ran once at every corner on commit 33ad017, the merged design of this round with sixteen reference delay buffers in curlew_analog; the final design keeps fifteen (doc/notes/standby_exit.md). The delay moves only the PFD's copy of the reference, which the bench reads from its own release run. The three corners ran side by side on this machine (179 s for the 24 ns release run at typ), beside a whole CI run for their last 80 minutes.
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| band kept, div_band | 12, 1 | 15, 0 | 9, 2 |
+| preset vctrl (V), Kvco at the preset (MHz/V) | 0.5723, 350 | 0.4136, 323 | 0.6403, 324 |
+| first error (ps, 318 wanted) | 318.3 | 318.3 | 318.3 |
+| VCO cycles in the last 20 feedback cycles | 640 | 640 | 640 |
+| wander over the last 20 cycles (ps) | 1.84 | 4.00 | 0.17 |
+| frequency error over the last 20 cycles (ppm) | +24.8 | +53.5 | +2.0 |
+| supply power (mW) | 13.36 | 10.74 | 16.20 |
+| output swing, worst cycle (V ppd) | 0.919 | 0.717 | 1.013 |
+| static offset, fb - ref at the PFD (ps) | +4.1 | +11.6 | +2.0 |
+| vctrl at the end (V) | 0.6177 | 0.4628 | 0.6748 |
+| cpu_s (s) | 5931 | 5450 | 6276 |
+
+Every row holds at every corner. Against the two-run form of the CI run above, the whole loop is better at typ and fast and a little worse at slow (4.00 against 3.60 ps, 53.5 against 37.3 ppm); it starts from the probes' preset, 29 to 41 mV below its lock point, as the comparison above explains.
+
+### Results of the first round
 
 These figures come from a whole `.ci/run` on a clean clone of commit d678f37, on the schematics, with the three loop corners beside the other benches: the repaired detector and pump, the ILFD rebiased from its centre tap, the VCO with its amplitude control and centre-tap feed, the output buffer at 110:1, the PFD's reference delayed by the release latency, and the detector's inputs, clk_ctrl and fb_half each on their own buffer. The bench was then the `loop` bench of signoff/curlew.toml; `signoff sim benches/loop.toml loop_whole --corner CORNER` (`make lock CORNER=...`) now runs the same script one corner at a time.
 

@@ -124,6 +124,8 @@ The bench fails on a missing edge, a div_clk that is not running at half the VCO
 
 ## Results
 
+In the `.ci/run` on a clean clone of commit 9abc739 (the merged design: fifteen delay buffers, the VCO's longer centre-tap feed, the ILFD's standby devices), the standby bench gave first-edge bounds of 0.325, 0.391 and 0.550 rad at typ, slow and fast (cpu_s 885, 688 and 853 s on this machine, which ran the 24 ns release run at typ in 179 s). The fast corner misses 0.5 rad by more than the branch run below (0.5002 rad at 1fddb4c); the two differ in the VCO's centre-tap feed, merged after that run, and the cause of the 0.05 rad has not been looked at. The row standby_exit stays on signoff/pending.
+
 From `signoff sim benches/standby.toml standby --corner CORNER --samples 0 --out build/runs/standby.CORNER` on the schematics with the standby devices above: typ and slow on commit 4162cef with sixteen delay buffers, fast on commit 1fddb4c with fifteen (out folder build/runs/standby15.fast). benches/standby.toml runs the same bench as signoff/curlew.toml, with patience 3 for this machine; the bench's old 10-minute limit alone stopped the first typ run.
 
 | Figure | typ, 16 buffers (4162cef) | slow, 16 buffers (4162cef) | fast, 15 buffers (1fddb4c) |
