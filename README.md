@@ -74,15 +74,15 @@ The whole transistor loop, `make lock CORNER=...` (bench loop_whole of benches/l
 | VCO cycles in the last 20 feedback cycles | 640 | 640 | 640 |
 | CPU on this machine (s) | 5931 | 5450 | 6276 |
 
-The planted faults are caught in CI:
+The planted faults, each rerun at every corner in CI:
 
 | Fault | Patch (applied to a copy) | Caught by |
 |---|---|---|
-| unbiased_injection | tests/faults/unbiased_injection.patch: the injection gate's bias feed cut | divider_margin (vcodiv, which stops early when the divider locks nowhere) |
+| unbiased_injection | tests/faults/unbiased_injection.patch: the injection gate's bias feed cut | divider_margin (vcodiv) at typ and slow; at fast the faulted run stops, so the fault is on signoff/pending |
 | filter_resistor | tests/faults/filter_resistor.patch: the loop filter's R halved | bandwidth (model) |
 | search_direction | tests/faults/search_direction.patch: the band search steps the wrong way | logic_bench |
 
-FAULT_NOTE
+On the faulted copies in the CI run of 9abc739: filter_resistor gave 2.17 to 2.56 MHz and 2.98 dB at typ; unbiased_injection gave margins of -0.90% at typ and -0.16% at slow, since the divider still divides with its injection gate only AC-coupled, over a narrower range, so vcodiv runs whole on it; search_direction gave 100 failed checks. The faulted model bench at slow stopped in the divider capture, as the clean one did in that run.
 
 Other figures of the same CI run:
 
@@ -94,7 +94,7 @@ Other figures of the same CI run:
 | standby leakage and every node at a rail | see doc/notes/standby_exit.md | | | standby_op (`make standby-op`) |
 | CPU of each bench on this machine (min): loop, vcodiv, pump, standby, model, drift | 58, 20, 11, 15, 19, 4 | 52, 31, 10, 11, 19, 4 | 55, 25, 12, 14, 19, 3 | |
 
-The whole CI run took CI_WALL on this machine. The CPU budget of 150 minutes on the faster machine is not met (ci_budget on signoff/pending). Each bench's `minutes` is three times its time on that machine, and the configurations' `patience = 2` doubles them for a machine 3.4 times slower a thread.
+The whole CI run took 114 minutes on this machine, with the three whole-loop runs of `make lock` beside it for its first 80 minutes. The CPU budget of 150 minutes on the faster machine is not met (ci_budget on signoff/pending). Each bench's `minutes` is three times its time on that machine, and the configurations' `patience = 2` doubles them for a machine 3.4 times slower a thread.
 
 The divider alone at the settled drive (0.230 V at slow) locks over 12.5% of its input on div_band 0 and 11.9% on div_band 1 (doc/notes/ilfd_core.md); the other codes and corners have not been rerun at that drive. Other block results (pump mismatch under 0.5% over vmid plus or minus 0.25 V, PFD reset 0.32 to 0.63 ns, the bias and monitor crossings) are in doc/notes/, each with the run that made it.
 
@@ -106,7 +106,7 @@ On a fresh machine two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make lock` | netlists the schematics, makes the Python environment and runs the whole transistor loop at typical through `signoff sim` (bench loop_whole of benches/loop.toml: about 20 minutes of one core on a machine where the 24 ns release run takes 53 s, about 85 on one where it takes 179 s) |
+| `make lock` | netlists the schematics, makes the Python environment and runs the whole transistor loop at typical through `signoff sim` (bench loop_whole of benches/loop.toml: about 20 minutes of one core on a machine where the 24 ns release run takes 53 s, about 90 to 105 on one where it takes 179 s) |
 | `make test` | netlists the schematics, makes the Python environment, synthesises curlew_ctrl to the kit's cells and runs the tests |
 
 Other targets:

@@ -93,7 +93,7 @@ tests/faults/unbiased_injection.patch cuts R1 from the injection gate, so M7's g
 
 The row fails at every corner, so the fault is caught. With the first VCO's larger swing at fast (commit d2b0458) the faulted copy still read 2.34% there and passed at that corner. A faulted run costs more than a clean one because every side that misses is bisected on its own.
 
-The fault has not been run on the settled drive. The drive it meets now is smaller than in the run above at typ and slow (0.275 against 0.287 V, 0.230 against 0.259 V) and larger at fast (0.295 against 0.290 V), so at fast its margin may rise from 0.0%; whether it stays under 1.5% there is open. A faulted divider that locks nowhere still stops the bench after the first band's span runs and one trial, before the 16 starts.
+The fault has not been run on the settled drive. The drive it meets now is smaller than in the run above at typ and slow (0.275 against 0.287 V, 0.230 against 0.259 V) and larger at fast (0.295 against 0.290 V), so at fast its margin may rise from 0.0%; whether it stays under 1.5% there is open. In the CI run of 9abc739 the faulted copy read -0.90% at typ and -0.16% at slow, but at fast the span run on band 7 failed its operating point (gmin and source stepping and the transient operating point all failed, the injection gate held only by its coupling capacitor), so fast gave no value and the fault is on signoff/pending. A faulted divider that locks nowhere still stops the bench after the first band's span runs and one trial, before the 16 starts.
 
 ## Design failures
 
