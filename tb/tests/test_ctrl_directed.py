@@ -11,7 +11,7 @@ sys.path.insert(0, TB)
 from cocotb_tools.runner import get_results, get_runner  # noqa: E402
 
 # Directed tests in tb/ctrl_directed.py
-DIRECTED_TESTS = 0
+DIRECTED_TESTS = 21
 
 
 def test_directed():
