@@ -114,3 +114,7 @@ The bench took 1486 CPU seconds at slow and 1618 at fast_hot on this machine (th
 | The logic cases failed on references outside 240 to 250 MHz once they wrote the reference range | the search cases aim at bands 0 to 15, whose references lie outside the specification's range | those cases write the nearest range |
 | At slow_cold the bench stopped in the release run: ngspice's operating point of the running curlew_analog failed (gmin and source stepping, then "timestep too small" at the first point) | not found; the standby operating point converges there since the nodes of curlew_analog were defined in standby | none yet: the rows at slow_cold are not measured |
 | At fast the bench stopped in the standby leakage deck after the merge of the standby definitions: gmin and source stepping failed and the transient operating point did not converge | not found; the same deck converged at fast before the merge and at typ after it (8 CPU seconds) | none yet: the rows at fast are not measured |
+| The bench stopped at fast in the fit's leakage deck and at the slow-and-cold crossing in its release run ("timestep too small" after gmin and source stepping) | with every ILFD and filter node parked at a rail in standby, ngspice's fallback to source stepping and a transient operating point no longer found the standby and release points; each change alone converged, all together did not | the fit solves those two operating points by direct iteration and gmin stepping alone (OP_STEPS in benches/fit.py, commit 2686c90) |
+| At the fast-and-hot crossing the filter fit missed the impedance by 5.4% | the parked vmid divider gives the open hold switch's leakage, about 100 MOhm at 125 C and ff, a path to vss, which bends the 1 kHz points off a pure R-C1-C2 network | the filter sweep starts at 10 kHz, the foot of the jitter band (commit ea9648d); the leakage deck measures the leak on its own |
+| At slow the bench stopped in the divider capture: "locked from the start of the chirp" on div_band 1 | the chirp from 30% below the free-running frequency read as locked throughout, where a chirp from 50% out finds the edge 7.7% below | a chirp that the divider follows from its start is run again from 50% out (commit a01ca8a) |
+| In CI both crossings gave no value at slow_cold | the crossings ran at nice 10 beside the corners, and the starved bench passed its time limit | the crossings run at the corners' priority (commit 4fe1edc) |
