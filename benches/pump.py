@@ -3,6 +3,7 @@
 
 import math
 import os
+import resource
 import sys
 import time as clock
 
@@ -17,8 +18,10 @@ from model import measure, spur  # noqa: E402
 
 REFERENCE_HZ = 250e6
 PERIOD = 1 / REFERENCE_HZ
-OPTIONS = ".option method=trap reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-16"
-STEP = 5e-12
+# The edges set the steps: at 40 ps largest step and chgtol 1e-15 a run costs half of one at
+# 5 ps and 1e-16, and its net charge moves by 0.01 fC (doc/notes/pump_bench.md)
+OPTIONS = ".option method=trap reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15"
+STEP = 40e-12
 EDGE = 40e-12
 
 # Feedback offsets of the first deck, feedback minus reference
@@ -40,6 +43,16 @@ ZERO_RUNS = 3
 # Tuning points beside vmid, then beside the kept vctrl for the gain
 TUNING_OFFSETS = (-0.15, 0.15)
 GAIN_STEP = 0.04
+
+# VCO probes: a window is (name, delay, first rising crossing after the delay, cycles).
+# The varactor gates, AC-coupled through 31 kOhm, drift after the tank's kick with a time constant
+# of about 5 ns, so the frequency falls through a probe. The loop bench's 8.5 ns probe counts 40
+# cycles from the 16th rise, about 2 to 7 ns; ten cycles from 3.5 ns read the same to 0.02% at a
+# third less of the run (doc/notes/pump_bench.md).
+LOOP_WINDOW = ("loop", 0.0, 16, 40)
+LOOP_STOP = 8.5e-9
+PROBE_WINDOW = ("short", 3.5e-9, 1, 10)
+PROBE_STOP = 5.2e-9
 
 WAVES = ["i(v_charge)", "v(vctrl)", "v(xcp.dump)", "v(xcp.source)", "v(xcp.sink)", "v(ref)", "v(fb)"]
 
@@ -131,6 +144,40 @@ def next_run(offsets, charges, tolerance=ZERO_TOLERANCE, step=BRACKET_STEP):
     return None, zero
 
 
+def window_lines(index, window):
+    """Measure lines of one probe window; they echo the run's frequency over it."""
+    name, delay, first, cycles = window
+    start, stop, hertz = f"a_{index}_{name}", f"b_{index}_{name}", f"f_{index}_{name}"
+    return "\n".join([
+        f"meas tran {start} when tank=0 rise={first} td={delay:.4e}",
+        f"meas tran {stop} when tank=0 rise={first + cycles} td={delay:.4e}",
+        f"let {hertz} = {cycles} / ({stop} - {start})",
+        f'echo "point {index} {name} = $&{hertz}"',
+    ])
+
+
+def probe_points(output, count, names):
+    """Frequencies of count probe runs for each window name, from the deck's echoed lines."""
+    found = {}
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) != 5 or words[0] != "point" or words[3] != "=":
+            continue
+        index, name = int(words[1]), words[2]
+        if (index, name) in found:
+            raise ValueError(f"probe point {index} {name} appears twice")
+        found[(index, name)] = float(words[4])
+    points = {}
+    for name in names:
+        points[name] = []
+        for index in range(count):
+            value = found.get((index, name))
+            if value is None or not math.isfinite(value) or not value > 0:
+                raise ValueError(f"no frequency for probe point {index} over window {name}")
+            points[name].append(value)
+    return points
+
+
 def kvco_central(points, vctrl, step=GAIN_STEP):
     """Tuning slope at vctrl from the two points step either side of it."""
     below = [f for v, f in points if abs(v - (vctrl - step)) < 1e-9]
@@ -143,6 +190,57 @@ def kvco_central(points, vctrl, step=GAIN_STEP):
 class Bench(loop.Bench):
     NAME = "pump"
     HOLD_DIVIDER = True
+
+    def __init__(self):
+        super().__init__()
+        self.cpu = {}
+        # Read each probe over the loop bench's window too, on its 8.5 ns run, to check the short window
+        self.compare = "--compare-windows" in sys.argv[1:]
+        self.loop_readings = {}
+
+    def simulate(self, name, text, folder=None):
+        """Run a deck and keep the CPU time of its ngspice process."""
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        output = super().simulate(name, text, folder)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        print(f"pump: {name} used {self.cpu[name]:.1f} CPU s", file=sys.stderr, flush=True)
+        return output
+
+    def oscillator_deck(self, settings, stop=PROBE_STOP, windows=(PROBE_WINDOW,)):
+        """The loop bench's clock-path probe, each run stopped at stop and read over the windows."""
+        # Take the loop bench's circuit with no runs, and add the runs
+        circuit = super().oscillator_deck([])
+        if circuit.count("\n.endc\n") != 1:
+            raise RuntimeError("the loop bench's probe deck has no single .endc")
+        runs = []
+        for index, (band, vctrl) in enumerate(settings):
+            codes = self.codes(band, loop.DIVIDER_BAND[band])
+            lines = [f"alter v_{n} = {self.vdd * b}" for n, b in codes.items()]
+            lines.append(f"alter v_vctrl = {vctrl}")
+            lines.append(f"tran 1p {stop:.4e} 0 {loop.TRANSISTOR_STEP}")
+            lines.append("let tank = v(xclock.vco_p) - v(xclock.vco_n)")
+            lines += [window_lines(index, window) for window in windows]
+            lines += ["destroy all", "reset"]
+            runs.append("\n".join(lines))
+        return circuit.replace("\n.endc\n", "\n" + "\n".join(runs) + "\n.endc\n")
+
+    def probe_windows(self, name, settings, stop=PROBE_STOP, windows=(PROBE_WINDOW,)):
+        """Frequencies of each (band, vctrl) setting over each window, by window name."""
+        output = self.simulate(name, self.oscillator_deck(settings, stop, windows))
+        return probe_points(output, len(settings), [w[0] for w in windows])
+
+    def frequencies(self, name, settings):
+        if not self.compare:
+            return self.probe_windows(name, settings)[PROBE_WINDOW[0]]
+
+        # Keep the loop window's readings beside the short window's
+        readings = self.probe_windows(name, settings, LOOP_STOP, (LOOP_WINDOW, PROBE_WINDOW))
+        for setting, long, short in zip(settings, readings[LOOP_WINDOW[0]], readings[PROBE_WINDOW[0]]):
+            self.loop_readings[setting] = (long, short)
+            print(f"pump: band {setting[0]} at {setting[1]:.4f} V, {long / 1e9:.5f} GHz over the loop window, "
+                  f"{short / 1e9:.5f} GHz over the short one ({(short / long - 1) * 100:+.4f}%)", file=sys.stderr)
+        return readings[PROBE_WINDOW[0]]
 
     def tuning(self):
         """Band the search keeps, vctrl for 8 GHz on it and the tuning slope there."""
@@ -161,7 +259,26 @@ class Bench(loop.Bench):
         kvco = kvco_central(points, guess)
         vctrl = loop.solve_vctrl(points)
         print(f"pump: vctrl {vctrl:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V", file=sys.stderr)
+        if self.compare:
+            self.compare_windows(band, points, guess, vctrl, kvco)
         return band, vctrl, kvco
+
+    def compare_windows(self, band, points, guess, vctrl, kvco):
+        """Print the kept vctrl and Kvco from the loop window's readings of the same probes."""
+        loop_points = [(v, self.loop_readings[(band, v)][0]) for v, _ in points]
+        kvco_long = kvco_central(loop_points, guess)
+        vctrl_long = loop.solve_vctrl(loop_points)
+        differences = [abs(short / reading - 1) for reading, short in self.loop_readings.values()]
+        figures = {
+            "vctrl_loop_window_v": vctrl_long,
+            "vctrl_short_window_v": vctrl,
+            "kvco_loop_window_mhz_per_v": kvco_long / 1e6,
+            "kvco_short_window_mhz_per_v": kvco / 1e6,
+            "kvco_difference_pct": (kvco / kvco_long - 1) * 100,
+            "probe_difference_worst_pct": max(differences) * 100,
+        }
+        for key, value in figures.items():
+            print(f"{key} = {value:.6g}")
 
     def pump_deck(self, vctrl, offsets, tag):
         """Detector, pump and filter on transistors; one run per feedback offset."""
@@ -224,6 +341,8 @@ save {" ".join(WAVES)}
     def run(self):
         started = clock.time()
         band, vctrl, kvco = self.tuning()
+        if self.compare:
+            return
 
         # Run the three offsets
         results = self.pump_runs(vctrl, list(OFFSETS), "offsets")
