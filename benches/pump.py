@@ -18,14 +18,14 @@ from model import measure, spur  # noqa: E402
 
 REFERENCE_HZ = 250e6
 PERIOD = 1 / REFERENCE_HZ
-# The edges set the steps: at 40 ps largest step and chgtol 1e-15 a run costs half of one at
-# 5 ps and 1e-16, and its net charge moves by 0.01 fC (doc/notes/pump_bench.md)
+# The edges set the steps: at 20 ps largest step and chgtol 1e-15 a run costs half of one at
+# 5 ps and 1e-16, and its net charge moves by under 0.01 fC (doc/notes/pump_bench.md)
 OPTIONS = ".option method=trap reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15"
-STEP = 40e-12
+STEP = 20e-12
 EDGE = 40e-12
 
-# Feedback offsets of the first deck, feedback minus reference
-OFFSETS = (-40e-12, 0.0, 40e-12)
+# Feedback offsets of the first deck, feedback minus reference; the runs at the zero follow
+OFFSETS = (-40e-12, 40e-12)
 # A run is judged on its last cycles, once the pump's loops have settled
 CYCLES = 10
 JUDGE_CYCLES = 4
@@ -40,19 +40,19 @@ ZERO_TOLERANCE = 2e-12
 BRACKET_STEP = 2e-12
 ZERO_RUNS = 3
 
-# Tuning points beside vmid, then beside the kept vctrl for the gain
-TUNING_OFFSETS = (-0.15, 0.15)
+# Tuning point beside vmid on the target's side, then points beside the kept vctrl for the gain
+TUNING_STEP = 0.15
 GAIN_STEP = 0.04
 
 # VCO probes: a window is (name, delay, first rising crossing after the delay, cycles).
-# The varactor gates, AC-coupled through 31 kOhm, drift after the tank's kick with a time constant
-# of about 5 ns, so the frequency falls through a probe. The loop bench's 8.5 ns probe counts 40
-# cycles from the 16th rise, about 2 to 7 ns; ten cycles from 3.5 ns read the same to 0.02% at a
-# third less of the run (doc/notes/pump_bench.md).
+# The varactor gates, AC-coupled through 31 kOhm, settle after the tank's kick with a time constant
+# of about 5 ns, so the frequency still falls through a probe. The loop bench's 8.5 ns probe counts
+# 40 cycles from the 16th rise, about 2 to 7 ns; eight cycles from 3.5 ns sit at the same point of
+# that fall and read the same to a few thousandths of a percent (doc/notes/pump_bench.md).
 LOOP_WINDOW = ("loop", 0.0, 16, 40)
 LOOP_STOP = 8.5e-9
-PROBE_WINDOW = ("short", 3.5e-9, 1, 10)
-PROBE_STOP = 5.2e-9
+PROBE_WINDOW = ("short", 3.5e-9, 1, 8)
+PROBE_STOP = 4.9e-9
 
 WAVES = ["i(v_charge)", "v(vctrl)", "v(xcp.dump)", "v(xcp.source)", "v(xcp.sink)", "v(ref)", "v(fb)"]
 
@@ -178,6 +178,16 @@ def probe_points(output, count, names):
     return points
 
 
+def line_vctrl(points, target_hz=loop.TARGET_HZ):
+    """vctrl for the target on the line through two (vctrl, frequency) points; the tuning must rise."""
+    (v0, f0), (v1, f1) = sorted(points)
+    if not all(math.isfinite(x) for x in (v0, f0, v1, f1)):
+        raise ValueError("tuning point is not finite")
+    if not f1 > f0:
+        raise ValueError(f"frequency does not rise from {v0:.3f} V to {v1:.3f} V")
+    return v0 + (target_hz - f0) * (v1 - v0) / (f1 - f0)
+
+
 def kvco_central(points, vctrl, step=GAIN_STEP):
     """Tuning slope at vctrl from the two points step either side of it."""
     below = [f for v, f in points if abs(v - (vctrl - step)) < 1e-9]
@@ -248,10 +258,11 @@ class Bench(loop.Bench):
         band = self.kept_band()
         print(f"pump: band {band} ({self.at_vmid[band] / 1e9:.4f} GHz at vmid)", file=sys.stderr)
 
-        # Find vctrl for the target on that band
-        volts = [self.vmid + d for d in TUNING_OFFSETS]
-        points = [(self.vmid, self.at_vmid[band])] + list(zip(volts, self.frequencies("tuning", [(band, v) for v in volts])))
-        guess = loop.solve_vctrl(points)
+        # Find vctrl for the target on the line to a point on its side of vmid
+        at_vmid = self.at_vmid[band]
+        volts = self.vmid + (TUNING_STEP if at_vmid < loop.TARGET_HZ else -TUNING_STEP)
+        points = [(self.vmid, at_vmid), (volts, self.frequencies("tuning", [(band, volts)])[0])]
+        guess = line_vctrl(points)
 
         # Measure the slope either side of it
         volts = [guess - GAIN_STEP, guess + GAIN_STEP]
@@ -344,7 +355,7 @@ save {" ".join(WAVES)}
         if self.compare:
             return
 
-        # Run the three offsets
+        # Run the offsets either side
         results = self.pump_runs(vctrl, list(OFFSETS), "offsets")
         offsets = [r["offset"] for r in results]
         charges = [r["charge"] for r in results]
@@ -377,8 +388,8 @@ save {" ".join(WAVES)}
             "icp_ua": spur.charge_slope(offsets, charges) * 1e6,
             "zero_run_charge_fc": result["charge"] * 1e15,
             "charge_spread_fc": max(r["spread"] for r in results) * 1e15,
-            "release_error_fc": abs(results[1]["first"] - results[1]["charge"]) * 1e15,
-            "dump_standby_mv": results[1]["dump_standby"] * 1e3,
+            "release_error_fc": abs(result["first"] - result["charge"]) * 1e15,
+            "dump_standby_mv": result["dump_standby"] * 1e3,
             "dump_return_mv": max(r["dump_return"] for r in results) * 1e3,
             "source_swing_mv": result["source_swing"] * 1e3,
             "sink_swing_mv": result["sink_swing"] * 1e3,
@@ -386,6 +397,9 @@ save {" ".join(WAVES)}
         for offset, charge in zip(OFFSETS, charges):
             figures[f"charge_fc_{offset_name(offset)}"] = charge * 1e15
         figures["input_skew_ps"] = skew * 1e12
+        pump_cpu = sum(cpu for name, cpu in self.cpu.items() if name == "offsets" or name.startswith("zero"))
+        figures["probe_cpu_s"] = sum(self.cpu.values()) - pump_cpu
+        figures["pump_cpu_s"] = pump_cpu
         figures["cpu_s"] = clock.time() - started
         for key, value in figures.items():
             print(f"{key} = {value:.6g}")

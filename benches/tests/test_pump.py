@@ -189,3 +189,175 @@ def test_next_run_refuses_swapped_or_garbled_charges():
         pump.next_run([-40e-12, 0.0, 40e-12], [-8e-15, float("nan"), 8e-15])
     with pytest.raises(ValueError):
         pump.next_run([0.0], [1e-15])
+
+
+def test_window_lines_count_the_asked_cycles():
+    lines = pump.window_lines(2, ("short", 3.5e-9, 1, 10))
+    assert "meas tran a_2_short when tank=0 rise=1 td=3.5000e-09" in lines
+    assert "meas tran b_2_short when tank=0 rise=11 td=3.5000e-09" in lines
+    assert "let f_2_short = 10 / (b_2_short - a_2_short)" in lines
+    assert 'echo "point 2 short = $&f_2_short"' in lines
+
+
+def test_probe_points_known_readings_in_any_order():
+    output = "\n".join([
+        "Circuit: * curlew vco probe",
+        "point 1 short = 7.95E+09",
+        "point 0 loop = 8.00990E+09",
+        "point 1 loop = 7.94E+09",
+        "point 0 short = 8.0101E+09",
+        "point 3 = 1e9",
+    ])
+    points = pump.probe_points(output, 2, ["loop", "short"])
+    assert points["loop"] == [8.0099e9, 7.94e9]
+    assert points["short"] == [8.0101e9, 7.95e9]
+
+
+def test_probe_points_refuse_missing_repeated_or_garbled_readings():
+    good = ["point 0 short = 8.0E+09", "point 1 short = 7.9E+09"]
+    with pytest.raises(ValueError):
+        pump.probe_points(good[0], 2, ["short"])
+    with pytest.raises(ValueError):
+        pump.probe_points("\n".join(good), 2, ["short", "loop"])
+    with pytest.raises(ValueError):
+        pump.probe_points("\n".join(good + ["point 1 short = 7.9E+09"]), 2, ["short"])
+    for garbled in ("nan", "-7.9E+09", "0", "7.9x+09"):
+        with pytest.raises(ValueError):
+            pump.probe_points("\n".join([good[0], f"point 1 short = {garbled}"]), 2, ["short"])
+
+
+@pytest.fixture
+def bench(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setattr(sys, "argv", ["pump.py"])
+    return pump.Bench()
+
+
+def test_oscillator_deck_keeps_the_loop_circuit_and_runs_each_setting(bench):
+    deck = bench.oscillator_deck([(12, 0.6), (3, 0.45)])
+    circuit = pump.loop.Bench.oscillator_deck(bench, [])
+    assert deck.startswith(circuit.split(".control")[0])
+    assert deck.count(".endc") == 1
+    assert deck.count(f"tran 1p {pump.PROBE_STOP:.4e} 0 4e-12") == 2
+    # Band 12 is 1100 and band 3 is 0011
+    first, second = deck.split(".control")[1].split("reset")[:2]
+    assert "alter v_band3 = 1.2" in first and "alter v_band0 = 0.0" in first and "alter v_vctrl = 0.6" in first
+    assert "alter v_band3 = 0.0" in second and "alter v_band0 = 1.2" in second and "alter v_vctrl = 0.45" in second
+    assert 'echo "point 0 short' in first and 'echo "point 1 short' in second
+
+
+def test_frequencies_read_the_short_window(bench, monkeypatch):
+    def simulate(name, text, folder=None):
+        assert f"tran 1p {pump.PROBE_STOP:.4e}" in text and "rise=56" not in text
+        return "point 0 short = 8.01E+09\npoint 1 short = 7.99E+09\n"
+    monkeypatch.setattr(bench, "simulate", simulate)
+    assert bench.frequencies("tuning", [(12, 0.45), (12, 0.75)]) == [8.01e9, 7.99e9]
+
+
+def test_compare_windows_reads_both_windows_on_the_long_run(bench, monkeypatch, capsys):
+    bench.compare = True
+
+    def simulate(name, text, folder=None):
+        assert "tran 1p 8.5000e-09" in text and "rise=56" in text and "rise=9 td=3.5000e-09" in text
+        return "\n".join([
+            "point 0 loop = 7.96E+09", "point 0 short = 7.962E+09",
+            "point 1 loop = 8.04E+09", "point 1 short = 8.046E+09",
+            "point 2 loop = 8.0E+09", "point 2 short = 8.0E+09"])
+    monkeypatch.setattr(bench, "simulate", simulate)
+    settings = [(12, 0.56), (12, 0.64), (12, 0.6)]
+    short = bench.frequencies("gain", settings)
+    assert short == [7.962e9, 8.046e9, 8.0e9]
+
+    # Kvco over the loop window is 1 GHz/V; over the short one 1.05 GHz/V
+    points = list(zip([s[1] for s in settings], short))
+    bench.compare_windows(12, points, 0.6, 0.6, 1.05e9)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["kvco_loop_window_mhz_per_v"]) == pytest.approx(1000)
+    assert float(figures["kvco_difference_pct"]) == pytest.approx(5)
+    assert float(figures["probe_difference_worst_pct"]) == pytest.approx(0.006 / 8.04 * 100, rel=1e-3)
+
+
+def test_line_vctrl_known_answer_either_side():
+    # 300 MHz/V through 8.03 GHz at 0.6 V: 8 GHz at 0.5 V
+    assert pump.line_vctrl([(0.6, 8.03e9), (0.45, 7.985e9)]) == pytest.approx(0.5)
+    assert pump.line_vctrl([(0.45, 7.985e9), (0.6, 8.03e9)]) == pytest.approx(0.5)
+    assert pump.line_vctrl([(0.6, 7.97e9), (0.75, 8.015e9)]) == pytest.approx(0.7)
+
+
+def test_line_vctrl_refuses_falling_or_garbled_tuning():
+    with pytest.raises(ValueError):
+        pump.line_vctrl([(0.45, 8.03e9), (0.6, 7.985e9)])
+    with pytest.raises(ValueError):
+        pump.line_vctrl([(0.45, float("nan")), (0.6, 7.985e9)])
+
+
+def fake_runs(zero, slope=0.19e-15 / 1e-12, bend=0.0, skew=0.0):
+    """pump_runs stand-in: net charge slope (offset - zero) + bend offset^2, and a log of the runs."""
+    log = []
+
+    def pump_runs(vctrl, offsets, tag):
+        results = []
+        for offset in offsets:
+            measured = offset + skew
+            log.append((tag, measured))
+            results.append({"offset": measured, "charge": slope * (measured - zero) + bend * measured ** 2,
+                            "spread": 0.1e-15, "first": 0.3e-15, "ripple": 1e-3 * (1 + abs(measured) / 1e-11),
+                            "dump_standby": 2e-3, "dump_return": 1e-3, "source_swing": 0.09, "sink_swing": 0.12})
+        return results
+    return pump_runs, log
+
+
+def run_figures(bench, monkeypatch, capsys, runs):
+    monkeypatch.setattr(bench, "tuning", lambda: (12, 0.57, 349e6))
+    monkeypatch.setattr(bench, "pump_runs", runs)
+    bench.run()
+    return {k: float(v) for k, v in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_run_takes_two_offsets_and_one_run_at_the_zero(bench, monkeypatch, capsys):
+    runs, log = fake_runs(-3.85e-12)
+    figures = run_figures(bench, monkeypatch, capsys, runs)
+    assert [tag for tag, _ in log] == ["offsets", "offsets", "zero0"]
+    assert log[2][1] == pytest.approx(-3.85e-12)
+    assert figures["zero_offset_ps"] == pytest.approx(-3.85, abs=1e-6)
+    assert figures["spe_ps"] == pytest.approx(3.85, abs=1e-6)
+    assert figures["icp_ua"] == pytest.approx(190)
+    # The ripple is read on the run at the zero, not on either offset
+    assert figures["ripple_mv"] == pytest.approx(1.385)
+    assert figures["spur_dbc"] == pytest.approx(20 * math.log10(349e6 * 1.385e-3 / 250e6 / 2))
+
+
+def test_run_skips_the_zero_run_when_an_offset_sits_on_it(bench, monkeypatch, capsys):
+    runs, log = fake_runs(39e-12)
+    figures = run_figures(bench, monkeypatch, capsys, runs)
+    assert len(log) == 2
+    assert figures["zero_offset_ps"] == pytest.approx(39, abs=1e-6)
+
+
+def test_run_adds_runs_until_one_sits_on_a_bent_zero(bench, monkeypatch, capsys):
+    # A bent charge puts the chord's zero more than 2 ps off, and a skew at the inputs is taken out
+    runs, log = fake_runs(20e-12, bend=0.001e-15 / 1e-24, skew=0.5e-12)
+    figures = run_figures(bench, monkeypatch, capsys, runs)
+    assert len(log) >= 4
+    # The bent charge's zero lies at 18.25 ps; interpolation between runs 2 ps apart or less misses it by little
+    zero = figures["zero_offset_ps"]
+    assert zero == pytest.approx(18.25, abs=0.1)
+    assert figures["input_skew_ps"] == pytest.approx(0.5)
+    assert min(abs(o - zero * 1e-12) for _, o in log) <= pump.ZERO_TOLERANCE
+
+
+def test_run_fails_when_no_run_reaches_the_zero(bench, monkeypatch, capsys):
+    # A charge that jumps by 20 fC at its zero keeps the interpolated zero away from every run
+    runs, log = fake_runs(20e-12)
+
+    def jumping(vctrl, offsets, tag):
+        results = runs(vctrl, offsets, tag)
+        for result in results:
+            result["charge"] += math.copysign(10e-15, result["charge"])
+        return results
+    with pytest.raises(ValueError, match="no run within"):
+        run_figures(bench, monkeypatch, capsys, jumping)
+    assert len(log) == 2 + pump.ZERO_RUNS
