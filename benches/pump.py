@@ -197,6 +197,18 @@ def kvco_central(points, vctrl, step=GAIN_STEP):
     return (above[0] - below[0]) / (2 * step)
 
 
+def cpu_split(cpu):
+    """CPU seconds of the VCO probes and of the detector-and-pump decks, from each deck's CPU by name."""
+    for name, seconds in cpu.items():
+        if not (math.isfinite(seconds) and seconds >= 0):
+            raise ValueError(f"deck {name} has no CPU time")
+    pump_decks = [name for name in cpu if name == "offsets" or name.startswith("zero")]
+    if not pump_decks or len(pump_decks) == len(cpu):
+        raise ValueError("CPU times lack the probes or the pump decks")
+    pump_cpu = sum(cpu[name] for name in pump_decks)
+    return sum(cpu.values()) - pump_cpu, pump_cpu
+
+
 class Bench(loop.Bench):
     NAME = "pump"
     HOLD_DIVIDER = True
@@ -397,9 +409,7 @@ save {" ".join(WAVES)}
         for offset, charge in zip(OFFSETS, charges):
             figures[f"charge_fc_{offset_name(offset)}"] = charge * 1e15
         figures["input_skew_ps"] = skew * 1e12
-        pump_cpu = sum(cpu for name, cpu in self.cpu.items() if name == "offsets" or name.startswith("zero"))
-        figures["probe_cpu_s"] = sum(self.cpu.values()) - pump_cpu
-        figures["pump_cpu_s"] = pump_cpu
+        figures["probe_cpu_s"], figures["pump_cpu_s"] = cpu_split(self.cpu)
         figures["cpu_s"] = clock.time() - started
         for key, value in figures.items():
             print(f"{key} = {value:.6g}")

@@ -311,8 +311,15 @@ def fake_runs(zero, slope=0.19e-15 / 1e-12, bend=0.0, skew=0.0):
 
 
 def run_figures(bench, monkeypatch, capsys, runs):
-    monkeypatch.setattr(bench, "tuning", lambda: (12, 0.57, 349e6))
-    monkeypatch.setattr(bench, "pump_runs", runs)
+    def tuning():
+        bench.cpu.update({"band8": 6.0, "band12": 5.5, "tuning": 7.5, "gain": 14.0})
+        return 12, 0.57, 349e6
+
+    def pump_runs(vctrl, offsets, tag):
+        bench.cpu[tag] = 20.0 * len(offsets)
+        return runs(vctrl, offsets, tag)
+    monkeypatch.setattr(bench, "tuning", tuning)
+    monkeypatch.setattr(bench, "pump_runs", pump_runs)
     bench.run()
     return {k: float(v) for k, v in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
 
@@ -328,6 +335,31 @@ def test_run_takes_two_offsets_and_one_run_at_the_zero(bench, monkeypatch, capsy
     # The ripple is read on the run at the zero, not on either offset
     assert figures["ripple_mv"] == pytest.approx(1.385)
     assert figures["spur_dbc"] == pytest.approx(20 * math.log10(349e6 * 1.385e-3 / 250e6 / 2))
+
+
+def test_run_splits_the_cpu_between_probes_and_pump(bench, monkeypatch, capsys):
+    runs, log = fake_runs(-3.85e-12)
+    figures = run_figures(bench, monkeypatch, capsys, runs)
+    assert figures["probe_cpu_s"] == pytest.approx(33.0)
+    assert figures["pump_cpu_s"] == pytest.approx(60.0)
+
+
+def test_cpu_split_known_answer_in_any_order():
+    cpu = {"band8": 6.0, "offsets": 40.0, "gain": 14.0, "zero0": 20.0, "zero1": 19.0}
+    assert pump.cpu_split(cpu) == pytest.approx((20.0, 79.0))
+    assert pump.cpu_split(dict(reversed(list(cpu.items())))) == pytest.approx((20.0, 79.0))
+
+
+def test_cpu_split_refuses_a_missing_part_or_garbled_time():
+    with pytest.raises(ValueError):
+        pump.cpu_split({})
+    with pytest.raises(ValueError):
+        pump.cpu_split({"band8": 6.0, "gain": 14.0})
+    with pytest.raises(ValueError):
+        pump.cpu_split({"offsets": 40.0})
+    for garbled in (float("nan"), -1.0):
+        with pytest.raises(ValueError):
+            pump.cpu_split({"band8": garbled, "offsets": 40.0})
 
 
 def test_run_skips_the_zero_run_when_an_offset_sits_on_it(bench, monkeypatch, capsys):
