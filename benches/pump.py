@@ -18,8 +18,8 @@ from model import measure, spur  # noqa: E402
 
 REFERENCE_HZ = 250e6
 PERIOD = 1 / REFERENCE_HZ
-# The edges set the steps: at 20 ps largest step and chgtol 1e-15 a run costs half of one at
-# 5 ps and 1e-16, and its net charge moves by under 0.01 fC (doc/notes/pump_bench.md)
+# The edges set the steps: at 20 ps largest step and chgtol 1e-15 a run costs about half of one at
+# 5 ps and 1e-16; its net charge moves by up to 0.03 fC and the zero by 0.05 ps (doc/notes/pump_bench.md)
 OPTIONS = ".option method=trap reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15"
 STEP = 20e-12
 EDGE = 40e-12
