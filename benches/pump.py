@@ -47,8 +47,9 @@ GAIN_STEP = 0.04
 # VCO probes: a window is (name, delay, first rising crossing after the delay, cycles).
 # The varactor gates, AC-coupled through 31 kOhm, settle after the tank's kick with a time constant
 # of about 5 ns, so the frequency still falls through a probe. The loop bench's 8.5 ns probe counts
-# 40 cycles from the 16th rise, about 2 to 7 ns; eight cycles from 3.5 ns sit at the same point of
-# that fall and read the same to a few thousandths of a percent (doc/notes/pump_bench.md).
+# 40 cycles from the 16th rise, about 2 to 7 ns; eight cycles from 3.5 ns sit at about the same point
+# of that fall and read within 9 ppm of it on the kept band, up to 114 ppm high on bands far below the
+# target (doc/notes/pump_bench.md). A probe under 6.4 GHz finds no ninth crossing and fails.
 LOOP_WINDOW = ("loop", 0.0, 16, 40)
 LOOP_STOP = 8.5e-9
 PROBE_WINDOW = ("short", 3.5e-9, 1, 8)
