@@ -9,29 +9,114 @@ The pump bench (benches/pump.py, bench `pump` of signoff/curlew.toml and of benc
 | zero_offset_ps | feedback minus reference at the detector's inputs where the net charge is zero; negative means the feedback sits ahead, as the loop bench's static_offset_ps | none |
 | ripple_mv | A1 | none |
 | kvco_mhz_per_v, vctrl_v, band | VCO gain, vctrl for 8.0 GHz and the band the search keeps | none |
-| charge_fc_m40, charge_fc_0, charge_fc_p40 | net charge per cycle at -40, 0 and +40 ps (positive into the filter) | none |
+| charge_fc_m40, charge_fc_p40 | net charge per cycle at -40 and +40 ps (positive into the filter) | none |
 | icp_ua | slope of the net charge against the offset | none |
 | zero_run_charge_fc | net charge of the run nearest the zero-charge offset, on which the ripple is read | none |
 | charge_spread_fc | largest spread of the net charge over the judged cycles of any run | none |
-| release_error_fc | first cycle after the detector's release against the settled cycles, at equal phase | none |
-| dump_standby_mv, dump_return_mv | dump node against vctrl in standby, and the largest change of that 0.1 ns before a judged reference edge | none |
+| release_error_fc | first cycle after the detector's release against the settled cycles, on the run nearest the zero-charge offset | none |
+| dump_standby_mv, dump_return_mv | dump node against vctrl in standby (run nearest the zero), and the largest change of that 0.1 ns before a judged reference edge (any run) | none |
 | source_swing_mv, sink_swing_mv | peak-to-peak of the two steering nodes over the judged cycles of that run | none |
 | input_skew_ps | offset at the detector's inputs less the one set at the sources | none |
+| probe_cpu_s, pump_cpu_s | CPU time of the ngspice processes of the VCO probes, and of the detector-and-pump decks | none |
 | cpu_s | wall time of the whole bench | none |
 
 ## How the bench runs
 
-1. It finds the band as the logic will and vctrl for 8.0 GHz on it with the loop bench's own probes (`search_band`, `solve_vctrl` and the clock-path probe of benches/loop.py): 8.5 ns runs of curlew_clock with bias_cgm, cml_buf into 150 fF a side and div16 into 5 fF. It probes vmid and vmid plus and minus 0.15 V on the kept band, then vctrl plus and minus 0.04 V about the solved vctrl; Kvco is the slope between the last two, and vctrl is solved again from all five points.
-2. One deck runs the detector, pump and filter at feedback offsets of -40, 0 and +40 ps, each run from an operating point with the detector held in reset and the pump enabled, so both currents flow into the dump node (the standby state of the Design review's finding 22). The reset is released 1 ns before the first reference edge, and each run lasts 10 reference cycles. ref and fb come from pulse sources with 40 ps edges through kit `sg13g2_buf_1` buffers. vctrl and the filter's inner node start at the vctrl of step 1, and a 0 V source between cp and the filter counts the charge.
+1. It finds the band as the logic will and vctrl for 8.0 GHz on it with the loop bench's clock-path circuit and search (`search_band`, `solve_vctrl` and the circuit of the probe deck of benches/loop.py): curlew_clock with bias_cgm, cml_buf into 150 fF a side and div16, held in reset, into 5 fF, each point from its own operating point and a 40 mV kick across the tank. A probe runs 4.9 ns and reads eight cycles from the first rising zero crossing of the tank after 3.5 ns (see "The probe window" below). It probes the bands the search visits at vmid, then one point 0.15 V from vmid on the target's side of the kept band, and takes the vctrl for 8.0 GHz on the line through the two (`line_vctrl`). It then probes 0.04 V either side of that vctrl; Kvco is the slope between those two, and vctrl is solved again from the three of the four points nearest 8.0 GHz.
+2. One deck runs the detector, pump and filter at feedback offsets of -40 and +40 ps, each run from an operating point with the detector held in reset and the pump enabled, so both currents flow into the dump node (the standby state of the Design review's finding 22). The reset is released 1 ns before the first reference edge, and each run lasts 10 reference cycles. ref and fb come from pulse sources with 40 ps edges through kit `sg13g2_buf_1` buffers. vctrl and the filter's inner node start at the vctrl of step 1, and a 0 V source between cp and the filter counts the charge. The decks run with trap integration at reltol 1e-4 and chgtol 1e-15, with a largest step of 20 ps; the edges set the steps (see "Results").
 3. For each run it reads the offset at the detector's inputs from the buffered edges, and refuses the run if any of the ten edges is missing, if the offset moves by more than 0.5 ps from cycle to cycle, or if it lies more than 10 ps from the one asked for. The net charge of a cycle is the pump current integrated from a quarter period before one reference edge to a quarter period before the next; the last four cycles are averaged.
-4. It interpolates the zero of the net charge between the two runs that bracket it (model/spur.py `zero_offset`, which also refuses a charge that falls with the offset or crosses zero twice). Unless a run lies within 2 ps of that zero, it runs once more at the zero; where no pair brackets it, it runs 2 ps past the linear estimate instead (`next_run`). After three such runs without a run on the zero, the bench fails.
+4. It interpolates the zero of the net charge between the two runs that bracket it (model/spur.py `zero_offset`, which also refuses a charge that falls with the offset or crosses zero twice). Unless a run lies within 2 ps of that zero, it runs once more at the zero, less the mean skew of the inputs; where no pair brackets it, it runs 2 ps past the linear estimate instead (`next_run`). After three such runs without a run on the zero, the bench fails.
 5. The ripple is the 250 MHz Fourier component of vctrl over the last four whole cycles of the run nearest the zero, with the drift between its first and last cycle taken out (`fundamental`). The spur is the narrowband FM sideband (`sideband_dbc`).
 
 Any ngspice error, missing wave file or vector, non-finite sample, missing edge or unbracketed zero ends the bench with exit status 1. model/tests/test_spur.py and benches/tests/test_pump.py hold the known answers.
 
 The bench leaves the VCO's varactors off vctrl. At 250 MHz they add about 0.2 pF (six rfmode varactors in series with their 120 fF coupling capacitors, estimated) to the filter's 0.5 pF C2, so the ripple read here is somewhat larger than in the loop, and the spur conservative.
 
+## The probe window
+
+The varactor gates are AC-coupled through 31 kOhm, so after a probe's kick they settle with a time constant of about 5 ns and the frequency still falls through the run. The loop bench counts 40 cycles from the 16th rising crossing of its 8.5 ns probe, about 2 to 7 ns. This bench counts eight cycles from the first rising crossing after 3.5 ns, which sits at about the same point of that fall, and stops at 4.9 ns, 58% of the loop bench's run.
+
+Read on the same settings, the short window gives up to 114 ppm more than the loop bench's window, most on the bands far below the target, which the search only passes:
+
+| Setting | typ: loop window (GHz) | short window (GHz) | difference (ppm) |
+|---|---|---|---|
+| band 8 at vmid | 7.69145 | 7.69201 | +73 |
+| band 10 at vmid | 7.84412 | 7.84463 | +65 |
+| band 11 at vmid | 7.92230 | 7.92249 | +24 |
+| band 12 at vmid | 8.00988 | 8.01004 | +20 |
+| band 12 at 0.45 V | 7.95975 | 7.95999 | +30 |
+
+| Setting | slow: loop window (GHz) | short window (GHz) | difference (ppm) |
+|---|---|---|---|
+| band 8 at vmid | 7.45301 | 7.45386 | +114 |
+| band 12 at vmid | 7.78355 | 7.78419 | +82 |
+| band 14 at vmid | 7.96337 | 7.96338 | +1 |
+| band 15 at vmid | 8.05641 | 8.05647 | +7 |
+| band 15 at 0.420 V | 8.00216 | 8.00218 | +2 |
+| band 15 at 0.374 V | 7.98709 | 7.98703 | -8 |
+| band 15 at 0.454 V | 8.01389 | 8.01396 | +9 |
+
+At typ the loop window's figures come from the bench before this change (benches/pump.py of commit 68895e5, which probes with the loop bench's own deck), run by hand with the header and cells that signoff wrote for the typ run of commit a93227d, and the short window's from that signoff run. At slow both come from the same 8.5 ns runs, `python3 benches/pump.py --compare-windows` of commit 6b33abd run by hand with the header and cells of the slow run in "Results" (76 CPU s). All are schematic runs. On the kept band the difference stays within 9 ppm: it moves vctrl by 0.03 mV and Kvco by 0.5% at slow (335.0 against 336.6 MHz/V, 0.04 dB of spur), and by 0.4 mV and 0.03% at typ (see "Results"). At most 0.9 MHz, it is 3% of a band count's step (about 30 MHz), so only a band whose count lies within 0.9 MHz of a step could be kept otherwise.
+
+A probe needs nine periods between 3.5 and 4.9 ns, so one below 6.4 GHz finds no crossing, and its missing measure fails the bench; the slowest probe of these runs, band 8 at slow, ran at 7.45 GHz. With `--compare-windows` the bench reads every probe over both windows on the loop bench's 8.5 ns runs, prints the kept vctrl and Kvco from each and the worst difference of a point, and stops before the pump decks; a signoff run does not pass it.
+
 ## Results
+
+From `signoff sim signoff/curlew.toml pump --corner CORNER --samples 0` on the schematics, commit 4e7ac84; runs of commits a93227d and 6b33abd, whose decks are the same, gave the same figures. "Before" is the bench before this change (benches/pump.py of commit 68895e5) run by hand with the header and cells that signoff wrote for the same corner: at typ those of commit a93227d, at slow those of commit 6b33abd, whose cells are those of 4e7ac84.
+
+| Figure | typ | slow | before, typ | before, slow |
+|---|---|---|---|---|
+| band, vctrl (V) | 12, 0.5717 | 15, 0.4136 | 12, 0.5721 | 15, 0.4136 |
+| Kvco (MHz/V) | 349.0 | 336.6 | 348.9 | 335.2 |
+| net charge at -40 / +40 ps (fC a cycle) | -6.952 / +8.576 | -5.374 / +7.379 | -6.956 / +8.568 | -5.398 / +7.391 |
+| slope of the charge, `icp_ua` (uA) | 193.5 | 159.3 | 194.0 | 159.6 |
+| zero-charge offset, `zero_offset_ps` (ps) | -3.89 | -5.81 | -3.85 | -5.77 |
+| static phase error, `spe_ps` (ps; under 25 aimed at) | 3.89 | 5.81 | 3.85 | 5.77 |
+| run the ripple is read on (ps), its net charge (fC) | -4.15, -0.050 | -6.33, -0.084 | -3.92, -0.013 | -5.88, -0.018 |
+| ripple A1 (mV) | 0.962 | 1.140 | 0.961 | 1.138 |
+| reference spur, `spur_dbc` (dBc; at most -40) | -63.46 | -62.30 | -63.47 | -62.35 |
+| first cycle after release, error (fC) | 0.22 | 0.17 | 0.66 (0 ps run) | 0.75 (0 ps run) |
+| dump against vctrl in standby (mV) | -1.9 | +2.4 | -1.9 | +2.4 |
+| dump return before an edge, worst (mV) | 2.1 | 2.9 | 2.1 | 2.9 |
+| source and sink node swing on that run (mV) | 89, 126 | 86, 92 | 89, 127 | 87, 92 |
+| spread over the judged cycles, worst run (fC) | 1.03 | 0.76 | 1.03 | 0.76 |
+| `probe_cpu_s`, `pump_cpu_s` (s) | 60.5, 68.0 | 47.2, 52.3 | | |
+| `cpu_s`, wall (s) | 129 | 100 | 260 | 252 |
+
+Both rows hold at both corners, and the figures agree with the bench before the change to 0.05 dB of spur, 0.05 ps of zero, 0.5% of Kvco and 0.4 mV of vctrl. The first cycle after the release is now read on the run at the zero, where the bench before read it on the run at 0 ps; the two are different figures.
+
+The 20 ps step, not the probe window, makes the difference at typ: the detector-and-pump decks of the typ run of commit a93227d, rerun by hand as one deck at 5 ps and chgtol 1e-16 on the same vctrl and offsets, give the net charges below, and the zero they interpolate (-3.850 ps) is that of the bench before the change (-3.849 ps), where the 20 ps decks give -3.893 ps.
+
+| Run | 20 ps, chgtol 1e-15 (fC; offset at the detector, ps) | 5 ps, chgtol 1e-16 (fC; ps) | ripple at 20 ps, 5 ps (mV) |
+|---|---|---|---|
+| -40 ps | -6.9522; -40.11 | -6.9570; -40.02 | 1.6454, 1.6462 |
+| +40 ps | +8.5760; +40.14 | +8.5700; +40.02 | 1.4918, 1.4911 |
+| at the zero | -0.0498; -4.15 | -0.0730; -4.22 | 0.9619, 0.9629 |
+
+The coarser step moves the offset read at the detector's inputs by up to 0.12 ps; the net charge moves by up to 0.03 fC, the zero by 0.05 ps and the ripple by 0.1%.
+
+## Run cost
+
+| Part | Transistors | Length | CPU at typ (s) | Before, wall at typ (s) |
+|---|---|---|---|---|
+| band search, four probes | 155 (bias_cgm 28, vco_core 26, cml_buf 7, ilfd_core 17, ilfd_buf 13, four tspc_div2 64) and the two coil models | 4.9 ns each (before 8.5 ns), 4 ps largest step | 32.0 | 64 |
+| tuning probe, one point (before two) | same | same | 9.9 | 26 |
+| gain probes, two points | same | same | 18.6 | 23 |
+| offsets in one deck, two (before three) | 204 (pfd 102, cp 57, bias_cgm 28, loop_filter 6, two kit buffers 8, three bias loads 3) | 42 ns each, 20 ps largest step (before 5 ps), reltol 1e-4 | 50.2 | 105 |
+| runs at the zero, one at typ and at slow | 204 | 42 ns each | 17.8 | 42 |
+| whole bench | | | 128.4: `probe_cpu_s` 60.5, `pump_cpu_s` 68.0 | 260 |
+
+The CPU times are those of the ngspice processes, read by the bench, on this 8-core machine (the one that runs the loop's 24 ns release run at typ in 179 s), with up to five other benches running beside it (load average 5 to 6), at commit 4e7ac84. The same typ run took 103.4 CPU s at commit a93227d and 109.2 at 6b33abd, with the same figures; at slow the bench used 47.2 s in its probes and 52.3 s in its pump decks, 99.5 s in all (99.5 s at 6b33abd too), against 252 s before. The bench before the change does not read CPU time; its figures are the wall times of its decks, each one ngspice thread, which on this machine lie within 1% of the CPU time (129.0 s wall against 128.4 s CPU in the typ run above). At about the same load the change cuts a run to 0.40 to 0.49 of its time at typ and 0.40 at slow.
+
+The same deck's CPU time moves with the load on the machine by up to a factor of 2: the bench before the change took 14 to 17 s a band probe at typ and 9 to 11 s at slow. The CI run of commit 9abc739, at a heavier load, reported 124 CPU minutes for the bench's 13 runs (three corners and ten mismatch samples at typ); at 0.40 to 0.49 of that, the 13 runs cost about 50 to 61 CPU minutes at that load, and 13 times 1.7 to 2.1, about 22 to 28, at the load above; the target was 2.5 CPU minutes a run here.
+
+The ten mismatch samples of ref_spur_mismatch have not been run on this change.
+
+You run it with `signoff sim signoff/curlew.toml pump --corner CORNER --samples 0`. Without `--samples 0`, signoff runs the ten mismatch samples of ref_spur_mismatch at typ as well, all at once.
+
+## Results at commit a8350fe
+
+These came from the bench before this change, with three offsets, five tuning points and the loop bench's probe window, on the cells of that commit.
 
 From `signoff sim benches/pump.toml pump --corner CORNER --samples 0` on the schematics, commit a8350fe:
 
@@ -75,20 +160,6 @@ The ten mismatch samples at typical (row ref_spur_mismatch) were run one at a ti
 The spur holds at -64.7 dBc or better in every sample. The zero-charge offset moves by -27.0 to +14.9 ps (mean -5.5 ps, standard deviation 13.7 ps), so mismatch, not the nominal design, sets the static phase error now: sample 1 lies beyond the 25 ps aimed at. The bench does not separate the sources; the kit flip-flops' minimum-size devices, the drivers' pre-drivers and the dump buffer's offset are the likely ones.
 
 The net charge per cycle still rings slightly over the ten cycles after the release: up to about 1.1 fC over the last four cycles at 40 ps, and about 0.2 fC at the zero-charge offset, where vctrl does not move. The zero is therefore placed to about 1 ps (0.2 fC at 0.19 fC a picosecond).
-
-## Run cost
-
-| Part | Transistors | Length | CPU at typ |
-|---|---|---|---|
-| band search, four or five probes | 155 (bias_cgm 28, vco_core 26, cml_buf 7, ilfd_core 17, ilfd_buf 13, four tspc_div2 64) and the two coil models | 8.5 ns each, 4 ps largest step | 34 s |
-| tuning and gain probes, four points in two decks | same | same | 31 s |
-| three offsets in one deck | 204 (pfd 102, cp 57, bias_cgm 28, loop_filter 6, two kit buffers 8, three bias loads 3) | 3 runs of 42 ns, 5 ps largest step, reltol 1e-4 | 51 s |
-| runs at the zero, none to three (none at typ and fast, one at slow) | 204 | 42 ns each | 16 s each (slow) |
-| whole bench | | | 116 s (typ), 118 s (slow), 130 s (fast); 119 to 146 s a mismatch sample |
-
-The CPU times are wall times of one ngspice thread on this 8-core machine with a loop bench running beside it (commit a8350fe). A run costs at most 2.4 minutes, so the 13 runs of CI (three corners and ten samples) cost about 29 CPU minutes.
-
-You run it with `signoff sim benches/pump.toml pump --corner CORNER --samples 0`. Without `--samples 0`, signoff runs the ten mismatch samples of ref_spur_mismatch at typ as well, all at once.
 
 ## The loop bench on these cells
 
