@@ -64,26 +64,26 @@ A probe needs nine periods between 3.5 and 4.9 ns, so one below 6.4 GHz finds no
 
 From `signoff sim signoff/curlew.toml pump --corner CORNER --samples 0` on the schematics, commit 4e7ac84; runs of commits a93227d and 6b33abd, whose decks are the same, gave the same figures. "Before" is the bench before this change (benches/pump.py of commit 68895e5) run by hand with the header and cells that signoff wrote for the same corner: at typ those of commit a93227d, at slow those of commit 6b33abd, whose cells are those of 4e7ac84.
 
-| Figure | typ | slow | before, typ | before, slow |
-|---|---|---|---|---|
-| band, vctrl (V) | 12, 0.5717 | 15, 0.4136 | 12, 0.5721 | 15, 0.4136 |
-| Kvco (MHz/V) | 349.0 | 336.6 | 348.9 | 335.2 |
-| net charge at -40 / +40 ps (fC a cycle) | -6.952 / +8.576 | -5.374 / +7.379 | -6.956 / +8.568 | -5.398 / +7.391 |
-| slope of the charge, `icp_ua` (uA) | 193.5 | 159.3 | 194.0 | 159.6 |
-| zero-charge offset, `zero_offset_ps` (ps) | -3.89 | -5.81 | -3.85 | -5.77 |
-| static phase error, `spe_ps` (ps; under 25 aimed at) | 3.89 | 5.81 | 3.85 | 5.77 |
-| run the ripple is read on (ps), its net charge (fC) | -4.15, -0.050 | -6.33, -0.084 | -3.92, -0.013 | -5.88, -0.018 |
-| ripple A1 (mV) | 0.962 | 1.140 | 0.961 | 1.138 |
-| reference spur, `spur_dbc` (dBc; at most -40) | -63.46 | -62.30 | -63.47 | -62.35 |
-| first cycle after release, error (fC) | 0.22 | 0.17 | 0.66 (0 ps run) | 0.75 (0 ps run) |
-| dump against vctrl in standby (mV) | -1.9 | +2.4 | -1.9 | +2.4 |
-| dump return before an edge, worst (mV) | 2.1 | 2.9 | 2.1 | 2.9 |
-| source and sink node swing on that run (mV) | 89, 126 | 86, 92 | 89, 127 | 87, 92 |
-| spread over the judged cycles, worst run (fC) | 1.03 | 0.76 | 1.03 | 0.76 |
-| `probe_cpu_s`, `pump_cpu_s` (s) | 60.5, 68.0 | 47.2, 52.3 | | |
-| `cpu_s`, wall (s) | 129 | 100 | 260 | 252 |
+| Figure | typ | slow | fast | before, typ | before, slow |
+|---|---|---|---|---|---|
+| band, vctrl (V) | 12, 0.5717 | 15, 0.4136 | 9, 0.6401 | 12, 0.5721 | 15, 0.4136 |
+| Kvco (MHz/V) | 349.0 | 336.6 | 326.8 | 348.9 | 335.2 |
+| net charge at -40 / +40 ps (fC a cycle) | -6.952 / +8.576 | -5.374 / +7.379 | -9.558 / +9.487 | -6.956 / +8.568 | -5.398 / +7.391 |
+| slope of the charge, `icp_ua` (uA) | 193.5 | 159.3 | 237.6 | 194.0 | 159.6 |
+| zero-charge offset, `zero_offset_ps` (ps) | -3.89 | -5.81 | +0.57 | -3.85 | -5.77 |
+| static phase error, `spe_ps` (ps; under 25 aimed at) | 3.89 | 5.81 | 0.57 | 3.85 | 5.77 |
+| run the ripple is read on (ps), its net charge (fC) | -4.15, -0.050 | -6.33, -0.084 | +0.16, -0.098 | -3.92, -0.013 | -5.88, -0.018 |
+| ripple A1 (mV) | 0.962 | 1.140 | 0.627 | 0.961 | 1.138 |
+| reference spur, `spur_dbc` (dBc; at most -40) | -63.46 | -62.30 | -67.75 | -63.47 | -62.35 |
+| first cycle after release, error (fC) | 0.22 | 0.17 | 0.18 | 0.66 (0 ps run) | 0.75 (0 ps run) |
+| dump against vctrl in standby (mV) | -1.9 | +2.4 | -2.6 | -1.9 | +2.4 |
+| dump return before an edge, worst (mV) | 2.1 | 2.9 | 2.5 | 2.1 | 2.9 |
+| source and sink node swing on that run (mV) | 89, 126 | 86, 92 | 86, 114 | 89, 127 | 87, 92 |
+| spread over the judged cycles, worst run (fC) | 1.03 | 0.76 | 0.71 | 1.03 | 0.76 |
+| `probe_cpu_s`, `pump_cpu_s` (s) | 60.5, 68.0 | 47.2, 52.3 | 47.2, 69.5 | | |
+| `cpu_s`, wall (s) | 129 | 100 | 117 | 260 | 252 |
 
-Both rows hold at both corners, and the figures agree with the bench before the change to 0.05 dB of spur, 0.05 ps of zero, 0.5% of Kvco and 0.4 mV of vctrl. The first cycle after the release is now read on the run at the zero, where the bench before read it on the run at 0 ps; the two are different figures.
+Both rows hold at all three corners (the bench before the change was not run at fast), and the figures agree with the bench before the change to 0.05 dB of spur, 0.05 ps of zero, 0.5% of Kvco and 0.4 mV of vctrl. The first cycle after the release is now read on the run at the zero, where the bench before read it on the run at 0 ps; the two are different figures.
 
 The 20 ps step, not the probe window, makes the difference at typ: the detector-and-pump decks of the typ run of commit a93227d, rerun by hand as one deck at 5 ps and chgtol 1e-16 on the same vctrl and offsets, give the net charges below, and the zero they interpolate (-3.850 ps) is that of the bench before the change (-3.849 ps), where the 20 ps decks give -3.893 ps.
 
@@ -106,7 +106,7 @@ The coarser step moves the offset read at the detector's inputs by up to 0.12 ps
 | runs at the zero, one at typ and at slow | 204 | 42 ns each | 17.8 | 42 |
 | whole bench | | | 128.4: `probe_cpu_s` 60.5, `pump_cpu_s` 68.0 | 260 |
 
-The CPU times are those of the ngspice processes, read by the bench, on this 8-core machine (the one that runs the loop's 24 ns release run at typ in 179 s), with up to five other benches running beside it (load average 5 to 6), at commit 4e7ac84. The same typ run took 103.4 CPU s at commit a93227d and 109.2 at 6b33abd, with the same figures; at slow the bench used 47.2 s in its probes and 52.3 s in its pump decks, 99.5 s in all (99.5 s at 6b33abd too), against 252 s before. The bench before the change does not read CPU time; its figures are the wall times of its decks, each one ngspice thread, which on this machine lie within 1% of the CPU time (129.0 s wall against 128.4 s CPU in the typ run above). At about the same load the change cuts a run to 0.40 to 0.49 of its time at typ and 0.40 at slow.
+The CPU times are those of the ngspice processes, read by the bench, on this 8-core machine (the one that runs the loop's 24 ns release run at typ in 179 s), with up to five other benches running beside it (load average 5 to 6), at commit 4e7ac84. The same typ run took 103.4 CPU s at commit a93227d and 109.2 at 6b33abd, with the same figures; at slow the bench used 47.2 s in its probes and 52.3 s in its pump decks, 99.5 s in all (99.5 s at 6b33abd too), against 252 s before; at fast 47.2 s and 69.5 s, 116.6 s in all. The bench before the change does not read CPU time; its figures are the wall times of its decks, each one ngspice thread, which on this machine lie within 1% of the CPU time (129.0 s wall against 128.4 s CPU in the typ run above). At about the same load the change cuts a run to 0.40 to 0.49 of its time at typ and 0.40 at slow.
 
 The same deck's CPU time moves with the load on the machine by up to a factor of 2: the bench before the change took 14 to 17 s a band probe at typ and 9 to 11 s at slow. The CI run of commit 9abc739, at a heavier load, reported 124 CPU minutes for the bench's 13 runs (three corners and ten mismatch samples at typ); at 0.40 to 0.49 of that, the 13 runs cost about 50 to 61 CPU minutes at that load, and 13 times 1.7 to 2.1, about 22 to 28, at the load above; the target was 2.5 CPU minutes a run here.
 
