@@ -44,13 +44,15 @@ FILTER_POINTS_PER_DECADE = 10
 PFD_STOP = 10.5e-9
 PFD_MEASURE_AFTER = 8.5e-9
 
-# lock_det bisection over the phase error
-# Each delayed edge samples once; the latest, at slow, comes 4.9 ns in
+# lock_det bisection over the phase error, to a 50 ps bracket as before over 0.25 to 1.85 ns in
+# five trials: the thresholds read 0.71 to 1.04 ns at typ, slow and fast, so four trials over 0.45
+# to 1.25 ns serve on the same grid, and a threshold outside fails. Each delayed edge samples once,
+# 2.1 ns after the later edge at slow, so the latest trial, at 2.2 ns, samples 4.3 ns in.
 LOCK_EDGE = 1e-9
-LOCK_LOW = 0.25e-9
-LOCK_HIGH = 1.85e-9
-LOCK_STEPS = 5
-LOCK_STOP = 5.3e-9
+LOCK_LOW = 0.45e-9
+LOCK_HIGH = 1.25e-9
+LOCK_STEPS = 4
+LOCK_STOP = 4.8e-9
 LOCK_READ = 0.2e-9
 
 # Monitor sweep
@@ -76,9 +78,11 @@ SLIP_LIMIT = 0.2
 # to settled at typ, with a time constant near 5 ns at typ and fast and 8 ns at slow, where
 # waiting it out to 0.01% would take 27 ns or more. So the run waits 5 ns, until the swing has
 # built up and one exponential is left, and extrapolates vmid from the four windows after that.
-SETTLE_START = 15e-9
+# Windows of 2 ns scatter by under 3 ppm about a fitted exponential at slow, as do those of 1
+# to 2.5 ns, since each reads the phase between every other edge.
+SETTLE_START = 13e-9
 START_WINDOWS = 4
-SETTLE_WINDOW = 2.5e-9
+SETTLE_WINDOW = 2e-9
 # After a step a faster part dies first; windows from 2.5 ns on follow one exponential
 SETTLE_GAP = 2.5e-9
 # Read vmid, its two ends, then down from the top in 62.5 mV steps: nine points 62.5 mV apart.
@@ -87,12 +91,13 @@ SETTLE_OFFSETS = (-0.25, 0.25, 0.1875, 0.125, 0.0625, -0.0625, -0.125, -0.1875)
 FULL_STEPS = 2
 # Read each fine step in two windows after a shorter gap, extrapolated with the ratio of the
 # band's first full step, which also steps down; its fast part is an eighth of a full step's.
-FINE_GAP = 1.5e-9
+FINE_GAP = 1.0e-9
 FINE_WINDOWS = 2
 # Run on past each point's last window so that the edges around its end are the point's
 SETTLE_TAIL = 0.3e-9
-# Successive differences of a settling exponential shrink; a ratio beyond this is refused
-SETTLE_RATIO = 0.9
+# Successive differences of a settling exponential shrink; a ratio beyond this is refused: a time
+# constant over 23.7 ns, as a ratio of 0.9 was over windows of 2.5 ns
+SETTLE_RATIO = 0.9 ** (SETTLE_WINDOW / 2.5e-9)
 # A fitted exponential may miss the windows by this fraction of their largest difference
 MISFIT = 0.2
 # Differences this small (relative) are taken as settled whatever their ratio
@@ -490,34 +495,52 @@ def search_references(low=REFERENCE_LOW, high=REFERENCE_HIGH, step=REFERENCE_STE
     return [low + k * step for k in range(count + 1)]
 
 
+class UnknownBand(Exception):
+    """The search asked for a band that has not been probed."""
+
+    def __init__(self, code):
+        super().__init__(f"band {code} is not probed")
+        self.code = code
+
+
 def search_bands(bench, references, settled=None):
-    """Bands kept over the references, every band a search visits probed at vmid once, a round a deck.
+    """Bands kept over the references, every band a search visits probed at vmid once.
 
     settled, when given, holds the frequency at vmid of the bands already tuned, which the search
-    reads in place of their probes.
+    reads in place of their probes. Each reference's search stops at the first band it has no
+    reading for; the bands so asked are probed together, a round a deck, until no search asks.
+    A band that a search would visit only after an unknown one is never guessed, so every probe
+    is one that the search on measured values visits.
     """
     settled = settled or {}
+
+    class Recorder:
+        def __len__(self):
+            return 16
+
+        def __getitem__(self, code):
+            if code in settled:
+                return settled[code]
+            if code not in bench.at_vmid:
+                raise UnknownBand(code)
+            return bench.at_vmid[code]
+
     while True:
-        asked = set()
-
-        class Recorder:
-            def __len__(self):
-                return 16
-
-            def __getitem__(self, code):
-                if code in settled:
-                    return settled[code]
-                if code not in bench.at_vmid:
-                    asked.add(code)
-                    return 8.0e9
-                return bench.at_vmid[code]
-
-        kept = vcodiv.kept_bands(Recorder(), references)
+        asked, kept = set(), {}
+        for reference in references:
+            try:
+                found = vcodiv.kept_bands(Recorder(), [reference])
+            except UnknownBand as unknown:
+                asked.add(unknown.code)
+                continue
+            for band, where in found.items():
+                kept.setdefault(band, []).extend(where)
         if not asked:
             return kept
         codes = sorted(asked)
         rounds = getattr(bench, "probe_rounds", 0)
         bench.probe_rounds = rounds + 1
+        log(f"probing bands {codes} at vmid")
         hertz = bench.frequencies(f"vmid{rounds}", [(code, bench.vmid) for code in codes])
         bench.at_vmid.update(zip(codes, hertz))
 

@@ -14,7 +14,7 @@ import fit  # noqa: E402
 import loop  # noqa: E402
 from model import pll  # noqa: E402
 
-# One band held at one vctrl, read in 2.5 ns windows from 5 ns on
+# One band held at one vctrl, read in the fit's windows from 5 ns on
 STOP = 40e-9
 FIRST = 5e-9
 

@@ -357,17 +357,17 @@ def test_settled_points_refuse_a_full_step_that_does_not_settle(late):
 
 @pytest.mark.parametrize("tau", [7.5 * NS, 8.5 * NS])
 def test_fine_steps_that_settle_unlike_the_full_step(tau):
-    # The first full step settles with 8 ns; fine steps 0.5 ns faster or slower read within 0.03%.
+    # The first full step settles with 8 ns; fine steps 0.5 ns faster or slower read within 0.035%.
     # Here the whole move lags, so the error is five times the schematic's, whose VCO moves four
     # fifths of each step at once.
-    print(f"reading fine steps that settle with {tau / NS:.0f} ns against the full step's 8 ns")
+    print(f"reading fine steps that settle with {tau / NS:.1f} ns against the full step's 8 ns")
     finals = schedule_finals()
     taus = step_taus(finals)[:fit.FULL_STEPS] + [tau] * (len(finals) - 1 - fit.FULL_STEPS)
     segments, stop = run_segments(0.6, finals, taus)
     points = fit.settled_points(synthetic_edges(segments, stop, alternate=0.002), 0.6)
     for (volts, value), final in zip(points, finals):
-        assert value == pytest.approx(final, rel=3e-4), f"point at {volts:.4f} V"
-    assert max(abs(v - f) / f for (_, v), f in zip(points, finals)) > 5e-5
+        assert value == pytest.approx(final, rel=3.5e-4), f"point at {volts:.4f} V"
+    assert max(abs(v - f) / f for (_, v), f in zip(points, finals)) > 1e-4
 
 
 def test_fine_value_known_answers():
@@ -392,19 +392,30 @@ def test_fine_value_refusals(first, second, ratio, match):
 
 
 def test_settle_schedule_steps_and_windows():
+    print("placing the tuning run's steps and windows")
     steps, windows, stop = fit.settle_schedule(0.6)
-    full = [fit.SETTLE_START + (0.3 + 10.3 * k) * NS for k in range(3)]
-    assert [time for time, _ in steps] == pytest.approx([0.0] + full + [full[-1] + 6.8 * NS * k for k in range(1, 6)])
+    full = [13.3 * NS, 22.1 * NS, 30.9 * NS]
+    assert [time for time, _ in steps] == pytest.approx([0.0] + full + [full[-1] + 5.3 * NS * k for k in range(1, 6)])
     assert [volts for _, volts in steps] == pytest.approx([0.6, 0.35, 0.85, 0.7875, 0.725, 0.6625, 0.5375,
                                                            0.475, 0.4125])
-    assert stop == pytest.approx(76.7 * NS)
-    assert len(windows[0]) == 4 and windows[0][0][0] == pytest.approx(5 * NS)
-    assert windows[0][-1][1] == pytest.approx(fit.SETTLE_START)
-    assert windows[1][0][0] == pytest.approx(steps[1][0] + fit.SETTLE_GAP)
+    assert stop == pytest.approx(62.7 * NS)
+    assert np.ravel(windows[0]) == pytest.approx(np.array([5, 7, 7, 9, 9, 11, 11, 13]) * NS)
+    assert np.ravel(windows[1]) == pytest.approx(np.array([15.8, 17.8, 17.8, 19.8, 19.8, 21.8]) * NS)
     assert [len(windows[k]) for k in range(1, 9)] == [3, 3, 2, 2, 2, 2, 2, 2]
-    assert windows[3][0][0] == pytest.approx(steps[3][0] + fit.FINE_GAP)
-    assert windows[8][-1][1] == pytest.approx(stop - fit.SETTLE_TAIL)
+    assert np.ravel(windows[3]) == pytest.approx(np.array([31.9, 33.9, 33.9, 35.9]) * NS)
+    assert windows[8][-1][1] == pytest.approx(stop - 0.3 * NS)
     assert sorted(set(round(abs(b - a), 4) for (_, a), (_, b) in zip(steps[3:], steps[4:]))) == [0.0625, 0.125]
+
+
+def test_settle_ratio_keeps_the_time_constant_limit():
+    # A ratio of 0.9 over 2.5 ns windows, a time constant of 23.7 ns, is the limit over 2 ns too
+    print("refusing the same time constants over 2 ns windows as over 2.5 ns")
+    assert -fit.SETTLE_WINDOW / math.log(fit.SETTLE_RATIO) == pytest.approx(23.73 * NS, rel=1e-3)
+    accepted = [8e9 - 4e6 * math.exp(-k * 2 * NS / (20 * NS)) for k in range(3)]
+    refused = [8e9 - 4e6 * math.exp(-k * 2 * NS / (27 * NS)) for k in range(3)]
+    assert fit.settled_value(*accepted) == pytest.approx(8e9, rel=1e-9)
+    with pytest.raises(ValueError, match="not settling"):
+        fit.settled_value(*refused)
 
 
 # Release
@@ -553,6 +564,51 @@ def test_search_runs_again_on_the_settled_points(monkeypatch):
     assert kept == sorted(final) and set(final) - set(probes) == {13}
     assert tuned[1] == [13] and sorted(tables) == kept and len(tuned) == 2
     assert swing == (0.258, 1.1)
+
+
+class Visits:
+    """A bank that records the bands a search reads."""
+
+    def __init__(self, values):
+        self.values = values
+        self.read = set()
+
+    def __len__(self):
+        return len(self.values)
+
+    def __getitem__(self, code):
+        self.read.add(code)
+        return self.values[code]
+
+
+@pytest.mark.parametrize("offset", [-30e6, 0.0, 45e6])
+def test_search_probes_only_the_bands_it_visits(offset):
+    print(f"searching a bank {offset / 1e6:+.0f} MHz off typ, probing only what the search reads")
+
+    def settled(band):
+        return 7.99264e9 + offset + (band - 12) * 77e6
+
+    bench = FakeBench(settled)
+    references = fit.search_references()
+    kept = fit.search_bands(bench, references)
+
+    # Take the bands that the search reads on the whole bank, probed up front
+    whole = Visits([settled(b) * 1.0015 for b in range(16)])
+    assert kept == fit.vcodiv.kept_bands(whole, references)
+    assert set(bench.at_vmid) == whole.read
+    assert len(whole.read) < 12 and len(bench.probed) == bench.probe_rounds
+    assert all(bench.at_vmid[b] == settled(b) * 1.0015 for b in bench.at_vmid)
+
+
+def test_search_refuses_a_bank_without_a_reading():
+    print("refusing a probe deck that returns no frequency")
+
+    class Broken(FakeBench):
+        def frequencies(self, name, settings):
+            raise RuntimeError(f"{name}: no frequency for points [0]")
+
+    with pytest.raises(RuntimeError, match="no frequency"):
+        fit.search_bands(Broken(lambda band: 8e9), fit.search_references())
 
 
 # Varactor branch

@@ -15,9 +15,9 @@ NS = 1e-9
 def test_windows_end_before_the_run():
     print("placing the held run's windows")
     windows = tuning_check.check_windows(40 * NS)
-    assert len(windows) == 13
-    assert windows[0] == pytest.approx((5 * NS, 7.5 * NS))
-    assert windows[-1][1] == pytest.approx(37.5 * NS)
+    assert len(windows) == 17
+    assert windows[0] == pytest.approx((5 * NS, 7 * NS))
+    assert windows[-1][1] == pytest.approx(39 * NS)
     assert all(b[0] == pytest.approx(a[1]) for a, b in zip(windows, windows[1:]))
 
 
