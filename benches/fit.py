@@ -133,6 +133,24 @@ def cpu_seconds():
     return standby_exit.cpu_seconds()
 
 
+class Ledger:
+    """CPU time of this script and its simulations, charged to the fit's parts in turn."""
+
+    def __init__(self, clock=cpu_seconds):
+        self.clock = clock
+        self.mark = clock()
+        self.parts = {}
+
+    def charge(self, part):
+        """Charge the CPU time since the last charge to part."""
+        now = self.clock()
+        self.parts[part] = self.parts.get(part, 0.0) + now - self.mark
+        self.mark = now
+
+    def summary(self):
+        return ", ".join(f"{part} {seconds:.0f} s" for part, seconds in self.parts.items())
+
+
 # Readings
 
 def readings(output, names):
@@ -545,7 +563,7 @@ def search_bands(bench, references, settled=None):
         bench.at_vmid.update(zip(codes, hertz))
 
 
-def search_and_tune(bench, references, vmid, running=None):
+def search_and_tune(bench, references, vmid, running=None, ledger=None):
     """(kept bands, tuned tables, smallest swing) once the search on the tuned bands' settled points
     keeps no band that is not tuned.
 
@@ -557,11 +575,15 @@ def search_and_tune(bench, references, vmid, running=None):
     while True:
         settled = {b: pll.Tuning(v, h, b).frequency(vmid) for b, (v, h) in tables.items()}
         kept = search_bands(bench, references, settled)
+        if ledger:
+            ledger.charge("vmid probes")
         new = sorted(set(kept) - set(tables))
         if not new:
             return sorted(kept), tables, min(swings)
         log(f"bands {new} kept, tuning them")
         found, swing = measure_tuning(bench, new, running)
+        if ledger:
+            ledger.charge("tuning")
         tables.update(found)
         swings.append(swing)
 
@@ -1263,23 +1285,29 @@ def measure(bench, figures=None, scope="plant"):
     corner = os.environ.get("SIGNOFF_CORNER", "")
 
     # Measure the passive and small blocks
+    ledger = Ledger()
     filter_values, vmid = measure_filter(bench)
     pump = measure_pump(bench)
     reset = measure_pfd(bench)
     log(f"filter R {filter_values['resistor_ohm']:.0f} Ohm, vmid {vmid:.4f} V, reset {reset * 1e12:.0f} ps")
+    ledger.charge("filter, pump and PFD")
     if plant:
         lead, lag = measure_lock_det(bench)
+        ledger.charge("lock_det")
         monitor = measure_monitor(bench)
         log(f"lock_det lead {lead * 1e12:.0f} ps lag {lag * 1e12:.0f} ps")
+        ledger.charge("monitor")
 
     # Search the bands as the logic does, then tune every kept band
     running = {}
     if plant:
-        kept, tables, (swing, middle) = search_and_tune(bench, search_references(), vmid, running)
+        kept, tables, (swing, middle) = search_and_tune(bench, search_references(), vmid, running, ledger)
     band = bench.kept_band()
+    ledger.charge("vmid probes")
     if not plant:
         tables, (swing, middle) = measure_tuning(bench, [band], running)
         kept = [band]
+        ledger.charge("tuning")
     bands = sorted(tables)
     log(f"bands probed at vmid {sorted(bench.at_vmid)}, kept {kept}, tuned {bands}")
     vco = {str(b): {"vctrl_v": [bench.vmid], "hz": [f]} for b, f in bench.at_vmid.items()} if plant else {}
@@ -1295,12 +1323,17 @@ def measure(bench, figures=None, scope="plant"):
     # Measure the divider codes of the bands with points, the release and the standby leakage
     needed = sorted({DIVIDER_BAND[int(b)] for b in vco})
     codes = measure_divider(bench, swing, middle, needed)
+    ledger.charge("divider")
     if plant:
         release = measure_release(bench, band, vctrl)
+        ledger.charge("release")
     leakage = measure_leakage(bench, band, vctrl)
+    ledger.charge("leakage")
 
     # Measure the varactor branch at the lock point, checked on that band's tuning steps
     varactor, branch_figures = measure_branch(bench, band, vctrl, running.get(band, []))
+    ledger.charge("varactor branch")
+    log(f"CPU by part: {ledger.summary()}")
 
     values = {
         "source": f"benches/fit.py, scope {scope}, on the schematics, corner {corner}: pump, PFD"

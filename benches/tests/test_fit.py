@@ -611,6 +611,16 @@ def test_search_refuses_a_bank_without_a_reading():
         fit.search_bands(Broken(lambda band: 8e9), fit.search_references())
 
 
+def test_ledger_charges_each_part_its_own_time():
+    print("charging CPU time to the fit's parts in turn")
+    readings = iter([10.0, 13.0, 20.0, 20.5, 31.0])
+    ledger = fit.Ledger(clock=lambda: next(readings))
+    for part in ("pump", "tuning", "pump", "release"):
+        ledger.charge(part)
+    assert ledger.parts == pytest.approx({"pump": 3.5, "tuning": 7.0, "release": 10.5})
+    assert ledger.summary() == "pump 4 s, tuning 7 s, release 10 s"
+
+
 # Varactor branch
 
 BRANCH = {"cv_f": 2.8e-13, "cm_f": 9.9e-13, "rb_ohm": 4.8e3}
