@@ -24,10 +24,10 @@ The loop scope's JSON has no lock_det, monitor or release section; the model rea
 | loop_filter | AC sweep, 1 kHz to 10 GHz, 10 points a decade, hold open; operating point of a second filter with hold closed | R, C1 and C2 by a Gauss-Newton fit of R + C1 in series with C2 across, on the relative error; the held node's voltage | filter, vmid_v |
 | cp | operating points at icp_trim = 4 with up (or dn) held on, vctrl through 10 Ohm from vmid - 0.35 to vmid + 0.35 V in 50 mV steps | current into vctrl with up on, out of it with dn on | pump |
 | pfd | 10.5 ns transient at 250 MHz with no offset, loaded by lock_det and the pump; the second edge pair after the reset is released | mean width of the upb and dn pulses | reset_s |
-| lock_det | five trials of 5.3 ns, one edge pair each, a lead copy and a lag copy of pfd and lock_det in each, bisected together over 0.25 to 1.85 ns | phase error where phase_ok falls, to 50 ps; the smaller of lead and lag | lock_det |
+| lock_det | four trials of 4.8 ns, one edge pair each, a lead copy and a lag copy of pfd and lock_det in each, bisected together over 0.45 to 1.25 ns | phase error where phase_ok falls, to 50 ps; the smaller of lead and lag | lock_det |
 | vctrl_mon | DC sweeps of vctrl up (hi) and down (lo) | vctrl where hi rises and where lo rises | monitor |
-| VCO search | the loop bench's vmid probe of curlew_clock (40 cycles from the 16th rise of an 8.5 ns start) for every band that the logic's search visits at 240 to 250 MHz in 1 MHz steps with one-count errors, a round of the search a deck | frequency over 40 cycles | vco, one point a band |
-| VCO tuning | one 76.7 ns run of curlew_clock for every band the search can keep, described below | nine points 62.5 mV apart over vmid plus or minus 0.25 V, settled; the tank swing and common mode in each point's last window | vco, nine points a kept band |
+| VCO search | the loop bench's vmid probe of curlew_clock (40 cycles from the 16th rise of an 8.5 ns start) for every band that the logic's search visits at 240 to 250 MHz in 1 MHz steps with one-count errors; each reference's search stops at its first unprobed band, and the bands so asked are probed in one deck a round | frequency over 40 cycles | vco, one point a band |
+| VCO tuning | one 62.7 ns run of curlew_clock for every band the search can keep, described below | nine points 62.5 mV apart over vmid plus or minus 0.25 V, settled; the tank swing and common mode in each point's last window | vco, nine points a kept band |
 | ilfd_core | each div_band that a band with points uses, driven as the VCO drives it at the smallest tuned swing and its common mode: a 6 ns free-running run, then two 24 ns chirps from 30% outside the free-running frequency in to it, at a 5 ps largest step (2.5 ps before commit 089d2d0, to save CPU time) | free-running frequency; the input frequency at the end of the last slip | divider |
 | release | 23.1 ns of curlew_analog on the band kept at 250 MHz, vctrl preset for 8 GHz from its settled points; releases at 17 ns and, half a div_clk period later, at 21.125 ns | first feedback edge minus the PFD's reference edge and the div_clk wait of each release, bounded over the VCO phase by the standby exit bench's offset_bounds | release |
 | leakage | operating point of curlew_analog in standby, vctrl forced to the preset | current the source takes from vctrl | leakage |
@@ -50,33 +50,35 @@ Waiting the start out to 0.01% would take 27 ns at slow on band 12, and longer o
 | Time (ns) | vctrl | Read |
 |---|---|---|
 | 0 | vmid, tank kicked by 40 mV | |
-| 5 to 15 | vmid | four 2.5 ns windows, fitted with one exponential: vmid |
-| 15.3 | vmid - 0.25 V | three 2.5 ns windows from 2.5 ns after the step, by Aitken's extrapolation |
-| 25.6 | vmid + 0.25 V | the same |
-| 35.9, 42.7, 49.5 | vmid + 0.1875, + 0.125, + 0.0625 V | two 2.5 ns windows from 1.5 ns after the step, extrapolated with the ratio of the first full step's windows |
-| 56.3, 63.1, 69.9 | vmid - 0.0625, - 0.125, - 0.1875 V | the same |
-| 76.7 | | end |
+| 5 to 13 | vmid | four 2 ns windows, fitted with one exponential: vmid |
+| 13.3 | vmid - 0.25 V | three 2 ns windows from 2.5 ns after the step, by Aitken's extrapolation |
+| 22.1 | vmid + 0.25 V | the same |
+| 30.9, 36.2, 41.5 | vmid + 0.1875, + 0.125, + 0.0625 V | two 2 ns windows from 1 ns after the step, extrapolated with the ratio of the first full step's windows |
+| 46.8, 52.1, 57.4 | vmid - 0.0625, - 0.125, - 0.1875 V | the same |
+| 62.7 | | end |
 
-The first 35.9 ns are the three-point run that the fit used before, so those points and the varactor branch's check on the two full steps are unchanged. The six fine steps fill in the curve, so the model's Kvco at a lock point comes from the points either side of it, 62.5 mV apart, and not from a cubic through three points 0.25 V apart that misses the varactor slices' bend (finding 31 of the review of the logic, the model and the corners). Each fine step is an eighth of a full one, so its fast part is too, and 1.5 ns of gap does. Every fine step goes down, as the first full step does, so two windows and that step's ratio q give the point as w2 + (w2 - w1) q / (1 - q). Three windows a fine step would cost 15 ns more a band. The hazard is a fine step that settles unlike the full one: in the tests a synthetic run whose whole move lags reads within 0.03% when the fine steps settle 0.5 ns faster or slower than the full step, and the schematic's VCO moves four fifths of each step at once, so its error is about a fifth of that.
+The two full steps give the varactor branch's check and the ratio that the fine steps use. The six fine steps fill in the curve, so the model's Kvco at a lock point comes from the points either side of it, 62.5 mV apart, and not from a cubic through three points 0.25 V apart that misses the varactor slices' bend (finding 31 of the review of the logic, the model and the corners). Each fine step is an eighth of a full one, so its fast part is too, and 1 ns of gap does. Every fine step goes down, as the first full step does, so two windows and that step's ratio q give the point as w2 + (w2 - w1) q / (1 - q). The hazard is a fine step that settles unlike the full one: in the tests a synthetic run whose whole move lags reads within 0.035% when the fine steps settle 0.5 ns faster or slower than the full step (0.03% with the 1.5 ns gap and 2.5 ns windows before), and the schematic's VCO moves four fifths of each step at once, so its error is about a fifth of that.
+
+Until commit 7556c6f the run was 76.7 ns: the wait closed at 15 ns, every window was 2.5 ns and each fine step's gap 1.5 ns. Windows of 2 ns were first refused for scattering by up to 300 ppm; that was before each window read the phase between every other edge. About a fitted exponential, the held run of the tuning check at slow (below) scatters by 1.4 ppm rms (2.4 ppm at most) in 2 ns windows, 1.7 ppm in 2.5 ns and 1.7 ppm in 1 ns. Read again in place from the 76.7 ns run of band 15 at slow (build/runs/tuning_check_base, the same history), 2 ns windows from 1 ns after each fine step move the fine points by -18 to +32 ppm, 2 ns windows move the full steps' points by +4 and -11 ppm and the start's by +22 ppm; 1.5 ns windows from 1 ns would move the fine points by up to 52 ppm, and from 0.75 ns by up to 85 ppm, so the windows stop at 2 ns.
 
 ### Tuning check
 
-benches/tuning_check.py (bench `tuning_check` of benches/model.toml) tunes one band as the fit does, then holds it at one vctrl for 40 ns, kicked at the start as in the tuning run, and reads 2.5 ns windows from 5 ns on. It prints the model's tuning at that vctrl, the fit's extrapolation from the first four windows, the lowest and the last window, and the model's error against the last window. From `signoff sim benches/model.toml tuning_check --corner slow --samples 0 --out build/runs/check2_slow` on the schematics, with benches/fit.py as in commit c626496:
+benches/tuning_check.py (bench `tuning_check` of benches/model.toml) tunes one band as the fit does, then holds it at one vctrl for 40 ns, kicked at the start as in the tuning run, and reads windows of the fit's width from 5 ns on. It prints the model's tuning at that vctrl, the fit's extrapolation from the first four windows, the lowest and the last window, and the model's error against the last window. From `signoff sim benches/model.toml tuning_check --corner slow --samples 0 --out build/runs/NAME` on the schematics, before the cheaper run (commit 68895e5, build/runs/tuning_check_base) and after it (commit 7556c6f, build/runs/tuning_check):
 
-| Band 15 at slow, vctrl 0.45 V | GHz |
-|---|---|
-| the model's tuning (nine points, monotone cubic) | 7.99403 |
-| the three-point cubic before (finding 31) | 8.0004 |
-| held run, last window (35 to 37.5 ns) | 7.99418 |
-| held run, lowest window | 7.99418 |
-| held run, extrapolated from 5 to 15 ns | 7.99370 |
-| finding 31's settled clock path | 7.99425 |
+| Band 15 at slow, vctrl 0.45 V (GHz) | 76.7 ns run (68895e5) | 62.7 ns run (7556c6f) |
+|---|---|---|
+| the model's tuning (nine points, monotone cubic) | 7.99560 | 7.99505 |
+| held run, last window | 7.99566 (35 to 37.5 ns) | 7.99560 (37 to 39 ns) |
+| held run, lowest window | the last | the last |
+| held run, extrapolated from the first four windows | 7.99480 (5 to 15 ns) | 7.99459 (5 to 13 ns) |
+| model's error against the last window | -8 ppm | -68 ppm |
+| CPU of the bench (s), the tuning run's deck (s, wall) | 204, 153 | 197, 166 |
 
-The model's tuning lies 18 ppm (0.0018%) below the held run's last window and 27 ppm below finding 31's figure, within the 0.02% asked. The held run still fell by 7 ppm between its last two windows. The start's four windows extrapolate 60 ppm low here, since the creep after the start slows down and is not one exponential; that is the vmid point's error in the tuning run too. The run took 197 CPU seconds of this machine (149 s of it the tuning run, 76.7 ns at slow).
+Both lie within the 0.02% asked. Rerun on commit a47ee6f, whose tuning run is 7556c6f's, as `signoff sim benches/model.toml tuning_check --corner slow --samples 0 --out build/runs/tuning_check_slow`, the check gave the same figures (7.995053 GHz for the model, 7.99560 GHz for the last window, -68.4 ppm) in 112 CPU seconds of this machine at a load of 5 to 6 on 8 cores. The held run still fell by 9 ppm between its last two 2 ns windows, so its settled value lies some 20 to 30 ppm below the last window, and the model's error against it is nearer -40 ppm. The 62.7 ns run reads its points earlier on the slow creep that the start leaves, so its points lie 14 to 75 ppm below the 76.7 ns run's except at vmid (+21 ppm) and vmid + 0.1875 V (+69 ppm); a point read later reads higher, as below. The two runs shared the machine with five other workers at a load near 11 on 8 cores, the second more than the first (the same 40 ns held deck took 61 s and 114 s of wall time), so their CPU times are not a clean comparison. With commit c626496, before the standby definitions were merged, the same check gave 7.99403 GHz for the model against 7.99418 GHz for the last window (-18 ppm), and the three-point cubic of finding 31 gave 8.0004 GHz.
 
-The first 5 ns hold the swing's build-up, which is not one exponential; from 5 ns on the ratio stays within 0.6 to 0.76 at every corner. After a step a faster part dies in the first 2 ns: windows from 1.5 ns after a 0.5 V step read up to 400 ppm off, from 2.5 ns on within 60 ppm of the window 27 ns after it at every corner. Windows of 2 ns scattered by up to 300 ppm, so the windows stay 2.5 ns. Each window's frequency comes from the phase between every other rising tank edge, which cancels the ILFD's pull that alternates from one VCO cycle to the next, and each point's last window ends 0.3 ns before the next step. A point is refused when its ratio lies outside 0 to 0.9, or when the fitted exponential misses its windows by more than a fifth of their largest difference.
+The first 5 ns hold the swing's build-up, which is not one exponential; from 5 ns on the ratio of 2.5 ns windows stays within 0.6 to 0.76 at every corner (0.66 to 0.80 over 2 ns windows). After a step a faster part dies in the first 2 ns: windows from 1.5 ns after a 0.5 V step read up to 400 ppm off, from 2.5 ns on within 60 ppm of the window 27 ns after it at every corner. Each window's frequency comes from the phase between every other rising tank edge, which cancels the ILFD's pull that alternates from one VCO cycle to the next, and each point's last window ends 0.3 ns before the next step. A point is refused when its ratio lies outside 0 to 0.919 (a time constant over 23.7 ns, as 0.9 was over 2.5 ns windows), or when the fitted exponential misses its windows by more than a fifth of their largest difference.
 
-A kept band's table holds these nine points only; the search's short probe is not among them, and the parameters' source text says so. A band that the search only visits keeps its short probe alone. The search first decides on the short probes, which read about 0.15% high; on the settled points the model's search may visit or keep other bands (at typ it asked for band 14, which had no point). So after tuning, the search runs again with each tuned band read as the model reads it, through its tuning curve at the measured vmid, probes any new band it visits and tunes any new band it keeps, until it keeps no untuned band. A band tuned once stays tuned, so the band kept at 250 MHz on the short probes, which the release and the loop bench use, is always among them.
+A kept band's table holds these nine points only; the search's short probe is not among them, and the parameters' source text says so. A band that the search only visits keeps its short probe alone. The search first decides on the short probes, which read about 0.15% high; on the settled points the model's search may visit or keep other bands (at typ it asked for band 14, which had no point). So after tuning, the search runs again with each tuned band read as the model reads it, through its tuning curve at the measured vmid, probes any new band it visits and tunes any new band it keeps, until it keeps no untuned band. A band tuned once stays tuned, so the band kept at 250 MHz on the short probes, which the release and the loop bench use, is always among them. Each reference's search stops at the first band that it has no reading for, and the bands so asked are probed together; until commit 7556c6f the search read such a band as 8.0 GHz and went on, so each round also probed the bands down a guessed path. At typ that probed bands 0 to 2 and 5, which the search on measured values never reads (14 bands in four decks then, 10 in five now).
 
 Against long single-point runs of band 12 at typ (60 ns at one vctrl, div16 held in reset, scratch runs on commit 129fd10), from `signoff sim benches/model.toml fit --corner typ` on commit bfe58e1:
 
@@ -176,8 +178,45 @@ The local slope at vmid lies 15 to 22% above the old secant over 0.5 V at slow (
 
 The curve's shape follows temperature: at fast_hot the steep part lies above vmid (band 4: 145 MHz/V over the lowest step, rising to 303 MHz/V 0.16 V above vmid), at slow_cold below it (band 12: 302 MHz/V over the lowest step, 360 MHz/V just below vmid, then 344, 308, 247, 176 and 94 MHz/V up to vmid + 0.25 V). At slow_cold a lock point 0.2 V above vmid, where the search can leave band 11 at 242 MHz, sees about 110 MHz/V.
 
-CPU on this machine (179 s for the agreement bench's 24 ns release run at typ), from the deck times of the fast_hot run: vmid probes 194 s, tuning 915 s (six bands, 134 to 170 s each for 76.7 ns), divider 117 s, release 200 s, lock_det 45 s, pump and PFD 24 s, the rest 12 s; the model cases 110 s. The tuning was 35.9 ns a band before, about 71 s here, so the six fine steps add about 490 s a corner here (145 s on the reference machine). The bench took 1486 s at slow and 1618 s at fast_hot, 437 and 476 s on the reference machine against the 420 s (7 minutes) allowed: it is over by up to 13%. Cheaper fine steps (2 ns windows, a 1 ns gap) or an earlier first release were not tried. The loop scope, which tunes one band, was not run on this code; by the same deck times it grows by about 80 s here (24 s on the reference machine) from its 69 s.
+CPU on this machine (179 s for the agreement bench's 24 ns release run at typ), from the deck times of the fast_hot run: vmid probes 194 s, tuning 915 s (six bands, 134 to 170 s each for 76.7 ns), divider 117 s, release 200 s, lock_det 45 s, pump and PFD 24 s, the rest 12 s; the model cases 110 s. The tuning was 35.9 ns a band before, about 71 s here, so the six fine steps add about 490 s a corner here (145 s on the reference machine). The bench took 1486 s at slow and 1618 s at fast_hot, 437 and 476 s on the reference machine against the 420 s (7 minutes) allowed: it is over by up to 13%. Cheaper fine steps (2 ns windows, a 1 ns gap) or an earlier first release were not tried then; commit 7556c6f took the cheaper fine steps (CPU by part, below). The loop scope, which tunes one band, was not run on this code; by the same deck times it grows by about 80 s here (24 s on the reference machine) from its 69 s.
+
+### CPU by part
+
+The fit charges its CPU time, its simulations' included, to its parts as it goes and logs them in one line, `CPU by part`. At slow, on the schematics, commit a47ee6f, on this machine with five other workers (load 5 to 6 on 8 cores):
+
+| Part | Fit bench (s) | Fit inside the model bench (s) |
+|---|---|---|
+| filter, pump and PFD | 14 | 14 |
+| lock_det, four trials | 17 | 21 |
+| monitor | 2 | 2 |
+| vmid probes, bands 8, 10 to 15 in four decks | 67 | 61 |
+| tuning, bands 11 to 15, 62.7 ns each (58 to 79 s of wall time a deck) | 353 | 353 |
+| divider, div_bands 0 to 2 | 70 | 69 |
+| release | 91 | 110 |
+| leakage | 4 | 4 |
+| varactor branch | 1 | 1 |
+| the fit | 619 | 635 |
+| the model's worst loop and cases | | 103 |
+| the bench | 619 | 738 |
+
+The runs are `signoff sim benches/model.toml fit --corner slow --samples 0 --out build/runs/fit_base_slow` and `signoff sim signoff/curlew.toml model --corner slow --samples 0 --out build/runs/model_slow`. Both fits gave the same figures; the same decks took up to 20% more CPU in the second, as the load rose. The tuning is 57% of the fit and the release, the divider and the probes 11 to 15% each. The model bench at slow is over the 8 CPU minutes (480 s) aimed at by 258 s; without the tuning it would take 385 s.
+
+The loop scope at slow (`signoff sim benches/model.toml fit_loop --corner slow --samples 0 --out build/runs/fit_loop_slow`, same commit and load) took 154 CPU seconds: filter, pump and PFD 12 s, vmid probes of bands 8, 12, 14 and 15 45 s, the tuning of band 15 70 s, div_band 0 24 s, leakage 3 s, varactor branch 1 s. It lies under the 3 CPU minutes aimed at.
+
+Each cut below was tried at slow on commit a47ee6f and refused; the fit is unchanged.
+
+| Cut | Saves at slow | What it does to the figures | Run |
+|---|---|---|---|
+| divider chirps of 16 ns in place of 24 ns, over the same 30% | 24 s (46 s in place of 70 s) | the high edges move out by 9.6% (div_band 0: 8.678 to 9.512 GHz), 2.6% and 2.4%, the low edges by -0.8%, +1.6% and +0.3%: the faster chirp ends its last slip further out, so it overstates the lock range | scratch call of `measure_divider` at the fit's smallest swing, 0.2324 V about 1.010 V; the 24 ns edges from build/runs/fit_base_slow |
+| the probe's largest step 5 ps in place of 4 ps | 7% of each probe (8.96 s in place of 9.62 s, band 11) | the probe reads 0.12% low (7.68355 against 7.69250 GHz); at 6 ps it costs more (11.2 s) and reads 0.19% low. At 5 ps the run takes 15% fewer steps but more iterations a step | scratch copies of the vmid3 deck |
+| vmid from three windows, 5 to 11 ns, by Aitken's extrapolation | 2 ns a band, about 11 s | vmid moves by -74 to +75 ppm | read again in place from the tuning runs of build/runs/fit_base_slow, bands 11 to 14 |
+| fine steps from two 1.5 ns windows | 6 ns a band, about 34 s | the fine points move by -49 to +38 ppm, which moves the local Kvco by up to 4% (neighbouring points lie 2100 to 3000 ppm apart) | the same |
+| fine steps from one 2 ns window, the lagging share taken from the first full step's time constant and instant fraction | 12 ns a band, about 67 s | the fine points move by -258 to +88 ppm, beyond the 0.02% asked | the same, bands 11 to 15 |
+| one deck's operating point shared by the bands | under 1% | none: parsing and the operating point of a probe deck take 0.5 CPU s | scratch copy of the vmid0 deck with `op` for `tran` |
+| the divider only on the div_bands of the kept bands | div_band 2, 23 s | the logic's search drives div_band for every band it visits (band 8 first), and the Plant refuses a visited band whose code has no range, so the code stays | |
+
+The search already tunes only the bands it keeps over 240 to 250 MHz: five at slow, all of them kept on the settled points. What remains is the tuning run itself, which reads each point as briefly as its accuracy allows. A tuning that continued from its band's vmid probe (the probe is the run's first 8.5 ns) would save 8.5 ns of 62.7 ns a band, about 48 s at slow; it was not tried.
 
 ## Tests
 
-benches/tests/test_fit.py holds known-answer tests: the filter fit on synthetic impedances rounded to six digits (the plan values, R halved, unequal capacitors), the frequency of a synthetic sine, lock edges on synthetic chirps on both sides, the lock_det bisection with lead and lag unequal in both orders, Aitken's extrapolation of rising and falling exponentials, the fitted exponential over five windows with and without noise, windows that ramp, swing or grow (refused), the window frequency under an alternating pull, synthetic runs stepping down then up and up then down, starts that settle (kept) and that don't (refused, named at vmid), a step that settles with 60 ns (refused), the schedule, the search run again on settled points until it keeps no untuned band (a bank 30 MHz slower than typ, where band 13 is kept only on settled points), the JSON writer against the keys of the model's Parameters in both scopes (the loop scope's JSON reads into Parameters, runs the linear loop and is refused by Plant), and garbled or missing readings from tests/cases/fit_*.txt, which must fail. For the varactor branch: the fit on synthetic admittances rounded to six digits (Cv below and above Cm, and Rb doubled) within 0.1%, a lone capacitor and a resistor refused, a NaN refused, the AC table read and refused when garbled or short of columns (tests/cases/branch_garbled.txt, tests/cases/branch_missing_column.txt) or missing, synthetic running steps down and up giving their time constant and fraction exactly, and steps that do not settle or do not move refused.
+benches/tests/test_fit.py holds known-answer tests: the filter fit on synthetic impedances rounded to six digits (the plan values, R halved, unequal capacitors), the frequency of a synthetic sine, lock edges on synthetic chirps on both sides, the lock_det bisection with lead and lag unequal in both orders, Aitken's extrapolation of rising and falling exponentials, the fitted exponential over five windows with and without noise, windows that ramp, swing or grow (refused), the window frequency under an alternating pull, synthetic runs stepping down then up and up then down, starts that settle (kept) and that don't (refused, named at vmid), a step that settles with 60 ns (refused), the schedule, the search run again on settled points until it keeps no untuned band (a bank 30 MHz slower than typ, where band 13 is kept only on settled points), the probes limited to the bands that the search reads on the whole bank (banks 30 MHz slower, at and 45 MHz faster than typ) and a probe deck without a frequency refused, the time-constant limit of the 2 ns windows (20 ns kept, 27 ns refused), the CPU ledger's charges on a synthetic clock, the JSON writer against the keys of the model's Parameters in both scopes (the loop scope's JSON reads into Parameters, runs the linear loop and is refused by Plant), and garbled or missing readings from tests/cases/fit_*.txt, which must fail. For the varactor branch: the fit on synthetic admittances rounded to six digits (Cv below and above Cm, and Rb doubled) within 0.1%, a lone capacitor and a resistor refused, a NaN refused, the AC table read and refused when garbled or short of columns (tests/cases/branch_garbled.txt, tests/cases/branch_missing_column.txt) or missing, synthetic running steps down and up giving their time constant and fraction exactly, and steps that do not settle or do not move refused.

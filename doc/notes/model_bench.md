@@ -102,6 +102,22 @@ At slow_cold no row is measured. From a proxy (slow's parameters with slow_cold'
 
 The bench took 1486 CPU seconds at slow and 1618 at fast_hot on this machine (the agreement bench's 24 ns release run at typ took 179 s here, 53 s on the reference machine): 437 and 476 s on the reference machine, over the 420 s allowed a corner (doc/notes/fit.md gives the parts). Its `minutes` in signoff/curlew.toml and signoff/cross.toml is 24, three times 476 s. The scratch reruns of the model part took about 3 minutes of one thread each.
 
+## Results at slow with the cheaper tuning run
+
+From `signoff sim signoff/curlew.toml model --corner slow --samples 0 --out build/runs/model_slow` on commit a47ee6f, on the schematics: the fit with each band's tuning run 62.7 ns long (commit 7556c6f), the rows with the logic's gain table. The figures before come from the rerun of the model part on the fit of commit c626496 (Results with the gain table, above), whose tuning run was 76.7 ns long.
+
+| Figure | slow, 62.7 ns tuning run | slow, 76.7 ns tuning run | Row |
+|---|---|---|---|
+| bandwidth, narrowest to widest (MHz) | 3.49 (band 14, 248 MHz, trim 2) to 4.59 (band 14, 249 MHz, trim 4) | 3.58 to 4.60, on the same bands and trims | bandwidth, 3 to 5 |
+| peaking, largest (dB) | 0.95 (band 14, 248 MHz) | 0.94 | peaking, at most 1.5 |
+| cold lock at 240, 245, 250 MHz (us) | 7.51, 7.86, 8.01 | worst 7.94 | cold_lock, at most 12 |
+| relock, short path; long path (us) | 0.60; 1.19 | worst 1.23 | relock, at most 1.5 |
+| failed model checks | 0 | 0 | |
+| band at 250 MHz, preset vctrl (V) | 15, 0.4651 | 15, 0.468 | |
+| CPU of the bench (s, this machine) | 738: the fit 635, the model part 103 | 1486 | |
+
+The 738 s were taken at a load of 5 to 6 on 8 cores and the 1486 s at a load near 11, and the later fit also probes fewer bands (seven in place of twelve, commit 7556c6f), so only part of the difference is the shorter run; the fit's parts are in doc/notes/fit.md (CPU by part). The bench stays over the 8 CPU minutes aimed at here by 258 s, most of it the five bands' tuning (353 s).
+
 ## Failures met
 
 | Failure | Cause | Fix |
