@@ -44,13 +44,15 @@ FILTER_POINTS_PER_DECADE = 10
 PFD_STOP = 10.5e-9
 PFD_MEASURE_AFTER = 8.5e-9
 
-# lock_det bisection over the phase error
-# Each delayed edge samples once; the latest, at slow, comes 4.9 ns in
+# lock_det bisection over the phase error, to a 50 ps bracket as before over 0.25 to 1.85 ns in
+# five trials: the thresholds read 0.71 to 1.04 ns at typ, slow and fast, so four trials over 0.45
+# to 1.25 ns serve on the same grid, and a threshold outside fails. Each delayed edge samples once,
+# 2.1 ns after the later edge at slow, so the latest trial, at 2.2 ns, samples 4.3 ns in.
 LOCK_EDGE = 1e-9
-LOCK_LOW = 0.25e-9
-LOCK_HIGH = 1.85e-9
-LOCK_STEPS = 5
-LOCK_STOP = 5.3e-9
+LOCK_LOW = 0.45e-9
+LOCK_HIGH = 1.25e-9
+LOCK_STEPS = 4
+LOCK_STOP = 4.8e-9
 LOCK_READ = 0.2e-9
 
 # Monitor sweep
@@ -76,9 +78,11 @@ SLIP_LIMIT = 0.2
 # to settled at typ, with a time constant near 5 ns at typ and fast and 8 ns at slow, where
 # waiting it out to 0.01% would take 27 ns or more. So the run waits 5 ns, until the swing has
 # built up and one exponential is left, and extrapolates vmid from the four windows after that.
-SETTLE_START = 15e-9
+# Windows of 2 ns scatter by under 3 ppm about a fitted exponential at slow, as do those of 1
+# to 2.5 ns, since each reads the phase between every other edge.
+SETTLE_START = 13e-9
 START_WINDOWS = 4
-SETTLE_WINDOW = 2.5e-9
+SETTLE_WINDOW = 2e-9
 # After a step a faster part dies first; windows from 2.5 ns on follow one exponential
 SETTLE_GAP = 2.5e-9
 # Read vmid, its two ends, then down from the top in 62.5 mV steps: nine points 62.5 mV apart.
@@ -87,12 +91,13 @@ SETTLE_OFFSETS = (-0.25, 0.25, 0.1875, 0.125, 0.0625, -0.0625, -0.125, -0.1875)
 FULL_STEPS = 2
 # Read each fine step in two windows after a shorter gap, extrapolated with the ratio of the
 # band's first full step, which also steps down; its fast part is an eighth of a full step's.
-FINE_GAP = 1.5e-9
+FINE_GAP = 1.0e-9
 FINE_WINDOWS = 2
 # Run on past each point's last window so that the edges around its end are the point's
 SETTLE_TAIL = 0.3e-9
-# Successive differences of a settling exponential shrink; a ratio beyond this is refused
-SETTLE_RATIO = 0.9
+# Successive differences of a settling exponential shrink; a ratio beyond this is refused: a time
+# constant over 23.7 ns, as a ratio of 0.9 was over windows of 2.5 ns
+SETTLE_RATIO = 0.9 ** (SETTLE_WINDOW / 2.5e-9)
 # A fitted exponential may miss the windows by this fraction of their largest difference
 MISFIT = 0.2
 # Differences this small (relative) are taken as settled whatever their ratio
@@ -126,6 +131,24 @@ def log(message):
 def cpu_seconds():
     """CPU time of this script and the simulations it ran."""
     return standby_exit.cpu_seconds()
+
+
+class Ledger:
+    """CPU time of this script and its simulations, charged to the fit's parts in turn."""
+
+    def __init__(self, clock=cpu_seconds):
+        self.clock = clock
+        self.mark = clock()
+        self.parts = {}
+
+    def charge(self, part):
+        """Charge the CPU time since the last charge to part."""
+        now = self.clock()
+        self.parts[part] = self.parts.get(part, 0.0) + now - self.mark
+        self.mark = now
+
+    def summary(self):
+        return ", ".join(f"{part} {seconds:.0f} s" for part, seconds in self.parts.items())
 
 
 # Readings
@@ -490,39 +513,57 @@ def search_references(low=REFERENCE_LOW, high=REFERENCE_HIGH, step=REFERENCE_STE
     return [low + k * step for k in range(count + 1)]
 
 
+class UnknownBand(Exception):
+    """The search asked for a band that has not been probed."""
+
+    def __init__(self, code):
+        super().__init__(f"band {code} is not probed")
+        self.code = code
+
+
 def search_bands(bench, references, settled=None):
-    """Bands kept over the references, every band a search visits probed at vmid once, a round a deck.
+    """Bands kept over the references, every band a search visits probed at vmid once.
 
     settled, when given, holds the frequency at vmid of the bands already tuned, which the search
-    reads in place of their probes.
+    reads in place of their probes. Each reference's search stops at the first band it has no
+    reading for; the bands so asked are probed together, a round a deck, until no search asks.
+    A band that a search would visit only after an unknown one is never guessed, so every probe
+    is one that the search on measured values visits.
     """
     settled = settled or {}
+
+    class Recorder:
+        def __len__(self):
+            return 16
+
+        def __getitem__(self, code):
+            if code in settled:
+                return settled[code]
+            if code not in bench.at_vmid:
+                raise UnknownBand(code)
+            return bench.at_vmid[code]
+
     while True:
-        asked = set()
-
-        class Recorder:
-            def __len__(self):
-                return 16
-
-            def __getitem__(self, code):
-                if code in settled:
-                    return settled[code]
-                if code not in bench.at_vmid:
-                    asked.add(code)
-                    return 8.0e9
-                return bench.at_vmid[code]
-
-        kept = vcodiv.kept_bands(Recorder(), references)
+        asked, kept = set(), {}
+        for reference in references:
+            try:
+                found = vcodiv.kept_bands(Recorder(), [reference])
+            except UnknownBand as unknown:
+                asked.add(unknown.code)
+                continue
+            for band, where in found.items():
+                kept.setdefault(band, []).extend(where)
         if not asked:
             return kept
         codes = sorted(asked)
         rounds = getattr(bench, "probe_rounds", 0)
         bench.probe_rounds = rounds + 1
+        log(f"probing bands {codes} at vmid")
         hertz = bench.frequencies(f"vmid{rounds}", [(code, bench.vmid) for code in codes])
         bench.at_vmid.update(zip(codes, hertz))
 
 
-def search_and_tune(bench, references, vmid, running=None):
+def search_and_tune(bench, references, vmid, running=None, ledger=None):
     """(kept bands, tuned tables, smallest swing) once the search on the tuned bands' settled points
     keeps no band that is not tuned.
 
@@ -534,11 +575,15 @@ def search_and_tune(bench, references, vmid, running=None):
     while True:
         settled = {b: pll.Tuning(v, h, b).frequency(vmid) for b, (v, h) in tables.items()}
         kept = search_bands(bench, references, settled)
+        if ledger:
+            ledger.charge("vmid probes")
         new = sorted(set(kept) - set(tables))
         if not new:
             return sorted(kept), tables, min(swings)
         log(f"bands {new} kept, tuning them")
         found, swing = measure_tuning(bench, new, running)
+        if ledger:
+            ledger.charge("tuning")
         tables.update(found)
         swings.append(swing)
 
@@ -1240,23 +1285,29 @@ def measure(bench, figures=None, scope="plant"):
     corner = os.environ.get("SIGNOFF_CORNER", "")
 
     # Measure the passive and small blocks
+    ledger = Ledger()
     filter_values, vmid = measure_filter(bench)
     pump = measure_pump(bench)
     reset = measure_pfd(bench)
     log(f"filter R {filter_values['resistor_ohm']:.0f} Ohm, vmid {vmid:.4f} V, reset {reset * 1e12:.0f} ps")
+    ledger.charge("filter, pump and PFD")
     if plant:
         lead, lag = measure_lock_det(bench)
+        ledger.charge("lock_det")
         monitor = measure_monitor(bench)
         log(f"lock_det lead {lead * 1e12:.0f} ps lag {lag * 1e12:.0f} ps")
+        ledger.charge("monitor")
 
     # Search the bands as the logic does, then tune every kept band
     running = {}
     if plant:
-        kept, tables, (swing, middle) = search_and_tune(bench, search_references(), vmid, running)
+        kept, tables, (swing, middle) = search_and_tune(bench, search_references(), vmid, running, ledger)
     band = bench.kept_band()
+    ledger.charge("vmid probes")
     if not plant:
         tables, (swing, middle) = measure_tuning(bench, [band], running)
         kept = [band]
+        ledger.charge("tuning")
     bands = sorted(tables)
     log(f"bands probed at vmid {sorted(bench.at_vmid)}, kept {kept}, tuned {bands}")
     vco = {str(b): {"vctrl_v": [bench.vmid], "hz": [f]} for b, f in bench.at_vmid.items()} if plant else {}
@@ -1272,12 +1323,17 @@ def measure(bench, figures=None, scope="plant"):
     # Measure the divider codes of the bands with points, the release and the standby leakage
     needed = sorted({DIVIDER_BAND[int(b)] for b in vco})
     codes = measure_divider(bench, swing, middle, needed)
+    ledger.charge("divider")
     if plant:
         release = measure_release(bench, band, vctrl)
+        ledger.charge("release")
     leakage = measure_leakage(bench, band, vctrl)
+    ledger.charge("leakage")
 
     # Measure the varactor branch at the lock point, checked on that band's tuning steps
     varactor, branch_figures = measure_branch(bench, band, vctrl, running.get(band, []))
+    ledger.charge("varactor branch")
+    log(f"CPU by part: {ledger.summary()}")
 
     values = {
         "source": f"benches/fit.py, scope {scope}, on the schematics, corner {corner}: pump, PFD"
