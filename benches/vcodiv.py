@@ -5,6 +5,7 @@ import math
 import os
 import sys
 import time as clock
+import tomllib
 
 import numpy as np
 
@@ -23,10 +24,17 @@ REFERENCE_HIGH = 250e6
 REFERENCE_STEP = 50e3
 CONTROL_SPAN = 0.25
 OPTIONS = ".option method=trap reltol=2e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15"
+# Keep ngspice's own operating-point steps, but run its last resort, a transient from zero, in 10 ps
+# steps for 3 ns: its default 100 ns steps can't follow the 8 GHz tank, and with the injection gate
+# held only by its capacitor every other step can fail. A run that converges earlier never reaches it.
+OP_STEPS = "optran 1 1 1 10p 3n 0"
+LIMITS = os.path.join(ROOT, "signoff", "curlew.limits.toml")
+MARGIN_ROW = "divider_margin"
 
 # VCO runs
 VCO_STEP = 4e-12
 START_STOP = 5e-9
+START_CHECK = 1e-9
 REST_STOP = 45e-9
 REST_KICK = 10e-9
 VCO_WINDOW = 3e-9
@@ -40,7 +48,10 @@ BANDS = 16
 TAIL_GATE_PRESET = (1.675, -0.917)
 PRESET_NETS = ("xclock.xvco.tg", "xclock.xvco.pk", "ivr_vco")
 PRESET_WINDOW = 1e-9
-PROBE_STOP = 6.5e-9
+# A 4.5 ns probe reads within 0.04% of a 6.5 ns one at slow and fast, under a tenth of a band step
+PROBE_STOP = 4.5e-9
+# Guess an unprobed band from its probed neighbours, or from one by a typical band step
+BAND_STEP_GUESS = 0.008
 SETTLE_TOLERANCE = 0.005
 SETTLE_WINDOW = 2e-9
 SETTLED_STOP = 10e-9
@@ -48,6 +59,8 @@ START_KICK = 1e-3
 START_LONG_STOP = 12e-9
 START_TAIL = 1e-9
 START_RISE = 1e-3
+# Go on at 0.9 of the rise that the bench judges, so that no start ends where the bench reads it rising
+START_GO_ON = 0.9
 # Ring the tank as the vco bench does: 40 mV across the coil starts about 13 mA in it
 TANK_RING = 0.04
 
@@ -180,6 +193,90 @@ def still_rising(time, positive, negative, tail=START_TAIL, rise=START_RISE):
     return False
 
 
+def start_transient(name, first=START_STOP, check=START_CHECK, last=START_LONG_STOP, tail=START_TAIL,
+                    rise=START_RISE * START_GO_ON, step=VCO_STEP):
+    """Control lines of a full-tail start: pause at first, and go on by check while a tank still rises.
+
+    A start is judged rising when either tank node's highest in the last tail passes its highest
+    before by more than rise; it is resumed, not run again, so a slow band costs only its own length.
+    """
+    if not first < last or check <= 0 or tail > first:
+        raise ValueError(f"a start from {first} s by {check} s to {last} s with a {tail} s tail does not fit")
+    lines = [f"let start_until = {first:g}",
+             "stop when time > $&start_until",
+             f"tran 1p {last:g} 0 {step:g}",
+             "let start_more = 1",
+             "while start_more",
+             f"  let start_from = start_until - {tail:g}"]
+    for node, tag in (("xclock.vco_p", "p"), ("xclock.vco_n", "n")):
+        lines += [f"  meas tran start_late_{tag} max v({node}) from=$&start_from to=$&start_until",
+                  f"  meas tran start_early_{tag} max v({node}) from=0 to=$&start_from"]
+    lines += [f"  if (start_late_p > start_early_p + {rise:g} | start_late_n > start_early_n + {rise:g}) "
+              f"& start_until < {last - check / 2:g}",
+              f"    let start_until = start_until + {check:g}",
+              f"    echo \"{name}: the tank still rises, on to $&start_until s\"",
+              "    delete all",
+              "    stop when time > $&start_until",
+              "    resume",
+              "  else",
+              "    let start_more = 0",
+              "  end",
+              "end",
+              "delete all"]
+    return "\n".join(lines)
+
+
+def row_bound(row=MARGIN_ROW, path=LIMITS):
+    """The lower bound of a specification row, from the limits file."""
+    with open(path, "rb") as handle:
+        limits = tomllib.load(handle)
+    rows = [r for r in limits.get("spec", []) if r.get("name") == row]
+    if len(rows) != 1:
+        raise ValueError(f"{path} holds {len(rows)} rows named {row}, not 1")
+    bound = rows[0].get("min")
+    if not (isinstance(bound, (int, float)) and math.isfinite(bound)):
+        raise ValueError(f"row {row} in {path} has no numeric min: {bound!r}")
+    return float(bound)
+
+
+def side_order(bands, divider_band=DIVIDER_BAND):
+    """(band, side) of every kept band, the sides at an edge of the divider map's groups first.
+
+    A divider code's lock range is fixed in frequency, so the sides furthest out in a group are
+    the likeliest worst: the low side of a group's lowest band and the high side of its highest.
+    """
+    bands = sorted(set(bands))
+    if not bands:
+        raise ValueError("no kept band to order")
+    if bands[0] < 0 or bands[-1] >= len(divider_band):
+        raise ValueError(f"bands {bands} are outside the divider map of {len(divider_band)} bands")
+    last = len(divider_band) - 1
+    lows = [(b, "low") for b in bands if b == 0 or divider_band[b - 1] != divider_band[b]]
+    highs = [(b, "high") for b in bands if b == last or divider_band[b + 1] != divider_band[b]]
+    first = lows + highs
+    return first + [(b, side) for b in bands for side in ("low", "high") if (b, side) not in first]
+
+
+def band_guess(measured, code, step=BAND_STEP_GUESS):
+    """Frequency of an unprobed band, on the line through the two nearest probed bands.
+
+    The guess only steers which bands the search asks for next; the kept bands come from a
+    search that reads probed bands alone.
+    """
+    if not measured:
+        raise ValueError("no probed band to guess from")
+    for band, hertz in measured.items():
+        if not (isinstance(hertz, float) and math.isfinite(hertz) and hertz > 0):
+            raise ValueError(f"band {band} has no probed frequency: {hertz!r}")
+    nearest = sorted(measured, key=lambda band: (abs(band - code), band))[:2]
+    if len(nearest) == 1:
+        band = nearest[0]
+        return measured[band] * (1 + step) ** (code - band)
+    first, second = sorted(nearest)
+    slope = (measured[second] - measured[first]) / (second - first)
+    return max(measured[first] + slope * (code - first), 1.0)
+
+
 class MarginSearch:
     """Worst margin over every (band, side), found with as few lock runs as the order allows.
 
@@ -243,6 +340,7 @@ class Bench(loop.Bench):
         self.stress = {}
         self.deck_count = 0
         self.presets = {}
+        self.starts_longer = 0
 
     def cpu(self):
         times = os.times()
@@ -279,8 +377,7 @@ xclock vdd 0 en_rf en_rf en_rf vctrl band3 band2 band1 band0 div_band1 div_band0
         A probe presets the tail gate by the vco bench's line; a settled run presets the control's
         nodes to preset, the state a probe of the same band ended in.
         """
-        stops = {"probe": PROBE_STOP, "settled": SETTLED_STOP, "start": START_STOP,
-                 "start_long": START_LONG_STOP, "rest": REST_STOP}
+        stops = {"probe": PROBE_STOP, "settled": SETTLED_STOP, "start": START_LONG_STOP, "rest": REST_STOP}
         if mode not in stops:
             raise ValueError(f"no VCO run of kind {mode!r}")
         if (mode == "settled") != (preset is not None):
@@ -293,8 +390,13 @@ xclock vdd 0 en_rf en_rf en_rf vctrl band3 band2 band1 band0 div_band1 div_band0
             codes = self.codes(band, DIVIDER_BAND[band])
             alters = [f"alter v_{n} = {self.vdd * b}" for n, b in codes.items()]
             alters.append(f"alter v_vctrl = {vctrl}")
+            if mode == "start":
+                transient = start_transient(name)
+            else:
+                transient = f"tran 1p {stop} 0 {VCO_STEP}"
             blocks.append("\n".join(alters) + f"""
-tran 1p {stop} 0 {VCO_STEP}
+{OP_STEPS}
+{transient}
 wrdata {name}.txt {" ".join(saves)}
 destroy all
 reset""")
@@ -403,28 +505,30 @@ save {" ".join(saves)}
         """Bands the search can keep at this corner, the bands it reads measured as it asks for them."""
         measured = {}
         wanted = references()
+        asked = {BANDS // 2}
         while True:
-            asked = set()
-
-            class Recorder:
-                def __len__(self):
-                    return 16
-
-                def __getitem__(self, code):
-                    if code not in measured:
-                        asked.add(code)
-                        return 8.0e9
-                    return measured[code]
-
-            kept = kept_bands(Recorder(), wanted)
-            if not asked:
-                return kept, measured
+            # Probe the asked bands, starting with the search's first, the middle band
             runs = [(f"probe_b{k}", k, self.vmid) for k in sorted(asked)]
             results = self.clock_runs(f"probe{len(measured)}", runs, mode="probe")
             for run, band, _ in runs:
                 measured[band] = results[run]["hertz"]
                 _, waves = results[run]["waves"]
                 self.presets[band] = control_state(waves)
+            asked = set()
+
+            class Recorder:
+                def __len__(self):
+                    return BANDS
+
+                def __getitem__(self, code):
+                    if code not in measured:
+                        asked.add(code)
+                        return band_guess(measured, code)
+                    return measured[code]
+
+            kept = kept_bands(Recorder(), wanted)
+            if not asked:
+                return kept, measured
 
     # Source-driven divider
 
@@ -462,6 +566,7 @@ set num_threads=1
 set numdgt=12
 set wr_singlescale
 set wr_vecnames
+{OP_STEPS}
 save {" ".join(saves)}
 tran 1p {DIVIDER_STOP} 0 {DIVIDER_STEP}
 wrdata wave.txt {" ".join(saves)}
@@ -512,28 +617,26 @@ wrdata wave.txt {" ".join(saves)}
     def start_stress(self):
         """Every band from a full-tail start at vmid plus the control span: {band: reading}.
 
-        A band whose tank is still rising at the end of the short run is run again for longer.
+        Each start pauses at 5 ns and goes on a nanosecond at a time while its tank still rises,
+        to 12 ns at most.
         """
         vctrl = self.vmid + CONTROL_SPAN
+        runs = [(f"start_b{band}", band, vctrl) for band in range(BANDS)]
+        results = self.clock_runs("start", runs, mode="start")
         readings = {}
-        pending = list(range(BANDS))
-        for stop, name in ((START_STOP, "start"), (START_LONG_STOP, "start_long")):
-            if not pending:
-                break
-            runs = [(f"{name}_b{band}", band, vctrl) for band in pending]
-            results = self.clock_runs(name, runs, mode="start" if stop == START_STOP else "start_long")
-            pending = []
-            for run, band, _ in runs:
-                found, waves = results[run].pop("waves")
-                if still_rising(waves["time"], waves["xclock.vco_p"], waves["xclock.vco_n"]):
-                    log(f"{run}: the tank is still rising at {waves['time'][-1] * 1e9:.1f} ns")
-                    pending.append(band)
-                    continue
-                readings[band] = stress.worst(found, waves)
-                self.note_stress(found, waves, run)
-        if pending:
-            raise ValueError(f"the tank of band {', '.join(str(b) for b in pending)} still rises "
-                             f"{START_LONG_STOP * 1e9:.0f} ns after a full-tail start")
+        for run, band, _ in runs:
+            found, waves = results[run].pop("waves")
+            time = waves["time"]
+            if still_rising(time, waves["xclock.vco_p"], waves["xclock.vco_n"]):
+                if time[-1] < START_LONG_STOP - START_CHECK / 2:
+                    raise ValueError(f"{run}: the start ended at {time[-1] * 1e9:.2f} ns with its tank still rising")
+                raise ValueError(f"the tank of band {band} still rises {START_LONG_STOP * 1e9:.0f} ns "
+                                 f"after a full-tail start")
+            if time[-1] > START_STOP + START_CHECK / 2:
+                log(f"{run}: still rising at {START_STOP * 1e9:.0f} ns, went on to {time[-1] * 1e9:.1f} ns")
+                self.starts_longer += 1
+            readings[band] = stress.worst(found, waves)
+            self.note_stress(found, waves, run)
         return readings
 
     def span(self, band):
@@ -554,28 +657,61 @@ wrdata wave.txt {" ".join(saves)}
     def run(self):
         self.parts = {}
         self.last_lap = self.cpu()
+        bound = row_bound()
         kept, measured = self.search()
         summary = ", ".join(f"{k} ({min(r) / 1e6:.2f} to {max(r) / 1e6:.2f} MHz)" for k, r in sorted(kept.items()))
         log(f"corner {self.corner}: bands kept {summary}")
         self.lap("search")
 
-        # Read each kept band's span and settled swing over the pump's matched range
+        # Find the worst margin over every kept band and side, each side driven at its settled swing
         spans = {}
-        for band in sorted(kept):
-            ends, missed = self.span(band)
-            spans[band] = ends
 
-            # Stop early when the divider does not lock at the centre of the first band
-            if len(spans) == 1:
-                centre = (ends[0]["hertz"] + ends[1]["hertz"]) / 2
-                swing = min(e["swing"] for e in ends)
-                if missed and not self.divider_locked(f"centre_b{band}", DIVIDER_BAND[band], centre, swing,
-                                                      ends[0]["middle"]):
-                    log(f"band {band}: the divider locks neither to the VCO nor at the span centre; stopping")
-                    self.lap("spans")
-                    self.finish({"margin_pct": NO_LOCK_PCT, "first_band": band})
-                    return
-        self.lap("spans")
+        def is_locked(key, margin):
+            band, side = key
+            ends = spans[band]
+            end = ends[0] if side == "low" else ends[1]
+            hertz = trial_frequency(side, ends[0]["hertz"], ends[1]["hertz"], margin)
+            name = f"lock_b{band}_{side}_{search.runs}"
+            return self.divider_locked(name, DIVIDER_BAND[band], hertz, end["swing"], end["middle"])
+
+        def floor(key):
+            band, side = key
+            return centre_margin(side, spans[band][0]["hertz"], spans[band][1]["hertz"])
+
+        search = MarginSearch(is_locked, floor)
+        for band, side in side_order(kept):
+            # Read the band's span and settled swing over the pump's matched range when first asked
+            if band not in spans:
+                ends, missed = self.span(band)
+                spans[band] = ends
+                self.lap("spans")
+
+                # Stop early when the divider does not lock at the centre of the first band
+                if len(spans) == 1 and missed:
+                    centre = (ends[0]["hertz"] + ends[1]["hertz"]) / 2
+                    swing = min(e["swing"] for e in ends)
+                    if not self.divider_locked(f"centre_b{band}", DIVIDER_BAND[band], centre, swing,
+                                               ends[0]["middle"]):
+                        log(f"band {band}: the divider locks neither to the VCO nor at the span centre; stopping")
+                        self.lap("divider")
+                        self.finish({"margin_pct": NO_LOCK_PCT, "first_band": band, "bands_kept": len(kept),
+                                     "bands_measured": len(spans)})
+                        return
+            search.add((band, side))
+            log(f"band {band} {side}: worst so far {search.worst:.2f}% at {search.where}")
+            self.lap("divider")
+
+            # Stop once the margin is under the row's bound; no stress figure is printed then
+            if search.worst < bound:
+                band, side = search.where
+                log(f"margin {search.worst:.2f}% on band {band} {side} is under {bound}%: stopping after "
+                    f"{len(spans)} of {len(kept)} bands, before the full-tail starts; no stress figure")
+                figures = {"margin_pct": search.worst, "margin_band": band,
+                           "margin_side_high": 1 if side == "high" else 0, "bands_kept": len(kept),
+                           "bands_measured": len(spans), "lock_runs": search.runs, "decks": self.deck_count}
+                figures.update({f"cpu_{part}_s": seconds for part, seconds in self.parts.items()})
+                self.finish(figures)
+                return
 
         # Start every band from a full tail, as the search, a calibration failure or a band step may
         starts = self.start_stress()
@@ -590,26 +726,6 @@ wrdata wave.txt {" ".join(saves)}
         self.note_stress(*result[f"rest_b{band}"].pop("waves"), f"rest_b{band}")
         self.lap("rest")
 
-        # Find the worst margin over every kept band and side, each side driven at its settled swing
-        def is_locked(key, margin):
-            band, side = key
-            ends = spans[band]
-            end = ends[0] if side == "low" else ends[1]
-            hertz = trial_frequency(side, ends[0]["hertz"], ends[1]["hertz"], margin)
-            name = f"lock_b{band}_{side}_{search.runs}"
-            return self.divider_locked(name, DIVIDER_BAND[band], hertz, end["swing"], end["middle"])
-
-        def floor(key):
-            band, side = key
-            return centre_margin(side, spans[band][0]["hertz"], spans[band][1]["hertz"])
-
-        search = MarginSearch(is_locked, floor)
-        order = sorted(spans, key=lambda b: -min(e["swing"] for e in spans[b]))
-        for band in order:
-            for side in ("low", "high"):
-                search.add((band, side))
-                log(f"band {band} {side}: worst so far {search.worst:.2f}% at {search.where}")
-        self.lap("divider")
         band, side = search.where
         missing = set(CELLS) - set(self.stress)
         if missing:
@@ -624,7 +740,9 @@ wrdata wave.txt {" ".join(saves)}
             "stress_v": volts,
             "stress_start_v": start_volts,
             "stress_start_band": start_band,
+            "starts_longer": self.starts_longer,
             "bands_kept": len(kept),
+            "bands_measured": len(spans),
             "lowest_band": min(kept),
             "highest_band": max(kept),
             "lock_runs": search.runs,

@@ -358,8 +358,34 @@ def test_start_deck_keeps_the_full_tail(bench):
     deck = bench.clock_deck([("start_b15", 15, 0.88)], ["v(xclock.vco_p)"], "start")
     assert ".ic" not in deck
     assert f"i_kick_vco xclock.vco_p xclock.vco_n pulse(0 {vcodiv.START_KICK:.4g} " in deck
-    assert f"tran 1p {vcodiv.START_STOP} 0" in deck
+    assert "let start_until = 5e-09\nstop when time > $&start_until\ntran 1p 1.2e-08 0 4e-12" in deck
+    assert "start_b15: the tank still rises" in deck
     assert f"v_en_rf en_rf_drive 0 {bench.vdd}" in deck
+
+
+def test_start_transient_known_lines():
+    print("pause at 5 ns, judge the last 1 ns at 0.9 mV, go on to 12 ns")
+    lines = vcodiv.start_transient("start_b3").splitlines()
+    assert lines[0] == "let start_until = 5e-09"
+    assert lines[2] == "tran 1p 1.2e-08 0 4e-12"
+    assert "  let start_from = start_until - 1e-09" in lines
+    assert "  meas tran start_late_n max v(xclock.vco_n) from=$&start_from to=$&start_until" in lines
+    assert "  meas tran start_early_p max v(xclock.vco_p) from=0 to=$&start_from" in lines
+    judge = [line for line in lines if line.startswith("  if ")]
+    assert judge == ["  if (start_late_p > start_early_p + 0.0009 | start_late_n > start_early_n + 0.0009) "
+                     "& start_until < 1.15e-08"]
+    assert "    let start_until = start_until + 1e-09" in lines
+    assert lines[-1] == "delete all"
+
+
+def test_start_transient_refuses_a_misfit():
+    print("first check after the last, a zero step, a tail longer than the first pause")
+    with pytest.raises(ValueError):
+        vcodiv.start_transient("x", first=12e-9, last=5e-9)
+    with pytest.raises(ValueError):
+        vcodiv.start_transient("x", check=0)
+    with pytest.raises(ValueError):
+        vcodiv.start_transient("x", tail=6e-9)
 
 
 def test_deck_refuses_an_unknown_kind(bench):
@@ -368,25 +394,31 @@ def test_deck_refuses_an_unknown_kind(bench):
         bench.clock_deck([("run_b1", 1, 0.6)], ["v(xclock.vco_p)"], "warm")
 
 
-def fake_starts(bench, peaks, drop=None, rising=(), rising_long=()):
-    """Replace the clock path by waves whose gate peaks at peaks[band]; rising bands' tanks still grow."""
+def fake_starts(bench, peaks, drop=None, rising=(), never=(), stopped_rising=()):
+    """Replace the clock path by waves whose gate peaks at peaks[band].
+
+    A rising band's start goes on to 9 ns and flattens there; a band in never still grows at 12 ns;
+    a band in stopped_rising ends at 5 ns with its tank still growing.
+    """
     device = vcodiv.stress.Device("xclock.xvco.xm2", "sg13_lv_nmos", "vco_core",
                                   {"d": "n", "g": "p", "s": "t", "b": "0"})
     calls = []
 
     def clock_runs(name, runs, mode="settled"):
         calls.append((name, mode, [band for _, band, _ in runs]))
-        stop = vcodiv.START_STOP if mode == "start" else vcodiv.START_LONG_STOP
-        time = np.linspace(0, stop, 101)
         results = {}
         for run, band, vctrl in runs:
             assert vctrl == pytest.approx(bench.vmid + vcodiv.CONTROL_SPAN)
-            grows = band in (rising if mode == "start" else rising_long)
-            envelope = time / stop if grows else np.minimum(time / (0.3 * stop), 1.0)
+            stop = 9e-9 if band in rising else 12e-9 if band in never else vcodiv.START_STOP
+            time = np.linspace(0, stop, 181)
+            if band in never or band in stopped_rising:
+                envelope = time / stop
+            else:
+                envelope = np.minimum(time / (0.6 * stop), 1.0)
             waves = {"time": time, "n": np.full_like(time, 0.5), "t": np.full_like(time, 0.3),
                      "p": np.full_like(time, 1.0),
                      "xclock.vco_p": 1.1 + 0.3 * envelope, "xclock.vco_n": 1.1 + 0.3 * envelope}
-            waves["p"][40] = peaks[band]
+            waves["p"][140] = peaks[band]
             if band == drop:
                 del waves["p"]
             results[run] = {"hertz": 8e9, "waves": ([device], waves)}
@@ -408,22 +440,31 @@ def test_start_stress_reads_every_band(bench, order):
     band, reading = vcodiv.stress.worst_over_bands(starts, range(16))
     assert band == 12 and reading[0] == pytest.approx(1.599) and reading[2] == "gb"
     assert starts[0][0] == pytest.approx(peaks[0])
+    assert bench.starts_longer == 0
 
 
-def test_start_stress_runs_a_rising_band_longer(bench):
-    print("band 0 still rises after the short run, settles in the long one")
+def test_start_stress_reads_a_band_that_went_on(bench):
+    print("band 0 still rose at 5 ns and went on to 9 ns in the same deck")
     peaks = {band: 1.5 for band in range(16)}
     peaks[0] = 1.55
     calls = fake_starts(bench, peaks, rising=(0,))
     starts = bench.start_stress()
-    assert calls == [("start", "start", list(range(16))), ("start_long", "start_long", [0])]
+    assert calls == [("start", "start", list(range(16)))]
     assert starts[0][0] == pytest.approx(1.55)
+    assert bench.starts_longer == 1
 
 
 def test_start_stress_fails_on_a_band_that_never_stops_rising(bench):
-    print("band 0 still rises after the long run")
-    fake_starts(bench, {band: 1.5 for band in range(16)}, rising=(0,), rising_long=(0,))
+    print("band 0 still rises at 12 ns")
+    fake_starts(bench, {band: 1.5 for band in range(16)}, never=(0,))
     with pytest.raises(ValueError, match="band 0 still rises"):
+        bench.start_stress()
+
+
+def test_start_stress_fails_on_a_start_that_ended_rising(bench):
+    print("band 4's start ended at 5 ns with its tank still rising")
+    fake_starts(bench, {band: 1.5 for band in range(16)}, stopped_rising=(4,))
+    with pytest.raises(ValueError, match="start_b4: the start ended at 5.00 ns"):
         bench.start_stress()
 
 
@@ -510,3 +551,204 @@ def test_smallest_drive_fails_on_a_missing_end_or_swing():
         vcodiv.smallest_drive({11: [end(0.24), end(float("nan"))]})
     with pytest.raises(ValueError):
         vcodiv.smallest_drive({})
+
+
+# Bound of the margin row
+
+
+def test_row_bound_known_answer(tmp_path):
+    print("divider_margin at 1.5 beside another row")
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "stress"\nmax = 1.6\n\n[[spec]]\nname = "divider_margin"\nmin = 1.5\n')
+    assert vcodiv.row_bound(path=str(path)) == pytest.approx(1.5)
+    assert vcodiv.row_bound() == pytest.approx(1.5)
+
+
+def test_row_bound_refuses_a_missing_or_garbled_row(tmp_path):
+    print("no row, two rows, a max only, a string")
+    path = tmp_path / "limits.toml"
+    for text in ('[[spec]]\nname = "stress"\nmax = 1.6\n',
+                 '[[spec]]\nname = "divider_margin"\nmin = 1.5\n[[spec]]\nname = "divider_margin"\nmin = 2\n',
+                 '[[spec]]\nname = "divider_margin"\nmax = 1.5\n',
+                 '[[spec]]\nname = "divider_margin"\nmin = "1.5"\n'):
+        path.write_text(text)
+        with pytest.raises(ValueError):
+            vcodiv.row_bound(path=str(path))
+    path.write_text("[[spec]\nname = ")
+    with pytest.raises(Exception):
+        vcodiv.row_bound(path=str(path))
+
+
+# Order of the sides
+
+
+def test_side_order_takes_the_map_edges_first():
+    print("bands 11 to 15 and 4 to 9 against the map")
+    order = vcodiv.side_order([11, 12, 13, 14, 15])
+    assert order[:3] == [(13, "low"), (12, "high"), (15, "high")]
+    assert sorted(order) == sorted((b, s) for b in range(11, 16) for s in ("low", "high"))
+    order = vcodiv.side_order([9, 8, 7, 6, 5, 4])
+    assert order[:3] == [(6, "low"), (5, "high"), (9, "high")]
+    assert len(order) == 12 and len(set(order)) == 12
+
+
+def test_side_order_refuses_no_band_or_a_band_off_the_map():
+    print("no band, band 16")
+    with pytest.raises(ValueError):
+        vcodiv.side_order([])
+    with pytest.raises(ValueError):
+        vcodiv.side_order([14, 16])
+
+
+# Whole run against a faked clock path and divider
+
+
+def fake_run(bench, margins, kept=(11, 12, 13)):
+    """Stub every simulation: the divider locks at a side while margin <= margins[(band, side)]."""
+    log = {"spans": [], "trials": 0, "starts": 0, "rest": 0}
+    device = vcodiv.stress.Device("xclock.xvco.xm2", "sg13_lv_nmos", "vco_core",
+                                  {"d": "n", "g": "p", "s": "t", "b": "0"})
+
+    def search():
+        return {band: [240e6] for band in kept}, {}
+
+    def span(band):
+        log["spans"].append(band)
+        hertz = 7.9e9 + 0.06e9 * (band - 12)
+        return [{"hertz": hertz - 0.03e9, "swing": 0.24, "middle": 1.1, "locked": True, "vctrl": 0.38},
+                {"hertz": hertz + 0.03e9, "swing": 0.25, "middle": 1.1, "locked": True, "vctrl": 0.88}], []
+
+    def divider_locked(name, divider_band, hertz, swing, middle):
+        log["trials"] += 1
+        band, side = int(name.split("_")[1][1:]), name.split("_")[2]
+        ends = span(band)[0]
+        log["spans"].pop()
+        edge = ends[0]["hertz"] if side == "low" else ends[1]["hertz"]
+        margin = 100 * (edge / hertz - 1) if side == "low" else 100 * (hertz / edge - 1)
+        return margin <= margins[(band, side)]
+
+    def start_stress():
+        log["starts"] += 1
+        for cell in vcodiv.CELLS:
+            bench.stress[cell] = (1.4, device, "gb", "start_b15")
+        return {band: (1.4 + 0.001 * band, device, "gb", 1e-9) for band in range(16)}
+
+    def clock_runs(name, runs, mode="settled", preset=None):
+        log["rest"] += 1
+        return {name: {"waves": ([device], {})}}
+
+    bench.search, bench.span, bench.divider_locked = search, span, divider_locked
+    bench.start_stress, bench.clock_runs = start_stress, clock_runs
+    bench.note_stress = lambda found, waves, run: None
+    bench.cpu = lambda: 0.0
+    return log
+
+
+def printed(capsys):
+    figures = {}
+    for line in capsys.readouterr().out.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+    return figures
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_run_stops_under_the_bound_without_stress(bench, capsys, order):
+    print(f"band 13 low at 0.6% (order {order}): stop after one band, no stress figure")
+    margins = {(b, s): 5.0 for b in (11, 12, 13) for s in ("low", "high")}
+    margins[(13, "low") if order == 0 else (12, "high")] = 0.6
+    log = fake_run(bench, margins)
+    bench.run()
+    figures = printed(capsys)
+    assert figures["margin_pct"] < 1.5
+    assert figures["margin_pct"] == pytest.approx(0.6, abs=0.26)
+    assert figures["margin_band"] == (13 if order == 0 else 12)
+    assert figures["margin_side_high"] == order
+    assert figures["bands_measured"] == (1 if order == 0 else 2) and figures["bands_kept"] == 3
+    assert log["starts"] == 0 and log["rest"] == 0
+    assert not any(name.startswith("stress") for name in figures)
+
+
+def test_run_passing_measures_every_band_and_stress(bench, capsys):
+    print("every side at 2.5% or more: every band, the starts and the start from rest")
+    margins = {(b, s): 2.5 + 0.5 * (b - 11) + (1 if s == "high" else 0) for b in (11, 12, 13) for s in ("low", "high")}
+    log = fake_run(bench, margins)
+    bench.run()
+    figures = printed(capsys)
+    assert 2.5 - 0.5 <= figures["margin_pct"] <= 2.5
+    assert figures["margin_band"] == 11 and figures["margin_side_high"] == 0
+    assert figures["bands_measured"] == 3 and sorted(log["spans"]) == [11, 12, 13]
+    assert log["starts"] == 1 and log["rest"] == 1
+    assert figures["stress_v"] == pytest.approx(1.4) and figures["stress_start_band"] == 15
+
+
+def test_run_fails_on_a_missing_bound(bench, monkeypatch, tmp_path):
+    print("no limits file: the run stops before any simulation")
+    monkeypatch.setattr(vcodiv, "LIMITS", str(tmp_path / "none.toml"))
+    monkeypatch.setattr(vcodiv.row_bound, "__defaults__", (vcodiv.MARGIN_ROW, str(tmp_path / "none.toml")))
+    log = fake_run(bench, {})
+    with pytest.raises(OSError):
+        bench.run()
+    assert log["spans"] == [] and log["trials"] == 0
+
+
+# Guess of an unprobed band
+
+
+def test_band_guess_known_answers():
+    print("one probed band, two on either side, two below")
+    assert vcodiv.band_guess({8: 7.9e9}, 10) == pytest.approx(7.9e9 * 1.008 ** 2)
+    assert vcodiv.band_guess({8: 7.9e9}, 6) == pytest.approx(7.9e9 / 1.008 ** 2)
+    assert vcodiv.band_guess({8: 7.9e9, 12: 8.2e9}, 10) == pytest.approx(8.05e9)
+    assert vcodiv.band_guess({12: 8.2e9, 8: 7.9e9, 0: 7.0e9}, 14) == pytest.approx(8.35e9)
+    assert vcodiv.band_guess({8: 7.9e9, 4: 7.6e9, 12: 8.2e9}, 5) == pytest.approx(7.675e9)
+
+
+def test_band_guess_refuses_nothing_or_a_garbled_probe():
+    print("no probe, a NaN, a string")
+    with pytest.raises(ValueError):
+        vcodiv.band_guess({}, 3)
+    with pytest.raises(ValueError):
+        vcodiv.band_guess({8: float("nan")}, 3)
+    with pytest.raises(ValueError):
+        vcodiv.band_guess({8: 7.9e9, 12: "8.2e9"}, 3)
+
+
+@pytest.mark.parametrize("first, step", [(6.8933e9, 0.0105), (7.25e9, 0.0085), (7.41e9, 0.0075)])
+def test_search_keeps_what_a_whole_bank_keeps(bench, first, step):
+    print(f"bank from {first / 1e9:.3f} GHz by {step:.2%}: the kept bands of the whole bank, fewer probes")
+    frequencies = [first * (1 + step) ** k for k in range(16)]
+    decks = []
+
+    def clock_runs(name, runs, mode="settled", preset=None):
+        assert mode == "probe"
+        decks.append([band for _, band, _ in runs])
+        time = np.linspace(0, vcodiv.PROBE_STOP, 451)
+        state = {net: np.full_like(time, 0.6) for net in vcodiv.PRESET_NETS}
+        return {run: {"hertz": frequencies[band], "waves": ([], dict(state, time=time))} for run, band, _ in runs}
+
+    bench.clock_runs = clock_runs
+    kept, measured = bench.search()
+    whole = vcodiv.kept_bands(frequencies, vcodiv.references())
+    assert kept == whole
+    assert decks[0] == [8]
+    probed = [band for deck in decks for band in deck]
+    assert len(probed) == len(set(probed)) and len(probed) <= 10
+    assert set(kept) <= set(measured) and set(bench.presets) == set(measured)
+
+
+# Operating-point steps
+
+
+def test_every_transient_follows_the_operating_point_steps(bench):
+    print("two settled runs, a start and a divider trial each set the steps before their transient")
+    deck = bench.clock_deck([("low_b7", 7, 0.38), ("high_b7", 7, 0.88)], ["v(xclock.vco_p)"], "settled", PRESET)
+    lines = deck.splitlines()
+    trans = [k for k, line in enumerate(lines) if line.startswith("tran ")]
+    assert len(trans) == 2 and all(lines[k - 1] == vcodiv.OP_STEPS for k in trans)
+    deck = bench.clock_deck([("start_b7", 7, 0.88)], ["v(xclock.vco_p)"], "start")
+    assert f"{vcodiv.OP_STEPS}\nlet start_until" in deck
+    deck = bench.divider_deck(2, 7.9e9, 0.3, 1.1, ["v(div_clk)"])
+    assert f"{vcodiv.OP_STEPS}\nsave v(div_clk)\ntran 1p" in deck
+    assert vcodiv.OP_STEPS.split()[:4] == ["optran", "1", "1", "1"]
