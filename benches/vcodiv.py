@@ -29,6 +29,11 @@ OPTIONS = ".option method=trap reltol=2e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15"
 # held only by its capacitor every other step can fail. A run that converges earlier never reaches it.
 OP_STEPS = "optran 1 1 1 10p 3n 0"
 LIMITS = os.path.join(ROOT, "signoff", "curlew.limits.toml")
+# Keep the feedback divider's first stage as ilfd_buf's load and drop the three after it. Their
+# edges cost two thirds of each clock-path run, and without them a 4.5 ns probe at fast read the
+# same frequency to 1e-8 and the same swing to 0.001 mV.
+CLOCK_PATH = os.path.join(ROOT, "spice", "curlew_clock.spice")
+CLOCK_HEAD = "clock_head"
 MARGIN_ROW = "divider_margin"
 
 # VCO runs
@@ -176,6 +181,29 @@ def control_state(waves, nets=PRESET_NETS, window=PRESET_WINDOW):
     return state
 
 
+def clock_head(path=CLOCK_PATH, name=CLOCK_HEAD):
+    """curlew_clock renamed to name, its divide-by-16 cut to the first halving stage."""
+    with open(path, encoding="ascii") as handle:
+        lines = handle.read().splitlines()
+    heads = [k for k, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", "curlew_clock"]]
+    calls = [k for k, line in enumerate(lines) if line.lower().split()[-1:] == ["div16"]
+             and line.lower().startswith("x")]
+    subcircuits = [line for line in lines if line.lower().startswith(".subckt")]
+    if len(heads) != 1 or len(subcircuits) != 1 or len(calls) != 1:
+        raise ValueError(f"{path} holds {len(subcircuits)} subcircuits, {len(heads)} named curlew_clock, "
+                         f"and {len(calls)} div16 calls, not 1 each")
+    tokens = lines[calls[0]].split()
+    if len(tokens) != 7:
+        raise ValueError(f"div16 call {lines[calls[0]]!r} has {len(tokens) - 2} nets, not 5")
+
+    # Rename the subcircuit and keep the first stage on the same nets
+    head = lines[heads[0]].split()
+    lines[heads[0]] = " ".join([head[0], name] + head[2:])
+    lines[calls[0]] = " ".join(["xdiv1"] + tokens[1:6] + ["tspc_div2"])
+    lines = [f".ends {name}" if line.lower().split()[:1] == [".ends"] else line for line in lines]
+    return "\n".join(lines) + "\n"
+
+
 def still_rising(time, positive, negative, tail=START_TAIL, rise=START_RISE):
     """True when either tank node reaches its highest in the last tail of the run, by more than rise."""
     time = np.asarray(time, dtype=float)
@@ -254,6 +282,11 @@ def side_order(bands, divider_band=DIVIDER_BAND):
     lows = [(b, "low") for b in bands if b == 0 or divider_band[b - 1] != divider_band[b]]
     highs = [(b, "high") for b in bands if b == last or divider_band[b + 1] != divider_band[b]]
     first = lows + highs
+
+    # Take next the ends of the kept bands, where the search keeps only part of a code's group
+    kept = set(bands)
+    ends = [(b, "low") for b in bands if b - 1 not in kept] + [(b, "high") for b in bands if b + 1 not in kept]
+    first += [key for key in ends if key not in first]
     return first + [(b, side) for b in bands for side in ("low", "high") if (b, side) not in first]
 
 
@@ -347,8 +380,7 @@ class Bench(loop.Bench):
         return times.children_user + times.children_system
 
     def clock_includes(self):
-        return "\n".join([f".include {self.header}", f".include {self.netlist}",
-                          f".include {ROOT}/spice/div16.spice", f".include {ROOT}/spice/curlew_clock.spice"])
+        return "\n".join([f".include {self.header}", f".include {self.netlist}"])
 
     def devices(self, top, files):
         subcircuits, calls = stress.read([self.netlist] + files)
@@ -366,9 +398,9 @@ class Bench(loop.Bench):
     # VCO with its real loads
 
     def clock_top(self):
-        return """xbias vdd 0 en nbias pbias ivr_vco ivr_div ivr_cp ivr_out bias_cgm
+        return f"""{clock_head()}xbias vdd 0 en nbias pbias ivr_vco ivr_div ivr_cp ivr_out bias_cgm
 xclock vdd 0 en_rf en_rf en_rf vctrl band3 band2 band1 band0 div_band1 div_band0 0
-+ ivr_vco ivr_div ivr_out clkp clkn fb curlew_clock
++ ivr_vco ivr_div ivr_out clkp clkn fb {CLOCK_HEAD}
 """
 
     def clock_deck(self, runs, saves, mode, preset=None):
@@ -432,6 +464,7 @@ i_kick_vco xclock.vco_p xclock.vco_n pulse(0 {kick_amps:.4g} {kick} 20p 20p 100p
 i_kick_ilfd xclock.ilfd_p xclock.ilfd_n pulse(0 50u {kick} 20p 20p 100p 1)
 {initial}{self.clock_top()}cclkp clkp 0 150f
 cclkn clkn 0 150f
+* Load the first halving stage as the second stage would
 cfb fb 0 5f
 .control
 set num_threads=1
@@ -447,7 +480,7 @@ save {" ".join(saves)}
     def clock_runs(self, name, runs, mode="settled", preset=None):
         """Run VCO settings in one deck; returns each run's figures and the stress devices' verdict."""
         top = self.clock_top()
-        found = self.devices(top, [f"{ROOT}/spice/div16.spice", f"{ROOT}/spice/curlew_clock.spice"])
+        found = self.devices(top, [])
         nets = stress.nets(found)
         probes = ["xclock.vco_p", "xclock.vco_n", "xclock.ilfd_p", "xclock.ilfd_n", "xclock.div_clk"]
         probes += [n for n in PRESET_NETS if n not in probes]

@@ -579,6 +579,64 @@ def test_row_bound_refuses_a_missing_or_garbled_row(tmp_path):
         vcodiv.row_bound(path=str(path))
 
 
+# Clock path without the last three halving stages
+
+
+CLOCK = """* Curlew clock path
+
+.subckt curlew_clock vdd vss en_vco en_div en_out vctrl rst fb
+xvco vdd vss en_vco vctrl vco_p vco_n vco_core
+xilfd_buf vdd vss en_div ilfd_p ilfd_n div_clk ilfd_buf
+xdiv16 vdd vss div_clk rst fb div16
+.ends curlew_clock
+"""
+
+
+def test_clock_head_keeps_the_first_stage(tmp_path):
+    print("curlew_clock with a div16 call becomes clock_head with one tspc_div2")
+    path = tmp_path / "clock.spice"
+    path.write_text(CLOCK)
+    text = vcodiv.clock_head(str(path))
+    assert ".subckt clock_head vdd vss en_vco en_div en_out vctrl rst fb" in text
+    assert "xdiv1 vdd vss div_clk rst fb tspc_div2" in text
+    assert "div16" not in text and "curlew_clock" not in text.split("\n", 1)[1]
+    assert "xvco vdd vss en_vco vctrl vco_p vco_n vco_core" in text
+    assert text.rstrip().endswith(".ends clock_head")
+
+
+def test_clock_head_of_the_project_parses():
+    print("the project's curlew_clock: every stress cell, one halving stage")
+    subcircuits, calls = vcodiv.stress.parse(vcodiv.clock_head())
+    inner = subcircuits["clock_head"][1]
+    assert [c for c in inner if c[2] == "tspc_div2"] == [("xdiv1", ["vdd", "vss", "div_clk", "rst", "fb"], "tspc_div2")]
+    assert {c[2] for c in inner} >= set(vcodiv.CELLS)
+    assert not [c for c in inner if c[2] == "div16"]
+
+
+@pytest.mark.parametrize("change", ["no call", "two calls", "no subcircuit", "short call", "second subcircuit"])
+def test_clock_head_refuses_a_garbled_clock_path(tmp_path, change):
+    print(f"clock path with {change}")
+    text = {"no call": CLOCK.replace("xdiv16 vdd vss div_clk rst fb div16\n", ""),
+            "two calls": CLOCK.replace("xdiv16", "xdiv16 vdd vss div_clk rst q0 div16\nxdiv16b"),
+            "no subcircuit": CLOCK.replace(".subckt curlew_clock", ".subckt clock_path"),
+            "short call": CLOCK.replace("rst fb div16", "fb div16"),
+            "second subcircuit": CLOCK + ".subckt spare a b\n.ends spare\n"}[change]
+    path = tmp_path / "clock.spice"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        vcodiv.clock_head(str(path))
+    with pytest.raises(OSError):
+        vcodiv.clock_head(str(tmp_path / "none.spice"))
+
+
+def test_clock_deck_holds_the_short_path(bench):
+    print("a probe deck defines clock_head and includes no div16")
+    deck = bench.clock_deck([("probe_b8", 8, 0.63)], ["v(xclock.vco_p)"], "probe")
+    assert ".subckt clock_head" in deck and "xdiv1 vdd vss div_clk rst fb tspc_div2" in deck
+    assert "div16" not in deck and "curlew_clock.spice" not in deck
+    assert deck.count("xclock vdd 0 en_rf") == 1 and "fb clock_head" in deck
+
+
 # Order of the sides
 
 
@@ -590,6 +648,14 @@ def test_side_order_takes_the_map_edges_first():
     order = vcodiv.side_order([9, 8, 7, 6, 5, 4])
     assert order[:3] == [(6, "low"), (5, "high"), (9, "high")]
     assert len(order) == 12 and len(set(order)) == 12
+
+
+def test_side_order_takes_the_kept_ends_next():
+    print("bands 11 to 15 and 4 to 9: the lowest kept band's low side comes fourth")
+    assert vcodiv.side_order([11, 12, 13, 14, 15])[3] == (11, "low")
+    assert vcodiv.side_order([4, 5, 6, 7, 8, 9])[3] == (4, "low")
+    order = vcodiv.side_order([7, 8])
+    assert order[:2] == [(7, "low"), (8, "high")] and len(order) == 4
 
 
 def test_side_order_refuses_no_band_or_a_band_off_the_map():
