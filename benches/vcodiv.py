@@ -24,10 +24,6 @@ REFERENCE_HIGH = 250e6
 REFERENCE_STEP = 50e3
 CONTROL_SPAN = 0.25
 OPTIONS = ".option method=trap reltol=2e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15"
-# Keep ngspice's own operating-point steps, but run its last resort, a transient from zero, in 10 ps
-# steps for 3 ns: its default 100 ns steps can't follow the 8 GHz tank, and with the injection gate
-# held only by its capacitor every other step can fail. A run that converges earlier never reaches it.
-OP_STEPS = "optran 1 1 1 10p 3n 0"
 LIMITS = os.path.join(ROOT, "signoff", "curlew.limits.toml")
 # Keep the feedback divider's first stage as ilfd_buf's load and drop the three after it. Their
 # edges cost two thirds of each clock-path run, and without them a 4.5 ns probe at fast read the
@@ -427,7 +423,6 @@ xclock vdd 0 en_rf en_rf en_rf vctrl band3 band2 band1 band0 div_band1 div_band0
             else:
                 transient = f"tran 1p {stop} 0 {VCO_STEP}"
             blocks.append("\n".join(alters) + f"""
-{OP_STEPS}
 {transient}
 wrdata {name}.txt {" ".join(saves)}
 destroy all
@@ -599,7 +594,6 @@ set num_threads=1
 set numdgt=12
 set wr_singlescale
 set wr_vecnames
-{OP_STEPS}
 save {" ".join(saves)}
 tran 1p {DIVIDER_STOP} 0 {DIVIDER_STEP}
 wrdata wave.txt {" ".join(saves)}

@@ -802,19 +802,3 @@ def test_search_keeps_what_a_whole_bank_keeps(bench, first, step):
     probed = [band for deck in decks for band in deck]
     assert len(probed) == len(set(probed)) and len(probed) <= 10
     assert set(kept) <= set(measured) and set(bench.presets) == set(measured)
-
-
-# Operating-point steps
-
-
-def test_every_transient_follows_the_operating_point_steps(bench):
-    print("two settled runs, a start and a divider trial each set the steps before their transient")
-    deck = bench.clock_deck([("low_b7", 7, 0.38), ("high_b7", 7, 0.88)], ["v(xclock.vco_p)"], "settled", PRESET)
-    lines = deck.splitlines()
-    trans = [k for k, line in enumerate(lines) if line.startswith("tran ")]
-    assert len(trans) == 2 and all(lines[k - 1] == vcodiv.OP_STEPS for k in trans)
-    deck = bench.clock_deck([("start_b7", 7, 0.88)], ["v(xclock.vco_p)"], "start")
-    assert f"{vcodiv.OP_STEPS}\nlet start_until" in deck
-    deck = bench.divider_deck(2, 7.9e9, 0.3, 1.1, ["v(div_clk)"])
-    assert f"{vcodiv.OP_STEPS}\nsave v(div_clk)\ntran 1p" in deck
-    assert vcodiv.OP_STEPS.split()[:4] == ["optran", "1", "1", "1"]
