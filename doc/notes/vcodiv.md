@@ -1,6 +1,6 @@
 # VCO-and-divider bench
 
-The vcodiv bench (benches/vcodiv.py, a command bench) judges the first divider against the VCO that drives it, at the swing the VCO keeps once its amplitude control has settled, and reads the terminal voltages of every device in the VCO, the output buffer, the ILFD and its buffer, on every band from a start with the tail at its full current. Every RF block is its transistor schematic with its coil model, and every V/R current comes from bias_cgm. It prints these figures:
+The vcodiv bench (benches/vcodiv.py, a command bench) judges the first divider against the VCO that drives it, at the swing the VCO keeps once its amplitude control has settled, and reads the terminal voltages of every device in the VCO, the output buffer, the ILFD and its buffer, on every band from a start with the tail at its full current. Every RF block is its transistor schematic with its coil model, and every V/R current comes from bias_cgm. The feedback divider is cut to its first halving stage, which stays as ilfd_buf's load (see How the bench runs). It prints these figures:
 
 | Figure | Meaning | Row |
 |---|---|---|
@@ -13,6 +13,7 @@ The vcodiv bench (benches/vcodiv.py, a command bench) judges the first divider a
 | bands_kept, lowest_band, highest_band, span_low_ghz_bN, span_high_ghz_bN | the bands the search can keep and each one's span | none |
 | swing_low_v_bN, swing_high_v_bN, swing_min_v | settled VCO swing, the smaller side, at each end of each kept band's span, and the smallest of them | none |
 | vco_follow_misses | span runs in which ilfd_buf's output is not within 0.03 cycles of half the VCO over the last 3 ns | none |
+| bands_measured, starts_longer | kept bands whose spans were run, and full-tail starts that went on past 5 ns | none |
 | lock_runs, decks, cpu_s, wall_s | cost of the run | none |
 | cpu_search_s, cpu_spans_s, cpu_starts_s, cpu_rest_s, cpu_divider_s | CPU of each part of the run | none |
 
@@ -20,14 +21,14 @@ The log names the device and the run that set the stress figure of each cell, an
 
 ## How the bench runs
 
-1. It finds every band that the search can keep for a reference from 240 to 250 MHz, in 50 kHz steps, with the search of model/bands.py (search_outcomes, kept_bands): a binary search from band 8 with vctrl held at vmid = vdd/2, each count read at its floor and one above where that changes a decision. A band is measured only when the search asks for it. Each probe is a settled run (step 2) of the whole clock path, curlew_clock (VCO, cml_buf into 150 fF a side, ILFD with its mapped div_band, ilfd_buf and div16 into 5 fF), with bias_cgm.
-2. A settled run starts from an operating point with the VCO's tail gate preset near its regulated value (the vco bench's line through the three corners' settled values), rings the tank with a 1 mA, 100 ps kick at 0.2 ns and lasts 10 ns at a 4 ps largest step. The frequency is read over the last 3 ns. The swing, the smaller of the two sides' peaks, is read over the last 2 ns and must agree with the 2 ns before within 5 mV, or the bench stops: at slow a smaller kick left the swing still falling by 3 to 4 mV a nanosecond at 8.5 ns, the review's unsettled drive.
+1. It finds every band that the search can keep for a reference from 240 to 250 MHz, in 50 kHz steps, with the search of model/bands.py (search_outcomes, kept_bands): a binary search from band 8 with vctrl held at vmid = vdd/2, each count read at its floor and one above where that changes a decision. A band is measured only when the search asks for it. Each probe is a 4.5 ns run of the clock path with bias_cgm, started as step 2 says. The clock path is curlew_clock as spice/curlew_clock.spice holds it (VCO, cml_buf into 150 fF a side, ILFD with its mapped div_band, ilfd_buf), with div16 cut to its first tspc_div2 stage into 5 fF; the bench builds it from that file as the subcircuit clock_head. The three later halving stages cost two thirds of each run and change nothing that the bench reads: a 4.5 ns probe of band 8 at fast read the same frequency to 1e-8 and the same swing to 0.001 mV with them and without them, and the start from rest of band 15 at slow read every cell's stress to 0.1 mV the same (scratch runs beside the runs below). A probe of 4.5 ns reads within 0.04% of one of 6.5 ns, under a tenth of a band step. Bands not yet probed are guessed from the nearest probed ones only to steer which bands the search asks for; the kept bands come from probed bands alone.
+2. A probe starts from an operating point with the tank rung at 40 mV across the coil, as the vco bench does, and the VCO's tail gate preset near its regulated value (the vco bench's line through the three corners' settled values). A settled run starts the same way with the control's nodes (tail gate, peak detector and ivr_vco) preset where the band's probe ended, and lasts 10 ns at a 4 ps largest step. The frequency is read over the last 3 ns. The swing, the smaller of the two sides' peaks, is read over the last 2 ns and must agree with the 2 ns before within 5 mV, or the bench stops: at slow a smaller kick left the swing still falling by 3 to 4 mV a nanosecond at 8.5 ns, the review's unsettled drive.
 3. On each kept band it runs a settled run at vmid minus 0.25 V and vmid plus 0.25 V. That is the range over which the pump's up and down currents match within 2% (the architecture's pump budget), so it is the range the loop can use once the pump runs. The two runs give the band's span, the VCO's settled swing and common mode at each end, and a check that the divider follows the VCO.
-4. It starts all 16 bands at vmid plus 0.25 V from an operating point with the tail at its full current, as the search, a calibration failure or a band step may run any band, and reads every device's terminal voltages. Each start lasts 5 ns after the same kick; a band whose tank still reaches its highest in the last nanosecond is run again for 12 ns, and one still rising then stops the bench.
+4. It starts all 16 bands at vmid plus 0.25 V from an operating point with the tail at its full current, as the search, a calibration failure or a band step may run any band, and reads every device's terminal voltages. Each start pauses at 5 ns after the same kick and goes on a nanosecond at a time while either tank node's highest in the last nanosecond passes its highest before by more than 0.9 mV, to 12 ns at most; the bench then judges the whole run at 1 mV, and a start still rising at 12 ns stops the bench.
 5. It starts the kept band of the largest settled swing from rest: every RF enable rises at 0.2 ns with the bias already running, the tanks are kicked at 10 ns, once the VCO's tail mirror has come up (some 20 ns at slow), and the run lasts 45 ns.
 6. It finds the divider's lock edges at the VCO's settled drive. The VCO can't be pulled to the divider's edges without leaving the band whose drive is judged, so the divider (ilfd_core with its coil, ilfd_buf and one tspc_div2 stage as its load, with bias_cgm) is driven by a differential sine with the settled swing and common mode at that end of the span, through the half-tank loss resistance of the VCO, Q ω L / 2 (162 Ohm at 7.84 GHz for the 0.66 nH, Q = 10 coil). Each trial runs 24 ns at a 2.5 ps largest step and is judged on ilfd_buf's output over the last 10 ns: locked when it drifts less than 300 ppm from half the input and wanders less than 0.03 cycles (the ILFD sweep's judgement).
-7. The margin search bisects the first side between 0 and 8% beyond the span (or between 0 and the span's centre where the span end itself does not lock, since a trial past the centre would meet the other lock edge), five steps to 0.25%. Every later side is tried once at the worst margin found so far and bisected below it, four steps, only when it fails there. The sides are taken in order of falling swing. A margin of 8% means every side locked 8% beyond its span, the top of the search.
-8. It reads every device's terminal voltages from the waveforms of the span runs, the full-tail starts, the start from rest and every divider trial. model/stress.py maps each sg13_lv_nmos and sg13_lv_pmos instance of the four cells to its hierarchical nets from the flattened netlist (the cells' subcircuits, spice/div16.spice, spice/curlew_clock.spice and the deck's own top level), the bench saves those nets, and the worst of |Vgs|, |Vgd|, |Vgb| and |Vds| over time is taken for each device; the worst over the 16 starts must hold a reading for every band and no other.
+7. The margin search bisects the first side between 0 and 8% beyond the span (or between 0 and the span's centre where the span end itself does not lock, since a trial past the centre would meet the other lock edge), five steps to 0.25%. Every later side is tried once at the worst margin found so far and bisected below it, four steps, only when it fails there. The sides are taken in this order: first the low side of each kept band that is the lowest of its code in the divider map and the high side of each that is the highest, since a code's lock range is fixed in frequency; then the low side of the lowest kept band and the high side of the highest; then the rest. A band's span runs (step 3) are run when its first side is asked for. Once the worst margin is under the row's bound (read from the limits file), the bench prints it with the band and side and stops, before the remaining bands, the full-tail starts and the start from rest; it then prints no stress figure, so the stress row reads as not measured. A margin of 8% means every side locked 8% beyond its span, the top of the search.
+8. It reads every device's terminal voltages from the waveforms of the span runs, the full-tail starts, the start from rest and every divider trial. model/stress.py maps each sg13_lv_nmos and sg13_lv_pmos instance of the four cells to its hierarchical nets from the flattened netlist (the cells' subcircuits and the deck's own top level, which holds clock_head), the bench saves those nets, and the worst of |Vgs|, |Vgd|, |Vgb| and |Vds| over time is taken for each device; the worst over the 16 starts must hold a reading for every band and no other.
 
 Should the divider fail to follow the VCO in either span run of the first band, one divider trial at the span's centre decides. If that does not lock either, the bench prints margin_pct = -100 (the divider locks nowhere) and stops before the 16 starts, so a dead divider costs only the search, one band's spans and one trial. A failed simulation, a missing waveform, a missing net, a VCO with fewer than 10 cycles in its window, a swing that has not settled, a start still rising at 12 ns, a band without a stress reading or a cell without stress figures stops the bench with a non-zero exit.
 
@@ -36,6 +37,30 @@ The runs use trap integration, reltol 2e-3, abstol 1e-10, vntol 1e-5 and chgtol 
 benches/ilfd_sweep.py, which finds the ILFD's whole locking range code by code, takes its drive from the same settled runs: it runs this bench's search and span runs in its own run folder and drives the divider at the smallest settled swing and its common mode over the kept bands, through the VCO's half-tank resistance at each trial's frequency.
 
 ## Results
+
+### Slow, on the cut clock path
+
+`signoff sim signoff/curlew.toml vcodiv --corner slow --samples 0 --out build/runs/vcodiv.slow.a` on commit e655395, on the schematics, with up to five other helpers' simulations beside it on this machine. Commit eb7073c after it only drops an operating-point fallback that no run of it reached. Typ and fast were not run on this code; their figures below are from commit 5452054.
+
+| Figure | slow | slow on commit 5452054 | Row |
+|---|---|---|---|
+| bands kept (references 240 to 250 MHz) | 11 to 15 | 11 to 15 | |
+| lowest span end, highest span end (GHz) | 7.614, 8.115 | 7.614, 8.115 | |
+| settled VCO swing, smallest and largest (V) | 0.230 (band 11, low end), 0.264 | 0.230, 0.265 | |
+| margin_pct (%) | 3.50 (band 13, low side, div_band 0) | 3.52 | divider_margin: at least 1.5 |
+| stress_v (V) | 1.386 | 1.385 | stress: at most 1.6 |
+| set by | vco_core M30, gate-bulk, full-tail start of band 15 | the same | |
+| full-tail starts, band 0 to band 15 (V) | 1.293 rising to 1.386 | 1.293 rising to 1.385 | |
+| stress in cml_buf (V) | 1.289 (M1, gate-bulk, start of band 15) | 1.289 | |
+| stress in ilfd_core (V) | 1.319 (M4, drain-source, from rest, at 4.7 ns) | 1.243 (M7, gate-bulk, start of band 15) | |
+| stress in ilfd_buf (V) | 1.260 (M5, drain-source, from rest, at 0.24 ns) | 1.246 (M9, drain-source, from rest) | |
+| span runs in which the divider had not yet pulled in | 0 | 0 | |
+| full-tail starts that went on past 5 ns | 10 (bands 0 to 3 to 7 ns, 4 to 8 and 10 to 6 ns) | 9 run again for 12 ns | |
+| divider trials | 16 | 26 | |
+
+The start from rest reads ilfd_core and ilfd_buf higher than on commit 5452054, in the first 5 ns after the enables rise and before the kick. The same run with the whole div16 read every cell the same to 0.1 mV, so the cut path does not cause it; the ILFD's standby parking, merged since (commit 358d262), changes the state that the enables release, and the cause was not looked into further. Both stay under the row by 0.28 V or more.
+
+### Every corner, on the whole clock path
 
 Figures from `signoff sim signoff/curlew.toml vcodiv --corner CORNER --samples 0 --out build/runs/vcodiv.CORNER.b` on commit 5452054 (the bench's code as committed after it; later commits change only its time limit and the notes), on the schematics: the VCO with its amplitude control and its centre tap fed through R42 of 10u x 1.3u (commit fd23404), the ILFD of the last round, and cml_buf with its gates at 0.9 vdd. Each run ran with one other simulation beside it on this machine.
 
@@ -64,22 +89,24 @@ How settled the drive is: the swing must agree within 5 mV between the last two 
 
 ## Cost
 
-On this machine (179 s for the agreement bench's 24 ns release run of the whole loop at typ, about 3.4 times the reference machine's 53 s), from the runs above, CPU of the bench and its ngspice runs:
+CPU of the bench and its ngspice runs on this machine, which runs 3.4 times slower a thread than the reference machine (179 s against 53 s for the agreement bench's 24 ns release run of the whole loop at typ). The slow column is the run of commit e655395 above; the others are the runs of commit 5452054, on the whole clock path, with probes of 6.5 ns and starts run again for 12 ns.
 
-| Part | typ | slow | fast |
-|---|---|---|---|
-| search (probes of 6.5 ns) | 294 s | 276 s | 276 s |
-| span runs (settled runs of 10 ns, two a kept band) | 347 s | 315 s | 308 s |
-| full-tail starts (16 of 5 ns, and 12 ns where still rising) | 375 s | 621 s (9 bands run again) | 302 s |
-| start from rest (45 ns) | 96 s | 84 s | 86 s |
-| divider trials (24 ns each) | 267 s (11) | 566 s (26) | 322 s (13) |
-| whole bench (cpu_s) | 1379 s | 1864 s | 1293 s |
-| on the reference machine (divided by 3.4) | 6.8 min | 9.1 min | 6.3 min |
-| ngspice decks | 21 | 38 | 24 |
+| Part | slow, cut path (e655395) | typ (5452054) | slow (5452054) | fast (5452054) |
+|---|---|---|---|---|
+| search | 28 s (7 probes of 4.5 ns) | 294 s | 276 s | 276 s |
+| span runs (settled runs of 10 ns, two a kept band) | 82 s (5 bands) | 347 s | 315 s | 308 s |
+| full-tail starts (16 from 5 ns) | 76 s (10 went on to 6 or 7 ns) | 375 s | 621 s | 302 s |
+| start from rest (45 ns) | 32 s | 96 s | 84 s | 86 s |
+| divider trials (24 ns each) | 267 s (16) | 267 s (11) | 566 s (26) | 322 s (13) |
+| whole bench (cpu_s) | 485 s (8.1 min) | 1379 s | 1864 s | 1293 s |
+| on the reference machine (divided by 3.4) | 2.4 min | 6.8 min | 9.1 min | 6.3 min |
+| ngspice decks | 25 | 21 | 38 | 24 |
 
-The budget is 7 reference-machine minutes a corner. Typ and fast fit; slow does not, by 2.1 minutes, mostly the nine starts that had to run again and the 26 divider trials. A kick of 4 mA instead of 1 mA brings band 0's start at slow to its plateau by 4.5 ns (1.293 V, the same peak as the 12 ns rerun) and leaves band 15 at fast at 1.594 V (scratch runs), which would spare most of the reruns, but its plateau still creeps by more than the 1 mV the bench allows; it was not taken into the bench. The bench's time limit (`minutes` of the vcodiv entry) is three times the slow corner's reference-machine time.
+The cut clock path drops the 48 MOS devices of three tspc_div2 stages, whose sharp edges cost more than their count: it costs about 0.8 s of one thread a simulated nanosecond here at its 4 ps step, against 2.1 to 3.3 s for the whole path. The divider trials now cost more than all the clock-path runs together: each costs 14 to 22 s here. At slow the first side (band 13, low) takes 7 trials to bisect and each of the nine others one, at 3.50%. At typ and fast, where every side locked 8% beyond its span on commit 5452054, the search would take 13 trials or fewer; those corners were not run on this code.
 
-The clock-path deck holds 162 MOS devices (bias_cgm 28 and curlew_clock 134) and costs about 3.3 s of one thread a simulated nanosecond here at its 4 ps step, with one other simulation beside it. A divider trial holds 73 and costs 18 to 27 s here.
+Two cuts of the divider trials were tried and not taken. A 4 ps largest step instead of 2.5 ps saves 31% of a trial, but near a lock edge it pulls the divider closer to lock: at the faulted copy's band 6 low side at fast, a trial 2.75% out read 2177 ppm against 7948 ppm at 2.5 ps, so the edge would move outward, on the side that flatters the margin. Replacing the tspc_div2 load by a capacitor saves 23% and changes ilfd_buf's load. Replacing the three later halving stages in the clock path, by contrast, leaves ilfd_buf's load as it is.
+
+The bench's time limit (`minutes` of the vcodiv entry) is three times the slow corner's reference-machine time.
 
 ## Planted fault
 
@@ -91,9 +118,19 @@ tests/faults/unbiased_injection.patch cuts R1 from the injection gate, so M7's g
 | slow | -0.94% | band 13, low | 44 | 478 s | fails |
 | fast | 0.0% | band 9, high | 23 | 359 s | fails |
 
-The row fails at every corner, so the fault is caught. With the first VCO's larger swing at fast (commit d2b0458) the faulted copy still read 2.34% there and passed at that corner. A faulted run costs more than a clean one because every side that misses is bisected on its own.
+The row fails at every corner, so the fault is caught. With the first VCO's larger swing at fast (commit d2b0458) the faulted copy still read 2.34% there and passed at that corner. A faulted run cost more than a clean one because every side that misses is bisected on its own; the bench now stops once the margin is under the row's bound.
 
-The fault has not been run on the settled drive. The drive it meets now is smaller than in the run above at typ and slow (0.275 against 0.287 V, 0.230 against 0.259 V) and larger at fast (0.295 against 0.290 V), so at fast its margin may rise from 0.0%; whether it stays under 1.5% there is open. In the CI run of 9abc739 the faulted copy read -0.90% at typ and -0.16% at slow, but at fast the span run on band 7 failed its operating point (gmin and source stepping and the transient operating point all failed, the injection gate held only by its coupling capacitor), so fast gave no value and the fault is on signoff/pending. A faulted divider that locks nowhere still stops the bench after the first band's span runs and one trial, before the 16 starts.
+In the CI run of 9abc739, on the settled drive, the faulted copy read -0.90% at typ and -0.16% at slow, but at fast the span run on band 7 failed its operating point (gmin and source stepping and the transient operating point all failed, the injection gate held only by its coupling capacitor), so fast gave no value and the fault went on the pending list.
+
+At fast the faulted copy now completes and fails the row. Each run below is `signoff sim signoff/curlew.toml vcodiv --corner fast --samples 0 --out build/runs/fault.fast.X` in a copy of the worktree outside the repository, with the patch applied by `git apply` and `make netlists` run, on the schematics:
+
+| Commit | Clock path | margin_pct, faulted | Worst side | Bands measured | Divider trials | Whole bench (cpu_s, this machine) |
+|---|---|---|---|---|---|---|
+| d765292 | whole div16 | 0.625% | band 5, high | 2 of 6 | 13 | 462 s |
+| e655395 | cut to the first stage | 0.625% | band 5, high | 2 of 6 | 13 | 360 s |
+| eb7073c | cut to the first stage | 0.625% | band 5, high | 2 of 6 | 13 | 328 s |
+
+The search keeps bands 4 to 9, as on the design. Band 6's high span run read the divider not following, so one trial at the span's centre (locked) came first; band 6's low side, the first in the order, bisected to 2.50%, and band 5's high side failed there, locked at its span end and bisected to 0.625% (7.8304 GHz locked, 7.8426 GHz free at 685 ppm). The margin was then under 1.5%, so the bench stopped before bands 4, 7, 8 and 9, the starts and the start from rest, and printed no stress figure. On eb7073c every one of the 28 operating points that needed stepping converged with dynamic gmin stepping. Typ and slow were not run under the fault on this code. A faulted divider that locks nowhere still stops the bench after the first band's span runs and one trial.
 
 ## Design failures
 
@@ -105,4 +142,6 @@ The fault has not been run on the settled drive. The drive it meets now is small
 | The divider's margin was judged at the VCO's swing 5.5 to 8.5 ns after a full-tail start, 0.259 V at slow against about 0.22 V settled (the review's finding 32) | the span runs started with the tail at its full current and the amplitude control had not settled by their window | settled runs: the tank rung and the control preset, a settle check on the swing, and the divider driven at each end's settled swing |
 | With the tail gate preset by the vco bench's line and a 1 mA kick, the settle check stopped the bench at slow (band 14, -5.2 mV between windows at 10 ns) | the tank grew from the small kick while the control let the tail gate rise, then overshot and fell on the control's slow mode | the settled runs ring the tank at 40 mV across the coil, as the vco bench does, and preset the tail gate, the peak detector and ivr where the band's probe ended |
 | Stress was read only on the bands the search keeps: 1.622 V on band 15 at fast from a full-tail start (the review's finding 33) | the search and the band steps run bands it never keeps | 16 full-tail starts a corner; R42 lengthened (vco_core's note) |
-| Full-tail starts of bands 0 to 8 at slow were still rising at 5 ns | at slow the unregulated low bands grow slowly from the kick | a band still rising at the end is run again for 12 ns, and one still rising then stops the bench |
+| Full-tail starts of bands 0 to 8 at slow were still rising at 5 ns | at slow the unregulated low bands grow slowly from the kick | a band still rising at 5 ns goes on a nanosecond at a time, to 12 ns at most, and one still rising then stops the bench (run again from the start for 12 ns before commit d765292) |
+| The faulted copy's span run on band 7 at fast failed its operating point in CI (commit 9abc739), so fast gave no value | With the injection gate held only by its capacitor, the whole clock path's operating point is marginal: on that span here (commit e655395 with the whole div16 put back, a scratch run), dynamic and true gmin stepping failed and source stepping converged, and in CI source stepping failed too; in the faulted run of commit d765292 at fast, 14 of the 28 operating points that needed stepping went on to source stepping | The clock path keeps only div16's first stage, and dynamic gmin stepping converges at every operating point of the faulted runs at fast |
+| A transient operating-point fallback in 10 ps steps for 3 ns (commit d765292) failed when forced on that span (timestep too small); with a 1 ns supply ramp it converged, but a faulted divider trial that the operating point reads locked (173 ppm) then read free | A transient from zero leaves the floating gate at the ramp's charge, not at its leakage level, and it drops the settled runs' ring, so their VCO never started | Dropped; a failed operating point stops the bench, which signoff counts as a failure and not as a catch |
