@@ -104,7 +104,7 @@ CPU of the bench and its ngspice runs on this machine, which runs 3.4 times slow
 | on the reference machine (divided by 3.4) | 2.0 min (6.8) | 2.4 min (9.1) | 2.0 min (6.3) |
 | ngspice decks | 20 (21) | 25 (38) | 23 (24) |
 
-The three corners take 1309 CPU s here, 21.8 minutes, against 4536 s before. The cut clock path drops the 48 MOS devices of three tspc_div2 stages, whose sharp edges cost more than their count: it costs about 0.8 s of one thread a simulated nanosecond here at its 4 ps step, against 2.1 to 3.3 s for the whole path. The divider trials now cost more than all the clock-path runs together, 12 to 22 s each here. Slow is over 8 minutes by 5 s: its first side (band 13, low) takes 7 trials to bisect and each of the nine others one, at 3.50%.
+The three corners take 1309 CPU s here, 21.8 minutes, against 4536 s before. The cut clock path drops the 48 MOS devices of three tspc_div2 stages, whose sharp edges cost more than their count: it costs about 0.8 s of one thread a simulated nanosecond here at its 4 ps step, against 2.1 to 3.3 s for the whole path. The divider trials now cost more than all the clock-path runs together, 11 to 21 s of wall time each here. Slow is over 8 minutes by 5 s: its first side (band 13, low) takes 7 trials to bisect and each of the nine others one, at 3.50%.
 
 Two cuts of the divider trials were tried and not taken. A 4 ps largest step instead of 2.5 ps saves 31% of a trial, but near a lock edge it pulls the divider closer to lock: at the faulted copy's band 6 low side at fast, a trial 2.75% out read 2177 ppm against 7948 ppm at 2.5 ps, so the edge would move outward, on the side that flatters the margin. Replacing the tspc_div2 load by a capacitor saves 23% and changes ilfd_buf's load. Replacing the three later halving stages in the clock path, by contrast, leaves ilfd_buf's load as it is.
 
@@ -112,7 +112,7 @@ The bench's time limit (`minutes` of the vcodiv entry) is three times the slow c
 
 ## Planted fault
 
-tests/faults/unbiased_injection.patch cuts R1 from the injection gate, so M7's gate is only AC-coupled from the VCO and floats at whatever its leakage gives (0.59 V at the operating point at slow, near the tank's common mode). The divider still locks near the middle of each band through the device's overlap capacitance, so the bench does not stop early, but the range shrinks. signoff's faults check applies the patch to a copy, runs `make netlists` and reruns divider_margin at every corner. In the CI run of d678f37 it read:
+tests/faults/unbiased_injection.patch cuts R1 from the injection gate, so M7's gate is only AC-coupled from the VCO and floats at whatever its leakage gives (0.59 V at the operating point at slow, near the tank's common mode). The divider still locks near the middle of each band through the device's overlap capacitance, so the bench does not take it for a dead divider, but the range shrinks. signoff's faults check applies the patch to a copy, runs `make netlists` and reruns divider_margin at every corner. In the CI run of d678f37 it read:
 
 | Corner | margin_pct, faulted | Worst side | Divider trials | Whole bench (cpu_s) | divider_margin |
 |---|---|---|---|---|---|
