@@ -25,12 +25,12 @@ REFERENCE_STEP = 50e3
 CONTROL_SPAN = 0.25
 OPTIONS = ".option method=trap reltol=2e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15"
 LIMITS = os.path.join(ROOT, "signoff", "curlew.limits.toml")
+MARGIN_ROW = "divider_margin"
 # Keep the feedback divider's first stage as ilfd_buf's load and drop the three after it. Their
 # edges cost two thirds of each clock-path run, and without them a 4.5 ns probe at fast read the
 # same frequency to 1e-8 and the same swing to 0.001 mV.
 CLOCK_PATH = os.path.join(ROOT, "spice", "curlew_clock.spice")
 CLOCK_HEAD = "clock_head"
-MARGIN_ROW = "divider_margin"
 
 # VCO runs
 VCO_STEP = 4e-12
