@@ -713,8 +713,8 @@ wrdata wave.txt {" ".join(saves)}
                 spans[band] = ends
                 self.lap("spans")
 
-                # Stop early when the divider does not lock at the centre of the first band
-                if len(spans) == 1 and missed:
+                # Stop early when the divider follows at neither end of the first band nor locks at its centre
+                if len(spans) == 1 and len(missed) == len(ends):
                     centre = (ends[0]["hertz"] + ends[1]["hertz"]) / 2
                     swing = min(e["swing"] for e in ends)
                     if not self.divider_locked(f"centre_b{band}", DIVIDER_BAND[band], centre, swing,

@@ -749,6 +749,37 @@ def test_run_passing_measures_every_band_and_stress(bench, capsys):
     assert figures["stress_v"] == pytest.approx(1.4) and figures["stress_start_band"] == 15
 
 
+@pytest.mark.parametrize("missed", [["low_b13"], ["high_b13"], ["low_b13", "high_b13"]])
+def test_run_reads_a_dead_divider_only_when_both_ends_miss(bench, capsys, missed):
+    print(f"first band misses {', '.join(missed)}, and its centre does not lock")
+    margins = {(b, s): -5.0 for b in (11, 12, 13) for s in ("low", "high")}
+    log = fake_run(bench, margins)
+    span = bench.span
+
+    def span_missing(band):
+        ends, _ = span(band)
+        return ends, list(missed)
+
+    def divider_locked(name, divider_band, hertz, swing, middle):
+        if name.startswith("centre_"):
+            log["trials"] += 1
+            return False
+        return locked(name, divider_band, hertz, swing, middle)
+
+    locked = bench.divider_locked
+    bench.span, bench.divider_locked = span_missing, divider_locked
+    bench.run()
+    figures = printed(capsys)
+    if len(missed) == 2:
+        assert figures["margin_pct"] == vcodiv.NO_LOCK_PCT and log["trials"] == 1
+    else:
+        # Seek the edge no further in than the span's centre, and stop under the bound
+        assert figures["margin_pct"] == pytest.approx(vcodiv.centre_margin("low", 7.9e9 + 0.06e9 - 0.03e9,
+                                                                          7.9e9 + 0.06e9 + 0.03e9), abs=1e-5)
+        assert figures["margin_band"] == 13 and log["trials"] == 2
+    assert log["spans"] == [13] and log["starts"] == 0
+
+
 def test_run_fails_on_a_missing_bound(bench, monkeypatch, tmp_path):
     print("no limits file: the run stops before any simulation")
     monkeypatch.setattr(vcodiv, "LIMITS", str(tmp_path / "none.toml"))
