@@ -30,7 +30,7 @@ The log names the device and the run that set the stress figure of each cell, an
 7. The margin search bisects the first side between 0 and 8% beyond the span (or between 0 and the span's centre where the span end itself does not lock, since a trial past the centre would meet the other lock edge), five steps to 0.25%. Every later side is tried once at the worst margin found so far and bisected below it, four steps, only when it fails there. The sides are taken in this order: first the low side of each kept band that is the lowest of its code in the divider map and the high side of each that is the highest, since a code's lock range is fixed in frequency; then the low side of the lowest kept band and the high side of the highest; then the rest. A band's span runs (step 3) are run when its first side is asked for. Once the worst margin is under the row's bound (read from the limits file), the bench prints it with the band and side and stops, before the remaining bands, the full-tail starts and the start from rest; it then prints no stress figure, so the stress row reads as not measured. A margin of 8% means every side locked 8% beyond its span, the top of the search.
 8. It reads every device's terminal voltages from the waveforms of the span runs, the full-tail starts, the start from rest and every divider trial. model/stress.py maps each sg13_lv_nmos and sg13_lv_pmos instance of the four cells to its hierarchical nets from the flattened netlist (the cells' subcircuits and the deck's own top level, which holds clock_head), the bench saves those nets, and the worst of |Vgs|, |Vgd|, |Vgb| and |Vds| over time is taken for each device; the worst over the 16 starts must hold a reading for every band and no other.
 
-Should the divider fail to follow the VCO in either span run of the first band, one divider trial at the span's centre decides. If that does not lock either, the bench prints margin_pct = -100 (the divider locks nowhere) and stops before the 16 starts, so a dead divider costs only the search, one band's spans and one trial. A failed simulation, a missing waveform, a missing net, a VCO with fewer than 10 cycles in its window, a swing that has not settled, a start still rising at 12 ns, a band without a stress reading or a cell without stress figures stops the bench with a non-zero exit.
+Should the divider follow the VCO in neither span run of the first band, one divider trial at the span's centre decides. If that does not lock either, the bench prints margin_pct = -100 (the divider locks nowhere) and stops before the 16 starts, so a dead divider costs only the search, one band's spans and one trial. A failed simulation, a missing waveform, a missing net, a VCO with fewer than 10 cycles in its window, a swing that has not settled, a start still rising at 12 ns, a band without a stress reading or a cell without stress figures stops the bench with a non-zero exit.
 
 The runs use trap integration, reltol 2e-3, abstol 1e-10, vntol 1e-5 and chgtol 1e-15, with a 4 ps largest step in the clock path (as the loop bench's probes) and 2.5 ps in the divider trials.
 
@@ -124,15 +124,19 @@ The row fails at every corner, so the fault is caught. With the first VCO's larg
 
 In the CI run of 9abc739, on the settled drive, the faulted copy read -0.90% at typ and -0.16% at slow, but at fast the span run on band 7 failed its operating point (gmin and source stepping and the transient operating point all failed, the injection gate held only by its coupling capacitor), so fast gave no value and the fault went on the pending list.
 
-At fast the faulted copy now completes and fails the row. Each run below is `signoff sim signoff/curlew.toml vcodiv --corner fast --samples 0 --out build/runs/fault.fast.X` in a copy of the worktree outside the repository, with the patch applied by `git apply` and `make netlists` run, on the schematics:
+The faulted copy now completes at every corner and fails the row. Each run below is `signoff sim signoff/curlew.toml vcodiv --corner CORNER --samples 0 --out build/runs/fault.CORNER.X` in a copy of the worktree outside the repository, with the patch applied by `git apply` and `make netlists` run, on the schematics:
 
-| Commit | Clock path | margin_pct, faulted | Worst side | Bands measured | Divider trials | Whole bench (cpu_s, this machine) |
-|---|---|---|---|---|---|---|
-| d765292 | whole div16 | 0.625% | band 5, high | 2 of 6 | 13 | 462 s |
-| e655395 | cut to the first stage | 0.625% | band 5, high | 2 of 6 | 13 | 360 s |
-| eb7073c | cut to the first stage | 0.625% | band 5, high | 2 of 6 | 13 | 328 s |
+| Commit | Corner | Clock path | margin_pct, faulted | Worst side | Bands measured | Divider trials | Whole bench (cpu_s, this machine) |
+|---|---|---|---|---|---|---|---|
+| d765292 | fast | whole div16 | 0.625% | band 5, high | 2 of 6 | 13 and a centre trial | 462 s |
+| e655395 | fast | cut to the first stage | 0.625% | band 5, high | 2 of 6 | 13 and a centre trial | 360 s |
+| eb7073c | fast | cut | 0.625% | band 5, high | 2 of 6 | 13 and a centre trial | 328 s |
+| eb7073c | slow | cut | -100% (read as a dead divider) | band 13 | 1 of 4 | a centre trial | 53 s |
+| d617ff6 | fast | cut | 0.625% | band 5, high | 2 of 6 | 13 | 295 s |
+| d617ff6 | slow | cut | -0.90% | band 13, low | 1 of 4 | 2 | 88 s |
+| d617ff6 | typ | cut | 0.25% | band 10, low | 1 of 5 | 7 | 186 s |
 
-The search keeps bands 4 to 9, as on the design. Band 6's high span run read the divider not following, so one trial at the span's centre (locked) came first; band 6's low side, the first in the order, bisected to 2.50%, and band 5's high side failed there, locked at its span end and bisected to 0.625% (7.8304 GHz locked, 7.8426 GHz free at 685 ppm). The margin was then under 1.5%, so the bench stopped before bands 4, 7, 8 and 9, the starts and the start from rest, and printed no stress figure. On eb7073c every one of the 28 operating points that needed stepping converged with dynamic gmin stepping. Typ and slow were not run under the fault on this code. A faulted divider that locks nowhere still stops the bench after the first band's span runs and one trial.
+At fast the search keeps bands 4 to 9, as on the design. Band 6's low side, the first in the order, bisects to 2.50%; band 5's high side fails there, locks at its span end and bisects to 0.625% (7.8304 GHz locked, 7.8426 GHz free at 685 ppm). The margin is then under 1.5%, so the bench stops before bands 4, 7, 8 and 9, the starts and the start from rest, and prints no stress figure. At typ band 10's low side, the first, locks at its span end and bisects to 0.25%, and the bench stops after that band. At slow the search keeps bands 11 to 14; the divider follows the VCO at band 13's high end but neither at its low end nor at the span's centre, so the low edge lies beyond the centre and the bench prints the centre's margin, -0.90%, after two trials. In the faulted runs of eb7073c and d617ff6 every operating point that needed stepping converged with dynamic gmin stepping. A faulted divider that follows the VCO at neither end of the first band and does not lock at its centre still stops the bench after one trial with -100%.
 
 ## Design failures
 
@@ -147,3 +151,4 @@ The search keeps bands 4 to 9, as on the design. Band 6's high span run read the
 | Full-tail starts of bands 0 to 8 at slow were still rising at 5 ns | at slow the unregulated low bands grow slowly from the kick | a band still rising at 5 ns goes on a nanosecond at a time, to 12 ns at most, and one still rising then stops the bench (run again from the start for 12 ns before commit d765292) |
 | The faulted copy's span run on band 7 at fast failed its operating point in CI (commit 9abc739), so fast gave no value | With the injection gate held only by its capacitor, the whole clock path's operating point is marginal: on that span here (commit e655395 with the whole div16 put back, a scratch run), dynamic and true gmin stepping failed and source stepping converged, and in CI source stepping failed too; in the faulted run of commit d765292 at fast, 14 of the 28 operating points that needed stepping went on to source stepping | The clock path keeps only div16's first stage, and dynamic gmin stepping converges at every operating point of the faulted runs at fast |
 | A transient operating-point fallback in 10 ps steps for 3 ns (commit d765292) failed when forced on that span (timestep too small); with a 1 ns supply ramp it converged, but a faulted divider trial that the operating point reads locked (173 ppm) then read free | A transient from zero leaves the floating gate at the ramp's charge, not at its leakage level, and it drops the settled runs' ring, so their VCO never started | Dropped; a failed operating point stops the bench, which signoff counts as a failure and not as a catch |
+| Under the fault at slow the bench printed -100%, the figure of a divider that locks nowhere, though the divider followed the VCO at band 13's high end | the dead-divider shortcut ran when either span run of the first band missed | it runs only when both miss; otherwise the margin search seeks the edge no further in than the span's centre |
