@@ -40,7 +40,7 @@ benches/ilfd_sweep.py, which finds the ILFD's whole locking range code by code, 
 
 ### On the cut clock path
 
-`signoff sim signoff/curlew.toml vcodiv --corner CORNER --samples 0 --out build/runs/vcodiv.CORNER.a`, on the schematics, with up to five other helpers' simulations beside each run on this machine: slow on commit e655395, typ and fast on commit eb7073c, which only drops an operating-point fallback that no run of e655395 reached. The figures of commit 5452054, on the whole clock path, follow in brackets.
+`signoff sim signoff/curlew.toml vcodiv --corner CORNER --samples 0 --out build/runs/vcodiv.CORNER.a`, on the schematics, with up to five other helpers' simulations beside each run on this machine: slow on commit e655395, typ and fast on commit eb7073c, which only drops an operating-point fallback that no run of e655395 reached. Commit d617ff6 after them changes only when the first band's divider is read as dead, which needs both its span runs to miss, and no span run of these missed. The figures of commit 5452054, on the whole clock path, follow in brackets.
 
 | Figure | typ | slow | fast | Row |
 |---|---|---|---|---|
