@@ -51,6 +51,44 @@ TUNING_MARGIN = 0.2
 # Behavioural oscillator's table: the fitted tuning curve every 5 mV
 TABLE_SPACING = 5e-3
 
+# Stand-ins of the settling run for the blocks whose outputs the loop never reads.
+# lock_det keeps its input stages, so ref_int, fb_int, up and dn carry their loads. With an ideal
+# supply nothing else of it reaches the loop, and it cost 40% of the run's CPU time.
+STAND_INS = {
+    "lock_det": """.subckt lock_det vdd vss ref fb up dn phase_ok
+* Keep the delay lines' first stages, which load ref and fb
+x1 refn ref vdd vss sg13g2_inv_1
+XR1 refn refr vss rppd w=0.5e-6 l=21e-6 m=1 b=0
+XC1 refr vss cap_cmim w=10e-6 l=10e-6 m=1
+XM1 refr ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+x5 fbn fb vdd vss sg13g2_inv_1
+XR2 fbn fbr vss rppd w=0.5e-6 l=21e-6 m=1 b=0
+XC2 fbr vss cap_cmim w=10e-6 l=10e-6 m=1
+XM2 fbr fb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+* Load up and dn with the flip-flops' data inputs
+XNU upd up vss vss sg13_lv_nmos w=420.00n l=130.00n ng=1 ad=1.428e-13 as=1.428e-13 pd=1.52e-06 ps=1.52e-06 m=1
+XPU upd up vdd vdd sg13_lv_pmos w=420.00n l=130.00n ng=1 ad=1.428e-13 as=1.428e-13 pd=1.52e-06 ps=1.52e-06 m=1
+XND dnd dn vss vss sg13_lv_nmos w=420.00n l=130.00n ng=1 ad=1.428e-13 as=1.428e-13 pd=1.52e-06 ps=1.52e-06 m=1
+XPD dnd dn vdd vdd sg13_lv_pmos w=420.00n l=130.00n ng=1 ad=1.428e-13 as=1.428e-13 pd=1.52e-06 ps=1.52e-06 m=1
+rok phase_ok vss 1meg
+.ends lock_det
+""",
+}
+SETTLE_NETLIST = "cells_settle.spice"
+
+# The settling run's release delay: the first two buffers load ref_buf as in the design, and a
+# copy of the reference comes through a short chain of its own (the reference's two inverters
+# and two buffers) onto the last two. The release run carries the same short chain beside the
+# design's and times the copy's shift from the two: rising and falling edges each their own.
+CHAIN_KEPT = ("xref_dly1", "xref_dly2", "xref_dly14", "xref_dly15")
+CHAIN_FROM, CHAIN_TO = "ref_dly2", "ref_dly13"
+COPY_OUT = "late_out"
+CHAIN_WAVES = [f"v({COPY_OUT})", f"v(xana.{CHAIN_TO})"]
+SETTLE_ANALOG = "curlew_analog_settle.spice"
+# Edges after this are steady; the spread of the delays must stay within the tolerance
+CHAIN_AFTER = 5e-9
+CHAIN_SPREAD = 1e-12
+
 WAVES = ["v(xana.ref_int)", "v(xana.fb_int)", "v(vctrl)", "i(vdd)"]
 CLOCK_WAVES = ["v(clkp)", "v(clkn)"]
 LEVEL_NAMES = ["band3", "band2", "band1", "band0", "div_band1", "div_band0"]
@@ -217,6 +255,123 @@ def reference_pwl(vdd, stop, shift, fall_shift=None, shift_at=PHASE_STEP_AT, fir
     return points
 
 
+def subckt_ports(line):
+    """Name and ports of a .subckt line."""
+    words = line.split()
+    if len(words) < 2 or words[0].lower() != ".subckt":
+        raise ValueError(f"not a .subckt line: {line!r}")
+    return words[1], [w for w in words[2:] if "=" not in w]
+
+
+def replace_subckt(text, body):
+    """The netlist with one subcircuit replaced by body, which must keep its name and ports.
+
+    Fails unless the netlist defines that subcircuit exactly once, with its .ends.
+    """
+    name, ports = subckt_ports(body.splitlines()[0])
+    lines = text.splitlines(keepends=True)
+    starts = [k for k, line in enumerate(lines)
+              if line.lower().startswith(".subckt ") and subckt_ports(line)[0].lower() == name.lower()]
+    if len(starts) != 1:
+        raise ValueError(f"{len(starts)} definitions of {name}, need one")
+    start = starts[0]
+
+    # Take continuation lines into the port list
+    header = lines[start].rstrip("\n")
+    end = start + 1
+    while end < len(lines) and lines[end].startswith("+"):
+        header += " " + lines[end][1:].strip()
+        end += 1
+    if [p.lower() for p in subckt_ports(header)[1]] != [p.lower() for p in ports]:
+        raise ValueError(f"{name}: the stand-in's ports {ports} differ from {subckt_ports(header)[1]}")
+
+    # Find its .ends
+    stops = [k for k in range(end, len(lines)) if lines[k].lower().split()[:1] == [".ends"]]
+    if not stops:
+        raise ValueError(f"{name} has no .ends")
+    return "".join(lines[:start]) + body + "".join(lines[stops[0] + 1:])
+
+
+def chain_delay(start_edges, end_edges, after=CHAIN_AFTER, spread=CHAIN_SPREAD, period=PERIOD):
+    """Mean delay from each start edge after after to the first end edge within half a period.
+
+    Fails on fewer than three pairs, a start edge without its end edge, or delays that spread
+    more than spread.
+    """
+    ends = np.sort(np.asarray(end_edges, dtype=float))
+    if not len(ends):
+        raise ValueError("no end edge")
+    # Leave out a start edge whose end edge falls after the run
+    starts = [s for s in np.sort(np.asarray(start_edges, dtype=float)) if after < s < ends[-1]]
+    delays = []
+    for start in starts:
+        later = ends[(ends > start) & (ends < start + period / 2)]
+        if not len(later):
+            raise ValueError(f"no end edge within half a period of the start edge at {start * 1e9:.3f} ns")
+        delays.append(later[0] - start)
+    if len(delays) < 3:
+        raise ValueError(f"{len(delays)} delays after {after * 1e9:.1f} ns, need 3")
+    if max(delays) - min(delays) > spread:
+        raise ValueError(f"chain delays spread {(max(delays) - min(delays)) * 1e12:.2f} ps, more than "
+                         f"{spread * 1e12:.2f} ps")
+    return float(np.mean(delays))
+
+
+def delayed_pwl(points, rise_delay, fall_delay):
+    """PWL points with each rising edge later by rise_delay and each falling edge by fall_delay.
+
+    The points hold flat levels joined by edges, two points an edge. Fails when a delay would
+    reorder the points.
+    """
+    moved = [points[0]]
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if v1 == v0:
+            continue
+        delay = rise_delay if v1 > v0 else fall_delay
+        if moved[-1][1] != v0:
+            raise ValueError(f"the edge at {t0} s does not start from the level before it")
+        moved += [(t0 + delay, v0), (t1 + delay, v1)]
+    times = [t for t, _ in moved]
+    if any(b <= a for a, b in zip(times, times[1:])):
+        raise ValueError("the delays reorder the reference's points")
+    return moved
+
+
+def copy_chain(points, output, ground):
+    """A copy of the reference on points through the reference's two inverters and two buffers to output."""
+    wave = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+    return f"""v_late late_drive 0 pwl({wave})
+r_late late_drive late 50
+xlate1 late_b late vdd {ground} sg13g2_inv_1
+xlate2 late_buf late_b vdd {ground} sg13g2_inv_2
+xlate3 late_dly1 late_buf vdd {ground} sg13g2_buf_1
+xlate4 {output} late_dly1 vdd {ground} sg13g2_buf_1
+"""
+
+
+def settle_analog(text, points):
+    """curlew_analog with its release delay's middle replaced by a shifted copy of the reference.
+
+    points are the copy's PWL points. Fails unless the chain's buffers are found as expected.
+    """
+    lines = text.splitlines(keepends=True)
+    chain = [k for k, line in enumerate(lines) if line.startswith("xref_dly")]
+    names = [lines[k].split()[0] for k in chain]
+    if names != [f"xref_dly{n}" for n in range(1, 16)]:
+        raise ValueError(f"the release delay's buffers are {names}, not xref_dly1 to xref_dly15")
+    fourteen = lines[chain[13]].split()
+    if fourteen[2] != CHAIN_TO:
+        raise ValueError(f"xref_dly14 is driven by {fourteen[2]}, not {CHAIN_TO}")
+    copy = ("* Drive the last two buffers from a shifted copy of the reference\n" + copy_chain(points, CHAIN_TO, "vss")
+            + f"* Load {CHAIN_FROM} as xref_dly3 did\nxlate_load late_load {CHAIN_FROM} vdd vss sg13g2_buf_1\n")
+    kept = [line for k, line in enumerate(lines) if k not in chain or line.split()[0] in CHAIN_KEPT]
+    ends = [k for k, line in enumerate(kept) if line.lower().startswith(".ends")]
+    if len(ends) != 1:
+        raise ValueError(f"{len(ends)} .ends in curlew_analog, need one")
+    kept.insert(ends[0], copy)
+    return "".join(kept)
+
+
 def first_offset(reference_edges, feedback_edges, after):
     """Offset of the first feedback edge after the PFD release from its reference edge."""
     refs = [t for t in reference_edges if t > after]
@@ -303,11 +458,13 @@ class Bench:
         steps = [a.split("=", 1)[1] for a in sys.argv[1:] if a.startswith("--band-step=")]
         self.band_step = int(steps[0]) if steps else 0
         self.at_vmid = {}
+        # (rising, falling) delay of the release delay's middle, timed in the release run
+        self.late = None
 
-    def includes(self, clock_path=True):
+    def includes(self, clock_path=True, netlist=None):
         # Take kit cells that no leaf uses from the kit's own library
         kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-        lines = [f".include {self.header}", f".include {self.netlist}", f".include {kit}"]
+        lines = [f".include {self.header}", f".include {netlist or self.netlist}", f".include {kit}"]
         names = ["div16", "curlew_clock"] if clock_path else []
         for name in names + ["curlew_analog"]:
             lines.append(f".include {ROOT}/spice/{name}.spice")
@@ -431,6 +588,29 @@ rclkn clkn vdd 1k
 .ends curlew_clock
 """
 
+    def settle_netlist(self):
+        """The cells with the settling run's stand-ins, written once into the run folder."""
+        path = os.path.join(self.folder, SETTLE_NETLIST)
+        if not os.path.exists(path):
+            with open(self.netlist) as handle:
+                text = handle.read()
+            for body in STAND_INS.values():
+                text = replace_subckt(text, body)
+            with open(path, "w") as handle:
+                handle.write("* Cells of the settling run, written by benches/loop.py with its stand-ins\n" + text)
+        return path
+
+    def analog(self, points):
+        """curlew_analog of the settling run, its chain's copy of the reference on points, in the run folder."""
+        with open(os.path.join(ROOT, "spice", "curlew_analog.spice")) as handle:
+            text = handle.read()
+        rise, fall = self.late
+        path = os.path.join(self.folder, SETTLE_ANALOG)
+        with open(path, "w") as handle:
+            handle.write("* curlew_analog of the settling run, written by benches/loop.py\n"
+                         + settle_analog(text, delayed_pwl(points, rise, fall)))
+        return path
+
     def reference(self, stop, shift, fall_shift):
         """PWL points of the loop deck's reference."""
         return reference_pwl(self.vdd, stop, shift, fall_shift)
@@ -446,11 +626,21 @@ rclkn clkn vdd 1k
         wave = " ".join(f"{t:.6e} {v:.4f}" for t, v in pwl)
         transistors = path is None
         kick = f" v(xana.xclock.vco_p)={self.vdd + 0.02} v(xana.xclock.vco_n)={self.vdd - 0.02}" if transistors else ""
-        waves = " ".join(self.WAVES + (CLOCK_WAVES if transistors else []))
+        waves = " ".join(self.deck_waves(path))
         step = TRANSISTOR_STEP if transistors else BEHAVIOURAL_STEP
         title = "* Curlew closed loop" if transistors else "* Curlew closed loop, behavioural clock path"
+        includes = self.includes(clock_path=transistors, netlist=None if transistors else self.settle_netlist())
+        chain = ""
+        if not transistors and self.late is not None:
+            # Take the settling run's release delay in place of the design's
+            design = f".include {ROOT}/spice/curlew_analog.spice"
+            includes = includes.replace(design, f".include {self.analog(pwl)}")
+        elif not transistors:
+            # Run the short chain beside the design's, loaded as xref_dly14 loads ref_dly13
+            chain = ("* Copy of the reference through the short chain\n" + copy_chain(pwl, COPY_OUT, "0")
+                     + f"xlate_end late_end {COPY_OUT} vdd 0 sg13g2_buf_1\n")
         return f"""{title}
-{self.includes(clock_path=transistors)}
+{includes}
 {"" if transistors else self.behavioural_clock(*path)}
 {OPTIONS}
 vdd vdd 0 {self.vdd}
@@ -459,7 +649,7 @@ v_div_rst div_rst_drive 0 pwl(0 {self.vdd} {RELEASE_COMMAND} {self.vdd} {RELEASE
 r_div_rst div_rst_drive div_rst 1k
 v_ref ref_drive 0 pwl({wave})
 r_ref ref_drive ref 50
-{ANALOG_TOP}
+{chain}{ANALOG_TOP}
 .ic v(vctrl)={vctrl} v(xana.xfilter.zero)={vctrl}{kick}
 .control
 set num_threads=1
@@ -474,12 +664,18 @@ wrdata wave.txt {waves}
 .end
 """
 
+    def deck_waves(self, path):
+        """Waves that a loop deck saves: the clock outputs on transistors, the chain's ends in a behavioural release run."""
+        if path is None:
+            return self.WAVES + CLOCK_WAVES
+        return self.WAVES + (CHAIN_WAVES if self.late is None else [])
+
     def run_loop(self, name, band, vctrl, step, stop, path=None):
         """Run one loop deck in its own subfolder and return its waves and edges."""
         folder = os.path.join(self.folder, name)
         os.makedirs(folder, exist_ok=True)
         self.simulate(name, self.loop_deck(band, vctrl, step, stop, path), folder)
-        names = self.WAVES + (CLOCK_WAVES if path is None else [])
+        names = self.deck_waves(path)
         data = measure.read_wrdata(os.path.join(folder, "wave.txt"), names)
         t = data["time"]
         reference = measure.crossings(t, data["v(xana.ref_int)"], self.vmid, "rise")
@@ -488,8 +684,18 @@ wrdata wave.txt {waves}
 
     def phase_step(self, name, band, vctrl, path=None):
         """Release run, then the reference shift that gives the wanted error at the first comparison."""
-        _, reference, feedback = self.run_loop(name, band, vctrl, (0.0, 0.0), RELEASE_RUN, path)
+        self.late = None
+        data, reference, feedback = self.run_loop(name, band, vctrl, (0.0, 0.0), RELEASE_RUN, path)
         wanted = PHASE_ERROR_RAD / (2 * math.pi) * PERIOD
+
+        # Time the copy's shift for the behavioural run
+        if path is not None:
+            t = data["time"]
+            ends = [data[w] for w in CHAIN_WAVES]
+            self.late = tuple(chain_delay(measure.crossings(t, ends[0], self.vmid, edge),
+                                          measure.crossings(t, ends[1], self.vmid, edge)) for edge in ("rise", "fall"))
+            print(f"loop: {name} release delay's copy shifted {self.late[0] * 1e12:.1f} ps rising, "
+                  f"{self.late[1] * 1e12:.1f} ps falling", file=sys.stderr)
 
         step = release_shift(reference, feedback, wanted)
         edges = " ".join(f"{t * 1e9:.3f}" for t in feedback if t > DIVIDER_RELEASE)
@@ -531,6 +737,8 @@ wrdata wave.txt {waves}
             "settle_first_error_ps": settle_first * 1e12,
             "vctrl_final_v": float(data["v(vctrl)"][-1]),
         }
+        if self.late is not None:
+            figures.update({"copy_rise_ps": self.late[0] * 1e12, "copy_fall_ps": self.late[1] * 1e12})
         return data, window, feedback_window, figures
 
     def clock_figures(self, data, start, stop, feedback_first, feedback_last, cycles):

@@ -432,6 +432,8 @@ class TwoRun(StepRun):
             "settle_cycles": loop.SETTLE_CYCLES,
             "settle_step_ps": loop.BEHAVIOURAL_STEP * 1e12,
             "settle_table_points": len(path[0]),
+            "settle_copy_rise_ps": settled["copy_rise_ps"],
+            "settle_copy_fall_ps": settled["copy_fall_ps"],
         }
         printed.update(figures)
         printed.update({

@@ -337,3 +337,145 @@ def test_behavioural_clock_follows_vctrl_without_a_branch():
     text = behavioural(None)
     assert "aosc vctrl osc oscillator" in text
     assert "gate vss" not in text.replace("d_and", "")
+
+
+# Settling run's stand-ins
+
+SMALL_NETLIST = """* cells
+.subckt inv a y vdd vss
+m1 y a vss vss n
+.ends inv
+.subckt lock_det vdd vss ref
++ fb up dn phase_ok
+x9 a b c d
+.ends lock_det
+.subckt pfd vdd vss
+.ends pfd
+"""
+LOCK_PORTS = "vdd vss ref fb up dn phase_ok"
+
+
+def stand_in(ports=LOCK_PORTS, name="lock_det"):
+    return f".subckt {name} {ports}\nrok phase_ok vss 1meg\n.ends {name}\n"
+
+
+def test_replace_subckt_takes_the_stand_in():
+    text = loop.replace_subckt(SMALL_NETLIST, stand_in())
+    assert "x9 a b c d" not in text
+    assert "rok phase_ok vss 1meg" in text
+    assert ".subckt inv a y vdd vss" in text and ".subckt pfd vdd vss" in text
+    assert text.count(".subckt lock_det") == 1
+
+
+@pytest.mark.parametrize("netlist", [
+    SMALL_NETLIST.replace("lock_det", "lock_other"),
+    SMALL_NETLIST + ".subckt lock_det vdd vss ref fb up dn phase_ok\n.ends lock_det\n",
+    SMALL_NETLIST.split(".ends lock_det")[0],
+])
+def test_replace_subckt_refuses_a_missing_double_or_open_subckt(netlist):
+    with pytest.raises(ValueError):
+        loop.replace_subckt(netlist, stand_in())
+
+
+@pytest.mark.parametrize("ports", ["vdd vss ref fb up dn", "vdd vss fb ref up dn phase_ok"])
+def test_replace_subckt_refuses_other_ports(ports):
+    with pytest.raises(ValueError):
+        loop.replace_subckt(SMALL_NETLIST, stand_in(ports))
+
+
+def test_lock_det_stand_in_keeps_the_design_ports_and_input_stages():
+    path = os.path.join(loop.ROOT, "build", "xschem", "lock_det.spice")
+    with open(path) as handle:
+        design = handle.read()
+    header = [line for line in design.splitlines() if line.startswith("**.subckt lock_det")][0]
+    body = loop.STAND_INS["lock_det"]
+    assert loop.subckt_ports(header[2:])[1] == loop.subckt_ports(body.splitlines()[0])[1]
+    for name in ("x1", "XR1", "XC1", "XM1", "x5", "XR2", "XC2", "XM2"):
+        line = [b for b in body.splitlines() if b.split()[:1] == [name]][0]
+        assert line in design.splitlines()
+    # The flip-flops, their delay lines and the output gate are gone
+    for name in ("x2", "x4", "x6", "x8", "x9", "x10", "x11"):
+        assert not [b for b in body.splitlines() if b.split()[:1] == [name]]
+
+
+def test_chain_delay_of_rising_and_falling_edges():
+    starts = [1e-9 + k * 4e-9 for k in range(8)]
+    assert loop.chain_delay(starts, [s + 700e-12 for s in starts]) == pytest.approx(700e-12, abs=1e-15)
+    assert loop.chain_delay(starts, [s + 350e-12 for s in starts]) == pytest.approx(350e-12, abs=1e-15)
+
+
+def test_chain_delay_leaves_out_the_early_and_the_unfinished_edges():
+    starts = [1e-9 + k * 4e-9 for k in range(8)]
+    ends = [s + (900e-12 if s < 5e-9 else 700e-12) for s in starts[:-1]]
+    assert loop.chain_delay(starts, ends) == pytest.approx(700e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("case", ["spread", "missing", "few", "empty"])
+def test_chain_delay_refuses_bad_edges(case):
+    starts = [1e-9 + k * 4e-9 for k in range(8)]
+    ends = [s + 700e-12 for s in starts]
+    if case == "spread":
+        ends[5] += 2e-12
+    elif case == "missing":
+        del ends[4]
+    elif case == "few":
+        ends = ends[:4]
+    elif case == "empty":
+        ends = []
+    with pytest.raises(ValueError):
+        loop.chain_delay(starts, ends)
+
+
+@pytest.mark.parametrize("rise, fall", [(600e-12, 640e-12), (640e-12, 600e-12)])
+def test_delayed_pwl_moves_rises_and_falls_by_their_own_delays(rise, fall):
+    points = loop.reference_pwl(1.2, 20e-9, 0.0)
+    moved = loop.delayed_pwl(points, rise, fall)
+    assert len(moved) == len(points) and moved[0] == points[0]
+    for (t0, v0), (t1, v1), (u, w) in zip(points, points[1:], moved[1:]):
+        assert w == v1
+    rises = [(a, b) for (a, v), (_, w), (b, _) in zip(points, points[1:], moved[1:]) if w > v]
+    for a, b in zip(loop.measure.crossings(*np_wave(points), 0.6, "rise"),
+                    loop.measure.crossings(*np_wave(moved), 0.6, "rise")):
+        assert b - a == pytest.approx(rise, abs=1e-15)
+    for a, b in zip(loop.measure.crossings(*np_wave(points), 0.6, "fall"),
+                    loop.measure.crossings(*np_wave(moved), 0.6, "fall")):
+        assert b - a == pytest.approx(fall, abs=1e-15)
+    assert rises
+
+
+def np_wave(points):
+    return loop.np.array([t for t, _ in points]), loop.np.array([v for _, v in points])
+
+
+def test_delayed_pwl_refuses_a_reordering_delay_and_a_garbled_wave():
+    points = loop.reference_pwl(1.2, 20e-9, 0.0)
+    with pytest.raises(ValueError):
+        loop.delayed_pwl(points, 0.0, 2.5e-9)
+    garbled = points[:3] + [(points[3][0], 0.6)] + points[4:]
+    with pytest.raises(ValueError):
+        loop.delayed_pwl(garbled, 600e-12, 600e-12)
+
+
+def analog_text():
+    with open(os.path.join(loop.ROOT, "spice", "curlew_analog.spice")) as handle:
+        return handle.read()
+
+
+def test_settle_analog_keeps_the_chain_ends_and_feeds_the_copy():
+    points = loop.reference_pwl(1.2, 20e-9, 0.0)
+    text = loop.settle_analog(analog_text(), points)
+    names = [line.split()[0] for line in text.splitlines() if line.startswith("xref_dly")]
+    assert names == list(loop.CHAIN_KEPT)
+    lines = text.splitlines()
+    source = [k for k, line in enumerate(lines) if line.startswith("v_late ")]
+    assert len(source) == 1 and source[0] < lines.index(".ends curlew_analog")
+    assert "xlate4 ref_dly13 late_dly1 vdd vss sg13g2_buf_1" in lines
+    assert "xref_dly14 ref_dly14 ref_dly13 vdd vss sg13g2_buf_1" in lines
+    assert "xlate_load late_load ref_dly2 vdd vss sg13g2_buf_1" in lines
+
+
+@pytest.mark.parametrize("edit", [("xref_dly7 ", "xdelay7 "), ("ref_dly14 ref_dly13", "ref_dly14 ref_dly12")])
+def test_settle_analog_refuses_another_chain(edit):
+    points = loop.reference_pwl(1.2, 20e-9, 0.0)
+    with pytest.raises(ValueError):
+        loop.settle_analog(analog_text().replace(*edit), points)

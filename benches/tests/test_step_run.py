@@ -499,7 +499,7 @@ def test_two_run_prints_each_figure_from_its_run(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(step_run.fit, "measure", lambda b, fitted, scope: fitted.update(
         {"band_250": 8, "vctrl_preset_v": 0.6}) or text)
     settled = {"wander_ps": 3.3, "freq_error_ppm": 40.3, "freq_offset_ppm": -40.3, "static_offset_ps": -20.8,
-               "settle_first_error_ps": 318.0, "vctrl_final_v": 0.468}
+               "settle_first_error_ps": 318.0, "vctrl_final_v": 0.468, "copy_rise_ps": 611.8, "copy_fall_ps": 625.9}
     monkeypatch.setattr(bench, "settle", lambda band, vctrl, path: (None, None, None, settled))
     monkeypatch.setattr(bench, "run_step", lambda band, vctrl: stepped_result())
     bench.run()
@@ -510,6 +510,8 @@ def test_two_run_prints_each_figure_from_its_run(tmp_path, monkeypatch, capsys):
     assert float(printed["swing_vppd"]) == pytest.approx(0.8, abs=2e-3)
     assert float(printed["step_vco_cycles"]) == 32 * 42
     assert float(printed["settle_static_offset_ps"]) == pytest.approx(-20.8)
+    assert float(printed["settle_copy_rise_ps"]) == pytest.approx(611.8)
+    assert float(printed["settle_copy_fall_ps"]) == pytest.approx(625.9)
     assert float(printed["band"]) == 8 and float(printed["vctrl_preset_v"]) == pytest.approx(0.6)
     for name in ("vctrl_error_pct", "fit_cpu_s", "runs_cpu_s", "settle_wall_s", "step_wall_s", "cpu_s", "settle_step_ps"):
         assert name in printed
