@@ -479,3 +479,52 @@ def test_settle_analog_refuses_another_chain(edit):
     points = loop.reference_pwl(1.2, 20e-9, 0.0)
     with pytest.raises(ValueError):
         loop.settle_analog(analog_text().replace(*edit), points)
+
+
+def behavioural_bench(tmp_path, monkeypatch):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(SMALL_NETLIST.replace("lock_det vdd vss ref\n+ fb", "lock_det vdd vss ref fb"))
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    return loop.Bench()
+
+
+PATH = ([(0.3, 7.9e9), (0.9, 8.1e9)], None)
+
+
+def test_release_deck_runs_the_short_chain_beside_the_design(tmp_path, monkeypatch):
+    bench = behavioural_bench(tmp_path, monkeypatch)
+    deck = bench.loop_deck(8, 0.6, (0.0, 0.0), 30e-9, PATH)
+    assert f".include {loop.ROOT}/spice/curlew_analog.spice" in deck
+    assert "xlate4 late_out late_dly1 vdd 0 sg13g2_buf_1" in deck
+    assert "xlate_end late_end late_out vdd 0 sg13g2_buf_1" in deck
+    assert "v(late_out) v(xana.ref_dly13)" in deck
+    # The cells carry lock_det's stand-in
+    assert f".include {tmp_path / loop.SETTLE_NETLIST}" in deck
+    cells = (tmp_path / loop.SETTLE_NETLIST).read_text()
+    assert "x9 a b c d" not in cells and "XNU upd up vss vss" in cells
+
+
+def test_settling_deck_takes_the_shifted_copy_in_its_analog(tmp_path, monkeypatch):
+    bench = behavioural_bench(tmp_path, monkeypatch)
+    bench.late = (600e-12, 620e-12)
+    deck = bench.loop_deck(8, 0.6, (-150e-12, -75e-12), 60e-9, PATH)
+    assert f".include {tmp_path / loop.SETTLE_ANALOG}" in deck
+    assert f"{loop.ROOT}/spice/curlew_analog.spice" not in deck
+    assert "late_out" not in deck and "ref_dly13" not in deck
+    analog = (tmp_path / loop.SETTLE_ANALOG).read_text()
+    source = [line for line in analog.splitlines() if line.startswith("v_late ")][0]
+    reference = [line for line in deck.splitlines() if line.startswith("v_ref ")][0]
+
+    # Compare the copy's edges with the reference's: 600 ps later rising, 620 ps falling
+    def edges(line):
+        numbers = [float(x) for x in line.split("pwl(")[1].rstrip(")").split()]
+        return loop.np.array(numbers[0::2]), loop.np.array(numbers[1::2])
+    late, ref = edges(source), edges(reference)
+    for edge, delay in (("rise", 600e-12), ("fall", 620e-12)):
+        moved = loop.measure.crossings(*late, 0.6, edge) - loop.measure.crossings(*ref, 0.6, edge)
+        assert moved == pytest.approx([delay] * len(moved), abs=1e-15)
