@@ -14,14 +14,36 @@ The specification allows the two-run form where the whole transistor loop would 
 One script run at one corner does three things, in this order.
 
 1. The fit (benches/fit.py, `measure(bench, fitted, scope="loop")`, doc/notes/fit.md): filter, pump, PFD reset, the band that the logic's search keeps at 250 MHz, that band's settled tuning, its divider code, leakage and the varactor branch. It writes parameters.json and gives the band and the preset vctrl for 8.0 GHz on the settled points.
-2. The settling run: curlew_analog with its clock path behavioural, from the presets with a 0.5 rad reference phase error, for 140 reference cycles after the first comparison, judged over the last 20 as the whole loop is.
+2. The settling run: curlew_analog with its clock path behavioural and lock_det and the release delay's middle as stand-ins, from the presets with a 0.5 rad reference phase error, for 140 reference cycles after the first comparison, judged over the last 20 as the whole loop is.
 3. The step run (benches/step_run.py, `run_step`, doc/notes/agree.md): the whole transistor loop started in lock, five cycles in lock, a +0.5 rad reference step, 40 cycles after it.
 
 The settling run and the step run share nothing but the fit, so they run side by side, one ngspice thread each (from commit cf20b6c); the settling run works on a copy of the bench, so the step run's planned reference can't reach its decks. The bench's time is then the fit plus the longer of the two runs, and its CPU time is split only into the fit and the two runs together.
 
 ### The behavioural clock path
 
-The settling deck replaces curlew_clock (VCO, ILFD, buffers and div16) and nothing else. An XSPICE `d_osc` runs at a 32nd of the fitted tuning curve of the kept band (the model's monotone cubic through the fit's settled points, tabled every 5 mV), so it starts on the same curve as the model and not on the short probes, which read 0.11 to 0.18% high and Kvco about 10% low. vctrl drives the fitted varactor branch (Cv into a gate node that Cm holds to ground and Rb to its rest), and the oscillator follows vctrl less the gate's move, as the model's VCO does. An AND gate holds the output low while div16's reset is high. The XSPICE gates and bridges have 1 ps delays in place of their 1 ns defaults; the one adc_bridge reads div16's reset, which is still after the release. The path leaves out the dividers' latency, some 0.8 ns of constant delay, which moves the loop's phase at crossover by under 2 degrees. The run steps at 40 ps at most (the transistor loop at 4 ps).
+The settling deck replaces curlew_clock (VCO, ILFD, buffers and div16); besides it, only the stand-ins below differ from the design. An XSPICE `d_osc` runs at a 32nd of the fitted tuning curve of the kept band (the model's monotone cubic through the fit's settled points, tabled every 5 mV), so it starts on the same curve as the model and not on the short probes, which read 0.11 to 0.18% high and Kvco about 10% low. vctrl drives the fitted varactor branch (Cv into a gate node that Cm holds to ground and Rb to its rest), and the oscillator follows vctrl less the gate's move, as the model's VCO does. An AND gate holds the output low while div16's reset is high. The XSPICE gates and bridges have 1 ps delays in place of their 1 ns defaults; the one adc_bridge reads div16's reset, which is still after the release. The path leaves out the dividers' latency, some 0.8 ns of constant delay, which moves the loop's phase at crossover by under 2 degrees. The run steps at 40 ps at most (the transistor loop at 4 ps).
+
+### Stand-ins of the settling run
+
+The settling run simulates, besides the behavioural clock path, two parts of curlew_analog in a cheaper form; the step run and the whole loop keep the design. benches/loop.py writes both into the run folder: cells_settle.spice (the cells with lock_det's stand-in) and curlew_analog_settle.spice (the analog top with the shorter release delay).
+
+| Part | Design | In the settling run | Why it can't change the settling |
+|---|---|---|---|
+| lock_det | two RC delay lines, two flip-flops, a NOR | its input stages only: the inverters, pull-ups and RC loads on ref and fb, and an inverter of the flip-flops' data-input size on up and dn | phase_ok goes only to the logic; with an ideal supply nothing else of the detector reaches the loop, and ref_int, fb_int, up and dn keep their loads |
+| release delay | fifteen kit buffers from ref_buf to ref_int | xref_dly1, xref_dly2 (loading ref_buf as in the design) and xref_dly14, xref_dly15 (driving the PFD as in the design); the last two take a copy of the reference through the reference's two inverters and two buffers of its own, shifted by the time the missing eleven buffers take | the chain is a fixed delay of each edge; the shift is timed in the release run for rising and falling edges apart |
+
+The release run keeps the design's chain and runs the short chain beside it, from the unshifted reference and loaded as xref_dly14 loads ref_dly13. The bench takes the copy's shift as the mean delay from the short chain's output to ref_dly13 over the edges after 5 ns, and fails when those delays spread by more than 1 ps, when an edge lacks its partner, or when fewer than three pairs are found. It prints the two shifts as settle_copy_rise_ps and settle_copy_fall_ps.
+
+Both stand-ins were checked on the settling deck of a typ bench run of commit 68895e5 (`signoff sim signoff/curlew.toml loop --corner typ --samples 0 --out build/runs/probe_typ`, stopped once the deck was written; fit band 12, preset 0.6167 V), run to 45 ns, the release and the first five cycles after the 0.5 rad error, by a scratch script. The offsets are fb - ref at the PFD on the cycles from the first comparison.
+
+| Deck, to 45 ns | CPU s (this machine) | Points | Offsets on the first six comparisons (ps) | vctrl at 45 ns (V) |
+|---|---|---|---|---|
+| design, as the bench ran it | 84.8 | 4317 | 318.58, 310.51, 297.37, 280.27, 260.17, 238.99 | 0.73660 |
+| design with `.option klu` | 84.7 | | 318.58, 310.51, 297.66, 280.22, 260.02, 238.58 | 0.73658 |
+| lock_det's stand-in | 49.8 | 4147 | 318.59, 311.15, 297.67, 280.01, 259.56, 238.34 | 0.73654 |
+| lock_det's stand-in and the shorter release delay (Bench.settle of commit f1281a0, six cycles) | wall 54 s under load | 3826 to 46.8 ns | 317.97, 310.94, 297.01, 279.91, 259.79, 238.59 | 0.73652 |
+
+The stand-ins move the offsets by 0.66 ps at most, against 0.4 ps from the solver alone (KLU), and put the PFD's reference edge within 0.4 ps of the design's (21.7668 against 21.7664 ns).
 
 ### Figures
 
@@ -34,6 +56,7 @@ The settling deck replaces curlew_clock (VCO, ILFD, buffers and div16) and nothi
 | vctrl_error_pct | step and model | the model against the transistor run on vctrl over the 40 cycles after the step (doc/notes/agree.md) | model_agreement (at most 20%) |
 | settle_freq_offset_ppm, settle_static_offset_ps, settle_first_error_ps, settle_vctrl_final_v | settling | signed frequency error, mean offset over the last 20 cycles, first error (318 ps wanted), vctrl at the end | none |
 | settle_cycles, settle_step_ps, settle_table_points | settling | the run's length, largest step and the oscillator's table size | none |
+| settle_copy_rise_ps, settle_copy_fall_ps | settling | the shift of the reference's copy that stands in for the release delay's middle eleven buffers, rising and falling edges | none |
 | step_vco_cycles, step_cycles_counted | step | VCO cycles from the first to the last feedback edge of the trace, and the feedback cycles they span; the bench fails unless 32 a cycle | none |
 | step_lag_ps, step_lag_removed_ps, step_vctrl_moved_mv | step | feedback lag on the stepped edge, and over the 10 cycles after it the lag removed and vctrl's move the way that speeds the VCO up; the bench fails unless the lag carries at least half the step with its sign and both others are positive | none |
 | step_first_error_ps, step_ps, step_rad, step_vctrl_before_v, step_excursion_mv, step_excursion_cycle, step_vctrl_end_v, reference_delay_ps | step | the run's stimulus and trace | none |
@@ -62,6 +85,32 @@ The loop bench ran whole at every corner in a `.ci/run` on a clean clone of comm
 | whole bench, cpu_s (s) | 3482 | 3114 | 3293 | |
 
 Every lock row holds with 6.4 ps and 56 ppm of margin or more. The agreement misses at every corner, by 1.3 to 3.8 points (signoff/pending). The bench costs 52 to 58 CPU minutes a corner here, about 16 on the faster machine against the 12 budgeted; the two runs side by side bring its wall time to the fit plus the longer run, 40 to 49 minutes here under CI's load.
+
+### With the settling run's stand-ins
+
+`signoff sim signoff/curlew.toml loop --corner typ --samples 0 --out build/runs/loop_typ` ran once at typ on commit f1281a0, on the schematics, on this machine beside other benches (load 4 to 6 on 8 cores; it ran the step run's 24 ns release run in 132 s). Slow and fast were not run. The design is that of the CI run above, and the fit came out the same, so the settling columns compare the stand-ins with the design's deck.
+
+| Figure | typ, f1281a0 | typ, CI run of 9abc739 | Run |
+|---|---|---|---|
+| band kept, preset vctrl (V), Kvco there (MHz/V) | 12, 0.6167, 364 | 12, 0.6167, 364 | fit |
+| first error (ps, 318 wanted) | 317.97 | | settling |
+| wander over the last 20 cycles (ps) | 3.49 | 3.55 | settling; lock_typ, lock: at most 10 |
+| frequency error over the last 20 cycles (ppm) | 47.0, feedback slow | 40.8 | settling; lock_8g0: at most 100 |
+| static offset (ps), vctrl at the end (V) | -14.79, 0.6158 | -14.6 | settling |
+| copy's shift, rising and falling (ps) | 611.8, 625.9 | | settling release run |
+| VCO cycles in 45 reference cycles | 1440 | 1440 | step; must be 32 a cycle |
+| lag removed and vctrl's move over the 10 cycles after the step | 170 ps, +95.6 mV | 170 ps, +95.6 mV | step; right sign |
+| power (mW) | 13.35 | 13.35 | step; power: at most 35 at typ |
+| output swing, worst cycle (V ppd) | 0.919 | 0.919 | step; output_swing: at least 0.6 |
+| vctrl_error_pct (%) | 21.25 | 21.3 | step and model; model_agreement: at most 20, missed |
+| fit CPU (s) | 188 | 254 | |
+| settling run: release run, run (wall s) | 54, 546 (48,109 points, 11.3 ms each) | 2666 together | |
+| step run: release run, run (wall s) | 132, 871 | 2690 together | |
+| both runs' CPU, whole bench cpu_s (s) | 1600, 1788 | 3228, 3482 | |
+
+Every row but model_agreement holds, as before. The bench cost 29.8 CPU minutes here, against 58 in the CI run, and its wall time was the fit and the step run, 20 minutes; the settling run took 10 minutes. Under CI's load the same parts may take half as long again. The settling run took as many points as the design's deck did at slow (49,033), but each cost 11.3 ms in place of 24 to 33: lock_det's stand-in saves mostly the cost of a point, the shorter delay a tenth of the points.
+
+The frequency error is read from the offsets' change across the 20-cycle window, 12.5 ppm a picosecond, so the 6.2 ppm between the two runs is 0.5 ps of offset over 80 ns, the size of the stand-ins' offset changes in the 45 ns check above; the wander moved by 0.06 ps and the static offset by 0.2 ps.
 
 ### Earlier partial runs
 
@@ -95,6 +144,9 @@ The model shows this at every corner. `python3 benches/agree_replay.py settle PA
 | model from the fit's preset (0.6243, 0.4680, 0.6797 V) | 3.84 ps, -51.0 ppm, -14.0 ps | 2.86 ps, -37.8 ppm, -14.2 ps | 3.03 ps, -40.3 ppm, -8.8 ps |
 | behavioural settling run, 10 ps largest step, from the fit's preset | 4.88 ps, -59.6 ppm, -17.6 ps | | |
 | behavioural settling run, 40 ps largest step, from the fit's preset (the bench) | not run | 3.30 ps, -40.3 ppm, -20.8 ps | not finished |
+| behavioural settling run with the stand-ins, the bench at f1281a0, from the fit's preset (0.6167 V) | 3.49 ps, -47.0 ppm, -14.8 ps | not run | not run |
+| model on the fit of that run, from 0.6167 V and from the whole loop's preset of 33ad017 (0.5723 V) | 2.97 ps, -39.4 ppm, -11.4 ps; 2.24 ps, +29.7 ppm, +7.9 ps | | |
+| whole transistor loop, `make lock` on 33ad017, from 0.5723 V | 1.84 ps, +24.8 ppm, +4.1 ps | 4.00 ps, +53.5 ppm, +11.6 ps | 0.17 ps, +2.0 ppm, +2.0 ps |
 | the first two-run form, CI run of aa8bffe, first loop's cells, the probes' table and preset | 6.32 ps, -64.9 ppm, -52.0 ps | 6.63 ps, -58.3 ppm, -81.1 ps | 7.16 ps, -83.6 ppm, -37.0 ps |
 
 The model from the whole loop's presets lands within 0.25 ps and 2.5 ppm of the whole loop at every corner, so the model's loop dynamics carry the whole loop's settling, and the two-run form's larger figures come from its start at the lock point. The typ model rows use the fit of the 10 ps run (commit 7573c34, three tuning points a band); the slow and fast rows the fits of the bench runs below (nine points). The 10 ps run is the bench at commit 7573c34 at typ, stopped after its settling run; its figures come from its wave file, read as the bench reads it.
@@ -109,6 +161,8 @@ What was looked at in the clock path:
 | the time step | the PFD and pump are transistors in both runs and set their own steps at each edge; between edges the path is quiet | 40 ps in place of 10 ps: see the rows above |
 
 With both the tuning and the branch from the fit, the behavioural run follows the model from the same preset within 1.0 ps and 9 ppm at typ and 0.5 ps and 3 ppm at slow. The rows lock_typ, lock and lock_8g0 therefore judge the harder start, and the whole loop's figures stay the better ones, by 3.9 ps and 46 ppm at typ and 0.6 ps and 4 ppm at slow. The whole loop was not rerun on this commit.
+
+With the stand-ins the typ settling run follows the model on its own fit from the same preset within 0.52 ps, 7.5 ppm and 3.4 ps of static offset, and the model started from the whole loop's preset on that fit comes within 0.4 ps, 4.9 ppm and 3.8 ps of the whole loop at 33ad017. So the gap between the settling run (3.49 ps, 47 ppm) and the whole loop (1.84 ps, 25 ppm) is the start, as before: from the lock point the model itself gives 2.97 ps and 39 ppm. The stand-ins neither open nor close it. These model figures come from `python3 benches/agree_replay.py settle build/runs/loop_typ/spec/loop/typ/parameters.json --band 12 --vctrl V` on the fit of the f1281a0 run; the whole loop was not rerun.
 
 
 ### Run cost
@@ -125,6 +179,25 @@ These are times of one thread on this machine, which ran the agreement run's 24 
 | whole bench | | about 3350 s, from the parts | over 4300 s, from the parts |
 
 The bench is over its budget of 12 CPU minutes a corner on the fast machine (about 41 here): about 3350 s here at slow is about 16.4 minutes there, and fast, whose settling run passed 2400 s unfinished, over 21. The settling run costs as much as the step run. Its steps are set by the transistor blocks' edges, not by its largest step: at 10 ps, 29,000 of its 68,000 steps were at the limit, and at 40 ps almost none were, the mean rose only from 8.6 to 11.9 ps, and each step costs about 24 to 33 ms here, as a step of the whole loop does. The reference and feedback buffers, the fifteen-buffer release delay, the PFD, lock_det and the pump switch on every reference edge, about half of each period. The bench's `minutes` is set to three times fast's estimated time on the fast machine, 66.
+
+### Where the settling run's time went
+
+The settling deck's points, read from its wave file at typ, fall about 8 ps apart for 3.2 ns of every 4 ns period and 25 to 40 ps apart for the rest: before the release, with the PFD and the pump still, each reference edge alone costs about 90 points as it runs down the fifteen-buffer release delay. The period is busy from the source's rising edge through the chain, the PFD, the pump and the feedback buffers, and again from its falling edge through the chain. lock_det's share is larger than its 90 transistors: without it a point cost 12 ms in place of 20.
+
+Each change below was tried on the 45 ns typ deck of the stand-ins' check above, one at a time, one ngspice thread, on this machine under the other benches' load (CPU times differ by about 10% from run to run).
+
+| Change | CPU s | Points | Effect on the offsets | Kept |
+|---|---|---|---|---|
+| none | 84.8 | 4317 | | |
+| `.option klu` | 84.7 | | up to 0.4 ps | no: no gain |
+| chgtol 1e-14 in place of 1e-15 | 27.4 | 1771 | the first error reads 280 ps in place of 318: the edges move by 40 ps | no |
+| reltol 5e-3 in place of 2e-3 | 50.1 | 3082 | every offset 1.7 to 4.1 ps lower | no |
+| lock_det's stand-in | 49.8 | 4147 | up to 0.65 ps | yes |
+| and the halving stages of clk_ctrl and fb_half as their clock load | 54.4 | 4125 | up to 0.45 ps | no: no gain |
+| and the filter's and lock_det's MIM capacitors without the kit's 55 mOhm series resistor | 58.4 | 4145 | none | no: the same points |
+| and the release delay's middle replaced by the shifted copy | | 11% fewer from the comparison on | up to 0.66 ps | yes |
+
+The run's length was not cut: after 100 cycles the typ settling run was still at 95 ppm (Earlier partial runs), so the 140 cycles stay. With both stand-ins the whole typ settling run took 546 s in place of about 1600 (With the settling run's stand-ins). What is left is the PFD, the pump, the bias, vctrl_mon, the release flop and the reference and feedback buffers; vctrl_mon's comparators, which only load vctrl in the settling run, are the next candidate and were not tried.
 
 ## Whole transistor loop
 
@@ -258,3 +331,5 @@ The two runs agree within 16 to 30 ps over the first ten cycles, most of it the 
 | The wander rose to 8.2 ps (typ) and 9.1 ps (slow), the offsets alternating by 6 ps from cycle to cycle | fb_half's halving stage loads its clock differently in its two states, and it sat on the detector's feedback; clk_ctrl's did the same to the reference | fb_half and clk_ctrl each have their own buffer |
 | The two-run bench gave no figure at slow or fast on the slower machine (commit 80386ce) | its CPU time passed the bench's 36 minutes: the fit of nine tuning points, a settling run of 1610 s or more and the step run come to about 3350 s at slow | `minutes` set to 66 from the parts' times; the bench's cost stays over its 12-minute budget (Run cost above) |
 | The first two-run form's lock figures were 3.9 to 6.5 ps and 22 to 75 ppm worse than the whole loop's | it started on the short probes' table at the probes' preset and left out the varactor branch; the main cause, found with the model, is the start: the whole loop starts 29 to 41 mV below its lock point, and that frequency step cancels the phase step's overshoot | the fit's settled tuning and the varactor branch in the behavioural path; the start is kept at the lock point, the harder case |
+| The settling run's first shorter release delay put the PFD's reference 18.5 ps early (first error 336.6 ps in place of 318.6) | its shift was timed from ref_dly2 to ref_dly13 of the design, but the copy's own two inverters carry lighter loads than ref_b and ref_buf, which also drive clk_ctrl's inverter, the release flop's clock and the chain | the release run carries the short chain beside the design's and the shift is timed from its output to ref_dly13; the edge then lands within 0.4 ps |
+| The settling run cost as much as the step run, 1600 CPU s | lock_det's delay lines and flip-flops and the release delay's fifteen buffers switched on every edge; the run's largest step was not what limited it | the stand-ins of the settling run |
