@@ -39,7 +39,7 @@ Both stand-ins were checked on the settling deck of a typ bench run of commit 68
 | Deck, to 45 ns | CPU s (this machine) | Points | Offsets on the first six comparisons (ps) | vctrl at 45 ns (V) |
 |---|---|---|---|---|
 | design, as the bench ran it | 84.8 | 4317 | 318.58, 310.51, 297.37, 280.27, 260.17, 238.99 | 0.73660 |
-| design with `.option klu` | 84.7 | | 318.58, 310.51, 297.66, 280.22, 260.02, 238.58 | 0.73658 |
+| design with `.option klu` | 84.7 | 4319 | 318.58, 310.51, 297.66, 280.22, 260.02, 238.58 | 0.73658 |
 | lock_det's stand-in | 49.8 | 4147 | 318.59, 311.15, 297.67, 280.01, 259.56, 238.34 | 0.73654 |
 | lock_det's stand-in and the shorter release delay (Bench.settle of commit f1281a0, six cycles) | wall 54 s under load | 3826 to 46.8 ns | 317.97, 310.94, 297.01, 279.91, 259.79, 238.59 | 0.73652 |
 
@@ -189,7 +189,7 @@ Each change below was tried on the 45 ns typ deck of the stand-ins' check above,
 | Change | CPU s | Points | Effect on the offsets | Kept |
 |---|---|---|---|---|
 | none | 84.8 | 4317 | | |
-| `.option klu` | 84.7 | | up to 0.4 ps | no: no gain |
+| `.option klu` | 84.7 | 4319 | up to 0.4 ps | no: no gain |
 | chgtol 1e-14 in place of 1e-15 | 27.4 | 1771 | the first error reads 280 ps in place of 318: the edges move by 40 ps | no |
 | reltol 5e-3 in place of 2e-3 | 50.1 | 3082 | every offset 1.7 to 4.1 ps lower | no |
 | lock_det's stand-in | 49.8 | 4147 | up to 0.65 ps | yes |
