@@ -110,7 +110,17 @@ Every lock row holds with 6.4 ps and 56 ppm of margin or more. The agreement mis
 
 Every row but model_agreement holds, as before. The bench cost 29.8 CPU minutes here, against 58 in the CI run, and its wall time was the fit and the step run, 20 minutes; the settling run took 10 minutes. Under CI's load the same parts may take half as long again. The settling run took as many points as the design's deck did at slow (49,033), but each cost 11.3 ms in place of 24 to 33: lock_det's stand-in saves mostly the cost of a point, the shorter delay a tenth of the points.
 
-The frequency error is read from the offsets' change across the 20-cycle window, 12.5 ppm a picosecond, so the 6.2 ppm between the two runs is 0.5 ps of offset over 80 ns, the size of the stand-ins' offset changes in the 45 ns check above; the wander moved by 0.06 ps and the static offset by 0.2 ps.
+The design's settling deck of the same fit (the deck of the stopped run of 68895e5 in Stand-ins of the settling run) was then run whole on this machine, alone, by the scratch script, and read with the bench's functions. It gives the CI run's figures again, so the differences below are the stand-ins'.
+
+| Settling run at typ, same fit and preset | Design's deck | With the stand-ins (f1281a0 bench run) |
+|---|---|---|
+| wander (ps) | 3.55 | 3.49 |
+| frequency error (ppm) | -40.8 | -47.0 |
+| static offset (ps) | -14.58 | -14.79 |
+| vctrl at the end (V) | 0.61577 | 0.61579 |
+| points, CPU s (this machine) | 57,488, 856 s alone | 48,109, 546 s beside the step run |
+
+Over all 141 comparisons the offsets of the two runs differ by 0.92 ps at most, and the PFD's reference edges by 0.67 ps. The frequency error is read from the feedback edges across the 20-cycle window, 12.5 ppm a picosecond, so its 6.2 ppm is 0.5 ps over 80 ns; the stand-ins read the error larger, never smaller, here, and lock_8g0 keeps 53 ppm of margin. The 1600 s of the earlier settling runs were taken under heavier load: on the same machine the design's deck took 856 s alone, so the stand-ins cut the run by about a third, and the bench's 29.8 CPU minutes would be about 34 with the design's deck at this load.
 
 ### Earlier partial runs
 
