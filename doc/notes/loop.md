@@ -108,7 +108,7 @@ Every lock row holds with 6.4 ps and 56 ppm of margin or more. The agreement mis
 | step run: release run, run (wall s) | 132, 871 | 2690 together | |
 | both runs' CPU, whole bench cpu_s (s) | 1600, 1788 | 3228, 3482 | |
 
-Every row but model_agreement holds, as before. The bench cost 29.8 CPU minutes here, against 58 in the CI run, and its wall time was the fit and the step run, 20 minutes; the settling run took 10 minutes. Under CI's load the same parts may take half as long again. The settling run took as many points as the design's deck did at slow (49,033), but each cost 11.3 ms in place of 24 to 33: lock_det's stand-in saves mostly the cost of a point, the shorter delay a tenth of the points.
+Every row but model_agreement holds, as before. The bench cost 29.8 CPU minutes here, against 58 in the CI run, and its wall time was the fit and the step run, 20 minutes; the settling run took 10 minutes. Under CI's load the same parts may take half as long again. Against the design's deck run alone on this machine (below), the settling run took 16% fewer points (48,109 against 57,488) at 11.3 ms a point against 14.9: lock_det's stand-in saves mostly the cost of a point, the shorter delay mostly points.
 
 The design's settling deck of the same fit (the deck of the stopped run of 68895e5 in Stand-ins of the settling run) was then run whole on this machine, alone, by the scratch script, and read with the bench's functions. It gives the CI run's figures again, so the differences below are the stand-ins'.
 
@@ -120,7 +120,7 @@ The design's settling deck of the same fit (the deck of the stopped run of 68895
 | vctrl at the end (V) | 0.61577 | 0.61579 |
 | points, CPU s (this machine) | 57,488, 856 s alone | 48,109, 546 s beside the step run |
 
-Over all 141 comparisons the offsets of the two runs differ by 0.92 ps at most, and the PFD's reference edges by 0.67 ps. The frequency error is read from the feedback edges across the 20-cycle window, 12.5 ppm a picosecond, so its 6.2 ppm is 0.5 ps over 80 ns; the stand-ins read the error larger, never smaller, here, and lock_8g0 keeps 53 ppm of margin. The 1600 s of the earlier settling runs were taken under heavier load: on the same machine the design's deck took 856 s alone, so the stand-ins cut the run by about a third, and the bench's 29.8 CPU minutes would be about 34 with the design's deck at this load.
+Over all 141 comparisons the offsets of the two runs differ by 0.92 ps at most, and the PFD's reference edges by 0.67 ps. The frequency error is read from the feedback edges across the 20-cycle window, 12.5 ppm a picosecond, so its 6.2 ppm is 0.5 ps over 80 ns; the stand-ins read the error larger, never smaller, here, and lock_8g0 keeps 53 ppm of margin. The 1600 s of the earlier settling runs were taken under heavier load: on the same machine the design's deck took 856 s alone, so the stand-ins cut the run by about a third, and the bench's 29.8 CPU minutes would be about 35 with the design's deck at this load.
 
 ### Earlier partial runs
 
