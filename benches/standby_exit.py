@@ -26,9 +26,15 @@ ENABLE_AT = 1.5e-9
 # Wait 24 cycles, the logic's 0.1 us start budget: at slow the VCO's amplitude control
 # still raises the swing 40 ns after enable.
 WAIT_CYCLES = 24
-RELEASES = 2
+# Release four times, the reference a quarter div_clk period later each time, so the releases
+# see the VCO at four phases and bound the divider's capture threshold to about a quarter period.
+RELEASES = 4
 OBSERVE_CYCLES = 2
-CLOCK_SHIFT = CLOCK_PERIOD / 2
+LATER_CYCLES = 2
+CLOCK_SHIFT = CLOCK_PERIOD / RELEASES
+
+# Probe the kept band's tuning at two points toward the target only
+PROBE_OFFSETS = (0.15, 0.3)
 
 # Kick the tank once its tail mirror has settled at slow (about 13 ns)
 KICK_AT = 14e-9
@@ -74,17 +80,38 @@ def release_times(releases=RELEASES):
 
     div_rst falls 1.5 ns ahead of the releasing edge, as it does just after a clk_ctrl edge.
     The first release is followed for OBSERVE_CYCLES comparisons and each later one to the end
-    of its first; div_rst is high for a quarter period between releases.
+    of its first, LATER_CYCLES periods apart; div_rst is high for at least a quarter period
+    between releases.
     """
     times = []
     edge = FIRST_EDGE + WAIT_CYCLES * PERIOD
     for index in range(releases):
         if index == 0:
             times.append((edge - PERIOD * 3 / 8, edge, edge + (OBSERVE_CYCLES + 3 / 8) * PERIOD))
+            edge += (OBSERVE_CYCLES + 1) * PERIOD
         else:
             times.append((edge - PERIOD * 3 / 8, edge, edge + PERIOD * 3 / 4))
-        edge += (OBSERVE_CYCLES + 1) * PERIOD
+            edge += LATER_CYCLES * PERIOD
     return times
+
+
+def reference_shifts(releases, shift=CLOCK_SHIFT):
+    """(time, shift) of each release: every release after the first moves the reference shift later."""
+    return [(edge - PERIOD * 3 / 8, shift if index else 0.0) for index, (_, edge, _) in enumerate(releases)]
+
+
+def probe_vctrl(vmid, at_vmid, probes, target_hz=loop.TARGET_HZ):
+    """Preset vctrl for the target from the band's frequency at vmid and its probes toward the target.
+
+    probes are (vctrl, frequency) on the side of vmid where the target lies; the target must
+    lie within the probed span.
+    """
+    points = [(vmid, at_vmid)] + list(probes)
+    hertz = [f for _, f in points]
+    if not min(hertz) <= target_hz <= max(hertz):
+        raise ValueError(f"target {target_hz / 1e9:.4f} GHz outside the probed "
+                         f"{min(hertz) / 1e9:.4f} to {max(hertz) / 1e9:.4f} GHz")
+    return loop.solve_vctrl(points, target_hz)
 
 
 def reference_points(vdd, stop, shifts, first=FIRST_EDGE, period=PERIOD, edge=loop.EDGE):
@@ -389,9 +416,26 @@ wrdata wave.txt {waves}
 .end
 """
 
+    def probe(self):
+        """The band that the logic's search keeps and the preset vctrl on it.
+
+        The search is the loop bench's; the tuning is probed at two points on the target's side
+        of vmid only, since the exit needs no tuning table.
+        """
+        band = self.kept_band()
+        at_vmid = self.vmid_frequency(band)
+        side = 1 if at_vmid < loop.TARGET_HZ else -1
+        volts = [min(max(self.vmid + side * d, loop.TUNING_MARGIN), self.vdd - loop.TUNING_MARGIN)
+                 for d in PROBE_OFFSETS]
+        hertz = self.frequencies("tuning", [(band, v) for v in volts])
+        vctrl = probe_vctrl(self.vmid, at_vmid, zip(volts, hertz))
+        print(f"standby: band {band} ({at_vmid / 1e9:.4f} GHz at vmid), preset vctrl {vctrl:.4f} V",
+              file=sys.stderr, flush=True)
+        return band, vctrl
+
     def exit_run(self, band, vctrl):
         releases = release_times()
-        shifts = [(edge - PERIOD * 3 / 8, CLOCK_SHIFT * index) for index, (_, edge, _) in enumerate(releases)]
+        shifts = reference_shifts(releases)
         stop = releases[-1][2]
         folder = os.path.join(self.folder, "exit")
         os.makedirs(folder, exist_ok=True)
@@ -400,7 +444,7 @@ wrdata wave.txt {waves}
 
     def run(self):
         started = clock.time()
-        band, vctrl, _ = self.probe()
+        band, vctrl = self.probe()
         data, releases = self.exit_run(band, vctrl)
         t = data["time"]
         half = self.vdd / 2

@@ -85,6 +85,20 @@ def test_offset_bounds_over_a_clock_period():
         assert late == pytest.approx(212 * PS)
 
 
+def test_offset_bounds_of_four_releases_in_any_order():
+    # Waits 20, 85, 140 and 205 ps: threshold between 205 - 250 and 20 ps, latency -60 ps
+    offsets = [-40 * PS, 25 * PS, 80 * PS, 145 * PS]
+    waits = [20 * PS, 85 * PS, 140 * PS, 205 * PS]
+    for order in ([0, 1, 2, 3], [3, 2, 1, 0], [2, 0, 3, 1]):
+        early, late = bench.offset_bounds([offsets[k] for k in order], [waits[k] for k in order], 250 * PS)
+        assert early == pytest.approx(-105 * PS)
+        assert late == pytest.approx(210 * PS)
+    # Two of the four leave the threshold twice as uncertain
+    early, late = bench.offset_bounds(offsets[:2], waits[:2], 250 * PS)
+    assert early == pytest.approx(-225 * PS)
+    assert late == pytest.approx(210 * PS)
+
+
 def test_offset_bounds_of_one_release_span_two_periods():
     early, late = bench.offset_bounds([75 * PS], [177 * PS], 250 * PS)
     assert early == pytest.approx(-175 * PS)
@@ -163,6 +177,53 @@ def test_release_times_leave_div_rst_high_between_releases():
     assert rise0 - edge0 > bench.OBSERVE_CYCLES * bench.PERIOD + 1.2e-9
     assert rise1 - edge1 > 2.5e-9
     assert (edge0 - bench.FIRST_EDGE) / bench.PERIOD == pytest.approx(bench.WAIT_CYCLES)
+
+
+def test_later_releases_follow_every_two_periods():
+    times = bench.release_times(4)
+    edges = [edge for _, edge, _ in times]
+    assert edges[1] - edges[0] == pytest.approx((bench.OBSERVE_CYCLES + 1) * bench.PERIOD)
+    assert edges[2] - edges[1] == pytest.approx(bench.LATER_CYCLES * bench.PERIOD)
+    assert edges[3] - edges[2] == pytest.approx(bench.LATER_CYCLES * bench.PERIOD)
+    for (_, _, rise), (fall, _, _) in zip(times, times[1:]):
+        assert fall - rise >= bench.PERIOD / 4 - 1 * PS
+
+
+def test_reference_shifts_step_a_quarter_period():
+    times = bench.release_times(4)
+    shifts = bench.reference_shifts(times, 62.5 * PS)
+    assert [s for _, s in shifts] == pytest.approx([0, 62.5 * PS, 62.5 * PS, 62.5 * PS])
+    # Each shift lands while div_rst is low, before its releasing edge
+    for (at, _), (fall, edge, _) in zip(shifts, times):
+        assert fall <= at < edge
+    points = bench.reference_points(1.2, times[-1][2], shifts)
+    rises = [t for (t, v), (_, w) in zip(points, points[1:]) if v == 0 and w == 1.2]
+    moved = [min(r for r in rises if r >= edge) - edge for _, edge, _ in times]
+    assert moved == pytest.approx([0, 62.5 * PS, 125 * PS, 187.5 * PS])
+
+
+def test_probe_vctrl_on_a_straight_tuning():
+    # 300 MHz/V through 7.97 GHz at 0.6 V: 8.0 GHz at 0.7 V
+    def tuning(v):
+        return 7.97e9 + 300e6 * (v - 0.6)
+    probes = [(0.75, tuning(0.75)), (0.9, tuning(0.9))]
+    assert bench.probe_vctrl(0.6, tuning(0.6), probes, 8.0e9) == pytest.approx(0.7, abs=1e-6)
+    assert bench.probe_vctrl(0.6, tuning(0.6), probes[::-1], 8.0e9) == pytest.approx(0.7, abs=1e-6)
+    # Below vmid, from a band that is fast at vmid
+    probes = [(0.45, tuning(0.45) + 60e6), (0.3, tuning(0.3) + 60e6)]
+    assert bench.probe_vctrl(0.6, tuning(0.6) + 60e6, probes, 8.0e9) == pytest.approx(0.5, abs=1e-6)
+
+
+def test_probe_vctrl_refuses_a_target_outside_the_probes():
+    def tuning(v):
+        return 7.97e9 + 300e6 * (v - 0.6)
+    with pytest.raises(ValueError):
+        bench.probe_vctrl(0.6, tuning(0.6), [(0.75, tuning(0.75)), (0.9, tuning(0.9))], 8.1e9)
+    # Probes on the wrong side of vmid
+    with pytest.raises(ValueError):
+        bench.probe_vctrl(0.6, tuning(0.6), [(0.45, tuning(0.45)), (0.3, tuning(0.3))], 8.0e9)
+    with pytest.raises(ValueError):
+        bench.probe_vctrl(0.6, tuning(0.6), [(0.75, float("nan")), (0.9, tuning(0.9))], 8.0e9)
 
 
 def test_garbled_wave_file_fails():
