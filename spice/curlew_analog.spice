@@ -26,6 +26,9 @@ xrun_inv div_hold div_run vdd vss sg13g2_inv_1
 * div_clk and four halving stages after the releasing edge. Fifteen kit buffers, which
 * scale with the corner as those gates do, delay the PFD's copy of that edge by the latency
 * plus half a div_clk period, so the first feedback edge lands on it at every corner.
+* Three more buffer inputs on ref_dly7 add about two thirds of a buffer's delay (26, 37 and
+* 50 ps at fast, typ and slow), a step finer than a whole buffer: fifteen buffers left fast
+* late and sixteen left slow early. Their outputs drive nothing.
 xref_dly1 ref_dly1 ref_buf vdd vss sg13g2_buf_1
 xref_dly2 ref_dly2 ref_dly1 vdd vss sg13g2_buf_1
 xref_dly3 ref_dly3 ref_dly2 vdd vss sg13g2_buf_1
@@ -33,6 +36,10 @@ xref_dly4 ref_dly4 ref_dly3 vdd vss sg13g2_buf_1
 xref_dly5 ref_dly5 ref_dly4 vdd vss sg13g2_buf_1
 xref_dly6 ref_dly6 ref_dly5 vdd vss sg13g2_buf_1
 xref_dly7 ref_dly7 ref_dly6 vdd vss sg13g2_buf_1
+* Load ref_dly7 with three buffer inputs
+xref_load1 ref_load1 ref_dly7 vdd vss sg13g2_buf_1
+xref_load2 ref_load2 ref_dly7 vdd vss sg13g2_buf_1
+xref_load3 ref_load3 ref_dly7 vdd vss sg13g2_buf_1
 xref_dly8 ref_dly8 ref_dly7 vdd vss sg13g2_buf_1
 xref_dly9 ref_dly9 ref_dly8 vdd vss sg13g2_buf_1
 xref_dly10 ref_dly10 ref_dly9 vdd vss sg13g2_buf_1
