@@ -23,12 +23,13 @@ xrun_inv div_hold div_run vdd vss sg13g2_inv_1
 
 * Delay the detector's reference by the release latency
 * The divider's first edge comes one release (flop, inverter, reset inverter), a wait for
-* div_clk and four halving stages after the releasing edge. Fifteen kit buffers, which
+* div_clk and four halving stages after the releasing edge. Fourteen kit buffers, which
 * scale with the corner as those gates do, delay the PFD's copy of that edge by the latency
 * plus half a div_clk period, so the first feedback edge lands on it at every corner.
 * Three more buffer inputs on ref_dly7 add about two thirds of a buffer's delay (26, 37 and
-* 50 ps at fast, typ and slow), a step finer than a whole buffer: fifteen buffers left fast
-* late and sixteen left slow early. Their outputs drive nothing.
+* 50 ps at fast, typ and slow), a step finer than a whole buffer: fifteen buffers with these
+* loads put slow's range 82 ps early of the centre and fast's 24 ps late, sixteen without
+* them slow's past 0.5 rad. Their outputs drive nothing.
 xref_dly1 ref_dly1 ref_buf vdd vss sg13g2_buf_1
 xref_dly2 ref_dly2 ref_dly1 vdd vss sg13g2_buf_1
 xref_dly3 ref_dly3 ref_dly2 vdd vss sg13g2_buf_1
@@ -46,8 +47,7 @@ xref_dly10 ref_dly10 ref_dly9 vdd vss sg13g2_buf_1
 xref_dly11 ref_dly11 ref_dly10 vdd vss sg13g2_buf_1
 xref_dly12 ref_dly12 ref_dly11 vdd vss sg13g2_buf_1
 xref_dly13 ref_dly13 ref_dly12 vdd vss sg13g2_buf_1
-xref_dly14 ref_dly14 ref_dly13 vdd vss sg13g2_buf_1
-xref_dly15 ref_int ref_dly14 vdd vss sg13g2_buf_2
+xref_dly14 ref_int ref_dly13 vdd vss sg13g2_buf_2
 
 * Buffer the feedback
 * The detector's feedback has a buffer and loads like its reference's, so both flip-flops see
