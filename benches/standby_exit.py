@@ -27,7 +27,8 @@ ENABLE_AT = 1.5e-9
 # still raises the swing 40 ns after enable.
 WAIT_CYCLES = 24
 # Release four times, the reference a quarter div_clk period later each time, so the releases
-# see the VCO at four phases and bound the divider's capture threshold to about a quarter period.
+# see the VCO at four phases and bound the divider's capture threshold more closely. The VCO
+# runs free and drifts between releases, so the phases are not exactly a quarter apart.
 RELEASES = 4
 OBSERVE_CYCLES = 2
 LATER_CYCLES = 2

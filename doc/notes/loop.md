@@ -143,7 +143,7 @@ The whole-loop bench (bench `loop_whole` of benches/loop.toml, `make lock CORNER
 
 1. It finds the band as the logic will. The search probes band 8 first and keeps a bit while the count over 128 clk_ctrl cycles stays under 256, then counts the bracketing pair again and keeps the nearer. Each probe is a short run (8.5 ns, 40 cycles after 2 ns) of the whole clock path, curlew_clock, with bias_cgm for the V/R currents, cml_buf into 150 fF per side and div16 driving 5 fF. vctrl is held at vmid.
 2. It measures that band at vmid minus 0.3, minus 0.15, plus 0.15 and plus 0.3 V (kept 0.2 V inside the rails), finds vctrl for 8.0 GHz by a quadratic through the three nearest points, checks the root with one more probe and fits again. The slope of these points at the preset is the printed Kvco.
-3. A 30 ns release run of the loop deck, with an unshifted reference, reads the edges that follow the release. div_rst falls at 14 ns, and div16, fb_half and the PFD start together on the reference edge at 17 ns, after ilfd_buf's output has started at every corner (at slow it starts toggling only after about 9.5 ns). The PFD sees the reference through the release-latency delay of curlew_analog (fifteen kit buffers, 0.6 to 1.2 ns; see the standby exit note), so the bench reads that delay from the release run and works in the PFD's time.
+3. A 30 ns release run of the loop deck, with an unshifted reference, reads the edges that follow the release. div_rst falls at 14 ns, and div16, fb_half and the PFD start together on the reference edge at 17 ns, after ilfd_buf's output has started at every corner (at slow it starts toggling only after about 9.5 ns). The PFD sees the reference through the release-latency delay of curlew_analog (fourteen kit buffers, one loaded by three buffer inputs, 0.58 to 1.14 ns; see the standby exit note), so the bench reads that delay from the release run and works in the PFD's time.
 4. The run proper shifts the reference edges after 18 ns so that the PFD's first compared reference edge comes 0.5 rad (318 ps) before a steady feedback edge. The first falling edge after 18 ns moves by half the shift and every later edge by the whole shift (from minus half a period to one period). No reference pulse may be shorter than a quarter period. A run whose first comparison misses 0.5 rad by more than 0.05 rad (32 ps) fails.
 5. The run lasts 140 reference cycles after the first comparison. Every one of the last 21 reference edges must have its feedback edge within half a period, and the VCO must run exactly 640 cycles between the first and last of those feedback edges, or the run fails.
 

@@ -1,6 +1,6 @@
 # Standby exit
 
-On a standby exit the VCO and ILFD start while div16, fb_half and the PFD are held, and one reference edge then releases all three together. The PFD sees its reference through fifteen kit buffers whose delay matches the latency from that releasing edge to the divider's first output edge, plus half a div_clk period. The first feedback edge therefore lands near the PFD's copy of the edge that released it. Over every VCO phase it is 0.0002 rad outside 0.5 rad at fast (0.5002 rad, a late bound of 318.5 ps against 318.3 ps) and about 0.37 and 0.42 rad at typ and slow (estimated from runs with sixteen buffers; Results), so the row standby_exit is not met at fast. In standby every node of curlew_analog but six in the VCO's amplitude control and clk_ctrl's dynamic state has one level, set by a device that the block's enable switches (Standby state, below). The pump stays enabled through standby with both currents steered to its dump node, since the PFD held in reset keeps up and dn low, so it has settled when the PFD starts.
+On a standby exit the VCO and ILFD start while div16, fb_half and the PFD are held, and one reference edge then releases all three together. The PFD sees its reference through fourteen kit buffers, one of them loaded by three more buffer inputs, whose delay matches the latency from that releasing edge to the divider's first output edge, plus half a div_clk period. The first feedback edge therefore lands near the PFD's copy of the edge that released it: over every VCO phase within -88 to +214 ps at fast, -221 to +195 ps at slow and -127 to +244 ps at typ, 0.336, 0.347 and 0.383 rad against 0.5 (standby bench on the schematics, commit 7d28887; Results). In standby every node of curlew_analog but six in the VCO's amplitude control and clk_ctrl's dynamic state has one level, set by a device that the block's enable switches (Standby state, below). The pump stays enabled through standby with both currents steered to its dump node, since the PFD held in reset keeps up and dn low, so it has settled when the PFD starts.
 
 ## Release path
 
@@ -11,7 +11,8 @@ The release is in spice/curlew_analog.spice.
 | ref_buf | ref through an inv_1 and an inv_2 | the undelayed reference: clocks the release flop and clk_ctrl |
 | div_run | sg13g2_dfrbp_1 on ref_buf, D high, cleared while div_rst is high | goes high on the first rising reference edge after div_rst falls |
 | div_hold | inverse of div_run | holds div16, fb_half and the PFD in reset |
-| ref_int | ref_buf through 14 sg13g2_buf_1 and one sg13g2_buf_2 | the PFD's and lock_det's reference |
+| ref_dly7 | ref_buf through 7 sg13g2_buf_1, loaded by three more sg13g2_buf_1 inputs whose outputs drive nothing | the loads add about two thirds of a buffer's delay |
+| ref_int | ref_dly7 through 6 sg13g2_buf_1 and one sg13g2_buf_2 | the PFD's and lock_det's reference |
 
 The logic changes div_rst just after a clk_ctrl edge, which follows a rising reference edge, so the flop's recovery time is met with about 3.5 ns to spare.
 
@@ -20,6 +21,8 @@ The logic changes div_rst just after a clk_ctrl edge, which follows a rising ref
 The divider's first edge follows the releasing edge by a chain of gate delays: the flop, an inverter, the reset inverter inside each tspc_div2, then a wait for the next div_clk edge and four halving stages. The bench measured that chain (latency below, without the wait) at 534 ps (fast) to 1029 ps (slow). The wait for div_clk adds anywhere from 0 to 250 ps, because the VCO runs free during the exit. A release made early by a fixed time, or a preset state of div16 that removes whole div_clk periods, leaves the 495 ps spread of the latency plus the 250 ps of the wait, 745 ps in all, which can't fit the 636 ps window of plus or minus 0.5 rad. A delay that moves with the corner as the latency does is needed, and it has to sit on the reference side, since any gate added to the release only makes the latency longer. The kit buffers scale as the release gates and the TSPC stages do: the buffers' delay is 1.42 times typical at slow and 0.72 at fast, the latency 1.39 and 0.72.
 
 Neither fifteen nor sixteen buffers keep every corner inside 0.5 rad. At d678f37 the fast corner's late bound sat 3 ps inside 0.5 rad, so a sixteenth buffer was tried (commit 4162cef): it moved typ to -287 to +126 ps (0.451 rad) but slow to -340 to +93 ps (0.535 rad), past the limit. The divider's latency at slow had fallen by 77 ps since d678f37 (1079 against 1156 ps; the captured div_clk edge to the first feedback edge 607 against 676 ps) while typ's stayed at 768 ps, so slow now sits earlier than the d678f37 table shows and has no room for a sixteenth buffer. With fifteen, fast's late bound came to 318.5 ps (commit 1fddb4c), 0.2 ps past 0.5 rad. A delay between the two, about half a buffer (some 20 ps at fast, 27 at typ and 38 at slow), would leave about 298 ps at fast, 260 ps at typ and 302 ps at slow by the same shifts; it has not been built or run. The fall was not traced; the changes between the two are the standby devices of this note and the separate buffers of clk_ctrl's and fb_half's stages. Earlier still, before the detector's feedback buffer, sixteen put every corner a buffer's delay early (runs of a first form of this bench on the working tree before d2d30a7).
+
+The finer step is built of loads: three sg13g2_buf_1 inputs on the seventh buffer's output, their outputs left open, add about two thirds of a buffer (26, 37 and 50 ps at fast, typ and slow) and scale with the corner as the buffers do. With the bench's four releases, fifteen buffers and the loads put slow 82 ps early of its range's centre and fast 24 ps late; fourteen buffers and the loads, a third of a buffer less than fifteen plain ones (13, 17 and 27 ps), put the two within 7 ps of each other, at 214 and 221 ps from the edge. The rest of the spread between the corners is the divider's capture, which the gates' delay does not track: at fast the threshold lies 25 to 58 ps before node a falls, at slow up to 156 ps before it.
 
 The delay is fixed in lock, so it shifts only the phase of clkp against the reference pin. The buffers add their own jitter and supply sensitivity to the reference path; neither has been simulated yet, and the noise bench must include them.
 
@@ -90,7 +93,7 @@ vco_core is not changed here. In standby its comparator's tail M57 is off with i
 | wait | VCO, ILFD and ilfd_buf start | 24 reference cycles; a 60 fC kick into the tank at 14 ns stands in for noise | at least 12 clk_ctrl cycles (96 ns), inside the 0.1 us that the relock budget gives |
 | arm | div_rst falls | 95.5 ns, 1.5 ns before the releasing edge | just after a clk_ctrl edge |
 | release | div_hold falls; div16, fb_half and the PFD leave reset | the rising reference edge at 97 ns | the next rising reference edge |
-| first comparison | the PFD compares its delayed reference edge with the first feedback edge | 0.59 to 1.17 ns after the releasing edge at ref_buf | |
+| first comparison | the PFD compares its delayed reference edge with the first feedback edge | 0.58 to 1.14 ns after the releasing edge at ref_buf (7d28887) | |
 
 The wait is set by the VCO at slow. Its tail mirror takes about 13 ns after en_vco before the tank has gain (scratch runs of the clock path at slow, outside the project's benches). Until the VCO is up, the ILFD runs by itself at about 4.03 GHz, so ilfd_buf's output toggles from the start; in the bench at slow the VCO took the ILFD at about 25 ns, 11 ns after the kick. The amplitude grows by e every 2.3 ns at slow, so from thermal noise (about 0.1 mV on the tank) the growth alone would take some 20 ns, and the start from en_vco to a locked div_clk would be about 45 ns at slow, an estimate that was not simulated; the logic's wait must be longer than the bench's. The bench refuses a release unless div_clk has run at half the VCO's frequency, within 0.2%, over the 4 ns before it.
 
@@ -100,23 +103,23 @@ No race between the reset and the first div_clk edges was seen. The first releas
 
 ## Bench
 
-benches/standby_exit.py, bench `standby` of signoff/curlew.toml (and of benches/standby.toml), runs the whole curlew_analog on its transistor schematics with the two coil models, from the band and preset vctrl that benches/loop.py's probes find at that corner (it calls the loop bench's probe). The reference comes through 50 Ohm with 50 ps edges, the logic pins through 1 kOhm, clkp and clkn carry 150 fF each, and vctrl and C1 start at the preset with hold open.
+benches/standby_exit.py, bench `standby` of signoff/curlew.toml (and of benches/standby.toml), runs the whole curlew_analog on its transistor schematics with the two coil models, from the band that benches/loop.py's search keeps at that corner. The preset vctrl comes from the band's frequency at vmid and two tuning points 0.15 and 0.3 V from vmid on the target's side; the exit needs no tuning table, so the loop bench's other two points and its check run are left out. The reference comes through 50 Ohm with 50 ps edges, the logic pins through 1 kOhm, clkp and clkn carry 150 fF each, and vctrl and C1 start at the preset with hold open.
 
-It makes two releases in one run. The first is the exit above, followed for two comparisons and checked against the divider's grid. div_rst then goes high for a quarter period, which holds div16, fb_half and the PFD again with the VCO running, the reference moves 125 ps (half a div_clk period) later, and a second release follows on the next rising edge, run to the end of its first comparison. The two releases see the VCO at phases about half a div_clk period apart.
+It makes four releases in one run. The first is the exit above, followed for two comparisons and checked against the divider's grid. div_rst then goes high for at least a quarter period, which holds div16, fb_half and the PFD again with the VCO running, the reference moves 62.5 ps (a quarter div_clk period) later, and the next release follows on the next rising edge, run to the end of its first comparison; the later releases come two reference periods apart. The VCO runs free and drifts against the reference by some 20 to 40 ps between releases, so the four phases are not a quarter period apart: the bound below uses the waits that the run actually saw, and it is wider when they bunch.
 
-For each release it finds the div_clk edge that made the first feedback edge (the last one before stage 1's first output edge) and the wait from where stage 1's input node a fell through mid-rail to that edge. The first edge comes a fixed latency after the first div_clk edge past a capture threshold, so over every VCO phase the offset runs over one div_clk period from the offset less the wait plus that threshold. The threshold lies at or before the smaller wait and after the larger wait less a period, and the bench takes the worst of that span, so its bounds are a little wider than one period.
+For each release it finds the div_clk edge that made the first feedback edge (the last one before stage 1's first output edge) and the wait from where stage 1's input node a fell through mid-rail to that edge. The first edge comes a fixed latency after the first div_clk edge past a capture threshold, so over every VCO phase the offset runs over one div_clk period from the offset less the wait plus that threshold. The threshold lies at or before the smallest wait and after the largest wait less a period, and the bench takes the worst of that span, so its bounds are a little wider than one period. With two releases that span was about half a period wide; four releases narrow it to 32 ps at fast and 160 ps at slow in the runs below, and each release adds its own latency to the spread.
 
 The exit run takes a 5 ps largest step, 25 steps a VCO cycle against the loop bench's 31, to stay within its CPU budget. At typ the 5 ps run's latency less the reference delay (-95 and -109 ps for the two releases) agrees within 4 ps with a 4 ps run of the same sequence; a 6 ps step moved the release path's delay by 28 ps at fast and was not taken.
 
 | Figure | Meaning |
 |---|---|
-| first_edge_ps, first_edge_rad | first feedback edge minus the PFD's reference edge, the larger of the two releases; positive when the feedback is late |
-| first_edge_early_ps, first_edge_late_ps | the bounds over every VCO phase, from both releases |
+| first_edge_ps, first_edge_rad | first feedback edge minus the PFD's reference edge, the largest of the four releases; positive when the feedback is late |
+| first_edge_early_ps, first_edge_late_ps | the bounds over every VCO phase, from the four releases |
 | first_edge_bound_rad | the larger bound in size, against 0.5 rad |
 | release0_up_ps, release0_dn_ps | the PFD's first up and dn pulses after the exit |
 | vctrl_move_mv, c1_move_mv | vctrl and the C1 node from just before the first comparison to just before the third |
 | vctrl_exit_mv | vctrl at the first comparison minus the preset |
-| release0_wait_ps, release1_wait_ps | the wait of each release |
+| release0_wait_ps to release3_wait_ps, release1_first_edge_ps to release3_first_edge_ps | the wait and first edge of each release |
 | latency_ps, release_to_armed_ps, divider_latency_ps, reference_delay_ps | the latency without the wait, its two parts, and the PFD's reference delay, all from the releasing edge at ref_buf |
 | first_gap_error_ps | first feedback interval minus 16 div_clk periods |
 
@@ -124,7 +127,33 @@ The bench fails on a missing edge, a div_clk that is not running at half the VCO
 
 ## Results
 
-In the `.ci/run` on a clean clone of commit 9abc739 (the merged design: fifteen delay buffers, the VCO's longer centre-tap feed, the ILFD's standby devices), the standby bench gave first-edge bounds of 0.325, 0.391 and 0.550 rad at typ, slow and fast (cpu_s 885, 688 and 853 s on this machine, which ran the 24 ns release run at typ in 179 s). The fast corner misses 0.5 rad by more than the branch run below (0.5002 rad at 1fddb4c); the two differ in the VCO's centre-tap feed, merged after that run, and the cause of the 0.05 rad has not been looked at. The row standby_exit stays on signoff/pending.
+From `signoff sim signoff/curlew.toml standby --corner CORNER --samples 0 --out build/runs/standby14_CORNER` on the schematics, commit 7d28887 (fourteen delay buffers with three loads on ref_dly7, four releases), and the same bench on commit b11e954 (fifteen buffers with the loads, out folders build/runs/standby_CORNER). cpu_s is this machine's, which ran the 24 ns release run at typ in 179 s, with other helpers' runs beside it.
+
+| Figure | fast (7d28887) | slow (7d28887) | typ (7d28887) | fast, 15 buffers (b11e954) | slow, 15 buffers (b11e954) |
+|---|---|---|---|---|---|
+| band, preset vctrl (V) | 9, 0.639 | 15, 0.413 | 12, 0.573 | 9, 0.639 | 15, 0.413 |
+| releasing edge to stage 1 out of reset (ps) | 249 | 466 | 333 | 249 | 466 |
+| captured div_clk edge to the first feedback edge (ps) | 321 | 608 | 431 | 321 | 608 |
+| latency without the wait (ps) | 570 | 1074 | 764 | 569 | 1074 |
+| PFD's reference delay from the releasing edge (ps) | 582 | 1138 | 805 | 620 | 1214 |
+| first edge, div_clk wait of releases 0 to 3 (ps) | -37, -25; +177, 192; +130, 159; +78, 105 | +30, 94; +8, 70; -28, 26; -56, -14 | +60, 101; +20, 58; -25, 4; +154, 165 | -76, -25; +142, 193; +100, 167; +51, 121 | -46, 94; -63, 75; -94, 41; -119, 4 |
+| capture threshold after node a falls (ps) | -58 to -25 | -156 to -14 | -85 to +4 | -57 to -25 | -156 to +4 |
+| first edge over every VCO phase (ps) | -88 to +214 | -221 to +195 | -127 to +244 | -128 to +175 | -297 to +132 |
+| worst over the phase (rad, at most 0.5) | 0.336 | 0.347 | 0.383 | 0.275 | 0.466 |
+| first feedback interval minus 16 div_clk periods (ps) | +12 | +20 | +21 | +12 | +21 |
+| first up, dn pulse after the exit (ps) | 263, 351 | 557, 624 | 431, 433 | 262, 388 | 516, 663 |
+| vctrl at the first comparison minus the preset (mV) | +0.5 | -1.3 | -1.0 | -2.0 | -0.2 |
+| vctrl move over the first two comparisons (mV) | -9.9 | +8.1 | +15.7 | -16.5 | -5.3 |
+| C1 move over the first two comparisons (mV) | -0.18 | +0.08 | +0.24 | -0.38 | -0.07 |
+| whole bench here, cpu_s (exit run, s) | 651 (534) | 474 (392) | 617 (515) | 738 (631) | 606 (505) |
+
+Every corner is met with 0.117 rad or more to spare; typ is now the tightest, its range 58 ps late of the centre. The loaded fifteen-buffer chain, the first try of a finer step, passed too but put slow 82 ps early of the centre of its range (0.466 rad), while fast sat 24 ps late; one buffer less moved fast by 39 ps and slow by 76 ps, as the scratch chain runs predicted, and left the two within 7 ps of each other in size. The loads' delay was taken from scratch runs of a chain of each kind of stage at each corner, outside the project's benches: a sg13g2_buf_1 driving one more such input takes 38.7, 53.7 and 76.1 ps on a rising edge at fast, typ and slow, and each further buf_1 input on its output adds 8.6, 12.1 and 16.3 ps. The releases' waits bunch at slow (four within 108 ps), so slow's threshold is known only to within 142 ps, and its range is 114 ps wider than fast's.
+
+The same bench's earlier form released twice, half a div_clk period apart, and gave with fifteen plain buffers 0.325, 0.391 and 0.550 rad at typ, slow and fast in the CI run of commit 9abc739 (cpu_s 885, 688 and 853 s here). Its fast late bound, 350 ps, came from a threshold known only to lie between -57 and +91 ps; the four releases place it at -58 to -25 ps, and most of the fast corner's gain comes from that, not from the delay.
+
+### Two releases
+
+In the `.ci/run` on a clean clone of commit 9abc739 (the merged design: fifteen delay buffers, the VCO's longer centre-tap feed, the ILFD's standby devices), the standby bench gave first-edge bounds of 0.325, 0.391 and 0.550 rad at typ, slow and fast (cpu_s 885, 688 and 853 s on this machine, which ran the 24 ns release run at typ in 179 s). The fast corner misses 0.5 rad by more than the branch run below (0.5002 rad at 1fddb4c); the two differ in the VCO's centre-tap feed, merged after that run, and the cause of the 0.05 rad has not been looked at.
 
 From `signoff sim benches/standby.toml standby --corner CORNER --samples 0 --out build/runs/standby.CORNER` on the schematics with the standby devices above: typ and slow on commit 4162cef with sixteen delay buffers, fast on commit 1fddb4c with fifteen (out folder build/runs/standby15.fast). benches/standby.toml runs the same bench as signoff/curlew.toml, with patience 3 for this machine; the bench's old 10-minute limit alone stopped the first typ run.
 
@@ -179,6 +208,8 @@ Not run: a 240 MHz reference, phases other than the two, a standby shorter than 
 
 ## Effect on the loop bench
 
+At 7d28887 the reference delay is 13 ps shorter at fast and 27 ps shorter at slow than with fifteen plain buffers (582 against 595 ps at fast, and 1138 against about 1165 ps at slow, the latter from the sixteen-buffer run less one buffer). In lock the detector lines fb_int up with ref_int, so the loop's static phase, clkp's edges against the reference pin, moves that much earlier; the loop bench's release run reads the reference delay and sets its 0.5 rad step from it, so its first error stays 318 ps. The three loads add their input capacitance to ref_dly7 alone and slow its edge, which adds to the reference path's jitter and supply sensitivity; neither has been simulated. The loop bench was not run on 7d28887.
+
 The delay chain is fifteen buffers again at 1fddb4c, so the whole loop's static phase (clkp's edges against the reference pin) and the loop bench's release timing are where they were. The sixteenth buffer of 4162cef delayed ref_int by one buffer more, 54 ps at typ and 76 ps at slow (reference delay 876 and 1241 ps against 822 and 1165 ps at d678f37); in lock the detector lines fb_int up with ref_int, so it would have moved the loop's static phase that much later, and the loop bench, whose release run reads the reference delay and sets its 0.5 rad step from it (release_shift in benches/loop.py), would have kept its 318 ps first error with its first comparison one buffer later. The offset between the detector's own two inputs does not depend on the chain. The standby devices of 358d262 add no delay to the reference or feedback path. The loop bench was not run on these commits.
 
 The runs below are from commit 8950607.
@@ -200,17 +231,22 @@ Every row was still met, but the wander rose by 1.4 to 3.1 ps. At fast the PFD's
 
 ## Run cost
 
-The exit run holds 604 transistors (curlew_analog at commit 1fddb4c: nine standby devices in the ILFD and its buffer more than at d678f37) and the two coil models. Each corner runs the loop bench's probes (four band probes, four tuning points and a check, each 8.5 ns of the clock path) and one exit run of 109 ns at a 5 ps largest step.
+The exit run holds curlew_analog (604 transistors at commit 1fddb4c; 7d28887 has one kit buffer more, with one fewer in the chain and three as loads) and the two coil models. Each corner runs the band search's probes (four at each corner here), two tuning points and one exit run of 128 ns at a 5 ps largest step; each probe is 8.5 ns of the clock path. The two-release form ran the loop bench's four tuning points and its check, and an exit of 109 ns.
 
 This machine is 3.4 times slower a thread than the reference machine: the agreement bench's 24 ns release run of the whole loop at typ took 179 s here against 53 s there. The reference column divides by 3.4.
 
 | Run | cpu_s here | reference machine (s) | exit run here (s) |
 |---|---|---|---|
+| fast, 7d28887 | 651 | 191 | 534 |
+| slow, 7d28887 | 474 | 139 | 392 |
+| typ, 7d28887 | 617 | 181 | 515 |
+| fast, b11e954 | 738 | 217 | 631 |
+| slow, b11e954 | 606 | 178 | 505 |
 | typ, 4162cef | 1149 | 338 | 848 |
 | slow, 4162cef | 928 | 273 | 728 |
 | fast, 1fddb4c | 1005 | 296 | 759 |
 
-The budget is 4 CPU minutes a corner on the reference machine (240 s). The bench is over it at every corner, by up to 98 s; its exit run alone takes about 250 s there at typ. Its limit, minutes = 17, is three times its worst time there, rounded up. The probes could take the loop bench's vmid preset, which skips the tuning points and the check (about 50 s there at typ), and the exit could start its VCO sooner; neither was tried.
+The four-release bench took 7.9 to 12.3 CPU minutes a corner here, against 11.5 to 14.8 for the two-release form in the CI run of 9abc739; the same fast corner took 651 and 738 s on two commits of equal cost, so the load of the other runs on this machine moves the figure by some 15%. The shorter probe saves three clock-path runs, about 60 s here; the exit run is 19 ns longer. At the reference machine the bench is within the 4 CPU minutes a corner (240 s), at 139 to 217 s; here it is over 8 minutes at fast and typ. Its limit, minutes = 17, stays three times its worst time there. The exit could start its VCO sooner, which would cut the 24-cycle wait that is most of the exit run; that was not tried.
 
 The standby operating point bench takes 13 to 19 s of CPU a band here, two solutions a band, so 53 to 77 s a corner for its four bands (16 to 23 s on the reference machine); its limit is 2 minutes.
 
@@ -241,3 +277,5 @@ cpu_s is the CPU time of the script and its simulations in the runs of the resul
 | A first fix made clk_ctrl a kit flip-flop, and every band converged at both crossings | a TSPC stage never reset leaves a node floating when the reference stands still | the TSPC stage that the specification names is kept (930ed51); with it band 6 fails at slow_cold, which is open |
 | A sixteenth delay buffer, to move the fast corner's late bound (3 ps inside 0.5 rad) in, put slow's early bound at -340 ps, 0.535 rad (4162cef) | the divider's latency at slow had fallen by 77 ps since the fifteen were chosen, typ's had not | fifteen buffers kept (1fddb4c), which leave fast at 0.5002 rad: open, a half-buffer step is wanted |
 | The standby bench gave no value at typ | its 10-minute limit, with no patience, on a machine 3.4 times slower a thread | minutes set to 14, three times its time on the reference machine; runs here take patience 3 |
+| Fifteen buffers gave 0.550 rad at fast in the CI run of 9abc739 | two releases half a div_clk period apart left the capture threshold known only to within half a period (-57 to +91 ps at fast), and the chain moved only by whole buffers | four releases a quarter period apart (the threshold now to within 32 ps at fast), and a finer step of three buffer inputs as loads |
+| Fifteen buffers with the three loads put slow at 0.466 rad, 82 ps early of the centre (b11e954) | the loads were chosen against the two-release bounds, in which fast looked late; with four releases fast sat 24 ps late and slow early | one buffer out, the loads kept: 0.336 and 0.347 rad at fast and slow (7d28887) |
