@@ -80,8 +80,11 @@ SETTLE_NETLIST = "cells_settle.spice"
 # copy of the reference comes through a short chain of its own (the reference's two inverters
 # and two buffers) onto the last two. The release run carries the same short chain beside the
 # design's and times the copy's shift from the two: rising and falling edges each their own.
-CHAIN_KEPT = ("xref_dly1", "xref_dly2", "xref_dly14", "xref_dly15")
-CHAIN_FROM, CHAIN_TO = "ref_dly2", "ref_dly13"
+CHAIN_KEPT = ("xref_dly1", "xref_dly2", "xref_dly13", "xref_dly14")
+CHAIN_FROM, CHAIN_TO = "ref_dly2", "ref_dly12"
+CHAIN_LENGTH = 14
+# The loads that trim the design's delay go with the middle of the chain
+CHAIN_LOADS = "xref_load"
 COPY_OUT = "late_out"
 CHAIN_WAVES = [f"v({COPY_OUT})", f"v(xana.{CHAIN_TO})"]
 SETTLE_ANALOG = "curlew_analog_settle.spice"
@@ -357,14 +360,16 @@ def settle_analog(text, points):
     lines = text.splitlines(keepends=True)
     chain = [k for k, line in enumerate(lines) if line.startswith("xref_dly")]
     names = [lines[k].split()[0] for k in chain]
-    if names != [f"xref_dly{n}" for n in range(1, 16)]:
-        raise ValueError(f"the release delay's buffers are {names}, not xref_dly1 to xref_dly15")
-    fourteen = lines[chain[13]].split()
-    if fourteen[2] != CHAIN_TO:
-        raise ValueError(f"xref_dly14 is driven by {fourteen[2]}, not {CHAIN_TO}")
+    if names != [f"xref_dly{n}" for n in range(1, CHAIN_LENGTH + 1)]:
+        raise ValueError(f"the release delay's buffers are {names}, not xref_dly1 to xref_dly{CHAIN_LENGTH}")
+    second_last = lines[chain[-2]].split()
+    if second_last[2] != CHAIN_TO:
+        raise ValueError(f"{second_last[0]} is driven by {second_last[2]}, not {CHAIN_TO}")
+    loads = [k for k, line in enumerate(lines) if line.startswith(CHAIN_LOADS)]
     copy = ("* Drive the last two buffers from a shifted copy of the reference\n" + copy_chain(points, CHAIN_TO, "vss")
             + f"* Load {CHAIN_FROM} as xref_dly3 did\nxlate_load late_load {CHAIN_FROM} vdd vss sg13g2_buf_1\n")
-    kept = [line for k, line in enumerate(lines) if k not in chain or line.split()[0] in CHAIN_KEPT]
+    dropped = set(loads) | {k for k in chain if lines[k].split()[0] not in CHAIN_KEPT}
+    kept = [line for k, line in enumerate(lines) if k not in dropped]
     ends = [k for k, line in enumerate(kept) if line.lower().startswith(".ends")]
     if len(ends) != 1:
         raise ValueError(f"{len(ends)} .ends in curlew_analog, need one")
@@ -636,7 +641,7 @@ rclkn clkn vdd 1k
             design = f".include {ROOT}/spice/curlew_analog.spice"
             includes = includes.replace(design, f".include {self.analog(pwl)}")
         elif not transistors:
-            # Run the short chain beside the design's, loaded as xref_dly14 loads ref_dly13
+            # Run the short chain beside the design's, loaded as xref_dly13 loads ref_dly12
             chain = ("* Copy of the reference through the short chain\n" + copy_chain(pwl, COPY_OUT, "0")
                      + f"xlate_end late_end {COPY_OUT} vdd 0 sg13g2_buf_1\n")
         return f"""{title}

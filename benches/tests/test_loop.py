@@ -469,12 +469,15 @@ def test_settle_analog_keeps_the_chain_ends_and_feeds_the_copy():
     lines = text.splitlines()
     source = [k for k, line in enumerate(lines) if line.startswith("v_late ")]
     assert len(source) == 1 and source[0] < lines.index(".ends curlew_analog")
-    assert "xlate4 ref_dly13 late_dly1 vdd vss sg13g2_buf_1" in lines
-    assert "xref_dly14 ref_dly14 ref_dly13 vdd vss sg13g2_buf_1" in lines
+    assert "xlate4 ref_dly12 late_dly1 vdd vss sg13g2_buf_1" in lines
+    assert "xref_dly13 ref_dly13 ref_dly12 vdd vss sg13g2_buf_1" in lines
     assert "xlate_load late_load ref_dly2 vdd vss sg13g2_buf_1" in lines
+    # Drop the delay's trimming loads with the middle of the chain
+    assert not any(line.startswith("xref_load") for line in lines)
+    assert not any("ref_dly7" in line for line in lines if not line.startswith("*"))
 
 
-@pytest.mark.parametrize("edit", [("xref_dly7 ", "xdelay7 "), ("ref_dly14 ref_dly13", "ref_dly14 ref_dly12")])
+@pytest.mark.parametrize("edit", [("xref_dly7 ", "xdelay7 "), ("ref_dly13 ref_dly12", "ref_dly13 ref_dly11")])
 def test_settle_analog_refuses_another_chain(edit):
     points = loop.reference_pwl(1.2, 20e-9, 0.0)
     with pytest.raises(ValueError):
@@ -502,7 +505,7 @@ def test_release_deck_runs_the_short_chain_beside_the_design(tmp_path, monkeypat
     assert f".include {loop.ROOT}/spice/curlew_analog.spice" in deck
     assert "xlate4 late_out late_dly1 vdd 0 sg13g2_buf_1" in deck
     assert "xlate_end late_end late_out vdd 0 sg13g2_buf_1" in deck
-    assert "v(late_out) v(xana.ref_dly13)" in deck
+    assert "v(late_out) v(xana.ref_dly12)" in deck
     # The cells carry lock_det's stand-in
     assert f".include {tmp_path / loop.SETTLE_NETLIST}" in deck
     cells = (tmp_path / loop.SETTLE_NETLIST).read_text()
@@ -515,7 +518,7 @@ def test_settling_deck_takes_the_shifted_copy_in_its_analog(tmp_path, monkeypatc
     deck = bench.loop_deck(8, 0.6, (-150e-12, -75e-12), 60e-9, PATH)
     assert f".include {tmp_path / loop.SETTLE_ANALOG}" in deck
     assert f"{loop.ROOT}/spice/curlew_analog.spice" not in deck
-    assert "late_out" not in deck and "ref_dly13" not in deck
+    assert "late_out" not in deck and "ref_dly12" not in deck
     analog = (tmp_path / loop.SETTLE_ANALOG).read_text()
     source = [line for line in analog.splitlines() if line.startswith("v_late ")][0]
     reference = [line for line in deck.splitlines() if line.startswith("v_ref ")][0]

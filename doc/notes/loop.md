@@ -30,9 +30,9 @@ The settling run simulates, besides the behavioural clock path, two parts of cur
 | Part | Design | In the settling run | Why it can't change the settling |
 |---|---|---|---|
 | lock_det | two RC delay lines, two flip-flops, a NOR | its input stages only: the inverters, pull-ups and RC loads on ref and fb, and an inverter of the flip-flops' data-input size on up and dn | phase_ok goes only to the logic; with an ideal supply nothing else of the detector reaches the loop, and ref_int, fb_int, up and dn keep their loads |
-| release delay | fifteen kit buffers from ref_buf to ref_int | xref_dly1, xref_dly2 (loading ref_buf as in the design) and xref_dly14, xref_dly15 (driving the PFD as in the design); the last two take a copy of the reference through the reference's two inverters and two buffers of its own, shifted by the time the missing eleven buffers take | the chain is a fixed delay of each edge; the shift is timed in the release run for rising and falling edges apart |
+| release delay | fourteen kit buffers from ref_buf to ref_int, ref_dly7 loaded by three buffer inputs | xref_dly1, xref_dly2 (loading ref_buf as in the design) and xref_dly13, xref_dly14 (driving the PFD as in the design), the loads dropped with the middle; the last two take a copy of the reference through the reference's two inverters and two buffers of its own, shifted by the time the missing buffers and loads take | the chain is a fixed delay of each edge; the shift is timed in the release run for rising and falling edges apart |
 
-The release run keeps the design's chain and runs the short chain beside it, from the unshifted reference and loaded as xref_dly14 loads ref_dly13. The bench takes the copy's shift as the mean delay from the short chain's output to ref_dly13 over the edges after 5 ns, and fails when those delays spread by more than 1 ps, when an edge lacks its partner, or when fewer than three pairs are found. It prints the two shifts as settle_copy_rise_ps and settle_copy_fall_ps.
+The release run keeps the design's chain and runs the short chain beside it, from the unshifted reference and loaded as xref_dly13 loads ref_dly12. The bench takes the copy's shift as the mean delay from the short chain's output to ref_dly12 over the edges after 5 ns, and fails when those delays spread by more than 1 ps, when an edge lacks its partner, or when fewer than three pairs are found. It prints the two shifts as settle_copy_rise_ps and settle_copy_fall_ps.
 
 Both stand-ins were checked on the settling deck of a typ bench run of commit 68895e5 (`signoff sim signoff/curlew.toml loop --corner typ --samples 0 --out build/runs/probe_typ`, stopped once the deck was written; fit band 12, preset 0.6167 V), run to 45 ns, the release and the first five cycles after the 0.5 rad error, by a scratch script. The offsets are fb - ref at the PFD on the cycles from the first comparison.
 
