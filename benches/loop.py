@@ -370,9 +370,9 @@ def settle_analog(text, points):
             + f"* Load {CHAIN_FROM} as xref_dly3 did\nxlate_load late_load {CHAIN_FROM} vdd vss sg13g2_buf_1\n")
     dropped = set(loads) | {k for k in chain if lines[k].split()[0] not in CHAIN_KEPT}
     kept = [line for k, line in enumerate(lines) if k not in dropped]
-    ends = [k for k, line in enumerate(kept) if line.lower().startswith(".ends")]
+    ends = [k for k, line in enumerate(kept) if line.lower().split()[:2] == [".ends", "curlew_analog"]]
     if len(ends) != 1:
-        raise ValueError(f"{len(ends)} .ends in curlew_analog, need one")
+        raise ValueError(f"{len(ends)} '.ends curlew_analog' lines, need one")
     kept.insert(ends[0], copy)
     return "".join(kept)
 
