@@ -89,8 +89,10 @@ COPY_OUT = "late_out"
 CHAIN_WAVES = [f"v({COPY_OUT})", f"v(xana.{CHAIN_TO})"]
 SETTLE_ANALOG = "curlew_analog_settle.spice"
 # Edges after this are steady; the spread of the delays must stay within the tolerance
+# The design's chain itself moves by up to 1.3 ps from edge to edge at slow, with the state of
+# the nodes it loads; 2 ps bounds the copy's error at 1 ps, a tenth of the lock rows' wander.
 CHAIN_AFTER = 5e-9
-CHAIN_SPREAD = 1e-12
+CHAIN_SPREAD = 2e-12
 
 WAVES = ["v(xana.ref_int)", "v(xana.fb_int)", "v(vctrl)", "i(vdd)"]
 CLOCK_WAVES = ["v(clkp)", "v(clkn)"]

@@ -410,12 +410,19 @@ def test_chain_delay_leaves_out_the_early_and_the_unfinished_edges():
     assert loop.chain_delay(starts, ends) == pytest.approx(700e-12, abs=1e-15)
 
 
+def test_chain_delay_keeps_the_slow_corners_spread():
+    # Take the slow corner's delays: 840.5 ps early, 839.2 ps after
+    starts = [1e-9 + k * 4e-9 for k in range(8)]
+    ends = [s + (840.5e-12 if s < 13e-9 else 839.2e-12) for s in starts]
+    assert loop.chain_delay(starts, ends) == pytest.approx((840.5e-12 + 5 * 839.2e-12) / 6, abs=1e-15)
+
+
 @pytest.mark.parametrize("case", ["spread", "missing", "few", "empty"])
 def test_chain_delay_refuses_bad_edges(case):
     starts = [1e-9 + k * 4e-9 for k in range(8)]
     ends = [s + 700e-12 for s in starts]
     if case == "spread":
-        ends[5] += 2e-12
+        ends[5] += 2.5e-12
     elif case == "missing":
         del ends[4]
     elif case == "few":
