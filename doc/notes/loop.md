@@ -343,3 +343,4 @@ The two runs agree within 16 to 30 ps over the first ten cycles, most of it the 
 | The first two-run form's lock figures were 3.9 to 6.5 ps and 22 to 75 ppm worse than the whole loop's | it started on the short probes' table at the probes' preset and left out the varactor branch; the main cause, found with the model, is the start: the whole loop starts 29 to 41 mV below its lock point, and that frequency step cancels the phase step's overshoot | the fit's settled tuning and the varactor branch in the behavioural path; the start is kept at the lock point, the harder case |
 | The settling run's first shorter release delay put the PFD's reference 18.5 ps early (first error 336.6 ps in place of 318.6) | its shift was timed from ref_dly2 to ref_dly13 of the design, but the copy's own two inverters carry lighter loads than ref_b and ref_buf, which also drive clk_ctrl's inverter, the release flop's clock and the chain | the release run carries the short chain beside the design's and the shift is timed from its output to ref_dly13; the edge then lands within 0.4 ps |
 | The settling run cost as much as the step run, 1600 CPU s | lock_det's delay lines and flip-flops and the release delay's fifteen buffers switched on every edge; the run's largest step was not what limited it | the stand-ins of the settling run |
+| The loop bench stopped at slow on commit 49e49cc: chain delays spread 1.33 ps, more than 1.00 ps | the design's release delay, fourteen buffers with three loads on ref_dly7, itself moves from edge to edge: its rising edges took 840.4 to 840.6 ps before 13 ns of the release run and 839.2 to 839.9 ps after, as the nodes it loads change state; the 1 ps tolerance had been set from a run at typ alone | the tolerance is 2 ps, which bounds the copy's edge error at 1 ps, a tenth of the lock rows' 10 ps wander; `signoff sim signoff/curlew.toml loop --corner slow` rerun with it |
