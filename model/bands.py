@@ -6,15 +6,44 @@ import math
 # from the ILFD bench at typical. A higher VCO band is faster; a higher divider code is slower.
 DIVIDER_BAND = [3, 3, 3, 3, 3, 3, 2, 2, 2, 2, 1, 1, 1, 0, 0, 0]
 
+# Binary steps count over 128 clk_ctrl cycles, the final pair over 256
 WINDOW_COUNT_CYCLES = 128
 TARGET_COUNT = WINDOW_COUNT_CYCLES * 2
+FINAL_COUNT_CYCLES = 256
+FINAL_TARGET_COUNT = FINAL_COUNT_CYCLES * 2
 RATIO = 32
 
+# Weights of the final decision. A count under the target locks above vmid, where the tuning
+# flattens at the cold corners, so its distance weighs three times; the logic weighs by a shift and
+# an add.
+WEIGHT_ABOVE = 3
+WEIGHT_BELOW = 1
 
-def band_count(frequency_hz, reference_hz, ratio=RATIO):
-    """fb_half edges counted over 128 clk_ctrl cycles, both edges."""
-    window = WINDOW_COUNT_CYCLES * 2 / reference_hz
+
+def band_count(frequency_hz, reference_hz, ratio=RATIO, cycles=WINDOW_COUNT_CYCLES):
+    """fb_half edges counted over cycles of clk_ctrl, both edges: the floor of the exact count."""
+    window = cycles * 2 / reference_hz
     return math.floor(frequency_hz / ratio * window)
+
+
+def final_count(frequency_hz, reference_hz, ratio=RATIO):
+    """fb_half edges counted over the final pair's 256 clk_ctrl cycles."""
+    return band_count(frequency_hz, reference_hz, ratio, FINAL_COUNT_CYCLES)
+
+
+def weighted_distance(count, above=None, below=None):
+    """A final count's distance from the target, weighted by the side of vmid its lock point lies on."""
+    target = FINAL_COUNT_CYCLES * 2
+    above = WEIGHT_ABOVE if above is None else above
+    below = WEIGHT_BELOW if below is None else below
+    if count < target:
+        return (target - count) * above
+    return (count - target) * below
+
+
+def nearer(first, second, above=None, below=None):
+    """0 to keep the first (lower) band of the pair, 1 for the second; a tie keeps the first."""
+    return 0 if weighted_distance(first, above, below) <= weighted_distance(second, above, below) else 1
 
 
 def _bits(frequencies):
@@ -25,8 +54,9 @@ def _bits(frequencies):
     return bands, bits
 
 
-def search_band(frequencies, reference_hz, ascending=True, ratio=RATIO):
-    """The logic's search on exact counts: binary from the MSB, then the nearer of the bracketing pair.
+def search_band(frequencies, reference_hz, ascending=True, ratio=RATIO, above=None, below=None):
+    """The logic's search on exact counts: binary from the MSB, then the nearer of the bracketing
+    pair by weighted distance over the longer final count.
 
     frequencies is indexed by band code and read only at the codes that the search visits.
     """
@@ -42,13 +72,13 @@ def search_band(frequencies, reference_hz, ascending=True, ratio=RATIO):
         if slow(trial) == ascending:
             code = trial
 
-    # Count the bracketing pair again
+    # Count the bracketing pair again, longer
     pair = [code, min(code + 1, bands - 1)]
-    errors = [abs(band_count(frequencies[k], reference_hz, ratio) - TARGET_COUNT) for k in pair]
-    return pair[0] if errors[0] <= errors[1] else pair[1]
+    counts = [final_count(frequencies[k], reference_hz, ratio) for k in pair]
+    return pair[nearer(*counts, above, below)]
 
 
-def search_outcomes(frequencies, reference_hz, ratio=RATIO):
+def search_outcomes(frequencies, reference_hz, ratio=RATIO, above=None, below=None):
     """Every band the search can keep when each count reads its floor or one more.
 
     The count of a window depends on where the window falls in the feedback cycle, so a count can
@@ -56,8 +86,8 @@ def search_outcomes(frequencies, reference_hz, ratio=RATIO):
     """
     bands, bits = _bits(frequencies)
 
-    def counts(code):
-        low = band_count(frequencies[code], reference_hz, ratio)
+    def counts(code, cycles=WINDOW_COUNT_CYCLES):
+        low = band_count(frequencies[code], reference_hz, ratio, cycles)
         return (low, low + 1)
 
     kept = set()
@@ -65,9 +95,9 @@ def search_outcomes(frequencies, reference_hz, ratio=RATIO):
     def descend(code, bit):
         if bit < 0:
             pair = [code, min(code + 1, bands - 1)]
-            for first in counts(pair[0]):
-                for second in counts(pair[1]):
-                    kept.add(pair[0] if abs(first - TARGET_COUNT) <= abs(second - TARGET_COUNT) else pair[1])
+            for first in counts(pair[0], FINAL_COUNT_CYCLES):
+                for second in counts(pair[1], FINAL_COUNT_CYCLES):
+                    kept.add(pair[nearer(first, second, above, below)])
             return
         trial = code | (1 << bit)
         for reading in set(c < TARGET_COUNT for c in counts(trial)):
@@ -77,10 +107,10 @@ def search_outcomes(frequencies, reference_hz, ratio=RATIO):
     return kept
 
 
-def kept_bands(frequencies, references, ratio=RATIO):
+def kept_bands(frequencies, references, ratio=RATIO, above=None, below=None):
     """Bands the search can keep over the references, each with the references that keep it."""
     kept = {}
     for reference in references:
-        for band in sorted(search_outcomes(frequencies, reference, ratio)):
+        for band in sorted(search_outcomes(frequencies, reference, ratio, above, below)):
             kept.setdefault(band, []).append(reference)
     return kept

@@ -34,6 +34,7 @@ module curlew_ctrl (
   localparam int START_CYCLES = 13;
   localparam int SETTLE_CYCLES = 8;
   localparam int WINDOW_CYCLES = 128;
+  localparam int FINAL_CYCLES = 256;
   localparam int PUMP_CYCLES = 12;
   localparam int LOCK_CYCLES = 32;
   localparam int RELOCK_CYCLES = 125;
@@ -43,9 +44,15 @@ module curlew_ctrl (
 
   // Counts: two edges of fb_half a cycle
   localparam int TARGET_COUNT = 2 * WINDOW_CYCLES;
+  localparam int FINAL_TARGET_COUNT = 2 * FINAL_CYCLES;
   localparam logic signed [11:0] SLIP_COUNT = 12'(2 * SLIP_CYCLES);
   localparam logic signed [11:0] SLIP_LIMIT = 12'sd2;
   localparam int PHASE_FAILS = 4;
+
+  // Weights of the final decision, as in model/bands.py
+  // A count under the target locks above vmid, where the tuning flattens when cold.
+  localparam int WEIGHT_ABOVE = 3;
+  localparam int WEIGHT_BELOW = 1;
 
   // Reset values
   localparam logic [3:0] BAND_RESET = 4'd8;
@@ -100,9 +107,10 @@ module curlew_ctrl (
     return zeros;
   endfunction
 
-  // Distance from the target count
-  function automatic logic [9:0] distance(input logic [9:0] count);
-    return (count >= 10'(TARGET_COUNT)) ? count - 10'(TARGET_COUNT) : 10'(TARGET_COUNT) - count;
+  // Weigh a final count's distance from its target
+  function automatic logic [11:0] distance(input logic [9:0] count);
+    return (count >= 10'(FINAL_TARGET_COUNT)) ? 12'(count - 10'(FINAL_TARGET_COUNT)) * 12'(WEIGHT_BELOW)
+                                              : 12'(10'(FINAL_TARGET_COUNT) - count) * 12'(WEIGHT_ABOVE);
   endfunction
 
   // Feedback counters, fb_half domain
@@ -362,7 +370,8 @@ module curlew_ctrl (
         end
 
         COUNT: begin
-          if (timer_q == 8'(WINDOW_CYCLES - 1)) begin
+          // Count the final pair over the longer window
+          if (timer_q == 8'(((step_q < 3'd4) ? WINDOW_CYCLES : FINAL_CYCLES) - 1)) begin
             count_d = window_count;
             state_d = SETTLE;
             timer_d = '0;
@@ -378,14 +387,15 @@ module curlew_ctrl (
               step_d = 3'd5;
               band_d = (code_q == 4'd15) ? 4'd15 : code_q + 4'd1;
             end else begin
-              // Keep the nearer count; a tie keeps the lower code
+              // Keep the nearer weighted count; a tie keeps the lower code
               if (distance(window_count) < distance(first_count_q)) begin
                 kept_code = band_q;
                 kept_count = window_count;
               end
               band_d = kept_code;
-              fail = (kept_code == 4'd15 && {1'b0, kept_count} < 11'(TARGET_COUNT) - {3'd0, cal_limit_q}) ||
-                     (kept_code == 4'd0 && {1'b0, kept_count} > 11'(TARGET_COUNT) + {3'd0, cal_limit_q});
+              // The limit is in counts of a 128-cycle window, so it doubles here.
+              fail = (kept_code == 4'd15 && {1'b0, kept_count} < 11'(FINAL_TARGET_COUNT) - {2'd0, cal_limit_q, 1'b0}) ||
+                     (kept_code == 4'd0 && {1'b0, kept_count} > 11'(FINAL_TARGET_COUNT) + {2'd0, cal_limit_q, 1'b0});
               if (fail) begin
                 // Fail with hold on and the pump off
                 state_d = CAL_FAIL;

@@ -19,7 +19,7 @@ COLD_LIMIT_S = 12e-6
 RELOCK_LIMIT_S = 1.5e-6
 LOCK_WAIT_S = 14e-6
 SEARCH_START_S = 0.35e-6
-SEARCH_SPAN_S = 6.6e-6
+SEARCH_SPAN_S = 8.7e-6
 FIRST_WINDOW_MIDDLE_S = (25 + 13 + 8 + 64) * 8e-9
 STANDBY_LIMIT_REGISTER = 9
 GAIN_REGISTER = 12
@@ -118,6 +118,27 @@ def target_test(band, side):
 for _band in (0, 4, 8, 12, 15):
     for _side in (-1, 0, 1):
         globals()[f"logic_target_band{_band}_{['low', 'on', 'high'][_side + 1]}"] = target_test(_band, _side)
+
+
+@cocotb.test()
+async def logic_search_weighted(dut):
+    """A target 0.45 of a step above band 8: band 8 is nearer in frequency, but the weighted
+    final counts keep band 9, whose lock point lies below vmid."""
+    checks = case_checks("search_weighted")
+    parameters = harness.parameters()
+    table = vmid_table(parameters)
+    reference_hz = (table[8] + 0.45 * (table[9] - table[8])) / RATIO
+    bench, start = await powered(dut, reference_hz, 7)
+    await bench.run(LOCK_WAIT_S)
+    took, ok, text = lock_summary(bench, start, COLD_LIMIT_S)
+    checks.check("cold_lock", ok, text)
+    band = kept_band(bench, start)
+    checks.check("kept_band", band == 9, f"kept {band} at {reference_hz / 1e6:.3f} MHz, not 9")
+    locked = [s for s in bench.samples if s.time > start + took] if took is not None else []
+    vctrl = locked[-1].vctrl if locked else None
+    checks.check("below_vmid", vctrl is not None and vctrl < parameters.vmid_v,
+                 "no lock" if vctrl is None else f"vctrl {vctrl:.3f} V against vmid {parameters.vmid_v:.3f} V")
+    checks.check("no_cal_fail", all(s.cal_fail == 0 for s in bench.samples), "")
 
 
 # Calibration that can't succeed

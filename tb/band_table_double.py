@@ -48,6 +48,10 @@ class BandTableDouble:
         """Feedback edges over a 128-cycle window on one band with hold on."""
         return 256.0 * (1.0 + BAND_STEP * (band - self.target_band))
 
+    def expected_final_count(self, band):
+        """Feedback edges over the final pair's 256-cycle window."""
+        return 2 * self.expected_count(band)
+
     async def run(self):
         design = self.design
         design.fb_half.value = 0

@@ -2,12 +2,16 @@
 
 import json
 import os
+import sys
 
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, Timer
 
 from band_table_double import CLOCK_PS, BandTableDouble, level
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from model import bands  # noqa: E402
 
 # Register addresses
 CONTROL = 0
@@ -33,8 +37,8 @@ with open(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 TABLE = [_TRIMS[str(r)] for r in range(8)]
 
 
-# A search is about 860 cycles; allow some spare
-SEARCH_LIMIT = 1200
+# A search is 1085 cycles; allow some spare
+SEARCH_LIMIT = 1400
 
 
 async def cycles(design, count=1):
@@ -113,8 +117,12 @@ async def lock_up(design):
     await wait_for(design, lambda: level(design.lock) == 1, 200, "lock")
 
 
-def nearest_band(double):
-    return min(range(16), key=lambda band: abs(double.expected_count(band) - 256))
+def searched_band(double):
+    """The band the search keeps: the pair that the binary counts bracket, then the weighted final counts."""
+    slow = [band for band in range(16) if double.expected_count(band) < bands.TARGET_COUNT]
+    low = max(slow) if slow else 0
+    pair = (low, min(low + 1, 15))
+    return pair[bands.nearer(*(double.expected_final_count(band) for band in pair))]
 
 
 async def count_register(design):
@@ -150,10 +158,11 @@ async def registers_reset_and_write(design):
 
 
 @cocotb.test()
-async def search_keeps_nearest_band(design):
-    """The search keeps the nearest band for targets across the bank, ends and middle."""
+async def search_keeps_the_weighted_band(design):
+    """The search keeps the band of the weighted rule for targets across the bank, ends and middle."""
     double = await begin(design)
-    for target in (0.3, 4.2, 7.8, 8.4, 12.0, 14.7):
+    kept_at = {}
+    for target in (0.1, 4.1, 7.8, 8.4, 12.0, 14.7):
         double.target_band = target
         design.en.value = 0
         await cycles(design, 4)
@@ -163,22 +172,26 @@ async def search_keeps_nearest_band(design):
         count = await count_register(design)
         design._log.info(f"target band {target}: kept {kept}, last count {count}")
         assert status(design)["cal_done"] == 1 and status(design)["cal_fail"] == 0
-        assert kept == nearest_band(double)
+        assert kept == searched_band(double)
         assert level(design.div_band) == MAP_RESET[kept]
-        assert abs(count - double.expected_count(kept if kept == 15 else min(kept + 1, 15))) <= 1.5 \
-            or abs(count - double.expected_count(kept)) <= 1.5
+        assert abs(count - double.expected_final_count(kept if kept == 15 else min(kept + 1, 15))) <= 1.5 \
+            or abs(count - double.expected_final_count(kept)) <= 1.5
+        kept_at[target] = kept
+
+    # Keep band 9 at 8.4: band 8 is nearer in frequency, but its lock point lies above vmid
+    assert kept_at[8.4] == 9 and kept_at[7.8] == 8 and kept_at[0.1] == 0
 
 
 @cocotb.test()
 async def search_timing_and_release(design):
     """Cold start sequence: bias wait, start, search length and the release of the pump."""
-    await begin(design, 8.2)
+    await begin(design, 8.1)
     taken = await wait_for(design, lambda: level(design.en_vco) == 1, 60, "en_vco")
     design._log.info(f"en_vco after {taken} cycles")
     assert (level(design.hold), level(design.en_cp), level(design.div_rst)) == (1, 0, 0)
     searched = await wait_for(design, lambda: level(design.en_cp) == 1, SEARCH_LIMIT, "en_cp")
     design._log.info(f"search took {searched} cycles")
-    assert searched == 13 + 6 * (8 + 128)
+    assert searched == 13 + 4 * (8 + 128) + 2 * (8 + 256)
     assert (level(design.div_rst), level(design.hold)) == (1, 1)
     dumped = await wait_for(design, lambda: level(design.div_rst) == 0, 40, "release")
     assert dumped == 12
@@ -238,7 +251,7 @@ async def feedback_stopped_from_enable(design):
 @cocotb.test()
 async def standby_inside_a_count(design):
     """Standby inside a count window aborts the search, clears cal_done, and the exit searches."""
-    double = await begin(design, 5.2)
+    double = await begin(design, 5.1)
     await wait_for(design, lambda: status(design)["state"] == COUNT, 400, "first count")
     await cycles(design, 136 + 60)
     assert status(design)["state"] == COUNT
@@ -251,7 +264,7 @@ async def standby_inside_a_count(design):
     design.standby.value = 0
     await wait_for(design, lambda: status(design)["state"] == SETTLE, 40, "search after the exit")
     await calibrate(design)
-    assert status(design)["cal_done"] == 1 and level(design.band) == nearest_band(double)
+    assert status(design)["cal_done"] == 1 and level(design.band) == searched_band(double)
 
 
 @cocotb.test()
@@ -426,7 +439,7 @@ async def lock_waits_inside_the_window(design):
 @cocotb.test()
 async def standby_exit_searches_after_an_edge(design):
     """A standby exit with status bit 3 set searches again and keeps the nearest band; without it, no search."""
-    double = await begin(design, 11.2)
+    double = await begin(design, 11.1)
     await lock_up(design)
     design.vctrl_hi.value = 1
     await cycles(design, 4)
@@ -436,7 +449,7 @@ async def standby_exit_searches_after_an_edge(design):
     design.standby.value = 1
     await cycles(design, 50)
     assert status(design)["edge"] == 1 and status(design)["cal_done"] == 1
-    double.target_band = 12.2
+    double.target_band = 12.1
     design.vctrl_hi.value = 0
     design.phase_ok.value = 0
     design.standby.value = 0
@@ -445,7 +458,7 @@ async def standby_exit_searches_after_an_edge(design):
     await wait_for(design, lambda: status(design)["cal_done"] == 0, 20, "cal_done cleared")
     taken = await wait_for(design, lambda: status(design)["cal_done"] == 1, SEARCH_LIMIT, "end of the search")
     design._log.info(f"the exit's search took {taken} cycles")
-    assert level(design.band) == nearest_band(double) == 12
+    assert level(design.band) == searched_band(double) == 12
     design.phase_ok.value = 1
     await wait_for(design, lambda: level(design.lock) == 1, 60, "lock after the search")
 
@@ -479,7 +492,7 @@ async def edge_flag_cleared_by_a_band_step(design):
 @cocotb.test()
 async def standby_at_twenty_points_of_the_search(design):
     """Standby anywhere in the search leaves no trial code: every exit searches to the nearest band."""
-    double = await begin(design, 12.3)
+    double = await begin(design, 12.1)
     for point in range(20):
         design.en.value = 0
         await cycles(design, 4)
@@ -492,14 +505,14 @@ async def standby_at_twenty_points_of_the_search(design):
         assert status(design)["state"] == STANDBY and status(design)["cal_done"] == 0
         design.standby.value = 0
         await calibrate(design)
-        assert status(design)["cal_done"] == 1 and level(design.band) == nearest_band(double)
+        assert status(design)["cal_done"] == 1 and level(design.band) == searched_band(double)
     design._log.info("standby at 20 points of the search: every exit kept the nearest band")
 
 
 @cocotb.test()
 async def en_falling_in_the_search(design):
     """en falling in the search turns everything off; en rising starts a cold start."""
-    await begin(design, 2.4)
+    double = await begin(design, 2.4)
     await wait_for(design, lambda: status(design)["state"] == COUNT, 400, "first count")
     await cycles(design, 300)
     design.en.value = 0
@@ -511,7 +524,7 @@ async def en_falling_in_the_search(design):
     taken = await wait_for(design, lambda: level(design.en_vco) == 1, 60, "en_vco")
     assert 26 <= taken <= 30
     await calibrate(design)
-    assert level(design.band) == 2
+    assert level(design.band) == searched_band(double) == 3
 
 
 def gain_table_case(target):

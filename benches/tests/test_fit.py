@@ -530,9 +530,9 @@ class FakeBench:
 def test_search_runs_again_on_the_settled_points(monkeypatch):
     print("searching on short probes, then again on settled points")
 
-    # Put band 12 30 MHz slower than at typ, so that band 13 is kept only on settled points
+    # Put band 12 20 MHz slower than at typ, so that band 13 is kept only on settled points
     def settled(band):
-        return 7.96264e9 + (band - 12) * 77e6
+        return 7.97264e9 + (band - 12) * 77e6
 
     tuned = []
 

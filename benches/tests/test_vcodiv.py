@@ -35,26 +35,29 @@ def test_target_far_from_a_count_edge_keeps_one_band():
     assert vcodiv.search_outcomes(frequencies, 250e6) == {9}
 
 
-def test_target_half_way_keeps_both_neighbours():
+def test_target_half_way_keeps_the_band_below_vmid():
+    # Band 5 reads 509 or 510 of 512 (weighed 9 or 6), band 6 514 or 515: band 6, which locks below
+    # vmid; with equal weights 510 against 514 ties and keeps band 5 too
     print("target half way between bands 5 and 6")
     frequencies = bank(8.0e9 - 5 * STEP - STEP / 2)
-    assert vcodiv.search_outcomes(frequencies, 250e6) == {5, 6}
+    assert vcodiv.search_outcomes(frequencies, 250e6) == {6}
+    assert vcodiv.search_outcomes(frequencies, 250e6, above=1, below=1) == {5, 6}
 
 
 def test_count_one_above_the_floor_moves_the_choice():
-    # Band 4 reads 255 or 256 and band 5 257 or 258, so band 4 always wins; with band 5 at 256 or 257
-    # the plain search keeps band 5, and an extra count on band 4 alone keeps band 4.
+    # In the final pair's 512-count window band 4 reads 511 or 512 (weighed 3 or 0) and band 5 516
+    # or 517, so band 4 always wins; with band 5 at 513 or 514 the plain search keeps band 5, and an
+    # extra count on band 4 alone keeps band 4.
     print("one count of error keeps the lower band too")
-    window = loop.WINDOW_COUNT_CYCLES * 2 / 250e6
-    per_count = loop.RATIO / window
+    per_count = loop.RATIO * 250e6 / 512
     frequencies = [7.0e9 + k * STEP for k in range(16)]
-    frequencies[4] = 255.5 * per_count
-    frequencies[5] = 257.5 * per_count
+    frequencies[4] = 511.5 * per_count
+    frequencies[5] = 516.5 * per_count
     frequencies[6:] = [frequencies[5] + k * STEP for k in range(1, 11)]
     frequencies[:4] = [frequencies[4] - k * STEP for k in range(4, 0, -1)]
     assert loop.search_band(frequencies, 250e6) == 4
     assert vcodiv.search_outcomes(frequencies, 250e6) == {4}
-    frequencies[5] = 256.7 * per_count
+    frequencies[5] = 513.7 * per_count
     assert loop.search_band(frequencies, 250e6) == 5
     assert vcodiv.search_outcomes(frequencies, 250e6) == {4, 5}
 

@@ -167,11 +167,30 @@ def test_target_on_a_band_keeps_that_band():
     assert vcodiv.search_outcomes([first + k * STEP_HZ for k in range(16)], 250e6) == {9}
 
 
-def test_half_a_count_above_keeps_both_neighbours():
-    # Band 9 reads 256 or 257 and band 8 254 or 255: 255 against 257 ties, and the tie keeps band 8.
-    print("band 9 half a count above 8 GHz")
-    first = 8.0e9 + 0.5 * count_hz(250e6) - 9 * STEP_HZ
+def final_count_hz(reference):
+    """VCO frequency of one count of the final pair's 256-cycle window."""
+    return 32 * reference / 512
+
+
+def test_weighted_tie_keeps_both_neighbours():
+    # Band 9 reads 515 or 516 (3 or 4 over 512) and band 8 510 or 511 (2 or 1 under, weighed 6 or 3):
+    # 3 against 3 keeps band 8, the other readings band 9.
+    print("band 9 3.6 final counts above 8 GHz, band 8 1.2 below")
+    first = 8.0e9 + 3.6 * final_count_hz(250e6) - 9 * STEP_HZ
     assert pll.kept_bands(linear_parameters(first), 250e6) == [8, 9]
+    assert vcodiv.search_outcomes([first + k * STEP_HZ for k in range(16)], 250e6) == {8, 9}
+
+
+def test_weight_keeps_the_band_below_vmid():
+    # Band 8 lies 0.45 of a step under the target, 509 or 510 (weighed 9 or 6), band 9 514 or 515
+    # (2 or 3): band 9 always, though band 8 is nearer in frequency. Equal weights keep band 8 too.
+    print("target 0.45 of a step above band 8")
+    first = 8.0e9 + 0.55 * STEP_HZ - 9 * STEP_HZ
+    frequencies = [first + k * STEP_HZ for k in range(16)]
+    assert pll.kept_bands(linear_parameters(first), 250e6) == [9]
+    assert vcodiv.search_outcomes(frequencies, 250e6) == {9}
+    assert vcodiv.search_outcomes(frequencies, 250e6, above=1, below=1) == {8, 9}
+    assert vcodiv.search_outcomes(frequencies, 250e6, above=1, below=2) == {8}
 
 
 def test_half_a_count_below_keeps_the_band():
