@@ -6,7 +6,7 @@ import math
 # from the ILFD bench at typical. A higher VCO band is faster; a higher divider code is slower.
 DIVIDER_BAND = [3, 3, 3, 3, 3, 3, 2, 2, 2, 2, 1, 1, 1, 0, 0, 0]
 
-# Binary steps count over 128 clk_ctrl cycles, the final pair over 256
+# Binary steps count over 128 clk_ctrl cycles; the LSB trial and its neighbour over 256
 WINDOW_COUNT_CYCLES = 128
 TARGET_COUNT = WINDOW_COUNT_CYCLES * 2
 FINAL_COUNT_CYCLES = 256
@@ -55,8 +55,8 @@ def _bits(frequencies):
 
 
 def search_band(frequencies, reference_hz, ascending=True, ratio=RATIO, above=None, below=None):
-    """The logic's search on exact counts: binary from the MSB, then the nearer of the bracketing
-    pair by weighted distance over the longer final count.
+    """The logic's search on exact counts: binary from the MSB, the LSB trial and its neighbour across
+    the target counted over the longer window, then the nearer of that pair by weighted distance.
 
     frequencies is indexed by band code and read only at the codes that the search visits.
     """
@@ -67,22 +67,40 @@ def search_band(frequencies, reference_hz, ascending=True, ratio=RATIO, above=No
 
     # Keep a bit while the VCO stays slow (fast for a falling bank)
     code = 0
-    for bit in reversed(range(bits)):
+    for bit in reversed(range(1, bits)):
         trial = code | (1 << bit)
         if slow(trial) == ascending:
             code = trial
 
-    # Count the bracketing pair again, longer
-    pair = [code, min(code + 1, bands - 1)]
-    counts = [final_count(frequencies[k], reference_hz, ratio) for k in pair]
-    return pair[nearer(*counts, above, below)]
+    # Count the LSB trial and its neighbour across the target, longer
+    trial = code | 1
+    first = final_count(frequencies[trial], reference_hz, ratio)
+    other = _neighbour(trial, first, bands, ascending)
+    second = final_count(frequencies[other], reference_hz, ratio)
+    return _decide(trial, first, other, second, above, below)
+
+
+def _neighbour(trial, count, bands, ascending=True):
+    """The band the logic counts after the LSB trial: the next faster one when the trial is slow."""
+    faster = trial + 1 if ascending else trial - 1
+    slower = trial - 1 if ascending else trial + 1
+    step = faster if count < FINAL_COUNT_CYCLES * 2 else slower
+    return min(max(step, 0), bands - 1)
+
+
+def _decide(trial, first, other, second, above=None, below=None):
+    """The kept band of the pair (trial, other) from their final counts; a tie keeps the lower code."""
+    pair = sorted([(trial, first), (other, second)])
+    (low, low_count), (high, high_count) = pair
+    return (low, high)[nearer(low_count, high_count, above, below)]
 
 
 def search_outcomes(frequencies, reference_hz, ratio=RATIO, above=None, below=None):
     """Every band the search can keep when each count reads its floor or one more.
 
     The count of a window depends on where the window falls in the feedback cycle, so a count can
-    read one above the floor. Each decision of the search is taken both ways where that changes it.
+    read one above the floor. Each decision of the search is taken both ways where that changes it;
+    the LSB trial's one count serves both its decision and the final comparison.
     """
     bands, bits = _bits(frequencies)
 
@@ -93,11 +111,12 @@ def search_outcomes(frequencies, reference_hz, ratio=RATIO, above=None, below=No
     kept = set()
 
     def descend(code, bit):
-        if bit < 0:
-            pair = [code, min(code + 1, bands - 1)]
-            for first in counts(pair[0], FINAL_COUNT_CYCLES):
-                for second in counts(pair[1], FINAL_COUNT_CYCLES):
-                    kept.add(pair[nearer(first, second, above, below)])
+        if bit < 1:
+            trial = code | 1
+            for first in counts(trial, FINAL_COUNT_CYCLES):
+                other = _neighbour(trial, first, bands)
+                for second in counts(other, FINAL_COUNT_CYCLES):
+                    kept.add(_decide(trial, first, other, second, above, below))
             return
         trial = code | (1 << bit)
         for reading in set(c < TARGET_COUNT for c in counts(trial)):

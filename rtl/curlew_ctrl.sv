@@ -370,25 +370,28 @@ module curlew_ctrl (
         end
 
         COUNT: begin
-          // Count the final pair over the longer window
-          if (timer_q == 8'(((step_q < 3'd4) ? WINDOW_CYCLES : FINAL_CYCLES) - 1)) begin
+          // Count the LSB trial and its neighbour over the longer window
+          if (timer_q == 8'(((step_q < 3'd3) ? WINDOW_CYCLES : FINAL_CYCLES) - 1)) begin
             count_d = window_count;
             state_d = SETTLE;
             timer_d = '0;
-            if (step_q < 3'd4) begin
+            if (step_q < 3'd3) begin
               // Keep the bit when the VCO is slow
               next_code = (window_count < 10'(TARGET_COUNT)) ? band_q : (band_q & ~trial_mask);
               code_d = next_code;
               step_d = step_q + 3'd1;
-              band_d = (step_q == 3'd3) ? next_code : (next_code | (trial_mask >> 1));
-            end else if (step_q == 3'd4) begin
-              // Count the code above
+              band_d = next_code | (trial_mask >> 1);
+            end else if (step_q == 3'd3) begin
+              // Count the neighbour across the target: above when slow, below when fast
+              code_d = band_q;
               first_count_d = window_count;
-              step_d = 3'd5;
-              band_d = (code_q == 4'd15) ? 4'd15 : code_q + 4'd1;
+              step_d = 3'd4;
+              band_d = (window_count < 10'(FINAL_TARGET_COUNT)) ? ((band_q == 4'd15) ? 4'd15 : band_q + 4'd1)
+                                                                : band_q - 4'd1;
             end else begin
               // Keep the nearer weighted count; a tie keeps the lower code
-              if (distance(window_count) < distance(first_count_q)) begin
+              if ((band_q < code_q) ? (distance(window_count) <= distance(first_count_q))
+                                    : (distance(window_count) < distance(first_count_q))) begin
                 kept_code = band_q;
                 kept_count = window_count;
               end

@@ -37,7 +37,7 @@ with open(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 TABLE = [_TRIMS[str(r)] for r in range(8)]
 
 
-# A search is 1085 cycles; allow some spare
+# A search is 949 cycles; allow some spare
 SEARCH_LIMIT = 1400
 
 
@@ -118,7 +118,7 @@ async def lock_up(design):
 
 
 def searched_band(double):
-    """The band the search keeps: the pair that the binary counts bracket, then the weighted final counts."""
+    """The band the search keeps: the pair that brackets the target, then the weighted final counts."""
     slow = [band for band in range(16) if double.expected_count(band) < bands.TARGET_COUNT]
     low = max(slow) if slow else 0
     pair = (low, min(low + 1, 15))
@@ -174,8 +174,8 @@ async def search_keeps_the_weighted_band(design):
         assert status(design)["cal_done"] == 1 and status(design)["cal_fail"] == 0
         assert kept == searched_band(double)
         assert level(design.div_band) == MAP_RESET[kept]
-        assert abs(count - double.expected_final_count(kept if kept == 15 else min(kept + 1, 15))) <= 1.5 \
-            or abs(count - double.expected_final_count(kept)) <= 1.5
+        assert any(abs(count - double.expected_final_count(band)) <= 1.5
+                   for band in (max(kept - 1, 0), kept, min(kept + 1, 15)))
         kept_at[target] = kept
 
     # Keep band 9 at 8.4: band 8 is nearer in frequency, but its lock point lies above vmid
@@ -191,7 +191,7 @@ async def search_timing_and_release(design):
     assert (level(design.hold), level(design.en_cp), level(design.div_rst)) == (1, 0, 0)
     searched = await wait_for(design, lambda: level(design.en_cp) == 1, SEARCH_LIMIT, "en_cp")
     design._log.info(f"search took {searched} cycles")
-    assert searched == 13 + 4 * (8 + 128) + 2 * (8 + 256)
+    assert searched == 13 + 3 * (8 + 128) + 2 * (8 + 256)
     assert (level(design.div_rst), level(design.hold)) == (1, 1)
     dumped = await wait_for(design, lambda: level(design.div_rst) == 0, 40, "release")
     assert dumped == 12
