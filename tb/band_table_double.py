@@ -7,6 +7,7 @@ CLOCK_PS = round(2e12 / REFERENCE_HZ)
 
 # Each band is 3% faster than the one below, so a band step is about 7.7 counts of a window.
 BAND_STEP = 0.03
+RATIO = 32
 
 
 def level(signal):
@@ -51,6 +52,10 @@ class BandTableDouble:
     def expected_final_count(self, band):
         """Feedback edges over the final pair's 256-cycle window."""
         return 2 * self.expected_count(band)
+
+    def frequencies(self):
+        """The VCO's frequency on each band with hold on: 32 x the feedback."""
+        return [RATIO * self.reference_hz * (1.0 + BAND_STEP * (band - self.target_band)) for band in range(16)]
 
     async def run(self):
         design = self.design

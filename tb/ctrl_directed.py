@@ -1,6 +1,7 @@
 # Directed tests of curlew_ctrl
 
 import json
+import math
 import os
 import sys
 
@@ -117,12 +118,52 @@ async def lock_up(design):
     await wait_for(design, lambda: level(design.lock) == 1, 200, "lock")
 
 
+class Visits(list):
+    """A band table that records the band codes read, in order."""
+
+    def __init__(self, frequencies):
+        super().__init__(frequencies)
+        self.read = []
+
+    def __getitem__(self, code):
+        self.read.append(code)
+        return super().__getitem__(code)
+
+
 def searched_band(double):
-    """The band the search keeps: the pair that brackets the target, then the weighted final counts."""
-    slow = [band for band in range(16) if double.expected_count(band) < bands.TARGET_COUNT]
-    low = max(slow) if slow else 0
-    pair = (low, min(low + 1, 15))
-    return pair[bands.nearer(*(double.expected_final_count(band) for band in pair))]
+    """The band that the model's search keeps on the double's table."""
+    return bands.search_band(double.frequencies(), double.reference_hz)
+
+
+def searched_visits(double):
+    """The bands that the model's search counts on the double's table, in order."""
+    table = Visits(double.frequencies())
+    bands.search_band(table, double.reference_hz)
+    return table.read
+
+
+def single_path(double):
+    """True when each count that steers the model's search lies a count or more from its threshold,
+    so that the logic's counts, which read their floor or one more, take the same path."""
+    visited = searched_visits(double)
+    counts = [double.expected_count(band) for band in visited[:3]] + [double.expected_final_count(visited[3])]
+    targets = [bands.TARGET_COUNT] * 3 + [bands.FINAL_TARGET_COUNT]
+    return all((math.floor(c) < t) == (math.floor(c) + 1 < t) for c, t in zip(counts, targets))
+
+
+async def calibrate_visits(design):
+    """Wait for the end of a search; returns the band of each count window, in order."""
+    visited = []
+    previous = status(design)["state"]
+    for _ in range(SEARCH_LIMIT):
+        await cycles(design)
+        state = status(design)["state"]
+        if state == COUNT and previous != COUNT:
+            visited.append(level(design.band))
+        previous = state
+        if status(design)["cal_done"] or status(design)["cal_fail"]:
+            return visited
+    raise AssertionError(f"end of the search not seen within {SEARCH_LIMIT} cycles")
 
 
 async def count_register(design):
@@ -162,24 +203,29 @@ async def search_keeps_the_weighted_band(design):
     """The search keeps the band of the weighted rule for targets across the bank, ends and middle."""
     double = await begin(design)
     kept_at = {}
-    for target in (0.1, 4.1, 7.8, 8.4, 12.0, 14.7):
+    for target in (0.1, 4.1, 4.2, 7.8, 8.4, 11.9, 14.7):
         double.target_band = target
         design.en.value = 0
         await cycles(design, 4)
         design.en.value = 1
-        await calibrate(design)
+        visited = await calibrate_visits(design)
         kept = level(design.band)
         count = await count_register(design)
-        design._log.info(f"target band {target}: kept {kept}, last count {count}")
+        design._log.info(f"target band {target}: visited {visited}, kept {kept}, last count {count}")
         assert status(design)["cal_done"] == 1 and status(design)["cal_fail"] == 0
+        # Compare the bands counted where every reading takes one path
+        if target != 4.1:
+            assert single_path(double) and visited == searched_visits(double)
+        assert bands.search_outcomes(double.frequencies(), double.reference_hz) == {kept}
         assert kept == searched_band(double)
         assert level(design.div_band) == MAP_RESET[kept]
-        assert any(abs(count - double.expected_final_count(band)) <= 1.5
-                   for band in (max(kept - 1, 0), kept, min(kept + 1, 15)))
+        assert abs(count - double.expected_final_count(visited[-1])) <= 1.5
         kept_at[target] = kept
 
     # Keep band 9 at 8.4: band 8 is nearer in frequency, but its lock point lies above vmid
-    assert kept_at[8.4] == 9 and kept_at[7.8] == 8 and kept_at[0.1] == 0
+    assert kept_at[8.4] == 9 and kept_at[7.8] == 8 and kept_at[0.1] == 0 and kept_at[14.7] == 15
+    # Band 4 reads 255 or 256 at 4.1, so the binary steps may take either path to it
+    assert kept_at[4.1] == kept_at[4.2] == 4 and kept_at[11.9] == 12
 
 
 @cocotb.test()

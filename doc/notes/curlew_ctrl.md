@@ -31,7 +31,7 @@ You read the state in bits 7:4 of the status register. Lengths are clk_ctrl cycl
 | BIAS | 1 | 0 | 0 | 1 | 1 | 25 (200 ns) | START |
 | START | 2 | 1 | 0 | 0 | 1 | 13 (0.1 us) | SETTLE, band 8 |
 | SETTLE | 3 | 1 | 0 | 0 | 1 | 8 | COUNT |
-| COUNT | 4 | 1 | 0 | 0 | 1 | 128 | SETTLE with the next trial, PUMP, or CAL_FAIL |
+| COUNT | 4 | 1 | 0 | 0 | 1 | 128, 256 for the LSB trial and its neighbour | SETTLE with the next trial, PUMP, or CAL_FAIL |
 | CAL_FAIL | 5 | 1 | 0 | 0 | 1 | until en toggles or a restart | START |
 | PUMP | 6 | 1 | 1 | 1 | kept | 12, or 1 after a standby with the pump on | TRACK: div_rst and hold fall on the same edge |
 | TRACK | 7 | 1 | 1 | 0 | 0 | while tracking | START after 1 us unlocked with vctrl inside |
@@ -44,13 +44,19 @@ en low sends every state to IDLE, clears cal_done and cal_fail and sets band 8. 
 
 Two free-running 10-bit Gray counters count fb_half's rising and falling edges in its own domain, reset only by rst_n. Each passes two flops into clk_ctrl and is turned back to binary; a window's count is the change of their sum, 256 over 128 cycles at lock. A stopped fb_half counts zero, so the search always ends.
 
-| Step | band | Decision |
-|---|---|---|
-| 1 to 4 | trial: the kept bits with the next bit set, from the MSB | count under 256 (VCO slow): keep the bit |
-| 5 | k, the code after step 4 | record its count |
-| 6 | min(k + 1, 15) | keep the count nearer 256; a tie keeps k |
+| Step | band | Window | Decision |
+|---|---|---|---|
+| 1 to 3 | trial: the kept bits with the next bit set, from the MSB (8, then 4 or 12, then an even code) | 128 cycles, 256 counts at lock | count under 256 (VCO slow): keep the bit |
+| 4 | the LSB trial t: the kept bits with bit 0 set | 256 cycles, 512 counts at lock | record its count; count under 512: the neighbour is t + 1 (15 stays 15), else t - 1 |
+| 5 | the neighbour | 256 cycles | keep the band of the pair (t, neighbour) with the smaller weighted distance from 512; a tie keeps the lower code |
 
-Each step waits 8 cycles and counts over 128: 816 cycles in all, 6.53 us at 250 MHz and 6.80 us at 240 MHz. cal_fail is set when the kept code is 15 with a count below 256 - limit, or 0 with a count above 256 + limit; hold stays on, the pump off and lock low. Otherwise cal_done is set and PUMP starts the tracking.
+The weighted distance of a final count c is 3 (512 - c) below 512 and c - 512 at or above it. A count under 512 means the band locks above vmid, and at the cold corners the varactor's curve flattens there, so a band left slow by a given share of a step puts its lock point further from vmid, at a lower loop gain, than one left fast by the same share. The weight moves the choice between k and k + 1 from half a step to a quarter of a step above k.
+
+The LSB trial and its neighbour are counted over 256 cycles because one count of a 128-cycle window (31 MHz at the VCO) is 0.4 of a band step, and a count reads its floor or one more with the window's phase, so a 128-cycle count can't place the choice at a quarter step; over 256 cycles a count is 0.2 of a step. The LSB trial's own count serves both its binary decision and the final pair: its neighbour across the target is the other band of the bracketing pair, so the search counts three short windows and two long ones, one short window fewer than four binary steps followed by the pair.
+
+The search takes 13 + 3 (8 + 128) + 2 (8 + 256) = 949 cycles from the enables to en_cp: 7.59 us at 250 MHz and 7.91 us at 240 MHz, 133 cycles (1.06 us at 250 MHz) more than five equal 128-cycle windows. cal_fail is set when the kept code is 15 with a final count below 512 - 2 limit, or 0 with one above 512 + 2 limit (the limit register is in counts of a 128-cycle window); hold stays on, the pump off and lock low. Otherwise cal_done is set and PUMP starts the tracking.
+
+model/bands.py holds the only copy of the rule (`search_band`, `search_outcomes`, `WEIGHT_ABOVE`, `WEIGHT_BELOW`, `FINAL_COUNT_CYCLES`). The fit, the loop, drift and model benches read the kept bands from it, and the directed tests compare the bands that the logic counts, in order, with the bands that `search_band` reads.
 
 ### Lock
 
@@ -97,9 +103,9 @@ Writes take effect on the clk_ctrl edge that sees reg_we. A map write reaches di
 | 5 | map, bands 4 to 7 | | read, write | 0xAF |
 | 6 | map, bands 8 to 11 | | read, write | 0x5A |
 | 7 | map, bands 12 to 15 | | read, write | 0x01 |
-| 8 | cal_fail limit | 7:0, counts | read, write | 2 |
+| 8 | cal_fail limit | 7:0, counts of a 128-cycle window | read, write | 2 |
 | 9 | standby limit | 7:0, microseconds | read, write | 100 |
-| 10 | last window count | 7:0 | read | 0 |
+| 10 | last window count (after a search, the neighbour's 256-cycle count) | 7:0 | read | 0 |
 | 11 | last window count | 1:0: bits 9:8 | read | 0 |
 | 12 | gain | 2:0: reference range k, 240 + 1.25 k to 241.25 + 1.25 k MHz; 3: table off | read, write | 0 |
 | 13, 14 | | | read 0 | |
@@ -135,13 +141,13 @@ The directed tests drive the RTL with a band table test double (tb/band_table_do
 | Test | Covers |
 |---|---|
 | registers_reset_and_write | reset values on the pins and the port; icp_trim (with the gain table off) and map writes |
-| search_keeps_nearest_band | targets on bands 0.3, 4.2, 7.8, 8.4, 12.0 and 14.7: the nearest band kept, div_band = map(band) |
-| search_timing_and_release | 25-cycle bias wait, 829 cycles from the enables to en_cp, 12 cycles of dumped pump, div_rst and hold falling together |
+| search_keeps_the_weighted_band | targets on bands 0.1, 4.1, 4.2, 7.8, 8.4, 11.9 and 14.7: the band that model/bands.py keeps, and the only one it can keep with any count one more (band 9 at 8.4, where band 8 is nearer in frequency); the bands counted, in order, those that `search_band` reads, except at 4.1, where band 4 reads 255 or 256 and either path ends on 4; div_band = map(band); the count register within 1.5 of the neighbour's final count |
+| search_timing_and_release | 25-cycle bias wait, 949 cycles from the enables to en_cp, 12 cycles of dumped pump, div_rst and hold falling together |
 | cal_fail_slow_end, cal_fail_fast_end | a bank too slow ends on 15, too fast on 0, with cal_fail, hold on, pump off; a restart and an en toggle clear it; band 15 0.1 step slow passes |
 | feedback_stopped_from_enable | fb_half never starts: the search ends on 15 with a count of 0 and cal_fail |
 | standby_inside_a_count | standby in the second count: cal_done clear, the exit searches |
-| standby_at_twenty_points_of_the_search | standby at 20 points of the search: every exit keeps the nearest band |
-| en_falling_in_the_search | everything off as at reset; en rising starts a cold start |
+| standby_at_twenty_points_of_the_search | standby at 20 points of the search: every exit keeps the band of the weighted rule |
+| en_falling_in_the_search | everything off as at reset; en rising starts a cold start, which keeps band 3 for a target at 2.4 |
 | standby_after_lock | codes kept, hold low, en_cp high; the exit releases 14 cycles after the enables with no search, and lock returns |
 | standby_limit_closes_hold | a 2 us limit closes hold after 250 cycles; the exit opens it at the release |
 | lock_lost_by_phase_ok | 3 failing cycles in 8 keep lock, 4 drop it; the search restarts 1 us later with vctrl inside |
@@ -149,7 +155,7 @@ The directed tests drive the RTL with a band table test double (tb/band_table_do
 | band_steps_toward_the_window | lock lost by phase_ok with vctrl_hi: 1 us later the band steps up, with vctrl_lo down, and lock returns |
 | locked_loop_keeps_its_band_at_the_edge | vctrl_hi, then vctrl_lo, each for 3 us with phase_ok high: lock and band kept, bit 3 set and kept after the flag clears |
 | lock_waits_inside_the_window | after a search with vctrl_lo high lock stays low and bit 3 clear; lock rises once vctrl is inside |
-| standby_exit_searches_after_an_edge | bit 3 set before standby: the exit searches, clears bit 3 and keeps the nearest band of the moved table; a second standby with bit 3 clear wakes without a search |
+| standby_exit_searches_after_an_edge | bit 3 set before standby: the exit searches, clears bit 3 and keeps the band of the weighted rule on the moved table; a second standby with bit 3 clear wakes without a search |
 | edge_flag_cleared_by_a_band_step | lock lost at the low edge: the band steps down and bit 3 clears |
 | gain_table_band8, gain_table_band11 | register 12 reads 0 at reset; on the kept band icp_trim is the table's entry for each range written, in the order 7, 1, 4, 2, 6, 0, with lock held; bit 3 hands it to register 3 and back |
 
