@@ -19,7 +19,8 @@ COLD_LIMIT_S = 12e-6
 RELOCK_LIMIT_S = 1.5e-6
 LOCK_WAIT_S = 14e-6
 SEARCH_START_S = 0.35e-6
-SEARCH_SPAN_S = 8.7e-6
+# Spread the standby points over the search's 936 cycles after START, 7.64 us at 245 MHz
+SEARCH_SPAN_S = 7.6e-6
 FIRST_WINDOW_MIDDLE_S = (25 + 13 + 8 + 64) * 8e-9
 STANDBY_LIMIT_REGISTER = 9
 GAIN_REGISTER = 12
@@ -370,13 +371,15 @@ DRIFT_SPAN_S = 200e-6
 DRIFT_STEPS = 200
 # Worst band drift over 50 C at the lock points, from the drift bench (doc/notes/lock_window.md)
 DRIFT_PCT = 0.19
-# References whose plan lock points lie near the window's edges: 0.705 V on band 8, 0.453 V on band 10
-HIGH_LOCK_HZ = 247.125e6
+# References of the plan's highest and lowest lock points that the search keeps on every count reading:
+# 0.652 V on band 9, 0.453 V on band 10
+HIGH_LOCK_HZ = 249.0e6
 LOW_LOCK_HZ = 249.5e6
-# The plan's lock points stay 0.12 V inside the thresholds, so these moves stand for a lock point
-# at the transistor search's residual drifting over the whole range: past the threshold, then past the pump.
-EDGE_PCT = 0.5
-UNFIT_PCT = 0.8
+# The plan's lock points stay well inside the thresholds, so these moves stand for a lock point
+# at the transistor search's residual drifting over the whole range: past the threshold (0.846 V),
+# then 0.3% further, past the band's end.
+EDGE_PCT = 0.7
+UNFIT_PCT = 1.0
 
 
 async def drift(bench, percent, span_s=DRIFT_SPAN_S, steps=DRIFT_STEPS):
