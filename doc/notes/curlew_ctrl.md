@@ -50,7 +50,7 @@ Two free-running 10-bit Gray counters count fb_half's rising and falling edges i
 | 4 | the LSB trial t: the kept bits with bit 0 set | 256 cycles, 512 counts at lock | record its count; count under 512: the neighbour is t + 1 (15 stays 15), else t - 1 |
 | 5 | the neighbour | 256 cycles | keep the band of the pair (t, neighbour) with the smaller weighted distance from 512; a tie keeps the lower code |
 
-The weighted distance of a final count c is 3 (512 - c) below 512 and c - 512 at or above it. A count under 512 means the band locks above vmid, and at the cold corners the varactor's curve flattens there, so a band left slow by a given share of a step puts its lock point further from vmid, at a lower loop gain, than one left fast by the same share. The weight moves the choice between k and k + 1 from half a step to a quarter of a step above k.
+The weighted distance of a final count c is 3 (512 - c) below 512 and c - 512 at or above it. A count under 512 means the band locks above vmid, and at the cold corners the varactor's curve flattens there (at the slow-and-cold crossing band 12 tunes at 363 MHz/V just below vmid and at 92 MHz/V from vmid + 0.19 V to vmid + 0.25 V; the note on the model and agreement benches, Slow-and-cold crossing with the weighted search), so a band left slow by a given share of a step puts its lock point further from vmid, at a lower loop gain, than one left fast by the same share. The weight moves the choice between k and k + 1 from half a step to a quarter of a step above k.
 
 The LSB trial and its neighbour are counted over 256 cycles because one count of a 128-cycle window (31 MHz at the VCO) is 0.4 of a band step, and a count reads its floor or one more with the window's phase, so a 128-cycle count can't place the choice at a quarter step; over 256 cycles a count is 0.2 of a step. The LSB trial's own count serves both its binary decision and the final pair: its neighbour across the target is the other band of the bracketing pair, so the search counts three short windows and two long ones, one short window fewer than four binary steps followed by the pair.
 
@@ -159,4 +159,20 @@ The directed tests drive the RTL with a band table test double (tb/band_table_do
 | edge_flag_cleared_by_a_band_step | lock lost at the low edge: the band steps down and bit 3 clears |
 | gain_table_band8, gain_table_band11 | register 12 reads 0 at reset; on the kept band icp_trim is the table's entry for each range written, in the order 7, 1, 4, 2, 6, 0, with lock held; bit 3 hands it to register 3 and back |
 
-Not run yet: the bench around the Curlew model (the `logic` bench will print its failures), the flow on curlew_ctrl, and a gate-level simulation of the mapped netlist.
+With the weighted search (LSB trial and neighbour over 256 cycles), run here on commit f28c6f0's RTL; none of these figures comes from the model or a schematic, except the logic bench's Plant, which runs on the plan's values:
+
+| Check | Command | Result |
+|---|---|---|
+| synthesis | `make synth` | 1710 cells (273 flip-flops), 27555 um2; no latch, no unmapped cell |
+| directed tests | `.venv/bin/python -m pytest -q tb/tests/test_ctrl_directed.py` | 21 of 21 pass |
+| logic bench | `python3 tb/logic.py build/runs/logic_search2`, venv on PATH | unknown_outputs 0; 0 failed checks of 188; 119.5 CPU seconds here |
+| planted fault search_direction | the same, on a copy of the tree outside the repository with tests/faults/search_direction.patch applied | caught: 103 failed checks of 146, unknown_outputs 0; 64.8 CPU seconds here |
+
+Not run yet: the flow on curlew_ctrl and a gate-level simulation of the mapped netlist.
+
+## Failures met
+
+| Failure | Cause | Fix |
+|---|---|---|
+| At the slow-and-cold crossing the model bench gave 1.27 MHz narrowest bandwidth and 2.12 dB peaking (band 11 at 242 MHz) | the search kept the nearer band of its final pair on counts of 0.4 of a band step, which left the lock point about 0.2 V above vmid, where the cold varactor is flat | the final pair counted over 256 cycles, a count under the target weighed three times (Search): 3.04 to 4.07 MHz and 1.03 dB at that crossing (the note on the model and agreement benches) |
+| The logic bench's drift cases failed 3 of 188 checks with the weighted search: vctrl reached only 0.584 V and bit 3 stayed clear | their reference, 247.125 MHz, now keeps band 9 below vmid instead of band 8 at 0.702 V, so a 0.5% drift no longer reaches the threshold | the cases drift from 249.0 MHz, band 9 at 0.652 V, by 0.7% and 1.0% (the lock window note, Logic bench cases) |

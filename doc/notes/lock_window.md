@@ -88,23 +88,25 @@ A locked loop calibrated at 25 C therefore holds its band, with vctrl inside the
 
 ## Logic bench cases
 
-The logic bench runs on the plan's values, whose search (exact floor counts) leaves the lock points within 0.45 to 0.70 V, 0.12 V inside the plan's thresholds (0.31 and 0.69 vdd). The cases drift the Plant from the bench side through its bank scale, which moves the band's frequency and the ILFD's ranges together.
+The logic bench runs on the plan's values, whose weighted search (the curlew_ctrl note, Search) leaves the lock points within 0.40 to 0.70 V, and within 0.45 to 0.65 V where every count reading keeps the same band, inside the plan's thresholds (0.31 and 0.69 vdd). The cases drift the Plant from the bench side through its bank scale, which moves the band's frequency and the ILFD's ranges together.
 
 | Case | Reference | Plant | Checks |
 |---|---|---|---|
-| drift_after_lock_high | 247.125 MHz, lock at 0.705 V on band 8 | the band 0.19% slower over 200 us after lock | lock high and the band kept throughout; bit 3 set exactly when vctrl passed a threshold |
+| drift_after_lock_high | 249.0 MHz, lock at 0.652 V on band 9, the highest lock point that every count reading keeps | the band 0.19% slower over 200 us after lock | lock high and the band kept throughout; bit 3 set exactly when vctrl passed a threshold |
 | drift_after_lock_low | 249.5 MHz, lock at 0.453 V on band 10 | the band 0.19% faster over 200 us | the same |
-| drift_to_the_edge | 247.125 MHz | 0.5% slower over 200 us: vctrl from 0.702 to past the 0.828 V threshold, standing for a lock point at the transistor search's residual drifting over the range | the same, and vctrl reaches the threshold |
-| exit_after_edge | 247.125 MHz | 0.5% slower over 20 us, standby 2 us, a further 0.3% in standby | bit 3 set before standby; the exit searches; lock within 12 us of the exit on the nearest or next band of the moved table, vctrl inside the window |
-| exit_moved_in_standby | 247.125 MHz | 0.8% slower in a 2 us standby, bit 3 clear | lock within 12 us of the exit on a fitting band (the exit wakes, lock can't rise, and the band steps after 1 us) |
+| drift_to_the_edge | 249.0 MHz | 0.7% slower over 200 us: vctrl from 0.652 to past the 0.830 V threshold, standing for a lock point at the transistor search's residual drifting over the range | the same, and vctrl reaches the threshold |
+| exit_after_edge | 249.0 MHz | 0.7% slower over 20 us, standby 2 us, a further 0.3% in standby | bit 3 set before standby; the exit searches; lock within 12 us of the exit on the nearest or next band of the moved table, vctrl inside the window |
+| exit_moved_in_standby | 249.0 MHz | 1.0% slower in a 2 us standby, bit 3 clear | lock within 12 us of the exit on a fitting band (the exit wakes, lock can't rise, and the band steps after 1 us) |
 
 From `signoff sim signoff/curlew.toml logic` on the working tree of commit 2582c34 with the plant drift at 0.19% (committed as 3b606a0): 184 checks passed, 0 failed, unknown_outputs 0. In drift_after_lock_high vctrl moved from 0.702 to 0.754 V and in drift_after_lock_low from 0.453 to 0.401 V, lock high and the band kept over the 200 us; drift_to_the_edge took vctrl to 0.841 V with lock and band kept and bit 3 set; exit_after_edge locked 7.45 us after the exit, on band 9, searching; exit_moved_in_standby locked 2.38 us after the exit, on band 9, by a band step.
+
+With the weighted search, from `python3 tb/logic.py build/runs/logic_search2` (the `logic` bench by hand) on commit f28c6f0: 188 checks passed, 0 failed, unknown_outputs 0. drift_after_lock_high moved vctrl from 0.652 to 0.703 V and drift_after_lock_low from 0.453 to 0.401 V, lock high and the band kept; drift_to_the_edge took vctrl from 0.652 to 0.846 V with lock and band kept and bit 3 set; exit_after_edge locked 8.66 us after the exit, on band 11, searching; exit_moved_in_standby locked 2.43 us after the exit, on band 10, by a band step. At 247.125 MHz, the former high reference, the weighted search keeps band 9 at 0.450 V, from which 0.5% moves vctrl only to 0.584 V (the same bench on the working tree of commit 13cfe4d: 3 of 188 checks failed, all in drift_to_the_edge and exit_after_edge), so the cases moved to 249.0 MHz and to larger moves.
 
 ## Findings
 
 | Finding | Where | Figure | What would fix it |
 |---|---|---|---|
-| The search can keep a band whose lock point lies past the window, and at typ and slow past the pump's range | the search's decision on counts of one in 256 (about 31 MHz at the VCO, 0.4 of a band step), each read at its floor or one more, with the tuning flattening above vmid | typ: band 8 at 242.25 MHz locks at +261.6 mV; slow: band 11 at 242.25 MHz at +298.5 mV (drift bench) | the logic leaves such a lock point: lock can't rise outside the window, so 1 us later the band steps, which adds about 1 us and a relock to the cold lock. The model bench's search reads exact floor counts and never meets this, so its cold_lock does not include the step. A final decision that weights each count's distance by the slope on its side of vmid, in curlew_ctrl's search and model/bands.py together, would keep these lock points inside |
+| The search can keep a band whose lock point lies past the window, and at typ and slow past the pump's range | the search's decision on counts of one in 256 (about 31 MHz at the VCO, 0.4 of a band step), each read at its floor or one more, with the tuning flattening above vmid | typ: band 8 at 242.25 MHz locks at +261.6 mV; slow: band 11 at 242.25 MHz at +298.5 mV (drift bench) | the logic leaves such a lock point: lock can't rise outside the window, so 1 us later the band steps, which adds about 1 us and a relock to the cold lock. The model bench's search reads exact floor counts and never meets this, so its cold_lock does not include the step. A final decision weighted by side is now built: the search counts its last pair over 256 cycles and weighs a count under the target three times, in curlew_ctrl's search and model/bands.py together (the curlew_ctrl note, Search). The drift bench, whose search_low_mv and search_high_mv above come from the former search, has not been run with it |
 | The plan's monitor thresholds | model/plan.py | 0.31 and 0.69 vdd against the schematic's 0.323 and 0.692 | MONITOR_LOW_V at 0.323 vdd; the logic bench runs on the plan's values |
 
 ## Design failures met

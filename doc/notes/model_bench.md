@@ -102,6 +102,36 @@ At slow_cold no row is measured. From a proxy (slow's parameters with slow_cold'
 
 The bench took 1486 CPU seconds at slow and 1618 at fast_hot on this machine (the agreement bench's 24 ns release run at typ took 179 s here, 53 s on the reference machine): 437 and 476 s on the reference machine, over the 420 s allowed a corner (doc/notes/fit.md gives the parts). Its `minutes` in signoff/curlew.toml and signoff/cross.toml is 24, three times 476 s. The scratch reruns of the model part took about 3 minutes of one thread each.
 
+## Slow-and-cold crossing with the weighted search
+
+From `signoff sim signoff/cross.toml model --corner slow_cold --samples 0 --out build/runs/cross_slow_cold` on commit df2e8ec (its model/, rtl/, benches/ and the model cases are those of 13cfe4d), on the schematics; every figure comes from the model fitted in that run, with the gain table as committed. The search is the curlew_ctrl note's (Search): the LSB trial and its neighbour counted over 256 cycles, a count under the target weighed three times. Before it, the same bench at this crossing kept band 11 at 242 MHz with its lock point about 0.2 V above vmid and gave 1.27 to 4.07 MHz and 2.12 dB (commits a01ca8a and ea9648d).
+
+| Row | Result | Limit |
+|---|---|---|
+| bandwidth_cross, narrowest to widest (MHz) | 3.04 (band 13 at 247 MHz, trim 4) to 4.07 (band 14 at 249 MHz, trim 4) | 3 to 5 |
+| peaking_cross (dB) | 1.03 (band 13 at 247 MHz) | at most 1.5 |
+| cold_lock_cross, worst of 240, 245, 250 MHz (us) | 9.09 (9.03, 9.09, 9.08) | at most 12 |
+| relock_cross, worst of both paths (us) | 1.30 (short 0.49, long 1.30) | at most 1.5 |
+| failed model checks | 0 | |
+
+Every band the search can keep, with any count one more, locks within vmid - 0.19 V to vmid + 0.10 V (vmid 0.567 V):
+
+| Reference (MHz) | Band | vctrl (V) | Kvco (MHz/V) | icp_trim | Bandwidth (MHz) | Peaking (dB) |
+|---|---|---|---|---|---|---|
+| 240 | 11 | 0.516 | 337 | 4 | 4.02 | 0.84 |
+| 241 | 11 | 0.615 | 302 | 4 | 3.61 | 0.91 |
+| 242 | 12 | 0.440 | 343 | 3 | 3.51 | 0.92 |
+| 243 | 12 | 0.530 | 337 | 3 | 3.50 | 0.93 |
+| 244 | 12; 13 | 0.629; 0.377 | 283; 322 | 4; 4 | 3.38; 3.71 | 0.95; 0.89 |
+| 245 | 13 | 0.469 | 379 | 3 | 3.92 | 0.85 |
+| 246 | 13 | 0.559 | 332 | 3 | 3.46 | 0.94 |
+| 247 | 13; 14 | 0.663; 0.390 | 255; 341 | 4; 4 | 3.05; 3.95 | 1.03; 0.85 |
+| 248 | 14 | 0.478 | 386 | 2 | 3.42 | 0.94 |
+| 249 | 14 | 0.566 | 340 | 4 | 4.07 | 0.83 |
+| 250 | 15 | 0.404 | 368 | 3 | 3.74 | 0.88 |
+
+The narrowest bandwidth sits 1.5% above the 3 MHz edge, on band 13 at 247 MHz, 96 mV above vmid, where the cold varactor has begun to flatten (band 12's settled points in this run: 363 MHz/V between 0.445 and 0.507 V, 92 MHz/V between 0.757 and 0.820 V). The gain table was chosen from fits made with the former search, and this crossing was not among them; a table chosen again with this run's fit may widen that point. The longer counts cost 1.06 us of cold lock at 250 MHz; the worst, 9.09 us, leaves 2.9 us to the limit. The bench took 950 CPU seconds on this machine (945.8 s user and 4.6 s system, one thread, 15 min 51 s of wall time with other runs beside it), where the agreement bench's 24 ns release run at typ took 179 s: about 280 s on the reference machine. The other corners and the fast-and-hot crossing have not been run with this search.
+
 ## Failures met
 
 | Failure | Cause | Fix |
@@ -118,3 +148,4 @@ The bench took 1486 CPU seconds at slow and 1618 at fast_hot on this machine (th
 | At the fast-and-hot crossing the filter fit missed the impedance by 5.4% | the parked vmid divider gives the open hold switch's leakage, about 100 MOhm at 125 C and ff, a path to vss, which bends the 1 kHz points off a pure R-C1-C2 network | the filter sweep starts at 10 kHz, the foot of the jitter band (commit ea9648d); the leakage deck measures the leak on its own |
 | At slow the bench stopped in the divider capture: "locked from the start of the chirp" on div_band 1 | the chirp from 30% below the free-running frequency read as locked throughout, where a chirp from 50% out finds the edge 7.7% below | a chirp that the divider follows from its start is run again from 50% out (commit a01ca8a) |
 | In CI both crossings gave no value at slow_cold | the crossings ran at nice 10 beside the corners, and the starved bench passed its time limit | the crossings run at the corners' priority (commit 4fe1edc) |
+| At the slow-and-cold crossing the narrowest bandwidth read 1.27 MHz and the peaking 2.12 dB (band 11 at 242 MHz, icp_trim 3) | the search kept the nearer of the bracketing pair on counts of one in 256, 0.4 of a band step, which left band 11 locking about 0.2 V above vmid, where the cold varactor is flat, and no trim serves that point | the search counts its LSB trial and the neighbour across the target over 256 cycles and weighs a count under the target three times, in curlew_ctrl and model/bands.py together (commits b2cff2b and df2e8ec): 3.04 to 4.07 MHz and 1.03 dB (above) |
