@@ -130,7 +130,21 @@ Every band the search can keep, with any count one more, locks within vmid - 0.1
 | 249 | 14 | 0.566 | 340 | 4 | 4.07 | 0.83 |
 | 250 | 15 | 0.404 | 368 | 3 | 3.74 | 0.88 |
 
-The narrowest bandwidth sits 1.5% above the 3 MHz edge, on band 13 at 247 MHz, 96 mV above vmid, where the cold varactor has begun to flatten (band 12's settled points in this run: 363 MHz/V between 0.445 and 0.507 V, 92 MHz/V between 0.757 and 0.820 V). The gain table was chosen from fits made with the former search, and this crossing was not among them; a table chosen again with this run's fit may widen that point. The longer counts cost 1.06 us of cold lock at 250 MHz; the worst, 9.09 us, leaves 2.9 us to the limit. The bench took 950 CPU seconds on this machine (945.8 s user and 4.6 s system, one thread, 15 min 51 s of wall time with other runs beside it), where the agreement bench's 24 ns release run at typ took 179 s: about 280 s on the reference machine. The other corners and the fast-and-hot crossing have not been run with this search.
+The narrowest bandwidth sits 1.5% above the 3 MHz edge, on band 13 at 247 MHz, 96 mV above vmid, where the cold varactor has begun to flatten (band 12's settled points in this run: 363 MHz/V between 0.445 and 0.507 V, 92 MHz/V between 0.757 and 0.820 V). The gain table was chosen from fits made with the former search, and this crossing was not among them; a table chosen again with this run's fit may widen that point. The longer counts cost 1.06 us of cold lock at 250 MHz; the worst, 9.09 us, leaves 2.9 us to the limit. The bench took 950 CPU seconds on this machine (945.8 s user and 4.6 s system, one thread, 15 min 51 s of wall time with other runs beside it), where the agreement bench's 24 ns release run at typ took 179 s: about 280 s on the reference machine. The typical corner's run follows; slow and fast have not been run with this search.
+
+### Typical corner with the weighted search
+
+From `signoff sim signoff/curlew.toml model --corner typ --samples 0 --out build/runs/model_typ` on commit 5c545ee, on the schematics, with the gain table as committed: the bandwidth row misses at typ, where it was met with the former search (3.56 to 4.35 MHz above).
+
+| Row | Result | Limit |
+|---|---|---|
+| bandwidth, narrowest to widest (MHz) | 2.98 (band 10 at 243 MHz, trim 3) to 4.35 (band 12 at 250 MHz, trim 3): missed | 3 to 5 |
+| peaking (dB) | 1.25 (band 10 at 243 MHz) | at most 1.5 |
+| cold_lock, worst of 240, 245, 250 MHz (us) | 8.51 (8.51, 8.37, 8.17), 1.0 us more than with the former search | at most 12 |
+| relock, worst of both paths (us) | 0.58 (short 0.48, long 0.58) | at most 1.5 |
+| failed model checks | 0 | |
+
+The weighted rule keeps band 10 at 243 MHz, which the former search did not keep there; it locks at 0.425 V, vmid - 0.17 V, at 259 MHz/V, and the table's trim for that range (242.5 to 243.75 MHz) and band, 3, was filled without it. A scratch call of `pll.closed_loop` on that run's parameters.json gives 3.39 MHz and 1.14 dB at trim 4 there, and band 9 in the same range 4.42 MHz at trim 4. The gain table has to be chosen again (model/gain_table.py) from fits made with this search at typ, slow, fast, fast_hot and slow_cold; slow and fast have not been run with it. The bench took 812 CPU seconds here (807.8 s user, 4.2 s system, 13 min 31 s of wall time), about 240 s on the reference machine.
 
 ## Failures met
 
@@ -149,3 +163,4 @@ The narrowest bandwidth sits 1.5% above the 3 MHz edge, on band 13 at 247 MHz, 9
 | At slow the bench stopped in the divider capture: "locked from the start of the chirp" on div_band 1 | the chirp from 30% below the free-running frequency read as locked throughout, where a chirp from 50% out finds the edge 7.7% below | a chirp that the divider follows from its start is run again from 50% out (commit a01ca8a) |
 | In CI both crossings gave no value at slow_cold | the crossings ran at nice 10 beside the corners, and the starved bench passed its time limit | the crossings run at the corners' priority (commit 4fe1edc) |
 | At the slow-and-cold crossing the narrowest bandwidth read 1.27 MHz and the peaking 2.12 dB (band 11 at 242 MHz, icp_trim 3) | the search kept the nearer of the bracketing pair on counts of one in 256, 0.4 of a band step, which left band 11 locking about 0.2 V above vmid, where the cold varactor is flat, and no trim serves that point | the search counts its LSB trial and the neighbour across the target over 256 cycles and weighs a count under the target three times, in curlew_ctrl and model/bands.py together (commits b2cff2b and df2e8ec): 3.04 to 4.07 MHz and 1.03 dB (above) |
+| With the weighted search the bandwidth at typ read 2.98 MHz (band 10 at 243 MHz, icp_trim 3), under the 3 MHz edge | the search now keeps band 10 there, locking 0.17 V below vmid at 259 MHz/V, and the gain table was chosen from the kept bands of the former search | none yet: the gain table is to be chosen again from fits made with this search at every corner and crossing |
