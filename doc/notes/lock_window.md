@@ -88,7 +88,7 @@ A locked loop calibrated at 25 C therefore holds its band, with vctrl inside the
 
 ## Logic bench cases
 
-The logic bench runs on the plan's values, whose weighted search (the curlew_ctrl note, Search) leaves the lock points within 0.40 to 0.70 V, and within 0.45 to 0.65 V where every count reading keeps the same band, inside the plan's thresholds (0.31 and 0.69 vdd). The cases drift the Plant from the bench side through its bank scale, which moves the band's frequency and the ILFD's ranges together.
+The logic bench runs on the plan's values, whose weighted search (the curlew_ctrl note, Search) leaves the lock points within 0.40 to 0.70 V, and within 0.45 to 0.65 V where every count reading keeps the same band (`pll.kept_bands` on the plan's values in steps of 125 kHz or finer from 240 to 250 MHz, a scratch call), inside the plan's thresholds (0.31 and 0.69 vdd). The cases drift the Plant from the bench side through its bank scale, which moves the band's frequency and the ILFD's ranges together.
 
 | Case | Reference | Plant | Checks |
 |---|---|---|---|

@@ -30,7 +30,7 @@ tb/around_model.py holds the cases; each writes PASS or FAIL lines, and tb/close
 | exit_after_edge | 0.7% slower over 20 us (bit 3 set), then 0.3% more in a 2 us standby | the exit searches; lock within 12 us of the exit on the nearest or next band of the moved table, vctrl inside the window |
 | exit_moved_in_standby | 1.0% slower in a 2 us standby, bit 3 clear | lock within 12 us of the exit on a fitting band |
 
-At 245 MHz the plan's divider code 2 runs free at exactly 32 times the reference, so the divider case runs at 250 MHz, where its free-running feedback is 2% off. The drift cases move the Plant's bank scale from the bench side in 200 equal steps, which moves the band and the ILFD's ranges together. With the weighted search the plan's lock points lie within 0.40 to 0.70 V, and within 0.45 to 0.65 V where every count reading keeps the same band, well inside its thresholds (0.39 and 0.83 V), so the measured drift alone never reaches a threshold there; drift_to_the_edge and the exit cases take larger moves to reach it (the lock window note). The bank shifts move both tanks, as a shift of the MIM capacitance or the coils would, and each is taken at the end of the reference range that it pushes past: at 245 MHz the plan's bank 8% fast can still reach the target from band 0.
+At 245 MHz the plan's divider code 2 runs free at exactly 32 times the reference, so the divider case runs at 250 MHz, where its free-running feedback is 2% off. The drift cases move the Plant's bank scale from the bench side in 200 equal steps, which moves the band and the ILFD's ranges together. With the weighted search the plan's lock points lie within 0.40 to 0.70 V, and within 0.45 to 0.65 V where every count reading keeps the same band (`pll.kept_bands` on the plan's values in steps of 125 kHz or finer from 240 to 250 MHz, a scratch call), well inside its thresholds (0.39 and 0.83 V), so the measured drift alone never reaches a threshold there; drift_to_the_edge and the exit cases take larger moves to reach it (the lock window note). The bank shifts move both tanks, as a shift of the MIM capacitance or the coils would, and each is taken at the end of the reference range that it pushes past: at 245 MHz the plan's bank 8% fast can still reach the target from band 0.
 
 ## Planted fault
 
