@@ -177,3 +177,4 @@ Not run yet: the flow on curlew_ctrl and a gate-level simulation of the mapped n
 | At the slow-and-cold crossing the model bench gave 1.27 MHz narrowest bandwidth and 2.12 dB peaking (band 11 at 242 MHz) | the search kept the nearer band of its final pair on counts of 0.4 of a band step, which left the lock point about 0.2 V above vmid, where the cold varactor is flat | the final pair counted over 256 cycles, a count under the target weighed three times (Search): 3.04 to 4.07 MHz and 1.03 dB at that crossing (the note on the model and agreement benches) |
 | The logic bench's drift cases failed 3 of 188 checks with the weighted search: vctrl reached only 0.584 V and bit 3 stayed clear | their reference, 247.125 MHz, now keeps band 9 below vmid instead of band 8 at 0.702 V, so a 0.5% drift no longer reaches the threshold | the cases drift from 249.0 MHz, band 9 at 0.652 V, by 0.7% and 1.0% (the lock window note, Logic bench cases) |
 | With the weighted search the model bench at typ gave 2.98 MHz narrowest bandwidth (band 10 at 243 MHz, icp_trim 3), under 3 MHz | the rule keeps bands that the former search did not, and the gain table's trims for them were filled from other bands | none yet: the gain table is to be chosen again with this search (the note on the model and agreement benches, Typical corner with the weighted search) |
+| With the weighted search the fast-and-hot crossing gave 2.33 MHz and 1.80 dB (band 9 at 248 MHz, icp_trim 3) | hot, the varactor is flat below vmid, where the weight now puts the lock points; the gain table was chosen without these bands | none yet: the gain table chosen again with this search (the note on the model and agreement benches, Fast-and-hot crossing with the weighted search) |

@@ -130,7 +130,7 @@ Every band the search can keep, with any count one more, locks within vmid - 0.1
 | 249 | 14 | 0.566 | 340 | 4 | 4.07 | 0.83 |
 | 250 | 15 | 0.404 | 368 | 3 | 3.74 | 0.88 |
 
-The narrowest bandwidth sits 1.5% above the 3 MHz edge, on band 13 at 247 MHz, 96 mV above vmid, where the cold varactor has begun to flatten (band 12's settled points in this run: 363 MHz/V between 0.445 and 0.507 V, 92 MHz/V between 0.757 and 0.820 V). The gain table was chosen from fits made with the former search, and this crossing was not among them; a table chosen again with this run's fit may widen that point. The longer counts cost 1.06 us of cold lock at 250 MHz; the worst, 9.09 us, leaves 2.9 us to the limit. The bench took 950 CPU seconds on this machine (945.8 s user and 4.6 s system, one thread, 15 min 51 s of wall time with other runs beside it), where the agreement bench's 24 ns release run at typ took 179 s: about 280 s on the reference machine. The typical corner's run follows; slow and fast have not been run with this search.
+The narrowest bandwidth sits 1.5% above the 3 MHz edge, on band 13 at 247 MHz, 96 mV above vmid, where the cold varactor has begun to flatten (band 12's settled points in this run: 363 MHz/V between 0.445 and 0.507 V, 92 MHz/V between 0.757 and 0.820 V). The gain table was chosen from fits made with the former search, and this crossing was not among them; a table chosen again with this run's fit may widen that point. The longer counts cost 1.06 us of cold lock at 250 MHz; the worst, 9.09 us, leaves 2.9 us to the limit. The bench took 950 CPU seconds on this machine (945.8 s user and 4.6 s system, one thread, 15 min 51 s of wall time with other runs beside it), where the agreement bench's 24 ns release run at typ took 179 s: about 280 s on the reference machine. The typical corner's and the fast-and-hot crossing's runs follow; slow and fast have not been run with this search.
 
 ### Typical corner with the weighted search
 
@@ -144,7 +144,30 @@ From `signoff sim signoff/curlew.toml model --corner typ --samples 0 --out build
 | relock, worst of both paths (us) | 0.58 (short 0.48, long 0.58) | at most 1.5 |
 | failed model checks | 0 | |
 
-The weighted rule keeps band 10 at 243 MHz, which the former search did not keep there; it locks at 0.425 V, vmid - 0.17 V, at 259 MHz/V, and the table's trim for that range (242.5 to 243.75 MHz) and band, 3, was filled without it. A scratch call of `pll.closed_loop` on that run's parameters.json gives 3.39 MHz and 1.14 dB at trim 4 there, and band 9 in the same range 4.42 MHz at trim 4. The gain table has to be chosen again (model/gain_table.py) from fits made with this search at typ, slow, fast, fast_hot and slow_cold; slow and fast have not been run with it. The bench took 812 CPU seconds here (807.8 s user, 4.2 s system, 13 min 31 s of wall time), about 240 s on the reference machine.
+The weighted rule keeps band 10 at 243 MHz, which the former search did not keep there; it locks at 0.425 V, vmid - 0.17 V, at 259 MHz/V, and the table's trim for that range (242.5 to 243.75 MHz) and band, 3, was filled without it. A scratch call of `pll.closed_loop` on that run's parameters.json gives 3.39 MHz and 1.14 dB at trim 4 there, and band 9 in the same range 4.42 MHz at trim 4. The gain table has to be chosen again (model/gain_table.py) from fits made with this search at typ, slow, fast, fast_hot and slow_cold; slow and fast have not been run with it (below). The bench took 812 CPU seconds here (807.8 s user, 4.2 s system, 13 min 31 s of wall time), about 240 s on the reference machine.
+
+### Fast-and-hot crossing with the weighted search
+
+From `signoff sim signoff/cross.toml model --corner fast_hot --samples 0 --out build/runs/cross_fast_hot` on commit 2f50050, on the schematics, with the gain table as committed: both bandwidth_cross and peaking_cross miss at this crossing, where they were met with the former search (3.27 to 4.41 MHz, 1.37 dB).
+
+| Row | Result | Limit |
+|---|---|---|
+| bandwidth_cross, narrowest to widest (MHz) | 2.33 (band 9 at 248 MHz, trim 3) to 4.41 (band 5 at 241 MHz, trim 5): missed | 3 to 5 |
+| peaking_cross (dB) | 1.80 (band 9 at 248 MHz): missed | at most 1.5 |
+| cold_lock_cross, worst of 240, 245, 250 MHz (us) | 9.81 (8.88, 8.36, 9.81) | at most 12 |
+| relock_cross, worst of both paths (us) | 0.78 (short 0.57, long 0.78) | at most 1.5 |
+| failed model checks | 0 | |
+
+When hot, the varactor's steep part lies above vmid, so the lock points that the weight now prefers, below vmid, have the lower gain: band 9 at 248 MHz locks at 0.395 V, vmid - 0.17 V, at 197 MHz/V. The bench took 883 CPU seconds here (878.9 s user, 4.3 s system, 14 min 41 s of wall time), about 260 s on the reference machine.
+
+Scratch calls of `pll.worst_loop` and `gain_table.choose` on the parameters.json of the three runs above (typ, slow_cold, fast_hot), with model/bands.py's weight set by hand, give:
+
+| Weight of a count under the target | typ | slow_cold | fast_hot | Worst margin of a table chosen from these three |
+|---|---|---|---|---|
+| 1 (the 256-cycle pair alone) | 3.45 to 4.35 MHz, 1.12 dB | 1.27 to 4.07 MHz, 2.12 dB | 3.27 to 4.41 MHz, 1.37 dB | -38.6% (no trim serves band 11 at 242 MHz at slow_cold) |
+| 3 (as built) | 2.98 to 4.35 MHz, 1.25 dB | 3.05 to 4.07 MHz, 1.03 dB | 2.33 to 4.41 MHz, 1.80 dB | +9.1% |
+
+The first three columns use the table as committed and match the bench runs. So no weight serves all three with the present table, while the weighted search with a table chosen again leaves 9.1% to the nearest limit at these three; slow and fast have no fit with this search yet, so that table is not built.
 
 ## Failures met
 
@@ -164,3 +187,4 @@ The weighted rule keeps band 10 at 243 MHz, which the former search did not keep
 | In CI both crossings gave no value at slow_cold | the crossings ran at nice 10 beside the corners, and the starved bench passed its time limit | the crossings run at the corners' priority (commit 4fe1edc) |
 | At the slow-and-cold crossing the narrowest bandwidth read 1.27 MHz and the peaking 2.12 dB (band 11 at 242 MHz, icp_trim 3) | the search kept the nearer of the bracketing pair on counts of one in 256, 0.4 of a band step, which left band 11 locking about 0.2 V above vmid, where the cold varactor is flat, and no trim serves that point | the search counts its LSB trial and the neighbour across the target over 256 cycles and weighs a count under the target three times, in curlew_ctrl and model/bands.py together (commits b2cff2b and df2e8ec): 3.04 to 4.07 MHz and 1.03 dB (above) |
 | With the weighted search the bandwidth at typ read 2.98 MHz (band 10 at 243 MHz, icp_trim 3), under the 3 MHz edge | the search now keeps band 10 there, locking 0.17 V below vmid at 259 MHz/V, and the gain table was chosen from the kept bands of the former search | none yet: the gain table is to be chosen again from fits made with this search at every corner and crossing |
+| With the weighted search the fast-and-hot crossing gave 2.33 MHz and 1.80 dB (band 9 at 248 MHz, icp_trim 3) | the weight keeps lock points below vmid, where the hot varactor is flat, and the gain table was chosen from the former search's bands | none yet: a table chosen again from typ, slow_cold and fast_hot fits made with this search leaves 9.1% margin at those three (scratch call above); slow and fast are to be fitted first |
