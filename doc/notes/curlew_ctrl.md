@@ -50,7 +50,7 @@ Two free-running 10-bit Gray counters count fb_half's rising and falling edges i
 | 4 | the LSB trial t: the kept bits with bit 0 set | 256 cycles, 512 counts at lock | record its count; count under 512: the neighbour is t + 1 (15 stays 15), else t - 1 |
 | 5 | the neighbour | 256 cycles | keep the band of the pair (t, neighbour) with the smaller weighted distance from 512; a tie keeps the lower code |
 
-The weighted distance of a final count c is 3 (512 - c) below 512 and c - 512 at or above it. A count under 512 means the band locks above vmid, and at the cold corners the varactor's curve flattens there (at the slow-and-cold crossing band 12 tunes at 363 MHz/V just below vmid and at 92 MHz/V from vmid + 0.19 V to vmid + 0.25 V; the note on the model and agreement benches, Slow-and-cold crossing with the weighted search), so a band left slow by a given share of a step puts its lock point further from vmid, at a lower loop gain, than one left fast by the same share. The weight moves the choice between k and k + 1 from half a step to a quarter of a step above k.
+The weighted distance of a final count c is 3 (512 - c) below 512 and c - 512 at or above it. A count under 512 means the band locks above vmid, and at the cold corners the varactor's curve flattens there (at the slow-and-cold crossing band 12 tunes at 363 MHz/V just below vmid and at 92 MHz/V from vmid + 0.19 V to vmid + 0.25 V; the note on the model and agreement benches, Slow-and-cold crossing with the weighted search), so a band left slow by a given share of a step puts its lock point further from vmid, at a lower loop gain, than one left fast by the same share. The weight moves the choice between k and k + 1 from half a step to a quarter of a step above k. When hot the varactor's steep part lies above vmid instead, so there the weight keeps lock points of lower gain, and only a gain table chosen with this search answers for both (Failures met).
 
 The LSB trial and its neighbour are counted over 256 cycles because one count of a 128-cycle window (31 MHz at the VCO) is 0.4 of a band step, and a count reads its floor or one more with the window's phase, so a 128-cycle count can't place the choice at a quarter step; over 256 cycles a count is 0.2 of a step. The LSB trial's own count serves both its binary decision and the final pair: its neighbour across the target is the other band of the bracketing pair, so the search counts three short windows and two long ones, one short window fewer than four binary steps followed by the pair.
 
