@@ -113,7 +113,7 @@ Writes take effect on the clk_ctrl edge that sees reg_we. A map write reaches di
 
 ### Gain table
 
-The pump's trim follows the loop's gain: icp_trim comes from GAIN_TABLE, a constant of 128 three-bit trims by reference range and band (entry 16 r + b), at the range in register 12 and the band held. You write the range that your reference lies in (its lower edge included; 250 MHz is in range 7). model/gain_table.py chose the table from the fits at every corner and crossing, and model/gain_table.json records it with the runs it read. icp_trim is a flop that follows band one cycle later, so a band step in tracking takes the trim of its new band. Setting bit 3 of register 12 hands icp_trim to register 3, as before the table.
+The pump's trim follows the loop's gain: icp_trim comes from GAIN_TABLE, a constant of 128 three-bit trims by reference range and band (entry 16 r + b), at the range in register 12 and the band held. You write the range that your reference lies in (its lower edge included; 250 MHz is in range 7). model/gain_table.py chose the table from the fits at typ, slow, fast, slow_cold and fast_hot made with the weighted search (commits 5c545ee, 234a3de, 4fe6e37, df2e8ec and 2f50050), and model/gain_table.json records it with the runs it read; choose it again whenever the search rule changes, since the kept bands move with it. icp_trim is a flop that follows band one cycle later, so a band step in tracking takes the trim of its new band. Setting bit 3 of register 12 hands icp_trim to register 3, as before the table.
 
 ## Checks
 
@@ -176,5 +176,5 @@ Not run yet: the flow on curlew_ctrl and a gate-level simulation of the mapped n
 |---|---|---|
 | At the slow-and-cold crossing the model bench gave 1.27 MHz narrowest bandwidth and 2.12 dB peaking (band 11 at 242 MHz) | the search kept the nearer band of its final pair on counts of 0.4 of a band step, which left the lock point about 0.2 V above vmid, where the cold varactor is flat | the final pair counted over 256 cycles, a count under the target weighed three times (Search): 3.04 to 4.07 MHz and 1.03 dB at that crossing (the note on the model and agreement benches) |
 | The logic bench's drift cases failed 3 of 188 checks with the weighted search: vctrl reached only 0.584 V and bit 3 stayed clear | their reference, 247.125 MHz, now keeps band 9 below vmid instead of band 8 at 0.702 V, so a 0.5% drift no longer reaches the threshold | the cases drift from 249.0 MHz, band 9 at 0.652 V, by 0.7% and 1.0% (the lock window note, Logic bench cases) |
-| With the weighted search the model bench at typ gave 2.98 MHz narrowest bandwidth (band 10 at 243 MHz, icp_trim 3), under 3 MHz | the rule keeps bands that the former search did not, and the gain table's trims for them were filled from other bands | none yet: the gain table is to be chosen again with this search (the note on the model and agreement benches, Typical corner with the weighted search) |
-| With the weighted search the fast-and-hot crossing gave 2.33 MHz and 1.80 dB (band 9 at 248 MHz, icp_trim 3) | hot, the varactor is flat below vmid, where the weight now puts the lock points; the gain table was chosen without these bands | none yet: the gain table chosen again with this search (the note on the model and agreement benches, Fast-and-hot crossing with the weighted search) |
+| With the weighted search the model bench at typ gave 2.98 MHz narrowest bandwidth (band 10 at 243 MHz, icp_trim 3), under 3 MHz | the rule keeps bands that the former search did not, and the gain table's trims for them were filled from other bands | the gain table chosen again from the fits of typ, slow, fast, slow_cold and fast_hot made with this search (commit f725d1f): 3.63 to 4.35 MHz and 1.08 dB at typ (the note on the model and agreement benches, Gain table chosen again for the weighted search) |
+| With the weighted search the fast-and-hot crossing gave 2.33 MHz and 1.80 dB (band 9 at 248 MHz, icp_trim 3) | hot, the varactor is flat below vmid, where the weight now puts the lock points; the gain table was chosen without these bands | the same table: 3.27 to 4.41 MHz and 1.37 dB at that crossing (the same section) |

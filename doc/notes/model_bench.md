@@ -169,6 +169,23 @@ Scratch calls of `pll.worst_loop` and `gain_table.choose` on the parameters.json
 
 The first three columns use the table as committed and match the bench runs. So no weight serves all three with the present table, while the weighted search with a table chosen again leaves 9.1% to the nearest limit at these three; slow and fast have no fit with this search yet, so that table is not built.
 
+## Gain table chosen again for the weighted search
+
+The gain table (the model note, Gain table) is now chosen from fits made with the weighted search at all five points, on the schematics: typ, slow_cold and fast_hot from the three runs above (commits 5c545ee, df2e8ec and 2f50050), slow and fast from `signoff sim benches/model.toml fit --corner CORNER --samples 0 --out build/runs/fit_CORNER` (slow on commit 234a3de; fast on commit 4fe6e37, whose first try on 234a3de passed the fit's 15-minute limit in the release run). The search rule and the fit's code are the same in all five. The choice, commit f725d1f, leaves 3.2% to the nearest limit, at fast_hot's band 9 at 249 MHz. A table chosen from the four fits without fast (commit a1a1232) left 9.1% over those four but gave 4.93 MHz at fast (band 9 at 250 MHz, trim 4), 1.4% under the 5 MHz edge; it differs from the committed one in ranges 1, 3, 4 and 7 on bands 0 to 10, where the committed table's trim is one lower, and only fast and fast_hot keep those bands.
+
+| Figure | typ | fast_hot | slow_cold | slow | fast |
+|---|---|---|---|---|---|
+| bandwidth, narrowest to widest (MHz) | 3.63 (band 9 at 241 MHz, trim 4) to 4.35 (band 12 at 250 MHz, trim 3): met | 3.27 (band 9 at 249 MHz, trim 3) to 4.41 (band 5 at 241 MHz, trim 5): met | 3.45 (band 13 at 246 MHz, trim 3) to 4.03 (band 12 at 242 MHz, trim 4) | 3.64 (band 12 at 241 MHz, trim 5) to 4.38 (band 11 at 240 MHz, trim 4) | 3.83 (band 7 at 245 MHz, trim 3) to 4.84 (band 5 at 241 MHz, trim 5) |
+| peaking (dB) | 1.08 (band 9 at 241 MHz): met | 1.37 (band 9 at 249 MHz): met | 0.93 (band 13 at 246 MHz) | 0.93 (band 12 at 241 MHz) | 1.24 (band 7 at 245 MHz) |
+| cold lock, worst of 240, 245, 250 MHz (us) | 8.51 (8.51, 8.37, 8.17) | 9.81 (8.88, 8.36, 9.81) | 9.09 (9.03, 9.09, 9.08) | not run | 8.83 (8.83, 8.34, 8.22) |
+| relock, worst of both paths (us) | 0.58 (short 0.48, long 0.58) | 0.78 (short 0.57, long 0.78) | 1.30 (short 0.49, long 1.30) | not run | 0.73 (short 0.46, long 0.73) |
+| failed model checks | 0 | 0 | 0 | | 0 |
+| run | `signoff sim signoff/curlew.toml model --corner typ --samples 0 --out build/runs/model_typ2`: 934 CPU seconds here (929.4 s user, 4.6 s system, 15 min 33 s of wall time), about 275 s on the reference machine | `signoff sim signoff/cross.toml model --corner fast_hot --samples 0 --out build/runs/cross_fast_hot2`: 984 CPU seconds here (979.5 s user, 4.5 s system, 16 min 23 s of wall time), about 290 s on the reference machine | `model_bench.model_rows` called by a scratch script on the parameters.json of the slow-and-cold run above, with the table of commit a1a1232, whose trims at every slow_cold lock point are the committed table's: 85 CPU seconds here | the generator's summary on the fit alone | the generator's summary; cold lock and relock from the same scratch call on the fit of build/runs/fit_fast with the table of commit f725d1f: 88 CPU seconds here |
+
+Every lock point of typ, slow and slow_cold takes the same trim from either table, so the figures of typ and slow_cold hold for both. The table uses trims 5, 6 and 7, whose pump currents are the finger count's scaling (the cp note); no bench has measured them. Limits: bandwidth 3 to 5 MHz, peaking at most 1.5 dB, cold lock at most 12 us, relock at most 1.5 us.
+
+The typ and fast_hot runs started on commit a1a1232, whose table came from the four fits without fast; the five-fit table was written into the worktree while their fits ran, and each run's log shows that its model part read the table of commit f725d1f, which differs from a1a1232 only in that table, so their rows are those of f725d1f. With it every row of the model bench is met at typ and at the fast-and-hot crossing: at typ 3.63 to 4.35 MHz and 1.08 dB, against 3.56 to 4.35 MHz and 1.10 dB with the former search and its table, and the fast-and-hot crossing's narrowest point moves to band 9 at 249 MHz, 9% above the 3 MHz edge. Cold lock and relock at both are the same as with the former table. The slow-and-cold crossing was not run again as a bench; slow and fast were not run as model benches. The fit bench took 779 CPU seconds at slow (775.0 s user, 3.9 s system) and 907 at fast (902.7 s user, 4.1 s system, 15 min 7 s of wall time; the first try used 837 before its time-out), here, one thread each, with other runs beside them.
+
 ## Failures met
 
 | Failure | Cause | Fix |
@@ -186,5 +203,7 @@ The first three columns use the table as committed and match the bench runs. So 
 | At slow the bench stopped in the divider capture: "locked from the start of the chirp" on div_band 1 | the chirp from 30% below the free-running frequency read as locked throughout, where a chirp from 50% out finds the edge 7.7% below | a chirp that the divider follows from its start is run again from 50% out (commit a01ca8a) |
 | In CI both crossings gave no value at slow_cold | the crossings ran at nice 10 beside the corners, and the starved bench passed its time limit | the crossings run at the corners' priority (commit 4fe1edc) |
 | At the slow-and-cold crossing the narrowest bandwidth read 1.27 MHz and the peaking 2.12 dB (band 11 at 242 MHz, icp_trim 3) | the search kept the nearer of the bracketing pair on counts of one in 256, 0.4 of a band step, which left band 11 locking about 0.2 V above vmid, where the cold varactor is flat, and no trim serves that point | the search counts its LSB trial and the neighbour across the target over 256 cycles and weighs a count under the target three times, in curlew_ctrl and model/bands.py together (commits b2cff2b and df2e8ec): 3.04 to 4.07 MHz and 1.03 dB (above) |
-| With the weighted search the bandwidth at typ read 2.98 MHz (band 10 at 243 MHz, icp_trim 3), under the 3 MHz edge | the search now keeps band 10 there, locking 0.17 V below vmid at 259 MHz/V, and the gain table was chosen from the kept bands of the former search | none yet: the gain table is to be chosen again from fits made with this search at every corner and crossing |
-| With the weighted search the fast-and-hot crossing gave 2.33 MHz and 1.80 dB (band 9 at 248 MHz, icp_trim 3) | the weight keeps lock points below vmid, where the hot varactor is flat, and the gain table was chosen from the former search's bands | none yet: a table chosen again from typ, slow_cold and fast_hot fits made with this search leaves 9.1% margin at those three (scratch call above); slow and fast are to be fitted first |
+| With the weighted search the bandwidth at typ read 2.98 MHz (band 10 at 243 MHz, icp_trim 3), under the 3 MHz edge | the search now keeps band 10 there, locking 0.17 V below vmid at 259 MHz/V, and the gain table was chosen from the kept bands of the former search | the gain table chosen again from fits made with this search at typ, slow, fast, slow_cold and fast_hot (commit f725d1f): 3.63 to 4.35 MHz and 1.08 dB at typ (Gain table chosen again for the weighted search) |
+| With the weighted search the fast-and-hot crossing gave 2.33 MHz and 1.80 dB (band 9 at 248 MHz, icp_trim 3) | the weight keeps lock points below vmid, where the hot varactor is flat, and the gain table was chosen from the former search's bands | the gain table chosen again from the five fits made with this search (commit f725d1f): 3.27 to 4.41 MHz and 1.37 dB at that crossing (Gain table chosen again for the weighted search) |
+| The fit bench at fast stopped at its 15-minute limit in the release run (837 CPU seconds, with other runs beside it) | the fit bench's configuration had no patience, where the sign-off configurations double every time-out | patience = 2 in benches/model.toml (commit 4fe6e37); the rerun took 907 CPU seconds and 15 min 7 s |
+| A gain table chosen from typ, slow, slow_cold and fast_hot gave 4.93 MHz at fast (band 9 at 250 MHz, trim 4), 1.4% under the 5 MHz edge | fast keeps bands 0 to 10 in ranges that the other four fill only from fast_hot | the table is chosen from all five fits (commit f725d1f), one trim lower there: 3.2% to the nearest limit |
