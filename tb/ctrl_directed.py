@@ -1,13 +1,18 @@
 # Directed tests of curlew_ctrl
 
 import json
+import math
 import os
+import sys
 
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, Timer
 
 from band_table_double import CLOCK_PS, BandTableDouble, level
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from model import bands  # noqa: E402
 
 # Register addresses
 CONTROL = 0
@@ -33,8 +38,8 @@ with open(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 TABLE = [_TRIMS[str(r)] for r in range(8)]
 
 
-# A search is about 860 cycles; allow some spare
-SEARCH_LIMIT = 1200
+# A search is 949 cycles; allow some spare
+SEARCH_LIMIT = 1400
 
 
 async def cycles(design, count=1):
@@ -113,8 +118,52 @@ async def lock_up(design):
     await wait_for(design, lambda: level(design.lock) == 1, 200, "lock")
 
 
-def nearest_band(double):
-    return min(range(16), key=lambda band: abs(double.expected_count(band) - 256))
+class Visits(list):
+    """A band table that records the band codes read, in order."""
+
+    def __init__(self, frequencies):
+        super().__init__(frequencies)
+        self.read = []
+
+    def __getitem__(self, code):
+        self.read.append(code)
+        return super().__getitem__(code)
+
+
+def searched_band(double):
+    """The band that the model's search keeps on the double's table."""
+    return bands.search_band(double.frequencies(), double.reference_hz)
+
+
+def searched_visits(double):
+    """The bands that the model's search counts on the double's table, in order."""
+    table = Visits(double.frequencies())
+    bands.search_band(table, double.reference_hz)
+    return table.read
+
+
+def single_path(double):
+    """True when each count that steers the model's search lies a count or more from its threshold,
+    so that the logic's counts, which read their floor or one more, take the same path."""
+    visited = searched_visits(double)
+    counts = [double.expected_count(band) for band in visited[:3]] + [double.expected_final_count(visited[3])]
+    targets = [bands.TARGET_COUNT] * 3 + [bands.FINAL_TARGET_COUNT]
+    return all((math.floor(c) < t) == (math.floor(c) + 1 < t) for c, t in zip(counts, targets))
+
+
+async def calibrate_visits(design):
+    """Wait for the end of a search; returns the band of each count window, in order."""
+    visited = []
+    previous = status(design)["state"]
+    for _ in range(SEARCH_LIMIT):
+        await cycles(design)
+        state = status(design)["state"]
+        if state == COUNT and previous != COUNT:
+            visited.append(level(design.band))
+        previous = state
+        if status(design)["cal_done"] or status(design)["cal_fail"]:
+            return visited
+    raise AssertionError(f"end of the search not seen within {SEARCH_LIMIT} cycles")
 
 
 async def count_register(design):
@@ -150,35 +199,45 @@ async def registers_reset_and_write(design):
 
 
 @cocotb.test()
-async def search_keeps_nearest_band(design):
-    """The search keeps the nearest band for targets across the bank, ends and middle."""
+async def search_keeps_the_weighted_band(design):
+    """The search keeps the band of the weighted rule for targets across the bank, ends and middle."""
     double = await begin(design)
-    for target in (0.3, 4.2, 7.8, 8.4, 12.0, 14.7):
+    kept_at = {}
+    for target in (0.1, 4.1, 4.2, 7.8, 8.4, 11.9, 14.7):
         double.target_band = target
         design.en.value = 0
         await cycles(design, 4)
         design.en.value = 1
-        await calibrate(design)
+        visited = await calibrate_visits(design)
         kept = level(design.band)
         count = await count_register(design)
-        design._log.info(f"target band {target}: kept {kept}, last count {count}")
+        design._log.info(f"target band {target}: visited {visited}, kept {kept}, last count {count}")
         assert status(design)["cal_done"] == 1 and status(design)["cal_fail"] == 0
-        assert kept == nearest_band(double)
+        # Compare the bands counted where every reading takes one path
+        if target != 4.1:
+            assert single_path(double) and visited == searched_visits(double)
+        assert bands.search_outcomes(double.frequencies(), double.reference_hz) == {kept}
+        assert kept == searched_band(double)
         assert level(design.div_band) == MAP_RESET[kept]
-        assert abs(count - double.expected_count(kept if kept == 15 else min(kept + 1, 15))) <= 1.5 \
-            or abs(count - double.expected_count(kept)) <= 1.5
+        assert abs(count - double.expected_final_count(visited[-1])) <= 1.5
+        kept_at[target] = kept
+
+    # Keep band 9 at 8.4: band 8 is nearer in frequency, but its lock point lies above vmid
+    assert kept_at[8.4] == 9 and kept_at[7.8] == 8 and kept_at[0.1] == 0 and kept_at[14.7] == 15
+    # Band 4 reads 255 or 256 at 4.1, so the binary steps may take either path to it
+    assert kept_at[4.1] == kept_at[4.2] == 4 and kept_at[11.9] == 12
 
 
 @cocotb.test()
 async def search_timing_and_release(design):
     """Cold start sequence: bias wait, start, search length and the release of the pump."""
-    await begin(design, 8.2)
+    await begin(design, 8.1)
     taken = await wait_for(design, lambda: level(design.en_vco) == 1, 60, "en_vco")
     design._log.info(f"en_vco after {taken} cycles")
     assert (level(design.hold), level(design.en_cp), level(design.div_rst)) == (1, 0, 0)
     searched = await wait_for(design, lambda: level(design.en_cp) == 1, SEARCH_LIMIT, "en_cp")
     design._log.info(f"search took {searched} cycles")
-    assert searched == 13 + 6 * (8 + 128)
+    assert searched == 13 + 3 * (8 + 128) + 2 * (8 + 256)
     assert (level(design.div_rst), level(design.hold)) == (1, 1)
     dumped = await wait_for(design, lambda: level(design.div_rst) == 0, 40, "release")
     assert dumped == 12
@@ -238,7 +297,7 @@ async def feedback_stopped_from_enable(design):
 @cocotb.test()
 async def standby_inside_a_count(design):
     """Standby inside a count window aborts the search, clears cal_done, and the exit searches."""
-    double = await begin(design, 5.2)
+    double = await begin(design, 5.1)
     await wait_for(design, lambda: status(design)["state"] == COUNT, 400, "first count")
     await cycles(design, 136 + 60)
     assert status(design)["state"] == COUNT
@@ -251,7 +310,7 @@ async def standby_inside_a_count(design):
     design.standby.value = 0
     await wait_for(design, lambda: status(design)["state"] == SETTLE, 40, "search after the exit")
     await calibrate(design)
-    assert status(design)["cal_done"] == 1 and level(design.band) == nearest_band(double)
+    assert status(design)["cal_done"] == 1 and level(design.band) == searched_band(double)
 
 
 @cocotb.test()
@@ -426,7 +485,7 @@ async def lock_waits_inside_the_window(design):
 @cocotb.test()
 async def standby_exit_searches_after_an_edge(design):
     """A standby exit with status bit 3 set searches again and keeps the nearest band; without it, no search."""
-    double = await begin(design, 11.2)
+    double = await begin(design, 11.1)
     await lock_up(design)
     design.vctrl_hi.value = 1
     await cycles(design, 4)
@@ -436,7 +495,7 @@ async def standby_exit_searches_after_an_edge(design):
     design.standby.value = 1
     await cycles(design, 50)
     assert status(design)["edge"] == 1 and status(design)["cal_done"] == 1
-    double.target_band = 12.2
+    double.target_band = 12.1
     design.vctrl_hi.value = 0
     design.phase_ok.value = 0
     design.standby.value = 0
@@ -445,7 +504,7 @@ async def standby_exit_searches_after_an_edge(design):
     await wait_for(design, lambda: status(design)["cal_done"] == 0, 20, "cal_done cleared")
     taken = await wait_for(design, lambda: status(design)["cal_done"] == 1, SEARCH_LIMIT, "end of the search")
     design._log.info(f"the exit's search took {taken} cycles")
-    assert level(design.band) == nearest_band(double) == 12
+    assert level(design.band) == searched_band(double) == 12
     design.phase_ok.value = 1
     await wait_for(design, lambda: level(design.lock) == 1, 60, "lock after the search")
 
@@ -479,7 +538,7 @@ async def edge_flag_cleared_by_a_band_step(design):
 @cocotb.test()
 async def standby_at_twenty_points_of_the_search(design):
     """Standby anywhere in the search leaves no trial code: every exit searches to the nearest band."""
-    double = await begin(design, 12.3)
+    double = await begin(design, 12.1)
     for point in range(20):
         design.en.value = 0
         await cycles(design, 4)
@@ -492,14 +551,14 @@ async def standby_at_twenty_points_of_the_search(design):
         assert status(design)["state"] == STANDBY and status(design)["cal_done"] == 0
         design.standby.value = 0
         await calibrate(design)
-        assert status(design)["cal_done"] == 1 and level(design.band) == nearest_band(double)
+        assert status(design)["cal_done"] == 1 and level(design.band) == searched_band(double)
     design._log.info("standby at 20 points of the search: every exit kept the nearest band")
 
 
 @cocotb.test()
 async def en_falling_in_the_search(design):
     """en falling in the search turns everything off; en rising starts a cold start."""
-    await begin(design, 2.4)
+    double = await begin(design, 2.4)
     await wait_for(design, lambda: status(design)["state"] == COUNT, 400, "first count")
     await cycles(design, 300)
     design.en.value = 0
@@ -511,7 +570,7 @@ async def en_falling_in_the_search(design):
     taken = await wait_for(design, lambda: level(design.en_vco) == 1, 60, "en_vco")
     assert 26 <= taken <= 30
     await calibrate(design)
-    assert level(design.band) == 2
+    assert level(design.band) == searched_band(double) == 3
 
 
 def gain_table_case(target):

@@ -118,6 +118,90 @@ From `signoff sim signoff/curlew.toml model --corner slow --samples 0 --out buil
 
 The 738 s were taken at a load of 5 to 6 on 8 cores and the 1486 s at a load near 11, and the later fit also probes fewer bands (seven in place of twelve, commit 7556c6f), so only part of the difference is the shorter run; the fit's parts are in doc/notes/fit.md (CPU by part). The bench stays over the 8 CPU minutes aimed at here by 258 s, most of it the five bands' tuning (353 s).
 
+## Slow-and-cold crossing with the weighted search
+
+From `signoff sim signoff/cross.toml model --corner slow_cold --samples 0 --out build/runs/cross_slow_cold` on commit df2e8ec (its model/, rtl/, benches/ and the model cases are those of 13cfe4d), on the schematics; every figure comes from the model fitted in that run, with the gain table as committed. The search is the curlew_ctrl note's (Search): the LSB trial and its neighbour counted over 256 cycles, a count under the target weighed three times. Before it, the same bench at this crossing kept band 11 at 242 MHz with its lock point about 0.2 V above vmid and gave 1.27 to 4.07 MHz and 2.12 dB (commits a01ca8a and ea9648d).
+
+| Row | Result | Limit |
+|---|---|---|
+| bandwidth_cross, narrowest to widest (MHz) | 3.04 (band 13 at 247 MHz, trim 4) to 4.07 (band 14 at 249 MHz, trim 4) | 3 to 5 |
+| peaking_cross (dB) | 1.03 (band 13 at 247 MHz) | at most 1.5 |
+| cold_lock_cross, worst of 240, 245, 250 MHz (us) | 9.09 (9.03, 9.09, 9.08) | at most 12 |
+| relock_cross, worst of both paths (us) | 1.30 (short 0.49, long 1.30) | at most 1.5 |
+| failed model checks | 0 | |
+
+Every band the search can keep, with any count one more, locks within vmid - 0.19 V to vmid + 0.10 V (vmid 0.567 V):
+
+| Reference (MHz) | Band | vctrl (V) | Kvco (MHz/V) | icp_trim | Bandwidth (MHz) | Peaking (dB) |
+|---|---|---|---|---|---|---|
+| 240 | 11 | 0.516 | 337 | 4 | 4.02 | 0.84 |
+| 241 | 11 | 0.615 | 302 | 4 | 3.61 | 0.91 |
+| 242 | 12 | 0.440 | 343 | 3 | 3.51 | 0.92 |
+| 243 | 12 | 0.530 | 337 | 3 | 3.50 | 0.93 |
+| 244 | 12; 13 | 0.629; 0.377 | 283; 322 | 4; 4 | 3.38; 3.71 | 0.95; 0.89 |
+| 245 | 13 | 0.469 | 379 | 3 | 3.92 | 0.85 |
+| 246 | 13 | 0.559 | 332 | 3 | 3.46 | 0.94 |
+| 247 | 13; 14 | 0.663; 0.390 | 255; 341 | 4; 4 | 3.05; 3.95 | 1.03; 0.85 |
+| 248 | 14 | 0.478 | 386 | 2 | 3.42 | 0.94 |
+| 249 | 14 | 0.566 | 340 | 4 | 4.07 | 0.83 |
+| 250 | 15 | 0.404 | 368 | 3 | 3.74 | 0.88 |
+
+The narrowest bandwidth sits 1.5% above the 3 MHz edge, on band 13 at 247 MHz, 96 mV above vmid, where the cold varactor has begun to flatten (band 12's settled points in this run: 363 MHz/V between 0.445 and 0.507 V, 92 MHz/V between 0.757 and 0.820 V). The gain table was chosen from fits made with the former search, and this crossing was not among them; a table chosen again with this run's fit may widen that point. The longer counts cost 1.06 us of cold lock at 250 MHz; the worst, 9.09 us, leaves 2.9 us to the limit. The bench took 950 CPU seconds on this machine (945.8 s user and 4.6 s system, one thread, 15 min 51 s of wall time with other runs beside it), where the agreement bench's 24 ns release run at typ took 179 s: about 280 s on the reference machine. The typical corner's and the fast-and-hot crossing's runs follow; slow and fast have not been run with this search.
+
+### Typical corner with the weighted search
+
+From `signoff sim signoff/curlew.toml model --corner typ --samples 0 --out build/runs/model_typ` on commit 5c545ee, on the schematics, with the gain table as committed: the bandwidth row misses at typ, where it was met with the former search (3.56 to 4.35 MHz above).
+
+| Row | Result | Limit |
+|---|---|---|
+| bandwidth, narrowest to widest (MHz) | 2.98 (band 10 at 243 MHz, trim 3) to 4.35 (band 12 at 250 MHz, trim 3): missed | 3 to 5 |
+| peaking (dB) | 1.25 (band 10 at 243 MHz) | at most 1.5 |
+| cold_lock, worst of 240, 245, 250 MHz (us) | 8.51 (8.51, 8.37, 8.17), 1.0 us more than with the former search | at most 12 |
+| relock, worst of both paths (us) | 0.58 (short 0.48, long 0.58) | at most 1.5 |
+| failed model checks | 0 | |
+
+The weighted rule keeps band 10 at 243 MHz, which the former search did not keep there; it locks at 0.425 V, vmid - 0.17 V, at 259 MHz/V, and the table's trim for that range (242.5 to 243.75 MHz) and band, 3, was filled without it. A scratch call of `pll.closed_loop` on that run's parameters.json gives 3.39 MHz and 1.14 dB at trim 4 there, and band 9 in the same range 4.42 MHz at trim 4. The gain table has to be chosen again (model/gain_table.py) from fits made with this search at typ, slow, fast, fast_hot and slow_cold; slow and fast have not been run with it (below). The bench took 812 CPU seconds here (807.8 s user, 4.2 s system, 13 min 31 s of wall time), about 240 s on the reference machine.
+
+### Fast-and-hot crossing with the weighted search
+
+From `signoff sim signoff/cross.toml model --corner fast_hot --samples 0 --out build/runs/cross_fast_hot` on commit 2f50050, on the schematics, with the gain table as committed: both bandwidth_cross and peaking_cross miss at this crossing, where they were met with the former search (3.27 to 4.41 MHz, 1.37 dB).
+
+| Row | Result | Limit |
+|---|---|---|
+| bandwidth_cross, narrowest to widest (MHz) | 2.33 (band 9 at 248 MHz, trim 3) to 4.41 (band 5 at 241 MHz, trim 5): missed | 3 to 5 |
+| peaking_cross (dB) | 1.80 (band 9 at 248 MHz): missed | at most 1.5 |
+| cold_lock_cross, worst of 240, 245, 250 MHz (us) | 9.81 (8.88, 8.36, 9.81) | at most 12 |
+| relock_cross, worst of both paths (us) | 0.78 (short 0.57, long 0.78) | at most 1.5 |
+| failed model checks | 0 | |
+
+When hot, the varactor's steep part lies above vmid, so the lock points that the weight now prefers, below vmid, have the lower gain: band 9 at 248 MHz locks at 0.395 V, vmid - 0.17 V, at 197 MHz/V. The bench took 883 CPU seconds here (878.9 s user, 4.3 s system, 14 min 41 s of wall time), about 260 s on the reference machine.
+
+Scratch calls of `pll.worst_loop` and `gain_table.choose` on the parameters.json of the three runs above (typ, slow_cold, fast_hot), with model/bands.py's weight set by hand, give:
+
+| Weight of a count under the target | typ | slow_cold | fast_hot | Worst margin of a table chosen from these three |
+|---|---|---|---|---|
+| 1 (the 256-cycle pair alone) | 3.45 to 4.35 MHz, 1.12 dB | 1.27 to 4.07 MHz, 2.12 dB | 3.27 to 4.41 MHz, 1.37 dB | -38.6% (no trim serves band 11 at 242 MHz at slow_cold) |
+| 3 (as built) | 2.98 to 4.35 MHz, 1.25 dB | 3.05 to 4.07 MHz, 1.03 dB | 2.33 to 4.41 MHz, 1.80 dB | +9.1% |
+
+The first three columns use the table as committed and match the bench runs. So no weight serves all three with the present table, while the weighted search with a table chosen again leaves 9.1% to the nearest limit at these three; slow and fast have no fit with this search yet, so that table is not built.
+
+## Gain table chosen again for the weighted search
+
+The gain table (the model note, Gain table) is now chosen from fits made with the weighted search at all five points, on the schematics: typ, slow_cold and fast_hot from the three runs above (commits 5c545ee, df2e8ec and 2f50050), slow and fast from `signoff sim benches/model.toml fit --corner CORNER --samples 0 --out build/runs/fit_CORNER` (slow on commit 234a3de; fast on commit 4fe6e37, whose first try on 234a3de passed the fit's 15-minute limit in the release run). The search rule and the fit's code are the same in all five. The choice, commit f725d1f, leaves 3.2% to the nearest limit, at fast_hot's band 9 at 249 MHz. A table chosen from the four fits without fast (commit a1a1232) left 9.1% over those four but gave 4.93 MHz at fast (band 9 at 250 MHz, trim 4), 1.4% under the 5 MHz edge; it differs from the committed one in ranges 1, 3, 4 and 7 on bands 0 to 10, where the committed table's trim is one lower, and only fast and fast_hot keep those bands.
+
+| Figure | typ | fast_hot | slow_cold | slow | fast |
+|---|---|---|---|---|---|
+| bandwidth, narrowest to widest (MHz) | 3.63 (band 9 at 241 MHz, trim 4) to 4.35 (band 12 at 250 MHz, trim 3): met | 3.27 (band 9 at 249 MHz, trim 3) to 4.41 (band 5 at 241 MHz, trim 5): met | 3.45 (band 13 at 246 MHz, trim 3) to 4.03 (band 12 at 242 MHz, trim 4) | 3.64 (band 12 at 241 MHz, trim 5) to 4.38 (band 11 at 240 MHz, trim 4) | 3.83 (band 7 at 245 MHz, trim 3) to 4.84 (band 5 at 241 MHz, trim 5) |
+| peaking (dB) | 1.08 (band 9 at 241 MHz): met | 1.37 (band 9 at 249 MHz): met | 0.93 (band 13 at 246 MHz) | 0.93 (band 12 at 241 MHz) | 1.24 (band 7 at 245 MHz) |
+| cold lock, worst of 240, 245, 250 MHz (us) | 8.51 (8.51, 8.37, 8.17) | 9.81 (8.88, 8.36, 9.81) | 9.09 (9.03, 9.09, 9.08) | not run | 8.83 (8.83, 8.34, 8.22) |
+| relock, worst of both paths (us) | 0.58 (short 0.48, long 0.58) | 0.78 (short 0.57, long 0.78) | 1.30 (short 0.49, long 1.30) | not run | 0.73 (short 0.46, long 0.73) |
+| failed model checks | 0 | 0 | 0 | | 0 |
+| run | `signoff sim signoff/curlew.toml model --corner typ --samples 0 --out build/runs/model_typ2`: 934 CPU seconds here (929.4 s user, 4.6 s system, 15 min 33 s of wall time), about 275 s on the reference machine | `signoff sim signoff/cross.toml model --corner fast_hot --samples 0 --out build/runs/cross_fast_hot2`: 984 CPU seconds here (979.5 s user, 4.5 s system, 16 min 23 s of wall time), about 290 s on the reference machine | `model_bench.model_rows` called by a scratch script on the parameters.json of the slow-and-cold run above, with the table of commit a1a1232, whose trims at every slow_cold lock point are the committed table's: 85 CPU seconds here | the generator's summary on the fit alone | the generator's summary; cold lock and relock from the same scratch call on the fit of build/runs/fit_fast with the table of commit f725d1f: 88 CPU seconds here |
+
+Every lock point of typ, slow and slow_cold takes the same trim from either table, so the figures of typ and slow_cold hold for both. The table uses trims 5, 6 and 7, whose pump currents are the finger count's scaling (the cp note); no bench has measured them. Limits: bandwidth 3 to 5 MHz, peaking at most 1.5 dB, cold lock at most 12 us, relock at most 1.5 us.
+
+The typ and fast_hot runs started on commit a1a1232, whose table came from the four fits without fast; the five-fit table was written into the worktree while their fits ran, and each run's log shows that its model part read the table of commit f725d1f, which differs from a1a1232 only in that table, so their rows are those of f725d1f. With it every row of the model bench is met at typ and at the fast-and-hot crossing: at typ 3.63 to 4.35 MHz and 1.08 dB, against 3.56 to 4.35 MHz and 1.10 dB with the former search and its table, and the fast-and-hot crossing's narrowest point moves to band 9 at 249 MHz, 9% above the 3 MHz edge. Cold lock and relock at both are the same as with the former table. The slow-and-cold crossing was not run again as a bench; slow and fast were not run as model benches. The fit bench took 779 CPU seconds at slow (775.0 s user, 3.9 s system) and 907 at fast (902.7 s user, 4.1 s system, 15 min 7 s of wall time; the first try used 837 before its time-out), here, one thread each, with other runs beside them.
+
 ## Failures met
 
 | Failure | Cause | Fix |
@@ -134,3 +218,8 @@ The 738 s were taken at a load of 5 to 6 on 8 cores and the 1486 s at a load nea
 | At the fast-and-hot crossing the filter fit missed the impedance by 5.4% | the parked vmid divider gives the open hold switch's leakage, about 100 MOhm at 125 C and ff, a path to vss, which bends the 1 kHz points off a pure R-C1-C2 network | the filter sweep starts at 10 kHz, the foot of the jitter band (commit ea9648d); the leakage deck measures the leak on its own |
 | At slow the bench stopped in the divider capture: "locked from the start of the chirp" on div_band 1 | the chirp from 30% below the free-running frequency read as locked throughout, where a chirp from 50% out finds the edge 7.7% below | a chirp that the divider follows from its start is run again from 50% out (commit a01ca8a) |
 | In CI both crossings gave no value at slow_cold | the crossings ran at nice 10 beside the corners, and the starved bench passed its time limit | the crossings run at the corners' priority (commit 4fe1edc) |
+| At the slow-and-cold crossing the narrowest bandwidth read 1.27 MHz and the peaking 2.12 dB (band 11 at 242 MHz, icp_trim 3) | the search kept the nearer of the bracketing pair on counts of one in 256, 0.4 of a band step, which left band 11 locking about 0.2 V above vmid, where the cold varactor is flat, and no trim serves that point | the search counts its LSB trial and the neighbour across the target over 256 cycles and weighs a count under the target three times, in curlew_ctrl and model/bands.py together (commits b2cff2b and df2e8ec): 3.04 to 4.07 MHz and 1.03 dB (above) |
+| With the weighted search the bandwidth at typ read 2.98 MHz (band 10 at 243 MHz, icp_trim 3), under the 3 MHz edge | the search now keeps band 10 there, locking 0.17 V below vmid at 259 MHz/V, and the gain table was chosen from the kept bands of the former search | the gain table chosen again from fits made with this search at typ, slow, fast, slow_cold and fast_hot (commit f725d1f): 3.63 to 4.35 MHz and 1.08 dB at typ (Gain table chosen again for the weighted search) |
+| With the weighted search the fast-and-hot crossing gave 2.33 MHz and 1.80 dB (band 9 at 248 MHz, icp_trim 3) | the weight keeps lock points below vmid, where the hot varactor is flat, and the gain table was chosen from the former search's bands | the gain table chosen again from the five fits made with this search (commit f725d1f): 3.27 to 4.41 MHz and 1.37 dB at that crossing (Gain table chosen again for the weighted search) |
+| The fit bench at fast stopped at its 15-minute limit in the release run (837 CPU seconds, with other runs beside it) | the fit bench's configuration had no patience, where the sign-off configurations double every time-out | patience = 2 in benches/model.toml (commit 4fe6e37); the rerun took 907 CPU seconds and 15 min 7 s |
+| A gain table chosen from typ, slow, slow_cold and fast_hot gave 4.93 MHz at fast (band 9 at 250 MHz, trim 4), 1.4% under the 5 MHz edge | fast keeps bands 0 to 10 in ranges that the other four fill only from fast_hot | the table is chosen from all five fits (commit f725d1f), one trim lower there: 3.2% to the nearest limit |
