@@ -51,10 +51,10 @@ xfb fb fb_div vdd vss sg13g2_buf_1
 * Halve the reference and the feedback for the logic
 * clk_ctrl's halving stage loads its clock differently in its two states, so it has its own
 * buffer: on ref_buf it made the detector's reference periods alternate by 3.9 ps at fast.
-* Its TSPC stage is never reset, so it keeps its state on a dynamic node that the running
-* reference refreshes through standby; only a stopped reference leaves that node floating.
+* Its TSPC stage is never reset, since the logic runs on clk_ctrl through standby; a weak
+* keeper holds the stage's state node while the reference stands low (tspc_div2_kept below).
 xref_ctrl ref_ctrl ref_b vdd vss sg13g2_inv_1
-xclk_ctrl vdd vss ref_ctrl vss clk_ctrl tspc_div2
+xclk_ctrl vdd vss ref_ctrl vss clk_ctrl tspc_div2_kept
 * fb_half's stage has its own buffer too: on fb_div it made the detector's feedback periods
 * alternate by 6 ps.
 xfb_clk fb_clk fb_div vdd vss sg13g2_buf_1
@@ -70,3 +70,34 @@ xlock vdd vss ref_int fb_int up dn phase_ok lock_det
 xmon vdd vss en nbias vctrl vctrl_hi vctrl_lo vctrl_mon
 
 .ends curlew_analog
+
+* Halving stage with a keeper
+* tspc_div2's devices, name for name, and a weak inverter from q back to qb. With clk low qb
+* has no driver, and a reference held low left it where leakage put it (0.65 V at slow_cold),
+* so the standby operating point had no defined solution. benches/tests/test_curlew_analog.py
+* checks that M1 to M16 match the tspc_div2 schematic's netlist.
+.subckt tspc_div2_kept vdd vss clk rst q
+XM1 rstb rst vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XM2 rstb rst vss vss sg13_lv_nmos w=0.36u l=0.13u ng=1 m=1
+XM3 n1 qb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XM4 a clk n1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XM5 a qb n2 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XM6 n2 rstb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XM7 a rstb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XM8 b clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
+XM9 b a n3 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+XM10 n3 clk vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+XM11 qb b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XM12 qb clk n4 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+XM13 n4 b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+XM14 qb rstb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XM15 q qb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XM16 q qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+* Keep qb: narrowest width, 1 um long, a few uA against M11's and M12's hundreds, so the
+* stage's edges move little, yet far above the off leakage it holds qb against.
+XM17 qb q vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 m=1
+XM18 qb q vss vss sg13_lv_nmos w=0.15u l=1u ng=1 m=1
+XC1 clk vss cparasitic C=2f
+XC2 q vss cparasitic C=2f
+XC3 qb vss cparasitic C=0.5f
+.ends tspc_div2_kept

@@ -378,10 +378,10 @@ C {lab_pin.sym} 220 3020 0 0 {name=l520 sig_type=std_logic lab=vss}
 T {bleed, one diode unit} 240 3060 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 3020 0 0 {name=M52 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 2990 0 0 {name=l521 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 500 3020 0 0 {name=l522 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 500 3020 0 0 {name=l522 sig_type=std_logic lab=rg}
 C {lab_pin.sym} 540 3050 0 0 {name=l523 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 540 3020 0 0 {name=l524 sig_type=std_logic lab=vss}
-T {reference: the detector at vdd, zero swing} 560 3060 0 0 0.15 0.15 {}
+T {reference: the detector at vdd, zero swing; its gate rg is vdd while enabled} 560 3060 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 3020 0 0 {name=M54 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 2990 0 0 {name=l525 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 820 3020 0 0 {name=l526 sig_type=std_logic lab=ivr}
@@ -415,3 +415,34 @@ C {sg13g2_pr/cap_cmim.sym} 520 3320 0 0 {name=C62 model=cap_cmim w=25e-6 l=25e-6
 C {lab_pin.sym} 520 3290 0 0 {name=l543 sig_type=std_logic lab=ct}
 C {lab_pin.sym} 520 3350 0 0 {name=l544 sig_type=std_logic lab=vss}
 T {centre-tap decoupling, 0.94 pF: shunts the tail's second harmonic} 560 3360 0 0 0.15 0.15 {}
+T {standby: with en low every node below is parked at a rail, so no node of the cell is held by leakage alone} 0 3480 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 3560 0 0 {name=M58 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 3530 0 0 {name=l545 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 180 3560 0 0 {name=l546 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 220 3590 0 0 {name=l547 sig_type=std_logic lab=rg}
+C {lab_pin.sym} 220 3560 0 0 {name=l548 sig_type=std_logic lab=vdd}
+T {reference gate inverter, minimum size: rg is vdd while enabled and vss in standby, which cuts M52; with M52's gate on vdd, ref sat near vdd and the error pair ran 40 uA into tg} 240 3600 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 3560 0 0 {name=M59 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 3530 0 0 {name=l549 sig_type=std_logic lab=rg}
+C {lab_pin.sym} 500 3560 0 0 {name=l550 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 540 3590 0 0 {name=l551 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 3560 0 0 {name=l552 sig_type=std_logic lab=vss}
+T {reference gate inverter, minimum size} 560 3600 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 3560 0 0 {name=M60 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 3530 0 0 {name=l553 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 820 3560 0 0 {name=l554 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 860 3590 0 0 {name=l555 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 860 3560 0 0 {name=l556 sig_type=std_logic lab=vss}
+T {standby: parks ref at vss, which cuts M56, so cs and tg follow ivr through M55 and R41; minimum size, it only sinks M52's off current} 880 3600 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 3560 0 0 {name=M61 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 3530 0 0 {name=l557 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1140 3560 0 0 {name=l558 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1180 3590 0 0 {name=l559 sig_type=std_logic lab=pk}
+C {lab_pin.sym} 1180 3560 0 0 {name=l560 sig_type=std_logic lab=vdd}
+T {standby: parks pk, and pkl through R40, at vdd; the detectors' gates sit at vdd on the idle tank, so vdd is the rail that leaves them off; minimum size} 1200 3600 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 3560 0 0 {name=M62 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1500 3530 0 0 {name=l561 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1460 3560 0 0 {name=l562 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1500 3590 0 0 {name=l563 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1500 3560 0 0 {name=l564 sig_type=std_logic lab=vdd}
+T {standby: parks tail at vdd, which leaves the pair off on the idle tank; minimum size, it only feeds M3's off current} 1520 3600 0 0 0.15 0.15 {}
