@@ -171,7 +171,7 @@ while b < 16
       echo "error: band {$bandname} at vctrl $&vc V gave too few crossings"
     end
     * keep the terminal voltages of every VCO and buffer device for the post script
-    wrdata nodes_b{$bandname}_p{$pointname}.txt v(vdd) v(vctrl) v(band3) v(band2) v(band1) v(band0) v(en_clk) v(ivr_vco) v(ivr_out) v(clkp) v(clkn) v(xclock.vco_p) v(xclock.vco_n) v(xclock.xvco.tail) v(xclock.xvco.tg) v(xclock.xvco.enb) v(xclock.xvco.pk) v(xclock.xvco.pkl) v(xclock.xvco.ref) v(xclock.xvco.cs) v(xclock.xvco.bp0) v(xclock.xvco.bn0) v(xclock.xvco.bp1) v(xclock.xvco.bn1) v(xclock.xvco.bp2) v(xclock.xvco.bn2) v(xclock.xvco.bp3) v(xclock.xvco.bn3) v(xclock.xvco.bandb0) v(xclock.xvco.bandb1) v(xclock.xvco.bandb2) v(xclock.xvco.bandb3) v(xclock.xvco.gp0) v(xclock.xvco.gn0) v(xclock.xvco.gp1) v(xclock.xvco.gn1) v(xclock.xvco.gp2) v(xclock.xvco.gn2) v(xclock.xvco.vb1) v(xclock.xvco.vb2) v(xclock.xvco.lad) v(xclock.xout.gp) v(xclock.xout.gn) v(xclock.xout.tail) v(xclock.xout.enb) v(xclock.xout.vbg)
+    wrdata nodes_b{$bandname}_p{$pointname}.txt v(vdd) v(vctrl) v(band3) v(band2) v(band1) v(band0) v(en_clk) v(ivr_vco) v(ivr_out) v(clkp) v(clkn) v(xclock.vco_p) v(xclock.vco_n) v(xclock.xvco.tail) v(xclock.xvco.tg) v(xclock.xvco.enb) v(xclock.xvco.pk) v(xclock.xvco.pkl) v(xclock.xvco.ref) v(xclock.xvco.cs) v(xclock.xvco.rg) v(xclock.xvco.bp0) v(xclock.xvco.bn0) v(xclock.xvco.bp1) v(xclock.xvco.bn1) v(xclock.xvco.bp2) v(xclock.xvco.bn2) v(xclock.xvco.bp3) v(xclock.xvco.bn3) v(xclock.xvco.bandb0) v(xclock.xvco.bandb1) v(xclock.xvco.bandb2) v(xclock.xvco.bandb3) v(xclock.xvco.gp0) v(xclock.xvco.gn0) v(xclock.xvco.gp1) v(xclock.xvco.gn1) v(xclock.xvco.gp2) v(xclock.xvco.gn2) v(xclock.xvco.vb1) v(xclock.xvco.vb2) v(xclock.xvco.lad) v(xclock.xout.gp) v(xclock.xout.gn) v(xclock.xout.tail) v(xclock.xout.enb) v(xclock.xout.vbg)
     * start the next operating point afresh: source stepping from this run's last state can fail
     destroy all
     reset
@@ -212,7 +212,7 @@ let t_startup = 22n
 tran $&step $&t_startup 0 $&step
 meas tran s_peak max v(xclock.vco_p)
 echo "startup $&b $&best_vctrl $&s_peak" >> vco_table.txt
-wrdata nodes_startup.txt v(vdd) v(vctrl) v(band3) v(band2) v(band1) v(band0) v(en_clk) v(ivr_vco) v(ivr_out) v(clkp) v(clkn) v(xclock.vco_p) v(xclock.vco_n) v(xclock.xvco.tail) v(xclock.xvco.tg) v(xclock.xvco.enb) v(xclock.xvco.pk) v(xclock.xvco.pkl) v(xclock.xvco.ref) v(xclock.xvco.cs) v(xclock.xvco.bp0) v(xclock.xvco.bn0) v(xclock.xvco.bp1) v(xclock.xvco.bn1) v(xclock.xvco.bp2) v(xclock.xvco.bn2) v(xclock.xvco.bp3) v(xclock.xvco.bn3) v(xclock.xvco.bandb0) v(xclock.xvco.bandb1) v(xclock.xvco.bandb2) v(xclock.xvco.bandb3) v(xclock.xvco.gp0) v(xclock.xvco.gn0) v(xclock.xvco.gp1) v(xclock.xvco.gn1) v(xclock.xvco.gp2) v(xclock.xvco.gn2) v(xclock.xvco.vb1) v(xclock.xvco.vb2) v(xclock.xvco.lad) v(xclock.xout.gp) v(xclock.xout.gn) v(xclock.xout.tail) v(xclock.xout.enb) v(xclock.xout.vbg)
+wrdata nodes_startup.txt v(vdd) v(vctrl) v(band3) v(band2) v(band1) v(band0) v(en_clk) v(ivr_vco) v(ivr_out) v(clkp) v(clkn) v(xclock.vco_p) v(xclock.vco_n) v(xclock.xvco.tail) v(xclock.xvco.tg) v(xclock.xvco.enb) v(xclock.xvco.pk) v(xclock.xvco.pkl) v(xclock.xvco.ref) v(xclock.xvco.cs) v(xclock.xvco.rg) v(xclock.xvco.bp0) v(xclock.xvco.bn0) v(xclock.xvco.bp1) v(xclock.xvco.bn1) v(xclock.xvco.bp2) v(xclock.xvco.bn2) v(xclock.xvco.bp3) v(xclock.xvco.bn3) v(xclock.xvco.bandb0) v(xclock.xvco.bandb1) v(xclock.xvco.bandb2) v(xclock.xvco.bandb3) v(xclock.xvco.gp0) v(xclock.xvco.gn0) v(xclock.xvco.gp1) v(xclock.xvco.gn1) v(xclock.xvco.gp2) v(xclock.xvco.gn2) v(xclock.xvco.vb1) v(xclock.xvco.vb2) v(xclock.xvco.lad) v(xclock.xout.gp) v(xclock.xout.gn) v(xclock.xout.tail) v(xclock.xout.enb) v(xclock.xout.vbg)
 
 * Mark the table complete only when every point oscillated
 if ok = 1

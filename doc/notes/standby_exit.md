@@ -1,6 +1,6 @@
 # Standby exit
 
-On a standby exit the VCO and ILFD start while div16, fb_half and the PFD are held, and one reference edge then releases all three together. The PFD sees its reference through fifteen kit buffers whose delay matches the latency from that releasing edge to the divider's first output edge, plus half a div_clk period. The first feedback edge therefore lands near the PFD's copy of the edge that released it. Over every VCO phase it is 0.0002 rad outside 0.5 rad at fast (0.5002 rad, a late bound of 318.5 ps against 318.3 ps) and about 0.37 and 0.42 rad at typ and slow (estimated from runs with sixteen buffers; Results), so the row standby_exit is not met at fast. In standby every node of curlew_analog but six in the VCO's amplitude control and clk_ctrl's dynamic state has one level, set by a device that the block's enable switches (Standby state, below). The pump stays enabled through standby with both currents steered to its dump node, since the PFD held in reset keeps up and dn low, so it has settled when the PFD starts.
+On a standby exit the VCO and ILFD start while div16, fb_half and the PFD are held, and one reference edge then releases all three together. The PFD sees its reference through fifteen kit buffers whose delay matches the latency from that releasing edge to the divider's first output edge, plus half a div_clk period. The first feedback edge therefore lands near the PFD's copy of the edge that released it. Over every VCO phase it is 0.0002 rad outside 0.5 rad at fast (0.5002 rad, a late bound of 318.5 ps against 318.3 ps) and about 0.37 and 0.42 rad at typ and slow (estimated from runs with sixteen buffers; Results), so the row standby_exit is not met at fast. In standby every node of curlew_analog has one level, set by a device that the block's enable switches or, in clk_ctrl's halving stage, by a weak keeper (Standby state, below). The pump stays enabled through standby with both currents steered to its dump node, since the PFD held in reset keeps up and dn low, so it has settled when the PFD starts.
 
 ## Release path
 
@@ -36,10 +36,12 @@ In standby en_vco, en_div and en_out are low and div_rst is high; en, en_cp and 
 | ilfd_buf | sp, sn, and gp, gn through their resistors, foot | vdd | M14 to M16, PMOS 0.5u/0.13u on en; div_clk rests low |
 | loop_filter | top, vmid, bottom | vss | M6 always on; M5 alone switches the vmid divider |
 | div16, fb_half, PFD, release flop | all | reset | div_hold high |
-| clk_ctrl's stage | a, qb | its state | dynamic: the reference runs through standby and refreshes it every 4 ns |
-| vco_core | tail, pk, pkl, ref, cs, tg | set by leakage | not defined, see below |
+| clk_ctrl's stage | qb, and a and q from it | its state | M17, M18 of tspc_div2_kept, a weak inverter from q: the stage runs through standby, since the logic runs on clk_ctrl, and the keeper holds qb while the reference stands low |
+| vco_core | rg, ref | vss | M58, M59, a minimum inverter on enb that drives M52's gate; M60, NMOS 0.5u/0.13u on enb |
+| vco_core | pk, pkl, tail | vdd | M61, M62, PMOS 0.5u/0.13u on en |
+| vco_core | cs, tg | ivr, some 35 to 48 mV | M55 and R41, with no current once M56 is off |
 
-Each added device is off while its block runs and adds under 1 fF to its node. The ILFD's and buffer's devices sit on nodes that switch at 4 GHz (sp, sn) or carry the tank's centre tap (ct), so they moved the divider's latency by a little; the standby bench's figures below include them.
+Each added device but the keeper is off while its block runs and adds under 1 fF to its node. The keeper (0.15u/1u a side) carries a few microamps against the hundreds of M11 and M12 when qb switches, and puts some 3 fF of gate on q; In a scratch run of the stage alone (250 MHz clock through two kit inverters, 5 fF on q, schematic, commit a645281, 8 to 12 s of CPU a corner here) it moved clk_ctrl's edges later by 8 and 11 ps at typ (rising and falling q, 117 and 153 ps from the clock's rising edge without it), 11 and 14 ps at slow and 6 and 8 ps at fast; the stage still halves its clock. The logic's recovery margin on div_rst is some 3.5 ns. A 0.5 um keeper was no faster. The ILFD's and buffer's devices sit on nodes that switch at 4 GHz (sp, sn) or carry the tank's centre tap (ct), so they moved the divider's latency by a little; the standby bench's figures below include them.
 
 ### Operating point bench
 
@@ -68,18 +70,24 @@ From `signoff sim benches/standby_op.toml standby_op --corner CORNER --samples 0
 | fast_hot (1fddb4c) | dynamic gmin stepping | 0 (0 mV) | 1 | 1576 | -6.013 | 317 | 45 |
 | slow (358d262, band 12 alone) | dynamic gmin stepping | 0 | not counted | 717 | +1.291 | 263 | 13 |
 | fast (358d262 without M22 and M23, band 12 alone) | dynamic gmin stepping | 3 (70 mV): the VCO's pk, pkl, ref | not counted | 1152 | +0.736 | 361 | 13 |
+| slow_cold (e052867) | dynamic gmin stepping, all four bands | 6 (176 mV), the VCO's | 3 | 579 | +0.040 | 228 | 48 |
+| typ (e052867) | dynamic gmin stepping | 2 (52 mV) | 3 | 823 | +0.219 | 310 | 42 |
+| fast_hot (e052867) | dynamic gmin stepping | 0 (0 mV) | 1 | 1568 | -6.013 | 316 | 32 |
+| slow_cold (a645281) | dynamic gmin stepping, all four bands | 0 | 0 | 542 | +0.040 | 35 | 42 |
+| typ (a645281) | dynamic gmin stepping | 0 | 0 | 702 | +0.219 | 37 | 35 |
+| fast_hot (a645281) | dynamic gmin stepping | 0 | 0 | 901 | -6.013 | 48 | 31 |
 
 Before these changes (commit b79959d), the fit's own leakage deck, the standby operating point with vctrl forced, failed at slow_cold on band 15 with vctrl at 0.45 V: dynamic gmin stepping and source stepping both failed (the transient operating point was not tried, as it costs 5 minutes here). With the changes the same deck converged by dynamic gmin stepping, 0.098 nA into vctrl (scratch runs of `fit.leakage_deck` through `signoff sim` at slow_cold). A first form of the operating point bench, on band 12 alone, found on b79959d 28 undefined nodes at slow_cold and 16 at typ: the ILFD's tank at 0.165 V and its injection bias at 0.248 V, the buffer's first stage at 1.005 V with its foot at 0.838 V, the filter's vmid divider at 0.828 V, clk_ctrl's dynamic nodes and the VCO's six.
 
 Holding vmid at vss changes the leakage into vctrl: at fast_hot it drove +6.77 nA into vctrl with the divider floating and -6.01 nA with it held (first form of the bench, band 12), so the droop changes sign at about the same size. At the other corners the leakage stays under 1.3 nA (table).
 
-With clk_ctrl's TSPC stage, which the specification names, the standby operating point at slow_cold still fails on band 6 (div_band 2): its dynamic node is the one node left without a driver there. With clk_ctrl a kit flip-flop (358d262) every band converged at both crossings. Which of the two the design keeps is open; a keeper on that one stage would also do.
+The rows of e052867 and a645281 are from `make standby-op CORNER=...` (out folder build/runs/standby_op.CORNER), before and after the standby devices of the VCO's amplitude control and the keeper on clk_ctrl's stage. At 1fddb4c the standby operating point at slow_cold failed on band 6 (div_band 2), with clk_ctrl's qb the one node there without a driver; at e052867 the same band converged by dynamic gmin stepping, so that failure did not come back in the run before the change. With the keeper qb sits at a rail (0 V at slow_cold and typ, 1 mV at fast_hot, q high), where it sat at 655 and 894 mV before and moved to 2 and 30 mV with the shunts. Every band converges at both crossings and at typ, and no node is held by leakage alone. The VCO's nodes before and after are in the vco_core note (Standby).
 
 Direct iteration from the zero start fails at every corner, typ included, before this change and after it, so every corner takes dynamic gmin stepping. In scratch runs at typ on the working tree of 358d262, node sets on the logic (flip-flops, dividers, PFD, lock_det), on the bias, pump, filter and monitor, and on the ILFD buffer together let direct iteration converge; with any one of those three groups left out it did not, so no single block holds it back. Source stepping and the transient operating point are needed nowhere.
 
 ### The VCO's amplitude control in standby
 
-vco_core is not changed here. In standby its comparator's tail M57 is off with ivr near vss, but the follower M56 still feeds cs from ref, and M55, whose gate pkl sits near vdd, passes that current into tg and on through R41 to ivr. tg therefore sits at 228 mV (slow_cold) to 361 mV (fast) rather than at vss, which holds the tail mirror M3 (90 units) in weak inversion, and pk, pkl, ref, cs and the tail node are held by leakage alone: at slow_cold the shunts move them by 72 to 176 mV. The tail gate wants a switch to vss on enb, and the peak detector and reference followers a load that the enable parks.
+In standby its comparator's tail M57 is off with ivr near vss, but with M52's gate on vdd the follower M56 fed cs from ref, and M55, whose gate pkl sat near vdd, passed that current into tg and on through R41 to ivr. tg sat at 228 mV (slow_cold) to 361 mV (fast) rather than at vss, which held the tail mirror M3 (90 units) in weak inversion, and pk, pkl, ref, cs and the tail node were held by leakage alone: at slow_cold the shunts moved them by 72 to 176 mV. M52's gate now comes from an inverter on enb, ref is parked at vss and pk and the tail at vdd (vco_core note, Standby); tg now sits at ivr, 35 to 48 mV, and curlew_analog's standby supply fell by 37 uA at slow_cold, 121 uA at typ and 667 uA at fast_hot.
 
 ## Exit sequence
 
@@ -212,7 +220,7 @@ This machine is 3.4 times slower a thread than the reference machine: the agreem
 
 The budget is 4 CPU minutes a corner on the reference machine (240 s). The bench is over it at every corner, by up to 98 s; its exit run alone takes about 250 s there at typ. Its limit, minutes = 17, is three times its worst time there, rounded up. The probes could take the loop bench's vmid preset, which skips the tuning points and the check (about 50 s there at typ), and the exit could start its VCO sooner; neither was tried.
 
-The standby operating point bench takes 13 to 19 s of CPU a band here, two solutions a band, so 53 to 77 s a corner for its four bands (16 to 23 s on the reference machine); its limit is 2 minutes.
+The standby operating point bench takes 8 to 11 s of CPU a band here, two solutions a band, so 31 to 42 s a corner for its four bands at a645281 (slow_cold 42 s, typ 35 s, fast_hot 31 s; 9 to 12 s on the reference machine); its limit is 2 minutes. Earlier runs took 53 to 77 s a corner.
 
 ### At d678f37
 
@@ -238,6 +246,7 @@ cpu_s is the CPU time of the script and its simulations in the runs of the resul
 | The bench exceeded 3 CPU minutes at fast under load | 4 ps steps over 54.5 ns, beside the loop bench | 5 ps steps and the second release run only to its first comparison |
 | At slow the bench refused the exit: the ILFD was not on half the VCO at the release | the VCO's amplitude control still raised the swing 40 ns after enable, and the release came at 29 ns | wait 24 reference cycles, the logic's 0.1 us start budget; each corner now costs 3.5 to 4.5 CPU minutes |
 | The standby operating point did not converge at the slow-and-cold crossing, so the model bench could not run there (finding 36) | the ILFD's tank, injection bias and bank nodes, its buffer's first stage and the filter's vmid divider had no driver in standby and sat where femtoamps of leakage put them | park each at a rail with a switch on its block's enable (Standby state) |
-| A first fix made clk_ctrl a kit flip-flop, and every band converged at both crossings | a TSPC stage never reset leaves a node floating when the reference stands still | the TSPC stage that the specification names is kept (930ed51); with it band 6 fails at slow_cold, which is open |
+| A first fix made clk_ctrl a kit flip-flop, and every band converged at both crossings | a TSPC stage never reset leaves a node floating when the reference stands still | the TSPC stage that the specification names is kept (930ed51), with a weak keeper on qb (a645281); it cannot be reset in standby, since the logic runs on clk_ctrl |
+| In standby the VCO's tail gate sat at 228 to 316 mV and six nodes of its amplitude control were held by leakage alone | M52's gate on vdd lifted ref and pk near vdd with their loads off, and the error pair ran some 40 uA into tg | M52's gate on an inverter on enb, ref parked at vss, pk and the tail at vdd (a645281) |
 | A sixteenth delay buffer, to move the fast corner's late bound (3 ps inside 0.5 rad) in, put slow's early bound at -340 ps, 0.535 rad (4162cef) | the divider's latency at slow had fallen by 77 ps since the fifteen were chosen, typ's had not | fifteen buffers kept (1fddb4c), which leave fast at 0.5002 rad: open, a half-buffer step is wanted |
 | The standby bench gave no value at typ | its 10-minute limit, with no patience, on a machine 3.4 times slower a thread | minutes set to 14, three times its time on the reference machine; runs here take patience 3 |

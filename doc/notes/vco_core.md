@@ -7,7 +7,7 @@ The VCO is an NMOS cross-coupled LC oscillator with an amplitude control and a r
 | Port | Direction | Meaning |
 |---|---|---|
 | vdd, vss | supply | |
-| en | in | high runs the oscillator; low pulls the mirror gate to vss and cuts the varactor bias ladder |
+| en | in | high runs the oscillator; low pulls the mirror gate to vss, cuts the varactor bias ladder and parks the amplitude control (Standby) |
 | vctrl | in | tuning voltage, on the varactors' sources and drains; 0.3 to 0.9 V |
 | band3, band2, band1, band0 | in | bank code, CMOS levels; a one turns that bit's capacitors off |
 | outp, outn | inout | tank nodes, to the coil ends |
@@ -19,7 +19,7 @@ The VCO is an NMOS cross-coupled LC oscillator with an amplitude control and a r
 The tank nodes sit at their common mode with the swing on top. Every device whose gate or drain is on the tank (the cross pair, the detector, the divider's injection gates) sees the common mode plus the swing against its bulk at vss. The kit's model cards give the 1.2 V devices 1.6 V between any two terminals (VGS_MAX, VGD_MAX, VGB_MAX, VDS_MAX, VDB_MAX in sg13g2_moslv_parm.lib), so at fast (1.26 V), with the centre tap on vdd, the swing must stay under 0.34 V a side, with margin for the start-up. The first cut, a plain current-limited tail, gave 0.44 to 0.47 V a side at fast with bias_cgm's 59 uA (tank at 1.71 to 1.74 V), and only 0.15 V in band 0 at slow, where the start-up margin is smallest (0.09 V and still growing after 6 ns from a smaller kick); no fixed tail current meets both, since bias_cgm's current moves by 1.44 times between slow and fast and the tank resistance by another 1.2 times. 
 The control therefore sizes the tail for band 0 at slow and takes current away wherever the swing is larger:
 
-- M50 and M51, source followers with their gates on the two tank nodes, charge pk to the upper tank node less one gate-source voltage. M52, the same device with its gate on vdd, gives ref: the detector's output for a tank peak at vdd. Both carry one diode unit of the V/R current (M53, M54).
+- M50 and M51, source followers with their gates on the two tank nodes, charge pk to the upper tank node less one gate-source voltage. M52, the same device with its gate on rg, which is vdd while enabled, gives ref: the detector's output for a tank peak at vdd. Both carry one diode unit of the V/R current (M53, M54).
 - R40 drops pk by 2.2 kOhm times the V/R current, about 0.11 V at typ: pkl equals ref when the tank's peak is about 0.11 V plus the detector's own offset above vdd. M52's gate is on vdd, not on the tank's common mode, so the control holds the tank's peak, which is what the device limit bears on; the feed's drop (below) adds to the held swing. Since the set point is a V/R current times an rppd resistor, it follows only the supply and the resistor matching.
 - The error pair M55, M56 compares pkl with ref and steals up to one diode unit from the tail's gate through R41 (4.1 kOhm). Short tail units (1u/0.25u) keep the gate quick: the control settles in about 3 ns from the operating point.
 - C61 (0.94 pF on the diode's gate) ramps the tail over some 10 ns after en, so a start from rest grows the swing slowly enough for the control to catch it.
@@ -44,6 +44,7 @@ The row `stress` reads every band that the search, a calibration failure or a ba
 | Centre-tap feed | R42, C62 | rppd 10u x 1.3u from vdd to ct, about 39 Ohm at fast, 10 um wide for the 5.3 mA it carries at fast; 1.3 um long so that a full-tail start stays under 1.6 V on every band at fast; C62 25 um square MIM, 0.94 pF from ct to vss |
 | Soft start | C61 | 25 um square MIM, 0.94 pF on ivr |
 | Enable | M5 to M7 | inverter and a pull-down on the mirror gate |
+| Standby | M58 to M62 | M58, M59: a minimum inverter on enb that drives M52's gate (rg); M60 (NMOS 0.5u/0.13u on enb) parks ref at vss; M61, M62 (PMOS 0.5u/0.13u on en) park pk and the tail at vdd. Each is off while enabled and adds its junction, under 1 fF, to its node |
 | Fixed tank capacitance | C1 | MIM 13.26 um square across the tank, 266 fF differential (532 fF a side) |
 | Bank | C10 to C17, M10 to M13 | bit k has 2^k units a side of a 5.08 um square MIM (39.5 fF) and 2^k switches of 40u/0.13u between the two sides |
 | Bank bias | R10 to R17, M20 to M27 | rppd 0.5u x 60u (31 kOhm) from each switch node to its band pin: an off switch sits at vdd, an on switch at vss; an inverter drives each switch gate |
@@ -54,6 +55,37 @@ The row `stress` reads every band that the search, a calibration failure or a ba
 The coupled gates (varactor slices, off bank switches, the buffer's inputs) carry the held swing on their bias; at fast the varactor gate biased at vdd peaks at 1.26 V plus the coupled swing, under the tank node itself, so their bias stays where the tuning curve needs it. With the swing held, the highest voltage in the cell at fast is the tank's peak, on the detectors' and the cross pair's gate-to-bulk and the pair's drain-to-bulk; at typ and slow, with the tank's common mode below vdd, it is the varactor slice biased at vdd.
 
 The symbol's `rfmode` is not in the kit symbol's format, so each varactor instance carries its own `format` string with `rfmode=@rfmode`; the netlist shows `rfmode=1` on M30 to M35. With `rfmode=1` the kit's model is the NQS PSP card, whose Q is low: about 11 at 8 GHz for l=0.2u, and 5 to 7 for l=0.3u (AC runs of one device at typical), which is why the slices are short. The slices' sources and drains sit on vctrl, so a rising vctrl lowers their gate-to-channel voltage and their capacitance, and Kvco is positive as the pump expects.
+
+## Standby
+
+With en low the tank idles at vdd (the coil's centre tap stays fed through R42) and ivr sits some 35 to 48 mV above vss, where M5 sinks bias_cgm's current. Every node of the amplitude control must then sit where no device conducts:
+
+| Node | Standby level | Held by | Why that rail |
+|---|---|---|---|
+| rg | vss | M59 | cuts M52, so ref can go low |
+| ref | vss | M60 | cuts M56, the error pair's reference side |
+| pk, pkl | vdd | M61, and R40 for pkl | the detectors' gates are on the idle tank at vdd, so only vdd leaves them off |
+| tail | vdd | M62 | the pair's gates are at vdd, so only vdd leaves the pair off |
+| cs, tg | ivr | M55 (gate pkl at vdd) and R41 | no current flows once M56 is off, so both follow ivr; M3 stays off |
+
+M52's gate was on vdd. With M53, M54 and M57 off in standby, ref and pk then rose to within a threshold of vdd, and the error pair ran some 40 uA (slow_cold) from vdd through M56 and M55 into tg and on through R41 to ivr. tg sat at 228 to 316 mV, partly on the 90-unit tail, and six nodes were held by leakage alone. No choice of rails without a change to M52 stops that path: M56's and M55's gates come from followers whose gates sit at vdd, so one of them conducts whatever cs and tg are parked at. M52's gate therefore comes from a minimum inverter on enb: vdd while enabled, as before, since the gate draws no current, and vss in standby.
+
+The standby operating point bench (`make standby-op CORNER=...`, the standby exit note) on band 15; each node read the same on bands 10, 6 and 0. Before is commit e052867, after is commit a645281 (both schematic netlists):
+
+| Node (mV) | slow_cold before | slow_cold after | typ before | typ after | fast_hot before | fast_hot after |
+|---|---|---|---|---|---|---|
+| tg | 228 (124 with the shunts) | 35 | 310 (283) | 37 | 316 | 48 |
+| tail | 755 (827) | 1140 | 731 (755) | 1200 | 666 | 1115 |
+| pk | 914 (738) | 1140 | 968 (916) | 1200 | 869 | 1140 |
+| pkl | 914 (738) | 1140 | 968 (916) | 1200 | 868 | 1140 |
+| ref | 905 (747) | 0 | 950 (922) | 0 | 862 | 0 |
+| cs | 285 (187) | 35 | 378 (361) | 37 | 398 | 48 |
+| ivr | 66 | 35 | 80 | 37 | 104 | 48 |
+| curlew_analog's standby supply (uA) | 579 | 542 | 823 | 702 | 1568 | 901 |
+
+The figure in brackets is the same node with 1 GOhm from every node to ground, where it moved by more than 50 mV; after the change no node moves. At fast_hot the tail sits 25 mV under vdd: M62 feeds the 90 tail units' off current, some microamps there, with the pair still off. The supply falls most at fast_hot, by 667 uA, where tg's 316 mV had the low-threshold tail conducting through the pair.
+
+The tail and pk now start from vdd and ref from vss when en rises, where they started from about 0.7 to 0.97 V before. The vco bench starts its sweep from an enabled operating point, and its start-up run reads the device voltages from rest; the standby exit bench, which starts the VCO from standby, was not run on this change.
 
 ## Results
 
@@ -94,6 +126,27 @@ R42 went from 10u x 1u to 10u x 1.3u after the tables of this section were made;
 | ngspice CPU | 913 s | about 900 s | | |
 
 The figure in brackets is the 10u x 1u design's, from the table above. Every band moved up, by 0.015 to 0.062% at typ and 0.007 to 0.051% at slow: the held swing grows with the feed's drop, since M52 refers to vdd. The tuning rows hold at both corners; the fast corner of the vco bench was not run on the longer feed. The two runs ran side by side on this machine (179 s for the agreement bench's 24 ns release run at typ).
+
+### With the standby devices
+
+`PATH=$PWD/.venv/bin:$PATH signoff sim signoff/curlew.toml vco --corner typ --samples 0 --out build/runs/vco_typ` on commit a645281 with rg added to the bench's node lists (the next commit), schematic netlists. The figure in brackets is the longer feed's run at fd23404, from the table above.
+
+| Figure | typ | Target |
+|---|---|---|
+| f_low_ghz (band 0 at 0.3 V) | 7.090 (7.090) | at most 7.68 |
+| f_high_ghz (band 15 at 0.9 V) | 8.364 (8.364) | at least 8.0 |
+| overlap_min_pct (bands 7 and 8) | 75.1 (75.1) | at least 30 |
+| kvco_mid_mhz_per_v | 308.8 (308.9) | 250 to 370 |
+| varactor span, mean over bands (MHz) | 144 (144) | |
+| band step, mean (MHz) | 75.1 | |
+| swing a side, largest and smallest (V) | 0.294, 0.244 (0.294, 0.244) | |
+| cml_buf worst cycle, all points and within 7.68 to 8.0 GHz (V ppd) | 0.764, 0.842 (0.842 within the range) | output_swing (loop bench): at least 0.6 |
+| highest device voltage, sweep (V) | 1.403, M31 gate to bulk (1.403) | 1.6 |
+| highest device voltage, start from rest (V) | 1.385, M51 gate to bulk, with no start by 22 ns (1.449) | 1.6 |
+| tank swing a side at 21 ns in the start-up run (V) | 0.004: not started | |
+| ngspice time | 465 s elapsed, one thread, the bench's only simulation on the machine; the post took about 2.5 minutes more | |
+
+The sweep is unchanged to the digits printed: each point starts from an enabled operating point, where every standby device is off. The start from rest, which enables the cell at 3 ns from its standby state, failed: the tank had not started by the end of the run at 22 ns (4 mV a side at 21 ns), so its 1.385 V is no start-up reading. pk starts at vdd, and M53, whose gate ramps with the soft start, needed some 9 ns to pull it down below ref, which M52 charges within a nanosecond; the error pair meanwhile held tg back (0.23 V at 4 ns, 0.44 V at 12 ns, 0.61 V at 21 ns against some 0.58 V held). The run does not print the bench's rows for it, so the rows above pass, but the start from standby is slower than before. The standby exit bench was not run on this change. The slow and fast corners were not run.
 
 ### Band frequencies (GHz)
 
@@ -217,6 +270,8 @@ At slow the loop's wander rose from 0.95 to 5.37 ps and its frequency error from
 | A detector reference on the centre tap stopped the vco bench | with M52's gate on ct, the bench's post needed v(xclock.vco_ct), which the bench does not record | M52 kept on vdd; the control holds the tank's peak, and R40 sets how much of the feed's drop comes back as swing |
 | R40 at 1.6 kOhm left the buffer at 0.602 V ppd at slow | with M52 on vdd the feed's drop adds to the held swing, and the set point fell more than the drop at slow, where the V/R current is smaller | R40 at 2.2 kOhm |
 | A full-tail start at vmid plus 0.25 V peaked at 1.622 V on band 15 and 1.600 V on band 12 at fast (the review's finding 33); the search and the band steps run those bands though the search never keeps them | the feed's 30 Ohm lowered the common mode by only 0.16 V at the full 5.3 mA tail, and the row had been read on kept bands only | R42 from 10u x 1u to 10u x 1.3u (commit fd23404); the vcodiv bench now starts all 16 bands; the attempts are below |
+| In standby tg sat at 228 to 316 mV and tail, pk, pkl, ref, cs and tg were held by leakage alone (standby operating point bench) | M52's gate on vdd lifted ref and pk to near vdd with their loads off, so the error pair ran some 40 uA into tg | M52's gate on a minimum inverter on enb, ref parked at vss, pk and the tail at vdd (Standby) |
+| The vco bench's post stopped on the first run with the standby devices: no waveform for rg | benches/vco.sp writes a fixed list of vco_core's nodes, and the post reads every device's terminals | rg added to both of the bench's node lists |
 
 The centre-tap variants, each run with the bench named (all on schematic netlists, working tree of branch stress unless said; c2 is the design of this note):
 
