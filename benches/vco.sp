@@ -208,7 +208,9 @@ alter vd1 dc = $&d1
 alter vd0 dc = $&d0
 alter @vctl[pwl] = [ 0 $&best_vctrl 1u $&best_vctrl ]
 alter @ven_clk[pwl] = [ 0 0 3n 0 3.05n $&vsup 1u $&vsup ]
-let t_startup = 22n
+* The tail starts from off in standby and follows the soft start, so the tank first grows some
+* 19 ns after enable at typ; 45 ns covers its first peak and its settling.
+let t_startup = 45n
 tran $&step $&t_startup 0 $&step
 meas tran s_peak max v(xclock.vco_p)
 echo "startup $&b $&best_vctrl $&s_peak" >> vco_table.txt

@@ -87,7 +87,7 @@ Direct iteration from the zero start fails at every corner, typ included, before
 
 ### The VCO's amplitude control in standby
 
-In standby its comparator's tail M57 is off with ivr near vss, but with M52's gate on vdd the follower M56 fed cs from ref, and M55, whose gate pkl sat near vdd, passed that current into tg and on through R41 to ivr. tg sat at 228 mV (slow_cold) to 361 mV (fast) rather than at vss, which held the tail mirror M3 (90 units) in weak inversion, and pk, pkl, ref, cs and the tail node were held by leakage alone: at slow_cold the shunts moved them by 72 to 176 mV. M52's gate now comes from an inverter on enb, ref is parked at vss and pk and the tail at vdd (vco_core note, Standby); tg now sits at ivr, 35 to 48 mV, and curlew_analog's standby supply fell by 37 uA at slow_cold, 121 uA at typ and 667 uA at fast_hot.
+In standby its comparator's tail M57 is off with ivr near vss, but with M52's gate on vdd the follower M56 fed cs from ref, and M55, whose gate pkl sat near vdd, passed that current into tg and on through R41 to ivr. tg sat at 228 mV (slow_cold) to 361 mV (fast) rather than at vss, which held the tail mirror M3 (90 units) in weak inversion, and pk, pkl, ref, cs and the tail node were held by leakage alone: at slow_cold the shunts moved them by 72 to 176 mV. M52's gate now comes from an inverter on enb, ref is parked at vss and pk and the tail at vdd (vco_core note, Standby); tg now sits at ivr, 35 to 48 mV, and curlew_analog's standby supply fell by 37 uA at slow_cold, 121 uA at typ and 667 uA at fast_hot. The tail now starts from off when en rises and follows the soft start, so the tank starts some 19 ns after enable at typ, where the standby current into tg gave it a head start before (vco_core note, Results). The exit waits 24 reference cycles, about 96 ns; this bench was not run on the change.
 
 ## Exit sequence
 

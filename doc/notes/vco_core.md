@@ -85,7 +85,7 @@ The standby operating point bench (`make standby-op CORNER=...`, the standby exi
 
 The figure in brackets is the same node with 1 GOhm from every node to ground, where it moved by more than 50 mV; after the change no node moves. At fast_hot the tail sits 25 mV under vdd: M62 feeds the 90 tail units' off current, some microamps there, with the pair still off. The supply falls most at fast_hot, by 667 uA, where tg's 316 mV had the low-threshold tail conducting through the pair.
 
-The tail and pk now start from vdd and ref from vss when en rises, where they started from about 0.7 to 0.97 V before. The vco bench starts its sweep from an enabled operating point, and its start-up run reads the device voltages from rest; the standby exit bench, which starts the VCO from standby, was not run on this change.
+The tail and pk now start from vdd, ref from vss and tg from ivr when en rises, where they started from about 0.7 to 0.97 V and tg from 0.31 V before, so the tail comes up only with the soft start and the tank starts some 19 ns after enable at typ (Results). The standby exit bench, which starts the VCO from standby, was not run on this change.
 
 ## Results
 
@@ -146,7 +146,11 @@ The figure in brackets is the 10u x 1u design's, from the table above. Every ban
 | tank swing a side at 21 ns in the start-up run (V) | 0.004: not started | |
 | ngspice time | 465 s elapsed, one thread, the bench's only simulation on the machine; the post took about 2.5 minutes more | |
 
-The sweep is unchanged to the digits printed: each point starts from an enabled operating point, where every standby device is off. The start from rest, which enables the cell at 3 ns from its standby state, failed: the tank had not started by the end of the run at 22 ns (4 mV a side at 21 ns), so its 1.385 V is no start-up reading. pk starts at vdd, and M53, whose gate ramps with the soft start, needed some 9 ns to pull it down below ref, which M52 charges within a nanosecond; the error pair meanwhile held tg back (0.23 V at 4 ns, 0.44 V at 12 ns, 0.61 V at 21 ns against some 0.58 V held). The run does not print the bench's rows for it, so the rows above pass, but the start from standby is slower than before. The standby exit bench was not run on this change. The slow and fast corners were not run.
+The sweep is unchanged to the digits printed: each point starts from an enabled operating point, where every standby device is off. The start-up run, which enables the cell at 3 ns from its standby state, did not start the tank by its end at 22 ns (4 mV a side at 21 ns), so the bench's 1.385 V from rest was no start-up reading; the run does not feed the bench's rows, which passed.
+
+The tail now starts from off and comes up with the soft start: tg follows ivr on C61 (0.23 V at 4 ns, 0.44 V at 12 ns, 0.61 V at 21 ns, against some 0.59 V held). Before, the error pair's standby current held tg at 310 mV at typ, a head start on the ramp. pk starting at vdd is not the cause: a scratch variant with M61 as a 1 uA bleed from pk to vss (pk at 0.60 V in standby at slow_cold) gave the same tg to within 5 mV and no start by 22 ns either (the vco bench at typ on that scratch schematic, the same sweep figures, 415 s elapsed); it was not kept.
+
+The bench's own deck with its sweep skipped and the start-up run 45 ns long (scratch copy of the deck at commit 6a23e72, typ, 80 s of CPU here) started the tank 19 ns after enable: 0.087 V a side at 22 ns, a first peak of the tank at 1.444 V at 23.5 ns, 0.297 V a side from 30 ns on. The start from standby thus takes some 19 ns at typ, against the 12 ns the previous design's start-up took at fast; slow, where ivr's ramp is slower, was not run. The bench's start-up run is now 45 ns long.
 
 ### Band frequencies (GHz)
 
@@ -272,6 +276,7 @@ At slow the loop's wander rose from 0.95 to 5.37 ps and its frequency error from
 | A full-tail start at vmid plus 0.25 V peaked at 1.622 V on band 15 and 1.600 V on band 12 at fast (the review's finding 33); the search and the band steps run those bands though the search never keeps them | the feed's 30 Ohm lowered the common mode by only 0.16 V at the full 5.3 mA tail, and the row had been read on kept bands only | R42 from 10u x 1u to 10u x 1.3u (commit fd23404); the vcodiv bench now starts all 16 bands; the attempts are below |
 | In standby tg sat at 228 to 316 mV and tail, pk, pkl, ref, cs and tg were held by leakage alone (standby operating point bench) | M52's gate on vdd lifted ref and pk to near vdd with their loads off, so the error pair ran some 40 uA into tg | M52's gate on a minimum inverter on enb, ref parked at vss, pk and the tail at vdd (Standby) |
 | The vco bench's post stopped on the first run with the standby devices: no waveform for rg | benches/vco.sp writes a fixed list of vco_core's nodes, and the post reads every device's terminals | rg added to both of the bench's node lists |
+| The vco bench's start-up run ended at 22 ns with the tank not yet started, at typ, after the standby devices | the tail now starts from off and follows the soft start; before, the standby current into tg gave it a head start | start-up run lengthened to 45 ns; a 1 uA bleed on pk instead of parking it at vdd changed nothing and was not kept |
 
 The centre-tap variants, each run with the bench named (all on schematic netlists, working tree of branch stress unless said; c2 is the design of this note):
 
