@@ -142,15 +142,15 @@ The figure in brackets is the 10u x 1u design's, from the table above. Every ban
 | swing a side, largest and smallest (V) | 0.294, 0.244 (0.294, 0.244) | |
 | cml_buf worst cycle, all points and within 7.68 to 8.0 GHz (V ppd) | 0.764, 0.842 (0.842 within the range) | output_swing (loop bench): at least 0.6 |
 | highest device voltage, sweep (V) | 1.403, M31 gate to bulk (1.403) | 1.6 |
-| highest device voltage, start from rest (V) | 1.385, M51 gate to bulk, with no start by 22 ns (1.449) | 1.6 |
-| tank swing a side at 21 ns in the start-up run (V) | 0.004: not started | |
-| ngspice time | 465 s elapsed, one thread, the bench's only simulation on the machine; the post took about 2.5 minutes more | |
+| highest device voltage, start from rest (V) | 1.385, M51 gate to bulk, with no start by 22 ns; 1.459, M30 gate to bulk, with the 45 ns start-up of fa67c5e (1.449) | 1.6 |
+| tank in the start-up run (V) | 0.004 a side at 21 ns, not started; with 45 ns (fa67c5e) a peak of 1.444 | |
+| ngspice time, this machine | 465 s elapsed, one thread; 570 s with the 45 ns start-up (fa67c5e) | |
 
 The sweep is unchanged to the digits printed: each point starts from an enabled operating point, where every standby device is off. The start-up run, which enables the cell at 3 ns from its standby state, did not start the tank by its end at 22 ns (4 mV a side at 21 ns), so the bench's 1.385 V from rest was no start-up reading; the run does not feed the bench's rows, which passed.
 
 The tail now starts from off and comes up with the soft start: tg follows ivr on C61 (0.23 V at 4 ns, 0.44 V at 12 ns, 0.61 V at 21 ns, against some 0.59 V held). Before, the error pair's standby current held tg at 310 mV at typ, a head start on the ramp. pk starting at vdd is not the cause: a scratch variant with M61 as a 1 uA bleed from pk to vss (pk at 0.60 V in standby at slow_cold) gave the same tg to within 5 mV and no start by 22 ns either (the vco bench at typ on that scratch schematic, the same sweep figures, 415 s elapsed); it was not kept.
 
-The bench's own deck with its sweep skipped and the start-up run 45 ns long (scratch copy of the deck at commit 6a23e72, typ, 80 s of CPU here) started the tank 19 ns after enable: 0.087 V a side at 22 ns, a first peak of the tank at 1.444 V at 23.5 ns, 0.297 V a side from 30 ns on. The start from standby thus takes some 19 ns at typ, against the 12 ns the previous design's start-up took at fast; slow, where ivr's ramp is slower, was not run. The bench's start-up run is now 45 ns long.
+The bench's own deck with its sweep skipped and the start-up run 45 ns long (scratch copy of the deck at commit 6a23e72, typ, 80 s of CPU here) started the tank 19 ns after enable: 0.087 V a side at 22 ns, a first peak of the tank at 1.444 V at 23.5 ns, 0.297 V a side from 30 ns on. The start from standby thus takes some 19 ns at typ, against the 12 ns the previous design's start-up took at fast; slow, where ivr's ramp is slower, was not run. The bench's start-up run is now 45 ns long. The whole bench at typ on commit fa67c5e (same command, schematic netlists) gave the sweep figures of the table above to the digits printed, and from rest 1.459 V (M30 gate to bulk) with a tank peak of 1.444 V. ngspice took 570 s elapsed here against 465 s with the 22 ns start-up, one thread, with other simulations on the machine; this machine runs the agreement bench's 24 ns release run at typ in 179 s, the reference machine in 53 s, so about 170 s there.
 
 ### Band frequencies (GHz)
 
