@@ -325,9 +325,12 @@ that is still on signoff/pending.
    * - 34
      - The standby exit had no row, so CI would not see a change push the first feedback edge out.
      - medium
-     - The standby bench runs in signoff/curlew.toml for the locked row standby_exit. Fifteen delay buffers
-       put fast at 0.5002 rad and sixteen put slow at 0.535 rad, so the row is on signoff/pending until a
-       finer step of delay is built. Every ILFD and filter node now sits at a rail in standby.
+     - The standby bench runs in signoff/curlew.toml for the locked row standby_exit, and releases four
+       times a quarter div_clk period apart, so it bounds the capture threshold more tightly. The release
+       delay is fourteen kit buffers with three more buffer inputs on the seventh, a step of about two
+       thirds of a buffer: the CI run of 609067f gave 0.366, 0.326 and 0.388 rad at typ, slow and fast
+       (doc/notes/standby_exit.md). Every ILFD, VCO and filter node and clk_ctrl's stage now sit at a rail
+       or are kept in standby.
      - Row standby_exit at every corner; the standby operating-point bench (benches/standby_op.toml).
      - now
    * - 35
@@ -337,18 +340,25 @@ that is still on signoff/pending.
      - The loop bench takes the two-run form: the fit, the settling run on a behavioural clock path tuned
        by the fit, and one transistor run started in lock through a 0.5 rad step, the last two side by
        side; the agreement bench is gone, and the whole loop is `make lock`. Each bench's minutes are three
-       times its time on the fast machine, with patience for a slower one. The CPU budget is still missed
-       (ci_budget on signoff/pending).
+       times its time on the fast machine, with patience for a slower one. The settling run keeps lock_det's
+       input stages and a shifted copy of the reference in place of the release delay's middle; the pump
+       bench probes fewer, shorter VCO runs; vcodiv cuts div16 after its first stage and stops once a side
+       misses. A whole CI on a clean clone of 609067f took 78 minutes and 336 CPU minutes on an 8-core
+       machine 2.5 to 3.4 times slower a thread than the budget's, with three whole-loop runs beside it:
+       about 99 CPU minutes on the budget's machine, against 150.
      - A whole CI on a clean clone with each bench's CPU time and the machine's speed in the notes.
      - now
    * - 36
      - At the fast-and-hot crossing at 1.14 V the loop read 2.81 MHz and 1.54 dB, and at the slow-and-cold
        crossing the standby operating point of curlew_analog did not converge.
      - high
-     - The gain table of case 16 keeps the bandwidth at 3.32 to 4.37 MHz and peaking at 1.36 dB at the
-       fast-and-hot crossing. The ILFD, its buffer and the filter's vmid divider now sit at rails in
-       standby, and the fit solves its standby and release points by gmin stepping. At the slow-and-cold
-       crossing the search can keep a lock point where the cold varactor is flat, which no trim serves
-       (signoff/pending).
+     - The search counts its final pair over 256 cycles and weighs a count under the target three times,
+       so a kept lock point stays inside the pump's matched range where the cold varactor flattens above
+       vmid; the gain table, chosen again from the fits of typ, slow, fast and both crossings with that
+       search, sets icp_trim by reference range and kept band. The CI run of 609067f gave 3.48 to 4.05 MHz
+       and 0.93 dB at the slow-and-cold crossing and 3.39 to 4.49 MHz and 1.33 dB at the fast-and-hot one
+       (doc/notes/model_bench.md). The ILFD, its buffer, the VCO's amplitude control, clk_ctrl's stage and
+       the filter's vmid divider are defined in standby, and the fit solves its standby and release points
+       by gmin stepping.
      - Rows bandwidth_cross, peaking_cross, cold_lock_cross and relock_cross in signoff/cross.toml.
      - now

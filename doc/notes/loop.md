@@ -67,6 +67,27 @@ The bench exits non-zero, and gives no figure, on a wrong count, a correction of
 
 ### Results
 
+The loop bench ran whole at every corner in a `.ci/run` on a clean clone of commit 609067f, on the schematics, with the settling run's stand-ins, the weighted search and the release delay of fourteen loaded buffers. The machine has 8 cores; one of its threads runs the 24 ns release run of the whole loop at typ in 132 s at a load near 5 (a single-bench run of commit f1281a0) and 179 s at a load of 8 to 9, against 53 s on the machine where the whole loop took 18 to 22 minutes. In this CI run, at a load of 11 to 15 with the three whole-loop runs below beside it, the same release run took 296 s.
+
+| Figure | typ | slow | fast | Run |
+|---|---|---|---|---|
+| band kept, preset vctrl (V), Kvco there (MHz/V) | 12, 0.6161, 358 | 15, 0.4649, 328 | 9, 0.6781, 317 | fit |
+| wander over the last 20 cycles (ps) | 3.30 | 3.06 | 3.39 | settling; lock_typ, lock: at most 10 |
+| frequency error over the last 20 cycles (ppm) | 44.0 | 43.7 | 45.7 | settling; lock_8g0: at most 100 |
+| static offset (ps) | -14.9 | -20.7 | -7.3 | settling |
+| VCO cycles in 45 reference cycles | 1440 | 1440 | 1440 | step; must be 32 a cycle |
+| lag removed and vctrl's move over the 10 cycles after the step | 170 ps, +95.5 mV | 163 ps, +91.9 mV | 181 ps, +100.7 mV | step; right sign |
+| power (mW) | 13.35 | 10.74 | 16.20 | step; power: at most 35 at typ |
+| output swing, worst cycle (V ppd) | 0.919 | 0.717 | 1.012 | step; output_swing: at least 0.6 |
+| vctrl_error_pct (%) | 21.4 | 23.6 | 21.1 | step and model; model_agreement: at most 20, missed |
+| fit CPU, both runs' CPU (s) | 208, 1764 | 167, 1613 | 169, 1545 | |
+| settling and step runs' wall time (s) | 1263, 1939 | 1156, 1806 | 939, 1443 | |
+| whole bench, cpu_s (s) | 1972 | 1780 | 1714 | |
+
+Every lock row holds with 6.6 ps and 54 ppm of margin or more; the agreement misses at every corner (signoff/pending). The bench now costs 29 to 33 CPU minutes a corner here under CI's load, against 52 to 58 in the CI run of 9abc739 below, and its `minutes` is 45.
+
+### Results of the CI run of 9abc739
+
 The loop bench ran whole at every corner in a `.ci/run` on a clean clone of commit 9abc739, on the schematics, with the settling run and the step run side by side. This machine ran the agreement bench's 24 ns release run at typ in 179 s (53 s on the machine where the whole loop took 18 to 22 minutes a corner), and the runs shared its eight cores with the rest of CI and with the three whole-loop runs below.
 
 | Figure | typ | slow | fast | Run |
@@ -177,6 +198,11 @@ With the stand-ins the typ settling run follows the model on its own fit from th
 
 ### Run cost
 
+In the CI run of 609067f (Results above) the bench took 1972, 1780 and 1714 CPU seconds at typ, slow and fast: the fit 167 to 208 s, the two runs together 1545 to 1764 s. The whole `.ci/run` took 78 minutes of wall time and 336 CPU minutes here (about 99 on the budget's machine), its benches' CPU times listed in the README (CI time). That CI run shared the machine with the three whole-loop runs, so every CPU time in it reads high: the settling run alone took 546 CPU seconds at typ at a load near 5 (commit f1281a0) and 1263 s of wall time in CI.
+
+The figures below come from the runs before the stand-ins.
+
+
 These are times of one thread on this machine, which ran the agreement run's 24 ns release run of the whole loop at typ in 179 s (53 s on the machine of the CI run of 34f6342, 3.4 times faster a thread). Here the slow corner's 24 ns step release run took 143 s. The machine carried the other parts' benches throughout (load 8 to 9 on 8 cores).
 
 | Part | typ (7573c34) | slow (80386ce) | fast (80386ce) |
@@ -234,7 +260,27 @@ The reference comes through 50 Ohm with 50 ps edges, the logic inputs through 1 
 
 ### Results
 
-`make lock CORNER=...` ran once at every corner on commit 33ad017, the merged design of this round with sixteen reference delay buffers in curlew_analog; the final design keeps fifteen (doc/notes/standby_exit.md). The delay moves only the PFD's copy of the reference, which the bench reads from its own release run. The three corners ran side by side on this machine (179 s for the 24 ns release run at typ), beside a whole CI run for their last 80 minutes.
+`make lock CORNER=...` ran once at every corner on commit 609067f, the design of the CI run above, the three corners side by side and beside that CI run on this machine (load 11 to 15 on 8 cores):
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| band kept, div_band | 12, 1 | 15, 0 | 9, 2 |
+| preset vctrl (V), Kvco at the preset (MHz/V) | 0.5721, 351 | 0.4134, 323 | 0.6400, 324 |
+| first error (ps, 318 wanted) | 318.3 | 318.3 | 318.3 |
+| VCO cycles in the last 20 feedback cycles | 640 | 640 | 640 |
+| wander over the last 20 cycles (ps) | 2.03 | 4.09 | 0.23 |
+| frequency error over the last 20 cycles (ppm) | +26.3 | +53.5 | +2.6 |
+| supply power (mW) | 13.36 | 10.74 | 16.20 |
+| output swing, worst cycle (V ppd) | 0.919 | 0.717 | 1.014 |
+| static offset, fb - ref at the PFD (ps) | +4.2 | +11.6 | +2.0 |
+| vctrl at the end (V) | 0.6181 | 0.4616 | 0.6751 |
+| cpu_s (s) | 4168 | 3902 | 4268 |
+
+Every row holds at every corner. Against the two-run form of the same commit the whole loop is better at typ and fast and worse at slow (4.09 against 3.06 ps, 53.5 against 43.7 ppm): it starts from the probes' preset, below its lock point, and the settling run starts on it, as the comparison above explains. So at slow the two-run form is not the more pessimistic of the two, by 1 ps and 10 ppm.
+
+### Results on commit 33ad017
+
+`make lock CORNER=...` ran once at every corner on commit 33ad017, the design of an earlier round with sixteen reference delay buffers in curlew_analog; the design of 609067f has fourteen, one loaded by three buffer inputs (doc/notes/standby_exit.md). The delay moves only the PFD's copy of the reference, which the bench reads from its own release run. The three corners ran side by side on this machine (179 s for the 24 ns release run at typ), beside a whole CI run for their last 80 minutes.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|

@@ -1,6 +1,6 @@
 # Standby exit
 
-On a standby exit the VCO and ILFD start while div16, fb_half and the PFD are held, and one reference edge then releases all three together. The PFD sees its reference through fourteen kit buffers, one of them loaded by three more buffer inputs, whose delay matches the latency from that releasing edge to the divider's first output edge, plus half a div_clk period. The first feedback edge therefore lands near the PFD's copy of the edge that released it: over every VCO phase within -88 to +214 ps at fast, -221 to +195 ps at slow and -127 to +244 ps at typ, 0.336, 0.347 and 0.383 rad against 0.5 (standby bench on the schematics, commit 7d28887; Results). In standby every node of curlew_analog but six in the VCO's amplitude control and clk_ctrl's dynamic state has one level, set by a device that the block's enable switches (Standby state, below). The pump stays enabled through standby with both currents steered to its dump node, since the PFD held in reset keeps up and dn low, so it has settled when the PFD starts.
+On a standby exit the VCO and ILFD start while div16, fb_half and the PFD are held, and one reference edge then releases all three together. The PFD sees its reference through fourteen kit buffers, one of them loaded by three more buffer inputs, whose delay matches the latency from that releasing edge to the divider's first output edge, plus half a div_clk period. The first feedback edge therefore lands near the PFD's copy of the edge that released it: over every VCO phase within -88 to +214 ps at fast, -221 to +195 ps at slow and -127 to +244 ps at typ, 0.336, 0.347 and 0.383 rad against 0.5 (standby bench on the schematics, commit 7d28887; Results). With the VCO's standby devices added, the CI run of 609067f gave 0.366, 0.326 and 0.388 rad at typ, slow and fast, in 656, 503 and 648 CPU seconds here. In standby every node of curlew_analog has one level, set by a device that the block's enable switches, and clk_ctrl's stage keeps its state through a weak keeper (Standby state, below). The pump stays enabled through standby with both currents steered to its dump node, since the PFD held in reset keeps up and dn low, so it has settled when the PFD starts.
 
 ## Release path
 
