@@ -33,7 +33,7 @@ def final_count(frequency_hz, reference_hz, ratio=RATIO):
 
 def weighted_distance(count, above=None, below=None):
     """A final count's distance from the target, weighted by the side of vmid its lock point lies on."""
-    target = FINAL_COUNT_CYCLES * 2
+    target = FINAL_TARGET_COUNT
     above = WEIGHT_ABOVE if above is None else above
     below = WEIGHT_BELOW if below is None else below
     if count < target:
@@ -84,7 +84,7 @@ def _neighbour(trial, count, bands, ascending=True):
     """The band the logic counts after the LSB trial: the next faster one when the trial is slow."""
     faster = trial + 1 if ascending else trial - 1
     slower = trial - 1 if ascending else trial + 1
-    step = faster if count < FINAL_COUNT_CYCLES * 2 else slower
+    step = faster if count < FINAL_TARGET_COUNT else slower
     return min(max(step, 0), bands - 1)
 
 
