@@ -17,6 +17,52 @@ The coil is not part of the cell. Connect it as `xl outp outn ct coil_ilfd` (spi
 | div_band1, div_band0 | in | bank code, CMOS levels |
 | ivr | in | sinks the V/R current (40.5 to 60.4 uA from bias_cgm's ivr_div) from the PMOS diode M1 |
 
+## Schematic
+
+The sheet reads from left to right. On the left are the enable and the bias mirror (M1 to M3), the injection bias (M9, M10, C3, M21) and the injection coupling (C1, R1 and C2, R2). The tank is in the middle: tail M4, the dummy M8 and the pull-down M20 on the centre tap, the cross pair M5 and M6, the injection device M7 and C4. The two bank bits are on the right, and the standby inverter (M18, M19) sits above the bank. vdd runs along the top and vss along the bottom. Wires join the devices. Labels are left only for ports and for nets that cross the sheet: pg, vbi, ginj and enb, the bank bits at the switch gates, ct at the bit inverters, and the rails where a bulk or source cannot reach them by wire. The symbol shows each device's size, and its reason sits beside it.
+
+The kit's rppd symbol prints its resistance as an unevaluated expression (R=expr_eng(...)), a long line that runs across the wires next to each resistor. If you draw a net label on one side of the sheet only, and its part of the net reaches only gates, xschem reports an undriven node and exits 10 without writing a netlist, which stops `make netlists`. A `lab=` attribute on a wire does not name the net, so name nets with a lab_wire or lab_pin.
+
+The redraw dropped the eleven estimated wire loads. The extracted layout will give the real wire capacitance in their place.
+
+| Load | Net | Value |
+|---|---|---|
+| C9, C10 | outp, outn | 15 fF each |
+| C11 | ct | 5 fF |
+| C12, C13 | inj, injb | 5 fF each |
+| C14, C15 | ginj, gdum | 2 fF each |
+| C16 to C19 | b0p, b0n, b1p, b1n | 3 fF each |
+
+The redrawn sheet (commit 3cf9131) netlists to the same circuit as the sheet of commit c8df4ce without those loads. To check it, run the following from the worktree's root. It keeps its files in /tmp. xschem writes the top cell's subcircuit line as a comment, so the sed step uncomments it for netgen.
+
+```
+mkdir -p /tmp/ilfdcmp/old /tmp/ilfdcmp/new $HOME/.xschem
+git show c8df4ce:xschem/ilfd_core.sch > /tmp/ilfdcmp/old/ilfd_core.sch
+git show 3cf9131:xschem/ilfd_core.sch > /tmp/ilfdcmp/new/ilfd_core.sch
+RC=$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc
+for side in old new; do
+  (cd /tmp/ilfdcmp/$side && xschem -n -s -q -x --rcfile $RC --tcl 'set undo_type memory' -o /tmp/ilfdcmp/$side ilfd_core.sch)
+done
+cd /tmp/ilfdcmp
+grep -v cparasitic old/ilfd_core.spice | sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' > old.spice
+sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' new/ilfd_core.spice > new.spice
+grep '^X' old.spice | sort > old.sorted
+grep '^X' new.spice | sort > new.sorted
+diff old.sorted new.sorted && echo "device lines equal"
+netgen -batch lvs "old.spice ilfd_core" "new.spice ilfd_core" $PDK_ROOT/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl lvs.out
+```
+
+| Check | Old sheet, loads dropped | New sheet |
+|---|---|---|
+| cparasitic lines dropped | 11 | none present |
+| Device lines, sorted | 36 | 36, the same text, so names, nets, models and sizes match |
+| Subcircuit line | `ilfd_core vdd vss en inj injb outp outn ct div_band1 div_band0 ivr` | the same |
+| netgen devices | 36 | 36 |
+| netgen nets | 22 | 22 |
+| netgen result | "Netlists match uniquely", "Cell pin lists are equivalent", "Final result: Circuits match uniquely." | |
+
+netgen treats the kit's devices as black boxes because the netlists carry no models. It therefore compares connectivity and pin order, and the sorted device lines compare the sizes. It counts the PMOS multipliers as 173 devices and merges them to 7.
+
 ## Bias
 
 M1 (8 units of 4/0.5 um) takes ivr, so the mirror runs with about 0.1 V of overdrive. M4 (160 units) gives the tail 20 times ivr, 0.83 mA at slow (40.5 uA) and 1.26 mA at fast (60.4 uA), clear of the start knee near 0.6 mA. M9 (one unit) feeds ivr/8 into M10, a 12 um diode whose source is the centre tap ct. The tap carries the tank's common mode, so vbi sits one near-threshold Vgs above the common mode and follows it over process, temperature and swing. M10's 5 to 7 uA flows on through the pair. vbi feeds both gates through 21 kOhm rppd resistors and is decoupled by C3.
@@ -142,6 +188,5 @@ Run `signoff sim benches/ilfd.toml ilfd_codes --corner CORNER` for the four code
 
 - At the settled drive only div_band 0 and 1 at slow have been rerun (a design run with the drive set by hand); bench ilfd_codes, which now measures the drive itself, has not been run at any corner on this code.
 - The crossings (slow and cold, fast and hot at low supply, passives against transistors) have not been run.
-- The core is not drawn yet, so every figure comes from the schematic with estimated wire loads.
-- The schematic is still drawn as devices joined by net labels, not wires.
+- Every figure in this note comes from the schematic with its eleven estimated wire loads (61 fF in all). The sheet no longer carries them, and no bench has been rerun without them. Until the extracted layout stands in, any run of the schematic leaves that wire capacitance out.
 - At 8.5 ns into a span run at slow the divider had not finished pulling in on two of ten runs (vcodiv bench, unsettled runs); in the settled runs of commit 5452054 it followed in every span run at typ and slow. In the vcodiv bench's 45 ns start from rest it did not follow the VCO over the last 3 ns at typ or slow; the cause was not looked into.
