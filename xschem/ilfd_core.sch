@@ -168,50 +168,6 @@ C {devices/lab_pin.sym} 3480 100 0 0 {name=l93 sig_type=std_logic lab=div_band1}
 C {devices/lab_pin.sym} 3520 130 0 0 {name=l94 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3520 100 0 0 {name=l95 sig_type=std_logic lab=vss}
 T {bit inverter} 3540 55 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 800 500 0 0 {name=C9 model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 800 470 0 0 {name=l96 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 800 530 0 0 {name=l97 sig_type=std_logic lab=vss}
-T {tank wire, outp} 840 455 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 900 500 0 0 {name=C10 model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 900 470 0 0 {name=l98 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 900 530 0 0 {name=l99 sig_type=std_logic lab=vss}
-T {tank wire, outn} 940 455 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 500 0 0 {name=C11 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1000 470 0 0 {name=l100 sig_type=std_logic lab=ct}
-C {devices/lab_pin.sym} 1000 530 0 0 {name=l101 sig_type=std_logic lab=vss}
-T {centre tap wire} 1040 455 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 500 0 0 {name=C12 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1100 470 0 0 {name=l102 sig_type=std_logic lab=inj}
-C {devices/lab_pin.sym} 1100 530 0 0 {name=l103 sig_type=std_logic lab=vss}
-T {injection wire from the VCO} 1140 455 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 500 0 0 {name=C13 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 470 0 0 {name=l104 sig_type=std_logic lab=injb}
-C {devices/lab_pin.sym} 1200 530 0 0 {name=l105 sig_type=std_logic lab=vss}
-T {dummy wire from the VCO} 1240 455 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 500 0 0 {name=C14 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1300 470 0 0 {name=l106 sig_type=std_logic lab=ginj}
-C {devices/lab_pin.sym} 1300 530 0 0 {name=l107 sig_type=std_logic lab=vss}
-T {injection gate wire} 1340 455 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 500 0 0 {name=C15 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1400 470 0 0 {name=l108 sig_type=std_logic lab=gdum}
-C {devices/lab_pin.sym} 1400 530 0 0 {name=l109 sig_type=std_logic lab=vss}
-T {dummy gate wire} 1440 455 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 500 0 0 {name=C16 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1500 470 0 0 {name=l110 sig_type=std_logic lab=b0p}
-C {devices/lab_pin.sym} 1500 530 0 0 {name=l111 sig_type=std_logic lab=vss}
-T {bank wire} 1540 455 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 500 0 0 {name=C17 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1600 470 0 0 {name=l112 sig_type=std_logic lab=b0n}
-C {devices/lab_pin.sym} 1600 530 0 0 {name=l113 sig_type=std_logic lab=vss}
-T {bank wire} 1640 455 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1700 500 0 0 {name=C18 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1700 470 0 0 {name=l114 sig_type=std_logic lab=b1p}
-C {devices/lab_pin.sym} 1700 530 0 0 {name=l115 sig_type=std_logic lab=vss}
-T {bank wire} 1740 455 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 500 0 0 {name=C19 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1800 470 0 0 {name=l116 sig_type=std_logic lab=b1n}
-C {devices/lab_pin.sym} 1800 530 0 0 {name=l117 sig_type=std_logic lab=vss}
-T {bank wire} 1840 455 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3800 0 0 0 {name=M18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3820 30 0 0 {name=l200 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 3780 0 0 0 {name=l201 sig_type=std_logic lab=en}
