@@ -9,10 +9,11 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIG := signoff/curlew.toml
 CORNER ?= typ
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists venv test lock loop-two-run ilfd-sweep pump-bench loop-vmid crossings vcodiv ilfd-codes vco-plot standby standby-op synth logic model fit signoff clean
+.PHONY: all netlists venv test lock loop-two-run ilfd-sweep pump-bench loop-vmid crossings vcodiv ilfd-codes vco-plot standby standby-op synth logic model fit signoff layout layout-plot clean
 
 all: netlists
 
@@ -57,6 +58,14 @@ loop-two-run: venv netlists
 
 signoff: venv netlists
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)
+
+# Draw the ILFD core's layout with KLayout's Python
+layout:
+	$(PYTHON_EXE) layout/ilfd_core.py build/gds/ilfd_core.gds
+
+# Plot the ILFD core's layout for the documents
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/ilfd_core.gds doc/ilfd_core_layout.png
 
 clean:
 	rm -rf build
