@@ -28,7 +28,12 @@ def layer(name):
     return layout.layer(number, datatype)
 
 
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
 def box(name, x1, y1, x2, y2):
+    x1, y1, x2, y2 = snap(x1), snap(y1), snap(x2), snap(y2)
     top.shapes(layer(name)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
@@ -46,9 +51,17 @@ def place(pcell, x, y, **parameters):
     return cell
 
 
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+
+
 def via(x, y, bottom, top_layer, columns=1, rows=1):
+    x, y = snap(x), snap(y)
     place("via_stack", x, y, b_layer=bottom, t_layer=top_layer,
           vn_columns=columns, vn_rows=rows)
+    # Widen the middle pads of a stack to the minimum metal area
+    for middle in METALS[METALS.index(bottom) + 1:METALS.index(top_layer)]:
+        if middle != "Metal5" or top_layer != "TopMetal1":
+            box(middle, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
 def label(name, text, x, y, w=0.4, h=0.4):
@@ -87,10 +100,11 @@ def mos(kind, w, l, ng, x, y):
     height = rows * 0.19 + (rows - 1) * 0.22 + 0.1
     for d in drains:
         via(d, y + ws / 2, "Metal1", "Metal2", 1, rows)
-    drain = (drains[0] - 0.145, y + ws / 2 - height / 2, drains[-1] + 0.145, y + ws / 2 + height / 2)
+    middle = snap(y + ws / 2)
+    drain = (drains[0] - 0.145, middle - height / 2, drains[-1] + 0.145, middle + height / 2)
     box("Metal2", *drain)
     return {"g": gate, "s": source, "d": drain, "ws": ws, "x2": strips[-1] + 0.15,
-            "gy": y + ws + 0.45, "sy": y - 0.7, "dy": y + ws / 2, "h": height}
+            "gy": y + ws + 0.45, "sy": y - 0.7, "dy": snap(y + ws / 2), "h": height}
 
 
 def mim(w, x, y):
@@ -180,13 +194,14 @@ box("NWell", 11.6, 43.6, 22.0, y + 0.4)
 
 # Tail array: four rows of 40 fingers, 160 in all
 ARRAY_Y = max(y, 76.0) + 2.5
-place("ntap1", -18.0, ARRAY_Y - 2.0, w="36u", l="1u")
+LOW_TAP = ARRAY_Y - 2.6
+place("ntap1", -18.0, LOW_TAP, w="36u", l="1u")
 tail = []
 for row in range(4):
     tail.append(mos("pmos", 160, 0.5, 40, -17.75, ARRAY_Y + 6.5 * row))
 TOP_TAP = ARRAY_Y + 6.5 * 4 - 0.5
 place("ntap1", -18.0, TOP_TAP, w="36u", l="1u")
-box("NWell", -18.4, ARRAY_Y - 2.4, 18.4, TOP_TAP + 1.4)
+box("NWell", -18.4, LOW_TAP - 0.4, 18.4, TOP_TAP + 1.4)
 TOP = TOP_TAP + 2.5
 
 # ---------------------------------------------------------------- wires
@@ -386,7 +401,7 @@ for name, (drain, gate, source) in P_NETS.items():
         to_trunk(m["sy"], m["s"][0] - 0.25, trunk_x(source, RIGHT))
 
 # PMOS tie column up into the tail array's lower tie
-vwire("Metal1", 12.5, 44.0, ARRAY_Y - 1.5, 0.8)
+vwire("Metal1", 12.5, 44.0, LOW_TAP + 0.5, 0.8)
 
 # Tail array: sources to the left supply trunk, gates to the right pg trunk, drains to ct
 VDD_X, PG_X = -19.2, 19.2
@@ -396,9 +411,9 @@ for m in tail:
     box("Metal1", m["g"][0], m["g"][1], PG_X + 0.3, m["g"][3])
     via(PG_X, m["gy"], "Metal1", "Metal3")
     via(CT_X, m["dy"], "Metal2", "Metal3", 4, 3)
-vwire("Metal3", VDD_X, ARRAY_Y - 1.5, TOP_TAP + 0.5, 0.8)
-via(VDD_X, ARRAY_Y - 1.5, "Metal1", "Metal3")
-box("Metal1", VDD_X - 0.4, ARRAY_Y - 1.9, -17.5, ARRAY_Y - 1.1)
+vwire("Metal3", VDD_X, LOW_TAP + 0.5, TOP_TAP + 0.5, 0.8)
+via(VDD_X, LOW_TAP + 0.5, "Metal1", "Metal3")
+box("Metal1", VDD_X - 0.4, LOW_TAP + 0.1, -17.5, LOW_TAP + 0.9)
 via(VDD_X, TOP_TAP + 0.5, "Metal1", "Metal3")
 box("Metal1", VDD_X - 0.4, TOP_TAP + 0.1, -17.5, TOP_TAP + 0.9)
 vwire("Metal3", PG_X, ARRAY_Y - 3.0, tail[-1]["gy"], 0.4)
