@@ -70,7 +70,7 @@ def label(name, text, x, y, w=0.4, h=0.4):
     top.shapes(layout.layer(number, 2)).insert(db.DText(text, db.DTrans(x, y)))
 
 
-def mos(kind, w, l, ng, x, y):
+def mos(kind, w, l, ng, x, y, bar=0.3):
     """Place a transistor with a gate strap above and a source bar below."""
     ws = round(w / ng, 3)
     place(kind, x, y, w=f"{w}u", ws=f"{ws}u", l=f"{l}u", ng=str(ng))
@@ -92,7 +92,7 @@ def mos(kind, w, l, ng, x, y):
     sources = strips[0::2]
     for s in sources:
         box("Metal1", s - 0.08, y - 0.6, s + 0.08, y + 0.1)
-    source = (sources[0] - 0.08, y - 0.85, sources[-1] + 0.08, y - 0.55)
+    source = (sources[0] - 0.08, y - 0.55 - bar, sources[-1] + 0.08, y - 0.55)
     box("Metal1", *source)
     # Join the drains on Metal2
     drains = strips[1::2]
@@ -104,7 +104,7 @@ def mos(kind, w, l, ng, x, y):
     drain = (drains[0] - 0.145, middle - height / 2, drains[-1] + 0.145, middle + height / 2)
     box("Metal2", *drain)
     return {"g": gate, "s": source, "d": drain, "ws": ws, "x2": strips[-1] + 0.15,
-            "gy": y + ws + 0.45, "sy": y - 0.7, "dy": snap(y + ws / 2), "h": height}
+            "gy": y + ws + 0.45, "sy": y - 0.55 - bar / 2, "dy": snap(y + ws / 2), "h": height}
 
 
 def mim(w, x, y):
@@ -194,11 +194,11 @@ box("NWell", 11.6, 43.6, 22.0, y + 0.4)
 
 # Tail array: four rows of 40 fingers, 160 in all
 ARRAY_Y = max(y, 76.0) + 2.5
-LOW_TAP = ARRAY_Y - 2.6
+LOW_TAP = ARRAY_Y - 3.2
 place("ntap1", -18.0, LOW_TAP, w="36u", l="1u")
 tail = []
 for row in range(4):
-    tail.append(mos("pmos", 160, 0.5, 40, -17.75, ARRAY_Y + 6.5 * row))
+    tail.append(mos("pmos", 160, 0.5, 40, -17.75, ARRAY_Y + 6.5 * row, bar=1.0))
 TOP_TAP = ARRAY_Y + 6.5 * 4 - 0.5
 place("ntap1", -18.0, TOP_TAP, w="36u", l="1u")
 box("NWell", -18.4, LOW_TAP - 0.4, 18.4, TOP_TAP + 1.4)
@@ -216,9 +216,9 @@ vwire("Metal3", OUTN_X, 0.0, 22.0, 1.0)
 
 # Cross pair drains onto the tank lines
 box("Metal2", m5["d"][0], m5["d"][1], OUTP_X + 0.5, m5["d"][3])
-via(OUTP_X, m5["dy"], "Metal2", "Metal3", 1, 3)
+via(OUTP_X, m5["dy"], "Metal2", "Metal3", 2, 4)
 box("Metal2", OUTN_X - 0.5, m6["d"][1], m6["d"][2], m6["d"][3])
-via(OUTN_X, m6["dy"], "Metal2", "Metal3", 1, 3)
+via(OUTN_X, m6["dy"], "Metal2", "Metal3", 2, 4)
 
 # Cross-couple the gates
 gx5 = (m5["g"][0] + m5["g"][2]) / 2
@@ -244,7 +244,16 @@ via(5.6, m8["sy"], "Metal1", "Metal2")
 vwire("Metal2", 5.6, m8["sy"] - 0.15, m8["dy"], 0.3)
 
 # Centre tap trunk from the coil edge to the tail
-vwire("Metal3", CT_X, 0.0, TOP_TAP - 0.5, 2.0)
+CT_LOW, CT_HIGH, CT_SIDE = 20.0, 38.0, 5.8
+vwire("Metal3", CT_X, 0.0, CT_LOW + 0.5, 2.0)
+vwire("Metal3", CT_X, CT_HIGH - 0.5, TOP_TAP - 0.5, 2.0)
+# Split it around the tank capacitor, whose bottom plate is outn alone
+for y_join in (CT_LOW, CT_HIGH):
+    hwire("Metal4", -CT_SIDE - 0.5, CT_SIDE + 0.5, y_join, 1.0)
+    for x_join in (-CT_SIDE, CT_X, CT_SIDE):
+        via(x_join, y_join, "Metal3", "Metal4", 2, 2)
+for x_side in (-CT_SIDE, CT_SIDE):
+    vwire("Metal3", x_side, CT_LOW - 0.5, CT_HIGH + 0.5, 1.0)
 
 # Bank 0 switch onto its bank lines and feed resistors
 B0P_X, B0N_X, B1P_X, B1N_X = -16.5, 16.5, -17.5, 17.5
@@ -273,10 +282,16 @@ vwire("Metal3", B1P_X, m15["sy"] - 0.3, 35.1, 0.5)
 vwire("Metal3", B1N_X, m15["dy"] - 0.3, 35.1, 0.5)
 
 # Bank switch gates onto the band trunks
+# Keep the band trunks clear of the bank capacitors' plates
+BAND_X, BAND_JOG = 15.7, 38.8
 via(0.0, m12["gy"], "Metal1", "Metal2")
-to_trunk(m12["gy"], 0.0, LEFT["div_band0"])
+to_trunk(m12["gy"], 0.0, -BAND_X)
+vwire("Metal3", -BAND_X, m12["gy"] - 0.3, BAND_JOG + 0.2, 0.4)
+hwire("Metal3", -BAND_X - 0.2, LEFT["div_band0"] + 0.2, BAND_JOG, 0.4)
 via(0.0, m15["gy"], "Metal1", "Metal2")
-to_trunk(m15["gy"], 0.0, RIGHT["div_band1"])
+to_trunk(m15["gy"], 0.0, BAND_X)
+vwire("Metal3", BAND_X, m15["gy"] - 0.3, BAND_JOG + 0.2, 0.4)
+hwire("Metal3", RIGHT["div_band1"] - 0.2, BAND_X + 0.2, BAND_JOG, 0.4)
 
 # Tank spines: outp on TopMetal1, outn on Metal5
 via(OUTP_X, 21.5, "Metal3", "TopMetal1")
@@ -335,10 +350,10 @@ for net, x in LEFT.items():
     y_high = TOP if net in ("en", "ivr", "div_band0") else 76.0
     if net in ("nb0", "nb1"):
         y_high = r5_high[1] + 0.3
-    vwire("Metal3", x, 15.0 if net == "div_band0" else TRUNK_LOW, y_high, 0.4)
+    vwire("Metal3", x, BAND_JOG - 0.2 if net == "div_band0" else TRUNK_LOW, y_high, 0.4)
 for net, x in RIGHT.items():
     y_high = TOP if net == "div_band1" else ARRAY_Y - 3.0
-    vwire("Metal3", x, 18.5 if net == "div_band1" else TRUNK_LOW, y_high, 0.4)
+    vwire("Metal3", x, BAND_JOG - 0.2 if net == "div_band1" else TRUNK_LOW, y_high, 0.4)
 
 # Join each net's left and right trunks over Metal4
 for k, net in enumerate(RIGHT):
@@ -404,18 +419,28 @@ for name, (drain, gate, source) in P_NETS.items():
 vwire("Metal1", 12.5, 44.0, LOW_TAP + 0.5, 0.8)
 
 # Tail array: sources to the left supply trunk, gates to the right pg trunk, drains to ct
-VDD_X, PG_X = -19.2, 19.2
+VDD_X, PG_X = -19.6, 19.2
 for m in tail:
     box("Metal1", VDD_X - 0.3, m["s"][1], m["s"][2], m["s"][3])
-    via(VDD_X, m["sy"], "Metal1", "Metal3")
+    via(VDD_X, m["sy"], "Metal1", "Metal3", 2, 2)
     box("Metal1", m["g"][0], m["g"][1], PG_X + 0.3, m["g"][3])
     via(PG_X, m["gy"], "Metal1", "Metal3")
     via(CT_X, m["dy"], "Metal2", "Metal3", 4, 3)
-vwire("Metal3", VDD_X, LOW_TAP + 0.5, TOP_TAP + 0.5, 0.8)
-via(VDD_X, LOW_TAP + 0.5, "Metal1", "Metal3")
-box("Metal1", VDD_X - 0.4, LOW_TAP + 0.1, -17.5, LOW_TAP + 0.9)
-via(VDD_X, TOP_TAP + 0.5, "Metal1", "Metal3")
-box("Metal1", VDD_X - 0.4, TOP_TAP + 0.1, -17.5, TOP_TAP + 0.9)
+vwire("Metal3", VDD_X, LOW_TAP + 0.1, TOP_TAP + 0.9, 2.0)
+via(VDD_X, LOW_TAP + 0.5, "Metal1", "Metal3", 2, 2)
+box("Metal1", VDD_X - 0.5, LOW_TAP + 0.1, -17.5, LOW_TAP + 0.9)
+via(VDD_X, TOP_TAP + 0.5, "Metal1", "Metal3", 2, 2)
+box("Metal1", VDD_X - 0.5, TOP_TAP + 0.1, -17.5, TOP_TAP + 0.9)
+
+# Supply rail on Metal2 over the upper tie
+box("Metal2", VDD_X - 0.5, TOP_TAP + 0.1, 17.5, TOP_TAP + 0.9)
+for x_rail in range(-16, 17, 4):
+    via(x_rail, TOP_TAP + 0.5, "Metal1", "Metal2", 8, 1)
+
+# Ground rail on Metal2 over the coil-edge ties
+box("Metal2", -20.0, 0.6, 20.0, 1.4)
+for x_rail in range(-18, 19, 4):
+    via(x_rail, 1.0, "Metal1", "Metal2", 8, 1)
 vwire("Metal3", PG_X, ARRAY_Y - 3.0, tail[-1]["gy"], 0.4)
 hwire("Metal4", RIGHT["pg"], PG_X, ARRAY_Y - 3.0, 0.3)
 via(RIGHT["pg"], ARRAY_Y - 3.0, "Metal3", "Metal4")
@@ -428,8 +453,8 @@ label("Metal3", "outp", OUTP_X, 0.3)
 label("Metal3", "outn", OUTN_X, 0.3)
 label("Metal3", "ct", CT_X, 0.3)
 # Supplies on their tie strips
-label("Metal1", "vss", -10.0, 1.0)
-label("Metal1", "vdd", 0.0, TOP_TAP + 0.5)
+label("Metal2", "vss", -10.0, 1.0)
+label("Metal2", "vdd", 2.0, TOP_TAP + 0.5)
 # Injection inputs at the side edges
 label("TopMetal1", "inj", -38.5, (c1_top[1] + c1_top[3]) / 2, 0.8, 0.8)
 label("TopMetal1", "injb", 38.5, (c2_top[1] + c2_top[3]) / 2, 0.8, 0.8)
