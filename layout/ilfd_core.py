@@ -141,41 +141,43 @@ place("ptap1", -20.5, 0.5, w="41u", l="1u")
 m5 = mos("nmos", 24, 0.13, 12, -11.0, 3.0)
 m6 = mos("nmos", 24, 0.13, 12, 11.0 - 6.42, 3.0)
 
-# Injection device left, dummy right
-m7 = mos("nmos", 20, 0.13, 10, -6.0, 9.0)
-m8 = mos("nmos", 20, 0.13, 10, 0.6, 9.0)
+# Injection device on the centre line between the tank lines
+m7 = mos("nmos", 20, 0.13, 10, -2.7, 9.0)
+# Dummy in its own row above, so neither tank line passes over it
+m8 = mos("nmos", 20, 0.13, 10, -2.7, 13.5)
 
-# Bank switches on the centre line
-m12 = mos("nmos", 11, 0.13, 8, -2.19, 13.5)
-m15 = mos("nmos", 22, 0.13, 16, -4.23, 17.0)
+# Bank switches on the centre line; everything above sits LIFT higher
+LIFT = 4.5
+m12 = mos("nmos", 11, 0.13, 8, -2.19, 13.5 + LIFT)
+m15 = mos("nmos", 22, 0.13, 16, -4.23, 17.0 + LIFT)
 
 # Tank capacitor and banks: outp on top plates left, outn on bottom plates right
-c4_bottom, c4_top = mim(7.4, -3.7, 23.5)
-c5_bottom, c5_top = mim(4.6, -12.4, 24.0)
-c6_bottom, c6_top = mim(4.6, 7.8, 24.0)
-c7_bottom, c7_top = mim(6.6, -14.4, 31.5)
-c8_bottom, c8_top = mim(6.6, 7.8, 31.5)
+c4_bottom, c4_top = mim(7.4, -3.7, 23.5 + LIFT)
+c5_bottom, c5_top = mim(4.6, -12.4, 24.0 + LIFT)
+c6_bottom, c6_top = mim(4.6, 7.8, 24.0 + LIFT)
+c7_bottom, c7_top = mim(6.6, -14.4, 31.5 + LIFT)
+c8_bottom, c8_top = mim(6.6, 7.8, 31.5 + LIFT)
 
 # Bank feed resistors at the outer edges
-r3_low, r3_high = resistor(80, -23.25, 13.08)
-r4_low, r4_high = resistor(80, 23.0, 13.08)
-r5_low, r5_high = resistor(80, -24.75, 14.08)
-r6_low, r6_high = resistor(80, 24.5, 14.08)
+r3_low, r3_high = resistor(80, -23.25, 13.08 + LIFT)
+r4_low, r4_high = resistor(80, 23.0, 13.08 + LIFT)
+r5_low, r5_high = resistor(80, -24.75, 14.08 + LIFT)
+r6_low, r6_high = resistor(80, 24.5, 14.08 + LIFT)
 
 # Gate bias feeds and coupling capacitors on the injection flanks
-r1_low, r1_high = resistor(40, -26.75, 11.73)
-r2_low, r2_high = resistor(40, 26.5, 11.73)
+r1_low, r1_high = resistor(40, -26.75, m7["gy"] + 0.28)
+r2_low, r2_high = resistor(40, 26.5, m8["gy"] + 0.28)
 c1_bottom, c1_top = mim(9.0, -37.0, 14.0)
 c2_bottom, c2_top = mim(9.0, 28.0, 14.0)
 
 # Bias decoupling above the tank capacitors
-c3_bottom, c3_top = mim(7.0, -3.5, 45.0)
+c3_bottom, c3_top = mim(7.0, -3.5, 45.0 + LIFT)
 
 # Small NMOS stack (left), one device a row, with its tie column
-place("ptap1", -20.5, 44.0, w="1u", l="31u")
+place("ptap1", -20.5, 44.0 + LIFT, w="1u", l="31u")
 NX = -18.8
 nstack = {}
-y = 45.0
+y = 45.0 + LIFT
 for name, w, ng in [("m20", 1, 1), ("m21", 0.5, 1), ("m22", 0.5, 1), ("m23", 0.5, 1),
                     ("m14", 0.5, 1), ("m17", 0.5, 1), ("m19", 0.5, 1), ("m2", 2, 1), ("m10", 12, 4)]:
     nstack[name] = mos("nmos", w, 0.13, ng, NX, y)
@@ -184,16 +186,16 @@ for name, w, ng in [("m20", 1, 1), ("m21", 0.5, 1), ("m22", 0.5, 1), ("m23", 0.5
 # Small PMOS stack (right), one device a row, with its tie column
 PX = 13.8
 pstack = {}
-y = 45.0
+y = 45.0 + LIFT
 for name, w, l, ng in [("m13", 1, 0.13, 1), ("m16", 1, 0.13, 1), ("m3", 1, 0.13, 1),
                        ("m18", 0.5, 0.13, 1), ("m9", 4, 0.5, 1), ("m1", 32, 0.5, 8)]:
     pstack[name] = mos("pmos", w, l, ng, PX, y)
     y += pstack[name]["ws"] + 2.2
-place("ntap1", 12.0, 44.0, w="1u", l=f"{y - 44.0}u")
-box("NWell", 11.6, 43.6, 22.0, y + 0.4)
+place("ntap1", 12.0, 44.0 + LIFT, w="1u", l=f"{y - 44.0 - LIFT}u")
+box("NWell", 11.6, 43.6 + LIFT, 22.0, y + 0.4)
 
 # Tail array: four rows of 40 fingers, 160 in all
-ARRAY_Y = max(y, 76.0) + 2.5
+ARRAY_Y = max(y, 76.0 + LIFT) + 2.5
 LOW_TAP = ARRAY_Y - 3.2
 place("ntap1", -18.0, LOW_TAP, w="36u", l="1u")
 tail = []
@@ -211,8 +213,8 @@ for m in (m5, m6):
     box("Metal1", m["s"][0], 1.0, m["s"][2], m["s"][3])
 
 # Tank lines from the coil edge up to the capacitors
-vwire("Metal3", OUTP_X, 0.0, 22.0, 1.0)
-vwire("Metal3", OUTN_X, 0.0, 22.0, 1.0)
+vwire("Metal3", OUTP_X, 0.0, 22.0 + LIFT, 1.0)
+vwire("Metal3", OUTN_X, 0.0, 22.0 + LIFT, 1.0)
 
 # Cross pair drains onto the tank lines
 box("Metal2", m5["d"][0], m5["d"][1], OUTP_X + 0.5, m5["d"][3])
@@ -232,28 +234,18 @@ hwire("Metal2", OUTP_X, gx6, m6["gy"] + 0.75, 0.3)
 via(OUTP_X, m6["gy"] + 0.75, "Metal2", "Metal3")
 
 # Injection device between the tank lines
-via(OUTP_X, m7["dy"], "Metal2", "Metal3", 1, 3)
-via(-1.5, m7["sy"], "Metal1", "Metal2")
-hwire("Metal2", -1.5, OUTN_X, m7["sy"], 0.3)
+box("Metal2", OUTP_X - 0.5, m7["d"][1], m7["d"][0], m7["d"][3])
+via(OUTP_X, m7["dy"], "Metal2", "Metal3", 2, 4)
+via(m7["s"][2] - 0.2, m7["sy"], "Metal1", "Metal2")
+hwire("Metal2", m7["s"][2] - 0.2, OUTN_X, m7["sy"], 0.3)
 via(OUTN_X, m7["sy"], "Metal2", "Metal3")
 
 # Dummy device shorted onto the centre tap
-box("Metal2", CT_X - 0.3, m8["d"][1], m8["d"][0], m8["d"][3])
-via(CT_X, m8["dy"], "Metal2", "Metal3", 1, 3)
-via(5.6, m8["sy"], "Metal1", "Metal2")
-vwire("Metal2", 5.6, m8["sy"] - 0.15, m8["dy"], 0.3)
+via(CT_X, m8["dy"], "Metal2", "Metal3", 2, 4)
+via(CT_X, m8["sy"], "Metal1", "Metal3", 2, 1)
 
 # Centre tap trunk from the coil edge to the tail
-CT_LOW, CT_HIGH, CT_SIDE = 20.0, 38.0, 5.8
-vwire("Metal3", CT_X, 0.0, CT_LOW + 0.5, 2.0)
-vwire("Metal3", CT_X, CT_HIGH - 0.5, TOP_TAP - 0.5, 2.0)
-# Split it around the tank capacitor, whose bottom plate is outn alone
-for y_join in (CT_LOW, CT_HIGH):
-    hwire("Metal4", -CT_SIDE - 0.5, CT_SIDE + 0.5, y_join, 1.0)
-    for x_join in (-CT_SIDE, CT_X, CT_SIDE):
-        via(x_join, y_join, "Metal3", "Metal4", 2, 2)
-for x_side in (-CT_SIDE, CT_SIDE):
-    vwire("Metal3", x_side, CT_LOW - 0.5, CT_HIGH + 0.5, 1.0)
+vwire("Metal3", CT_X, 0.0, TOP_TAP - 0.5, 2.0)
 
 # Bank 0 switch onto its bank lines and feed resistors
 B0P_X, B0N_X, B1P_X, B1N_X = -16.5, 16.5, -17.5, 17.5
@@ -265,8 +257,8 @@ box("Metal2", m12["d"][0], m12["d"][1], r4_low[0] + 0.15, m12["d"][3])
 via(B0N_X, m12["dy"], "Metal2", "Metal3", 1, 3)
 vwire("Metal2", r4_low[0], r4_low[1], m12["dy"], 0.3)
 via(r4_low[0], r4_low[1], "Metal1", "Metal2")
-vwire("Metal3", B0P_X, m12["sy"] - 0.3, 26.6, 0.5)
-vwire("Metal3", B0N_X, m12["dy"] - 0.3, 26.6, 0.5)
+vwire("Metal3", B0P_X, m12["sy"] - 0.3, 26.6 + LIFT, 0.5)
+vwire("Metal3", B0N_X, m12["dy"] - 0.3, 26.6 + LIFT, 0.5)
 
 # Bank 1 switch likewise
 via(m15["s"][0] + 0.2, m15["sy"], "Metal1", "Metal2")
@@ -278,12 +270,12 @@ box("Metal2", m15["d"][0], m15["d"][1], r6_low[0] + 0.15, m15["d"][3])
 via(B1N_X, m15["dy"], "Metal2", "Metal3", 1, 3)
 vwire("Metal2", r6_low[0], r6_low[1], m15["dy"], 0.3)
 via(r6_low[0], r6_low[1], "Metal1", "Metal2")
-vwire("Metal3", B1P_X, m15["sy"] - 0.3, 35.1, 0.5)
-vwire("Metal3", B1N_X, m15["dy"] - 0.3, 35.1, 0.5)
+vwire("Metal3", B1P_X, m15["sy"] - 0.3, 35.1 + LIFT, 0.5)
+vwire("Metal3", B1N_X, m15["dy"] - 0.3, 35.1 + LIFT, 0.5)
 
 # Bank switch gates onto the band trunks
 # Keep the band trunks clear of the bank capacitors' plates
-BAND_X, BAND_JOG = 15.7, 38.8
+BAND_X, BAND_JOG = 15.7, 38.8 + LIFT
 via(0.0, m12["gy"], "Metal1", "Metal2")
 to_trunk(m12["gy"], 0.0, -BAND_X)
 vwire("Metal3", -BAND_X, m12["gy"] - 0.3, BAND_JOG + 0.2, 0.4)
@@ -294,10 +286,10 @@ vwire("Metal3", BAND_X, m15["gy"] - 0.3, BAND_JOG + 0.2, 0.4)
 hwire("Metal3", RIGHT["div_band1"] - 0.2, BAND_X + 0.2, BAND_JOG, 0.4)
 
 # Tank spines: outp on TopMetal1, outn on Metal5
-via(OUTP_X, 21.5, "Metal3", "TopMetal1")
-vwire("TopMetal1", OUTP_X, 20.68, 38.0, 1.64)
-via(OUTN_X, 21.5, "Metal3", "Metal5")
-vwire("Metal5", OUTN_X, 21.15, 38.0, 1.0)
+via(OUTP_X, 21.5 + LIFT, "Metal3", "TopMetal1")
+vwire("TopMetal1", OUTP_X, 20.68 + LIFT, 38.0 + LIFT, 1.64)
+via(OUTN_X, 21.5 + LIFT, "Metal3", "Metal5")
+vwire("Metal5", OUTN_X, 21.15 + LIFT, 38.0 + LIFT, 1.0)
 
 # Tank capacitor plates
 box("TopMetal1", OUTP_X, c4_top[1], c4_top[0] + 1.0, c4_top[3])
@@ -345,9 +337,9 @@ via(LEFT["nb0"], r3_high[1], "Metal3", "Metal4")
 via(LEFT["nb1"], r5_high[1], "Metal3", "Metal4")
 
 # Trunks for the stacks
-TRUNK_LOW = 39.5
+TRUNK_LOW = 39.5 + LIFT
 for net, x in LEFT.items():
-    y_high = TOP if net in ("en", "ivr", "div_band0") else 76.0
+    y_high = TOP if net in ("en", "ivr", "div_band0") else 76.0 + LIFT
     if net in ("nb0", "nb1"):
         y_high = r5_high[1] + 0.3
     vwire("Metal3", x, BAND_JOG - 0.2 if net == "div_band0" else TRUNK_LOW, y_high, 0.4)
@@ -357,22 +349,22 @@ for net, x in RIGHT.items():
 
 # Join each net's left and right trunks over Metal4
 for k, net in enumerate(RIGHT):
-    yk = 40.0 + 0.6 * k
+    yk = 40.0 + LIFT + 0.6 * k
     hwire("Metal4", LEFT[net], RIGHT[net], yk, 0.3)
     via(LEFT[net], yk, "Metal3", "Metal4")
     via(RIGHT[net], yk, "Metal3", "Metal4")
 
 # Decoupling capacitor: top plate vbi, bottom plate vss
-hwire("TopMetal1", LEFT["vbi"], c3_top[0] + 0.5, 49.5, 1.64)
-via(LEFT["vbi"], 49.5, "Metal3", "TopMetal1")
+hwire("TopMetal1", LEFT["vbi"], c3_top[0] + 0.5, 49.5 + LIFT, 1.64)
+via(LEFT["vbi"], 49.5 + LIFT, "Metal3", "TopMetal1")
 VSS_X = -20.0
-hwire("Metal5", VSS_X, c3_bottom[0] + 0.5, 46.5, 1.0)
-via(VSS_X, 46.5, "Metal3", "Metal5")
+hwire("Metal5", VSS_X, c3_bottom[0] + 0.5, 46.5 + LIFT, 1.0)
+via(VSS_X, 46.5 + LIFT, "Metal3", "Metal5")
 
 # Ground trunk from the coil-edge ties to the stack's tie column
 via(VSS_X, 1.0, "Metal1", "Metal3")
-vwire("Metal3", VSS_X, 1.0, 74.0, 0.6)
-via(VSS_X, 44.5, "Metal1", "Metal3")
+vwire("Metal3", VSS_X, 1.0, 74.0 + LIFT, 0.6)
+via(VSS_X, 44.5 + LIFT, "Metal1", "Metal3")
 
 # NMOS stack: ground sources to the tie column, the rest to trunks
 N_NETS = {"m20": ("ct", "enb", "vss"), "m21": ("vbi", "enb", "vss"), "m22": ("nb0", "enb", "vss"),
@@ -416,7 +408,7 @@ for name, (drain, gate, source) in P_NETS.items():
         to_trunk(m["sy"], m["s"][0] - 0.25, trunk_x(source, RIGHT))
 
 # PMOS tie column up into the tail array's lower tie
-vwire("Metal1", 12.5, 44.0, LOW_TAP + 0.5, 0.8)
+vwire("Metal1", 12.5, 44.0 + LIFT, LOW_TAP + 0.5, 0.8)
 
 # Tail array: sources to the left supply trunk, gates to the right pg trunk, drains to ct
 VDD_X, PG_X = -19.6, 19.2
