@@ -285,25 +285,33 @@ to_trunk(m15["gy"], 0.0, BAND_X)
 vwire("Metal3", BAND_X, m15["gy"] - 0.3, BAND_JOG + 0.2, 0.4)
 hwire("Metal3", RIGHT["div_band1"] - 0.2, BAND_X + 0.2, BAND_JOG, 0.4)
 
-# Tank spines: outp on TopMetal1, outn on Metal5
-via(OUTP_X, 21.5 + LIFT, "Metal3", "TopMetal1")
-vwire("TopMetal1", OUTP_X, 20.68 + LIFT, 38.0 + LIFT, 1.64)
-via(OUTN_X, 21.5 + LIFT, "Metal3", "Metal5")
-vwire("Metal5", OUTN_X, 21.15 + LIFT, 38.0 + LIFT, 1.0)
+# Tank spines: both on Metal5, mirrored about the centre line
+SPINE_X = 5.2
+SPINE_LOW, SPINE_HIGH = 21.0 + LIFT, 35.3 + LIFT
+for x_line, sign in ((OUTP_X, -1), (OUTN_X, 1)):
+    via(x_line, SPINE_LOW + 0.5, "Metal3", "Metal5")
+    hwire("Metal5", x_line, sign * SPINE_X, SPINE_LOW + 0.5, 1.0)
+    vwire("Metal5", sign * SPINE_X, SPINE_LOW, SPINE_HIGH, 1.0)
 
-# Tank capacitor plates
-box("TopMetal1", OUTP_X, c4_top[1], c4_top[0] + 1.0, c4_top[3])
-box("Metal5", c4_bottom[2] - 1.0, c4_bottom[1], OUTN_X + 0.5, c4_bottom[3])
+# Tank capacitor: outp to the top plate through TopVia1, outn to the bottom plate
+c4_y = (c4_top[1] + c4_top[3]) / 2
+hwire("TopMetal1", -SPINE_X, c4_top[0] + 1.0, c4_y, 1.64)
+via(-SPINE_X, c4_y, "Metal5", "TopMetal1")
+hwire("Metal5", c4_bottom[2] - 1.0, SPINE_X, c4_y, 1.64)
+# Fill the notch between the tank and bank 0 stubs (TM1.b)
+c5_y = (c5_top[1] + c5_top[3]) / 2
+box("TopMetal1", -SPINE_X - 0.82, c5_y - 0.82, c4_top[0] + 1.0, c4_y + 0.82)
 
 # Bank capacitors onto the spines and bank lines
 for top_plate, bottom_plate, x_line in ((c5_top, c5_bottom, B0P_X), (c7_top, c7_bottom, B1P_X)):
     yc = (top_plate[1] + top_plate[3]) / 2
-    hwire("TopMetal1", top_plate[2] - 0.5, OUTP_X, yc, 1.64)
+    hwire("TopMetal1", top_plate[2] - 0.5, -SPINE_X, yc, 1.64)
+    via(-SPINE_X, yc, "Metal5", "TopMetal1")
     via(x_line, yc, "Metal3", "Metal5")
     hwire("Metal5", x_line, bottom_plate[0] + 0.5, yc, 1.0)
 for top_plate, bottom_plate, x_line in ((c6_top, c6_bottom, B0N_X), (c8_top, c8_bottom, B1N_X)):
     yc = (top_plate[1] + top_plate[3]) / 2
-    hwire("Metal5", OUTN_X, bottom_plate[0] + 0.5, yc, 1.0)
+    hwire("Metal5", SPINE_X, bottom_plate[0] + 0.5, yc, 1.64)
     via(x_line, yc, "Metal3", "TopMetal1")
     hwire("TopMetal1", top_plate[2] - 0.5, x_line, yc, 1.64)
 

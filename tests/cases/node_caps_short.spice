@@ -1,0 +1,4 @@
+* a capacitor line with its value missing
+.subckt pair a b vss
+Cw0 a b
+.ends
