@@ -13,6 +13,7 @@ SHOWN = [
     (31, 0, 0x9fc5e8, "NWell"),
     (1, 0, 0x38a838, "Activ"),
     (5, 0, 0xd03030, "GatPoly"),
+    (128, 0, 0xff0000, "PolyRes"),
     (8, 0, 0x3060d0, "Metal1"),
     (10, 0, 0xd0a020, "Metal2"),
     (30, 0, 0x20a0a0, "Metal3"),
@@ -40,12 +41,20 @@ for number, datatype, colour, name in SHOWN:
     props.fill_color = colour
     props.frame_color = colour
     props.dither_pattern = 5
-    props.width = 1
+    props.width = 2 if name == "PolyRes" else 1
     view.insert_layer(view.end_layers(), props)
 
-# Show the pin labels
+# Show the pin labels in black
+for number in (8, 10, 30, 126):
+    props = lay.LayerPropertiesNode()
+    props.source = f"{number}/2@1"
+    props.frame_color = 0x000000
+    props.fill_color = 0x000000
+    props.dither_pattern = 1
+    view.insert_layer(view.end_layers(), props)
 view.set_config("text-visible", "true")
-view.set_config("default-text-size", "1.2")
+view.set_config("text-color", "#000000")
+view.set_config("default-text-size", "2.0")
 view.set_config("background-color", "#ffffff")
 view.zoom_fit()
 
