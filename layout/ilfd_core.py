@@ -11,7 +11,7 @@ import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 
 # Layers (GDS layer, datatype)
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "pSD": (14, 0),
     "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0),
     "Metal5": (67, 0), "TopMetal1": (126, 0),
 }
@@ -206,15 +206,33 @@ place("ntap1", -18.0, TOP_TAP, w="36u", l="1u")
 box("NWell", -18.4, LOW_TAP - 0.4, 18.4, TOP_TAP + 1.4)
 TOP = TOP_TAP + 2.5
 
+# Substrate tie ring around the block; gaps at the corners keep the contacts apart
+X_EDGE, BOTTOM, TOP_EDGE = 40.5, -1.5, TOP + 1.5
+place("ptap1", -X_EDGE, BOTTOM, w=f"{2 * X_EDGE}u", l="1u")
+place("ptap1", -X_EDGE, TOP_EDGE - 1.0, w=f"{2 * X_EDGE}u", l="1u")
+for x_side in (-X_EDGE, X_EDGE - 1.0):
+    place("ptap1", x_side, BOTTOM + 1.3, w="1u", l=f"{TOP_EDGE - BOTTOM - 2.6}u")
+    # Close the implant across the corner gaps (pSD.b)
+    box("pSD", x_side - 0.03, BOTTOM - 0.03, x_side + 1.03, BOTTOM + 1.6)
+    box("pSD", x_side - 0.03, TOP_EDGE - 1.6, x_side + 1.03, TOP_EDGE + 0.03)
+
 # ---------------------------------------------------------------- wires
+
+# Join the ring's sides on Metal1, and the ring to the coil-edge ties
+box("Metal1", -X_EDGE + 0.1, BOTTOM + 0.1, -X_EDGE + 0.9, TOP_EDGE - 0.1)
+box("Metal1", X_EDGE - 0.9, BOTTOM + 0.1, X_EDGE - 0.1, TOP_EDGE - 0.1)
+box("Metal1", -X_EDGE + 0.1, BOTTOM + 0.1, X_EDGE - 0.1, BOTTOM + 0.9)
+box("Metal1", -X_EDGE + 0.1, TOP_EDGE - 0.9, X_EDGE - 0.1, TOP_EDGE - 0.1)
+for x_link in (-20.0, 20.0):
+    vwire("Metal1", x_link, BOTTOM + 0.5, 1.0, 0.8)
 
 # Cross pair sources into the substrate ties
 for m in (m5, m6):
     box("Metal1", m["s"][0], 1.0, m["s"][2], m["s"][3])
 
 # Tank lines from the coil edge up to the capacitors
-vwire("Metal3", OUTP_X, 0.0, 22.0 + LIFT, 1.0)
-vwire("Metal3", OUTN_X, 0.0, 22.0 + LIFT, 1.0)
+vwire("Metal3", OUTP_X, BOTTOM, 22.0 + LIFT, 1.0)
+vwire("Metal3", OUTN_X, BOTTOM, 22.0 + LIFT, 1.0)
 
 # Cross pair drains onto the tank lines
 box("Metal2", m5["d"][0], m5["d"][1], OUTP_X + 0.5, m5["d"][3])
@@ -245,7 +263,7 @@ via(CT_X, m8["dy"], "Metal2", "Metal3", 2, 4)
 via(CT_X, m8["sy"], "Metal1", "Metal3", 2, 1)
 
 # Centre tap trunk from the coil edge to the tail
-vwire("Metal3", CT_X, 0.0, TOP_TAP - 0.5, 2.0)
+vwire("Metal3", CT_X, BOTTOM, TOP_TAP - 0.5, 2.0)
 
 # Bank 0 switch onto its bank lines and feed resistors
 B0P_X, B0N_X, B1P_X, B1N_X = -16.5, 16.5, -17.5, 17.5
@@ -327,8 +345,8 @@ for m, r_low, c_bottom, x_gate, sign in ((m7, r1_low, c1_bottom, m7["g"][0] + 0.
     vwire("Metal5", x_cap, m["gy"], c_bottom[1] + 0.5, 1.0)
 
 # Injection inputs from the side edges on TopMetal1
-hwire("TopMetal1", -39.0, c1_top[0] + 0.5, (c1_top[1] + c1_top[3]) / 2, 1.64)
-hwire("TopMetal1", c2_top[2] - 0.5, 39.0, (c2_top[1] + c2_top[3]) / 2, 1.64)
+hwire("TopMetal1", -X_EDGE, c1_top[0] + 0.5, (c1_top[1] + c1_top[3]) / 2, 1.64)
+hwire("TopMetal1", c2_top[2] - 0.5, X_EDGE, (c2_top[1] + c2_top[3]) / 2, 1.64)
 
 # Gate bias feeds into vbi over Metal4
 for r_high, x_trunk in ((r1_high, LEFT["vbi"]), (r2_high, RIGHT["vbi"])):
@@ -347,12 +365,12 @@ via(LEFT["nb1"], r5_high[1], "Metal3", "Metal4")
 # Trunks for the stacks
 TRUNK_LOW = 39.5 + LIFT
 for net, x in LEFT.items():
-    y_high = TOP if net in ("en", "ivr", "div_band0") else 76.0 + LIFT
+    y_high = TOP_EDGE if net in ("en", "ivr", "div_band0") else 76.0 + LIFT
     if net in ("nb0", "nb1"):
         y_high = r5_high[1] + 0.3
     vwire("Metal3", x, BAND_JOG - 0.2 if net == "div_band0" else TRUNK_LOW, y_high, 0.4)
 for net, x in RIGHT.items():
-    y_high = TOP if net == "div_band1" else ARRAY_Y - 3.0
+    y_high = TOP_EDGE if net == "div_band1" else ARRAY_Y - 3.0
     vwire("Metal3", x, BAND_JOG - 0.2 if net == "div_band1" else TRUNK_LOW, y_high, 0.4)
 
 # Join each net's left and right trunks over Metal4
@@ -449,19 +467,19 @@ via(PG_X, ARRAY_Y - 3.0, "Metal3", "Metal4")
 # ---------------------------------------------------------------- pins
 
 # Coil connections at the lower edge
-label("Metal3", "outp", OUTP_X, 0.3)
-label("Metal3", "outn", OUTN_X, 0.3)
-label("Metal3", "ct", CT_X, 0.3)
+label("Metal3", "outp", OUTP_X, BOTTOM + 0.3)
+label("Metal3", "outn", OUTN_X, BOTTOM + 0.3)
+label("Metal3", "ct", CT_X, BOTTOM + 0.3)
 # Supplies on their tie strips
 label("Metal2", "vss", -10.0, 1.0)
 label("Metal2", "vdd", 2.0, TOP_TAP + 0.5)
 # Injection inputs at the side edges
-label("TopMetal1", "inj", -38.5, (c1_top[1] + c1_top[3]) / 2, 0.8, 0.8)
-label("TopMetal1", "injb", 38.5, (c2_top[1] + c2_top[3]) / 2, 0.8, 0.8)
+label("TopMetal1", "inj", -X_EDGE + 0.5, (c1_top[1] + c1_top[3]) / 2, 0.8, 0.8)
+label("TopMetal1", "injb", X_EDGE - 0.5, (c2_top[1] + c2_top[3]) / 2, 0.8, 0.8)
 # Controls at the upper edge
 for net, x in (("en", LEFT["en"]), ("ivr", LEFT["ivr"]), ("div_band0", LEFT["div_band0"]),
                ("div_band1", RIGHT["div_band1"])):
-    label("Metal3", net, x, TOP - 0.3, 0.3, 0.4)
+    label("Metal3", net, x, TOP_EDGE - 0.3, 0.3, 0.4)
 
 # Write the GDS
 out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/ilfd_core.gds"
