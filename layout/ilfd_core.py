@@ -230,9 +230,9 @@ for x_link in (-20.0, 20.0):
 for m in (m5, m6):
     box("Metal1", m["s"][0], 1.0, m["s"][2], m["s"][3])
 
-# Tank lines from the coil edge up to the capacitors
-vwire("Metal3", OUTP_X, BOTTOM, 22.0 + LIFT, 1.0)
-vwire("Metal3", OUTN_X, BOTTOM, 22.0 + LIFT, 1.0)
+# Tank lines from the coil edge, 1.5 um for half the tail current each
+vwire("Metal3", OUTP_X, BOTTOM, 22.0 + LIFT, 1.5)
+vwire("Metal3", OUTN_X, BOTTOM, 22.0 + LIFT, 1.5)
 
 # Cross pair drains onto the tank lines
 box("Metal2", m5["d"][0], m5["d"][1], OUTP_X + 0.5, m5["d"][3])
@@ -450,15 +450,16 @@ box("Metal1", VDD_X - 0.5, LOW_TAP + 0.1, -17.5, LOW_TAP + 0.9)
 via(VDD_X, TOP_TAP + 0.5, "Metal1", "Metal3", 2, 2)
 box("Metal1", VDD_X - 0.5, TOP_TAP + 0.1, -17.5, TOP_TAP + 0.9)
 
-# Supply rail on Metal2 over the upper tie
-box("Metal2", VDD_X - 0.5, TOP_TAP + 0.1, 17.5, TOP_TAP + 0.9)
+# Supply rail on Metal2 over the upper tie, 2.8 um for the tail's 2 mA
+box("Metal2", VDD_X - 0.5, TOP_TAP - 0.9, 17.5, TOP_TAP + 1.9)
 for x_rail in range(-16, 17, 4):
     via(x_rail, TOP_TAP + 0.5, "Metal1", "Metal2", 8, 1)
 
-# Ground rail on Metal2 over the coil-edge ties
-box("Metal2", -20.0, 0.6, 20.0, 1.4)
+# Ground rail on Metal2 over the coil-edge ties and the ring
+box("Metal2", -20.0, BOTTOM + 0.1, 20.0, 1.4)
 for x_rail in range(-18, 19, 4):
     via(x_rail, 1.0, "Metal1", "Metal2", 8, 1)
+    via(x_rail, BOTTOM + 0.5, "Metal1", "Metal2", 8, 1)
 vwire("Metal3", PG_X, ARRAY_Y - 3.0, tail[-1]["gy"], 0.4)
 hwire("Metal4", RIGHT["pg"], PG_X, ARRAY_Y - 3.0, 0.3)
 via(RIGHT["pg"], ARRAY_Y - 3.0, "Metal3", "Metal4")
