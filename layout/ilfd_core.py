@@ -171,11 +171,12 @@ r4_low, r4_high = resistor(80, 23.0, 17.58)
 r5_low, r5_high = resistor(80, -24.75, 18.58)
 r6_low, r6_high = resistor(80, 24.5, 18.58)
 
-# Place gate feeds and coupling capacitors on the injection flanks
+# Place gate feeds outside the bank feeds
 r1_low, r1_high = resistor(40, -26.75, m7["gy"] + 0.28)
 r2_low, r2_high = resistor(40, 26.5, m8["gy"] + 0.28)
-c1_bottom, c1_top = mim(9.0, -37.0, 14.0)
-c2_bottom, c2_top = mim(9.0, 28.0, 14.0)
+# Place coupling capacitors beside the cross pair, close to the injection gates
+c1_bottom, c1_top = mim(9.0, -21.0, 7.4)
+c2_bottom, c2_top = mim(9.0, 12.0, 7.4)
 
 # Place bias decoupling
 c3_bottom, c3_top = mim(7.0, -3.5, 49.5)
@@ -214,7 +215,7 @@ box("NWell", -18.4, LOW_TAP - 0.4, 18.4, TOP_TAP + 1.4)
 TOP = TOP_TAP + 2.5
 
 # Ring the block with ties; corner gaps keep contacts apart
-X_EDGE, BOTTOM, TOP_EDGE = 40.5, -1.5, TOP + 1.5
+X_EDGE, BOTTOM, TOP_EDGE = 29.0, -1.5, TOP + 1.5
 place("ptap1", -X_EDGE, BOTTOM, w=f"{2 * X_EDGE}u", l="1u")
 place("ptap1", -X_EDGE, TOP_EDGE - 1.0, w=f"{2 * X_EDGE}u", l="1u")
 for x_side in (-X_EDGE, X_EDGE - 1.0):
@@ -344,7 +345,7 @@ for m, r_low, c_bottom, x_gate in ((m7, r1_low, c1_bottom, m7["g"][0] + 0.3),
                                    (m8, r2_low, c2_bottom, m8["g"][2] - 0.3)):
     via(x_gate, m["gy"], "Metal1", "Metal2")
     x_cap = (c_bottom[0] + c_bottom[2]) / 2
-    hwire("Metal2", x_gate, x_cap, m["gy"], 0.3)
+    hwire("Metal2", x_gate, r_low[0], m["gy"], 0.3)
     via(r_low[0], r_low[1], "Metal1", "Metal2")
     vwire("Metal2", r_low[0], r_low[1], m["gy"], 0.3)
     via(x_cap, m["gy"], "Metal2", "Metal5")
