@@ -41,7 +41,7 @@ A failed simulation, a missing or unreadable waveform, a free run with no steady
 | bands kept | 11 to 15 | |
 | lock runs, decks | 30, 38 | |
 
-The drive and the edges of div_band 0 and 1 agree with the ILFD sweep at the settled drive (the core's note: 7.544 to 8.552 GHz and 12.5% on div_band 0, 11.9% on div_band 1). The search keeps bands 11 to 15 at slow, which the map sends to div_band 0 and 1, so the narrowest code, div_band 3, serves no band that the loop keeps at this corner; the row still asks for it.
+The drive and the edges of div_band 0 and 1 agree with the ILFD sweep at the settled drive (ILFD core and buffer, Results, At the settled drive: 7.544 to 8.552 GHz and 12.5% on div_band 0, 11.9% on div_band 1). The search keeps bands 11 to 15 at slow, which the map sends to div_band 0 and 1, so the narrowest code, div_band 3, serves no band that the loop keeps at this corner; the row still asks for it.
 
 ## Cost
 
@@ -55,7 +55,7 @@ CPU of the ngspice runs on this machine, which runs some 3 to 3.4 times slower a
 | whole bench (cpu_s) | 430 s, 7.2 min (439 s in the run before the commit) |
 | on the reference machine (divided by 3.4) | 126 s, 2.1 min |
 
-A lock run costs about 11 s here, against some 16 s in the VCO-and-divider bench, which saves every device's nets for its stress figure. A later code's edge costs three lock runs when the line from the codes before it guesses within 0.25%, as every one did at slow; the first code's costs six. At fast, where the core's note puts the edges 13 to 15% from the centre, the first code's walk from 5% takes twelve runs a side against six, so fast should cost some 130 s more here than slow, about 560 s; that is an estimate, not a run. Three times that on the reference machine is 8.2 minutes, so the bench's `minutes` should be 9.
+A lock run costs about 11 s here, against some 16 s in the VCO-and-divider bench, which saves every device's nets for its stress figure. A later code's edge costs three lock runs when the line from the codes before it guesses within 0.25%, as every one did at slow; the first code's costs six. At fast, where ILFD core and buffer (Results) puts the edges 13 to 15% from the centre at a swing some 2% smaller, the first code's walk from 5% takes twelve runs a side against six, so fast should cost some 130 s more here than slow, about 560 s; that is an estimate, not a run. Three times that on the reference machine is 8.2 minutes, so the bench's `minutes` should be 9.
 
 ## Failures met
 
