@@ -13,7 +13,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists venv test lock loop-two-run ilfd-sweep pump-bench loop-vmid crossings vcodiv ilfd-codes vco-plot standby standby-op synth logic model fit signoff layout layout-plot clean
+.PHONY: all netlists venv test lock loop-two-run ilfd-sweep pump-bench loop-vmid crossings vcodiv ilfd-codes vco-plot standby standby-op synth logic model fit signoff layout layout-plot extracted clean
 
 all: netlists
 
@@ -37,7 +37,7 @@ $(VENV)/.done: requirements.txt
 
 # Run tests
 test: venv netlists synth
-	$(VPY) -m pytest -q model/tests benches/tests tb/tests
+	$(VPY) -m pytest -q model/tests benches/tests tb/tests layout/tests
 
 # Synthesise the logic to the kit's typical cells
 synth:
@@ -49,19 +49,27 @@ logic: venv
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VPY) tb/logic.py build/runs/logic
 
 # Run the whole transistor loop at one corner
-lock: venv netlists
+lock: venv netlists extracted
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/loop.toml loop_whole --corner $(CORNER) --samples 0 --out build/runs/lock.$(CORNER)
 
 # Run the loop bench, the two-run form, at one corner
-loop-two-run: venv netlists
+loop-two-run: venv netlists extracted
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) loop --corner $(CORNER) --samples 0 --out build/runs/loop.$(CORNER)
 
-signoff: venv netlists
+signoff: venv netlists extracted
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)
 
 # Draw the ILFD core's layout with KLayout's Python
 layout:
 	$(PYTHON_EXE) layout/ilfd_core.py build/gds/ilfd_core.gds
+
+# Extract the drawn core and merge its parallel fingers
+# signoff extract matches the layout with the schematic before it writes the netlist; its own
+# configuration leaves out the merged netlist, which it would check in place of writing one.
+extracted: layout netlists
+	signoff extract layout/extract.toml ilfd_core
+	@mkdir -p build/pex
+	$(PYTHON) layout/merge_parallel.py build/extracted/ilfd_core.spice build/pex/ilfd_core.spice
 
 # Plot the ILFD core's layout for the documents
 layout-plot: layout
@@ -71,56 +79,56 @@ clean:
 	rm -rf build
 
 # Sweep the ILFD tail current at typical
-ilfd-sweep: venv netlists
+ilfd-sweep: venv netlists extracted
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/ilfd.toml ilfd_sweep --corner typ
 
 # Measure pump currents, PFD reset and the detector-and-pump bench at one corner
 # Without --samples 0 signoff starts all ten mismatch samples at once.
-pump-bench: venv netlists
+pump-bench: venv netlists extracted
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/pump.toml pump_iv --corner $(CORNER)
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/pump.toml pfd --corner $(CORNER)
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/pump.toml pump --corner $(CORNER) --samples 0
 
 # Run the loop bench from vmid presets at slow
-loop-vmid: venv netlists
+loop-vmid: venv netlists extracted
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/loop.toml loop_vmid --corner slow
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/loop.toml loop_vmid_off --corner slow
 
 # Run the short benches at the four crossings
 CROSSINGS := slow_cold fast_hot slow_passives_fast fast_passives_slow
-crossings: venv netlists
+crossings: venv netlists extracted
 	@for corner in $(CROSSINGS); do for bench in bias vctrl_mon pump_iv; do \
 	  echo "crossings: $$bench at $$corner"; \
 	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/crossings.toml $$bench --corner $$corner || exit 1; \
 	done; done
 
 # Run the VCO-and-divider bench at one corner
-vcodiv: venv netlists
+vcodiv: venv netlists extracted
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/vcodiv.toml vcodiv --corner $(CORNER)
 
 # Find the ILFD's lock edges on each code at one corner, at the VCO's swing
-ilfd-codes: venv netlists
+ilfd-codes: venv netlists extracted
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/ilfd.toml ilfd_codes --corner $(CORNER)
 
 # Run the vco bench at every corner and draw the tuning curves
-vco-plot: venv netlists
+vco-plot: venv netlists extracted
 	@for corner in typ slow fast; do \
 	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/curlew.toml vco --corner $$corner --out build/runs/vco.$$corner || exit 1; \
 	done
 	$(VPY) benches/plot_vco.py doc/vco_tuning.png "$$(git describe --always --dirty)" $(foreach c,typ slow fast,$(c)=build/runs/vco.$(c)/spec/vco/$(c)/vco_table.txt)
 
 # Run the standby exit bench at one corner
-standby: venv netlists
+standby: venv netlists extracted
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/curlew.toml standby --corner $(CORNER) --samples 0
 
 # Run the standby operating point at one corner, the crossings included
-standby-op: venv netlists
+standby-op: venv netlists extracted
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/standby_op.toml standby_op --corner $(CORNER) --samples 0 --out build/runs/standby_op.$(CORNER)
 
 # Run the model bench at one corner: fit, worst loop, cold lock and relock
-model: venv netlists
+model: venv netlists extracted
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/runs/model.$(CORNER)
 
 # Run the block fit alone at one corner
-fit: venv netlists
+fit: venv netlists extracted
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/model.toml fit --corner $(CORNER) --samples 0 --out build/runs/fit.$(CORNER)

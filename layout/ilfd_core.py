@@ -159,7 +159,7 @@ m12 = mos("nmos", 11, 0.13, 8, -2.19, 18.0)
 m15 = mos("nmos", 22, 0.13, 16, -4.23, 21.5)
 
 # Place tank and bank capacitors, banks mirrored
-c4_bottom, c4_top = mim(7.4, -3.7, 28.0)
+c4_bottom, c4_top = mim(7.0, -3.5, 28.2)
 c5_bottom, c5_top = mim(4.6, -12.4, 28.5)
 c6_bottom, c6_top = mim(4.6, 7.8, 28.5)
 c7_bottom, c7_top = mim(6.6, -14.4, 36.0)

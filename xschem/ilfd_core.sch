@@ -32,7 +32,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1320 -80 0 0 {name=M20 l=0.13u w=1u ng=1 m=1 mode
 C {sg13g2_pr/sg13_lv_nmos.sym} 1220 680 0 1 {name=M5 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1380 680 0 0 {name=M6 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1540 280 0 0 {name=M7 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1760 280 0 0 {name=C4 model=cap_cmim w=7.4e-6 l=7.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1760 280 0 0 {name=C4 model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 2000 50 0 0 {name=C5 model=cap_cmim w=4.6e-6 l=4.6e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1980 280 0 0 {name=M12 l=0.13u w=11u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 2000 510 0 0 {name=C6 model=cap_cmim w=4.6e-6 l=4.6e-6 m=1 spiceprefix=X}
@@ -296,7 +296,8 @@ T {injection, gq for 12% range at
 the slow corner and the VCO
 swing} 1574 214 0 0 0.15 0.15 {}
 T {fixed tank capacitance, sets
-code 0 near 4.18 GHz} 1775 200 0 0 0.15 0.15 {}
+7.0 um, not 7.4, for the drawn
+wiring on the tank} 1775 200 0 0 0.15 0.15 {}
 T {C5, C6: bank bit 0} 2100 16 0 0 0.15 0.15 {}
 T {bank switch, about 100 Ohm on,
 bank Q near 25} 2014 214 0 0 0.15 0.15 {}
