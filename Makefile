@@ -60,16 +60,20 @@ signoff: venv netlists extracted
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)
 
 # Draw the ILFD core's layout with KLayout's Python
-layout:
-	$(PYTHON_EXE) layout/ilfd_core.py build/gds/ilfd_core.gds
+layout: build/gds/ilfd_core.gds
+
+build/gds/ilfd_core.gds: layout/ilfd_core.py
+	$(PYTHON_EXE) layout/ilfd_core.py $@
 
 # Extract the drawn core and merge its parallel fingers
 # signoff extract matches the layout with the schematic before it writes the netlist; its own
 # configuration leaves out the merged netlist, which it would check in place of writing one.
-extracted: layout netlists
+extracted: build/pex/ilfd_core.spice
+
+build/pex/ilfd_core.spice: build/gds/ilfd_core.gds build/xschem/ilfd_core.spice layout/extract.toml layout/merge_parallel.py
 	signoff extract layout/extract.toml ilfd_core
 	@mkdir -p build/pex
-	$(PYTHON) layout/merge_parallel.py build/extracted/ilfd_core.spice build/pex/ilfd_core.spice
+	$(PYTHON) layout/merge_parallel.py build/extracted/ilfd_core.spice $@
 
 # Plot the ILFD core's layout for the documents
 layout-plot: layout

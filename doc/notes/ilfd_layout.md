@@ -25,19 +25,23 @@ Wires on the tail path carry about 2 mA at most. You get at least 1 um of width 
 
 ## Checks
 
-Run at commit 255caf5, on this machine (CPU time is user plus system):
+`make extracted` draws the core, has signoff extract it with Magic (through layout/extract.toml, a configuration that only names the cell's layout and schematic) and merges the parallel fingers (layout/merge_parallel.py) into build/pex/ilfd_core.spice. Every configuration that uses ilfd_core simulates that file (`extracted` beside the cell's `layout` and `parasitics = "c"`), so divider_margin, stress, standby_exit, the loop bench, the model's fit and the range bench run on the extracted core. signoff checks that the file matches the schematic and holds Magic's capacitance.
+
+Magic writes each finger as a device of its own: 253 MOS devices for the schematic's 22. Merged, the fingers that share all four nets, w and l become one device with m their count and their junctions averaged, so the totals are Magic's. On vcodiv's divider deck at slow (one lock run, 24 ns) the merged netlist took 13.0 s of one thread here against 46.6 s for Magic's, with the same divided period to 0.001 ps (256.842 ps) and the same tank swing to 0.1 mV.
+
+Run at commit 4bb9d12, on this machine (CPU time is user plus system):
 
 | Step | Command | Result | CPU time |
 |---|---|---|---|
 | Draw | `make layout` | 58.1 x 114.1 um | 0.5 s |
-| Extract | `signoff extract signoff/ilfd.toml ilfd_core` | build/extracted/ilfd_core.spice | 1.8 s |
-| Check | `signoff run signoff/ilfd.toml --only drc,lvs,pex` | drc: no violation; lvs: 36 devices and 11 ports match; pex: 461.1 fF of wiring | 14.6 s |
+| Extract and merge | `make extracted` | build/pex/ilfd_core.spice: 22 MOS devices, 8 MIM, 6 rppd, 218 wiring capacitors | 2 s |
+| Check | `signoff run signoff/ilfd.toml --only drc,lvs,pex` | drc: no violation; lvs: 36 devices and 11 ports match; pex: 461 fF of wiring | 14 s |
 
-The lvs check gives the block's area: ilfd_core.area_um2 = 6622.3. The spec row ilfd_range needs the range bench, which this layout does not provide.
+The lvs check gives the block's area: ilfd_core.area_um2 = 6622.3.
 
 ## Extracted capacitance
 
-These figures are the wiring capacitance of the extracted layout at commit 255caf5, from Magic's Cw capacitors in build/extracted/ilfd_core.spice. To reproduce them, run `python3 benches/node_caps.py build/extracted/ilfd_core.spice outp outn ct inj injb ginj gdum b0p b0n b1p b1n`. The total is the node's capacitance to every other net. The schematic's old estimates were wire loads to vss. Device junctions are in the devices and not in these figures.
+These figures are the wiring capacitance of the extracted layout at commit 255caf5 (the 7.0 um tank capacitor of commit 4bb9d12 moves outp and outn by 0.3 fF), from Magic's Cw capacitors in build/extracted/ilfd_core.spice. To reproduce them, run `python3 benches/node_caps.py build/extracted/ilfd_core.spice outp outn ct inj injb ginj gdum b0p b0n b1p b1n`. The total is the node's capacitance to every other net. The schematic's old estimates were wire loads to vss. Device junctions are in the devices and not in these figures.
 
 | Node | Schematic estimate (fF) | Extracted total (fF) | Extracted to vss (fF) |
 |---|---|---|---|
@@ -66,7 +70,14 @@ The tank nodes match within 0.75 fF, 3.2% of their wiring. Of each node's total,
 | DRC pSD.b at the ring's corners | The corner gaps between tie strips leave the implant 0.24 um apart. | Close the implant across each corner. |
 | LVS: ginj and gdum open | Moving C1 and C2 inward cut the Metal2 feed short of R1 and R2. | Run the feed on to the resistors. |
 | Tank imbalance of 3 fF (extracted, commit 2099c61) | The outn line ran over the dummy M8, whose nets are all ct, and M7's outn wire crossed M8's source. | Centre M7 between the lines and give M8 its own row (1.1 fF), then put both spines on Metal5 (0.74 fF). Splitting the ct trunk around C4 added 0.67 fF to both nodes and was undone. |
+| DRC TV1.b (TopVia1 space) after C4 shrank to 7.0 um (commit 4bb9d12) | C4's plate stub via, at the plate's mid-height, came within 0.28 um of C5's. | Keep C4's mid-height where it was: the smaller plate sits 0.2 um higher. |
+| `signoff extract` refused to write Magic's netlist once the configuration named build/pex/ilfd_core.spice | With `extracted` set, extract checks that file in place of writing one. | Extract through layout/extract.toml, which names only the layout and schematic. |
+| A divider run 3.6 times slower on Magic's netlist than merged (46.6 against 13.0 s, vcodiv's deck at slow, commit 255caf5) | 253 finger devices in place of 22. | Merge parallel fingers (layout/merge_parallel.py). |
 
-## Known extraction artefact
+## Extraction artefact on ct
 
-Magic extracts the first finger of the shorted dummy M8 (source and drain both ct) with as=73.4595p and ps=0.77658m. Those are the ct node's whole Metal1 area and perimeter, not its diffusion. The other nine fingers get as=0. The extracted netlist therefore carries a large false source junction on ct, and any bench that simulates this netlist includes it. It does not come from the drawing. In Magic's flat.ext that finger's first terminal has no area or perimeter, and the SPICE netlist gets the node's Metal1 totals in their place. It happens where a transistor's source and drain are one net, and M8 is the only such device here. The configuration can sign off on a corrected extraction instead (`extracted` in the library settings). Its size in the range bench has not been measured.
+Magic extracts the first finger of the shorted dummy M8 (source and drain both ct) with as=73.4595p and ps=0.77658m. Those are the ct node's whole Metal1 area and perimeter, not its diffusion; the other nine fingers get as=0. In a one-off ngspice AC run of one finger (tt, 0.55 V, 1 GHz, deck not kept) that junction is 80.5 fF against 3.2 fF with the finger's own area, so Magic's netlist carries about 77 fF that no diffusion holds. It happens where a transistor's source and drain are one net, and M8 is the only such device here. The merge gives such a device its drain-side junction, which Magic reads right, on both sides (layout/tests/test_merge_parallel.py has the case). signoff/pending keeps it as a tool item.
+
+## Re-centring the divider
+
+The drawn wiring moved the divider's lock ranges down. On vcodiv at slow, the schematic with its estimated wire loads gave a worst margin of 3.50% on band 13's low side (CI run of commit 609067f). The first extracted layout (commit 255caf5, Magic's netlist, 7.4 um tank capacitor) gave 7.00% on band 13's low side and 1.75% on band 12's high side, where the run was stopped: a move of about 3.5% down, from the tank nodes' 8 fF more wiring each and the bank nodes' 6 to 9 fF more. The tank capacitor C4 went from 7.4 to 7.0 um, about 8.6 fF less across the tank, to raise the ranges by about 2.5%. With it, vcodiv at slow on the extracted core (commit 4bb9d12, merged netlist) gives a worst margin of 4.25% on band 13's low side, with every high side above it, and stress 1.386 V, in 341 s of CPU here. The map is unchanged.
