@@ -18,7 +18,7 @@ bias_cgm: constant-gm bias for amplifiers and comparators, V/R reference for the
 div_hold releases div16, fb_half and the PFD together; the release delay matches the divider's latency
 ```
 
-Each leaf is an xschem schematic in xschem/, with the reason for each device's size beside it. The levels above (div16, curlew_clock, curlew_analog) and the coil pi models are SPICE in spice/. The control logic curlew_ctrl is synthesisable SystemVerilog in rtl/ (doc/notes/curlew_ctrl.md: ports, sequence, registers), with its benches in tb/. The edge-by-edge loop model is model/pll.py (doc/notes/model.md), fitted at each corner by benches/fit.py (doc/notes/fit.md). Benches are in benches/, measurement code in model/, design notes in doc/notes/.
+Each leaf is an xschem schematic in xschem/, with the reason for each device's size beside it. The ILFD core is also drawn: layout/ilfd_core.py places the kit's PCells and wires them (doc/notes/ilfd_layout.md), and its extracted netlist stands in for its schematic in every bench. The levels above (div16, curlew_clock, curlew_analog) and the coil pi models are SPICE in spice/. The control logic curlew_ctrl is synthesisable SystemVerilog in rtl/ (doc/notes/curlew_ctrl.md: ports, sequence, registers), with its benches in tb/. The edge-by-edge loop model is model/pll.py (doc/notes/model.md), fitted at each corner by benches/fit.py (doc/notes/fit.md). Benches are in benches/, measurement code in model/, design notes in doc/notes/.
 
 ## Results
 
@@ -114,13 +114,13 @@ The divider alone at the settled drive (0.230 V at slow) locks over 12.5% of its
 
 ## Using it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk`), ngspice 45, xschem, Icarus Verilog, Yosys (with its built-in `read_slang`) and the sign-off command `signoff`, which is the project's sign-off; cocotb comes into the Python environment from requirements.txt. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on signoff/pending.
+You need the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk`), ngspice 45, xschem, Icarus Verilog, Yosys (with its built-in `read_slang`), KLayout's Python module (`$PYTHON_EXE`, default /opt/eda/bin/python3), Magic and Netgen, and the sign-off command `signoff`, which is the project's sign-off; cocotb comes into the Python environment from requirements.txt. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on signoff/pending.
 
 On a fresh machine two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make lock` | netlists the schematics, makes the Python environment and runs the whole transistor loop at typical through `signoff sim` (bench loop_whole of benches/loop.toml: about 20 minutes of one core on a machine where the 24 ns release run takes 53 s, 65 to 105 on one where it takes 132 to 179 s) |
+| `make lock` | netlists the schematics, draws and extracts the ILFD core, makes the Python environment and runs the whole transistor loop at typical through `signoff sim` (bench loop_whole of benches/loop.toml: about 20 minutes of one core on a machine where the 24 ns release run takes 53 s, 65 to 105 on one where it takes 132 to 179 s) |
 | `make test` | netlists the schematics, makes the Python environment, synthesises curlew_ctrl to the kit's cells and runs the tests |
 
 Other targets:
@@ -128,6 +128,9 @@ Other targets:
 | Command | What it does |
 |---|---|
 | `make lock CORNER=slow` | the whole transistor loop at another corner |
+| `make layout` | draws the ILFD core into build/gds/ilfd_core.gds |
+| `make extracted` | extracts the drawn core with signoff extract and merges its parallel fingers into build/pex/ilfd_core.spice, the netlist every bench simulates |
+| `make layout-plot` | redraws doc/ilfd_core_layout.png from the GDS |
 | `make loop-two-run CORNER=...` | the loop bench of signoff/curlew.toml at one corner: the fit, the behavioural settling run and the transistor step run |
 | `make loop-vmid` | the whole loop from vmid presets at slow, on the kept band and on the band below |
 | `make vcodiv CORNER=...` | the VCO-and-divider bench: divider margin at the settled drive, and stress on all 16 bands |
@@ -144,4 +147,4 @@ Other targets:
 | `make synth` | synthesises curlew_ctrl to the kit's typical cells with Yosys and prints the cell count |
 | `make signoff` | `signoff run signoff/curlew.toml`, every row at every corner |
 
-`signoff sim signoff/curlew.toml BENCH --corner CORNER` gives one bench at one corner, and `signoff sim signoff/cross.toml model --corner slow_cold` the model bench at a crossing. `.ci/run` installs what it uses, builds the netlists, runs `make test`, then `signoff run` on each configuration in signoff/ side by side, and prints signoff/pending.
+`signoff sim signoff/curlew.toml BENCH --corner CORNER` gives one bench at one corner, `signoff sim signoff/cross.toml model --corner slow_cold` the model bench at a crossing, and `signoff sim signoff/ilfd.toml ilfd --corner CORNER` the drawn core's range bench. `.ci/run` installs what it uses, builds the netlists, draws and extracts the ILFD core, runs `make test`, then `signoff run` on each configuration in signoff/ side by side, and prints signoff/pending.
