@@ -4,7 +4,7 @@ The model_agreement row compares the edge-by-edge model with the whole transisto
 
 ## The run
 
-`StepRun` is a loop bench (benches/loop.py) and runs the same deck: curlew_analog with every block on its schematic and the two coil models, the reference through 50 Ohm with 50 ps edges, the logic pins through 1 kOhm, 150 fF on clkp and clkn, trap integration with a 4 ps largest step. `run_step(band, vctrl, before, after)` does three things.
+`StepRun` is a loop bench (benches/loop.py) and runs the same deck: curlew_analog with every block on its schematic, except ilfd_core, which is its extracted layout from commit 4bb9d12 on, and the two coil models, the reference through 50 Ohm with 50 ps edges, the logic pins through 1 kOhm, 150 fF on clkp and clkn, trap integration with a 4 ps largest step. `run_step(band, vctrl, before, after)` does three things.
 
 1. A release run of 24 ns, with an unshifted reference, reads where the feedback edges fall after the dividers and the PFD leave reset on the reference edge at 17 ns. It stops after the second of them, which the PFD compares first with its delayed copy of the reference edge at 21 ns.
 2. From those edges it takes the reference shift that puts that first comparison at zero error (the loop bench's `release_shift` with no error wanted). The first falling edge after 18 ns moves by half the shift and every later edge by all of it.
@@ -62,7 +62,7 @@ benches/tests/test_step_run.py holds the known-answer tests: the two-shift refer
 
 ## Results of the step run alone
 
-These figures come from the step run's own bench before it joined the loop bench (`signoff sim benches/agree.toml step --corner CORNER --samples 0`, before = 2), on the schematics: typ and slow at commit b9a33d7, fast at commit 832cfbc, with the same bench code. A second typ run at commit 1025022 gave the same trace. They are transistor-loop figures; no model was run.
+These figures come from the step run's own bench before it joined the loop bench (`signoff sim benches/agree.toml step --corner CORNER --samples 0`, before = 2), on the schematics, with the ILFD core's estimated wire loads: typ and slow at commit b9a33d7, fast at commit 832cfbc, with the same bench code. A second typ run at commit 1025022 gave the same trace. They are transistor-loop figures; no model was run.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
@@ -108,7 +108,7 @@ benches/agree_replay.py (`replay`, `agreement_pct`) starts the model's `Loop` on
 
 ## Attempts at the row
 
-Attempts 1 to 3 are in the model bench's note (Attempts at the agreement row): 15.5, 28.6 and 18.1% at typ, slow and fast with the varactor branch (attempt 2). The later ones run the loop bench's code on the schematics.
+Attempts 1 to 3 are in the model bench's note (Attempts at the agreement row): 15.5, 28.6 and 18.1% at typ, slow and fast with the varactor branch (attempt 2). The later ones run the loop bench's code on the schematics, with the ILFD core's estimated wire loads; none has been run on the extracted core.
 
 | Attempt | Change | typ | slow | fast | Run |
 |---|---|---|---|---|---|

@@ -41,6 +41,8 @@ The 4 mA of the architecture's budget (80:1) gave 0.62 to 0.66 V ppd at typical 
 
 ## Results
 
+Every figure here comes from the schematics, with the ILFD core's estimated wire loads on the clock path behind the buffer, in the runs named. None has been rerun on the extracted core.
+
 From the vco bench (`signoff sim benches/vco.toml vco --corner CORNER`, working tree of branch vco at 51abf21, schematic netlists), with cml_buf driven by the amplitude-held VCO and loaded by 150 fF a side; each figure is the smallest peak to peak of clkp - clkn over any one VCO cycle of the 40 measured at a point. The current is 110 times bias_cgm's V/R current: about 4.5, 5.5 and 6.5 mA at slow, typ and fast.
 
 | Figure | typ | slow | fast | Target |
@@ -51,7 +53,7 @@ From the vco bench (`signoff sim benches/vco.toml vco --corner CORNER`, working 
 
 The vco_core notes give the swing by band. The output_swing row itself is read in the loop bench at lock, over the last 20 reference cycles:
 
-| Run | Band kept | Swing, worst cycle (V ppd) | Power, whole loop (mW) |
+| Run, on the schematics | Band kept | Swing, worst cycle (V ppd) | Power, whole loop (mW) |
 |---|---|---|---|
 | `signoff sim signoff/curlew.toml loop --corner slow`, working tree at 55ff011 (with M8) | 15 | 0.626 | 9.80 |
 | `signoff sim signoff/curlew.toml loop --corner fast`, working tree at 51abf21 | 9 | 0.892 | 14.93 |

@@ -113,7 +113,7 @@ Writes take effect on the clk_ctrl edge that sees reg_we. A map write reaches di
 
 ### Gain table
 
-The pump's trim follows the loop's gain: icp_trim comes from GAIN_TABLE, a constant of 128 three-bit trims by reference range and band (entry 16 r + b), at the range in register 12 and the band held. You write the range that your reference lies in (its lower edge included; 250 MHz is in range 7). model/gain_table.py chose the table from the fits at typ, slow, fast, slow_cold and fast_hot made with the weighted search (commits 5c545ee, 234a3de, 4fe6e37, df2e8ec and 2f50050), and model/gain_table.json records it with the runs it read; choose it again whenever the search rule changes, since the kept bands move with it. icp_trim is a flop that follows band one cycle later, so a band step in tracking takes the trim of its new band. Setting bit 3 of register 12 hands icp_trim to register 3, as before the table.
+The pump's trim follows the loop's gain: icp_trim comes from GAIN_TABLE, a constant of 128 three-bit trims by reference range and band (entry 16 r + b), at the range in register 12 and the band held. You write the range that your reference lies in (its lower edge included; 250 MHz is in range 7). model/gain_table.py chose the table from the fits at typ, slow, fast, slow_cold and fast_hot made with the weighted search (commits 5c545ee, 234a3de, 4fe6e37, df2e8ec and 2f50050, all on the schematics, with the ILFD core's estimated wire loads), and model/gain_table.json records it with the runs it read; choose it again whenever the search rule changes, since the kept bands move with it. icp_trim is a flop that follows band one cycle later, so a band step in tracking takes the trim of its new band. Setting bit 3 of register 12 hands icp_trim to register 3, as before the table.
 
 ## Checks
 
@@ -171,6 +171,8 @@ With the weighted search (LSB trial and neighbour over 256 cycles), run here on 
 Not run yet: the flow on curlew_ctrl and a gate-level simulation of the mapped netlist.
 
 ## Failures met
+
+The model bench's figures below come from models fitted on the schematics, with the ILFD core's estimated wire loads.
 
 | Failure | Cause | Fix |
 |---|---|---|

@@ -1,6 +1,6 @@
 # Block fit
 
-The edge-by-edge loop model takes its physics from one JSON object of parameters a corner, in the form of the model's `Parameters`. benches/fit.py measures the blocks at the corner that signoff sets, each in its own small deck through $SIGNOFF_HEADER and $SIGNOFF_NETLIST and always on the transistor schematics, fits the parameters and writes them to `parameters.json` in $SIGNOFF_DIR. `measure(bench, figures=None, scope="plant")` returns the same JSON text to any bench built on the loop bench's `Bench`, so the model and agree benches can call it. Run it as bench `fit` (scope plant) or `fit_loop` (scope loop) of benches/model.toml:
+The edge-by-edge loop model takes its physics from one JSON object of parameters a corner, in the form of the model's `Parameters`. benches/fit.py measures the blocks at the corner that signoff sets, each in its own small deck through $SIGNOFF_HEADER and $SIGNOFF_NETLIST and always on the transistor schematics, except ilfd_core, which is its extracted layout from commit 4bb9d12 on, fits the parameters and writes them to `parameters.json` in $SIGNOFF_DIR. `measure(bench, figures=None, scope="plant")` returns the same JSON text to any bench built on the loop bench's `Bench`, so the model and agree benches can call it. Run it as bench `fit` (scope plant) or `fit_loop` (scope loop) of benches/model.toml:
 
 `signoff sim benches/model.toml fit --corner typ --samples 0 --out build/runs/fit_typ`
 
@@ -118,7 +118,7 @@ The running VCO is checked on the settled tuning run's two steps, which the fit 
 
 ## Results
 
-From `signoff sim benches/model.toml fit --corner CORNER --samples 0 --out build/runs/fit_CORNER` and `signoff sim benches/model.toml fit_loop --corner typ --samples 0 --out build/runs/fit_loop_typ`, on the schematics, commit bfe58e1, against the short-probe run at typ on commit 0ca565c. All figures come from the schematics.
+From `signoff sim benches/model.toml fit --corner CORNER --samples 0 --out build/runs/fit_CORNER` and `signoff sim benches/model.toml fit_loop --corner typ --samples 0 --out build/runs/fit_loop_typ`, on the schematics, commit bfe58e1, against the short-probe run at typ on commit 0ca565c. All figures come from the schematics, with the ILFD core's estimated wire loads, as does every figure of this section and of its parts below; the fit has not been run on the extracted core. For the ILFD capture edges (div_band 0 to 3), the drawn core's lock ranges at slow, from the range bench, are in ILFD range bench (On the extracted core).
 
 | Parameter | typ, short probes (0ca565c) | typ | slow | fast | typ, loop scope |
 |---|---|---|---|---|---|

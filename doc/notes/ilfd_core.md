@@ -23,7 +23,7 @@ The sheet reads from left to right. On the left are the enable and the bias mirr
 
 The kit's rppd symbol prints its resistance as an unevaluated expression (R=expr_eng(...)), a long line that runs across the wires next to each resistor. If you draw a net label on one side of the sheet only, and its part of the net reaches only gates, xschem reports an undriven node and exits 10 without writing a netlist, which stops `make netlists`. A `lab=` attribute on a wire does not name the net, so name nets with a lab_wire or lab_pin.
 
-The redraw dropped the eleven estimated wire loads. The extracted layout will give the real wire capacitance in their place.
+The redraw dropped the eleven estimated wire loads. The core is now drawn, and from commit 4bb9d12 on every configuration simulates its extracted layout, which carries the real wire capacitance in their place (ILFD core layout).
 
 | Load | Net | Value |
 |---|---|---|
@@ -104,6 +104,8 @@ The first cut, one self-biased inverter of 1.5/3 um and two plain inverters, gav
 With en low every node of the core and of ilfd_buf sits at a rail, so the standby state of curlew_analog has one operating point (finding 36 of the design review). A minimum-size inverter (M18, M19) makes the core's own enable complement. M20 parks ct, and with it the tank, at vss, where the off tail M4 and the cross pair left them floating. M21 parks vbi and the injection gates at vss, which the diode M10 left floating. M22 and M23 park the bank nodes nb0 and nb1 at vss. In ilfd_buf, M14 and M15 park sp and sn at vdd, so div_clk rests low, and M16 parks the foot at vdd. Each is off while en is high and adds only its junction to the node it guards. The standby operating-point bench (`make standby-op CORNER=...`, benches/standby_op.toml) shows which nodes are still held by leakage alone (doc/notes/standby_exit.md).
 
 ## Results
+
+Every figure of Results and Runs comes from the schematics, with the ILFD core's estimated wire loads, in the runs named. The drawn core's ranges at slow are in ILFD range bench (On the extracted core), and its divider margin and stress at slow in VCO-and-divider bench (On the extracted core).
 
 The bench drives the divider at the VCO's smallest settled swing on the bands the search keeps at that corner, with its common mode, which it measures in the same run: benches/ilfd_sweep.py runs the VCO-and-divider bench's search and its settled span runs (see that bench's note) before the divider runs, and drives through the VCO's half-tank loss resistance Q ω L / 2 at each trial's frequency (162.5 Ohm at 7.84 GHz). The sweep carries no swing of its own; `--peak` and `--middle` together set one by hand for a design run.
 
@@ -188,5 +190,5 @@ Run `signoff sim benches/ilfd.toml ilfd_codes --corner CORNER` for the four code
 
 - At the settled drive only div_band 0 and 1 at slow have been rerun (a design run with the drive set by hand); bench ilfd_codes, which now measures the drive itself, has not been run at any corner on this code.
 - The crossings (slow and cold, fast and hot at low supply, passives against transistors) have not been run.
-- Every figure in this note comes from the schematic with its eleven estimated wire loads (61 fF in all). The sheet no longer carries them, and no bench has been rerun without them. Until the extracted layout stands in, any run of the schematic leaves that wire capacitance out.
+- Every figure in this note comes from the schematic with its eleven estimated wire loads (61 fF in all). The sheet no longer carries them, and from commit 4bb9d12 on the extracted layout stands in for the schematic. Of this note's runs, only the ranges at slow and vcodiv at slow have been run on the extracted core (see Results); ilfd_codes, ilfd_knee and the operating figures above have not.
 - At 8.5 ns into a span run at slow the divider had not finished pulling in on two of ten runs (vcodiv bench, unsettled runs); in the settled runs of commit 5452054 it followed in every span run at typ and slow. In the vcodiv bench's 45 ns start from rest it did not follow the VCO over the last 3 ns at typ or slow; the cause was not looked into.

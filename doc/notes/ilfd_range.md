@@ -25,7 +25,9 @@ A failed simulation, a missing or unreadable waveform, a free run with no steady
 
 ## Results
 
-`PATH=$PWD/.venv/bin:$PATH signoff sim signoff/ilfd.toml ilfd --corner slow --schematic --samples 0 --out build/runs/ilfd_slow` on commit 38f65cc, on the schematic of ilfd_core (the drawn core was not yet there), at slow only. The other two corners were not run. A run of the same command just before that commit, from the same code but for its comments, printed every figure the same.
+The figures of this section and of Cost come from the schematic. The extracted core's are in On the extracted core.
+
+`PATH=$PWD/.venv/bin:$PATH signoff sim signoff/ilfd.toml ilfd --corner slow --schematic --samples 0 --out build/runs/ilfd_slow` on commit 38f65cc, on the schematic of ilfd_core as that commit holds it, with its eleven estimated wire loads, before the extracted core stood in, at slow only. The other two corners were not run. A run of the same command just before that commit, from the same code but for its comments, printed every figure the same.
 
 | Code | Centre (twice the free run) | Low edge | High edge | Range | Lock runs |
 |---|---|---|---|---|---|
@@ -42,6 +44,26 @@ A failed simulation, a missing or unreadable waveform, a free run with no steady
 | lock runs, decks | 30, 38 | |
 
 The drive and the edges of div_band 0 and 1 agree with the ILFD sweep at the settled drive (ILFD core and buffer, Results, At the settled drive: 7.544 to 8.552 GHz and 12.5% on div_band 0, 11.9% on div_band 1). The search keeps bands 11 to 15 at slow, which the map sends to div_band 0 and 1, so the narrowest code, div_band 3, serves no band that the loop keeps at this corner; the row still asks for it.
+
+## On the extracted core
+
+`PATH=$PWD/.venv/bin:$PATH signoff sim signoff/ilfd.toml ilfd --corner slow --samples 0` on commit 4bb9d12, on Magic's extraction of the drawn core with its parallel fingers merged (ILFD core layout, Checks), at slow only. typ and fast were not run.
+
+| Code | Low edge | High edge | Range |
+|---|---|---|---|
+| div_band 0 | 7.4896 GHz | 8.4483 GHz | 12.03% |
+| div_band 1 | 7.2692 GHz | 8.1477 GHz | 11.40% |
+| div_band 2 | 7.0308 GHz | 7.8410 GHz | 10.90% |
+| div_band 3 | 6.8490 GHz | 7.6100 GHz | 10.53% |
+
+| Figure | slow, extracted | Row |
+|---|---|---|
+| range_min_pct | 10.53% (div_band 3) | ilfd_range: at least 10%, met |
+| drive | 0.2297 V peak about 1.012 V, band 11 (7.613 GHz) | |
+| lock runs | 30 | |
+| CPU of the whole bench | 442 s on this machine, which runs the 24 ns release run of the whole loop at typ in 132 to 179 s alone | |
+
+The extracted ranges sit lower and narrower than the schematic's. Each code's range is 0.37 to 0.62 points smaller, so the narrowest, div_band 3, is 0.53 points over the row against 0.90. The high edges fall most, by 102 MHz on div_band 0 down to 10 MHz on div_band 3. The low edges of div_band 0 and 1 fall by 54 and 30 MHz, while those of div_band 2 and 3 rise by 1 and 16 MHz, so div_band 3 narrows about the same middle. The drive is the same to within 1 mV.
 
 ## Cost
 

@@ -12,6 +12,8 @@ so that, at a given g_q, the range grows with L alone. The tank Q does not enter
 
 ## Numbers
 
+Every figure in this note comes from the schematic, with the ILFD core's estimated wire loads, in the runs named. The drawn core's ranges at slow, with C4 trimmed to 7.0 um, are in ILFD range bench (On the extracted core).
+
 You need 12% at typical and 10% at every corner, at the VCO's own smallest swing. With L = 9 nH and f0 = 4.0 GHz, ω0 L = 226 Ohm, so the relation asks for g_q,max + |g_q,min| of at least 1.06 mS at typical. The bench measures g_q itself: it drives the injection device alone with the locked tank swing on drain and source (twelve output phases over half a cycle) and the measured gate swing at twice the frequency, and projects the drain current onto the output phase.
 
 | Quantity (div_band 1, locked at the centre) | typ | slow | fast |

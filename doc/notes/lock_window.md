@@ -25,7 +25,7 @@ The monitor bench's ramp reads the same thresholds within 2 mV, and at the four 
 
 ## Drift bench
 
-benches/drift.py, bench `drift` of signoff/curlew.toml, runs the clock path on its transistor schematics (curlew_clock with bias_cgm, the coils, cml_buf into 150 fF a side, the ILFD and its buffer on the logic's divider code; div16 held in reset, which keeps the tank's loads) through the loop bench's probe deck. Each probe starts from its own operating point with the 40 mV kick, sets the temperature with `option temp` before its run, and counts 20 VCO cycles after the 12th, in 5 ns at a 4 ps largest step.
+benches/drift.py, bench `drift` of signoff/curlew.toml, runs the clock path on its transistor schematics, ilfd_core on its extracted layout from commit 4bb9d12 on (curlew_clock with bias_cgm, the coils, cml_buf into 150 fF a side, the ILFD and its buffer on the logic's divider code; div16 held in reset, which keeps the tank's loads) through the loop bench's probe deck. Each probe starts from its own operating point with the 40 mV kick, sets the temperature with `option temp` before its run, and counts 20 VCO cycles after the 12th, in 5 ns at a 4 ps largest step.
 
 | Step | What it does |
 |---|---|
@@ -53,7 +53,7 @@ The bench refuses a probe with no frequency, a garbled or repeated one, a window
 
 ## Results
 
-From the drift bench on the schematics, `signoff sim signoff/curlew.toml drift --corner CORNER --samples 0` on commit 932e0df (run with the configuration's patience at 3, as the bench's 6 minutes are reference-machine minutes). Millivolts are from vmid; a drift is over 50 C.
+From the drift bench on the schematics, with the ILFD core's estimated wire loads on the clock path it probes, `signoff sim signoff/curlew.toml drift --corner CORNER --samples 0` on commit 932e0df (run with the configuration's patience at 3, as the bench's 6 minutes are reference-machine minutes). Millivolts are from vmid; a drift is over 50 C.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|

@@ -1,6 +1,8 @@
 # Closed loop
 
-curlew_analog closes the loop: every analog block on its transistor schematic with the two coil models. Two benches run it from preset codes and a preset control voltage.
+curlew_analog closes the loop: every analog block on its transistor schematic, except ilfd_core, which is its extracted layout from commit 4bb9d12 on (ILFD core layout, Checks), with the two coil models. Two benches run it from preset codes and a preset control voltage.
+
+Every figure in this note comes from the schematics, with the ILFD core's estimated wire loads, or from the model fitted on them, in the runs named. Neither bench has been run on the extracted core.
 
 | Bench | Command | What it runs | Rows |
 |---|---|---|---|
@@ -237,7 +239,7 @@ The run's length was not cut: after 100 cycles the typ settling run was still at
 
 ## Whole transistor loop
 
-The whole-loop bench (bench `loop_whole` of benches/loop.toml, `make lock CORNER=...`) finds its own band and preset with short VCO probes, closes curlew_analog with every block on its schematic from them with a 0.5 rad reference phase error, and runs it for 140 reference cycles. It prints these figures:
+The whole-loop bench (bench `loop_whole` of benches/loop.toml, `make lock CORNER=...`) finds its own band and preset with short VCO probes, closes curlew_analog with every block on its schematic (ilfd_core on its extracted layout from commit 4bb9d12 on) from them with a 0.5 rad reference phase error, and runs it for 140 reference cycles. It prints these figures:
 
 | Figure | Meaning |
 |---|---|
@@ -260,7 +262,7 @@ The reference comes through 50 Ohm with 50 ps edges, the logic inputs through 1 
 
 ### Results
 
-`make lock CORNER=...` ran once at every corner on commit 609067f, the design of the CI run above, the three corners side by side and beside that CI run on this machine (load 11 to 15 on 8 cores):
+`make lock CORNER=...` ran once at every corner on commit 609067f, the design of the CI run above, on the schematics with the ILFD core's estimated wire loads, the three corners side by side and beside that CI run on this machine (load 11 to 15 on 8 cores):
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
@@ -280,7 +282,7 @@ Every row holds at every corner. Against the two-run form of the same commit the
 
 ### Results on commit 33ad017
 
-`make lock CORNER=...` ran once at every corner on commit 33ad017, the design of an earlier round with sixteen reference delay buffers in curlew_analog; the design of 609067f has fourteen, one loaded by three buffer inputs (doc/notes/standby_exit.md). The delay moves only the PFD's copy of the reference, which the bench reads from its own release run. The three corners ran side by side on this machine (179 s for the 24 ns release run at typ), beside a whole CI run for their last 80 minutes.
+`make lock CORNER=...` ran once at every corner on commit 33ad017, on the schematics with the ILFD core's estimated wire loads, the design of an earlier round with sixteen reference delay buffers in curlew_analog; the design of 609067f has fourteen, one loaded by three buffer inputs (doc/notes/standby_exit.md). The delay moves only the PFD's copy of the reference, which the bench reads from its own release run. The three corners ran side by side on this machine (179 s for the 24 ns release run at typ), beside a whole CI run for their last 80 minutes.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|

@@ -91,7 +91,7 @@ model/gain_table.py chooses the table from the fitted parameters of every corner
 
 For each corner, reference of 240 to 250 MHz in 1 MHz steps and band that the search can keep, it runs the linear loop at each trim. A point's margin is its smallest share left to a limit: bandwidth over 3 MHz less 1, 1 less bandwidth over 5 MHz, 1 less peaking over 1.5 dB. Each (range, band) cell takes the trim whose worst margin over the points of every corner in that cell is largest, the trim nearer 4 on a tie; a cell with no point takes the trim of the nearest band with points in its range. It writes model/gain_table.json with the runs that it read and the 192-bit constant, which is copied into rtl/curlew_ctrl.sv by hand; a test checks that the two agree.
 
-The committed table (commit f725d1f) was chosen from fits made with the weighted search (the curlew_ctrl note, Search) at typ, slow, fast, slow_cold and fast_hot, all on the schematics: typ, slow_cold and fast_hot from the model benches on commits 5c545ee, df2e8ec and 2f50050, slow and fast from the fit bench on commits 234a3de and 4fe6e37. Over their points it leaves 3.2% to the nearest limit, at fast_hot's band 9 at 249 MHz (3.27 MHz at trim 3). The model bench's rows with it are in the note on the model and agreement benches (Gain table chosen again for the weighted search). A table chosen from bands that an older search kept does not serve a newer one: with the weighted search the former table gave 2.98 MHz at typ and 2.33 MHz with 1.80 dB at fast_hot.
+The committed table (commit f725d1f) was chosen from fits made with the weighted search (the curlew_ctrl note, Search) at typ, slow, fast, slow_cold and fast_hot, all on the schematics, with the ILFD core's estimated wire loads: typ, slow_cold and fast_hot from the model benches on commits 5c545ee, df2e8ec and 2f50050, slow and fast from the fit bench on commits 234a3de and 4fe6e37. Over their points it leaves 3.2% to the nearest limit, at fast_hot's band 9 at 249 MHz (3.27 MHz at trim 3). The model bench's rows with it are in the note on the model and agreement benches (Gain table chosen again for the weighted search). A table chosen from bands that an older search kept does not serve a newer one: with the weighted search the former table gave 2.98 MHz at typ and 2.33 MHz with 1.80 dB at fast_hot.
 
 The pump's trim codes other than 4 are scaled by the finger count, (4 + code) / 8, as doc/notes/cp.md gives them; no bench has run them.
 
@@ -116,6 +116,8 @@ The 63 cases of model/tests/test_pll.py take under a second. They check the type
 ### With the varactor branch
 
 The figures above come from the model without the branch. The branch adds the varactors' load at vctrl and the VCO's lag behind it; on the plan's values with the design's estimate of the branch (a scratch call on commit 163455b) band 7 at 243.83 MHz gives 3.986 MHz and 0.968 dB, and the worst over 240 to 250 MHz is 3.757 MHz (band 5, 241 MHz) to 3.991 MHz (band 8, 246 MHz) with 1.012 dB (band 5, 241 MHz). The 74 cases of model/tests/test_pll.py now also check the branch: with Rb of 1e15 Ohm it acts as Cv and Cm in series added to C2, with Rb of 1 mOhm as Cv added to C2; a fast step of vctrl moves u at once by Cm / (Cv + Cm) and the rest follows with Rb (Cv + Cm); the open-loop gain at 3 MHz and the -3 dB bandwidth match a hand calculation; a 1 aF branch leaves the step response within 10 uV; and the branch lowers the first edge's rise after a step.
+
+Every fitted figure from here on comes from the schematics, with the ILFD core's estimated wire loads, in the runs named; the model has not been fitted on the extracted core.
 
 At typ, with the branch that the fit measures (Cv 279.2 fF, Cm 987.5 fF, Rb 4.789 kOhm; the Curlew block fit, Varactor branch):
 

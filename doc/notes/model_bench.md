@@ -2,6 +2,8 @@
 
 benches/model_bench.py is one script behind two benches of signoff/curlew.toml. As bench `model` it measures every block at the corner (benches/fit.py, scope plant), fits the loop model (model/pll.py), and prints the rows cold_lock, relock, bandwidth and peaking. As bench `agree` (`--agree`) it measures what the locked loop needs (scope loop), runs the whole transistor loop through a 0.5 rad reference step (benches/step_run.py) and compares vctrl with the model's for the row model_agreement. No figure is typed in: every parameter comes from a run in the same bench at the same corner.
 
+Every figure in this note comes from the schematics, with the ILFD core's estimated wire loads, or from the model fitted on them, in the runs named. Since commit 4bb9d12 the fit drives the extracted ILFD core, and neither bench has been run on it yet.
+
 ## Model bench
 
 | Step | What runs | Figures |

@@ -88,5 +88,5 @@ Run it with `signoff sim benches/pump.toml pfd --corner CORNER`. The pfd bench i
 | Failure | Cause | Fix |
 |---|---|---|
 | Reset pulse 0.72 ns at slow in the first cut | the kit delay cell `sg13g2_dlygate4sd1_1` in the reset path | a plain buffer (0.642 ns at slow) |
-| In lock the feedback sat 52 to 117 ps ahead of the reference (loop bench, Design review, finding 17) | output stages sized for 4 fF drove about 70 fF (PMOS switches) and 35 fF (NMOS switches): edges of about 300 ps, and the complementary pairs crossed near mid-rail, so both switches of a pair were partly off at each commutation. The steering nodes then floated and shared their charge into vctrl. The pump bench of commit a8350fe, run by hand at typ on the pfd and cp of commit 3f193a8 with the other cells of this branch, reads +11.5 fC a cycle at equal phase, a zero-charge offset of -57.1 ps, source and sink nodes swinging 293 and 320 mV, and a spur of -55.2 dBc (ripple 3.06 mV) | drivers sized for the real gates, skewed so that each pair makes before it breaks, and the two vctrl switches reached through paths of equal length and edge rate |
+| In lock the feedback sat 52 to 117 ps ahead of the reference (loop bench on the schematics, with the ILFD core's estimated wire loads; Design review, finding 17) | output stages sized for 4 fF drove about 70 fF (PMOS switches) and 35 fF (NMOS switches): edges of about 300 ps, and the complementary pairs crossed near mid-rail, so both switches of a pair were partly off at each commutation. The steering nodes then floated and shared their charge into vctrl. The pump bench of commit a8350fe, run by hand on the schematics at typ on the pfd and cp of commit 3f193a8 with the other cells of this branch, reads +11.5 fC a cycle at equal phase, a zero-charge offset of -57.1 ps, source and sink nodes swinging 293 and 320 mV, and a spur of -55.2 dBc (ripple 3.06 mV) | drivers sized for the real gates, skewed so that each pair makes before it breaks, and the two vctrl switches reached through paths of equal length and edge rate |
 | Reset pulse 0.706 ns at slow after the drivers were resized (commit 209c850) | the drivers' slow edges stretch the mid-rail widths by 50 to 70 ps | the reset delay buffer left out; 0.630 ns at slow, 0.323 ns at fast |

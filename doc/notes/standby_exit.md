@@ -1,6 +1,6 @@
 # Standby exit
 
-On a standby exit the VCO and ILFD start while div16, fb_half and the PFD are held, and one reference edge then releases all three together. The PFD sees its reference through fourteen kit buffers, one of them loaded by three more buffer inputs, whose delay matches the latency from that releasing edge to the divider's first output edge, plus half a div_clk period. The first feedback edge therefore lands near the PFD's copy of the edge that released it: over every VCO phase within -88 to +214 ps at fast, -221 to +195 ps at slow and -127 to +244 ps at typ, 0.336, 0.347 and 0.383 rad against 0.5 (standby bench on the schematics, commit 7d28887; Results). With the VCO's standby devices added, the CI run of 609067f gave 0.366, 0.326 and 0.388 rad at typ, slow and fast, in 656, 503 and 648 CPU seconds here. In standby every node of curlew_analog has one level, set by a device that the block's enable switches, and clk_ctrl's stage keeps its state through a weak keeper (Standby state, below). The pump stays enabled through standby with both currents steered to its dump node, since the PFD held in reset keeps up and dn low, so it has settled when the PFD starts.
+On a standby exit the VCO and ILFD start while div16, fb_half and the PFD are held, and one reference edge then releases all three together. The PFD sees its reference through fourteen kit buffers, one of them loaded by three more buffer inputs, whose delay matches the latency from that releasing edge to the divider's first output edge, plus half a div_clk period. The first feedback edge therefore lands near the PFD's copy of the edge that released it: over every VCO phase within -88 to +214 ps at fast, -221 to +195 ps at slow and -127 to +244 ps at typ, 0.336, 0.347 and 0.383 rad against 0.5 (standby bench on the schematics, commit 7d28887; Results). With the VCO's standby devices added, the CI run of 609067f gave 0.366, 0.326 and 0.388 rad at typ, slow and fast, in 656, 503 and 648 CPU seconds here, on the schematics with the ILFD core's estimated wire loads. On the extracted core (commit 4bb9d12) fast gives 0.428 rad (Results, On the extracted core). In standby every node of curlew_analog has one level, set by a device that the block's enable switches, and clk_ctrl's stage keeps its state through a weak keeper (Standby state, below). The pump stays enabled through standby with both currents steered to its dump node, since the PFD held in reset keeps up and dn low, so it has settled when the PFD starts.
 
 ## Release path
 
@@ -48,7 +48,7 @@ Each added device but the keeper is off while its block runs and adds under 1 fF
 
 ### Operating point bench
 
-`python3 benches/standby_exit.py --op`, bench `standby_op` of benches/standby_op.toml (`make standby-op CORNER=...`), solves the standby state of curlew_analog on its transistor schematics with the reference held low through 50 Ohm, the logic pins through 1 kOhm and vctrl held at vmid by a source, which stands for the charge on C1. It runs bands 15, 10, 6 and 0, so every divider code and every VCO band bit both ways, at typ, slow and fast and at both crossings of benches/crossings.toml (slow_cold: ss, 1.14 V, -40 C, passives wcs; fast_hot: ff, 1.14 V, 125 C, passives bcs).
+`python3 benches/standby_exit.py --op`, bench `standby_op` of benches/standby_op.toml (`make standby-op CORNER=...`), solves the standby state of curlew_analog on its transistor schematics (ilfd_core on its extracted layout from commit 4bb9d12 on) with the reference held low through 50 Ohm, the logic pins through 1 kOhm and vctrl held at vmid by a source, which stands for the charge on C1. It runs bands 15, 10, 6 and 0, so every divider code and every VCO band bit both ways, at typ, slow and fast and at both crossings of benches/crossings.toml (slow_cold: ss, 1.14 V, -40 C, passives wcs; fast_hot: ff, 1.14 V, 125 C, passives bcs).
 
 ngspice may take direct iteration and dynamic gmin stepping; source stepping and the transient operating point are switched off, and a solution that needs them fails the bench. Each band is then solved again with 1 GOhm from every node to ground. A node that moves by more than 50 mV is held by leakage alone and counts as undefined; a driven node moves by microvolts. Nets that join the channels of exactly two transistors and nothing else, such as the middle of a stack inside every resting flip-flop, are read from the netlists and left out, since no gate reads them. clk_ctrl's dynamic nodes are counted apart.
 
@@ -111,7 +111,7 @@ No race between the reset and the first div_clk edges was seen. The first releas
 
 ## Bench
 
-benches/standby_exit.py, bench `standby` of signoff/curlew.toml (and of benches/standby.toml), runs the whole curlew_analog on its transistor schematics with the two coil models, from the band that benches/loop.py's search keeps at that corner. The preset vctrl comes from the band's frequency at vmid and two tuning points 0.15 and 0.3 V from vmid on the target's side; the exit needs no tuning table, so the loop bench's other two points and its check run are left out. The reference comes through 50 Ohm with 50 ps edges, the logic pins through 1 kOhm, clkp and clkn carry 150 fF each, and vctrl and C1 start at the preset with hold open.
+benches/standby_exit.py, bench `standby` of signoff/curlew.toml (and of benches/standby.toml), runs the whole curlew_analog on its transistor schematics, ilfd_core on its extracted layout from commit 4bb9d12 on, with the two coil models, from the band that benches/loop.py's search keeps at that corner. The preset vctrl comes from the band's frequency at vmid and two tuning points 0.15 and 0.3 V from vmid on the target's side; the exit needs no tuning table, so the loop bench's other two points and its check run are left out. The reference comes through 50 Ohm with 50 ps edges, the logic pins through 1 kOhm, clkp and clkn carry 150 fF each, and vctrl and C1 start at the preset with hold open.
 
 It makes four releases in one run. The first is the exit above, followed for two comparisons and checked against the divider's grid. div_rst then goes high for at least a quarter period, which holds div16, fb_half and the PFD again with the VCO running, the reference moves 62.5 ps (a quarter div_clk period) later, and the next release follows on the next rising edge, run to the end of its first comparison; the later releases come two reference periods apart. The VCO runs free and drifts against the reference by some 20 to 40 ps between releases, so the four phases are not a quarter period apart: the bound below uses the waits that the run actually saw, and it is wider when they bunch.
 
@@ -134,6 +134,8 @@ The exit run takes a 5 ps largest step, 25 steps a VCO cycle against the loop be
 The bench fails on a missing edge, a div_clk that is not running at half the VCO before a release, a first edge off its grid by more than a quarter div_clk period, a pulse that does not end, a garbled or missing wave file, or a failed simulation. benches/tests/test_standby_exit.py holds its known-answer tests.
 
 ## Results
+
+Every figure in this note comes from the schematics, with the ILFD core's estimated wire loads, in the runs named, except the run of On the extracted core below.
 
 From `signoff sim signoff/curlew.toml standby --corner CORNER --samples 0 --out build/runs/standby14_CORNER` on the schematics, commit 7d28887 (fourteen delay buffers with three loads on ref_dly7, four releases), and the same bench on commit b11e954 (fifteen buffers with the loads, out folders build/runs/standby_CORNER). cpu_s is this machine's, which ran the 24 ns release run at typ in 179 s, with other helpers' runs beside it.
 
@@ -158,6 +160,17 @@ From `signoff sim signoff/curlew.toml standby --corner CORNER --samples 0 --out 
 Every corner is met with 0.117 rad or more to spare; typ is now the tightest, its range 58 ps late of the centre. The loaded fifteen-buffer chain, the first try of a finer step, passed too but put slow 82 ps early of the centre of its range (0.466 rad), while fast sat 24 ps late; one buffer less moved fast by 39 ps and slow by 76 ps, as the scratch chain runs predicted, and left the two within 7 ps of each other in size. The loads' delay was taken from scratch runs of a chain of each kind of stage at each corner, outside the project's benches: a sg13g2_buf_1 driving one more such input takes 38.7, 53.7 and 76.1 ps on a rising edge at fast, typ and slow, and each further buf_1 input on its output adds 8.6, 12.1 and 16.3 ps. The releases' waits bunch at slow (four within 108 ps), so slow's threshold is known only to within 142 ps, and its range is 114 ps wider than fast's.
 
 The same bench's earlier form released twice, half a div_clk period apart, and gave with fifteen plain buffers 0.325, 0.391 and 0.550 rad at typ, slow and fast in the CI run of commit 9abc739 (cpu_s 885, 688 and 853 s here). Its fast late bound, 350 ps, came from a threshold known only to lie between -57 and +91 ps; the four releases place it at -58 to -25 ps, and most of the fast corner's gain comes from that, not from the delay.
+
+### On the extracted core
+
+The standby bench ran at fast on commit 4bb9d12, with ilfd_core as Magic's extraction with its parallel fingers merged (ILFD core layout, Checks). typ and slow were not run on the extracted core.
+
+| Figure | fast, extracted (4bb9d12) | fast, schematic (CI run of 609067f) |
+|---|---|---|
+| worst over the phase, first_edge_bound_rad (at most 0.5) | 0.428 | 0.388 |
+| CPU of the whole bench here | 437 s | 648 s |
+
+On the extracted core the first edge comes 273 ps late at worst over the VCO phase. The row holds at fast with 0.072 rad to spare, against 0.112 on the schematic, so the drawn core widens the worst bound by 0.040 rad, about 25 ps.
 
 ### Two releases
 

@@ -89,6 +89,8 @@ The tail and pk now start from vdd, ref from vss and tg from ivr when en rises, 
 
 ## Results
 
+Every figure in this note, those of the standby state above included, comes from the schematics, with the ILFD core's estimated wire loads on the clock path behind the VCO, in the runs named. None has been rerun on the extracted core. The divider's margin and stress on the extracted core, at slow, are in VCO-and-divider bench (On the extracted core).
+
 From the vco bench (benches/vco.sp with its post script benches/vco_post.py) run as `signoff sim benches/vco.toml vco --corner CORNER --out build/runs/vco.CORNER.c2` on the working tree of branch stress, schematic netlists. The bench runs the whole clock path as curlew_clock has it: bias_cgm for the V/R currents, vco_core, the coil, cml_buf into 150 fF a side, ilfd_core with its coil and the logic's reset divider code for each band, ilfd_buf and div16 driving 5 fF. Each point starts from its own operating point, rings the tank with the loop bench's 40 mV kick, presets the tail gate near its regulated value, and measures 40 cycles after 2.5 ns. Kvco is the slope between vmid - 0.1 V and vmid + 0.1 V in band 8. The figure in brackets is the previous design's, with the centre tap on vdd and R40 at 3.1 kOhm (the same bench at commit 51abf21).
 
 | Figure | typ | slow | fast | Target |

@@ -1,6 +1,6 @@
 # VCO-and-divider bench
 
-The vcodiv bench (benches/vcodiv.py, a command bench) judges the first divider against the VCO that drives it, at the swing the VCO keeps once its amplitude control has settled, and reads the terminal voltages of every device in the VCO, the output buffer, the ILFD and its buffer, on every band from a start with the tail at its full current. Every RF block is its transistor schematic with its coil model, and every V/R current comes from bias_cgm. The feedback divider is cut to its first halving stage, which stays as ilfd_buf's load (see How the bench runs). It prints these figures:
+The vcodiv bench (benches/vcodiv.py, a command bench) judges the first divider against the VCO that drives it, at the swing the VCO keeps once its amplitude control has settled, and reads the terminal voltages of every device in the VCO, the output buffer, the ILFD and its buffer, on every band from a start with the tail at its full current. Every RF block is its transistor schematic with its coil model, except ilfd_core, which is its extracted layout from commit 4bb9d12 on (ILFD core layout, Checks), and every V/R current comes from bias_cgm. The feedback divider is cut to its first halving stage, which stays as ilfd_buf's load (see How the bench runs). It prints these figures:
 
 | Figure | Meaning | Row |
 |---|---|---|
@@ -37,6 +37,8 @@ The runs use trap integration, reltol 2e-3, abstol 1e-10, vntol 1e-5 and chgtol 
 benches/ilfd_sweep.py, which finds the ILFD's whole locking range code by code, takes its drive from the same settled runs: it runs this bench's search and span runs in its own run folder and drives the divider at the smallest settled swing and its common mode over the kept bands, through the VCO's half-tank resistance at each trial's frequency.
 
 ## Results
+
+The figures of the next two sections come from the schematics, with the ILFD core's estimated wire loads, in the runs named. The drawn core's are in On the extracted core.
 
 ### On the cut clock path
 
@@ -89,6 +91,22 @@ At slow the full-tail starts of bands 0 to 8 were still rising at 5 ns and were 
 
 How settled the drive is: the swing must agree within 5 mV between the last two 2 ns windows, and the runs read changes of +0.2 to +1.5 mV. At slow the control has a slow mode. On band 14 at vmid minus 0.25 V a 10 ns run started by a small kick fell to 0.257 V and one started at the ring rose to 0.247 V (scratch runs of the bench's span), so the settled swing there lies between the two, and the bench's figure may sit some 5 mV under the final value; by the review's figures (1.26% of low edge for 38 mV) that is under 0.2% of margin.
 
+### On the extracted core
+
+`signoff sim signoff/curlew.toml vcodiv --corner slow --samples 0` on commit 4bb9d12, with ilfd_core as Magic's extraction with its parallel fingers merged (ILFD core layout, Checks), at slow only, with little else running on this machine. typ and fast were not run on the extracted core.
+
+| Figure | slow | Row |
+|---|---|---|
+| margin_pct (%) | 4.25, band 13, low side | divider_margin: at least 1.5 |
+| stress_v (V) | 1.386 | stress: at most 1.6 |
+| swing_min_v (V) | 0.2297 | |
+| lock runs | 16 | |
+| CPU of the whole bench, this machine | 341 s | |
+
+The drawn wiring first moved the ranges down. Before the tank capacitor was trimmed (commit 255caf5, Magic's unmerged netlist, C4 of 7.4 um) the same bench gave 7.00% on band 13's low side and 1.75% on band 12's high side, where it was stopped. The schematic with its estimated wire loads gave 3.50% on band 13's low side (CI run of 609067f). ILFD core layout (Re-centring the divider) gives the cause and the trim.
+
+The planted fault on the extracted core, with the patch cutting both views (the schematic's wire and the layout's via from R1 to the injection gate), at fast: margin_pct 0.19% on band 5's high side, so divider_margin fails and the fault is caught, in 206 s of CPU here. The commit of that run was not recorded. slow and typ were not run with the fault on the extracted core.
+
 ## Cost
 
 CPU of the bench and its ngspice runs on this machine, which runs 3.4 times slower a thread than the reference machine (179 s against 53 s for the agreement bench's 24 ns release run of the whole loop at typ), from the runs on the cut clock path above. The figures of commit 5452054, on the whole clock path with probes of 6.5 ns and starts run again for 12 ns, follow in brackets.
@@ -108,11 +126,11 @@ The three corners take 1309 CPU s here, 21.8 minutes, against 4536 s before. The
 
 Two cuts of the divider trials were tried and not taken. A 4 ps largest step instead of 2.5 ps saves 31% of a trial, but near a lock edge it pulls the divider closer to lock: at the faulted copy's band 6 low side at fast, a trial 2.75% out read 2177 ppm against 7948 ppm at 2.5 ps, so the edge would move outward, on the side that flatters the margin. Replacing the tspc_div2 load by a capacitor saves 23% and changes ilfd_buf's load. Replacing the three later halving stages in the clock path, by contrast, leaves ilfd_buf's load as it is.
 
-The bench's time limit (`minutes` of the vcodiv entry) is three times the slow corner's reference-machine time.
+These costs are of the schematic runs; the extracted core's run at slow is in On the extracted core. The bench's time limit (`minutes` of the vcodiv entry) is three times the slow corner's reference-machine time.
 
 ## Planted fault
 
-tests/faults/unbiased_injection.patch cuts R1 from the injection gate, so M7's gate is only AC-coupled from the VCO and floats at whatever its leakage gives (0.59 V at the operating point at slow, near the tank's common mode). The divider still locks near the middle of each band through the device's overlap capacitance, so the bench does not take it for a dead divider, but the range shrinks. signoff's faults check applies the patch to a copy, runs `make netlists` and reruns divider_margin at every corner. In the CI run of d678f37 it read:
+tests/faults/unbiased_injection.patch cuts R1 from the injection gate, so M7's gate is only AC-coupled from the VCO and floats at whatever its leakage gives (0.59 V at the operating point at slow, near the tank's common mode). The divider still locks near the middle of each band through the device's overlap capacitance, so the bench does not take it for a dead divider, but the range shrinks. signoff's faults check applies the patch to a copy, runs `make netlists` and reruns divider_margin at every corner. The runs in this section are on the schematics, with the ILFD core's estimated wire loads; the fault on the extracted core is in On the extracted core. In the CI run of d678f37 it read:
 
 | Corner | margin_pct, faulted | Worst side | Divider trials | Whole bench (cpu_s) | divider_margin |
 |---|---|---|---|---|---|
