@@ -105,7 +105,7 @@ How settled the drive is: the swing must agree within 5 mV between the last two 
 
 The drawn wiring first moved the ranges down. Before the tank capacitor was trimmed (commit 255caf5, Magic's unmerged netlist, C4 of 7.4 um) the same bench gave 7.00% on band 13's low side and 1.75% on band 12's high side, where it was stopped. The schematic with its estimated wire loads gave 3.50% on band 13's low side (CI run of 609067f). ILFD core layout (Re-centring the divider) gives the cause and the trim.
 
-The planted fault on the extracted core, with the patch cutting both views (the schematic's wire and the layout's via from R1 to the injection gate), at fast: margin_pct 0.19% on band 5's high side, so divider_margin fails and the fault is caught, in 206 s of CPU here. The commit of that run was not recorded. slow and typ were not run with the fault on the extracted core.
+The planted fault on the extracted core, with the patch cutting both views (the schematic's wire and the layout's via from R1 to the injection gate), at fast: margin_pct 0.19% on band 5's high side, so divider_margin fails and the fault is caught, in 206 s of CPU here. It ran on commit 4bb9d12 with the patch of commit 84589dc applied to a copy. slow and typ were not run with the fault on the extracted core.
 
 ## Cost
 
