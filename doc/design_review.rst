@@ -263,9 +263,11 @@ that is still on signoff/pending.
    * - 27
      - Every leaf is a grid of devices joined by labels.
      - medium
-     - Draw each leaf with signal flow, supplies and wires, netlists equal before and after. Only the
-       PFD's driver chains are drawn so far (leaf_drawings on signoff/pending).
-     - Netlist comparison for each redrawn leaf.
+     - Draw each leaf with signal flow, supplies and wires, netlists equal before and after. The
+       ILFD core's sheet and the PFD's driver chains are redrawn so far (leaf_drawings on
+       signoff/pending).
+     - Netlist comparison for each redrawn leaf: the ILFD core's, by netgen and by sorted device
+       lines, in doc/notes/ilfd_core.md.
      - later
    * - 28
      - The output buffer's 124:1 tail buys swing with current while its output pole limits it.

@@ -47,21 +47,23 @@ The drive and the edges of div_band 0 and 1 agree with the ILFD sweep at the set
 
 ## On the extracted core
 
-`PATH=$PWD/.venv/bin:$PATH signoff sim signoff/ilfd.toml ilfd --corner slow --samples 0` on commit 4bb9d12, on Magic's extraction of the drawn core with its parallel fingers merged (ILFD core layout, Checks), at slow only. typ and fast were not run.
+`PATH=$PWD/.venv/bin:$PATH signoff sim signoff/ilfd.toml ilfd --corner slow --samples 0`, and the same at fast, on commit 4bb9d12, on Magic's extraction of the drawn core with its parallel fingers merged (ILFD core layout, Checks). typ was not run by hand; the CI run in the README has every corner.
 
-| Code | Low edge | High edge | Range |
+| Code | slow: low to high edge | slow: range | fast: low to high edge | fast: range |
+|---|---|---|---|---|
+| div_band 0 | 7.4896 to 8.4483 GHz | 12.03% | 7.1572 to 9.4421 GHz | 27.53% |
+| div_band 1 | 7.2692 to 8.1477 GHz | 11.40% | 7.0011 to 9.1521 GHz | 26.63% |
+| div_band 2 | 7.0308 to 7.8410 GHz | 10.90% | 6.8197 to 8.8469 GHz | 25.88% |
+| div_band 3 | 6.8490 to 7.6100 GHz | 10.53% | 6.6889 to 8.6206 GHz | 25.24% |
+
+| Figure | slow, extracted | fast, extracted | Row |
 |---|---|---|---|
-| div_band 0 | 7.4896 GHz | 8.4483 GHz | 12.03% |
-| div_band 1 | 7.2692 GHz | 8.1477 GHz | 11.40% |
-| div_band 2 | 7.0308 GHz | 7.8410 GHz | 10.90% |
-| div_band 3 | 6.8490 GHz | 7.6100 GHz | 10.53% |
+| range_min_pct | 10.53% (div_band 3) | 25.24% (div_band 3) | ilfd_range: at least 10%, met |
+| drive | 0.2297 V peak about 1.012 V, band 11 (7.613 GHz) | 0.2958 V peak, band 5 (7.648 GHz) | |
+| lock runs | 30 | 44 | |
+| CPU of the whole bench | 442 s | 689 s, beside three whole-loop runs | |
 
-| Figure | slow, extracted | Row |
-|---|---|---|
-| range_min_pct | 10.53% (div_band 3) | ilfd_range: at least 10%, met |
-| drive | 0.2297 V peak about 1.012 V, band 11 (7.613 GHz) | |
-| lock runs | 30 | |
-| CPU of the whole bench | 442 s on this machine, which runs the 24 ns release run of the whole loop at typ in 132 to 179 s alone | |
+Both ran on this machine, which runs the 24 ns release run of the whole loop at typ in 132 to 179 s alone. At fast the drive is 29% larger and the core's tail, from the V/R reference, is stronger, so every code locks over more than twice the range it has at slow.
 
 The extracted ranges sit lower and narrower than the schematic's. Each code's range is 0.37 to 0.62 points smaller, so the narrowest, div_band 3, is 0.53 points over the row against 0.90. The high edges fall most, by 102 MHz on div_band 0 down to 10 MHz on div_band 3. The low edges of div_band 0 and 1 fall by 54 and 30 MHz, while those of div_band 2 and 3 rise by 1 and 16 MHz, so div_band 3 narrows about the same middle. The drive is the same to within 1 mV.
 
@@ -77,7 +79,7 @@ CPU of the ngspice runs on this machine, which runs some 3 to 3.4 times slower a
 | whole bench (cpu_s) | 430 s, 7.2 min (439 s in the run before the commit) |
 | on the reference machine (divided by 3.4) | 126 s, 2.1 min |
 
-A lock run costs about 11 s here, against some 16 s in the VCO-and-divider bench, which saves every device's nets for its stress figure. A later code's edge costs three lock runs when the line from the codes before it guesses within 0.25%, as every one did at slow; the first code's costs six. At fast, where ILFD core and buffer (Results) puts the edges 13 to 15% from the centre at a swing some 2% smaller, the first code's walk from 5% takes twelve runs a side against six, so fast should cost some 130 s more here than slow, about 560 s; that is an estimate, not a run. Three times that on the reference machine is 8.2 minutes, so the bench's `minutes` should be 9.
+A lock run costs about 11 s here, against some 16 s in the VCO-and-divider bench, which saves every device's nets for its stress figure. A later code's edge costs three lock runs when the line from the codes before it guesses within 0.25%, as every one did at slow; the first code's costs six. At fast, where ILFD core and buffer (Results) puts the edges 13 to 15% from the centre at a swing some 2% smaller, the first code's walk from 5% takes twelve runs a side against six, so fast costs more than slow: 689 s here on the extracted core (44 lock runs), beside three whole-loop runs. Divided by this machine's 3 to 3.4 and tripled, that is 10 to 12 minutes; the configuration gives the bench 15.
 
 ## Failures met
 
