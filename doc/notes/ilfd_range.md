@@ -63,7 +63,7 @@ The drive and the edges of div_band 0 and 1 agree with the ILFD sweep at the set
 | lock runs | 30 | 44 | |
 | CPU of the whole bench | 442 s | 689 s, beside three whole-loop runs | |
 
-Both ran on this machine, which runs the 24 ns release run of the whole loop at typ in 132 to 179 s alone. At fast the drive is 29% larger and the core's tail, from the V/R reference, is stronger, so every code locks over more than twice the range it has at slow.
+Both ran on this machine, which runs the 24 ns release run of the whole loop at typ in 132 to 179 s alone. At fast the drive is 29% larger, and every code locks over more than twice the range it has at slow; the share of each cause has not been separated.
 
 The extracted ranges sit lower and narrower than the schematic's. Each code's range is 0.37 to 0.62 points smaller, so the narrowest, div_band 3, is 0.53 points over the row against 0.90. The high edges fall most, by 102 MHz on div_band 0 down to 10 MHz on div_band 3. The low edges of div_band 0 and 1 fall by 54 and 30 MHz, while those of div_band 2 and 3 rise by 1 and 16 MHz, so div_band 3 narrows about the same middle. The drive is the same to within 1 mV.
 
