@@ -3,6 +3,7 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 import time as clock
@@ -22,6 +23,9 @@ TARGET_HZ = REFERENCE_HZ * RATIO
 PERIOD = 1 / REFERENCE_HZ
 PHASE_ERROR_RAD = 0.5
 PRESET_TOLERANCE_RAD = 0.05
+# Largest step of the one retry after a time-step failure, as a share of the deck's
+RETRY_STEP_SCALE = 0.975
+STEP_FAILURE = "Timestep too small"
 OPTIONS = ".option method=trap reltol=2e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15"
 TRANSISTOR_STEP = 4e-12
 # The transistor blocks' edges, not this limit, set most of the behavioural run's steps
@@ -448,6 +452,34 @@ class LazyBank:
         return self.measure_band(code)
 
 
+
+def run_deck(deck, log, text, folder):
+    """Write a deck, run ngspice on it in its folder: (return code, log text)."""
+    with open(deck, "w") as handle:
+        handle.write(text)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    with open(log) as handle:
+        return result.returncode, handle.read()
+
+
+def failed(code, output):
+    return code != 0 or "simulation(s) aborted" in output or "\nError" in output
+
+
+def shorter_step(text, scale=RETRY_STEP_SCALE):
+    """The deck with its one transient's largest step scaled by scale."""
+    lines = text.split("\n")
+    found = [k for k, line in enumerate(lines) if line.startswith("tran ")]
+    if len(found) != 1:
+        raise ValueError(f"the deck has {len(found)} transient lines, not one")
+    fields = lines[found[0]].split()
+    if len(fields) < 5 or not re.fullmatch(r"[0-9.eE+-]+", fields[4]):
+        raise ValueError(f"the transient line names no largest step in seconds: {lines[found[0]]!r}")
+    fields[4] = f"{float(fields[4]) * scale:.6g}"
+    lines[found[0]] = " ".join(fields)
+    return "\n".join(lines)
+
 class Bench:
     # Name in progress lines
     NAME = "loop"
@@ -481,15 +513,18 @@ class Bench:
         folder = folder or self.folder
         deck = os.path.join(folder, name + ".sp")
         log = os.path.join(folder, name + ".log")
-        with open(deck, "w") as handle:
-            handle.write(text)
         print(f"{self.NAME}: running {name}", file=sys.stderr, flush=True)
         started = clock.time()
-        with open(log, "w") as handle:
-            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-        with open(log) as handle:
-            output = handle.read()
-        if result.returncode != 0 or "simulation(s) aborted" in output or "\nError" in output:
+        result, output = run_deck(deck, log, text, folder)
+
+        # Retry once on a time-step failure, the largest step a little shorter
+        # Trap integration can meet a switching instant it can't step past; another step grid passes it.
+        if failed(result, output) and STEP_FAILURE in output and text.count("\ntran ") == 1:
+            print(f"{self.NAME}: {name} stopped on a time-step failure; retrying with the largest step "
+                  f"{RETRY_STEP_SCALE} times as long", file=sys.stderr, flush=True)
+            os.replace(log, os.path.join(folder, name + ".first.log"))
+            result, output = run_deck(deck, log, shorter_step(text), folder)
+        if failed(result, output):
             raise RuntimeError(f"ngspice failed on {name}, see {log}")
         print(f"{self.NAME}: {name} took {clock.time() - started:.0f} s", file=sys.stderr, flush=True)
         return output

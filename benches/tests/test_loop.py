@@ -538,3 +538,88 @@ def test_settling_deck_takes_the_shifted_copy_in_its_analog(tmp_path, monkeypatc
     for edge, delay in (("rise", 600e-12), ("fall", 620e-12)):
         moved = loop.measure.crossings(*late, 0.6, edge) - loop.measure.crossings(*ref, 0.6, edge)
         assert moved == pytest.approx([delay] * len(moved), abs=1e-15)
+
+
+# Retry after a time-step failure
+
+DECK = "* loop\n.control\nset num_threads=1\ntran 1p 5.8e-07 0 4e-12\nwrdata wave.txt v(a)\n.endc\n.end\n"
+
+
+def test_shorter_step_scales_only_the_largest_step():
+    print("retry deck: largest step 4 ps becomes 3.9 ps, the rest unchanged")
+    text = loop.shorter_step(DECK)
+    assert "tran 1p 5.8e-07 0 3.9e-12" in text
+    assert text.replace("3.9e-12", "4e-12") == DECK
+    assert "tran 1p 5.8e-07 0 2e-12" in loop.shorter_step(DECK, 0.5)
+
+
+@pytest.mark.parametrize("deck", [DECK.replace("tran 1p 5.8e-07 0 4e-12", "tran 1p 5.8e-07"),
+                                  DECK.replace("4e-12", "4p"),
+                                  DECK + "tran 1p 1e-9 0 4e-12\n",
+                                  DECK.replace("tran ", "* no transient ")])
+def test_shorter_step_refuses_a_deck_it_cannot_read(deck):
+    print("retry deck: no step, a step with a unit, two or no transients fail")
+    with pytest.raises(ValueError):
+        loop.shorter_step(deck)
+
+
+def test_failed_reads_return_code_abort_and_error_lines():
+    print("failure: non-zero exit, an aborted run or an error line")
+    assert loop.failed(1, "")
+    assert loop.failed(0, "doAnalyses: TRAN:  Timestep too small\ntran simulation(s) aborted\n")
+    assert loop.failed(0, "ok\nError: no such vector\n")
+    assert not loop.failed(0, "No. of Data Rows : 10432\n")
+
+
+class Recorder:
+    """Stands in for ngspice: a time-step failure first, then the given outcome."""
+
+    def __init__(self, second):
+        self.decks = []
+        self.second = second
+
+    def __call__(self, deck, log, text, folder):
+        self.decks.append(text)
+        with open(log, "w") as handle:
+            handle.write("log")
+        if len(self.decks) == 1:
+            return 0, "doAnalyses: TRAN:  Timestep too small; time = 4.08e-08\ntran simulation(s) aborted\n"
+        return self.second
+
+
+def bench_in(folder):
+    bench = loop.Bench.__new__(loop.Bench)
+    bench.folder = str(folder)
+    return bench
+
+
+def test_simulate_retries_a_time_step_failure_once_with_a_shorter_step(tmp_path, monkeypatch):
+    print("simulate: one retry at 3.9 ps after a time-step failure at 4 ps")
+    recorder = Recorder((0, "No. of Data Rows : 100\n"))
+    monkeypatch.setattr(loop, "run_deck", recorder)
+    bench_in(tmp_path).simulate("settle", DECK)
+    assert len(recorder.decks) == 2
+    assert "0 4e-12" in recorder.decks[0] and "0 3.9e-12" in recorder.decks[1]
+    assert (tmp_path / "settle.first.log").exists()
+
+
+def test_simulate_fails_when_the_retry_fails_too(tmp_path, monkeypatch):
+    print("simulate: a retry that fails again is a failure")
+    recorder = Recorder((0, "Timestep too small\ntran simulation(s) aborted\n"))
+    monkeypatch.setattr(loop, "run_deck", recorder)
+    with pytest.raises(RuntimeError):
+        bench_in(tmp_path).simulate("settle", DECK)
+    assert len(recorder.decks) == 2
+
+
+def test_simulate_does_not_retry_other_failures(tmp_path, monkeypatch):
+    print("simulate: an error other than the time step is not retried")
+    calls = []
+
+    def broken(deck, log, text, folder):
+        calls.append(text)
+        return 1, "Error: unknown subckt\n"
+    monkeypatch.setattr(loop, "run_deck", broken)
+    with pytest.raises(RuntimeError):
+        bench_in(tmp_path).simulate("settle", DECK)
+    assert len(calls) == 1
