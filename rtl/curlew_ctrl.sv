@@ -63,7 +63,7 @@ module curlew_ctrl (
   localparam logic [31:0] MAP_RESET = 32'h015AAFFF;
   // Loop-gain table: icp_trim of band b in reference range r in bits 3 (16 r + b) + 2 to 3 (16 r + b),
   // from model/gain_table.json (model/gain_table.py over the fit at every corner)
-  localparam logic [383:0] GAIN_TABLE = 384'h6DB6DB6DB6DB6ED7FB6DB6DB9336E49249246DC8FF6DB6DB9256DDB6DB6D6DBB5B9249249248DBB6DB6DB6D92376DB6D;
+  localparam logic [383:0] GAIN_TABLE = 384'h6DBFDB6DB6DB6EDBFB6DB6DB9336E49249246DC8B66DB6DB9256DDB6DB6D6DBB5B9249246DB6DBB6DB6DB6D92376DB6D;
 
   // Register addresses
   localparam logic [3:0] ADDR_CONTROL = 4'd0;
