@@ -91,7 +91,9 @@ model/gain_table.py chooses the table from the fitted parameters of every corner
 
 For each corner, reference of 240 to 250 MHz in 1 MHz steps and band that the search can keep, it runs the linear loop at each trim. A point's margin is its smallest share left to a limit: bandwidth over 3 MHz less 1, 1 less bandwidth over 5 MHz, 1 less peaking over 1.5 dB. Each (range, band) cell takes the trim whose worst margin over the points of every corner in that cell is largest, the trim nearer 4 on a tie; a cell with no point takes the trim of the nearest band with points in its range. It writes model/gain_table.json with the runs that it read and the 192-bit constant, which is copied into rtl/curlew_ctrl.sv by hand; a test checks that the two agree.
 
-The committed table (commit f725d1f) was chosen from fits made with the weighted search (the curlew_ctrl note, Search) at typ, slow, fast, slow_cold and fast_hot, all on the schematics, with the ILFD core's estimated wire loads: typ, slow_cold and fast_hot from the model benches on commits 5c545ee, df2e8ec and 2f50050, slow and fast from the fit bench on commits 234a3de and 4fe6e37. Over their points it leaves 3.2% to the nearest limit, at fast_hot's band 9 at 249 MHz (3.27 MHz at trim 3). The model bench's rows with it are in the note on the model and agreement benches (Gain table chosen again for the weighted search). A table chosen from bands that an older search kept does not serve a newer one: with the weighted search the former table gave 2.98 MHz at typ and 2.33 MHz with 1.80 dB at fast_hot.
+The committed table was chosen again on the extracted ILFD core, from the fits of the model bench in the CI run of commit 40b47b8 at typ, slow and fast and of the same run's crossing configuration at slow_cold and fast_hot (copied to build/runs/gain/). In that run the former table missed at fast: the extracted core loads the VCO a little less than the schematic's estimated wire loads did, so the search there can now keep band 10 at 250 MHz, at 0.42 V where Kvco is 206 MHz/V, and trim 3 gave it 2.61 MHz and 1.68 dB. The new table gives that point trim 7 and leaves 7.0% to the nearest limit over every corner's points, at fast_hot's band 9 at 249 MHz (3.42 MHz at trim 3). From its generator: typ 3.59 to 4.36 MHz and 1.09 dB, slow 3.61 to 4.36 MHz and 0.93 dB, fast 3.80 to 4.65 MHz and 1.25 dB, slow_cold 3.47 to 4.13 MHz and 0.93 dB, fast_hot 3.42 to 4.53 MHz and 1.32 dB (the model's linear loop on those fits, not a bench's rows).
+
+The table before it (commit f725d1f) was chosen from fits made with the weighted search (the curlew_ctrl note, Search) at typ, slow, fast, slow_cold and fast_hot, all on the schematics, with the ILFD core's estimated wire loads: typ, slow_cold and fast_hot from the model benches on commits 5c545ee, df2e8ec and 2f50050, slow and fast from the fit bench on commits 234a3de and 4fe6e37. Over their points it leaves 3.2% to the nearest limit, at fast_hot's band 9 at 249 MHz (3.27 MHz at trim 3). The model bench's rows with it are in the note on the model and agreement benches (Gain table chosen again for the weighted search). A table chosen from bands that an older search kept does not serve a newer one: with the weighted search the former table gave 2.98 MHz at typ and 2.33 MHz with 1.80 dB at fast_hot.
 
 The pump's trim codes other than 4 are scaled by the finger count, (4 + code) / 8, as doc/notes/cp.md gives them; no bench has run them.
 
