@@ -180,3 +180,4 @@ The model bench's figures below come from models fitted on the schematics, with 
 | The logic bench's drift cases failed 3 of 188 checks with the weighted search: vctrl reached only 0.584 V and bit 3 stayed clear | their reference, 247.125 MHz, now keeps band 9 below vmid instead of band 8 at 0.702 V, so a 0.5% drift no longer reaches the threshold | the cases drift from 249.0 MHz, band 9 at 0.652 V, by 0.7% and 1.0% (the lock window note, Logic bench cases) |
 | With the weighted search the model bench at typ gave 2.98 MHz narrowest bandwidth (band 10 at 243 MHz, icp_trim 3), under 3 MHz | the rule keeps bands that the former search did not, and the gain table's trims for them were filled from other bands | the gain table chosen again from the fits of typ, slow, fast, slow_cold and fast_hot made with this search (commit f725d1f): 3.63 to 4.35 MHz and 1.08 dB at typ (the note on the model and agreement benches, Gain table chosen again for the weighted search) |
 | With the weighted search the fast-and-hot crossing gave 2.33 MHz and 1.80 dB (band 9 at 248 MHz, icp_trim 3) | hot, the varactor is flat below vmid, where the weight now puts the lock points; the gain table was chosen without these bands | the same table: 3.27 to 4.41 MHz and 1.37 dB at that crossing (the same section) |
+| On the extracted ILFD core the model bench at fast gave 2.61 MHz and 1.68 dB (band 10 at 250 MHz, icp_trim 3; CI run of commit 40b47b8) | the extracted core loads the VCO less than the schematic's estimated wire loads, so the search can keep band 10 at 250 MHz at fast, at 0.42 V where Kvco is 206 MHz/V, and the table's trim for it came from other corners | the gain table chosen again from that CI run's fits (the model note, Gain table): trim 7 there; the model bench at fast on commit 1e890cf gave 3.80 to 4.65 MHz and 1.25 dB |

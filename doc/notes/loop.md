@@ -377,6 +377,7 @@ The two runs agree within 16 to 30 ps over the first ten cycles, most of it the 
 
 | Failure | Cause | Fix |
 |---|---|---|
+| The whole loop at fast on the extracted ILFD core (`make lock`, commit 59296d3) stopped at 40.8 ns of its settling run with "Timestep too small" on a node inside the PFD's AND gate | trap integration met a switching instant it could not step past on that step grid; the same deck to 45 ns ran through with a 3.9 ps largest step, with reltol 1e-3, or with gear integration | the bench retries a deck once with its largest step 2.5% shorter after a time-step failure, and fails if the retry fails (commit 1e87271) |
 | Bands 0 to 3 read no frequency at typical in the first probe | 7.5 ns held fewer than 56 cycles at 7.15 GHz | probe for 8.5 ns |
 | The first loop deck would not start | curlew_analog uses kit cells (sg13g2_inv_2) that no leaf uses, so signoff's netlist lacked them | the deck includes the kit's standard-cell netlist after signoff's |
 | A probe at fast stopped at 74 ps with "timestep too small" at vctrl | a 0.2 V tank kick put 63 mA into the coil | kick the tank by 40 mV, as the VCO bench does |
