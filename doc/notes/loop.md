@@ -260,7 +260,28 @@ The whole-loop bench (bench `loop_whole` of benches/loop.toml, `make lock CORNER
 
 The reference comes through 50 Ohm with 50 ps edges, the logic inputs through 1 kOhm, and clkp and clkn are loaded with 150 fF each. The runs use trap integration with a 4 ps largest step (31 steps a VCO cycle), reltol 2e-3, abstol 1e-10, vntol 1e-5 and chgtol 1e-15. The probes use the same settings, so the small frequency shift that the step causes is the same in the probes and in the loop. The decks print time with 12 digits, and the reader merges equal stamps, so steps under 10 fs can't stop a run.
 
-### Results
+### Results on the extracted ILFD core
+
+`make lock CORNER=...` ran once at every corner with ilfd_core simulated from its extracted layout (Magic's extraction with its parallel fingers merged, the ILFD core layout note), every other block from its schematic: typ and slow on commit 59296d3 (typ through `make lock`, slow by the same `signoff sim benches/loop.toml loop_whole` command, since the three `make lock` runs started together collided in `make extracted`), fast on commit 1e87271, whose bench retries a deck once after a time-step failure (Design failures met). The three ran beside the first CI run of the extracted core (commit 40b47b8), on this machine (load 5 to 16 on 8 cores).
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| band kept, div_band | 12, 1 | 15, 0 | 9, 2 |
+| preset vctrl (V), Kvco at the preset (MHz/V) | 0.5762, 352 | 0.4186, 326 | 0.6448, 325 |
+| first error (ps, 318 wanted) | 318.3 | 318.3 | 314.9 |
+| VCO cycles in the last 20 feedback cycles | 640 | 640 | 640 |
+| wander over the last 20 cycles (ps) | 2.12 | 3.87 | 0.08 |
+| frequency error over the last 20 cycles (ppm) | +28.1 | +50.6 | -0.7 |
+| supply power (mW) | 13.36 | 10.74 | 16.21 |
+| output swing, worst cycle (V ppd) | 0.918 | 0.717 | 1.012 |
+| static offset, fb - ref at the PFD (ps) | +4.5 | +10.8 | +1.5 |
+| vctrl at the end (V) | 0.6228 | 0.4659 | 0.6772 |
+| cpu_s (s) | 1847 | 1707 | 1927 |
+| wall time (min) | 31 | 28 | 32 |
+
+Every row holds at every corner, within 0.2 ps and 3 ppm of the schematic's figures below. At fast the first settling run stopped at 40.8 ns on a time-step failure and its retry with 3.9 ps steps ran through; the figures are the retry's. These runs cost less than half the CPU of the runs on 609067f below (4168, 3902 and 4268 s), which shared the machine with a CI run at a load of 11 to 15 throughout; the two sets were not timed under the same load, so the drawn core's share of the difference is not known.
+
+### Results on the schematics
 
 `make lock CORNER=...` ran once at every corner on commit 609067f, the design of the CI run above, on the schematics with the ILFD core's estimated wire loads, the three corners side by side and beside that CI run on this machine (load 11 to 15 on 8 cores):
 
