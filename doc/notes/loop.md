@@ -279,7 +279,7 @@ The reference comes through 50 Ohm with 50 ps edges, the logic inputs through 1 
 | cpu_s (s) | 1847 | 1707 | 1927 |
 | wall time (min) | 31 | 28 | 32 |
 
-Every row holds at every corner, within 0.2 ps and 3 ppm of the schematic's figures below. At fast the first settling run stopped at 40.8 ns on a time-step failure and its retry with 3.9 ps steps ran through; the figures are the retry's. These runs cost less than half the CPU of the runs on 609067f below (4168, 3902 and 4268 s), which shared the machine with a CI run at a load of 11 to 15 throughout; the two sets were not timed under the same load, so the drawn core's share of the difference is not known.
+Every row holds at every corner, within 0.25 ps and 3.3 ppm of the schematic's figures below. At fast the first settling run stopped at 40.8 ns on a time-step failure and its retry with 3.9 ps steps ran through; the figures are the retry's. These runs cost less than half the CPU of the runs on 609067f below (4168, 3902 and 4268 s), which shared the machine with a CI run at a load of 11 to 15 throughout; the two sets were not timed under the same load, so the drawn core's share of the difference is not known.
 
 ### Results on the schematics
 
