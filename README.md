@@ -22,59 +22,62 @@ Each leaf is an xschem schematic in xschem/, with the reason for each device's s
 
 ## Results
 
-Every figure below comes from the schematics (no block is drawn yet). Unless a row says otherwise it comes from one whole `.ci/run` on a clean clone of commit 609067f (2026-12-21, exit status 0: SIGNOFF PASS for signoff/cross.toml, SIGNOFF OPEN for signoff/curlew.toml with every failure on signoff/pending). It ran on an 8-core machine whose one thread runs the 24 ns release run of the whole loop at typ in 132 to 179 s alone (53 s on the machine of the project's CPU budget, about 3.4 times faster a thread); in this run, beside the three whole-loop runs of `make lock`, that release run took 296 s. The model's rows come from the loop model fitted in the same bench at that corner (doc/notes/model_bench.md). Rows still open are in signoff/pending, which CI prints.
+Every figure below comes from one whole `.ci/run` on a clean clone of commit 8dec35b (2026-12-21, exit status 0: SIGNOFF PASS for signoff/cross.toml and signoff/ilfd.toml, SIGNOFF OPEN for signoff/curlew.toml with every failure on signoff/pending), unless a row says otherwise. The ILFD core is simulated from its extracted layout (Magic's extraction with its parallel fingers merged, `make extracted`); every other block from its schematic. It ran on an 8-core machine whose one thread runs the 24 ns release run of the whole loop at typ in 132 to 179 s alone (53 s on the machine of the project's CPU budget, about 3.4 times faster a thread). The model's rows come from the loop model fitted in the same bench at that corner (doc/notes/model_bench.md). Rows still open are in signoff/pending, which CI prints.
 
 | Row | Limit | typ | slow | fast | Status | Bench and run |
 |---|---|---|---|---|---|---|
-| vco_cover_low (GHz) | at most 7.68 | 7.090 | 6.846 | 7.348 | met | vco (benches/vco.sp, rows by benches/vco_post.py) |
-| vco_cover_high (GHz) | at least 8.0 | 8.364 | 8.139 | 8.588 | met | vco |
-| vco_band_overlap (%) | at least 30 | 75.1 | 49.5 | 98.8 | met | vco |
-| divider_margin (%) | at least 1.5 | 8.0 (top of the search) | 3.50 | 8.0 (top of the search) | met | vcodiv (benches/vcodiv.py), at each kept band's settled swing |
-| stress (V) | at most 1.6 | 1.502 | 1.386 | 1.594 | met | vcodiv, all 16 bands from a full-tail start |
-| lock_typ, lock: wander (ps) | at most 10 | 3.30 | 3.06 | 3.39 | met | loop (benches/loop.py --two-run): settling run, behavioural clock path tuned by the fit |
-| lock_8g0 (ppm) | at most 100 | 44.0 | 43.7 | 45.7 | met | loop: settling run |
-| power (mW) | at most 35 at typ | 13.35 | | | met | loop: transistor step run |
-| output_swing (V ppd, worst cycle) | at least 0.6 | 0.919 | 0.717 | 1.012 | met | loop: transistor step run |
-| model_agreement (%) | at most 20 | 21.4 | 23.6 | 21.1 | missed, on signoff/pending with four attempts | loop: transistor step run against the model fitted in the same script |
-| ref_spur (dBc) | at most -40 | -63.5 | -62.3 | -67.8 | met | pump (benches/pump.py) |
+| vco_cover_low (GHz) | at most 7.68 | 7.089 | 6.844 | 7.347 | met | vco (benches/vco.sp, rows by benches/vco_post.py) |
+| vco_cover_high (GHz) | at least 8.0 | 8.363 | 8.138 | 8.586 | met | vco |
+| vco_band_overlap (%) | at least 30 | 75.1 | 49.7 | 98.8 | met | vco |
+| divider_margin (%), after extraction | at least 1.5 | 7.00 | 4.25 | 8.0 (top of the search) | met | vcodiv (benches/vcodiv.py), extracted core, at each kept band's settled swing |
+| ilfd_range (%), the drawn core alone | at least 10 | 18.18 | 10.53 | 25.24 | met | ilfd (benches/ilfd_range.py, signoff/ilfd.toml), extracted core, worst of the four codes (div_band 3 at every corner) at the VCO's smallest settled swing |
+| stress (V) | at most 1.6 | 1.502 | 1.386 | 1.594 | met | vcodiv, all 16 bands from a full-tail start, extracted core |
+| lock_typ, lock: wander (ps) | at most 10 | 3.41 | 3.16 | 3.04 | met | loop (benches/loop.py --two-run): settling run, behavioural clock path tuned by the fit |
+| lock_8g0 (ppm) | at most 100 | 41.8 | 46.8 | 42.8 | met | loop: settling run |
+| power (mW) | at most 35 at typ | 13.35 | | | met | loop: transistor step run, extracted core |
+| output_swing (V ppd, worst cycle) | at least 0.6 | 0.919 | 0.717 | 1.012 | met | loop: transistor step run, extracted core |
+| model_agreement (%) | at most 20 | 21.3 | 23.4 | 21.6 | missed, on signoff/pending with four attempts | loop: transistor step run against the model fitted in the same script |
+| ref_spur (dBc) | at most -40 | -63.4 | -62.2 | -67.7 | met | pump (benches/pump.py) |
 | ref_spur_mismatch (dBc), 10 samples at typ | at most -40 | -61.1 worst | | | met | pump |
-| static_phase_error (ps), stretch | under 25 | 3.9 | 5.8 | 0.6 | met | pump |
-| standby_exit (rad) | at most 0.5 | 0.366 | 0.326 | 0.388 | met | standby (benches/standby_exit.py), four releases a quarter div_clk period apart |
-| cold_lock (us) | at most 12 | 8.51 | 8.98 | 8.83 | met | model (benches/model_bench.py): the logic around the loop model, with the gain table |
-| relock (us) | at most 1.5 | 0.67 | 1.21 | 0.73 | met | model |
-| bandwidth (MHz), narrowest to widest | 3 to 5 | 3.61 to 4.28 | 3.61 to 4.32 | 3.78 to 4.53 | met | model, with the gain table |
-| peaking (dB) | at most 1.5 | 1.09 | 0.93 | 1.26 | met | model |
+| static_phase_error (ps), stretch | under 25 | 3.9 | 5.9 | 0.7 | met | pump |
+| standby_exit (rad) | at most 0.5 | 0.317 | 0.292 | 0.428 | met | standby (benches/standby_exit.py), extracted core, four releases a quarter div_clk period apart |
+| cold_lock (us) | at most 12 | 8.51 | 8.97 | 8.83 | met | model (benches/model_bench.py): the logic around the loop model, with the gain table |
+| relock (us) | at most 1.5 | 0.69 | 1.19 | 0.73 | met | model |
+| bandwidth (MHz), narrowest to widest | 3 to 5 | 3.59 to 4.36 | 3.61 to 4.36 | 3.80 to 4.65 | met | model, with the gain table |
+| peaking (dB) | at most 1.5 | 1.09 | 0.93 | 1.25 | met | model |
 | logic_bench, logic_reset | no failed check, no unknown output | 0 of 188, 0 | | | met | logic (tb/logic.py), with the temperature-drift cases |
-| lock_temperature_span (C), the project's own row | at least 50 | 165 | 60.9 | 143 | met | drift (benches/drift.py): drift over 50 C, extrapolated linearly |
+| lock_temperature_span (C), the project's own row | at least 50 | 165 | 59.0 | 165 | met | drift (benches/drift.py): drift over 50 C, extrapolated linearly |
 | jitter, jitter_stretch | 1.5 ps, 1.2 ps | | | | open: no noise bench yet | |
 | flow_setup, flow_hold, flow_routed | slack at least 0, 0 violations | | | | open: the kit's flow has not run on curlew_ctrl | |
+
+The fit, the model and the loop's settling run measure the clock path, the extracted core included, so the model's rows also rest on it. The whole-loop runs and this CI run's predecessor on the schematics (CI run of 609067f, the ILFD core with estimated wire loads) are in doc/notes/loop.md; its divider_margin was 8.0, 3.50 and 8.0%, standby_exit 0.366, 0.326 and 0.388 rad.
 
 The crossings (signoff/cross.toml, the model bench alone, rows of curlew_cross.limits.toml), from the same CI run:
 
 | Row | Limit | slow_cold | fast_hot | Status |
 |---|---|---|---|---|
-| bandwidth_cross (MHz) | 3 to 5 | 3.48 to 4.05 | 3.39 to 4.49 | met |
-| peaking_cross (dB) | at most 1.5 | 0.93 | 1.33 | met |
-| cold_lock_cross (us) | at most 12 | 9.09 | 9.82 | met |
+| bandwidth_cross (MHz) | 3 to 5 | 3.47 to 4.13 | 3.42 to 4.53 | met |
+| peaking_cross (dB) | at most 1.5 | 0.93 | 1.32 | met |
+| cold_lock_cross (us) | at most 12 | 9.09 | 8.85 | met |
 | relock_cross (us) | at most 1.5 | 1.31 | 0.77 | met |
 
-The search counts its final pair over 256 cycles and weighs a count under the target three times, so a kept lock point stays inside the pump's matched range where the cold varactor flattens above vmid, and the gain table (icp_trim by reference range and kept band) was chosen again from fits of typ, slow, fast and both crossings with that search (doc/notes/curlew_ctrl.md, doc/notes/model.md).
+The search counts its final pair over 256 cycles and weighs a count under the target three times, so a kept lock point stays inside the pump's matched range where the cold varactor flattens above vmid, and the gain table (icp_trim by reference range and kept band) was chosen again from the fits of typ, slow, fast and both crossings in the first CI run on the extracted core (commit 40b47b8), where the former table gave 2.61 MHz and 1.68 dB at fast on band 10 at 250 MHz, a point the search keeps only since the core was drawn (doc/notes/curlew_ctrl.md, doc/notes/model.md).
 
-The loop rows come from the specification's two-run form, since on this machine the whole transistor loop takes 65 to 105 CPU minutes a corner. The settling run closes curlew_analog with its clock path behavioural (an XSPICE oscillator on the fit's settled tuning of the kept band, with the fitted varactor branch), lock_det reduced to its input stages and the release delay's middle replaced by a timed copy of the reference, from the fit's preset and a 0.5 rad reference phase error, for 140 reference cycles, and gives wander and frequency error. The transistor step run starts the whole transistor loop in lock, steps the reference by 0.5 rad and runs 40 cycles after the step: it counts 1440 VCO cycles in 45 reference cycles at every corner, removes 163 to 181 ps of the 318 ps lag over 10 cycles while vctrl rises 92 to 101 mV, and gives power, swing and the agreement. Both runs use the fit made in the same script (doc/notes/loop.md).
+The loop rows come from the specification's two-run form, since on this machine the whole transistor loop takes 28 to 105 minutes a corner, by load. The settling run closes curlew_analog with its clock path behavioural (an XSPICE oscillator on the fit's settled tuning of the kept band, with the fitted varactor branch), lock_det reduced to its input stages and the release delay's middle replaced by a timed copy of the reference, from the fit's preset and a 0.5 rad reference phase error, for 140 reference cycles, and gives wander and frequency error. The transistor step run starts the whole transistor loop in lock, steps the reference by 0.5 rad and runs 40 cycles after the step: it counts 1440 VCO cycles in 45 reference cycles at every corner, removes 164 to 179 ps of the 318 ps lag over 10 cycles while vctrl rises 91 to 102 mV, and gives power, swing and the agreement. Both runs use the fit made in the same script (doc/notes/loop.md).
 
-The whole transistor loop, `make lock CORNER=...` (bench loop_whole of benches/loop.toml), ran once at every corner on commit 609067f, beside the CI run above. It starts from the band and vctrl that short VCO probes find, settles a 0.5 rad error over 140 reference cycles, and is judged over the last 20:
+The whole transistor loop, `make lock CORNER=...` (bench loop_whole of benches/loop.toml), ran once at every corner on the extracted core, beside the first CI run of the extracted core (commit 40b47b8): typ and slow on commit 59296d3, fast on commit 1e87271, whose bench retries a deck once after a time-step failure (the first settling run at fast stopped at 40.8 ns; the retry ran through). It starts from the band and vctrl that short VCO probes find, settles a 0.5 rad error over 140 reference cycles, and is judged over the last 20:
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| wander over the last 20 cycles (ps) | 2.03 | 4.09 | 0.23 |
-| frequency error (ppm) | +26.3 | +53.5 | +2.6 |
-| power (mW) | 13.36 | 10.74 | 16.20 |
-| output swing, worst cycle (V ppd) | 0.919 | 0.717 | 1.014 |
-| static offset, feedback minus reference at the PFD (ps) | +4.2 | +11.6 | +2.0 |
+| wander over the last 20 cycles (ps) | 2.12 | 3.87 | 0.08 |
+| frequency error (ppm) | +28.1 | +50.6 | -0.7 |
+| power (mW) | 13.36 | 10.74 | 16.21 |
+| output swing, worst cycle (V ppd) | 0.918 | 0.717 | 1.012 |
+| static offset, feedback minus reference at the PFD (ps) | +4.5 | +10.8 | +1.5 |
 | VCO cycles in the last 20 feedback cycles | 640 | 640 | 640 |
-| CPU on this machine (s) | 4168 | 3902 | 4268 |
+| CPU on this machine (s) | 1847 | 1707 | 1927 |
 
-Every lock row holds. Against the two-run form's settling run (3.30, 3.06 and 3.39 ps; 44.0, 43.7 and 45.7 ppm) the whole loop is better at typ and fast and worse at slow, 4.09 ps and 53.5 ppm: it starts from the probes' preset, below its lock point, where the settling run starts on it (doc/notes/loop.md).
+Every lock row holds, within 0.25 ps and 3.3 ppm of the same runs on the schematics (commit 609067f, doc/notes/loop.md). Against the two-run form's settling run (3.41, 3.16 and 3.04 ps; 41.8, 46.8 and 42.8 ppm) the whole loop is better at typ and fast and worse at slow, 3.87 ps and 50.6 ppm: it starts from the probes' preset, below its lock point, where the settling run starts on it (doc/notes/loop.md).
 
 The planted faults, each rerun at every corner in CI, all caught in the run above:
 
@@ -88,9 +91,23 @@ Other figures of the same CI run:
 
 | Figure | typ | slow | fast | Bench |
 |---|---|---|---|---|
-| band kept at 250 MHz by the fit, preset vctrl (V), Kvco there (MHz/V) | 12, 0.616, 358 | 15, 0.465, 328 | 9, 0.678, 317 | loop |
-| settling run's static offset (ps) | -14.9 | -20.7 | -7.3 | loop |
-| pump zero-charge offset over 10 mismatch samples at typ (ps) | -31.8 to +10.1 | | | pump (pump_mismatch_spe on signoff/pending) |
+| band kept at 250 MHz by the fit, preset vctrl (V), Kvco there (MHz/V) | 12, 0.621, 365 | 15, 0.470, 331 | 9, 0.683, 334 | loop |
+| settling run's static offset (ps) | -14.9 | -20.8 | -7.1 | loop |
+| pump zero-charge offset over 10 mismatch samples at typ (ps) | -31.8 to +10.0 | | | pump (pump_mismatch_spe on signoff/pending) |
+
+## ILFD core layout
+
+![ILFD core layout](doc/ilfd_core_layout.png)
+
+The ILFD core is the one drawn block. layout/ilfd_core.py places the kit's PCells, wires them by explicit coordinates and labels the pins; the coil stays a pi model outside, joined at the outp, outn and ct pins on the lower edge. `make extracted` has signoff extract it with Magic and merges its parallel fingers (253 finger devices into the schematic's 22, junctions averaged so the totals stay Magic's), and every configuration simulates that netlist in place of the schematic. signoff/ilfd.toml signs the core off as a block of kind analog (doc/notes/ilfd_layout.md).
+
+| Figure | Value | Run |
+|---|---|---|
+| ilfd_core.area_um2 | 6622.3 um2 (58.1 x 114.1 um) | lvs check of signoff/ilfd.toml |
+| drc, lvs | no violation; 36 devices and 11 ports match | signoff/ilfd.toml |
+| wiring on outp, outn (total to every net) | 22.7, 23.4 fF against the schematic's estimate of 15 fF each | layout of commit 4bb9d12, benches/node_caps.py |
+| wiring on inj, injb, ginj, gdum | 2.8, 2.8, 7.9, 7.2 fF against 5, 5, 2, 2 fF | same |
+| tank capacitor C4 | 7.0 um, trimmed from 7.4 um: the drawn wiring moved the divider's ranges about 3.5% down at slow | vcodiv at slow, doc/notes/ilfd_layout.md |
 
 ## CI time
 

@@ -86,6 +86,8 @@ The drift is not one-signed, so a span past 50 C is a linear extrapolation. Near
 
 A locked loop calibrated at 25 C therefore holds its band, with vctrl inside the pump's matched range, from -40 C (68.7 C of room) to about 82 C on the worst lock point, one calibrated at 125 C down to about 22 C, and one calibrated at -40 C over the whole range. The aim, the whole -40 to 125 C from calibration at any temperature, is met at fast only. Past the pump's range the loop still keeps lock and band (bit 3 is set from the window's edge on) until the pump's mismatch or the varactor's end costs it the phase.
 
+In the CI run of commit 8dec35b, with the ILFD core simulated from its extracted layout (the ILFD core layout note), the row reads 165, 59.0 and 165 C at typ, slow and fast: the whole -40 to 125 C holds at typ and fast, and at slow a locked loop holds 59 C either way.
+
 ## Logic bench cases
 
 The logic bench runs on the plan's values, whose weighted search (the curlew_ctrl note, Search) leaves the lock points within 0.40 to 0.70 V, and within 0.45 to 0.65 V where every count reading keeps the same band (`pll.kept_bands` on the plan's values in steps of 125 kHz or finer from 240 to 250 MHz, a scratch call), inside the plan's thresholds (0.31 and 0.69 vdd). The cases drift the Plant from the bench side through its bank scale, which moves the band's frequency and the ILFD's ranges together.
