@@ -50,7 +50,7 @@ Every figure below comes from one whole `.ci/run` on a clean clone of commit 8de
 | jitter, jitter_stretch | 1.5 ps, 1.2 ps | | | | open: no noise bench yet | |
 | flow_setup, flow_hold, flow_routed | slack at least 0, 0 violations | | | | open: the kit's flow has not run on curlew_ctrl | |
 
-The fit, the model and the loop's settling run measure the clock path, the extracted core included, so the model's rows also rest on it. The whole-loop runs and this CI run's predecessor on the schematics (CI run of 609067f, the ILFD core with estimated wire loads) are in doc/notes/loop.md; its divider_margin was 8.0, 3.50 and 8.0%, standby_exit 0.366, 0.326 and 0.388 rad.
+The fit, the model and the loop's settling run measure the clock path, the extracted core included, so the model's rows also rest on it. The last CI run on the schematics, with the ILFD core's estimated wire loads (commit 609067f), is kept in each bench's notes; there divider_margin read 8.0, 3.50 and 8.0% and standby_exit 0.366, 0.326 and 0.388 rad.
 
 The crossings (signoff/cross.toml, the model bench alone, rows of curlew_cross.limits.toml), from the same CI run:
 
@@ -79,13 +79,14 @@ The whole transistor loop, `make lock CORNER=...` (bench loop_whole of benches/l
 
 Every lock row holds, within 0.25 ps and 3.3 ppm of the same runs on the schematics (commit 609067f, doc/notes/loop.md). Against the two-run form's settling run (3.41, 3.16 and 3.04 ps; 41.8, 46.8 and 42.8 ppm) the whole loop is better at typ and fast and worse at slow, 3.87 ps and 50.6 ppm: it starts from the probes' preset, below its lock point, where the settling run starts on it (doc/notes/loop.md).
 
-The planted faults, each rerun at every corner in CI, all caught in the run above:
+The planted faults, all caught in the CI run above (those of signoff/curlew.toml rerun at every corner):
 
 | Fault | Patch (applied to a copy) | Caught by | Faulted figures (typ, slow, fast) |
 |---|---|---|---|
-| unbiased_injection | tests/faults/unbiased_injection.patch: the injection gate's bias feed cut | divider_margin (vcodiv) | 0.25, -0.90, 0.63% |
-| filter_resistor | tests/faults/filter_resistor.patch: the loop filter's R halved | bandwidth (model) | 2.24, 2.11, 2.45 MHz narrowest; 2.89, 2.53, 3.28 dB |
+| unbiased_injection | tests/faults/unbiased_injection.patch: the injection gate's bias feed cut, in the schematic and in the layout | divider_margin (vcodiv), extracted core | 1.25, -0.58, 0.19% |
+| filter_resistor | tests/faults/filter_resistor.patch: the loop filter's R halved | bandwidth (model) | 2.23, 2.11, 2.46 MHz narrowest; 2.90, 2.53, 3.27 dB |
 | search_direction | tests/faults/search_direction.patch: the band search steps the wrong way | logic_bench | 103 failed checks |
+| cut_via | tests/faults/cut_via.patch: the via from bank 0's switch gate to div_band0 left out of the layout (signoff/ilfd.toml) | lvs | port div_band0 lacks one gate |
 
 Other figures of the same CI run:
 
@@ -111,23 +112,24 @@ The ILFD core is the one drawn block. layout/ilfd_core.py places the kit's PCell
 
 ## CI time
 
-The run above took 78 minutes of wall time and 336 CPU minutes on this machine (user and system time of `.ci/run`), with the three whole-loop runs of `make lock` beside it throughout, at a load of 11 to 15 on 8 cores; about 99 CPU minutes on the machine of the project's 150-minute budget. Each bench's CPU time in that run, from its own `cpu_s` (the vco bench's from ngspice's elapsed time, the pump's the wall time of each run):
+The run above took 47 minutes of wall time and 248 CPU minutes on this machine (user and system time of `.ci/run`), with nothing else running; about 73 CPU minutes on the machine of the project's 150-minute budget. The first CI run of the extracted core (commit 40b47b8, which failed on the former gain table) took 54 minutes and 248 CPU minutes with the whole-loop runs beside it. Each bench's CPU time in the run of 8dec35b, from its own `cpu_s` (the vco bench's from ngspice's elapsed time):
 
 | Bench | typ | slow | fast | All runs (min) |
 |---|---|---|---|---|
-| vco | 1174 to 1212 s (elapsed) | | | about 60 |
-| loop | 1972 s | 1780 s | 1714 s | 91 |
-| pump, 13 runs | 195 s | 193 s | 217 s | 44 |
-| standby | 656 s | 503 s | 648 s | 30 |
-| vcodiv | 554 s | 621 s | 606 s | 30 |
-| model | 717 s | 619 s | 831 s | 36 |
-| drift | 124 s | 168 s | 107 s | 7 |
-| model at the crossings | 917 s (slow_cold) | 1001 s (fast_hot) | | 32 |
-| faults: unbiased_injection, filter_resistor | 182 s, 760 s | 84 s, 656 s | 308 s, 913 s | 10, 39 |
+| vco | 693 s (elapsed) | 693 s | 693 s | about 35 |
+| loop | 1190 s | 1065 s | 1189 s | 57 |
+| pump, 13 runs | 144 s | 146 s | 154 s | 28 |
+| standby | 464 s | 359 s | 476 s | 22 |
+| vcodiv | 383 s | 363 s | 323 s | 18 |
+| model | 549 s | 472 s | 574 s | 27 |
+| drift | 115 s | 151 s | 94 s | 6 |
+| model at the crossings | 548 s (slow_cold) | 555 s (fast_hot) | | 18 |
+| ilfd (signoff/ilfd.toml) | 590 s | 469 s | 643 s | 28 |
+| faults: unbiased_injection, filter_resistor | 128 s, 515 s | 116 s, 446 s | 199 s, 535 s | 7, 25 |
 
-Each bench's `minutes` is three times its time on the budget's machine, and the configurations' `patience = 3` triples them for a machine up to 3.4 times slower a thread. A machine with two cores at this machine's speed would need about 170 minutes for the same run, past CI's two hours; one with two cores at the budget machine's speed about 50.
+Each bench's `minutes` is three times its time on the budget's machine, and the configurations' `patience = 3` triples them for a machine up to 3.4 times slower a thread. The benches ran faster than in the CI run of 609067f, which shared the machine with three whole-loop runs; how much of the difference the drawn core's netlist makes was not measured. Magic's netlist before the merge made one divider run 3.6 times slower (doc/notes/ilfd_layout.md). A machine with two cores at this machine's speed would need about 125 minutes for the same run, past CI's two hours; one with two cores at the budget machine's speed about 37.
 
-The divider alone at the settled drive (0.230 V at slow) locks over 12.5% of its input on div_band 0 and 11.9% on div_band 1 (doc/notes/ilfd_core.md); the other codes and corners have not been rerun at that drive. Other block results (pump mismatch under 0.5% over vmid plus or minus 0.25 V, PFD reset 0.32 to 0.63 ns, the bias and monitor crossings) are in doc/notes/, each with the run that made it.
+The drawn core alone locks over 18.2, 10.5 and 25.2% of its input on its narrowest code at typ, slow and fast (the ilfd row above; every code in doc/notes/ilfd_range.md). Other block results (pump mismatch under 0.5% over vmid plus or minus 0.25 V, PFD reset 0.32 to 0.63 ns, the bias and monitor crossings) are in doc/notes/, each with the run that made it.
 
 ## Using it
 
