@@ -67,6 +67,8 @@ Both ran on this machine, which runs the 24 ns release run of the whole loop at 
 
 The extracted ranges sit lower and narrower than the schematic's. Each code's range is 0.37 to 0.62 points smaller, so the narrowest, div_band 3, is 0.53 points over the row against 0.90. The high edges fall most, by 102 MHz on div_band 0 down to 10 MHz on div_band 3. The low edges of div_band 0 and 1 fall by 54 and 30 MHz, while those of div_band 2 and 3 rise by 1 and 16 MHz, so div_band 3 narrows about the same middle. The drive is the same to within 1 mV.
 
+In the whole `.ci/run` on a clean clone of commit 8dec35b, signoff/ilfd.toml gave range_min_pct 18.18, 10.53 and 25.24% at typ, slow and fast, each on div_band 3, and SIGNOFF PASS with drc, lvs, pex and the cut_via fault; the bench took 590, 469 and 643 s of CPU on this 8-core machine, whose one thread runs the 24 ns release run of the whole loop at typ in 132 to 179 s alone (53 s on the budget's machine). Its `minutes` is 10: 643 s divided by 3.4 and tripled, rounded up.
+
 ## Cost
 
 CPU of the ngspice runs on this machine, which runs some 3 to 3.4 times slower a thread than the machine of the configuration's minutes, from the run above:

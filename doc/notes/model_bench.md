@@ -204,6 +204,10 @@ Every lock point of typ, slow and slow_cold takes the same trim from either tabl
 
 The typ and fast_hot runs started on commit a1a1232, whose table came from the four fits without fast; the five-fit table was written into the worktree while their fits ran, and each run's log shows that its model part read the table of commit f725d1f, which differs from a1a1232 only in that table, so their rows are those of f725d1f. With it every row of the model bench is met at typ and at the fast-and-hot crossing: at typ 3.63 to 4.35 MHz and 1.08 dB, against 3.56 to 4.35 MHz and 1.10 dB with the former search and its table, and the fast-and-hot crossing's narrowest point moves to band 9 at 249 MHz, 9% above the 3 MHz edge. Cold lock and relock at both are the same as with the former table. The slow-and-cold crossing was not run again as a bench; slow and fast were not run as model benches. The fit bench took 779 CPU seconds at slow (775.0 s user, 3.9 s system) and 907 at fast (902.7 s user, 4.1 s system, 15 min 7 s of wall time; the first try used 837 before its time-out), here, one thread each, with other runs beside them.
 
+## Results on the extracted core
+
+In the whole `.ci/run` on a clean clone of commit 8dec35b, with the ILFD core simulated from its extracted layout and the gain table chosen again from the first CI run on it (the model note, Gain table), the model bench gave, at typ, slow and fast: bandwidth 3.59 to 4.36, 3.61 to 4.36 and 3.80 to 4.65 MHz; peaking 1.09, 0.93 and 1.25 dB; cold lock 8.51, 8.97 and 8.83 us; relock 0.69, 1.19 and 0.73 us. At the crossings (signoff/cross.toml): 3.47 to 4.13 and 3.42 to 4.53 MHz, 0.93 and 1.32 dB, 9.09 and 8.85 us, 1.31 and 0.77 us at slow_cold and fast_hot. The loop bench's agreement row read 21.3, 23.4 and 21.6%. The bench took 549, 472 and 574 s of CPU, and 548 and 555 s at the crossings, on this 8-core machine, whose one thread runs the 24 ns release run of the whole loop at typ in 132 to 179 s alone (53 s on the budget's machine).
+
 ## Failures met
 
 | Failure | Cause | Fix |

@@ -172,6 +172,8 @@ The standby bench ran at fast on commit 4bb9d12, with ilfd_core as Magic's extra
 
 On the extracted core the first edge comes 273 ps late at worst over the VCO phase. The row holds at fast with 0.072 rad to spare, against 0.112 on the schematic, so the drawn core widens the worst bound by 0.040 rad, about 25 ps.
 
+In the whole `.ci/run` on a clean clone of commit 8dec35b, on the extracted core, the bench gave first_edge_bound_rad 0.317, 0.292 and 0.428 at typ, slow and fast, in 464, 359 and 476 s of CPU on this 8-core machine, whose one thread runs the 24 ns release run of the whole loop at typ in 132 to 179 s alone (53 s on the budget's machine).
+
 ### Two releases
 
 In the `.ci/run` on a clean clone of commit 9abc739 (the merged design: fifteen delay buffers, the VCO's longer centre-tap feed, the ILFD's standby devices), the standby bench gave first-edge bounds of 0.325, 0.391 and 0.550 rad at typ, slow and fast (cpu_s 885, 688 and 853 s on this machine, which ran the 24 ns release run at typ in 179 s). The fast corner misses 0.5 rad by more than the branch run below (0.5002 rad at 1fddb4c); the two differ in the VCO's centre-tap feed, merged after that run, and the cause of the 0.05 rad has not been looked at.

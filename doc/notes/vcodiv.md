@@ -107,6 +107,8 @@ The drawn wiring first moved the ranges down. Before the tank capacitor was trim
 
 The planted fault on the extracted core, with the patch cutting both views (the schematic's wire and the layout's via from R1 to the injection gate), at fast: margin_pct 0.19% on band 5's high side, so divider_margin fails and the fault is caught, in 206 s of CPU here. It ran on commit 4bb9d12 with the patch of commit 84589dc applied to a copy. slow and typ were not run with the fault on the extracted core.
 
+In the whole `.ci/run` on a clean clone of commit 8dec35b, on the extracted core, vcodiv gave divider_margin 7.00% (band 9 high), 4.25% (band 13 low) and 8.0% (the top of the search) at typ, slow and fast, and stress 1.502, 1.386 and 1.594 V, in 383, 363 and 323 s of CPU on this 8-core machine, whose one thread runs the 24 ns release run of the whole loop at typ in 132 to 179 s alone (53 s on the budget's machine); the unbiased_injection fault read 1.25, -0.58 and 0.19%, in 128, 116 and 199 s.
+
 ## Cost
 
 CPU of the bench and its ngspice runs on this machine, which runs 3.4 times slower a thread than the reference machine (179 s against 53 s for the agreement bench's 24 ns release run of the whole loop at typ), from the runs on the cut clock path above. The figures of commit 5452054, on the whole clock path with probes of 6.5 ns and starts run again for 12 ns, follow in brackets.
