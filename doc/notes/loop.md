@@ -69,6 +69,8 @@ The bench exits non-zero, and gives no figure, on a wrong count, a correction of
 
 ### Results
 
+In the whole `.ci/run` on a clean clone of commit 8dec35b, with the ILFD core simulated from its extracted layout, the two-run form gave wander 3.41, 3.16 and 3.04 ps and frequency error 41.8, 46.8 and 42.8 ppm at typ, slow and fast (settling run), power 13.35 mW, worst-cycle swing 0.919, 0.717 and 1.012 V and model_agreement 21.3, 23.4 and 21.6% (transistor step run: 1440 VCO cycles in 45 reference cycles at every corner, 164 to 179 ps of the 318 ps lag removed over 10 cycles). The bench took 1190, 1065 and 1189 s of CPU on this 8-core machine, which ran nothing else beside that CI run (132 to 179 s for the 24 ns release run at typ alone, against 53 s on the budget's machine). The figures of the run on the schematics follow.
+
 The loop bench ran whole at every corner in a `.ci/run` on a clean clone of commit 609067f, on the schematics, with the settling run's stand-ins, the weighted search and the release delay of fourteen loaded buffers. The machine has 8 cores; one of its threads runs the 24 ns release run of the whole loop at typ in 132 s at a load near 5 (a single-bench run of commit f1281a0) and 179 s at a load of 8 to 9, against 53 s on the machine where the whole loop took 18 to 22 minutes. In this CI run, at a load of 11 to 15 with the three whole-loop runs below beside it, the same release run took 296 s.
 
 | Figure | typ | slow | fast | Run |
