@@ -139,7 +139,7 @@ On a fresh machine two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make lock` | netlists the schematics, draws and extracts the ILFD core, makes the Python environment and runs the whole transistor loop at typical through `signoff sim` (bench loop_whole of benches/loop.toml: about 20 minutes of one core on a machine where the 24 ns release run takes 53 s, 65 to 105 on one where it takes 132 to 179 s) |
+| `make lock` | netlists the schematics, draws and extracts the ILFD core, makes the Python environment and runs the whole transistor loop at typical through `signoff sim` (bench loop_whole of benches/loop.toml: about 20 minutes of one core on a machine where the 24 ns release run takes 53 s, 28 to 105 on one where it takes 132 to 179 s, by load) |
 | `make test` | netlists the schematics, makes the Python environment, synthesises curlew_ctrl to the kit's cells and runs the tests |
 
 Other targets:
