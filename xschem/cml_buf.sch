@@ -4,106 +4,164 @@ K {}
 V {}
 S {}
 E {}
-T {CML output buffer} 0 -160 0 0 0.5 0.5 {}
-C {iopin.sym} 0 -80 0 0 {name=p1 lab=vdd}
-C {iopin.sym} 120 -80 0 0 {name=p2 lab=vss}
-C {ipin.sym} 240 -80 0 0 {name=p3 lab=en}
-C {ipin.sym} 360 -80 0 0 {name=p4 lab=inp}
-C {ipin.sym} 480 -80 0 0 {name=p5 lab=inn}
-C {opin.sym} 600 -80 0 0 {name=p6 lab=outp}
-C {opin.sym} 720 -80 0 0 {name=p7 lab=outn}
-C {iopin.sym} 840 -80 0 0 {name=p8 lab=ivr}
-C {sg13g2_pr/cap_cmim.sym} 200 100 0 0 {name=C1 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 200 70 0 0 {name=l1 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 200 130 0 0 {name=l2 sig_type=std_logic lab=gp}
-T {input coupling, 216 fF: about 5x the pair's gate} 240 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 520 100 0 0 {name=C2 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 520 70 0 0 {name=l3 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 520 130 0 0 {name=l4 sig_type=std_logic lab=gn}
-T {input coupling, 216 fF: about 5x the pair's gate} 560 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 840 100 0 0 {name=R1 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 840 70 0 0 {name=l5 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 840 130 0 0 {name=l6 sig_type=std_logic lab=vbg}
-T {gate bias from vbg, 21 kOhm} 880 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1160 100 0 0 {name=R2 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1160 70 0 0 {name=l7 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 1160 130 0 0 {name=l8 sig_type=std_logic lab=vbg}
-T {gate bias from vbg, 21 kOhm} 1200 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 100 0 0 {name=M1 l=0.13u w=32u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1500 70 0 0 {name=l9 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1460 100 0 0 {name=l10 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 1500 130 0 0 {name=l11 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1500 100 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {pair, 32u: switches the tail on the regulated tank swing at slow; 24u gave 0.04 V ppd less} 1520 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=M2 l=0.13u w=32u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 70 0 0 {name=l13 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1780 100 0 0 {name=l14 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 1820 130 0 0 {name=l15 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1820 100 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {pair, 32u: switches the tail on the regulated tank swing at slow; 24u gave 0.04 V ppd less} 1840 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 200 320 0 0 {name=R3 w=10e-6 l=6.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 290 0 0 {name=l17 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 200 350 0 0 {name=l18 sig_type=std_logic lab=outp}
-T {load about 180 Ohm: with some 200 fF a side the swing at 8 GHz still rises with R, and 150 Ohm gave 4% less} 240 360 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 520 320 0 0 {name=R4 w=10e-6 l=6.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 290 0 0 {name=l19 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 520 350 0 0 {name=l20 sig_type=std_logic lab=outn}
-T {load about 180 Ohm: with some 200 fF a side the swing at 8 GHz still rises with R, and 150 Ohm gave 4% less} 560 360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 320 0 0 {name=M3 l=1u w=4u ng=1 m=110 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 290 0 0 {name=l21 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 820 320 0 0 {name=l22 sig_type=std_logic lab=ivr}
-C {lab_pin.sym} 860 350 0 0 {name=l23 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 860 320 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {tail: x110 of the diode, 5.5 mA at typ; x90 left 0.56 V ppd at slow in the loop} 880 360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 320 0 0 {name=M4 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 290 0 0 {name=l25 sig_type=std_logic lab=ivr}
-C {lab_pin.sym} 1140 320 0 0 {name=l26 sig_type=std_logic lab=ivr}
-C {lab_pin.sym} 1180 350 0 0 {name=l27 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1180 320 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {diode for the 50 uA reference} 1200 360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 320 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1500 290 0 0 {name=l29 sig_type=std_logic lab=ivr}
-C {lab_pin.sym} 1460 320 0 0 {name=l30 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 1500 350 0 0 {name=l31 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1500 320 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {pulls the mirror gate low when disabled} 1520 360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 320 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 350 0 0 {name=l33 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 1780 320 0 0 {name=l34 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1820 290 0 0 {name=l35 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1820 320 0 0 {name=l36 sig_type=std_logic lab=vdd}
-T {enable inverter} 1840 360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 540 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 510 0 0 {name=l37 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 180 540 0 0 {name=l38 sig_type=std_logic lab=en}
-C {lab_pin.sym} 220 570 0 0 {name=l39 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 540 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {enable inverter} 240 580 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 520 540 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 520 510 0 0 {name=l41 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 520 570 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {gate wiring} 560 580 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 840 540 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 840 510 0 0 {name=l43 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 840 570 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {gate wiring} 880 580 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1160 540 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1160 510 0 0 {name=l45 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1160 570 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {output wiring} 1200 580 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1480 540 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1480 510 0 0 {name=l47 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1480 570 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {output wiring} 1520 580 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 200 800 0 0 {name=R5 w=0.5e-6 l=12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 770 0 0 {name=l301 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 200 830 0 0 {name=l302 sig_type=std_logic lab=vbg}
-T {gate bias divider: vbg = 0.9 vdd keeps the gates under 1.4 V at fast and 0.25 V on the tail at slow} 240 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 520 800 0 0 {name=R6 w=0.5e-6 l=108e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 770 0 0 {name=l303 sig_type=std_logic lab=vbg}
-C {lab_pin.sym} 520 830 0 0 {name=l304 sig_type=std_logic lab=vss}
-T {gate bias divider, 20 uA in all; on even when disabled, since a switch here left the loop's operating point unsolved at fast} 560 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1160 800 0 0 {name=C7 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1160 770 0 0 {name=l309 sig_type=std_logic lab=vbg}
-C {lab_pin.sym} 1160 830 0 0 {name=l310 sig_type=std_logic lab=vss}
-T {holds vbg, 96 fF} 1200 840 0 0 0.15 0.15 {}
+T {CML output buffer} -40 -520 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -40 -400 0 1 {name=p0 lab=vdd}
+C {devices/iopin.sym} -40 800 0 1 {name=p1 lab=vss}
+C {devices/ipin.sym} -40 -60 0 0 {name=p2 lab=inp}
+C {devices/ipin.sym} -40 460 0 0 {name=p3 lab=inn}
+C {devices/iopin.sym} -40 520 0 1 {name=p4 lab=ivr}
+C {devices/ipin.sym} -40 660 0 0 {name=p5 lab=en}
+C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C1 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {devices/lab_wire.sym} 620 60 0 0 {name=l0 sig_type=std_logic lab=gp}
+C {sg13g2_pr/rppd.sym} 420 130 0 0 {name=R1 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=20.7k}
+C {sg13g2_pr/cap_cpara.sym} 560 130 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 560 180 0 0 {name=l1 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 40 110 0 0 {name=R5 w=0.5e-6 l=12e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=6.31k}
+C {devices/lab_pin.sym} 40 60 0 0 {name=l2 sig_type=std_logic lab=vdd}
+C {devices/lab_wire.sym} 360 200 0 0 {name=l3 sig_type=std_logic lab=vbg}
+C {sg13g2_pr/rppd.sym} 40 290 0 0 {name=R6 w=0.5e-6 l=108e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=55.6k}
+C {devices/lab_pin.sym} 40 360 0 0 {name=l4 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 260 270 0 0 {name=C7 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 260 340 0 0 {name=l5 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 420 270 2 1 {name=R2 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=20.7k}
+C {sg13g2_pr/cap_cmim.sym} 300 400 2 1 {name=C2 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 640 340 0 1 {name=l6 sig_type=std_logic lab=gn}
+C {sg13g2_pr/cap_cpara.sym} 560 410 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 560 460 0 0 {name=l7 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 60 0 0 {name=M1 l=0.13u w=32u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 60 0 1 {name=M2 l=0.13u w=32u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1040 60 0 1 {name=l8 sig_type=std_logic lab=gn}
+C {devices/lab_wire.sym} 880 130 0 0 {name=l9 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 728 110 0 1 {name=l10 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 972 110 0 0 {name=l11 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 720 -250 0 0 {name=R4 w=10e-6 l=6.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=176}
+C {sg13g2_pr/rppd.sym} 980 -250 0 0 {name=R3 w=10e-6 l=6.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=176}
+C {sg13g2_pr/cap_cpara.sym} 620 -100 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 620 -40 0 0 {name=l12 sig_type=std_logic lab=vss}
+C {devices/opin.sym} 1400 -100 0 0 {name=p6 lab=outp}
+C {sg13g2_pr/cap_cpara.sym} 1160 -40 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 1160 20 0 0 {name=l13 sig_type=std_logic lab=vss}
+C {devices/opin.sym} 1400 -160 0 0 {name=p7 lab=outn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 830 600 0 0 {name=M3 l=1u w=4u ng=1 m=110 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 600 0 0 {name=M4 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 600 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 720 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 545 0 0 {name=l14 sig_type=std_logic lab=vdd}
+C {devices/lab_wire.sym} 400 660 0 0 {name=l15 sig_type=std_logic lab=enb}
+N -40 -60 300 -60 {}
+N 300 -60 300 -30 {}
+N 300 30 300 60 {}
+N 300 60 420 60 {}
+N 420 60 540 60 {}
+N 540 60 680 60 {}
+N 420 60 420 100 {}
+N 420 160 420 200 {}
+N 560 60 560 100 {}
+N 560 160 560 180 {}
+N 40 60 40 80 {}
+N 40 140 40 200 {}
+N 40 200 260 200 {}
+N 260 200 420 200 {}
+N 40 200 40 260 {}
+N 40 320 40 360 {}
+N 260 200 260 240 {}
+N 260 300 260 340 {}
+N 420 200 420 240 {}
+N 420 300 420 340 {}
+N -40 460 300 460 {}
+N 300 460 300 430 {}
+N 300 370 300 340 {}
+N 300 340 420 340 {}
+N 420 340 560 340 {}
+N 560 340 640 340 {}
+N 560 340 560 380 {}
+N 560 440 560 460 {}
+N 1020 60 1040 60 {}
+N 720 90 720 130 {}
+N 720 130 850 130 {}
+N 850 130 980 130 {}
+N 980 90 980 130 {}
+N 720 60 728 60 {}
+N 728 60 728 110 {}
+N 980 60 972 60 {}
+N 972 60 972 110 {}
+N -40 -400 160 -400 {}
+N 160 -400 720 -400 {}
+N 720 -400 980 -400 {}
+N 720 -400 720 -280 {}
+N 980 -400 980 -280 {}
+N 720 -220 720 -160 {}
+N 720 -160 720 -100 {}
+N 720 -100 720 30 {}
+N 980 -220 980 -100 {}
+N 980 -100 980 30 {}
+N 720 -160 620 -160 {}
+N 620 -160 620 -130 {}
+N 620 -70 620 -40 {}
+N 980 -100 1160 -100 {}
+N 1160 -100 1400 -100 {}
+N 1160 -100 1160 -70 {}
+N 1160 -10 1160 20 {}
+N 720 -160 1400 -160 {}
+N 850 130 850 570 {}
+N 850 630 850 600 {}
+N 850 630 850 800 {}
+N -40 520 580 520 {}
+N 580 520 660 520 {}
+N 660 520 720 520 {}
+N 720 520 780 520 {}
+N 720 570 720 520 {}
+N 680 600 660 600 {}
+N 660 600 660 520 {}
+N 780 520 780 600 {}
+N 780 600 810 600 {}
+N 720 630 720 600 {}
+N 720 630 720 800 {}
+N 580 570 580 520 {}
+N 580 630 580 600 {}
+N 580 630 580 800 {}
+N 320 570 320 600 {}
+N 320 570 320 545 {}
+N 320 750 320 720 {}
+N 320 750 320 800 {}
+N -40 660 280 660 {}
+N 280 600 280 660 {}
+N 280 660 280 720 {}
+N 320 630 320 660 {}
+N 320 660 320 690 {}
+N 320 660 480 660 {}
+N 480 660 480 600 {}
+N 480 600 540 600 {}
+N -40 800 320 800 {}
+N 320 800 580 800 {}
+N 580 800 720 800 {}
+N 720 800 850 800 {}
+T {C1, C2: input coupling, 216 fF,
+about 5x the pair's gate} 320 -110 0 0 0.2 0.2 {}
+T {R5, R6: gate bias divider,
+vbg = 0.9 vdd keeps the gates
+under 1.4 V at fast and 0.25 V
+on the tail at slow} 180 90 0 0 0.2 0.2 {}
+T {20 uA in all, on even when disabled: a
+switch here left the loop's operating
+point unsolved at fast} 0 385 0 0 0.2 0.2 {}
+T {holds vbg, 96 fF} 275 305 0 0 0.2 0.2 {}
+T {R1, R2: gate bias
+from vbg, 21 kOhm} 560 240 0 0 0.2 0.2 {}
+T {M1, M2: pair, 32u, switches the tail
+on the regulated tank swing at slow;
+24u gave 0.04 V ppd less} 760 -40 0 0 0.2 0.2 {}
+T {R3, R4: loads, about 180 Ohm; with some 200 fF a side the
+swing at 8 GHz still rises with R, and 150 Ohm gave 4% less} 760 -360 0 0 0.2 0.2 {}
+T {C3 to C6:
+estimated
+wire loads} 470 -60 0 0 0.2 0.2 {}
+T {tail, x110 of the diode, 5.5 mA at typ;
+x90 left 0.56 V ppd at slow in the loop} 900 520 0 0 0.2 0.2 {}
+T {diode for the
+50 uA reference} 740 680 0 0 0.2 0.2 {}
+T {pulls the mirror gate
+low when disabled} 440 700 0 0 0.2 0.2 {}
+T {M6, M7: enable
+inverter} 100 760 0 0 0.2 0.2 {}
