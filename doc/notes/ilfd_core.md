@@ -88,7 +88,7 @@ Each bit puts a MIM capacitor in series with an NMOS switch and a second MIM cap
 
 ## Buffer
 
-ilfd_buf turns the tank swing into CMOS edges for the first TSPC stage of div16. Each tank node is AC-coupled (96 fF) into an inverter held at its switching point by a 21 kOhm rppd feedback resistor. The outp side then passes through three plain inverters to out. The outn side's inverter drives a copy of the second stage and nothing more, so both tank nodes carry the same load. The first stages' sources share an enable footer. With en low, out rests high and the buffer draws only leakage.
+ilfd_buf turns the tank swing into CMOS edges for the first TSPC stage of div16. Each tank node is AC-coupled (96 fF) into an inverter held at its switching point by a 21 kOhm rppd feedback resistor. The outp side then passes through three plain inverters to out. The outn side's inverter drives a copy of the second stage and nothing more, so both tank nodes carry the same load. The first stages' sources share an enable footer. With en low, out rests low (M14 holds sp at vdd) and the buffer draws only leakage.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -98,6 +98,19 @@ ilfd_buf turns the tank swing into CMOS edges for the first TSPC stage of div16.
 | out | out | CMOS clock, 3.84 to 4.0 GHz in use, into tspc_div2 (about 5 to 10 fF) |
 
 The first cut, one self-biased inverter of 1.5/3 um and two plain inverters, gave full swing at typical but only 0.36 to 1.02 V at the slow corner, where the first stage's gain at 4.2 GHz fell to 1.1. The bench judges lock on this output, so the slow corner failed to start at div_band 0. The first stage was widened to 4/8 um and a third plain stage was added. A buffer-only run at the slow corner with 0.2 V peak on each input at 4.2 GHz then gave -0.04 to 1.17 V at out for 0.43 mA.
+
+### Buffer schematic
+
+The sheet has two rows. The top row is the outp side and reads from left to right: inp through C1 to the gate line gp, the first stage M1, M2 with its self-bias resistor R1 drawn from the gate line to the drain, then the second, third and output stages to out, with vdd above and vss below. The foot runs under the first stage to the enable switch M5, with the standby devices M14 (on sp) and M16 (on the foot) beside them. The bottom row is the outn side: C2, M3, M4 with R2, the park device M15 and the dummy second stage M8, M9, whose output dn goes nowhere. The bottom row's vdd line, the top row's vss line, M4's source (foot) and the standby gates (en) are joined by labels, since a wire would cross the other row. Each resistor shows the kit's typical resistance (its value attribute, which only the LVS netlist reads) in place of the unevaluated expression.
+
+The redrawn sheet netlists to the same circuit as the sheet of commit 46cb327, checked as for the core above (xschem netlists of both sheets, sorted device lines compared as text, netgen lvs with the kit's setup file).
+
+| Check | Sheet of 46cb327 | Redrawn sheet |
+|---|---|---|
+| Subcircuit line | `ilfd_buf vdd vss en inp inn out` | the same |
+| Device lines, sorted | 25, five of them estimated wire loads (C3 to C7) | 25, the same text (names, nets, models, sizes) |
+| Nets | 14 | 14 |
+| netgen | 20 devices (the kit's setup file ignores cparasitic, so the sorted device lines alone cover the five wire loads), 14 nets | "Circuits match uniquely" |
 
 ## Standby
 
