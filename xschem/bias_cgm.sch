@@ -4,197 +4,291 @@ K {}
 V {}
 S {}
 E {}
-T {Constant-gm bias and V/R reference} 0 -120 0 0 0.4 0.4 {}
-C {iopin.sym} 40 -40 0 0 {name=p0 lab=vdd}
-C {iopin.sym} 160 -40 0 0 {name=p1 lab=vss}
-C {ipin.sym} 280 -40 0 0 {name=p2 lab=en}
-C {opin.sym} 400 -40 0 0 {name=p3 lab=nbias}
-C {opin.sym} 520 -40 0 0 {name=p4 lab=pbias}
-C {opin.sym} 640 -40 0 0 {name=p5 lab=ivr_vco}
-C {opin.sym} 760 -40 0 0 {name=p6 lab=ivr_div}
-C {opin.sym} 880 -40 0 0 {name=p7 lab=ivr_cp}
-C {opin.sym} 1000 -40 0 0 {name=p8 lab=ivr_out}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 200 0 0 {name=M1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 170 0 0 {name=l1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 80 200 0 1 {name=l2 sig_type=std_logic lab=en}
-C {lab_pin.sym} 120 230 0 0 {name=l3 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 120 200 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {enable inverter} 140 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=M2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 170 0 0 {name=l5 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 480 200 0 1 {name=l6 sig_type=std_logic lab=en}
-C {lab_pin.sym} 520 230 0 0 {name=l7 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 520 200 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {enable inverter} 540 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=M3 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 170 0 0 {name=l9 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 880 200 0 1 {name=l10 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 920 230 0 0 {name=l11 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 920 200 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {defines nbias, 10 uA in w=2u l=1u} 940 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 200 0 0 {name=M4 l=1u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 170 0 0 {name=l13 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 1280 200 0 1 {name=l14 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 1320 230 0 0 {name=l15 sig_type=std_logic lab=source}
-C {lab_pin.sym} 1320 200 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {four times M3, sets gm by the resistor} 1340 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1700 200 0 0 {name=R1 w=1e-6 l=39e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1700 170 0 0 {name=l17 sig_type=std_logic lab=source}
-C {lab_pin.sym} 1700 230 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {constant-gm resistor, trimmed for 10 uA at typical} 1740 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 200 0 0 {name=M5 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 170 0 0 {name=l19 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2080 200 0 1 {name=l20 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 2120 230 0 0 {name=l21 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 2120 200 0 0 {name=l22 sig_type=std_logic lab=vdd}
-T {defines pbias, 10 uA in w=4u l=1u} 2140 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 460 0 0 {name=M6 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 430 0 0 {name=l23 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 80 460 0 1 {name=l24 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 120 490 0 0 {name=l25 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 120 460 0 0 {name=l26 sig_type=std_logic lab=vdd}
-T {mirrors M5 into M3} 140 500 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 460 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 430 0 0 {name=l27 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 480 460 0 1 {name=l28 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 520 490 0 0 {name=l29 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 520 460 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {holds nbias low when disabled} 540 500 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 460 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 430 0 0 {name=l31 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 880 460 0 1 {name=l32 sig_type=std_logic lab=en}
-C {lab_pin.sym} 920 490 0 0 {name=l33 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 920 460 0 0 {name=l34 sig_type=std_logic lab=vdd}
-T {holds pbias high when disabled} 940 500 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 460 0 0 {name=M9 l=10u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 430 0 0 {name=l35 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1280 460 0 1 {name=l36 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 1320 490 0 0 {name=l37 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 1320 460 0 0 {name=l38 sig_type=std_logic lab=vdd}
-T {weak pull-up of the start-up node, under 1 uA} 1340 500 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 460 0 0 {name=M10 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 430 0 0 {name=l39 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 1680 460 0 1 {name=l40 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 1720 490 0 0 {name=l41 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1720 460 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {clears kick once nbias is up} 1740 500 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 460 0 0 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 430 0 0 {name=l43 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 2080 460 0 1 {name=l44 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 2120 490 0 0 {name=l45 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2120 460 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {clears kick when disabled} 2140 500 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 720 0 0 {name=M12 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 690 0 0 {name=l47 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 80 720 0 1 {name=l48 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 120 750 0 0 {name=l49 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 120 720 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {start-up: pulls pbias down from the zero state} 140 760 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 720 0 0 {name=M13 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 690 0 0 {name=l51 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 480 720 0 1 {name=l52 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 520 750 0 0 {name=l53 sig_type=std_logic lab=top}
-C {lab_pin.sym} 520 720 0 0 {name=l54 sig_type=std_logic lab=vdd}
-T {divider switch, under 0.3% of R2} 540 760 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 900 720 0 0 {name=R2 w=0.5e-6 l=95e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 690 0 0 {name=l55 sig_type=std_logic lab=top}
-C {lab_pin.sym} 900 750 0 0 {name=l56 sig_type=std_logic lab=vref}
-T {divider upper half, about 50 kOhm} 940 760 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1300 720 0 0 {name=R3 w=0.5e-6 l=95e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1300 690 0 0 {name=l57 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 1300 750 0 0 {name=l58 sig_type=std_logic lab=bottom}
-T {divider lower half, vref = 0.5 vdd} 1340 760 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 720 0 0 {name=M14 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 690 0 0 {name=l59 sig_type=std_logic lab=bottom}
-C {lab_pin.sym} 1680 720 0 1 {name=l60 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1720 750 0 0 {name=l61 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1720 720 0 0 {name=l62 sig_type=std_logic lab=vss}
-T {divider switch, under 0.3% of R3} 1740 760 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 720 0 0 {name=M15 l=1u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 690 0 0 {name=l63 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 2080 720 0 1 {name=l64 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 2120 750 0 0 {name=l65 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2120 720 0 0 {name=l66 sig_type=std_logic lab=vss}
-T {amplifier tail, 20 uA} 2140 760 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 980 0 0 {name=M16 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 950 0 0 {name=l67 sig_type=std_logic lab=fold}
-C {lab_pin.sym} 80 980 0 1 {name=l68 sig_type=std_logic lab=vr}
-C {lab_pin.sym} 120 1010 0 0 {name=l69 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 120 980 0 0 {name=l70 sig_type=std_logic lab=vss}
-T {input pair, wide for low Vgs at vref} 140 1020 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 980 0 0 {name=M17 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 950 0 0 {name=l71 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 480 980 0 1 {name=l72 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 520 1010 0 0 {name=l73 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 520 980 0 0 {name=l74 sig_type=std_logic lab=vss}
-T {input pair} 540 1020 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 980 0 0 {name=M18 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 950 0 0 {name=l75 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 880 980 0 1 {name=l76 sig_type=std_logic lab=fold}
-C {lab_pin.sym} 920 1010 0 0 {name=l77 sig_type=std_logic lab=fold}
-C {lab_pin.sym} 920 980 0 0 {name=l78 sig_type=std_logic lab=vdd}
-T {load mirror, 10 uA} 940 1020 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 980 0 0 {name=M19 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 950 0 0 {name=l79 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1280 980 0 1 {name=l80 sig_type=std_logic lab=fold}
-C {lab_pin.sym} 1320 1010 0 0 {name=l81 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 1320 980 0 0 {name=l82 sig_type=std_logic lab=vdd}
-T {load mirror} 1340 1020 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 980 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 950 0 0 {name=l83 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1680 980 0 1 {name=l84 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1720 1010 0 0 {name=l85 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 1720 980 0 0 {name=l86 sig_type=std_logic lab=vdd}
-T {turns the V/R mirrors off when disabled} 1740 1020 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 980 0 0 {name=M21 l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 950 0 0 {name=l87 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2080 980 0 1 {name=l88 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 2120 1010 0 0 {name=l89 sig_type=std_logic lab=vr}
-C {lab_pin.sym} 2120 980 0 0 {name=l90 sig_type=std_logic lab=vdd}
-T {forces 0.5 vdd across R4, 50 uA} 2140 1020 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 100 1240 0 0 {name=R4 w=2e-6 l=93e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 1210 0 0 {name=l91 sig_type=std_logic lab=vr}
-C {lab_pin.sym} 100 1270 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {V/R resistor, about 12 kOhm} 140 1280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 1240 0 0 {name=M22 l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 1210 0 0 {name=l93 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 480 1240 0 1 {name=l94 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 520 1270 0 0 {name=l95 sig_type=std_logic lab=ivr_vco}
-C {lab_pin.sym} 520 1240 0 0 {name=l96 sig_type=std_logic lab=vdd}
-T {copy of M21, 50 uA to the VCO} 540 1280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1240 0 0 {name=M23 l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 1210 0 0 {name=l97 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 880 1240 0 1 {name=l98 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 920 1270 0 0 {name=l99 sig_type=std_logic lab=ivr_cp}
-C {lab_pin.sym} 920 1240 0 0 {name=l100 sig_type=std_logic lab=vdd}
-T {copy of M21, 50 uA to the pump} 940 1280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1240 0 0 {name=M24 l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 1210 0 0 {name=l101 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1280 1240 0 1 {name=l102 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 1320 1270 0 0 {name=l103 sig_type=std_logic lab=ivr_out}
-C {lab_pin.sym} 1320 1240 0 0 {name=l104 sig_type=std_logic lab=vdd}
-T {copy of M21, 50 uA to the output buffer} 1340 1280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1240 0 0 {name=M25 l=1u w=2.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 1210 0 0 {name=l105 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1680 1240 0 1 {name=l106 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 1720 1270 0 0 {name=l107 sig_type=std_logic lab=sink}
-C {lab_pin.sym} 1720 1240 0 0 {name=l108 sig_type=std_logic lab=vdd}
-T {one fifth of M21, 10 uA} 1740 1280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1240 0 0 {name=M26 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 1210 0 0 {name=l109 sig_type=std_logic lab=sink}
-C {lab_pin.sym} 2080 1240 0 1 {name=l110 sig_type=std_logic lab=sink}
-C {lab_pin.sym} 2120 1270 0 0 {name=l111 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2120 1240 0 0 {name=l112 sig_type=std_logic lab=vss}
-T {diode for the divider sink} 2140 1280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1500 0 0 {name=M27 l=1u w=2u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 1470 0 0 {name=l113 sig_type=std_logic lab=ivr_div}
-C {lab_pin.sym} 80 1500 0 1 {name=l114 sig_type=std_logic lab=sink}
-C {lab_pin.sym} 120 1530 0 0 {name=l115 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 120 1500 0 0 {name=l116 sig_type=std_logic lab=vss}
-T {five times M26, sinks 50 uA from the divider} 140 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1500 0 0 {name=M28 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 1470 0 0 {name=l117 sig_type=std_logic lab=sink}
-C {lab_pin.sym} 480 1500 0 1 {name=l118 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 520 1530 0 0 {name=l119 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 520 1500 0 0 {name=l120 sig_type=std_logic lab=vss}
-T {holds the sink off when disabled} 540 1540 0 0 0.15 0.15 {}
+T {Constant-gm bias and V/R reference} -40 -720 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -40 -600 0 1 {name=p0 lab=vdd}
+C {devices/iopin.sym} -40 360 0 1 {name=p1 lab=vss}
+C {devices/ipin.sym} -40 0 0 0 {name=p2 lab=en}
+C {devices/opin.sym} 1260 -200 0 0 {name=p3 lab=nbias}
+C {devices/opin.sym} 940 -420 0 0 {name=p4 lab=pbias}
+C {devices/opin.sym} 2300 -340 0 0 {name=p5 lab=ivr_vco}
+C {devices/opin.sym} 3160 -100 0 0 {name=p6 lab=ivr_div}
+C {devices/opin.sym} 2500 -340 0 0 {name=p7 lab=ivr_cp}
+C {devices/opin.sym} 2700 -340 0 0 {name=p8 lab=ivr_out}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 -60 0 0 {name=M1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 60 0 0 {name=M2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 200 0 0 1 {name=l0 sig_type=std_logic lab=enb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -300 0 0 {name=M9 l=10u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 300 -300 0 0 {name=l1 sig_type=std_logic lab=enb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 60 0 0 {name=M10 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 300 60 0 0 {name=l2 sig_type=std_logic lab=nbias}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -100 0 0 {name=M12 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_wire.sym} 420 -100 0 0 {name=l3 sig_type=std_logic lab=kick}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 160 0 0 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 160 0 0 {name=l4 sig_type=std_logic lab=enb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 1 {name=M5 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=M6 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -100 0 1 {name=M4 l=1u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=M3 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 772 -150 0 0 {name=l5 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 780 30 0 0 {name=R1 w=1e-6 l=39e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=10.1k}
+C {devices/lab_pin.sym} 780 -30 0 0 {name=l6 sig_type=std_logic lab=source}
+C {devices/lab_wire.sym} 620 -240 0 0 {name=l7 sig_type=std_logic lab=pbias}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -430 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 540 -430 0 0 {name=l8 sig_type=std_logic lab=en}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 -140 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1140 -140 0 0 {name=l9 sig_type=std_logic lab=enb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -300 0 1 {name=M18 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=M19 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 -100 0 0 {name=M16 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -100 0 1 {name=M17 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_wire.sym} 1420 -240 0 0 {name=l10 sig_type=std_logic lab=fold}
+C {devices/lab_wire.sym} 1560 -40 0 0 {name=l11 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1388 -150 0 1 {name=l12 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1612 -150 0 0 {name=l13 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1320 -100 0 0 {name=l14 sig_type=std_logic lab=vr}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 60 0 0 {name=M15 l=1u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1460 60 0 0 {name=l15 sig_type=std_logic lab=nbias}
+C {devices/lab_wire.sym} 1800 -450 0 0 {name=l16 sig_type=std_logic lab=gate}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -510 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1660 -510 0 0 {name=l17 sig_type=std_logic lab=en}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -330 0 0 {name=M13 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -380 0 0 {name=l18 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1780 -330 0 0 {name=l19 sig_type=std_logic lab=enb}
+C {sg13g2_pr/rppd.sym} 1820 -240 0 0 {name=R2 w=0.5e-6 l=95e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=49k}
+C {devices/lab_pin.sym} 1820 -285 0 1 {name=l20 sig_type=std_logic lab=top}
+C {sg13g2_pr/rppd.sym} 1820 -40 0 0 {name=R3 w=0.5e-6 l=95e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=49k}
+C {devices/lab_wire.sym} 1740 -100 0 0 {name=l21 sig_type=std_logic lab=vref}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 60 0 0 {name=M14 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 20 0 1 {name=l22 sig_type=std_logic lab=bottom}
+C {devices/lab_pin.sym} 1780 60 0 0 {name=l23 sig_type=std_logic lab=en}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2020 -450 0 0 {name=M21 l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2040 -240 0 0 {name=R4 w=2e-6 l=93e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=12.1k}
+C {devices/lab_pin.sym} 2040 -340 0 1 {name=l24 sig_type=std_logic lab=vr}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -450 0 0 {name=M22 l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2180 -450 0 0 {name=l25 sig_type=std_logic lab=gate}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -450 0 0 {name=M23 l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2380 -450 0 0 {name=l26 sig_type=std_logic lab=gate}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -450 0 0 {name=M24 l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2580 -450 0 0 {name=l27 sig_type=std_logic lab=gate}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -450 0 0 {name=M25 l=1u w=2.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2780 -450 0 0 {name=l28 sig_type=std_logic lab=gate}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2840 0 0 1 {name=M26 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3040 0 0 0 {name=M27 l=1u w=2u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2660 20 0 0 {name=M28 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_wire.sym} 2750 -100 0 0 {name=l29 sig_type=std_logic lab=sink}
+C {devices/lab_pin.sym} 2640 20 0 0 {name=l30 sig_type=std_logic lab=enb}
+N 140 -90 140 -60 {}
+N 140 90 140 60 {}
+N 140 -600 140 -90 {}
+N 140 90 140 360 {}
+N 140 -30 140 0 {}
+N 140 0 140 30 {}
+N 100 -60 100 0 {}
+N 100 0 100 60 {}
+N -40 0 100 0 {}
+N 140 0 200 0 {}
+N 340 -330 340 -300 {}
+N 340 -600 340 -330 {}
+N 340 -270 340 -100 {}
+N 340 -100 340 30 {}
+N 340 90 340 60 {}
+N 340 90 340 360 {}
+N 340 -100 480 -100 {}
+N 480 -100 540 -100 {}
+N 580 -70 580 -100 {}
+N 580 -70 580 360 {}
+N 480 130 480 100 {}
+N 480 100 480 -100 {}
+N 480 190 480 160 {}
+N 480 190 480 360 {}
+N 780 -330 780 -300 {}
+N 1020 -330 1020 -300 {}
+N 780 -600 780 -330 {}
+N 1020 -600 1020 -330 {}
+N 820 -300 860 -300 {}
+N 860 -300 900 -300 {}
+N 900 -300 980 -300 {}
+N 860 -300 860 -240 {}
+N 860 -240 780 -240 {}
+N 900 -300 900 -420 {}
+N 900 -420 940 -420 {}
+N 820 -100 940 -100 {}
+N 940 -100 980 -100 {}
+N 940 -100 940 -160 {}
+N 940 -160 1020 -160 {}
+N 780 -270 780 -240 {}
+N 780 -240 780 -130 {}
+N 1020 -270 1020 -200 {}
+N 1020 -200 1020 -160 {}
+N 1020 -160 1020 -130 {}
+N 780 -100 772 -100 {}
+N 772 -100 772 -150 {}
+N 1020 -70 1020 -100 {}
+N 1020 -70 1020 360 {}
+N 780 -70 780 -30 {}
+N 780 -30 780 0 {}
+N 780 60 780 360 {}
+N 580 -130 580 -240 {}
+N 580 -240 780 -240 {}
+N 580 -460 580 -430 {}
+N 580 -600 580 -460 {}
+N 580 -400 580 -240 {}
+N 1020 -200 1180 -200 {}
+N 1180 -200 1260 -200 {}
+N 1180 -200 1180 -170 {}
+N 1180 -110 1180 -140 {}
+N 1180 -110 1180 360 {}
+N 1380 -330 1380 -300 {}
+N 1620 -330 1620 -300 {}
+N 1380 -600 1380 -330 {}
+N 1620 -600 1620 -330 {}
+N 1420 -300 1460 -300 {}
+N 1460 -300 1580 -300 {}
+N 1460 -300 1460 -240 {}
+N 1460 -240 1380 -240 {}
+N 1380 -270 1380 -240 {}
+N 1380 -240 1380 -130 {}
+N 1620 -270 1620 -200 {}
+N 1620 -200 1620 -130 {}
+N 1380 -70 1380 -40 {}
+N 1380 -40 1500 -40 {}
+N 1500 -40 1620 -40 {}
+N 1620 -70 1620 -40 {}
+N 1380 -100 1388 -100 {}
+N 1388 -100 1388 -150 {}
+N 1620 -100 1612 -100 {}
+N 1612 -100 1612 -150 {}
+N 1340 -100 1320 -100 {}
+N 1500 -40 1500 30 {}
+N 1500 90 1500 60 {}
+N 1500 90 1500 360 {}
+N 1620 -200 1700 -200 {}
+N 1700 -200 1700 -450 {}
+N 1700 -450 2000 -450 {}
+N 1700 -480 1700 -450 {}
+N 1700 -540 1700 -510 {}
+N 1700 -600 1700 -540 {}
+N 1820 -360 1820 -330 {}
+N 1820 -360 1820 -380 {}
+N 1820 -300 1820 -285 {}
+N 1820 -285 1820 -270 {}
+N 1820 -210 1820 -100 {}
+N 1820 -100 1820 -70 {}
+N 1660 -100 1820 -100 {}
+N 1820 -10 1820 20 {}
+N 1820 20 1820 30 {}
+N 1820 90 1820 60 {}
+N 1820 90 1820 360 {}
+N 2040 -480 2040 -450 {}
+N 2040 -600 2040 -480 {}
+N 2040 -420 2040 -340 {}
+N 2040 -340 2040 -270 {}
+N 2040 -210 2040 360 {}
+N 2220 -480 2220 -450 {}
+N 2220 -600 2220 -480 {}
+N 2220 -420 2220 -340 {}
+N 2220 -340 2300 -340 {}
+N 2420 -480 2420 -450 {}
+N 2420 -600 2420 -480 {}
+N 2420 -420 2420 -340 {}
+N 2420 -340 2500 -340 {}
+N 2620 -480 2620 -450 {}
+N 2620 -600 2620 -480 {}
+N 2620 -420 2620 -340 {}
+N 2620 -340 2700 -340 {}
+N 2820 -480 2820 -450 {}
+N 2820 -600 2820 -480 {}
+N 2860 0 2900 0 {}
+N 2900 0 3020 0 {}
+N 2900 0 2900 -60 {}
+N 2900 -60 2820 -60 {}
+N 2820 -420 2820 -100 {}
+N 2820 -100 2820 -60 {}
+N 2820 -60 2820 -30 {}
+N 2820 30 2820 0 {}
+N 3060 30 3060 0 {}
+N 2820 30 2820 360 {}
+N 3060 30 3060 360 {}
+N 3060 -30 3060 -100 {}
+N 3060 -100 3160 -100 {}
+N 2680 -10 2680 -100 {}
+N 2680 -100 2820 -100 {}
+N 2680 50 2680 20 {}
+N 2680 50 2680 360 {}
+N -40 -600 140 -600 {}
+N 140 -600 340 -600 {}
+N 340 -600 580 -600 {}
+N 580 -600 780 -600 {}
+N 780 -600 1020 -600 {}
+N 1020 -600 1380 -600 {}
+N 1380 -600 1620 -600 {}
+N 1620 -600 1700 -600 {}
+N 1700 -600 2040 -600 {}
+N 2040 -600 2220 -600 {}
+N 2220 -600 2420 -600 {}
+N 2420 -600 2620 -600 {}
+N 2620 -600 2820 -600 {}
+N -40 360 140 360 {}
+N 140 360 340 360 {}
+N 340 360 480 360 {}
+N 480 360 580 360 {}
+N 580 360 780 360 {}
+N 780 360 1020 360 {}
+N 1020 360 1180 360 {}
+N 1180 360 1500 360 {}
+N 1500 360 1820 360 {}
+N 1820 360 2040 360 {}
+N 2040 360 2680 360 {}
+N 2680 360 2820 360 {}
+N 2820 360 3060 360 {}
+T {M1, M2: enable
+inverter} 10 120 0 0 0.2 0.2 {}
+T {M9: weak pull-up of the
+start-up node, under 1 uA} 200 -420 0 0 0.2 0.2 {}
+T {M10: clears kick
+once nbias is up} 250 110 0 0 0.2 0.2 {}
+T {M11: clears kick
+when disabled} 400 240 0 0 0.2 0.2 {}
+T {M12: start-up, pulls pbias
+down from the zero state} 600 20 0 0 0.2 0.2 {}
+T {M5: defines pbias,
+10 uA in 4u/1u} 800 -480 0 0 0.2 0.2 {}
+T {M6: mirrors
+M5 into M3} 1040 -400 0 0 0.2 0.2 {}
+T {M3: defines nbias,
+10 uA in 2u/1u} 1040 -60 0 0 0.2 0.2 {}
+T {M4: four times M3,
+sets gm by R1} 600 -200 0 0 0.2 0.2 {}
+T {R1: constant-gm resistor,
+trimmed for 10 uA at typical} 800 90 0 0 0.2 0.2 {}
+T {M8: holds pbias high
+when disabled} 380 -520 0 0 0.2 0.2 {}
+T {M7: holds nbias
+low when disabled} 1200 -60 0 0 0.2 0.2 {}
+T {M15: amplifier tail, 20 uA} 1540 100 0 0 0.2 0.2 {}
+T {M18, M19: load mirror, 10 uA} 1330 -400 0 0 0.2 0.2 {}
+T {M16, M17: input pair,
+wide for low Vgs at vref} 1260 10 0 0 0.2 0.2 {}
+T {M20: turns the V/R mirrors
+off when disabled} 1730 -580 0 0 0.2 0.2 {}
+T {R2, R3: about 50 kOhm each,
+vref = 0.5 vdd; M13, M14: divider
+switches, under 0.3% of R2, R3} 1860 110 0 0 0.2 0.2 {}
+T {M21: forces 0.5 vdd
+across R4, 50 uA} 2060 -560 0 0 0.2 0.2 {}
+T {R4: V/R resistor,
+about 12 kOhm} 2060 -180 0 0 0.2 0.2 {}
+T {copy of M21,
+50 uA to the VCO} 2190 -300 0 0 0.2 0.2 {}
+T {copy of M21,
+50 uA to the pump} 2390 -300 0 0 0.2 0.2 {}
+T {copy of M21, 50 uA
+to the output buffer} 2590 -300 0 0 0.2 0.2 {}
+T {M25: one fifth
+of M21, 10 uA} 2840 -560 0 0 0.2 0.2 {}
+T {M26: diode for
+the divider sink} 2700 80 0 0 0.2 0.2 {}
+T {M27: five times M26,
+sinks 50 uA from the divider} 3090 40 0 0 0.2 0.2 {}
+T {M28: holds the sink
+off when disabled} 2520 110 0 0 0.2 0.2 {}
