@@ -276,7 +276,7 @@ references when
 disabled, so no path
 crosses an input pair} 690 640 0 0 0.2 0.2 {}
 T {R1: 80 of 260 um, high_ref =
-0.692 vdd, 22 mV under the
+0.692 vdd, 14 mV under the
 pump's range at 1.26 V} 1040 436 0 0 0.2 0.2 {}
 T {R2: 96 of 260 um} 1040 545 0 0 0.2 0.2 {}
 T {R3: 84 of 260 um, low_ref =

@@ -17,7 +17,7 @@ The bias has two parts. A constant-gm core (a beta multiplier) sets nbias and pb
 
 The sheet reads from left to right between vdd along the top and vss along the bottom: the enable inverter (M1, M2), the start-up (M9 and M10 on the kick node, M11 beside them, M12 from kick to pbias, M8 above it), then the core as the field draws a beta multiplier: the PMOS mirror M5 (diode) and M6 on top, M4 (four units) and the diode M3 below, R1 under M4's source, pbias on the left column and nbias on the right, with M7 on the nbias line. Then come the amplifier (the load mirror M18, M19 over the pair M16, M17, the tail M15), its output line gate with the pull-up M20, the vref divider as one column (M13, R2, R3, M14), M21 with R4, the copies M22 to M24 to their ports, and the divider sink (M25, M26, M27, M28). Wires join the devices. Labels are left for en and enb at the switch gates, nbias at M10 and M15, vr at M16's gate (the loop through M21 would otherwise cross the amplifier), gate at the copies M22 to M25 (a gate line through a row of PMOS would cross their bulk pins), and the rails at the pair bulks and M13's source. The nbias and pbias ports sit on their lines beside the core. Each resistor shows the kit's typical resistance (its value attribute, which only the LVS netlist reads) in place of the unevaluated expression.
 
-The redrawn sheet netlists to the same circuit as the sheet of commit 46cb327. Both sheets were netlisted with xschem as `make netlists` does, the commented subcircuit line was opened for netgen, and the device lines were sorted and compared as text; netgen ran `lvs "old.spice bias_cgm" "new.spice bias_cgm"` with the kit's setup file (ihp-sg13g2_setup.tcl).
+The redrawn sheet (commit f9c2150) netlists to the same circuit as the sheet of commit 46cb327. Both sheets were netlisted with xschem as `make netlists` does, the commented subcircuit line was opened for netgen, and the device lines were sorted and compared as text; netgen ran `lvs "old.spice bias_cgm" "new.spice bias_cgm"` with the kit's setup file (ihp-sg13g2_setup.tcl).
 
 | Check | Sheet of 46cb327 | Redrawn sheet |
 |---|---|---|

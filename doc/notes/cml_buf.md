@@ -16,7 +16,7 @@ The output buffer is one CML stage. Its inputs are AC-coupled inside the cell fr
 
 The sheet reads from left to right. On the left are the inputs and their bias: inp through C1 to the gate line gp, inn through C2 to gn, and between them the vbg divider (R5, R6, C7) with R1 and R2 from vbg to each gate. The pair is in the middle, M1 with its gate on the left and M2 mirrored with its gate on the right, the loads R4 and R3 above them on vdd and the tail line down to M3. The mirror (M4, M5, M3) and the enable inverter (M6, M7) run along the bottom on the ivr line, with vss below them. The outputs leave on the right; outn crosses the outp column without a junction. Labels are left for the rails where a wire would have to cross the sheet (the divider ends, the wire loads, the pair's bulks, M6's source) and for gn at M2's gate, which sits on the far side of the pair. Each resistor shows the kit's typical resistance (its value attribute, which only the LVS netlist reads) in place of the unevaluated expression.
 
-The redrawn sheet netlists to the same circuit as the sheet of commit 46cb327. Both sheets were netlisted with xschem as `make netlists` does, the commented subcircuit line was opened for netgen, and the device lines were sorted and compared as text; netgen ran `lvs "old.spice cml_buf" "new.spice cml_buf"` with the kit's setup file (ihp-sg13g2_setup.tcl).
+The redrawn sheet (commit 0ce7a9a) netlists to the same circuit as the sheet of commit 46cb327. Both sheets were netlisted with xschem as `make netlists` does, the commented subcircuit line was opened for netgen, and the device lines were sorted and compared as text; netgen ran `lvs "old.spice cml_buf" "new.spice cml_buf"` with the kit's setup file (ihp-sg13g2_setup.tcl).
 
 | Check | Sheet of 46cb327 | Redrawn sheet |
 |---|---|---|

@@ -103,7 +103,7 @@ The first cut, one self-biased inverter of 1.5/3 um and two plain inverters, gav
 
 The sheet has two rows. The top row is the outp side and reads from left to right: inp through C1 to the gate line gp, the first stage M1, M2 with its self-bias resistor R1 drawn from the gate line to the drain, then the second, third and output stages to out, with vdd above and vss below. The foot runs under the first stage to the enable switch M5, with the standby devices M14 (on sp) and M16 (on the foot) beside them. The bottom row is the outn side: C2, M3, M4 with R2, the park device M15 and the dummy second stage M8, M9, whose output dn goes nowhere. The bottom row's vdd line, the top row's vss line, M4's source (foot) and the standby gates (en) are joined by labels, since a wire would cross the other row. Each resistor shows the kit's typical resistance (its value attribute, which only the LVS netlist reads) in place of the unevaluated expression.
 
-The redrawn sheet netlists to the same circuit as the sheet of commit 46cb327, checked as for the core above (xschem netlists of both sheets, sorted device lines compared as text, netgen lvs with the kit's setup file).
+The redrawn sheet (commit 5fe1b40) netlists to the same circuit as the sheet of commit 46cb327, checked as for the core above (xschem netlists of both sheets, sorted device lines compared as text, netgen lvs with the kit's setup file).
 
 | Check | Sheet of 46cb327 | Redrawn sheet |
 |---|---|---|

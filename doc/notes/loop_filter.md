@@ -14,7 +14,7 @@ The filter is the usual second-order network from vctrl to vss: R1, a 10 kOhm rp
 
 The sheet reads from left to right: the hold inverter (M1, M2), the vmid divider as one column from vdd to vss (M5, R2, R3, M6), the hold switch (M3 and M4 side by side, drains on vctrl, sources on vmid), then the filter on the vctrl line: C9 to vss, R1 down to the zero node, and C1 to C8 in one row from zero to vss. vdd runs along the top and vss along the bottom. Wires join the devices; labels are left for the rails at the switch bulks and M6's gate, and for hold and holdb at the switch gates, since a wire from the inverter would have to cross the divider column. Each resistor shows the kit's typical resistance (its value attribute, which only the LVS netlist reads) in place of the unevaluated expression.
 
-The redrawn sheet netlists to the same circuit as the sheet of commit 46cb327. Both sheets were netlisted with xschem as `make netlists` does, the commented subcircuit line was opened for netgen, and the device lines were sorted and compared as text; netgen ran `lvs "old.spice loop_filter" "new.spice loop_filter"` with the kit's setup file (ihp-sg13g2_setup.tcl).
+The redrawn sheet (commit 916b0cb) netlists to the same circuit as the sheet of commit 46cb327. Both sheets were netlisted with xschem as `make netlists` does, the commented subcircuit line was opened for netgen, and the device lines were sorted and compared as text; netgen ran `lvs "old.spice loop_filter" "new.spice loop_filter"` with the kit's setup file (ihp-sg13g2_setup.tcl).
 
 | Check | Sheet of 46cb327 | Redrawn sheet |
 |---|---|---|

@@ -17,7 +17,7 @@ The monitor is two comparators against an rppd ladder across the supply. The lad
 
 The sheet has two rows. The top row is the high comparator and reads from left to right: vctrl and nbias come in from the left, the NMOS pair M7, M8 sits under its load mirror M9, M10 with the tail M5 and its switch M6 below, and high_out runs through M11 and the inverters to hi. The bottom row holds the enable inverter (M1, M2), the PMOS tail bias (M17, M16, M14, M15), the ladder as one column (M3, R1, R2, R3, M4, with M30 beside it on top), and the low comparator: M18 on top, the PMOS pair M19, M20, the load mirror M21, M22, then M23 and the inverters to lo. vdd runs along the top of each row and vss along the bottom. Wires join the devices. Labels are left for en and enb at the switch gates, for the rails of the lower row and at the pair bulks, for high_ref at M8's gate and vctrl at M20's gate (each on the far side of its pair), and for nbias at M14. Each resistor shows the kit's typical resistance (its value attribute, which only the LVS netlist reads) in place of the unevaluated expression.
 
-The redrawn sheet netlists to the same circuit as the sheet of commit 46cb327. Both sheets were netlisted with xschem as `make netlists` does, the commented subcircuit line was opened for netgen, and the device lines were sorted and compared as text; netgen ran `lvs "old.spice vctrl_mon" "new.spice vctrl_mon"` with the kit's setup file (ihp-sg13g2_setup.tcl).
+The redrawn sheet (commit bfde89e) netlists to the same circuit as the sheet of commit 46cb327. Both sheets were netlisted with xschem as `make netlists` does, the commented subcircuit line was opened for netgen, and the device lines were sorted and compared as text; netgen ran `lvs "old.spice vctrl_mon" "new.spice vctrl_mon"` with the kit's setup file (ihp-sg13g2_setup.tcl).
 
 | Check | Sheet of 46cb327 | Redrawn sheet |
 |---|---|---|
@@ -25,6 +25,8 @@ The redrawn sheet netlists to the same circuit as the sheet of commit 46cb327. B
 | Device lines, sorted | 33 | 33, the same text (names, nets, models, sizes) |
 | Nets | 23 | 23 |
 | netgen | 33 devices, 23 nets | "Circuits match uniquely" |
+
+A later commit changed only R1's note on the sheet, from 22 mV to the 14 mV under the pump's range that this note and the lock window note give; its netlist is the same.
 
 ## Design
 
