@@ -32,6 +32,22 @@ div16 has the same ports, in the same order (vdd vss clk rst q); its q is clk / 
 
 Each cell has 16 transistors; div16 has 64. All four div16 stages are the same cell. The later stages run at a half, a quarter and an eighth of the clock and could be smaller, but at 0.25 mA for the whole divider the saving is small, and one cell keeps one set of figures.
 
+## Schematic
+
+The sheet reads from left to right: the reset inverter (M1, M2), stage 1 (M3 to M7), stage 2 (M8 to M10), stage 3 (M11 to M14) and the output inverter (M15, M16). Each stage is drawn as its stack, with vdd along the top and vss along the bottom. Wires join the devices. Labels are left for clk, rstb and qb where they reach gates across the sheet, for the bulks of stacked devices, and on the internal nets a, b and n1 to n4 so that they keep their names. The wire estimates sit on clk (C1), qb (C3) and q (C2). The reason for each size is beside its device.
+
+The sheet of commit 6340160 netlists to the same circuit as the sheet of commit 46cb327, checked as for the ILFD core (ILFD core and buffer, Schematic): xschem's netlist of each sheet, netgen with the kit's setup file, and the sorted device lines.
+
+| Check | Sheet of 46cb327 | Sheet of 6340160 |
+|---|---|---|
+| Subcircuit line | `tspc_div2 vdd vss clk rst q` | the same |
+| Device lines, sorted | 19 (16 transistors, 3 wire estimates) | 19, the same text, so names, nets, models and sizes match |
+| netgen devices | 16 | 16 |
+| netgen nets | 13 | 13 |
+| netgen result | "Netlists match uniquely", "Final result: Circuits match uniquely." | |
+
+netgen drops the cparasitic wire estimates, since no subcircuit defines them; the sorted device lines compare them. The netlist is the same text as before, device order included.
+
 ## Results
 
 benches/div16.sp drives div16 through 150 Ohm with 30 ps edges at 4.2 GHz and loads q with the fb_half stage, one PFD flip-flop clock and 3 fF of wire. The clock runs through reset, which is released on a falling clock edge. The deck then sweeps the clock (4.0, 4.2, 4.6, 5.0, 5.5, 6.0, 6.5, 7.0, 7.5, 8.0, 9.0, 10 GHz, edges the smaller of 30 ps and a quarter period) and stops at the first frequency where the ratio is not 16. The supply current is div16's own, averaged over two output periods at 4.0 GHz; the loads have their own supply. All figures are from the schematic.
