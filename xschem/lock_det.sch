@@ -4,90 +4,120 @@ K {}
 V {}
 S {}
 E {}
-T {Phase lock detector} 0 -200 0 0 0.4 0.4 {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -400 30 0 0 {name=p2 lab=vss}
-C {ipin.sym} -400 60 0 0 {name=p3 lab=ref}
-C {ipin.sym} -400 90 0 0 {name=p4 lab=fb}
-C {ipin.sym} -400 120 0 0 {name=p5 lab=up}
-C {ipin.sym} -400 150 0 0 {name=p6 lab=dn}
-C {opin.sym} -400 180 0 0 {name=p7 lab=phase_ok}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 0 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -40 0 0 0 {name=l1 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 40 0 0 0 {name=l2 sig_type=std_logic lab=refn}
-T {drives the RC delay} -60 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=R1 w=0.5e-6 l=21e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 -30 0 0 {name=l3 sig_type=std_logic lab=refn}
-C {lab_pin.sym} 200 30 0 0 {name=l4 sig_type=std_logic lab=refr}
-T {delay resistor: crosses mid-rail in 1.3 ns, within the 2 ns high time} 140 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 300 -30 0 0 {name=l5 sig_type=std_logic lab=refr}
-C {lab_pin.sym} 300 30 0 0 {name=l6 sig_type=std_logic lab=vss}
-T {delay capacitor: MIM, stable over corners} 240 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 350 -200 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 370 -170 0 0 {name=l7 sig_type=std_logic lab=refr}
-C {lab_pin.sym} 330 -200 0 0 {name=l8 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 370 -230 0 0 {name=l9 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 370 -200 0 0 {name=l10 sig_type=std_logic lab=vdd}
-T {recharges the RC node while ref is low, so duty cycle does not move the delay} 290 -155 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 450 0 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 410 0 0 0 {name=l11 sig_type=std_logic lab=refr}
-C {lab_pin.sym} 490 0 0 0 {name=l12 sig_type=std_logic lab=refd1}
-T {squares the RC ramp} 390 45 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 600 0 0 0 {name=x3 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 560 0 0 0 {name=l13 sig_type=std_logic lab=refd1}
-C {lab_pin.sym} 640 0 0 0 {name=l14 sig_type=std_logic lab=refd2}
-T {sharpens the edge} 540 45 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 750 0 0 0 {name=x4 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 710 0 0 0 {name=l15 sig_type=std_logic lab=refd2}
-C {lab_pin.sym} 790 0 0 0 {name=l16 sig_type=std_logic lab=refd}
-T {delayed reference clock} 690 45 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 250 0 0 {name=x5 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -40 250 0 0 {name=l17 sig_type=std_logic lab=fb}
-C {lab_pin.sym} 40 250 0 0 {name=l18 sig_type=std_logic lab=fbn}
-T {same as x1} -60 295 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 200 250 0 0 {name=R2 w=0.5e-6 l=21e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 220 0 0 {name=l19 sig_type=std_logic lab=fbn}
-C {lab_pin.sym} 200 280 0 0 {name=l20 sig_type=std_logic lab=fbr}
-T {same as R1} 140 295 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 300 250 0 0 {name=C2 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 300 220 0 0 {name=l21 sig_type=std_logic lab=fbr}
-C {lab_pin.sym} 300 280 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {same as C1} 240 295 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 350 450 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 370 480 0 0 {name=l23 sig_type=std_logic lab=fbr}
-C {lab_pin.sym} 330 450 0 0 {name=l24 sig_type=std_logic lab=fb}
-C {lab_pin.sym} 370 420 0 0 {name=l25 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 370 450 0 0 {name=l26 sig_type=std_logic lab=vdd}
-T {same as M1} 290 495 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 450 250 0 0 {name=x6 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 410 250 0 0 {name=l27 sig_type=std_logic lab=fbr}
-C {lab_pin.sym} 490 250 0 0 {name=l28 sig_type=std_logic lab=fbd1}
-T {same as x2} 390 295 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 600 250 0 0 {name=x7 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 560 250 0 0 {name=l29 sig_type=std_logic lab=fbd1}
-C {lab_pin.sym} 640 250 0 0 {name=l30 sig_type=std_logic lab=fbd2}
-T {same as x3} 540 295 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 750 250 0 0 {name=x8 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 710 250 0 0 {name=l31 sig_type=std_logic lab=fbd2}
-C {lab_pin.sym} 790 250 0 0 {name=l32 sig_type=std_logic lab=fbd}
-T {same as x4} 690 295 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1000 0 0 0 {name=x9 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 910 -20 0 0 {name=l33 sig_type=std_logic lab=refd}
-C {lab_pin.sym} 910 0 0 0 {name=l34 sig_type=std_logic lab=up}
-C {lab_pin.sym} 910 20 0 0 {name=l35 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1090 -20 0 0 {name=l36 sig_type=std_logic lab=late_up}
-C {lab_pin.sym} 1090 0 0 0 {name=l37 sig_type=std_logic lab=late_upn}
-T {up still high after the delay: reference leads} 940 45 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1000 250 0 0 {name=x10 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 910 230 0 0 {name=l38 sig_type=std_logic lab=fbd}
-C {lab_pin.sym} 910 250 0 0 {name=l39 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 910 270 0 0 {name=l40 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1090 230 0 0 {name=l41 sig_type=std_logic lab=late_dn}
-C {lab_pin.sym} 1090 250 0 0 {name=l42 sig_type=std_logic lab=late_dnn}
-T {dn still high after the delay: feedback leads} 940 295 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1300 125 0 0 {name=x11 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1240 105 0 0 {name=l43 sig_type=std_logic lab=late_up}
-C {lab_pin.sym} 1240 145 0 0 {name=l44 sig_type=std_logic lab=late_dn}
-C {lab_pin.sym} 1360 125 0 0 {name=l45 sig_type=std_logic lab=phase_ok}
-T {neither pulse outlasted the delay} 1240 170 0 0 0.15 0.15 {}
+T {Phase lock detector} -320 -320 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -320 -220 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} -320 250 0 1 {name=p2 lab=vss}
+C {devices/ipin.sym} -320 60 0 0 {name=p3 lab=ref}
+C {devices/ipin.sym} -320 560 0 0 {name=p4 lab=fb}
+C {devices/ipin.sym} 830 20 0 0 {name=p5 lab=up}
+C {devices/ipin.sym} 830 520 0 0 {name=p6 lab=dn}
+C {devices/opin.sym} 1440 250 0 0 {name=p7 lab=phase_ok}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -150 60 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_pr/rppd.sym} 0 30 2 0 {name=R1 w=0.5e-6 l=21e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 280 60 0 0 {name=C1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -110 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 400 0 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 580 0 0 0 {name=x3 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 760 0 0 0 {name=x4 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -150 560 0 0 {name=x5 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_pr/rppd.sym} 0 530 2 0 {name=R2 w=0.5e-6 l=21e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 280 440 2 1 {name=C2 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 390 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 400 500 0 0 {name=x6 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 580 500 0 0 {name=x7 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 760 500 0 0 {name=x8 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 980 20 0 0 {name=x9 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 980 520 0 0 {name=x10 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1300 250 0 0 {name=x11 VDD=vdd VSS=vss prefix=sg13g2_}
+C {devices/lab_wire.sym} -45 60 0 0 {name=l1 sig_type=std_logic lab=refn}
+C {devices/lab_wire.sym} 340 0 0 0 {name=l2 sig_type=std_logic lab=refr}
+C {devices/lab_pin.sym} 40 -110 0 0 {name=l3 sig_type=std_logic lab=ref}
+C {devices/lab_wire.sym} 530 0 0 0 {name=l4 sig_type=std_logic lab=refd1}
+C {devices/lab_wire.sym} 710 0 0 0 {name=l5 sig_type=std_logic lab=refd2}
+C {devices/lab_wire.sym} 880 0 0 0 {name=l6 sig_type=std_logic lab=refd}
+C {devices/lab_pin.sym} 875 70 0 1 {name=l7 sig_type=std_logic lab=vdd}
+C {devices/lab_wire.sym} -45 560 0 0 {name=l8 sig_type=std_logic lab=fbn}
+C {devices/lab_wire.sym} 340 500 0 0 {name=l9 sig_type=std_logic lab=fbr}
+C {devices/lab_pin.sym} 40 390 0 0 {name=l10 sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 120 330 0 0 {name=l11 sig_type=std_logic lab=vdd}
+C {devices/lab_wire.sym} 530 500 0 0 {name=l12 sig_type=std_logic lab=fbd1}
+C {devices/lab_wire.sym} 710 500 0 0 {name=l13 sig_type=std_logic lab=fbd2}
+C {devices/lab_wire.sym} 880 500 0 0 {name=l14 sig_type=std_logic lab=fbd}
+C {devices/lab_pin.sym} 875 570 0 1 {name=l15 sig_type=std_logic lab=vdd}
+C {devices/lab_wire.sym} 1160 0 0 0 {name=l16 sig_type=std_logic lab=late_up}
+C {devices/lab_wire.sym} 1160 500 0 0 {name=l17 sig_type=std_logic lab=late_dn}
+C {devices/lab_pin.sym} 1070 20 0 1 {name=l18 sig_type=std_logic lab=late_upn}
+C {devices/lab_pin.sym} 1070 520 0 1 {name=l19 sig_type=std_logic lab=late_dnn}
+T {x1: drives the RC delay} -230 100 0 0 0.15 0.15 {}
+T {R1: with C1, crosses mid-rail 1.3 ns
+after ref, within its 2 ns high time} -90 100 0 0 0.15 0.15 {}
+T {C1: MIM, stable
+over the corners} 300 120 0 0 0.15 0.15 {}
+T {M1: recharges the RC node while ref
+is low, so the duty cycle does not
+move the delay} 140 -190 0 0 0.15 0.15 {}
+T {x2 to x4: square the RC ramp
+into a clean clock edge} 410 45 0 0 0.15 0.15 {}
+T {x9: up still high after the delay:
+the reference leads} 1000 70 0 0 0.15 0.15 {}
+T {x5, R2, C2, M2: as x1, R1, C1, M1} -230 600 0 0 0.15 0.15 {}
+T {x6 to x8: as x2 to x4} 410 545 0 0 0.15 0.15 {}
+T {x10: dn still high after the delay:
+the feedback leads} 1000 570 0 0 0.15 0.15 {}
+T {x11: neither pulse
+outlasted the delay} 1260 300 0 0 0.15 0.15 {}
+N -320 -220 120 -220 {}
+N -320 60 -190 60 {}
+N -320 250 280 250 {}
+N -320 560 -190 560 {}
+N -110 60 -45 60 {}
+N -45 60 0 60 {}
+N -110 560 -45 560 {}
+N -45 560 0 560 {}
+N 0 0 120 0 {}
+N 0 500 120 500 {}
+N 40 -110 80 -110 {}
+N 40 390 80 390 {}
+N 120 -220 120 -140 {}
+N 120 -140 120 -110 {}
+N 120 -80 120 0 {}
+N 120 0 280 0 {}
+N 120 330 120 360 {}
+N 120 360 120 390 {}
+N 120 420 120 500 {}
+N 120 500 280 500 {}
+N 280 0 280 30 {}
+N 280 0 340 0 {}
+N 340 0 360 0 {}
+N 280 90 280 250 {}
+N 280 250 280 410 {}
+N 280 470 280 500 {}
+N 280 500 340 500 {}
+N 340 500 360 500 {}
+N 440 0 530 0 {}
+N 530 0 540 0 {}
+N 440 500 530 500 {}
+N 530 500 540 500 {}
+N 620 0 710 0 {}
+N 710 0 720 0 {}
+N 620 500 710 500 {}
+N 710 500 720 500 {}
+N 800 0 880 0 {}
+N 880 0 890 0 {}
+N 800 500 880 500 {}
+N 880 500 890 500 {}
+N 830 20 890 20 {}
+N 830 520 890 520 {}
+N 875 40 875 70 {}
+N 875 40 890 40 {}
+N 875 540 875 570 {}
+N 875 540 890 540 {}
+N 1070 0 1160 0 {}
+N 1160 0 1180 0 {}
+N 1070 500 1160 500 {}
+N 1160 500 1180 500 {}
+N 1180 0 1180 230 {}
+N 1180 230 1240 230 {}
+N 1180 270 1180 500 {}
+N 1180 270 1240 270 {}
+N 1360 250 1440 250 {}
