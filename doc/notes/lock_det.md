@@ -31,6 +31,22 @@ The threshold is not the delay itself. up rises about 0.2 ns after ref (the flip
 
 The cell has 90 transistors: 34 in each flip-flop, 2 in each of the eight inverters, 4 in the NOR and the two PMOS.
 
+## Schematic
+
+The sheet has the reference path on top and the feedback path below it, each running from left to right: the input inverter, the RC delay, the three squaring inverters and the flip-flop, whose D takes up or dn. The recharge PMOS sits above each RC node, and both delay capacitors go down or up to one vss rail between the paths. The NOR on the right joins the two late pulses into phase_ok. Labels are left for the recharge gates (ref, fb), the tied-high resets and the unused Q_N outputs, and on the internal nets so that they keep their names. Each resistor is turned so that the kit symbol's long resistance text (R=expr_eng(...)) runs to the left over empty space.
+
+The sheet of commit 62f9cf0 netlists to the same circuit as the sheet of commit 46cb327, checked as for the ILFD core (ILFD core and buffer, Schematic).
+
+| Check | Sheet of 46cb327 | Sheet of 62f9cf0 |
+|---|---|---|
+| Subcircuit line | `lock_det vdd vss ref fb up dn phase_ok` | the same |
+| Device lines, sorted | 17 | 17, the same text, so names, nets, models and sizes match |
+| netgen devices | 17 | 17 |
+| netgen nets | 21 | 21 |
+| netgen result | "Netlists match uniquely", "Final result: Circuits match uniquely." | |
+
+The netlist is the same text as before, device order included.
+
 ## Results
 
 benches/lock_det.sp drives ref and fb at 250 MHz through 1 kOhm each with 40 ps edges into the pfd, whose up and dn feed lock_det, with the pump stand-in of 4 fF on each PFD output and a kit flip-flop as phase_ok's load. Each offset is its own 19 ns run; phase_ok is read over the fifth cycle (14 to 19 ns), as its least value for a high and its greatest for a low. A positive offset means ref leads. All figures are from the schematic, `signoff sim benches/dividers.toml lock_det --corner CORNER` on commit fd3a8ec, with the repaired PFD; they equal the first cut's.
