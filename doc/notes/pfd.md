@@ -39,7 +39,23 @@ Each steering pair must make before it breaks: the switch that takes the current
 | M13/M14, M19/M20 | NMOS 1u/0.13u, PMOS 6u/0.13u | drivers of the NMOS switches (4 x 3u/0.13u, about 35 fF); fast rises for make before break |
 | C1, C2, C3 | 2 fF, 2 fF, 1 fF | wire estimates on ref, fb and RESET_B |
 
-The cell has 98 transistors: 34 in each flip-flop, 6 in the AND, 4 in the NOR and 20 of its own. The schematic's driver chains are drawn with wires; the flip-flops and the reset gates are joined to them by net labels.
+The cell has 98 transistors: 34 in each flip-flop, 6 in the AND, 4 in the NOR and 20 of its own.
+
+## Schematic
+
+The flip-flops sit on the left, x1 on top and x2 below it, mirrored so that both RESET_B pins face the reset gates between them. The AND (x3) and the NOR (x4) are drawn from right to left: qu and qd come down and up into the AND, and rstn runs back to both RESET_B pins, so the reset loop reads as a loop. The four chains run from left to right on rows of their own (up, upb, dnb, dn from the top), each between its vdd and vss rails, pre-drivers in one column and drivers in the next. Each pass gate shows its NMOS and PMOS in parallel between the Q_N label and the pre-driver. Labels are left for qun and qdn, which reach their rows across the sheet, for the rails of the inner rows, the gates and bulks of the pass gates and the tied-high D inputs, and on the internal nets so that they keep their names.
+
+The sheet of commit 2a9cc1f netlists to the same circuit as the sheet of commit 46cb327, checked as for the ILFD core (ILFD core and buffer, Schematic).
+
+| Check | Sheet of 46cb327 | Sheet of 2a9cc1f |
+|---|---|---|
+| Subcircuit line | `pfd vdd vss ref fb rst up upb dn dnb` | the same |
+| Device lines, sorted | 27 (4 kit cells, 20 transistors, 3 wire estimates) | 27, the same text, so names, nets, models and sizes match |
+| netgen devices | 24 | 24 |
+| netgen nets | 21 | 21 |
+| netgen result | "Netlists match uniquely", "Final result: Circuits match uniquely." | |
+
+netgen drops the cparasitic wire estimates, since no subcircuit defines them; the sorted device lines compare them. The netlist is the same text as before, device order included.
 
 ## Results
 
