@@ -38,13 +38,13 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1000 640 0 0 {name=M18 l=0.13u w=2u ng=1 m=1 mode
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 760 0 0 {name=M17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 640 0 0 {name=M20 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 760 0 0 {name=M19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -220 130 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -220 990 2 1 {name=C2 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -260 130 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -260 990 2 1 {name=C2 model=cparasitic C=2f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 0 630 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
 C {devices/lab_pin.sym} -120 120 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -120 1000 0 0 {name=l2 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -220 160 0 0 {name=l3 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -220 960 0 0 {name=l4 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -260 160 0 0 {name=l3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -260 960 0 0 {name=l4 sig_type=std_logic lab=vss}
 C {devices/lab_wire.sym} 300 100 0 0 {name=l5 sig_type=std_logic lab=qu}
 C {devices/lab_wire.sym} 300 1020 0 0 {name=l6 sig_type=std_logic lab=qd}
 C {devices/lab_wire.sym} 330 540 0 0 {name=l7 sig_type=std_logic lab=both}
@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 90 1000 0 1 {name=l11 sig_type=std_logic lab=qdn}
 C {devices/lab_wire.sym} 1150 100 0 0 {name=l12 sig_type=std_logic lab=up_drive}
 C {devices/lab_pin.sym} 940 210 0 0 {name=l13 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 580 280 0 0 {name=l14 sig_type=std_logic lab=qun}
-C {devices/lab_wire.sym} 900 420 0 0 {name=l15 sig_type=std_logic lab=upb_pass}
+C {devices/lab_wire.sym} 950 420 0 0 {name=l15 sig_type=std_logic lab=upb_pass}
 C {devices/lab_pin.sym} 668 398 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 832 302 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 600 350 0 0 {name=l18 sig_type=std_logic lab=vdd}
@@ -64,7 +64,7 @@ C {devices/lab_wire.sym} 1150 420 0 0 {name=l20 sig_type=std_logic lab=upb_drive
 C {devices/lab_pin.sym} 940 310 0 0 {name=l21 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 940 530 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 580 560 0 0 {name=l23 sig_type=std_logic lab=qdn}
-C {devices/lab_wire.sym} 900 700 0 0 {name=l24 sig_type=std_logic lab=dnb_pass}
+C {devices/lab_wire.sym} 950 700 0 0 {name=l24 sig_type=std_logic lab=dnb_pass}
 C {devices/lab_pin.sym} 668 678 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 832 582 0 0 {name=l26 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 600 630 0 0 {name=l27 sig_type=std_logic lab=vdd}
@@ -77,9 +77,9 @@ C {devices/lab_pin.sym} 940 910 0 0 {name=l33 sig_type=std_logic lab=vdd}
 T {x1: up flip-flop, D tied high} -70 50 0 0 0.15 0.15 {}
 T {x2: down flip-flop, D tied high} -70 1070 0 0 0.15 0.15 {}
 T {C1: ref wire
-estimate} -205 170 0 0 0.15 0.15 {}
+estimate} -245 170 0 0 0.15 0.15 {}
 T {C2: fb wire
-estimate} -205 930 0 0 0.15 0.15 {}
+estimate} -245 930 0 0 0.15 0.15 {}
 T {C3: rstn wire
 estimate} 15 670 0 0 0.15 0.15 {}
 T {x3: both outputs high} 360 480 0 0 0.15 0.15 {}
@@ -113,12 +113,12 @@ T {M15, M16: pass gate,
 as M5, M6} 600 500 0 0 0.15 0.15 {}
 N -300 -10 1020 -10 {}
 N 1020 -10 1320 -10 {}
-N -300 100 -220 100 {}
-N -300 1020 -220 1020 {}
+N -300 100 -260 100 {}
+N -300 1020 -260 1020 {}
 N -300 1130 1020 1130 {}
 N 1020 1130 1320 1130 {}
-N -220 100 -90 100 {}
-N -220 1020 -90 1020 {}
+N -260 100 -90 100 {}
+N -260 1020 -90 1020 {}
 N -140 140 -140 600 {}
 N -140 600 -140 980 {}
 N -140 140 -90 140 {}
@@ -165,12 +165,12 @@ N 832 582 832 630 {}
 N 832 630 840 630 {}
 N 840 280 840 320 {}
 N 840 380 840 420 {}
-N 840 420 900 420 {}
-N 900 420 980 420 {}
+N 840 420 950 420 {}
+N 950 420 980 420 {}
 N 840 560 840 600 {}
 N 840 660 840 700 {}
-N 840 700 900 700 {}
-N 900 700 980 700 {}
+N 840 700 950 700 {}
+N 950 700 980 700 {}
 N 880 350 900 350 {}
 N 880 630 900 630 {}
 N 940 210 1020 210 {}
