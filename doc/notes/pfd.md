@@ -45,13 +45,13 @@ The cell has 98 transistors: 34 in each flip-flop, 6 in the AND, 4 in the NOR an
 
 The flip-flops sit on the left, x1 on top and x2 below it, mirrored so that both RESET_B pins face the reset gates between them. The AND (x3) and the NOR (x4) are drawn from right to left: qu and qd come down and up into the AND, and rstn runs back to both RESET_B pins, so the reset loop reads as a loop. The four chains run from left to right on rows of their own (up, upb, dnb, dn from the top), each between its vdd and vss rails, pre-drivers in one column and drivers in the next. Each pass gate shows its NMOS and PMOS in parallel between the Q_N label and the pre-driver. Labels are left for qun and qdn, which reach their rows across the sheet, for the rails of the inner rows, the gates and bulks of the pass gates and the tied-high D inputs, and on the internal nets so that they keep their names.
 
-The sheet of commit 2a9cc1f netlists to the same circuit as the sheet of commit 46cb327, checked as for the ILFD core (ILFD core and buffer, Schematic).
+The sheet of commit 1349ce8 (drawn in 2a9cc1f, two wire estimates and two labels moved in 1349ce8) netlists to the same circuit as the sheet of commit 46cb327, checked as for the ILFD core (ILFD core and buffer, Schematic).
 
-| Check | Sheet of 46cb327 | Sheet of 2a9cc1f |
+| Check | Sheet of 46cb327 | Sheet of 1349ce8 |
 |---|---|---|
 | Subcircuit line | `pfd vdd vss ref fb rst up upb dn dnb` | the same |
 | Device lines, sorted | 27 (4 kit cells, 20 transistors, 3 wire estimates) | 27, the same text, so names, nets, models and sizes match |
-| netgen devices | 24 | 24 |
+| netgen devices | 24 (2 flip-flops, 1 AND, 1 NOR, 10 PMOS, 10 NMOS) | 24, the same |
 | netgen nets | 21 | 21 |
 | netgen result | "Netlists match uniquely", "Final result: Circuits match uniquely." | |
 

@@ -87,6 +87,22 @@ The figure in brackets is the same node with 1 GOhm from every node to ground, w
 
 The tail and pk now start from vdd, ref from vss and tg from ivr when en rises, where they started from about 0.7 to 0.97 V and tg from 0.31 V before, so the tail comes up only with the soft start and the tank starts some 19 ns after enable at typ (Results). The standby exit bench, which starts the VCO from standby, was not run on this change.
 
+## Schematic
+
+outp and outn run as two rails across the sheet, outp on top. Between them each part of the tank is a column: the fixed capacitor C1, the four bank bits and the three varactor slices. A bank bit reads from top to bottom as its outp capacitor, the switch and its outn capacitor, with the wire estimates, the bias resistors to the band pin and the bit inverter to its right; the inverter's output reaches the switch gate by the label bandb0 to bandb3. A slice has its p side on top and its n side below, the gate bias resistors on its left and the varactors' sources and drains joined into one vctrl loop on its right. The cross pair hangs from the rails' left ends, with the tail below it and the bias, enable and soft start to its left; the centre-tap feed sits above. The peak detectors hang from the rails' right ends, and the amplitude control runs from them leftwards to tg, which the label carries back to the tail gate. The ladder for the slice bias stands below the slices. Labels are left for the ports' nets where they reach gates far away (en, enb, ivr, tg, vctrl, vb1, vb2), for bulks that are not sources, and on the internal nets so that they keep their names. The kit's rppd symbol prints its resistance as an unevaluated expression, a line as wide as a third of the sheet, so each resistor hides that one text (`text_size_3=0`, a display setting that the netlist does not carry), and the reason beside it gives the resistance.
+
+The sheet of commit 1aea93f netlists to the same circuit as the sheet of commit 46cb327, checked as for the ILFD core (ILFD core and buffer, Schematic).
+
+| Check | Sheet of 46cb327 | Sheet of 1aea93f |
+|---|---|---|
+| Subcircuit line | `vco_core vdd vss en vctrl band3 band2 band1 band0 outp outn ivr ct` | the same |
+| Device lines, sorted | 87 (31 NMOS, 8 PMOS, 18 MIM capacitors, 20 rppd, 10 wire estimates) | 87, the same text, so names, nets, models, sizes, multipliers and rfmode match |
+| netgen devices | 77 | 77 |
+| netgen nets | 41 | 41 |
+| netgen result | "Netlists match uniquely", "Final result: Circuits match uniquely." | |
+
+netgen expands the multipliers and merges parallel devices (NMOS 131 to 31, MIM 40 to 18) and drops the cparasitic wire estimates, since no subcircuit defines them; the sorted device lines compare them. The netlist is the same text as before, device order included.
+
 ## Results
 
 Every figure in this note, those of the standby state above included, comes from the schematics, with the ILFD core's estimated wire loads on the clock path behind the VCO, in the runs named. None has been rerun on the extracted core. The divider's margin and stress on the extracted core, at slow, are in VCO-and-divider bench (On the extracted core).
