@@ -13,7 +13,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists venv test lock loop-two-run ilfd-sweep pump-bench loop-vmid crossings vcodiv ilfd-codes vco-plot standby standby-op synth logic model fit signoff layout layout-plot extracted clean
+.PHONY: all netlists venv test lock loop-two-run ilfd-sweep pump-bench loop-vmid crossings vcodiv ilfd-codes vco-plot standby standby-op synth logic flow model fit signoff layout layout-plot extracted clean
 
 all: netlists
 
@@ -37,12 +37,17 @@ $(VENV)/.done: requirements.txt
 
 # Run tests
 test: venv netlists synth
-	$(VPY) -m pytest -q model/tests benches/tests tb/tests layout/tests
+	$(VPY) -m pytest -q model/tests benches/tests tb/tests layout/tests flow/tests
 
 # Synthesise the logic to the kit's typical cells
 synth:
 	@mkdir -p build/synth
 	yosys -q -l build/synth/synth.log -c rtl/synth.tcl
+
+# Take the logic through the kit's stock flow and time it at slow and fast
+# NUM_CORES sets the flow's threads (default 2); the work folders are under build/flow.
+flow:
+	$(PYTHON) flow/flow.py
 
 # Run the logic bench by hand
 logic: venv
