@@ -168,7 +168,7 @@ With the weighted search (LSB trial and neighbour over 256 cycles), run here on 
 | logic bench | `python3 tb/logic.py build/runs/logic_search2`, venv on PATH | unknown_outputs 0; 0 failed checks of 188; 119.5 CPU seconds here |
 | planted fault search_direction | the same, on a copy of the tree outside the repository with tests/faults/search_direction.patch applied | caught: 103 failed checks of 146, unknown_outputs 0; 64.8 CPU seconds here |
 
-Not run yet: the flow on curlew_ctrl and a gate-level simulation of the mapped netlist.
+The kit's stock flow takes curlew_ctrl to a routed layout with no violation and positive setup and hold slack at the slow and fast corners with a 5% derate (the flow note). Not run yet: a gate-level simulation of the mapped netlist.
 
 ## Failures met
 

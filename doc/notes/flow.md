@@ -1,0 +1,91 @@
+# Flow
+
+curlew_ctrl (rtl/curlew_ctrl.sv) goes through the kit's stock OpenROAD flow, OpenROAD-flow-scripts on platform ihp-sg13g2, from the RTL to a routed and filled layout. flow/flow.py runs it and judges the result; it is bench `flow` of signoff/curlew.toml (`python3 flow/flow.py`, no corners), which gives the rows flow_setup, flow_hold and flow_routed. You run it by hand with `make flow`; NUM_CORES sets the flow's threads (2 unless set). Every work folder of the flow (results, logs, reports, objects) lies under build/flow.
+
+## Files
+
+| File | What it holds |
+|---|---|
+| flow/config.mk | the flow's configuration (DESIGN_CONFIG) |
+| flow/curlew_ctrl.sdc | clocks, derates, port budgets and the bounds of the asynchronous inputs and crossings |
+| flow/make_tracks.tcl, flow/fastroute.tcl | routing tracks on the cells' grid; global routing's layer adjustment |
+| flow/flow.py | runs each stage, times the final database at each corner alone, checks its routing, prints the figures |
+| flow/report.tcl | one corner's timing of 6_final.odb: extraction, check_setup, worst slacks, area and cells |
+| flow/drc.tcl | a fresh routing check (drt::check_drc) of 6_final.odb, fill cells included |
+| flow/tests/test_flow.py | the parsers' and worst-picking's known answers and refusals, on tests/cases/flow |
+
+## Settings
+
+| Setting | Value | Why |
+|---|---|---|
+| SYNTH_HDL_FRONTEND | slang | the RTL is SystemVerilog, as `make synth` reads it |
+| CORNERS, SLOW_LIB_FILES, FAST_LIB_FILES | slow fast; the kit's sg13g2_stdcell slow_1p08V_125C and fast_1p32V_m40C | the flow repairs both corners; the kit's Liberty (revision 0.1.4) is newer than the platform's copies (0.1.3), whose tables differ |
+| TYP_LIB_FILES | the kit's typ_1p20V_25C | synthesis maps to the same revision |
+| ABC_CLOCK_PERIOD_IN_PS | 7000 | both clocks' period |
+| CORE_UTILIZATION, PLACE_DENSITY | 40%, 0.60 | a die of 323 um square, its core well over the 100 um that the power ring needs |
+| SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 0.05 ns, 0.10 ns | repair past zero, so that the routed wires keep a positive slack |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | Liberty's fanout limit of 8 binds the clock tree's leaves and root too |
+| MAKE_TRACKS | Metal1 to Metal5 at 0.48 um in x and 0.42 um in y, offset 0 | the platform's tracks miss the 0.48 um site and the 0.42 um row pitch |
+| FASTROUTE_TCL | layer adjustment 0.3 on Metal2 to Metal5 | leaves the detailed router room; the platform's is 0.05 |
+| FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | decap cells break rule M1.b |
+| OR_SEED | 7 | the flow's only seed, fixed; two runs gave the same figures |
+| NUM_CORES | from the environment, else 2 | the machine is shared |
+
+The flow's `make lvs` fails as installed and is not run.
+
+## Constraints
+
+Both clocks are timed at 7.0 ns, every delay is derated by 5% (`set_timing_derate -early 0.95`, `-late 1.05`, cells and nets, clock and data), and every input is driven by an sg13g2_buf_4, every output loads 10 fF.
+
+| Clock or ports | Constraint | Why |
+|---|---|---|
+| clk_ctrl | 7.0 ns, uncertainty 0.15 ns setup and 0.05 ns hold | the reference halved: 8.0 ns at 250 MHz |
+| fb_half | 7.0 ns, likewise; both edges | the feedback halved: 125 MHz in lock, up to 137 MHz while the search runs band 15 at the fast corner (8.6 GHz at 0.9 V, the VCO note) |
+| reg_addr, reg_wdata, reg_we | input delay 30% of clk_ctrl (2.1 ns), min 0 | the register port, written on clk_ctrl |
+| reg_rdata | output delay 2.1 ns, min 0 | the combinational read |
+| band, div_band, icp_trim, en_vco, en_div, en_cp, en_out, hold, lock, cal_fail | output delay 2.1 ns, min 0 | static controls into the analog blocks |
+| div_rst | output delay 4.0 ns (half a period and 0.5 ns), min 0 | the release flop clears on the rising reference edge half a clk_ctrl period after the launch |
+| en, standby, phase_ok, vctrl_hi, vctrl_lo, rst_n | `set_max_delay -ignore_clock_latency 7.0`, `set_false_path -hold` | asynchronous: each goes through two flops, or (rst_n) releases registers whose next state equals their reset value while en_s is low and fb_half is held |
+| fb_half to clk_ctrl | `set_max_delay -ignore_clock_latency 7.0`, `set_false_path -hold` | the Gray counts: their bits skew by under one fb_half period, so a sample is at most one count off |
+
+check_setup finds no unconstrained endpoint, unclocked register, loop or clock fault, and flow/flow.py fails if it does.
+
+## How the bench judges
+
+flow/flow.py clears build/flow, runs the stages synth, floorplan, place, cts, route and finish with `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk`, and stops at the first that fails. It then opens 6_final.odb once for each corner, with that corner's Liberty alone, reads flow/curlew_ctrl.sdc, extracts the wires with the platform's RCX rules and reads the worst slacks (build/flow/timing_slow.txt, timing_fast.txt). The detailed router's last violation count and the last antenna check come from its log (5_2_route.log); drt::check_drc then checks 6_final.odb afresh, with the fill cells that were placed after routing (build/flow/final_drc.rpt).
+
+| Figure | Meaning |
+|---|---|
+| setup_slack_slow_ns, setup_slack_fast_ns, hold_slack_slow_ns, hold_slack_fast_ns | worst slack at each corner; setup_tns_*, hold_tns_* the totals |
+| setup_slack_ns, hold_slack_ns | the worst of the two corners |
+| router_violations, final_drc_violations, antenna_violations | the router's last count, the fresh check's count, the nets that break the antenna rule |
+| route_violations | the larger of the first two (they see the same wires) plus the antenna nets |
+| cells, fill_cells, area_um2 | instances other than fill, fill cells, cell area |
+| cpu_s, wall_s | the CPU of every child process, and the wall time |
+
+A report, section or line that is missing or can't be parsed, a slack of INF, a router's log that does not complete, or a tool that fails ends the bench with exit 1 and no figures.
+
+## Results
+
+From the extracted routed layout of the flow (not the model or a schematic), at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, with the 5% derate:
+
+| Figure | slow | fast | Worst |
+|---|---|---|---|
+| setup slack (ns) | 0.159 | 1.611 | 0.159 (flow_setup, at least 0) |
+| hold slack (ns) | 0.371 | 0.120 | 0.120 (flow_hold, at least 0) |
+| total negative slack (ns) | 0 | 0 | |
+| router's violations, fresh check, antenna nets | | | 0, 0, 0: route_violations 0 (flow_routed, at most 0) |
+| cells, fill cells, area | | | 2470, 12593, 37155 um2 (46% of the core) |
+
+Run: `make flow` (`python3 flow/flow.py`, NUM_CORES=2) on commit 6d59426; an earlier run of the same files gave the same figures. The worst setup path is the register read, reg_addr[1] to reg_rdata[0] through its 2.1 ns budgets at each end; the worst between registers is 0.57 ns, into div_band[0] (a scratch query on the same database). The worst hold path is reg_wdata[0] into cal_limit_q[0] at fast, through a delay cell (sg13g2_dlygate4sd3_1) that the flow's hold repair added. Without the derate the slow corner's setup slack reads 0.277 ns and its hold slack 0.391 ns (a scratch copy of the constraints).
+
+It took 444 s of CPU and 294 s of wall time here, on two threads: synth 7 s, floorplan 6, place 16, cts 6, route 236 (detailed routing 214), finish 13, and the bench's own timing and check 10 s. At about 3.4 times the speed of a thread here, that is some 130 s of CPU on the budget's machine; the bench's minutes are 7.
+
+## Failures met
+
+| Failure | Cause | Fix |
+|---|---|---|
+| `make synth`'s netlist, timed at slow with these constraints and ideal clocks, read -0.86 ns | that netlist is mapped to typical cells without sizing; its worst path has two nets of high fanout (0.7 and 0.9 ns) | none needed: the flow's own synthesis and its repair after placement leave no setup violation |
+| After global routing, repair_timing stopped at -0.071 ns against its 0.05 ns margin (RSZ-0062) | global routing's estimate of the wires is pessimistic | none: the extracted routed layout reads +0.159 ns at slow |
+| `check_drc` is an invalid command in openroad | it is only drt::check_drc | flow/drc.tcl calls drt::check_drc; a database with three cells moved by 0.13 um gave three spacing violations, so the check is live |
+| Tracks offset by half a pitch (0.24 um in x, 0.21 um in y) left 3039 violations after the first routing iteration, against 900 at offset 0, and routed slower | the cells' pins lie on the tracks at offset 0 | offset 0, as the technology's own layers; the run was stopped in its second iteration |
