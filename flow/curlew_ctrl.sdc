@@ -4,10 +4,10 @@ current_design curlew_ctrl
 
 # Periods
 # clk_ctrl is the reference halved: 8.0 ns at 250 MHz, timed at 7.0 ns.
-# fb_half is the feedback halved: 125 MHz in lock, up to 137 MHz while the search runs band 15
-# at the fast corner (8.6 GHz at 0.9 V, the VCO note); timed at 7.0 ns.
+# fb_half is the feedback halved: 125 MHz in lock, and some 135 MHz (7.4 ns) while the search runs
+# band 15 at the fast corner (8.6 GHz at 0.9 V, the VCO note); timed at 6.0 ns.
 set clk_ctrl_period 7.0
-set fb_half_period 7.0
+set fb_half_period 6.0
 
 # Clocks
 create_clock -name clk_ctrl -period $clk_ctrl_period [get_ports clk_ctrl]
