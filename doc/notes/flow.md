@@ -21,7 +21,7 @@ curlew_ctrl (rtl/curlew_ctrl.sv) goes through the kit's stock OpenROAD flow, Ope
 | SYNTH_HDL_FRONTEND | slang | the RTL is SystemVerilog, as `make synth` reads it |
 | CORNERS, SLOW_LIB_FILES, FAST_LIB_FILES | slow fast; the kit's sg13g2_stdcell slow_1p08V_125C and fast_1p32V_m40C | the flow repairs both corners; the kit's Liberty (revision 0.1.4) is newer than the platform's copies (0.1.3), whose tables differ |
 | TYP_LIB_FILES | the kit's typ_1p20V_25C | synthesis maps to the same revision |
-| ABC_CLOCK_PERIOD_IN_PS | 7000 | both clocks' period |
+| ABC_CLOCK_PERIOD_IN_PS | 7000 | clk_ctrl's period |
 | CORE_UTILIZATION, PLACE_DENSITY | 40%, 0.60 | a die of 323 um square, its core well over the 100 um that the power ring needs |
 | SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 0.05 ns, 0.10 ns | repair past zero, so that the routed wires keep a positive slack |
 | CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | Liberty's fanout limit of 8 binds the clock tree's leaves and root too |
@@ -35,18 +35,18 @@ The flow's `make lvs` fails as installed and is not run.
 
 ## Constraints
 
-Both clocks are timed at 7.0 ns, every delay is derated by 5% (`set_timing_derate -early 0.95`, `-late 1.05`, cells and nets, clock and data), and every input is driven by an sg13g2_buf_4, every output loads 10 fF.
+clk_ctrl is timed at 7.0 ns and fb_half at 6.0 ns, every delay is derated by 5% (`set_timing_derate -early 0.95`, `-late 1.05`, cells and nets, clock and data), and every input is driven by an sg13g2_buf_4, every output loads 10 fF.
 
 | Clock or ports | Constraint | Why |
 |---|---|---|
 | clk_ctrl | 7.0 ns, uncertainty 0.15 ns setup and 0.05 ns hold | the reference halved: 8.0 ns at 250 MHz |
-| fb_half | 7.0 ns, likewise; both edges | the feedback halved: 125 MHz in lock, up to 137 MHz while the search runs band 15 at the fast corner (8.6 GHz at 0.9 V, the VCO note) |
+| fb_half | 6.0 ns, likewise; both edges | the feedback halved: 125 MHz in lock, some 135 MHz (7.4 ns) while the search runs band 15 at the fast corner (8.6 GHz at 0.9 V, the VCO note); its paths have 3.5 ns of slack, so the margin costs nothing |
 | reg_addr, reg_wdata, reg_we | input delay 30% of clk_ctrl (2.1 ns), min 0 | the register port, written on clk_ctrl |
 | reg_rdata | output delay 2.1 ns, min 0 | the combinational read |
 | band, div_band, icp_trim, en_vco, en_div, en_cp, en_out, hold, lock, cal_fail | output delay 2.1 ns, min 0 | static controls into the analog blocks |
 | div_rst | output delay 4.0 ns (half a period and 0.5 ns), min 0 | the release flop clears on the rising reference edge half a clk_ctrl period after the launch |
 | en, standby, phase_ok, vctrl_hi, vctrl_lo, rst_n | `set_max_delay -ignore_clock_latency 7.0`, `set_false_path -hold` | asynchronous: each goes through two flops, or (rst_n) releases registers whose next state equals their reset value while en_s is low and fb_half is held |
-| fb_half to clk_ctrl | `set_max_delay -ignore_clock_latency 7.0`, `set_false_path -hold` | the Gray counts: their bits skew by under one fb_half period, so a sample is at most one count off |
+| fb_half to clk_ctrl | `set_max_delay -ignore_clock_latency 6.0`, `set_false_path -hold` | the Gray counts: their bits skew by under one fb_half period, so a sample is at most one count off |
 
 check_setup finds no unconstrained endpoint, unclocked register, loop or clock fault, and flow/flow.py fails if it does.
 
@@ -77,9 +77,9 @@ From the extracted routed layout of the flow (not the model or a schematic), at 
 | router's violations, fresh check, antenna nets | | | 0, 0, 0: route_violations 0 (flow_routed, at most 0) |
 | cells, fill cells, area | | | 2470, 12593, 37155 um2 (46% of the core) |
 
-Run: `make flow` (`python3 flow/flow.py`, NUM_CORES=2) on commit 6d59426; an earlier run of the same files gave the same figures. The worst setup path is the register read, reg_addr[1] to reg_rdata[0] through its 2.1 ns budgets at each end; the worst between registers is 0.57 ns, into div_band[0] (a scratch query on the same database). The worst hold path is reg_wdata[0] into cal_limit_q[0] at fast, through a delay cell (sg13g2_dlygate4sd3_1) that the flow's hold repair added. Without the derate the slow corner's setup slack reads 0.277 ns and its hold slack 0.391 ns (a scratch copy of the constraints).
+Run: `make flow` (`python3 flow/flow.py`, NUM_CORES=2) on commit 21df72e. The same command on commit 6d59426, with fb_half at 7.0 ns, gave the same figures, as did an earlier run of its files; fb_half's worst setup slack at slow went from 4.51 to 3.51 ns. The worst setup path is the register read, reg_addr[1] to reg_rdata[0] through its 2.1 ns budgets at each end; the worst between registers is 0.57 ns, into div_band[0] (a scratch query on the database of commit 6d59426's run). The worst hold path is reg_wdata[0] into cal_limit_q[0] at fast, through a delay cell (sg13g2_dlygate4sd3_1) that the flow's hold repair added. Without the derate the slow corner's setup slack reads 0.277 ns and its hold slack 0.391 ns (a scratch copy of the constraints, on the same database).
 
-It took 444 s of CPU and 294 s of wall time here, on two threads: synth 7 s, floorplan 6, place 16, cts 6, route 236 (detailed routing 214), finish 13, and the bench's own timing and check 10 s. Through signoff, `PATH=$PWD/.venv/bin:$PATH signoff sim signoff/curlew.toml flow --out build/runs/flow` on commit ba8d265 gave the same figures and met the rows flow_setup (0.1585 ns), flow_hold (0.1199 ns) and flow_routed (0), in 475 s of CPU and 345 s of wall time here (route 281 s, on a busier machine). At about 3.4 times the speed of a thread here, the slower run is some 140 s of CPU on the budget's machine; the bench's minutes are 8, three times that and rounded up.
+On commit 21df72e it took 471 s of CPU and 322 s of wall time here, on two threads: synth 10 s, floorplan 7, place 17, cts 6, route 256, finish and the bench's own timing and check the rest. On commit 6d59426 it took 444 s of CPU and 294 s of wall time: synth 7 s, floorplan 6, place 16, cts 6, route 236 (detailed routing 214), finish 13, the bench's own timing and check 10 s. Through signoff, `PATH=$PWD/.venv/bin:$PATH signoff sim signoff/curlew.toml flow --out build/runs/flow` on commit ba8d265 gave the same figures and met the rows flow_setup (0.1585 ns), flow_hold (0.1199 ns) and flow_routed (0), in 475 s of CPU and 345 s of wall time here (route 281 s, on a busier machine). At about 3.4 times the speed of a thread here, the slower run is some 140 s of CPU on the budget's machine; the bench's minutes are 8, three times that and rounded up.
 
 ## Failures met
 
