@@ -79,7 +79,7 @@ From the extracted routed layout of the flow (not the model or a schematic), at 
 
 Run: `make flow` (`python3 flow/flow.py`, NUM_CORES=2) on commit 21df72e. The same command on commit 6d59426, with fb_half at 7.0 ns, gave the same figures, as did an earlier run of its files; fb_half's worst setup slack at slow went from 4.51 to 3.51 ns. The worst setup path is the register read, reg_addr[1] to reg_rdata[0] through its 2.1 ns budgets at each end; the worst between registers is 0.57 ns, into div_band[0] (a scratch query on the database of commit 6d59426's run). The worst hold path is reg_wdata[0] into cal_limit_q[0] at fast, through a delay cell (sg13g2_dlygate4sd3_1) that the flow's hold repair added. Without the derate the slow corner's setup slack reads 0.277 ns and its hold slack 0.391 ns (a scratch copy of the constraints, on the same database).
 
-On commit 21df72e it took 471 s of CPU and 322 s of wall time here, on two threads: synth 10 s, floorplan 7, place 17, cts 6, route 256, finish and the bench's own timing and check the rest. On commit 6d59426 it took 444 s of CPU and 294 s of wall time: synth 7 s, floorplan 6, place 16, cts 6, route 236 (detailed routing 214), finish 13, the bench's own timing and check 10 s. Through signoff, `PATH=$PWD/.venv/bin:$PATH signoff sim signoff/curlew.toml flow --out build/runs/flow` on commit ba8d265 gave the same figures and met the rows flow_setup (0.1585 ns), flow_hold (0.1199 ns) and flow_routed (0), in 475 s of CPU and 345 s of wall time here (route 281 s, on a busier machine). At about 3.4 times the speed of a thread here, the slower run is some 140 s of CPU on the budget's machine; the bench's minutes are 8, three times that and rounded up.
+On commit 21df72e it took 471 s of CPU and 322 s of wall time here, on two threads: synth 10 s, floorplan 7, place 17, cts 6, route 256, finish and the bench's own timing and check the rest. On commit 6d59426 it took 444 s of CPU and 294 s of wall time: synth 7 s, floorplan 6, place 16, cts 6, route 236 (detailed routing 214), finish 13, the bench's own timing and check 10 s. Through signoff, `PATH=$PWD/.venv/bin:$PATH signoff sim signoff/curlew.toml flow --out build/runs/flow` on commit 56d857f gave the same figures and met the rows flow_setup (0.1585 ns), flow_hold (0.1199 ns) and flow_routed (0), in 503 s of CPU and 336 s of wall time here (route 272 s, on a busier machine); on commit ba8d265 it gave the same in 475 s of CPU and 345 s of wall time. At about 3.4 times the speed of a thread here, the slowest run is some 150 s of CPU on the budget's machine; the bench's minutes are 8, three times that and rounded up.
 
 ## Failures met
 
