@@ -67,8 +67,8 @@ def main():
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=6, loc="upper right", ncol=2)
-    axes.set_title(f"Closed-loop phase noise by source, estimate from .noise and the impulse\n"
-                   f"sensitivity function, 10 kHz to 100 MHz ({label})", fontsize=8)
+    axes.set_title(f"Closed-loop phase noise by source, 10 kHz to 100 MHz\n"
+                   f"estimate from .noise and the impulse sensitivity function\n{label}", fontsize=8)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
     print(f"plot_noise: wrote {output}")
