@@ -3,9 +3,7 @@
 
 import math
 import os
-import re
 import sys
-import time as clock
 
 import numpy as np
 
@@ -262,6 +260,18 @@ def log_interpolate(frequency, values, at):
     if np.any(at < frequency[0] * (1 - 1e-9)) or np.any(at > frequency[-1] * (1 + 1e-9)):
         raise ValueError(f"frequency outside the table's {frequency[0]:.3g} to {frequency[-1]:.3g} Hz")
     return np.exp(np.interp(np.log(at), np.log(frequency), np.log(values)))
+
+
+def weighted_white(gp, gn, spp, snn, ssum, tolerance=0.01):
+    """Density of gp i_p + gn i_n from the densities of i_p, i_n and i_p + i_n; their cross density
+    is Re S_pn = (ssum - spp - snn) / 2. Fails when the result is negative beyond rounding."""
+    if min(spp, snn, ssum) < 0:
+        raise ValueError("a noise density is negative")
+    cross = 0.5 * (ssum - spp - snn)
+    value = gp * gp * spp + gn * gn * snn + 2 * gp * gn * cross
+    if value < -tolerance * (gp * gp * spp + gn * gn * snn):
+        raise ValueError(f"the weighted density {value:.3g} is negative: the three densities do not fit one pair")
+    return max(value, 0.0)
 
 
 def flicker_white(frequency, density, top=FLICKER_TOP, white_at=WHITE_AT):
@@ -656,12 +666,10 @@ set wr_vecnames
             gp = float(periodic_at(phases, per_charge, [phase])[0])
             gn = float(periodic_at(phases, per_charge, [phase + 0.5])[0])
             at = lambda d: float(log_interpolate(frequency, d, [CARRIER_HZ])[0])  # noqa: E731
-            spp, snn, ssum = at(found["p"]), at(found["n"]), at(found["sum"])
-            cross = 0.5 * (ssum - spp - snn)
-            white.append(gp * gp * spp + gn * gn * snn + 2 * gp * gn * cross)
+            white.append(weighted_white(gp, gn, at(found["p"]), at(found["n"]), at(found["sum"])))
             flicker.append(flicker_white(frequency, found["sum"])[1])
         rms, mean = cycle_moments(phases, per_charge)
-        white_density = max(float(np.mean(white)), 0.0)
+        white_density = float(np.mean(white))
         flicker_k = float(np.mean(flicker))
         omega = 2 * math.pi * frequency_grid
         ssb_white = white_density / (2 * omega ** 2)

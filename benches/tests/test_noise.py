@@ -331,3 +331,18 @@ def test_noise_raw_refuses_devices_that_miss_the_total():
     _, columns = noise.read_noise_raw(os.path.join(CASES, "noise_raw_unbalanced.txt"))
     with pytest.raises(ValueError):
         noise.group_densities(columns, {"pump": (".xcp.",), "bias": (".xbias.",)})
+
+
+def test_weighted_white_with_and_without_correlation():
+    # Independent currents: the squares add
+    assert noise.weighted_white(2.0, 3.0, 1.0, 4.0, 5.0) == pytest.approx(4 * 1 + 9 * 4)
+    # One source from p to n: the currents are opposite, so the weights subtract
+    assert noise.weighted_white(2.0, 3.0, 1.0, 1.0, 0.0) == pytest.approx((2 - 3) ** 2)
+    assert noise.weighted_white(3.0, 2.0, 1.0, 1.0, 0.0) == pytest.approx((3 - 2) ** 2)
+    # Fully correlated, equal: the weights add
+    assert noise.weighted_white(2.0, 3.0, 1.0, 1.0, 4.0) == pytest.approx((2 + 3) ** 2)
+    # A sum denser than any pair can make refused, and a negative density
+    with pytest.raises(ValueError):
+        noise.weighted_white(2.0, -3.0, 1.0, 1.0, 4.0 + 1.0)
+    with pytest.raises(ValueError):
+        noise.weighted_white(2.0, 3.0, -1.0, 1.0, 0.0)
