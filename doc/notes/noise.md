@@ -15,7 +15,7 @@ The noise bench (benches/noise.py, bench `noise` of signoff/curlew.toml) estimat
 | qmax_fc, swing_v | q_max = C_node V_peak, with C_node = 2 / (w0^2 L) from the coil's 0.66 nH, and V_peak the settled single-ended swing |
 | kick_fc, kick_shift_max_fs, kick_ripple_fs, kick_linearity_pct | the kick's charge, the largest crossing shift of a single kick, the largest spread of the crossing offsets within a settled window, and the doubled kicks' error (see the checks) |
 | vco_free_pn_1mhz_dbc, varactor_bias_free_pn_1mhz_dbc | the free-running VCO's L(1 MHz) from its devices, and the bound from its varactor bias |
-| stage_jitter_fs | one kit inv_1 stage's edge jitter (see "Reference path and dividers") |
+| stage_jitter_fs | one kit inv_1 stage's edge jitter (the edges under "Equations") |
 | cpu_s | CPU time of the script and its simulations |
 
 You run it at one corner with `PATH=$PWD/.venv/bin:$PATH signoff sim signoff/curlew.toml noise --corner typ --samples 0 --out build/runs/noise_typ`, and draw the plot from that run with `.venv/bin/python benches/plot_noise.py build/runs/noise_typ/spec/noise/typ "LABEL" doc/phase_noise.png`, LABEL naming the run's commit, corner and netlists.
@@ -64,9 +64,10 @@ The time-variant phase noise model (The Study of Using Transformer Feedback Volt
 | kicks settle | the crossing offsets within any settled window spread by more than 10% of the largest single shift |
 | every shift is read | a kicked run loses or slips a crossing (offset over a quarter period), or a window holds fewer than 3 crossings |
 | `.noise` outputs | a noise table is missing, garbled, short, not finite, or on other frequencies than its deck's others; a device noise falls in no group; the devices' squares miss the total by more than 2% |
+| weighted VCO noise | a bias point's weighted density comes out negative beyond 1%: the three held densities do not belong to one pair of currents |
 | echoed values | an operating point, drive or delay is missing or not a number |
 
-Any ngspice error ends the bench with exit status 1. benches/tests/test_noise.py holds the known answers: white noise through first-order low- and high-pass filters against their arctan integrals (a lost factor of 2 or root is caught), the loop's limits in band and far out, the pump's in-band referral, the ISF reader on synthetic tank waves with known shifts of both signs, a lost crossing, a slipped cycle, short windows and an unsettled tail, the kick schedule on an oscillator 0.5% slow, the doubled kicks' check in both orders, the total and the largest source with unequal values in both orders, and missing, garbled, short and unbalanced noise tables (tests/cases/noise_table*.txt, and tests/cases/noise_raw*.txt written by tests/cases/noise_raw.py).
+Any ngspice error ends the bench with exit status 1. benches/tests/test_noise.py holds the known answers: white noise through first-order low- and high-pass filters against their arctan integrals (a lost factor of 2 or root is caught), the loop's limits in band and far out, the pump's in-band referral, the ISF reader on synthetic tank waves with known shifts of both signs, a lost crossing, a slipped cycle, short windows and an unsettled tail, the kick schedule on an oscillator 0.5% slow, the doubled kicks' check in both orders, the weighted density of two currents independent, opposite and alike (and one no pair can make), the total and the largest source with unequal values in both orders, and missing, garbled, short and unbalanced noise tables (tests/cases/noise_table*.txt, and tests/cases/noise_raw*.txt written by tests/cases/noise_raw.py).
 
 ## Results
 
@@ -152,7 +153,7 @@ CPU on this machine (the one that runs the whole loop's 24 ns release run at typ
 | pump, filter and inverter `.noise` | 1.8 | 2.0 | 2.5 |
 | whole bench, `cpu_s` | 421 | 410 | 439 |
 
-The bench takes 2.1 to 2.9 CPU minutes on the budget's machine, and its `minutes` is 9, three times the upper figure. The two ISF runs are 86% of it.
+The same typ run on commit f4dcf0c, which refuses a negative weighted density in place of clipping it (`--out build/runs/noise_typ_final`), printed every figure the same in 407 CPU seconds. The bench takes 2.1 to 2.9 CPU minutes on the budget's machine, and its `minutes` is 9, three times the upper figure. The two ISF runs are 86% of it.
 
 The loop here holds icp_trim at 4, as the loop bench's transistor runs do; the chip takes the gain table's code (2 to 7). The pump's in-band phase noise goes as S_i / Icp^2 with S_i roughly proportional to Icp, so a higher code lowers the pump's share and a lower one raises it; no other code was run. The varactor branch is left out of the loop, which is the Kvco, Icp, R, C1, C2 form of the fitted model.
 
