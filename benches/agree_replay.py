@@ -93,9 +93,10 @@ def write_trace(path, edges, transistor, model):
             handle.write(f"{edge:.6e},{a:.6f},{b:.6f}\n")
 
 
-def replay(parameters, band, edges, transistor, c1_v, first_error_s, step_index, reference_hz=REFERENCE_HZ):
-    """Model vctrl at each reference edge and the agreement figure in percent."""
-    model = pll.Loop(parameters, band, reference_hz, float(transistor[0]), c1_v, first_error_s)
+def replay(parameters, band, edges, transistor, c1_v, first_error_s, step_index, reference_hz=REFERENCE_HZ,
+           trim=pll.TABLE_TRIM):
+    """Model vctrl at each reference edge and the agreement figure in percent, the pump at icp_trim trim."""
+    model = pll.Loop(parameters, band, reference_hz, float(transistor[0]), c1_v, first_error_s, trim)
     trace = [model.advance(float(edge)) for edge in edges]
     return trace, agreement_pct(transistor, trace, step_index)
 
@@ -149,6 +150,7 @@ def main(argv=None):
     parser.add_argument("--c1", type=float, required=True)
     parser.add_argument("--first-error-ps", type=float, required=True)
     parser.add_argument("--step-index", type=int, required=True)
+    parser.add_argument("--trim", type=int, default=pll.TABLE_TRIM, help="icp_trim of the transistor run")
     parser.add_argument("--out", help="write reference_s, transistor_v, model_v here")
     arguments = parser.parse_args(argv)
 
@@ -162,7 +164,7 @@ def main(argv=None):
 
     # Run the model over the edges
     trace, percent = replay(parameters, arguments.band, edges, transistor, arguments.c1,
-                            arguments.first_error_ps * 1e-12, arguments.step_index)
+                            arguments.first_error_ps * 1e-12, arguments.step_index, trim=arguments.trim)
     if arguments.out:
         write_trace(arguments.out, edges, transistor, trace)
     worst = int(np.argmax(np.abs(np.asarray(trace) - transistor)[arguments.step_index + 1:])) + arguments.step_index + 1

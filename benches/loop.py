@@ -16,6 +16,7 @@ sys.path.insert(0, ROOT)
 from model import measure  # noqa: E402
 from model import bands  # noqa: E402
 from model.bands import DIVIDER_BAND  # noqa: E402
+from model import gain_table, pll  # noqa: E402
 
 REFERENCE_HZ = 250e6
 RATIO = 32
@@ -262,6 +263,19 @@ def reference_pwl(vdd, stop, shift, fall_shift=None, shift_at=PHASE_STEP_AT, fir
     if any(b - a < period / 4 - 1e-15 for a, b in zip(starts, starts[1:])):
         raise ValueError("reference shift leaves a pulse shorter than a quarter period")
     return points
+
+
+def table_trim(band, reference_hz=REFERENCE_HZ, table=None):
+    """icp_trim that the logic's gain table gives a kept band at reference_hz."""
+    table = gain_table.rtl_table() if table is None else table
+    return table.trim(band, pll.reference_range(reference_hz))
+
+
+def trim_levels(trim):
+    """Logic levels of the trim inputs for icp_trim trim."""
+    if isinstance(trim, bool) or not isinstance(trim, int) or trim not in range(8):
+        raise ValueError(f"icp_trim {trim!r} is not 0 to 7")
+    return {f"trim{k}": (trim >> k) & 1 for k in (2, 1, 0)}
 
 
 def subckt_ports(line):
@@ -662,8 +676,9 @@ rclkn clkn vdd 1k
         shift, fall_shift = step
         codes = self.codes(band, DIVIDER_BAND[band])
         levels = dict(codes)
-        levels.update({"en": 1, "en_vco": 1, "en_div": 1, "en_cp": 1, "en_out": 1, "hold": 0,
-                       "trim2": 1, "trim1": 0, "trim0": 0})
+        levels.update({"en": 1, "en_vco": 1, "en_div": 1, "en_cp": 1, "en_out": 1, "hold": 0})
+        # Take the pump's trim from the logic's gain table, as the chip does
+        levels.update(trim_levels(table_trim(band)))
         pwl = self.reference(stop, shift, fall_shift)
         wave = " ".join(f"{t:.6e} {v:.4f}" for t, v in pwl)
         transistors = path is None
@@ -848,6 +863,7 @@ wrdata wave.txt {waves}
         figures.update({
             "band": band,
             "divider_band": DIVIDER_BAND[band],
+            "icp_trim": table_trim(band),
             "vctrl_preset_v": vctrl,
             "kvco_mhz_per_v": kvco / 1e6,
             "cpu_s": clock.time() - started,

@@ -285,7 +285,7 @@ def step_figures(result, parameters, band, kvco, vdd, judged=loop.JUDGE_CYCLES):
     # Compare with the model fitted at this corner
     first_error = float(feedback[0] - reference[0])
     model_v, percent = agree_replay.replay(parameters, band, reference, vctrl, float(result["c1_v"][0]),
-                                           first_error, index)
+                                           first_error, index, trim=loop.table_trim(band))
     move, cycle = excursion(vctrl, index)
     return {
         "power_mw": power * 1e3,
@@ -441,6 +441,7 @@ class TwoRun(StepRun):
             "step_after_cycles": AFTER_CYCLES,
             "band": band,
             "divider_band": DIVIDER_BAND[band],
+            "icp_trim": loop.table_trim(band),
             "vctrl_preset_v": vctrl,
             "kvco_mhz_per_v": kvco / 1e6,
             "fit_cpu_s": fit_cpu,

@@ -40,13 +40,43 @@ def margin(bandwidth_hz, peaking_db):
                1 - peaking_db / PEAKING_DB)
 
 
-def corner_points(name, parameters):
-    """Every (reference, kept band) of a corner with its bandwidth and peaking at each trim."""
+def read_scales(path):
+    """Pump current of each trim over the fitted trim's, from the pump_trim bench's printed
+    scale_error_pct_K lines and the finger count; a missing, repeated or garbled line fails."""
+    import re
+    errors = {}
+    with open(path) as handle:
+        for line in handle:
+            match = re.match(r"^scale_error_pct_(\d+) = (\S+)\s*$", line)
+            if not match:
+                continue
+            trim = int(match.group(1))
+            if trim in errors:
+                raise ValueError(f"{os.path.basename(path)}: scale_error_pct_{trim} appears twice")
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise ValueError(f"{os.path.basename(path)}: scale_error_pct_{trim} is {match.group(2)!r}") from None
+            if not math.isfinite(value):
+                raise ValueError(f"{os.path.basename(path)}: scale_error_pct_{trim} is not finite")
+            errors[trim] = value
+    missing = [t for t in range(8) if t not in errors]
+    if missing:
+        raise ValueError(f"{os.path.basename(path)}: no scale_error_pct for trims {missing}")
+    return [pll.trim_scale(t) * (1 + errors[t] / 100) for t in range(8)]
+
+
+def corner_points(name, parameters, scales=None):
+    """Every (reference, kept band) of a corner with its bandwidth and peaking at each trim.
+
+    scales, when given, are the measured pump currents of each trim over the fitted trim's.
+    """
     points = []
     for reference in pll.references():
         for kept in pll.kept_bands(parameters, reference):
             band = pll.tracked_band(parameters, kept, reference)
-            figures = {trim: pll.closed_loop(parameters, band, reference, trim) for trim in range(8)}
+            figures = {trim: pll.closed_loop(parameters, band, reference, trim,
+                                             None if scales is None else scales[trim]) for trim in range(8)}
             points.append({"corner": name, "reference_hz": reference, "band": band,
                            "range": pll.reference_range(reference),
                            "figures": {t: (f["bandwidth_hz"], f["peaking_db"]) for t, f in figures.items()}})
@@ -118,12 +148,30 @@ def read_runs(arguments):
     return runs
 
 
+def read_scale_runs(arguments, names):
+    """{corner: scales} from --scales=CORNER=LOG arguments; each corner must be one of the runs."""
+    found = {}
+    for argument in arguments:
+        text = argument[len("--scales="):]
+        if "=" not in text:
+            raise ValueError(f"give --scales=CORNER=LOG, not {argument!r}")
+        name, path = text.split("=", 1)
+        if name not in names:
+            raise ValueError(f"--scales names {name!r}, which no parameters were given for")
+        if name in found:
+            raise ValueError(f"--scales names {name!r} twice")
+        found[name] = read_scales(path)
+    return found
+
+
 def main(arguments):
     runs = read_runs([a for a in arguments if not a.startswith("--")])
+    scales = read_scale_runs([a for a in arguments if a.startswith("--scales=")], [name for name, _, _ in runs])
     points = []
     for name, parameters, path in runs:
-        log(f"reading {name} from {path}")
-        points += corner_points(name, parameters)
+        how = "measured pump currents" if name in scales else "the finger count"
+        log(f"reading {name} from {path}, trims scaled by {how}")
+        points += corner_points(name, parameters, scales.get(name))
     table, worst = choose(points)
     for range_code in range(pll.RANGES):
         log(f"range {range_code}: trims {[table.trim(b, range_code) for b in range(16)]} for bands 0 to 15")
@@ -138,6 +186,7 @@ def main(arguments):
         "generator": "model/gain_table.py, " + " ".join(a for a in arguments if not a.startswith("--note=")),
         "note": " ".join(notes),
         "runs": {name: os.path.relpath(path, ROOT) for name, _, path in runs},
+        "measured_scales": {name: scale for name, scale in scales.items()},
         "trims": {str(r): [table.trim(b, r) for b in range(16)] for r in range(pll.RANGES)},
         "gain_table_hex": table.hex(),
         "worst_margin": worst,

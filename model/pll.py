@@ -851,11 +851,12 @@ class Loop(_Edges):
     """The locked loop on one band, started in lock at the given vctrl and C1 voltage.
 
     The first feedback edge lands phase_s after the first reference edge given to advance, and
-    the divider counts from there; the pump runs at the fitted table's trim.
+    the divider counts from there; the pump runs at icp_trim trim, by default the fitted table's.
     """
 
-    def __init__(self, parameters, band, reference_hz, vctrl_v, c1_v=None, phase_s=0.0):
+    def __init__(self, parameters, band, reference_hz, vctrl_v, c1_v=None, phase_s=0.0, trim=TABLE_TRIM):
         super().__init__(parameters, reference_hz)
+        self.trim_scale = trim_scale(trim)
         if band not in range(len(parameters.divider_map)):
             raise ValueError(f"band {band} is not in the bank")
         self.band = band
@@ -1118,8 +1119,12 @@ def trim_scale(trim):
     return (TABLE_TRIM + int(trim)) / (2 * TABLE_TRIM)
 
 
-def closed_loop(parameters, band, reference_hz, trim=TABLE_TRIM):
-    """The linear loop at the lock point on band for reference_hz, the pump at icp_trim."""
+def closed_loop(parameters, band, reference_hz, trim=TABLE_TRIM, scale=None):
+    """The linear loop at the lock point on band for reference_hz, the pump at icp_trim.
+
+    scale, when given, is the pump current at that trim over the fitted trim's, as measured;
+    without it the finger count's trim_scale.
+    """
     p = parameters
     tuning = p.tuning(band)
     vctrl = tuning.solve(p.ratio * reference_hz, p.vmid_v)
@@ -1127,7 +1132,11 @@ def closed_loop(parameters, band, reference_hz, trim=TABLE_TRIM):
     if kvco <= 0:
         raise ValueError(f"band {band}: Kvco {kvco:.3g} Hz/V at {vctrl:.3f} V is not positive")
     up, down = p.pump_currents(vctrl)
-    icp = 0.5 * (up + down) * trim_scale(trim)
+    if scale is None:
+        scale = trim_scale(trim)
+    elif not (math.isfinite(scale) and scale > 0):
+        raise ValueError(f"pump scale {scale!r} at trim {trim} is not a positive number")
+    icp = 0.5 * (up + down) * scale
     bandwidth, peaking = response(icp, kvco, p.resistor_ohm, p.c1_f, p.c2_f, p.ratio, p.cv_f, p.cm_f, p.rb_ohm)
     return {"vctrl_v": vctrl, "kvco_hz_per_v": kvco, "icp_a": icp, "bandwidth_hz": bandwidth,
             "peaking_db": peaking, "trim": trim}

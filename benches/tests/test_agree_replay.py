@@ -132,3 +132,20 @@ def test_model_settles_from_its_lock_point_without_error():
     assert math.isfinite(wander) and math.isfinite(ppm)
     lagged, _, _ = agree_replay.settle(parameters, 8, vctrl)
     assert lagged > 0
+
+
+def test_replay_runs_the_pump_at_the_given_trim():
+    print("a trace made at trim 2 agrees only when replayed at trim 2")
+    parameters = plan.plan_parameters()
+    shift = -0.5 / (2 * math.pi * REFERENCE)
+    edges = [k / REFERENCE + (shift if k >= 5 else 0.0) for k in range(46)]
+    model = pll.Loop(parameters, 8, REFERENCE, 0.6, 0.6, 0.0, trim=2)
+    trace = [model.advance(edge) for edge in edges]
+    _, same = agree_replay.replay(parameters, 8, edges, trace, 0.6, 0.0, 5, trim=2)
+    _, other = agree_replay.replay(parameters, 8, edges, trace, 0.6, 0.0, 5)
+    assert same == pytest.approx(0.0, abs=1e-9)
+    assert other > 5.0
+    # The first correction after the step scales with the pump: three quarters at trim 2
+    nominal = pll.Loop(parameters, 8, REFERENCE, 0.6, 0.6, 0.0)
+    full = [nominal.advance(edge) for edge in edges]
+    assert (trace[6] - trace[5]) / (full[6] - full[5]) == pytest.approx(0.75, rel=0.05)

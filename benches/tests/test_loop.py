@@ -623,3 +623,32 @@ def test_simulate_does_not_retry_other_failures(tmp_path, monkeypatch):
     with pytest.raises(RuntimeError):
         bench_in(tmp_path).simulate("settle", DECK)
     assert len(calls) == 1
+
+
+# Pump trim from the gain table
+
+@pytest.mark.parametrize("trim, levels", [(0, (0, 0, 0)), (3, (0, 1, 1)), (4, (1, 0, 0)), (6, (1, 1, 0)),
+                                          (1, (0, 0, 1))])
+def test_trim_levels(trim, levels):
+    assert loop.trim_levels(trim) == dict(zip(("trim2", "trim1", "trim0"), levels))
+
+
+@pytest.mark.parametrize("trim", [-1, 8, 4.0, True])
+def test_trim_levels_refuse(trim):
+    with pytest.raises(ValueError, match="icp_trim"):
+        loop.trim_levels(trim)
+
+
+def test_table_trim_reads_the_reference_range_and_band():
+    from model import pll
+    trims = tuple((k * 5 + 1) % 8 for k in range(128))
+    table = pll.GainTable(trims)
+    assert loop.table_trim(12, 250e6, table) == trims[16 * 7 + 12]
+    assert loop.table_trim(3, 240e6, table) == trims[3]
+    assert loop.table_trim(3, 245e6, table) == trims[16 * 4 + 3]
+    assert loop.table_trim(12, 250e6, table) != loop.table_trim(11, 250e6, table)
+
+
+def test_table_trim_takes_the_logic_table():
+    from model import gain_table
+    assert loop.table_trim(12) == gain_table.rtl_table().trim(12, 7)

@@ -262,3 +262,66 @@ def test_tracked_band_refuses_a_step_off_the_tuned_bands():
     reference = (7.2775e9 + 7 * 75e6 + 0.24 * 300e6) / 32
     with pytest.raises(ValueError, match="band 8 has no tuning"):
         pll.tracked_band(parameters, 7, reference)
+
+
+# Measured pump currents
+
+def test_read_scales_takes_the_measured_error_of_each_trim():
+    print("reading the pump_trim bench's scale errors")
+    scales = gain_table.read_scales(os.path.join(CASES, "pump_trim.log"))
+    errors = [1.2, 0.9, 0.6, 0.3, 0.0, -0.25, -0.5, -0.75]
+    assert scales == pytest.approx([(4 + t) / 8 * (1 + e / 100) for t, e in enumerate(errors)], rel=1e-12)
+    assert scales[0] == pytest.approx(0.506)
+    assert scales[7] == pytest.approx(1.36469, rel=1e-5)
+
+
+@pytest.mark.parametrize("name, match", [("pump_trim_garbled.log", "scale_error_pct_5"),
+                                         ("pump_trim_missing.log", r"trims \[3\]"),
+                                         ("pump_trim_repeated.log", "twice")])
+def test_read_scales_refuses(name, match):
+    with pytest.raises(ValueError, match=match):
+        gain_table.read_scales(os.path.join(CASES, name))
+
+
+def test_read_scales_refuses_a_missing_file():
+    with pytest.raises(OSError):
+        gain_table.read_scales(os.path.join(CASES, "no_such_pump_trim.log"))
+
+
+def test_closed_loop_takes_a_measured_scale():
+    print("a measured scale replaces the finger count's")
+    parameters = linear_parameters(7.2775e9)
+    reference = (7.2775e9 + 7 * 75e6) / 32
+    counted = pll.closed_loop(parameters, 7, reference, 7)
+    measured = pll.closed_loop(parameters, 7, reference, 7, 1.375 * 0.9)
+    nominal = pll.closed_loop(parameters, 7, reference)
+    assert measured["icp_a"] == pytest.approx(0.9 * counted["icp_a"])
+    assert measured["icp_a"] == pytest.approx(1.2375 * nominal["icp_a"])
+    assert measured["bandwidth_hz"] < counted["bandwidth_hz"]
+    for scale in (0.0, -1.0, math.nan):
+        with pytest.raises(ValueError, match="scale"):
+            pll.closed_loop(parameters, 7, reference, 7, scale)
+
+
+def test_corner_points_take_measured_scales():
+    print("points with measured scales differ from the finger count's only where the scale does")
+    parameters = linear_parameters(7.2775e9)
+    counted = gain_table.corner_points("typ", parameters)
+    scales = [pll.trim_scale(t) for t in range(8)]
+    scales[2] *= 1.1
+    measured = gain_table.corner_points("typ", parameters, scales)
+    assert len(counted) == len(measured)
+    for a, b in zip(counted, measured):
+        assert b["figures"][4] == pytest.approx(a["figures"][4])
+        assert b["figures"][2][0] > a["figures"][2][0]
+
+
+def test_read_scale_runs_refuses():
+    log = os.path.join(CASES, "pump_trim.log")
+    assert gain_table.read_scale_runs([f"--scales=typ={log}"], ["typ"])["typ"][4] == 1.0
+    with pytest.raises(ValueError, match="no parameters"):
+        gain_table.read_scale_runs([f"--scales=slow={log}"], ["typ"])
+    with pytest.raises(ValueError, match="twice"):
+        gain_table.read_scale_runs([f"--scales=typ={log}", f"--scales=typ={log}"], ["typ"])
+    with pytest.raises(ValueError, match="CORNER=LOG"):
+        gain_table.read_scale_runs([f"--scales={log}"], ["typ"])
