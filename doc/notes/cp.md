@@ -21,15 +21,32 @@ In standby the pump can stay enabled (en high) with the detector held in reset: 
 
 ## Trim
 
-The sink is built of 1.005u/1u fingers of 6.4 uA each, with M3 as eight 1u/1u fingers. Half of the nominal current is always on, and each trim bit adds fingers by switching their gates between the mirror gate and vss, so the trim costs no headroom. The step is 1/8 of the nominal current a code.
+The sink is built of 1.005u/1u fingers of 6.4 uA each, with M3 as eight 1u/1u fingers. Half of the nominal current is always on, and each trim bit adds fingers by switching their gates between the mirror gate and vss, so the trim costs no headroom. The step is 1/8 of the nominal current a code, and the model (`pll.trim_scale`) scales the current fitted at code 4 by (4 + code) / 8.
 
-| Code (trim2 trim1 trim0) | Fingers | Icp at typical |
-|---|---|---|
-| 000 | 16 | about 102 uA, by the finger count |
-| 100 (nominal) | 32 | 204.9 uA (pump_iv, below) |
-| 111 | 44 | about 282 uA, by the finger count |
+The pump_trim bench (benches/pump_trim.py, bench `pump_trim` of benches/pump.toml) holds one pump with up on and one with dn on, each with its own bias_cgm, sweeps vctrl over vmid +- 0.25 V at every code and prints Icp at vmid, its error against that scaling of code 4's Icp, and the worst up/down mismatch over the sweep. Run with `signoff sim benches/pump.toml pump_trim --corner CORNER --samples 0` on the schematic, commit a323eaf:
 
-Only the nominal code is simulated by a bench; the other codes' currents are scaled from it by the finger count and have not been run.
+| Code | Fingers | typ: Icp (uA), error (%) | slow | fast | Mismatch, worst over the sweep (%), typ / slow / fast |
+|---|---|---|---|---|---|
+| 0 | 16 | 103.64, +1.15 | 86.37, +1.27 | 125.16, +1.02 | 0.42 / 0.49 / 0.60 |
+| 1 | 20 | 129.14, +0.83 | 107.57, +0.91 | 156.03, +0.74 | 0.39 / 0.42 / 0.52 |
+| 2 | 24 | 154.51, +0.53 | 128.66, +0.58 | 186.75, +0.48 | 0.37 / 0.38 / 0.48 |
+| 3 | 28 | 179.77, +0.26 | 149.66, +0.28 | 217.33, +0.24 | 0.36 / 0.35 / 0.46 |
+| 4 | 32 | 204.92, 0 | 170.57, 0 | 247.79, 0 | 0.35 / 0.33 / 0.45 |
+| 5 | 36 | 229.97, -0.24 | 191.39, -0.26 | 278.14, -0.23 | 0.34 / 0.31 / 0.45 |
+| 6 | 40 | 254.93, -0.48 | 212.13, -0.51 | 308.38, -0.44 | 0.34 / 0.30 / 0.44 |
+| 7 | 44 | 279.80, -0.70 | 232.80, -0.74 | 338.50, -0.65 | 0.33 / 0.29 / 0.44 |
+
+Every code lies within 1.3% of the finger count, and the table's codes (2 to 7) within 0.74%. The current falls a little short of linear as fingers are added because the mirror gate line and M3's drain carry them all; the error is the same at every corner to 0.1%. Each run took 2.7 to 4.0 CPU s here.
+
+Through the model the difference is small. `model/gain_table.py` with `--scales=CORNER=LOG` takes each code's measured current in place of the finger count; with the three corners' logs above and the parameters of the gain table's own runs (the model bench's fits of the CI run of commit 40b47b8, on the extracted ILFD core; the crossings keep the finger count), the logic's table has a worst margin of 7.21% against the 7.00% it was chosen with, at the same point (fast, band 5 at 241 MHz, trim 5: 4.639 against 4.650 MHz). With the logic's table, the measured currents move the loop by at most 0.6%:
+
+| Corner | Bandwidth (MHz), finger count | measured currents | Peaking (dB), finger count | measured |
+|---|---|---|---|---|
+| typ | 3.593 to 4.358 | 3.612 to 4.370 | 1.087 | 1.083 |
+| slow | 3.607 to 4.361 | 3.597 to 4.361 | 0.932 | 0.934 |
+| fast | 3.796 to 4.650 | 3.805 to 4.639 | 1.252 | 1.250 |
+
+The generator with the measured currents would choose trim 2 in place of 3 for bands 10 to 12 of range 5, at the same worst margin, so the table stands unchanged.
 
 ## Design
 

@@ -19,6 +19,8 @@ One script run at one corner does three things, in this order.
 2. The settling run: curlew_analog with its clock path behavioural and lock_det and the release delay's middle as stand-ins, from the presets with a 0.5 rad reference phase error, for 140 reference cycles after the first comparison, judged over the last 20 as the whole loop is.
 3. The step run (benches/step_run.py, `run_step`, doc/notes/agree.md): the whole transistor loop started in lock, five cycles in lock, a +0.5 rad reference step, 40 cycles after it.
 
+Both runs and the whole transistor loop set the pump's trim as the chip does: the logic's gain table (rtl/curlew_ctrl.sv's GAIN_TABLE, read by `loop.table_trim`) gives the code for the kept band at 250 MHz (range 7), and the step run's model replay runs the fitted pump, measured at code 4, scaled to that code. The fit itself still measures the pump at code 4. The bench prints the code as `icp_trim`. Before commit a323eaf every run held code 4.
+
 The settling run and the step run share nothing but the fit, so they run side by side, one ngspice thread each (from commit cf20b6c); the settling run works on a copy of the bench, so the step run's planned reference can't reach its decks. The bench's time is then the fit plus the longer of the two runs, and its CPU time is split only into the fit and the two runs together.
 
 ### The behavioural clock path
@@ -70,6 +72,20 @@ The bench exits non-zero, and gives no figure, on a wrong count, a correction of
 ### Results
 
 In the whole `.ci/run` on a clean clone of commit 8dec35b, with the ILFD core simulated from its extracted layout, the two-run form gave wander 3.41, 3.16 and 3.04 ps and frequency error 41.8, 46.8 and 42.8 ppm at typ, slow and fast (settling run), power 13.35 mW, worst-cycle swing 0.919, 0.717 and 1.012 V and model_agreement 21.3, 23.4 and 21.6% (transistor step run: 1440 VCO cycles in 45 reference cycles at every corner, 164 to 179 ps of the 318 ps lag removed over 10 cycles). The bench took 1190, 1065 and 1189 s of CPU on this 8-core machine, which ran nothing else beside that CI run (132 to 179 s for the 24 ns release run at typ alone, against 53 s on the budget's machine). The figures of the run on the schematics follow.
+
+At the gain table's trim (from commit a323eaf), `signoff sim signoff/curlew.toml loop --corner typ --samples 0 --out build/runs/loop_typ` on that commit, the ILFD core extracted, kept band 12 at 250 MHz, for which the table gives icp_trim 3 (180 uA at typ against 205 uA at code 4, the pump note's trim table). Beside the CI run of 8dec35b at code 4:
+
+| Figure at typ | code 3, commit a323eaf | code 4, CI run of 8dec35b |
+|---|---|---|
+| wander over the last 20 cycles (ps; lock: at most 10) | 4.36 | 3.41 |
+| frequency error (ppm; lock_8g0: at most 100) | 55.7 | 41.8 |
+| settling run's static offset (ps) | -15.6 | -14.9 |
+| power (mW) | 13.31 | 13.35 |
+| output swing, worst cycle (V ppd) | 0.919 | 0.919 |
+| vctrl_error_pct (%; model_agreement: at most 20) | 20.86, missed | 21.3, missed |
+| cpu_s (s), this machine | 1019 (fit 98, runs 921; 11 min 58 s of wall time, load 4 to 7) | 1190 |
+
+Every lock row holds at the table's code; model_agreement still misses (signoff/pending), by 0.86 points. Slow and fast were not run at the table's code; the table gives code 3 there too for the bands the fit kept in the CI run of 8dec35b (15 at slow, 9 at fast).
 
 The loop bench ran whole at every corner in a `.ci/run` on a clean clone of commit 609067f, on the schematics, with the settling run's stand-ins, the weighted search and the release delay of fourteen loaded buffers. The machine has 8 cores; one of its threads runs the 24 ns release run of the whole loop at typ in 132 s at a load near 5 (a single-bench run of commit f1281a0) and 179 s at a load of 8 to 9, against 53 s on the machine where the whole loop took 18 to 22 minutes. In this CI run, at a load of 11 to 15 with the three whole-loop runs below beside it, the same release run took 296 s.
 
