@@ -258,19 +258,17 @@ def groups(rows):
 
 
 def run(folder, name, text):
-    """Write a deck and run ngspice on it: (log text, CPU s)."""
+    """Write a deck and run ngspice on it; returns its log text."""
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
         handle.write(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(os.path.join(folder, name + ".log"), "w") as handle:
         result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(os.path.join(folder, name + ".log")) as handle:
         output = handle.read()
     if result.returncode != 0 or "simulation(s) aborted" in output:
         raise RuntimeError(f"ngspice failed on {name}, see {os.path.join(folder, name + '.log')}")
-    return output, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return output
 
 
 def main(arguments):
@@ -314,12 +312,15 @@ def main(arguments):
     if together:
         runs.append(("together", offset, ",".join(together), TOGETHER_VOLTS))
     shares = [runs[k::jobs] for k in range(jobs)]
+    # Count CPU over all decks at once: the decks run side by side, so one deck's span holds the other's
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(run, folder, f"sources{k}", deck(header, netlist_path, every, share, vdd, vctrl))
                    for k, share in enumerate(shares)]
         results = [f.result() for f in futures]
-    output = "\n".join(r[0] for r in results)
-    cpu = sum(r[1] for r in results)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    output = "\n".join(results)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     charges = read_charges(output, [r[0] for r in runs])
     rows, total, zero, slope = contributions(charges, devices, offset)
 

@@ -31,12 +31,12 @@ C {lab_pin.sym} 480 200 0 1 {name=l6 sig_type=std_logic lab=en}
 C {lab_pin.sym} 520 230 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 200 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {enable inverter} 540 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=M3 l=1u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=M3 l=2u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 0 {name=l9 sig_type=std_logic lab=ivr}
 C {lab_pin.sym} 880 200 0 1 {name=l10 sig_type=std_logic lab=ivr}
 C {lab_pin.sym} 920 230 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 200 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {takes the 50 uA V/R current, 6.25 uA a finger} 940 240 0 0 0.15 0.15 {}
+T {takes the 50 uA V/R current, 6.25 uA a finger; 2u/2u as the sink fingers} 940 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 200 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 170 0 0 {name=l13 sig_type=std_logic lab=ivr}
 C {lab_pin.sym} 1280 200 0 1 {name=l14 sig_type=std_logic lab=enb}
@@ -121,49 +121,49 @@ C {lab_pin.sym} 1680 720 0 1 {name=l66 sig_type=std_logic lab=trim0b}
 C {lab_pin.sym} 1720 750 0 0 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1720 720 0 0 {name=l68 sig_type=std_logic lab=vss}
 T {turns the trim0 legs off} 1740 760 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 720 0 0 {name=M18 l=1u w=1.005u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 720 0 0 {name=M18 l=2u w=2u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 690 0 0 {name=l69 sig_type=std_logic lab=sink}
 C {lab_pin.sym} 2080 720 0 1 {name=l70 sig_type=std_logic lab=ivr}
 C {lab_pin.sym} 2120 750 0 0 {name=l71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 720 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {base legs, half of the nominal Icp, 6.4 uA a finger so 32 fingers give 205 uA} 2140 760 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 980 0 0 {name=M19 l=1u w=1.005u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+T {base legs, half of the nominal Icp, 6.4 uA a finger so 32 fingers give 205 uA; 2u/2u so the replica matches} 2140 760 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 980 0 0 {name=M19 l=2u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 950 0 0 {name=l73 sig_type=std_logic lab=replica_sink}
 C {lab_pin.sym} 80 980 0 1 {name=l74 sig_type=std_logic lab=ivr}
 C {lab_pin.sym} 120 1010 0 0 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 980 0 0 {name=l76 sig_type=std_logic lab=vss}
-T {replica of the ivr legs, one quarter} 140 1020 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 980 0 0 {name=M20 l=1u w=1.005u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+T {replica of the ivr legs, one quarter; its threshold set the zero-charge offset's spread} 140 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 980 0 0 {name=M20 l=2u w=2u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 950 0 0 {name=l77 sig_type=std_logic lab=sink}
 C {lab_pin.sym} 480 980 0 1 {name=l78 sig_type=std_logic lab=gate2}
 C {lab_pin.sym} 520 1010 0 0 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 980 0 0 {name=l80 sig_type=std_logic lab=vss}
 T {trim2 legs, half of the nominal Icp, 6.4 uA a finger so 32 fingers give 205 uA} 540 1020 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 980 0 0 {name=M21 l=1u w=1.005u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 980 0 0 {name=M21 l=2u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 950 0 0 {name=l81 sig_type=std_logic lab=replica_sink}
 C {lab_pin.sym} 880 980 0 1 {name=l82 sig_type=std_logic lab=gate2}
 C {lab_pin.sym} 920 1010 0 0 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 980 0 0 {name=l84 sig_type=std_logic lab=vss}
 T {replica of the gate2 legs, one quarter} 940 1020 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 980 0 0 {name=M22 l=1u w=1.005u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 980 0 0 {name=M22 l=2u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 950 0 0 {name=l85 sig_type=std_logic lab=sink}
 C {lab_pin.sym} 1280 980 0 1 {name=l86 sig_type=std_logic lab=gate1}
 C {lab_pin.sym} 1320 1010 0 0 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 980 0 0 {name=l88 sig_type=std_logic lab=vss}
 T {trim1 legs, a quarter, 6.4 uA a finger so 32 fingers give 205 uA} 1340 1020 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 980 0 0 {name=M23 l=1u w=1.005u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 980 0 0 {name=M23 l=2u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 950 0 0 {name=l89 sig_type=std_logic lab=replica_sink}
 C {lab_pin.sym} 1680 980 0 1 {name=l90 sig_type=std_logic lab=gate1}
 C {lab_pin.sym} 1720 1010 0 0 {name=l91 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1720 980 0 0 {name=l92 sig_type=std_logic lab=vss}
 T {replica of the gate1 legs, one quarter} 1740 1020 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 980 0 0 {name=M24 l=1u w=1.005u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 980 0 0 {name=M24 l=2u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 950 0 0 {name=l93 sig_type=std_logic lab=sink}
 C {lab_pin.sym} 2080 980 0 1 {name=l94 sig_type=std_logic lab=gate0}
 C {lab_pin.sym} 2120 1010 0 0 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 980 0 0 {name=l96 sig_type=std_logic lab=vss}
 T {trim0 legs, an eighth, 6.4 uA a finger so 32 fingers give 205 uA} 2140 1020 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1240 0 0 {name=M25 l=1u w=1.005u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1240 0 0 {name=M25 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1210 0 0 {name=l97 sig_type=std_logic lab=replica_sink}
 C {lab_pin.sym} 80 1240 0 1 {name=l98 sig_type=std_logic lab=gate0}
 C {lab_pin.sym} 120 1270 0 0 {name=l99 sig_type=std_logic lab=vss}
