@@ -19,6 +19,8 @@ NOMINAL = 4
 # vctrl sweep around vmid, as pump_iv
 SWEEP = 0.25
 SWEEP_STEP = 0.05
+# ngspice's notes can split an echoed line in its log, so the currents go to a file of their own
+RESULTS = "pump_trim_currents.txt"
 LINE = re.compile(r"^trim (\d) (up|dn)_ua (\S+) (\S+) (\S+)$")
 
 
@@ -47,11 +49,11 @@ let middle = length(up_ua) / 2 - 0.5
 let low = up_ua[0]
 let mid = up_ua[middle]
 let high = up_ua[length(up_ua) - 1]
-echo "trim {code} up_ua $&low $&mid $&high"
+echo "trim {code} up_ua $&low $&mid $&high" >> {RESULTS}
 let low = dn_ua[0]
 let mid = dn_ua[middle]
 let high = dn_ua[length(dn_ua) - 1]
-echo "trim {code} dn_ua $&low $&mid $&high"
+echo "trim {code} dn_ua $&low $&mid $&high" >> {RESULTS}
 destroy all""")
     body = "\n".join(runs)
     return f"""* Pump current at each trim code
@@ -152,13 +154,17 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd)
     log("running codes 0 to 7")
+    results = os.path.join(folder, RESULTS)
+    if os.path.exists(results):
+        os.remove(results)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     code, output = loop.run_deck(os.path.join(folder, "pump_trim.sp"), os.path.join(folder, "pump_trim.log"),
                                  text, folder)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     if loop.failed(code, output):
         raise RuntimeError(f"ngspice failed, see {os.path.join(folder, 'pump_trim.log')}")
-    currents = read_currents(output)
+    with open(results) as handle:
+        currents = read_currents(handle.read())
     for trim in CODES:
         log(f"trim {trim}: up {currents[trim]['up'][1]:.2f} uA, down {currents[trim]['dn'][1]:.2f} uA at vmid")
     result = figures(currents)

@@ -163,6 +163,81 @@ The spur holds at -64.7 dBc or better in every sample. The zero-charge offset mo
 
 The net charge per cycle still rings slightly over the ten cycles after the release: up to about 1.1 fC over the last four cycles at 40 ps, and about 0.2 fC at the zero-charge offset, where vctrl does not move. The zero is therefore placed to about 1 ps (0.2 fC at 0.19 fC a picosecond).
 
+## Sources of the zero-charge offset
+
+Over the ten mismatch samples at typ the zero-charge offset ran from -31.5 to +10.0 ps in the CI run of commit d678f37 (-31.8 to +10.0 ps in that of 8dec35b), about its nominal -3.8 ps; sample 1 lay beyond the 25 ps aimed at. The kit draws every device's threshold, mobility, width and length from one seed a sample, and a device whose draw is switched off (`mm_ok=0`) shifts every later device's draw, so a group's share can't be taken by sampling one group at a time with the same seeds. benches/pump_sources.py takes it from sensitivities instead.
+
+It runs the pump bench's detector-and-pump deck (pfd, cp, bias_cgm, loop_filter and the two kit input buffers, vctrl held by the filter's initial charge) for six reference cycles and reads the net charge over the last three. Every MOS device of the detector (its own and those of each kit cell instance, each cell instance copied so that it moves alone), the pump and the two input buffers gets a source in series with its gate; one run moves one source by three of that device's kit threshold sigmas (3.9 mV um for NMOS, 2.2 mV um for PMOS, over the root of m W L, all fingers drawn together). The zero moves by the change of the net charge over its slope, from two runs 10 ps either side. The root sum of squares over the devices estimates the zero's spread from the threshold alone; the mobility, width and length draws are left out. The pump's logic devices (enable and trim inverters, trim pass switches, tail switches) and M3 were left out, since they carry no mismatch between the up and the down path.
+
+`python3 benches/pump_sources.py HEADER CELLS FOLDER --vctrl=0.62 --offset-ps=-4 --jobs=2 "--skip=^cp\.XM([1-9]|1[0-7]|35|41|47|53)$" "--together=^cp\.XM(48|54)$"`, HEADER and CELLS those of the typ loop run of commit a323eaf (schematics, ILFD core extracted, no mismatch), commit a87fc9e, 142 devices in 146 runs of two decks side by side: 1229 CPU s here (11 min 21 s of wall time). Then the same on commit cd68d10's cp with `--devices=^cp\.`, 36 devices: 354 CPU s (3 min 15 s).
+
+| Device | Group | sigma (mV) | a87fc9e (ps a sigma) | cd68d10 (ps a sigma) |
+|---|---|---|---|---|
+| cp M19, M21 | replica of the sink's base and trim2 legs | 1.95, then 0.97 | -4.70 each | -2.44 each |
+| cp M18, M20 | the sink's base and trim2 legs | 0.97, then 0.49 | +2.28 each | +1.19 each |
+| cp M27 | replica source | 0.40 | -1.89 | -1.93 |
+| cp M26 | source | 0.20 | +0.94 | +0.96 |
+| cp M30, M31, M33 | down switches, replica down switch | 3.12, 3.12, 6.24 | +0.91, -0.56, -0.58 | +1.00, -0.72, -0.51 |
+| pfd x1 (ref) and x2 (fb) flip-flops, XN8 | kit sg13g2_dfrbp_1, 0.74u/0.13u | 12.6 | +2.31, -2.31 | not rerun |
+| the same, XP7 | 0.42u/0.13u | 9.4 | -2.22, +2.21 | not rerun |
+| the same, XN14, XN15, XN16, XN2 | 0.74u/0.13u | 12.6 | 1.0 to 1.4 each | not rerun |
+| dump buffer, matching amplifier | M36 to M57 | | 0.17 or less each | 0.17 or less each |
+
+| Sum of squares, root (ps) | a87fc9e | cd68d10 |
+|---|---|---|
+| cp | 7.80 | 4.64 |
+| pfd's ref flip-flop (x1), fb flip-flop (x2) | 4.19, 4.19 | not rerun |
+| pfd's own drivers | 1.62 | not rerun |
+| input buffers (ref, fb) | 1.01, 0.99 | not rerun |
+| and2, nor2 of the reset | 0.02, 0.01 | not rerun |
+| all, from the threshold | 10.03 | 7.83, taking the others from a87fc9e |
+| slope of the net charge (uA), zero of this deck (ps) | 189.6, -3.47 | 188.8, -4.68 |
+
+The pump's sink against its replica was the dominant pair: M18 to M21 gave 7.4 ps of the 10.0 ps. Each mV of either side's threshold moves the zero by 2.4 ps, since the matching loop sets the up current from the replica's sink, so the two currents differ by the sink's ratio error and the overlap of the up and down pulses turns that into phase. The flip-flops' minimum devices follow, 5.9 ps for the two together; they are kit cells of the detector. From commit cd68d10 the sink and its replica are drawn of 2u/2u fingers (four times the area, the same W/L, the pump note's Trim and Design), which halves their share: the pump's part falls from 7.8 to 4.6 ps and the estimate from 10.0 to 7.8 ps, the flip-flops now first.
+
+### The samples after the change
+
+`signoff sim signoff/curlew.toml pump --corner typ --out build/runs/pump_mc` on commit cd68d10 (schematics, ILFD core extracted), which runs the nominal deck and the ten samples side by side: 827 CPU s here for the eleven runs (3 min 4 s of wall time, 78 to 111 s a sample), with the machine's other work beside it.
+
+| Sample | zero-charge offset (ps) | spur (dBc) | ripple (mV) | Kvco (MHz/V) | vctrl (V) | band | slope (uA) | dump in standby (mV) | input skew (ps) | cpu_s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | -27.1 | -61.7 | 1.11 | 372 | 0.600 | 12 | 187 | +3.6 | +1.42 | 97 |
+| 2 | -2.3 | -65.3 | 0.77 | 351 | 0.575 | 12 | 192 | -1.1 | -0.99 | 100 |
+| 3 | +0.7 | -63.2 | 0.98 | 354 | 0.586 | 12 | 188 | -3.8 | -1.07 | 106 |
+| 4 | -3.6 | -63.7 | 0.95 | 344 | 0.559 | 12 | 188 | -3.9 | -0.25 | 109 |
+| 5 | -1.9 | -63.5 | 0.93 | 360 | 0.597 | 12 | 188 | -3.0 | +2.39 | 111 |
+| 6 | -14.6 | -63.9 | 0.91 | 350 | 0.574 | 12 | 191 | +2.0 | -1.08 | 109 |
+| 7 | -13.7 | -61.9 | 1.12 | 358 | 0.589 | 12 | 186 | -2.8 | -0.82 | 103 |
+| 8 | +7.1 | -67.2 | 0.65 | 339 | 0.567 | 12 | 192 | -3.4 | +1.51 | 81 |
+| 9 | -14.1 | -62.7 | 1.03 | 355 | 0.580 | 12 | 190 | +0.0 | +0.93 | 79 |
+| 10 | -21.4 | -63.5 | 0.94 | 357 | 0.587 | 12 | 191 | -1.3 | +1.26 | 78 |
+
+The zero now runs from -27.1 to +7.1 ps (mean -9.1, standard deviation 10.7 ps), against -31.5 to +10.0 ps in the CI run of commit d678f37 and a standard deviation of 13.7 ps at commit a8350fe (the table of that commit); the same seed draws the same normalised offsets for the same devices, so sample 1 is the same sample, 4.4 ps nearer the reference. It still lies 2.1 ps beyond the 25 ps aimed at, so pump_mismatch_spe stays open. The spur holds at -61.7 dBc or better (ref_spur_mismatch met). The threshold estimate (7.8 ps) falls short of the 10.7 ps measured by about what the left-out mobility, width and length draws would add.
+
+On the same commit the nominal runs (`signoff sim signoff/curlew.toml pump --corner CORNER --samples 0`) gave:
+
+| Figure | typ | slow | fast | CI run of d678f37 (1.005u/1u) |
+|---|---|---|---|---|
+| zero-charge offset (ps; static_phase_error: under 25) | -5.62 | -9.56 | -0.57 | -3.8, -6.3, +0.9 |
+| spur (dBc; ref_spur: at most -40) | -63.66 | -62.14 | -67.96 | |
+| ripple (mV), Kvco (MHz/V), vctrl (V), band | 0.936, 351, 0.575, 12 | 1.157, 338, 0.417, 15 | 0.609, 328, 0.644, 9 | |
+| slope `icp_ua` (uA) | 190.9 | 159.3 | 234.9 | |
+| source and sink swing (mV) | 89, 93 | 86, 71 | 86, 85 | |
+| dump in standby, return before an edge (mV) | -2.0, 2.2 | +2.2, 3.2 | -2.7, 2.4 | |
+| cpu_s, this machine (s) | 68.6 (70.1 with signoff) | 68.0 | 81.3 | |
+
+The wider sink moved the nominal zero 1.8 to 3.3 ps toward an early feedback. Its fingers' drains carry twice the junction of the 1.005u/1u fingers; drawn with two gate fingers a device (ng=2, shared drains, attempt 2 below) the typ zero came back to -4.18 ps, but Icp fell to 196.1 uA, so the unit would have to be widened again.
+
+### Attempts on the spread
+
+| Attempt | How it was judged | Best figure |
+|---|---|---|
+| 1: sink, replica sink and M3 in 2u/2u fingers (commit cd68d10) | the ten samples at typ, above | -27.1 to +7.1 ps; 10.7 ps standard deviation; threshold estimate 7.8 ps (pump's part 4.6) |
+| 2: as 1, each sink device drawn as two gate fingers (ng=2), scratch netlist | nominal pump bench at typ (`signoff sim signoff/curlew.toml pump --corner typ --samples 0` with cp.sch changed by hand over commit cd68d10) and pump_trim at typ | nominal zero -4.18 ps (+1.44 ps against attempt 1), so sample 1 would sit near -25.7 ps if its spread held; Icp 196.1 uA at code 4, off by 4.4% |
+| 3: as 1, the replica at half size (M19, M21 m=8, M23 m=4, M25 m=2, replica source M27 6 fingers, replica switches M32, M33 two units), scratch netlist | pump_sources with `--devices=^cp\.` (316 CPU s), the nominal pump bench and pump_trim at typ, on cp.sch changed by hand over commit cd68d10 | pump's part 3.68 ps (M19, M21 1.72 ps a sigma each, M27 1.36), so 7.3 ps in all by the estimate; nominal zero -5.94 ps, spur -63.6 dBc; Icp and the DC mismatch as attempt 1 (the replica scales exactly) |
+
+Attempts 2 and 3 were not taken: neither brings the estimate near what would put sample 1 inside 25 ps with a margin, 3 costs another 51 uA in the replica, and neither was run over the samples (the ten samples run once, on attempt 1). What is left is shared: the detector's two kit flip-flops give 5.9 ps of the 7.8 ps estimate, 4.2 ps each, most from minimum devices (0.42u and 0.74u by 0.13u, 9 to 17 mV of threshold sigma) on the path from the clock to Q; the pump gives 4.6 ps, about equally from its replica sink, replica source and sink. A flip-flop of larger devices in the detector, outside the pump, is the step that would cut the spread next.
+
 ## The loop bench on these cells
 
 `signoff sim signoff/curlew.toml loop --corner CORNER`, one corner at a time, on the schematics with the pfd and cp of commit ce06b4d (unchanged since):
