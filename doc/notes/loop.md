@@ -2,7 +2,7 @@
 
 curlew_analog closes the loop: every analog block on its transistor schematic, except ilfd_core, which is its extracted layout from commit 4bb9d12 on (ILFD core layout, Checks), with the two coil models. Two benches run it from preset codes and a preset control voltage.
 
-Every figure in this note comes from the schematics, with the ILFD core's estimated wire loads, or from the model fitted on them, in the runs named. Neither bench has been run on the extracted core.
+Every figure in this note comes from the schematics, with the ILFD core's estimated wire loads, or from the model fitted on them, in the runs named, unless its run names the extracted ILFD core.
 
 | Bench | Command | What it runs | Rows |
 |---|---|---|---|

@@ -62,7 +62,7 @@ A probe needs nine periods between 3.5 and 4.9 ns, so one below 6.4 GHz finds no
 
 ## Results
 
-Every figure in this note, the loop bench's included, comes from the schematics, with the ILFD core's estimated wire loads on the clock path that the probes run, in the runs named. Neither bench has been run here on the extracted core.
+The figures of this section, of "Run cost", "Results at commit a8350fe" and "The loop bench on these cells" come from the schematics, with the ILFD core's estimated wire loads on the clock path that the probes run, in the runs named. Those of "Sources of the zero-charge offset" come from runs with the ILFD core simulated from its extracted layout and every other block from its schematic.
 
 From `signoff sim signoff/curlew.toml pump --corner CORNER --samples 0` on the schematics, commit 4e7ac84; runs of commits a93227d and 6b33abd, whose decks are the same, gave the same figures. "Before" is the bench before this change (benches/pump.py of commit 68895e5) run by hand with the header and cells that signoff wrote for the same corner: at typ those of commit a93227d, at slow those of commit 6b33abd, whose cells are those of 4e7ac84.
 
