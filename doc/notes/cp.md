@@ -94,6 +94,28 @@ None cuts the worst corner by more than 0.2 mV, and attempt 4, the only one that
 
 What the offset costs. With the pump steered to vctrl the source and sink nodes sit at vctrl, steered away at the dump node, so each change-over moves them by the offset and the make-before-break change-overs hand part of that charge to vctrl. The sensitivity run below (benches/pump_sources.py, commit a87fc9e, typ, vctrl 0.62 V, the input gates M48 and M54 both raised by 10 mV) moves the zero-charge offset by -0.465 ps for each mV that the dump node sits above vctrl. Over vmid +- 0.25 V the offset therefore moves the static phase error by -2.7 to +6.2 ps (+5.9 to -13.3 mV at slow, if the slow corner's sensitivity equals typ's), and by under 1.5 ps at the vctrl the loop locks at (the pump bench's dump_standby_mv, -2.6 to +2.4 mV at the three corners). On the spur it acts through the wider pulses at the moved zero: the pump bench's ripple grows by about 0.019 mV a ps away from the zero at typ (1.645 mV at -40 ps against 0.962 mV at the zero, pump bench note), so 6.2 ps adds about 0.12 mV, some 1 dB, to a spur of -63 dBc. Both stay far inside their limits (25 ps aimed at, -40 dBc), so the offset is left as it is.
 
+## Sheet
+
+xschem/cp.sch is drawn by xschem/draw_cp.py (`python3 xschem/draw_cp.py` from the project's root; change a size there and run it again). The sheet shows each block wired: the enable and trim logic with the trim pass switches, the mirror input, the pump's source, switches and sink fingers on one sink wire, the replica beside it, and the matching amplifier and dump buffer, each a PMOS-loaded NMOS pair beside an NMOS-loaded PMOS pair with its tail and switch. Nets between blocks (vctrl, dump, vpup, replica, ivr, the trim gates, the supplies and the bodies) join by labels. A note beside each device or group gives the reason for its size.
+
+The drawn sheet (commit of this section) netlists to the same circuit as the grid of labelled devices it replaced (commit a6ef621). To check it, netlist both sheets as `make netlists` does, uncomment the subcircuit lines for netgen, and compare:
+
+```
+grep '^X' old.spice | sort > old.sorted
+grep '^X' new.spice | sort > new.sorted
+diff old.sorted new.sorted && echo "device lines equal"
+netgen -batch lvs "old.spice cp" "new.spice cp" $PDK_ROOT/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl lvs.out
+```
+
+| Check | Grid sheet (a6ef621) | Drawn sheet |
+|---|---|---|
+| Device lines, sorted | 64 | 64, the same text, so names, nets, models and sizes match |
+| Subcircuit line | `cp vdd vss en up upb dn dnb vctrl ivr nbias pbias trim2 trim1 trim0` | the same |
+| netgen devices, nets | 59, 40 | 59, 40 |
+| netgen result | "Netlists match uniquely", "Cell pin lists are equivalent", "Final result: Circuits match uniquely." | |
+
+The sheet keeps the estimated wire loads C3 to C7; the pump is not drawn in layout yet.
+
 ## Results
 
 From benches/pump_iv.sp on the schematic. Each of two bias_cgm and cp pairs drives a vctrl held by a bench source through 10 Ohm, one with up high and dn low, one with dn high and up low, at code 100; a third pair has up and dn low, both currents dumped, and gives the dump buffer's offset. vctrl is swept over vmid +- 0.25 V in 50 mV steps. Mismatch is 200 |Iup - Idn| / (Iup + Idn), its worst over the sweep. Run with `signoff sim benches/pump.toml pump_iv --corner CORNER --samples 0` at commit cd68d10 (2u/2u sink fingers); in brackets the same at commit a87fc9e (1.005u/1u), which gave the figures of commit 5e4bde9 again:
