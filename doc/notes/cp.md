@@ -98,7 +98,7 @@ What the offset costs. With the pump steered to vctrl the source and sink nodes 
 
 xschem/cp.sch is drawn by xschem/draw_cp.py (`python3 xschem/draw_cp.py` from the project's root; change a size there and run it again). The sheet shows each block wired: the enable and trim logic with the trim pass switches, the mirror input, the pump's source, switches and sink fingers on one sink wire, the replica beside it, and the matching amplifier and dump buffer, each a PMOS-loaded NMOS pair beside an NMOS-loaded PMOS pair with its tail and switch. Nets between blocks (vctrl, dump, vpup, replica, ivr, the trim gates, the supplies and the bodies) join by labels. A note beside each device or group gives the reason for its size.
 
-The drawn sheet (commit of this section) netlists to the same circuit as the grid of labelled devices it replaced (commit a6ef621). To check it, netlist both sheets as `make netlists` does, uncomment the subcircuit lines for netgen, and compare:
+The drawn sheet (commit 004867a) netlists to the same circuit as the grid of labelled devices it replaced (commit a6ef621). To check it, netlist both sheets as `make netlists` does, uncomment the subcircuit lines for netgen, and compare:
 
 ```
 grep '^X' old.spice | sort > old.sorted
