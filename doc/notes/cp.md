@@ -161,7 +161,7 @@ Over the ten mismatch samples at typ the zero runs from -27.1 to +7.1 ps and the
 | pump_enable (benches/pump_enable.sp) | typ, slow, fast | 400 ns, 20 ps step, 0.1 ns maximum | 264 | 9 to 10 s (same) |
 | pump (benches/pump.py) | typ, slow, fast, 10 samples at typ | see the pump bench's note | 204 in its pump deck | 116 to 146 s |
 | pump_trim (benches/pump_trim.py) | typ, slow, fast | eight DC sweeps of 11 points | 170 | 2.7 to 4.8 s (ngspice's CPU) |
-| pump_sources (benches/pump_sources.py), by hand | typ | 146 runs of 26 ns, two decks side by side | 207 a deck | 1229 s for every device, 354 s for the pump's alone |
+| pump_sources (benches/pump_sources.py), by hand | typ | 146 runs of 26 ns, two decks side by side | 204 a deck | 1229 s for every device, 354 s for the pump's alone |
 
 ## Design failures met
 
