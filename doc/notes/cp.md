@@ -12,7 +12,7 @@ In standby the pump can stay enabled (en high) with the detector held in reset: 
 |---|---|---|
 | vdd, vss | supply | |
 | en | in | high enables; low pulls the mirror gate to vss and vpup to vdd and turns both amplifiers off, which tri-states vctrl |
-| up, upb | in | up high steers the source to the dump node, upb low steers it to vctrl |
+| up, upb | in | upb low steers the source to vctrl (M28), up low steers it to the dump node (M29); the detector drives them as complements that make before they break |
 | dn, dnb | in | dn high steers the sink to vctrl, dnb high steers it to the dump node |
 | vctrl | inout | pump output |
 | ivr | in | 50 uA V/R current, sourced into the diode M3 |
