@@ -13,7 +13,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists venv test lock loop-two-run ilfd-sweep pump-bench loop-vmid crossings vcodiv ilfd-codes vco-plot standby standby-op synth logic model fit signoff layout layout-plot extracted clean
+.PHONY: all netlists venv test lock power-blocks loop-two-run ilfd-sweep pump-bench loop-vmid crossings vcodiv ilfd-codes vco-plot standby standby-op synth logic model fit signoff layout layout-plot extracted clean
 
 all: netlists
 
@@ -55,6 +55,10 @@ lock: venv netlists extracted
 # Run the loop bench, the two-run form, at one corner
 loop-two-run: venv netlists extracted
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) loop --corner $(CORNER) --samples 0 --out build/runs/loop.$(CORNER)
+
+# Measure supply power by block in lock at typical
+power-blocks: venv netlists extracted
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/loop.toml power_blocks --corner typ --samples 0 --out build/runs/power_blocks.typ
 
 signoff: venv netlists extracted
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)
