@@ -108,6 +108,7 @@ def main():
     axes.axis("off")
     axes.set_title("Curlew-synth: integer-N charge-pump PLL, N = 32 (blue: analog leaves, grey: kit cells, "
                    "orange: logic)", fontsize=8.5)
+    figure.text(0.01, 0.01, "drawn by benches/plot_block_diagram.py", fontsize=5.5, color="#555555")
     figure.tight_layout()
     figure.savefig(output, dpi=80)
     print(f"plot_block_diagram: wrote {output}")
