@@ -1,0 +1,264 @@
+# Curlew-synth datasheet
+
+Curlew-synth is an integer-N charge-pump PLL for IHP SG13G2 that makes the 7.68 to 8.0 GHz differential sampling clock of a time-interleaved converter from a 240 to 250 MHz reference, with N = 32. It runs on the kit's 1.2 V CMOS devices alone. Its first divider is a direct-injection injection-locked divide-by-2 (ILFD): a small NMOS across the divider's tank, its gate AC-coupled from the VCO and biased near threshold, so no CML latch loads the 8 GHz tank. A counter-based search sets the VCO and divider banks together with the control voltage held at mid-rail, a gain table trims the pump by band and reference range, and a standby state keeps the codes so that the clock returns within 1.5 us.
+
+The IP comes as two parts that you join: the analog top curlew_analog (SPICE over xschem leaves, spice/curlew_analog.spice) and the control logic curlew_ctrl (synthesisable SystemVerilog, rtl/curlew_ctrl.sv), which runs on clk_ctrl, the reference halved inside the analog top. The ILFD core is the one drawn block. Every other block is a schematic, and no level above the two parts has been written.
+
+## Block diagram
+
+![Block diagram](block_diagram.png)
+
+`.venv/bin/python benches/plot_block_diagram.py doc/block_diagram.png` draws the diagram. The reference passes a buffer and a release delay of fourteen kit buffers to the detector, so that after a standby the divider's first edge lands on the detector's copy of the edge that released it. The ILFD's bank follows the VCO's through a register map.
+
+## Pins
+
+The IP's pins:
+
+| Pin | Direction | Domain | Meaning |
+|---|---|---|---|
+| vdd, vss | supply | | 1.14 to 1.26 V |
+| ref | in | reference, 240 to 250 MHz | CMOS reference, into a kit inverter |
+| clkp, clkn | out | VCO, 7.68 to 8.0 GHz | differential CML clock, at least 0.6 V ppd into 150 fF a side |
+| en | in | asynchronous | starts the bias and, through the logic, the cold start; low turns everything off and clears the calibration |
+| standby | in | asynchronous | high stops the VCO, ILFD and output buffer and keeps the codes; low starts the relock |
+| rst_n | in | asynchronous | resets the logic and its registers, low active |
+| reg_addr[3:0], reg_wdata[7:0], reg_we | in | clk_ctrl | register port, written on clk_ctrl |
+| reg_rdata[7:0] | out | reg_addr, combinational | register read |
+| lock | out | clk_ctrl | the loop is locked |
+| cal_fail | out | clk_ctrl | the search found no band |
+| fb | out | reference | feedback clock, VCO / 32, for observation; loaded with 5 fF in every bench |
+| vctrl | analog | | the loop filter's node, for observation only |
+
+The nets that join curlew_analog and curlew_ctrl:
+
+| Net | From | To | Meaning |
+|---|---|---|---|
+| clk_ctrl | analog | logic | reference / 2, the logic's clock |
+| fb_half | analog | logic | feedback / 2, counted on both edges by the search and the slip monitor |
+| phase_ok | analog (lock_det) | logic | the phase error is within about 1 ns |
+| vctrl_hi, vctrl_lo | analog (vctrl_mon) | logic | vctrl above 0.692 vdd or below 0.323 vdd, the lock window's edges |
+| band[3:0] (band3 to band0) | logic | analog | VCO bank code |
+| div_band[1:0] | logic | analog | ILFD bank code, map(band) |
+| icp_trim[2:0] (trim2 to trim0) | logic | analog | pump trim from the gain table |
+| en_vco, en_div, en_cp, en_out | logic | analog | enables of the VCO, the ILFD and its buffer, the pump and the output buffer |
+| div_rst | logic | analog | holds div16, fb_half and the PFD; released on the next rising reference edge |
+| hold | logic | analog | holds vctrl at vmid = vdd / 2 |
+
+## Registers
+
+Writes take effect on the clk_ctrl edge that sees reg_we. Only rst_n resets the registers.
+
+| Address | Name | Bits | Access | Reset | Meaning |
+|---|---|---|---|---|---|
+| 0 | control | 0 | write | 0 | 1 restarts the search (self-clearing) |
+| 1 | status | 0 lock, 1 cal_fail, 2 cal_done, 3 edge, 7:4 state | read | state 0 | edge: a locked loop's vctrl has reached a window edge; state: IDLE 0 to WAKE 9 |
+| 2 | band | 3:0 band, 5:4 div_band | read | 8, 2 | the codes held |
+| 3 | icp_trim | 2:0 | read, write | 4 | the pump trim while the gain table is off |
+| 4 to 7 | map | two bits a band, band 4k in bits 1:0 of register 4 + k | read, write | 0xFF, 0xAF, 0x5A, 0x01 | div_band of each band |
+| 8 | cal_fail limit | 7:0 | read, write | 2 | counts of a 128-cycle window that an end band may miss by |
+| 9 | standby limit | 7:0 | read, write | 100 | microseconds of standby after which hold closes |
+| 10, 11 | last window count | 7:0, then 9:8 in register 11 | read | 0 | the last window's count; after a search, the neighbour's 256-cycle count |
+| 12 | gain | 2:0 range k, 3 table off | read, write | 0 | you write the range of your reference, 240 + 1.25 k to 241.25 + 1.25 k MHz (250 MHz is in range 7) |
+| 13 to 15 | | | read 0 | | |
+
+The sequence, the search and the lock rules are in the curlew_ctrl note.
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| supply vdd | 1.14 to 1.26 V (1.20 V typical) |
+| temperature | -40 to 125 C |
+| reference | 240 to 250 MHz, CMOS levels; register 12 set to its range |
+| output load | 150 fF on clkp and on clkn |
+| divide ratio | 32, fixed |
+
+Every figure below is judged at three corners: typ (tt, 1.20 V, 25 C), slow (ss, 1.14 V, 125 C, passives wcs) and fast (ff, 1.26 V, -40 C, passives bcs). The model's rows are also judged at slow_cold (ss, 1.14 V, -40 C, passives wcs) and fast_hot (ff, 1.14 V, 125 C, passives bcs).
+
+## Results
+
+Every figure in this section comes from one whole `.ci/run` on a clean clone of commit 8dec35b, unless a row says otherwise: SIGNOFF PASS for signoff/cross.toml and signoff/ilfd.toml, SIGNOFF OPEN for signoff/curlew.toml with every failure on signoff/pending. The source column says what was simulated. Transistors means the blocks' schematics with the ILFD core's extracted layout (Magic's extraction, parallel fingers merged) in place of its schematic wherever the bench holds the core. Model means the edge-by-edge loop model, fitted in the same bench at that corner on those transistors. RTL means curlew_ctrl under Icarus.
+
+Rows of the specification's limits (signoff/curlew.limits.toml):
+
+| Row | Limit | typ | slow | fast | Status | Source | Bench |
+|---|---|---|---|---|---|---|---|
+| vco_cover_low (GHz) | at most 7.68 | 7.089 | 6.844 | 7.347 | met | transistors | vco |
+| vco_cover_high (GHz) | at least 8.0 | 8.363 | 8.138 | 8.586 | met | transistors | vco |
+| vco_band_overlap (%) | at least 30 | 75.1 | 49.7 | 98.8 | met | transistors | vco |
+| divider_margin (%) | at least 1.5 | 7.00 | 4.25 | 8.0 (the top of the search) | met | transistors, extracted ILFD core | vcodiv |
+| stress (V) | at most 1.6 | 1.502 | 1.386 | 1.594 | met | transistors | vcodiv |
+| lock_typ (ps) | at most 10, typ alone | 3.41 | | | met | settling run of the two-run form | loop |
+| lock (ps) | at most 10 | 3.41 | 3.16 | 3.04 | met | settling run of the two-run form | loop |
+| lock_8g0 (ppm) | at most 100 | 41.8 | 46.8 | 42.8 | met | settling run of the two-run form | loop |
+| power (mW) | at most 35, typ alone | 13.35 | | | met | transistors, step run | loop |
+| output_swing (V ppd) | at least 0.6 | 0.919 | 0.717 | 1.012 | met | transistors, step run | loop |
+| ref_spur (dBc) | at most -40 | -63.4 | -62.2 | -67.7 | met | transistors | pump |
+| ref_spur_mismatch (dBc), 10 samples at typ | at most -40 | -61.1, worst | | | met | transistors | pump |
+| static_phase_error (ps), stretch | under 25 | 3.9 | 5.9 | 0.7 | met | transistors | pump |
+| standby_exit (rad) | at most 0.5 | 0.317 | 0.292 | 0.428 | met | transistors | standby |
+| cold_lock (us) | at most 12 | 8.51 | 8.97 | 8.83 | met | model with the RTL | model |
+| relock (us) | at most 1.5 | 0.69 | 1.19 | 0.73 | met | model with the RTL | model |
+| bandwidth (MHz), narrowest to widest | 3 to 5 | 3.59 to 4.36 | 3.61 to 4.36 | 3.80 to 4.65 | met | model, with the gain table | model |
+| peaking (dB) | at most 1.5 | 1.09 | 0.93 | 1.25 | met | model | model |
+| jitter (ps rms) | at most 1.5 | not measured | not measured | not measured | open | estimate, no noise bench yet | |
+| jitter_stretch (ps rms) | at most 1.2 | not measured | not measured | not measured | open | estimate, no noise bench yet | |
+| model_agreement (%) | at most 20 | 21.3 | 23.4 | 21.6 | missed, on signoff/pending | model against the transistor step run | loop |
+| logic_bench (failed checks) | 0, typ alone | 0 of 188 | | | met | RTL around the model | logic |
+| logic_reset (unknown outputs) | 0, typ alone | 0 | | | met | RTL | logic |
+| flow_setup, flow_hold (ns), flow_routed | slack at least 0, no violation | not run | | | open | the kit's flow has not run on curlew_ctrl | |
+
+The loop rows come from the specification's two-run form, since the whole transistor loop takes 28 to 105 minutes a corner on the machine of this run. The settling run closes curlew_analog with a behavioural clock path tuned by the fit, from the fit's preset and a 0.5 rad reference phase error, for 140 reference cycles, and is judged over the last 20. The step run is the whole transistor loop started in lock and stepped by 0.5 rad; it counts 1440 VCO cycles in 45 reference cycles at every corner and gives power, swing and the agreement.
+
+Rows at the crossings (signoff/curlew_cross.limits.toml, signoff/cross.toml, the model bench):
+
+| Row | Limit | slow_cold | fast_hot | Status | Source |
+|---|---|---|---|---|---|
+| bandwidth_cross (MHz) | 3 to 5 | 3.47 to 4.13 | 3.42 to 4.53 | met | model |
+| peaking_cross (dB) | at most 1.5 | 0.93 | 1.32 | met | model |
+| cold_lock_cross (us) | at most 12 | 9.09 | 8.85 | met | model with the RTL |
+| relock_cross (us) | at most 1.5 | 1.31 | 0.77 | met | model with the RTL |
+
+Rows of the drawn ILFD core (signoff/curlew_ilfd.limits.toml, signoff/ilfd.toml):
+
+| Row | Limit | typ | slow | fast | Status | Source |
+|---|---|---|---|---|---|---|
+| ilfd_range (%), worst of the four bank codes at the VCO's smallest swing | at least 10 | 18.18 | 10.53 | 25.24 | met | extracted layout, with its coil model, bias and buffer |
+| drc | no violation | no violation | | | met | layout |
+| lvs | match | 36 devices and 11 ports match | | | met | layout against the schematic |
+
+The project's own row lock_temperature_span, the temperature a locked loop holds either way with vctrl inside the pump's matched range, is under Temperature span below.
+
+## Tuning curves
+
+![VCO tuning](vco_tuning.png)
+
+`make vco-plot` runs the vco bench at every corner and draws doc/vco_tuning.png with benches/plot_vco.py. The picture was drawn from vco bench runs of an earlier design (on the schematics, commit d1e1261, as its footer names) and has not been redrawn; the vco rows above come from the CI run of 8dec35b, and the bands moved by under 0.25% between the two (the vco_core note).
+
+## Lock transient
+
+![Lock transient](lock_transient.png)
+
+benches/plot_loop.py draws doc/lock_transient.png from a loop run's folder (`.venv/bin/python benches/plot_loop.py RUN_FOLDER LABEL doc/lock_transient.png`). The picture is the whole transistor loop at typ in the CI run of commit d678f37, on the schematics, before the ILFD core was drawn: the offset falls from the 318 ps of the 0.5 rad error to its static value in about 200 ns. It has not been redrawn from a run on the extracted core.
+
+The whole transistor loop, `make lock CORNER=...` (bench loop_whole of benches/loop.toml), has been run by hand at every corner on the extracted ILFD core: typ and slow on commit 59296d3, fast on commit 1e87271. It starts from the band and vctrl that short VCO probes find, settles a 0.5 rad error over 140 reference cycles and is judged over the last 20. The two-run form's figures of the CI run of 8dec35b stand beside it.
+
+| Figure | typ, whole loop | typ, two-run | slow, whole loop | slow, two-run | fast, whole loop | fast, two-run |
+|---|---|---|---|---|---|---|
+| wander over the last 20 cycles (ps) | 2.12 | 3.41 | 3.87 | 3.16 | 0.08 | 3.04 |
+| frequency error (ppm) | +28.1 | 41.8 | +50.6 | 46.8 | -0.7 | 42.8 |
+| power (mW) | 13.36 | 13.35 | 10.74 | | 16.21 | |
+| output swing, worst cycle (V ppd) | 0.918 | 0.919 | 0.717 | 0.717 | 1.012 | 1.012 |
+| static offset, feedback minus reference at the PFD (ps) | +4.5 | -14.9 | +10.8 | -20.8 | +1.5 | -7.1 |
+| VCO cycles in the last 20 feedback cycles | 640 | | 640 | | 640 | |
+| CPU on this machine (s) | 1847 | 1190, whole bench | 1707 | 1065, whole bench | 1927 | 1189, whole bench |
+
+The whole loop is better than the two-run form at typ and fast and worse at slow. It starts from the probes' preset, below its lock point, where the settling run starts on it (the closed-loop note). The two-run form prints power only at typ, where the row is judged; its step run gave 10.73 and 16.19 mW at slow and fast in the CI run of 9abc739, on the schematics.
+
+## Phase noise and jitter
+
+![Phase noise by source](phase_noise.png)
+
+This section is an estimate, and its figures are not filled yet. doc/phase_noise.png and the jitter figures will come from the noise bench, which is being built and has not run; until it has, the jitter rows above are open and the picture is missing. ngspice's devices are silent in a transient run, so no figure here will come from the jitter of a noiseless run.
+
+The estimate adds the phase noise of each source, shaped by the loop's transfer to the output, and integrates it from 10 kHz to 100 MHz.
+
+| Source | How it is found | Shaping to the output | Budget (ps rms, worst corner) | Estimate |
+|---|---|---|---|---|
+| VCO | impulse sensitivity from 30 kicks of the tank, with .noise of the devices at 8 bias points over the cycle | high-pass, outside the bandwidth | 0.3 | not yet measured |
+| pump and bias | .noise of cp and bias_cgm at the lock point | low-pass, inside the bandwidth | 0.6, with the reference path | not yet measured |
+| reference path, the release delay's buffers included | .noise of the buffers | low-pass | in the line above | not yet measured |
+| loop filter R | .noise of the rppd resistor | band-pass around the bandwidth | 0.3 | not yet measured |
+| dividers and ILFD | .noise of ilfd_core, ilfd_buf and div16 referred to the output | low-pass | 0.2 | not yet measured |
+| reference source | taken as -150 dBc/Hz flat at 250 MHz, an assumption | low-pass, times 32 | | not yet measured |
+| sum, root of the sum of squares | | | 0.76 against 1.5 (stretch 1.2) | not yet measured |
+
+The budget column is the architecture's, not a simulation.
+
+## Layout
+
+![ILFD core layout](ilfd_core_layout.png)
+
+`make layout-plot` draws doc/ilfd_core_layout.png from the GDS that layout/ilfd_core.py writes (`make layout`). The ILFD core is placed from the kit's PCells and wired by explicit coordinates; its coil stays a pi model outside and joins at outp, outn and ct on the lower edge. Magic's extraction, merged by layout/merge_parallel.py, stands in for the schematic in every bench.
+
+## Power by block
+
+Power in lock at typ, each block's supply current read through its own 0 V source and averaged over whole reference cycles after settling. `make power-blocks` runs benches/power_blocks.py (bench power_blocks of benches/loop.toml): the loop bench's fit finds its lock point (band and preset vctrl), a release run sets zero phase error at the first comparison, and the whole transistor loop, the ILFD core from its extracted layout, runs from there; the bench checks that the blocks add up to the supply's own power and to the loop bench's 13.35 mW.
+
+From `make power-blocks` on commit d2abe96 (typ, band 12, preset vctrl 0.6214 V from the fit, averaged over the 8 reference cycles from 37.9 to 69.9 ns after 4 cycles of settling), transistors with the ILFD core's extracted layout. The run took 336 s of CPU on this machine (the fit 100 s), about 100 s on the budget's machine.
+
+| Block | Instances | Power (mW) | Architecture budget (mW) |
+|---|---|---|---|
+| vco_core | the VCO with its bank, varactors and amplitude control | 3.783 | 4.2 |
+| cml_buf | the output buffer into 150 fF a side | 6.116 | 4.8 |
+| ilfd_core | the ILFD core, extracted | 1.279 | 2.4 |
+| ilfd_buf | the ILFD's buffer to CMOS levels | 0.700 | 1.2 |
+| div16 | four TSPC halving stages | 0.289 | 2.5, the dividers together |
+| halving stages | clk_ctrl's and fb_half's TSPC stages and their buffers | 0.028 | in the line above |
+| pfd | the detector | 0.150 | 0.9, with the pump and monitors |
+| cp | the pump | 0.468 | in the line above |
+| lock_det | the lock detector | 0.114 | in the line above |
+| vctrl_mon | the two comparators and their ladder | 0.033 | in the line above |
+| loop_filter | the filter and its hold divider, parked in tracking | under 0.001 | |
+| bias_cgm | the constant-gm bias and V/R reference | 0.311 | 0.4 |
+| reference path | the reference's inverters, the release flop and the fourteen delay buffers with their loads | 0.082 | |
+| feedback buffers | the detector's and the fb pin's buffers | 0.013 | |
+| sum | | 13.365 | 16.4 without the logic |
+
+The blocks add up to the run's own supply power, 13.365 mW, and lie 0.1% above the loop bench's 13.35 mW at typ (CI run of 8dec35b, averaged over the last 20 of the 45 cycles of its step run, after a 0.5 rad step); the two halves of the window read 13.369 and 13.362 mW. The output buffer is 1.3 mW over its first-cut budget and the dividers and the ILFD well under theirs, so the sum stays 3 mW under the budget and 21.6 mW under the specification's 35 mW. Slow and fast were not run.
+
+The logic is not simulated with the loop, so its power is not in the sum. The architecture budgets 1.0 mW for it.
+
+## Area
+
+| Part | Area | Run |
+|---|---|---|
+| ilfd_core, drawn | 6622.3 um2 (58.1 x 114.1 um) | lvs check of signoff/ilfd.toml, CI run of 8dec35b |
+| curlew_ctrl, synthesised to the kit's typical cells, unplaced | 27555 um2, 1710 cells (273 flip-flops) | `make synth` on commit f28c6f0 (the curlew_ctrl note) |
+| every other block | not drawn, so not measured | |
+
+The specification asks for area as a report only. The loop filter's C1 of 33 pF alone takes at least six MIM devices.
+
+## Standby and relock
+
+In standby the VCO, the ILFD, its buffer and the output buffer stop; the bias, the pump (its currents steered to its dump node), clk_ctrl and the codes stay, and C1 keeps vctrl. On exit the logic raises the enables, releases div_rst 14 clk_ctrl cycles (112 ns at 250 MHz) later, and the first feedback edge lands within 0.5 rad of the detector's reference.
+
+| Figure | typ | slow | fast | Source and run |
+|---|---|---|---|---|
+| first feedback edge after the exit, worst over the VCO's phase (rad) | 0.317 | 0.292 | 0.428 | transistors, standby bench, CI run of 8dec35b |
+| relock from standby with kept codes (us) | 0.69 | 1.19 | 0.73 | model with the RTL, CI run of 8dec35b |
+| enables to the release (ns) | 112 | 112 | 112 | RTL, 14 clk_ctrl cycles at 250 MHz |
+| standby supply current, largest over bands 15, 10, 6 and 0 (uA) | 702 | not measured | not measured | transistors, schematic netlists, standby_op bench on commit a645281 |
+
+The standby operating point bench gave 542 uA at slow_cold and 901 uA at fast_hot in the same runs; slow and fast were not run on that commit, and it has not been run on the extracted core. A standby longer than the standby limit (register 9, 100 us at reset) closes hold, and the exit then settles from vmid.
+
+## Temperature span
+
+A locked loop never changes band on its own. As the die warms or cools, vctrl moves to hold the lock point; the drift bench measures each kept band's drift over 50 C at its lock points and extrapolates linearly to the temperature at which vctrl meets the edge of the pump's matched range (vmid plus or minus 0.25 V).
+
+| Figure | typ | slow | fast | Source and run |
+|---|---|---|---|---|
+| lock_temperature_span, least span either way (C), at least 50 | 165 | 59.0 | 165 | transistors, drift bench, CI run of 8dec35b |
+
+The whole -40 to 125 C holds from a calibration at typ or fast; from a calibration at slow a locked loop holds 59 C either way. Spans past 50 C are extrapolated, and the aim of the whole range from a calibration at any temperature stays on signoff/pending (lock_window).
+
+## Open items
+
+signoff/pending lists what is not yet done or not met. In short:
+
+| Item | Why it is open |
+|---|---|
+| jitter, jitter_stretch | the noise bench (.noise and the impulse sensitivity) is not built yet |
+| model_agreement | missed at every corner, 21.3, 23.4 and 21.6% against 20%, after four recorded attempts |
+| flow_setup, flow_hold, flow_routed | curlew_ctrl synthesises, but the kit's place-and-route flow has not been run on it |
+| datasheet | this document |
+| lock_window | the whole -40 to 125 C from a calibration at any temperature holds at typ and fast, not at slow (59 C) |
+| crossings | the four crossings are run for the bias, pump and monitor benches only |
+| ilfd_bias_rest | on the schematic at slow, with the tank at rest, the injection bias feed M9 has 0.141 V across it against a 0.190 V saturation voltage |
+| pump_mismatch_spe | the zero-charge offset over the ten mismatch samples runs from -31.5 to +10.0 ps, one sample beyond 25 ps, and its sources are not separated |
+| dump_buffer_offset | the pump's dump buffer sits +5.9 to -13.3 mV off vctrl over vmid plus or minus 0.25 V; the pump bench measures only at the lock point |
+| leaf_drawings | every leaf but the ILFD core is a grid of labelled devices with estimated wire loads |
+| divider_capture | the fit's ILFD capture edges from chirps have not been compared with the vcodiv bench's fixed-frequency edges |
+| release_start | the fit's release run puts the first feedback edge about 100 ps later than the standby bench, and the two have not been reconciled |
+| gain_trims | the pump is simulated only at icp_trim 4, and the loop bench's transistor runs hold code 4 where the chip would take the table's code |
+| extraction_shorted_junction | signoff's Magic extraction gives the ILFD core's dummy M8 on ct a junction of the node's whole Metal1 area; the project's merge gives it its drain-side junction on both sides |
