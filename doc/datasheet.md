@@ -139,7 +139,7 @@ The project's own row lock_temperature_span, the temperature a locked loop holds
 
 ![Lock transient](lock_transient.png)
 
-benches/plot_loop.py draws doc/lock_transient.png from a loop run's folder (`.venv/bin/python benches/plot_loop.py RUN_FOLDER LABEL doc/lock_transient.png`). The picture is the whole transistor loop at typ in the CI run of commit d678f37, on the schematics, before the ILFD core was drawn: the offset falls from the 318 ps of the 0.5 rad error to its static value in about 200 ns. It has not been redrawn from a run on the extracted core.
+benches/plot_loop.py draws doc/lock_transient.png from a loop run's folder (`.venv/bin/python benches/plot_loop.py RUN_FOLDER LABEL doc/lock_transient.png`). The picture is the whole transistor loop at typ, `make lock CORNER=typ` on commit 2046b68, transistors with the ILFD core's extracted layout. From the 318 ps of the 0.5 rad error the offset falls to 23.5 ps by 200 ns, and the filter zero's slow tail then takes it to 9.6 ps at 400 ns and +4.5 ps on average over the last 20 cycles. The run gave the same figures as the typ column below, in 1722 s of CPU on this machine.
 
 The whole transistor loop, `make lock CORNER=...` (bench loop_whole of benches/loop.toml), has been run by hand at every corner on the extracted ILFD core: typ and slow on commit 59296d3, fast on commit 1e87271. It starts from the band and vctrl that short VCO probes find, settles a 0.5 rad error over 140 reference cycles and is judged over the last 20. The two-run form's figures of the CI run of 8dec35b stand beside it.
 
@@ -159,7 +159,7 @@ The whole loop is better than the two-run form at typ and fast and worse at slow
 
 ![Phase noise by source](phase_noise.png)
 
-This section is an estimate, and its figures are not filled yet. doc/phase_noise.png and the jitter figures will come from the noise bench, which is being built and has not run; until it has, the jitter rows above are open and the picture is missing. ngspice's devices are silent in a transient run, so no figure here will come from the jitter of a noiseless run.
+This section is an estimate, and its figures are not filled yet. doc/phase_noise.png and the jitter figures will come from the noise bench, which has not run yet; until it has, the jitter rows above are open and the picture is missing. ngspice's devices are silent in a transient run, so no figure here will come from the jitter of a noiseless run.
 
 The estimate adds the phase noise of each source, shaped by the loop's transfer to the output, and integrates it from 10 kHz to 100 MHz.
 

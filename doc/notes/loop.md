@@ -283,6 +283,8 @@ The reference comes through 50 Ohm with 50 ps edges, the logic inputs through 1 
 
 Every row holds at every corner, within 0.25 ps and 3.3 ppm of the schematic's figures below. At fast the first settling run stopped at 40.8 ns on a time-step failure and its retry with 3.9 ps steps ran through; the figures are the retry's. These runs cost less than half the CPU of the runs on 609067f below (4168, 3902 and 4268 s), which shared the machine with a CI run at a load of 11 to 15 throughout; the two sets were not timed under the same load, so the drawn core's share of the difference is not known.
 
+`make lock CORNER=typ` ran again on commit 2046b68, whose design is that of 59296d3, on this machine at a load of 6 to 9: every figure of the typ column came out the same (wander 2.12 ps, +28.1 ppm, 13.36 mW, 0.918 V ppd, +4.5 ps, vctrl 0.6228 V at the end). The bench printed cpu_s 1721 s; `time` gave 1719 s user and 3 s system, 28 min 43 s of wall time. The bench's cpu_s is its wall time (clock time from its start), which equals its CPU time only while its one ngspice thread has a core to itself. doc/lock_transient.png is drawn from this run.
+
 ### Results on the schematics
 
 `make lock CORNER=...` ran once at every corner on commit 609067f, the design of the CI run above, on the schematics with the ILFD core's estimated wire loads, the three corners side by side and beside that CI run on this machine (load 11 to 15 on 8 cores):
