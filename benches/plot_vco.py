@@ -47,7 +47,7 @@ def main(argv):
     axes[0][0].set_ylabel("GHz, band 0 (dark) to 15 (light)", fontsize=8)
     stamp = lambda path: time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime(os.path.getmtime(path)))
     sources = "; ".join(f"{corner} {stamp(path)}" for corner, path in runs)
-    figure.suptitle("VCO bands from the vco bench (schematic, whole clock path, bias_cgm)", fontsize=8)
+    figure.suptitle("VCO bands from the vco bench (schematics, ILFD core extracted, whole clock path, bias_cgm)", fontsize=8)
     figure.text(0.01, 0.01, f"benches/plot_vco.py, {label}, runs of {sources}", fontsize=5)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(out, dpi=90)

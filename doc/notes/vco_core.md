@@ -175,7 +175,7 @@ The bench's own deck with its sweep skipped and the start-up run 45 ns long (scr
 | 14 | 8.096 | 8.271 | 7.886 | 8.042 | 8.312 | 8.501 |
 | 15 | 8.182 | 8.363 | 7.977 | 8.138 | 8.393 | 8.588 |
 
-doc/vco_tuning.png draws the previous design's bands (commit 51abf21 runs) and has not been redrawn; the bands moved by under 0.25% (below).
+doc/vco_tuning.png is drawn from `make vco-plot` on commit c39a2c6, the schematics with the ILFD core's extracted layout: f_low_ghz 7.089, 6.844 and 7.346, f_high_ghz 8.363, 8.138 and 8.586, overlap_min_pct 75.1, 49.7 and 98.8 at typ, slow and fast, the figures of the CI run of 8dec35b, in 345, 352 and 334 s of ngspice's elapsed time here (17 min 19 s of wall time for the three).
 
 ### Swing and buffer output by band
 
