@@ -235,9 +235,10 @@ In standby the VCO, the ILFD, its buffer and the output buffer stop; the bias, t
 | first feedback edge after the exit, worst over the VCO's phase (rad) | 0.317 | 0.292 | 0.428 | transistors, standby bench, CI run of 8dec35b |
 | relock from standby with kept codes (us) | 0.69 | 1.19 | 0.73 | model with the RTL, CI run of 8dec35b |
 | enables to the release (ns) | 112 | 112 | 112 | RTL, 14 clk_ctrl cycles at 250 MHz |
-| standby supply current, largest over bands 15, 10, 6 and 0 (uA) | 702 | not measured | not measured | transistors, schematic netlists, standby_op bench on commit a645281 |
+| standby supply current, largest over bands 15, 10, 6 and 0 (uA) | 702.0 | 635.4 | 813.7 | transistors, standby_op bench (`make standby-op CORNER=...`) on commit 25d8db4 |
+| standby power at the corner's supply (mW) | 0.842 | 0.724 | 1.025 | the same runs |
 
-The standby operating point bench gave 542 uA at slow_cold and 901 uA at fast_hot in the same runs; slow and fast were not run on that commit, and it has not been run on the extracted core. A standby longer than the standby limit (register 9, 100 us at reset) closes hold, and the exit then settles from vmid.
+The same bench gave 542.0 uA at slow_cold and 901.0 uA at fast_hot. Every band converged with no node held by leakage alone, and the leakage into vctrl stayed within 1.3 nA, -6.0 nA at fast_hot. Each run took 21 to 26 s of CPU here. A standby longer than the standby limit (register 9, 100 us at reset) closes hold, and the exit then settles from vmid.
 
 ## Temperature span
 
