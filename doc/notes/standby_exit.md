@@ -86,7 +86,7 @@ Holding vmid at vss changes the leakage into vctrl: at fast_hot it drove +6.77 n
 
 The rows of e052867 and a645281 are from `make standby-op CORNER=...` (out folder build/runs/standby_op.CORNER), before and after the standby devices of the VCO's amplitude control and the keeper on clk_ctrl's stage. At 1fddb4c the standby operating point at slow_cold failed on band 6 (div_band 2), with clk_ctrl's qb the one node there without a driver; at e052867 the same band converged by dynamic gmin stepping, so that failure did not come back in the run before the change. With the keeper qb sits at a rail (0 V at slow_cold and typ, 1 mV at fast_hot, q high), where it sat at 655 and 894 mV before and moved to 2 and 30 mV with the shunts. Every band converges at both crossings and at typ, and no node is held by leakage alone. The VCO's nodes before and after are in the vco_core note (Standby).
 
-On the extracted ILFD core, `make standby-op CORNER=...` on commit 25d8db4 (out folders build/runs/standby_op.CORNER) gave at typ, slow, fast, slow_cold and fast_hot: supply_ua 701.98, 635.43, 813.66, 542.04 and 900.99; vctrl_leakage_na +0.219, +1.291, +0.736, +0.040 and -6.013; vco_tail_gate_mv 36.5, 43.8, 35.6, 34.9 and 48.1; no undefined node and no dynamic node moved at any of them, every band by dynamic gmin stepping; 21 to 26 s of CPU each here. typ and the crossings match a645281's schematic rows, as the ILFD core is parked in standby.
+On the extracted ILFD core, `make standby-op CORNER=...` on commit 25d8db4 (out folders build/runs/standby_op.CORNER) gave at typ, slow, fast, slow_cold and fast_hot: supply_ua 701.98, 635.43, 813.66, 542.04 and 900.99; vctrl_leakage_na +0.219, +1.291, +0.736, +0.040 and -6.013; vco_tail_gate_mv 36.5, 43.8, 35.6, 34.9 and 48.1; no undefined node and no dynamic node moved at any of them, and direct 0 (gmin stepping taken) at each; 21 to 26 s of CPU each here. typ and the crossings match a645281's schematic rows, as the ILFD core is parked in standby.
 
 Direct iteration from the zero start fails at every corner, typ included, before this change and after it, so every corner takes dynamic gmin stepping. In scratch runs at typ on the working tree of 358d262, node sets on the logic (flip-flops, dividers, PFD, lock_det), on the bias, pump, filter and monitor, and on the ILFD buffer together let direct iteration converge; with any one of those three groups left out it did not, so no single block holds it back. Source stepping and the transient operating point are needed nowhere.
 
