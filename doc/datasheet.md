@@ -238,7 +238,7 @@ In standby the VCO, the ILFD, its buffer and the output buffer stop; the bias, t
 | standby supply current, largest over bands 15, 10, 6 and 0 (uA) | 702.0 | 635.4 | 813.7 | transistors, standby_op bench (`make standby-op CORNER=...`) on commit 25d8db4 |
 | standby power at the corner's supply (mW) | 0.842 | 0.724 | 1.025 | the same runs |
 
-The same bench gave 542.0 uA at slow_cold and 901.0 uA at fast_hot. Every band converged with no node held by leakage alone, and the leakage into vctrl stayed within 1.3 nA, -6.0 nA at fast_hot. Each run took 21 to 26 s of CPU here. A standby longer than the standby limit (register 9, 100 us at reset) closes hold, and the exit then settles from vmid.
+The same bench gave 542.0 uA at slow_cold and 901.0 uA at fast_hot. Every band converged with no node held by leakage alone. The leakage into vctrl, which droops the held control voltage, is at most 1.3 nA at the three corners and slow_cold, and -6.0 nA at fast_hot. Each run took 21 to 26 s of CPU here. A standby longer than the standby limit (register 9, 100 us at reset) closes hold, and the exit then settles from vmid.
 
 ## Temperature span
 
