@@ -4,6 +4,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time as clock
@@ -114,6 +115,13 @@ ANALOG_TOP = """xana vdd 0 en ref band3 band2 band1 band0 div_band1 div_band0 tr
 + en_vco en_div en_cp en_out div_rst hold clkp clkn fb clk_ctrl fb_half phase_ok vctrl_hi vctrl_lo vctrl
 + curlew_analog
 """ + OUTPUT_LOADS
+
+
+def cpu_seconds():
+    """CPU time of this script and the simulations it ran."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def clock_top(divider_reset):
@@ -847,6 +855,7 @@ wrdata wave.txt {waves}
 
     def run(self):
         started = clock.time()
+        started_cpu = cpu_seconds()
         band, vctrl, table = self.probe()
 
         # Take the tuning slope at the preset
@@ -866,7 +875,8 @@ wrdata wave.txt {waves}
             "icp_trim": table_trim(band),
             "vctrl_preset_v": vctrl,
             "kvco_mhz_per_v": kvco / 1e6,
-            "cpu_s": clock.time() - started,
+            "cpu_s": cpu_seconds() - started_cpu,
+            "wall_s": clock.time() - started,
         })
         for key, value in figures.items():
             print(f"{key} = {value:.6g}")

@@ -364,6 +364,7 @@ save {" ".join(WAVES)}
 
     def run(self):
         started = clock.time()
+        started_cpu = loop.cpu_seconds()
         band, vctrl, kvco = self.tuning()
         if self.compare:
             return
@@ -411,7 +412,8 @@ save {" ".join(WAVES)}
             figures[f"charge_fc_{offset_name(offset)}"] = charge * 1e15
         figures["input_skew_ps"] = skew * 1e12
         figures["probe_cpu_s"], figures["pump_cpu_s"] = cpu_split(self.cpu)
-        figures["cpu_s"] = clock.time() - started
+        figures["cpu_s"] = loop.cpu_seconds() - started_cpu
+        figures["wall_s"] = clock.time() - started
         for key, value in figures.items():
             print(f"{key} = {value:.6g}")
 

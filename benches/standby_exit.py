@@ -3,7 +3,6 @@
 
 import math
 import os
-import resource
 import sys
 import time as clock
 
@@ -236,11 +235,8 @@ def running_period(clock_edges, start, stop):
     return (inside[-1] - inside[0]) / (len(inside) - 1)
 
 
-def cpu_seconds():
-    """CPU time of this script and the simulations it ran."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+# Count CPU as the loop bench does
+cpu_seconds = loop.cpu_seconds
 
 
 def check_locked(clock_edges, vco_edges, start, stop, clock_period=CLOCK_PERIOD):

@@ -4,7 +4,6 @@
 import copy
 import math
 import os
-import resource
 import sys
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
@@ -323,11 +322,8 @@ def timed(action, *arguments):
     return result, clock.time() - started
 
 
-def cpu_seconds():
-    """CPU time of this script and the simulations it ran."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+# Count CPU as the loop bench does
+cpu_seconds = loop.cpu_seconds
 
 
 class StepRun(loop.Bench):
