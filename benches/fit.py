@@ -16,6 +16,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import loop  # noqa: E402
+import ilfd_range  # noqa: E402
 import standby_exit  # noqa: E402
 import vcodiv  # noqa: E402
 from model import measure as traces  # noqa: E402
@@ -60,17 +61,10 @@ MONITOR_LOW = 0.1
 MONITOR_HIGH = 0.95
 MONITOR_STEP = 0.002
 
-# Divider runs: free-running, then a chirp from outside its range in toward free
-FREE_STOP = 6e-9
-FREE_WINDOW = 3e-9
-CHIRP_SPAN = 0.3
-# A chirp that the divider follows from its start is run again from this far out
-WIDE_CHIRP_SPAN = 0.5
-CHIRP_STOP = 24e-9
-CHIRP_STEP = 5e-12
-CHIRP_FINAL = 2e-9
-# A divide-by-2 slips by half an output cycle; a phase beyond 0.2 cycle of its final lock is a slip.
-SLIP_LIMIT = 0.2
+# Divider: each lock edge by the range bench's search at fixed frequencies.
+# Bisect each edge to 0.25% of the centre, twice the range bench's step: the model only asks on
+# which side of an edge the VCO lies, and each halving costs one 24 ns lock run.
+EDGE_RESOLUTION_PCT = 0.25
 
 # Settled tuning: one run a kept band
 # The varactor gates are AC-coupled to the tank and biased through about 30 kOhm, so after the
@@ -118,7 +112,10 @@ BRANCH_AGREEMENT = 0.2
 OPTIONAL_SECTIONS = {"lock_det": ("threshold_s",), "monitor": ("low_v", "high_v"), "release": ("early_s", "late_s")}
 SCOPES = ("plant", "loop")
 
-# Release run: the loop bench's release, then a second half a div_clk period later
+# Release run: the loop bench's release, then as many more as the standby exit bench makes, each a
+# reference period and a quarter div_clk period after the one before, so that the captured div_clk
+# edges spread over the period and bracket the capture threshold as that bench's do
+RELEASES = standby_exit.RELEASES
 SECOND_HOLD = 0.48
 SECOND_RELEASE = 0.73
 RELEASE_TAIL = 0.5
@@ -802,113 +799,80 @@ def slope_at(volts, hertz, at):
 
 # Divider
 
-class LockedFromStart(ValueError):
-    """The divider followed the chirp from its start, so its edge lies beyond the chirp."""
+class LockRuns:
+    """A bench seen as the range bench for its free runs and lock runs, with stress left out.
 
-
-def lock_edge(edges, start_hz, rate, final=CHIRP_FINAL, limit=SLIP_LIMIT):
-    """(input frequency where the divider last slipped, final phase) from a chirped input.
-
-    The input's phase is start_hz t + rate t^2 / 2 cycles, so each output rising edge k has a phase
-    error of k - phase / 2 output cycles. Over the final span the divider is locked; before that,
-    the last edge whose error lies further than limit from the final one, modulo half a cycle,
-    marks the end of the last slip.
+    Every attribute it lacks comes from the bench, so its decks take the bench's header and netlist.
     """
-    edges = np.asarray(edges, dtype=float)
-    if edges.size < 20:
-        raise ValueError(f"{edges.size} divider output edges on the chirp")
-    phase = start_hz * edges + rate * edges * edges / 2
-    error = np.arange(edges.size) - phase / 2
-    tail = edges >= edges[-1] - final
-    if np.count_nonzero(tail) < 4:
-        raise ValueError("too few divider edges in the final span")
-    settled = np.mean(error[tail])
-    offset = (error - settled + 0.25) % 0.5 - 0.25
-    if np.max(np.abs(offset[tail])) > limit / 2:
-        raise ValueError("the divider is not locked at the end of the chirp")
-    slipped = np.flatnonzero(np.abs(offset) > limit)
-    if slipped.size == 0:
-        raise LockedFromStart("the divider is locked from the start of the chirp; its edge lies beyond it")
-    when = edges[slipped[-1]]
-    if when >= edges[-1] - final:
-        raise ValueError("the divider slipped in the final span")
-    return float(start_hz + rate * when)
+
+    divider_top = vcodiv.Bench.divider_top
+    divider_deck = vcodiv.Bench.divider_deck
+    divider_locked = vcodiv.Bench.divider_locked
+    free_centres = ilfd_range.Bench.free_centres
+
+    def __init__(self, bench):
+        self.bench = bench
+        self.deck_count = 0
+        self.trials = 0
+
+    def __getattr__(self, name):
+        return getattr(self.bench, name)
+
+    def devices(self, top, files):
+        return []
+
+    def note_stress(self, found, waves, run):
+        pass
+
+    def lap(self, part):
+        pass
 
 
-def running_frequency(time, value, level, start):
-    """Mean frequency of rising crossings after start."""
-    edges = traces.crossings(time, value, level, "rise")
-    edges = edges[edges >= start]
-    if edges.size < 5:
-        raise ValueError(f"{edges.size} rising edges after {start * 1e9:.2f} ns")
-    return float((edges.size - 1) / (edges[-1] - edges[0]))
+def code_edges(is_locked, code, centre, found, default, resolution=EDGE_RESOLUTION_PCT):
+    """{low, high} lock edges of one code, in input frequency, by the range bench's search.
 
-
-def divider_deck(bench, code, swing, middle, start_hz, rate, stop):
-    ohms = vcodiv.tank_resistance(start_hz)
-    drive = (f"bsp srcp 0 v = {middle:.4f} + {swing:.4f} * sin(2 * pi * ({start_hz:.6e} * time + "
-             f"{rate / 2:.6e} * time * time))\n"
-             f"bsn srcn 0 v = {middle:.4f} - {swing:.4f} * sin(2 * pi * ({start_hz:.6e} * time + "
-             f"{rate / 2:.6e} * time * time))")
-    return f"""* Curlew divider on a chirp at the VCO's smallest swing
-{includes(bench)}
-{OPTIONS}
-vdd vdd 0 {bench.vdd}
-{bench.level_sources({"en": 1, "div_band1": (code >> 1) & 1, "div_band0": code & 1})}
-{drive}
-rsp srcp inj {ohms:.1f}
-rsn srcn injb {ohms:.1f}
-rvco ivr_vco 0 10k
-rout ivr_out 0 10k
-rcp ivr_cp 0 10k
-ikick ilfd_p ilfd_n pulse(0 100u 0.1n 20p 20p 0.3n 1)
-{vcodiv.Bench.divider_top(bench)}
-.control
-set num_threads=1
-set numdgt=12
-set wr_singlescale
-set wr_vecnames
-save v(div_clk)
-tran 1p {stop} 0 {CHIRP_STEP}
-wrdata divider.txt v(div_clk)
-.endc
-.end
-"""
-
-
-def divider_run(bench, name, code, swing, middle, start_hz, rate, stop):
-    folder = os.path.join(bench.folder, name)
-    os.makedirs(folder, exist_ok=True)
-    bench.simulate(name, divider_deck(bench, code, swing, middle, start_hz, rate, stop), folder)
-    data = traces.read_wrdata(os.path.join(folder, "divider.txt"), ["v(div_clk)"])
-    return data["time"], data["v(div_clk)"]
-
-
-def chirp_edge(bench, code, side, sign, swing, middle, free):
-    """Lock edge on one side, from a chirp that starts further out where the first is followed throughout."""
-    for span, tag in ((CHIRP_SPAN, ""), (WIDE_CHIRP_SPAN, "_wide")):
-        start = free * (1 + sign * span)
-        rate = (free - start) / CHIRP_STOP
-        t, value = divider_run(bench, f"chirp{code}_{side}{tag}", code, swing, middle, start, rate, CHIRP_STOP)
+    is_locked(side, hertz) judges one fixed-frequency run. found holds each side's offsets (%)
+    of the codes measured before, which guess this code's; this code's are added to it.
+    """
+    edges = {}
+    for side in ("low", "high"):
+        first = not found[side]
+        guess = ilfd_range.offset_guess(found[side], code, default)
+        step = ilfd_range.FIRST_STEP_PCT if first else ilfd_range.LATER_STEP_PCT
         try:
-            return lock_edge(traces.crossings(t, value, bench.vdd / 2, "rise"), start, rate)
-        except LockedFromStart:
-            if span == WIDE_CHIRP_SPAN:
-                raise
-            log(f"div_band {code}: followed the {side} chirp from its start; chirping from {WIDE_CHIRP_SPAN:.0%} out")
+            inside, outside, trials = ilfd_range.edge_search(
+                lambda offset, side=side: is_locked(side, ilfd_range.edge_frequency(side, centre, offset)),
+                guess, step, resolution)
+        except ValueError as failure:
+            raise ValueError(f"div_band {code} {side} edge: {failure}") from failure
+        found[side][code] = inside
+        edges[side] = ilfd_range.edge_frequency(side, centre, inside)
+        log(f"div_band {code} {side} edge: locked {inside:.3f}%, free {outside:.3f}% from "
+            f"{centre / 1e9:.4f} GHz, {edges[side] / 1e9:.4f} GHz, {trials} runs")
+    return edges
 
 
 def measure_divider(bench, swing, middle, needed):
-    """Free-running frequency and both lock edges of each needed div_band, in input frequency."""
+    """Free-running frequency and both lock edges of each needed div_band, in input frequency.
+
+    The free-running frequencies are the range bench's centres, all codes in one deck. Each edge
+    comes from fixed-frequency runs at the smallest tuned swing, judged as the VCO-and-divider
+    bench judges them and sought as the range bench seeks them, about that centre.
+    """
+    runs = LockRuns(bench)
+    centres = runs.free_centres({"hertz": 8e9, "middle": middle})
+    default = vcodiv.row_bound(ilfd_range.RANGE_ROW, ilfd_range.LIMITS) / 2
+    found = {"low": {}, "high": {}}
     codes = {}
     for code in needed:
-        t, value = divider_run(bench, f"free{code}", code, 0.0, middle, 8e9, 0.0, FREE_STOP)
-        free = 2 * running_frequency(t, value, bench.vdd / 2, FREE_STOP - FREE_WINDOW)
-        edges = {}
-        for side, sign in (("low", -1), ("high", 1)):
-            edges[side] = chirp_edge(bench, code, side, sign, swing, middle, free)
-        if not edges["low"] < free < edges["high"]:
-            raise ValueError(f"div_band {code}: free-running {free / 1e9:.4f} GHz outside its lock edges")
+        free = centres[code]
+
+        def is_locked(side, hertz, code=code):
+            runs.trials += 1
+            name = f"lock_c{code}_{side}_{runs.trials}"
+            return runs.divider_locked(name, code, hertz, swing, middle)
+
+        edges = code_edges(is_locked, code, free, found, default)
         log(f"div_band {code}: locks {edges['low'] / 1e9:.4f} to {edges['high'] / 1e9:.4f} GHz, "
             f"free {free / 1e9:.4f} GHz")
         codes[str(code)] = {"low_hz": edges["low"], "high_hz": edges["high"], "free_hz": free}
@@ -917,14 +881,20 @@ def measure_divider(bench, swing, middle, needed):
 
 # Release
 
-def release_schedule(period=loop.PERIOD, shift=standby_exit.CLOCK_SHIFT):
-    """[(div_rst fall, releasing edge, div_rst rise)], the reference shifts, and the stop time."""
-    first = loop.DIVIDER_RELEASE
-    second = first + period + shift
-    releases = [(loop.RELEASE_COMMAND, first, first + SECOND_HOLD * period),
-                (first + SECOND_RELEASE * period, second, second + RELEASE_TAIL * period)]
-    shifts = [((SECOND_HOLD + SECOND_RELEASE) / 2 * period + first, shift)]
-    return releases, shifts, second + RELEASE_TAIL * period
+def release_schedule(period=loop.PERIOD, shift=standby_exit.CLOCK_SHIFT, count=RELEASES):
+    """[(div_rst fall, releasing edge, div_rst rise)], the reference shifts, and the stop time.
+
+    Each release after the first comes a period and shift after the one before; div_rst rises
+    SECOND_HOLD of a period after a release and falls again SECOND_RELEASE of a period after it,
+    and the reference moves by shift between the two.
+    """
+    if count < 2:
+        raise ValueError(f"{count} releases: the capture threshold needs at least two")
+    edges = [loop.DIVIDER_RELEASE + k * (period + shift) for k in range(count)]
+    falls = [loop.RELEASE_COMMAND] + [edge + SECOND_RELEASE * period for edge in edges[:-1]]
+    rises = [edge + SECOND_HOLD * period for edge in edges[:-1]] + [edges[-1] + RELEASE_TAIL * period]
+    shifts = [((SECOND_HOLD + SECOND_RELEASE) / 2 * period + edge, shift) for edge in edges[:-1]]
+    return list(zip(falls, edges, rises)), shifts, rises[-1]
 
 
 # Solve standby and release operating points by direct iteration and gmin stepping alone: at fast
@@ -944,7 +914,7 @@ def release_deck(bench, band, vctrl, releases, shifts, stop):
     hold_pwl = " ".join(f"{t:.6e} {v:.4f}" for t, v in hold)
     wave = " ".join(f"{t:.6e} {v:.4f}" for t, v in standby_exit.reference_points(vdd, stop, shifts))
     waves = " ".join(standby_exit.WAVES)
-    return f"""* Curlew release, two releases half a div_clk period apart
+    return f"""* Curlew release, {len(releases)} releases a quarter div_clk period apart
 {bench.includes()}
 {OPTIONS}
 vdd vdd 0 {vdd}
@@ -1343,8 +1313,8 @@ def measure(bench, figures=None, scope="plant"):
                   f"{', '.join(f'vmid {o:+.4f} V' for o in SETTLE_OFFSETS)} in that order, each extrapolated "
                   f"from three windows after its step)"
                   f"{'; other bands the band search visits hold its short vmid probe alone' if plant else ''}; "
-                  f"divider codes {needed} from chirps at the smallest tuned swing"
-                  f"{'; release from two releases of curlew_analog' if plant else ''}; varactor branch from an "
+                  f"divider codes {needed}: lock edges bisected on fixed-frequency runs at the smallest tuned swing"
+                  f"{f'; release from {RELEASES} releases of curlew_analog' if plant else ''}; varactor branch from an "
                   f"AC run of the clock path at the lock point, checked on the tuning run's steps",
         "corner": corner,
         "vdd_v": bench.vdd,

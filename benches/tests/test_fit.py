@@ -70,85 +70,112 @@ def test_filter_output_with_a_garbled_value_fails():
         fit.readings(case("fit_filter_garbled.txt"), ["hz_1", "zr_1", "zi_1"])
 
 
-# Frequency
+# Divider
 
-def test_running_frequency_of_a_sine():
-    print("reading the frequency of a 3.9 GHz sine")
-    t = np.arange(0, 6 * NS, 2.5 * PS)
-    value = 0.6 + 0.5 * np.sin(2 * math.pi * 3.9e9 * t + 0.3)
-    assert fit.running_frequency(t, value, 0.6, 2 * NS) == pytest.approx(3.9e9, rel=1e-4)
-
-
-def test_running_frequency_refuses_a_flat_trace():
-    t = np.arange(0, 6 * NS, 2.5 * PS)
-    with pytest.raises(ValueError):
-        fit.running_frequency(t, np.full(t.size, 0.2), 0.6, 2 * NS)
+def window_judge(low, high, seen):
+    def is_locked(side, hertz):
+        seen.append((side, hertz))
+        return low <= hertz <= high
+    return is_locked
 
 
-def chirp_edges(start_hz, rate, low_hz, high_hz, beat_hz, stop):
-    """Output rising edges of a divider that follows half the chirp inside [low, high] only.
-
-    Outside, it runs beat_hz off half the input, the way a pulled divider beats.
-    """
-    t = np.arange(0, stop, 0.5 * PS)
-    inside = (start_hz + rate * t >= low_hz) & (start_hz + rate * t <= high_hz)
-    frequency = np.where(inside, (start_hz + rate * t) / 2, (start_hz + rate * t) / 2 + beat_hz)
-    phase = np.cumsum(frequency) * 0.5 * PS
-    steps = np.flatnonzero(np.diff(np.floor(phase)) > 0)
-    return t[steps + 1]
-
-
-@pytest.mark.parametrize("side", ["low", "high"])
-def test_lock_edge_on_a_synthetic_chirp(side):
-    print(f"finding the {side} lock edge of a synthetic divider")
-    free, low, high = 8.0e9, 7.2e9, 8.9e9
-    start = free * (0.7 if side == "low" else 1.3)
-    rate = (free - start) / (24 * NS)
-    # A 0.6 GHz beat slips half a cycle in 0.83 ns, in which the chirp moves 0.6%
-    edges = chirp_edges(start, rate, low, high, 0.6e9 if side == "low" else -0.6e9, 24 * NS)
-    found = fit.lock_edge(edges, start, rate)
-    assert found == pytest.approx(low if side == "low" else high, rel=1e-2)
+def test_code_edges_find_unequal_edges_on_both_sides():
+    print("lock edges of a synthetic code 10.3% below and 6.1% above its centre")
+    centre = 8.0e9
+    seen = []
+    found = {"low": {}, "high": {}}
+    edges = fit.code_edges(window_judge(centre * 0.897, centre * 1.061, seen), 1, centre, found, 5.0)
+    # The locked side of each edge, within the 0.25% resolution
+    assert centre * 0.897 <= edges["low"] <= centre * (0.897 + 0.0025)
+    assert centre * (1.061 - 0.0025) <= edges["high"] <= centre * 1.061
+    assert found["low"][1] == pytest.approx(100 * (1 - edges["low"] / centre))
+    assert found["high"][1] == pytest.approx(100 * (edges["high"] / centre - 1))
+    assert {side for side, _ in seen} == {"low", "high"}
+    assert all(hertz < centre for side, hertz in seen if side == "low")
+    assert all(hertz > centre for side, hertz in seen if side == "high")
 
 
-def test_lock_edge_refuses_a_divider_locked_throughout():
-    start, rate = 7.0e9, 1e9 / (24 * NS)
-    edges = chirp_edges(start, rate, 6e9, 9e9, 0.5e9, 24 * NS)
-    with pytest.raises(ValueError, match="from the start"):
-        fit.lock_edge(edges, start, rate)
+def test_code_edges_swapped_sides_read_their_own_edges():
+    centre = 8.0e9
+    edges = fit.code_edges(window_judge(centre * 0.939, centre * 1.097, []), 2, centre, {"low": {}, "high": {}}, 5.0)
+    assert edges["low"] == pytest.approx(centre * 0.939, rel=2.5e-3)
+    assert edges["high"] == pytest.approx(centre * 1.097, rel=2.5e-3)
+    assert edges["low"] >= centre * 0.939 and edges["high"] <= centre * 1.097
 
 
-def test_chirp_edge_chirps_again_from_further_out(monkeypatch):
-    print("a divider followed from the first chirp's start is chirped again from 50% out")
-    free, low, high = 8.0e9, 5.0e9, 8.9e9
-    runs = []
-
-    def run(bench, name, code, swing, middle, start, rate, stop):
-        runs.append((name, start))
-        edges = chirp_edges(start, rate, low, high, 0.6e9, stop)
-        return edges, None
-
-    monkeypatch.setattr(fit, "divider_run", run)
-    monkeypatch.setattr(fit.traces, "crossings", lambda t, value, level, edge: t)
-    found = fit.chirp_edge(types.SimpleNamespace(vdd=1.2), 1, "low", -1, 0.2, 1.0, free)
-    assert [name for name, _ in runs] == ["chirp1_low", "chirp1_low_wide"]
-    assert runs[1][1] == pytest.approx(4.0e9)
-    # The wider chirp sweeps faster, so the last slip lags its edge further
-    assert found == pytest.approx(low, rel=2e-2)
+def test_code_edges_guess_a_later_code_from_those_before():
+    print("a later code starts on the line through the codes found before")
+    centre = 7.5e9
+    found = {"low": {0: 10.0, 1: 9.5}, "high": {0: 9.0, 1: 8.75}}
+    seen = []
+    fit.code_edges(window_judge(centre * (1 - 0.0890), centre * (1 + 0.0840), seen), 2, centre, found, 5.0)
+    # Guesses 9.0% and 8.5% lie within a step of the edges: two runs a side
+    assert len(seen) == 4
+    assert seen[0][1] == pytest.approx(centre * 0.91)
+    assert found["low"][2] == pytest.approx(8.75)
+    assert found["high"][2] == pytest.approx(8.25)
 
 
-def test_chirp_edge_refuses_a_divider_followed_from_both_starts(monkeypatch):
-    monkeypatch.setattr(fit, "divider_run", lambda bench, name, code, swing, middle, start, rate, stop:
-                        (chirp_edges(start, rate, 1e9, 9e9, 0.6e9, stop), None))
-    monkeypatch.setattr(fit.traces, "crossings", lambda t, value, level, edge: t)
-    with pytest.raises(fit.LockedFromStart):
-        fit.chirp_edge(types.SimpleNamespace(vdd=1.2), 1, "low", -1, 0.2, 1.0, 8.0e9)
+def test_code_edges_refuse_a_code_that_does_not_lock_at_its_centre():
+    with pytest.raises(ValueError, match="div_band 3 low edge: no lock at the centre"):
+        fit.code_edges(lambda side, hertz: False, 3, 7.4e9, {"low": {}, "high": {}}, 5.0)
 
 
-def test_lock_edge_refuses_a_divider_that_never_locks():
-    start, rate = 7.0e9, 1e9 / (24 * NS)
-    edges = chirp_edges(start, rate, 9.5e9, 9.9e9, 0.5e9, 24 * NS)
-    with pytest.raises(ValueError, match="not locked"):
-        fit.lock_edge(edges, start, rate)
+def test_code_edges_refuse_a_code_locked_beyond_the_search():
+    with pytest.raises(ValueError, match="div_band 0 low edge: still locked"):
+        fit.code_edges(lambda side, hertz: True, 0, 8.2e9, {"low": {}, "high": {}}, 5.0)
+
+
+def test_code_edges_pass_on_a_run_that_fails():
+    def is_locked(side, hertz):
+        raise OSError("no wave file")
+
+    with pytest.raises(OSError, match="no wave file"):
+        fit.code_edges(is_locked, 1, 8.0e9, {"low": {}, "high": {}}, 5.0)
+
+
+def test_code_edges_refuse_a_garbled_offset_before():
+    with pytest.raises(ValueError, match="no measured offset"):
+        fit.code_edges(window_judge(7e9, 9e9, []), 1, 8.0e9, {"low": {0: float("nan")}, "high": {}}, 5.0)
+
+
+def test_lock_runs_take_the_bench_header_and_netlist():
+    bench = types.SimpleNamespace(header="/h/header.spice", netlist="/n/cells.spice", vdd=1.2,
+                                  level_sources=lambda levels: "\n".join(f"v_{k} {k} 0 {v}" for k, v in levels.items()))
+    runs = fit.LockRuns(bench)
+    assert runs.vdd == 1.2 and runs.devices("x", []) == []
+    deck = runs.divider_deck(2, 7.5e9, 0.25, 1.05, ["v(div_clk)"])
+    assert ".include /h/header.spice" in deck and ".include /n/cells.spice" in deck
+    assert "v_div_band1 div_band1 0 1" in deck and "v_div_band0 div_band0 0 0" in deck
+    assert "sin(1.0500 0.2500 7.5e+09 0 0 0)" in deck and "sin(1.0500 0.2500 7.5e+09 0 0 180)" in deck
+    with pytest.raises(AttributeError):
+        runs.no_such_part
+
+
+def test_measure_divider_takes_centres_and_edges(monkeypatch):
+    print("every needed code gets its centre as free-running frequency and its own edges")
+    centres = {0: 8.18e9, 1: 7.93e9, 2: 7.67e9, 3: 7.47e9}
+    windows = {1: (7.13e9, 8.67e9), 3: (6.77e9, 8.13e9)}
+    calls = []
+    monkeypatch.setattr(fit.LockRuns, "free_centres", lambda self, end: dict(centres))
+
+    def locked(self, name, code, hertz, swing, middle):
+        calls.append((name, code, swing, middle))
+        low, high = windows[code]
+        return low <= hertz <= high
+
+    monkeypatch.setattr(fit.LockRuns, "divider_locked", locked)
+    monkeypatch.setattr(fit.vcodiv, "row_bound", lambda row, path: 10.0)
+    codes = fit.measure_divider(types.SimpleNamespace(), 0.276, 1.065, [1, 3])
+    assert sorted(codes) == ["1", "3"]
+    for code in (1, 3):
+        entry = codes[str(code)]
+        assert entry["free_hz"] == centres[code]
+        assert entry["low_hz"] == pytest.approx(windows[code][0], rel=2.5e-3)
+        assert entry["high_hz"] == pytest.approx(windows[code][1], rel=2.5e-3)
+        assert windows[code][0] <= entry["low_hz"] and entry["high_hz"] <= windows[code][1]
+    assert {c[2:] for c in calls} == {(0.276, 1.065)}
+    assert len({c[0] for c in calls}) == len(calls)
 
 
 # lock_det
@@ -420,12 +447,44 @@ def test_settle_ratio_keeps_the_time_constant_limit():
 
 # Release
 
-def test_release_schedule_puts_the_second_half_a_clock_later():
+def test_release_schedule_makes_four_releases_a_quarter_clock_apart():
+    print("four releases, each a period and a quarter div_clk period after the one before")
     releases, shifts, stop = fit.release_schedule()
-    (fall0, edge0, rise0), (fall1, edge1, rise1) = releases
-    assert edge1 - edge0 == pytest.approx(fit.loop.PERIOD + fit.standby_exit.CLOCK_SHIFT)
-    assert fall0 < edge0 < rise0 < shifts[0][0] < fall1 < edge1 < rise1 <= stop
-    assert rise0 - edge0 > 1.2 * NS
+    assert len(releases) == 4 == fit.standby_exit.RELEASES
+    edges = [edge for _, edge, _ in releases]
+    assert edges[0] == pytest.approx(fit.loop.DIVIDER_RELEASE)
+    for before, after in zip(edges, edges[1:]):
+        assert after - before == pytest.approx(fit.loop.PERIOD + 62.5 * PS)
+    assert releases[0][0] == pytest.approx(fit.loop.RELEASE_COMMAND)
+    assert [shift for _, shift in shifts] == [pytest.approx(62.5 * PS)] * 3
+    # Hold each release past its first comparison, move the reference while held, then release again
+    for (fall0, edge0, rise0), (at, _), (fall1, edge1, rise1) in zip(releases, shifts, releases[1:]):
+        assert fall0 < edge0 < rise0 < at < fall1 < edge1 < rise1
+        assert rise0 - edge0 > 1.2 * NS
+        assert edge1 - fall1 > 1.0 * NS
+    assert stop == pytest.approx(releases[-1][2])
+    assert stop == pytest.approx(fit.loop.DIVIDER_RELEASE + 3 * (4 * NS + 62.5 * PS) + 2 * NS)
+
+
+def test_release_schedule_refuses_a_single_release():
+    with pytest.raises(ValueError, match="at least two"):
+        fit.release_schedule(count=1)
+
+
+def test_release_bounds_narrow_with_four_releases():
+    print("the capture threshold bracketed by two and by four releases' waits")
+    clock = 250 * PS
+    # Latency 40 ps early, threshold 60 ps before node a falls: each wait is the first edge past it
+    offsets, waits = [], []
+    for phase in (37, -22, 166, 104):
+        waits.append(phase * PS)
+        offsets.append((phase - 40) * PS)
+    two = fit.standby_exit.offset_bounds(offsets[:2], waits[:2], clock)
+    four = fit.standby_exit.offset_bounds(offsets, waits, clock)
+    assert two[0] * 1e12 == pytest.approx(-40 + 37 - 250)
+    assert two[1] * 1e12 == pytest.approx(-40 - 22 + 250)
+    assert four[0] * 1e12 == pytest.approx(-40 + 166 - 250)
+    assert four[1] == pytest.approx(two[1])
 
 
 # Parameters

@@ -6,7 +6,7 @@ The edge-by-edge loop model takes its physics from one JSON object of parameters
 
 `signoff sim benches/model.toml fit_loop --corner typ --samples 0 --out build/runs/fit_loop_typ`
 
-The bench fails (exit 1) on a failed simulation, a missing or garbled printed reading, a filter fit that misses the impedance by more than 5%, a threshold outside its search range, a divider that is locked at the start of its chirp or not locked at its end, a tuning point whose windows do not form one settling exponential, a tuning curve that does not rise, or any failure of the standby exit bench's release checks.
+The bench fails (exit 1) on a failed simulation, a missing or garbled printed reading, a filter fit that misses the impedance by more than 5%, a threshold outside its search range, a divider code that does not lock at its centre or still locks 30% out, a free run with no steady output, a tuning point whose windows do not form one settling exponential, a tuning curve that does not rise, or any failure of the standby exit bench's release checks.
 
 ## Scopes
 
@@ -28,8 +28,8 @@ The loop scope's JSON has no lock_det, monitor or release section; the model rea
 | vctrl_mon | DC sweeps of vctrl up (hi) and down (lo) | vctrl where hi rises and where lo rises | monitor |
 | VCO search | the loop bench's vmid probe of curlew_clock (40 cycles from the 16th rise of an 8.5 ns start) for every band that the logic's search visits at 240 to 250 MHz in 1 MHz steps with one-count errors; each reference's search stops at its first unprobed band, and the bands so asked are probed in one deck a round | frequency over 40 cycles | vco, one point a band |
 | VCO tuning | one 62.7 ns run of curlew_clock for every band the search can keep, described below | nine points 62.5 mV apart over vmid plus or minus 0.25 V, settled; the tank swing and common mode in each point's last window | vco, nine points a kept band |
-| ilfd_core | each div_band that a band with points uses, driven as the VCO drives it at the smallest tuned swing and its common mode: a 6 ns free-running run, then two 24 ns chirps from 30% outside the free-running frequency in to it, at a 5 ps largest step (2.5 ps before commit 089d2d0, to save CPU time) | free-running frequency; the input frequency at the end of the last slip | divider |
-| release | 23.1 ns of curlew_analog on the band kept at 250 MHz, vctrl preset for 8 GHz from its settled points; releases at 17 ns and, half a div_clk period later, at 21.125 ns | first feedback edge minus the PFD's reference edge and the div_clk wait of each release, bounded over the VCO phase by the standby exit bench's offset_bounds | release |
+| ilfd_core | the range bench's free runs, all four codes in one deck (10 ns each, the drive at its common mode); then each div_band that a band with points uses, driven as the VCO drives it at the smallest tuned swing and its common mode, by fixed-frequency lock runs of the VCO-and-divider bench (24 ns at a 2.5 ps largest step, judged on the last 10 ns), each edge sought by the range bench's search to 0.25% of the centre (Divider edges, below) | twice the free-running output frequency; the last locked input frequency on each side | divider |
+| release | 31.2 ns of curlew_analog on the band kept at 250 MHz, vctrl preset for 8 GHz from its settled points; four releases, as the standby exit bench makes, at 17 ns and then each a reference period and a quarter div_clk period (62.5 ps) after the one before (Release bounds, below) | first feedback edge minus the PFD's reference edge and the div_clk wait of each release, bounded over the VCO phase by the standby exit bench's offset_bounds | release |
 | leakage | operating point of curlew_analog in standby, vctrl forced to the preset | current the source takes from vctrl | leakage |
 | varactor branch | AC run of curlew_clock on the band kept at 250 MHz, vctrl driven at its preset, 100 kHz to 10 GHz, 20 points a decade; checked on that band's settled tuning steps | the admittance at vctrl up to 300 MHz, fitted as Cv in series with Cm across Rb; the six gates' transfer | varactor |
 
@@ -219,4 +219,4 @@ The search already tunes only the bands it keeps over 240 to 250 MHz: five at sl
 
 ## Tests
 
-benches/tests/test_fit.py holds known-answer tests: the filter fit on synthetic impedances rounded to six digits (the plan values, R halved, unequal capacitors), the frequency of a synthetic sine, lock edges on synthetic chirps on both sides, the lock_det bisection with lead and lag unequal in both orders, Aitken's extrapolation of rising and falling exponentials, the fitted exponential over five windows with and without noise, windows that ramp, swing or grow (refused), the window frequency under an alternating pull, synthetic runs stepping down then up and up then down, starts that settle (kept) and that don't (refused, named at vmid), a step that settles with 60 ns (refused), the schedule, the search run again on settled points until it keeps no untuned band (a bank 30 MHz slower than typ, where band 13 is kept only on settled points), the probes limited to the bands that the search reads on the whole bank (banks 30 MHz slower, at and 45 MHz faster than typ) and a probe deck without a frequency refused, the time-constant limit of the 2 ns windows (20 ns kept, 27 ns refused), the CPU ledger's charges on a synthetic clock, the JSON writer against the keys of the model's Parameters in both scopes (the loop scope's JSON reads into Parameters, runs the linear loop and is refused by Plant), and garbled or missing readings from tests/cases/fit_*.txt, which must fail. For the varactor branch: the fit on synthetic admittances rounded to six digits (Cv below and above Cm, and Rb doubled) within 0.1%, a lone capacitor and a resistor refused, a NaN refused, the AC table read and refused when garbled or short of columns (tests/cases/branch_garbled.txt, tests/cases/branch_missing_column.txt) or missing, synthetic running steps down and up giving their time constant and fraction exactly, and steps that do not settle or do not move refused.
+benches/tests/test_fit.py holds known-answer tests: the filter fit on synthetic impedances rounded to six digits (the plan values, R halved, unequal capacitors), the lock edges of a synthetic code on both sides (unequal, in both orders), a later code guessed from those before (two runs a side), a code that does not lock at its centre or locks beyond the search, a lock run that fails and a garbled offset before (all refused), the lock runs' deck on the bench's header and netlist, the divider's codes from synthetic centres and windows, the four releases' schedule (and a single release refused), the release bounds from two and from four waits, the lock_det bisection with lead and lag unequal in both orders, Aitken's extrapolation of rising and falling exponentials, the fitted exponential over five windows with and without noise, windows that ramp, swing or grow (refused), the window frequency under an alternating pull, synthetic runs stepping down then up and up then down, starts that settle (kept) and that don't (refused, named at vmid), a step that settles with 60 ns (refused), the schedule, the search run again on settled points until it keeps no untuned band (a bank 30 MHz slower than typ, where band 13 is kept only on settled points), the probes limited to the bands that the search reads on the whole bank (banks 30 MHz slower, at and 45 MHz faster than typ) and a probe deck without a frequency refused, the time-constant limit of the 2 ns windows (20 ns kept, 27 ns refused), the CPU ledger's charges on a synthetic clock, the JSON writer against the keys of the model's Parameters in both scopes (the loop scope's JSON reads into Parameters, runs the linear loop and is refused by Plant), and garbled or missing readings from tests/cases/fit_*.txt, which must fail. For the varactor branch: the fit on synthetic admittances rounded to six digits (Cv below and above Cm, and Rb doubled) within 0.1%, a lone capacitor and a resistor refused, a NaN refused, the AC table read and refused when garbled or short of columns (tests/cases/branch_garbled.txt, tests/cases/branch_missing_column.txt) or missing, synthetic running steps down and up giving their time constant and fraction exactly, and steps that do not settle or do not move refused.
