@@ -13,7 +13,7 @@ The bench fails (exit 1) on a failed simulation, a missing or garbled printed re
 | Scope | Measures | Leaves out | For |
 |---|---|---|---|
 | plant | everything below | nothing | the logic bench's `Plant` and the model bench |
-| loop | filter and vmid, pump, PFD reset, the band that the loop bench's search keeps at 250 MHz (its own vmid probes, four or five), that band's settled tuning, its divider code, leakage, the varactor branch | lock_det, monitor, release, the other bands and codes | the loop bench's `Loop`; 183 to 325 CPU seconds on the slow machine with nine tuning points (doc/notes/loop.md) |
+| loop | filter and vmid, pump, PFD reset, the band that the loop bench's search keeps at 250 MHz (its own vmid probes, four or five), that band's settled tuning, its divider code, leakage, the varactor branch | lock_det, monitor, release, the other bands and codes | the loop bench's `Loop`; 183 to 325 CPU seconds on the slow machine with nine tuning points (doc/notes/loop.md), before the divider's fixed-frequency lock runs, which add about 200 s there (not run; Divider edges) |
 
 The loop scope's JSON has no lock_det, monitor or release section; the model reads it, runs `Loop` and `closed_loop` on it, and its `Plant` refuses it. In both scopes divider.codes covers only the codes that the map gives to bands with tuning points.
 
@@ -146,9 +146,9 @@ Kvco is lower than the short probes' figure mostly because it is now the secant 
 
 The plant scope is over its 300 CPU seconds at every corner, by 6 to 33 s. The parts at typ, from the deck times in its log: vmid probes 67 s (14 bands in four decks, the last from the search on settled points), tuning 99 s (5 runs), divider 66 s (four codes, since the settled search visits bands 13 and 14), release 66 s, lock_det 17 s, the rest 11 s. Against the short-probe run, div16 in reset took a third off each probe and tuning costs 20 s a band in place of 27 s, but the second search round and div_band 0 added 26 s. The probes stay the loop bench's own, since the fit's band at 250 MHz must be the loop bench's. What is left to trim: an earlier first release where ilfd_buf has started (it starts 10 ns after the start at slow), or a narrower lock_det range; neither was tried.
 
-The divider's low capture edges move from run to run by more than their table suggests: div_band 1's low edge read 6.899, 7.141 and 6.956 GHz in three typ runs whose smallest swings were 0.2562, 0.2561 and 0.2638 V, and a 25% chirp at the same rate in place of the 30% one moved div_band 3's by 6% (commit 1ad23f4). The last slip before capture comes at a point that the chirp's phase history decides. The high edges and the free-running frequencies stayed within 2%. These edges have not been compared with the vcodiv bench's fixed-frequency ones.
+The divider's low capture edges moved from run to run by more than their table suggests: div_band 1's low edge read 6.899, 7.141 and 6.956 GHz in three typ runs whose smallest swings were 0.2562, 0.2561 and 0.2638 V, and a 25% chirp at the same rate in place of the 30% one moved div_band 3's by 6% (commit 1ad23f4). The last slip before capture comes at a point that the chirp's phase history decides. The high edges and the free-running frequencies stayed within 2%. From commit 4b30d59 on the edges come from fixed-frequency runs (Divider edges, below).
 
-The release bounds, -137 to +238 ps at typ, lie within 91 ps of the standby exit bench's -228 to +180 ps at typ (commit d678f37) at both ends. That bench starts the VCO from rest and waits 24 cycles; this one starts from the loop bench's kicked operating point and releases at 17 ns. The two have not been reconciled.
+The release bounds, -137 to +238 ps at typ, lay within 91 ps of the standby exit bench's -228 to +180 ps at typ (commit d678f37) at both ends. Release bounds, below, finds why and gives the fit four releases from commit 4b30d59 on.
 
 The varactor branch at typ, loop scope, from `signoff sim benches/model.toml fit_loop --corner typ --samples 0 --out build/runs/fit_loop_typ` on the schematics, commit 163455b (the branch deck took under a second; the whole run 52.5 CPU seconds), and again as build/runs/fit_loop2_typ on commit 96f4721 with the same values (65.9 CPU seconds). The plant scope's run inside the model bench (`signoff sim signoff/curlew.toml model --corner typ --samples 0 --out build/runs/model2_typ`, commit 33f078c) read the same branch from band 12:
 
@@ -216,6 +216,54 @@ Each cut below was tried at slow on commit a47ee6f and refused; the fit is uncha
 | the divider only on the div_bands of the kept bands | div_band 2, 23 s | the logic's search drives div_band for every band it visits (band 8 first), and the Plant refuses a visited band whose code has no range, so the code stays | |
 
 The search already tunes only the bands it keeps over 240 to 250 MHz: five at slow, all of them kept on the settled points. What remains is the tuning run itself, which reads each point as briefly as its accuracy allows. A tuning that continued from its band's vmid probe (the probe is the run's first 8.5 ns) would save 8.5 ns of 62.7 ns a band, about 48 s at slow; it was not tried.
+
+### Divider edges
+
+From commit 4b30d59 the fit measures the divider as the ILFD range bench does, by calling that bench's code rather than a copy. The free-running frequencies are the range bench's centres: twice the output frequency of a 10 ns free run, all four codes in one deck. Each edge is found by the range bench's search (a guess, a walk and a bisection; the first code starts at 5% by 1%, each later code on the line through the codes before it by 0.25%). Each trial is the VCO-and-divider bench's fixed-frequency lock run and judgement, through a view of the fit's bench that leaves out that bench's stress. The fit stops at 0.25% of the centre where the range bench goes to 0.125%, which saves a run on each edge; the model only asks on which side of an edge the VCO lies.
+
+At typ on the extracted core, in GHz of input frequency, from the fit inside `PATH=$PWD/.venv/bin:$PATH signoff sim signoff/curlew.toml model --corner typ --samples 0 --out build/runs/model_typ` on commit 4b30d59, the same bench on commit 46cb327 (build/runs/model_base_typ, chirps; it printed the CI run's figures to the last digit), and the range bench in the CI run of commit 8dec35b:
+
+| div_band | Chirps, fit (46cb327 and CI run of 8dec35b) | Fixed frequency, fit (4b30d59) | Range bench (CI run of 8dec35b) | Chirp against range bench, low and high | Fit against range bench, low and high |
+|---|---|---|---|---|---|
+| 0 | 6.5156 to 9.2286 | 7.3392 to 8.9747 | 7.3287 to 8.9641 | -11.09%, +2.95% | +0.14%, +0.12% |
+| 1 | 6.4188 to 8.9041 | 7.1348 to 8.6807 | 7.1346 to 8.6705 | -10.03%, +2.69% | +0.00%, +0.12% |
+| 2 | 6.2371 to 8.5459 | 6.9206 to 8.3584 | 6.9299 to 8.3580 | -10.00%, +2.25% | -0.13%, +0.00% |
+| 3 | 6.6522 to 8.2416 | 6.7634 to 8.1272 | 6.7724 to 8.1269 | -1.78%, +1.41% | -0.13%, +0.00% |
+| free-running, div_band 0 to 3 | 8.1663, 7.9192, 7.6638, 7.4671 (6 ns run) | 8.1774, 7.9276, 7.6682, 7.4733 | 8.1771, 7.9273, 7.6679, 7.4730 | | |
+| drive | 0.276 V peak about 1.065 V | the same | 0.274 V peak about 1.066 V, band 8's span end | | |
+
+The fit's edges now lie within 0.15% of the range bench's, inside the two searches' resolutions and the 2 mV between their drives. The chirps overstated every range: their low edges lay 1.8 to 11.1% low and their high edges 1.4 to 3.0% high, and div_band 3's low edge lay above div_band 2's. Run again on the same commit, a chirp gives the same figures to the last digit, so the scatter between runs came from the drive and the code, not from the solver. The model never met the difference. The model part, rerun by a scratch call of `model_bench.model_rows` on the typ parameters of the CI run of 8dec35b with the range bench's edges in place of the chirps', printed every figure the same (cold lock 8.5125, 8.5143 and 8.172 us, relock 0.464 and 0.692 us, bandwidth 3.593 to 4.358 MHz, peaking 1.087 dB), because in no case did the VCO leave the smaller ranges.
+
+The edges cost 31 lock runs at typ: 9 a side for div_band 0, then 2 or 3 a side. The divider part took 372 CPU seconds against 53 s with chirps, and the model bench 849 s against 494 s (this machine, which runs the 24 ns release run of the whole loop at typ in 132 to 179 s alone). That is about 250 s on the budget's machine, tripled 12.5 minutes, against the model bench's 18. The loop scope, which measures one code, needs about 18 lock runs (some 200 s here) where two chirps took about 15 s; it was not run.
+
+### Release bounds
+
+The fit bounds the first edge over the VCO phase with the standby exit bench's offset_bounds. For each release the first edge less its div_clk wait is the latency. The capture threshold lies at or before the smallest wait and after the largest wait less a div_clk period (250 ps). The bounds take the worst of that span, so the closer the waits bunch, the wider the bounds. Both benches read each release with the same functions (first_edge, capture_wait). From the CI run of commit 8dec35b on the extracted core (first edge and wait of each release, ps):
+
+| Corner | Fit, two releases from the kicked start at 17 and 21.06 ns | Latency | Bounds | Standby bench, four releases from rest, 97 to 125 ns | Latency | Bounds |
+|---|---|---|---|---|---|---|
+| typ | (+3, 37), (-52, -22) | -34, -30 | -246.9 to +198.4 | (+91, 134), (+49, 91), (-4, 30), (-49, -19) | -43 to -30 | -159.7 to +201.9 |
+| slow | (+124, 155), (+66, 133) | -31, -67 | -161.8 to +351.3 | (-52, -11), (-66, -24), (+105, 170), (+105, 149) | -65 to -41 | -146.3 to +186.0 |
+| fast | (+101, 130), (+36, 61) | -29, -25 | -149.6 to +286.4 | (+183, 193), (+133, 162), (+65, 91), (+7, 32) | -29 to -10 | -86.8 to +272.7 |
+
+The latencies agree within 10 ps. The fit's lie inside the standby bench's span at typ and fast, and at slow 10 ps above it and 2 ps below it, while the standby bench's own four releases spread by 13 to 24 ps. So neither the kicked start against the start from rest, nor the release at 17 ns against 97 ns, nor which edge starts the count moves the first edge. The bounds differ because two waits bracket the threshold loosely: 59, 22 and 69 ps apart at typ, slow and fast, against 152, 194 and 161 ps for the standby bench's four. The fit's bounds were therefore wider than the standby bench's by 84 ps at typ, 181 ps at slow and 76 ps at fast.
+
+From commit 4b30d59 the fit makes four releases as the standby bench does: the first at 17 ns, then each one reference period and a quarter div_clk period (62.5 ps) later than the one before, with div_rst high between them (release schedule in the tests). The run grows from 23.1 to 31.2 ns. At typ (model bench, commit 4b30d59) the releases read (+3, 37), (-52, -22), (+132, 165) and (+70, 117), latencies -47 to -30 ps, and bounds -132.1 to +198.5 ps against the standby bench's -159.7 to +201.9 ps. The release part took 92 CPU seconds against 63 s with two releases.
+
+| Release bounds at typ (ps) | Source | Relock, short path; long path (us) |
+|---|---|---|
+| -246.9 to +198.4 | fit, two releases (CI run of 8dec35b, and build/runs/model_base_typ) | 0.464; 0.692 |
+| -159.7 to +201.9 | standby bench (CI run of 8dec35b), in the CI run's typ parameters; scratch rerun of the model part | 0.428; 0.633 |
+| -132.1 to +198.5 | fit, four releases (build/runs/model_typ, commit 4b30d59) | 0.428; 0.612 |
+
+All three lie well within the relock row's 1.5 us. The early bound sets the longest relock, so the two-release bounds overstated it by 0.06 to 0.08 us at typ. Cold lock moved by under 0.005 us, and bandwidth and peaking did not move.
+
+### Failures met in the divider and release fits
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The chirped low edges of the extracted core at typ lay 1.8 to 11.1% below the range bench's, the high edges 1.4 to 3.0% above them, and their scatter between runs with drives under 3% apart reached 4% | Where a chirp's last slip ends depends on its phase history, not only on the lock range; a fixed-frequency run has no such history | The fit calls the range bench's search on fixed-frequency lock runs (commit 4b30d59); its edges now lie within 0.15% of that bench's |
+| The fit's release bounds lay up to 181 ps wider than the standby bench's, the early one 87 ps earlier at typ | Two releases' waits bracket the capture threshold only to their spread, 22 to 69 ps against a 250 ps period | Four releases a quarter div_clk period apart, as the standby bench makes (commit 4b30d59) |
 
 ## Tests
 

@@ -82,6 +82,29 @@ These are DC sweeps of vdd by plus and minus 30 mV with bias_cgm, the cell and i
 
 With en low, M2 disconnects ivr and M3 pulls the mirror gate to vdd, so the tail, the bias feed and the injection bias all turn off. The mirror now has 169 units on its gate, nine times the first cut's 18, so from rest the tank's common mode takes about 25 ns at slow to settle (start from rest, vcodiv bench at slow), inside the 0.1 us that the architecture's start budget gives the VCO, ILFD and dividers.
 
+### The bias feed on the extracted core
+
+These figures come from the extracted core at slow (1.14 V, 125 C), div_band 1, in scratch decks of the VCO-and-divider bench's divider circuit (bias_cgm, the core with its coil, ilfd_buf and one tspc_div2 stage, the drive through 161.4 Ohm a side). They were run by hand with ngspice in build/scratch on the netlists of commit 46cb327; they are not a bench. The drive is the range bench's at slow, 0.2297 V peak about 1.012 V, at div_band 1's centre, 7.7229 GHz. Vdsat is the PSP model's vdss of M9 (X160 of the extraction).
+
+| M9 (vdd - vbi against its Vdsat) | Extracted, slow | Schematic, slow (above) |
+|---|---|---|
+| at rest: operating point, drive at its common mode | 0.1407 V against 0.1903 V, 4.46 uA; ct 0.591 V | 0.141 against 0.190 V |
+| locked: 22 to 24 ns of a run from the operating point | 0.238 V against 0.190 V, 4.85 uA; ct 0.497 V | 0.234 against 0.191 V |
+
+The drawn core repeats the schematic: at rest M9 is 49 mV into triode, and once oscillating it is saturated with 48 mV to spare.
+
+At rest here means the operating point with the tank still, and in use that state does not last. In standby M21 parks vbi at vss, and after the enables the tank starts by itself long before vbi has charged. While vbi charges, M9 has 0.25 to 1.17 V across it and is saturated throughout. What holds the divider back is the charge itself. M9's 5 uA has to lift vbi, with C3 and, through the 21 kOhm feeds, the coupling capacitors C1 and C2, by about 0.9 V, at 11 mV/ns at slow. Until vbi is up, the injection device's gate bias is too low to pull the tank. The divider runs 1.1 to 1.3% slow of half its input, and pulls in only once vbi passes about 0.6 V (68 ns in the run after standby below, with 0.53 V across M9).
+
+| Start, slow, extracted | Tank oscillating | Phase within 0.05 cycle of its final value | First 6 ns window judged locked (the VCO-and-divider bench's test) | CPU (s) |
+|---|---|---|---|---|
+| from the biased operating point, kicked at 0.3 ns | at once | 2.95 ns | 12 to 18 ns | 11 |
+| after standby: bias running, core and buffer enabled at 0.2 ns | 26 ns | 68.0 ns | 84 to 90 ns (90 to 96 ns read 321 ppm, just over the 300 allowed; locked from 96 ns on) | 51 |
+| cold: bias, core and buffer enabled together at 0.2 ns | 48 ns | 87.6 ns | 102 to 108 ns | 50 |
+
+So from rest the divider locks some 40 ns after its tank starts, where once biased it locks within 3 ns. The logic hides that wait. At a cold start it raises the enables only after its 25-cycle bias wait, so the bias is running as in the run after standby, and its first search count starts 21 clk_ctrl cycles (168 ns at 250 MHz) after them: START's 13 and SETTLE's 8. On an exit it releases the divider 14 cycles (112 ns) after the enables (curlew_ctrl note, Sequence and Standby). Against the run after standby those waits leave 100 and 44 ns to spare at slow. The cold run, with the bias started together with the core, is a state that the logic never makes. The standby exit bench shows the same in the whole circuit on the extracted core (CI run of commit 8dec35b, exit wave read again by hand). With the enables at 1.5 ns, div_clk ran slow of half the VCO until 60 ns at slow, 56 ns at typ and 44 ns at fast, by 1.2 to 1.5%, 2.2 to 3.8% and 3.7 to 6.4%. It came within 0.1% of it from 80, 68 and 56 ns, and the bench's check before the release at 97 ns passed at every corner. This is also why the vcodiv bench's 45 ns start from rest (enables at 0.2 ns) did not see the divider follow at typ or slow: at 40 to 45 ns vbi had reached only 0.37 V at typ and 0.28 V at slow, against about 0.9 V once locked.
+
+The triode feed at rest therefore changes nothing a user sees. The capture time from rest is set by vbi's charge from vss, and the logic's waits cover it.
+
 ## Bank
 
 Each bit puts a MIM capacitor in series with an NMOS switch and a second MIM capacitor between outp and outn. The rppd resistors take the switch's drain and source to the inverted bit. The bit inverters (M13, M16) pull up to ct rather than to vdd, so an off switch sits at the tank's common mode, about 0.5 V, with its gate at 0 V, and an on switch has its full gate drive. Parked at vdd, an off switch's drain reached 1.61 V against its gate in a start from rest at typ (vcodiv bench, first run). A higher code adds capacitance and lowers the frequency. C4 was cut from 8.2 to 7.4 um a side to give back the capacitance of the wider pair and injection device, which leaves the four codes within 1% of where they were.
@@ -191,4 +214,4 @@ Run `signoff sim benches/ilfd.toml ilfd_codes --corner CORNER` for the four code
 - At the settled drive only div_band 0 and 1 at slow have been rerun (a design run with the drive set by hand); bench ilfd_codes, which now measures the drive itself, has not been run at any corner on this code.
 - The crossings (slow and cold, fast and hot at low supply, passives against transistors) have not been run.
 - Every figure in this note comes from the schematic with its eleven estimated wire loads (61 fF in all). The sheet no longer carries them, and from commit 4bb9d12 on the extracted layout stands in for the schematic. Of this note's runs, only the ranges at slow and vcodiv at slow have been run on the extracted core (see Results); ilfd_codes, ilfd_knee and the operating figures above have not.
-- At 8.5 ns into a span run at slow the divider had not finished pulling in on two of ten runs (vcodiv bench, unsettled runs); in the settled runs of commit 5452054 it followed in every span run at typ and slow. In the vcodiv bench's 45 ns start from rest it did not follow the VCO over the last 3 ns at typ or slow; the cause was not looked into.
+- At 8.5 ns into a span run at slow the divider had not finished pulling in on two of ten runs (vcodiv bench, unsettled runs); in the settled runs of commit 5452054 it followed in every span run at typ and slow. In the vcodiv bench's 45 ns start from rest it did not follow the VCO over the last 3 ns at typ or slow, since the injection bias vbi was still charging from vss (The bias feed on the extracted core). That run's judgement is not a check of the divider.
