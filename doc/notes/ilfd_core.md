@@ -101,7 +101,7 @@ At rest here means the operating point with the tank still, and in use that stat
 | after standby: bias running, core and buffer enabled at 0.2 ns | 26 ns | 68.0 ns | 84 to 90 ns (90 to 96 ns read 321 ppm, just over the 300 allowed; locked from 96 ns on) | 51 |
 | cold: bias, core and buffer enabled together at 0.2 ns | 48 ns | 87.6 ns | 102 to 108 ns | 50 |
 
-So from rest the divider locks some 40 ns after its tank starts, where once biased it locks within 3 ns. The logic hides that wait. At a cold start it raises the enables only after its 25-cycle bias wait, so the bias is running as in the run after standby, and its first search count starts 21 clk_ctrl cycles (168 ns at 250 MHz) after them: START's 13 and SETTLE's 8. On an exit it releases the divider 14 cycles (112 ns) after the enables (curlew_ctrl note, Sequence and Standby). Against the run after standby those waits leave 100 and 44 ns to spare at slow. The cold run, with the bias started together with the core, is a state that the logic never makes. The standby exit bench shows the same in the whole circuit on the extracted core (CI run of commit 8dec35b, exit wave read again by hand). With the enables at 1.5 ns, div_clk ran slow of half the VCO until 60 ns at slow, 56 ns at typ and 44 ns at fast, by 1.2 to 1.5%, 2.2 to 3.8% and 3.7 to 6.4%. It came within 0.1% of it from 80, 68 and 56 ns, and the bench's check before the release at 97 ns passed at every corner. This is also why the vcodiv bench's 45 ns start from rest (enables at 0.2 ns) did not see the divider follow at typ or slow: at 40 to 45 ns vbi had reached only 0.37 V at typ and 0.28 V at slow, against about 0.9 V once locked.
+So from rest the divider locks some 40 ns after its tank starts, where once biased it locks within 3 ns. The logic hides that wait. At a cold start it raises the enables only after its 25-cycle bias wait, so the bias is running as in the run after standby, and its first search count starts 21 clk_ctrl cycles (168 ns at 250 MHz) after them: START's 13 and SETTLE's 8. On an exit it releases the divider 14 cycles (112 ns) after the enables (curlew_ctrl, Sequence and Standby). Against the run after standby those waits leave 100 and 44 ns to spare at slow. The cold run, with the bias started together with the core, is a state that the logic never makes. The standby exit bench shows the same in the whole circuit on the extracted core (CI run of commit 8dec35b, exit wave read again by hand). With the enables at 1.5 ns, div_clk ran slow of half the VCO until 60 ns at slow, 56 ns at typ and 44 ns at fast, by 1.2 to 1.5%, 2.2 to 3.8% and 3.7 to 6.4%. It came within 0.1% of it from 80, 68 and 56 ns, and the bench's check before the release at 97 ns passed at every corner. This is also why the vcodiv bench's 45 ns start from rest (enables at 0.2 ns) did not see the divider follow at typ or slow: at 40 to 45 ns vbi had reached only 0.37 V at typ and 0.28 V at slow, against about 0.9 V once locked.
 
 The triode feed at rest therefore changes nothing a user sees. The capture time from rest is set by vbi's charge from vss, and the logic's waits cover it.
 

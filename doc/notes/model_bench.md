@@ -13,7 +13,7 @@ Every figure in this note comes from the schematics, with the ILFD core's estima
 | cold lock | curlew_ctrl under cocotb around the fitted Plant (tb/around_model.py, model cases), the reference range written into register 12 before en, from en at 240, 245 and 250 MHz; the Plant's pump follows the logic's icp_trim, and a check compares it at lock with the table | `cold_lock_us`, the worst, and one figure per reference |
 | relock | once locked, 16 standbys in a row, each with the next release phase: short (99 us, under the 100 us standby limit, so C1 keeps vctrl with the fitted leakage; at 250 MHz, since these standbys cost most of the cases' time) and long (the limit written to 1 us, 2 us of standby, so hold takes vctrl to vmid; at 240 and 250 MHz) | `relock_us`, the worst, and `relock_short_us`, `relock_long_us` |
 
-Lock time, as the Curlew architecture (Logic) defines it, ends when lock is high and the reference-referred phase error stays within 20 ps from then on; cold lock counts from en, relock from standby falling. The release phases spread the first feedback edge evenly over the bounds that the fit's own release run measures. That run starts the VCO kicked, as the loop bench does, and from commit 4b30d59 on it makes four releases a quarter div_clk period apart, as the standby exit bench does. Its latencies agree with that bench's within 10 ps, and at typ its bounds, -132 to +199 ps, lie within 28 ps of that bench's (doc/notes/fit.md, Release bounds). With the fit's earlier two releases the early bound lay 87 ps earlier, and the model's relock read 0.69 us at typ against 0.61 us now.
+Lock time, as the Curlew architecture (Logic) defines it, ends when lock is high and the reference-referred phase error stays within 20 ps from then on; cold lock counts from en, relock from standby falling. The release phases spread the first feedback edge evenly over the bounds that the fit's own release run measures. That run starts the VCO kicked, as the loop bench does, and from commit 4b30d59 on it makes four releases a quarter div_clk period apart, as the standby exit bench does. Its latencies agree with that bench's within 10 ps, and at typ its bounds, -132 to +199 ps, lie within 28 ps of that bench's (Block fit, Release bounds). With the fit's earlier two releases the early bound lay 87 ps earlier, and the model's relock read 0.69 us at typ against 0.61 us now.
 
 The planted fault filter_resistor (tests/faults/filter_resistor.patch: R1 of loop_filter given m=2) halves the fitted resistor and fails the bandwidth row. On a copy with the patch the bench gave 2.21 to 2.43 MHz and 2.79 dB at typ (`signoff sim signoff/curlew.toml model --corner typ --samples 0` on a copy of commit faa9187, before the varactor branch was added to the model).
 
