@@ -865,7 +865,9 @@ def measure_divider(bench, swing, middle, needed):
     found = {"low": {}, "high": {}}
     codes = {}
     for code in needed:
-        free = centres[code]
+        free = centres.get(code)
+        if not (isinstance(free, float) and math.isfinite(free) and free > 0):
+            raise ValueError(f"div_band {code}: no free-running frequency to search about: {free!r}")
 
         def is_locked(side, hertz, code=code):
             runs.trials += 1

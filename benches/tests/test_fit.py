@@ -178,6 +178,15 @@ def test_measure_divider_takes_centres_and_edges(monkeypatch):
     assert len({c[0] for c in calls}) == len(calls)
 
 
+@pytest.mark.parametrize("centres", [{0: 8.18e9, 1: 7.93e9}, {0: 8.18e9, 1: 7.93e9, 3: float("nan")}])
+def test_measure_divider_refuses_a_code_without_a_centre(monkeypatch, centres):
+    monkeypatch.setattr(fit.LockRuns, "free_centres", lambda self, end: dict(centres))
+    monkeypatch.setattr(fit.LockRuns, "divider_locked", lambda *args: True)
+    monkeypatch.setattr(fit.vcodiv, "row_bound", lambda row, path: 10.0)
+    with pytest.raises(ValueError, match="div_band 3: no free-running frequency"):
+        fit.measure_divider(types.SimpleNamespace(), 0.276, 1.065, [3])
+
+
 # lock_det
 
 def threshold_trial(lead_limit, lag_limit, seen):
