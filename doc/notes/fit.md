@@ -267,4 +267,4 @@ All three lie well within the relock row's 1.5 us. The early bound sets the long
 
 ## Tests
 
-benches/tests/test_fit.py holds known-answer tests: the filter fit on synthetic impedances rounded to six digits (the plan values, R halved, unequal capacitors), the lock edges of a synthetic code on both sides (unequal, in both orders), a later code guessed from those before (two runs a side), a code that does not lock at its centre or locks beyond the search, a lock run that fails and a garbled offset before (all refused), the lock runs' deck on the bench's header and netlist, the divider's codes from synthetic centres and windows, the four releases' schedule (and a single release refused), the release bounds from two and from four waits, the lock_det bisection with lead and lag unequal in both orders, Aitken's extrapolation of rising and falling exponentials, the fitted exponential over five windows with and without noise, windows that ramp, swing or grow (refused), the window frequency under an alternating pull, synthetic runs stepping down then up and up then down, starts that settle (kept) and that don't (refused, named at vmid), a step that settles with 60 ns (refused), the schedule, the search run again on settled points until it keeps no untuned band (a bank 30 MHz slower than typ, where band 13 is kept only on settled points), the probes limited to the bands that the search reads on the whole bank (banks 30 MHz slower, at and 45 MHz faster than typ) and a probe deck without a frequency refused, the time-constant limit of the 2 ns windows (20 ns kept, 27 ns refused), the CPU ledger's charges on a synthetic clock, the JSON writer against the keys of the model's Parameters in both scopes (the loop scope's JSON reads into Parameters, runs the linear loop and is refused by Plant), and garbled or missing readings from tests/cases/fit_*.txt, which must fail. For the varactor branch: the fit on synthetic admittances rounded to six digits (Cv below and above Cm, and Rb doubled) within 0.1%, a lone capacitor and a resistor refused, a NaN refused, the AC table read and refused when garbled or short of columns (tests/cases/branch_garbled.txt, tests/cases/branch_missing_column.txt) or missing, synthetic running steps down and up giving their time constant and fraction exactly, and steps that do not settle or do not move refused.
+benches/tests/test_fit.py holds known-answer tests: the filter fit on synthetic impedances rounded to six digits (the plan values, R halved, unequal capacitors), the lock edges of a synthetic code on both sides (unequal, in both orders), a later code guessed from those before (two runs a side), a code that does not lock at its centre or locks beyond the search, a lock run that fails and a garbled offset before (all refused), the lock runs' deck on the bench's header and netlist, the divider's codes from synthetic centres and windows and a code without a centre (missing or NaN, refused), the four releases' schedule (and a single release refused), the release bounds from two and from four waits, the lock_det bisection with lead and lag unequal in both orders, Aitken's extrapolation of rising and falling exponentials, the fitted exponential over five windows with and without noise, windows that ramp, swing or grow (refused), the window frequency under an alternating pull, synthetic runs stepping down then up and up then down, starts that settle (kept) and that don't (refused, named at vmid), a step that settles with 60 ns (refused), the schedule, the search run again on settled points until it keeps no untuned band (a bank 30 MHz slower than typ, where band 13 is kept only on settled points), the probes limited to the bands that the search reads on the whole bank (banks 30 MHz slower, at and 45 MHz faster than typ) and a probe deck without a frequency refused, the time-constant limit of the 2 ns windows (20 ns kept, 27 ns refused), the CPU ledger's charges on a synthetic clock, the JSON writer against the keys of the model's Parameters in both scopes (the loop scope's JSON reads into Parameters, runs the linear loop and is refused by Plant), and garbled or missing readings from tests/cases/fit_*.txt, which must fail. For the varactor branch: the fit on synthetic admittances rounded to six digits (Cv below and above Cm, and Rb doubled) within 0.1%, a lone capacitor and a resistor refused, a NaN refused, the AC table read and refused when garbled or short of columns (tests/cases/branch_garbled.txt, tests/cases/branch_missing_column.txt) or missing, synthetic running steps down and up giving their time constant and fraction exactly, and steps that do not settle or do not move refused.
