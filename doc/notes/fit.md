@@ -118,7 +118,7 @@ The running VCO is checked on the settled tuning run's two steps, which the fit 
 
 ## Results
 
-From `signoff sim benches/model.toml fit --corner CORNER --samples 0 --out build/runs/fit_CORNER` and `signoff sim benches/model.toml fit_loop --corner typ --samples 0 --out build/runs/fit_loop_typ`, on the schematics, commit bfe58e1, against the short-probe run at typ on commit 0ca565c. All figures come from the schematics, with the ILFD core's estimated wire loads, as does every figure of this section and of its parts below; the fit has not been run on the extracted core. For the ILFD capture edges (div_band 0 to 3), the drawn core's lock ranges at slow, from the range bench, are in ILFD range bench (On the extracted core).
+From `signoff sim benches/model.toml fit --corner CORNER --samples 0 --out build/runs/fit_CORNER` and `signoff sim benches/model.toml fit_loop --corner typ --samples 0 --out build/runs/fit_loop_typ`, on the schematics, commit bfe58e1, against the short-probe run at typ on commit 0ca565c. All figures come from the schematics, with the ILFD core's estimated wire loads, as does every figure of this section and of its parts below, except Divider edges and Release bounds, which come from the extracted core and say so. For the ILFD capture edges (div_band 0 to 3), the drawn core's lock ranges at slow, from the range bench, are in ILFD range bench (On the extracted core).
 
 | Parameter | typ, short probes (0ca565c) | typ | slow | fast | typ, loop scope |
 |---|---|---|---|---|---|
@@ -232,9 +232,17 @@ At typ on the extracted core, in GHz of input frequency, from the fit inside `PA
 | free-running, div_band 0 to 3 | 8.1663, 7.9192, 7.6638, 7.4671 (6 ns run) | 8.1774, 7.9276, 7.6682, 7.4733 | 8.1771, 7.9273, 7.6679, 7.4730 | | |
 | drive | 0.276 V peak about 1.065 V | the same | 0.274 V peak about 1.066 V, band 8's span end | | |
 
-The fit's edges now lie within 0.15% of the range bench's, inside the two searches' resolutions and the 2 mV between their drives. The chirps overstated every range: their low edges lay 1.8 to 11.1% low and their high edges 1.4 to 3.0% high, and div_band 3's low edge lay above div_band 2's. Run again on the same commit, a chirp gives the same figures to the last digit, so the scatter between runs came from the drive and the code, not from the solver. The model never met the difference. The model part, rerun by a scratch call of `model_bench.model_rows` on the typ parameters of the CI run of 8dec35b with the range bench's edges in place of the chirps', printed every figure the same (cold lock 8.5125, 8.5143 and 8.172 us, relock 0.464 and 0.692 us, bandwidth 3.593 to 4.358 MHz, peaking 1.087 dB), because in no case did the VCO leave the smaller ranges.
+At slow, from the same bench on commit 4b30d59 (`--corner slow`, build/runs/model_slow; the fit's drive 0.233 V peak about 1.010 V) against the CI run of 8dec35b (chirps, and the range bench at 0.230 V peak about 1.012 V), in GHz:
 
-The edges cost 31 lock runs at typ: 9 a side for div_band 0, then 2 or 3 a side. The divider part took 372 CPU seconds against 53 s with chirps, and the model bench 849 s against 494 s (this machine, which runs the 24 ns release run of the whole loop at typ in 132 to 179 s alone). That is about 250 s on the budget's machine, tripled 12.5 minutes, against the model bench's 18. The loop scope, which measures one code, needs about 18 lock runs (some 200 s here) where two chirps took about 15 s; it was not run.
+| div_band | Chirps, fit (CI run of 8dec35b) | Fixed frequency, fit (4b30d59) | Range bench (CI run of 8dec35b) | Chirp against range bench | Fit against range bench |
+|---|---|---|---|---|---|
+| 0 | 7.0898 to 8.6126 | 7.4898 to 8.4485 | 7.4896 to 8.4483 | -5.34%, +1.94% | +0.00%, +0.00% |
+| 1 | 6.6670 to 8.1646 | 7.2597 to 8.1478 | 7.2692 to 8.1477 | -8.28%, +0.21% | -0.13%, +0.00% |
+| 2 | 6.4185 to 7.9841 | 7.0216 to 7.8411 | 7.0308 to 7.8410 | -8.71%, +1.83% | -0.13%, +0.00% |
+
+The fit's edges now lie within 0.15% of the range bench's at both corners, inside the two searches' resolutions and the 2 mV between their drives. The chirps overstated every range: their low edges lay 1.8 to 11.1% low and their high edges 1.4 to 3.0% high, and div_band 3's low edge lay above div_band 2's. Run again on the same commit, a chirp gives the same figures to the last digit, so the scatter between runs came from the drive and the code, not from the solver. The model never met the difference. The model part, rerun by a scratch call of `model_bench.model_rows` on the typ parameters of the CI run of 8dec35b with the range bench's edges in place of the chirps', printed every figure the same (cold lock 8.5125, 8.5143 and 8.172 us, relock 0.464 and 0.692 us, bandwidth 3.593 to 4.358 MHz, peaking 1.087 dB), because in no case did the VCO leave the smaller ranges.
+
+The edges cost 31 lock runs at typ (9 a side for div_band 0, then 2 or 3 a side) and 17 at slow, where the first code lies nearer the 5% guess. The divider part took 372 CPU seconds at typ against 53 s with chirps, and 219 s at slow against 47 s. The model bench took 849 s at typ against 494 s, and 684 s at slow against 472 s in the CI run (this machine, which runs the 24 ns release run of the whole loop at typ in 132 to 179 s alone). That is about 250 s on the budget's machine, tripled 12.5 minutes, against the model bench's 18. The loop scope, which measures one code, needs about 18 lock runs (some 200 s here) where two chirps took about 15 s; it was not run.
 
 ### Release bounds
 
@@ -248,15 +256,18 @@ The fit bounds the first edge over the VCO phase with the standby exit bench's o
 
 The latencies agree within 10 ps. The fit's lie inside the standby bench's span at typ and fast, and at slow 10 ps above it and 2 ps below it, while the standby bench's own four releases spread by 13 to 24 ps. So neither the kicked start against the start from rest, nor the release at 17 ns against 97 ns, nor which edge starts the count moves the first edge. The bounds differ because two waits bracket the threshold loosely: 59, 22 and 69 ps apart at typ, slow and fast, against 152, 194 and 161 ps for the standby bench's four. The fit's bounds were therefore wider than the standby bench's by 84 ps at typ, 181 ps at slow and 76 ps at fast.
 
-From commit 4b30d59 the fit makes four releases as the standby bench does: the first at 17 ns, then each one reference period and a quarter div_clk period (62.5 ps) later than the one before, with div_rst high between them (release schedule in the tests). The run grows from 23.1 to 31.2 ns. At typ (model bench, commit 4b30d59) the releases read (+3, 37), (-52, -22), (+132, 165) and (+70, 117), latencies -47 to -30 ps, and bounds -132.1 to +198.5 ps against the standby bench's -159.7 to +201.9 ps. The release part took 92 CPU seconds against 63 s with two releases.
+From commit 4b30d59 the fit makes four releases as the standby bench does: the first at 17 ns, then each one reference period and a quarter div_clk period (62.5 ps) later than the one before, with div_rst high between them (release schedule in the tests). The run grows from 23.1 to 31.2 ns. At typ (model bench, commit 4b30d59) the releases read (+3, 37), (-52, -22), (+132, 165) and (+70, 117), latencies -47 to -30 ps, and bounds -132.1 to +198.5 ps against the standby bench's -159.7 to +201.9 ps. At slow they read (+124, 155), (+66, 133), (+3, 65) and (-49, -5), latencies -67 to -31 ps, waits 160 ps apart, and bounds -161.8 to +213.5 ps against the standby bench's -146.3 to +186.0 ps (+351.3 ps with two releases). The release part took 92 and 91 CPU seconds at typ and slow, against 63 and 73 s with two releases.
 
 | Release bounds at typ (ps) | Source | Relock, short path; long path (us) |
 |---|---|---|
 | -246.9 to +198.4 | fit, two releases (CI run of 8dec35b, and build/runs/model_base_typ) | 0.464; 0.692 |
 | -159.7 to +201.9 | standby bench (CI run of 8dec35b), in the CI run's typ parameters; scratch rerun of the model part | 0.428; 0.633 |
 | -132.1 to +198.5 | fit, four releases (build/runs/model_typ, commit 4b30d59) | 0.428; 0.612 |
+| slow: -161.8 to +351.3 | fit, two releases (CI run of 8dec35b) | 0.692; 1.192 |
+| slow: -146.3 to +186.0 | standby bench (CI run of 8dec35b), in the CI run's slow parameters; scratch rerun of the model part | 0.512; 1.164 |
+| slow: -161.8 to +213.5 | fit, four releases (build/runs/model_slow, commit 4b30d59) | 0.552; 1.168 |
 
-All three lie well within the relock row's 1.5 us. The early bound sets the longest relock, so the two-release bounds overstated it by 0.06 to 0.08 us at typ. Cold lock moved by under 0.005 us, and bandwidth and peaking did not move.
+All of them lie within the relock row's 1.5 us, the slow ones by 0.31 to 0.34 us. The early bound sets the longest relock, so the two-release bounds overstated it by 0.06 to 0.08 us at typ; at slow the late bound sets the short path, which they overstated by 0.14 to 0.18 us. Cold lock, the worst of the three references, moved by under 0.03 us (8.968 to 8.944 us at slow, 8.940 with the standby bench's bounds), and bandwidth and peaking did not move. The rows of both model bench runs on commit 4b30d59 are in the model bench note (Results on the fixed-frequency divider and four releases).
 
 ### Failures met in the divider and release fits
 

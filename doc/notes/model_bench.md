@@ -2,7 +2,7 @@
 
 benches/model_bench.py is one script behind two benches of signoff/curlew.toml. As bench `model` it measures every block at the corner (benches/fit.py, scope plant), fits the loop model (model/pll.py), and prints the rows cold_lock, relock, bandwidth and peaking. As bench `agree` (`--agree`) it measures what the locked loop needs (scope loop), runs the whole transistor loop through a 0.5 rad reference step (benches/step_run.py) and compares vctrl with the model's for the row model_agreement. No figure is typed in: every parameter comes from a run in the same bench at the same corner.
 
-Every figure in this note comes from the schematics, with the ILFD core's estimated wire loads, or from the model fitted on them, in the runs named. Since commit 4bb9d12 the fit drives the extracted ILFD core, and neither bench has been run on it yet.
+Every figure in this note comes from the schematics, with the ILFD core's estimated wire loads, or from the model fitted on them, in the runs named, except Results on the extracted core and its part below. Since commit 4bb9d12 the fit drives the extracted ILFD core.
 
 ## Model bench
 
@@ -207,6 +207,22 @@ The typ and fast_hot runs started on commit a1a1232, whose table came from the f
 ## Results on the extracted core
 
 In the whole `.ci/run` on a clean clone of commit 8dec35b, with the ILFD core simulated from its extracted layout and the gain table chosen again from the first CI run on it (the model note, Gain table), the model bench gave, at typ, slow and fast: bandwidth 3.59 to 4.36, 3.61 to 4.36 and 3.80 to 4.65 MHz; peaking 1.09, 0.93 and 1.25 dB; cold lock 8.51, 8.97 and 8.83 us; relock 0.69, 1.19 and 0.73 us. At the crossings (signoff/cross.toml): 3.47 to 4.13 and 3.42 to 4.53 MHz, 0.93 and 1.32 dB, 9.09 and 8.85 us, 1.31 and 0.77 us at slow_cold and fast_hot. The loop bench's agreement row read 21.3, 23.4 and 21.6%. The bench took 549, 472 and 574 s of CPU, and 548 and 555 s at the crossings, on this 8-core machine, whose one thread runs the 24 ns release run of the whole loop at typ in 132 to 179 s alone (53 s on the budget's machine).
+
+### Results on the fixed-frequency divider and four releases
+
+From `PATH=$PWD/.venv/bin:$PATH signoff sim signoff/curlew.toml model --corner CORNER --samples 0 --out build/runs/model_CORNER` on commit 4b30d59, on the extracted ILFD core: the fit's divider edges from fixed-frequency lock runs and its release bounds from four releases (Block fit, Divider edges and Release bounds). The CI run of 8dec35b is beside it; the same bench on commit 46cb327 printed that run's typ figures again to the last digit.
+
+| Figure | typ (4b30d59) | typ (CI, 8dec35b) | slow (4b30d59) | slow (CI, 8dec35b) | Row |
+|---|---|---|---|---|---|
+| cold lock at 240, 245, 250 MHz (us) | 8.51, 8.51, 8.17 | the same | 8.51, 8.79, 8.94 | 8.51, 8.85, 8.97 | cold_lock, at most 12 |
+| relock, short path; long path (us) | 0.428; 0.612 | 0.464; 0.692 | 0.552; 1.168 | 0.692; 1.192 | relock, at most 1.5 |
+| bandwidth (MHz) | 3.59 to 4.36 | the same | 3.61 to 4.36 | the same | bandwidth, 3 to 5 |
+| peaking (dB) | 1.09 | the same | 0.93 | the same | peaking, at most 1.5 |
+| failed model checks | 0 | 0 | 0 | 0 | |
+| release bounds (ps) | -132.1 to +198.5 | -246.9 to +198.4 | -161.8 to +213.5 | -161.8 to +351.3 | |
+| CPU of the bench, this machine (s) | 849 | 549 (494 on 46cb327) | 684 | 472 | |
+
+Every row is still met. Relock fell by 0.02 to 0.14 us, since the four releases bound the first edge more tightly. Cold lock moved by up to 0.07 us (245 MHz at slow), and bandwidth and peaking did not move. Fast was not run. The bench costs 200 to 360 s more here, almost all of it in the divider's lock runs: 849 s is about 250 s on the budget's machine, 12.5 of the bench's 18 minutes.
 
 ## Failures met
 
