@@ -85,7 +85,7 @@ Figures from `signoff sim signoff/curlew.toml vcodiv --corner CORNER --samples 0
 
 A margin of at least 8% means that every side of every kept band locked 8% beyond its span, the top of the search. At slow the tightest side is the low end of band 13, the lowest band that the map sends to div_band 0, as before: 3.52% at a drive of 0.241 V, against 4.61% at the unsettled 0.259 V and the review's estimate of about 3.4% at 0.221 V with the shorter feed. The settled swing at slow is 0.230 V, not the review's 0.221 V, since the longer feed's drop at the held current adds to the held swing. The margin stays above 3%, so the divider's range was not widened.
 
-At fast the row holds by 6 mV: band 15, which the search runs but never keeps there, peaks at 1.594 V and band 12 at 1.580 V, against 1.622 and 1.600 V with the shorter feed (review's finding 33). Every full-tail start rises with the band, so the highest band sets the row at every corner, and at every corner the varactor slice biased at vdd (M30, gate to bulk: vdd plus the swing coupled through C40) sets it. The settled runs read lower, and the start from rest lower still. In the start from rest the divider did not follow the VCO over the last 3 ns at typ or slow (rest_b12, rest_b15), though every span run and every divider trial at those frequencies locks; that run is read for stress only, and the cause was not looked into.
+At fast the row holds by 6 mV: band 15, which the search runs but never keeps there, peaks at 1.594 V and band 12 at 1.580 V, against 1.622 and 1.600 V with the shorter feed (review's finding 33). Every full-tail start rises with the band, so the highest band sets the row at every corner, and at every corner the varactor slice biased at vdd (M30, gate to bulk: vdd plus the swing coupled through C40) sets it. The settled runs read lower, and the start from rest lower still. In the start from rest the divider did not follow the VCO over the last 3 ns at typ or slow (rest_b12, rest_b15), though every span run and every divider trial at those frequencies locks; that run is read for stress only. The injection bias vbi was still charging from vss, where standby parks it, with 5 uA: at 40 to 45 ns it had reached 0.37 V at typ and 0.28 V at slow, against about 0.9 V once locked (ILFD core and buffer, The bias feed on the extracted core, from the CI run of 8dec35b's waves).
 
 At slow the full-tail starts of bands 0 to 8 were still rising at 5 ns and were run again for 12 ns; at typ and fast every start had peaked by 5 ns.
 
