@@ -15,8 +15,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-import loop  # noqa: E402
 import ilfd_range  # noqa: E402
+import loop  # noqa: E402
 import standby_exit  # noqa: E402
 import vcodiv  # noqa: E402
 from model import measure as traces  # noqa: E402
@@ -62,7 +62,7 @@ MONITOR_HIGH = 0.95
 MONITOR_STEP = 0.002
 
 # Divider: each lock edge by the range bench's search at fixed frequencies.
-# Bisect each edge to 0.25% of the centre, twice the range bench's step: the model only asks on
+# Bisect each edge to 0.25% of the centre, twice the range bench's resolution: the model only asks on
 # which side of an edge the VCO lies, and each halving costs one 24 ns lock run.
 EDGE_RESOLUTION_PCT = 0.25
 
@@ -859,6 +859,7 @@ def measure_divider(bench, swing, middle, needed):
     comes from fixed-frequency runs at the smallest tuned swing, judged as the VCO-and-divider
     bench judges them and sought as the range bench seeks them, about that centre.
     """
+    # Run every code free behind the drive's source resistance at 8 GHz
     runs = LockRuns(bench)
     centres = runs.free_centres({"hertz": 8e9, "middle": middle})
     default = vcodiv.row_bound(ilfd_range.RANGE_ROW, ilfd_range.LIMITS) / 2
