@@ -240,7 +240,7 @@ At slow, from the same bench on commit 4b30d59 (`--corner slow`, build/runs/mode
 | 1 | 6.6670 to 8.1646 | 7.2597 to 8.1478 | 7.2692 to 8.1477 | -8.28%, +0.21% | -0.13%, +0.00% |
 | 2 | 6.4185 to 7.9841 | 7.0216 to 7.8411 | 7.0308 to 7.8410 | -8.71%, +1.83% | -0.13%, +0.00% |
 
-The fit's edges now lie within 0.15% of the range bench's at both corners, inside the two searches' resolutions and the 2 mV between their drives. The chirps overstated every range: their low edges lay 1.8 to 11.1% low and their high edges 1.4 to 3.0% high, and div_band 3's low edge lay above div_band 2's. Run again on the same commit, a chirp gives the same figures to the last digit, so the scatter between runs came from the drive and the code, not from the solver. The model never met the difference. The model part, rerun by a scratch call of `model_bench.model_rows` on the typ parameters of the CI run of 8dec35b with the range bench's edges in place of the chirps', printed every figure the same (cold lock 8.5125, 8.5143 and 8.172 us, relock 0.464 and 0.692 us, bandwidth 3.593 to 4.358 MHz, peaking 1.087 dB), because in no case did the VCO leave the smaller ranges.
+The fit's edges now lie within 0.15% of the range bench's at both corners, inside the two searches' resolutions and the 2 to 3 mV between their drives. The chirps overstated every range. Their low edges lay 1.8 to 11.1% low at typ and 5.3 to 8.7% at slow, and their high edges 1.4 to 3.0% and 0.2 to 1.9% high. At typ div_band 3's chirped low edge even lay above div_band 2's. Run again on the same commit, a chirp gives the same figures to the last digit, so the scatter between runs came from the drive and the code, not from the solver. The model never met the difference. The model part, rerun by a scratch call of `model_bench.model_rows` on the typ parameters of the CI run of 8dec35b with the range bench's edges in place of the chirps', printed every figure the same (cold lock 8.5125, 8.5143 and 8.172 us, relock 0.464 and 0.692 us, bandwidth 3.593 to 4.358 MHz, peaking 1.087 dB). No case took the VCO between the two sets of edges.
 
 The edges cost 31 lock runs at typ (9 a side for div_band 0, then 2 or 3 a side) and 17 at slow, where the first code lies nearer the 5% guess. The divider part took 372 CPU seconds at typ against 53 s with chirps, and 219 s at slow against 47 s. The model bench took 849 s at typ against 494 s, and 684 s at slow against 472 s in the CI run (this machine, which runs the 24 ns release run of the whole loop at typ in 132 to 179 s alone). That is about 250 s on the budget's machine, tripled 12.5 minutes, against the model bench's 18. The loop scope measures one code. At typ (`PATH=$PWD/.venv/bin:$PATH signoff sim benches/model.toml fit_loop --corner typ --samples 0 --out build/runs/fit_loop_typ`, commit a259ba4) it took 18 lock runs, 217 s of its 313 CPU seconds. That is 4.6 of the 6 minutes benches/model.toml gives it, and the loop bench's two-run form pays the same. Its div_band 1 locks from 7.1150 to 8.7005 GHz at 0.284 V peak, band 12's smallest swing, which is wider than the plant scope's 0.276 V.
 
