@@ -240,9 +240,17 @@ At slow, from the same bench on commit 4b30d59 (`--corner slow`, build/runs/mode
 | 1 | 6.6670 to 8.1646 | 7.2597 to 8.1478 | 7.2692 to 8.1477 | -8.28%, +0.21% | -0.13%, +0.00% |
 | 2 | 6.4185 to 7.9841 | 7.0216 to 7.8411 | 7.0308 to 7.8410 | -8.71%, +1.83% | -0.13%, +0.00% |
 
-The fit's edges now lie within 0.15% of the range bench's at both corners, inside the two searches' resolutions and the 2 to 3 mV between their drives. The chirps overstated every range. Their low edges lay 1.8 to 11.1% low at typ and 5.3 to 8.7% at slow, and their high edges 1.4 to 3.0% and 0.2 to 1.9% high. At typ div_band 3's chirped low edge even lay above div_band 2's. Run again on the same commit, a chirp gives the same figures to the last digit, so the scatter between runs came from the drive and the code, not from the solver. The model never met the difference. The model part, rerun by a scratch call of `model_bench.model_rows` on the typ parameters of the CI run of 8dec35b with the range bench's edges in place of the chirps', printed every figure the same (cold lock 8.5125, 8.5143 and 8.172 us, relock 0.464 and 0.692 us, bandwidth 3.593 to 4.358 MHz, peaking 1.087 dB). No case took the VCO between the two sets of edges.
+At fast, from the same bench on commit 0597e6c, which measures the divider as 4b30d59 does (`--corner fast`, build/runs/model_fast; the fit's drive 0.296 V peak about 1.129 V), against the CI run of 8dec35b (the range bench at 0.296 V peak about 1.130 V), in GHz:
 
-The edges cost 31 lock runs at typ (9 a side for div_band 0, then 2 or 3 a side) and 17 at slow, where the first code lies nearer the 5% guess. The divider part took 372 CPU seconds at typ against 53 s with chirps, and 219 s at slow against 47 s. The model bench took 849 s at typ against 494 s, and 684 s at slow against 472 s in the CI run (this machine, which runs the 24 ns release run of the whole loop at typ in 132 to 179 s alone). That is about 250 s on the budget's machine, tripled 12.5 minutes, against the model bench's 18. The loop scope measures one code. At typ (`PATH=$PWD/.venv/bin:$PATH signoff sim benches/model.toml fit_loop --corner typ --samples 0 --out build/runs/fit_loop_typ`, commit a259ba4) it took 18 lock runs, 217 s of its 313 CPU seconds. That is 4.6 of the 6 minutes benches/model.toml gives it, and the loop bench's two-run form pays the same. Its div_band 1 locks from 7.1150 to 8.7005 GHz at 0.284 V peak, band 12's smallest swing, which is wider than the plant scope's 0.276 V.
+| div_band | Chirps, fit (CI run of 8dec35b) | Fixed frequency, fit (0597e6c) | Range bench (CI run of 8dec35b) | Chirp against range bench | Fit against range bench |
+|---|---|---|---|---|---|
+| 1 | 6.4723 to 9.1921 | 7.0015 to 9.1526 | 7.0011 to 9.1521 | -7.55%, +0.44% | +0.01%, +0.01% |
+| 2 | 6.5443 to 8.8715 | 6.8299 to 8.8376 | 6.8197 to 8.8469 | -4.04%, +0.28% | +0.15%, -0.11% |
+| 3 | 6.6911 to 8.5399 | 6.6893 to 8.6115 | 6.6889 to 8.6206 | +0.03%, -0.94% | +0.01%, -0.11% |
+
+The fit's edges now lie within 0.15% of the range bench's at every corner, inside the two searches' resolutions and the up to 3 mV between their drives. The chirps missed by far more, mostly outward. Their low edges lay 1.8 to 11.1% low at typ, 5.3 to 8.7% at slow and up to 7.6% at fast, and their high edges up to 3.0% high. Two chirped edges lay inside the range instead: div_band 3's at fast, whose high edge read 0.94% low, and div_band 3's at typ, whose low edge even lay above div_band 2's. Run again on the same commit, a chirp gives the same figures to the last digit, so the scatter between runs came from the drive and the code, not from the solver. The model never met the difference. The model part, rerun by a scratch call of `model_bench.model_rows` on the typ parameters of the CI run of 8dec35b with the range bench's edges in place of the chirps', printed every figure the same (cold lock 8.5125, 8.5143 and 8.172 us, relock 0.464 and 0.692 us, bandwidth 3.593 to 4.358 MHz, peaking 1.087 dB). No case took the VCO between the two sets of edges.
+
+The edges cost 31 lock runs at typ (9 a side for div_band 0, then 2 or 3 a side), 17 at slow, where the first code lies nearer the 5% guess, and 32 at fast, where it lies 13 to 14% out. The divider part took 372, 219 and 364 CPU seconds at typ, slow and fast, against 53 and 47 s with chirps at typ and slow. The model bench took 849, 684 and 890 s, against 549, 472 and 574 s in the CI run (this machine, which runs the 24 ns release run of the whole loop at typ in 132 to 179 s alone). 890 s is about 262 s on the budget's machine, tripled 13.1 minutes, against the model bench's 18. The loop scope measures one code. At typ (`PATH=$PWD/.venv/bin:$PATH signoff sim benches/model.toml fit_loop --corner typ --samples 0 --out build/runs/fit_loop_typ`, commit a259ba4) it took 18 lock runs, 217 s of its 313 CPU seconds. That is 4.6 of the 6 minutes benches/model.toml gives it, and the loop bench's two-run form pays the same. Its div_band 1 locks from 7.1150 to 8.7005 GHz at 0.284 V peak, band 12's smallest swing, which is wider than the plant scope's 0.276 V.
 
 ### Release bounds
 
@@ -256,9 +264,9 @@ The fit bounds the first edge over the VCO phase with the standby exit bench's o
 
 The latencies agree within 10 ps. The fit's lie inside the standby bench's span at typ and fast, and at slow 10 ps above it and 2 ps below it, while the standby bench's own four releases spread by 13 to 24 ps. So neither the kicked start against the start from rest, nor the release at 17 ns against 97 ns, nor which edge starts the count moves the first edge. The bounds differ because two waits bracket the threshold loosely: 59, 22 and 69 ps apart at typ, slow and fast, against 152, 194 and 161 ps for the standby bench's four. The fit's bounds were therefore wider than the standby bench's by 84 ps at typ, 181 ps at slow and 76 ps at fast.
 
-From commit 4b30d59 the fit makes four releases as the standby bench does: the first at 17 ns, then each one reference period and a quarter div_clk period (62.5 ps) later than the one before, with div_rst high between them (release schedule in the tests). The run grows from 23.1 to 31.2 ns. At typ (model bench, commit 4b30d59) the releases read (+3, 37), (-52, -22), (+132, 165) and (+70, 117), latencies -47 to -30 ps, and bounds -132.1 to +198.5 ps against the standby bench's -159.7 to +201.9 ps. At slow they read (+124, 155), (+66, 133), (+3, 65) and (-49, -5), latencies -67 to -31 ps, waits 160 ps apart, and bounds -161.8 to +213.5 ps against the standby bench's -146.3 to +186.0 ps (+351.3 ps with two releases). The release part took 92 and 91 CPU seconds at typ and slow, against 63 and 73 s with two releases.
+From commit 4b30d59 the fit makes four releases as the standby bench does: the first at 17 ns, then each one reference period and a quarter div_clk period (62.5 ps) later than the one before, with div_rst high between them (release schedule in the tests). The run grows from 23.1 to 31.2 ns. At typ (model bench, commit 4b30d59) the releases read (+3, 37), (-52, -22), (+132, 165) and (+70, 117), latencies -47 to -30 ps, and bounds -132.1 to +198.5 ps against the standby bench's -159.7 to +201.9 ps. At slow they read (+124, 155), (+66, 133), (+3, 65) and (-49, -5), latencies -67 to -31 ps, waits 160 ps apart, and bounds -161.8 to +213.5 ps against the standby bench's -146.3 to +186.0 ps (+351.3 ps with two releases). At fast (commit 0597e6c) they read (+101, 130), (+36, 61), (-21, -1) and (+167, 188), latencies -29 to -20 ps, and bounds -91.6 to +229.0 ps against the standby bench's -86.8 to +272.7 ps. Here the fit's four waits bracket the threshold more tightly than the standby bench's, and its latest latency lies 10 ps before that bench's first release from rest (-10 ps), so its late bound lies 44 ps earlier. Both bounds are worst cases over the phase. The model's relock at fast read 0.472 and 0.713 us on the fit's four releases against 0.512 and 0.721 us on the standby bench's bounds (below), so the 44 ps shorten relock by 0.01 to 0.04 us. The release part took 92, 91 and 82 CPU seconds at typ, slow and fast, against 63 and 73 s with two releases at typ and slow.
 
-| Release bounds at typ (ps) | Source | Relock, short path; long path (us) |
+| Release bounds (ps), typ unless named | Source | Relock, short path; long path (us) |
 |---|---|---|
 | -246.9 to +198.4 | fit, two releases (CI run of 8dec35b, and build/runs/model_base_typ) | 0.464; 0.692 |
 | -159.7 to +201.9 | standby bench (CI run of 8dec35b), in the CI run's typ parameters; scratch rerun of the model part | 0.428; 0.633 |
@@ -266,6 +274,9 @@ From commit 4b30d59 the fit makes four releases as the standby bench does: the f
 | slow: -161.8 to +351.3 | fit, two releases (CI run of 8dec35b) | 0.692; 1.192 |
 | slow: -146.3 to +186.0 | standby bench (CI run of 8dec35b), in the CI run's slow parameters; scratch rerun of the model part | 0.512; 1.164 |
 | slow: -161.8 to +213.5 | fit, four releases (build/runs/model_slow, commit 4b30d59) | 0.552; 1.168 |
+| fast: -149.6 to +286.4 | fit, two releases (CI run of 8dec35b) | 0.524; 0.725 |
+| fast: -86.8 to +272.7 | standby bench (CI run of 8dec35b), in the CI run's fast parameters; scratch rerun of the model part | 0.512; 0.721 |
+| fast: -91.6 to +229.0 | fit, four releases (build/runs/model_fast, commit 0597e6c) | 0.472; 0.713 |
 
 All of them lie within the relock row's 1.5 us, the slow ones by 0.31 to 0.34 us. The early bound sets the longest relock, so the two-release bounds overstated it by 0.06 to 0.08 us at typ; at slow the late bound sets the short path, which they overstated by 0.14 to 0.18 us. Cold lock, the worst of the three references, moved by under 0.03 us (8.968 to 8.944 us at slow, 8.940 with the standby bench's bounds), and bandwidth and peaking did not move. The rows of both model bench runs on commit 4b30d59 are in the model bench note (Results on the fixed-frequency divider and four releases).
 

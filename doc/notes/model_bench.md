@@ -210,19 +210,19 @@ In the whole `.ci/run` on a clean clone of commit 8dec35b, with the ILFD core si
 
 ### Results on the fixed-frequency divider and four releases
 
-From `PATH=$PWD/.venv/bin:$PATH signoff sim signoff/curlew.toml model --corner CORNER --samples 0 --out build/runs/model_CORNER` on commit 4b30d59, on the extracted ILFD core: the fit's divider edges from fixed-frequency lock runs and its release bounds from four releases (Block fit, Divider edges and Release bounds). The CI run of 8dec35b is beside it; the same bench on commit 46cb327 printed that run's typ figures again to the last digit.
+From `PATH=$PWD/.venv/bin:$PATH signoff sim signoff/curlew.toml model --corner CORNER --samples 0 --out build/runs/model_CORNER` on commit 4b30d59 (fast on 0597e6c, which fits the same way), on the extracted ILFD core: the fit's divider edges from fixed-frequency lock runs and its release bounds from four releases (Block fit, Divider edges and Release bounds). The CI run of 8dec35b is beside it; the same bench on commit 46cb327 printed that run's typ figures again to the last digit.
 
-| Figure | typ (4b30d59) | typ (CI, 8dec35b) | slow (4b30d59) | slow (CI, 8dec35b) | Row |
-|---|---|---|---|---|---|
-| cold lock at 240, 245, 250 MHz (us) | 8.51, 8.51, 8.17 | the same | 8.51, 8.79, 8.94 | 8.51, 8.85, 8.97 | cold_lock, at most 12 |
-| relock, short path; long path (us) | 0.428; 0.612 | 0.464; 0.692 | 0.552; 1.168 | 0.692; 1.192 | relock, at most 1.5 |
-| bandwidth (MHz) | 3.59 to 4.36 | the same | 3.61 to 4.36 | the same | bandwidth, 3 to 5 |
-| peaking (dB) | 1.09 | the same | 0.93 | the same | peaking, at most 1.5 |
-| failed model checks | 0 | 0 | 0 | 0 | |
-| release bounds (ps) | -132.1 to +198.5 | -246.9 to +198.4 | -161.8 to +213.5 | -161.8 to +351.3 | |
-| CPU of the bench, this machine (s) | 849 | 549 (494 on 46cb327) | 684 | 472 | |
+| Figure | typ (4b30d59) | typ (CI, 8dec35b) | slow (4b30d59) | slow (CI, 8dec35b) | fast (0597e6c) | fast (CI, 8dec35b) | Row |
+|---|---|---|---|---|---|---|---|
+| cold lock at 240, 245, 250 MHz (us) | 8.51, 8.51, 8.17 | the same | 8.51, 8.79, 8.94 | 8.51, 8.85, 8.97 | 8.81, 8.34, 8.26 | 8.83, 8.34, 8.21 | cold_lock, at most 12 |
+| relock, short path; long path (us) | 0.428; 0.612 | 0.464; 0.692 | 0.552; 1.168 | 0.692; 1.192 | 0.472; 0.713 | 0.524; 0.725 | relock, at most 1.5 |
+| bandwidth (MHz) | 3.59 to 4.36 | the same | 3.61 to 4.36 | the same | 3.80 to 4.65 | the same | bandwidth, 3 to 5 |
+| peaking (dB) | 1.09 | the same | 0.93 | the same | 1.25 | the same | peaking, at most 1.5 |
+| failed model checks | 0 | 0 | 0 | 0 | 0 | 0 | |
+| release bounds (ps) | -132.1 to +198.5 | -246.9 to +198.4 | -161.8 to +213.5 | -161.8 to +351.3 | -91.6 to +229.0 | -149.6 to +286.4 | |
+| CPU of the bench, this machine (s) | 849 | 549 (494 on 46cb327) | 684 | 472 | 890 | 574 | |
 
-Every row is still met. Relock fell by 0.02 to 0.14 us, since the four releases bound the first edge more tightly. Cold lock moved by up to 0.07 us (245 MHz at slow), and bandwidth and peaking did not move. Fast was not run. The bench costs 200 to 360 s more here, almost all of it in the divider's lock runs: 849 s is about 250 s on the budget's machine, 12.5 of the bench's 18 minutes.
+Every row is still met. Relock fell by 0.01 to 0.14 us, since the four releases bound the first edge more tightly. Cold lock moved by up to 0.07 us (245 MHz at slow), and bandwidth and peaking did not move. The bench costs 210 to 320 s more here, almost all of it in the divider's lock runs. 890 s at fast is about 262 s on the budget's machine, 13.1 of the bench's 18 minutes.
 
 ## Failures met
 
