@@ -21,7 +21,7 @@ The ILFD range bench (benches/ilfd_range.py, command bench `ilfd` of signoff/ilf
 4. Each edge is sought as an offset from the code's centre. The search tries a guess, walks out (or in) by a step until one run locks and the next does not, doubling the step from its third walk on, and bisects until the locked and the free offset lie within 0.125% of the centre. The first code starts at half the row's bound (5%, read from the limits file) by 1%; every later code starts where the line through the two nearest codes already found puts its edge, by 0.25%. A code that does not lock at its centre, or still locks 30% out, stops the bench.
 5. It prints the locked offsets as the edges, so each range is short of the true one by less than 0.25 points, on the safe side.
 
-A failed simulation, a missing or unreadable waveform, a free run with no steady output and a code with no lock stop the bench with a non-zero exit, before anything is printed. The bench reads no device voltages; stress is the VCO-and-divider bench's row.
+A failed simulation, a missing or unreadable waveform, a free run with no steady output and a code with no lock stop the bench with a non-zero exit, before anything is printed. The block fit calls the same free runs and search for the loop model's divider edges, at the smallest tuned swing and to 0.25% (Block fit, Divider edges). The bench reads no device voltages; stress is the VCO-and-divider bench's row.
 
 ## Results
 
