@@ -6,14 +6,14 @@ The edge-by-edge loop model takes its physics from one JSON object of parameters
 
 `signoff sim benches/model.toml fit_loop --corner typ --samples 0 --out build/runs/fit_loop_typ`
 
-The bench fails (exit 1) on a failed simulation, a missing or garbled printed reading, a filter fit that misses the impedance by more than 5%, a threshold outside its search range, a divider that is locked at the start of its chirp or not locked at its end, a tuning point whose windows do not form one settling exponential, a tuning curve that does not rise, or any failure of the standby exit bench's release checks.
+The bench fails (exit 1) on a failed simulation, a missing or garbled printed reading, a filter fit that misses the impedance by more than 5%, a threshold outside its search range, a divider code that does not lock at its centre or still locks 30% out, a free run with no steady output, a tuning point whose windows do not form one settling exponential, a tuning curve that does not rise, or any failure of the standby exit bench's release checks.
 
 ## Scopes
 
 | Scope | Measures | Leaves out | For |
 |---|---|---|---|
 | plant | everything below | nothing | the logic bench's `Plant` and the model bench |
-| loop | filter and vmid, pump, PFD reset, the band that the loop bench's search keeps at 250 MHz (its own vmid probes, four or five), that band's settled tuning, its divider code, leakage, the varactor branch | lock_det, monitor, release, the other bands and codes | the loop bench's `Loop`; 183 to 325 CPU seconds on the slow machine with nine tuning points (doc/notes/loop.md) |
+| loop | filter and vmid, pump, PFD reset, the band that the loop bench's search keeps at 250 MHz (its own vmid probes, four or five), that band's settled tuning, its divider code, leakage, the varactor branch | lock_det, monitor, release, the other bands and codes | the loop bench's `Loop`; 183 to 325 CPU seconds on the slow machine with nine tuning points (doc/notes/loop.md), before the divider's fixed-frequency lock runs, which took 217 s of 313 at typ (Divider edges) |
 
 The loop scope's JSON has no lock_det, monitor or release section; the model reads it, runs `Loop` and `closed_loop` on it, and its `Plant` refuses it. In both scopes divider.codes covers only the codes that the map gives to bands with tuning points.
 
@@ -28,8 +28,8 @@ The loop scope's JSON has no lock_det, monitor or release section; the model rea
 | vctrl_mon | DC sweeps of vctrl up (hi) and down (lo) | vctrl where hi rises and where lo rises | monitor |
 | VCO search | the loop bench's vmid probe of curlew_clock (40 cycles from the 16th rise of an 8.5 ns start) for every band that the logic's search visits at 240 to 250 MHz in 1 MHz steps with one-count errors; each reference's search stops at its first unprobed band, and the bands so asked are probed in one deck a round | frequency over 40 cycles | vco, one point a band |
 | VCO tuning | one 62.7 ns run of curlew_clock for every band the search can keep, described below | nine points 62.5 mV apart over vmid plus or minus 0.25 V, settled; the tank swing and common mode in each point's last window | vco, nine points a kept band |
-| ilfd_core | each div_band that a band with points uses, driven as the VCO drives it at the smallest tuned swing and its common mode: a 6 ns free-running run, then two 24 ns chirps from 30% outside the free-running frequency in to it, at a 5 ps largest step (2.5 ps before commit 089d2d0, to save CPU time) | free-running frequency; the input frequency at the end of the last slip | divider |
-| release | 23.1 ns of curlew_analog on the band kept at 250 MHz, vctrl preset for 8 GHz from its settled points; releases at 17 ns and, half a div_clk period later, at 21.125 ns | first feedback edge minus the PFD's reference edge and the div_clk wait of each release, bounded over the VCO phase by the standby exit bench's offset_bounds | release |
+| ilfd_core | the range bench's free runs, all four codes in one deck (10 ns each, the drive at its common mode); then each div_band that a band with points uses, driven as the VCO drives it at the smallest tuned swing and its common mode, by fixed-frequency lock runs of the VCO-and-divider bench (24 ns at a 2.5 ps largest step, judged on the last 10 ns), each edge sought by the range bench's search to 0.25% of the centre (Divider edges, below) | twice the free-running output frequency; the last locked input frequency on each side | divider |
+| release | 31.2 ns of curlew_analog on the band kept at 250 MHz, vctrl preset for 8 GHz from its settled points; four releases, as the standby exit bench makes, at 17 ns and then each a reference period and a quarter div_clk period (62.5 ps) after the one before (Release bounds, below) | first feedback edge minus the PFD's reference edge and the div_clk wait of each release, bounded over the VCO phase by the standby exit bench's offset_bounds | release |
 | leakage | operating point of curlew_analog in standby, vctrl forced to the preset | current the source takes from vctrl | leakage |
 | varactor branch | AC run of curlew_clock on the band kept at 250 MHz, vctrl driven at its preset, 100 kHz to 10 GHz, 20 points a decade; checked on that band's settled tuning steps | the admittance at vctrl up to 300 MHz, fitted as Cv in series with Cm across Rb; the six gates' transfer | varactor |
 
@@ -118,7 +118,7 @@ The running VCO is checked on the settled tuning run's two steps, which the fit 
 
 ## Results
 
-From `signoff sim benches/model.toml fit --corner CORNER --samples 0 --out build/runs/fit_CORNER` and `signoff sim benches/model.toml fit_loop --corner typ --samples 0 --out build/runs/fit_loop_typ`, on the schematics, commit bfe58e1, against the short-probe run at typ on commit 0ca565c. All figures come from the schematics, with the ILFD core's estimated wire loads, as does every figure of this section and of its parts below; the fit has not been run on the extracted core. For the ILFD capture edges (div_band 0 to 3), the drawn core's lock ranges at slow, from the range bench, are in ILFD range bench (On the extracted core).
+From `signoff sim benches/model.toml fit --corner CORNER --samples 0 --out build/runs/fit_CORNER` and `signoff sim benches/model.toml fit_loop --corner typ --samples 0 --out build/runs/fit_loop_typ`, on the schematics, commit bfe58e1, against the short-probe run at typ on commit 0ca565c. All figures come from the schematics, with the ILFD core's estimated wire loads, as does every figure of this section and of its parts below, except Divider edges and Release bounds, which come from the extracted core and say so. For the ILFD capture edges (div_band 0 to 3), the drawn core's lock ranges at slow, from the range bench, are in ILFD range bench (On the extracted core).
 
 | Parameter | typ, short probes (0ca565c) | typ | slow | fast | typ, loop scope |
 |---|---|---|---|---|---|
@@ -146,9 +146,9 @@ Kvco is lower than the short probes' figure mostly because it is now the secant 
 
 The plant scope is over its 300 CPU seconds at every corner, by 6 to 33 s. The parts at typ, from the deck times in its log: vmid probes 67 s (14 bands in four decks, the last from the search on settled points), tuning 99 s (5 runs), divider 66 s (four codes, since the settled search visits bands 13 and 14), release 66 s, lock_det 17 s, the rest 11 s. Against the short-probe run, div16 in reset took a third off each probe and tuning costs 20 s a band in place of 27 s, but the second search round and div_band 0 added 26 s. The probes stay the loop bench's own, since the fit's band at 250 MHz must be the loop bench's. What is left to trim: an earlier first release where ilfd_buf has started (it starts 10 ns after the start at slow), or a narrower lock_det range; neither was tried.
 
-The divider's low capture edges move from run to run by more than their table suggests: div_band 1's low edge read 6.899, 7.141 and 6.956 GHz in three typ runs whose smallest swings were 0.2562, 0.2561 and 0.2638 V, and a 25% chirp at the same rate in place of the 30% one moved div_band 3's by 6% (commit 1ad23f4). The last slip before capture comes at a point that the chirp's phase history decides. The high edges and the free-running frequencies stayed within 2%. These edges have not been compared with the vcodiv bench's fixed-frequency ones.
+The divider's low capture edges moved from run to run by more than their table suggests: div_band 1's low edge read 6.899, 7.141 and 6.956 GHz in three typ runs whose smallest swings were 0.2562, 0.2561 and 0.2638 V, and a 25% chirp at the same rate in place of the 30% one moved div_band 3's by 6% (commit 1ad23f4). The last slip before capture comes at a point that the chirp's phase history decides. The high edges and the free-running frequencies stayed within 2%. From commit 4b30d59 on the edges come from fixed-frequency runs (Divider edges, below).
 
-The release bounds, -137 to +238 ps at typ, lie within 91 ps of the standby exit bench's -228 to +180 ps at typ (commit d678f37) at both ends. That bench starts the VCO from rest and waits 24 cycles; this one starts from the loop bench's kicked operating point and releases at 17 ns. The two have not been reconciled.
+The release bounds, -137 to +238 ps at typ, lay within 91 ps of the standby exit bench's -228 to +180 ps at typ (commit d678f37) at both ends. Release bounds, below, finds why and gives the fit four releases from commit 4b30d59 on.
 
 The varactor branch at typ, loop scope, from `signoff sim benches/model.toml fit_loop --corner typ --samples 0 --out build/runs/fit_loop_typ` on the schematics, commit 163455b (the branch deck took under a second; the whole run 52.5 CPU seconds), and again as build/runs/fit_loop2_typ on commit 96f4721 with the same values (65.9 CPU seconds). The plant scope's run inside the model bench (`signoff sim signoff/curlew.toml model --corner typ --samples 0 --out build/runs/model2_typ`, commit 33f078c) read the same branch from band 12:
 
@@ -217,6 +217,76 @@ Each cut below was tried at slow on commit a47ee6f and refused; the fit is uncha
 
 The search already tunes only the bands it keeps over 240 to 250 MHz: five at slow, all of them kept on the settled points. What remains is the tuning run itself, which reads each point as briefly as its accuracy allows. A tuning that continued from its band's vmid probe (the probe is the run's first 8.5 ns) would save 8.5 ns of 62.7 ns a band, about 48 s at slow; it was not tried.
 
+### Divider edges
+
+From commit 4b30d59 the fit measures the divider as the ILFD range bench does, by calling that bench's code rather than a copy. The free-running frequencies are the range bench's centres: twice the output frequency of a 10 ns free run, all four codes in one deck. Each edge is found by the range bench's search (a guess, a walk and a bisection; the first code starts at 5% by 1%, each later code on the line through the codes before it by 0.25%). Each trial is the VCO-and-divider bench's fixed-frequency lock run and judgement, through a view of the fit's bench that leaves out that bench's stress. The fit stops at 0.25% of the centre where the range bench goes to 0.125%, which saves a run on each edge; the model only asks on which side of an edge the VCO lies.
+
+At typ on the extracted core, in GHz of input frequency, from the fit inside `PATH=$PWD/.venv/bin:$PATH signoff sim signoff/curlew.toml model --corner typ --samples 0 --out build/runs/model_typ` on commit 4b30d59, the same bench on commit 46cb327 (build/runs/model_base_typ, chirps; it printed the CI run's figures to the last digit), and the range bench in the CI run of commit 8dec35b:
+
+| div_band | Chirps, fit (46cb327 and CI run of 8dec35b) | Fixed frequency, fit (4b30d59) | Range bench (CI run of 8dec35b) | Chirp against range bench, low and high | Fit against range bench, low and high |
+|---|---|---|---|---|---|
+| 0 | 6.5156 to 9.2286 | 7.3392 to 8.9747 | 7.3287 to 8.9641 | -11.09%, +2.95% | +0.14%, +0.12% |
+| 1 | 6.4188 to 8.9041 | 7.1348 to 8.6807 | 7.1346 to 8.6705 | -10.03%, +2.69% | +0.00%, +0.12% |
+| 2 | 6.2371 to 8.5459 | 6.9206 to 8.3584 | 6.9299 to 8.3580 | -10.00%, +2.25% | -0.13%, +0.00% |
+| 3 | 6.6522 to 8.2416 | 6.7634 to 8.1272 | 6.7724 to 8.1269 | -1.78%, +1.41% | -0.13%, +0.00% |
+| free-running, div_band 0 to 3 | 8.1663, 7.9192, 7.6638, 7.4671 (6 ns run) | 8.1774, 7.9276, 7.6682, 7.4733 | 8.1771, 7.9273, 7.6679, 7.4730 | | |
+| drive | 0.276 V peak about 1.065 V | the same | 0.274 V peak about 1.066 V, band 8's span end | | |
+
+At slow, from the same bench on commit 4b30d59 (`--corner slow`, build/runs/model_slow; the fit's drive 0.233 V peak about 1.010 V) against the CI run of 8dec35b (chirps, and the range bench at 0.230 V peak about 1.012 V), in GHz:
+
+| div_band | Chirps, fit (CI run of 8dec35b) | Fixed frequency, fit (4b30d59) | Range bench (CI run of 8dec35b) | Chirp against range bench | Fit against range bench |
+|---|---|---|---|---|---|
+| 0 | 7.0898 to 8.6126 | 7.4898 to 8.4485 | 7.4896 to 8.4483 | -5.34%, +1.94% | +0.00%, +0.00% |
+| 1 | 6.6670 to 8.1646 | 7.2597 to 8.1478 | 7.2692 to 8.1477 | -8.28%, +0.21% | -0.13%, +0.00% |
+| 2 | 6.4185 to 7.9841 | 7.0216 to 7.8411 | 7.0308 to 7.8410 | -8.71%, +1.83% | -0.13%, +0.00% |
+
+At fast, from the same bench on commit 0597e6c, which measures the divider as 4b30d59 does (`--corner fast`, build/runs/model_fast; the fit's drive 0.296 V peak about 1.129 V), against the CI run of 8dec35b (the range bench at 0.296 V peak about 1.130 V), in GHz:
+
+| div_band | Chirps, fit (CI run of 8dec35b) | Fixed frequency, fit (0597e6c) | Range bench (CI run of 8dec35b) | Chirp against range bench | Fit against range bench |
+|---|---|---|---|---|---|
+| 1 | 6.4723 to 9.1921 | 7.0015 to 9.1526 | 7.0011 to 9.1521 | -7.55%, +0.44% | +0.01%, +0.01% |
+| 2 | 6.5443 to 8.8715 | 6.8299 to 8.8376 | 6.8197 to 8.8469 | -4.04%, +0.28% | +0.15%, -0.11% |
+| 3 | 6.6911 to 8.5399 | 6.6893 to 8.6115 | 6.6889 to 8.6206 | +0.03%, -0.94% | +0.01%, -0.11% |
+
+The fit's edges now lie within 0.15% of the range bench's at every corner, inside the two searches' resolutions and the up to 3 mV between their drives. The chirps missed by far more, mostly outward. Their low edges lay 1.8 to 11.1% low at typ, 5.3 to 8.7% at slow and up to 7.6% at fast, and their high edges up to 3.0% high. Two chirped edges lay inside the range instead: div_band 3's at fast, whose high edge read 0.94% low, and div_band 3's at typ, whose low edge even lay above div_band 2's. Run again on the same commit, a chirp gives the same figures to the last digit, so the scatter between runs came from the drive and the code, not from the solver. The model never met the difference. The model part, rerun by a scratch call of `model_bench.model_rows` on the typ parameters of the CI run of 8dec35b with the range bench's edges in place of the chirps', printed every figure the same (cold lock 8.5125, 8.5143 and 8.172 us, relock 0.464 and 0.692 us, bandwidth 3.593 to 4.358 MHz, peaking 1.087 dB). No case took the VCO between the two sets of edges.
+
+The edges cost 31 lock runs at typ (9 a side for div_band 0, then 2 or 3 a side), 17 at slow, where the first code lies nearer the 5% guess, and 32 at fast, where it lies 13 to 14% out. The divider part took 372, 219 and 364 CPU seconds at typ, slow and fast, against 53 and 47 s with chirps at typ and slow. The model bench took 849, 684 and 890 s, against 549, 472 and 574 s in the CI run (this machine, which runs the 24 ns release run of the whole loop at typ in 132 to 179 s alone). 890 s is about 262 s on the budget's machine, tripled 13.1 minutes, against the model bench's 18. The loop scope measures one code. At typ (`PATH=$PWD/.venv/bin:$PATH signoff sim benches/model.toml fit_loop --corner typ --samples 0 --out build/runs/fit_loop_typ`, commit a259ba4) it took 18 lock runs, 217 s of its 313 CPU seconds. That is 4.6 of the 6 minutes benches/model.toml gives it, and the loop bench's two-run form pays the same. Its div_band 1 locks from 7.1150 to 8.7005 GHz at 0.284 V peak, band 12's smallest swing, which is wider than the plant scope's 0.276 V.
+
+### Release bounds
+
+The fit bounds the first edge over the VCO phase with the standby exit bench's offset_bounds. For each release the first edge less its div_clk wait is the latency. The capture threshold lies at or before the smallest wait and after the largest wait less a div_clk period (250 ps). The bounds take the worst of that span, so the closer the waits bunch, the wider the bounds. Both benches read each release with the same functions (first_edge, capture_wait). From the CI run of commit 8dec35b on the extracted core (first edge and wait of each release, ps):
+
+| Corner | Fit, two releases from the kicked start at 17 and 21.06 ns | Latency | Bounds | Standby bench, four releases from rest, 97 to 125 ns | Latency | Bounds |
+|---|---|---|---|---|---|---|
+| typ | (+3, 37), (-52, -22) | -34, -30 | -246.9 to +198.4 | (+91, 134), (+49, 91), (-4, 30), (-49, -19) | -43 to -30 | -159.7 to +201.9 |
+| slow | (+124, 155), (+66, 133) | -31, -67 | -161.8 to +351.3 | (-52, -11), (-66, -24), (+105, 170), (+105, 149) | -65 to -41 | -146.3 to +186.0 |
+| fast | (+101, 130), (+36, 61) | -29, -25 | -149.6 to +286.4 | (+183, 193), (+133, 162), (+65, 91), (+7, 32) | -29 to -10 | -86.8 to +272.7 |
+
+The latencies agree within 10 ps. The fit's lie inside the standby bench's span at typ and fast, and at slow 10 ps above it and 2 ps below it, while the standby bench's own four releases spread by 13 to 24 ps. So neither the kicked start against the start from rest, nor the release at 17 ns against 97 ns, nor which edge starts the count moves the first edge. The bounds differ because two waits bracket the threshold loosely: 59, 22 and 69 ps apart at typ, slow and fast, against 152, 194 and 161 ps for the standby bench's four. The fit's bounds were therefore wider than the standby bench's by 84 ps at typ, 181 ps at slow and 76 ps at fast.
+
+From commit 4b30d59 the fit makes four releases as the standby bench does: the first at 17 ns, then each one reference period and a quarter div_clk period (62.5 ps) later than the one before, with div_rst high between them (release schedule in the tests). The run grows from 23.1 to 31.2 ns. At typ (model bench, commit 4b30d59) the releases read (+3, 37), (-52, -22), (+132, 165) and (+70, 117), latencies -47 to -30 ps, and bounds -132.1 to +198.5 ps against the standby bench's -159.7 to +201.9 ps. At slow they read (+124, 155), (+66, 133), (+3, 65) and (-49, -5), latencies -67 to -31 ps, waits 160 ps apart, and bounds -161.8 to +213.5 ps against the standby bench's -146.3 to +186.0 ps (+351.3 ps with two releases). At fast (commit 0597e6c) they read (+101, 130), (+36, 61), (-21, -1) and (+167, 188), latencies -29 to -20 ps, and bounds -91.6 to +229.0 ps against the standby bench's -86.8 to +272.7 ps. Here the fit's four waits bracket the threshold more tightly than the standby bench's, and its latest latency lies 10 ps before that bench's first release from rest (-10 ps), so its late bound lies 44 ps earlier. Both bounds are worst cases over the phase. The model's relock at fast read 0.472 and 0.713 us on the fit's four releases against 0.512 and 0.721 us on the standby bench's bounds (below), so the 44 ps shorten relock by 0.01 to 0.04 us. The release part took 92, 91 and 82 CPU seconds at typ, slow and fast, against 63 and 73 s with two releases at typ and slow.
+
+| Release bounds (ps), typ unless named | Source | Relock, short path; long path (us) |
+|---|---|---|
+| -246.9 to +198.4 | fit, two releases (CI run of 8dec35b, and build/runs/model_base_typ) | 0.464; 0.692 |
+| -159.7 to +201.9 | standby bench (CI run of 8dec35b), in the CI run's typ parameters; scratch rerun of the model part | 0.428; 0.633 |
+| -132.1 to +198.5 | fit, four releases (build/runs/model_typ, commit 4b30d59) | 0.428; 0.612 |
+| slow: -161.8 to +351.3 | fit, two releases (CI run of 8dec35b) | 0.692; 1.192 |
+| slow: -146.3 to +186.0 | standby bench (CI run of 8dec35b), in the CI run's slow parameters; scratch rerun of the model part | 0.512; 1.164 |
+| slow: -161.8 to +213.5 | fit, four releases (build/runs/model_slow, commit 4b30d59) | 0.552; 1.168 |
+| fast: -149.6 to +286.4 | fit, two releases (CI run of 8dec35b) | 0.524; 0.725 |
+| fast: -86.8 to +272.7 | standby bench (CI run of 8dec35b), in the CI run's fast parameters; scratch rerun of the model part | 0.512; 0.721 |
+| fast: -91.6 to +229.0 | fit, four releases (build/runs/model_fast, commit 0597e6c) | 0.472; 0.713 |
+
+All of them lie within the relock row's 1.5 us, the slow ones by 0.31 to 0.34 us. The early bound sets the longest relock, so the two-release bounds overstated it by 0.06 to 0.08 us at typ; at slow the late bound sets the short path, which they overstated by 0.14 to 0.18 us. Cold lock, the worst of the three references, moved by under 0.03 us (8.968 to 8.944 us at slow, 8.940 with the standby bench's bounds), and bandwidth and peaking did not move. The rows of both model bench runs on commit 4b30d59 are in the model bench note (Results on the fixed-frequency divider and four releases).
+
+### Failures met in the divider and release fits
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The chirped low edges of the extracted core at typ lay 1.8 to 11.1% below the range bench's, the high edges 1.4 to 3.0% above them, and their scatter between runs with drives under 3% apart reached 4% | Where a chirp's last slip ends depends on its phase history, not only on the lock range; a fixed-frequency run has no such history | The fit calls the range bench's search on fixed-frequency lock runs (commit 4b30d59); its edges now lie within 0.15% of that bench's |
+| The fit's release bounds lay up to 181 ps wider than the standby bench's, the early one 87 ps earlier at typ | Two releases' waits bracket the capture threshold only to their spread, 22 to 69 ps against a 250 ps period | Four releases a quarter div_clk period apart, as the standby bench makes (commit 4b30d59) |
+
 ## Tests
 
-benches/tests/test_fit.py holds known-answer tests: the filter fit on synthetic impedances rounded to six digits (the plan values, R halved, unequal capacitors), the frequency of a synthetic sine, lock edges on synthetic chirps on both sides, the lock_det bisection with lead and lag unequal in both orders, Aitken's extrapolation of rising and falling exponentials, the fitted exponential over five windows with and without noise, windows that ramp, swing or grow (refused), the window frequency under an alternating pull, synthetic runs stepping down then up and up then down, starts that settle (kept) and that don't (refused, named at vmid), a step that settles with 60 ns (refused), the schedule, the search run again on settled points until it keeps no untuned band (a bank 30 MHz slower than typ, where band 13 is kept only on settled points), the probes limited to the bands that the search reads on the whole bank (banks 30 MHz slower, at and 45 MHz faster than typ) and a probe deck without a frequency refused, the time-constant limit of the 2 ns windows (20 ns kept, 27 ns refused), the CPU ledger's charges on a synthetic clock, the JSON writer against the keys of the model's Parameters in both scopes (the loop scope's JSON reads into Parameters, runs the linear loop and is refused by Plant), and garbled or missing readings from tests/cases/fit_*.txt, which must fail. For the varactor branch: the fit on synthetic admittances rounded to six digits (Cv below and above Cm, and Rb doubled) within 0.1%, a lone capacitor and a resistor refused, a NaN refused, the AC table read and refused when garbled or short of columns (tests/cases/branch_garbled.txt, tests/cases/branch_missing_column.txt) or missing, synthetic running steps down and up giving their time constant and fraction exactly, and steps that do not settle or do not move refused.
+benches/tests/test_fit.py holds known-answer tests: the filter fit on synthetic impedances rounded to six digits (the plan values, R halved, unequal capacitors), the lock edges of a synthetic code on both sides (unequal, in both orders), a later code guessed from those before (two runs a side), a code that does not lock at its centre or locks beyond the search, a lock run that fails and a garbled offset before (all refused), the lock runs' deck on the bench's header and netlist, the divider's codes from synthetic centres and windows and a code without a centre (missing or NaN, refused), the four releases' schedule (and a single release refused), the release bounds from two and from four waits, the lock_det bisection with lead and lag unequal in both orders, Aitken's extrapolation of rising and falling exponentials, the fitted exponential over five windows with and without noise, windows that ramp, swing or grow (refused), the window frequency under an alternating pull, synthetic runs stepping down then up and up then down, starts that settle (kept) and that don't (refused, named at vmid), a step that settles with 60 ns (refused), the schedule, the search run again on settled points until it keeps no untuned band (a bank 30 MHz slower than typ, where band 13 is kept only on settled points), the probes limited to the bands that the search reads on the whole bank (banks 30 MHz slower, at and 45 MHz faster than typ) and a probe deck without a frequency refused, the time-constant limit of the 2 ns windows (20 ns kept, 27 ns refused), the CPU ledger's charges on a synthetic clock, the JSON writer against the keys of the model's Parameters in both scopes (the loop scope's JSON reads into Parameters, runs the linear loop and is refused by Plant), and garbled or missing readings from tests/cases/fit_*.txt, which must fail. For the varactor branch: the fit on synthetic admittances rounded to six digits (Cv below and above Cm, and Rb doubled) within 0.1%, a lone capacitor and a resistor refused, a NaN refused, the AC table read and refused when garbled or short of columns (tests/cases/branch_garbled.txt, tests/cases/branch_missing_column.txt) or missing, synthetic running steps down and up giving their time constant and fraction exactly, and steps that do not settle or do not move refused.
