@@ -98,13 +98,21 @@ loop-vmid: venv netlists extracted
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/loop.toml loop_vmid --corner slow
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/loop.toml loop_vmid_off --corner slow
 
-# Run the short benches at the four crossings
+# Run each block's shortest bench at the four crossings, and lock_det and standby at typ with the
+# reference at 40% and 60% duty. A run that misses a row or fails is recorded and the rest go on;
+# the report at the end exits non-zero only for a run that could not run. make -j2 runs two at once.
 CROSSINGS := slow_cold fast_hot slow_passives_fast fast_passives_slow
+CROSSING_BENCHES := vco standby vcodiv lock_det pump div16 pfd pump_iv bias vctrl_mon
+CROSSING_RUNS ?= lock_det.typ.40 lock_det.typ.60 standby.typ.40 standby.typ.60 \
+	$(foreach corner,$(CROSSINGS),$(addsuffix .$(corner),$(CROSSING_BENCHES)))
+CROSSING_DIR := build/runs/crossings
 crossings: venv netlists extracted
-	@for corner in $(CROSSINGS); do for bench in bias vctrl_mon pump_iv; do \
-	  echo "crossings: $$bench at $$corner"; \
-	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/crossings.toml $$bench --corner $$corner || exit 1; \
-	done; done
+	@$(MAKE) --no-print-directory $(addprefix crossing-run-,$(CROSSING_RUNS))
+	@$(VPY) benches/crossings.py report $(CROSSING_DIR) $(CROSSING_RUNS)
+
+crossing-run-%:
+	@rm -rf $(CROSSING_DIR)/$*
+	@PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VPY) benches/crossings.py run $(CROSSING_DIR) $*
 
 # Run the VCO-and-divider bench at one corner
 vcodiv: venv netlists extracted

@@ -3,13 +3,15 @@
 .param tref=4e-9
 .param tedge=40e-12
 .param t0=1e-9
+* Reference high time as a share of its period; the detector's delayed clock must rise before ref falls
+.param duty=0.5
 
 * Supply
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 
 * Reference and feedback at 250 MHz through the buffers' output resistance
-vref refs 0 pulse(0 {vdd} {t0} {tedge} {tedge} {0.5*tref-tedge} {tref})
+vref refs 0 pulse(0 {vdd} {t0} {tedge} {tedge} {duty*tref-tedge} {tref})
 rref refs ref 1k
 vfb fbs 0 pulse(0 {vdd} {t0+offset} {tedge} {tedge} {0.5*tref-tedge} {tref})
 rfb fbs fb 1k
@@ -68,6 +70,11 @@ foreach off 500 -500 750 -750 1000 -1000 1250 -1250 1500 -1500
     meas tran tfall when v(ref)=vh fall=1 td=12.5n
     let rc_margin_ns = (tfall - tcross)*1e9
     echo "rc_margin_ns = $&rc_margin_ns"
+    * Check the reference's duty where the detector sees it
+    meas tran tref_rise when v(ref)=vh rise=1 td=12.5n
+    meas tran tref_next when v(ref)=vh rise=2 td=12.5n
+    let ref_duty_pct = 100*(tfall - tref_rise)/(tref_next - tref_rise)
+    echo "ref_duty_pct = $&ref_duty_pct"
   end
 end
 .endc

@@ -115,15 +115,28 @@ def probe_vctrl(vmid, at_vmid, probes, target_hz=loop.TARGET_HZ):
     return loop.solve_vctrl(points, target_hz)
 
 
-def reference_points(vdd, stop, shifts, first=FIRST_EDGE, period=PERIOD, edge=loop.EDGE):
-    """PWL points of a square reference; each (time, shift) moves every edge after time by shift more."""
+def reference_duty(environ=os.environ):
+    """The reference's high time as a share of its period, from SIGNOFF_DUTY (default 0.5)."""
+    text = environ.get("SIGNOFF_DUTY", "0.5")
+    try:
+        duty = float(text)
+    except ValueError:
+        raise ValueError(f"reference duty {text!r} is not a number") from None
+    if not 0.25 <= duty <= 0.75:
+        raise ValueError(f"reference duty {duty} outside 0.25 to 0.75")
+    return duty
+
+
+def reference_points(vdd, stop, shifts, first=FIRST_EDGE, period=PERIOD, edge=loop.EDGE, duty=0.5):
+    """PWL points of a reference high for duty of each period; each (time, shift) moves every edge
+    after time by shift more."""
     points = [(0.0, 0.0)]
     k = 0
     while True:
         rise = first + k * period
         if rise > stop:
             break
-        for start, low, high in ((rise, 0.0, vdd), (rise + period / 2, vdd, 0.0)):
+        for start, low, high in ((rise, 0.0, vdd), (rise + duty * period, vdd, 0.0)):
             moved = start + sum(s for at, s in shifts if start >= at)
             if moved + edge > stop:
                 break
@@ -386,7 +399,7 @@ class StandbyExit(loop.Bench):
         for fall, _, rise in releases:
             hold += [(fall, vdd), (fall + loop.EDGE, 0.0), (rise, 0.0), (rise + loop.EDGE, vdd)]
         hold_pwl = " ".join(f"{t:.6e} {v:.4f}" for t, v in hold)
-        wave = " ".join(f"{t:.6e} {v:.4f}" for t, v in reference_points(vdd, stop, shifts))
+        wave = " ".join(f"{t:.6e} {v:.4f}" for t, v in reference_points(vdd, stop, shifts, duty=reference_duty()))
         waves = " ".join(WAVES)
         return f"""* Curlew standby exit
 {self.includes()}
@@ -519,6 +532,7 @@ wrdata wave.txt {waves}
             "first_edge_bound_rad": bound / PERIOD * 2 * math.pi,
             "band": band,
             "vctrl_preset_v": vctrl,
+            "reference_duty_pct": reference_duty() * 100,
             "cpu_s": cpu_seconds(),
             "wall_s": clock.time() - started,
         })

@@ -164,6 +164,36 @@ def test_reference_points_shift_later_edges():
     assert rises[:4] == pytest.approx([1 * NS, 5 * NS, 9.125 * NS, 13.125 * NS])
 
 
+def high_times(points, vdd=1.2):
+    rises = [t for (t, v), (_, w) in zip(points, points[1:]) if v == 0 and w == vdd]
+    falls = [t for (t, v), (_, w) in zip(points, points[1:]) if v == vdd and w == 0]
+    return rises, falls
+
+
+@pytest.mark.parametrize("duty", [0.4, 0.5, 0.6])
+def test_reference_duty_moves_the_falling_edge_alone(duty):
+    rises, falls = high_times(bench.reference_points(1.2, 14 * NS, [], duty=duty))
+    assert rises[:4] == pytest.approx([1 * NS, 5 * NS, 9 * NS, 13 * NS])
+    assert falls[:3] == pytest.approx([(1 + 4 * duty) * NS, (5 + 4 * duty) * NS, (9 + 4 * duty) * NS])
+
+
+def test_reference_duty_keeps_shifted_edges_whole():
+    # A shift moves both edges of the later pulses: 40% stays 1.6 ns high
+    for duty in (0.4, 0.6):
+        rises, falls = high_times(bench.reference_points(1.2, 14 * NS, [(8 * NS, 125 * PS)], duty=duty))
+        assert [f - r for r, f in zip(rises, falls)][:3] == pytest.approx([4 * duty * NS] * 3)
+        assert rises[2] == pytest.approx(9.125 * NS)
+
+
+def test_reference_duty_from_the_environment():
+    assert bench.reference_duty({}) == 0.5
+    assert bench.reference_duty({"SIGNOFF_DUTY": "0.4"}) == pytest.approx(0.4)
+    assert bench.reference_duty({"SIGNOFF_DUTY": "0.6"}) == pytest.approx(0.6)
+    for text in ("forty", "", "0.1", "0.9", "40"):
+        with pytest.raises(ValueError):
+            bench.reference_duty({"SIGNOFF_DUTY": text})
+
+
 def test_reference_runt_fails():
     with pytest.raises(ValueError):
         bench.reference_points(1.2, 14 * NS, [(6 * NS, -1.5 * NS)])
