@@ -28,6 +28,8 @@ xdut vdd vss ref fb up dn phase_ok lock_det
 * Load phase_ok with a synchroniser flip-flop
 xsync sq sqn clkc phase_ok vdd vdd vss sg13g2_dfrbp_1
 vclkc clkc 0 0
+* Start its held latch from a known state: at the slow-and-cold crossing no operating point is found otherwise
+.nodeset v(sq)=0 v(sqn)={vdd}
 
 .option method=trap
 .tran 5p 19n

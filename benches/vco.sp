@@ -46,7 +46,8 @@ cfb fb 0 5f
 * so that the first nanoseconds hold no start from full tail current; the start-up run covers the start from rest
 .ic v(xclock.vco_p)={vdd+0.02} v(xclock.vco_n)={vdd-0.02} v(xclock.xvco.tg)={1.675-0.917*vdd}
 
-* The varactor gates need source stepping for the operating point; gmin stepping only fails first
+* The varactor gates need source stepping for the operating point; gmin stepping only fails first,
+* except with both ILFD bank bits set (below)
 .option klu gminsteps=0 method=trap reltol=2e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15
 .csparam vsup={vdd}
 .control
@@ -111,6 +112,13 @@ while b < 16
     let d0 = (dcode - 2*floor(dcode/2))*vsup
     alter vd1 dc = $&d1
     alter vd0 dc = $&d0
+    * Take dynamic gmin stepping with both ILFD bank bits set: at the slow-and-cold crossing
+    * source stepping alone finds no operating point there
+    if dcode = 3
+      option gminsteps=1
+    else
+      option gminsteps=0
+    end
     let vc = vlist[p]
     alter @vctl[pwl] = [ 0 $&vc 1u $&vc ]
     * run 41.5 cycles past the settling at 95% of the band below
@@ -206,6 +214,11 @@ let d1 = floor(dcode/2)*vsup
 let d0 = (dcode - 2*floor(dcode/2))*vsup
 alter vd1 dc = $&d1
 alter vd0 dc = $&d0
+if dcode = 3
+  option gminsteps=1
+else
+  option gminsteps=0
+end
 alter @vctl[pwl] = [ 0 $&best_vctrl 1u $&best_vctrl ]
 alter @ven_clk[pwl] = [ 0 0 3n 0 3.05n $&vsup 1u $&vsup ]
 * The tail starts from off in standby and follows the soft start, so the tank first grows some
