@@ -58,7 +58,7 @@ def run(name, folder):
 
 
 def read_table(path):
-    """[(row, worst, status)] of signoff's spec table; a line it can't read raises ValueError."""
+    """[(row, limit, worst, unit, status)] of signoff's spec table; a line it can't read raises ValueError."""
     with open(path) as handle:
         lines = [line.strip() for line in handle if line.strip()]
     if len(lines) < 2 or not lines[0].startswith("| Row |") or not lines[1].startswith("|---"):
@@ -68,7 +68,7 @@ def read_table(path):
         cells = [cell.strip() for cell in line.strip("|").split("|")]
         if len(cells) != 8:
             raise ValueError(f"{path}: unread line {line!r}")
-        rows.append((cells[0], cells[2], cells[7]))
+        rows.append((cells[0], cells[1], cells[2], cells[3], cells[7]))
     return rows
 
 
@@ -80,11 +80,10 @@ def verdict(record, rows):
     """
     if record is None:
         return "not run", "no record"
-    missed = [f"{row} {worst}" for row, worst, status in rows if status.startswith("missed")]
-    unread = [f"{row}: {status}" for row, _, status in rows
-              if not status.startswith(("met", "missed"))]
+    missed = [f"{worst} {unit} ({limit})" for _, limit, worst, unit, status in rows if status.startswith("missed")]
+    unread = [status for *_, status in rows if not status.startswith(("met", "missed"))]
     if unread:
-        return "not run", "; ".join(unread)
+        return "not run", f"{len(unread)} of {len(rows)} rows {unread[0]}"
     if record.get("status") == 0 and not rows:
         return "ran", "no row"
     if record.get("status") == 0 and not missed:

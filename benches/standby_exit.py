@@ -115,6 +115,13 @@ def probe_vctrl(vmid, at_vmid, probes, target_hz=loop.TARGET_HZ):
     return loop.solve_vctrl(points, target_hz)
 
 
+def with_probe_options(deck):
+    """The loop bench's probe deck with the probe options in place of its own."""
+    if deck.count(loop.OPTIONS + "\n") != 1:
+        raise ValueError("probe deck without the loop bench's options line")
+    return deck.replace(loop.OPTIONS + "\n", PROBE_OPTIONS + "\n")
+
+
 def reference_duty(environ=os.environ):
     """The reference's high time as a share of its period, from SIGNOFF_DUTY (default 0.5)."""
     text = environ.get("SIGNOFF_DUTY", "0.5")
@@ -384,8 +391,17 @@ def undefined_nodes(plain, shunted, exempt=(), limit=UNDEFINED_MOVE):
     return sorted(moved, key=lambda item: -abs(item[1] - item[2]))
 
 
+# Probe options: every node gets 1 TOhm to ground, 1 pA at 1 V. At the fast-passives-slow crossing
+# (ff, 1.26 V, -40 C) band 15 at 0.93 V found no operating point without it, and the transient
+# start then ran for over 20 minutes.
+PROBE_OPTIONS = loop.OPTIONS + "\n.option rshunt=1e12"
+
+
 class StandbyExit(loop.Bench):
     NAME = "standby"
+
+    def oscillator_deck(self, settings):
+        return with_probe_options(super().oscillator_deck(settings))
 
     def deck(self, band, vctrl, releases, shifts, stop):
         codes = self.codes(band, DIVIDER_BAND[band])

@@ -47,8 +47,8 @@ def test_command_sets_the_duty_only_when_named():
 def test_read_table_rows(tmp_path):
     path = tmp_path / "table.md"
     path.write_text(HEADER + MET + MISSED)
-    assert crossings.read_table(path) == [("divider_margin", "4.2", "met on the schematic"),
-                                          ("stress", "1.71", "missed on the schematic")]
+    assert crossings.read_table(path) == [("divider_margin", "at least 1.5", "4.2", "%", "met on the schematic"),
+                                          ("stress", "at most 1.6", "1.71", "V", "missed on the schematic")]
 
 
 @pytest.mark.parametrize("text", ["", "no table here\n", HEADER + "| a | b |\n"])
@@ -60,18 +60,19 @@ def test_read_table_refuses_garbled_tables(tmp_path, text):
 
 
 def test_verdict_met_missed_and_not_run():
-    met = [("divider_margin", "4.2", "met on the schematic")]
-    missed = [("stress", "1.71", "missed on the schematic")]
+    met = [("divider_margin", "at least 1.5", "4.2", "%", "met on the schematic")]
+    missed = [("stress", "at most 1.6", "1.71", "V", "missed on the schematic")]
     assert crossings.verdict({"status": 0}, met)[0] == "met"
     assert crossings.verdict({"status": 0}, [])[0] == "ran"
-    assert crossings.verdict({"status": 1}, met + missed) == ("missed", "stress 1.71")
-    assert crossings.verdict({"status": 1}, missed + met) == ("missed", "stress 1.71")
+    assert crossings.verdict({"status": 1}, met + missed) == ("missed", "1.71 V (at most 1.6)")
+    assert crossings.verdict({"status": 1}, missed + met) == ("missed", "1.71 V (at most 1.6)")
     # A crash with no missed row, an unmeasured row, a config error or no record is not a run
     assert crossings.verdict({"status": 1}, met)[0] == "not run"
     assert crossings.verdict({"status": 1}, [])[0] == "not run"
-    assert crossings.verdict({"status": 1}, missed + [("standby_exit", "", "not measured")])[0] == "not run"
+    unmeasured = ("standby_exit", "at most 0.5", "", "rad", "not measured")
+    assert crossings.verdict({"status": 1}, missed + [unmeasured]) == ("not run", "1 of 2 rows not measured")
     assert crossings.verdict({"status": 2}, [])[0] == "not run"
-    assert crossings.verdict({"status": 0}, [("x", "1", "something else")])[0] == "not run"
+    assert crossings.verdict({"status": 0}, [("x", "at least 1", "1", "", "something else")])[0] == "not run"
     assert crossings.verdict(None, [])[0] == "not run"
 
 
@@ -86,7 +87,7 @@ def test_report_lists_runs_that_could_not_run(tmp_path, capsys):
     failed = crossings.report(names, str(tmp_path))
     assert failed == ["standby.fast_hot", "pfd.fast_hot", "vco.fast_hot"]
     summary = (tmp_path / "summary.md").read_text()
-    assert "| vcodiv.fast_hot | missed | stress 1.71 | 12 |" in summary
+    assert "| vcodiv.fast_hot | missed | 1.71 V (at most 1.6) | 12 |" in summary
     assert "| bias.fast_hot | ran | no row | 12 |" in summary
 
 

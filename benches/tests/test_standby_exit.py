@@ -372,3 +372,16 @@ def test_split_dynamic_nodes():
     assert [m[0] for m in undefined] == ["xana.xclock.xvco.tg", "clk_ctrl_b"]
     assert [m[0] for m in dynamic] == ["xana.xclk_ctrl.qb", "clk_ctrl"]
     assert bench.split_dynamic([]) == ([], [])
+
+
+def test_probe_options_replace_the_loop_options_once():
+    deck = f"* probe\n{bench.loop.OPTIONS}\nvdd vdd 0 1.2\n"
+    changed = bench.with_probe_options(deck)
+    assert ".option rshunt=1e12\n" in changed
+    assert changed.count(".option method=trap") == 1
+    assert changed.endswith("vdd vdd 0 1.2\n")
+
+
+def test_probe_options_refuse_a_deck_without_the_options():
+    with pytest.raises(ValueError):
+        bench.with_probe_options("* probe\nvdd vdd 0 1.2\n")
