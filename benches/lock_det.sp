@@ -60,17 +60,23 @@ foreach off 500 -500 750 -750 1000 -1000 1250 -1250 1500 -1500
   echo "phase_ok_v_$lab = $&ok_min"
   echo "phase_low_$lab = $&low"
   if offv eq 500
-    * Measure the sampling delays
+    * Measure the sampling delays; a delayed clock that never rises reads -1 ns
+    let dref = -1e-9
+    let dfb = -1e-9
     meas tran dref trig v(ref) val=vh rise=1 td=12.5n targ v(xdut.refd) val=vh rise=1 td=12.5n
     meas tran dfb trig v(fb) val=vh rise=1 td=12.5n targ v(xdut.fbd) val=vh rise=1 td=12.5n
     let delay_ref_ns = dref*1e9
     let delay_fb_ns = dfb*1e9
     echo "delay_ref_ns = $&delay_ref_ns"
     echo "delay_fb_ns = $&delay_fb_ns"
-    * Check the RC node crosses before ref falls, or the sample is lost
+    * Check the RC node crosses before ref falls, or the sample is lost; a lost sample reads -1 ns
+    let tcross = -1
     meas tran tcross when v(xdut.refr)=vh fall=1 td=12.5n
     meas tran tfall when v(ref)=vh fall=1 td=12.5n
-    let rc_margin_ns = (tfall - tcross)*1e9
+    let rc_margin_ns = -1
+    if tcross > 0
+      let rc_margin_ns = (tfall - tcross)*1e9
+    end
     echo "rc_margin_ns = $&rc_margin_ns"
     * Check the reference's duty where the detector sees it
     meas tran tref_rise when v(ref)=vh rise=1 td=12.5n
