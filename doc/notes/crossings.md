@@ -51,7 +51,7 @@ The stimulus was checked before the figures were read. lock_det prints the duty 
 
 ## Running it
 
-`make -j2 crossings` leaves each run's folder, log and record (`NAME.json`: command, exit status, CPU time) in build/runs/crossings, named BENCH.CORNER or BENCH.CORNER.PERCENT, and writes build/runs/crossings/summary.md at the end. benches/crossings.py reads signoff's own spec table of each run and gives one of four outcomes:
+Run `make -j2 crossings` from the project's root, after `make netlists venv extracted` if they are not built. It leaves each run's folder, log and record (`NAME.json`: command, exit status, CPU time) in build/runs/crossings, named BENCH.CORNER or BENCH.CORNER.PERCENT, and writes build/runs/crossings/summary.md at the end. benches/crossings.py reads signoff's own spec table of each run and gives one of four outcomes:
 
 | Outcome | Meaning |
 |---|---|
@@ -60,7 +60,7 @@ The stimulus was checked before the figures were read. lock_det prints the duty 
 | ran | the bench judges no row and exited cleanly |
 | not run | no record, a configuration error, a row not measured, or a failed exit with no missed row |
 
-The target exits non-zero only when a run could not run, and names it. `make crossings CROSSING_RUNS="vco.slow_cold lock_det.typ.40"` runs a subset.
+The target exits non-zero only when a run could not run, and names it; with standby refused at slow_cold it does so today. You can run a subset with `make crossings CROSSING_RUNS="vco.slow_cold lock_det.typ.40"`.
 
 ## Results
 
