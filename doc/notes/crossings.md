@@ -51,7 +51,7 @@ The stimulus was checked before the figures were read. lock_det prints the duty 
 
 ## Running it
 
-Run `make -j2 crossings` from the project's root, after `make netlists venv extracted` if they are not built. It leaves each run's folder, log and record (`NAME.json`: command, exit status, CPU time) in build/runs/crossings, named BENCH.CORNER or BENCH.CORNER.PERCENT, and writes build/runs/crossings/summary.md at the end. benches/crossings.py reads signoff's own spec table of each run and gives one of four outcomes:
+Run `make -j2 crossings` from the project's root; it builds the netlists, the Python environment and the extracted core first if they are missing, and leaves each run's folder, log and record (`NAME.json`: command, exit status, CPU time) in build/runs/crossings, named BENCH.CORNER or BENCH.CORNER.PERCENT, and writes build/runs/crossings/summary.md at the end. benches/crossings.py reads signoff's own spec table of each run and gives one of four outcomes:
 
 | Outcome | Meaning |
 |---|---|
