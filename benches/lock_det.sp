@@ -3,13 +3,15 @@
 .param tref=4e-9
 .param tedge=40e-12
 .param t0=1e-9
+* Reference high time as a share of its period; the detector's delayed clock must rise before ref falls
+.param duty=0.5
 
 * Supply
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 
 * Reference and feedback at 250 MHz through the buffers' output resistance
-vref refs 0 pulse(0 {vdd} {t0} {tedge} {tedge} {0.5*tref-tedge} {tref})
+vref refs 0 pulse(0 {vdd} {t0} {tedge} {tedge} {duty*tref-tedge} {tref})
 rref refs ref 1k
 vfb fbs 0 pulse(0 {vdd} {t0+offset} {tedge} {tedge} {0.5*tref-tedge} {tref})
 rfb fbs fb 1k
@@ -26,6 +28,8 @@ xdut vdd vss ref fb up dn phase_ok lock_det
 * Load phase_ok with a synchroniser flip-flop
 xsync sq sqn clkc phase_ok vdd vdd vss sg13g2_dfrbp_1
 vclkc clkc 0 0
+* Start its held latch from a known state: at the slow-and-cold crossing no operating point is found otherwise
+.nodeset v(sq)=0 v(sqn)={vdd}
 
 .option method=trap
 .tran 5p 19n
@@ -56,18 +60,29 @@ foreach off 500 -500 750 -750 1000 -1000 1250 -1250 1500 -1500
   echo "phase_ok_v_$lab = $&ok_min"
   echo "phase_low_$lab = $&low"
   if offv eq 500
-    * Measure the sampling delays
+    * Measure the sampling delays; a delayed clock that never rises reads -1 ns
+    let dref = -1e-9
+    let dfb = -1e-9
     meas tran dref trig v(ref) val=vh rise=1 td=12.5n targ v(xdut.refd) val=vh rise=1 td=12.5n
     meas tran dfb trig v(fb) val=vh rise=1 td=12.5n targ v(xdut.fbd) val=vh rise=1 td=12.5n
     let delay_ref_ns = dref*1e9
     let delay_fb_ns = dfb*1e9
     echo "delay_ref_ns = $&delay_ref_ns"
     echo "delay_fb_ns = $&delay_fb_ns"
-    * Check the RC node crosses before ref falls, or the sample is lost
+    * Check the RC node crosses before ref falls, or the sample is lost; a lost sample reads -1 ns
+    let tcross = -1
     meas tran tcross when v(xdut.refr)=vh fall=1 td=12.5n
     meas tran tfall when v(ref)=vh fall=1 td=12.5n
-    let rc_margin_ns = (tfall - tcross)*1e9
+    let rc_margin_ns = -1
+    if tcross > 0
+      let rc_margin_ns = (tfall - tcross)*1e9
+    end
     echo "rc_margin_ns = $&rc_margin_ns"
+    * Check the reference's duty where the detector sees it
+    meas tran tref_rise when v(ref)=vh rise=1 td=12.5n
+    meas tran tref_next when v(ref)=vh rise=2 td=12.5n
+    let ref_duty_pct = 100*(tfall - tref_rise)/(tref_next - tref_rise)
+    echo "ref_duty_pct = $&ref_duty_pct"
   end
 end
 .endc
