@@ -204,8 +204,11 @@ that is still on signoff/pending.
      - The replica is replaced by a diode whose source is the coil's centre tap, fed at ivr/8, so
        the injection bias follows the tank's common mode; off bank switches park at the centre tap.
      - The ILFD notes (bias and range at every corner) and divider_margin. With the tank at rest at
-       slow the bias feed is not yet saturated (ilfd_bias_rest on signoff/pending).
-     - now, in part
+       slow the bias feed has 0.141 V across it against its 0.190 V saturation voltage, but that state
+       does not last in use: after a standby vbi charges from 0 V with the feed saturated throughout,
+       and the extracted core locks 68 ns after the enables at slow, inside the logic's 112 ns wait
+       (ILFD core and buffer note, The bias feed on the extracted core).
+     - now
    * - 21
      - Tank nodes, cml_buf gates, varactor gates and off bank switches pass 1.6 V at fast.
      - high
@@ -224,8 +227,9 @@ that is still on signoff/pending.
        VCO adds 250 ps). The pump stays enabled through standby with both currents dumped.
      - The standby bench (benches/standby_exit.py) at every corner: the first edge over every VCO
        phase within 0.5 rad (doc/notes/standby_exit.md). The model bench's relock starts from the bounds
-       of its own release run, which starts the VCO kicked as the loop bench does and reads about 100 ps
-       later than the standby bench at typ (doc/notes/fit.md); the two starts are not yet reconciled.
+       of the fit's own release run, four releases a quarter div_clk period apart as in the standby
+       bench; its first-edge latencies agree with the standby bench's within 10 ps (doc/notes/fit.md).
+       At the slow-and-cold crossing the standby bench refuses its run (crossings on signoff/pending).
      - now
    * - 23
      - The vco bench feeds its tails from ideal sources and loads the divider clock with 11 fF; ILFD
@@ -263,12 +267,11 @@ that is still on signoff/pending.
    * - 27
      - Every leaf is a grid of devices joined by labels.
      - medium
-     - Draw each leaf with signal flow, supplies and wires, netlists equal before and after. The
-       ILFD core's sheet and the PFD's driver chains are redrawn so far (leaf_drawings on
-       signoff/pending).
-     - Netlist comparison for each redrawn leaf: the ILFD core's, by netgen and by sorted device
-       lines, in doc/notes/ilfd_core.md.
-     - later
+     - Draw each leaf with signal flow, supplies and wires, netlists equal before and after. Every
+       leaf is redrawn; the pump's sheet is written by xschem/draw_cp.py.
+     - Netlist comparison for each redrawn leaf, by netgen with the kit's setup file and by sorted
+       device lines (which also hold the estimated wire loads that netgen drops), in each leaf's note.
+     - now
    * - 28
      - The output buffer's 124:1 tail buys swing with current while its output pole limits it.
      - low
