@@ -50,6 +50,9 @@ RUNNING_SPAN = 4e-9
 RUNNING_TOLERANCE = 0.02
 LOCK_TOLERANCE = 0.002
 GRID_TOLERANCE = CLOCK_PERIOD / 4
+# Stage 1's first pulse must reach this fraction of vdd; less is a runt from a release in its
+# capture window, which the bound's model of a fixed latency after one div_clk edge does not cover.
+FULL_PULSE = 0.9
 
 # Standby operating point
 # A node that moves by more than UNDEFINED_MOVE when every node gets SHUNT_OHMS to ground is
@@ -214,6 +217,19 @@ def check_grid(feedback_edges, release, clock_period=CLOCK_PERIOD, ratio=loop.RA
     if abs(gap - ratio * clock_period) > GRID_TOLERANCE:
         raise ValueError(f"first two feedback edges {gap * 1e9:.3f} ns apart, not {ratio} div_clk periods "
                          f"({ratio * clock_period * 1e9:.3f} ns): the first edge is off its grid")
+
+
+def check_full_pulse(time, value, first_rise, vdd, full=FULL_PULSE):
+    """Refuse a first pulse that rises through mid-rail at first_rise and peaks short of full * vdd."""
+    falls = [t for t in measure.crossings(time, value, vdd / 2, "fall") if t > first_rise]
+    if not falls:
+        raise ValueError(f"stage 1's first pulse at {first_rise * 1e9:.3f} ns does not end")
+    inside = (time >= first_rise) & (time <= falls[0])
+    peak = float(np.max(value[inside])) if np.any(inside) else float("nan")
+    if not peak >= full * vdd:
+        raise ValueError(f"stage 1's first pulse at {first_rise * 1e9:.3f} ns peaked at {peak:.3f} V, "
+                         f"under {full * vdd:.3f} V: a runt from a release in its capture window")
+    return peak
 
 
 def pulse_width(time, value, after, level):
@@ -501,6 +517,8 @@ wrdata wave.txt {waves}
             first_q1 = min((q for q in q1_edges if q > release), default=None)
             if first_q1 is None:
                 raise ValueError(f"release {index}: stage 1 never toggled")
+            # Refuse a runt on stage 1's first pulse
+            check_full_pulse(t, data["v(xana.xclock.xdiv16.q1)"], first_q1, self.vdd)
             wait, latency = capture_wait(edges["v(xana.xclock.div_clk)"], a_fall, first_q1, fb_first)
             offsets.append(offset)
             waits.append(wait)

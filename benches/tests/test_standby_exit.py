@@ -152,6 +152,53 @@ def test_pulse_that_never_ends_fails():
         bench.pulse_width(t, up, 13 * NS, 0.6)
 
 
+def shaped(points, step=2 * PS, span=3 * NS):
+    t = np.arange(0, span, step)
+    return t, np.interp(t, [p[0] for p in points], [p[1] for p in points])
+
+
+# q1 at slow_cold on the release of commit ebd3cf0: a runt to 0.77 V, then a full pulse a period on
+RUNT_THEN_FULL = [(0, 0.0), (0.60 * NS, 0.0), (0.90 * NS, 0.77), (1.00 * NS, 0.0), (1.10 * NS, 0.0),
+                  (1.18 * NS, 1.14), (1.40 * NS, 1.14), (1.50 * NS, 0.0)]
+
+
+def test_full_first_pulse():
+    t, q1 = shaped([(0, 0.0), (1.10 * NS, 0.0), (1.18 * NS, 1.14), (1.40 * NS, 1.14), (1.50 * NS, 0.0)])
+    first = bench.measure.crossings(t, q1, 0.57, "rise")[0]
+    assert bench.check_full_pulse(t, q1, first, 1.14) == pytest.approx(1.14, abs=1e-3)
+
+
+def test_runt_first_pulse_fails():
+    t, q1 = shaped(RUNT_THEN_FULL)
+    rises = bench.measure.crossings(t, q1, 0.57, "rise")
+    assert len(rises) == 2
+    with pytest.raises(ValueError, match="runt"):
+        bench.check_full_pulse(t, q1, rises[0], 1.14)
+    assert bench.check_full_pulse(t, q1, rises[1], 1.14) == pytest.approx(1.14, abs=1e-3)
+
+
+def test_first_pulse_threshold_at_nine_tenths():
+    # 1.00 V is under 0.9 of 1.14 V, 1.05 V over it
+    for peak, passes in ((1.00, False), (1.05, True)):
+        t, q1 = shaped([(0, 0.0), (0.6 * NS, 0.0), (0.8 * NS, peak), (1.0 * NS, 0.0)])
+        first = bench.measure.crossings(t, q1, 0.57, "rise")[0]
+        if passes:
+            assert bench.check_full_pulse(t, q1, first, 1.14) == pytest.approx(peak, abs=1e-3)
+        else:
+            with pytest.raises(ValueError):
+                bench.check_full_pulse(t, q1, first, 1.14)
+
+
+def test_first_pulse_that_never_ends_or_garbled_fails():
+    t, q1 = shaped([(0, 0.0), (0.6 * NS, 0.0), (0.8 * NS, 1.14)])
+    with pytest.raises(ValueError, match="does not end"):
+        bench.check_full_pulse(t, q1, 0.7 * NS, 1.14)
+    t, q1 = shaped([(0, 0.0), (0.6 * NS, 0.0), (0.8 * NS, 1.14), (1.0 * NS, 1.14), (1.2 * NS, 0.0)])
+    q1[(t > 0.85 * NS) & (t < 0.95 * NS)] = np.nan
+    with pytest.raises(ValueError):
+        bench.check_full_pulse(t, q1, 0.7 * NS, 1.14)
+
+
 def test_running_period():
     assert bench.running_period(clock(20 * NS, 30 * NS), 23 * NS, 29 * NS) == pytest.approx(250 * PS)
     with pytest.raises(ValueError):

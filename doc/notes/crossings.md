@@ -81,7 +81,7 @@ All figures come from `make -j2 crossings` started on commit f3d9837, with the r
 | lock_det_sample (ns) | at least 0 | 0.428 | 0.862 | 0.835 | 0.468 |
 | lock_det_in_lock_lead, _lag | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
 | lock_det_out_lead, _lag | 1 | **0, 0 (missed)** | 1, 1 | 1, 1 | 1, 1 |
-| standby_exit (rad) | at most 0.5 | **not measured: the bench refused the run** | 0.313 | 0.273 | 0.392 |
+| standby_exit (rad) | at most 0.5 | **not measured: a runt at the first release (0.819 rad read through it on ebd3cf0)** | 0.313 | 0.273 | 0.392 |
 
 Every row holds at fast_hot, slow_passives_fast and fast_passives_slow. At slow_cold the lock detector misses its out-of-lock rows and the standby bench refuses its run; both are described under Failures met and wait on the pending list.
 
@@ -199,7 +199,7 @@ The vco bench and the standby bench also run in CI, so the deck's gmin stepping 
 | lock_det at slow with a 40% reference gave no figure | ref fell before the RC node crossed mid-rail, so the delayed clock never rose and the deck's measures found nothing | the deck reads a lost sample as -1 ns (commit 11d86e1), so the case is judged as a miss; the detector is unchanged (next rows) |
 | lock_det at slow_cold keeps phase_ok high at 1.5 ns of error either way (lock_det_out_lead and _lag missed) | the RC delay grows to 2.24 ns at ss, 1.14 V and -40 C with wcs passives, against 2.06 ns at slow, so the threshold passes 1.5 ns; with a 60% reference it reads 1.0 to 1.25 ns | not mended: lock_det.sch is being redrawn elsewhere with its netlist unchanged. Pending |
 | lock_det with a 40% reference loses ref's sampling clock at slow and slow_cold (lock_det_sample at -1 ns at slow, lock_det_out_lead missed at both) | the RC node crosses mid-rail 1.65 ns after ref rises at slow, later than a 1.6 ns high time | not mended, for the same reason. Pending |
-| The standby bench refused its run at slow_cold: the first two feedback edges were 4.075 ns apart against 16 div_clk periods of 4.008 ns, past its 62.5 ps tolerance | at the first release node a of div16's first stage fell only to 0.41 V and recovered, and q1's first pulse peaked at 0.79 V, 268 ps before a full one: a runt from a release that falls in the first stage's capture window. Reading the same waves with the grid check left out (a scratch script, not committed) gives first edges of +353, +104, +46 and -8 ps for the four releases, 0.554 rad at the first, and a bound of -173 to +508 ps, 0.797 rad | not mended: the divider and the release path need a design change. Pending |
+| The standby bench refused its run at slow_cold: the first two feedback edges were 4.075 ns apart against 16 div_clk periods of 4.008 ns, past its 62.5 ps tolerance | at the first release node a of div16's first stage fell only to 0.41 V and recovered, and q1's first pulse peaked at 0.79 V, 268 ps before a full one: a runt from a release that falls in the first stage's capture window. Reading the same waves with the grid check left out (a scratch script, not committed) gives first edges of +353, +104, +46 and -8 ps for the four releases, 0.554 rad at the first, and a bound of -173 to +508 ps, 0.797 rad. On ebd3cf0 the same release gave a runt of 0.770 V that passed the grid check (52 ps), and the bench gave 0.819 rad; it now refuses a first q1 pulse under 0.9 vdd | not mended. The release reached div16's first stage in its capture window, which exists at every corner and is 3 ps wide at slow_cold in scratch runs at 4 GHz; a kit clock gate, a release latch and a release flop on div_clk were tried there, and none removes the window without adding one to several div_clk periods of latency, which the reference delay's buffers cannot match over the corners (standby exit note, Release window). Pending |
 
 ## Runs
 

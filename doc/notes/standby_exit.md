@@ -109,7 +109,36 @@ The wait is set by the VCO at slow. Its tail mirror takes about 13 ns after en_v
 
 The loop bench's first edge at slow came 0.5 ns off the divider's steady grid (edges at 11.59, 16.09 and 20.06 ns after a release at 9 ns, CI run of e3ecfe9). That release came before div_clk was running. The loop bench starts everything from its operating point with the tank kicked to near its final swing, but in a scratch run of the clock path started the same way at slow, ilfd_buf's output stayed high until 9.5 ns and toggled at its steady period only from about 11.5 ns; the first div16 edge came at 11.61 ns. The loop bench now releases at 17 ns (commit 8950607), and its first edges at slow came at 18.325, 22.347 and 26.341 ns, within 28 ps of the grid.
 
-No race between the reset and the first div_clk edges was seen. The first release's first interval is within 20 ps of 16 div_clk periods at every corner, including the typical one, which took a div_clk edge only 3 ps after stage 1's input node crossed mid-rail. That near capture resolves slowly: the first div16 edge came 379 ps after its div_clk edge, against 345 ps in a run whose capture was 177 ps clear, which moves such first edges later, toward the middle of the range.
+At typ, slow and fast no race between the reset and the first div_clk edges was seen in the bench; at the slow-and-cold crossing the first of its four releases met one (Release window, below). The first release's first interval is within 20 ps of 16 div_clk periods at every corner, including the typical one, which took a div_clk edge only 3 ps after stage 1's input node crossed mid-rail. That near capture resolves slowly: the first div16 edge came 379 ps after its div_clk edge, against 345 ps in a run whose capture was 177 ps clear, which moves such first edges later, toward the middle of the range.
+
+## Release window
+
+div16's first stage decides its first edge at the rising div_clk edge after the release, and nothing in it regenerates that decision. When rst falls, rstb rises through the minimum inverter M1, M2, and node a falls through M5 and M6 whatever the clock does. At the next rising edge stage 2 evaluates a into b, and stage 3 drives qb from b. If a is still between the rails at that edge, b discharges part way and qb falls part way; M5, whose gate is qb, then stops pulling a down, and when the clock falls M3 and M4 pull a back up. q1 gives a short pulse and the divider's first edge comes off its grid. At slow_cold the first release of the standby bench fell in this window: a fell only to 0.41 V and recovered, and q1's first pulse peaked at 0.79 V (Crossings, Failures met). The window is a few picoseconds wide, so four releases at a corner seldom meet it, but it exists at every corner.
+
+On commit ebd3cf0, whose standby probes shunt every node with 1 TOhm, the same release met the window again: `signoff sim benches/crossings.toml standby --corner slow_cold --samples 0 --out build/runs/sb_sc` (schematics with the extracted ILFD core, band 14, 403 s of CPU here) gave node a falling to 0.43 V and recovering, and a first q1 pulse of 0.770 V one div_clk period before the full one. This time the first two feedback edges came within the grid's tolerance (52 ps over 16 periods), so the bench read the runt's rise as stage 1's first edge and gave +369, +103, +45 and -9 ps for the four releases and a bound of -172 to +522 ps, 0.819 rad: a miss, from a release that the bound's model does not cover. The bench now checks stage 1's first pulse after each release and refuses one that peaks under 0.9 vdd; on these waves it refuses release 0 (0.770 V) and passes releases 1 to 3 (1.195 V each).
+
+### Scratch runs of the window
+
+These runs are outside the project's benches: div16 from its schematic cells, clocked at 4.0 GHz through 150 Ohm with 30 ps edges, q loaded with one tspc_div2, rst from a kit inv_1 whose input rises in 50 ps, released at steps across one clock period; one ngspice thread, 2 ps steps, about 3 s of CPU a release here. The times are from rst's fall through mid-rail, on the design of commit ebd3cf0.
+
+| Corner | Releases | First q1 pulse, lowest peak (V) | First div16 edge after the release (ps) |
+|---|---|---|---|
+| slow_cold | 25 at 10 ps steps | 1.194 | 221 to 433, a jump of one period at the window |
+| slow_cold | 14 at 1 ps steps across the window | 0.759: three releases, at 1205, 1206 and 1207 ps, gave 0.907, 0.770 and 0.759 V against 1.19 V | 1004 to 1050 at those three, against 719 and 798 at the releases 1 ps either side: off the grid, as in the bench |
+| typ | 25 at 10 ps steps, then 12 at 1 ps steps across the window | 1.186, no runt at 1 ps steps | moved 37 ps later over the last picosecond before the window (462.8 to 499.4 ps), the slow resolution seen in the bench at typ |
+
+### Attempts
+
+Each attempt keeps the release out of the first stage's capture window by tying it to div_clk. They were built in the scratch deck above, at slow_cold, not in the design; the design is unchanged.
+
+| Attempt | Change | Result at slow_cold |
+|---|---|---|
+| 1, a clock gate | sg13g2_lgcp_1 on stage 1's clock, enabled by an inv_1 from rst, so that stage 1 leaves reset with its clock stopped | no runt over 25 releases at 10 ps steps, but the gated clock reached only 0.76 to 0.85 V at 4 GHz and the first q1 edge came 1102 to 1319 ps after the release. With a sg13g2_buf_2 after the gate the clock had full swing, 180 ps behind div_clk, and the first q1 edge came 743 to 953 ps after the release, against 221 to 433: the gate's latch lets the first clock through only about two div_clk periods after it is enabled |
+| 2, a release latch | sg13g2_dlhr_1, D high, transparent while div_clk is high, cleared by an inv_1 from rst; its Q_N is stage 1's rst | the first q1 edge came 531 to 761 ps after the release, some 310 ps later. A runt remained at 1 ps steps: a release at 1132 ps gave a first q1 pulse of 0.814 V and the first div16 edge 1361 ps after the release, since a release that passes as the latch closes reaches node a, seven gates on, as the next rising edge comes |
+| 2b, the latch nearer the stage | sg13g2_dlhrq_1's Q driving stage 1's rstb directly, through a copy of tspc_div2 without M1 and M2 | 322 to 540 ps, 100 ps later than the design. A runt remained at 1098 and 1099 ps: 0.884 and 0.791 V, first div16 edges at 1120 and 1147 ps against 828 and 904 ps a picosecond either side |
+| 3, a release flop | sg13g2_dfrbp_1 on div_clk, D high, cleared by an inv_1 from rst; its Q_N is stage 1's rst | the flop does not follow a 4 GHz clock at slow_cold: after its clear ended its Q_N fell only after the fourth rising clock edge, with a glitch to 0.66 V after the third, and the first q1 edge came 1293 to 1511 ps after the release |
+
+No kit cell synchronises the release to div_clk at 4 GHz at slow_cold and still leaves node a a safe part of the period: the latch's own decision, when the release comes as it closes, carries the window on to node a, and the flop and the clock gate take several periods. A mend needs a synchroniser as fast as the TSPC stage, two stages on div_clk so that the second decides a whole period after the first, and a reference delay that adds the whole div_clk periods that the synchroniser adds. The kit buffers cannot match those: they scale with the corner and the period does not (250 ps is 6.5 buffers at fast and 3.3 at slow). Neither has been built.
 
 ## Bench
 
@@ -133,7 +162,7 @@ The exit run takes a 5 ps largest step, 25 steps a VCO cycle against the loop be
 | latency_ps, release_to_armed_ps, divider_latency_ps, reference_delay_ps | the latency without the wait, its two parts, and the PFD's reference delay, all from the releasing edge at ref_buf |
 | first_gap_error_ps | first feedback interval minus 16 div_clk periods |
 
-The bench fails on a missing edge, a div_clk that is not running at half the VCO before a release, a first edge off its grid by more than a quarter div_clk period, a pulse that does not end, a garbled or missing wave file, or a failed simulation. benches/tests/test_standby_exit.py holds its known-answer tests.
+The bench fails on a missing edge, a div_clk that is not running at half the VCO before a release, a first q1 pulse after a release that peaks under 0.9 vdd (a runt, Release window), a first edge off its grid by more than a quarter div_clk period, a pulse that does not end, a garbled or missing wave file, or a failed simulation. benches/tests/test_standby_exit.py holds its known-answer tests.
 
 ## Results
 
@@ -305,3 +334,4 @@ cpu_s is the CPU time of the script and its simulations in the runs of the resul
 | The standby bench gave no value at typ | its 10-minute limit, with no patience, on a machine 3.4 times slower a thread | minutes set to 14, three times its time on the reference machine; runs here take patience 3 |
 | Fifteen buffers gave 0.550 rad at fast in the CI run of 9abc739 | two releases half a div_clk period apart left the capture threshold known only to within half a period (-57 to +91 ps at fast), and the chain moved only by whole buffers | four releases a quarter period apart (the threshold now to within 32 ps at fast), and a finer step of three buffer inputs as loads |
 | Fifteen buffers with the three loads put slow at 0.466 rad, 82 ps early of the centre (b11e954) | the loads were chosen against the two-release bounds, in which fast looked late; with four releases fast sat 24 ps late and slow early | one buffer out, the loads kept: 0.336 and 0.347 rad at fast and slow (7d28887) |
+| The standby bench refused its run at slow_cold (Crossings): the first of four releases gave a first q1 pulse of 0.79 V and a first feedback edge off the divider's grid | the release reached div16's first stage in its capture window: node a was still falling at the rising div_clk edge, and the stage has no regenerative node to settle the decision (Release window) | not mended: a kit clock gate, a release latch on div_clk, the latch driving the stage directly and a release flop were tried in scratch runs; each adds one to several div_clk periods of latency, and the latch forms keep a window of 1 to 2 ps at slow_cold. Pending |

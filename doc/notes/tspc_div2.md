@@ -71,7 +71,7 @@ The first stage toggles at 5.0 GHz at the slow corner, 19% above the 4.2 GHz it 
 
 ## First edge after release
 
-In curlew_analog div16 leaves reset on a reference edge while div_clk runs free, so the first q1 edge comes on whichever div_clk edge first follows the release. When rst falls, M6 turns on and node a of stage 1 falls through M5 whatever clk is doing; the first rising clk edge after a has fallen then sends q1 high. The standby exit bench (benches/standby_exit.py, see the note on the standby exit) reads where a falls through mid-rail. Its releases caught div_clk edges from 3 ps to 187 ps after that crossing, and every first div16 edge it checked lay within a quarter div_clk period of the divider's grid, so no race between the reset and the first clock edges was seen.
+In curlew_analog div16 leaves reset on a reference edge while div_clk runs free, so the first q1 edge comes on whichever div_clk edge first follows the release. When rst falls, M6 turns on and node a of stage 1 falls through M5 whatever clk is doing; the first rising clk edge after a has fallen then sends q1 high. The standby exit bench (benches/standby_exit.py, see the note on the standby exit) reads where a falls through mid-rail. Its releases caught div_clk edges from 3 ps to 187 ps after that crossing, and every first div16 edge it checked lay within a quarter div_clk period of the divider's grid, so no race between the reset and the first clock edges was seen there. The race exists, though: a release that leaves node a between the rails at a rising clock edge gives a short first q1 pulse, since the stage has no regenerative node to settle the decision. At the slow-and-cold crossing the standby bench's first release met it, and scratch runs at 4 GHz find the window 3 ps wide there (the note on the standby exit, Release window).
 
 These come from the schematics, with the ILFD core's estimated wire loads, in the standby exit bench's first runs (commit e6e39c0); they have not been rerun on the extracted core.
 
