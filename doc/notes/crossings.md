@@ -223,4 +223,6 @@ CPU time is this machine's (8 cores shared with other work; its one thread runs 
 | lock_det slow_cold 40%, 60% | 11d86e1 | 110 s, 112 s |
 | standby typ 40%, 60% | f3d9837 | 406 s, 410 s |
 
+The standby run at slow_cold was repeated on ebd3cf0, with the probes' shunts, in 403 s; it read 0.819 rad through a runt at its first release, which the bench refuses since e07c8cc (standby exit note, Release window).
+
 The first `make -j2 crossings` took 73 minutes of wall time and 132 CPU minutes here, the stopped standby run included. The 48 runs as recorded above add up to 126 CPU minutes here, some 37 on the budget's machine; `make crossings` is not part of CI.
