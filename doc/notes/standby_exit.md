@@ -117,7 +117,7 @@ div16's first stage decides its first edge at the rising div_clk edge after the 
 
 On commit ebd3cf0, whose standby probes shunt every node with 1 TOhm, the same release met the window again: `signoff sim benches/crossings.toml standby --corner slow_cold --samples 0 --out build/runs/sb_sc` (schematics with the extracted ILFD core, band 14, 403 s of CPU here) gave node a falling to 0.43 V and recovering, and a first q1 pulse of 0.770 V one div_clk period before the full one. This time the first two feedback edges came within the grid's tolerance (52 ps over 16 periods), so the bench read the runt's rise as stage 1's first edge and gave +369, +103, +45 and -9 ps for the four releases and a bound of -172 to +522 ps, 0.819 rad: a miss, from a release that the bound's model does not cover. The bench now checks stage 1's first pulse after each release and refuses one that peaks under 0.9 vdd; on these waves it refuses release 0 (0.770 V) and passes releases 1 to 3 (1.195 V each).
 
-With the check, on commit e07c8cc, `signoff sim signoff/curlew.toml standby --corner CORNER --samples 0 --out build/runs/sb_CORNER` (schematics with the extracted ILFD core) passed every release's first pulse at the signed-off corners, and the bounds equal the CI run of 8dec35b:
+With the check, on commit e07c8cc, `signoff sim signoff/curlew.toml standby --corner CORNER --samples 0 --out build/runs/sb_CORNER` (schematics with the extracted ILFD core) passed every release's first pulse at the signed-off corners, and the bounds agree with the CI run of 8dec35b to within 0.001 rad:
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
