@@ -45,15 +45,15 @@ FILTER_POINTS_PER_DECADE = 10
 PFD_STOP = 10.5e-9
 PFD_MEASURE_AFTER = 8.5e-9
 
-# lock_det bisection over the phase error, to a 50 ps bracket as before over 0.25 to 1.85 ns in
-# five trials: the thresholds read 0.71 to 1.04 ns at typ, slow and fast, so four trials over 0.45
-# to 1.25 ns serve on the same grid, and a threshold outside fails. Each delayed edge samples once,
-# 2.1 ns after the later edge at slow, so the latest trial, at 2.2 ns, samples 4.3 ns in.
+# lock_det bisection over the phase error, to a 37.5 ps bracket in five trials over 0.45 to 1.65 ns:
+# the one-shot detector's thresholds lie near 0.7 ns at fast and 1.3 ns at slow_cold, and a
+# threshold outside fails. Each delayed edge samples once, 1.9 ns after the later edge at slow_cold,
+# so the latest trial, at 1.61 ns, samples 4.5 ns in, and phase_ok has settled before the read.
 LOCK_EDGE = 1e-9
 LOCK_LOW = 0.45e-9
-LOCK_HIGH = 1.25e-9
-LOCK_STEPS = 4
-LOCK_STOP = 4.8e-9
+LOCK_HIGH = 1.65e-9
+LOCK_STEPS = 5
+LOCK_STOP = 5.2e-9
 LOCK_READ = 0.2e-9
 
 # Monitor sweep

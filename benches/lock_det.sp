@@ -3,7 +3,7 @@
 .param tref=4e-9
 .param tedge=40e-12
 .param t0=1e-9
-* Reference high time as a share of its period; the detector's delayed clock must rise before ref falls
+* Reference high time as a share of its period; the detector's one-shots do not depend on it
 .param duty=0.5
 
 * Supply
@@ -69,19 +69,24 @@ foreach off 500 -500 750 -750 1000 -1000 1250 -1250 1500 -1500
     let delay_fb_ns = dfb*1e9
     echo "delay_ref_ns = $&delay_ref_ns"
     echo "delay_fb_ns = $&delay_fb_ns"
-    * Check the RC node crosses before ref falls, or the sample is lost; a lost sample reads -1 ns
+    * Check the one-shot is over, its RC node back above mid-rail, before the next reference edge
+    * A node that never crosses or never returns reads -1 ns
     let tcross = -1
+    let treturn = -1
     meas tran tcross when v(xdut.refr)=vh fall=1 td=12.5n
+    meas tran treturn when v(xdut.refr)=vh rise=1 td=12.5n
     meas tran tfall when v(ref)=vh fall=1 td=12.5n
+    meas tran tnext when v(ref)=vh rise=2 td=12.5n
     let rc_margin_ns = -1
     if tcross > 0
-      let rc_margin_ns = (tfall - tcross)*1e9
+      if treturn > tcross
+        let rc_margin_ns = (tnext - treturn)*1e9
+      end
     end
     echo "rc_margin_ns = $&rc_margin_ns"
     * Check the reference's duty where the detector sees it
     meas tran tref_rise when v(ref)=vh rise=1 td=12.5n
-    meas tran tref_next when v(ref)=vh rise=2 td=12.5n
-    let ref_duty_pct = 100*(tfall - tref_rise)/(tref_next - tref_rise)
+    let ref_duty_pct = 100*(tfall - tref_rise)/(tnext - tref_rise)
     echo "ref_duty_pct = $&ref_duty_pct"
   end
 end

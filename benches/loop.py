@@ -62,20 +62,19 @@ TABLE_SPACING = 5e-3
 # supply nothing else of it reaches the loop, and it cost 40% of the run's CPU time.
 STAND_INS = {
     "lock_det": """.subckt lock_det vdd vss ref fb up dn phase_ok
-* Keep the delay lines' first stages, which load ref and fb
-x1 refn ref vdd vss sg13g2_inv_1
-XR1 refn refr vss rppd w=0.5e-6 l=21e-6 m=1 b=0
-XC1 refr vss cap_cmim w=10e-6 l=10e-6 m=1
-XM1 refr ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-x5 fbn fb vdd vss sg13g2_inv_1
-XR2 fbn fbr vss rppd w=0.5e-6 l=21e-6 m=1 b=0
-XC2 fbr vss cap_cmim w=10e-6 l=10e-6 m=1
-XM2 fbr fb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-* Load up and dn with the flip-flops' data inputs
-XNU upd up vss vss sg13_lv_nmos w=420.00n l=130.00n ng=1 ad=1.428e-13 as=1.428e-13 pd=1.52e-06 ps=1.52e-06 m=1
-XPU upd up vdd vdd sg13_lv_pmos w=420.00n l=130.00n ng=1 ad=1.428e-13 as=1.428e-13 pd=1.52e-06 ps=1.52e-06 m=1
-XND dnd dn vss vss sg13_lv_nmos w=420.00n l=130.00n ng=1 ad=1.428e-13 as=1.428e-13 pd=1.52e-06 ps=1.52e-06 m=1
-XPD dnd dn vdd vdd sg13_lv_pmos w=420.00n l=130.00n ng=1 ad=1.428e-13 as=1.428e-13 pd=1.52e-06 ps=1.52e-06 m=1
+* Keep the gates that load ref, fb, up and dn, and tie their other inputs
+x13 refarm ref refarmn vdd vss sg13g2_nand2_1
+x12 refsetn refarm ref vdd vss sg13g2_nand2_1
+x18 fbarm fb fbarmn vdd vss sg13g2_nand2_1
+x17 fbsetn fbarm fb vdd vss sg13g2_nand2_1
+x22 upn up vdd vss sg13g2_inv_1
+x26 up_alone dn_late up vdd vss sg13g2_nor2b_1
+x24 dnn dn vdd vss sg13g2_inv_1
+x27 dn_alone up_late dn vdd vss sg13g2_nor2b_1
+rrefarm refarmn vdd 1meg
+rfbarm fbarmn vdd 1meg
+rup up_late vss 1meg
+rdn dn_late vss 1meg
 rok phase_ok vss 1meg
 .ends lock_det
 """,

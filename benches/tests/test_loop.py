@@ -383,18 +383,18 @@ def test_replace_subckt_refuses_other_ports(ports):
         loop.replace_subckt(SMALL_NETLIST, stand_in(ports))
 
 
-def test_lock_det_stand_in_keeps_the_design_ports_and_input_stages():
+def test_lock_det_stand_in_keeps_the_design_ports_and_input_gates():
     path = os.path.join(loop.ROOT, "build", "xschem", "lock_det.spice")
     with open(path) as handle:
         design = handle.read()
     header = [line for line in design.splitlines() if line.startswith("**.subckt lock_det")][0]
     body = loop.STAND_INS["lock_det"]
     assert loop.subckt_ports(header[2:])[1] == loop.subckt_ports(body.splitlines()[0])[1]
-    for name in ("x1", "XR1", "XC1", "XM1", "x5", "XR2", "XC2", "XM2"):
+    for name in ("x12", "x13", "x17", "x18", "x22", "x24", "x26", "x27"):
         line = [b for b in body.splitlines() if b.split()[:1] == [name]][0]
         assert line in design.splitlines()
-    # The flip-flops, their delay lines and the output gate are gone
-    for name in ("x2", "x4", "x6", "x8", "x9", "x10", "x11"):
+    # The one-shots' latches, the delay lines, the flip-flops and the output gate are gone
+    for name in ("x1", "XR1", "XC1", "x2", "x4", "x5", "x6", "x8", "x9", "x10", "x11", "x15", "x16", "x20", "x21"):
         assert not [b for b in body.splitlines() if b.split()[:1] == [name]]
 
 
@@ -516,7 +516,7 @@ def test_release_deck_runs_the_short_chain_beside_the_design(tmp_path, monkeypat
     # The cells carry lock_det's stand-in
     assert f".include {tmp_path / loop.SETTLE_NETLIST}" in deck
     cells = (tmp_path / loop.SETTLE_NETLIST).read_text()
-    assert "x9 a b c d" not in cells and "XNU upd up vss vss" in cells
+    assert "x9 a b c d" not in cells and "x27 dn_alone up_late dn vdd vss sg13g2_nor2b_1" in cells
 
 
 def test_settling_deck_takes_the_shifted_copy_in_its_analog(tmp_path, monkeypatch):
