@@ -2,7 +2,9 @@
 .param offset=0
 .param tref=4e-9
 .param tedge=40e-12
-.param t0=1e-9
+* First reference edge; fb's, up to 1.5 ns earlier, still comes after the start. With fb high at
+* the operating point the detector's one-shot has two states, and at slow_cold none is found
+.param t0=2e-9
 * Reference high time as a share of its period; the detector's one-shots do not depend on it
 .param duty=0.5
 
@@ -73,8 +75,9 @@ foreach off 500 -500 750 -750 1000 -1000 1250 -1250 1500 -1500
     * A node that never crosses or never returns reads -1 ns
     let tcross = -1
     let treturn = -1
-    meas tran tcross when v(xdut.refr)=vh fall=1 td=12.5n
-    meas tran treturn when v(xdut.refr)=vh rise=1 td=12.5n
+    * Start half a nanosecond before ref rises at 14 ns, after the last cycle's one-shot has ended
+    meas tran tcross when v(xdut.refr)=vh fall=1 td=13.5n
+    meas tran treturn when v(xdut.refr)=vh rise=1 td=13.5n
     meas tran tfall when v(ref)=vh fall=1 td=12.5n
     meas tran tnext when v(ref)=vh rise=2 td=12.5n
     let rc_margin_ns = -1
