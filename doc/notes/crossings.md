@@ -39,13 +39,13 @@ The specification has no row for some of these benches, so benches/crossings.tom
 | div16_speed | div16.fmax_ghz | at least 4.2 GHz | the first stage's requirement in the Curlew architecture (Blocks) |
 | div16_ratio | div16.ratio | 15.95 to 16.05 | divides by 16 at 4.2 GHz |
 | div16_reset | div16.reset_holds | 1 | q stays low in reset |
-| lock_det_sample | lock_det.rc_margin_ns | at least 0 ns | the RC node must cross mid-rail before ref falls (lock detector note); a sample that is lost reads -1 ns |
+| lock_det_sample | lock_det.rc_margin_ns | at least 0 ns | the one-shot's RC node must be back above mid-rail before the next reference edge (lock detector note); a node that never crosses or never returns reads -1 ns. Before commit 52b7461 the figure was the RC node's crossing before ref fell |
 | lock_det_in_lock_lead, _lag | lock_det.phase_ok_p500, _m500 | 1 | phase_ok stays high at 0.5 ns of error either way |
 | lock_det_out_lead, _lag | lock_det.phase_low_p1500, _m1500 | 1 | phase_ok stays low at 1.5 ns of error either way |
 
 ### Reference duty
 
-lock_det samples on a delayed copy of ref that must rise before ref falls, and the standby exit releases the divider on a retimed reference edge, so both are also run with the reference at 40% and 60% duty. lock_det.sp takes `.param duty` and benches/standby_exit.py reads `SIGNOFF_DUTY`, both 0.5 by default; `make crossings` passes `--at duty=0.4` or `0.6`. lock_det also runs at both duties at slow and slow_cold, where its RC delay is longest.
+lock_det samples on a delayed copy of ref, which before commit 52b7461 had to rise before ref fell, and the standby exit releases the divider on a retimed reference edge, so both are also run with the reference at 40% and 60% duty. lock_det.sp takes `.param duty` and benches/standby_exit.py reads `SIGNOFF_DUTY`, both 0.5 by default; `make crossings` passes `--at duty=0.4` or `0.6`. lock_det also runs at both duties at slow and slow_cold, where its RC delay is longest.
 
 The stimulus was checked before the figures were read. lock_det prints the duty it measures on ref at the detector's input, 39.99% and 59.99% at typ. In the standby bench's exit deck every high time of the reference is 1.600 or 2.400 ns, every period 4.000 to 4.0625 ns (the releases' quarter-cycle shifts) and the shortest low time 1.6 ns, so no pulse is a runt. benches/tests/test_standby_exit.py checks the edges of `reference_points` at 40, 50 and 60%.
 
@@ -83,7 +83,7 @@ All figures come from `make -j2 crossings` started on commit f3d9837, with the r
 | lock_det_out_lead, _lag | 1 | **0, 0 (missed)** | 1, 1 | 1, 1 | 1, 1 |
 | standby_exit (rad) | at most 0.5 | **not measured: the bench refused the run** | 0.313 | 0.273 | 0.392 |
 
-Every row holds at fast_hot, slow_passives_fast and fast_passives_slow. At slow_cold the lock detector misses its out-of-lock rows and the standby bench refuses its run; both are described under Failures met and wait on the pending list.
+Every row holds at fast_hot, slow_passives_fast and fast_passives_slow. At slow_cold the lock detector of commit 62f9cf0 missed its out-of-lock rows and the standby bench refuses its run; both are described under Failures met. The lock detector's rows above are those of the cell before commit 52b7461; its one-shot cell meets every row at the four crossings and at both duties (The mended lock detector, below). The standby bench's refusal waits on the pending list.
 
 ### Blocks' own figures
 
@@ -165,6 +165,8 @@ standby (against 0.317, 0.292 and 0.428 rad at typ, slow and fast in the CI run 
 
 ### Reference duty
 
+The lock detector's runs below are those of the cell of commit 62f9cf0; the one-shot cell's are under The mended lock detector.
+
 | Run | Duty read at the input (%) | RC node before ref falls (ns) | Threshold (ns) | Rows |
 |---|---|---|---|---|
 | lock_det typ 40% | 39.99 | 0.280 | 0.75 to 1.0 | met |
@@ -185,6 +187,30 @@ At typ the detector keeps 0.28 ns between its RC node's crossing and the fall of
 
 The standby exit does not move with the reference's duty: each release is taken on a rising edge, and the bench's div_rst falls at a fixed time 1.5 ns before it, so the duty reaches the circuit only through the buffered reference's own falling edges. The logic's timing of div_rst from clk_ctrl is not part of this bench.
 
+## The mended lock detector
+
+The one-shot cell of commit 52b7461 (lock detector note) starts each delay on its input's rising edge, ends it on the delayed edge, and samples up and dn only while the other pulse is absent. It was run at the four crossings with `signoff sim benches/crossings.toml lock_det --corner CROSSING --samples 0` and in the six duty runs with `make crossings CROSSING_RUNS="lock_det.typ.40 lock_det.typ.60 lock_det.slow.40 lock_det.slow.60 lock_det.slow_cold.40 lock_det.slow_cold.60"`, all on commit e19ec28, from the schematic. lock_det_sample now reads the RC node's return above mid-rail against the next reference edge.
+
+| Row or figure | Limit | slow_cold | fast_hot | slow_passives_fast | fast_passives_slow |
+|---|---|---|---|---|---|
+| lock_det_sample (ns) | at least 0 | 1.765 | 2.640 | 2.259 | 2.429 |
+| lock_det_in_lock_lead, _lag | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
+| lock_det_out_lead, _lag | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
+| ref to delayed ref (ns) | | 1.89 | 1.17 | 1.42 | 1.42 |
+| threshold, from the sweep (ns) | | 1.25 to 1.5 | 0.75 to 1 | 0.75 to 1 | 1 to 1.25 |
+| CPU time, this machine | | 169 s | 134 s | 132 s | 142 s |
+
+| Run | Duty read at the input (%) | ref to delayed ref (ns) | `rc_margin_ns` (ns) | Threshold (ns) | Outcome | CPU (this machine) |
+|---|---|---|---|---|---|---|
+| lock_det typ 40% | 40.00 | 1.38 | 2.40 | 0.75 to 1 | met (5 rows met) | 136 s |
+| lock_det typ 60% | 60.00 | 1.38 | 2.40 | 0.75 to 1 | met (5 rows met) | 140 s |
+| lock_det slow 40% | 40.00 | 1.81 | 1.86 | 1.25 to 1.5 leading, 1 to 1.25 lagging | met (5 rows met) | 141 s |
+| lock_det slow 60% | 60.00 | 1.81 | 1.86 | 1.25 to 1.5 leading, 1 to 1.25 lagging | met (5 rows met) | 134 s |
+| lock_det slow_cold 40% | 40.00 | 1.89 | 1.76 | 1.25 to 1.5 | met (5 rows met) | 161 s |
+| lock_det slow_cold 60% | 60.00 | 1.89 | 1.77 | 1.25 to 1.5 | met (5 rows met) | 161 s |
+
+With the one-shots the delay and the threshold do not move with the reference's duty, and the RC node is back at the rail 1.7 ns or more before the next edge.
+
 ## The mended benches at the signed-off corners
 
 The vco bench and the standby bench also run in CI, so the deck's gmin stepping and the standby probes' rshunt reach the signed-off corners. The vco bench at typ on commit 9fbbabb (`signoff sim signoff/curlew.toml vco --corner typ --samples 0 --out build/runs/vco.typ.check`, 340 s of CPU here) gave 7.0889 and 8.3630 GHz and 75.14% of overlap, the CI run of 8dec35b's 7.089, 8.363 and 75.1%. The standby bench at typ on the same commit (`signoff sim signoff/curlew.toml standby --corner typ --samples 0 --out build/runs/standby.typ.check`, 388 s) kept band 12 with a preset 0.07 mV above the unshunted probes' (0.57665 against 0.57659 V in the 40% run) and gave -159.7 to +201.9 ps, 0.3172 rad, against 0.317 in CI. slow and fast were not rerun with either change.
@@ -197,8 +223,9 @@ The vco bench and the standby bench also run in CI, so the deck's gmin stepping 
 | The lock_det bench found no operating point at slow_cold | the load flip-flop, its clock held low, holds a latch with no preferred state, and every stepping method failed on it at -40 C | a nodeset on the flip-flop's outputs (commit 9209297); rerun at slow_cold |
 | The standby bench's tuning probe ran for over 20 minutes at fast_passives_slow in a transient start, and was stopped | band 15 at 0.93 V found no operating point by gmin or source stepping | the standby bench's probes take rshunt=1e12, 1 pA at 1 V on every node (commit 9fbbabb); the rerun gave 0.392 rad, met |
 | lock_det at slow with a 40% reference gave no figure | ref fell before the RC node crossed mid-rail, so the delayed clock never rose and the deck's measures found nothing | the deck reads a lost sample as -1 ns (commit 11d86e1), so the case is judged as a miss; the detector is unchanged (next rows) |
-| lock_det at slow_cold keeps phase_ok high at 1.5 ns of error either way (lock_det_out_lead and _lag missed) | the RC delay grows to 2.24 ns at ss, 1.14 V and -40 C with wcs passives, against 2.06 ns at slow, so the threshold passes 1.5 ns; with a 60% reference it reads 1.0 to 1.25 ns | not mended: lock_det.sch is being redrawn elsewhere with its netlist unchanged. Pending |
-| lock_det with a 40% reference loses ref's sampling clock at slow and slow_cold (lock_det_sample at -1 ns at slow, lock_det_out_lead missed at both) | the RC node crosses mid-rail 1.65 ns after ref rises at slow, later than a 1.6 ns high time | not mended, for the same reason. Pending |
+| lock_det at slow_cold keeps phase_ok high at 1.5 ns of error either way (lock_det_out_lead and _lag missed) | the RC delay grows to 2.24 ns at ss, 1.14 V and -40 C with wcs passives, against 2.06 ns at slow, so the threshold passes 1.5 ns; with a 60% reference it reads 1.0 to 1.25 ns | the flip-flops sample up and dn only while the other pulse is absent, so the PFD's reset pulse leaves the threshold, and R1 and R2 go from 21 to 15 um (commit 52b7461, lock detector note); rerun: met, threshold 1.25 to 1.5 ns |
+| lock_det with a 40% reference loses ref's sampling clock at slow and slow_cold (lock_det_sample at -1 ns at slow, lock_det_out_lead missed at both) | the RC node crosses mid-rail 1.65 ns after ref rises at slow, later than a 1.6 ns high time | each delay is a one-shot that the input's rising edge starts and the delayed edge ends (commit 52b7461); rerun at 40% and 60%: met |
+| The one-shot cell's bench found no operating point at slow_cold for lags of 1.25 and 1.5 ns | fb's first edge came before the start, so fb was high at the operating point, where the one-shot has two states | the deck's first reference edge moves from 1 to 2 ns (commit e19ec28); rerun: met |
 | The standby bench refused its run at slow_cold: the first two feedback edges were 4.075 ns apart against 16 div_clk periods of 4.008 ns, past its 62.5 ps tolerance | at the first release node a of div16's first stage fell only to 0.41 V and recovered, and q1's first pulse peaked at 0.79 V, 268 ps before a full one: a runt from a release that falls in the first stage's capture window. Reading the same waves with the grid check left out (a scratch script, not committed) gives first edges of +353, +104, +46 and -8 ps for the four releases, 0.554 rad at the first, and a bound of -173 to +508 ps, 0.797 rad | not mended: the divider and the release path need a design change. Pending |
 
 ## Runs

@@ -33,7 +33,7 @@ The settling run simulates, besides the behavioural clock path, two parts of cur
 
 | Part | Design | In the settling run | Why it can't change the settling |
 |---|---|---|---|
-| lock_det | two RC delay lines, two flip-flops, a NOR | its input stages only: the inverters, pull-ups and RC loads on ref and fb, and an inverter of the flip-flops' data-input size on up and dn | phase_ok goes only to the logic; with an ideal supply nothing else of the detector reaches the loop, and ref_int, fb_int, up and dn keep their loads |
+| lock_det | two one-shot RC delay lines, two lone-pulse gates, two flip-flops, a NOR | its input gates only: the two NANDs on each of ref and fb, and the inverter and nor2b on each of up and dn, their other inputs tied through 1 MOhm (from commit 52b7461; before it, the delay lines' first stages) | phase_ok goes only to the logic; with an ideal supply nothing else of the detector reaches the loop, and ref_int, fb_int, up and dn keep their loads |
 | release delay | fourteen kit buffers from ref_buf to ref_int, ref_dly7 loaded by three buffer inputs | xref_dly1, xref_dly2 (loading ref_buf as in the design) and xref_dly13, xref_dly14 (driving the PFD as in the design), the loads dropped with the middle; the last two take a copy of the reference through the reference's two inverters and two buffers of its own, shifted by the time the missing buffers and loads take | the chain is a fixed delay of each edge; the shift is timed in the release run for rising and falling edges apart |
 
 The release run keeps the design's chain and runs the short chain beside it, from the unshifted reference and loaded as xref_dly13 loads ref_dly12. The bench takes the copy's shift as the mean delay from the short chain's output to ref_dly12 over the edges after 5 ns, and fails when those delays spread by more than 1 ps, when an edge lacks its partner, or when fewer than three pairs are found. It prints the two shifts as settle_copy_rise_ps and settle_copy_fall_ps.
@@ -48,6 +48,8 @@ Both stand-ins were checked on the settling deck of a typ bench run of commit 68
 | lock_det's stand-in and the shorter release delay (Bench.settle of commit f1281a0, six cycles) | wall 54 s under load | 3826 to 46.8 ns | 317.97, 310.94, 297.01, 279.91, 259.79, 238.59 | 0.73652 |
 
 The stand-ins move the offsets by 0.66 ps at most, against 0.4 ps from the solver alone (KLU), and put the PFD's reference edge within 0.4 ps of the design's (21.7668 against 21.7664 ns).
+
+These checks ran on the earlier lock detector, whose RC delays followed ref and fb. The one-shot detector of commit 52b7461 loads ref and fb with two NAND inputs each and up and dn with an inverter and a nor2b input; its stand-in keeps those gates, and has not been checked against the design on the settling deck.
 
 ### Figures
 
