@@ -127,4 +127,6 @@ The block fit bisected the threshold over 0.45 to 1.25 ns; the one-shot detector
 
 Each run simulates 282 transistors (lock_det 150, pfd 98 and a load flip-flop 34), 60 more than before the change. The runs shared this machine with a whole CI run; its one thread runs the whole loop's 24 ns release run at typ in 132 to 179 s, against 53 s on the machine of the project's CPU budget.
 
+The block fit reads the one-shot detector: `signoff sim benches/model.toml fit --corner typ --samples 0 --out build/runs/fit_typ` on commit f99e482 bisected lead 994 ps and lag 956 ps at typ in five trials of 4 s each (schematic), against 0.75 to 1.0 ns from the bench, and read the PFD's reset as 448 ps with the new loads. The run was stopped once the lock detector was read, in the band search; the rest of the fit, the fit at slow, fast and the crossings, the loop bench and the standby bench have not been run with the one-shot cell.
+
 Run it with `signoff sim benches/dividers.toml lock_det --corner CORNER`.
