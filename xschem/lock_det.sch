@@ -125,8 +125,7 @@ x22, x23 delay up for x27 (and
 x24, x25 dn for x26) so that
 the reset's fall, dn slower
 than up, leaves no glitch} 560 260 0 0 0.15 0.15 {}
-T {x24 to x27: as x22 to x23,
-x26} 560 760 0 0 0.15 0.15 {}
+T {x24, x25, x27: as x22, x23, x26} 560 760 0 0 0.15 0.15 {}
 N -110 60 -45 60 {}
 N -45 60 0 60 {}
 N -110 560 -45 560 {}
