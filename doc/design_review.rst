@@ -346,7 +346,7 @@ that is still on signoff/pending.
        by the fit, and one transistor run started in lock through a 0.5 rad step, the last two side by
        side; the agreement bench is gone, and the whole loop is `make lock`. Each bench's minutes are three
        times its time on the fast machine, with patience for a slower one. The settling run keeps lock_det's
-       input stages and a shifted copy of the reference in place of the release delay's middle; the pump
+       input gates and a shifted copy of the reference in place of the release delay's middle; the pump
        bench probes fewer, shorter VCO runs; vcodiv cuts div16 after its first stage and stops once a side
        misses. A whole CI on a clean clone of 609067f took 78 minutes and 336 CPU minutes on an 8-core
        machine 2.5 to 3.4 times slower a thread than the budget's, with three whole-loop runs beside it:

@@ -63,7 +63,7 @@ The crossings (signoff/cross.toml, the model bench alone, rows of curlew_cross.l
 
 The search counts its final pair over 256 cycles and weighs a count under the target three times, so a kept lock point stays inside the pump's matched range where the cold varactor flattens above vmid, and the gain table (icp_trim by reference range and kept band) was chosen again from the fits of typ, slow, fast and both crossings in the first CI run on the extracted core (commit 40b47b8), where the former table gave 2.61 MHz and 1.68 dB at fast on band 10 at 250 MHz, a point the search keeps only since the core was drawn (doc/notes/curlew_ctrl.md, doc/notes/model.md).
 
-The loop rows come from the specification's two-run form, since on this machine the whole transistor loop takes 28 to 105 minutes a corner, by load. The settling run closes curlew_analog with its clock path behavioural (an XSPICE oscillator on the fit's settled tuning of the kept band, with the fitted varactor branch), lock_det reduced to its input stages and the release delay's middle replaced by a timed copy of the reference, from the fit's preset and a 0.5 rad reference phase error, for 140 reference cycles, and gives wander and frequency error. The transistor step run starts the whole transistor loop in lock, steps the reference by 0.5 rad and runs 40 cycles after the step: it counts 1440 VCO cycles in 45 reference cycles at every corner, removes 164 to 179 ps of the 318 ps lag over 10 cycles while vctrl rises 91 to 102 mV, and gives power, swing and the agreement. Both runs use the fit made in the same script (doc/notes/loop.md).
+The loop rows come from the specification's two-run form, since on this machine the whole transistor loop takes 28 to 105 minutes a corner, by load. The settling run closes curlew_analog with its clock path behavioural (an XSPICE oscillator on the fit's settled tuning of the kept band, with the fitted varactor branch), lock_det reduced to its input gates and the release delay's middle replaced by a timed copy of the reference, from the fit's preset and a 0.5 rad reference phase error, for 140 reference cycles, and gives wander and frequency error. The transistor step run starts the whole transistor loop in lock, steps the reference by 0.5 rad and runs 40 cycles after the step: it counts 1440 VCO cycles in 45 reference cycles at every corner, removes 164 to 179 ps of the 318 ps lag over 10 cycles while vctrl rises 91 to 102 mV, and gives power, swing and the agreement. Both runs use the fit made in the same script (doc/notes/loop.md).
 
 The whole transistor loop, `make lock CORNER=...` (bench loop_whole of benches/loop.toml), ran once at every corner on the extracted core, beside the first CI run of the extracted core (commit 40b47b8): typ and slow on commit 59296d3, fast on commit 1e87271, whose bench retries a deck once after a time-step failure (the first settling run at fast stopped at 40.8 ns; the retry ran through). It starts from the band and vctrl that short VCO probes find, settles a 0.5 rad error over 140 reference cycles, and is judged over the last 20:
 
