@@ -108,13 +108,15 @@ loop-vmid: venv netlists extracted
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/loop.toml loop_vmid_off --corner slow
 
 # Run each block's shortest bench at the four crossings, and lock_det and standby at typ with the
-# reference at 40% and 60% duty, lock_det also at slow and slow_cold, where its RC delay is longest. A run that misses a row or fails is recorded and the rest go on;
+# reference at 40% and 60% duty, lock_det also at slow and slow_cold, where its RC delay is longest.
+# The model bench runs at the two passive crossings; CI runs it at the other two (signoff/cross.toml). A run that misses a row or fails is recorded and the rest go on;
 # the report at the end exits non-zero only for a run that could not run. make -j2 runs two at once.
 CROSSINGS := slow_cold fast_hot slow_passives_fast fast_passives_slow
 CROSSING_BENCHES := vco standby vcodiv lock_det pump div16 pfd pump_iv bias vctrl_mon
 CROSSING_RUNS ?= lock_det.typ.40 lock_det.typ.60 standby.typ.40 standby.typ.60 \
 	lock_det.slow.40 lock_det.slow.60 lock_det.slow_cold.40 lock_det.slow_cold.60 \
-	$(foreach corner,$(CROSSINGS),$(addsuffix .$(corner),$(CROSSING_BENCHES)))
+	$(foreach corner,$(CROSSINGS),$(addsuffix .$(corner),$(CROSSING_BENCHES))) \
+	model.slow_passives_fast model.fast_passives_slow
 CROSSING_DIR := build/runs/crossings
 crossings: venv netlists extracted
 	@$(MAKE) --no-print-directory $(addprefix crossing-run-,$(CROSSING_RUNS))
