@@ -47,13 +47,16 @@ PFD_MEASURE_AFTER = 8.5e-9
 
 # lock_det bisection over the phase error, to a 37.5 ps bracket in five trials over 0.45 to 1.65 ns:
 # the one-shot detector's thresholds lie near 0.7 ns at fast and 1.3 ns at slow_cold, and a
-# threshold outside fails. Each delayed edge samples once, 1.9 ns after the later edge at slow_cold,
-# so the latest trial, at 1.61 ns, samples 4.5 ns in, and phase_ok has settled before the read.
+# threshold outside fails. A one-shot may start disarmed from the operating point (it did at slow
+# and fast_hot), so a first cycle with both edges together arms it and the trial's edges come one
+# reference period later. Each delayed edge samples once, 1.9 ns after the later edge at slow_cold,
+# so the latest trial, at 1.61 ns, samples 8.5 ns in, and phase_ok has settled before the read.
 LOCK_EDGE = 1e-9
+LOCK_PERIOD = 4e-9
 LOCK_LOW = 0.45e-9
 LOCK_HIGH = 1.65e-9
 LOCK_STEPS = 5
-LOCK_STOP = 5.2e-9
+LOCK_STOP = 9.2e-9
 LOCK_READ = 0.2e-9
 
 # Monitor sweep
@@ -410,14 +413,25 @@ def bisect_thresholds(trial, low=LOCK_LOW, high=LOCK_HIGH, steps=LOCK_STEPS):
     return tuple(found)
 
 
+def lock_edges(vdd, edge):
+    """PWL points: an arming cycle at LOCK_EDGE, low for its second half, then a rise at edge."""
+    fall = LOCK_EDGE + LOCK_PERIOD / 2
+    if not edge > fall + 40e-12:
+        raise ValueError(f"trial edge at {edge * 1e9:.3f} ns lands before the arming cycle ends")
+    points = [(0, 0), (LOCK_EDGE, 0), (LOCK_EDGE + 40e-12, vdd), (fall, vdd), (fall + 40e-12, 0),
+              (edge, 0), (edge + 40e-12, vdd)]
+    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
+
+
 def lock_deck(bench, lead, lag):
     vdd = bench.vdd
     copies = []
-    for name, reference, feedback in (("lead", LOCK_EDGE, LOCK_EDGE + lead), ("lag", LOCK_EDGE + lag, LOCK_EDGE)):
-        copies.append(f"""* Reference {name}s by {abs(feedback - reference) * 1e12:.1f} ps in its own copy
-vref_{name} refs_{name} 0 pwl(0 0 {reference:.6e} 0 {reference + 40e-12:.6e} {vdd})
+    trial_edge = LOCK_EDGE + LOCK_PERIOD
+    for name, reference, feedback in (("lead", trial_edge, trial_edge + lead), ("lag", trial_edge + lag, trial_edge)):
+        copies.append(f"""* Reference {name}s by {abs(feedback - reference) * 1e12:.1f} ps in its own copy, after an arming cycle
+vref_{name} refs_{name} 0 pwl({lock_edges(vdd, reference)})
 rref_{name} refs_{name} ref_{name} 1k
-vfb_{name} fbs_{name} 0 pwl(0 0 {feedback:.6e} 0 {feedback + 40e-12:.6e} {vdd})
+vfb_{name} fbs_{name} 0 pwl({lock_edges(vdd, feedback)})
 rfb_{name} fbs_{name} fb_{name} 1k
 xpfd_{name} vdd 0 ref_{name} fb_{name} rst up_{name} upb_{name} dn_{name} dnb_{name} pfd
 cup_{name} up_{name} 0 4f

@@ -213,6 +213,43 @@ def test_threshold_outside_the_range_fails():
         fit.bisect_thresholds(threshold_trial(0.9 * NS, 2.5 * NS, []))
 
 
+def test_lock_edges_arm_first_then_rise_at_the_trial_edge():
+    print("lock_det trial edges: an arming cycle, then the trial edge")
+    points = [float(x) for x in fit.lock_edges(1.2, 6.1e-9).split()]
+    times, volts = points[0::2], points[1::2]
+    assert times == sorted(times)
+    assert times[2] == pytest.approx(1.04e-9) and volts[2] == 1.2
+    assert times[4] == pytest.approx(3.04e-9) and volts[4] == 0
+    assert times[-2] == pytest.approx(6.1e-9) and volts[-2] == 0
+    assert times[-1] == pytest.approx(6.14e-9) and volts[-1] == 1.2
+
+
+def test_lock_deck_puts_the_error_between_the_trial_edges_of_each_copy():
+    print("lock_det trial deck: ref leads in one copy and lags in the other, after arming")
+    class Bench:
+        vdd = 1.2
+        header = "header.spice"
+        netlist = "cells.spice"
+    deck = fit.lock_deck(Bench(), 0.9e-9, 0.6e-9)
+    last_rise = {}
+    for line in deck.splitlines():
+        if line.startswith(("vref_", "vfb_")):
+            name = line.split()[0]
+            values = [float(x) for x in line[line.index("pwl(") + 4:line.rindex(")")].split()]
+            last_rise[name] = values[-4]
+    trial = fit.LOCK_EDGE + fit.LOCK_PERIOD
+    assert last_rise["vref_lead"] == pytest.approx(trial)
+    assert last_rise["vfb_lead"] - last_rise["vref_lead"] == pytest.approx(0.9e-9)
+    assert last_rise["vref_lag"] - last_rise["vfb_lag"] == pytest.approx(0.6e-9)
+    assert f"from={fit.LOCK_STOP - fit.LOCK_READ}" in deck
+
+
+def test_lock_edges_refuse_a_trial_edge_inside_the_arming_cycle():
+    print("lock_det trial edges: a trial edge before the arming fall")
+    with pytest.raises(ValueError, match="arming cycle"):
+        fit.lock_edges(1.2, 2.5e-9)
+
+
 def test_lock_det_output_missing_a_side_fails():
     print("reading a lock_det output without its lag")
     with pytest.raises(ValueError, match="lag_ok_v"):
