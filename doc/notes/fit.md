@@ -24,7 +24,7 @@ The loop scope's JSON has no lock_det, monitor or release section; the model rea
 | loop_filter | AC sweep, 1 kHz to 10 GHz, 10 points a decade, hold open; operating point of a second filter with hold closed | R, C1 and C2 by a Gauss-Newton fit of R + C1 in series with C2 across, on the relative error; the held node's voltage | filter, vmid_v |
 | cp | operating points at icp_trim = 4 with up (or dn) held on, vctrl through 10 Ohm from vmid - 0.35 to vmid + 0.35 V in 50 mV steps | current into vctrl with up on, out of it with dn on | pump |
 | pfd | 10.5 ns transient at 250 MHz with no offset, loaded by lock_det and the pump; the second edge pair after the reset is released | mean width of the upb and dn pulses | reset_s |
-| lock_det | four trials of 4.8 ns, one edge pair each, a lead copy and a lag copy of pfd and lock_det in each, bisected together over 0.45 to 1.25 ns | phase error where phase_ok falls, to 50 ps; the smaller of lead and lag | lock_det |
+| lock_det | five trials of 9.2 ns, each an arming cycle with both edges together and then one edge pair a reference period later, a lead copy and a lag copy of pfd and lock_det in each, bisected together over 0.45 to 1.65 ns | phase error where phase_ok falls, to 37.5 ps; the smaller of lead and lag | lock_det |
 | vctrl_mon | DC sweeps of vctrl up (hi) and down (lo) | vctrl where hi rises and where lo rises | monitor |
 | VCO search | the loop bench's vmid probe of curlew_clock (40 cycles from the 16th rise of an 8.5 ns start) for every band that the logic's search visits at 240 to 250 MHz in 1 MHz steps with one-count errors; each reference's search stops at its first unprobed band, and the bands so asked are probed in one deck a round | frequency over 40 cycles | vco, one point a band |
 | VCO tuning | one 62.7 ns run of curlew_clock for every band the search can keep, described below | nine points 62.5 mV apart over vmid plus or minus 0.25 V, settled; the tank swing and common mode in each point's last window | vco, nine points a kept band |
@@ -285,6 +285,7 @@ All of them lie within the relock row's 1.5 us, the slow ones by 0.31 to 0.34 us
 | Failure | Cause | Fix |
 |---|---|---|
 | The chirped low edges of the extracted core at typ lay 1.8 to 11.1% below the range bench's, the high edges 1.4 to 3.0% above them, and their scatter between runs with drives under 3% apart reached 4% | Where a chirp's last slip ends depends on its phase history, not only on the lock range; a fixed-frequency run has no such history | The fit calls the range bench's search on fixed-frequency lock runs (commit 4b30d59); its edges now lie within 0.15% of that bench's |
+| The model bench stopped at slow and at fast_hot with "phase_ok lead threshold is outside 450 to 1650 ps" (CI run of commit 3b839f9, after lock_det's one-shot cell): every trial read phase_ok high, up to 1612 ps of error | each trial had one edge pair; the one-shot's latches have two states at the operating point, and at slow and fast_hot they started disarmed, so the first edge fired no delayed clock and nothing was sampled. A scratch rerun of the 1050 ps trial at fast_hot read phase_ok high with one edge pair and low with an arming cycle before it | each trial starts with an arming cycle, both edges together, and its edge pair comes one reference period later (commit a44c865, `lock_edges`); the model bench then read 806 and 769 ps at fast_hot and 1256 and 1219 ps at slow (`signoff sim signoff/cross.toml model --corner fast_hot` and `signoff/curlew.toml model --corner slow` on a44c865) |
 | The fit's release bounds lay up to 181 ps wider than the standby bench's, the early one 87 ps earlier at typ | Two releases' waits bracket the capture threshold only to their spread, 22 to 69 ps against a 250 ps period | Four releases a quarter div_clk period apart, as the standby bench makes (commit 4b30d59) |
 
 ## Tests

@@ -111,7 +111,9 @@ The RC part moves by the passives' 0.81 to 1.21 (rppd and MIM each 10%); the res
 | The one-shot of attempt 1 never fired at typ | a set pulse three inverters long (about 80 ps) is shorter than the hold latch takes to set through refhold's load | the arm latch ends the set pulse only once refhold is set (attempt 2) |
 | The bench found no operating point at slow_cold for lags of 1.25 and 1.5 ns (run on commit 52b7461) | fb's first edge came before the start, so fb was high at the operating point, where the one-shot has two states; ngspice diverged | the first reference edge moves to 2 ns, so both inputs start low (commit e19ec28) |
 
-The block fit bisected the threshold over 0.45 to 1.25 ns; the one-shot detector's threshold at slow_cold lies near 1.3 ns, so benches/fit.py now bisects over 0.45 to 1.65 ns in five trials (37.5 ps bracket) and reads phase_ok at 5.2 ns.
+The one-shot's latches have two states at the operating point: at slow and fast_hot they start disarmed, and the first reference edge after power-up fires no delayed clock. On the chip that costs one sample of phase_ok, which the logic counts over many cycles. It stopped the block fit, whose trials had one edge pair each, in the CI run of commit 3b839f9; each trial now starts with an arming cycle (the block fit note, Failures met).
+
+The block fit bisected the threshold over 0.45 to 1.25 ns; the one-shot detector's threshold at slow_cold lies near 1.3 ns, so benches/fit.py now bisects over 0.45 to 1.65 ns in five trials (37.5 ps bracket) and reads phase_ok at 9.2 ns, after its arming cycle.
 
 ## Runs
 
