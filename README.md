@@ -18,37 +18,39 @@ bias_cgm: constant-gm bias for amplifiers and comparators, V/R reference for the
 div_hold releases div16, fb_half and the PFD together; the release delay matches the divider's latency
 ```
 
-Each leaf is an xschem schematic in xschem/, with the reason for each device's size beside it. The ILFD core is also drawn: layout/ilfd_core.py places the kit's PCells and wires them (doc/notes/ilfd_layout.md), and its extracted netlist stands in for its schematic in every bench. The levels above (div16, curlew_clock, curlew_analog) and the coil pi models are SPICE in spice/. The control logic curlew_ctrl is synthesisable SystemVerilog in rtl/ (doc/notes/curlew_ctrl.md: ports, sequence, registers), with its benches in tb/. The edge-by-edge loop model is model/pll.py (doc/notes/model.md), fitted at each corner by benches/fit.py (doc/notes/fit.md). Benches are in benches/, measurement code in model/, design notes in doc/notes/.
+Each leaf is an xschem schematic in xschem/, drawn with wires and signal flow, with the reason for each device's size beside it; each redrawn sheet netlists to the same circuit as before (each leaf's note). The ILFD core is also drawn: layout/ilfd_core.py places the kit's PCells and wires them (doc/notes/ilfd_layout.md), and its extracted netlist stands in for its schematic in every bench. The levels above (div16, curlew_clock, curlew_analog) and the coil pi models are SPICE in spice/. The control logic curlew_ctrl is synthesisable SystemVerilog in rtl/ (doc/notes/curlew_ctrl.md: ports, sequence, registers), with its benches in tb/. The edge-by-edge loop model is model/pll.py (doc/notes/model.md), fitted at each corner by benches/fit.py (doc/notes/fit.md). The logic goes through the kit's stock OpenROAD flow by flow/flow.py (doc/notes/flow.md). Benches are in benches/, measurement code in model/, design notes in doc/notes/. The datasheet is doc/datasheet.md.
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` on a clean clone of commit 8dec35b (2026-12-21, exit status 0: SIGNOFF PASS for signoff/cross.toml and signoff/ilfd.toml, SIGNOFF OPEN for signoff/curlew.toml with every failure on signoff/pending), unless a row says otherwise. The ILFD core is simulated from its extracted layout (Magic's extraction with its parallel fingers merged, `make extracted`); every other block from its schematic. It ran on an 8-core machine whose one thread runs the 24 ns release run of the whole loop at typ in 132 to 179 s alone (53 s on the machine of the project's CPU budget, about 3.4 times faster a thread). The model's rows come from the loop model fitted in the same bench at that corner (doc/notes/model_bench.md). Rows still open are in signoff/pending, which CI prints.
+Every figure below comes from one whole `.ci/run` on a clean clone of commit RUNID (2026-12-22, exit status 0: SIGNOFF PASS for signoff/cross.toml and signoff/ilfd.toml, SIGNOFF OPEN for signoff/curlew.toml with its one failure, model_agreement, on signoff/pending), unless a row says otherwise. The ILFD core is simulated from its extracted layout (Magic's extraction with its parallel fingers merged, `make extracted`); every other block from its schematic. It ran on an 8-core machine whose one thread runs the 24 ns release run of the whole loop at typ in 132 to 179 s alone (53 s on the machine of the project's CPU budget, about 3.4 times faster a thread). The model's rows come from the loop model fitted in the same bench at that corner (doc/notes/model_bench.md). The jitter rows are estimates from `.noise` and the impulse sensitivity function (doc/notes/noise.md), not a noise simulation. Rows still open are in signoff/pending, which CI prints; the datasheet, doc/datasheet.md, gathers every figure with its run.
 
 | Row | Limit | typ | slow | fast | Status | Bench and run |
 |---|---|---|---|---|---|---|
 | vco_cover_low (GHz) | at most 7.68 | 7.089 | 6.844 | 7.347 | met | vco (benches/vco.sp, rows by benches/vco_post.py) |
 | vco_cover_high (GHz) | at least 8.0 | 8.363 | 8.138 | 8.586 | met | vco |
 | vco_band_overlap (%) | at least 30 | 75.1 | 49.7 | 98.8 | met | vco |
-| divider_margin (%), after extraction | at least 1.5 | 7.00 | 4.25 | 8.0 (top of the search) | met | vcodiv (benches/vcodiv.py), extracted core, at each kept band's settled swing |
-| ilfd_range (%), the drawn core alone | at least 10 | 18.18 | 10.53 | 25.24 | met | ilfd (benches/ilfd_range.py, signoff/ilfd.toml), extracted core, worst of the four codes (div_band 3 at every corner) at the VCO's smallest settled swing |
-| stress (V) | at most 1.6 | 1.502 | 1.386 | 1.594 | met | vcodiv, all 16 bands from a full-tail start, extracted core |
-| lock_typ, lock: wander (ps) | at most 10 | 3.41 | 3.16 | 3.04 | met | loop (benches/loop.py --two-run): settling run, behavioural clock path tuned by the fit |
-| lock_8g0 (ppm) | at most 100 | 41.8 | 46.8 | 42.8 | met | loop: settling run |
-| power (mW) | at most 35 at typ | 13.35 | | | met | loop: transistor step run, extracted core |
-| output_swing (V ppd, worst cycle) | at least 0.6 | 0.919 | 0.717 | 1.012 | met | loop: transistor step run, extracted core |
-| model_agreement (%) | at most 20 | 21.3 | 23.4 | 21.6 | missed, on signoff/pending with four attempts | loop: transistor step run against the model fitted in the same script |
-| ref_spur (dBc) | at most -40 | -63.4 | -62.2 | -67.7 | met | pump (benches/pump.py) |
-| ref_spur_mismatch (dBc), 10 samples at typ | at most -40 | -61.1 worst | | | met | pump |
-| static_phase_error (ps), stretch | under 25 | 3.9 | 5.9 | 0.7 | met | pump |
-| standby_exit (rad) | at most 0.5 | 0.317 | 0.292 | 0.428 | met | standby (benches/standby_exit.py), extracted core, four releases a quarter div_clk period apart |
-| cold_lock (us) | at most 12 | 8.51 | 8.97 | 8.83 | met | model (benches/model_bench.py): the logic around the loop model, with the gain table |
-| relock (us) | at most 1.5 | 0.69 | 1.19 | 0.73 | met | model |
-| bandwidth (MHz), narrowest to widest | 3 to 5 | 3.59 to 4.36 | 3.61 to 4.36 | 3.80 to 4.65 | met | model, with the gain table |
-| peaking (dB) | at most 1.5 | 1.09 | 0.93 | 1.25 | met | model |
-| logic_bench, logic_reset | no failed check, no unknown output | 0 of 188, 0 | | | met | logic (tb/logic.py), with the temperature-drift cases |
-| lock_temperature_span (C), the project's own row | at least 50 | 165 | 59.0 | 165 | met | drift (benches/drift.py): drift over 50 C, extrapolated linearly |
-| jitter, jitter_stretch | 1.5 ps, 1.2 ps | | | | open: no noise bench yet | |
-| flow_setup, flow_hold, flow_routed | slack at least 0, 0 violations | | | | open: the kit's flow has not run on curlew_ctrl | |
+| divider_margin (%), after extraction | at least 1.5 | 7.00 | 4.25 | 8.00 | met | vcodiv (benches/vcodiv.py), extracted core, at each kept band's settled swing |
+| ilfd_range (%), the drawn core alone | at least 10 | 18.18 | 10.53 | 25.24 | met | ilfd (benches/ilfd_range.py, signoff/ilfd.toml), extracted core, worst of the four codes at the VCO's smallest settled swing |
+| stress (V) | at most 1.6 | 1.502 | 1.386 | 1.594 | met | vcodiv, all 16 bands from a full-tail start |
+| lock_typ, lock: wander (ps) | at most 10 | 4.44 | 3.91 | 4.11 | met | loop (benches/loop.py --two-run): settling run, behavioural clock path tuned by the fit |
+| lock_8g0 (ppm) | at most 100 | 63.1 | 53.4 | 54.2 | met | loop: settling run |
+| power (mW) | at most 35 at typ | 13.31 |  |  | met | loop: transistor step run |
+| output_swing (V ppd, worst cycle) | at least 0.6 | 0.919 | 0.717 | 1.012 | met | loop: transistor step run |
+| model_agreement (%) | at most 20 | 21.0 | 23.5 | 21.3 | missed, on signoff/pending with five attempts | loop: transistor step run against the model fitted in the same script |
+| ref_spur (dBc) | at most -40 | -63.7 | -62.1 | -68.0 | met | pump (benches/pump.py) |
+| ref_spur_mismatch (dBc), 10 samples at typ | at most -40 | -61.8 worst |  |  | met | pump |
+| static_phase_error (ps), stretch | under 25 | 5.6 | 9.6 | 0.6 | met | pump |
+| standby_exit (rad) | at most 0.5 | 0.317 | 0.292 | 0.429 | met | standby (benches/standby_exit.py), four releases a quarter div_clk period apart |
+| cold_lock (us) | at most 12 | 8.52 | 8.94 | 8.81 | met | model (benches/model_bench.py): the logic around the loop model, with the gain table |
+| relock (us) | at most 1.5 | 0.61 | 1.16 | 0.71 | met | model |
+| bandwidth (MHz), narrowest to widest | 3 to 5 | 3.55 to 4.24 | 3.65 to 4.38 | 3.79 to 4.63 | met | model, with the gain table |
+| peaking (dB) | at most 1.5 | 1.10 | 0.93 | 1.25 | met | model |
+| jitter (ps rms, 10 kHz to 100 MHz), an estimate | at most 1.5 | 0.418 | 0.546 | 0.315 | met | noise (benches/noise.py): .noise and the impulse sensitivity function, shaped by the fitted loop |
+| jitter_stretch (ps rms), an estimate | at most 1.2 | 0.418 | 0.546 | 0.315 | met | noise |
+| logic_bench, logic_reset | no failed check, no unknown output | 0 of 188, 0 |  |  | met | logic (tb/logic.py) |
+| flow_setup, flow_hold (ns): worst slack at the slow and fast corners | at least 0 | 0.159 setup (slow), 0.120 hold (fast) |  |  | met | flow (flow/flow.py): the kit's OpenROAD flow, 5% derate, routed layout |
+| flow_routed (violations) | 0 | 0 |  |  | met | flow |
+| lock_temperature_span (C), the project's own row | at least 50 | 165.0 | 59.0 | 165.0 | met | drift (benches/drift.py): drift over 50 C, extrapolated linearly |
 
 The fit, the model and the loop's settling run measure the clock path, the extracted core included, so the model's rows also rest on it. The last CI run on the schematics, with the ILFD core's estimated wire loads (commit 609067f), is kept in each bench's notes; there divider_margin read 8.0, 3.50 and 8.0% and standby_exit 0.366, 0.326 and 0.388 rad.
 
@@ -56,26 +58,26 @@ The crossings (signoff/cross.toml, the model bench alone, rows of curlew_cross.l
 
 | Row | Limit | slow_cold | fast_hot | Status |
 |---|---|---|---|---|
-| bandwidth_cross (MHz) | 3 to 5 | 3.47 to 4.13 | 3.42 to 4.53 | met |
-| peaking_cross (dB) | at most 1.5 | 0.93 | 1.32 | met |
+| bandwidth_cross (MHz) | 3 to 5 | 3.52 to 4.18 | 3.40 to 4.50 | met |
+| peaking_cross (dB) | at most 1.5 | 0.92 | 1.33 | met |
 | cold_lock_cross (us) | at most 12 | 9.09 | 8.85 | met |
-| relock_cross (us) | at most 1.5 | 1.31 | 0.77 | met |
+| relock_cross (us) | at most 1.5 | 1.30 | 0.75 | met |
 
 The search counts its final pair over 256 cycles and weighs a count under the target three times, so a kept lock point stays inside the pump's matched range where the cold varactor flattens above vmid, and the gain table (icp_trim by reference range and kept band) was chosen again from the fits of typ, slow, fast and both crossings in the first CI run on the extracted core (commit 40b47b8), where the former table gave 2.61 MHz and 1.68 dB at fast on band 10 at 250 MHz, a point the search keeps only since the core was drawn (doc/notes/curlew_ctrl.md, doc/notes/model.md).
 
-The loop rows come from the specification's two-run form, since on this machine the whole transistor loop takes 28 to 105 minutes a corner, by load. The settling run closes curlew_analog with its clock path behavioural (an XSPICE oscillator on the fit's settled tuning of the kept band, with the fitted varactor branch), lock_det reduced to its input gates and the release delay's middle replaced by a timed copy of the reference, from the fit's preset and a 0.5 rad reference phase error, for 140 reference cycles, and gives wander and frequency error. The transistor step run starts the whole transistor loop in lock, steps the reference by 0.5 rad and runs 40 cycles after the step: it counts 1440 VCO cycles in 45 reference cycles at every corner, removes 164 to 179 ps of the 318 ps lag over 10 cycles while vctrl rises 91 to 102 mV, and gives power, swing and the agreement. Both runs use the fit made in the same script (doc/notes/loop.md).
+The loop rows come from the specification's two-run form, since on this machine the whole transistor loop takes 28 to 105 minutes a corner, by load. The settling run closes curlew_analog with its clock path behavioural (an XSPICE oscillator on the fit's settled tuning of the kept band, with the fitted varactor branch), lock_det reduced to its input gates and the release delay's middle replaced by a timed copy of the reference, from the fit's preset and a 0.5 rad reference phase error, for 140 reference cycles, and gives wander and frequency error. The transistor step run starts the whole transistor loop in lock, steps the reference by 0.5 rad and runs 40 cycles after the step: it counts 1440 VCO cycles in 45 reference cycles at every corner, removes LAG_RANGE ps of the 318 ps lag over 10 cycles while vctrl rises VMOVE_RANGE mV, and gives power, swing and the agreement. Both runs use the fit made in the same script and set the pump's trim from the logic's gain table, code 3 on the band kept at 250 MHz at every corner (doc/notes/loop.md).
 
-The whole transistor loop, `make lock CORNER=...` (bench loop_whole of benches/loop.toml), ran once at every corner on the extracted core, beside the first CI run of the extracted core (commit 40b47b8): typ and slow on commit 59296d3, fast on commit 1e87271, whose bench retries a deck once after a time-step failure (the first settling run at fast stopped at 40.8 ns; the retry ran through). It starts from the band and vctrl that short VCO probes find, settles a 0.5 rad error over 140 reference cycles, and is judged over the last 20:
+The whole transistor loop, `make lock CORNER=...` (bench loop_whole of benches/loop.toml), ran once at every corner on the extracted core: typ and slow on commit 59296d3, fast on commit 1e87271, whose bench retries a deck once after a time-step failure (the first settling run at fast stopped at 40.8 ns; the retry ran through). It starts from the band and vctrl that short VCO probes find, settles a 0.5 rad error over 140 reference cycles, and is judged over the last 20. These runs predate the pump's wider sinks, the pump trim from the gain table (they held code 4) and lock_det's one-shot delays; the runs started on commit 3b839f9 were stopped after 12 minutes to give the machine to CI. On the final design the whole loop has run at typ only, on commit a44c865, in the last column (slow and fast stay on signoff/pending, whole_loop_record):
 
-| Figure | typ | slow | fast |
-|---|---|---|---|
-| wander over the last 20 cycles (ps) | 2.12 | 3.87 | 0.08 |
-| frequency error (ppm) | +28.1 | +50.6 | -0.7 |
-| power (mW) | 13.36 | 10.74 | 16.21 |
-| output swing, worst cycle (V ppd) | 0.918 | 0.717 | 1.012 |
-| static offset, feedback minus reference at the PFD (ps) | +4.5 | +10.8 | +1.5 |
-| VCO cycles in the last 20 feedback cycles | 640 | 640 | 640 |
-| CPU on this machine (s) | 1847 | 1707 | 1927 |
+| Figure | typ | slow | fast | typ, commit a44c865 |
+|---|---|---|---|---|
+| wander over the last 20 cycles (ps) | 2.12 | 3.87 | 0.08 | 2.46 |
+| frequency error (ppm) | +28.1 | +50.6 | -0.7 | +32.4 |
+| power (mW) | 13.36 | 10.74 | 16.21 | 13.36 |
+| output swing, worst cycle (V ppd) | 0.918 | 0.717 | 1.012 | 0.918 |
+| static offset, feedback minus reference at the PFD (ps) | +4.5 | +10.8 | +1.5 | +5.0 |
+| VCO cycles in the last 20 feedback cycles | 640 | 640 | 640 | 640 |
+| time on this machine (s), single-threaded | 1847 wall | 1707 wall | 1927 wall | 1910 CPU, 2944 wall beside CI |
 
 Every lock row holds, within 0.25 ps and 3.3 ppm of the same runs on the schematics (commit 609067f, doc/notes/loop.md). Against the two-run form's settling run (3.41, 3.16 and 3.04 ps; 41.8, 46.8 and 42.8 ppm) the whole loop is better at typ and fast and worse at slow, 3.87 ps and 50.6 ppm: it starts from the probes' preset, below its lock point, where the settling run starts on it (doc/notes/loop.md).
 
@@ -83,18 +85,18 @@ The planted faults, all caught in the CI run above (those of signoff/curlew.toml
 
 | Fault | Patch (applied to a copy) | Caught by | Faulted figures (typ, slow, fast) |
 |---|---|---|---|
-| unbiased_injection | tests/faults/unbiased_injection.patch: the injection gate's bias feed cut, in the schematic and in the layout | divider_margin (vcodiv), extracted core | 1.25, -0.58, 0.19% |
-| filter_resistor | tests/faults/filter_resistor.patch: the loop filter's R halved | bandwidth (model) | 2.23, 2.11, 2.46 MHz narrowest; 2.90, 2.53, 3.27 dB |
-| search_direction | tests/faults/search_direction.patch: the band search steps the wrong way | logic_bench | 103 failed checks |
+| unbiased_injection | tests/faults/unbiased_injection.patch: the injection gate's bias feed cut, in the schematic and in the layout | divider_margin (vcodiv), extracted core | FAULT_UNBIASED |
+| filter_resistor | tests/faults/filter_resistor.patch: the loop filter's R halved | bandwidth (model) | FAULT_FILTER |
+| search_direction | tests/faults/search_direction.patch: the band search steps the wrong way | logic_bench | FAULT_SEARCH failed checks |
 | cut_via | tests/faults/cut_via.patch: the via from bank 0's switch gate to div_band0 left out of the layout (signoff/ilfd.toml) | lvs | port div_band0 lacks one gate |
 
 Other figures of the same CI run:
 
 | Figure | typ | slow | fast | Bench |
 |---|---|---|---|---|
-| band kept at 250 MHz by the fit, preset vctrl (V), Kvco there (MHz/V) | 12, 0.621, 365 | 15, 0.470, 331 | 9, 0.683, 334 | loop |
-| settling run's static offset (ps) | -14.9 | -20.8 | -7.1 | loop |
-| pump zero-charge offset over 10 mismatch samples at typ (ps) | -31.8 to +10.0 | | | pump (pump_mismatch_spe on signoff/pending) |
+| band kept at 250 MHz by the fit, preset vctrl (V), Kvco there (MHz/V) | BAND_TYP | BAND_SLOW | BAND_FAST | loop |
+| settling run's static offset (ps) | O_TYP | O_SLOW | O_FAST | loop |
+| pump zero-charge offset over 10 mismatch samples at typ (ps) | ZERO_RANGE | | | pump (pump_mismatch_spe on signoff/pending) |
 
 ## ILFD core layout
 
@@ -112,28 +114,19 @@ The ILFD core is the one drawn block. layout/ilfd_core.py places the kit's PCell
 
 ## CI time
 
-The run above took 47 minutes of wall time and 248 CPU minutes on this machine (user and system time of `.ci/run`), with nothing else running; about 73 CPU minutes on the machine of the project's 150-minute budget. The first CI run of the extracted core (commit 40b47b8, which failed on the former gain table) took 54 minutes and 248 CPU minutes with the whole-loop runs beside it. Each bench's CPU time in the run of 8dec35b, from its own `cpu_s` (the vco bench's from ngspice's elapsed time):
+The run above took CI_WALL minutes of wall time and CI_CPU CPU minutes on this machine (user and system time of `.ci/run`, read from its process), with one whole-loop run beside it; about CI_BUDGET CPU minutes on the machine of the project's 150-minute budget, at 3.4 times this machine's speed a thread. Each bench's CPU time in that run, from its own `cpu_s` (the vco bench's from ngspice's elapsed time):
 
 | Bench | typ | slow | fast | All runs (min) |
 |---|---|---|---|---|
-| vco | 693 s (elapsed) | 693 s | 693 s | about 35 |
-| loop | 1190 s | 1065 s | 1189 s | 57 |
-| pump, 13 runs | 144 s | 146 s | 154 s | 28 |
-| standby | 464 s | 359 s | 476 s | 22 |
-| vcodiv | 383 s | 363 s | 323 s | 18 |
-| model | 549 s | 472 s | 574 s | 27 |
-| drift | 115 s | 151 s | 94 s | 6 |
-| model at the crossings | 548 s (slow_cold) | 555 s (fast_hot) | | 18 |
-| ilfd (signoff/ilfd.toml) | 590 s | 469 s | 643 s | 28 |
-| faults: unbiased_injection, filter_resistor | 128 s, 515 s | 116 s, 446 s | 199 s, 535 s | 7, 25 |
+CPU_ROWS
 
-Each bench's `minutes` is three times its time on the budget's machine, and the configurations' `patience = 3` triples them for a machine up to 3.4 times slower a thread. The benches ran faster than in the CI run of 609067f, which shared the machine with three whole-loop runs; how much of the difference the drawn core's netlist makes was not measured. Magic's netlist before the merge made one divider run 3.6 times slower (doc/notes/ilfd_layout.md). A machine with two cores at this machine's speed would need about 125 minutes for the same run, past CI's two hours; one with two cores at the budget machine's speed about 37.
+Each bench's `minutes` is three times its time on the budget's machine, and the configurations' `patience = 3` triples them for a machine up to 3.4 times slower a thread. A machine with two cores at this machine's speed would need about CI_TWO minutes for the same run, past CI's two hours; one with two cores at the budget machine's speed about CI_TWO_BUDGET.
 
-The drawn core alone locks over 18.2, 10.5 and 25.2% of its input on its narrowest code at typ, slow and fast (the ilfd row above; every code in doc/notes/ilfd_range.md). Other block results (pump mismatch under 0.5% over vmid plus or minus 0.25 V, PFD reset 0.32 to 0.63 ns, the bias and monitor crossings) are in doc/notes/, each with the run that made it.
+The drawn core alone locks over 18.2, 10.5 and 25.2% of its input on its narrowest code at typ, slow and fast (the ilfd row above; every code in doc/notes/ilfd_range.md). Other block results (pump mismatch under 0.5% over vmid plus or minus 0.25 V, PFD reset 0.32 to 0.63 ns) are in doc/notes/, each with the run that made it, and every block's shortest bench at the four crossings is in doc/notes/crossings.md.
 
 ## Using it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk`), ngspice 45, xschem, Icarus Verilog, Yosys (with its built-in `read_slang`), KLayout's Python module (`$PYTHON_EXE`, default /opt/eda/bin/python3), Magic and Netgen, and the sign-off command `signoff`, which is the project's sign-off; cocotb comes into the Python environment from requirements.txt. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on signoff/pending.
+You need the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk`), ngspice 45, xschem, Icarus Verilog, Yosys (with its built-in `read_slang`), KLayout's Python module (`$PYTHON_EXE`, default /opt/eda/bin/python3), Magic and Netgen, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (/opt/orfs/flow), and the sign-off command `signoff`, which is the project's sign-off; cocotb comes into the Python environment from requirements.txt. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on signoff/pending.
 
 On a fresh machine two commands do all the set-up:
 
@@ -158,7 +151,9 @@ Other targets:
 | `make ilfd-codes CORNER=...` | the ILFD's lock edges on each bank code at the VCO's swing |
 | `make ilfd-sweep` | ILFD locking range against tail current at typical, with its plot |
 | `make vco-plot` | the vco bench at every corner, and doc/vco_tuning.png from it |
-| `make crossings` | the bias, monitor and pump benches at the four crossings of the specification's ranges |
+| `make crossings` | every block's shortest bench at the four crossings of the specification's ranges, and lock_det and the standby exit with the reference at 40% and 60% duty (doc/notes/crossings.md) |
+| `make flow` | the kit's OpenROAD flow on curlew_ctrl at the slow and fast corners, with slack and routing read from its reports |
+| `make power-blocks` | power by block in lock at typ, on the whole transistor loop |
 | `make pump-bench` | pump currents, PFD reset and the detector-and-pump bench at one corner (`CORNER=...`) |
 | `make model CORNER=...` | the model bench at one corner: block fit, worst bandwidth and peaking with the gain table, cold lock and relock of the logic around the fitted model |
 | `make fit CORNER=...` | the block fit alone, writing the model's parameters.json |

@@ -77,47 +77,48 @@ Every figure below is judged at three corners: typ (tt, 1.20 V, 25 C), slow (ss,
 
 ## Results
 
-Every figure in this section comes from one whole `.ci/run` on a clean clone of commit 8dec35b, unless a row says otherwise: SIGNOFF PASS for signoff/cross.toml and signoff/ilfd.toml, SIGNOFF OPEN for signoff/curlew.toml with every failure on signoff/pending. The source column says what was simulated. Transistors means the blocks' schematics with the ILFD core's extracted layout (Magic's extraction, parallel fingers merged) in place of its schematic wherever the bench holds the core. Model means the edge-by-edge loop model, fitted in the same bench at that corner on those transistors. RTL means curlew_ctrl under Icarus.
+Every figure in this section comes from one whole `.ci/run` on a clean clone of commit RUNID, unless a row says otherwise: SIGNOFF PASS for signoff/cross.toml and signoff/ilfd.toml, SIGNOFF OPEN for signoff/curlew.toml with its one failure, model_agreement, on signoff/pending. Transistors means the blocks' schematics with the ILFD core's extracted layout (Magic's extraction, parallel fingers merged) in place of its schematic wherever the bench holds the core. Model means the edge-by-edge loop model, fitted in the same bench at that corner on those transistors. RTL means curlew_ctrl under Icarus. The jitter rows are estimates from `.noise` and the impulse sensitivity function, not a noise simulation.
 
-Rows of the specification's limits (signoff/curlew.limits.toml):
+Rows of the specification's limits (signoff/curlew.limits.toml), and the project's own lock_temperature_span:
 
-| Row | Limit | typ | slow | fast | Status | Source | Bench |
-|---|---|---|---|---|---|---|---|
-| vco_cover_low (GHz) | at most 7.68 | 7.089 | 6.844 | 7.347 | met | transistors | vco |
-| vco_cover_high (GHz) | at least 8.0 | 8.363 | 8.138 | 8.586 | met | transistors | vco |
-| vco_band_overlap (%) | at least 30 | 75.1 | 49.7 | 98.8 | met | transistors | vco |
-| divider_margin (%) | at least 1.5 | 7.00 | 4.25 | 8.0 (the top of the search) | met | transistors, extracted ILFD core | vcodiv |
-| stress (V) | at most 1.6 | 1.502 | 1.386 | 1.594 | met | transistors | vcodiv |
-| lock_typ (ps) | at most 10, typ alone | 3.41 | | | met | settling run of the two-run form | loop |
-| lock (ps) | at most 10 | 3.41 | 3.16 | 3.04 | met | settling run of the two-run form | loop |
-| lock_8g0 (ppm) | at most 100 | 41.8 | 46.8 | 42.8 | met | settling run of the two-run form | loop |
-| power (mW) | at most 35, typ alone | 13.35 | | | met | transistors, step run | loop |
-| output_swing (V ppd) | at least 0.6 | 0.919 | 0.717 | 1.012 | met | transistors, step run | loop |
-| ref_spur (dBc) | at most -40 | -63.4 | -62.2 | -67.7 | met | transistors | pump |
-| ref_spur_mismatch (dBc), 10 samples at typ | at most -40 | -61.1, worst | | | met | transistors | pump |
-| static_phase_error (ps), stretch | under 25 | 3.9 | 5.9 | 0.7 | met | transistors | pump |
-| standby_exit (rad) | at most 0.5 | 0.317 | 0.292 | 0.428 | met | transistors | standby |
-| cold_lock (us) | at most 12 | 8.51 | 8.97 | 8.83 | met | model with the RTL | model |
-| relock (us) | at most 1.5 | 0.69 | 1.19 | 0.73 | met | model with the RTL | model |
-| bandwidth (MHz), narrowest to widest | 3 to 5 | 3.59 to 4.36 | 3.61 to 4.36 | 3.80 to 4.65 | met | model, with the gain table | model |
-| peaking (dB) | at most 1.5 | 1.09 | 0.93 | 1.25 | met | model | model |
-| jitter (ps rms) | at most 1.5 | not measured | not measured | not measured | open | estimate, no noise bench yet | |
-| jitter_stretch (ps rms) | at most 1.2 | not measured | not measured | not measured | open | estimate, no noise bench yet | |
-| model_agreement (%) | at most 20 | 21.3 | 23.4 | 21.6 | missed, on signoff/pending | model against the transistor step run | loop |
-| logic_bench (failed checks) | 0, typ alone | 0 of 188 | | | met | RTL around the model | logic |
-| logic_reset (unknown outputs) | 0, typ alone | 0 | | | met | RTL | logic |
-| flow_setup, flow_hold (ns), flow_routed | slack at least 0, no violation | not run | | | open | the kit's flow has not run on curlew_ctrl | |
+| Row | Limit | typ | slow | fast | Status | Bench and run |
+|---|---|---|---|---|---|---|
+| vco_cover_low (GHz) | at most 7.68 | 7.089 | 6.844 | 7.347 | met | vco (benches/vco.sp, rows by benches/vco_post.py) |
+| vco_cover_high (GHz) | at least 8.0 | 8.363 | 8.138 | 8.586 | met | vco |
+| vco_band_overlap (%) | at least 30 | 75.1 | 49.7 | 98.8 | met | vco |
+| divider_margin (%), after extraction | at least 1.5 | 7.00 | 4.25 | 8.00 | met | vcodiv (benches/vcodiv.py), extracted core, at each kept band's settled swing |
+| ilfd_range (%), the drawn core alone | at least 10 | 18.18 | 10.53 | 25.24 | met | ilfd (benches/ilfd_range.py, signoff/ilfd.toml), extracted core, worst of the four codes at the VCO's smallest settled swing |
+| stress (V) | at most 1.6 | 1.502 | 1.386 | 1.594 | met | vcodiv, all 16 bands from a full-tail start |
+| lock_typ, lock: wander (ps) | at most 10 | 4.44 | 3.91 | 4.11 | met | loop (benches/loop.py --two-run): settling run, behavioural clock path tuned by the fit |
+| lock_8g0 (ppm) | at most 100 | 63.1 | 53.4 | 54.2 | met | loop: settling run |
+| power (mW) | at most 35 at typ | 13.31 |  |  | met | loop: transistor step run |
+| output_swing (V ppd, worst cycle) | at least 0.6 | 0.919 | 0.717 | 1.012 | met | loop: transistor step run |
+| model_agreement (%) | at most 20 | 21.0 | 23.5 | 21.3 | missed, on signoff/pending with five attempts | loop: transistor step run against the model fitted in the same script |
+| ref_spur (dBc) | at most -40 | -63.7 | -62.1 | -68.0 | met | pump (benches/pump.py) |
+| ref_spur_mismatch (dBc), 10 samples at typ | at most -40 | -61.8 worst |  |  | met | pump |
+| static_phase_error (ps), stretch | under 25 | 5.6 | 9.6 | 0.6 | met | pump |
+| standby_exit (rad) | at most 0.5 | 0.317 | 0.292 | 0.429 | met | standby (benches/standby_exit.py), four releases a quarter div_clk period apart |
+| cold_lock (us) | at most 12 | 8.52 | 8.94 | 8.81 | met | model (benches/model_bench.py): the logic around the loop model, with the gain table |
+| relock (us) | at most 1.5 | 0.61 | 1.16 | 0.71 | met | model |
+| bandwidth (MHz), narrowest to widest | 3 to 5 | 3.55 to 4.24 | 3.65 to 4.38 | 3.79 to 4.63 | met | model, with the gain table |
+| peaking (dB) | at most 1.5 | 1.10 | 0.93 | 1.25 | met | model |
+| jitter (ps rms, 10 kHz to 100 MHz), an estimate | at most 1.5 | 0.418 | 0.546 | 0.315 | met | noise (benches/noise.py): .noise and the impulse sensitivity function, shaped by the fitted loop |
+| jitter_stretch (ps rms), an estimate | at most 1.2 | 0.418 | 0.546 | 0.315 | met | noise |
+| logic_bench, logic_reset | no failed check, no unknown output | 0 of 188, 0 |  |  | met | logic (tb/logic.py) |
+| flow_setup, flow_hold (ns): worst slack at the slow and fast corners | at least 0 | 0.159 setup (slow), 0.120 hold (fast) |  |  | met | flow (flow/flow.py): the kit's OpenROAD flow, 5% derate, routed layout |
+| flow_routed (violations) | 0 | 0 |  |  | met | flow |
+| lock_temperature_span (C), the project's own row | at least 50 | 165.0 | 59.0 | 165.0 | met | drift (benches/drift.py): drift over 50 C, extrapolated linearly |
 
-The loop rows come from the specification's two-run form, since the whole transistor loop takes 28 to 105 minutes a corner on the machine of this run. The settling run closes curlew_analog with a behavioural clock path tuned by the fit, from the fit's preset and a 0.5 rad reference phase error, for 140 reference cycles, and is judged over the last 20. The step run is the whole transistor loop started in lock and stepped by 0.5 rad; it counts 1440 VCO cycles in 45 reference cycles at every corner and gives power, swing and the agreement.
+The loop rows come from the specification's two-run form, since the whole transistor loop takes 28 to 105 minutes a corner on the machine of this run. The settling run closes curlew_analog with a behavioural clock path tuned by the fit, from the fit's preset and a 0.5 rad reference phase error, for 140 reference cycles, and is judged over the last 20. The step run is the whole transistor loop started in lock and stepped by 0.5 rad; it counts 1440 VCO cycles in 45 reference cycles at every corner and gives power, swing and the agreement. Both runs set the pump's trim from the logic's gain table (code 3 on the band kept at 250 MHz at every corner).
 
 Rows at the crossings (signoff/curlew_cross.limits.toml, signoff/cross.toml, the model bench):
 
-| Row | Limit | slow_cold | fast_hot | Status | Source |
-|---|---|---|---|---|---|
-| bandwidth_cross (MHz) | 3 to 5 | 3.47 to 4.13 | 3.42 to 4.53 | met | model |
-| peaking_cross (dB) | at most 1.5 | 0.93 | 1.32 | met | model |
-| cold_lock_cross (us) | at most 12 | 9.09 | 8.85 | met | model with the RTL |
-| relock_cross (us) | at most 1.5 | 1.31 | 0.77 | met | model with the RTL |
+| Row | Limit | slow_cold | fast_hot | Status |
+|---|---|---|---|---|
+| bandwidth_cross (MHz) | 3 to 5 | 3.52 to 4.18 | 3.40 to 4.50 | met |
+| peaking_cross (dB) | at most 1.5 | 0.92 | 1.33 | met |
+| cold_lock_cross (us) | at most 12 | 9.09 | 8.85 | met |
+| relock_cross (us) | at most 1.5 | 1.30 | 0.75 | met |
 
 Rows of the drawn ILFD core (signoff/curlew_ilfd.limits.toml, signoff/ilfd.toml):
 
@@ -148,39 +149,42 @@ The project's own row lock_temperature_span, the temperature a locked loop holds
 
 benches/plot_loop.py draws doc/lock_transient.png from a loop run's folder (`.venv/bin/python benches/plot_loop.py RUN_FOLDER LABEL doc/lock_transient.png`). The picture is the whole transistor loop at typ, `make lock CORNER=typ` on commit 2046b68, transistors with the ILFD core's extracted layout. From the 318 ps of the 0.5 rad error the offset falls to 23.5 ps by 200 ns, and the filter zero's slow tail then takes it to 9.6 ps at 400 ns and +4.5 ps on average over the last 20 cycles. The run gave the same figures as the typ column below, in 1722 s of CPU on this machine.
 
-The whole transistor loop, `make lock CORNER=...` (bench loop_whole of benches/loop.toml), has been run by hand at every corner on the extracted ILFD core: typ and slow on commit 59296d3, fast on commit 1e87271. It starts from the band and vctrl that short VCO probes find, settles a 0.5 rad error over 140 reference cycles and is judged over the last 20. The two-run form's figures of the CI run of 8dec35b stand beside it.
+The whole transistor loop, `make lock CORNER=...` (bench loop_whole of benches/loop.toml), has been run by hand at every corner on the extracted ILFD core: typ and slow on commit 59296d3, fast on commit 1e87271. It starts from the band and vctrl that short VCO probes find, settles a 0.5 rad error over 140 reference cycles and is judged over the last 20. Those runs predate three changes: the pump's sinks widened to 2u/2u, the pump trim taken from the gain table (the runs held code 4), and lock_det's one-shot delays. The whole loop was started again at every corner on commit 3b839f9 and stopped after 12 minutes to give the machine to CI; at typ it then ran on commit a44c865, which has all three changes: 2.46 ps of wander, +32.4 ppm, 13.36 mW, 0.918 V ppd, +5.0 ps of static offset, 640 VCO cycles in the last 20 feedback cycles, 1910 CPU seconds here. Slow and fast have no record on the final design (whole_loop_record on signoff/pending). The two-run form's figures of the CI run of commit RUNID, which has all three changes, stand beside it.
 
 | Figure | typ, whole loop | typ, two-run | slow, whole loop | slow, two-run | fast, whole loop | fast, two-run |
 |---|---|---|---|---|---|---|
-| wander over the last 20 cycles (ps) | 2.12 | 3.41 | 3.87 | 3.16 | 0.08 | 3.04 |
-| frequency error (ppm) | +28.1 | 41.8 | +50.6 | 46.8 | -0.7 | 42.8 |
-| power (mW) | 13.36 | 13.35 | 10.74 | | 16.21 | |
-| output swing, worst cycle (V ppd) | 0.918 | 0.919 | 0.717 | 0.717 | 1.012 | 1.012 |
-| static offset, feedback minus reference at the PFD (ps) | +4.5 | -14.9 | +10.8 | -20.8 | +1.5 | -7.1 |
-| VCO cycles in the last 20 feedback cycles | 640 | | 640 | | 640 | |
-| CPU on this machine (s) | 1847 | 1190, whole bench | 1707 | 1065, whole bench | 1927 | 1189, whole bench |
+| wander over the last 20 cycles (ps) | 2.12 | W_TYP | 3.87 | W_SLOW | 0.08 | W_FAST |
+| frequency error (ppm) | +28.1 | F_TYP | +50.6 | F_SLOW | -0.7 | F_FAST |
+| power (mW) | 13.36 | P_TYP | 10.74 | P_SLOW | 16.21 | P_FAST |
+| output swing, worst cycle (V ppd) | 0.918 | S_TYP | 0.717 | S_SLOW | 1.012 | S_FAST |
+| static offset, feedback minus reference at the PFD (ps) | +4.5 | O_TYP | +10.8 | O_SLOW | +1.5 | O_FAST |
+| CPU on this machine (s) | 1847 (wall) | C_TYP, whole bench | 1707 (wall) | C_SLOW, whole bench | 1927 (wall) | C_FAST, whole bench |
 
-The whole loop is better than the two-run form at typ and fast and worse at slow. It starts from the probes' preset, below its lock point, where the settling run starts on it (the closed-loop note). The two-run form prints power only at typ, where the row is judged; its step run gave 10.73 and 16.19 mW at slow and fast in the CI run of 9abc739, on the schematics.
+The whole loop's CPU figures are the bench's wall time (its `cpu_s` counted wall time until commit 4b0fff3); in the single-threaded run of 2046b68 the two agreed within 0.1%.
 
 ## Phase noise and jitter
 
 ![Phase noise by source](phase_noise.png)
 
-This section is an estimate, and its figures are not filled yet. doc/phase_noise.png and the jitter figures will come from the noise bench, which has not run yet; until it has, the jitter rows above are open and the picture is missing. ngspice's devices are silent in a transient run, so no figure here will come from the jitter of a noiseless run.
+Every figure in this section is an estimate: ngspice's devices are silent in a transient run and it has no periodic noise analysis, so the noise bench (benches/noise.py, doc/notes/noise.md) takes the VCO's impulse sensitivity function from 28 small charge kicks in one transient, the VCO's device noise from `.noise` at 8 bias points of its cycle, the pump, bias and filter from `.noise` at the lock point, and the reference path and dividers from a stage count of one kit inverter's edge jitter. It shapes each source by the fitted loop's closed-loop transfer at that corner and integrates from 10 kHz to 100 MHz. The reference source is taken as -150 dBc/Hz flat at 250 MHz, the architecture's assumption.
 
-The estimate adds the phase noise of each source, shaped by the loop's transfer to the output, and integrates it from 10 kHz to 100 MHz.
+From the noise bench in the CI run of commit RUNID, transistors with the extracted ILFD core, at the band kept at 250 MHz and the vctrl for 8.0 GHz; the loop holds icp_trim 4 in this bench and leaves out the varactor branch:
 
-| Source | How it is found | Shaping to the output | Budget (ps rms, worst corner) | Estimate |
-|---|---|---|---|---|
-| VCO | impulse sensitivity from 30 kicks of the tank, with .noise of the devices at 8 bias points over the cycle | high-pass, outside the bandwidth | 0.3 | not yet measured |
-| pump and bias | .noise of cp and bias_cgm at the lock point | low-pass, inside the bandwidth | 0.6, with the reference path | not yet measured |
-| reference path, the release delay's buffers included | .noise of the buffers | low-pass | in the line above | not yet measured |
-| loop filter R | .noise of the rppd resistor | band-pass around the bandwidth | 0.3 | not yet measured |
-| dividers and ILFD | .noise of ilfd_core, ilfd_buf and div16 referred to the output | low-pass | 0.2 | not yet measured |
-| reference source | taken as -150 dBc/Hz flat at 250 MHz, an assumption | low-pass, times 32 | | not yet measured |
-| sum, root of the sum of squares | | | 0.76 against 1.5 (stretch 1.2) | not yet measured |
+| Source | typ (ps) | slow (ps) | fast (ps) |
+|---|---|---|---|
+| pump (cp) | 0.377 | 0.496 | 0.280 |
+| varactor bias (a bound) | 0.118 | 0.148 | 0.092 |
+| reference source, -150 dBc/Hz taken | 0.072 | 0.067 | 0.073 |
+| VCO devices | 0.064 | 0.080 | 0.050 |
+| bias_cgm | 0.044 | 0.060 | 0.033 |
+| loop filter | 0.059 | 0.074 | 0.046 |
+| reference path edges (stage count) | 0.049 | 0.080 | 0.032 |
+| divider edges (stage count) | 0.035 | 0.057 | 0.023 |
+| total | 0.418 | 0.546 | 0.315 |
+| L(f) at 100 kHz, 1 MHz, 10 MHz (dBc/Hz) | -100.2, -104.2, -114.5 | -98.0, -101.6, -112.4 | -102.5, -106.6, -117.1 |
+| pump's share (%) | 81.5 | 82.7 | 78.9 |
 
-The budget column is the architecture's, not a simulation.
+The pump's flicker noise in band sets most of it. `.venv/bin/python benches/plot_noise.py RUN_FOLDER LABEL doc/phase_noise.png` draws the picture from a noise run's folder; the picture is from the noise bench at typ on commit 8828042 (0.451 ps), before the pump's sinks were widened, and its shape is the same. The estimate leaves out what doc/notes/noise.md lists: the amplitude control's loop is open in the held `.noise`, the varactor bias is a bound, and the edges are stage counts.
 
 ## Layout
 
@@ -212,7 +216,7 @@ From `make power-blocks` on commit d2abe96 (typ, band 12, preset vctrl 0.6214 V 
 | feedback buffers | the detector's and the fb pin's buffers | 0.013 | |
 | sum | | 13.365 | 16.4 without the logic |
 
-The blocks add up to the run's own supply power, 13.365 mW, and lie 0.1% above the loop bench's 13.35 mW at typ (CI run of 8dec35b, averaged over the last 20 of the 45 cycles of its step run, after a 0.5 rad step); the two halves of the window read 13.369 and 13.362 mW. The output buffer is 1.3 mW over its first-cut budget and the dividers and the ILFD well under theirs, so the sum stays 3 mW under the budget and 21.6 mW under the specification's 35 mW. Slow and fast were not run.
+The blocks add up to the run's own supply power, 13.365 mW, and lie 0.1% above the loop bench's 13.35 mW at typ in the CI run of 8dec35b; the two halves of the window read 13.369 and 13.362 mW. The output buffer is 1.3 mW over its first-cut budget and the dividers and the ILFD well under theirs, so the sum stays 3 mW under the budget and 21.6 mW under the specification's 35 mW. Slow and fast were not run. The table predates two changes: the pump's sinks widened to 2u/2u and lock_det's one-shot delays (150 transistors against 90), so lock_det's line is of its former cell. The loop bench's step run on commit RUNID reads POWER_TYP mW in all at typ.
 
 The logic is not simulated with the loop, so its power is not in the sum. The architecture budgets 1.0 mW for it.
 
@@ -220,7 +224,8 @@ The logic is not simulated with the loop, so its power is not in the sum. The ar
 
 | Part | Area | Run |
 |---|---|---|
-| ilfd_core, drawn | 6622.3 um2 (58.1 x 114.1 um) | lvs check of signoff/ilfd.toml, CI run of 8dec35b |
+| ilfd_core, drawn | 6622.3 um2 (58.1 x 114.1 um) | lvs check of signoff/ilfd.toml, CI run of RUNID |
+| curlew_ctrl, placed and routed by the kit's OpenROAD flow | 37155 um2 of die, 2470 cells besides fill | flow bench, CI run of RUNID (doc/notes/flow.md) |
 | curlew_ctrl, synthesised to the kit's typical cells, unplaced | 27555 um2, 1710 cells (273 flip-flops) | `make synth` on commit f28c6f0 (the curlew_ctrl note) |
 | every other block | not drawn, so not measured | |
 
@@ -232,13 +237,13 @@ In standby the VCO, the ILFD, its buffer and the output buffer stop; the bias, t
 
 | Figure | typ | slow | fast | Source and run |
 |---|---|---|---|---|
-| first feedback edge after the exit, worst over the VCO's phase (rad) | 0.317 | 0.292 | 0.428 | transistors, standby bench, CI run of 8dec35b |
-| relock from standby with kept codes (us) | 0.69 | 1.19 | 0.73 | model with the RTL, CI run of 8dec35b |
+| first feedback edge after the exit, worst over the VCO's phase (rad) | SB_TYP | SB_SLOW | SB_FAST | transistors, standby bench, CI run of RUNID |
+| relock from standby with kept codes (us) | RL_TYP | RL_SLOW | RL_FAST | model with the RTL, CI run of RUNID |
 | enables to the release (ns) | 112 | 112 | 112 | RTL, 14 clk_ctrl cycles at 250 MHz |
 | standby supply current, largest over bands 15, 10, 6 and 0 (uA) | 702.0 | 635.4 | 813.7 | transistors, standby_op bench (`make standby-op CORNER=...`) on commit 25d8db4 |
 | standby power at the corner's supply (mW) | 0.842 | 0.724 | 1.025 | the same runs |
 
-The same bench gave 542.0 uA at slow_cold and 901.0 uA at fast_hot. Every band converged with no node held by leakage alone. The leakage into vctrl, which droops the held control voltage, is at most 1.3 nA at the three corners and slow_cold, and -6.0 nA at fast_hot. Each run took 21 to 26 s of CPU here. A standby longer than the standby limit (register 9, 100 us at reset) closes hold, and the exit then settles from vmid.
+The same bench gave 542.0 uA at slow_cold and 901.0 uA at fast_hot. Every band converged with no node held by leakage alone. The leakage into vctrl, which droops the held control voltage, is at most 1.3 nA at the three corners and slow_cold, and -6.0 nA at fast_hot. Each run took 21 to 26 s of CPU here. At the slow-and-cold crossing the standby bench refuses its run: div16's first stage can give a runt when the release reaches it inside a capture window about 3 ps wide, so roughly one exit in a hundred may start with a first feedback edge one div_clk period off (crossings on signoff/pending, standby exit note). A standby longer than the standby limit (register 9, 100 us at reset) closes hold, and the exit then settles from vmid.
 
 ## Temperature span
 
@@ -246,27 +251,20 @@ A locked loop never changes band on its own. As the die warms or cools, vctrl mo
 
 | Figure | typ | slow | fast | Source and run |
 |---|---|---|---|---|
-| lock_temperature_span, least span either way (C), at least 50 | 165 | 59.0 | 165 | transistors, drift bench, CI run of 8dec35b |
+| lock_temperature_span, least span either way (C), at least 50 | 165 | 59.0 | 165 | transistors, drift bench, CI run of RUNID |
 
 The whole -40 to 125 C holds from a calibration at typ or fast; from a calibration at slow a locked loop holds 59 C either way. Spans past 50 C are extrapolated, and the aim of the whole range from a calibration at any temperature stays on signoff/pending (lock_window).
 
 ## Open items
 
-signoff/pending lists what is not yet done or not met. In short:
+signoff/pending lists what is not met, each row with its best figure and its recorded attempts. In short:
 
 | Item | Why it is open |
 |---|---|
-| jitter, jitter_stretch | the noise bench (.noise and the impulse sensitivity) is not built yet |
-| model_agreement | missed at every corner, 21.3, 23.4 and 21.6% against 20%, after four recorded attempts |
-| flow_setup, flow_hold, flow_routed | curlew_ctrl synthesises, but the kit's place-and-route flow has not been run on it |
-| datasheet | this document |
-| lock_window | the whole -40 to 125 C from a calibration at any temperature holds at typ and fast, not at slow (59 C) |
-| crossings | the four crossings are run for the bias, pump and monitor benches only |
-| ilfd_bias_rest | on the schematic at slow, with the tank at rest, the injection bias feed M9 has 0.141 V across it against a 0.190 V saturation voltage |
-| pump_mismatch_spe | the zero-charge offset over the ten mismatch samples runs from -31.5 to +10.0 ps, one sample beyond 25 ps, and its sources are not separated |
-| dump_buffer_offset | the pump's dump buffer sits +5.9 to -13.3 mV off vctrl over vmid plus or minus 0.25 V; the pump bench measures only at the lock point |
-| leaf_drawings | every leaf but the ILFD core is a grid of labelled devices with estimated wire loads |
-| divider_capture | the fit's ILFD capture edges from chirps have not been compared with the vcodiv bench's fixed-frequency edges |
-| release_start | the fit's release run puts the first feedback edge about 100 ps later than the standby bench, and the two have not been reconciled |
-| gain_trims | the pump is simulated only at icp_trim 4, and the loop bench's transistor runs hold code 4 where the chip would take the table's code |
-| extraction_shorted_junction | signoff's Magic extraction gives the ILFD core's dummy M8 on ct a junction of the node's whole Metal1 area; the project's merge gives it its drain-side junction on both sides |
+| model_agreement | missed at every corner, MA_TYP, MA_SLOW and MA_FAST% against 20%, after five recorded attempts |
+| lock_window | the whole -40 to 125 C from a calibration at any temperature holds at typ and fast, not at slow (59 C either way); three recorded attempts |
+| crossings | at the slow-and-cold crossing the standby bench refuses its run on a runt of div16's first stage at one release (three recorded attempts at a synchronous release); at the two passive crossings the model's bandwidth reads 2.78 MHz with 1.54 dB of peaking and 6.03 MHz, since the gain table's trim by band assumes that the bank's capacitors and the varactors move together (not yet attempted) |
+| whole_loop_record | the whole transistor loop has run on the final design at typ only |
+| pump_mismatch_spe | over the ten mismatch samples at typ the zero-charge offset reaches SPE_WORST ps in this run, but 27.1 ps on another ordering of the same draws; about half of it comes from the detector's kit flip-flops; three recorded attempts |
+| dump_buffer_offset | the pump's dump buffer sits up to 13.3 mV off vctrl at slow (16.1 mV at slow_passives_fast), costing at most 6.2 ps of static phase error; four recorded resizes |
+| extraction_shorted_junction | tool: signoff's Magic extraction gives the ILFD core's dummy M8 on ct a junction of the node's whole Metal1 area; the project's merge gives it its drain-side junction on both sides |

@@ -109,7 +109,20 @@ pump_iv (against worst mismatch 0.35, 0.33 and 0.45% and Icp x R 2.05, 1.91 and 
 | Icp x R (V) | 1.84 | 1.99 | 1.89 | 2.24 |
 | dump node off vctrl, worst over vmid +- 0.25 V (mV) | 7.7 | 13.0 | 16.1 | 6.0 |
 
-Mismatch stays within the 2% that the Curlew architecture budgets for the spur, but reaches 0.99% at fast_hot, twice the worst signed-off corner. Icp x R spans 1.84 to 2.24 V against 1.91 to 2.21 V at the corners, since the passives and the transistors no longer move together. The model's bandwidth holds at slow_cold and fast_hot in CI; the two passive crossings have no model run, so the bandwidth at Icp x R of 1.89 V (slow_passives_fast) and 2.24 V (fast_passives_slow) has not been judged. `make crossings` now runs the model bench there too (commit fc5c5c2). Its first runs, on commit 3b839f9, were stopped: slow_passives_fast ended at once on the block fit's lock_det trial (the one-shot started disarmed, the block fit note, Failures met), and fast_passives_slow was stopped after 11 minutes to give the machine to CI. Neither has a figure yet. The dump buffer's offset reaches 16.1 mV at slow_passives_fast, past the 13.3 mV that the pending row dump_buffer_offset gives for slow.
+Mismatch stays within the 2% that the Curlew architecture budgets for the spur, but reaches 0.99% at fast_hot, twice the worst signed-off corner. Icp x R spans 1.84 to 2.24 V against 1.91 to 2.21 V at the corners, since the passives and the transistors no longer move together. The model's bandwidth holds at slow_cold and fast_hot in CI; the two passive crossings have no model run, so the bandwidth at Icp x R of 1.89 V (slow_passives_fast) and 2.24 V (fast_passives_slow) has not been judged. `make crossings` now runs the model bench there too (commit fc5c5c2). Its first runs, on commit 3b839f9, were stopped: slow_passives_fast ended at once on the block fit's lock_det trial (the one-shot started disarmed, the block fit note, Failures met), and fast_passives_slow was stopped after 11 minutes to give the machine to CI.
+
+On commit fc5c5c2 (the fit's arming cycle in place; `make crossings CROSSING_RUNS="model.slow_passives_fast model.fast_passives_slow"`) both runs miss the loop's dynamics:
+
+| Figure | slow_passives_fast | fast_passives_slow | Limit |
+|---|---|---|---|
+| bandwidth, narrowest (MHz) | **2.78** (band 7 at 246 MHz, trim 3) | 3.13 (band 14 at 244 MHz, trim 4) | 3 to 5 |
+| bandwidth, widest (MHz) | 4.45 (band 4 at 241 MHz, trim 5) | **6.03** (band 12 at 241 MHz, trim 5) | 3 to 5 |
+| peaking (dB) | **1.54** (band 7 at 246 MHz) | 1.04 | at most 1.5 |
+| cold_lock (us) | 8.95 | 8.99 | at most 12 |
+| relock (us) | 0.85 | 1.11 | at most 1.5 |
+| CPU here (s) | 730 | 787 | |
+
+The gain table gives icp_trim by reference range and kept band, and was chosen from fits where the bank's MIM capacitors and the MOS varactors move together. With passives against transistors the same band sits at another frequency and another Kvco, so the table's trim for that band is wrong by up to a factor that takes the loop out of 3 to 5 MHz. The fix the Curlew architecture (Loop) names is a trim from a measured Kvco rather than from the band; it is not built, and this miss stays on signoff/pending (crossings). The dump buffer's offset reaches 16.1 mV at slow_passives_fast, past the 13.3 mV that the pending row dump_buffer_offset gives for slow.
 
 pfd (against reset 0.445, 0.630 and 0.323 ns at typ, slow and fast):
 

@@ -303,6 +303,10 @@ Every row holds at every corner, within 0.25 ps and 3.3 ppm of the schematic's f
 
 `make lock CORNER=typ` ran again on commit 2046b68, whose design is that of 59296d3, on this machine at a load of 6 to 9: every figure of the typ column came out the same (wander 2.12 ps, +28.1 ppm, 13.36 mW, 0.918 V ppd, +4.5 ps, vctrl 0.6228 V at the end). The bench printed cpu_s 1721 s; `time` gave 1719 s user and 3 s system, 28 min 43 s of wall time. The bench's cpu_s is its wall time (clock time from its start), which equals its CPU time only while its one ngspice thread has a core to itself. doc/lock_transient.png is drawn from this run.
 
+### Result on the final design at typ
+
+`make lock CORNER=typ` on a clean clone of commit a44c865 (the pump's 2u/2u sinks, icp_trim 3 from the gain table on band 12, lock_det's one-shot delays), beside a whole CI run: wander 2.458 ps over the last 20 cycles, +32.4 ppm, static offset +5.0 ps, 13.361 mW, 0.918 V ppd worst cycle, 640 VCO cycles in the last 20 feedback cycles, vctrl 0.6228 V at the end from a 0.5762 V preset, Kvco 352 MHz/V. It took 1910 CPU seconds here (2944 s of wall time, with CI beside it). Slow and fast were started on commit 3b839f9 and stopped after 12 minutes to give the machine to CI; they have no record on the final design.
+
 ### Results on the schematics
 
 `make lock CORNER=...` ran once at every corner on commit 609067f, the design of the CI run above, on the schematics with the ILFD core's estimated wire loads, the three corners side by side and beside that CI run on this machine (load 11 to 15 on 8 cores):
