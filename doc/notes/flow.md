@@ -89,3 +89,5 @@ On commit 21df72e it took 471 s of CPU and 322 s of wall time here, on two threa
 | After global routing, repair_timing stopped at -0.071 ns against its 0.05 ns margin (RSZ-0062) | global routing's estimate of the wires is pessimistic | none: the extracted routed layout reads +0.159 ns at slow |
 | `check_drc` is an invalid command in openroad | it is only drt::check_drc | flow/drc.tcl calls drt::check_drc; a database with three cells moved by 0.13 um gave three spacing violations, so the check is live |
 | Tracks offset by half a pitch (0.24 um in x, 0.21 um in y) left 3039 violations after the first routing iteration, against 900 at offset 0, and routed slower | the cells' pins lie on the tracks at offset 0 | offset 0, as the technology's own layers; the run was stopped in its second iteration |
+
+In the whole CI run of commit a44c865 the bench gave the same figures: setup 0.1585 ns at slow, hold 0.1199 ns at fast, 0 route violations, 456.6 CPU seconds here.

@@ -157,6 +157,10 @@ The same typ run on commit f4dcf0c, which refuses a negative weighted density in
 
 The loop here holds icp_trim at 4, as the loop bench's transistor runs do; the chip takes the gain table's code (2 to 7). The pump's in-band phase noise goes as S_i / Icp^2 with S_i roughly proportional to Icp, so a higher code lowers the pump's share and a lower one raises it; no other code was run. The varactor branch is left out of the loop, which is the Kvco, Icp, R, C1, C2 form of the fitted model.
 
+### In CI
+
+In the whole CI run of commit a44c865, after the pump's sinks were widened to 2u/2u, the bench gave 0.418, 0.547 and 0.316 ps at typ, slow and fast (estimates; the pump 81.6, 82.8 and 78.9% of the variance), in 400, 394 and 396 CPU seconds here. doc/phase_noise.png stays the typ run of commit 8828042 (0.451 ps), before the sinks changed.
+
 ## What the estimate leaves out
 
 - The held `.noise` fixes the peak detector's node, so the amplitude control's loop is open there: its low-frequency tail noise reaches the tank unsuppressed, which overstates the VCO's flicker part. The ILFD's tank is held too, so the ILFD's own noise does not reach the VCO's tank in it.
