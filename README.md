@@ -22,31 +22,31 @@ Each leaf is an xschem schematic in xschem/, drawn with wires and signal flow, w
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` on a clean clone of commit RUNID (2026-12-22, exit status 0: SIGNOFF PASS for signoff/cross.toml and signoff/ilfd.toml, SIGNOFF OPEN for signoff/curlew.toml with its one failure, model_agreement, on signoff/pending), unless a row says otherwise. The ILFD core is simulated from its extracted layout (Magic's extraction with its parallel fingers merged, `make extracted`); every other block from its schematic. It ran on an 8-core machine whose one thread runs the 24 ns release run of the whole loop at typ in 132 to 179 s alone (53 s on the machine of the project's CPU budget, about 3.4 times faster a thread). The model's rows come from the loop model fitted in the same bench at that corner (doc/notes/model_bench.md). The jitter rows are estimates from `.noise` and the impulse sensitivity function (doc/notes/noise.md), not a noise simulation. Rows still open are in signoff/pending, which CI prints; the datasheet, doc/datasheet.md, gathers every figure with its run.
+Every figure below comes from one whole `.ci/run` on a clean clone of commit a44c865 (2026-12-22, exit status 0: SIGNOFF PASS for signoff/cross.toml and signoff/ilfd.toml, SIGNOFF OPEN for signoff/curlew.toml with its one failure, model_agreement, on signoff/pending), unless a row says otherwise. The ILFD core is simulated from its extracted layout (Magic's extraction with its parallel fingers merged, `make extracted`); every other block from its schematic. It ran on an 8-core machine whose one thread runs the 24 ns release run of the whole loop at typ in 132 to 179 s alone (53 s on the machine of the project's CPU budget, about 3.4 times faster a thread). The model's rows come from the loop model fitted in the same bench at that corner (doc/notes/model_bench.md). The jitter rows are estimates from `.noise` and the impulse sensitivity function (doc/notes/noise.md), not a noise simulation. Rows still open are in signoff/pending, which CI prints; the datasheet, doc/datasheet.md, gathers every figure with its run.
 
 | Row | Limit | typ | slow | fast | Status | Bench and run |
 |---|---|---|---|---|---|---|
 | vco_cover_low (GHz) | at most 7.68 | 7.089 | 6.844 | 7.347 | met | vco (benches/vco.sp, rows by benches/vco_post.py) |
 | vco_cover_high (GHz) | at least 8.0 | 8.363 | 8.138 | 8.586 | met | vco |
 | vco_band_overlap (%) | at least 30 | 75.1 | 49.7 | 98.8 | met | vco |
-| divider_margin (%), after extraction | at least 1.5 | 7.00 | 4.25 | 8.00 | met | vcodiv (benches/vcodiv.py), extracted core, at each kept band's settled swing |
+| divider_margin (%), after extraction | at least 1.5 | 7.00 | 4.25 | 8.00 (top of the search) | met | vcodiv (benches/vcodiv.py), extracted core, at each kept band's settled swing |
 | ilfd_range (%), the drawn core alone | at least 10 | 18.18 | 10.53 | 25.24 | met | ilfd (benches/ilfd_range.py, signoff/ilfd.toml), extracted core, worst of the four codes at the VCO's smallest settled swing |
 | stress (V) | at most 1.6 | 1.502 | 1.386 | 1.594 | met | vcodiv, all 16 bands from a full-tail start |
-| lock_typ, lock: wander (ps) | at most 10 | 4.44 | 3.91 | 4.11 | met | loop (benches/loop.py --two-run): settling run, behavioural clock path tuned by the fit |
-| lock_8g0 (ppm) | at most 100 | 63.1 | 53.4 | 54.2 | met | loop: settling run |
-| power (mW) | at most 35 at typ | 13.31 |  |  | met | loop: transistor step run |
+| lock_typ, lock: wander (ps) | at most 10 | 4.63 | 3.82 | 3.82 | met | loop (benches/loop.py --two-run): settling run, behavioural clock path tuned by the fit |
+| lock_8g0 (ppm) | at most 100 | 63.5 | 49.0 | 54.0 | met | loop: settling run |
+| power (mW) | at most 35 at typ | 13.35 |  |  | met | loop: transistor step run |
 | output_swing (V ppd, worst cycle) | at least 0.6 | 0.919 | 0.717 | 1.012 | met | loop: transistor step run |
-| model_agreement (%) | at most 20 | 21.0 | 23.5 | 21.3 | missed, on signoff/pending with five attempts | loop: transistor step run against the model fitted in the same script |
+| model_agreement (%) | at most 20 | 21.2 | 23.4 | 22.1 | missed, on signoff/pending with five attempts | loop: transistor step run against the model fitted in the same script |
 | ref_spur (dBc) | at most -40 | -63.7 | -62.1 | -68.0 | met | pump (benches/pump.py) |
 | ref_spur_mismatch (dBc), 10 samples at typ | at most -40 | -61.8 worst |  |  | met | pump |
 | static_phase_error (ps), stretch | under 25 | 5.6 | 9.6 | 0.6 | met | pump |
-| standby_exit (rad) | at most 0.5 | 0.317 | 0.292 | 0.429 | met | standby (benches/standby_exit.py), four releases a quarter div_clk period apart |
+| standby_exit (rad) | at most 0.5 | 0.316 | 0.292 | 0.428 | met | standby (benches/standby_exit.py), four releases a quarter div_clk period apart |
 | cold_lock (us) | at most 12 | 8.52 | 8.94 | 8.81 | met | model (benches/model_bench.py): the logic around the loop model, with the gain table |
 | relock (us) | at most 1.5 | 0.61 | 1.16 | 0.71 | met | model |
 | bandwidth (MHz), narrowest to widest | 3 to 5 | 3.55 to 4.24 | 3.65 to 4.38 | 3.79 to 4.63 | met | model, with the gain table |
 | peaking (dB) | at most 1.5 | 1.10 | 0.93 | 1.25 | met | model |
-| jitter (ps rms, 10 kHz to 100 MHz), an estimate | at most 1.5 | 0.418 | 0.546 | 0.315 | met | noise (benches/noise.py): .noise and the impulse sensitivity function, shaped by the fitted loop |
-| jitter_stretch (ps rms), an estimate | at most 1.2 | 0.418 | 0.546 | 0.315 | met | noise |
+| jitter (ps rms, 10 kHz to 100 MHz), an estimate | at most 1.5 | 0.418 | 0.547 | 0.316 | met | noise (benches/noise.py): .noise and the impulse sensitivity function, shaped by the fitted loop |
+| jitter_stretch (ps rms), an estimate | at most 1.2 | 0.418 | 0.547 | 0.316 | met | noise |
 | logic_bench, logic_reset | no failed check, no unknown output | 0 of 188, 0 |  |  | met | logic (tb/logic.py) |
 | flow_setup, flow_hold (ns): worst slack at the slow and fast corners | at least 0 | 0.159 setup (slow), 0.120 hold (fast) |  |  | met | flow (flow/flow.py): the kit's OpenROAD flow, 5% derate, routed layout |
 | flow_routed (violations) | 0 | 0 |  |  | met | flow |
@@ -65,7 +65,7 @@ The crossings (signoff/cross.toml, the model bench alone, rows of curlew_cross.l
 
 The search counts its final pair over 256 cycles and weighs a count under the target three times, so a kept lock point stays inside the pump's matched range where the cold varactor flattens above vmid, and the gain table (icp_trim by reference range and kept band) was chosen again from the fits of typ, slow, fast and both crossings in the first CI run on the extracted core (commit 40b47b8), where the former table gave 2.61 MHz and 1.68 dB at fast on band 10 at 250 MHz, a point the search keeps only since the core was drawn (doc/notes/curlew_ctrl.md, doc/notes/model.md).
 
-The loop rows come from the specification's two-run form, since on this machine the whole transistor loop takes 28 to 105 minutes a corner, by load. The settling run closes curlew_analog with its clock path behavioural (an XSPICE oscillator on the fit's settled tuning of the kept band, with the fitted varactor branch), lock_det reduced to its input gates and the release delay's middle replaced by a timed copy of the reference, from the fit's preset and a 0.5 rad reference phase error, for 140 reference cycles, and gives wander and frequency error. The transistor step run starts the whole transistor loop in lock, steps the reference by 0.5 rad and runs 40 cycles after the step: it counts 1440 VCO cycles in 45 reference cycles at every corner, removes LAG_RANGE ps of the 318 ps lag over 10 cycles while vctrl rises VMOVE_RANGE mV, and gives power, swing and the agreement. Both runs use the fit made in the same script and set the pump's trim from the logic's gain table, code 3 on the band kept at 250 MHz at every corner (doc/notes/loop.md).
+The loop rows come from the specification's two-run form, since on this machine the whole transistor loop takes 28 to 105 minutes a corner, by load. The settling run closes curlew_analog with its clock path behavioural (an XSPICE oscillator on the fit's settled tuning of the kept band, with the fitted varactor branch), lock_det reduced to its input gates and the release delay's middle replaced by a timed copy of the reference, from the fit's preset and a 0.5 rad reference phase error, for 140 reference cycles, and gives wander and frequency error. The transistor step run starts the whole transistor loop in lock, steps the reference by 0.5 rad and runs 40 cycles after the step: it counts 1440 VCO cycles in 45 reference cycles at every corner, removes 146 to 161 ps of the 318 ps lag over 10 cycles while vctrl rises 84 to 96 mV, and gives power, swing and the agreement. Both runs use the fit made in the same script and set the pump's trim from the logic's gain table, code 3 on the band kept at 250 MHz at every corner (doc/notes/loop.md).
 
 The whole transistor loop, `make lock CORNER=...` (bench loop_whole of benches/loop.toml), ran once at every corner on the extracted core: typ and slow on commit 59296d3, fast on commit 1e87271, whose bench retries a deck once after a time-step failure (the first settling run at fast stopped at 40.8 ns; the retry ran through). It starts from the band and vctrl that short VCO probes find, settles a 0.5 rad error over 140 reference cycles, and is judged over the last 20. These runs predate the pump's wider sinks, the pump trim from the gain table (they held code 4) and lock_det's one-shot delays; the runs started on commit 3b839f9 were stopped after 12 minutes to give the machine to CI. On the final design the whole loop has run at typ only, on commit a44c865, in the last column (slow and fast stay on signoff/pending, whole_loop_record):
 
@@ -85,18 +85,18 @@ The planted faults, all caught in the CI run above (those of signoff/curlew.toml
 
 | Fault | Patch (applied to a copy) | Caught by | Faulted figures (typ, slow, fast) |
 |---|---|---|---|
-| unbiased_injection | tests/faults/unbiased_injection.patch: the injection gate's bias feed cut, in the schematic and in the layout | divider_margin (vcodiv), extracted core | FAULT_UNBIASED |
-| filter_resistor | tests/faults/filter_resistor.patch: the loop filter's R halved | bandwidth (model) | FAULT_FILTER |
-| search_direction | tests/faults/search_direction.patch: the band search steps the wrong way | logic_bench | FAULT_SEARCH failed checks |
+| unbiased_injection | tests/faults/unbiased_injection.patch: the injection gate's bias feed cut, in the schematic and in the layout | divider_margin (vcodiv), extracted core | 1.25, -0.58, 0.19% |
+| filter_resistor | tests/faults/filter_resistor.patch: the loop filter's R halved | bandwidth (model) | 2.21, 2.13, 2.46 MHz narrowest; 2.92, 2.51, 3.28 dB |
+| search_direction | tests/faults/search_direction.patch: the band search steps the wrong way | logic_bench | 103 failed checks |
 | cut_via | tests/faults/cut_via.patch: the via from bank 0's switch gate to div_band0 left out of the layout (signoff/ilfd.toml) | lvs | port div_band0 lacks one gate |
 
 Other figures of the same CI run:
 
 | Figure | typ | slow | fast | Bench |
 |---|---|---|---|---|
-| band kept at 250 MHz by the fit, preset vctrl (V), Kvco there (MHz/V) | BAND_TYP | BAND_SLOW | BAND_FAST | loop |
-| settling run's static offset (ps) | O_TYP | O_SLOW | O_FAST | loop |
-| pump zero-charge offset over 10 mismatch samples at typ (ps) | ZERO_RANGE | | | pump (pump_mismatch_spe on signoff/pending) |
+| band kept at 250 MHz by the fit, preset vctrl (V), Kvco there (MHz/V) | 12, 0.620, 355 | 15, 0.470, 331 | 9, 0.683, 334 | loop |
+| settling run's static offset (ps) | -18.3 | -25.6 | -9.2 | loop |
+| pump zero-charge offset over 10 mismatch samples at typ (ps) | -19.7 to +4.7 | | | pump (pump_mismatch_spe on signoff/pending) |
 
 ## ILFD core layout
 
@@ -114,13 +114,25 @@ The ILFD core is the one drawn block. layout/ilfd_core.py places the kit's PCell
 
 ## CI time
 
-The run above took CI_WALL minutes of wall time and CI_CPU CPU minutes on this machine (user and system time of `.ci/run`, read from its process), with one whole-loop run beside it; about CI_BUDGET CPU minutes on the machine of the project's 150-minute budget, at 3.4 times this machine's speed a thread. Each bench's CPU time in that run, from its own `cpu_s` (the vco bench's from ngspice's elapsed time):
+The run above took 73 minutes of wall time on this machine, with one whole-loop run and two model runs beside it, and 340 CPU minutes: the sum of the benches' own `cpu_s` below, 334 minutes, and a few for the build and tests (the process's own total was not read); about 100 CPU minutes on the machine of the project's 150-minute budget, at 3.4 times this machine's speed a thread. Each bench's CPU time in that run, from its own `cpu_s` (the vco bench's from ngspice's elapsed time):
 
 | Bench | typ | slow | fast | All runs (min) |
 |---|---|---|---|---|
-CPU_ROWS
+| vco | 710 s (elapsed) | 714 s | 727 s | 36 |
+| loop | 1436 s | 1225 s | 1435 s | 68 |
+| pump, nominal | 71 s | 65 s | 72 s | 3 |
+| standby | 492 s | 402 s | 488 s | 23 |
+| vcodiv | 355 s | 333 s | 294 s | 16 |
+| model | 885 s | 658 s | 910 s | 41 |
+| noise | 400 s | 394 s | 396 s | 20 |
+| drift | 91 s | 122 s | 85 s | 5 |
+| pump, 10 mismatch samples at typ | 68 to 74 s each | | | 12 |
+| model at the crossings | 937 s (slow_cold) | 779 s (fast_hot) | | 29 |
+| ilfd (signoff/ilfd.toml) | 546 s | 427 s | 593 s | 26 |
+| flow, on two cores | 457 s (374 s wall) | | | 8 |
+| faults: unbiased_injection, filter_resistor | 119 s, 853 s | 107 s, 623 s | 193 s, 899 s | 7, 40 |
 
-Each bench's `minutes` is three times its time on the budget's machine, and the configurations' `patience = 3` triples them for a machine up to 3.4 times slower a thread. A machine with two cores at this machine's speed would need about CI_TWO minutes for the same run, past CI's two hours; one with two cores at the budget machine's speed about CI_TWO_BUDGET.
+Each bench's `minutes` is three times its time on the budget's machine, and the configurations' `patience = 3` triples them for a machine up to 3.4 times slower a thread. A machine with two cores at this machine's speed would need about 170 minutes for the same run, past CI's two hours; one with two cores at the budget machine's speed about 50.
 
 The drawn core alone locks over 18.2, 10.5 and 25.2% of its input on its narrowest code at typ, slow and fast (the ilfd row above; every code in doc/notes/ilfd_range.md). Other block results (pump mismatch under 0.5% over vmid plus or minus 0.25 V, PFD reset 0.32 to 0.63 ns) are in doc/notes/, each with the run that made it, and every block's shortest bench at the four crossings is in doc/notes/crossings.md.
 
