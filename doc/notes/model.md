@@ -55,7 +55,7 @@ benches/fit.py measures each block at the corner in its own small deck and write
 | varactor (cv_f, cm_f, rb_ohm) | an AC run of the clock path at the lock point, checked against the settled tuning run's steps |
 | pump (vctrl_v, up_a, down_a) | the pump's current sweep about vmid at icp_trim = 4 |
 | reset_s | the PFD's reset run |
-| lock_det threshold_s | the smaller of the lead and lag thresholds from a bisection over the phase error |
+| lock_det threshold_s | the smaller of the two thresholds, reference ahead and reference behind, from a bisection over the phase error |
 | monitor low_v, high_v | the monitor's sweep of vctrl |
 | vco bands | on every band the search can keep, a settled run: vmid after the start has settled, then vmid - 0.25 V, vmid + 0.25 V and six fine steps down between them, nine points 62.5 mV apart, each by extrapolation after its step (these points only); on every other band the search visits, its short probe at vmid alone |
 | divider codes | free-running runs and chirps into the range of each code that a band with points uses, at the smallest swing of the tuned bands |
