@@ -47,7 +47,7 @@ def model_rows(bench, parameters, folder):
         figures += [(name + "_band", band), (name + "_reference_mhz", reference / 1e6),
                     (name + "_trim", table.trim(band, pll.reference_range(reference)))]
     for point in worst["points"]:
-        log(f"band {point['band']} at {point['reference_hz'] / 1e6:.1f} MHz: vctrl {point['vctrl_v']:.3f} V, "
+        log(f"band {point['band']} at {point['reference_hz'] / 1e6:.4f} MHz: vctrl {point['vctrl_v']:.3f} V, "
             f"Kvco {point['kvco_hz_per_v'] / 1e6:.0f} MHz/V, icp_trim {point['trim']}, "
             f"{point['bandwidth_hz'] / 1e6:.3f} MHz, {point['peaking_db']:.3f} dB")
 

@@ -17,6 +17,13 @@ REFERENCE_LOW_HZ = 240e6
 REFERENCE_HIGH_HZ = 250e6
 REFERENCE_STEP_HZ = 1e6
 
+# A range's upper edge is judged this far below it
+EDGE_BELOW_HZ = 1e3
+
+# Band switches are sought on this grid, then bisected to the resolution
+SWITCH_GRID_HZ = 25e3
+SWITCH_RESOLUTION_HZ = 100
+
 # Pump trim the fitted table was measured at
 TABLE_TRIM = 4
 
@@ -1236,6 +1243,50 @@ def references(low=REFERENCE_LOW_HZ, high=REFERENCE_HIGH_HZ, step=REFERENCE_STEP
     return [low + k * (high - low) / count for k in range(count + 1)]
 
 
+def range_edges():
+    """Each reference range's lower edge and the reference just below its upper edge; the top
+    range holds 250 MHz itself."""
+    edges = []
+    for code in range(RANGES):
+        low = RANGE_LOW_HZ + code * RANGE_WIDTH_HZ
+        high = RANGE_LOW_HZ + (code + 1) * RANGE_WIDTH_HZ
+        edges += [low, REFERENCE_HIGH_HZ if code == RANGES - 1 else high - EDGE_BELOW_HZ]
+    return edges
+
+
+def band_switches(parameters):
+    """(below, above) for every reference where the set of bands the search can keep changes,
+    the two within SWITCH_RESOLUTION_HZ of each other."""
+    def kept(reference):
+        return tuple(kept_bands(parameters, reference))
+
+    grid = references(step=SWITCH_GRID_HZ)
+    switches = []
+    for low, high in zip(grid, grid[1:]):
+        below, above = kept(low), kept(high)
+        if below == above:
+            continue
+
+        # Bisect to the switch nearest the lower point
+        while high - low > SWITCH_RESOLUTION_HZ:
+            middle = 0.5 * (low + high)
+            if kept(middle) == below:
+                low = middle
+            else:
+                high = middle
+        switches.append((low, high))
+    return switches
+
+
+def judged_references(parameters):
+    """The references that the worst loop judges: every range's edges and both sides of every band
+    switch, in order."""
+    found = set(range_edges())
+    for below, above in band_switches(parameters):
+        found.update((below, above))
+    return sorted(found)
+
+
 def tracked_band(parameters, band, reference_hz):
     """The band the logic tracks on after keeping band: while the lock point lies beyond the
     monitor's window, or beyond the band's points, it steps one band toward the window.
@@ -1268,12 +1319,12 @@ def tracked_band(parameters, band, reference_hz):
 def worst_loop(parameters, reference_list=None, table=None):
     """Smallest and largest bandwidth and largest peaking over references and kept bands.
 
-    Each kept band is followed to the band the logic tracks on (tracked_band). With a gain table
-    the pump runs at the trim that the table gives for each reference's range and that band;
-    without one at the fitted table's trim.
+    The references are judged_references unless given. Each kept band is followed to the band the
+    logic tracks on (tracked_band). With a gain table the pump runs at the trim that the table
+    gives for each reference's range and that band; without one at the fitted table's trim.
     """
     points = []
-    for reference in references() if reference_list is None else reference_list:
+    for reference in judged_references(parameters) if reference_list is None else reference_list:
         for kept in kept_bands(parameters, reference):
             band = tracked_band(parameters, kept, reference)
             trim = TABLE_TRIM if table is None else table.trim(band, reference_range(reference))

@@ -143,14 +143,82 @@ def test_worst_loop_finds_each_extreme(rising):
 
 
 def test_worst_loop_covers_the_reference_range():
-    print("references 240 to 250 MHz in 1 MHz steps, both ends")
-    assert pll.references() == pytest.approx([240e6 + k * 1e6 for k in range(11)])
+    print("each range's edges and both sides of each band switch")
     worst = pll.worst_loop(PLAN)
     print(f"plan worst: {worst['bandwidth_low_hz'] / 1e6:.3f} to {worst['bandwidth_high_hz'] / 1e6:.3f} MHz, "
           f"peaking {worst['peaking_db']:.3f} dB")
-    assert {point["reference_hz"] for point in worst["points"]} == set(pll.references())
+    judged = {point["reference_hz"] for point in worst["points"]}
+    assert judged == set(pll.judged_references(PLAN))
+    assert set(pll.range_edges()) <= judged
+    for below, above in pll.band_switches(PLAN):
+        assert {below, above} <= judged
     assert 3.0e6 < worst["bandwidth_low_hz"] < worst["bandwidth_high_hz"] < 5.0e6
     assert worst["peaking_db"] < 1.3
+
+
+def test_range_edges():
+    edges = pll.range_edges()
+    print(f"{len(edges)} edges: {edges[0] / 1e6:.4f} ... {edges[-1] / 1e6:.4f} MHz")
+    width = pll.RANGE_WIDTH_HZ
+    assert len(edges) == 2 * pll.RANGES
+    assert edges[0] == 240e6 and edges[-1] == 250e6
+    assert edges[1] == pytest.approx(240e6 + width - 1e3, abs=1e-3)
+    assert edges[2] == pytest.approx(240e6 + width, abs=1e-3)
+    assert edges == sorted(edges)
+    for code in range(pll.RANGES):
+        assert pll.reference_range(edges[2 * code]) == code
+        assert pll.reference_range(edges[2 * code + 1]) == code
+
+
+def test_band_switch_where_a_count_turns():
+    # Band 9's final count is 516 at 245 MHz and band 8's 4.898 lower. Just above 245.04892 MHz
+    # band 8 reads 510 or 511 and band 9 515 or 516, so 510 (weighed 6) against 515 (3) keeps band
+    # 9 too: the switch lies where band 8's exact count is 511.
+    first = 516 * 32 * 245e6 / 512 - 9 * STEP_HZ
+    switch = 512 * (first + 8 * STEP_HZ) / (32 * 511)
+    print(f"band 8's count 511 at {switch / 1e6:.6f} MHz")
+    parameters = linear_parameters(first)
+    found = [pair for pair in pll.band_switches(parameters) if pair[0] <= switch <= pair[1]]
+    assert len(found) == 1
+    below, above = found[0]
+    assert above - below <= pll.SWITCH_RESOLUTION_HZ
+    assert pll.kept_bands(parameters, below) == [8]
+    assert pll.kept_bands(parameters, above) == [8, 9]
+
+
+def test_band_switches_each_change_the_kept_set():
+    parameters = linear_parameters(7.3e9)
+    switches = pll.band_switches(parameters)
+    print(f"{len(switches)} switches on a bank from 7.3 GHz")
+    assert len(switches) >= 8
+    grid = pll.references(step=pll.SWITCH_GRID_HZ)
+    changes = sum(pll.kept_bands(parameters, a) != pll.kept_bands(parameters, b) for a, b in zip(grid, grid[1:]))
+    assert len(switches) == changes
+    for below, above in switches:
+        assert 0 < above - below <= pll.SWITCH_RESOLUTION_HZ
+        assert pll.kept_bands(parameters, below) != pll.kept_bands(parameters, above)
+
+
+# Former table: GAIN_TABLE of the logic up to this change, by 1.25 MHz range and band
+FORMER_TABLE = ("6DBFDB6DB6DB6EDBFB6DB6DB9336E49249246DC8B66DB6DB9256DDB6DB6D6DBB5B9249246DB6DBB6DB6DB6D92376DB6D")
+
+
+def test_range_edge_misses_that_a_grid_of_whole_megahertz_hides():
+    # The model bench's fit at slow on commit fe89963 (tests/cases/worst_loop_slow.json, written by
+    # benches/fit.py) with the former table: on whole megahertz the narrowest loop is 3.65 MHz; just
+    # below the upper edge of the range from 245 MHz band 14 locks low on its curve at trim 3 and
+    # gives under 3 MHz.
+    with open(os.path.join(CASES, "worst_loop_slow.json")) as handle:
+        parameters = pll.Parameters.from_json(handle.read())
+    table = pll.GainTable.from_hex(FORMER_TABLE)
+    grid = pll.worst_loop(parameters, pll.references(), table)
+    judged = pll.worst_loop(parameters, table=table)
+    print(f"whole megahertz: {grid['bandwidth_low_hz'] / 1e6:.3f} MHz; judged: {judged['bandwidth_low_hz'] / 1e6:.3f} "
+          f"MHz on band {judged['bandwidth_low_at'][0]} at {judged['bandwidth_low_at'][1] / 1e6:.4f} MHz")
+    assert grid["bandwidth_low_hz"] == pytest.approx(3.646e6, rel=2e-3)
+    assert judged["bandwidth_low_hz"] == pytest.approx(2.87e6, rel=5e-3)
+    assert judged["bandwidth_low_at"][0] == 14
+    assert judged["bandwidth_low_at"][1] == pytest.approx(246.249e6, abs=1e3)
 
 
 # Band search
