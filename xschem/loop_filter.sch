@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} 900 -120 0 0 {name=l7 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 1240 -120 0 1 {name=l8 sig_type=std_logic lab=holdb}
 C {devices/lab_wire.sym} 1340 -200 0 0 {name=l9 sig_type=std_logic lab=vctrl}
 C {sg13g2_pr/cap_cmim.sym} 1440 -120 0 0 {name=C9 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1640 -140 0 0 {name=R1 w=2e-6 l=77.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=10k}
+C {sg13g2_pr/rppd.sym} 1640 -140 0 0 {name=R1 w=2e-6 l=92.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=12k}
 C {devices/lab_wire.sym} 1760 -20 0 0 {name=l10 sig_type=std_logic lab=zero}
 C {sg13g2_pr/cap_cmim.sym} 1640 50 0 0 {name=C1 model=cap_cmim w=52.4e-6 l=52.4e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1850 50 0 0 {name=C2 model=cap_cmim w=52.4e-6 l=52.4e-6 m=1 spiceprefix=X}
@@ -129,7 +129,8 @@ T {M3, M4: hold switch, ties vctrl
 to vmid = 0.5 vdd while held} 920 -290 0 0 0.2 0.2 {}
 T {C2 = 0.5 pF,
 the ripple pole} 1460 -250 0 0 0.2 0.2 {}
-T {10 kOhm at typical,
-the loop zero} 1660 -250 0 0 0.2 0.2 {}
+T {12 kOhm at typical, the loop zero,
+so that the pump's trim codes reach
+the loop gain of the hot fast corner} 1660 -250 0 0 0.2 0.2 {}
 T {C1 to C8: the loop's C1, 33 pF as eight devices of 4.1 pF,
 each under the kit's 5625 um2 limit for one device} 1660 130 0 0 0.2 0.2 {}
