@@ -54,7 +54,7 @@ From benches/bias.sp on the schematic, `signoff sim benches/pump.toml bias --cor
 | Power, delivered V/R currents included (mW) | 0.305 | 0.264 | 0.373 |
 | Supply current before en (nA) | 3.9 | 66.5 | 0.9 |
 
-The V/R current moves with the rppd corner (wcs at slow, bcs at fast) and the supply, as intended. The pump's Icp x R against the loop filter's R stays at 1.91 to 2.21 V (see the charge pump note). Settling is well inside the 100 ns of the plan, and power is under its 0.4 mW at every corner.
+The V/R current moves with the rppd corner (wcs at slow, bcs at fast) and the supply, as intended. The pump's Icp x R against the loop filter's R, 12 kOhm at typical, stays at 2.31 to 2.65 V (pump_iv on commit 7a43488, schematic; see the charge pump note). Settling is well inside the 100 ns of the plan, and power is under its 0.4 mW at every corner.
 
 The same bench was run at the four crossings of the specification's ranges that benches/crossings.toml defines (`signoff sim benches/crossings.toml bias --corner CROSSING`, on commit 3f193a8's schematics):
 

@@ -125,9 +125,11 @@ From benches/pump_iv.sp on the schematic. Each of two bias_cgm and cp pairs driv
 | Icp at vmid (uA) | 205.1 (204.9) | 171.3 (170.6) | 247.2 (247.8) |
 | Up / down at vmid (uA) | 205.2 / 205.0 | 171.4 / 171.2 | 247.4 / 247.0 |
 | Worst up/down mismatch over vmid +- 0.25 V (%) | 0.29 (0.35) | 0.27 (0.33) | 0.39 (0.45) |
-| Loop filter R (kOhm) | 9.99 | 11.21 | 8.92 |
-| Icp x R (V) | 2.05 | 1.92 (1.91) | 2.20 (2.21) |
+| Loop filter R (kOhm) | 12.00 | 13.46 | 10.70 |
+| Icp x R (V) | 2.46 | 2.31 | 2.65 |
 | Dump node minus vctrl at vmid - 0.25 / vmid / vmid + 0.25 V (mV) | +5.1 / -2.8 / -7.9 | +5.9 / -3.6 / -13.3 | +5.0 / -2.3 / -6.2 |
+
+The loop filter rows are of the present filter, R1 at 12 kOhm, from the same command on commit 7a43488 (schematic), whose pump gives the Icp of commit cd68d10 again (205.1, 171.3 and 247.2 uA). With R1 at 10 kOhm the filter read 9.99, 11.21 and 8.92 kOhm and Icp x R 2.05, 1.92 (1.91) and 2.20 (2.21) V.
 
 From benches/pump_enable.sp, with en rising at 20 ns through 100 Ohm and the bias already running, same command, commit cd68d10 (in brackets a87fc9e):
 
