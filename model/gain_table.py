@@ -16,6 +16,9 @@ BANDWIDTH_LOW_HZ = 3e6
 BANDWIDTH_HIGH_HZ = 5e6
 PEAKING_DB = 1.5
 TABLE = os.path.join(ROOT, "model", "gain_table.json")
+
+# Grid of references between the judged ones
+GRID_HZ = 50e3
 RTL = os.path.join(ROOT, "rtl", "curlew_ctrl.sv")
 
 
@@ -28,7 +31,8 @@ def rtl_table(path=RTL):
     import re
     with open(path) as handle:
         text = handle.read()
-    found = re.findall(r"localparam logic \[383:0\] GAIN_TABLE = 384'h([0-9A-Fa-f_]+);", text)
+    bits = 4 * pll.HEX_DIGITS
+    found = re.findall(rf"localparam logic \[{bits - 1}:0\] GAIN_TABLE = {bits}'h([0-9A-Fa-f_]+);", text)
     if len(found) != 1:
         raise ValueError(f"{os.path.basename(path)}: {len(found)} readable definitions of GAIN_TABLE")
     return pll.GainTable.from_hex(found[0].replace("_", ""))
@@ -66,13 +70,18 @@ def read_scales(path):
     return [pll.trim_scale(t) * (1 + errors[t] / 100) for t in range(8)]
 
 
+def corner_references(parameters):
+    """The references that the model bench judges at this corner, and a grid between them."""
+    return sorted(set(pll.judged_references(parameters)) | set(pll.references(step=GRID_HZ)))
+
+
 def corner_points(name, parameters, scales=None):
     """Every (reference, kept band) of a corner with its bandwidth and peaking at each trim.
 
     scales, when given, are the measured pump currents of each trim over the fitted trim's.
     """
     points = []
-    for reference in pll.references():
+    for reference in corner_references(parameters):
         for kept in pll.kept_bands(parameters, reference):
             band = pll.tracked_band(parameters, kept, reference)
             figures = {trim: pll.closed_loop(parameters, band, reference, trim,
@@ -124,7 +133,7 @@ def summary(points, table):
         bandwidth, peaking = p["figures"][trim]
         entry = corners.setdefault(p["corner"], {"bandwidth_low_mhz": math.inf, "bandwidth_high_mhz": -math.inf,
                                                  "peaking_db": -math.inf})
-        where = f"band {p['band']} at {p['reference_hz'] / 1e6:.0f} MHz, trim {trim}"
+        where = f"band {p['band']} at {p['reference_hz'] / 1e6:.4f} MHz, trim {trim}"
         if bandwidth / 1e6 < entry["bandwidth_low_mhz"]:
             entry.update(bandwidth_low_mhz=bandwidth / 1e6, bandwidth_low_at=where)
         if bandwidth / 1e6 > entry["bandwidth_high_mhz"]:
@@ -175,7 +184,7 @@ def main(arguments):
     table, worst = choose(points)
     for range_code in range(pll.RANGES):
         log(f"range {range_code}: trims {[table.trim(b, range_code) for b in range(16)]} for bands 0 to 15")
-    log(f"worst margin {worst:.3f}; GAIN_TABLE = 384'h{table.hex()}")
+    log(f"worst margin {worst:.3f}; GAIN_TABLE = {4 * pll.HEX_DIGITS}'h{table.hex()}")
     corners = summary(points, table)
     for name, entry in corners.items():
         log(f"{name}: {entry['bandwidth_low_mhz']:.3f} ({entry['bandwidth_low_at']}) to "

@@ -1151,10 +1151,10 @@ def closed_loop(parameters, band, reference_hz, trim=TABLE_TRIM, scale=None):
 
 # Loop-gain table
 
-# Reference ranges that the user writes: eight of 1.25 MHz from 240 MHz
+# Reference ranges that the user writes: 64 of 156.25 kHz from 240 MHz
 RANGE_LOW_HZ = 240e6
-RANGE_WIDTH_HZ = 1.25e6
-RANGES = 8
+RANGE_WIDTH_HZ = 0.15625e6
+RANGES = 64
 
 
 def reference_range(reference_hz):
@@ -1164,12 +1164,16 @@ def reference_range(reference_hz):
     return min(RANGES - 1, int((reference_hz - RANGE_LOW_HZ) // RANGE_WIDTH_HZ))
 
 
+# Digits of the logic's constant: three bits an entry
+HEX_DIGITS = RANGES * 16 * 3 // 4
+
+
 @dataclass(frozen=True)
 class GainTable:
     """icp_trim by reference range and kept band, as the logic's table holds it.
 
-    trims holds 128 codes, range by range: the trim of band b in range r is trims[16 r + b].
-    The logic holds it as one 384-bit constant, entry k in bits 3 k + 2 to 3 k.
+    trims holds 1024 codes, range by range: the trim of band b in range r is trims[16 r + b].
+    The logic holds it as one 3072-bit constant, entry k in bits 3 k + 2 to 3 k.
     """
     trims: tuple
 
@@ -1184,13 +1188,13 @@ class GainTable:
         return int(self.trims[16 * range_code + band])
 
     def hex(self):
-        """The table as the logic's 384-bit constant, 96 hex digits."""
-        return f"{sum(int(t) << (3 * k) for k, t in enumerate(self.trims)):096X}"
+        """The table as the logic's constant, HEX_DIGITS hex digits."""
+        return f"{sum(int(t) << (3 * k) for k, t in enumerate(self.trims)):0{HEX_DIGITS}X}"
 
     @classmethod
     def from_hex(cls, text):
-        if len(text) != 96 or any(c not in "0123456789abcdefABCDEF" for c in text):
-            raise ValueError(f"gain table: {text!r} is not 96 hex digits")
+        if len(text) != HEX_DIGITS or any(c not in "0123456789abcdefABCDEF" for c in text):
+            raise ValueError(f"gain table: {text!r} is not {HEX_DIGITS} hex digits")
         value = int(text, 16)
         return cls(tuple((value >> (3 * k)) & 7 for k in range(RANGES * 16)))
 

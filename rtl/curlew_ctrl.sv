@@ -63,7 +63,7 @@ module curlew_ctrl (
   localparam logic [31:0] MAP_RESET = 32'h015AAFFF;
   // Loop-gain table: icp_trim of band b in reference range r in bits 3 (16 r + b) + 2 to 3 (16 r + b),
   // from model/gain_table.json (model/gain_table.py over the fit at every corner)
-  localparam logic [383:0] GAIN_TABLE = 384'h6DBFDB6DB6DB6EDBFB6DB6DB9336E49249246DC8B66DB6DB9256DDB6DB6D6DBB5B9249246DB6DBB6DB6DB6D92376DB6D;
+  localparam logic [3071:0] GAIN_TABLE = 3072'h509D892492494C9FD24924926C92924924926892924924926892924924926924924924926924924924924924DB6DB6DB4924DB6DB6DB4924DB6DB6DB49B6DB6DB6DB49B72124924925B36924924925B36A4924924A43B24924924925FA4924924924924924924924924924924A24924924924A12524924926D925B6DB6DB6D925B6DB6DB6D249B6DB6DB6D249B6DB6DB9124A49249244924A49249244936EDB6DB6D4936F62492494936B64924924936BF49249249489249249249484A49249249224A49249249224A4924924924924924924924924924924944936DB6DB6DC4936DB6DB6DB4936DB6DB6DB4949249246DA6DC8492499226DDA924929226DEC924924926DEC924924926D7E924924929124924924929124924924924924924924924924924924924926DB6DB4924926DB6DB4924929249244924929249246DB692B492496DBA92B524926DB8DBD924929248DBFD24929246DBFD24929246DB4924929244DA4924924925224DB6DB4925224DB6DB49256A4DB6DB4924924DB6DB;
 
   // Register addresses
   localparam logic [3:0] ADDR_CONTROL = 4'd0;
@@ -174,7 +174,8 @@ module curlew_ctrl (
   logic [2:0] icp_trim_q;
   logic [31:0] map_q;
   logic [7:0] cal_limit_q, standby_limit_q;
-  logic [3:0] gain_q;
+  // Reference range in 5:0, table off in 6
+  logic [6:0] gain_q;
   logic restart_q;
 
   // Write the register port
@@ -197,7 +198,7 @@ module curlew_ctrl (
           ADDR_MAP + 4'd3: map_q[31:24] <= reg_wdata;
           ADDR_CAL_LIMIT: cal_limit_q <= reg_wdata;
           ADDR_STANDBY_LIMIT: standby_limit_q <= reg_wdata;
-          ADDR_GAIN: gain_q <= reg_wdata[3:0];
+          ADDR_GAIN: gain_q <= {reg_wdata[7], reg_wdata[5:0]};
           default: ;
         endcase
       end
@@ -624,14 +625,14 @@ module curlew_ctrl (
   // Loop-gain table
 
   logic [2:0] trim_q;
-  logic [6:0] gain_index;
+  logic [9:0] gain_index;
 
   // Look up the trim by reference range and band
-  // Register 12 bit 3 hands the pump to register 3 instead.
-  assign gain_index = {gain_q[2:0], band_q};
+  // Register 12 bit 7 hands the pump to register 3 instead.
+  assign gain_index = {gain_q[5:0], band_q};
   always_ff @(posedge clk_ctrl or negedge rst_n) begin
     if (!rst_n) trim_q <= 3'd4;
-    else trim_q <= gain_q[3] ? icp_trim_q : GAIN_TABLE[9'(gain_index) * 9'd3 +: 3];
+    else trim_q <= gain_q[6] ? icp_trim_q : GAIN_TABLE[12'(gain_index) * 12'd3 +: 3];
   end
 
   // Drive the outputs
@@ -666,7 +667,7 @@ module curlew_ctrl (
       ADDR_STANDBY_LIMIT: reg_rdata = standby_limit_q;
       ADDR_COUNT_LOW: reg_rdata = count_low;
       ADDR_COUNT_HIGH: reg_rdata = count_high;
-      ADDR_GAIN: reg_rdata = {4'd0, gain_q};
+      ADDR_GAIN: reg_rdata = {gain_q[6], 1'b0, gain_q[5:0]};
       default: reg_rdata = 8'd0;
     endcase
   end

@@ -24,6 +24,7 @@ SEARCH_SPAN_S = 7.6e-6
 FIRST_WINDOW_MIDDLE_S = (25 + 13 + 8 + 64) * 8e-9
 STANDBY_LIMIT_REGISTER = 9
 GAIN_REGISTER = 12
+RANGE_BITS = 0x3F
 
 
 def vmid_table(parameters, scale=1.0):
@@ -43,7 +44,7 @@ async def powered(dut, reference_hz=REFERENCE_HZ, seed=1, setup=None):
     # 250 MHz take the nearest range
     nearest = min(max(reference_hz, pll.REFERENCE_LOW_HZ), pll.REFERENCE_HIGH_HZ)
     control = await bench.read(GAIN_REGISTER)
-    await bench.write(GAIN_REGISTER, (control & ~7) | pll.reference_range(nearest))
+    await bench.write(GAIN_REGISTER, (control & ~RANGE_BITS) | pll.reference_range(nearest))
     dut.en.value = 1
     return bench, plant.time
 

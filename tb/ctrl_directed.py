@@ -25,7 +25,7 @@ STANDBY_LIMIT = 9
 COUNT_LOW = 10
 COUNT_HIGH = 11
 GAIN = 12
-GAIN_OFF = 8
+GAIN_OFF = 0x80
 
 # States in the status register
 IDLE, BIAS, START, SETTLE, COUNT, CAL_FAIL, PUMP, TRACK, STANDBY, WAKE = range(10)
@@ -35,7 +35,7 @@ MAP_RESET = [3, 3, 3, 3, 3, 3, 2, 2, 2, 2, 1, 1, 1, 0, 0, 0]
 # Gain table, as model/gain_table.json records it: trims by reference range, bands 0 to 15
 with open(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model", "gain_table.json")) as _handle:
     _TRIMS = json.load(_handle)["trims"]
-TABLE = [_TRIMS[str(r)] for r in range(8)]
+TABLE = [_TRIMS[str(r)] for r in range(len(_TRIMS))]
 
 
 # A search is 949 cycles; allow some spare
@@ -584,7 +584,7 @@ def gain_table_case(target):
         assert level(design.icp_trim) == TABLE[0][band]
 
         # Write each range, as the user does
-        for range_code in (7, 1, 4, 2, 6, 0):
+        for range_code in (63, 19, 8, 50, 33, 0):
             await write(design, GAIN, range_code)
             await cycles(design, 2)
             design._log.info(f"band {band}, range {range_code}: icp_trim {TABLE[range_code][band]}")
@@ -593,14 +593,15 @@ def gain_table_case(target):
             assert level(design.lock) == 1
 
         # Hand the pump to register 3, and back
-        manual = 2 if TABLE[5][band] != 2 else 1
+        manual = 5 if TABLE[40][band] != 5 else 6
         await write(design, ICP_TRIM, manual)
-        await write(design, GAIN, GAIN_OFF | 5)
+        await write(design, GAIN, GAIN_OFF | 40)
         await cycles(design, 2)
         assert level(design.icp_trim) == manual
-        await write(design, GAIN, 5)
+        assert await read(design, GAIN) == GAIN_OFF | 40
+        await write(design, GAIN, 40)
         await cycles(design, 2)
-        assert level(design.icp_trim) == TABLE[5][band]
+        assert level(design.icp_trim) == TABLE[40][band]
     case.__name__ = f"gain_table_band{round(target)}"
     case.__qualname__ = case.__name__
     return cocotb.test()(case)

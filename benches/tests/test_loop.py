@@ -641,14 +641,16 @@ def test_trim_levels_refuse(trim):
 
 def test_table_trim_reads_the_reference_range_and_band():
     from model import pll
-    trims = tuple((k * 5 + 1) % 8 for k in range(128))
+    trims = tuple((k * 5 + 1) % 8 for k in range(16 * pll.RANGES))
     table = pll.GainTable(trims)
-    assert loop.table_trim(12, 250e6, table) == trims[16 * 7 + 12]
+    assert loop.table_trim(12, 250e6, table) == trims[16 * 63 + 12]
     assert loop.table_trim(3, 240e6, table) == trims[3]
-    assert loop.table_trim(3, 245e6, table) == trims[16 * 4 + 3]
+    assert loop.table_trim(3, 245e6, table) == trims[16 * 32 + 3]
+    assert loop.table_trim(3, 245.1e6, table) == trims[16 * 32 + 3]
+    assert loop.table_trim(3, 245.2e6, table) == trims[16 * 33 + 3]
     assert loop.table_trim(12, 250e6, table) != loop.table_trim(11, 250e6, table)
 
 
 def test_table_trim_takes_the_logic_table():
     from model import gain_table
-    assert loop.table_trim(12) == gain_table.rtl_table().trim(12, 7)
+    assert loop.table_trim(12) == gain_table.rtl_table().trim(12, 63)

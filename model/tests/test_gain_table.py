@@ -26,8 +26,9 @@ def test_trim_scale_refuses(trim):
         pll.trim_scale(trim)
 
 
-@pytest.mark.parametrize("reference, code", [(240e6, 0), (241.2e6, 0), (241.25e6, 1), (245e6, 4), (247.4e6, 5),
-                                             (247.5e6, 6), (248.75e6, 7), (250e6, 7)])
+@pytest.mark.parametrize("reference, code", [(240e6, 0), (240.156e6, 0), (240.15625e6, 1), (241.25e6, 8),
+                                             (245e6, 32), (247.4e6, 47), (247.5e6, 48), (249.84375e6, 63),
+                                             (250e6, 63)])
 def test_reference_range(reference, code):
     assert pll.reference_range(reference) == code
 
@@ -57,51 +58,53 @@ def test_closed_loop_scales_the_pump_with_the_trim():
 
 # Table
 
-TRIMS = tuple((3 * r + b) % 8 for r in range(8) for b in range(16))
+ENTRIES = 16 * pll.RANGES
+TRIMS = tuple((3 * r + b) % 8 for r in range(pll.RANGES) for b in range(16))
 TABLE = pll.GainTable(TRIMS)
 
 
 @pytest.mark.parametrize("band, range_code, trim", [(0, 0, 0), (7, 0, 7), (8, 0, 0), (0, 1, 3), (15, 3, 0),
-                                                    (5, 2, 3), (15, 7, 4), (0, 7, 5)])
+                                                    (5, 2, 3), (15, 7, 4), (0, 7, 5), (0, 63, 5), (15, 63, 4)])
 def test_table_trim(band, range_code, trim):
     assert TABLE.trim(band, range_code) == trim
 
 
 def test_table_hex_round_trip():
     text = TABLE.hex()
-    assert len(text) == 96
+    assert len(text) == 768
     assert int(text, 16) & 7 == TABLE.trim(0, 0) and (int(text, 16) >> 3) & 7 == TABLE.trim(1, 0)
-    assert (int(text, 16) >> (3 * 127)) & 7 == TABLE.trim(15, 7)
+    assert (int(text, 16) >> (3 * 1023)) & 7 == TABLE.trim(15, 63)
     assert pll.GainTable.from_hex(text) == TABLE
-    assert pll.GainTable((4,) * 128).hex() == "924" * 32
+    assert pll.GainTable((4,) * ENTRIES).hex() == "924" * 256
 
 
-@pytest.mark.parametrize("text", ["924" * 31, "924" * 31 + "92G", "924" * 32 + "4"])
+@pytest.mark.parametrize("text", ["924" * 255, "924" * 255 + "92G", "924" * 256 + "4"])
 def test_table_from_hex_refuses(text):
-    with pytest.raises(ValueError, match="96 hex digits"):
+    with pytest.raises(ValueError, match="768 hex digits"):
         pll.GainTable.from_hex(text)
 
 
-@pytest.mark.parametrize("trims", [(4,) * 127, (4,) * 127 + (8,), (4,) * 127 + (-1,), (4,) * 127 + (4.0,)])
+@pytest.mark.parametrize("trims", [(4,) * (ENTRIES - 1), (4,) * (ENTRIES - 1) + (8,), (4,) * (ENTRIES - 1) + (-1,),
+                                   (4,) * (ENTRIES - 1) + (4.0,), (4,) * 128])
 def test_table_refuses_bad_entries(trims):
     with pytest.raises(ValueError, match="gain table"):
         pll.GainTable(trims)
 
 
-@pytest.mark.parametrize("band, range_code", [(16, 0), (-1, 0), (0, 8)])
+@pytest.mark.parametrize("band, range_code", [(16, 0), (-1, 0), (0, 64)])
 def test_table_trim_refuses(band, range_code):
     with pytest.raises(ValueError, match="out of range"):
         TABLE.trim(band, range_code)
 
 
 def test_worst_loop_takes_the_table_trim():
-    print("running the worst loop with a table that raises the pump on range 3 only")
+    print("running the worst loop with a table that raises the pump on the top range only")
     parameters = linear_parameters(7.2775e9)
-    plain = pll.worst_loop(parameters, [240e6, 249e6])
-    table = pll.GainTable((4,) * 112 + (6,) * 16)
-    raised = pll.worst_loop(parameters, [240e6, 249e6], table)
+    plain = pll.worst_loop(parameters, [240e6, 249.9e6])
+    table = pll.GainTable((4,) * (ENTRIES - 16) + (6,) * 16)
+    raised = pll.worst_loop(parameters, [240e6, 249.9e6], table)
     for a, b in zip(plain["points"], raised["points"]):
-        if b["reference_hz"] == 249e6:
+        if b["reference_hz"] == 249.9e6:
             assert b["trim"] == 6 and b["icp_a"] == pytest.approx(1.25 * a["icp_a"])
             assert b["bandwidth_hz"] > a["bandwidth_hz"]
         else:
@@ -112,7 +115,8 @@ def test_worst_loop_takes_the_table_trim():
 
 def point(corner, band, range_code, by_trim):
     """A point whose bandwidth (MHz) and peaking at each trim are given."""
-    return {"corner": corner, "band": band, "range": range_code, "reference_hz": 240e6 + 1.25e6 * range_code,
+    return {"corner": corner, "band": band, "range": range_code,
+            "reference_hz": 240e6 + pll.RANGE_WIDTH_HZ * range_code,
             "figures": {t: (by_trim[t][0] * 1e6, by_trim[t][1]) for t in range(8)}}
 
 
@@ -156,7 +160,7 @@ def test_choice_fills_empty_cells_from_the_nearest_band(order):
     table, _ = gain_table.choose(points)
     # Band 8 lies as near band 6 as band 10 and takes the lower
     assert [table.trim(b, 1) for b in range(16)] == [6] * 9 + [3] * 7
-    assert [table.trim(b, r) for r in (0, 2, 3, 4, 5, 6, 7) for b in range(16)] == [4] * 112
+    assert [table.trim(b, r) for r in range(pll.RANGES) if r != 1 for b in range(16)] == [4] * (ENTRIES - 16)
 
 
 def test_choice_takes_the_worse_point_of_a_cell():
@@ -189,10 +193,12 @@ def test_corner_points_and_summary():
     print("surveying a straight bank and summarising it with a flat table")
     parameters = linear_parameters(7.2775e9)
     points = gain_table.corner_points("typ", parameters)
-    assert {p["range"] for p in points} == set(range(8))
-    flat = pll.GainTable((4,) * 128)
+    assert {p["range"] for p in points} == set(range(pll.RANGES))
+    judged = set(pll.judged_references(parameters))
+    assert judged <= {p["reference_hz"] for p in points}
+    flat = pll.GainTable((4,) * ENTRIES)
     summary = gain_table.summary(points, flat)["typ"]
-    worst = pll.worst_loop(parameters)
+    worst = pll.worst_loop(parameters, gain_table.corner_references(parameters))
     assert summary["bandwidth_low_mhz"] == pytest.approx(worst["bandwidth_low_hz"] / 1e6)
     assert summary["bandwidth_high_mhz"] == pytest.approx(worst["bandwidth_high_hz"] / 1e6)
     assert summary["peaking_db"] == pytest.approx(worst["peaking_db"])
@@ -213,7 +219,8 @@ def test_rtl_table_matches_the_committed_table():
         record = json.load(handle)
     table = gain_table.rtl_table()
     assert table.hex() == record["gain_table_hex"]
-    assert [[table.trim(b, r) for b in range(16)] for r in range(8)] == [record["trims"][str(r)] for r in range(8)]
+    assert ([[table.trim(b, r) for b in range(16)] for r in range(pll.RANGES)]
+            == [record["trims"][str(r)] for r in range(pll.RANGES)])
 
 
 @pytest.mark.parametrize("case", ["rtl_gain_missing.sv", "rtl_gain_garbled.sv"])

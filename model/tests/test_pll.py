@@ -199,26 +199,36 @@ def test_band_switches_each_change_the_kept_set():
         assert pll.kept_bands(parameters, below) != pll.kept_bands(parameters, above)
 
 
-# Former table: GAIN_TABLE of the logic up to this change, by 1.25 MHz range and band
-FORMER_TABLE = ("6DBFDB6DB6DB6EDBFB6DB6DB9336E49249246DC8B66DB6DB9256DDB6DB6D6DBB5B9249246DB6DBB6DB6DB6D92376DB6D")
+# Former table: the logic's GAIN_TABLE by eight 1.25 MHz ranges and band, each range's trims
+# repeated over the eight 156.25 kHz ranges that it holds
+FORMER_TABLE = "6DBFDB6DB6DB6EDBFB6DB6DB9336E49249246DC8B66DB6DB9256DDB6DB6D6DBB5B9249246DB6DBB6DB6DB6D92376DB6D"
+
+
+def former_table():
+    value = int(FORMER_TABLE, 16)
+    trims = [(value >> (3 * (16 * (code // 8) + band))) & 7 for code in range(pll.RANGES) for band in range(16)]
+    return pll.GainTable(tuple(trims))
 
 
 def test_range_edge_misses_that_a_grid_of_whole_megahertz_hides():
     # The model bench's fit at slow on commit fe89963 (tests/cases/worst_loop_slow.json, written by
-    # benches/fit.py) with the former table: on whole megahertz the narrowest loop is 3.65 MHz; just
-    # below the upper edge of the range from 245 MHz band 14 locks low on its curve at trim 3 and
-    # gives under 3 MHz.
+    # benches/fit.py) with the former table: on whole megahertz the narrowest loop is 3.65 MHz. Just
+    # below 246.25 MHz, the upper edge of the former range from 245 MHz, band 14 locks low on its
+    # curve at trim 3 and gives 2.87 MHz; at the band switch near 243.44 MHz band 13 gives 2.80 MHz.
     with open(os.path.join(CASES, "worst_loop_slow.json")) as handle:
         parameters = pll.Parameters.from_json(handle.read())
-    table = pll.GainTable.from_hex(FORMER_TABLE)
+    table = former_table()
     grid = pll.worst_loop(parameters, pll.references(), table)
     judged = pll.worst_loop(parameters, table=table)
     print(f"whole megahertz: {grid['bandwidth_low_hz'] / 1e6:.3f} MHz; judged: {judged['bandwidth_low_hz'] / 1e6:.3f} "
           f"MHz on band {judged['bandwidth_low_at'][0]} at {judged['bandwidth_low_at'][1] / 1e6:.4f} MHz")
     assert grid["bandwidth_low_hz"] == pytest.approx(3.646e6, rel=2e-3)
-    assert judged["bandwidth_low_hz"] == pytest.approx(2.87e6, rel=5e-3)
-    assert judged["bandwidth_low_at"][0] == 14
-    assert judged["bandwidth_low_at"][1] == pytest.approx(246.249e6, abs=1e3)
+    assert judged["bandwidth_low_hz"] == pytest.approx(2.797e6, rel=5e-3)
+    assert judged["bandwidth_low_at"][0] == 13
+    assert judged["bandwidth_low_at"][1] == pytest.approx(243.4365e6, abs=1e3)
+    edge = [p for p in judged["points"] if abs(p["reference_hz"] - 246.249e6) < 1 and p["band"] == 14]
+    assert len(edge) == 1 and edge[0]["trim"] == 3
+    assert edge[0]["bandwidth_hz"] == pytest.approx(2.87e6, rel=5e-3)
 
 
 # Band search
