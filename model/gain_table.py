@@ -99,8 +99,8 @@ def choose(points):
 
     A cell's points are those of every corner that keeps that band at a reference in that
     range; a tie takes the trim nearer 4, then the lower. A cell with no points takes the trim
-    of the nearest band with points in its range (the lower band on a tie), or 4 when the
-    range has none.
+    of the nearest range with points on the same band (the lower range on a tie), whose lock
+    points lie nearest on that band's curve, or 4 when the band has none.
     """
     if not points:
         raise ValueError("no points to choose a table from")
@@ -112,14 +112,14 @@ def choose(points):
                 scores = {t: min(margin(*p["figures"][t]) for p in cell) for t in range(8)}
                 trims[16 * range_code + band] = max(range(8), key=lambda t: (scores[t], -abs(t - 4), -t))
 
-    # Fill the empty cells from the nearest band with points
+    # Fill the empty cells from the nearest range on the same band
     filled = list(trims)
-    for range_code in range(pll.RANGES):
-        known = [b for b in range(16) if trims[16 * range_code + b] is not None]
-        for band in range(16):
+    for band in range(16):
+        known = [r for r in range(pll.RANGES) if trims[16 * r + band] is not None]
+        for range_code in range(pll.RANGES):
             if filled[16 * range_code + band] is None:
-                nearest = min(known, key=lambda b: (abs(b - band), b)) if known else None
-                filled[16 * range_code + band] = 4 if nearest is None else trims[16 * range_code + nearest]
+                nearest = min(known, key=lambda r: (abs(r - range_code), r)) if known else None
+                filled[16 * range_code + band] = 4 if nearest is None else trims[16 * nearest + band]
     table = pll.GainTable(tuple(filled))
     worst = min(margin(*p["figures"][table.trim(p["band"], p["range"])]) for p in points)
     return table, worst

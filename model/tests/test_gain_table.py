@@ -154,13 +154,15 @@ def test_choice_serves_a_low_and_a_high_gain_corner(order):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_choice_fills_empty_cells_from_the_nearest_band(order):
+def test_choice_fills_empty_cells_from_the_nearest_range(order):
     print(f"filling empty cells, order {order}")
-    points = [point("low_gain", 6, 1, LOW_GAIN), point("high_gain", 10, 1, HIGH_GAIN)][::order]
+    points = [point("low_gain", 6, 10, LOW_GAIN), point("high_gain", 6, 20, HIGH_GAIN),
+              point("high_gain", 9, 30, HIGH_GAIN)][::order]
     table, _ = gain_table.choose(points)
-    # Band 8 lies as near band 6 as band 10 and takes the lower
-    assert [table.trim(b, 1) for b in range(16)] == [6] * 9 + [3] * 7
-    assert [table.trim(b, r) for r in range(pll.RANGES) if r != 1 for b in range(16)] == [4] * (ENTRIES - 16)
+    # Range 15 lies as near range 10 as range 20 and takes the lower
+    assert [table.trim(6, r) for r in range(pll.RANGES)] == [6] * 16 + [3] * 48
+    assert [table.trim(9, r) for r in range(pll.RANGES)] == [3] * 64
+    assert all(table.trim(b, r) == 4 for r in range(pll.RANGES) for b in range(16) if b not in (6, 9))
 
 
 def test_choice_takes_the_worse_point_of_a_cell():
