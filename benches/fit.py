@@ -532,38 +532,50 @@ class UnknownBand(Exception):
         self.code = code
 
 
-def search_bands(bench, references, settled=None):
+def chip_view(hertz):
+    """A run's reading as the chip's tank runs: the runs read it slow by their step (pll.tank_hz)."""
+    return pll.tank_hz(hertz, loop.TRANSISTOR_STEP)
+
+
+def search_bands(bench, references, settled=None, views=(None,)):
     """Bands kept over the references, every band a search visits probed at vmid once.
 
     settled, when given, holds the frequency at vmid of the bands already tuned, which the search
     reads in place of their probes. Each reference's search stops at the first band it has no
     reading for; the bands so asked are probed together, a round a deck, until no search asks.
     A band that a search would visit only after an unknown one is never guessed, so every probe
-    is one that the search on measured values visits.
+    is one that the search on measured values visits. views maps the readings before each
+    search (None: as read); the kept bands are those of every view.
     """
     settled = settled or {}
 
     class Recorder:
+        def __init__(self, view):
+            self.view = view
+
         def __len__(self):
             return 16
 
         def __getitem__(self, code):
             if code in settled:
-                return settled[code]
-            if code not in bench.at_vmid:
+                value = settled[code]
+            elif code in bench.at_vmid:
+                value = bench.at_vmid[code]
+            else:
                 raise UnknownBand(code)
-            return bench.at_vmid[code]
+            return value if self.view is None else self.view(value)
 
     while True:
         asked, kept = set(), {}
         for reference in references:
-            try:
-                found = vcodiv.kept_bands(Recorder(), [reference])
-            except UnknownBand as unknown:
-                asked.add(unknown.code)
-                continue
-            for band, where in found.items():
-                kept.setdefault(band, []).extend(where)
+            for view in views:
+                try:
+                    found = vcodiv.kept_bands(Recorder(view), [reference])
+                except UnknownBand as unknown:
+                    asked.add(unknown.code)
+                    continue
+                for band, where in found.items():
+                    kept.setdefault(band, []).extend(where)
         if not asked:
             return kept
         codes = sorted(asked)
@@ -574,18 +586,18 @@ def search_bands(bench, references, settled=None):
         bench.at_vmid.update(zip(codes, hertz))
 
 
-def search_and_tune(bench, references, vmid, running=None, ledger=None):
+def search_and_tune(bench, references, vmid, running=None, ledger=None, views=(None,)):
     """(kept bands, tuned tables, smallest swing) once the search on the tuned bands' settled points
     keeps no band that is not tuned.
 
     The search first runs on the short probes, which read high; on the settled points it may
     visit or keep other bands, so it runs again until it settles. It reads each tuned band as the
-    model does, through its tuning curve at the measured vmid.
+    model does, through its tuning curve at the measured vmid, in each of views (search_bands).
     """
     tables, swings = {}, []
     while True:
         settled = {b: pll.Tuning(v, h, b).frequency(vmid) for b, (v, h) in tables.items()}
-        kept = search_bands(bench, references, settled)
+        kept = search_bands(bench, references, settled, views)
         if ledger:
             ledger.charge("vmid probes")
         new = sorted(set(kept) - set(tables))
@@ -1247,6 +1259,8 @@ def parameters_json(values):
         "vco": {"bands": bands},
         "divider": {"map": mapping, "codes": codes},
     }
+    if "step_s" in values["vco"]:
+        document["vco"]["step_s"] = number(values["vco"]["step_s"], "step_s")
 
     # Write the sections that the loop scope leaves out only when measured
     for section, keys in OPTIONAL_SECTIONS.items():
@@ -1286,9 +1300,12 @@ def measure(bench, figures=None, scope="plant"):
         ledger.charge("monitor")
 
     # Search the bands as the logic does, then tune every kept band
+    # The plant's search also reads the probes as the chip's tank runs, so that the model, which
+    # judges the chip (Parameters.on_chip), finds every band that it keeps tuned.
     running = {}
     if plant:
-        kept, tables, (swing, middle) = search_and_tune(bench, search_references(), vmid, running, ledger)
+        kept, tables, (swing, middle) = search_and_tune(bench, search_references(), vmid, running, ledger,
+                                                        (None, chip_view))
     band = bench.kept_band()
     ledger.charge("vmid probes")
     if not plant:
@@ -1332,7 +1349,8 @@ def measure(bench, figures=None, scope="plant"):
                   f"{'; other bands the band search visits hold its short vmid probe alone' if plant else ''}; "
                   f"divider codes {needed}: lock edges bisected on fixed-frequency runs at the smallest tuned swing"
                   f"{f'; release from {RELEASES} releases of curlew_analog' if plant else ''}; varactor branch from an "
-                  f"AC run of the clock path at the lock point, checked on the tuning run's steps",
+                  f"AC run of the clock path at the lock point, checked on the tuning run's steps; VCO "
+                  f"frequencies as read at the runs' {loop.TRANSISTOR_STEP * 1e12:.1f} ps step (vco.step_s)",
         "corner": corner,
         "vdd_v": bench.vdd,
         "ratio": loop.RATIO,
@@ -1340,7 +1358,7 @@ def measure(bench, figures=None, scope="plant"):
         "reset_s": reset,
         "pump": pump,
         "filter": filter_values,
-        "vco": {"bands": vco},
+        "vco": {"bands": vco, "step_s": loop.TRANSISTOR_STEP},
         "divider": {"map": DIVIDER_BAND, "codes": codes},
         "leakage": {"vctrl_a": leakage},
         "varactor": varactor,

@@ -30,8 +30,9 @@ def worst_of(figures, name):
     return max(values)
 
 
-def model_rows(bench, parameters, folder):
-    """Bandwidth and peaking over the references and kept bands, then cold lock and relock."""
+def model_rows(bench, parameters, folder, name="parameters.json"):
+    """Bandwidth and peaking over the references and kept bands, then cold lock and relock, on the
+    parameters that folder/name holds."""
     import closed_loop
 
     # Take icp_trim from the logic's gain table at reset, the user's reference range written
@@ -52,7 +53,7 @@ def model_rows(bench, parameters, folder):
             f"{point['bandwidth_hz'] / 1e6:.3f} MHz, {point['peaking_db']:.3f} dB")
 
     # Close the logic around the fitted model
-    path = os.path.abspath(os.path.join(folder, "parameters.json"))
+    path = os.path.abspath(os.path.join(folder, name))
     failed, passed, misses, found = closed_loop.run("model", path, os.path.join(folder, "cocotb"))
     for miss in misses:
         log(f"miss: {miss}")
@@ -75,10 +76,16 @@ def main():
     text = fit.measure(bench, fitted, scope="plant")
     with open(os.path.join(folder, "parameters.json"), "w") as handle:
         handle.write(text)
-    parameters = pll.Parameters.from_json(text)
     log(f"parameters fitted: {', '.join(f'{k} {v:.4g}' for k, v in fitted.items())}")
 
-    figures = model_rows(bench, parameters, folder)
+    # Judge the chip's tank, which the fit's runs read slow by their step
+    parameters = pll.Parameters.from_json(text).on_chip()
+    with open(os.path.join(folder, "parameters_chip.json"), "w") as handle:
+        handle.write(parameters.to_json() + "\n")
+    log(f"VCO frequencies taken to the tank's own, {parameters.corner}: the fit read them at a "
+        f"{pll.Parameters.from_json(text).tuning_step_s * 1e12:.1f} ps step")
+
+    figures = model_rows(bench, parameters, folder, "parameters_chip.json")
     figures.append(("cpu_s", fit.cpu_seconds()))
     for key, value in figures:
         print(f"{key} = {value:.6g}")

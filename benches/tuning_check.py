@@ -26,6 +26,21 @@ def argument(name):
     return values[0]
 
 
+def step_list(text):
+    """Time steps in seconds from a comma-separated list, largest first; each must be positive."""
+    steps = [float(part) for part in text.split(",")]
+    if not steps or any(not 0 < step < 1e-10 for step in steps):
+        raise ValueError(f"steps {text!r} must each lie between 0 and 100 ps")
+    return sorted(steps, reverse=True)
+
+
+def step_readings(steps, last_hz):
+    """(step, read, tank) for each held run: the last window as read and taken to the tank's own."""
+    if len(steps) != len(last_hz):
+        raise ValueError(f"{len(steps)} steps but {len(last_hz)} readings")
+    return [(step, read, pll.tank_hz(read, step)) for step, read in zip(steps, last_hz)]
+
+
 def check_windows(stop=STOP, first=FIRST, width=fit.SETTLE_WINDOW):
     """(start, stop) windows from first to the run's last window, which ends SETTLE_TAIL early."""
     count = int((stop - fit.SETTLE_TAIL - first) / width + 1e-9)
@@ -64,7 +79,23 @@ class Check(loop.Bench):
         final, lowest, last = settled_reading(values)
         figures = {"band": band, "vctrl_v": vctrl, "model_ghz": model / 1e9, "settled_ghz": final / 1e9,
                    "lowest_ghz": lowest / 1e9, "last_ghz": last / 1e9,
-                   "model_error_ppm": (model - last) / last * 1e6, "cpu_s": fit.cpu_seconds()}
+                   "model_error_ppm": (model - last) / last * 1e6}
+
+        # Hold it again at each finer step, when asked
+        # The tuning runs read the tank slow by their step; taken back with pll.tank_hz, each run
+        # should give the same tank.
+        if any(a.startswith("--steps=") for a in sys.argv[1:]):
+            steps = step_list(argument("steps"))
+            readings = []
+            for step in steps:
+                fit.log(f"band {band} held at {vctrl:.4f} V, {step * 1e12:.3f} ps step")
+                _, _, _, edges = fit.tank_run(self, f"step{round(step * 1e15)}", band, [(0.0, vctrl)], STOP, step)
+                readings.append(fit.window_frequencies(edges, windows)[-1])
+            for step, read, tank in step_readings(steps, readings):
+                name = f"{round(step * 1e15)}fs"
+                figures[f"read_ghz_{name}"] = read / 1e9
+                figures[f"tank_ghz_{name}"] = tank / 1e9
+        figures["cpu_s"] = fit.cpu_seconds()
         for key, value in figures.items():
             print(f"{key} = {value:.7g}")
 

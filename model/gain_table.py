@@ -144,14 +144,15 @@ def summary(points, table):
 
 
 def read_runs(arguments):
-    """[(corner, parameters, path)] from CORNER=PATH arguments; a missing or garbled file fails."""
+    """[(corner, parameters, path)] from CORNER=PATH arguments, each taken to the chip's tank
+    (Parameters.on_chip); a missing or garbled file fails."""
     runs = []
     for argument in arguments:
         if "=" not in argument:
             raise ValueError(f"give CORNER=PARAMETERS.json, not {argument!r}")
         name, path = argument.split("=", 1)
         with open(path) as handle:
-            runs.append((name, pll.Parameters.from_json(handle.read()), path))
+            runs.append((name, pll.Parameters.from_json(handle.read()).on_chip(), path))
     if not runs:
         raise ValueError("no parameters given")
     return runs

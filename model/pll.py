@@ -226,6 +226,16 @@ class Tuning:
 
 # Parameters
 
+def tank_hz(read_hz, step_s):
+    """A tank's own frequency from a transient run's reading at a fixed step: trapezoidal
+    integration turns a tank at f into one at atan(pi f h) / (pi h), 0.34% slow at 8 GHz and 4 ps."""
+    if step_s == 0:
+        return read_hz
+    if not 0 < math.pi * read_hz * step_s < math.pi / 2:
+        raise ValueError(f"{read_hz:.4g} Hz can't be read at a {step_s:.3g} s step")
+    return math.tan(math.pi * read_hz * step_s) / (math.pi * step_s)
+
+
 @dataclass(frozen=True)
 class DividerCode:
     """ILFD locking range and free-running frequency, in VCO (input) Hz."""
@@ -266,6 +276,7 @@ class Parameters:
     monitor_high_v: float = None
     release_early_s: float = None
     release_late_s: float = None
+    tuning_step_s: float = 0.0
 
     def __post_init__(self):
         self._check()
@@ -296,6 +307,9 @@ class Parameters:
             raise ValueError(f"reset_s {self.reset_s} is negative")
         if self.resistor_ohm <= 0 or self.c1_f <= 0 or self.c2_f < 0:
             raise ValueError("filter: R and C1 must be positive and C2 not negative")
+        self.tuning_step_s = _number(self.tuning_step_s, "vco.step_s")
+        if self.tuning_step_s < 0:
+            raise ValueError(f"vco.step_s {self.tuning_step_s} is negative")
         if self.cv_f < 0:
             raise ValueError("varactor: cv_f is negative")
         if self.cv_f > 0 and (self.cm_f <= 0 or self.rb_ohm <= 0):
@@ -411,6 +425,15 @@ class Parameters:
             raise ValueError(f"release phase {phase!r} is not 0 to {RELEASE_STEPS}")
         return self.release_early_s + phase / RELEASE_STEPS * (self.release_late_s - self.release_early_s)
 
+    def on_chip(self):
+        """The same loop with every VCO frequency taken back to the tank's own (tank_hz): the fit's
+        runs read the tank slow by their integration step. The divider's ranges stay as measured."""
+        table = self.to_dict()
+        for points in table["vco"]["bands"].values():
+            points["hz"] = [tank_hz(hertz, self.tuning_step_s) for hertz in points["hz"]]
+        table["vco"]["step_s"] = 0.0
+        return Parameters.from_dict(table)
+
     # JSON
 
     def to_dict(self):
@@ -425,7 +448,8 @@ class Parameters:
                      "down_a": list(self.pump_down_a)},
             "filter": {"resistor_ohm": self.resistor_ohm, "c1_f": self.c1_f, "c2_f": self.c2_f},
             "vco": {"bands": {str(k): {"vctrl_v": list(v["vctrl_v"]), "hz": list(v["hz"])}
-                              for k, v in sorted(self.bands.items())}},
+                              for k, v in sorted(self.bands.items())},
+                    "step_s": self.tuning_step_s},
             "divider": {"map": list(self.divider_map),
                         "codes": {str(k): {"low_hz": c.low_hz, "high_hz": c.high_hz, "free_hz": c.free_hz}
                                   for k, c in sorted(self.divider_codes.items())}},
@@ -450,7 +474,7 @@ class Parameters:
         _keys(pump, ("vctrl_v", "up_a", "down_a"), "pump")
         loop_filter = table["filter"]
         _keys(loop_filter, ("resistor_ohm", "c1_f", "c2_f"), "filter")
-        _keys(table["vco"], ("bands",), "vco")
+        _keys(table["vco"], ("bands",), "vco", optional=("step_s",))
         divider = table["divider"]
         _keys(divider, ("map", "codes"), "divider")
         _keys(table["leakage"], ("vctrl_a",), "leakage")
@@ -489,6 +513,7 @@ class Parameters:
             monitor_high_v=sections["monitor"]["high_v"],
             release_early_s=sections["release"]["early_s"],
             release_late_s=sections["release"]["late_s"],
+            tuning_step_s=table["vco"].get("step_s", 0.0),
         )
 
     @classmethod

@@ -29,14 +29,14 @@ C {devices/lab_wire.sym} 1340 -200 0 0 {name=l9 sig_type=std_logic lab=vctrl}
 C {sg13g2_pr/cap_cmim.sym} 1440 -120 0 0 {name=C9 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1640 -140 0 0 {name=R1 w=2e-6 l=92.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=12k}
 C {devices/lab_wire.sym} 1760 -20 0 0 {name=l10 sig_type=std_logic lab=zero}
-C {sg13g2_pr/cap_cmim.sym} 1640 50 0 0 {name=C1 model=cap_cmim w=52.4e-6 l=52.4e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1850 50 0 0 {name=C2 model=cap_cmim w=52.4e-6 l=52.4e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2060 50 0 0 {name=C3 model=cap_cmim w=52.4e-6 l=52.4e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2270 50 0 0 {name=C4 model=cap_cmim w=52.4e-6 l=52.4e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2480 50 0 0 {name=C5 model=cap_cmim w=52.4e-6 l=52.4e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2690 50 0 0 {name=C6 model=cap_cmim w=52.4e-6 l=52.4e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2900 50 0 0 {name=C7 model=cap_cmim w=52.4e-6 l=52.4e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3110 50 0 0 {name=C8 model=cap_cmim w=52.4e-6 l=52.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1640 50 0 0 {name=C1 model=cap_cmim w=47.8e-6 l=47.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1850 50 0 0 {name=C2 model=cap_cmim w=47.8e-6 l=47.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2060 50 0 0 {name=C3 model=cap_cmim w=47.8e-6 l=47.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2270 50 0 0 {name=C4 model=cap_cmim w=47.8e-6 l=47.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2480 50 0 0 {name=C5 model=cap_cmim w=47.8e-6 l=47.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2690 50 0 0 {name=C6 model=cap_cmim w=47.8e-6 l=47.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2900 50 0 0 {name=C7 model=cap_cmim w=47.8e-6 l=47.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3110 50 0 0 {name=C8 model=cap_cmim w=47.8e-6 l=47.8e-6 m=1 spiceprefix=X}
 C {devices/iopin.sym} 3200 -200 0 0 {name=p3 lab=vctrl}
 N -40 -320 220 -320 {}
 N 220 -320 560 -320 {}
@@ -132,5 +132,6 @@ the ripple pole} 1460 -250 0 0 0.2 0.2 {}
 T {12 kOhm at typical, the loop zero,
 so that the pump's trim codes reach
 the loop gain of the hot fast corner} 1660 -250 0 0 0.2 0.2 {}
-T {C1 to C8: the loop's C1, 33 pF as eight devices of 4.1 pF,
+T {C1 to C8: the loop's C1, 27.5 pF as eight devices of 3.4 pF,
+so that R1 C1 keeps the 330 ns zero of 10 kOhm and 33 pF,
 each under the kit's 5625 um2 limit for one device} 1660 130 0 0 0.2 0.2 {}

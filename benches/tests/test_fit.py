@@ -705,6 +705,24 @@ def test_search_probes_only_the_bands_it_visits(offset):
     assert all(bench.at_vmid[b] == settled(b) * 1.0015 for b in bench.at_vmid)
 
 
+def test_search_keeps_the_bands_of_both_readings():
+    # Read 0.34% faster, as the chip's tank runs, the bank keeps each band over other references;
+    # the search keeps every band at every reference where either reading keeps it
+    print("searching as read and as the chip's tank runs")
+
+    def settled(band):
+        return 7.97264e9 + (band - 12) * 77e6
+
+    references = fit.search_references()
+    both = fit.search_bands(FakeBench(settled), references, views=(None, fit.chip_view))
+    read = fit.search_bands(FakeBench(settled), references)
+    chip = fit.vcodiv.kept_bands(Visits([fit.chip_view(settled(b) * 1.0015) for b in range(16)]), references)
+    for band in set(read) | set(chip):
+        assert set(both[band]) == set(read.get(band, [])) | set(chip.get(band, []))
+    assert any(set(read.get(band, [])) != set(chip.get(band, [])) for band in set(read) | set(chip))
+    assert fit.chip_view(8e9) / 8e9 - 1 == pytest.approx(3.37e-3, rel=0.01)
+
+
 def test_search_refuses_a_bank_without_a_reading():
     print("refusing a probe deck that returns no frequency")
 

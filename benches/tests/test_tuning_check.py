@@ -44,3 +44,25 @@ def test_arguments_are_needed(monkeypatch):
     assert tuning_check.argument("band") == "15"
     with pytest.raises(ValueError, match="--vctrl"):
         tuning_check.argument("vctrl")
+
+
+def test_step_list_orders_and_refuses():
+    assert tuning_check.step_list("5e-13,4e-12,1e-12") == [4e-12, 1e-12, 5e-13]
+    for text in ("", "4e-12,0", "4e-12,-1e-12", "1e-9", "4ps"):
+        with pytest.raises(ValueError):
+            tuning_check.step_list(text)
+
+
+def test_step_readings_take_each_run_to_one_tank():
+    # Band 9 held at 0.53 V at fast_hot_high (ff, 1.26 V, 125 C, commit c33eb86): the last window
+    # read 7.943791 GHz at a 4 ps step and 7.969706 GHz at 0.5 ps, 0.33% apart; taken back they
+    # agree within 30 ppm.
+    readings = tuning_check.step_readings([4e-12, 0.5e-12], [7.943791e9, 7.969706e9])
+    (_, read_coarse, tank_coarse), (_, read_fine, tank_fine) = readings
+    print(f"read {read_coarse / 1e9:.6f} and {read_fine / 1e9:.6f} GHz, tank {tank_coarse / 1e9:.6f} and "
+          f"{tank_fine / 1e9:.6f} GHz")
+    assert read_fine / read_coarse - 1 == pytest.approx(3.26e-3, rel=0.01)
+    assert tank_coarse == pytest.approx(tank_fine, rel=3e-5)
+    assert tank_coarse > tank_fine > read_fine
+    with pytest.raises(ValueError, match="2 steps but 1"):
+        tuning_check.step_readings([4e-12, 0.5e-12], [7.9e9])

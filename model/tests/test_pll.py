@@ -231,6 +231,50 @@ def test_range_edge_misses_that_a_grid_of_whole_megahertz_hides():
     assert edge[0]["bandwidth_hz"] == pytest.approx(2.87e6, rel=5e-3)
 
 
+# The chip's tank
+
+@pytest.mark.parametrize("hertz, step, share", [(8e9, 4e-12, 3.348e-3), (8e9, 2.5e-12, 1.313e-3), (4e9, 4e-12, 8.41e-4)])
+def test_tank_hz_undoes_the_trapezoid(hertz, step, share):
+    # Trapezoidal integration at step h runs a tank at f as atan(pi f h) / (pi h): about
+    # (pi f h)^2 / 3 slow
+    read = math.atan(math.pi * hertz * step) / (math.pi * step)
+    print(f"{hertz / 1e9:.1f} GHz read at {step * 1e12:.1f} ps: {read / 1e9:.6f} GHz")
+    assert 1 - read / hertz == pytest.approx(share, rel=2e-3)
+    assert pll.tank_hz(read, step) == pytest.approx(hertz, rel=1e-12)
+    assert pll.tank_hz(read, 0.0) == read
+
+
+def test_tank_hz_refuses_a_step_too_long():
+    with pytest.raises(ValueError, match="can't be read"):
+        pll.tank_hz(8e9, 70e-12)
+
+
+def test_on_chip_moves_every_band_and_nothing_else():
+    table = linear_parameters(7.3e9).to_dict()
+    table["vco"]["step_s"] = 4e-12
+    read = pll.Parameters.from_dict(table)
+    chip = read.on_chip()
+    print("bank from 7.3 GHz read at 4 ps, taken to the chip")
+    assert chip.tuning_step_s == 0.0 and chip.on_chip().to_dict() == chip.to_dict()
+    for band in range(16):
+        for was, now in zip(read.bands[band]["hz"], chip.bands[band]["hz"]):
+            assert now == pytest.approx(pll.tank_hz(was, 4e-12), rel=1e-12)
+            assert now / was - 1 == pytest.approx((math.pi * was * 4e-12) ** 2 / 3, rel=0.02)
+    same = chip.to_dict()
+    base = read.to_dict()
+    for key in ("pump", "filter", "divider", "varactor", "leakage", "monitor", "lock_det", "release"):
+        assert same[key] == base[key]
+    assert pll.Parameters.from_dict(base).to_dict() == base
+
+
+@pytest.mark.parametrize("step", [-1e-12, "4ps"])
+def test_parameters_refuse_a_bad_step(step):
+    table = linear_parameters(7.3e9).to_dict()
+    table["vco"]["step_s"] = step
+    with pytest.raises(ValueError, match="step_s"):
+        pll.Parameters.from_dict(table)
+
+
 # Band search
 
 def count_hz(reference):
