@@ -107,13 +107,17 @@ Writes take effect on the clk_ctrl edge that sees reg_we. A map write reaches di
 | 9 | standby limit | 7:0, microseconds | read, write | 100 |
 | 10 | last window count (after a search, the neighbour's 256-cycle count) | 7:0 | read | 0 |
 | 11 | last window count | 1:0: bits 9:8 | read | 0 |
-| 12 | gain | 2:0: reference range k, 240 + 1.25 k to 241.25 + 1.25 k MHz; 3: table off | read, write | 0 |
+| 12 | gain | 5:0: reference range k, 240 + 0.15625 k to 240.15625 + 0.15625 k MHz; 6: reads 0; 7: table off | read, write | 0 |
 | 13, 14 | | | read 0 | |
 | 15 | | | read 0 | |
 
 ### Gain table
 
-The pump's trim follows the loop's gain: icp_trim comes from GAIN_TABLE, a constant of 128 three-bit trims by reference range and band (entry 16 r + b), at the range in register 12 and the band held. You write the range that your reference lies in (its lower edge included; 250 MHz is in range 7). model/gain_table.py chose the table from the fits at typ, slow, fast, slow_cold and fast_hot made with the weighted search (commits 5c545ee, 234a3de, 4fe6e37, df2e8ec and 2f50050, all on the schematics, with the ILFD core's estimated wire loads), and model/gain_table.json records it with the runs it read; choose it again whenever the search rule changes, since the kept bands move with it. icp_trim is a flop that follows band one cycle later, so a band step in tracking takes the trim of its new band. Setting bit 3 of register 12 hands icp_trim to register 3, as before the table.
+The pump's trim follows the loop's gain: icp_trim comes from GAIN_TABLE, a constant of 1024 three-bit trims (3072 bits) indexed by the reference range in register 12 and the band held. Entry 16 r + b, the trim of band b in range r, lies in bits 3 (16 r + b) + 2 to 3 (16 r + b). You write the range that your reference lies in, its lower edge included: range k covers 240 + 0.15625 k to 240.15625 + 0.15625 k MHz, and 250 MHz is in range 63. The ranges are narrow because a kept band's lock point moves with the reference across the varactor's curve, and Kvco moves with it.
+
+model/gain_table.py chooses the table over every reference that the model bench judges and a 50 kHz grid between them, from the fits at typ, slow, fast, slow_cold, fast_hot and fast_hot_high, made by the fit bench on commit fe89963 with the loop filter's R1 at 12 kOhm and the weighted search. model/gain_table.json records the table with the fits it read and the bandwidth and peaking it leaves at each, and a test (model/tests/test_gain_table.py) checks that GAIN_TABLE and the record agree. Choose the table again whenever the search rule or the loop filter changes, since the kept bands and the loop's gain move with them.
+
+icp_trim is a flop that follows band one cycle later, so a band step in tracking takes the trim of its new band. Setting bit 7 of register 12 hands icp_trim to register 3.
 
 ## Checks
 
@@ -157,7 +161,7 @@ The directed tests drive the RTL with a band table test double (tb/band_table_do
 | lock_waits_inside_the_window | after a search with vctrl_lo high lock stays low and bit 3 clear; lock rises once vctrl is inside |
 | standby_exit_searches_after_an_edge | bit 3 set before standby: the exit searches, clears bit 3 and keeps the band of the weighted rule on the moved table; a second standby with bit 3 clear wakes without a search |
 | edge_flag_cleared_by_a_band_step | lock lost at the low edge: the band steps down and bit 3 clears |
-| gain_table_band8, gain_table_band11 | register 12 reads 0 at reset; on the kept band icp_trim is the table's entry for each range written, in the order 7, 1, 4, 2, 6, 0, with lock held; bit 3 hands it to register 3 and back |
+| gain_table_band8, gain_table_band11 | register 12 reads 0 at reset; on the kept band icp_trim is the table's entry for each range written, in the order 63, 19, 8, 50, 33, 0, each read back, with lock held; bit 7 written with range 40 hands it to register 3 and reads back as written; range 40 alone hands it back to the table |
 
 With the weighted search (LSB trial and neighbour over 256 cycles), run here on commit f28c6f0's RTL; none of these figures comes from the model or a schematic, except the logic bench's Plant, which runs on the plan's values:
 
@@ -167,6 +171,14 @@ With the weighted search (LSB trial and neighbour over 256 cycles), run here on 
 | directed tests | `.venv/bin/python -m pytest -q tb/tests/test_ctrl_directed.py` | 21 of 21 pass |
 | logic bench | `python3 tb/logic.py build/runs/logic_search2`, venv on PATH | unknown_outputs 0; 0 failed checks of 188; 119.5 CPU seconds here |
 | planted fault search_direction | the same, on a copy of the tree outside the repository with tests/faults/search_direction.patch applied | caught: 103 failed checks of 146, unknown_outputs 0; 64.8 CPU seconds here |
+
+With the gain table by 156.25 kHz reference range and band, run here on commit 6b2330a's RTL; none of these figures comes from the model or a schematic, except the logic bench's Plant, which runs on the plan's values:
+
+| Check | Command | Result |
+|---|---|---|
+| synthesis | `make synth` | 1839 cells (276 flip-flops), 28866 um2; no latch, no unmapped cell |
+| directed tests | `.venv/bin/python -m pytest -q tb/tests` | 21 of 21 directed tests pass; 33 of 33 tests in tb/tests, in 18 s |
+| logic bench | `python3 tb/logic.py build/runs/logic`, venv on PATH | unknown_outputs 0; 0 failed checks of 188; 99.3 CPU seconds here |
 
 The kit's stock flow takes curlew_ctrl to a routed layout with no violation and positive setup and hold slack at the slow and fast corners with a 5% derate (the flow note). Not run yet: a gate-level simulation of the mapped netlist.
 

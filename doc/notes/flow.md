@@ -71,15 +71,25 @@ From the extracted routed layout of the flow (not the model or a schematic), at 
 
 | Figure | slow | fast | Worst |
 |---|---|---|---|
-| setup slack (ns) | 0.159 | 1.611 | 0.159 (flow_setup, at least 0) |
-| hold slack (ns) | 0.371 | 0.120 | 0.120 (flow_hold, at least 0) |
+| setup slack (ns) | 0.159 | 1.615 | 0.159 (flow_setup, at least 0) |
+| hold slack (ns) | 0.367 | 0.125 | 0.125 (flow_hold, at least 0) |
 | total negative slack (ns) | 0 | 0 | |
 | router's violations, fresh check, antenna nets | | | 0, 0, 0: route_violations 0 (flow_routed, at most 0) |
-| cells, fill cells, area | | | 2470, 12593, 37155 um2 (46% of the core) |
+| cells, fill cells, area | | | 2710, 13830, 39402 um2 (45% of the core) |
 
-Run: `make flow` (`python3 flow/flow.py`, NUM_CORES=2) on commit 21df72e. The same command on commit 6d59426, with fb_half at 7.0 ns, gave the same figures, as did an earlier run of its files; fb_half's worst setup slack at slow went from 4.51 to 3.51 ns. The worst setup path is the register read, reg_addr[1] to reg_rdata[0] through its 2.1 ns budgets at each end; the worst between registers is 0.57 ns, into div_band[0] (a scratch query on the database of commit 6d59426's run). The worst hold path is reg_wdata[0] into cal_limit_q[0] at fast, through a delay cell (sg13g2_dlygate4sd3_1) that the flow's hold repair added. Without the derate the slow corner's setup slack reads 0.277 ns and its hold slack 0.391 ns (a scratch copy of the constraints, on the same database).
+Run: `make flow` (`python3 flow/flow.py`, NUM_CORES=2) on commit 6b2330a, the gain table of 1024 trims. The worst setup path is the register read, reg_addr[1] to reg_rdata[4] through its 2.1 ns budgets at each end. The worst hold path is rise_binary[7] into rise_gray[6] at fast, inside fb_half's count of rising edges. It took 598 s of CPU and 372 s of wall time here, on two threads, with the machine's load at about 9 on its 8 cores: synth 11 s, floorplan 7, place 23, cts 9, route 293 (detailed routing 253), finish 16, the bench's own timing and check 13 s. At about 3.4 times the speed of a thread here, this run, the slowest, is some 176 s of CPU on the budget's machine; the bench's 8 minutes are 2.7 times that.
 
-On commit 21df72e it took 471 s of CPU and 322 s of wall time here, on two threads: synth 10 s, floorplan 7, place 17, cts 6, route 256, finish and the bench's own timing and check the rest. On commit 6d59426 it took 444 s of CPU and 294 s of wall time: synth 7 s, floorplan 6, place 16, cts 6, route 236 (detailed routing 214), finish 13, the bench's own timing and check 10 s. Through signoff, `PATH=$PWD/.venv/bin:$PATH signoff sim signoff/curlew.toml flow --out build/runs/flow` on commit 56d857f gave the same figures and met the rows flow_setup (0.1585 ns), flow_hold (0.1199 ns) and flow_routed (0), in 503 s of CPU and 336 s of wall time here (route 272 s, on a busier machine); on commit ba8d265 it gave the same in 475 s of CPU and 345 s of wall time. At about 3.4 times the speed of a thread here, the slowest run is some 150 s of CPU on the budget's machine; the bench's minutes are 8, three times that and rounded up.
+Earlier runs, with the gain table of 128 trims, gave these figures:
+
+| Run | setup, slow (ns) | hold, fast (ns) | route_violations | cells, fill cells, area | CPU, wall here |
+|---|---|---|---|---|---|
+| `make flow` on commit 21df72e | 0.159 | 0.120 | 0 | 2470, 12593, 37155 um2 (46% of the core) | 471 s, 322 s: synth 10 s, floorplan 7, place 17, cts 6, route 256 |
+| `make flow` on commit 6d59426, fb_half at 7.0 ns | 0.159 | 0.120 | 0 | the same | 444 s, 294 s: synth 7 s, floorplan 6, place 16, cts 6, route 236 (detailed routing 214), finish 13, timing and check 10 |
+| `PATH=$PWD/.venv/bin:$PATH signoff sim signoff/curlew.toml flow --out build/runs/flow` on commit 56d857f | 0.1585 | 0.1199 | 0 | the same | 503 s, 336 s (route 272 s, on a busier machine) |
+| the same on commit ba8d265 | 0.1585 | 0.1199 | 0 | the same | 475 s, 345 s |
+| the whole CI run of commit a44c865 | 0.1585 | 0.1199 | 0 | | 456.6 s |
+
+On commit 6d59426 fb_half's worst setup slack at slow went from 4.51 to 3.51 ns with its period, and an earlier run of its files gave the same figures. On that run's database the worst setup path was reg_addr[1] to reg_rdata[0], and the worst between registers 0.57 ns, into div_band[0] (a scratch query); without the derate the slow corner's setup slack read 0.277 ns and its hold slack 0.391 ns (a scratch copy of the constraints). The worst hold path then was reg_wdata[0] into cal_limit_q[0] at fast, through a delay cell (sg13g2_dlygate4sd3_1) that the flow's hold repair added.
 
 ## Failures met
 
@@ -89,5 +99,3 @@ On commit 21df72e it took 471 s of CPU and 322 s of wall time here, on two threa
 | After global routing, repair_timing stopped at -0.071 ns against its 0.05 ns margin (RSZ-0062) | global routing's estimate of the wires is pessimistic | none: the extracted routed layout reads +0.159 ns at slow |
 | `check_drc` is an invalid command in openroad | it is only drt::check_drc | flow/drc.tcl calls drt::check_drc; a database with three cells moved by 0.13 um gave three spacing violations, so the check is live |
 | Tracks offset by half a pitch (0.24 um in x, 0.21 um in y) left 3039 violations after the first routing iteration, against 900 at offset 0, and routed slower | the cells' pins lie on the tracks at offset 0 | offset 0, as the technology's own layers; the run was stopped in its second iteration |
-
-In the whole CI run of commit a44c865 the bench gave the same figures: setup 0.1585 ns at slow, hold 0.1199 ns at fast, 0 route violations, 456.6 CPU seconds here.
