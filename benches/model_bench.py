@@ -30,9 +30,9 @@ def worst_of(figures, name):
     return max(values)
 
 
-def model_rows(bench, parameters, folder, name="parameters.json"):
+def model_rows(bench, parameters, folder, source="parameters.json"):
     """Bandwidth and peaking over the references and kept bands, then cold lock and relock, on the
-    parameters that folder/name holds."""
+    parameters that folder/source holds."""
     import closed_loop
 
     # Take icp_trim from the logic's gain table at reset, the user's reference range written
@@ -53,7 +53,7 @@ def model_rows(bench, parameters, folder, name="parameters.json"):
             f"{point['bandwidth_hz'] / 1e6:.3f} MHz, {point['peaking_db']:.3f} dB")
 
     # Close the logic around the fitted model
-    path = os.path.abspath(os.path.join(folder, name))
+    path = os.path.abspath(os.path.join(folder, source))
     failed, passed, misses, found = closed_loop.run("model", path, os.path.join(folder, "cocotb"))
     for miss in misses:
         log(f"miss: {miss}")
