@@ -10,6 +10,7 @@ review of the logic, the model and the corners, which ran the model bench at two
 specification's ranges, read the VCO and ILFD schematics, the SPICE levels, the logic, the model, its
 fit and their benches, made short transistor runs of the clock path and the divider at slow and fast,
 and ran a whole CI on a clean clone.
+Case 46 comes from a reading of the model bench's references against the gain table's ranges.
 "Now" means the run exists in this tree. "Later" means it waits for a part
 that is still on signoff/pending.
 
@@ -366,4 +367,10 @@ that is still on signoff/pending.
        the filter's vmid divider are defined in standby, and the fit solves its standby and release points
        by gmin stepping.
      - Rows bandwidth_cross, peaking_cross, cold_lock_cross and relock_cross in signoff/cross.toml.
+     - now
+   * - 46
+     - Judged on whole megahertz, range edges and band switches read 2.50 MHz and 1.70 dB.
+     - high
+     - Trim by 156.25 kHz range and band; R1 12 kOhm, C1 27.5 pF.
+     - Bandwidth, peaking at every corner and crossing.
      - now

@@ -54,9 +54,9 @@ def test_step_list_orders_and_refuses():
 
 
 def test_step_readings_take_each_run_to_one_tank():
-    # Band 9 held at 0.53 V at fast_hot_high (ff, 1.26 V, 125 C, commit c33eb86): the last window
-    # read 7.943791 GHz at a 4 ps step and 7.969706 GHz at 0.5 ps, 0.33% apart; taken back they
-    # agree within 30 ppm.
+    # Band 9 held at 0.53 V for 20 ns in the fit's tank deck at fast_hot_high (ff, 1.26 V, 125 C,
+    # commit c33eb86): the last window read 7.943791 GHz at a 4 ps step and 7.969706 GHz at 0.5 ps,
+    # 0.33% apart; taken back they agree within 30 ppm.
     readings = tuning_check.step_readings([4e-12, 0.5e-12], [7.943791e9, 7.969706e9])
     (_, read_coarse, tank_coarse), (_, read_fine, tank_fine) = readings
     print(f"read {read_coarse / 1e9:.6f} and {read_fine / 1e9:.6f} GHz, tank {tank_coarse / 1e9:.6f} and "

@@ -58,7 +58,7 @@ Writes take effect on the clk_ctrl edge that sees reg_we. Only rst_n resets the 
 | 8 | cal_fail limit | 7:0 | read, write | 2 | counts of a 128-cycle window that an end band may miss by |
 | 9 | standby limit | 7:0 | read, write | 100 | microseconds of standby after which hold closes |
 | 10, 11 | last window count | 7:0, then 9:8 in register 11 | read | 0 | the last window's count; after a search, the neighbour's 256-cycle count |
-| 12 | gain | 2:0 range k, 3 table off | read, write | 0 | you write the range of your reference, 240 + 1.25 k to 241.25 + 1.25 k MHz (250 MHz is in range 7) |
+| 12 | gain | 5:0 range k, 7 table off | read, write | 0 | you write the range of your reference, 240 + 0.15625 k to 240.15625 + 0.15625 k MHz, its lower edge included (250 MHz is in range 63); bit 6 reads 0 |
 | 13 to 15 | | | read 0 | | |
 
 The sequence, the search and the lock rules are in the curlew_ctrl note.
@@ -69,7 +69,7 @@ The sequence, the search and the lock rules are in the curlew_ctrl note.
 |---|---|
 | supply vdd | 1.14 to 1.26 V (1.20 V typical) |
 | temperature | -40 to 125 C |
-| reference | 240 to 250 MHz, CMOS levels; register 12 set to its range |
+| reference | 240 to 250 MHz, CMOS levels; register 12 set to its 156.25 kHz range |
 | output load | 150 fF on clkp and on clkn |
 | divide ratio | 32, fixed |
 

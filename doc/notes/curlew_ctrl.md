@@ -115,7 +115,7 @@ Writes take effect on the clk_ctrl edge that sees reg_we. A map write reaches di
 
 The pump's trim follows the loop's gain: icp_trim comes from GAIN_TABLE, a constant of 1024 three-bit trims (3072 bits) indexed by the reference range in register 12 and the band held. Entry 16 r + b, the trim of band b in range r, lies in bits 3 (16 r + b) + 2 to 3 (16 r + b). You write the range that your reference lies in, its lower edge included: range k covers 240 + 0.15625 k to 240.15625 + 0.15625 k MHz, and 250 MHz is in range 63. The ranges are narrow because a kept band's lock point moves with the reference across the varactor's curve, and Kvco moves with it.
 
-model/gain_table.py chooses the table over every reference that the model bench judges and a 50 kHz grid between them, from the fits at typ, slow, fast, slow_cold, fast_hot and fast_hot_high, made by the fit bench on commit fe89963 with the loop filter's R1 at 12 kOhm and the weighted search. model/gain_table.json records the table with the fits it read and the bandwidth and peaking it leaves at each, and a test (model/tests/test_gain_table.py) checks that GAIN_TABLE and the record agree. Choose the table again whenever the search rule or the loop filter changes, since the kept bands and the loop's gain move with them.
+model/gain_table.py chooses the table over every reference that the model bench judges and a 50 kHz grid between them, from the fits at typ, slow, fast, slow_cold, fast_hot and fast_hot_high, made by the fit bench on commit 186d607 with the loop filter's R1 at 12 kOhm and C1 at 27.5 pF and the weighted search, each taken to the chip's tank (the model note, Gain table). model/gain_table.json records the table with the fits it read and the bandwidth and peaking it leaves at each, and a test (model/tests/test_gain_table.py) checks that GAIN_TABLE and the record agree. Choose the table again whenever the search rule or the loop filter changes, since the kept bands and the loop's gain move with them.
 
 icp_trim is a flop that follows band one cycle later, so a band step in tracking takes the trim of its new band. Setting bit 7 of register 12 hands icp_trim to register 3.
 
@@ -172,7 +172,7 @@ With the weighted search (LSB trial and neighbour over 256 cycles), run here on 
 | logic bench | `python3 tb/logic.py build/runs/logic_search2`, venv on PATH | unknown_outputs 0; 0 failed checks of 188; 119.5 CPU seconds here |
 | planted fault search_direction | the same, on a copy of the tree outside the repository with tests/faults/search_direction.patch applied | caught: 103 failed checks of 146, unknown_outputs 0; 64.8 CPU seconds here |
 
-With the gain table by 156.25 kHz reference range and band, run here on commit 6b2330a's RTL; none of these figures comes from the model or a schematic, except the logic bench's Plant, which runs on the plan's values:
+With the gain table by 156.25 kHz reference range and band, run here on commit 6b2330a's RTL (the table of commit e7d338f synthesises to 1863 cells, 29021 um2); none of these figures comes from the model or a schematic, except the logic bench's Plant, which runs on the plan's values:
 
 | Check | Command | Result |
 |---|---|---|
@@ -184,7 +184,7 @@ The kit's stock flow takes curlew_ctrl to a routed layout with no violation and 
 
 ## Failures met
 
-The model bench's figures below come from models fitted on the schematics, with the ILFD core's estimated wire loads.
+The model bench's figures below come from models fitted on the schematics, with the ILFD core's estimated wire loads in the first four rows and its extracted layout in the last two.
 
 | Failure | Cause | Fix |
 |---|---|---|
@@ -193,3 +193,4 @@ The model bench's figures below come from models fitted on the schematics, with 
 | With the weighted search the model bench at typ gave 2.98 MHz narrowest bandwidth (band 10 at 243 MHz, icp_trim 3), under 3 MHz | the rule keeps bands that the former search did not, and the gain table's trims for them were filled from other bands | the gain table chosen again from the fits of typ, slow, fast, slow_cold and fast_hot made with this search (commit f725d1f): 3.63 to 4.35 MHz and 1.08 dB at typ (the note on the model and agreement benches, Gain table chosen again for the weighted search) |
 | With the weighted search the fast-and-hot crossing gave 2.33 MHz and 1.80 dB (band 9 at 248 MHz, icp_trim 3) | hot, the varactor is flat below vmid, where the weight now puts the lock points; the gain table was chosen without these bands | the same table: 3.27 to 4.41 MHz and 1.37 dB at that crossing (the same section) |
 | On the extracted ILFD core the model bench at fast gave 2.61 MHz and 1.68 dB (band 10 at 250 MHz, icp_trim 3; CI run of commit 40b47b8) | the extracted core loads the VCO less than the schematic's estimated wire loads, so the search can keep band 10 at 250 MHz at fast, at 0.42 V where Kvco is 206 MHz/V, and the table's trim for it came from other corners | the gain table chosen again from that CI run's fits (the model note, Gain table): trim 7 there; the model bench at fast on commit 1e890cf gave 3.80 to 4.65 MHz and 1.25 dB |
+| With the worst loop judging each range's edges and both sides of every band switch, the table by eight 1.25 MHz ranges gave 2.50 to 5.94 MHz and up to 1.70 dB over the six corners (the model part rerun on the model bench's fits of commit fe89963) | within a 1.25 MHz range a kept band's lock point moves some 130 mV across the varactor's curve, where Kvco changes by up to 1.5 times; the model had judged whole megahertz only | 64 ranges of 156.25 kHz in register 12 and a table of 1024 trims chosen over the judged references; the loop filter's R1 at 12 kOhm so that the trims reach the hot fast corner, with C1 at 27.5 pF to keep the zero (the loop filter note) |

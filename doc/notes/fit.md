@@ -26,7 +26,7 @@ The loop scope's JSON has no lock_det, monitor or release section; the model rea
 | pfd | 10.5 ns transient at 250 MHz with no offset, loaded by lock_det and the pump; the second edge pair after the reset is released | mean width of the upb and dn pulses | reset_s |
 | lock_det | five trials of 9.2 ns, each an arming cycle with both edges together and then one edge pair a reference period later, a lead copy and a lag copy of pfd and lock_det in each, bisected together over 0.45 to 1.65 ns | phase error where phase_ok falls, to 37.5 ps; the smaller of lead and lag | lock_det |
 | vctrl_mon | DC sweeps of vctrl up (hi) and down (lo) | vctrl where hi rises and where lo rises | monitor |
-| VCO search | the loop bench's vmid probe of curlew_clock (40 cycles from the 16th rise of an 8.5 ns start) for every band that the logic's search visits at 240 to 250 MHz in 1 MHz steps with one-count errors; each reference's search stops at its first unprobed band, and the bands so asked are probed in one deck a round | frequency over 40 cycles | vco, one point a band |
+| VCO search | the loop bench's vmid probe of curlew_clock (40 cycles from the 16th rise of an 8.5 ns start) for every band that the logic's search visits at 240 to 250 MHz in 1 MHz steps with one-count errors, the readings taken both as read and to the chip's tank (`pll.tank_hz` at the runs' 4 ps step); each reference's search stops at its first unprobed band, and the bands so asked are probed in one deck a round | frequency over 40 cycles | vco, one point a band; vco.step_s, the runs' step |
 | VCO tuning | one 62.7 ns run of curlew_clock for every band the search can keep, described below | nine points 62.5 mV apart over vmid plus or minus 0.25 V, settled; the tank swing and common mode in each point's last window | vco, nine points a kept band |
 | ilfd_core | the range bench's free runs, all four codes in one deck (10 ns each, the drive at its common mode); then each div_band that a band with points uses, driven as the VCO drives it at the smallest tuned swing and its common mode, by fixed-frequency lock runs of the VCO-and-divider bench (24 ns at a 2.5 ps largest step, judged on the last 10 ns), each edge sought by the range bench's search to 0.25% of the centre (Divider edges, below) | twice the free-running output frequency; the last locked input frequency on each side | divider |
 | release | 31.2 ns of curlew_analog on the band kept at 250 MHz, vctrl preset for 8 GHz from its settled points; four releases, as the standby exit bench makes, at 17 ns and then each a reference period and a quarter div_clk period (62.5 ps) after the one before (Release bounds, below) | first feedback edge minus the PFD's reference edge and the div_clk wait of each release, bounded over the VCO phase by the standby exit bench's offset_bounds | release |

@@ -74,28 +74,40 @@ benches/fit.py measures each block at the corner in its own small deck and write
 | `Plant(parameters, reference_hz, seed=1)` | the analog side as curlew_ctrl sees it; ValueError when lock_det, monitor or release is absent; `step(pins)` returns one reference period's events; disturbances bank_scale, vco_held_pct, vctrl_forced, divider_free, fb_stopped, release_phase; seed picks the starting release_phase |
 | `closed_loop(parameters, band, reference_hz, trim=4)` | vctrl_v, kvco_hz_per_v, icp_a, bandwidth_hz, peaking_db and trim at the lock point, the pump scaled to icp_trim; ValueError when the band can't reach the target |
 | `trim_scale(trim)` | the pump at icp_trim over the fitted table's, (4 + trim) / 8; ValueError outside 0 to 7 |
-| `reference_range(reference_hz)` | the range of register 12 that a reference lies in, eight of 1.25 MHz from 240 MHz |
-| `GainTable(trims)` | the logic's gain table, 128 trims range by range: `trim(band, range)`, `hex()`, `GainTable.from_hex(text)` |
+| `reference_range(reference_hz)` | the range of register 12 that a reference lies in, 64 of 156.25 kHz from 240 MHz |
+| `GainTable(trims)` | the logic's gain table, 1024 trims range by range: `trim(band, range)`, `hex()`, `GainTable.from_hex(text)` |
 | `kept_bands(parameters, reference_hz)` | every band the search can keep with a count one off either way, as benches/vcodiv.py's search_outcomes; refuses a bank that falls with code |
 | `tracked_band(parameters, band, reference_hz)` | the band the logic tracks on after keeping band: while the lock point lies beyond the monitor's window or the band's points, one step toward the window, as the logic steps after 1 us with vctrl_hi or vctrl_lo; parameters without the monitor keep the band |
-| `worst_loop(parameters, reference_list=None, table=None)` | smallest and largest bandwidth and largest peaking over 240 to 250 MHz (1 MHz steps and both ends) and every band kept at each, followed to the band tracked, with where each lies; with a table, each point's pump runs at the table's trim for its range and band |
+| `judged_references(parameters)` | each range's lower edge, the reference 1 kHz below its upper edge (250 MHz itself for the top range), and both sides of every reference where the set of bands the search can keep changes (`band_switches`, found on a 25 kHz grid and bisected to 100 Hz) |
+| `worst_loop(parameters, reference_list=None, table=None)` | smallest and largest bandwidth and largest peaking over the judged references and every band kept at each, followed to the band tracked, with where each lies; with a table, each point's pump runs at the table's trim for its range and band |
 | `plan.plan_parameters()` | the plan's values (not fitted) and an estimate of the varactor branch, for the logic bench |
 
 ## Gain table
 
-The loop's gain, Icp times Kvco, moves with the lock point on the varactor's S-shaped curve, with the cube of the frequency, and with the corner, and at the crossings of the specification's ranges it leaves the window (the Curlew architecture, Loop budget). The logic holds a table by reference range and kept band (doc/notes/curlew_ctrl.md, Gain table), and the model takes icp_trim from it as the chip does: the model bench reads the logic's GAIN_TABLE out of rtl/curlew_ctrl.sv (`gain_table.rtl_table()`) for the bandwidth and peaking, and the cold-lock cases write the reference range into register 12 as a user would, run the logic, and check that the icp_trim it drives at lock is the table's.
+The loop's gain, Icp times Kvco, moves with the lock point on the varactor's S-shaped curve, with the cube of the frequency, and with the corner. Within one reference range a kept band's lock point moves by 32 times the range's width: over a 1.25 MHz range that is 40 MHz, some 130 mV, across which Kvco changes by up to 1.5 times, so no trim served a band at both ends of such a range. The logic therefore holds a table by 64 reference ranges of 156.25 kHz and kept band (the curlew_ctrl note, Gain table), across each of which a lock point moves by 5 MHz, about 16 mV. The model takes icp_trim from it as the chip does: the model bench reads the logic's GAIN_TABLE out of rtl/curlew_ctrl.sv (`gain_table.rtl_table()`) for the bandwidth and peaking, and the cold-lock cases write the reference range into register 12 as a user would, run the logic, and check that the icp_trim it drives at lock is the table's.
 
 model/gain_table.py chooses the table from the fitted parameters of every corner at once, since a chip does not know its corner:
 
 `.venv/bin/python model/gain_table.py typ=PATH slow=PATH ... --write`
 
-For each corner, reference of 240 to 250 MHz in 1 MHz steps and band that the search can keep, it runs the linear loop at each trim. A point's margin is its smallest share left to a limit: bandwidth over 3 MHz less 1, 1 less bandwidth over 5 MHz, 1 less peaking over 1.5 dB. Each (range, band) cell takes the trim whose worst margin over the points of every corner in that cell is largest, the trim nearer 4 on a tie; a cell with no point takes the trim of the nearest band with points in its range. It writes model/gain_table.json with the runs that it read and the 192-bit constant, which is copied into rtl/curlew_ctrl.sv by hand; a test checks that the two agree.
+For each corner it takes every reference that the model bench judges (`pll.judged_references`) and a 50 kHz grid between them, and every band that the search can keep there, and runs the linear loop at each trim. A point's margin is its smallest share left to a limit: bandwidth over 3 MHz less 1, 1 less bandwidth over 5 MHz, 1 less peaking over 1.5 dB. Each (range, band) cell takes the trim whose worst margin over the points of every corner in that cell is largest, the trim nearer 4 on a tie. A cell with no point takes the trim of the nearest range with points on the same band, whose lock points lie nearest on that band's curve. It writes model/gain_table.json with the runs that it read and the 3072-bit constant, which is copied into rtl/curlew_ctrl.sv by hand; a test checks that the two agree.
 
-The committed table was chosen again on the extracted ILFD core, from the fits of the model bench in the CI run of commit 40b47b8 at typ, slow and fast and of the same run's crossing configuration at slow_cold and fast_hot (copied to build/runs/gain/). In that run the former table missed at fast: the extracted core loads the VCO a little less than the schematic's estimated wire loads did, so the search there can now keep band 10 at 250 MHz, at 0.42 V where Kvco is 206 MHz/V, and trim 3 gave it 2.61 MHz and 1.68 dB. The new table gives that point trim 7 and leaves 7.0% to the nearest limit over every corner's points, at fast_hot's band 9 at 249 MHz (3.42 MHz at trim 3). From its generator: typ 3.59 to 4.36 MHz and 1.09 dB, slow 3.61 to 4.36 MHz and 0.93 dB, fast 3.80 to 4.65 MHz and 1.25 dB, slow_cold 3.47 to 4.13 MHz and 0.93 dB, fast_hot 3.42 to 4.53 MHz and 1.32 dB (the model's linear loop on those fits, not a bench's rows).
+The model judges the chip's tank. The fit's VCO runs step at 4 ps, and trapezoidal integration runs a tank at f as atan(pi f h) / (pi h), 0.34% slow at 8 GHz: the fit's tank deck (`fit.tank_run`), run from a scratch script on commit c33eb86, held band 9 at 0.53 V at fast_hot_high for 20 ns at 4, 2, 1 and 0.5 ps and read 7.94379, 7.96351, 7.96847 and 7.96971 GHz in its last window, and `pll.tank_hz` takes the 4 ps and 0.5 ps readings to within 30 ppm of each other. The fit records its step (vco.step_s in parameters.json), and `Parameters.on_chip()` takes every VCO frequency to the tank's own; the model bench and the table's generator judge those parameters, and the fit's search also reads its probes that way, so that every band the chip keeps is tuned. The divider's ranges stay as measured, since their edges are set by the bench's source frequency. The loop bench compares the model with its own transistor runs, which step at 4 ps too, so it keeps the parameters as read.
 
-The table before it (commit f725d1f) was chosen from fits made with the weighted search (the curlew_ctrl note, Search) at typ, slow, fast, slow_cold and fast_hot, all on the schematics, with the ILFD core's estimated wire loads: typ, slow_cold and fast_hot from the model benches on commits 5c545ee, df2e8ec and 2f50050, slow and fast from the fit bench on commits 234a3de and 4fe6e37. Over their points it leaves 3.2% to the nearest limit, at fast_hot's band 9 at 249 MHz (3.27 MHz at trim 3). The model bench's rows with it are in the note on the model and agreement benches (Gain table chosen again for the weighted search). A table chosen from bands that an older search kept does not serve a newer one: with the weighted search the former table gave 2.98 MHz at typ and 2.33 MHz with 1.80 dB at fast_hot.
+The committed table comes from the fit bench's parameters at typ, slow, fast, slow_cold, fast_hot and fast_hot_high on commit 186d607, each taken to the chip's tank, with R1 at 12 kOhm and C1 at 27.5 pF (model/gain_table.json names the runs). Over their points it leaves 4.8% to the nearest limit, at fast's band 9 at 249.22 MHz (4.76 MHz at trim 4). From its generator, the model's linear loop on those fits:
 
-The pump's trim codes other than 4 are scaled by the finger count, (4 + code) / 8, as doc/notes/cp.md gives them; no bench has run them.
+| Corner | Bandwidth (MHz) | Peaking (dB) |
+|---|---|---|
+| typ | 3.42 to 4.27 | 1.17 |
+| slow | 3.46 to 4.44 | 1.00 |
+| fast | 3.69 to 4.76 | 1.32 |
+| slow_cold | 3.32 to 4.25 | 1.00 |
+| fast_hot | 3.25 to 4.10 | 1.42 |
+| fast_hot_high | 3.45 to 4.43 | 1.41 |
+
+A table by reference and band rests on where the model places each lock point. With every band of the same fits a further 0.05% slow or fast, fifteen times the spread left after `tank_hz`, the table holds every corner but fast at -0.05%, where it reads 5.03 MHz. It can't serve a chip whose MIM bank and devices move apart, where the band no longer tells the varactor's slope (the passives row of signoff/pending); that needs the loop to measure its own gain. The tuning check's `--steps` option holds its band at finer steps and prints each reading and its tank.
+
+The pump's trim codes other than 4 are scaled by the finger count, (4 + code) / 8; the pump_trim bench measures each code within 1.2% of that (doc/notes/cp.md).
 
 ## Plan values
 

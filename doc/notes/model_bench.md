@@ -8,8 +8,8 @@ Every figure in this note comes from the schematics, with the ILFD core's estima
 
 | Step | What runs | Figures |
 |---|---|---|
-| fit | the blocks in their own decks (doc/notes/fit.md) | parameters.json in the run folder |
-| worst loop | `pll.worst_loop`: references of 240 to 250 MHz in 1 MHz steps, every band the search can keep at each with a count one off, the linear loop at the lock point on the settled tuning, Kvco the nine-point curve's local slope, the pump at the icp_trim that the logic's gain table gives for the reference's range and the band | `bw_mhz` twice (the narrowest and the widest, so the row judges both), `peaking_db`, and the band, reference and trim of each |
+| fit | the blocks in their own decks (doc/notes/fit.md) | parameters.json in the run folder, and parameters_chip.json, the same with every VCO frequency taken to the chip's tank (`Parameters.on_chip`, the model note, Gain table), which the steps below judge |
+| worst loop | `pll.worst_loop`: each 156.25 kHz reference range's lower edge, the reference 1 kHz below its upper edge, and both sides of every reference where the set of kept bands changes (`pll.judged_references`), every band the search can keep at each with a count one off, the linear loop at the lock point on the settled tuning, Kvco the nine-point curve's local slope, the pump at the icp_trim that the logic's gain table gives for the reference's range and the band | `bw_mhz` twice (the narrowest and the widest, so the row judges both), `peaking_db`, and the band, reference and trim of each |
 | cold lock | curlew_ctrl under cocotb around the fitted Plant (tb/around_model.py, model cases), the reference range written into register 12 before en, from en at 240, 245 and 250 MHz; the Plant's pump follows the logic's icp_trim, and a check compares it at lock with the table | `cold_lock_us`, the worst, and one figure per reference |
 | relock | once locked, 16 standbys in a row, each with the next release phase: short (99 us, under the 100 us standby limit, so C1 keeps vctrl with the fitted leakage; at 250 MHz, since these standbys cost most of the cases' time) and long (the limit written to 1 us, 2 us of standby, so hold takes vctrl to vmid; at 240 and 250 MHz) | `relock_us`, the worst, and `relock_short_us`, `relock_long_us` |
 
