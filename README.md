@@ -22,7 +22,7 @@ Each leaf is an xschem schematic in xschem/, drawn with wires and signal flow, w
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` on a clean clone of commit a44c865 (2026-12-22, exit status 0: SIGNOFF PASS for signoff/cross.toml and signoff/ilfd.toml, SIGNOFF OPEN for signoff/curlew.toml with its one failure, model_agreement, on signoff/pending), unless a row says otherwise. The ILFD core is simulated from its extracted layout (Magic's extraction with its parallel fingers merged, `make extracted`); every other block from its schematic. It ran on an 8-core machine whose one thread runs the 24 ns release run of the whole loop at typ in 132 to 179 s alone (53 s on the machine of the project's CPU budget, about 3.4 times faster a thread). The model's rows come from the loop model fitted in the same bench at that corner (doc/notes/model_bench.md). The jitter rows are estimates from `.noise` and the impulse sensitivity function (doc/notes/noise.md), not a noise simulation. Rows still open are in signoff/pending, which CI prints; the datasheet, doc/datasheet.md, gathers every figure with its run.
+Every figure below comes from one whole `.ci/run` on a clean clone of commit 1041975 (2026-12-23), unless a row says otherwise. It gave SIGNOFF PASS for signoff/cross.toml and signoff/ilfd.toml, and every row of signoff/curlew.toml met; that configuration failed only because its pending list still held model_agreement, which the run met, and the row was then removed. The ILFD core is simulated from its extracted layout (Magic's extraction with its parallel fingers merged, `make extracted`); every other block from its schematic. It ran on an 8-core machine whose one thread runs the loop bench's 24 ns release deck at typ (step_release) in 100.6 s alone, and in 93 to 108 s with eight copies at once (53 s on the machine of the project's CPU budget for the 24 ns release run of its day). The model's rows come from the loop model fitted in the same bench at that corner (doc/notes/model_bench.md). The jitter rows are estimates from `.noise` and the impulse sensitivity function (doc/notes/noise.md), not a noise simulation. Rows still open are in signoff/pending, which CI prints; the datasheet, doc/datasheet.md, gathers every figure with its run.
 
 | Row | Limit | typ | slow | fast | Status | Bench and run |
 |---|---|---|---|---|---|---|
@@ -32,42 +32,42 @@ Every figure below comes from one whole `.ci/run` on a clean clone of commit a44
 | divider_margin (%), after extraction | at least 1.5 | 7.00 | 4.25 | 8.00 (top of the search) | met | vcodiv (benches/vcodiv.py), extracted core, at each kept band's settled swing |
 | ilfd_range (%), the drawn core alone | at least 10 | 18.18 | 10.53 | 25.24 | met | ilfd (benches/ilfd_range.py, signoff/ilfd.toml), extracted core, worst of the four codes at the VCO's smallest settled swing |
 | stress (V) | at most 1.6 | 1.502 | 1.386 | 1.594 | met | vcodiv, all 16 bands from a full-tail start |
-| lock_typ, lock: wander (ps) | at most 10 | 4.63 | 3.82 | 3.82 | met | loop (benches/loop.py --two-run): settling run, behavioural clock path tuned by the fit |
-| lock_8g0 (ppm) | at most 100 | 63.5 | 49.0 | 54.0 | met | loop: settling run |
-| power (mW) | at most 35 at typ | 13.35 |  |  | met | loop: transistor step run |
-| output_swing (V ppd, worst cycle) | at least 0.6 | 0.919 | 0.717 | 1.012 | met | loop: transistor step run |
-| model_agreement (%) | at most 20 | 21.2 | 23.4 | 22.1 | missed, on signoff/pending with five attempts | loop: transistor step run against the model fitted in the same script |
+| lock_typ, lock: wander (ps) | at most 10 | 4.31 | 3.30 | 3.75 | met | loop (benches/loop.py --two-run): settling run, behavioural clock path tuned by the fit |
+| lock_8g0 (ppm) | at most 100 | 55.5 | 39.4 | 50.9 | met | loop: settling run |
+| power (mW) | at most 35 at typ | 13.31 |  |  | met | loop: transistor step run |
+| output_swing (V ppd, worst cycle) | at least 0.6 | 0.919 | 0.717 | 1.013 | met | loop: transistor step run |
+| model_agreement (%) | at most 20 | 19.9 | 19.6 | 19.7 | met, with little margin | loop: transistor step run against the model fitted in the same script |
 | ref_spur (dBc) | at most -40 | -63.7 | -62.1 | -68.0 | met | pump (benches/pump.py) |
 | ref_spur_mismatch (dBc), 10 samples at typ | at most -40 | -61.8 worst |  |  | met | pump |
-| static_phase_error (ps), stretch | under 25 | 5.6 | 9.6 | 0.6 | met | pump |
-| standby_exit (rad) | at most 0.5 | 0.316 | 0.292 | 0.428 | met | standby (benches/standby_exit.py), four releases a quarter div_clk period apart |
-| cold_lock (us) | at most 12 | 8.52 | 8.94 | 8.81 | met | model (benches/model_bench.py): the logic around the loop model, with the gain table |
-| relock (us) | at most 1.5 | 0.61 | 1.16 | 0.71 | met | model |
-| bandwidth (MHz), narrowest to widest | 3 to 5 | 3.55 to 4.24 | 3.65 to 4.38 | 3.79 to 4.63 | met | model, with the gain table |
-| peaking (dB) | at most 1.5 | 1.10 | 0.93 | 1.25 | met | model |
-| jitter (ps rms, 10 kHz to 100 MHz), an estimate | at most 1.5 | 0.418 | 0.547 | 0.316 | met | noise (benches/noise.py): .noise and the impulse sensitivity function, shaped by the fitted loop |
-| jitter_stretch (ps rms), an estimate | at most 1.2 | 0.418 | 0.547 | 0.316 | met | noise |
+| static_phase_error (ps), stretch | under 25 | 5.6 | 9.5 | 0.5 | met | pump |
+| standby_exit (rad) | at most 0.5 | 0.315 | 0.296 | 0.426 | met | standby (benches/standby_exit.py), four releases a quarter div_clk period apart |
+| cold_lock (us) | at most 12 | 8.94 | 9.12 | 8.67 | met | model (benches/model_bench.py): the logic around the loop model, with the gain table |
+| relock (us) | at most 1.5 | 0.84 | 1.31 | 0.70 | met | model |
+| bandwidth (MHz), narrowest to widest | 3 to 5 | 3.42 to 4.27 | 3.46 to 4.44 | 3.69 to 4.76 | met | model, with the gain table, at every range's edges and both sides of every band switch |
+| peaking (dB) | at most 1.5 | 1.17 | 1.00 | 1.32 | met | model |
+| jitter (ps rms, 10 kHz to 100 MHz), an estimate | at most 1.5 | 0.441 | 0.579 | 0.331 | met | noise (benches/noise.py): .noise and the impulse sensitivity function, shaped by the fitted loop |
+| jitter_stretch (ps rms), an estimate | at most 1.2 | 0.441 | 0.579 | 0.331 | met | noise |
 | logic_bench, logic_reset | no failed check, no unknown output | 0 of 188, 0 |  |  | met | logic (tb/logic.py) |
-| flow_setup, flow_hold (ns): worst slack at the slow and fast corners | at least 0 | 0.159 setup (slow), 0.120 hold (fast) |  |  | met | flow (flow/flow.py): the kit's OpenROAD flow, 5% derate, routed layout |
+| flow_setup, flow_hold (ns): worst slack at the slow and fast corners | at least 0 | 0.196 setup (slow), 0.121 hold (fast) |  |  | met | flow (flow/flow.py): the kit's OpenROAD flow, 5% derate, routed layout |
 | flow_routed (violations) | 0 | 0 |  |  | met | flow |
 | lock_temperature_span (C), the project's own row | at least 50 | 165.0 | 59.0 | 165.0 | met | drift (benches/drift.py): drift over 50 C, extrapolated linearly |
 
 The fit, the model and the loop's settling run measure the clock path, the extracted core included, so the model's rows also rest on it. The last CI run on the schematics, with the ILFD core's estimated wire loads (commit 609067f), is kept in each bench's notes; there divider_margin read 8.0, 3.50 and 8.0% and standby_exit 0.366, 0.326 and 0.388 rad.
 
-The crossings (signoff/cross.toml, the model bench alone, rows of curlew_cross.limits.toml), from the same CI run:
+The crossings (signoff/cross.toml, the model bench alone, rows of curlew_cross.limits.toml: slow_cold is ss at 1.14 V and -40 C with wcs passives, fast_hot and fast_hot_high ff at 125 C with bcs passives, at 1.14 and 1.26 V), from the same CI run:
 
-| Row | Limit | slow_cold | fast_hot | Status |
-|---|---|---|---|---|
-| bandwidth_cross (MHz) | 3 to 5 | 3.52 to 4.18 | 3.40 to 4.50 | met |
-| peaking_cross (dB) | at most 1.5 | 0.92 | 1.33 | met |
-| cold_lock_cross (us) | at most 12 | 9.09 | 8.85 | met |
-| relock_cross (us) | at most 1.5 | 1.30 | 0.75 | met |
+| Row | Limit | slow_cold | fast_hot | fast_hot_high | Status |
+|---|---|---|---|---|---|
+| bandwidth_cross (MHz) | 3 to 5 | 3.32 to 4.25 | 3.25 to 4.10 | 3.45 to 4.43 | met |
+| peaking_cross (dB) | at most 1.5 | 1.00 | 1.42 | 1.41 | met |
+| cold_lock_cross (us) | at most 12 | 9.30 | 8.73 | 8.90 | met |
+| relock_cross (us) | at most 1.5 | 1.20 | 0.76 | 0.80 | met |
 
-The search counts its final pair over 256 cycles and weighs a count under the target three times, so a kept lock point stays inside the pump's matched range where the cold varactor flattens above vmid, and the gain table (icp_trim by reference range and kept band) was chosen again from the fits of typ, slow, fast and both crossings in the first CI run on the extracted core (commit 40b47b8), where the former table gave 2.61 MHz and 1.68 dB at fast on band 10 at 250 MHz, a point the search keeps only since the core was drawn (doc/notes/curlew_ctrl.md, doc/notes/model.md).
+The search counts its final pair over 256 cycles and weighs a count under the target three times, so a kept lock point stays inside the pump's matched range where the cold varactor flattens above vmid. The gain table sets icp_trim by the 156.25 kHz reference range that you write into register 12 and by the kept band, so that within one range a lock point moves by only about 16 mV on the varactor's curve. It is chosen from the fits of typ, slow, fast and the three crossings with every VCO frequency taken to the chip's tank, since the fit's runs read the tank 0.34% slow at their 4 ps step, and the model bench judges every range's edges and both sides of every band switch (doc/notes/model.md, Gain table; doc/notes/curlew_ctrl.md). The loop filter's R1 is 12 kOhm so that the trims reach the loop gain of fast devices hot at 1.26 V, and C1 27.5 pF so that the zero stays at 330 ns (doc/notes/loop_filter.md).
 
-The loop rows come from the specification's two-run form, since on this machine the whole transistor loop takes 28 to 105 minutes a corner, by load. The settling run closes curlew_analog with its clock path behavioural (an XSPICE oscillator on the fit's settled tuning of the kept band, with the fitted varactor branch), lock_det reduced to its input gates and the release delay's middle replaced by a timed copy of the reference, from the fit's preset and a 0.5 rad reference phase error, for 140 reference cycles, and gives wander and frequency error. The transistor step run starts the whole transistor loop in lock, steps the reference by 0.5 rad and runs 40 cycles after the step: it counts 1440 VCO cycles in 45 reference cycles at every corner, removes 146 to 161 ps of the 318 ps lag over 10 cycles while vctrl rises 84 to 96 mV, and gives power, swing and the agreement. Both runs use the fit made in the same script and set the pump's trim from the logic's gain table, code 3 on the band kept at 250 MHz at every corner (doc/notes/loop.md).
+The loop rows come from the specification's two-run form, since on this machine the whole transistor loop takes 28 to 105 minutes a corner, by load. The settling run closes curlew_analog with its clock path behavioural (an XSPICE oscillator on the fit's settled tuning of the kept band, with the fitted varactor branch), lock_det reduced to its input gates and the release delay's middle replaced by a timed copy of the reference, from the fit's preset and a 0.5 rad reference phase error, for 140 reference cycles, and gives wander and frequency error. The transistor step run starts the whole transistor loop in lock, steps the reference by 0.5 rad and runs 40 cycles after the step: it counts 1440 VCO cycles in 45 reference cycles at every corner, removes 146 to 162 ps of the 318 ps lag over 10 cycles while vctrl rises 91 to 102 mV, and gives power, swing and the agreement. Both runs use the fit made in the same script and set the pump's trim from the logic's gain table on the band kept at 250 MHz: code 2 at typ and fast, 3 at slow (doc/notes/loop.md).
 
-The whole transistor loop, `make lock CORNER=...` (bench loop_whole of benches/loop.toml), ran once at every corner on the extracted core: typ and slow on commit 59296d3, fast on commit 1e87271, whose bench retries a deck once after a time-step failure (the first settling run at fast stopped at 40.8 ns; the retry ran through). It starts from the band and vctrl that short VCO probes find, settles a 0.5 rad error over 140 reference cycles, and is judged over the last 20. These runs predate the pump's wider sinks, the pump trim from the gain table (they held code 4) and lock_det's one-shot delays; the runs started on commit 3b839f9 were stopped after 12 minutes to give the machine to CI. On the final design the whole loop has run at typ only, on commit a44c865, in the last column (slow and fast stay on signoff/pending, whole_loop_record):
+The whole transistor loop, `make lock CORNER=...` (bench loop_whole of benches/loop.toml), ran once at every corner on the extracted core: typ and slow on commit 59296d3, fast on commit 1e87271, whose bench retries a deck once after a time-step failure (the first settling run at fast stopped at 40.8 ns; the retry ran through). It starts from the band and vctrl that short VCO probes find, settles a 0.5 rad error over 140 reference cycles, and is judged over the last 20. These runs predate the pump's wider sinks, the pump trim from the gain table (they held code 4) and lock_det's one-shot delays; the last column, typ on commit a44c865, has those but predates the loop filter's R1 at 12 kOhm, C1 at 27.5 pF and the gain table by 156.25 kHz range. The present design has no whole-loop run (whole_loop_record on signoff/pending):
 
 | Figure | typ | slow | fast | typ, commit a44c865 |
 |---|---|---|---|---|
@@ -86,7 +86,7 @@ The planted faults, all caught in the CI run above (those of signoff/curlew.toml
 | Fault | Patch (applied to a copy) | Caught by | Faulted figures (typ, slow, fast) |
 |---|---|---|---|
 | unbiased_injection | tests/faults/unbiased_injection.patch: the injection gate's bias feed cut, in the schematic and in the layout | divider_margin (vcodiv), extracted core | 1.25, -0.58, 0.19% |
-| filter_resistor | tests/faults/filter_resistor.patch: the loop filter's R halved | bandwidth (model) | 2.21, 2.13, 2.46 MHz narrowest; 2.92, 2.51, 3.28 dB |
+| filter_resistor | tests/faults/filter_resistor.patch: the loop filter's R halved | bandwidth (model) | 2.13, 2.02, 2.39 MHz narrowest; 3.07, 2.67, 3.41 dB |
 | search_direction | tests/faults/search_direction.patch: the band search steps the wrong way | logic_bench | 103 failed checks |
 | cut_via | tests/faults/cut_via.patch: the via from bank 0's switch gate to div_band0 left out of the layout (signoff/ilfd.toml) | lvs | port div_band0 lacks one gate |
 
@@ -94,8 +94,8 @@ Other figures of the same CI run:
 
 | Figure | typ | slow | fast | Bench |
 |---|---|---|---|---|
-| band kept at 250 MHz by the fit, preset vctrl (V), Kvco there (MHz/V) | 12, 0.620, 355 | 15, 0.470, 331 | 9, 0.683, 334 | loop |
-| settling run's static offset (ps) | -18.3 | -25.6 | -9.2 | loop |
+| band kept at 250 MHz by the fit, preset vctrl (V), Kvco there (MHz/V), icp_trim | 12, 0.620, 355, 2 | 15, 0.470, 331, 3 | 9, 0.683, 334, 2 | loop |
+| settling run's static offset (ps) | -15.5 | -21.2 | -6.7 | loop |
 | pump zero-charge offset over 10 mismatch samples at typ (ps) | -19.7 to +4.7 | | | pump (pump_mismatch_spe on signoff/pending) |
 
 ## ILFD core layout
@@ -114,25 +114,25 @@ The ILFD core is the one drawn block. layout/ilfd_core.py places the kit's PCell
 
 ## CI time
 
-The run above took 73 minutes of wall time on this machine, with one whole-loop run and two model runs beside it, and 340 CPU minutes: the sum of the benches' own `cpu_s` below, 334 minutes, and a few for the build and tests (the process's own total was not read); about 100 CPU minutes on the machine of the project's 150-minute budget, at 3.4 times this machine's speed a thread. Each bench's CPU time in that run, from its own `cpu_s` (the vco bench's from ngspice's elapsed time):
+The run above took 76.8 minutes of wall time on this machine and 374.6 CPU minutes, the process's own total (`/usr/bin/time`); the benches' own `cpu_s` add up to 349.5 minutes. This machine runs the loop bench's 24 ns release deck at typ in 100.6 s alone and 93 to 108 s with eight copies at once, against 53 s for the 24 ns release run on the machine of the project's 150-minute budget, so by that reading the run is about 197 CPU minutes there, over the budget. The previous CI run's benches took 4 to 16% less CPU at typ than these on a machine that read the release run at 132 to 179 s, so the two readings of the reference disagree; ci_budget on signoff/pending keeps this open. Each bench's CPU time in the run above, from its own `cpu_s` (the vco bench's from ngspice's elapsed time):
 
 | Bench | typ | slow | fast | All runs (min) |
 |---|---|---|---|---|
-| vco | 710 s (elapsed) | 714 s | 727 s | 36 |
-| loop | 1436 s | 1225 s | 1435 s | 68 |
-| pump, nominal | 71 s | 65 s | 72 s | 3 |
-| standby | 492 s | 402 s | 488 s | 23 |
-| vcodiv | 355 s | 333 s | 294 s | 16 |
-| model | 885 s | 658 s | 910 s | 41 |
-| noise | 400 s | 394 s | 396 s | 20 |
-| drift | 91 s | 122 s | 85 s | 5 |
-| pump, 10 mismatch samples at typ | 68 to 74 s each | | | 12 |
-| model at the crossings | 937 s (slow_cold) | 779 s (fast_hot) | | 29 |
-| ilfd (signoff/ilfd.toml) | 546 s | 427 s | 593 s | 26 |
-| flow, on two cores | 457 s (374 s wall) | | | 8 |
-| faults: unbiased_injection, filter_resistor | 119 s, 853 s | 107 s, 623 s | 193 s, 899 s | 7, 40 |
+| vco | 746 s (elapsed) | 753 s | 787 s | 38 |
+| loop | 1616 s | 1415 s | 1532 s | 76 |
+| pump, nominal | 79 s | 79 s | 87 s | 4 |
+| standby | 516 s | 415 s | 511 s | 24 |
+| vcodiv | 414 s | 388 s | 354 s | 19 |
+| model | 935 s | 683 s | 1016 s | 44 |
+| noise | 416 s | 411 s | 414 s | 21 |
+| drift | 100 s | 127 s | 87 s | 5 |
+| pump, 10 mismatch samples at typ | 76 to 82 s each | | | 13 |
+| model at the crossings | 997 s (slow_cold) | 990 s (fast_hot) | 1000 s (fast_hot_high) | 50 |
+| ilfd (signoff/ilfd.toml) | 622 s | 486 s | 672 s | 30 |
+| flow, on two cores | 555 s (372 s wall) | | | 9 |
+| faults: unbiased_injection, filter_resistor | 153 s, 1006 s | 126 s, 731 s | 225 s, 1018 s | 8, 46 |
 
-Each bench's `minutes` is three times its time on the budget's machine, and the configurations' `patience = 3` triples them for a machine up to 3.4 times slower a thread. A machine with two cores at this machine's speed would need about 170 minutes for the same run, past CI's two hours; one with two cores at the budget machine's speed about 50.
+Each bench's `minutes` is three times its time on the budget's machine as the former reading of the reference scaled it (3.4 times this kind of machine a thread), and the configurations' `patience = 3` triples them again.
 
 The drawn core alone locks over 18.2, 10.5 and 25.2% of its input on its narrowest code at typ, slow and fast (the ilfd row above; every code in doc/notes/ilfd_range.md). Other block results (pump mismatch under 0.5% over vmid plus or minus 0.25 V, PFD reset 0.32 to 0.63 ns) are in doc/notes/, each with the run that made it, and every block's shortest bench at the four crossings is in doc/notes/crossings.md.
 

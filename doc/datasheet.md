@@ -73,11 +73,11 @@ The sequence, the search and the lock rules are in the curlew_ctrl note.
 | output load | 150 fF on clkp and on clkn |
 | divide ratio | 32, fixed |
 
-Every figure below is judged at three corners: typ (tt, 1.20 V, 25 C), slow (ss, 1.14 V, 125 C, passives wcs) and fast (ff, 1.26 V, -40 C, passives bcs). The model's rows are also judged at slow_cold (ss, 1.14 V, -40 C, passives wcs) and fast_hot (ff, 1.14 V, 125 C, passives bcs).
+Every figure below is judged at three corners: typ (tt, 1.20 V, 25 C), slow (ss, 1.14 V, 125 C, passives wcs) and fast (ff, 1.26 V, -40 C, passives bcs). The model's rows are also judged at slow_cold (ss, 1.14 V, -40 C, passives wcs), fast_hot (ff, 1.14 V, 125 C, passives bcs) and fast_hot_high (ff, 1.26 V, 125 C, passives bcs).
 
 ## Results
 
-Every figure in this section comes from one whole `.ci/run` on a clean clone of commit a44c865, unless a row says otherwise: SIGNOFF PASS for signoff/cross.toml and signoff/ilfd.toml, SIGNOFF OPEN for signoff/curlew.toml with its one failure, model_agreement, on signoff/pending. Transistors means the blocks' schematics with the ILFD core's extracted layout (Magic's extraction, parallel fingers merged) in place of its schematic wherever the bench holds the core. Model means the edge-by-edge loop model, fitted in the same bench at that corner on those transistors. RTL means curlew_ctrl under Icarus. The jitter rows are estimates from `.noise` and the impulse sensitivity function, not a noise simulation.
+Every figure in this section comes from one whole `.ci/run` on a clean clone of commit 1041975, unless a row says otherwise: SIGNOFF PASS for signoff/cross.toml and signoff/ilfd.toml, and every row of signoff/curlew.toml met, that configuration failing only on its pending row for model_agreement, which the run met and which was then removed. Transistors means the blocks' schematics with the ILFD core's extracted layout (Magic's extraction, parallel fingers merged) in place of its schematic wherever the bench holds the core. Model means the edge-by-edge loop model, fitted in the same bench at that corner on those transistors. RTL means curlew_ctrl under Icarus. The jitter rows are estimates from `.noise` and the impulse sensitivity function, not a noise simulation.
 
 Rows of the specification's limits (signoff/curlew.limits.toml), and the project's own lock_temperature_span:
 
@@ -89,36 +89,36 @@ Rows of the specification's limits (signoff/curlew.limits.toml), and the project
 | divider_margin (%), after extraction | at least 1.5 | 7.00 | 4.25 | 8.00 (top of the search) | met | vcodiv (benches/vcodiv.py), extracted core, at each kept band's settled swing |
 | ilfd_range (%), the drawn core alone | at least 10 | 18.18 | 10.53 | 25.24 | met | ilfd (benches/ilfd_range.py, signoff/ilfd.toml), extracted core, worst of the four codes at the VCO's smallest settled swing |
 | stress (V) | at most 1.6 | 1.502 | 1.386 | 1.594 | met | vcodiv, all 16 bands from a full-tail start |
-| lock_typ, lock: wander (ps) | at most 10 | 4.63 | 3.82 | 3.82 | met | loop (benches/loop.py --two-run): settling run, behavioural clock path tuned by the fit |
-| lock_8g0 (ppm) | at most 100 | 63.5 | 49.0 | 54.0 | met | loop: settling run |
-| power (mW) | at most 35 at typ | 13.35 |  |  | met | loop: transistor step run |
-| output_swing (V ppd, worst cycle) | at least 0.6 | 0.919 | 0.717 | 1.012 | met | loop: transistor step run |
-| model_agreement (%) | at most 20 | 21.2 | 23.4 | 22.1 | missed, on signoff/pending with five attempts | loop: transistor step run against the model fitted in the same script |
+| lock_typ, lock: wander (ps) | at most 10 | 4.31 | 3.30 | 3.75 | met | loop (benches/loop.py --two-run): settling run, behavioural clock path tuned by the fit |
+| lock_8g0 (ppm) | at most 100 | 55.5 | 39.4 | 50.9 | met | loop: settling run |
+| power (mW) | at most 35 at typ | 13.31 |  |  | met | loop: transistor step run |
+| output_swing (V ppd, worst cycle) | at least 0.6 | 0.919 | 0.717 | 1.013 | met | loop: transistor step run |
+| model_agreement (%) | at most 20 | 19.9 | 19.6 | 19.7 | met, with little margin | loop: transistor step run against the model fitted in the same script |
 | ref_spur (dBc) | at most -40 | -63.7 | -62.1 | -68.0 | met | pump (benches/pump.py) |
 | ref_spur_mismatch (dBc), 10 samples at typ | at most -40 | -61.8 worst |  |  | met | pump |
-| static_phase_error (ps), stretch | under 25 | 5.6 | 9.6 | 0.6 | met | pump |
-| standby_exit (rad) | at most 0.5 | 0.316 | 0.292 | 0.428 | met | standby (benches/standby_exit.py), four releases a quarter div_clk period apart |
-| cold_lock (us) | at most 12 | 8.52 | 8.94 | 8.81 | met | model (benches/model_bench.py): the logic around the loop model, with the gain table |
-| relock (us) | at most 1.5 | 0.61 | 1.16 | 0.71 | met | model |
-| bandwidth (MHz), narrowest to widest | 3 to 5 | 3.55 to 4.24 | 3.65 to 4.38 | 3.79 to 4.63 | met | model, with the gain table |
-| peaking (dB) | at most 1.5 | 1.10 | 0.93 | 1.25 | met | model |
-| jitter (ps rms, 10 kHz to 100 MHz), an estimate | at most 1.5 | 0.418 | 0.547 | 0.316 | met | noise (benches/noise.py): .noise and the impulse sensitivity function, shaped by the fitted loop |
-| jitter_stretch (ps rms), an estimate | at most 1.2 | 0.418 | 0.547 | 0.316 | met | noise |
+| static_phase_error (ps), stretch | under 25 | 5.6 | 9.5 | 0.5 | met | pump |
+| standby_exit (rad) | at most 0.5 | 0.315 | 0.296 | 0.426 | met | standby (benches/standby_exit.py), four releases a quarter div_clk period apart |
+| cold_lock (us) | at most 12 | 8.94 | 9.12 | 8.67 | met | model (benches/model_bench.py): the logic around the loop model, with the gain table |
+| relock (us) | at most 1.5 | 0.84 | 1.31 | 0.70 | met | model |
+| bandwidth (MHz), narrowest to widest | 3 to 5 | 3.42 to 4.27 | 3.46 to 4.44 | 3.69 to 4.76 | met | model, with the gain table, at every range's edges and both sides of every band switch |
+| peaking (dB) | at most 1.5 | 1.17 | 1.00 | 1.32 | met | model |
+| jitter (ps rms, 10 kHz to 100 MHz), an estimate | at most 1.5 | 0.441 | 0.579 | 0.331 | met | noise (benches/noise.py): .noise and the impulse sensitivity function, shaped by the fitted loop |
+| jitter_stretch (ps rms), an estimate | at most 1.2 | 0.441 | 0.579 | 0.331 | met | noise |
 | logic_bench, logic_reset | no failed check, no unknown output | 0 of 188, 0 |  |  | met | logic (tb/logic.py) |
-| flow_setup, flow_hold (ns): worst slack at the slow and fast corners | at least 0 | 0.159 setup (slow), 0.120 hold (fast) |  |  | met | flow (flow/flow.py): the kit's OpenROAD flow, 5% derate, routed layout |
+| flow_setup, flow_hold (ns): worst slack at the slow and fast corners | at least 0 | 0.196 setup (slow), 0.121 hold (fast) |  |  | met | flow (flow/flow.py): the kit's OpenROAD flow, 5% derate, routed layout |
 | flow_routed (violations) | 0 | 0 |  |  | met | flow |
 | lock_temperature_span (C), the project's own row | at least 50 | 165.0 | 59.0 | 165.0 | met | drift (benches/drift.py): drift over 50 C, extrapolated linearly |
 
-The loop rows come from the specification's two-run form, since the whole transistor loop takes 28 to 105 minutes a corner on the machine of this run. The settling run closes curlew_analog with a behavioural clock path tuned by the fit, from the fit's preset and a 0.5 rad reference phase error, for 140 reference cycles, and is judged over the last 20. The step run is the whole transistor loop started in lock and stepped by 0.5 rad; it counts 1440 VCO cycles in 45 reference cycles at every corner and gives power, swing and the agreement. Both runs set the pump's trim from the logic's gain table (code 3 on the band kept at 250 MHz at every corner).
+The loop rows come from the specification's two-run form, since the whole transistor loop takes 28 to 105 minutes a corner on the machine of this run. The settling run closes curlew_analog with a behavioural clock path tuned by the fit, from the fit's preset and a 0.5 rad reference phase error, for 140 reference cycles, and is judged over the last 20. The step run is the whole transistor loop started in lock and stepped by 0.5 rad; it counts 1440 VCO cycles in 45 reference cycles at every corner and gives power, swing and the agreement. Both runs set the pump's trim from the logic's gain table on the band kept at 250 MHz (code 2 at typ and fast, 3 at slow).
 
 Rows at the crossings (signoff/curlew_cross.limits.toml, signoff/cross.toml, the model bench):
 
-| Row | Limit | slow_cold | fast_hot | Status |
-|---|---|---|---|---|
-| bandwidth_cross (MHz) | 3 to 5 | 3.52 to 4.18 | 3.40 to 4.50 | met |
-| peaking_cross (dB) | at most 1.5 | 0.92 | 1.33 | met |
-| cold_lock_cross (us) | at most 12 | 9.09 | 8.85 | met |
-| relock_cross (us) | at most 1.5 | 1.30 | 0.75 | met |
+| Row | Limit | slow_cold | fast_hot | fast_hot_high | Status |
+|---|---|---|---|---|---|
+| bandwidth_cross (MHz) | 3 to 5 | 3.32 to 4.25 | 3.25 to 4.10 | 3.45 to 4.43 | met |
+| peaking_cross (dB) | at most 1.5 | 1.00 | 1.42 | 1.41 | met |
+| cold_lock_cross (us) | at most 12 | 9.30 | 8.73 | 8.90 | met |
+| relock_cross (us) | at most 1.5 | 1.20 | 0.76 | 0.80 | met |
 
 Rows of the drawn ILFD core (signoff/curlew_ilfd.limits.toml, signoff/ilfd.toml):
 
@@ -149,7 +149,7 @@ The project's own row lock_temperature_span, the temperature a locked loop holds
 
 benches/plot_loop.py draws doc/lock_transient.png from a loop run's folder (`.venv/bin/python benches/plot_loop.py RUN_FOLDER LABEL doc/lock_transient.png`). The picture is the whole transistor loop at typ, `make lock CORNER=typ` on commit 2046b68, transistors with the ILFD core's extracted layout. From the 318 ps of the 0.5 rad error the offset falls to 23.5 ps by 200 ns, and the filter zero's slow tail then takes it to 9.6 ps at 400 ns and +4.5 ps on average over the last 20 cycles. The run gave the same figures as the typ column below, in 1722 s of CPU on this machine.
 
-The whole transistor loop, `make lock CORNER=...` (bench loop_whole of benches/loop.toml), has been run by hand at every corner on the extracted ILFD core: typ and slow on commit 59296d3, fast on commit 1e87271. It starts from the band and vctrl that short VCO probes find, settles a 0.5 rad error over 140 reference cycles and is judged over the last 20. Those runs predate three changes: the pump's sinks widened to 2u/2u, the pump trim taken from the gain table (the runs held code 4), and lock_det's one-shot delays. The whole loop was started again at every corner on commit 3b839f9 and stopped after 12 minutes to give the machine to CI; at typ it then ran on commit a44c865, which has all three changes: 2.46 ps of wander, +32.4 ppm, 13.36 mW, 0.918 V ppd, +5.0 ps of static offset, 640 VCO cycles in the last 20 feedback cycles, 1910 CPU seconds here. Slow and fast have no record on the final design (whole_loop_record on signoff/pending). The two-run form's figures of the CI run of commit a44c865, which has all three changes, stand beside it.
+The whole transistor loop, `make lock CORNER=...` (bench loop_whole of benches/loop.toml), has been run by hand at every corner on the extracted ILFD core: typ and slow on commit 59296d3, fast on commit 1e87271. It starts from the band and vctrl that short VCO probes find, settles a 0.5 rad error over 140 reference cycles and is judged over the last 20. Those runs predate three changes: the pump's sinks widened to 2u/2u, the pump trim taken from the gain table (the runs held code 4), and lock_det's one-shot delays. The whole loop was started again at every corner on commit 3b839f9 and stopped after 12 minutes to give the machine to CI; at typ it then ran on commit a44c865, which has all three changes: 2.46 ps of wander, +32.4 ppm, 13.36 mW, 0.918 V ppd, +5.0 ps of static offset, 640 VCO cycles in the last 20 feedback cycles, 1910 CPU seconds here. None of these runs has the loop filter's R1 at 12 kOhm with C1 at 27.5 pF or the gain table by 156.25 kHz range, so the present design has no whole-loop record (whole_loop_record on signoff/pending). The two-run form's figures of the CI run of commit a44c865, the design of the typ run, stand beside it.
 
 | Figure | typ, whole loop | typ, two-run | slow, whole loop | slow, two-run | fast, whole loop | fast, two-run |
 |---|---|---|---|---|---|---|
@@ -168,23 +168,23 @@ The whole loop's CPU figures are the bench's wall time (its `cpu_s` counted wall
 
 Every figure in this section is an estimate: ngspice's devices are silent in a transient run and it has no periodic noise analysis, so the noise bench (benches/noise.py, doc/notes/noise.md) takes the VCO's impulse sensitivity function from 28 small charge kicks in one transient, the VCO's device noise from `.noise` at 8 bias points of its cycle, the pump, bias and filter from `.noise` at the lock point, and the reference path and dividers from a stage count of one kit inverter's edge jitter. It shapes each source by the fitted loop's closed-loop transfer at that corner and integrates from 10 kHz to 100 MHz. The reference source is taken as -150 dBc/Hz flat at 250 MHz, the architecture's assumption.
 
-From the noise bench in the CI run of commit a44c865, transistors with the extracted ILFD core, at the band kept at 250 MHz and the vctrl for 8.0 GHz; the loop holds icp_trim 4 in this bench and leaves out the varactor branch:
+From the noise bench in the CI run of commit 1041975, transistors with the extracted ILFD core, at the band kept at 250 MHz and the vctrl for 8.0 GHz; the loop holds icp_trim 4 in this bench and leaves out the varactor branch:
 
 | Source | typ (ps) | slow (ps) | fast (ps) |
 |---|---|---|---|
-| pump (cp) | 0.378 | 0.497 | 0.281 |
-| varactor bias (a bound) | 0.118 | 0.148 | 0.092 |
-| reference source, -150 dBc/Hz taken | 0.072 | 0.067 | 0.073 |
-| VCO devices | 0.064 | 0.080 | 0.050 |
-| bias_cgm | 0.044 | 0.060 | 0.033 |
+| pump (cp) | 0.404 | 0.533 | 0.298 |
+| varactor bias (a bound) | 0.109 | 0.137 | 0.085 |
+| reference source, -150 dBc/Hz taken | 0.078 | 0.073 | 0.079 |
+| VCO devices | 0.059 | 0.074 | 0.046 |
+| bias_cgm | 0.048 | 0.065 | 0.036 |
 | loop filter | 0.059 | 0.074 | 0.046 |
-| reference path edges (stage count) | 0.049 | 0.080 | 0.032 |
-| divider edges (stage count) | 0.035 | 0.057 | 0.023 |
-| total | 0.418 | 0.547 | 0.316 |
-| L(f) at 100 kHz, 1 MHz, 10 MHz (dBc/Hz) | -100.2, -104.2, -114.5 | -98.0, -101.6, -112.4 | -102.5, -106.6, -117.1 |
-| pump's share (%) | 81.6 | 82.8 | 78.9 |
+| reference path edges (stage count) | 0.053 | 0.087 | 0.034 |
+| divider edges (stage count) | 0.038 | 0.062 | 0.025 |
+| total | 0.441 | 0.579 | 0.331 |
+| L(f) at 100 kHz, 1 MHz, 10 MHz (dBc/Hz) | -100.2, -104.4, -113.1 | -98.0, -101.8, -111.0 | -102.5, -106.9, -115.8 |
+| pump's share (%) | 83.8 | 84.9 | 81.1 |
 
-The pump's flicker noise in band sets most of it. `.venv/bin/python benches/plot_noise.py RUN_FOLDER LABEL doc/phase_noise.png` draws the picture from a noise run's folder; the picture is from the noise bench at typ on commit 8828042 (0.451 ps), before the pump's sinks were widened, and its shape is the same. The estimate leaves out what doc/notes/noise.md lists: the amplitude control's loop is open in the held `.noise`, the varactor bias is a bound, and the edges are stage counts.
+The pump's flicker noise in band sets most of it. `.venv/bin/python benches/plot_noise.py RUN_FOLDER LABEL doc/phase_noise.png` draws the picture from a noise run's folder; the picture is from the noise bench at typ on commit 8828042 (0.451 ps), before the pump's sinks were widened and before the loop filter's R1 went to 12 kOhm with C1 at 27.5 pF, and its shape is the same. The estimate leaves out what doc/notes/noise.md lists: the amplitude control's loop is open in the held `.noise`, the varactor bias is a bound, and the edges are stage counts.
 
 ## Layout
 
@@ -224,12 +224,12 @@ The logic is not simulated with the loop, so its power is not in the sum. The ar
 
 | Part | Area | Run |
 |---|---|---|
-| ilfd_core, drawn | 6622.3 um2 (58.1 x 114.1 um) | lvs check of signoff/ilfd.toml, CI run of a44c865 |
-| curlew_ctrl, placed and routed by the kit's OpenROAD flow | 37155 um2 of die, 2470 cells besides fill | flow bench, CI run of a44c865 (doc/notes/flow.md) |
-| curlew_ctrl, synthesised to the kit's typical cells, unplaced | 27555 um2, 1710 cells (273 flip-flops) | `make synth` on commit f28c6f0 (the curlew_ctrl note) |
+| ilfd_core, drawn | 6622.3 um2 (58.1 x 114.1 um) | lvs check of signoff/ilfd.toml, CI run of 1041975 |
+| curlew_ctrl, placed and routed by the kit's OpenROAD flow | 40251 um2 of die, 2806 cells besides fill | flow bench, CI run of 1041975 (doc/notes/flow.md) |
+| curlew_ctrl, synthesised to the kit's typical cells, unplaced | 29021 um2, 1863 cells | `make synth` on commit e7d338f (the curlew_ctrl note) |
 | every other block | not drawn, so not measured | |
 
-The specification asks for area as a report only. The loop filter's C1 of 33 pF alone takes at least six MIM devices.
+The specification asks for area as a report only. The loop filter's C1 of 27.5 pF takes eight MIM devices of 2285 um2.
 
 ## Standby and relock
 
@@ -237,8 +237,8 @@ In standby the VCO, the ILFD, its buffer and the output buffer stop; the bias, t
 
 | Figure | typ | slow | fast | Source and run |
 |---|---|---|---|---|
-| first feedback edge after the exit, worst over the VCO's phase (rad) | 0.316 | 0.292 | 0.428 | transistors, standby bench, CI run of a44c865 |
-| relock from standby with kept codes (us) | 0.61 | 1.16 | 0.71 | model with the RTL, CI run of a44c865 |
+| first feedback edge after the exit, worst over the VCO's phase (rad) | 0.315 | 0.296 | 0.426 | transistors, standby bench, CI run of 1041975 |
+| relock from standby with kept codes (us) | 0.84 | 1.31 | 0.70 | model with the RTL, CI run of 1041975 |
 | enables to the release (ns) | 112 | 112 | 112 | RTL, 14 clk_ctrl cycles at 250 MHz |
 | standby supply current, largest over bands 15, 10, 6 and 0 (uA) | 702.0 | 635.4 | 813.7 | transistors, standby_op bench (`make standby-op CORNER=...`) on commit 25d8db4 |
 | standby power at the corner's supply (mW) | 0.842 | 0.724 | 1.025 | the same runs |
@@ -251,7 +251,7 @@ A locked loop never changes band on its own. As the die warms or cools, vctrl mo
 
 | Figure | typ | slow | fast | Source and run |
 |---|---|---|---|---|
-| lock_temperature_span, least span either way (C), at least 50 | 165 | 59.0 | 165 | transistors, drift bench, CI run of a44c865 |
+| lock_temperature_span, least span either way (C), at least 50 | 165 | 59.0 | 165 | transistors, drift bench, CI run of 1041975 |
 
 The whole -40 to 125 C holds from a calibration at typ or fast; from a calibration at slow a locked loop holds 59 C either way. Spans past 50 C are extrapolated, and the aim of the whole range from a calibration at any temperature stays on signoff/pending (lock_window).
 
@@ -261,10 +261,12 @@ signoff/pending lists what is not met, each row with its best figure and its rec
 
 | Item | Why it is open |
 |---|---|
-| model_agreement | missed at every corner, 21.2, 23.4 and 22.1% against 20%, after five recorded attempts |
 | lock_window | the whole -40 to 125 C from a calibration at any temperature holds at typ and fast, not at slow (59 C either way); three recorded attempts |
-| crossings | at the slow-and-cold crossing the standby bench refuses its run on a runt of div16's first stage at one release (three recorded attempts at a synchronous release); at the two passive crossings the model's bandwidth reads 2.78 MHz with 1.54 dB of peaking and 6.03 MHz, since the gain table's trim by band assumes that the bank's capacitors and the varactors move together (not yet attempted) |
-| whole_loop_record | the whole transistor loop has run on the final design at typ only |
+| crossings | at the slow-and-cold crossing the standby bench refuses its run on a runt of div16's first stage at one release (three recorded attempts at a synchronous release) |
+| passives | the model's rows at the two passive crossings have no configuration yet; the gain table's trim by band assumes that the bank's capacitors and the varactors move together, and reads 2.21 MHz with 1.91 dB and 6.88 MHz there; they need the loop to measure its own gain |
+| vco_core | the VCO core is not drawn yet, so its row vco_core_margin has no bench |
+| whole_loop_record | the whole transistor loop has no run on the present design |
+| ci_budget | the CI run scales to about 197 CPU minutes on the budget's machine by this machine's reading of the reference run, against 150; the previous reading of the same reference scaled a like run to about 100 |
 | pump_mismatch_spe | over the ten mismatch samples at typ the zero-charge offset reaches 19.7 ps in this run, but 27.1 ps on another ordering of the same draws; about half of it comes from the detector's kit flip-flops; three recorded attempts |
 | dump_buffer_offset | the pump's dump buffer sits up to 13.3 mV off vctrl at slow (16.1 mV at slow_passives_fast), costing at most 6.2 ps of static phase error; four recorded resizes |
 | extraction_shorted_junction | tool: signoff's Magic extraction gives the ILFD core's dummy M8 on ct a junction of the node's whole Metal1 area; the project's merge gives it its drain-side junction on both sides |

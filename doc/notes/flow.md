@@ -71,13 +71,15 @@ From the extracted routed layout of the flow (not the model or a schematic), at 
 
 | Figure | slow | fast | Worst |
 |---|---|---|---|
-| setup slack (ns) | 0.159 | 1.615 | 0.159 (flow_setup, at least 0) |
-| hold slack (ns) | 0.367 | 0.125 | 0.125 (flow_hold, at least 0) |
+| setup slack (ns) | 0.196 | 1.622 | 0.196 (flow_setup, at least 0) |
+| hold slack (ns) | 0.366 | 0.121 | 0.121 (flow_hold, at least 0) |
 | total negative slack (ns) | 0 | 0 | |
 | router's violations, fresh check, antenna nets | | | 0, 0, 0: route_violations 0 (flow_routed, at most 0) |
-| cells, fill cells, area | | | 2710, 13830, 39402 um2 (45% of the core) |
+| cells, fill cells, area | | | 2806, 14155, 40251 um2 |
 
-Run: `make flow` (`python3 flow/flow.py`, NUM_CORES=2) on commit 6b2330a, the gain table of 1024 trims. The worst setup path is the register read, reg_addr[1] to reg_rdata[4] through its 2.1 ns budgets at each end. The worst hold path is rise_binary[7] into rise_gray[6] at fast, inside fb_half's count of rising edges. It took 598 s of CPU and 372 s of wall time here, on two threads, with the machine's load at about 9 on its 8 cores: synth 11 s, floorplan 7, place 23, cts 9, route 293 (detailed routing 253), finish 16, the bench's own timing and check 13 s. At about 3.4 times the speed of a thread here, this run, the slowest, is some 176 s of CPU on the budget's machine; the bench's 8 minutes are 2.7 times that.
+Run: the flow bench in the whole CI run of commit 1041975, the gain table of 1024 trims as chosen on the chip's tank. It took 555 s of CPU and 372 s of wall time on two threads beside the other benches. The bench's `minutes` is 9.
+
+`make flow` (`python3 flow/flow.py`, NUM_CORES=2) on commit 6b2330a, with the first table of 1024 trims, gave setup 0.159 ns at slow, hold 0.125 ns at fast, no violation, 2710 cells, 13830 fill cells and 39402 um2 (45% of the core). Its worst setup path was the register read, reg_addr[1] to reg_rdata[4] through its 2.1 ns budgets at each end, and its worst hold path rise_binary[7] into rise_gray[6] at fast, inside fb_half's count of rising edges. It took 598 s of CPU and 372 s of wall time here with the machine's load at about 9 on its 8 cores: synth 11 s, floorplan 7, place 23, cts 9, route 293 (detailed routing 253), finish 16, the bench's own timing and check 13 s.
 
 Earlier runs, with the gain table of 128 trims, gave these figures:
 

@@ -73,6 +73,8 @@ The bench exits non-zero, and gives no figure, on a wrong count, a correction of
 
 ### Results
 
+In the whole `.ci/run` on a clean clone of commit 1041975 (the loop filter's R1 at 12 kOhm and C1 at 27.5 pF, the gain table by 156.25 kHz range, which gives icp_trim 2, 3 and 2 on the band kept at 250 MHz), the two-run form gave wander 4.31, 3.30 and 3.75 ps and frequency error 55.5, 39.4 and 50.9 ppm at typ, slow and fast (settling run), power 13.31 mW, worst-cycle swing 0.919, 0.717 and 1.013 V and model_agreement 19.9, 19.6 and 19.7% (transistor step run: 1440 VCO cycles in 45 reference cycles at every corner), every row met; the bench took 1616, 1415 and 1532 CPU seconds here. The runs below are earlier records.
+
 In the whole `.ci/run` on a clean clone of commit 8dec35b, with the ILFD core simulated from its extracted layout, the two-run form gave wander 3.41, 3.16 and 3.04 ps and frequency error 41.8, 46.8 and 42.8 ppm at typ, slow and fast (settling run), power 13.35 mW, worst-cycle swing 0.919, 0.717 and 1.012 V and model_agreement 21.3, 23.4 and 21.6% (transistor step run: 1440 VCO cycles in 45 reference cycles at every corner, 164 to 179 ps of the 318 ps lag removed over 10 cycles). The bench took 1190, 1065 and 1189 s of CPU on this 8-core machine, which ran nothing else beside that CI run (132 to 179 s for the 24 ns release run at typ alone, against 53 s on the budget's machine). The figures of the run on the schematics follow.
 
 At the gain table's trim (from commit a323eaf), `signoff sim signoff/curlew.toml loop --corner typ --samples 0 --out build/runs/loop_typ` on that commit, the ILFD core extracted, kept band 12 at 250 MHz, for which the table gives icp_trim 3 (180 uA at typ against 205 uA at code 4, the pump note's trim table). Beside the CI run of 8dec35b at code 4:

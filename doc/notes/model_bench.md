@@ -33,6 +33,7 @@ Each run is `signoff sim signoff/curlew.toml agree --corner CORNER --samples 0` 
 | 2 | the varactor branch (Cv, Cm, Rb, fitted from an AC run of curlew_clock at the lock point): the VCO follows its gate-to-channel voltage | 15.5 | 28.6 | 18.1 | 613dbaf |
 | 3 | as 2, with ten cycles in lock before the step instead of five, so the VCO's start drift has passed | 17.1 | 29.8 | 18.2 | 613dbaf with STEP_BEFORE = 10 |
 | 4 | each band tuned at nine points 62.5 mV apart with Kvco from the local slope, in the loop bench's two-run form, five cycles before the step | | 23.75 | | 80386ce, slow's step run driven by hand on the fit of its run (doc/notes/loop.md) |
+| 5 | the loop bench's two-run form with the loop filter's R1 at 12 kOhm and C1 at 27.5 pF (the same zero, more damping) and the pump at the gain table's code on the band kept at 250 MHz (2, 3 and 2) | 19.9 | 19.6 | 19.7 | CI run of 1041975 (`signoff run signoff/curlew.toml`): met |
 
 Attempt 2 stands, since 3 was no better and cost about 100 CPU seconds more a corner. On the first edge after the step the model's vctrl still rises about 20 mV more than the transistor's at typ and slow, and at slow the transistor's vctrl then peaks 37 mV above the model's and settles some 15 mV above it. Replays of the recorded traces through the model (benches/agree_replay.py and scratch variants of the fitted parameters) gave these figures (typ, slow, fast):
 
@@ -44,7 +45,7 @@ Attempt 2 stands, since 3 was no better and cost about 100 CPU seconds more a co
 | Kvco times 1.1 | 16.6 | 25.7 | 22.5 |
 | every band 0.09% slower | 30.7 | 19.6 | 27.6 |
 
-No single change that a measurement supports brings slow under 20%. The slow corner's VCO is still drifting 20 ns after its start (doc/notes/fit.md), and the cause of the difference has not been found; the row stays on signoff/pending with these attempts.
+Until attempt 5 no single change that a measurement supports brought slow under 20%. With the filter of attempt 5 the row is met at every corner, by 0.1 to 0.4 points, so a small change to the loop or the model can take it out again. The slow corner's VCO is still drifting 20 ns after its start (doc/notes/fit.md), and the cause of the difference before attempt 5 has not been found.
 
 ## Fitted values at each corner
 
