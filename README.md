@@ -22,7 +22,7 @@ Each leaf is an xschem schematic in xschem/, drawn with wires and signal flow, w
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` on a clean clone of commit 1041975 (2026-12-23), unless a row says otherwise. It gave SIGNOFF PASS for signoff/cross.toml and signoff/ilfd.toml, and every row of signoff/curlew.toml met; that configuration failed only because its pending list still held model_agreement, which the run met, and the row was then removed. The ILFD core is simulated from its extracted layout (Magic's extraction with its parallel fingers merged, `make extracted`); every other block from its schematic. It ran on an 8-core machine whose one thread runs the loop bench's 24 ns release deck at typ (step_release) in 100.6 s alone, and in 93 to 108 s with eight copies at once (53 s on the machine of the project's CPU budget for the 24 ns release run of its day). The model's rows come from the loop model fitted in the same bench at that corner (doc/notes/model_bench.md). The jitter rows are estimates from `.noise` and the impulse sensitivity function (doc/notes/noise.md), not a noise simulation. Rows still open are in signoff/pending, which CI prints; the datasheet, doc/datasheet.md, gathers every figure with its run.
+Every figure below comes from one whole `.ci/run` on a clean clone of commit 1041975 (2026-12-23), unless a row says otherwise. It gave SIGNOFF PASS for signoff/cross.toml and signoff/ilfd.toml, and every row of signoff/curlew.toml met; that configuration failed only because its pending list still held model_agreement, which the run met, and the row was then removed. A second whole run on a clean clone of commit 1ec16c5, with the row removed, gave SIGNOFF PASS for all three configurations and every figure of the first to the last digit, in 73.2 minutes of wall time and 359.2 CPU minutes. The ILFD core is simulated from its extracted layout (Magic's extraction with its parallel fingers merged, `make extracted`); every other block from its schematic. It ran on an 8-core machine whose one thread runs the loop bench's 24 ns release deck at typ (step_release) in 100.6 s alone, and in 93 to 108 s with eight copies at once (53 s on the machine of the project's CPU budget for the 24 ns release run of its day). The model's rows come from the loop model fitted in the same bench at that corner (doc/notes/model_bench.md). The jitter rows are estimates from `.noise` and the impulse sensitivity function (doc/notes/noise.md), not a noise simulation. Rows still open are in signoff/pending, which CI prints; the datasheet, doc/datasheet.md, gathers every figure with its run.
 
 | Row | Limit | typ | slow | fast | Status | Bench and run |
 |---|---|---|---|---|---|---|

@@ -77,7 +77,7 @@ Every figure below is judged at three corners: typ (tt, 1.20 V, 25 C), slow (ss,
 
 ## Results
 
-Every figure in this section comes from one whole `.ci/run` on a clean clone of commit 1041975, unless a row says otherwise: SIGNOFF PASS for signoff/cross.toml and signoff/ilfd.toml, and every row of signoff/curlew.toml met, that configuration failing only on its pending row for model_agreement, which the run met and which was then removed. Transistors means the blocks' schematics with the ILFD core's extracted layout (Magic's extraction, parallel fingers merged) in place of its schematic wherever the bench holds the core. Model means the edge-by-edge loop model, fitted in the same bench at that corner on those transistors. RTL means curlew_ctrl under Icarus. The jitter rows are estimates from `.noise` and the impulse sensitivity function, not a noise simulation.
+Every figure in this section comes from one whole `.ci/run` on a clean clone of commit 1041975, unless a row says otherwise: SIGNOFF PASS for signoff/cross.toml and signoff/ilfd.toml, and every row of signoff/curlew.toml met, that configuration failing only on its pending row for model_agreement, which the run met and which was then removed. A second whole run on a clean clone of commit 1ec16c5 gave SIGNOFF PASS for all three configurations and every figure of the first to the last digit. Transistors means the blocks' schematics with the ILFD core's extracted layout (Magic's extraction, parallel fingers merged) in place of its schematic wherever the bench holds the core. Model means the edge-by-edge loop model, fitted in the same bench at that corner on those transistors. RTL means curlew_ctrl under Icarus. The jitter rows are estimates from `.noise` and the impulse sensitivity function, not a noise simulation.
 
 Rows of the specification's limits (signoff/curlew.limits.toml), and the project's own lock_temperature_span:
 

@@ -287,6 +287,7 @@ All of them lie within the relock row's 1.5 us, the slow ones by 0.31 to 0.34 us
 | The chirped low edges of the extracted core at typ lay 1.8 to 11.1% below the range bench's, the high edges 1.4 to 3.0% above them, and their scatter between runs with drives under 3% apart reached 4% | Where a chirp's last slip ends depends on its phase history, not only on the lock range; a fixed-frequency run has no such history | The fit calls the range bench's search on fixed-frequency lock runs (commit 4b30d59); its edges now lie within 0.15% of that bench's |
 | The model bench stopped at slow and at fast_hot with "phase_ok lead threshold is outside 450 to 1650 ps" (CI run of commit 3b839f9, after lock_det's one-shot cell): every trial read phase_ok high, up to 1612 ps of error | each trial had one edge pair; the one-shot's latches have two states at the operating point, and at slow and fast_hot they started disarmed, so the first edge fired no delayed clock and nothing was sampled. A scratch rerun of the 1050 ps trial at fast_hot read phase_ok high with one edge pair and low with an arming cycle before it | each trial starts with an arming cycle, both edges together, and its edge pair comes one reference period later (commit a44c865, `lock_edges`); the model bench then read 806 and 769 ps at fast_hot and 1256 and 1219 ps at slow (`signoff sim signoff/cross.toml model --corner fast_hot` and `signoff/curlew.toml model --corner slow` on a44c865) |
 | The fit's release bounds lay up to 181 ps wider than the standby bench's, the early one 87 ps earlier at typ | Two releases' waits bracket the capture threshold only to their spread, 22 to 69 ps against a 250 ps period | Four releases a quarter div_clk period apart, as the standby bench makes (commit 4b30d59) |
+| The model judged lock points some 90 mV above the chip's (fast_hot_high, band 9 at 0.53 V: 7.94379 GHz read at the tuning runs' 4 ps step against 7.96971 GHz at 0.5 ps) | trapezoidal integration at a step h runs a tank at f as atan(pi f h) / (pi h), 0.34% slow at 8 GHz and 4 ps | the fit records its step (vco.step_s), the model bench and the gain table's generator judge `Parameters.on_chip()`, and the plant's search also reads its probes at the chip's tank, so that every band the chip keeps is tuned (up to seven bands a corner, against five or six) |
 
 ## Tests
 

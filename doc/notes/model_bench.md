@@ -246,3 +246,5 @@ Every row is still met. Relock fell by 0.01 to 0.14 us, since the four releases 
 | With the weighted search the fast-and-hot crossing gave 2.33 MHz and 1.80 dB (band 9 at 248 MHz, icp_trim 3) | the weight keeps lock points below vmid, where the hot varactor is flat, and the gain table was chosen from the former search's bands | the gain table chosen again from the five fits made with this search (commit f725d1f): 3.27 to 4.41 MHz and 1.37 dB at that crossing (Gain table chosen again for the weighted search) |
 | The fit bench at fast stopped at its 15-minute limit in the release run (837 CPU seconds, with other runs beside it) | the fit bench's configuration had no patience, where the sign-off configurations double every time-out | patience = 2 in benches/model.toml (commit 4fe6e37); the rerun took 907 CPU seconds and 15 min 7 s |
 | A gain table chosen from typ, slow, slow_cold and fast_hot gave 4.93 MHz at fast (band 9 at 250 MHz, trim 4), 1.4% under the 5 MHz edge | fast keeps bands 0 to 10 in ranges that the other four fill only from fast_hot | the table is chosen from all five fits (commit f725d1f), one trim lower there: 3.2% to the nearest limit |
+| Every model case crashed at every corner on commit e7d338f (`model: the model cases gave no relock_us`): the cocotb harness looked for a parameters file called 'peaking' | model_rows took the parameters file's name as `name`, which its loop over the bandwidth and peaking figures then reused | the argument renamed `source` (commit 3d0b3c4) |
+| signoff/curlew.toml failed in the CI run of commit 1041975 with every row met: "nothing fails under the pending row curlew:spec:model_agreement: remove the row" | the loop filter of R1 12 kOhm and C1 27.5 pF brought model_agreement to 19.9, 19.6 and 19.7%, and its pending row stood on | the row removed (commit 1ec16c5) |
